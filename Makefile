@@ -1,0 +1,43 @@
+CELLS := rx_term ctle thr_adder thr_dac slicer_ff cml_latch clk_rx cml2cmos ck4_drv bias lvl_up
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+.PHONY: all netlist header venv lane lane-standin test clean
+
+all: netlist
+
+netlist: $(NETLISTS)
+
+build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist.tcl
+	@mkdir -p $(@D)
+	tclsh scripts/netlist.tcl $* $@
+
+# model headers for design runs outside signoff
+header: build/spice/typical.sp
+
+build/spice/typical.sp: scripts/header.tcl
+	tclsh scripts/header.tcl build/spice
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: channel/requirements.txt
+	/usr/bin/python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r channel/requirements.txt
+	touch $@
+
+lane: netlist
+	signoff sim signoff/islenta.toml lane --corner typical
+
+# the lane on the behavioural stand-ins of bench/standin, outside signoff
+lane-standin: header
+	tclsh bench/lane.tcl --standin
+
+test: netlist venv
+	tclsh tests/run.tcl $(PYTHON) $(CONFIGS)
+
+clean:
+	rm -rf build

@@ -1,0 +1,448 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh bench/lane.tcl [--standin]
+#
+# Runs under signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.
+# --standin brings the bench up on the behavioural cells of bench/standin instead,
+# outside signoff.
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+source [file join $here lib measure.tcl]
+source [file join $here lib parts.tcl]
+
+set ui $parts::ui
+set period 127                  ;# PRBS7 symbols
+set idle 0.5e-9                 ;# operating point settles before the first symbol
+set vernier_symbols 64
+set calibration_symbols 140
+set lane_symbols 340
+set capture_skip 48             ;# symbols before the first compared ck4 cycle
+set step 1e-12                  ;# linearised waveform step
+set max_delay 1.6e-9            ;# search range from the transmitter to the slicer input
+
+set standin [expr {[lsearch $argv --standin] >= 0}]
+if {$standin} {
+    set workdir [file join $root build standin]
+    file mkdir $workdir
+    set header [file join $root build spice typical.sp]
+    set netlist [file join $root bench standin cells.sp]
+    set corner typical
+} else {
+    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
+        if {![info exists env($name)]} {
+            puts stderr "lane: $name is not set; run under signoff or with --standin"
+            exit 2
+        }
+    }
+    set workdir $env(SIGNOFF_DIR)
+    set header $env(SIGNOFF_HEADER)
+    set netlist $env(SIGNOFF_NETLIST)
+    set corner $env(SIGNOFF_CORNER)
+}
+if {$standin} {
+    set levels [list [file join $root bench standin levels.sp] [file join $root spice rx_slice.sp]]
+    set channel [file join $root bench standin channel.sp]
+} else {
+    set levels {}
+    foreach name {slicer demux2 div2 rx_slice} {
+        lappend levels [file join $root spice $name.sp]
+    }
+    set channel [file join $root bench parts channel.sp]
+}
+foreach f [list $header $netlist $channel {*}$levels] {
+    if {![file exists $f]} {
+        puts stderr "lane: no file $f"
+        exit 1
+    }
+}
+
+# NGSPICE
+
+proc write_file {name text} {
+    set fd [open $name w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+proc spiceinit {dir} {
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set text "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+    foreach f {mosvar psp103 psp103_nqs r3_cmc} {
+        append text "osdi $osdi/$f.osdi\n"
+    }
+    write_file [file join $dir .spiceinit] $text
+}
+
+# A run fails on any ngspice error, a non-zero exit or a missing output table.
+proc run {name deck table} {
+    global workdir
+    set path [file join $workdir $name.sp]
+    write_file $path $deck
+    set log [file join $workdir $name.log]
+    set status [catch {exec ngspice -b $path >& $log} message]
+    set fd [open $log]
+    set text [read $fd]
+    close $fd
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            puts stderr "lane: $name: $line"
+            exit 1
+        }
+    }
+    if {$status} {
+        puts stderr "lane: $name: ngspice failed: $message"
+        exit 1
+    }
+    set path [file join $workdir $table]
+    if {![file exists $path]} {
+        puts stderr "lane: $name wrote no $table"
+        exit 1
+    }
+    return $path
+}
+
+proc includes {} {
+    global header netlist levels channel
+    set text ""
+    foreach f [list $header $netlist {*}$levels $channel] {
+        append text ".include $f\n"
+    }
+    return $text
+}
+
+# Static 1.2 V controls from the register block, behind 1 kohm.
+proc controls {codes ctle_code} {
+    set text "* static controls\n"
+    foreach slicer {0 1 2} code $codes {
+        for {set bit 0} {$bit < 8} {incr bit} {
+            set level [expr {($code >> $bit) & 1 ? "{vdd_cmos}" : 0}]
+            append text "vdac${slicer}_$bit dacs${slicer}_$bit 0 $level\n"
+            append text "rdac${slicer}_$bit dacs${slicer}_$bit dac${slicer}_$bit 1k\n"
+        }
+    }
+    foreach bit {0 1} {
+        set level [expr {($ctle_code >> $bit) & 1 ? "{vdd_cmos}" : 0}]
+        append text "vcode$bit codes$bit 0 $level\nrcode$bit codes$bit ctle_code$bit 1k\n"
+    }
+    append text "vtrim trims 0 0\nrtrim trims trim_short 1k\n"
+    return $text
+}
+
+set lines {}
+for {set i 0} {$i < 12} {incr i} {
+    lappend lines out$i
+}
+
+proc slice_instance {} {
+    global lines
+    set dac {}
+    foreach slicer {0 1 2} {
+        for {set bit 0} {$bit < 8} {incr bit} {
+            lappend dac dac${slicer}_$bit
+        }
+    }
+    return "xdut rxp rxn ckp ckn $lines ck4 $dac ctle_code0 ctle_code1 trim_short vcc vdd gnd rx_slice\n"
+}
+
+# The dividers have no reset, and ngspice's operating point can rest at a latch's
+# balance, so one latch of each divider starts from a set state.
+proc divider_start {} {
+    return ".ic v(xdut.c8p)={vdd} v(xdut.c8n)={vdd-0.3} v(xdut.c4p)={vdd} v(xdut.c4n)={vdd-0.3}\n"
+}
+
+set probes {
+    pad     {v(rxp) - v(rxn)}
+    ctle    {v(xdut.eqp) - v(xdut.eqn)}
+    ckd     {v(xdut.ckdp) - v(xdut.ckdn)}
+    s0      {v(xdut.s0p) - v(xdut.s0n)}
+    s1      {v(xdut.s1p) - v(xdut.s1n)}
+    s2      {v(xdut.s2p) - v(xdut.s2n)}
+    c8      {v(xdut.c8fp) - v(xdut.c8fn)}
+    a0      {v(xdut.a0p) - v(xdut.a0n)}
+    b0      {v(xdut.b0p) - v(xdut.b0n)}
+    c4      {v(xdut.c4fp) - v(xdut.c4fn)}
+    icc     {-i(vvcc)}
+    idd     {-i(vvdd)}
+}
+
+proc transient {name symbols boundaries codes clock_delay stop} {
+    global probes lines step
+    set deck "* islenta lane, $name\n"
+    append deck [includes]
+    append deck [slice_instance]
+    append deck "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 0\n"
+    append deck [controls $codes 3]
+    append deck [parts::link $symbols $boundaries rxp rxn]
+    append deck [parts::clock ckp ckn $clock_delay]
+    append deck [parts::deserialiser_loads $lines ck4]
+    append deck [divider_start]
+    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append deck "tran 0.5p $stop 0 1p\n"
+    set names {}
+    foreach {probe expression} $probes {
+        append deck "let $probe = $expression\n"
+        lappend names $probe
+    }
+    foreach line [concat $lines ck4] {
+        append deck "let $line = v($line)\n"
+        lappend names $line
+    }
+    append deck "linearize $names\nwrdata $name.txt $names\n.endc\n.end\n"
+    return [measure::read_table [run $name $deck $name.txt]]
+}
+
+# DAC TRANSFER
+
+# Threshold at the slicer input for two codes, from the zero crossing of the summer's
+# output, gives each slicer's line V = offset + slope * code.
+proc dac_transfer {} {
+    set deck "* islenta lane, threshold transfer\n"
+    append deck [includes]
+    append deck "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 0\n"
+    append deck "xbias vtail ctap idac0 idac1 idac2 vcc vdd gnd bias\n"
+    append deck "vcm cm 0 {vdd-0.4}\nvin vin 0 0\n"
+    append deck "einp inp cm vin 0 0.5\neinn inn cm vin 0 -0.5\n"
+    append deck "vckp ckdp 0 {vdd-0.15}\nvckn ckdn 0 {vdd-0.15}\n"
+    foreach code {64 192} idac {idac0 idac1} {
+        set bits {}
+        for {set bit 0} {$bit < 8} {incr bit} {
+            lappend bits [expr {($code >> $bit) & 1 ? "vdd" : "gnd"}]
+        }
+        append deck "xs$code inp inn ckdp ckdn qp$code qn$code $bits $idac vtail vcc vdd gnd slicer\n"
+        append deck "rqp$code qp$code vcc 1meg\nrqn$code qn$code vcc 1meg\n"
+    }
+    append deck "rspare idac2 0 15k\n"
+    append deck ".control\ndc vin -0.45 0.45 0.5m\n"
+    foreach code {64 192} {
+        append deck "let out$code = v(xs$code.sump) - v(xs$code.sumn)\n"
+        append deck "meas dc th$code when out$code=0\n"
+    }
+    append deck "print th64 th192\n.endc\n.end\n"
+    global workdir
+    set path [file join $workdir transfer.sp]
+    write_file $path $deck
+    set log [file join $workdir transfer.log]
+    if {[catch {exec ngspice -b $path >& $log} message]} {
+        puts stderr "lane: transfer: ngspice failed: $message"
+        exit 1
+    }
+    set fd [open $log]
+    set text [read $fd]
+    close $fd
+    foreach code {64 192} {
+        if {![regexp -line "^th$code = (\\S+)" $text -> value] || ![string is double -strict $value]} {
+            puts stderr "lane: transfer: no threshold for code $code"
+            exit 1
+        }
+        set threshold($code) $value
+    }
+    set slope [expr {($threshold(192) - $threshold(64)) / 128.0}]
+    return [list [expr {$threshold(64) - 64 * $slope}] $slope]
+}
+
+proc code_for {volts transfer} {
+    lassign $transfer offset slope
+    set code [expr {round(($volts - $offset) / $slope)}]
+    return [expr {max(0, min(255, $code))}]
+}
+
+proc threshold_of {code transfer} {
+    lassign $transfer offset slope
+    return [expr {$offset + $slope * $code}]
+}
+
+# PRINTING
+
+proc figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+# CALIBRATION
+
+cd $workdir
+spiceinit $workdir
+set transfer [dac_transfer]
+
+# Alternating outer symbols whose period exceeds the unit interval by 1/64, so
+# their edges walk once through the slicer's aperture, then a PRBS section.
+set vernier_period [expr {$ui * (1 + 1.0 / $vernier_symbols)}]
+set symbols {}
+for {set k 0} {$k < $vernier_symbols} {incr k} {
+    lappend symbols [expr {$k % 2 ? -3 : 3}]
+}
+set boundaries [parts::boundaries $vernier_symbols $idle $vernier_period]
+set prbs_start [expr {$idle + ($vernier_symbols + 4) * $vernier_period}]
+set sent [measure::pam4 [measure::prbs7 [expr {2 * $calibration_symbols}]]]
+lappend symbols {*}$sent
+lappend boundaries {*}[parts::boundaries $calibration_symbols $prbs_start]
+set stop [expr {$prbs_start + ($calibration_symbols + 8) * $ui}]
+set middle_code [code_for 0.0 $transfer]
+set table [transient calibration $symbols $boundaries [list $middle_code $middle_code $middle_code] 0 $stop]
+set time [measure::column $table time]
+
+# eye at the slicer input in the PRBS section, after 16 symbols of settling
+set ctle [measure::column $table ctle]
+set settled [lrange $sent 16 end-32]
+set best [measure::best_delay $time $ctle $settled [expr {$prbs_start + 16 * $ui}] $ui 0 $max_delay 1e-12]
+set eye_phase [expr {fmod($prbs_start + 16 * $ui + [dict get $best delay], $ui)}]
+set centres {}
+foreach eye [dict get $best eyes] {
+    lappend centres [dict get $eye centre]
+}
+set codes {}
+foreach centre $centres {
+    lappend codes [code_for $centre $transfer]
+}
+
+# aperture of the middle slicer from the slip in its alternating decisions
+set ckd [measure::column $table ckd]
+set s1 [measure::column $table s1]
+set arrival [expr {$idle + [dict get $best delay]}]
+set window_end [expr {$arrival + ($vernier_symbols - 2) * $vernier_period}]
+set edges {}
+foreach edge [measure::crossings $time $ckd 0 rise] {
+    if {$edge > $arrival + 2 * $ui && $edge < $window_end} {
+        lappend edges $edge
+    }
+}
+set decisions {}
+foreach edge [lrange $edges 1 end] {
+    lappend decisions [expr {[measure::value_at $time $s1 [expr {$edge - 2e-12}]] > 0}]
+}
+set slip [measure::slip $decisions]
+set clock_edge [lindex $edges [expr {$slip + 1}]]
+set zero [measure::nearest [measure::crossings $time $ctle 0 both] $clock_edge]
+set aperture [expr {$zero - $clock_edge}]
+set clock_phase [expr {fmod([lindex [measure::crossings $time $ckd 0 rise] end], $ui)}]
+set sample_phase [expr {fmod($clock_phase + $aperture + 10 * $ui, $ui)}]
+set shift [expr {fmod($eye_phase - $sample_phase + 10 * $ui, $ui)}]
+
+puts "calibration: aperture [format %.1f [expr {$aperture * 1e12}]] ps after the rising ckd crossing,\
+clock moved [format %.1f [expr {$shift * 1e12}]] ps, codes $codes"
+
+# LANE
+
+set sent [measure::pam4 [measure::prbs7 [expr {2 * $lane_symbols}]]]
+set boundaries [parts::boundaries $lane_symbols $idle]
+set stop [expr {$idle + ($lane_symbols + 2) * $ui}]
+set table [transient lane $sent $boundaries $codes $shift $stop]
+set time [measure::column $table time]
+
+# capture, decode, align
+set vdd_cmos [expr {$standin ? 1.2 : $env(SIGNOFF_VDD_CMOS)}]
+set lane_lines {}
+foreach line $lines {
+    lappend lane_lines [measure::column $table $line]
+}
+set ck4 [measure::column $table ck4]
+lassign [measure::capture $time $ck4 $lane_lines [expr {$vdd_cmos / 2}]] falls captured
+set first [expr {$idle + $capture_skip * $ui}]
+set last [expr {$idle + $lane_symbols * $ui}]
+set keep {}
+set index 0
+foreach fall $falls {
+    if {$fall > $first && $fall < $last} {
+        lappend keep $index
+    }
+    incr index
+}
+if {[llength $keep] < 64} {
+    puts stderr "lane: only [llength $keep] ck4 cycles to compare"
+    exit 1
+}
+set window {}
+foreach bits $captured {
+    lappend window [lrange $bits [lindex $keep 0] [lindex $keep end]]
+}
+set received [measure::decode $window]
+set alignment [measure::align $received $sent $period]
+figure symbol_errors [dict get $alignment errors] %d
+figure symbols_compared [llength $received] %d
+puts "alignment: offset [dict get $alignment offset], word shift [expr {[dict get $alignment offset] % 4}],\
+next best [dict get $alignment second] errors"
+
+# sub-eyes at the slicer input, at the instants the slicers sample
+set ctle [measure::column $table ctle]
+set ckd [measure::column $table ckd]
+set settled [lrange $sent 16 end-32]
+set start [expr {$idle + 16 * $ui}]
+set best [measure::best_delay $time $ctle $settled $start $ui 0 $max_delay 1e-12]
+set clock_phase [expr {fmod([lindex [measure::crossings $time $ckd 0 rise] end], $ui)}]
+set sample_phase [expr {fmod($clock_phase + $aperture + 10 * $ui, $ui)}]
+set best_phase [expr {fmod($start + [dict get $best delay], $ui)}]
+set error [expr {fmod($sample_phase - $best_phase + 10.5 * $ui, $ui) - 0.5 * $ui}]
+set delay [expr {[dict get $best delay] + $error}]
+set samples {}
+set k 0
+foreach level $settled {
+    lappend samples [measure::value_at $time $ctle [expr {$start + $k * $ui + $delay}]]
+    incr k
+}
+set eyes [measure::subeyes $settled $samples]
+figure sub_eye_mv [expr {1e3 * [measure::smallest_height $eyes]}]
+figure sub_eye_best_mv [expr {1e3 * [dict get $best height]}]
+figure sampling_offset_ps [expr {1e12 * $error}]
+foreach eye $eyes code $codes slicer {0 1 2} {
+    set threshold [threshold_of $code $transfer]
+    set centre [dict get $eye centre]
+    set height [dict get $eye height]
+    figure threshold${slicer}_mv [expr {1e3 * $threshold}]
+    figure centre${slicer}_mv [expr {1e3 * $centre}]
+    figure height${slicer}_mv [expr {1e3 * $height}]
+    if {$height > 0} {
+        figure centring${slicer}_pct [expr {100 * ($threshold - $centre) / $height}]
+    }
+}
+
+# latency from a symbol's start at the pad to the change of its output line
+set pad_wave [measure::column $table pad]
+set pad [measure::best_delay $time $pad_wave $settled $start $ui 0 $max_delay 1e-12]
+set pad_start [expr {$start - 16 * $ui + [dict get $pad delay] - 0.5 * $ui}]
+set changes [measure::line_changes $time $lane_lines $falls [expr {$vdd_cmos / 2}]]
+set latency [measure::latency $keep $changes [dict get $alignment offset] $period $pad_start $ui]
+figure latency_ui [expr {$latency / $ui}]
+
+# where each sampling edge falls within its bit
+set positions {}
+foreach {level data clocks bit direction} {
+    l1 {s0 s1 s2} c8 1 both
+    l2 {a0 b0} c4 2 both
+} {
+    set transitions {}
+    foreach name $data {
+        lappend transitions {*}[measure::crossings $time [measure::column $table $name] 0 both]
+    }
+    set clock [measure::crossings $time [measure::column $table $clocks] 0 $direction]
+    set inside {}
+    foreach edge $clock {
+        if {$edge > $first} {
+            lappend inside $edge
+        }
+    }
+    lassign [measure::extremes [measure::positions $inside $transitions [expr {$bit * $ui}]]] low high
+    figure ${level}_edge_min_pct [expr {100 * $low}]
+    figure ${level}_edge_max_pct [expr {100 * $high}]
+}
+set transitions {}
+foreach line $lane_lines {
+    lappend transitions {*}[measure::crossings $time $line [expr {$vdd_cmos / 2}] both]
+}
+set inside {}
+foreach fall $falls {
+    if {$fall > $first} {
+        lappend inside $fall
+    }
+}
+lassign [measure::extremes [measure::positions $inside $transitions [expr {4 * $ui}]]] low high
+figure ck4_edge_min_pct [expr {100 * $low}]
+figure ck4_edge_max_pct [expr {100 * $high}]
+
+# energy over the compared window, both supplies
+set vcc_volts [expr {$standin ? 2.5 : $env(SIGNOFF_VDD)}]
+set power {}
+foreach t $time icc [measure::column $table icc] idd [measure::column $table idd] {
+    if {$t > $first && $t < $last} {
+        lappend power [expr {$vcc_volts * $icc + $vdd_cmos * $idd}]
+    }
+}
+figure energy_pj_per_bit [expr {1e12 * [measure::mean $power] / (2.0 / $ui)}]

@@ -1,0 +1,426 @@
+namespace eval measure {
+    variable levels {-3 -1 1 3}
+}
+
+# READING
+
+# An ngspice wrdata table written with wr_singlescale and wr_vecnames: a header of
+# names, then one row of numbers per time point. Returns a dict of columns.
+proc measure::read_table {file} {
+    if {![file exists $file]} {
+        error "measure: no file $file"
+    }
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    set lines [split [string trim $text] \n]
+    if {[llength $lines] < 3} {
+        error "measure: $file holds no waveform"
+    }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    if {[lindex $names 0] ne "time"} {
+        error "measure: $file has no header line starting with time"
+    }
+    set columns [llength $names]
+    foreach name $names {
+        set data($name) {}
+    }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != $columns} {
+            error "measure: $file line $row has [llength $values] values, not $columns"
+        }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} {
+                error "measure: $file line $row: '$value' is not a number"
+            }
+            lappend data($name) $value
+        }
+    }
+    set table {}
+    foreach name $names {
+        dict set table $name $data($name)
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "measure: no column $name"
+    }
+    return [dict get $table $name]
+}
+
+# WAVEFORMS
+
+# Value of a waveform at time t, by linear interpolation; time must rise.
+proc measure::value_at {time values t} {
+    set last [expr {[llength $time] - 1}]
+    if {$t < [lindex $time 0] || $t > [lindex $time $last]} {
+        error "measure: time $t lies outside the waveform"
+    }
+    set i [lsearch -sorted -real -bisect $time $t]
+    if {$i >= $last} {
+        return [lindex $values $last]
+    }
+    set t0 [lindex $time $i]
+    set t1 [lindex $time [expr {$i + 1}]]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values [expr {$i + 1}]]
+    if {$t1 == $t0} {
+        return $v0
+    }
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Times at which a waveform crosses level: direction rise, fall or both.
+proc measure::crossings {time values level {direction both}} {
+    if {$direction ni {rise fall both}} {
+        error "measure: direction $direction is not rise, fall or both"
+    }
+    set result {}
+    set t0 [lindex $time 0]
+    set v0 [expr {[lindex $values 0] - $level}]
+    foreach t1 [lrange $time 1 end] v [lrange $values 1 end] {
+        set v1 [expr {$v - $level}]
+        if {$v0 < 0 && $v1 >= 0 && $direction ne "fall"} {
+            lappend result [expr {$t0 + ($t1 - $t0) * (-$v0) / ($v1 - $v0)}]
+        } elseif {$v0 >= 0 && $v1 < 0 && $direction ne "rise"} {
+            lappend result [expr {$t0 + ($t1 - $t0) * $v0 / ($v0 - $v1)}]
+        }
+        set t0 $t1
+        set v0 $v1
+    }
+    return $result
+}
+
+# PRBS7 AND PAM4
+
+# PRBS7, x^7 + x^6 + 1, from a non-zero seed; bits as 0 and 1.
+proc measure::prbs7 {count {seed 127}} {
+    if {($seed & 127) == 0} {
+        error "measure: a PRBS7 seed must not be zero"
+    }
+    set state [expr {$seed & 127}]
+    set bits {}
+    for {set i 0} {$i < $count} {incr i} {
+        set bit [expr {(($state >> 6) ^ ($state >> 5)) & 1}]
+        set state [expr {(($state << 1) | $bit) & 127}]
+        lappend bits $bit
+    }
+    return $bits
+}
+
+# Gray-coded PAM4, two bits a symbol, MSB first: 00 -3, 01 -1, 11 +1, 10 +3.
+proc measure::pam4 {bits} {
+    if {[llength $bits] % 2} {
+        error "measure: PAM4 needs an even number of bits"
+    }
+    set symbols {}
+    foreach {msb lsb} $bits {
+        lappend symbols [dict get {00 -3 01 -1 11 1 10 3} $msb$lsb]
+    }
+    return $symbols
+}
+
+# Thermometer bits of the lower, middle and upper slicer back to a level.
+proc measure::level_of {t0 t1 t2} {
+    return [expr {2 * ($t0 + $t1 + $t2) - 3}]
+}
+
+# EYES
+
+# The three sub-eyes of PAM4 samples whose sent levels are known. Returns a list of
+# three dicts (lower, middle, upper) with height and centre; a closed eye has a
+# negative height.
+proc measure::subeyes {sent samples} {
+    variable levels
+    if {[llength $sent] != [llength $samples] || [llength $sent] == 0} {
+        error "measure: sent levels and samples differ in number or are empty"
+    }
+    foreach level $levels {
+        set low($level) {}
+        set high($level) {}
+    }
+    foreach level $sent sample $samples {
+        if {$level ni $levels} {
+            error "measure: $level is not a PAM4 level"
+        }
+        if {$low($level) eq "" || $sample < $low($level)} {
+            set low($level) $sample
+        }
+        if {$high($level) eq "" || $sample > $high($level)} {
+            set high($level) $sample
+        }
+    }
+    foreach level $levels {
+        if {$low($level) eq ""} {
+            error "measure: no sample of level $level"
+        }
+    }
+    set eyes {}
+    foreach lower {-3 -1 1} upper {-1 1 3} {
+        set top $low($upper)
+        set bottom $high($lower)
+        lappend eyes [dict create height [expr {$top - $bottom}] \
+                centre [expr {($top + $bottom) / 2.0}]]
+    }
+    return $eyes
+}
+
+proc measure::smallest_height {eyes} {
+    set smallest {}
+    foreach eye $eyes {
+        set height [dict get $eye height]
+        if {$smallest eq "" || $height < $smallest} {
+            set smallest $height
+        }
+    }
+    return $smallest
+}
+
+# Search the delay from sent symbols to a received waveform. Symbol k is taken at
+# start + k * ui + delay. Returns the delay with the widest smallest sub-eye and
+# its eyes, searching from first to last in steps of step.
+proc measure::best_delay {time values sent start ui first last step} {
+    set best {}
+    for {set delay $first} {$delay <= $last + 1e-18} {set delay [expr {$delay + $step}]} {
+        set samples {}
+        set k 0
+        foreach level $sent {
+            lappend samples [value_at $time $values [expr {$start + $k * $ui + $delay}]]
+            incr k
+        }
+        set eyes [subeyes $sent $samples]
+        set height [smallest_height $eyes]
+        if {$best eq "" || $height > [dict get $best height]} {
+            set best [dict create delay $delay height $height eyes $eyes]
+        }
+    }
+    return $best
+}
+
+# CAPTURE
+
+# Line levels at each falling crossing of the sampling clock at half its swing.
+# Returns one list of bits per line.
+proc measure::capture {time clock lines threshold} {
+    set edges [crossings $time $clock $threshold fall]
+    if {[llength $edges] == 0} {
+        error "measure: the sampling clock never falls"
+    }
+    set captured {}
+    foreach line $lines {
+        set bits {}
+        foreach edge $edges {
+            lappend bits [expr {[value_at $time $line $edge] > $threshold ? 1 : 0}]
+        }
+        lappend captured $bits
+    }
+    return [list $edges $captured]
+}
+
+# Received levels in time order from twelve captured lines: slicer s drives lines
+# 4s to 4s+3, which hold four consecutive symbols in each clock period.
+proc measure::decode {captured} {
+    if {[llength $captured] != 12} {
+        error "measure: decode needs twelve lines, got [llength $captured]"
+    }
+    set count [llength [lindex $captured 0]]
+    foreach line $captured {
+        if {[llength $line] != $count} {
+            error "measure: the captured lines differ in length"
+        }
+    }
+    set received {}
+    for {set n 0} {$n < $count} {incr n} {
+        for {set j 0} {$j < 4} {incr j} {
+            set t0 [lindex $captured $j $n]
+            set t1 [lindex $captured [expr {4 + $j}] $n]
+            set t2 [lindex $captured [expr {8 + $j}] $n]
+            lappend received [level_of $t0 $t1 $t2]
+        }
+    }
+    return $received
+}
+
+# ALIGNMENT
+
+# Find where the received levels sit in the sent sequence, which repeats every
+# period symbols. Returns the offset (received symbol i is sent symbol
+# offset + i), its error count and the next best count.
+proc measure::align {received sent period} {
+    if {[llength $sent] < $period} {
+        error "measure: fewer sent symbols than one period"
+    }
+    set best {}
+    set second {}
+    for {set offset 0} {$offset < $period} {incr offset} {
+        set errors 0
+        set i 0
+        foreach level $received {
+            if {$level != [lindex $sent [expr {($offset + $i) % $period}]]} {
+                incr errors
+            }
+            incr i
+        }
+        if {$best eq "" || $errors < [dict get $best errors]} {
+            if {$best ne ""} {
+                set second [dict get $best errors]
+            }
+            set best [dict create offset $offset errors $errors]
+        } elseif {$second eq "" || $errors < $second} {
+            set second $errors
+        }
+    }
+    dict set best second $second
+    return $best
+}
+
+# TIMING
+
+# Where edges fall within bits whose boundaries lie on a grid of the given period,
+# as a fraction of the bit. The grid's phase is the circular mean of the data
+# transitions.
+proc measure::grid_phase {transitions period} {
+    if {[llength $transitions] == 0} {
+        error "measure: no data transitions to place the bit grid"
+    }
+    set pi [expr {acos(-1)}]
+    set x 0.0
+    set y 0.0
+    foreach t $transitions {
+        set angle [expr {2 * $pi * fmod($t, $period) / $period}]
+        set x [expr {$x + cos($angle)}]
+        set y [expr {$y + sin($angle)}]
+    }
+    set phase [expr {atan2($y, $x) * $period / (2 * $pi)}]
+    if {$phase < 0} {
+        set phase [expr {$phase + $period}]
+    }
+    return $phase
+}
+
+proc measure::positions {edges transitions period} {
+    set phase [grid_phase $transitions $period]
+    set result {}
+    foreach edge $edges {
+        set position [expr {fmod($edge - $phase, $period) / $period}]
+        if {$position < 0} {
+            set position [expr {$position + 1}]
+        }
+        lappend result $position
+    }
+    return $result
+}
+
+proc measure::extremes {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set sorted [lsort -real $values]
+    return [list [lindex $sorted 0] [lindex $sorted end]]
+}
+
+proc measure::mean {values} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set sum 0.0
+    foreach value $values {
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {$sum / [llength $values]}]
+}
+
+proc measure::nearest {values target} {
+    if {[llength $values] == 0} {
+        error "measure: no values"
+    }
+    set best [lindex $values 0]
+    foreach value $values {
+        if {abs($value - $target) < abs($best - $target)} {
+            set best $value
+        }
+    }
+    return $best
+}
+
+# APERTURE
+
+# First place where alternating decisions repeat, as the index of the first of the
+# two equal decisions.
+proc measure::slip {decisions} {
+    set count [llength $decisions]
+    if {$count < 3} {
+        error "measure: too few decisions to find a slip"
+    }
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set decision [lindex $decisions $i]
+        if {$decision ni {0 1}} {
+            error "measure: decision '$decision' is not 0 or 1"
+        }
+        if {$decision == [lindex $decisions [expr {$i + 1}]]} {
+            return $i
+        }
+    }
+    error "measure: the decisions never slip"
+}
+
+# LATENCY
+
+# Mean time at which the lines change between consecutive sampling edges; the first
+# entry is empty, and so is a period in which no line changes.
+proc measure::line_changes {time lines falls threshold} {
+    set all {}
+    foreach line $lines {
+        lappend all {*}[crossings $time $line $threshold both]
+    }
+    set all [lsort -real $all]
+    set changes [list {}]
+    foreach previous [lrange $falls 0 end-1] fall [lrange $falls 1 end] {
+        set inside {}
+        foreach t $all {
+            if {$t > $previous && $t <= $fall} {
+                lappend inside $t
+            }
+        }
+        lappend changes [expr {[llength $inside] ? [mean $inside] : ""}]
+    }
+    return $changes
+}
+
+# Worst time from a symbol's start at the pad to the change of the lines that carry
+# it. cycles are the indices of the compared sampling edges in order, received symbol
+# i (four a cycle) is sent symbol offset + i modulo period, and sent symbol k starts
+# at the pad at start + k * ui.
+proc measure::latency {cycles changes offset period start ui} {
+    set worst {}
+    set i 0
+    foreach cycle $cycles {
+        set change [lindex $changes $cycle]
+        if {$change eq ""} {
+            incr i 4
+            continue
+        }
+        for {set j 0} {$j < 4} {incr j} {
+            set k [expr {($offset + $i + $j) % $period}]
+            set count [expr {floor(($change - $start - $k * $ui) / ($period * $ui))}]
+            set symbol [expr {$k + $count * $period}]
+            if {$symbol < 0} {
+                error "measure: symbol [expr {$i + $j}] changes the lines before it reaches the pad"
+            }
+            set latency [expr {$change - $start - $symbol * $ui}]
+            if {$worst eq "" || $latency > $worst} {
+                set worst $latency
+            }
+        }
+        incr i 4
+    }
+    if {$worst eq ""} {
+        error "measure: no line changed in the compared cycles"
+    }
+    return $worst
+}

@@ -1,0 +1,222 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] .. bench lib measure.tcl]
+
+set failures 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc fails {name script} {
+    if {[catch {uplevel 1 $script}]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+proc cases {name} {
+    return [file join [file dirname [file normalize [info script]]] cases $name]
+}
+
+# WAVEFORMS
+
+# a trapezoid: rises through 0.5 at 10 ps, falls through 0.5 at 30 ps
+set time {}
+set wave {}
+for {set i 0} {$i <= 40} {incr i} {
+    set t [expr {$i * 1e-12}]
+    lappend time $t
+    if {$i < 8} {
+        lappend wave 0.0
+    } elseif {$i < 12} {
+        lappend wave [expr {($i - 8) / 4.0}]
+    } elseif {$i < 28} {
+        lappend wave 1.0
+    } elseif {$i < 32} {
+        lappend wave [expr {1.0 - ($i - 28) / 4.0}]
+    } else {
+        lappend wave 0.0
+    }
+}
+set rises [measure::crossings $time $wave 0.5 rise]
+set falls [measure::crossings $time $wave 0.5 fall]
+check crossing_rise {[llength $rises] == 1 && [near [lindex $rises 0] 10e-12 1e-15]}
+check crossing_fall {[llength $falls] == 1 && [near [lindex $falls 0] 30e-12 1e-15]}
+check crossing_both {[llength [measure::crossings $time $wave 0.5 both]] == 2}
+check value_interpolated {[near [measure::value_at $time $wave 9.5e-12] 0.375 1e-9]}
+fails value_outside_waveform {measure::value_at $time $wave 41e-12}
+fails crossing_bad_direction {measure::crossings $time $wave 0.5 up}
+
+# PRBS7 AND PAM4
+
+set bits [measure::prbs7 254]
+set ones 0
+foreach bit [lrange $bits 0 126] {
+    incr ones $bit
+}
+check prbs7_period {[lrange $bits 0 126] eq [lrange $bits 127 253] && $ones == 64}
+check prbs7_recurrence {[lindex $bits 100] == ([lindex $bits 93] ^ [lindex $bits 94])}
+check pam4_gray {[measure::pam4 {0 0 0 1 1 1 1 0}] eq {-3 -1 1 3}}
+check thermometer {[measure::level_of 0 0 0] == -3 && [measure::level_of 1 0 0] == -1 &&
+    [measure::level_of 1 1 0] == 1 && [measure::level_of 1 1 1] == 3}
+fails prbs7_zero_seed {measure::prbs7 10 0}
+fails pam4_odd_bits {measure::pam4 {0 1 1}}
+
+# EYES
+
+# outer levels at +-0.30 V and inner at +-0.10 V, each with its own spread
+set sent {-3 -3 -1 -1 1 1 3 3}
+set samples {-0.31 -0.28 -0.12 -0.07 0.09 0.13 0.27 0.33}
+set eyes [measure::subeyes $sent $samples]
+check subeye_lower {[near [dict get [lindex $eyes 0] height] 0.16 1e-9] &&
+    [near [dict get [lindex $eyes 0] centre] -0.20 1e-9]}
+check subeye_middle {[near [dict get [lindex $eyes 1] height] 0.16 1e-9] &&
+    [near [dict get [lindex $eyes 1] centre] 0.01 1e-9]}
+check subeye_upper {[near [dict get [lindex $eyes 2] height] 0.14 1e-9] &&
+    [near [dict get [lindex $eyes 2] centre] 0.20 1e-9]}
+check smallest_last {[near [measure::smallest_height $eyes] 0.14 1e-9]}
+set reversed [lreverse $eyes]
+check smallest_first {[near [measure::smallest_height $reversed] 0.14 1e-9]}
+set closed [measure::subeyes {-3 -1 -1 1 3} {-0.3 -0.1 -0.35 0.1 0.3}]
+check subeye_closed {[near [dict get [lindex $closed 0] height] -0.05 1e-9]}
+fails subeye_missing_level {measure::subeyes {-3 -1 1} {-0.3 -0.1 0.1}}
+fails subeye_unequal_lists {measure::subeyes {-3 -1 1 3} {-0.3 -0.1 0.1}}
+fails subeye_bad_level {measure::subeyes {-3 -1 1 2} {-0.3 -0.1 0.1 0.2}}
+
+# a PAM4 waveform of raised-cosine edges, delayed by 137 ps
+set ui 62.5e-12
+set sent [measure::pam4 [measure::prbs7 160]]
+set time {}
+set wave {}
+set pi [expr {acos(-1)}]
+for {set i 0} {$i < 8000} {incr i} {
+    set t [expr {$i * 1e-12}]
+    set k [expr {int(floor(($t - 137e-12) / $ui))}]
+    if {$k < 0} {
+        set value 0.0
+    } else {
+        set phase [expr {($t - 137e-12 - $k * $ui) / $ui}]
+        set now [expr {0.1 * [lindex $sent [expr {min($k, 79)}]]}]
+        set before [expr {$k > 0 ? 0.1 * [lindex $sent [expr {min($k - 1, 79)}]] : 0.0}]
+        set blend [expr {$phase < 0.3 ? 0.5 - 0.5 * cos($pi * $phase / 0.3) : 1.0}]
+        set value [expr {$before + ($now - $before) * $blend}]
+    }
+    lappend time $t
+    lappend wave $value
+}
+set best [measure::best_delay $time $wave [lrange $sent 0 70] 0 $ui 0 400e-12 1e-12]
+set delay [dict get $best delay]
+# the flat part of each symbol runs from 0.3 to 1.0 UI after its start
+check best_delay_found {$delay > 137e-12 + 0.3 * $ui && $delay < 137e-12 + $ui}
+check best_delay_height {[near [dict get $best height] 0.2 1e-6]}
+
+# CAPTURE AND DECODE
+
+# a 250 ps clock that falls at 125 ps + n * 250 ps; each line changes 10 ps after the
+# rising clock, so sampling on the rising edge would read the old bit
+set symbols {3 -3 1 -1 -1 3 -3 1 1 -1 3 -3}
+set levels {}
+foreach level $symbols {
+    set count [expr {($level + 3) / 2}]
+    lappend levels [list [expr {$count > 0}] [expr {$count > 1}] [expr {$count > 2}]]
+}
+set time {}
+set clock {}
+for {set i 0} {$i < 800} {incr i} {
+    set t [expr {$i * 1e-12}]
+    lappend time $t
+    lappend clock [expr {fmod($t, 250e-12) < 125e-12 ? 1.2 : 0.0}]
+}
+set lines {}
+for {set line 0} {$line < 12} {incr line} {
+    set slicer [expr {$line / 4}]
+    set place [expr {$line % 4}]
+    set wave {}
+    foreach t $time {
+        set cycle [expr {int(floor(($t - 10e-12) / 250e-12))}]
+        if {$cycle < 0} {
+            lappend wave 0.0
+            continue
+        }
+        set level [lindex $levels [expr {4 * min($cycle, 2) + $place}]]
+        lappend wave [expr {[lindex $level $slicer] ? 1.2 : 0.0}]
+    }
+    lappend lines $wave
+}
+lassign [measure::capture $time $clock $lines 0.6] edges captured
+set received [measure::decode $captured]
+check capture_falling_edge {[near [lindex $edges 0] 125e-12 1e-12] && $received eq $symbols}
+set swapped [lreplace $captured 1 2 [lindex $captured 2] [lindex $captured 1]]
+check decode_line_order {[measure::decode $swapped] ne $symbols}
+fails decode_eleven_lines {measure::decode [lrange $captured 0 10]}
+fails capture_clock_never_falls {measure::capture $time [lrepeat 800 1.2] $lines 0.6}
+
+# ALIGNMENT
+
+set sent [measure::pam4 [measure::prbs7 508]]
+set received [lrange $sent 37 236]
+set received [lreplace $received 10 10 [expr {-[lindex $received 10]}]]
+set received [lreplace $received 50 50 [expr {-[lindex $received 50]}]]
+set alignment [measure::align $received $sent 127]
+check align_offset {[dict get $alignment offset] == 37 && [dict get $alignment errors] == 2}
+check align_unique {[dict get $alignment second] > 100}
+fails align_short_reference {measure::align $received [lrange $sent 0 99] 127}
+
+# TIMING
+
+# bits of 62.5 ps starting at 10 ps; edges at 30% and 70% of a bit
+set transitions {}
+for {set k 1} {$k < 20} {incr k} {
+    lappend transitions [expr {10e-12 + $k * $ui}]
+}
+set edges [list [expr {10e-12 + 3.3 * $ui}] [expr {10e-12 + 5.7 * $ui}]]
+lassign [measure::extremes [measure::positions $edges $transitions $ui]] low high
+check position_low {[near $low 0.3 1e-6]}
+check position_high {[near $high 0.7 1e-6]}
+lassign [measure::extremes [measure::positions [lreverse $edges] $transitions $ui]] low2 high2
+check position_order {[near $low2 0.3 1e-6] && [near $high2 0.7 1e-6]}
+fails position_no_transitions {measure::positions $edges {} $ui}
+
+check slip_found {[measure::slip {1 0 1 0 1 1 0 1}] == 4}
+check slip_first {[measure::slip {0 1 1 0 0 1}] == 1}
+fails slip_never {measure::slip {1 0 1 0 1 0}}
+fails slip_garbled {measure::slip {1 0 x 0}}
+
+# Symbol k starts at the pad at 100 ps + k * ui. Lines change at 1 ns + n * 250 ps
+# and carry symbols 4n + 2 to 4n + 5 (offset 2), so the first of each group waits
+# longest: 1 ns - 100 ps - 2 * ui = 775 ps for n = 0.
+set changes [list {} 1.0e-9 1.25e-9 1.5e-9]
+set latency [measure::latency {1 2 3} $changes 2 127 100e-12 $ui]
+check latency_value {[near $latency [expr {1.0e-9 - 100e-12 - 2 * $ui}] 1e-15]}
+set late [measure::latency {1 2 3} [list {} 1.0e-9 1.30e-9 1.5e-9] 2 127 100e-12 $ui]
+check latency_worst {[near $late [expr {1.30e-9 - 100e-12 - 6 * $ui}] 1e-15]}
+fails latency_no_change {measure::latency {1} [list {} {}] 2 127 100e-12 $ui}
+
+set time {0 1e-12 2e-12 3e-12 4e-12 5e-12 6e-12}
+set line1 {0 0 1 1 1 1 1}
+set line2 {0 0 0 0 1 1 1}
+set changes [measure::line_changes $time [list $line1 $line2] {0 5e-12} 0.5]
+check line_changes_mean {[lindex $changes 0] eq "" && [near [lindex $changes 1] 2.5e-12 1e-15]}
+
+# READING
+
+set table [measure::read_table [cases wave_good.txt]]
+check read_columns {[dict keys $table] eq {time ctle ck4} && [llength [measure::column $table ck4]] == 3}
+fails read_missing_file {measure::read_table [cases no_such_file.txt]}
+fails read_garbled_number {measure::read_table [cases wave_garbled.txt]}
+fails read_short_row {measure::read_table [cases wave_short_row.txt]}
+fails read_no_header {measure::read_table [cases wave_no_header.txt]}
+fails read_missing_column {measure::column $table pad}
+
+exit [expr {$failures > 0}]

@@ -1,0 +1,49 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] .. bench lib oppoint.tcl]
+
+set failures 0
+set cases [file join [file dirname [file normalize [info script]]] cases]
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc fails {name script} {
+    if {[catch {uplevel 1 $script}]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc near {a b} {
+    return [expr {abs($a - $b) < 1e-9}]
+}
+
+# x1: vce 0.8 V, forward vbc 0.2 V; x2: vce 1.9 V, vbc -1.0 V; xm1 spans 1.0 V; the
+# sg13_hv device at 2.5 V is not an sg13_lv device
+set nodes [oppoint::read_nodes [file join $cases op_nodes.txt]]
+set devices [oppoint::read_devices [file join $cases op_listing.txt]]
+lassign [oppoint::headroom $nodes $devices] vce vbc lv
+check device_count {[llength [lindex $devices 0]] == 2 && [llength [lindex $devices 1]] == 1}
+check vce_worst {[near [lindex $vce 0] 1.9] && [lindex $vce 1] eq "q.x2.xq1.qnpn13g2"}
+check vbc_forward_sign {[near [lindex $vbc 0] 0.2] && [lindex $vbc 1] eq "q.x1.xq1.qnpn13g2"}
+check lv_pairs {[near [lindex $lv 0] 1.0]}
+
+# the same devices in the other order give the same worst
+set swapped [list [lreverse [lindex $devices 0]] [lindex $devices 1]]
+lassign [oppoint::headroom $nodes $swapped] vce2 vbc2
+check vce_order {[near [lindex $vce2 0] 1.9] && [near [lindex $vbc2 0] 0.2]}
+
+fails nodes_missing_file {oppoint::read_nodes [file join $cases no_such_nodes.txt]}
+fails nodes_garbled {oppoint::read_nodes [file join $cases op_nodes_garbled.txt]}
+fails node_missing {oppoint::headroom [oppoint::read_nodes [file join $cases op_nodes_missing.txt]] $devices}
+fails listing_without_npn {oppoint::read_devices [file join $cases op_listing_no_npn.txt]}
+
+exit [expr {$failures > 0}]

@@ -1,0 +1,62 @@
+# Blocks and their ports
+
+Every leaf cell is an xschem schematic `cells/NAME.sch` with its symbol `cells/NAME.sym`.
+The symbol fixes the port order, which the SPICE levels in `spice/` and the benches use.
+The levels above the leaves (slicer, demux2, div2, rx_slice) are hand-written SPICE.
+
+## Supplies and shared lines
+
+| Net | Level | Meaning |
+|---|---|---|
+| vcc | 2.5 V ±5% | HBT supply, `{vdd}` in decks |
+| vdd | 1.2 V ±5% | CMOS supply, `{vdd_cmos}` in decks |
+| gnd | 0 | |
+| vtail | about 0.56 V | gate line of every tail; one unit tail is `sg13_lv_nmos w=4u l=0.5u ng=1` at 100 µA with at least 0.3 V across it, and a tail of N units is that device with `m=N` |
+| ctap | vcc − 0.6 V | centre-tap reference for rx_term and clk_rx |
+| idac0..2 | 40 µA | reference current that bias sources into each thr_dac |
+
+## Signal levels
+
+We use two CML levels. A data-level (DL) pair hangs from rppd loads to vcc, so its high
+side sits at vcc and each side swings 250 to 350 mV. A clock-level (CL) pair is a DL pair
+moved down by one emitter follower (about 0.85 V at 100 °C and 0.94 V at 0 °C). Data pairs
+take DL at their bases and clock pairs take CL, which keeps every clock pair out of
+saturation at 2.375 V and 0 °C with at least 0.3 V left for the tail.
+
+Static controls are 1.2 V CMOS. Controls that switch devices at pad or emitter potential
+pass through lvl_up and arrive as 2.5 V levels (suffix `_hv`).
+
+## Leaf cells
+
+| Cell | Ports, in order | Parameters | Notes |
+|---|---|---|---|
+| rx_term | rxp rxn ctap trim_hv trim_hvb vcc gnd | | 2 × 44 Ω rsil to a cmim-decoupled centre tap driven from ctap; the trim switch shorts rxp to rxn while trim_hv is high (trim_hvb is its complement) |
+| ctle | inp inn outp outn code1_hv code0_hv vtail vcc gnd | | input common mode is ctap; outputs DL at vcc − 0.4 V |
+| thr_adder | inp inn refp refn outp outn vtail vcc gnd | | output crosses zero where inp − inn = refp − refn; outputs at vcc − 0.2 V |
+| thr_dac | d0 d1 d2 d3 d4 d5 d6 d7 refp refn idac vcc vdd gnd | | refp − refn = (code − 127.5) · 2.40 mV, d0 is the LSB |
+| slicer_ff | dp dn ckp ckn qp qn vtail vcc gnd | | ckp/ckn are DL from clk_rx; decides on the rising edge of ckp − ckn; output DL |
+| cml_latch | dp dn ckp ckn qp qn qfp qfn vtail vcc gnd | nt, nef | transparent while ckp > ckn; d and q DL, ck and qf CL; tail nt × 100 µA, each follower nef × 100 µA |
+| clk_rx | ckp ckn ctap ckdp ckdn cklp ckln vtail vcc gnd | | ckd DL and ckl CL, both in phase with the pad clock |
+| cml2cmos | inp inn out vtail vcc vdd gnd | | out is vdd while inp > inn |
+| ck4_drv | inp inn ck4 vtail vcc vdd gnd | | DL in, ck4 is vdd while inp > inn |
+| bias | vtail ctap idac0 idac1 idac2 vcc vdd gnd | | bandgap with start-up |
+| lvl_up | in out outb vcc vdd gnd | | in at 1.2 V, out and outb at 0 or vcc |
+
+## SPICE levels
+
+| Cell | Ports, in order | Contents |
+|---|---|---|
+| slicer | inp inn ckp ckn qp qn d0 .. d7 idac vtail vcc vdd gnd | thr_dac, thr_adder, slicer_ff |
+| demux2 | dp dn ckp ckn ap an bp bn vtail vcc gnd | five cml_latch; a is the master-slave-master output and carries the earlier symbol of each pair, b the master-slave output |
+| div2 | ckp ckn qp qn qfp qfn vtail vcc gnd | two cml_latch in a loop with inversion, no reset |
+| rx_slice | rxp rxn ckp ckn out0 .. out11 ck4 dac0_0 .. dac0_7 dac1_0 .. dac1_7 dac2_0 .. dac2_7 ctle_code0 ctle_code1 trim_short vcc vdd gnd | the slice |
+
+## Clocking
+
+The slicer outputs change just after each rising 16 GHz edge. The first div2 is clocked by
+the inverted CL clock of clk_rx, so its 8 GHz edges fall in the middle of the slicer's
+output bits, and the second div2 is clocked by the inverted 8 GHz clock for the same
+reason. The level-two outputs of slicer s drive out[4s] to out[4s+3] in time order:
+L2 of A master-slave-master, L2 of B master-slave-master, L2 of A master-slave and L2 of B
+master-slave. ck4 comes from the second div2 through ck4_drv, so that the lines change
+after its rising edge and the deserialiser samples them on its falling edge.
