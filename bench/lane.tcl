@@ -41,14 +41,13 @@ if {$standin} {
 }
 if {$standin} {
     set levels [list [file join $root bench standin levels.sp] [file join $root spice rx_slice.sp]]
-    set channel [file join $root bench standin channel.sp]
 } else {
     set levels {}
     foreach name {slicer demux2 div2 rx_slice} {
         lappend levels [file join $root spice $name.sp]
     }
-    set channel [file join $root bench parts channel.sp]
 }
+set channel [file join $root bench parts channel.sp]
 foreach f [list $header $netlist $channel {*}$levels] {
     if {![file exists $f]} {
         puts stderr "lane: no file $f"

@@ -13,6 +13,7 @@ if {$python eq ""} {
     puts stderr "usage: run.tcl PYTHON \[CONFIG ...\]"
     exit 2
 }
+set env(PYTHON) [file normalize $python]
 
 # LISTED MISSES
 set misses [dict create]
