@@ -27,9 +27,25 @@ if {[info exists ::env(HOME)]} {
 }
 
 # WRAPPER
+# Each pin of the symbol gets a port of its own direction, because xschem stops on an
+# input left undriven.
+set fd [open $sym]
+set pins [regexp -all -inline {B 5 (\S+) (\S+) (\S+) (\S+) \{name=(\S+) dir=(\w+)} [read $fd]]
+close $fd
+if {[llength $pins] == 0} {
+    puts stderr "netlist.tcl: $sym has no pins"
+    exit 1
+}
 set fd [open [file join $work wrap.sch] w]
 puts $fd "v {xschem version=3.4.5 file_version=1.2}\nG {}\nK {}\nV {}\nS {}\nE {}"
 puts $fd "C {$sym} 0 0 0 0 {name=x1}"
+set n 0
+foreach {all x1 y1 x2 y2 name dir} $pins {
+    set port [dict get {in ipin out opin inout iopin} $dir]
+    set x [expr {($x1 + $x2) / 2.0}]
+    set y [expr {($y1 + $y2) / 2.0}]
+    puts $fd "C {devices/$port.sym} $x $y 0 0 {name=p[incr n] lab=$name}"
+}
 close $fd
 
 if {[catch {exec xschem --rcfile $rcfile -n -s -q -x --tcl {set undo_type memory} \
