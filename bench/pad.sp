@@ -1,0 +1,69 @@
+Islenta pad: differential return loss at the top CTLE code
+
+* SUPPLIES AND BIAS
+Vcc vcc 0 {vdd}
+Vdd vdd 0 {vdd_cmos}
+Xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
+
+* STATIC CONTROLS
+* top code, trim switch open
+Vcode1 code1_in 0 {vdd_cmos}
+Vcode0 code0_in 0 {vdd_cmos}
+Vtrim trim_in 0 0
+Xlvl1 code1_in code1 code1b vcc vdd 0 lvl_up
+Xlvl0 code0_in code0 code0b vcc vdd 0 lvl_up
+Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
+
+* SOURCE, 50 OHM A SIDE THROUGH BOARD CAPACITORS
+Vsp sp 0 dc 0 ac 0.5
+Vsn sn 0 dc 0 ac -0.5
+Rsp sp bp 50
+Rsn sn bn 50
+Cbp bp pp 100n
+Cbn bn pn 100n
+Vip pp rxp 0
+Vin pn rxn 0
+
+* PADS
+Cpadp rxp 0 150f
+Cpadn rxn 0 150f
+
+* FRONT END
+Xterm rxp rxn ctap trim trimb vcc 0 rx_term
+Vctp rxp ctp 0
+Vctn rxn ctn 0
+Xctle ctp ctn outp outn code1 code0 vtail vcc 0 ctle
+
+* LOAD
+* The three slicer inputs, each a thr_adder with its thr_dac at code 128. Each adder output
+* carries 10 fF in place of slicer_ff.
+Vhi hi 0 {vdd_cmos}
+Vlo lo 0 0
+Xdac0 lo lo lo lo lo lo lo hi ref0p ref0n idac0 vcc vdd 0 thr_dac
+Xdac1 lo lo lo lo lo lo lo hi ref1p ref1n idac1 vcc vdd 0 thr_dac
+Xdac2 lo lo lo lo lo lo lo hi ref2p ref2n idac2 vcc vdd 0 thr_dac
+Xadd0 outp outn ref0p ref0n sum0p sum0n vtail vcc 0 thr_adder
+Xadd1 outp outn ref1p ref1n sum1p sum1n vtail vcc 0 thr_adder
+Xadd2 outp outn ref2p ref2n sum2p sum2n vtail vcc 0 thr_adder
+Csum0p sum0p 0 10f
+Csum0n sum0n 0 10f
+Csum1p sum1p 0 10f
+Csum1n sum1n 0 10f
+Csum2p sum2p 0 10f
+Csum2n sum2n 0 10f
+
+.control
+ac dec 50 10e6 8e9
+let zd = (v(rxp) - v(rxn)) / i(vip)
+let s11 = (zd - 100) / (zd + 100)
+let rl = db(s11)
+let worst = vecmax(rl)
+echo "return_loss_db = $&worst"
+
+* CTLE input capacitance a side at 8 GHz
+ac lin 1 8e9 8e9
+let ctle_input_ff = 1e15 * imag(2 * i(vctp) / (v(rxp) - v(rxn))) / (2 * pi * 8e9)
+echo "ctle_input_ff = $&ctle_input_ff"
+.endc
+
+.end
