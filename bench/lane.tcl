@@ -1,14 +1,10 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh bench/lane.tcl [--standin]
-#
-# Runs under signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST.
-# --standin brings the bench up on the behavioural cells of bench/standin instead,
-# outside signoff.
-
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 source [file join $here lib measure.tcl]
 source [file join $here lib parts.tcl]
+source [file join $here lib spice.tcl]
+source [file join $here lib levels.tcl]
 
 set ui $parts::ui
 set period 127                  ;# PRBS7 symbols
@@ -19,7 +15,10 @@ set lane_symbols 340
 set capture_skip 48             ;# symbols before the first compared ck4 cycle
 set step 1e-12                  ;# linearised waveform step
 set max_delay 1.6e-9            ;# search range from the transmitter to the slicer input
+set ctle_code 1                 ;# flattest pulse through the bench channel at typical
+set calibration_codes {64 128 192}
 
+# Outside signoff, --standin brings the bench up on the behavioural cells of bench/standin.
 set standin [expr {[lsearch $argv --standin] >= 0}]
 if {$standin} {
     set workdir [file join $root build standin]
@@ -55,58 +54,30 @@ foreach f [list $header $netlist $channel {*}$levels] {
     }
 }
 
-# NGSPICE
+# DECKS
 
-proc write_file {name text} {
-    set fd [open $name w]
-    puts -nonewline $fd $text
-    close $fd
-}
+set cells [spice::read_file $netlist]
+set subckts [levels::parse [join [lmap f $levels {spice::read_file $f}] \n]]
 
-proc spiceinit {dir} {
-    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
-    set text "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
-    foreach f {mosvar psp103 psp103_nqs r3_cmc} {
-        append text "osdi $osdi/$f.osdi\n"
-    }
-    write_file [file join $dir .spiceinit] $text
-}
-
-# A run fails on any ngspice error, a non-zero exit or a missing output table.
-proc run {name deck table} {
-    global workdir
-    set path [file join $workdir $name.sp]
-    write_file $path $deck
-    set log [file join $workdir $name.log]
-    set status [catch {exec ngspice -b $path >& $log} message]
-    set fd [open $log]
-    set text [read $fd]
-    close $fd
-    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix}} {
-        if {[regexp -line "^.*$pattern.*$" $text line]} {
-            puts stderr "lane: $name: $line"
-            exit 1
-        }
-    }
-    if {$status} {
-        puts stderr "lane: $name: ngspice failed: $message"
-        exit 1
-    }
-    set path [file join $workdir $table]
-    if {![file exists $path]} {
-        puts stderr "lane: $name wrote no $table"
-        exit 1
-    }
-    return $path
-}
-
-proc includes {} {
-    global header netlist levels channel
+proc circuit {} {
+    global levels channel
     set text ""
-    foreach f [list $header $netlist {*}$levels $channel] {
+    foreach f [list {*}$levels $channel] {
         append text ".include $f\n"
     }
     return $text
+}
+
+# Initial conditions on every latch output: the CML latches and the slicer flip-flop,
+# whose master outputs mp and mn are inside the cell.
+proc latch_states {} {
+    global subckts standin
+    set names [dict create]
+    foreach port [lindex [dict get $subckts rx_slice] 0] {
+        dict set names $port $port
+    }
+    set inner [expr {$standin ? {} : {mp {{vdd}} mn {{vdd-0.3}}}}]
+    return [spice::latch_states $subckts rx_slice xdut $names [list cml_latch {4 5} {} slicer_ff {4 5} $inner]]
 }
 
 # Static 1.2 V controls from the register block, behind 1 kohm.
@@ -143,12 +114,6 @@ proc slice_instance {} {
     return "xdut rxp rxn ckp ckn $lines ck4 $dac ctle_code0 ctle_code1 trim_short vcc vdd gnd rx_slice\n"
 }
 
-# The dividers have no reset, and ngspice's operating point can rest at a latch's
-# balance, so one latch of each divider starts from a set state.
-proc divider_start {} {
-    return ".ic v(xdut.c8p)={vdd} v(xdut.c8n)={vdd-0.3} v(xdut.c4p)={vdd} v(xdut.c4n)={vdd-0.3}\n"
-}
-
 set probes {
     pad     {v(rxp) - v(rxn)}
     ctle    {v(xdut.eqp) - v(xdut.eqn)}
@@ -160,83 +125,56 @@ set probes {
     a0      {v(xdut.a0p) - v(xdut.a0n)}
     b0      {v(xdut.b0p) - v(xdut.b0n)}
     c4      {v(xdut.c4fp) - v(xdut.c4fn)}
+    ref0    {v(xdut.xs0.refp) - v(xdut.xs0.refn)}
+    ref1    {v(xdut.xs1.refp) - v(xdut.xs1.refn)}
+    ref2    {v(xdut.xs2.refp) - v(xdut.xs2.refn)}
     icc     {-i(vvcc)}
     idd     {-i(vvdd)}
 }
 
 proc transient {name symbols boundaries codes clock_delay stop} {
-    global probes lines step
-    set deck "* islenta lane, $name\n"
-    append deck [includes]
-    append deck [slice_instance]
-    append deck "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 0\n"
-    append deck [controls $codes 3]
-    append deck [parts::link $symbols $boundaries rxp rxn]
-    append deck [parts::clock ckp ckn $clock_delay]
-    append deck [parts::deserialiser_loads $lines ck4]
-    append deck [divider_start]
-    append deck ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append deck "tran 0.5p $stop 0 1p\n"
+    global probes lines header cells ctle_code
+    set circuit [circuit]
+    append circuit [slice_instance]
+    append circuit "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 1m\n"
+    append circuit [controls $codes $ctle_code]
+    append circuit [parts::link $symbols $boundaries rxp rxn]
+    append circuit [parts::clock ckp ckn $clock_delay]
+    append circuit [parts::deserialiser_loads $lines ck4]
+    append circuit [latch_states]
+    set control ".control\nset wr_singlescale\nset wr_vecnames\n"
+    append control "tran 0.5p $stop 0 1p\n"
     set names {}
     foreach {probe expression} $probes {
-        append deck "let $probe = $expression\n"
+        append control "let $probe = $expression\n"
         lappend names $probe
     }
     foreach line [concat $lines ck4] {
-        append deck "let $line = v($line)\n"
+        append control "let $line = v($line)\n"
         lappend names $line
     }
-    append deck "linearize $names\nwrdata $name.txt $names\n.endc\n.end\n"
-    return [measure::read_table [run $name $deck $name.txt]]
+    append control "linearize $names\nwrdata $name.txt $names\n.endc\n.end\n"
+    spice::run $name "* islenta lane, $name\n.include $header\n$cells$circuit$control" [list $name.txt]
+    return [measure::read_table [file join $::workdir $name.txt]]
 }
 
 # DAC TRANSFER
 
-# Threshold at the slicer input for two codes, from the zero crossing of the summer's
-# output, gives each slicer's line V = offset + slope * code.
-proc dac_transfer {} {
-    set deck "* islenta lane, threshold transfer\n"
-    append deck [includes]
-    append deck "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 0\n"
-    append deck "xbias vtail ctap idac0 idac1 idac2 vcc vdd gnd bias\n"
-    append deck "vcm cm 0 {vdd-0.4}\nvin vin 0 0\n"
-    append deck "einp inp cm vin 0 0.5\neinn inn cm vin 0 -0.5\n"
-    append deck "vckp ckdp 0 {vdd-0.15}\nvckn ckdn 0 {vdd-0.15}\n"
-    foreach code {64 192} idac {idac0 idac1} {
-        set bits {}
-        for {set bit 0} {$bit < 8} {incr bit} {
-            lappend bits [expr {($code >> $bit) & 1 ? "vdd" : "gnd"}]
-        }
-        append deck "xs$code inp inn ckdp ckdn qp$code qn$code $bits $idac vtail vcc vdd gnd slicer\n"
-        append deck "rqp$code qp$code vcc 1meg\nrqn$code qn$code vcc 1meg\n"
+# The summer's output crosses zero where its input equals the DAC's voltage, so the
+# threshold of a code is V(refp, refn). Three codes in the calibration run give each
+# corner's line V = offset + slope * code.
+proc transfer {codes refs} {
+    lassign $codes low middle high
+    lassign $refs vlow vmiddle vhigh
+    set slope [expr {($vhigh - $vlow) / double($high - $low)}]
+    if {$slope <= 0} {
+        error "transfer: the threshold does not rise with the code"
     }
-    append deck "rspare idac2 0 15k\n"
-    append deck ".control\ndc vin -0.45 0.45 0.5m\n"
-    foreach code {64 192} {
-        append deck "let out$code = v(xs$code.sump) - v(xs$code.sumn)\n"
-        append deck "meas dc th$code when out$code=0\n"
+    set offset [expr {$vlow - $low * $slope}]
+    if {abs($offset + $middle * $slope - $vmiddle) > 2 * $slope} {
+        error "transfer: the middle code lies off the line through the outer ones"
     }
-    append deck "print th64 th192\n.endc\n.end\n"
-    global workdir
-    set path [file join $workdir transfer.sp]
-    write_file $path $deck
-    set log [file join $workdir transfer.log]
-    if {[catch {exec ngspice -b $path >& $log} message]} {
-        puts stderr "lane: transfer: ngspice failed: $message"
-        exit 1
-    }
-    set fd [open $log]
-    set text [read $fd]
-    close $fd
-    foreach code {64 192} {
-        if {![regexp -line "^th$code = (\\S+)" $text -> value] || ![string is double -strict $value]} {
-            puts stderr "lane: transfer: no threshold for code $code"
-            exit 1
-        }
-        set threshold($code) $value
-    }
-    set slope [expr {($threshold(192) - $threshold(64)) / 128.0}]
-    return [list [expr {$threshold(64) - 64 * $slope}] $slope]
+    return [list $offset $slope]
 }
 
 proc code_for {volts transfer} {
@@ -258,9 +196,7 @@ proc figure {name value {format %.4g}} {
 
 # CALIBRATION
 
-cd $workdir
-spiceinit $workdir
-set transfer [dac_transfer]
+spice::init $workdir
 
 # Alternating outer symbols whose period exceeds the unit interval by 1/64, so
 # their edges walk once through the slicer's aperture, then a PRBS section.
@@ -275,9 +211,13 @@ set sent [measure::pam4 [measure::prbs7 [expr {2 * $calibration_symbols}]]]
 lappend symbols {*}$sent
 lappend boundaries {*}[parts::boundaries $calibration_symbols $prbs_start]
 set stop [expr {$prbs_start + ($calibration_symbols + 8) * $ui}]
-set middle_code [code_for 0.0 $transfer]
-set table [transient calibration $symbols $boundaries [list $middle_code $middle_code $middle_code] 0 $stop]
+set table [transient calibration $symbols $boundaries $calibration_codes 0 $stop]
 set time [measure::column $table time]
+set refs {}
+foreach name {ref0 ref1 ref2} {
+    lappend refs [lindex [measure::column $table $name] end]
+}
+set transfer [transfer $calibration_codes $refs]
 
 # eye at the slicer input in the PRBS section, after 16 symbols of settling
 set ctle [measure::column $table ctle]

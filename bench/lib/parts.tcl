@@ -87,6 +87,9 @@ proc parts::clock {ckp ckn delay} {
     variable coupling
     set high [expr {$clock_swing / 2.0}]
     set half [expr {$edge / 2.0}]
+    if {$delay < $edge} {
+        set delay [expr {$delay + $ui}]
+    }
     set points [list 0 0 [expr {$delay}] 0]
     foreach {t v} [list $half $high [expr {$ui / 2 - $half}] $high [expr {$ui / 2 + $half}] -$high \
             [expr {$ui - $half}] -$high [expr {$ui + $half}] $high] {
@@ -105,6 +108,12 @@ proc parts::clock {ckp ckn delay} {
     append text "cckp ckbp $ckp $coupling\ncckn ckbn $ckn $coupling\n"
     append text "cckrxpadp $ckp 0 $pad\ncckrxpadn $ckn 0 $pad\n"
     return $text
+}
+
+# A differential current that holds the clock pads in one state for an operating point
+# that must not rest at a latch's balance.
+proc parts::clock_held {ckp ckn} {
+    return "iheld $ckn $ckp dc 3m\n"
 }
 
 # CAPTURE LOADS

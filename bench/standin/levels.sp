@@ -2,8 +2,8 @@
 
 .subckt slicer inp inn ckp ckn qp qn d0 d1 d2 d3 d4 d5 d6 d7 idac vtail vcc vdd gnd
 xdac d0 d1 d2 d3 d4 d5 d6 d7 refp refn idac vcc vdd gnd thr_dac
-xadd inp inn refp refn sump sumn vtail vcc gnd thr_adder
-xff sump sumn ckp ckn qp qn vtail vcc gnd slicer_ff
+xadd inp inn refp refn dp dn vtail vcc gnd thr_adder
+xff dp dn ckp ckn qp qn vtail vcc gnd slicer_ff
 .ends
 
 * a: master-slave-master, b: master-slave

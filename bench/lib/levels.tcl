@@ -1,0 +1,76 @@
+namespace eval levels {}
+
+# Subcircuits of hand-written SPICE: a dict from name to {ports instances}, where each
+# instance is {name nodes subckt}. Continuation lines are joined and comments dropped.
+proc levels::parse {text} {
+    set lines {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*\*} $line] || [string trim $line] eq ""} {
+            continue
+        }
+        if {[regexp {^\s*\+(.*)$} $line -> rest] && [llength $lines]} {
+            lset lines end "[lindex $lines end] $rest"
+        } else {
+            lappend lines $line
+        }
+    }
+    set subckts [dict create]
+    set current ""
+    foreach line $lines {
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[lindex $words 0] eq ".subckt"} {
+            set current [lindex $words 1]
+            set ports {}
+            foreach word [lrange $words 2 end] {
+                if {[string first = $word] < 0} {
+                    lappend ports $word
+                }
+            }
+            dict set subckts $current [list $ports {}]
+        } elseif {[lindex $words 0] eq ".ends"} {
+            set current ""
+        } elseif {$current ne "" && [string match x* [lindex $words 0]]} {
+            set nodes {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] < 0} {
+                    lappend nodes $word
+                }
+            }
+            set instance [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
+            lassign [dict get $subckts $current] ports instances
+            dict set subckts $current [list $ports [lappend instances $instance]]
+        }
+    }
+    return $subckts
+}
+
+# Every instance of cell below instance path of subckt top, as {path nets}: the path
+# of the instance and the full names of the nets on its ports. A net that is a port of
+# its parent takes the parent's name.
+proc levels::find {subckts top path cell {names {}}} {
+    set found {}
+    lassign [dict get $subckts [string tolower $top]] ports instances
+    foreach instance $instances {
+        lassign $instance name nodes child
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $names $node]} {
+                lappend nets [dict get $names $node]
+            } elseif {$node in {0 gnd}} {
+                lappend nets $node
+            } else {
+                lappend nets $path.$node
+            }
+        }
+        if {$child eq [string tolower $cell]} {
+            lappend found [list $path.$name $nets]
+        } elseif {[dict exists $subckts $child]} {
+            set inner [dict create]
+            foreach port [lindex [dict get $subckts $child] 0] net $nets {
+                dict set inner $port $net
+            }
+            lappend found {*}[find $subckts $child $path.$name $cell $inner]
+        }
+    }
+    return $found
+}

@@ -1,0 +1,78 @@
+namespace eval spice {
+    variable workdir .
+}
+
+proc spice::write_file {name text} {
+    set fd [open $name w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+proc spice::read_file {name} {
+    set fd [open $name]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# One thread and the kit's OSDI models for every run in the folder.
+proc spice::init {dir} {
+    variable workdir
+    set workdir $dir
+    set osdi [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi]
+    set text "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
+    foreach f {mosvar psp103 psp103_nqs r3_cmc} {
+        append text "osdi $osdi/$f.osdi\n"
+    }
+    write_file [file join $dir .spiceinit] $text
+}
+
+# Runs a deck in the work folder. Any ngspice error, a non-zero exit or a missing
+# output file is an error.
+proc spice::run {name deck {outputs {}}} {
+    variable workdir
+    set path [file join $workdir $name.sp]
+    write_file $path $deck
+    set log [file join $workdir $name.log]
+    set here [pwd]
+    cd $workdir
+    set status [catch {exec ngspice -b $path >& $log} message]
+    cd $here
+    set text [read_file $log]
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix} {failed!}} {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            error "$name: $line"
+        }
+    }
+    if {$status} {
+        error "$name: ngspice failed: $message"
+    }
+    foreach output $outputs {
+        if {![file exists [file join $workdir $output]]} {
+            error "$name wrote no $output"
+        }
+    }
+    return $text
+}
+
+# The operating point of the slice does not converge while its latches may rest at
+# balance. Every latch output gets an initial condition, which the transient's operating
+# point holds and then releases at the first step.
+proc spice::latch_states {subckts top path names latches} {
+    set text ""
+    foreach {cell outputs inner} $latches {
+        foreach item [levels::find $subckts $top $path $cell $names] {
+            lassign $item instance nets
+            lassign $outputs high low
+            append text ".ic v([lindex $nets $high])={vdd} v([lindex $nets $low])={vdd-0.3}"
+            foreach {node value} $inner {
+                append text " v($instance.$node)=$value"
+            }
+            append text "\n"
+        }
+    }
+    if {$text eq ""} {
+        error "no latch found under $path"
+    }
+    return $text
+}
