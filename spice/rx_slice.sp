@@ -29,24 +29,23 @@ xs2 eqp eqn ckdp ckdn s2p s2n dac2_0 dac2_1 dac2_2 dac2_3 dac2_4 dac2_5 dac2_6 d
 * The first divider runs on the falling 16 GHz edge and the second on the falling
 * 8 GHz edge, so each level samples its data mid-bit.
 xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc gnd clk_rx
-xdiv8 ckln cklp c8p c8n c8fp c8fn vtail vcc gnd div2_first
-xdiv4 c8fn c8fp c4p c4n c4fp c4fn vtail vcc gnd div2_second
+xdiv8 ckln cklp c8p c8n c8fp c8fn vtail vcc gnd div2 nt=25 nef=20 wire_q=0 wire_qf=250
+xdiv4 c8fn c8fp c4p c4n c4fp c4fn vtail vcc gnd div2 nt=15 nef=20 wire_q=60 wire_qf=300
 
 * LEVEL ONE
-xl1_0 s0p s0n c8fp c8fn a0p a0n b0p b0n vtail vcc gnd demux2_first
-xl1_1 s1p s1n c8fp c8fn a1p a1n b1p b1n vtail vcc gnd demux2_first
-xl1_2 s2p s2n c8fp c8fn a2p a2n b2p b2n vtail vcc gnd demux2_first
+xl1_0 s0p s0n c8fp c8fn a0p a0n b0p b0n vtail vcc gnd demux2 nt=12
+xl1_1 s1p s1n c8fp c8fn a1p a1n b1p b1n vtail vcc gnd demux2 nt=12
+xl1_2 s2p s2n c8fp c8fn a2p a2n b2p b2n vtail vcc gnd demux2 nt=12
 
 * LEVEL TWO
-xl2a_0 a0p a0n c4fp c4fn aa0p aa0n ab0p ab0n vtail vcc gnd demux2_second
-xl2b_0 b0p b0n c4fp c4fn ba0p ba0n bb0p bb0n vtail vcc gnd demux2_second
-xl2a_1 a1p a1n c4fp c4fn aa1p aa1n ab1p ab1n vtail vcc gnd demux2_second
-xl2b_1 b1p b1n c4fp c4fn ba1p ba1n bb1p bb1n vtail vcc gnd demux2_second
-xl2a_2 a2p a2n c4fp c4fn aa2p aa2n ab2p ab2n vtail vcc gnd demux2_second
-xl2b_2 b2p b2n c4fp c4fn ba2p ba2n bb2p bb2n vtail vcc gnd demux2_second
+xl2a_0 a0p a0n c4fp c4fn aa0p aa0n ab0p ab0n vtail vcc gnd demux2 nt=6
+xl2b_0 b0p b0n c4fp c4fn ba0p ba0n bb0p bb0n vtail vcc gnd demux2 nt=6
+xl2a_1 a1p a1n c4fp c4fn aa1p aa1n ab1p ab1n vtail vcc gnd demux2 nt=6
+xl2b_1 b1p b1n c4fp c4fn ba1p ba1n bb1p bb1n vtail vcc gnd demux2 nt=6
+xl2a_2 a2p a2n c4fp c4fn aa2p aa2n ab2p ab2n vtail vcc gnd demux2 nt=6
+xl2b_2 b2p b2n c4fp c4fn ba2p ba2n bb2p bb2n vtail vcc gnd demux2 nt=6
 
 * OUTPUT LINES
-* The level-two outputs change as c4 falls, so ck4 rises then.
 * In time order: L2 of A master-slave-master, L2 of B master-slave-master, then the
 * two master-slave outputs.
 xo0 aa0p aa0n out0 vtail vcc vdd gnd cml2cmos
@@ -61,6 +60,9 @@ xo8 aa2p aa2n out8 vtail vcc vdd gnd cml2cmos
 xo9 ba2p ba2n out9 vtail vcc vdd gnd cml2cmos
 xo10 ab2p ab2n out10 vtail vcc vdd gnd cml2cmos
 xo11 bb2p bb2n out11 vtail vcc vdd gnd cml2cmos
-xck4 c4n c4p ck4 vtail vcc vdd gnd ck4_drv
+* The level-two outputs change as c4f rises. The divider's q output leads c4f by a
+* quarter period, which covers the longer delay of ck4_drv, so ck4 rises just after
+* the lines change.
+xck4 c4p c4n ck4 vtail vcc vdd gnd ck4_drv
 
 .ends rx_slice
