@@ -1,118 +1,26 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
-set root [file dirname $here]
 source [file join $here lib measure.tcl]
 source [file join $here lib parts.tcl]
 source [file join $here lib spice.tcl]
 source [file join $here lib levels.tcl]
+source [file join $here lib slice.tcl]
 
 set ui $parts::ui
 set period 127                  ;# PRBS7 symbols
 set idle 0.5e-9                 ;# operating point settles before the first symbol
-set vernier_symbols 64
-set calibration_symbols 140
-set lane_symbols 340
-set capture_skip 48             ;# symbols before the first compared ck4 cycle
-set step 1e-12                  ;# linearised waveform step
+set vernier_symbols 40
+set calibration_symbols 120
+set lane_symbols 316
+set capture_skip 40             ;# symbols before the first compared ck4 cycle
 set max_delay 1.6e-9            ;# search range from the transmitter to the slicer input
 set ctle_code 1                 ;# flattest pulse through the bench channel at typical
 set calibration_codes {64 128 192}
 
-# Outside signoff, --standin brings the bench up on the behavioural cells of bench/standin.
-set standin [expr {[lsearch $argv --standin] >= 0}]
-if {$standin} {
-    set workdir [file join $root build standin]
-    file mkdir $workdir
-    set header [file join $root build spice typical.sp]
-    set netlist [file join $root bench standin cells.sp]
-    set corner typical
-} else {
-    foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST} {
-        if {![info exists env($name)]} {
-            puts stderr "lane: $name is not set; run under signoff or with --standin"
-            exit 2
-        }
-    }
-    set workdir $env(SIGNOFF_DIR)
-    set header $env(SIGNOFF_HEADER)
-    set netlist $env(SIGNOFF_NETLIST)
-    set corner $env(SIGNOFF_CORNER)
-}
-if {$standin} {
-    set levels [list [file join $root bench standin levels.sp] [file join $root spice rx_slice.sp]]
-} else {
-    set levels {}
-    foreach name {slicer demux2 div2 rx_slice} {
-        lappend levels [file join $root spice $name.sp]
-    }
-}
-set channel [file join $root bench parts channel.sp]
-foreach f [list $header $netlist $channel {*}$levels] {
-    if {![file exists $f]} {
-        puts stderr "lane: no file $f"
-        exit 1
-    }
-}
-
-# DECKS
-
-set cells [spice::read_file $netlist]
-set subckts [levels::parse [join [lmap f $levels {spice::read_file $f}] \n]]
-
-proc circuit {} {
-    global levels channel
-    set text ""
-    foreach f [list {*}$levels $channel] {
-        append text ".include $f\n"
-    }
-    return $text
-}
-
-# Initial conditions on every latch output: the CML latches and the slicer flip-flop,
-# whose master outputs mp and mn are inside the cell.
-proc latch_states {} {
-    global subckts standin
-    set names [dict create]
-    foreach port [lindex [dict get $subckts rx_slice] 0] {
-        dict set names $port $port
-    }
-    set inner [expr {$standin ? {} : {mp {{vdd}} mn {{vdd-0.3}}}}]
-    return [spice::latch_states $subckts rx_slice xdut $names [list cml_latch {4 5} {} slicer_ff {4 5} $inner]]
-}
-
-# Static 1.2 V controls from the register block, behind 1 kohm.
-proc controls {codes ctle_code} {
-    set text "* static controls\n"
-    foreach slicer {0 1 2} code $codes {
-        for {set bit 0} {$bit < 8} {incr bit} {
-            set level [expr {($code >> $bit) & 1 ? "{vdd_cmos}" : 0}]
-            append text "vdac${slicer}_$bit dacs${slicer}_$bit 0 $level\n"
-            append text "rdac${slicer}_$bit dacs${slicer}_$bit dac${slicer}_$bit 1k\n"
-        }
-    }
-    foreach bit {0 1} {
-        set level [expr {($ctle_code >> $bit) & 1 ? "{vdd_cmos}" : 0}]
-        append text "vcode$bit codes$bit 0 $level\nrcode$bit codes$bit ctle_code$bit 1k\n"
-    }
-    append text "vtrim trims 0 0\nrtrim trims trim_short 1k\n"
-    return $text
-}
-
-set lines {}
-for {set i 0} {$i < 12} {incr i} {
-    lappend lines out$i
-}
-
-proc slice_instance {} {
-    global lines
-    set dac {}
-    foreach slicer {0 1 2} {
-        for {set bit 0} {$bit < 8} {incr bit} {
-            lappend dac dac${slicer}_$bit
-        }
-    }
-    return "xdut rxp rxn ckp ckn $lines ck4 $dac ctle_code0 ctle_code1 trim_short vcc vdd gnd rx_slice\n"
-}
+set workdir [slice::setup lane [expr {[lsearch $argv --standin] >= 0}]]
+set lines [slice::lines]
+set vcc $slice::vcc
+set vdd_cmos $slice::vdd
 
 set probes {
     pad     {v(rxp) - v(rxn)}
@@ -133,17 +41,16 @@ set probes {
 }
 
 proc transient {name symbols boundaries codes clock_delay stop} {
-    global probes lines header cells ctle_code
-    set circuit [circuit]
-    append circuit [slice_instance]
-    append circuit "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 1m\n"
-    append circuit [controls $codes $ctle_code]
+    global probes lines ctle_code
+    set circuit [slice::instance]
+    append circuit [slice::supplies]
+    append circuit [slice::controls $codes $ctle_code]
     append circuit [parts::link $symbols $boundaries rxp rxn]
     append circuit [parts::clock ckp ckn $clock_delay]
     append circuit [parts::deserialiser_loads $lines ck4]
-    append circuit [latch_states]
+    append circuit [slice::latch_states]
     set control ".control\nset wr_singlescale\nset wr_vecnames\n"
-    append control "tran 0.5p $stop 0 1p\n"
+    append control "tran 1p $stop 0 2p\n"
     set names {}
     foreach {probe expression} $probes {
         append control "let $probe = $expression\n"
@@ -154,7 +61,7 @@ proc transient {name symbols boundaries codes clock_delay stop} {
         lappend names $line
     }
     append control "linearize $names\nwrdata $name.txt $names\n.endc\n.end\n"
-    spice::run $name "* islenta lane, $name\n.include $header\n$cells$circuit$control" [list $name.txt]
+    spice::run $name [slice::deck "islenta lane, $name" $circuit $control] [list $name.txt]
     return [measure::read_table [file join $::workdir $name.txt]]
 }
 
@@ -196,9 +103,8 @@ proc figure {name value {format %.4g}} {
 
 # CALIBRATION
 
-spice::init $workdir
 
-# Alternating outer symbols whose period exceeds the unit interval by 1/64, so
+# Alternating outer symbols whose period exceeds the unit interval by 1/40, so
 # their edges walk once through the slicer's aperture, then a PRBS section.
 set vernier_period [expr {$ui * (1 + 1.0 / $vernier_symbols)}]
 set symbols {}
@@ -268,7 +174,6 @@ set table [transient lane $sent $boundaries $codes $shift $stop]
 set time [measure::column $table time]
 
 # capture, decode, align
-set vdd_cmos [expr {$standin ? 1.2 : $env(SIGNOFF_VDD_CMOS)}]
 set lane_lines {}
 foreach line $lines {
     lappend lane_lines [measure::column $table $line]
@@ -377,11 +282,10 @@ figure ck4_edge_min_pct [expr {100 * $low}]
 figure ck4_edge_max_pct [expr {100 * $high}]
 
 # energy over the compared window, both supplies
-set vcc_volts [expr {$standin ? 2.5 : $env(SIGNOFF_VDD)}]
 set power {}
 foreach t $time icc [measure::column $table icc] idd [measure::column $table idd] {
     if {$t > $first && $t < $last} {
-        lappend power [expr {$vcc_volts * $icc + $vdd_cmos * $idd}]
+        lappend power [expr {$vcc * $icc + $vdd_cmos * $idd}]
     }
 }
 figure energy_pj_per_bit [expr {1e12 * [measure::mean $power] / (2.0 / $ui)}]

@@ -1,10 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh tests/run.tcl PYTHON [CONFIG ...]
-#
-# Runs the project's own tests, then `signoff run` on each configuration given. A
-# test script prints one line per case, PASS NAME or FAIL NAME. A failing case
-# listed in tests/misses is reported as a listed miss and does not fail the run.
-
 set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 set python [lindex $argv 0]
@@ -16,6 +10,7 @@ if {$python eq ""} {
 set env(PYTHON) [file normalize $python]
 
 # LISTED MISSES
+# A failing case listed in tests/misses is printed as a listed miss and fails nothing.
 set misses [dict create]
 if {[file exists tests/misses]} {
     set fd [open tests/misses]

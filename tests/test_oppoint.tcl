@@ -28,7 +28,7 @@ proc near {a b} {
 
 # x1: vce 0.8 V, forward vbc 0.2 V; x2: vce 1.9 V, vbc -1.0 V; xm1 spans 1.0 V; the
 # sg13_hv device at 2.5 V is not an sg13_lv device
-set nodes [oppoint::read_nodes [file join $cases op_nodes.txt]]
+set nodes [dict create 0 0.0 b1 2.2 c1 2.0 e1 1.2 b2 1.5 c2 2.5 e2 0.6 d1 1.0 g1 0.7 d2 2.5 g2 2.5]
 set devices [oppoint::read_devices [file join $cases op_listing.txt]]
 lassign [oppoint::headroom $nodes $devices] vce vbc lv
 check device_count {[llength [lindex $devices 0]] == 2 && [llength [lindex $devices 1]] == 1}
@@ -41,9 +41,16 @@ set swapped [list [lreverse [lindex $devices 0]] [lindex $devices 1]]
 lassign [oppoint::headroom $nodes $swapped] vce2 vbc2
 check vce_order {[near [lindex $vce2 0] 1.9] && [near [lindex $vbc2 0] 0.2]}
 
-fails nodes_missing_file {oppoint::read_nodes [file join $cases no_such_nodes.txt]}
-fails nodes_garbled {oppoint::read_nodes [file join $cases op_nodes_garbled.txt]}
-fails node_missing {oppoint::headroom [oppoint::read_nodes [file join $cases op_nodes_missing.txt]] $devices}
+fails node_missing {oppoint::headroom [dict remove $nodes e2] $devices}
 fails listing_without_npn {oppoint::read_devices [file join $cases op_listing_no_npn.txt]}
+
+# the raw file's last point, with branch currents left out
+set raw [oppoint::read_raw_last [file join $cases op_raw.txt]]
+check raw_last_point {[near [dict get $raw c1] 2.0] && [near [dict get $raw b1] 2.2]}
+check raw_voltages_only {![dict exists $raw vvcc#branch] && ![dict exists $raw time]}
+fails raw_missing_file {oppoint::read_raw_last [file join $cases no_such.raw]}
+fails raw_truncated {oppoint::read_raw_last [file join $cases op_raw_truncated.txt]}
+fails raw_not_raw {oppoint::read_raw_last [file join $cases op_listing.txt]}
+fails raw_garbled {oppoint::read_raw_last [file join $cases op_raw_garbled.txt]}
 
 exit [expr {$failures > 0}]

@@ -1,34 +1,5 @@
 namespace eval oppoint {}
 
-# Node voltages from ngspice's `print all` of an operating point.
-proc oppoint::read_nodes {file} {
-    if {![file exists $file]} {
-        error "oppoint: no file $file"
-    }
-    set fd [open $file]
-    set nodes [dict create 0 0.0]
-    set count 0
-    foreach line [split [read $fd] \n] {
-        if {[string trim $line] eq ""} {
-            continue
-        }
-        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value] || ![string is double -strict $value]} {
-            close $fd
-            error "oppoint: cannot read '$line' in $file"
-        }
-        if {[string match *#* $name]} {
-            continue
-        }
-        dict set nodes [string tolower $name] $value
-        incr count
-    }
-    close $fd
-    if {$count == 0} {
-        error "oppoint: $file holds no node voltages"
-    }
-    return $nodes
-}
-
 # Devices of ngspice's `listing expand`: each npn13G2 as {name c b e} and each sg13_lv
 # MOS as {name d g s b}.
 proc oppoint::read_devices {file} {
@@ -95,4 +66,50 @@ proc oppoint::headroom {nodes devices} {
         }
     }
     return [list $vce $vbc $across]
+}
+
+# Node voltages at the last point of an ngspice ASCII raw file.
+proc oppoint::read_raw_last {file} {
+    if {![file exists $file]} {
+        error "oppoint: no file $file"
+    }
+    set fd [open $file]
+    set lines [split [read $fd] \n]
+    close $fd
+    set count [lsearch -regexp $lines {^No\. Variables:}]
+    set start [lsearch -exact $lines Variables:]
+    set values [lsearch -exact $lines Values:]
+    if {$count < 0 || $start < 0 || $values < 0} {
+        error "oppoint: $file is not an ASCII raw file"
+    }
+    set variables [lindex [regexp -inline {\d+} [lindex $lines $count]] 0]
+    set names {}
+    foreach line [lrange $lines [expr {$start + 1}] [expr {$start + $variables}]] {
+        if {![regexp {^\s*\d+\s+(\S+)\s+(\S+)} $line -> name type]} {
+            error "oppoint: cannot read variable '$line' in $file"
+        }
+        lappend names [list [string tolower $name] $type]
+    }
+    set data {}
+    foreach line [lrange $lines [expr {$values + 1}] end] {
+        if {[string trim $line] ne ""} {
+            lappend data [lindex [regexp -all -inline {\S+} $line] end]
+        }
+    }
+    if {[llength $data] < $variables || [llength $data] % $variables} {
+        error "oppoint: $file holds [llength $data] values for $variables variables"
+    }
+    set last [lrange $data end-[expr {$variables - 1}] end]
+    set nodes [dict create 0 0.0]
+    foreach variable $names value $last {
+        lassign $variable name type
+        if {![string is double -strict $value]} {
+            error "oppoint: '$value' in $file is not a number"
+        }
+        if {$type eq "voltage" && ![string match *#* $name]} {
+            regexp {^v\((.*)\)$} $name -> name
+            dict set nodes $name $value
+        }
+    }
+    return $nodes
 }

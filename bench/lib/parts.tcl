@@ -110,10 +110,18 @@ proc parts::clock {ckp ckn delay} {
     return $text
 }
 
-# A differential current that holds the clock pads in one state for an operating point
-# that must not rest at a latch's balance.
-proc parts::clock_held {ckp ckn} {
-    return "iheld $ckn $ckp dc 3m\n"
+# The clock input stopped high: its source idle behind the board capacitors, and a
+# differential current that holds the pads 300 mV apart, so no latch rests at balance
+# and the dividers do not free-run.
+proc parts::clock_stopped {ckp ckn} {
+    variable pad
+    variable coupling
+    set text "* bench clock, stopped: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
+    append text "rckp ckbp 0 50\nrckn ckbn 0 50\niheld $ckn $ckp dc 3m\n"
+    append text "cckpadp ckbp 0 $pad\ncckpadn ckbn 0 $pad\n"
+    append text "cckp ckbp $ckp $coupling\ncckn ckbn $ckn $coupling\n"
+    append text "cckrxpadp $ckp 0 $pad\ncckrxpadn $ckn 0 $pad\n"
+    return $text
 }
 
 # CAPTURE LOADS

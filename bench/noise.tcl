@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+set here [file dirname [file normalize [info script]]]
+source [file join $here lib parts.tcl]
+source [file join $here lib spice.tcl]
+source [file join $here lib levels.tcl]
+source [file join $here lib slice.tcl]
+source [file join $here lib oppoint.tcl]
+
+# Noise at each summer's output, from 10 MHz to 32 GHz at the top CTLE code, referred to
+# the slicer input by the summer's gain at 100 MHz. The pads see a 50 ohm source per
+# side behind the board capacitors. Thresholds sit near the three sub-eye centres.
+set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
+set circuit [slice::instance]
+append circuit [slice::supplies]
+append circuit [slice::controls {44 128 212} 3]
+append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
+append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
+append circuit "cboardp boardp rxp 100n\ncboardn boardn rxn 100n\n"
+append circuit "cpadp rxp 0 150f\ncpadn rxn 0 150f\n"
+append circuit [parts::clock_stopped ckp ckn]
+append circuit [parts::deserialiser_loads [slice::lines] ck4]
+
+set nodesets [spice::settled noise_settle slice::deck "$circuit[slice::latch_states]" 400p]
+
+# Totals go through shell variables, because each analysis starts a plot of its own.
+set control ".control\nac dec 20 10meg 32g\n"
+foreach slicer {0 1 2} {
+    append control "let gain = mag((v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
+    append control "meas ac summer_gain$slicer find gain at=100meg\n"
+    append control "set gain$slicer = \"\$&summer_gain$slicer\"\n"
+}
+foreach slicer {0 1 2} {
+    append control "noise v(xdut.xs$slicer.dp, xdut.xs$slicer.dn) vinp dec 20 10meg 32g\n"
+    append control "print onoise_total\n"
+}
+append control ".endc\n.end\n"
+set log [spice::run noise [slice::deck "islenta noise" "$circuit$nodesets" $control]]
+
+set gains [regexp -all -inline -line {^summer_gain\d\s*=\s*(\S+)} $log]
+set totals [regexp -all -inline -line {^onoise_total\s*=\s*(\S+)} $log]
+if {[llength $gains] != 6 || [llength $totals] != 6} {
+    puts stderr "noise: expected three gains and three totals in the log"
+    exit 1
+}
+set worst 0.0
+foreach slicer {0 1 2} {
+    set gain [lindex $gains [expr {2 * $slicer + 1}]]
+    set total [lindex $totals [expr {2 * $slicer + 1}]]
+    set input [expr {1e3 * $total / $gain}]
+    puts "summer_gain$slicer = [format %.4f $gain]"
+    puts "output_mv_rms$slicer = [format %.4f [expr {1e3 * $total}]]"
+    puts "input_mv_rms$slicer = [format %.4f $input]"
+    set worst [expr {max($worst, $input)}]
+}
+puts "input_mv_rms = [format %.4f $worst]"

@@ -1,0 +1,25 @@
+# Operating point of the whole slice
+
+## Symptom
+
+The first lane deck on transistors stopped before its transient with "Transient op failed"
+after gmin and source stepping. Every block bench converged on its own, and a plain `op`
+of rx_slice with the clocks held failed at every corner we tried.
+
+## Cause
+
+The slice holds 41 latches (three slicer flip-flops with their internal masters, the
+demultiplexer and divider latches), each with a stable state on either side of balance.
+Newton's method starts them all at balance, where the loop gain of each latch is above
+one, and source stepping drags the self-heating nodes of the npn13G2 devices along with
+it. We did not find a stepping schedule that converges at every corner.
+
+## Fix
+
+- Every latch output gets an `.ic` that puts it in one of its states, written by the
+  bench from the SPICE levels (`slice::latch_states`), including the master outputs
+  inside slicer_ff.
+- The headroom bench runs 400 ps of transient from those states with the clock stopped
+  and reads the node voltages at its end. The noise bench runs the same transient and
+  uses its last node voltages as `.nodeset` values for the operating point of its ac and
+  noise analyses.
