@@ -10,9 +10,7 @@ source [file join $here lib oppoint.tcl]
 # lower, middle and upper DACs at codes 0, 128 and 255, and the CTLE at its top code.
 # The latches start from set states and settle for 400 ps before the voltages are read.
 set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
-set circuit [slice::instance]
-append circuit [slice::supplies]
-append circuit [slice::controls {0 128 255} 3]
+set circuit [slice::circuit {0 128 255} 3]
 append circuit [parts::link {} {} rxp rxn]
 append circuit [parts::clock_stopped ckp ckn]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]

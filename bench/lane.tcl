@@ -42,9 +42,7 @@ set probes {
 
 proc transient {name symbols boundaries codes clock_delay stop} {
     global probes lines ctle_code
-    set circuit [slice::instance]
-    append circuit [slice::supplies]
-    append circuit [slice::controls $codes $ctle_code]
+    set circuit [slice::circuit $codes $ctle_code]
     append circuit [parts::link $symbols $boundaries rxp rxn]
     append circuit [parts::clock ckp ckn $clock_delay]
     append circuit [parts::deserialiser_loads $lines ck4]

@@ -10,9 +10,7 @@ source [file join $here lib oppoint.tcl]
 # the slicer input by the summer's gain at 100 MHz. The pads see a 50 ohm source per
 # side behind the board capacitors. Thresholds sit near the three sub-eye centres.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
-set circuit [slice::instance]
-append circuit [slice::supplies]
-append circuit [slice::controls {44 128 212} 3]
+set circuit [slice::circuit {44 128 212} 3]
 append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
 append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
 append circuit "cboardp boardp rxp 100n\ncboardn boardn rxn 100n\n"

@@ -89,6 +89,11 @@ proc slice::instance {} {
     return "xdut rxp rxn ckp ckn [lines] ck4 $dac ctle_code0 ctle_code1 trim_short vcc vdd gnd rx_slice\n"
 }
 
+# The slice with its supplies and static controls.
+proc slice::circuit {codes ctle_code} {
+    return "[instance][supplies][controls $codes $ctle_code]"
+}
+
 proc slice::supplies {} {
     return "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 1m\n"
 }
