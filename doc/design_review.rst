@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and who
+worked concrete cases through it by hand. A second reading of the plan and the
+specification added three cases (13 to 15). Each finding below failed the plan as it then
+stood. The plan was changed where a fix is given, and no limit of the specification was
+eased. Where the part that carries a fix is not built yet, the row says so and the item
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 1
+     - With the CTLE collectors at 2.15 to 2.25 V on a 2.375 V supply, the +3 level
+       compresses by 5 to 36%, and thresholds trained on a linear model land about 13% of a
+       sub-eye off the transistor centre.
+     - serious
+     - Collectors at vcc − 0.4 V, and the outer level steers at most 40% of each tail at
+       every corner. The model is to take the CTLE's large-signal curve from a DC sweep.
+     - ``ctle`` bench prints ``compression_pct`` and ``steer_pct``; the lane prints each
+       transistor sub-eye centre against its applied threshold; rows ``sub_eye`` and
+       ``model_agreement`` (the model comes later).
+   * - 2
+     - At 2.375 V and 0 °C the larger VBE pushes the slicer clock-pair emitters down to
+       0.32 V and the tails saturate, and no corner of the plan was cold on a low supply.
+     - serious
+     - Fourth corner ``slow_cold``. Clock pairs at most 0.25 V forward base-collector, tails
+       keep 0.3 V. Clock pairs take clock-level (follower) inputs.
+     - ``headroom`` bench on the operating point of ``rx_slice`` at all four corners (rows
+       ``headroom_vce``, ``headroom_vbc``, ``headroom_lv``).
+   * - 3
+     - With the DAC current on the adder's tail the threshold carries 2 V_T atanh(x), and the
+       range and step rows cannot both close at the fast and slow corners.
+     - serious
+     - ``thr_adder`` is a replica summer whose reference pair sees the DAC's static voltage,
+       so the threshold is a resistor ratio times the bandgap. LSB 2.40 mV ±1.5%.
+     - ``dac`` bench at all corners (rows ``dac_range`` and ``dac_step``), which also prints
+       the LSB and the worst DNL.
+   * - 4
+     - A checker that re-locks during the middle slicer's scan predicts the dead stream of a
+       stuck MSB, so training passes at a quarter swing.
+     - serious
+     - The checker locks once during alignment and then free-runs; a span is the error-free
+       run that holds the expected code; the middle slicer is scanned last.
+     - Part not built yet: logic bench cases (middle code forced to 0 and 255, small swing,
+       re-lock during search).
+   * - 5
+     - In the five-latch cell the master-slave-master path carries the earlier symbol, so a
+       line order that assumed consecutive symbols never aligns on transistors.
+     - serious
+     - ``rx_slice`` drives out[4s] to out[4s+3] from L2(A) MSM, L2(B) MSM, L2(A) MS and
+       L2(B) MS.
+     - Lane alignment and rows ``prbs_typical`` and ``symbols``; the capture test
+       ``decode_line_order`` fails on swapped lines. The logic case with lines 1 and 2
+       swapped comes with the logic.
+   * - 6
+     - An adder limited to a 0.225 V load drop has a gain of 0.24 to 0.42, so the noise at the
+       slicer input is 1.1 to 2.1 mV rms against the 1 mV the model assumes.
+     - serious
+     - The replica summer needs no wide linear range, so its gain is at least 0.7 at zero
+       threshold and 0.4 at ±300 mV.
+     - ``noise`` bench at all corners, top CTLE code (row ``input_noise``).
+   * - 7
+     - With a fixed 1.8 V centre tap and 2.625 V at 0 °C, the CTLE sees 1.48 to 1.58 V
+       collector to emitter at rest and 1.75 to 1.8 V on the −3 symbol.
+     - serious
+     - The termination centre tap tracks vcc at vcc − 0.6 V.
+     - ``headroom`` bench (row ``headroom_vce``); ``ctle`` bench prints ``vce_peak_v`` on a
+       ±400 mV input.
+   * - 8
+     - At +40% rsil and 190 fF the return loss is −10.56 dB, and the CTLE input at the top
+       code takes it to −9.7 to −10.2 dB.
+     - minor
+     - 44 Ω nominal per side; pad node budget beyond the pad of 30 fF CTLE, 10 fF trim
+       switch, 10 fF rsil and 10 fF wire.
+     - ``pad`` bench at the top CTLE code, all corners (row ``return_loss``).
+   * - 9
+     - A shunt trim switch small enough for the pad budget removes only about 2.5 dB of
+       live data, so a 50% point exists anywhere between the inner levels.
+     - minor
+     - Trim needs an idle far end; the sequencer checks for near 0% and 100% ones four codes
+       either side and fails with "input not idle", or "trim at rail".
+     - Part not built yet: logic cases for trim with data present and trim at a rail.
+   * - 10
+     - ck4 drives twelve deserialiser clock inputs and their wire, ten times a line's load,
+       so a line converter would place its falling edge outside 30 to 70% of the bit.
+     - minor
+     - ``ck4_drv`` is a driver of its own, sized for that load.
+     - The lane prints where the falling edge of ck4 falls within the line bits, at every
+       corner.
+   * - 11
+     - A missing-contact layout fault in a configuration of kind models is never caught,
+       because that kind runs no LVS.
+     - minor
+     - The fault goes into the kind analog configuration of the drawn ``slicer_ff``.
+     - Part not built yet: the drawn ``slicer_ff`` and its configuration.
+   * - 12
+     - The block table summed to 115 mA, 9.3 pJ/b typical and 10.2 pJ/b fast, against the
+       8 pJ/b stretch row.
+     - minor
+     - Budget restated; the stretch row stays and is printed.
+     - Lane figure ``energy_pj_per_bit`` (row ``energy``, stretch).
+   * - 13
+     - A 44 Ω rsil termination rises 16% in received level from 0 to 100 °C, while the
+       bandgap thresholds stay, so thresholds trained cold sit about 30 mV off centre hot.
+     - serious
+     - About half of the CTLE's emitter degeneration is rsil, so its gain falls with
+       temperature as the received level rises.
+     - ``drift`` bench (front end at 0 and 100 °C on one process corner, project row
+       ``gain_drift``, at most ±2%): −0.13% at typical, −1.00% at slow and +0.75% at fast
+       (schematic, ``signoff sim`` runs of the drift bench). Lane runs trained at one
+       temperature and checked at the other are not built yet (``drift-lane`` in
+       ``signoff/pending``).
+   * - 14
+     - After an idle far end the coupling capacitors still shift the baseline when PRBS
+       starts, so the lower slicer's threshold is scanned with 14 mV of shift left.
+     - serious
+     - The search is to wait at least 60 µs after checker lock, and the model is to carry the
+       coupling capacitors' baseline shift.
+     - Part not built yet: a logic case from a constant symbol to PRBS on the model
+       (``baseline-after-idle`` in ``signoff/pending``).
+   * - 15
+     - With a nominal step of 2.40 mV against 2.5 mV, one unary cell 1% high makes a 2.78 mV
+       step, and a DAC bench without mismatch never shows it.
+     - serious
+     - Unary and binary cells are built from matched unit cells, sized for mismatch.
+     - ``dac`` bench with 20 fixed-seed mismatch samples at every corner (project rows
+       ``dac_step_mismatch`` and ``dac_range_mismatch``). Both are still unmet and stand
+       in ``signoff/pending`` with their figures.

@@ -1,0 +1,95 @@
+# Islenta
+
+Islenta is a PAM4 receiver slice at 16 GBd (32 Gb/s) on IHP SG13G2, for accelerator cards
+that talk to each other over a board trace. Every symbol is decided at full rate by three
+slicers, with no DFE and no ADC in the path, and demultiplexed to twelve 4 Gb/s thermometer
+lines. The analog path is npn13G2 current-mode logic on 2.5 V; bias, controls and the
+output lines use sg13_lv CMOS on 1.2 V. It is specified from 0 to 100 °C with both supplies
+at ±5%.
+
+```
+ bench TX ─ channel ─ pad ─ rx_term ─ ctle ─┬─ slicer 0 ─ L1 demux2 ─┬─ L2 demux2 ─ cml2cmos ×2 ─ out[1:0]
+                                            │                        └─ L2 demux2 ─ cml2cmos ×2 ─ out[3:2]
+                                            ├─ slicer 1 (same)                                    out[7:4]
+                                            └─ slicer 2 (same)                                    out[11:8]
+ bench clock ─ clk_rx ─┬─ slicer clock buffers
+                       └─ div2 ─ 8 GHz to L1 ─ div2 ─ 4 GHz to L2 ─ ck4_drv ─ ck4
+ bias (bandgap, tails, DAC references, centre taps)     lvl_up (1.2 to 2.5 V controls)
+```
+
+Each slicer is a replica summer (thr_adder) with its 8-bit threshold DAC (thr_dac) ahead of
+a master-slave flip-flop (slicer_ff). In that flip-flop the sample pairs of master and
+slave share one current source and the hold pairs another, with the hold current below the
+sample current so the output node charges and discharges faster, after "12 Gb/s Data
+Decision and 1:2 Demultiplexer in 0.25 µm CMOS", section 2. The port tables are in
+[doc/blocks.md](doc/blocks.md).
+
+## Results
+
+The figures below come from `signoff sim` runs of each block bench on the schematic
+netlists, at the commit that added this table. The lane, noise and headroom figures at
+every corner come with the first whole `signoff run`; until then they are not given here.
+
+| Row | Limit | typical | slow | slow_cold | fast | Bench |
+|---|---|---|---|---|---|---|
+| return_loss | at most −10 dB | −12.67 | −11.08 | −12.63 | −11.70 | pad |
+| ctle_boost | at least 6 dB | 8.45 | 8.44 | 7.98 | 8.27 | ctle |
+| dac_range | at least 300 mV | 308.26 | 307.42 | 309.25 | 306.92 | dac |
+| dac_step | at most 2.5 mV | 2.419 | 2.413 | 2.427 | 2.409 | dac |
+| gain_drift (project row) | ±2% | −0.13 | | | | drift |
+
+## Using it
+
+The project needs these tools on the machine: ngspice 45, xschem, Tcl 8.6, make, Python 3
+with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only
+a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
+
+| Command | What it does |
+|---|---|
+| `make lane` | netlists the cells and runs the lane at the typical corner, printing its figures |
+| `make test` | runs the project's own tests, then `signoff run` on every configuration in `signoff/`; the last line is `N passed, N failed` |
+| `make lane-standin` | the lane bench on the behavioural stand-ins of `bench/standin` (bring-up only) |
+| `make header` | model headers in `build/spice` for design runs outside signoff |
+
+`.ci/run` installs what the project uses and calls `make test`. The channel generator and
+its check run in a virtual environment that `make venv` builds from
+`channel/requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib).
+
+## How the lane runs
+
+The lane bench (`bench/lane.tcl`) drives the whole slice on transistors. The bench
+transmitter sends PRBS7 PAM4 at 800 mVppd through 50 Ω per side, 12 ps edges, 150 fF pads
+and 100 nF board capacitors into the channel model, and the receiver pads add 150 fF per
+side. The 16 GHz clock comes through 50 Ω per side with 12 ps edges. Each output line is
+loaded by one deserialiser data input, the D pin of sg13g2_dfrbpq_1 (1.42 fF in the kit's
+typical Liberty) and 50 µm of wire, 11.4 fF in all. ck4 drives the A pin of one
+sg13g2_buf_8 (8.57 fF) in each of the twelve deserialisers and 80 fF of wire, 183 fF. The lines are sampled on the falling
+edge of ck4, the word boundary is found among the four shifts by aligning the received
+symbols with the sent PRBS over all 127 offsets, and the symbols after 40 symbols of
+settling are compared.
+
+Until the logic trains on the model, the bench derives the three threshold codes and the
+clock phase from its own calibration transient at the same corner. That run holds the DACs
+at codes 64, 128 and 192, whose V(refp, refn) give each corner's line from code to
+threshold. It first sends alternating outer symbols whose period is 1/40 longer than a unit
+interval, so their edges walk once through the middle slicer's aperture and show where it
+samples, then a PRBS section whose eye at the slicer input gives the sub-eye centres and the
+best sampling phase. The clock is then moved by the difference. This stands open as
+`lane-codes` in `signoff/pending`.
+
+Each latch output starts from an `.ic` that puts it in one of its states, because the
+slice's operating point does not converge from balance. The calibration and lane
+transients each take several CPU minutes of operating point and about 3 CPU minutes per
+nanosecond on this machine, so a corner of the lane takes over an hour.
+
+## Layout
+
+| Folder | Contents |
+|---|---|
+| `cells/` | leaf cells, xschem schematics and symbols |
+| `spice/` | SPICE levels above the leaves: slicer, demux2, div2, rx_slice |
+| `bench/` | sign-off benches, the lane bench and its measurement code, bench parts |
+| `channel/` | the channel generator and its pulse check |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code; inputs we wrote are in `tests/cases/` |
+| `doc/` | block ports, the design review, design failures |
