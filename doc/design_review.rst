@@ -34,7 +34,9 @@ stands in ``signoff/pending``.
      - Fourth corner ``slow_cold``. Clock pairs at most 0.25 V forward base-collector, tails
        keep 0.3 V. Clock pairs take clock-level (follower) inputs.
      - ``headroom`` bench on the operating point of ``rx_slice`` at all four corners (rows
-       ``headroom_vce``, ``headroom_vbc``, ``headroom_lv``).
+       ``headroom_vce``, ``headroom_vbc``, ``headroom_lv``). Met at typical (1.43, 0.27 and
+       1.20 V) and fast (1.47, 0.28 and 1.26 V). At slow the slice finds no operating point
+       and at slow_cold the bench timed out, so the rows stand in ``signoff/pending``.
    * - 3
      - With the DAC current on the adder's tail the threshold carries 2 V_T atanh(x), and the
        range and step rows cannot both close at the fast and slow corners.
@@ -64,9 +66,14 @@ stands in ``signoff/pending``.
      - An adder limited to a 0.225 V load drop has a gain of 0.24 to 0.42, so the noise at the
        slicer input is 1.1 to 2.1 mV rms against the 1 mV the model assumes.
      - serious
-     - The replica summer needs no wide linear range, so its gain is at least 0.7 at zero
-       threshold and 0.4 at ±300 mV.
-     - ``noise`` bench at all corners, top CTLE code (row ``input_noise``).
+     - The replica summer needs no wide linear range, so the plan set its gain to at least
+       0.7 at zero threshold and 0.4 at ±300 mV. The built summer reaches only 0.52 at zero
+       threshold, because lighter degeneration made its end steps depend on tail matching
+       (see the failure note on the summer's linearity).
+     - ``noise`` bench at all corners, top CTLE code (row ``input_noise``): 0.85 mV rms at
+       typical, 0.81 at slow_cold and 0.82 at fast (schematic). At slow the bench's settling run
+       was still in gmin stepping at its time-out, so the row stands in
+       ``signoff/pending``.
    * - 7
      - With a fixed 1.8 V centre tap and 2.625 V at 0 °C, the CTLE sees 1.48 to 1.58 V
        collector to emitter at rest and 1.75 to 1.8 V on the −3 symbol.
@@ -94,7 +101,9 @@ stands in ``signoff/pending``.
      - minor
      - ``ck4_drv`` is a driver of its own, sized for that load.
      - The lane prints where the falling edge of ck4 falls within the line bits, at every
-       corner.
+       corner. With twelve sg13g2_buf_8 inputs and 80 fF of wire (183 fF) it falls at 61%
+       at typical, 58 to 64% at slow_cold and 54% at fast (schematic, lane bench). The
+       slow corner has no figure yet, because the slice finds no operating point there.
    * - 11
      - A missing-contact layout fault in a configuration of kind models is never caught,
        because that kind runs no LVS.
@@ -106,7 +115,8 @@ stands in ``signoff/pending``.
        8 pJ/b stretch row.
      - minor
      - Budget restated; the stretch row stays and is printed.
-     - Lane figure ``energy_pj_per_bit`` (row ``energy``, stretch).
+     - Lane figure ``energy_pj_per_bit`` (row ``energy``, stretch): 10.9 pJ/b at typical,
+       9.0 at slow_cold and 13.1 at fast (schematic), above the stretch row.
    * - 13
      - A 44 Ω rsil termination rises 16% in received level from 0 to 100 °C, while the
        bandgap thresholds stay, so thresholds trained cold sit about 30 mV off centre hot.
@@ -131,6 +141,9 @@ stands in ``signoff/pending``.
        step, and a DAC bench without mismatch never shows it.
      - serious
      - Unary and binary cells are built from matched unit cells, sized for mismatch.
-     - ``dac`` bench with 20 fixed-seed mismatch samples at every corner (project rows
-       ``dac_step_mismatch`` and ``dac_range_mismatch``). Both are still unmet and stand
-       in ``signoff/pending`` with their figures.
+     - ``dac`` bench with 20 fixed-seed mismatch samples at typical (project rows
+       ``dac_step_mismatch`` and ``dac_range_mismatch``). The largest step is 2.500028 mV,
+       so ``dac_step_mismatch`` stands in ``signoff/pending``. Runs of the same samples at
+       the other corners with ``signoff sim`` gave a largest step of 2.509 mV at slow_cold
+       and a smallest range of 299.43 mV at fast, and at slow three samples found no
+       operating point.

@@ -31,7 +31,7 @@ def main():
     phase = np.mod(time - float(start), 2 * UI)
     breaks = np.flatnonzero(np.diff(phase) < 0) + 1
 
-    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=100)
+    figure, axes = plt.subplots(figsize=(5, 3.4), dpi=90)
     for segment_time, segment in zip(np.split(phase, breaks), np.split(wave, breaks)):
         axes.plot(1e12 * segment_time, segment, color="tab:blue", linewidth=0.4, alpha=0.35)
     for threshold in thresholds.split(","):

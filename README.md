@@ -26,9 +26,37 @@ Decision and 1:2 Demultiplexer in 0.25 µm CMOS", section 2. The port tables are
 
 ## Results
 
-The figures below come from `signoff sim` runs of each block bench on the schematic
-netlists, at the commit that added this table. The lane, noise and headroom figures at
-every corner come with the first whole `signoff run`; until then they are not given here.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 2af9651,
+that is `make test` and `signoff run signoff/islenta.toml`, on 2026-12-20. All of them are
+from the schematic netlists of the leaf cells, with no layout extracted. The run's verdict
+was SIGNOFF OPEN: nothing is signed off yet, and every row it did not meet stands in
+`signoff/pending`.
+
+The lane on transistors, 276 symbols compared at each corner after 40 symbols of
+settling. A run this short proves no low error rate.
+
+| Row | Limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| prbs_typical, prbs (symbol errors) | 0 | 0 | no operating point | 0 | 0 |
+| symbols (compared) | at least 254 | 276 | no operating point | 276 | 276 |
+| sub_eye (mV, smallest of three) | at least 40 | 110.9 | no operating point | 116.7 | 80.7 |
+| latency (UI) | at most 14 | 7.92 | no operating point | 8.99 | 7.26 |
+| energy (pJ/b, stretch row) | at most 8 | 10.87 | no operating point | 9.00 | 13.13 |
+
+The same runs print where each threshold sits in its sub-eye and where each sampling edge
+falls within its bit.
+
+| Figure | typical | slow_cold | fast |
+|---|---|---|---|
+| codes of the lower, middle and upper slicer | 64, 128, 191 | 61, 128, 195 | 71, 128, 184 |
+| threshold minus sub-eye centre, lower, middle, upper (% of sub-eye height) | 0.9, −1.5, 2.9 | 1.9, −1.8, 5.4 | 1.7, 2.0, 3.4 |
+| L1 demultiplexer clock edge within its bit (%) | 61.9 to 62.7 | 63.1 to 64.5 | 57.7 to 60.4 |
+| L2 demultiplexer clock edge within its bit (%) | 59.6 to 60.5 | 61.3 to 61.8 | 57.3 to 58.4 |
+| falling edge of ck4 within the line bit (%) | 61.0 to 61.2 | 58.4 to 64.4 | 53.8 to 54.5 |
+
+![Eye at the slicer input at typical](doc/eye_typical.png)
+
+The block benches.
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -36,7 +64,19 @@ every corner come with the first whole `signoff run`; until then they are not gi
 | ctle_boost | at least 6 dB | 8.45 | 8.44 | 7.98 | 8.27 | ctle |
 | dac_range | at least 300 mV | 308.26 | 307.42 | 309.25 | 306.92 | dac |
 | dac_step | at most 2.5 mV | 2.419 | 2.413 | 2.427 | 2.409 | dac |
-| gain_drift (project row) | ±2% | −0.13 | | | | drift |
+| input_noise | at most 1.0 mV rms | 0.853 | time-out | 0.813 | 0.818 | noise |
+| headroom_vce | at most 1.6 V | 1.432 | no operating point | time-out | 1.474 | headroom |
+| headroom_vbc | at most 0.3 V | 0.270 | no operating point | time-out | 0.283 | headroom |
+| headroom_lv | at most 1.32 V | 1.200 | no operating point | time-out | 1.260 | headroom |
+| gain_drift (project row) | within ±2% | −0.13 | | | | drift |
+| dac_step_mismatch (project row, 20 samples) | at most 2.5 mV | 2.500028 | | | | dac |
+| dac_range_mismatch (project row, 20 samples) | at least 300 mV | 300.08 | | | | dac |
+
+At the slow corner the slice finds no operating point, and the noise and headroom benches
+ran into their 30-minute time-out while still in gmin stepping. The design failure note on
+the slow corner's operating point gives what we found of its cause. The model, the trim bench, the logic, the flow and
+the drawn slicer_ff are not built yet. `signoff/pending` lists each of these with its
+reason.
 
 ## Using it
 
@@ -51,9 +91,12 @@ a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 | `make lane-standin` | the lane bench on the behavioural stand-ins of `bench/standin` (bring-up only) |
 | `make header` | model headers in `build/spice` for design runs outside signoff |
 
-`.ci/run` installs what the project uses and calls `make test`. The channel generator and
-its check run in a virtual environment that `make venv` builds from
-`channel/requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib).
+`.ci/run` installs what the project uses and calls `make test`. A failing test case that
+stays in is listed with its reason in `tests/misses` and printed as a listed miss. The
+channel generator and its check run in a virtual environment that `make venv` builds from
+`channel/requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib). In that environment the
+generator no longer reproduces the committed channel model, so both of its comparison
+cases are listed misses until the model is regenerated and the lane rerun on it.
 
 ## How the lane runs
 
@@ -63,8 +106,8 @@ and 100 nF board capacitors into the channel model, and the receiver pads add 15
 side. The 16 GHz clock comes through 50 Ω per side with 12 ps edges. Each output line is
 loaded by one deserialiser data input, the D pin of sg13g2_dfrbpq_1 (1.42 fF in the kit's
 typical Liberty) and 50 µm of wire, 11.4 fF in all. ck4 drives the A pin of one
-sg13g2_buf_8 (8.57 fF) in each of the twelve deserialisers and 80 fF of wire, 183 fF. The lines are sampled on the falling
-edge of ck4, the word boundary is found among the four shifts by aligning the received
+sg13g2_buf_8 (8.57 fF) in each of the twelve deserialisers and 80 fF of wire, 183 fF.
+The lines are sampled on the falling edge of ck4, the word boundary is found among the four shifts by aligning the received
 symbols with the sent PRBS over all 127 offsets, and the symbols after 40 symbols of
 settling are compared.
 
@@ -78,9 +121,10 @@ best sampling phase. The clock is then moved by the difference. This stands open
 `lane-codes` in `signoff/pending`.
 
 Each latch output starts from an `.ic` that puts it in one of its states, because the
-slice's operating point does not converge from balance. The calibration and lane
-transients each take several CPU minutes of operating point and about 3 CPU minutes per
-nanosecond on this machine, so a corner of the lane takes over an hour.
+slice's operating point does not converge from balance. Each transient first spends
+several CPU minutes on its operating point, and in the run above a corner of the lane took
+about 95 minutes with the other benches beside it. The eye above was drawn from that
+run's typical waveform by `scripts/plot_eye.py`.
 
 ## Layout
 
@@ -92,4 +136,4 @@ nanosecond on this machine, so a corner of the lane takes over an hour.
 | `channel/` | the channel generator and its pulse check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | tests of the measurement code; inputs we wrote are in `tests/cases/` |
-| `doc/` | block ports, the design review, design failures |
+| `doc/` | block ports, the design review, design failures, plots |

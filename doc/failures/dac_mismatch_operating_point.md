@@ -2,8 +2,9 @@
 
 ## Symptom
 
-In the 20-sample mismatch run of the dac bench at the slow corner, three samples (6, 12
-and one more) stopped with "Transient op failed, timestep too small" after gmin and source
+In a 20-sample mismatch run of the dac bench at the slow corner (`signoff sim`, which ran
+the samples at every corner, while `signoff run` runs them at typical), three samples (6,
+12 and one more) stopped with "Transient op failed, timestep too small" after gmin and source
 stepping, so the mismatch rows have no figure there. The nominal run and the other 17
 samples converge, and so does every sample at typical, slow_cold and fast.
 
@@ -25,5 +26,6 @@ Runs of the operating point alone at slow, seeds 6 and 12:
 | the same with `.option itl1=1000 gmin=1e-10` | fails | not run |
 | `.option itl1=1000` alone | fails | not run |
 
-The deck is unchanged until a fix holds on every failing sample, and both mismatch rows
-stand in `signoff/pending` meanwhile.
+The deck is unchanged until a fix holds on every failing sample. The same NaN stops the
+whole slice at the slow corner, as described in the note on that corner's operating
+point.

@@ -26,5 +26,6 @@ of the bench pays it again. KLU (`.options klu`) and an operating point by trans
 
 Partial. The calibration is shorter (40 vernier and 120 PRBS symbols), the lane compares
 276 symbols out of 316, and the largest time step is 2 ps instead of 1 ps. The bench's
-time-out is 200 minutes. Reusing one operating point for both transients, and moving the
+time-out is 200 minutes. In the first whole sign-off run each corner of the lane took about
+95 minutes, with the four corners and the other benches sharing 8 cores. Reusing one operating point for both transients, and moving the
 thermometer decoding of the DACs into the logic, are the next steps.
