@@ -34,7 +34,9 @@ model, so it is no fix for sign-off.
 
 ## Fix
 
-Not found yet. The next step is a two-pass operating point in the benches: solve with
-`selft=0`, then pass every node voltage, internal and thermal nodes included, as
-`.nodeset` to the run with self-heating on. The clock-path deck fails in seconds, so it is
-the one to try it on. Until then the rows at slow stand in `signoff/pending`.
+Not in the benches yet. One run points the way. On the clock-path deck at slow, the node
+voltages of an operating point with `selft=0` (386 nodes, internal nodes included), given
+as `.nodeset` to the run with self-heating on, let source stepping converge in 17 s, where
+the same deck without them fails. The next step is that two-pass operating point in the
+slice benches, checked at every corner. Until then the rows at slow stand in
+`signoff/pending`.
