@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib parts.tcl]
-source [file join $here lib spice.tcl]
-source [file join $here lib levels.tcl]
-source [file join $here lib slice.tcl]
-source [file join $here lib oppoint.tcl]
+source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 
 # The slice at rest: transmitter idle and the clock stopped, the
 # lower, middle and upper DACs at codes 0, 128 and 255, and the CTLE at its top code.
@@ -14,12 +9,7 @@ set circuit [slice::circuit {0 128 255} 3]
 append circuit [parts::link {} {} rxp rxn]
 append circuit [parts::clock_stopped ckp ckn]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
-append circuit [slice::latch_states]
-set control ".control\ntran 20p 400p 0 20p\nset filetype=ascii\nwrite headroom.raw\n"
-append control "listing expand > listing.txt\n.endc\n.end\n"
-spice::run headroom [slice::deck "islenta headroom" $circuit $control] {headroom.raw listing.txt}
-
-set nodes [oppoint::read_raw_last [file join $workdir headroom.raw]]
+set nodes [slice::settle headroom $circuit 400p "listing expand > listing.txt\n"]
 set devices [oppoint::read_devices [file join $workdir listing.txt]]
 lassign [oppoint::headroom $nodes $devices] vce vbc lv
 puts "vce_max_v = [format %.4f [lindex $vce 0]]"

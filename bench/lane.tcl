@@ -1,9 +1,6 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib measure.tcl]
-source [file join $here lib parts.tcl]
-source [file join $here lib spice.tcl]
-source [file join $here lib levels.tcl]
 source [file join $here lib slice.tcl]
 
 set ui $parts::ui
@@ -20,7 +17,7 @@ set calibration_codes {64 128 192}
 set workdir [slice::setup lane [expr {[lsearch $argv --standin] >= 0}]]
 set lines [slice::lines]
 set vcc $slice::vcc
-set vdd_cmos $slice::vdd
+set vdd_cmos $slice::vdd_cmos
 
 set probes {
     pad     {v(rxp) - v(rxn)}
@@ -100,7 +97,6 @@ proc figure {name value {format %.4g}} {
 }
 
 # CALIBRATION
-
 
 # Alternating outer symbols whose period exceeds the unit interval by 1/40, so
 # their edges walk once through the slicer's aperture, then a PRBS section.

@@ -1,10 +1,5 @@
 #!/usr/bin/env tclsh
-set here [file dirname [file normalize [info script]]]
-source [file join $here lib parts.tcl]
-source [file join $here lib spice.tcl]
-source [file join $here lib levels.tcl]
-source [file join $here lib slice.tcl]
-source [file join $here lib oppoint.tcl]
+source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 
 # Noise at each summer's output, from 10 MHz to 32 GHz at the top CTLE code, referred to
 # the slicer input by the summer's gain at 100 MHz. The pads see a 50 ohm source per
@@ -13,12 +8,17 @@ set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
 set circuit [slice::circuit {44 128 212} 3]
 append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
 append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
-append circuit "cboardp boardp rxp 100n\ncboardn boardn rxn 100n\n"
-append circuit "cpadp rxp 0 150f\ncpadn rxn 0 150f\n"
+append circuit "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
+append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
 append circuit [parts::clock_stopped ckp ckn]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 
-set nodesets [spice::settled noise_settle slice::deck "$circuit[slice::latch_states]" 400p]
+set nodesets ""
+dict for {node value} [slice::settle noise_settle $circuit 400p] {
+    if {$node ne "0"} {
+        append nodesets ".nodeset v($node)=$value\n"
+    }
+}
 
 # Totals go through shell variables, because each analysis starts a plot of its own.
 set control ".control\nac dec 20 10meg 32g\n"

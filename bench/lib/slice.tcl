@@ -1,3 +1,7 @@
+foreach library {parts spice levels oppoint} {
+    source [file join [file dirname [file normalize [info script]]] $library.tcl]
+}
+
 namespace eval slice {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable standin 0
@@ -7,7 +11,7 @@ namespace eval slice {
     variable levels {}
     variable channel
     variable vcc
-    variable vdd
+    variable vdd_cmos
 }
 
 # Under signoff the header, the cells and the folder come from SIGNOFF_HEADER,
@@ -22,14 +26,14 @@ proc slice::setup {name standin_wanted} {
     variable levels
     variable channel
     variable vcc
-    variable vdd
+    variable vdd_cmos
     if {$standin} {
         set workdir [file join $root build $name]
         file mkdir $workdir
         set header [file join $root build spice typical.sp]
         set netlist [file join $root bench standin cells.sp]
         set vcc 2.5
-        set vdd 1.2
+        set vdd_cmos 1.2
     } else {
         foreach variable {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VDD_CMOS} {
             if {![info exists ::env($variable)]} {
@@ -40,7 +44,7 @@ proc slice::setup {name standin_wanted} {
         set header $::env(SIGNOFF_HEADER)
         set netlist $::env(SIGNOFF_NETLIST)
         set vcc $::env(SIGNOFF_VDD)
-        set vdd $::env(SIGNOFF_VDD_CMOS)
+        set vdd_cmos $::env(SIGNOFF_VDD_CMOS)
     }
     set levels {}
     foreach level {slicer demux2 div2 rx_slice} {
@@ -127,4 +131,12 @@ proc slice::latch_states {} {
     }
     set inner [expr {$standin ? {} : {mp {{vdd}} mn {{vdd-0.3}}}}]
     return [spice::latch_states $subckts rx_slice xdut $names [list cml_latch {4 5} {} slicer_ff {4 5} $inner]]
+}
+
+# The slice at rest after a short transient from set latch states, as the node voltages
+# at its end. Extra control lines run after the transient.
+proc slice::settle {name circuit settle {extra ""}} {
+    set control ".control\ntran 20p $settle 0 20p\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
+    spice::run $name [deck "islenta $name" "$circuit[latch_states]" $control] [list $name.raw]
+    return [oppoint::read_raw_last [file join $spice::workdir $name.raw]]
 }

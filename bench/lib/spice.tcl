@@ -76,18 +76,3 @@ proc spice::latch_states {subckts top path names latches} {
     }
     return $text
 }
-
-# Every node voltage at the end of a short transient from set latch states, as
-# .nodeset lines that let an operating point for ac or noise converge at once.
-proc spice::settled {name deck_maker circuit settle} {
-    variable workdir
-    set control ".control\ntran 20p $settle 0 20p\nset filetype=ascii\nwrite $name.raw\n.endc\n.end\n"
-    run $name [{*}$deck_maker "$name, settling" $circuit $control] [list $name.raw]
-    set text ""
-    dict for {node value} [oppoint::read_raw_last [file join $workdir $name.raw]] {
-        if {$node ne "0"} {
-            append text ".nodeset v($node)=$value\n"
-        }
-    }
-    return $text
-}
