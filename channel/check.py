@@ -21,6 +21,8 @@ Z_PORT = 50.0
 STOP = 30e-9
 STEP = 1e-12
 LIMIT_PCT = 2.0
+REFIT_LIMIT_PCT = 0.5         # a fresh fit against the committed model, on the pulse
+PLOT_LIMIT = 0.02             # mean absolute pixel difference, on a 0 to 1 scale
 
 
 class CheckError(Exception):
@@ -188,6 +190,31 @@ def run_check(model, sparameters, step=STEP, stop=STOP):
     return result
 
 
+# A vector fit's last digits follow the machine's BLAS kernel, so a fresh fit is held to
+# the committed model by its pulse through ngspice and never by its bytes.
+def compare_models(model, reference, step=STEP, stop=STOP):
+    """Pulse of a subcircuit against that of a reference subcircuit, in % of the reference peak."""
+    _, expected, _ = simulate_pulse(reference, step, stop)
+    _, simulated, _ = simulate_pulse(model, step, stop)
+    return compare(expected, simulated)
+
+
+def compare_plots(path, reference):
+    """Mean absolute pixel difference of two PNG plots of equal size, on a 0 to 1 scale."""
+    import matplotlib.image
+    images = []
+    for name in (path, reference):
+        if not Path(name).is_file():
+            raise CheckError(f"missing plot {name}")
+        try:
+            images.append(np.asarray(matplotlib.image.imread(str(name)), dtype=float))
+        except Exception as error:
+            raise CheckError(f"cannot read {name}: {error}") from error
+    if images[0].shape != images[1].shape:
+        raise CheckError(f"plots differ in size: {images[0].shape} and {images[1].shape}")
+    return float(np.mean(np.abs(images[0] - images[1])))
+
+
 def passed(result, limit=LIMIT_PCT):
     return max(abs(result["peak_error_pct"]), result["waveform_error_pct"]) <= limit
 
@@ -196,7 +223,32 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--model", type=Path, default=ROOT / "bench/parts/channel.sp")
     parser.add_argument("--sparameters", type=Path, default=ROOT / "build/channel/channel.s4p")
+    parser.add_argument("--against", type=Path, help="compare the model's pulse with this subcircuit's")
+    parser.add_argument("--plot", type=Path, help="with --plot-against, compare two loss plots")
+    parser.add_argument("--plot-against", type=Path)
     args = parser.parse_args(argv)
+
+    if args.plot or args.plot_against:
+        try:
+            difference = compare_plots(args.plot, args.plot_against)
+        except (CheckError, TypeError) as error:
+            print(f"plot comparison failed: {error}")
+            return 1
+        print(f"plot_difference = {difference:.5f}")
+        print("plot comparison " + ("passed" if difference <= PLOT_LIMIT else f"failed: above {PLOT_LIMIT}"))
+        return 0 if difference <= PLOT_LIMIT else 1
+
+    if args.against:
+        try:
+            result = compare_models(args.model, args.against)
+        except CheckError as error:
+            print(f"model comparison failed: {error}")
+            return 1
+        print(f"refit_peak_error_pct = {result['peak_error_pct']:.4f}")
+        print(f"refit_waveform_error_pct = {result['waveform_error_pct']:.4f}")
+        same = passed(result, REFIT_LIMIT_PCT)
+        print("model comparison " + ("passed" if same else f"failed: error above {REFIT_LIMIT_PCT} %"))
+        return 0 if same else 1
 
     try:
         result = run_check(args.model, args.sparameters)

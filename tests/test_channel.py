@@ -111,6 +111,24 @@ def test_worst_error_in_either_order():
     assert not check.passed(check.compare(predicted, predicted * 0.975))
 
 
+def test_refit_comparison():
+    same = check.compare_models(CASES / "channel_delay.sp", CASES / "channel_delay.sp")
+    assert check.passed(same, check.REFIT_LIMIT_PCT)
+    other = check.compare_models(CASES / "channel_swapped.sp", CASES / "channel_delay.sp")
+    assert not check.passed(other, check.REFIT_LIMIT_PCT)
+
+
+def test_plot_comparison():
+    plot = ROOT / "doc/channel_loss.png"
+    assert check.compare_plots(plot, plot) == 0
+    for other in (ROOT / "doc/eye_typical.png", CASES / "channel_absent.png"):
+        try:
+            check.compare_plots(plot, other)
+        except check.CheckError:
+            continue
+        raise AssertionError(f"plot comparison with {other.name} did not fail")
+
+
 # MISSING OR GARBLED INPUT
 
 def test_missing_model_fails():

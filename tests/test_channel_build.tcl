@@ -24,19 +24,15 @@ set built [expr {![catch {exec $python channel/channel.py --model $out/channel.s
 puts $log
 result channel_generator_runs $built
 
-proc same {a b} {
-    if {![file exists $a] || ![file exists $b]} {
-        return 0
-    }
-    set fa [open $a rb]
-    set fb [open $b rb]
-    set same [expr {[read $fa] eq [read $fb]}]
-    close $fa
-    close $fb
-    return $same
-}
-result channel_model_as_committed [same $out/channel.sp bench/parts/channel.sp]
-result channel_plot_as_committed [same $out/channel_loss.png doc/channel_loss.png]
+# A fresh fit is compared with the committed one by its response, never by its bytes.
+set same [expr {![catch {exec $python channel/check.py --model $out/channel.sp \
+        --against bench/parts/channel.sp 2>@1} log]}]
+puts $log
+result channel_model_as_committed $same
+set same [expr {![catch {exec $python channel/check.py --plot $out/channel_loss.png \
+        --plot-against doc/channel_loss.png 2>@1} log]}]
+puts $log
+result channel_plot_as_committed $same
 
 set checked [expr {![catch {exec $python channel/check.py --model bench/parts/channel.sp \
         --sparameters $out/channel.s4p 2>@1} log]}]

@@ -94,9 +94,10 @@ a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 `.ci/run` installs what the project uses and calls `make test`. A failing test case that
 stays in is listed with its reason in `tests/misses` and printed as a listed miss. The
 channel generator and its check run in a virtual environment that `make venv` builds from
-`channel/requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib). In that environment the
-generator no longer reproduces the committed channel model, so both of its comparison
-cases are listed misses until the model is regenerated and the lane rerun on it.
+`channel/requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib). A vector fit's last digits
+follow the machine's BLAS kernel, so the rebuild test holds a fresh fit to the committed
+channel model by its pulse through ngspice (within 0.5% of the peak) and the loss plot by its
+pixels (mean difference at most 0.02), never by bytes.
 
 ## How the lane runs
 
