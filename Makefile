@@ -1,4 +1,4 @@
-CELLS := rx_term ctle thr_adder thr_dac slicer_ff cml_latch clk_rx cml2cmos ck4_drv bias lvl_up
+CELLS := rx_term ctle thr_adder thr_dac thr_dac_cell slicer_ff cml_latch clk_rx cml2cmos ck4_drv bias lvl_up
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -15,6 +15,9 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist.tcl
 	@mkdir -p $(@D)
 	tclsh scripts/netlist.tcl $* $@
+
+# a parent's netlist follows the port order of the cells that it places
+build/netlist/thr_dac.spice: cells/thr_dac_cell.sym
 
 # model headers for design runs outside signoff
 header: build/spice/typical.sp

@@ -1,33 +1,83 @@
-Threshold DAC referred to the slicer input, all 256 codes
+Threshold DAC referred to the slicer input, all 256 codes and every line alone
 
 * SUPPLIES
 vcc vcc 0 {vdd}
 vdd vdd 0 {vdd_cmos}
 
-* BIAS
-* idac1 and idac2 feed the other two slicers; a resistor holds each pin near 0.7 V.
+* BIAS AND THE OTHER TWO DACS
+* idac1 and idac2 feed the DACs of the other two slicers, held at code 128.
 xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
-xri1 idac1 0 0 rppd w=1u l=65u m=1 b=0
-xri2 idac2 0 0 rppd w=1u l=65u m=1 b=0
+xdac1 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
++ 0 0 0 0 refp1 refn1 idac1 vcc vdd 0 thr_dac
+xdac2 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
++ 0 0 0 0 refp2 refn2 idac2 vcc vdd 0 thr_dac
 
-* CODE
-* Code slot k runs from k*tcode to (k+1)*tcode. Both the LSBs inside a block of 16 slots
-* and the MSBs from block to block follow a Gray code, the LSBs reflected in odd blocks,
-* so each edge moves exactly one input: two inputs moving at once sometimes stopped the
-* run. The patterns repeat, so every bit is a pulse source. Slot and edge are powers of
-* two seconds, so that no two edges land a rounding error apart.
-.param tcode={1 / 65536} tedge={1 / 1073741824}
-vd0 d0 0 pulse(0 {vdd_cmos} {1 * tcode} {tedge} {tedge} {2 * tcode - tedge} {4 * tcode})
-vd1 d1 0 pulse(0 {vdd_cmos} {2 * tcode} {tedge} {tedge} {4 * tcode - tedge} {8 * tcode})
-vd2 d2 0 pulse(0 {vdd_cmos} {4 * tcode} {tedge} {tedge} {8 * tcode - tedge} {16 * tcode})
-vd3 d3 0 pulse(0 {vdd_cmos} {8 * tcode} {tedge} {tedge} {16 * tcode - tedge} {32 * tcode})
-vd4 d4 0 pulse(0 {vdd_cmos} {16 * tcode} {tedge} {tedge} {32 * tcode - tedge} {64 * tcode})
-vd5 d5 0 pulse(0 {vdd_cmos} {32 * tcode} {tedge} {tedge} {64 * tcode - tedge} {128 * tcode})
-vd6 d6 0 pulse(0 {vdd_cmos} {64 * tcode} {tedge} {tedge} {128 * tcode - tedge} {256 * tcode})
-vd7 d7 0 pulse(0 {vdd_cmos} {128 * tcode} {tedge} {tedge} {128 * tcode - tedge} {256 * tcode})
+* LINES
+* Slot k runs from k*tcode to (k+1)*tcode. Slot and edge are powers of two seconds, so
+* that no two edges land a rounding error apart. In slots 1, 3, .. 29 one unary line is
+* high alone, every other slot up to 30 has all lines low. From slot 30 the 256 codes
+* follow, 16 per unary count: u[k] is high from count k + 1 on, as thr_decode drives it,
+* and the binary lines follow a Gray code that is reflected in odd counts, so that each
+* edge moves exactly one line.
+.param tcode={1 / 65536} tedge={1 / 1073741824} tsweep={30 / 65536}
+vu0 us0 0 pwl(0 0 {1 * tcode} 0 {1 * tcode + tedge} {vdd_cmos} {2 * tcode} {vdd_cmos} {2 * tcode + tedge} 0
++ {tsweep + 16 * tcode} 0 {tsweep + 16 * tcode + tedge} {vdd_cmos})
+vu1 us1 0 pwl(0 0 {3 * tcode} 0 {3 * tcode + tedge} {vdd_cmos} {4 * tcode} {vdd_cmos} {4 * tcode + tedge} 0
++ {tsweep + 32 * tcode} 0 {tsweep + 32 * tcode + tedge} {vdd_cmos})
+vu2 us2 0 pwl(0 0 {5 * tcode} 0 {5 * tcode + tedge} {vdd_cmos} {6 * tcode} {vdd_cmos} {6 * tcode + tedge} 0
++ {tsweep + 48 * tcode} 0 {tsweep + 48 * tcode + tedge} {vdd_cmos})
+vu3 us3 0 pwl(0 0 {7 * tcode} 0 {7 * tcode + tedge} {vdd_cmos} {8 * tcode} {vdd_cmos} {8 * tcode + tedge} 0
++ {tsweep + 64 * tcode} 0 {tsweep + 64 * tcode + tedge} {vdd_cmos})
+vu4 us4 0 pwl(0 0 {9 * tcode} 0 {9 * tcode + tedge} {vdd_cmos} {10 * tcode} {vdd_cmos} {10 * tcode + tedge} 0
++ {tsweep + 80 * tcode} 0 {tsweep + 80 * tcode + tedge} {vdd_cmos})
+vu5 us5 0 pwl(0 0 {11 * tcode} 0 {11 * tcode + tedge} {vdd_cmos} {12 * tcode} {vdd_cmos} {12 * tcode + tedge} 0
++ {tsweep + 96 * tcode} 0 {tsweep + 96 * tcode + tedge} {vdd_cmos})
+vu6 us6 0 pwl(0 0 {13 * tcode} 0 {13 * tcode + tedge} {vdd_cmos} {14 * tcode} {vdd_cmos} {14 * tcode + tedge} 0
++ {tsweep + 112 * tcode} 0 {tsweep + 112 * tcode + tedge} {vdd_cmos})
+vu7 us7 0 pwl(0 0 {15 * tcode} 0 {15 * tcode + tedge} {vdd_cmos} {16 * tcode} {vdd_cmos} {16 * tcode + tedge} 0
++ {tsweep + 128 * tcode} 0 {tsweep + 128 * tcode + tedge} {vdd_cmos})
+vu8 us8 0 pwl(0 0 {17 * tcode} 0 {17 * tcode + tedge} {vdd_cmos} {18 * tcode} {vdd_cmos} {18 * tcode + tedge} 0
++ {tsweep + 144 * tcode} 0 {tsweep + 144 * tcode + tedge} {vdd_cmos})
+vu9 us9 0 pwl(0 0 {19 * tcode} 0 {19 * tcode + tedge} {vdd_cmos} {20 * tcode} {vdd_cmos} {20 * tcode + tedge} 0
++ {tsweep + 160 * tcode} 0 {tsweep + 160 * tcode + tedge} {vdd_cmos})
+vu10 us10 0 pwl(0 0 {21 * tcode} 0 {21 * tcode + tedge} {vdd_cmos} {22 * tcode} {vdd_cmos} {22 * tcode + tedge} 0
++ {tsweep + 176 * tcode} 0 {tsweep + 176 * tcode + tedge} {vdd_cmos})
+vu11 us11 0 pwl(0 0 {23 * tcode} 0 {23 * tcode + tedge} {vdd_cmos} {24 * tcode} {vdd_cmos} {24 * tcode + tedge} 0
++ {tsweep + 192 * tcode} 0 {tsweep + 192 * tcode + tedge} {vdd_cmos})
+vu12 us12 0 pwl(0 0 {25 * tcode} 0 {25 * tcode + tedge} {vdd_cmos} {26 * tcode} {vdd_cmos} {26 * tcode + tedge} 0
++ {tsweep + 208 * tcode} 0 {tsweep + 208 * tcode + tedge} {vdd_cmos})
+vu13 us13 0 pwl(0 0 {27 * tcode} 0 {27 * tcode + tedge} {vdd_cmos} {28 * tcode} {vdd_cmos} {28 * tcode + tedge} 0
++ {tsweep + 224 * tcode} 0 {tsweep + 224 * tcode + tedge} {vdd_cmos})
+vu14 us14 0 pwl(0 0 {29 * tcode} 0 {29 * tcode + tedge} {vdd_cmos} {30 * tcode} {vdd_cmos} {30 * tcode + tedge} 0
++ {tsweep + 240 * tcode} 0 {tsweep + 240 * tcode + tedge} {vdd_cmos})
+vb0 bs0 0 pulse(0 {vdd_cmos} {tsweep + 1 * tcode} {tedge} {tedge} {2 * tcode - tedge} {4 * tcode})
+vb1 bs1 0 pulse(0 {vdd_cmos} {tsweep + 2 * tcode} {tedge} {tedge} {4 * tcode - tedge} {8 * tcode})
+vb2 bs2 0 pulse(0 {vdd_cmos} {tsweep + 4 * tcode} {tedge} {tedge} {8 * tcode - tedge} {16 * tcode})
+vb3 bs3 0 pulse(0 {vdd_cmos} {tsweep + 8 * tcode} {tedge} {tedge} {16 * tcode - tedge} {32 * tcode})
+* the logic's output cell and route
+rlu0 us0 u0 1k
+rlu1 us1 u1 1k
+rlu2 us2 u2 1k
+rlu3 us3 u3 1k
+rlu4 us4 u4 1k
+rlu5 us5 u5 1k
+rlu6 us6 u6 1k
+rlu7 us7 u7 1k
+rlu8 us8 u8 1k
+rlu9 us9 u9 1k
+rlu10 us10 u10 1k
+rlu11 us11 u11 1k
+rlu12 us12 u12 1k
+rlu13 us13 u13 1k
+rlu14 us14 u14 1k
+rlb0 bs0 b0 1k
+rlb1 bs1 b1 1k
+rlb2 bs2 b2 1k
+rlb3 bs3 b3 1k
 
 * THRESHOLD PATH
-xdac d0 d1 d2 d3 d4 d5 d6 d7 refp refn idac0 vcc vdd 0 thr_dac
+xdac u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
++ b0 b1 b2 b3 refp refn idac0 vcc vdd 0 thr_dac
 xadd inp inn refp refn outp outn vtail vcc 0 thr_adder
 
 * SLICER
@@ -61,19 +111,38 @@ xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 .options method=gear
 
 .control
-tran 15.2587890625u 3.90625m 0 1.9073486328125u
-linearize v(inp) v(inn) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(vdd)
+tran 15.2587890625u 4.364013671875m 0 1.9073486328125u
+linearize v(inp) v(inn) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11) v(u12) v(u13) v(u14) v(b0) v(b1) v(b2) v(b3) v(vdd)
+
+* LINES AND CODE OF EACH SAMPLE
+* Sample k sits at the end of slot k - 1.
+let vin = (v(inp) - v(inn)) * 1000
+let supply = v(vdd)
+let count = (v(u0) + v(u1) + v(u2) + v(u3) + v(u4) + v(u5) + v(u6) + v(u7) + v(u8) + v(u9) + v(u10) + v(u11) + v(u12) + v(u13) + v(u14)) / supply
+let code = 16 * count + (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3)) / supply
 
 * THRESHOLD OF EACH CODE
-* Sample k sits at the end of slot k - 1. A code that never got a sample keeps 1e6 mV,
-* so a broken run cannot print a plausible figure.
-let code = (v(d0) + 2 * v(d1) + 4 * v(d2) + 8 * v(d3) + 16 * v(d4) + 32 * v(d5) + 64 * v(d6) + 128 * v(d7)) / v(vdd)
-let vin = (v(inp) - v(inn)) * 1000
+* A code or line that never got its sample keeps 1e6 mV, so a broken run cannot print a
+* plausible figure.
 let vth = vector(256) * 0 + 1e6
-let k = 1
-while k < 257
+let k = 31
+while k < 287
   let c = floor(code[$&k] + 0.5)
   let vth[c] = vin[$&k]
+  let k = k + 1
+end
+
+* WEIGHT OF EACH UNARY LINE
+* The threshold with the line alone high, less that of the all-low slot just before.
+let weight = vector(15) * 0 + 1e6
+let k = 0
+while k < 15
+  let high = 2 * k + 2
+  let low = high - 1
+  let alone = v(u$&k) / supply
+  if alone[$&high] > 0.9 and abs(count[$&high] - 1) < 0.1 and abs(code[$&high] - 16) < 0.1 and abs(code[$&low]) < 0.1
+    let weight[k] = vin[$&high] - vin[$&low]
+  end
   let k = k + 1
 end
 
@@ -87,5 +156,27 @@ let step_mv = maximum(step)
 let lsb_mv = (vth[255] - vth[0]) / 255
 let dnl_lsb = maximum(abs(step / lsb_mv - 1))
 print range_mv step_mv lsb_mv dnl_lsb
+let off_mv = vth[0]
+let weight_u0_mv = weight[0]
+let weight_u1_mv = weight[1]
+let weight_u2_mv = weight[2]
+let weight_u3_mv = weight[3]
+let weight_u4_mv = weight[4]
+let weight_u5_mv = weight[5]
+let weight_u6_mv = weight[6]
+let weight_u7_mv = weight[7]
+let weight_u8_mv = weight[8]
+let weight_u9_mv = weight[9]
+let weight_u10_mv = weight[10]
+let weight_u11_mv = weight[11]
+let weight_u12_mv = weight[12]
+let weight_u13_mv = weight[13]
+let weight_u14_mv = weight[14]
+let weight_b0_mv = vth[1] - vth[0]
+let weight_b1_mv = vth[2] - vth[0]
+let weight_b2_mv = vth[4] - vth[0]
+let weight_b3_mv = vth[8] - vth[0]
+print off_mv weight_u0_mv weight_u1_mv weight_u2_mv weight_u3_mv weight_u4_mv weight_u5_mv weight_u6_mv weight_u7_mv weight_u8_mv weight_u9_mv weight_u10_mv weight_u11_mv weight_u12_mv weight_u13_mv weight_u14_mv
+print weight_b0_mv weight_b1_mv weight_b2_mv weight_b3_mv
 .endc
 .end

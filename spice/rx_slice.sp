@@ -2,9 +2,12 @@
 
 .subckt rx_slice rxp rxn ckp ckn
 + out0 out1 out2 out3 out4 out5 out6 out7 out8 out9 out10 out11 ck4
-+ dac0_0 dac0_1 dac0_2 dac0_3 dac0_4 dac0_5 dac0_6 dac0_7
-+ dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6 dac1_7
-+ dac2_0 dac2_1 dac2_2 dac2_3 dac2_4 dac2_5 dac2_6 dac2_7
++ dac0_u0 dac0_u1 dac0_u2 dac0_u3 dac0_u4 dac0_u5 dac0_u6 dac0_u7 dac0_u8 dac0_u9 dac0_u10 dac0_u11 dac0_u12 dac0_u13 dac0_u14
++ dac0_b0 dac0_b1 dac0_b2 dac0_b3
++ dac1_u0 dac1_u1 dac1_u2 dac1_u3 dac1_u4 dac1_u5 dac1_u6 dac1_u7 dac1_u8 dac1_u9 dac1_u10 dac1_u11 dac1_u12 dac1_u13 dac1_u14
++ dac1_b0 dac1_b1 dac1_b2 dac1_b3
++ dac2_u0 dac2_u1 dac2_u2 dac2_u3 dac2_u4 dac2_u5 dac2_u6 dac2_u7 dac2_u8 dac2_u9 dac2_u10 dac2_u11 dac2_u12 dac2_u13 dac2_u14
++ dac2_b0 dac2_b1 dac2_b2 dac2_b3
 + ctle_code0 ctle_code1 trim_short vcc vdd gnd
 
 * BIAS AND CONTROLS
@@ -18,11 +21,17 @@ xterm rxp rxn ctap trim_hv trim_hvb vcc gnd rx_term
 xctle rxp rxn eqp eqn code1_hv code0_hv vtail vcc gnd ctle
 
 * SLICERS
-xs0 eqp eqn ckdp ckdn s0p s0n dac0_0 dac0_1 dac0_2 dac0_3 dac0_4 dac0_5 dac0_6 dac0_7
+xs0 eqp eqn ckdp ckdn s0p s0n
++ dac0_u0 dac0_u1 dac0_u2 dac0_u3 dac0_u4 dac0_u5 dac0_u6 dac0_u7 dac0_u8 dac0_u9 dac0_u10 dac0_u11 dac0_u12 dac0_u13 dac0_u14
++ dac0_b0 dac0_b1 dac0_b2 dac0_b3
 + idac0 vtail vcc vdd gnd slicer
-xs1 eqp eqn ckdp ckdn s1p s1n dac1_0 dac1_1 dac1_2 dac1_3 dac1_4 dac1_5 dac1_6 dac1_7
+xs1 eqp eqn ckdp ckdn s1p s1n
++ dac1_u0 dac1_u1 dac1_u2 dac1_u3 dac1_u4 dac1_u5 dac1_u6 dac1_u7 dac1_u8 dac1_u9 dac1_u10 dac1_u11 dac1_u12 dac1_u13 dac1_u14
++ dac1_b0 dac1_b1 dac1_b2 dac1_b3
 + idac1 vtail vcc vdd gnd slicer
-xs2 eqp eqn ckdp ckdn s2p s2n dac2_0 dac2_1 dac2_2 dac2_3 dac2_4 dac2_5 dac2_6 dac2_7
+xs2 eqp eqn ckdp ckdn s2p s2n
++ dac2_u0 dac2_u1 dac2_u2 dac2_u3 dac2_u4 dac2_u5 dac2_u6 dac2_u7 dac2_u8 dac2_u9 dac2_u10 dac2_u11 dac2_u12 dac2_u13 dac2_u14
++ dac2_b0 dac2_b1 dac2_b2 dac2_b3
 + idac2 vtail vcc vdd gnd slicer
 
 * CLOCKS

@@ -4,6 +4,12 @@ Every leaf cell is an xschem schematic `cells/NAME.sch` with its symbol `cells/N
 The symbol fixes the port order, which the SPICE levels in `spice/` and the benches use.
 The levels above the leaves (slicer, demux2, div2, rx_slice) are hand-written SPICE.
 
+thr_dac draws its current cell once, as thr_dac_cell, and places it as the bus XU[14:0]
+of 16 units and as XB3 to XB0 of 8, 4, 2 and 1 units. The schematic names the symbol
+`cells/thr_dac_cell.sym`, which xschem finds only when it runs from the project root, as
+make runs it. Both cells are listed in signoff's library, so that a bench can reach the
+sub-cell.
+
 ## Supplies and shared lines
 
 | Net | Level | Meaning |
@@ -33,7 +39,8 @@ pass through lvl_up and arrive as 2.5 V levels (suffix `_hv`).
 | rx_term | rxp rxn ctap trim_hv trim_hvb vcc gnd | | 2 × 44 Ω rsil to a cmim-decoupled centre tap driven from ctap; the trim switch shorts rxp to rxn while trim_hv is high (trim_hvb is its complement) |
 | ctle | inp inn outp outn code1_hv code0_hv vtail vcc gnd | | input common mode is ctap; outputs DL at vcc − 0.4 V |
 | thr_adder | inp inn refp refn outp outn vtail vcc gnd | | output crosses zero where inp − inn = refp − refn; outputs at vcc − 0.2 V |
-| thr_dac | d0 d1 d2 d3 d4 d5 d6 d7 refp refn idac vcc vdd gnd | | refp − refn = (code − 127.5) · 2.40 mV, d0 is the LSB |
+| thr_dac | u0 .. u14 b0 .. b3 refp refn idac vcc vdd gnd | | refp − refn = (code − 127.5) · 2.40 mV, where code = 16 · (number of u lines high) + b and b0 is the LSB. Every high line raises the threshold. The lines are 1.2 V static CMOS from thr_decode |
+| thr_dac_cell | line refp refn vcas idac vdd gnd | units | one current cell of thr_dac, which steers units × 4 µA to refn while line is high and to refp otherwise. It is placed only in thr_dac |
 | slicer_ff | dp dn ckp ckn qp qn vtail vcc gnd | | ckp/ckn are DL from clk_rx; decides on the rising edge of ckp − ckn; output DL |
 | cml_latch | dp dn ckp ckn qp qn qfp qfn vtail vcc gnd | nt, nef | transparent while ckp > ckn; d and q DL, ck and qf CL; tail nt × 100 µA, each follower nef × 100 µA |
 | clk_rx | ckp ckn ctap ckdp ckdn cklp ckln vtail vcc gnd | | ckd DL and ckl CL, both in phase with the pad clock |
@@ -46,10 +53,10 @@ pass through lvl_up and arrive as 2.5 V levels (suffix `_hv`).
 
 | Cell | Ports, in order | Contents |
 |---|---|---|
-| slicer | inp inn ckp ckn qp qn d0 .. d7 idac vtail vcc vdd gnd | thr_dac, thr_adder, slicer_ff |
+| slicer | inp inn ckp ckn qp qn u0 .. u14 b0 .. b3 idac vtail vcc vdd gnd | thr_dac, thr_adder, slicer_ff |
 | demux2 | dp dn ckp ckn ap an bp bn vtail vcc gnd | five cml_latch; a is the master-slave-master output and carries the earlier symbol of each pair, b the master-slave output |
 | div2 | ckp ckn qp qn qfp qfn vtail vcc gnd | two cml_latch in a loop with inversion, no reset |
-| rx_slice | rxp rxn ckp ckn out0 .. out11 ck4 dac0_0 .. dac0_7 dac1_0 .. dac1_7 dac2_0 .. dac2_7 ctle_code0 ctle_code1 trim_short vcc vdd gnd | the slice |
+| rx_slice | rxp rxn ckp ckn out0 .. out11 ck4 dac0_u0 .. dac0_u14 dac0_b0 .. dac0_b3 dac1_u0 .. dac1_u14 dac1_b0 .. dac1_b3 dac2_u0 .. dac2_u14 dac2_b0 .. dac2_b3 ctle_code0 ctle_code1 trim_short vcc vdd gnd | the slice |
 
 ## Clocking
 
