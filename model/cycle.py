@@ -1,0 +1,216 @@
+import math
+
+import numpy as np
+
+from . import stateye
+from .corner import DAC_LINES, UNARY_LINES, as_corner
+from .pam4 import LEVELS, PRBS7_PERIOD, SLICERS, prbs7_symbols
+
+SYMBOLS_PER_WORD = 128
+LINES = 12
+CYCLES_PER_WORD = 32
+NOISE_V_RMS = 1e-3
+LINE_MASK = (1 << DAC_LINES) - 1
+
+
+def lines_of_code(code):
+    """The 19 lines that thr_decode drives for a DAC code: u[k] = code[7:4] > k, b = code[3:0]."""
+    if code not in range(256):
+        raise ValueError(f"DAC code {code!r} is not 0 to 255")
+    unary = sum(1 << k for k in range(UNARY_LINES) if code >> 4 > k)
+    return unary | (code & 15) << UNARY_LINES
+
+
+def line_bits(lines):
+    """Bits u0..u14, b0..b3 of a 19-bit line word."""
+    return (lines >> np.arange(DAC_LINES)) & 1
+
+
+def word_bits(word):
+    """The 384 bits of a word, bit 32 l + n at index [l, n]."""
+    raw = np.frombuffer(word.to_bytes(LINES * CYCLES_PER_WORD // 8, "little"), dtype=np.uint8)
+    return np.unpackbits(raw, bitorder="little").reshape(LINES, CYCLES_PER_WORD)
+
+
+def word_of_decisions(decisions):
+    """384-bit word from the thermometer bits (slicer, symbol) of 128 symbols.
+
+    Line out[4s + j] at ck4 cycle n carries slicer s on symbol 4n + j, at bit 32 (4s + j) + n.
+    """
+    lines = decisions.reshape(SLICERS, CYCLES_PER_WORD, 4).transpose(0, 2, 1).reshape(LINES, CYCLES_PER_WORD)
+    return int.from_bytes(np.packbits(lines.ravel(), bitorder="little").tobytes(), "little")
+
+
+class CycleModel:
+    """The slice at the word clock: 128 symbols a step, decided by three slicers.
+
+    Each step launches 128 symbols of the far end's pattern, samples the pulse of the CTLE
+    code at the sampling instant, removes the couplings' baseline at the DC gain, shrinks
+    the input to its residue while trim_short is asserted, and passes the sum through the
+    CTLE's DC curve. Slicer s decides 1 when that level plus its offset and seeded noise
+    exceeds the threshold of its 19 lines. The word is the decisions of 128 symbols, its
+    boundary `shift` symbols late: word w carries symbols 128 w - shift onwards of the
+    decided stream, and the first word starts with `shift` decisions on an idle input.
+
+    The couplings start settled on the pattern that the far end sends at the first step,
+    as if it had been sending it for long. The sampling instant of each CTLE code is the
+    best phase of its statistical eye (1 mV rms noise, 0.5 ps rms jitter), unless
+    sampling_time_s is given.
+    """
+
+    def __init__(self, params, seed=1, shift=None, launch_vppd=stateye.LAUNCH_VPPD,
+                 noise_v_rms=NOISE_V_RMS, sampling_time_s=None):
+        self.corner = as_corner(params)
+        self.rng = np.random.default_rng(seed)
+        if shift is None:
+            shift = int(self.rng.integers(0, 4))
+        if shift not in range(4):
+            raise ValueError(f"word boundary shift {shift!r} is not 0 to 3")
+        if not launch_vppd >= 0:
+            raise ValueError(f"launch of {launch_vppd!r} Vppd is negative")
+        if not noise_v_rms >= 0:
+            raise ValueError(f"noise of {noise_v_rms!r} V rms is negative")
+        self.shift = shift
+        self.launch_vppd = launch_vppd
+        self.noise_v_rms = noise_v_rms
+        self.slicer_offset_v = self.rng.normal(0.0, self.corner.slicer_offset_sigma_v, SLICERS)
+        self.far_end = "idle"
+        self.time_s = 0.0
+        self.baseline_v = None
+        self.sampling_time_s = {}
+        if sampling_time_s is not None:
+            self.sampling_time_s = {code: float(sampling_time_s) for code in range(self.corner.pulses.shape[0])}
+        self._cursors = {}
+        self._history = None
+        self._carry = None
+        self._prbs = prbs7_symbols()
+        self._prbs_index = 0
+
+    # SETTINGS
+
+    @property
+    def far_end(self):
+        return self._far_end
+
+    @far_end.setter
+    def far_end(self, pattern):
+        if pattern in ("idle", "prbs7"):
+            self._far_end = pattern
+        elif (isinstance(pattern, tuple) and len(pattern) == 2 and pattern[0] == "constant"
+              and pattern[1] in LEVELS):
+            self._far_end = ("constant", int(pattern[1]))
+        else:
+            raise ValueError(f"far end {pattern!r} is not 'idle', 'prbs7' or ('constant', level in -3 -1 1 3)")
+
+    @property
+    def slicer_offset_v(self):
+        return self._slicer_offset_v
+
+    @slicer_offset_v.setter
+    def slicer_offset_v(self, offsets):
+        offsets = np.asarray(offsets, dtype=float)
+        if offsets.shape != (SLICERS,) or not np.all(np.isfinite(offsets)):
+            raise ValueError(f"slicer offsets {offsets!r} are not three finite voltages")
+        self._slicer_offset_v = offsets
+
+    @property
+    def level_step_v(self):
+        return stateye.level_step_v(self.launch_vppd)
+
+    @property
+    def word_time_s(self):
+        return SYMBOLS_PER_WORD * self.corner.unit_interval_s
+
+    # SIGNAL
+
+    def cursors(self, ctle_code):
+        """Pulse samples p(t_s mod UI + m UI), m = 0, 1, ..., at the code's sampling instant."""
+        if ctle_code not in self._cursors:
+            if ctle_code not in self.sampling_time_s:
+                self.sampling_time_s[ctle_code] = stateye.best_sampling_time_s(self.corner, ctle_code)
+            ui = self.corner.unit_interval_s
+            first = self.sampling_time_s[ctle_code] % ui
+            span_s = self.corner.pulses.shape[1] * self.corner.sample_step_s
+            count = int(math.ceil((span_s - first) / ui))
+            self._cursors[ctle_code] = self.corner.pulse_at(ctle_code, first + np.arange(count) * ui)
+        return self._cursors[ctle_code]
+
+    def pattern_mean(self):
+        if self._far_end == "idle":
+            return 0.0
+        if self._far_end == "prbs7":
+            return float(self._prbs.mean())
+        return float(self._far_end[1])
+
+    def launch(self):
+        """Levels of the next 128 symbols of the far end."""
+        if self._far_end == "idle":
+            return np.zeros(SYMBOLS_PER_WORD)
+        if self._far_end == "prbs7":
+            index = (self._prbs_index + np.arange(SYMBOLS_PER_WORD)) % PRBS7_PERIOD
+            self._prbs_index = (self._prbs_index + SYMBOLS_PER_WORD) % PRBS7_PERIOD
+            return self._prbs[index].astype(float)
+        return np.full(SYMBOLS_PER_WORD, float(self._far_end[1]))
+
+    def thresholds_v(self, lines):
+        """Threshold of each slicer from its 19 lines (bit k < 15 = u[k], bit 15 + i = b[i])."""
+        if len(lines) != SLICERS:
+            raise ValueError(f"{len(lines)} line words, {SLICERS} needed")
+        thresholds = []
+        for s, word in enumerate(lines):
+            if isinstance(word, bool) or not isinstance(word, (int, np.integer)) or not 0 <= word <= LINE_MASK:
+                raise ValueError(f"lines of slicer {s}: {word!r} is not a 19-bit word")
+            thresholds.append(self.corner.threshold_v(s, line_bits(int(word))))
+        return np.array(thresholds)
+
+    def slicer_input_v(self, levels, ctle_code, trim_short):
+        """Slicer-input levels of the newest samples, one per launched symbol."""
+        cursors = self.cursors(ctle_code)
+        if self._history is None or self._history.size != cursors.size - 1:
+            history = np.zeros(cursors.size - 1)
+            if self._history is not None:
+                keep = min(history.size, self._history.size)
+                history[history.size - keep:] = self._history[self._history.size - keep:]
+            self._history = history
+        window = np.concatenate([self._history, levels])
+        self._history = window[window.size - self._history.size:]
+
+        linear_v = self.level_step_v * np.convolve(window, cursors, "valid")
+        linear_v -= cursors.sum() * self.baseline_v
+        if trim_short:
+            linear_v *= self.corner.trim_residue
+        return self.corner.compressed(linear_v)
+
+    def settle_baseline(self, levels):
+        """Couplings' baseline after one word: the launched mean through a 10 us pole."""
+        decay = math.exp(-self.word_time_s / self.corner.coupling_time_constant_s)
+        target_v = self.level_step_v * levels.mean()
+        self.baseline_v = target_v + (self.baseline_v - target_v) * decay
+
+    # STEP
+
+    def step(self, lines, ctle_code, trim_short):
+        """One word clock: returns the 384-bit deserialiser word."""
+        if ctle_code not in range(self.corner.pulses.shape[0]):
+            raise ValueError(f"CTLE code {ctle_code!r} is not 0 to {self.corner.pulses.shape[0] - 1}")
+        if trim_short not in (0, 1, False, True):
+            raise ValueError(f"trim_short {trim_short!r} is not 0 or 1")
+        thresholds = self.thresholds_v(lines)[:, None]
+        if self.baseline_v is None:
+            self.baseline_v = self.level_step_v * self.pattern_mean()
+
+        offsets = self._slicer_offset_v[:, None]
+        if self._carry is None:
+            idle = offsets + self.noise_v_rms * self.rng.standard_normal((SLICERS, self.shift))
+            self._carry = (self.corner.compressed(np.zeros(1)) + idle > thresholds).astype(np.uint8)
+
+        levels = self.launch()
+        signal_v = self.slicer_input_v(levels, ctle_code, bool(trim_short))
+        noise_v = self.noise_v_rms * self.rng.standard_normal((SLICERS, SYMBOLS_PER_WORD))
+        decisions = (signal_v[None, :] + offsets + noise_v > thresholds).astype(np.uint8)
+        self.settle_baseline(levels)
+
+        stream = np.concatenate([self._carry, decisions], axis=1)
+        self._carry = stream[:, SYMBOLS_PER_WORD:]
+        self.time_s += self.word_time_s
+        return word_of_decisions(stream[:, :SYMBOLS_PER_WORD])

@@ -1,0 +1,395 @@
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.ndimage import convolve1d
+from scipy.special import ndtr
+
+from .corner import as_corner
+from .pam4 import LEVELS, SLICERS, prbs7_symbols
+
+TARGET_BER = 1e-12
+NOISE_V_RMS = 1e-3
+JITTER_S_RMS = 0.5e-12
+LAUNCH_VPPD = 0.8
+PHASES_PER_UI = 128
+NOISE_SPAN_SIGMA = 8          # Gaussian tails beyond this are below 1e-15
+ISI_BINS_PER_SIGMA = 20
+OUTPUT_BINS_PER_SIGMA = 5
+MAX_ISI_BINS = 1 << 16
+
+
+def level_step_v(launch_vppd):
+    """Launched volts per unit of level (V): the levels +-3 span launch_vppd."""
+    return launch_vppd / 6
+
+
+@dataclass
+class StatisticalEye:
+    """BER of each slicer against its threshold and the sampling instant."""
+    code: int
+    times_s: np.ndarray         # sampling instants after the launch of the decided symbol
+    voltages_v: np.ndarray      # thresholds at the slicer input
+    ber: np.ndarray             # (slicer, time, threshold)
+    level_means_v: np.ndarray   # (level, time)
+    noise_v_rms: float
+    jitter_s_rms: float
+    launch_vppd: float
+
+    @property
+    def assumptions(self):
+        return (f"model estimate, CTLE code {self.code}, PAM4 at {1e3 * self.launch_vppd:.0f} mVppd, "
+                f"{1e3 * self.noise_v_rms:.3f} mV rms noise, {1e12 * self.jitter_s_rms:.2f} ps rms jitter")
+
+
+# CURSORS
+
+def peak_time_s(corner, code):
+    """Time of the pulse's largest sample after the launch (s)."""
+    return int(np.argmax(corner.pulses[code])) * corner.sample_step_s
+
+
+def sampling_times_s(corner, code, phases_per_ui, margin_s):
+    """Sampling instants over one UI centred on the pulse peak, with margin_s added each side.
+
+    Returns the instants and the count of added instants on each side.
+    """
+    step_s = corner.unit_interval_s / phases_per_ui
+    extra = int(math.ceil(margin_s / step_s))
+    index = np.arange(-(phases_per_ui // 2) - extra, phases_per_ui - phases_per_ui // 2 + extra)
+    return peak_time_s(corner, code) + index * step_s, extra
+
+
+def cursors_v(corner, code, times_s, launch_vppd):
+    """Cursors a p(t + k UI) at each sampling instant t (V per unit of level).
+
+    Returns the cursors (time, k) and the column of the main cursor k = 0. Column j holds
+    the symbol launched j - main UI before the decided one.
+    """
+    ui = corner.unit_interval_s
+    span_s = corner.pulses.shape[1] * corner.sample_step_s
+    times_s = np.asarray(times_s, dtype=float)
+    before = int(math.floor(times_s.max() / ui))
+    after = int(math.ceil((span_s - times_s.min()) / ui))
+    k = np.arange(-before, after + 1)
+    cursors = level_step_v(launch_vppd) * corner.pulse_at(code, times_s[:, None] + k[None, :] * ui)
+    return cursors, before
+
+
+# PER-CURSOR DISTRIBUTIONS
+
+def isi_pdf(cursors, bin_v, bins):
+    """Distribution of sum_k L_k c_k over independent equiprobable levels, on bins centred on zero.
+
+    Each cursor's four deltas at L c_k are split between the two nearest bins, which keeps
+    every mean and adds at most bin_v / 2 rms per cursor.
+    """
+    pdf = np.zeros(bins)
+    pdf[bins // 2] = 1.0
+    spread = np.empty(bins)
+    for cursor in cursors:
+        if cursor == 0.0:
+            continue
+        spread[:] = 0.0
+        for level in LEVELS:
+            shift = level * cursor / bin_v
+            whole = int(math.floor(shift))
+            part = shift - whole
+            for offset, weight in ((whole, 0.25 * (1.0 - part)), (whole + 1, 0.25 * part)):
+                if offset >= 0:
+                    spread[offset:] += weight * pdf[:bins - offset]
+                else:
+                    spread[:offset] += weight * pdf[-offset:]
+        pdf, spread = spread, pdf
+    return pdf
+
+
+def rebinned(values_v, weights, low_v, bin_v, bins):
+    """Histogram of weighted values on bins of bin_v from low_v, each split between two bins."""
+    position = (values_v - low_v) / bin_v
+    whole = np.floor(position).astype(np.int64)
+    part = position - whole
+    if whole.min() < 0 or whole.max() >= bins - 1:
+        raise ValueError(f"values from {values_v.min():.4g} to {values_v.max():.4g} V fall off the grid")
+    histogram = np.bincount(whole.ravel(), (weights * (1 - part)).ravel(), bins)
+    return histogram + np.bincount(whole.ravel() + 1, (weights * part).ravel(), bins)
+
+
+def gaussian_kernel(sigma, step, span_sigma=NOISE_SPAN_SIGMA):
+    """Probabilities of a Gaussian of sigma in bins of step, out to span_sigma."""
+    if sigma == 0:
+        return np.ones(1)
+    half = int(math.ceil(span_sigma * sigma / step))
+    edges = (np.arange(-half, half + 2) - 0.5) * step / sigma
+    return np.diff(ndtr(edges))
+
+
+def with_jitter(pdf, extra, jitter_s_rms, step_s):
+    """Eye averaged over a Gaussian sampling instant: every cursor moves together.
+
+    pdf is (level, time, voltage) over the central instants and extra instants either side.
+    """
+    kernel = gaussian_kernel(jitter_s_rms, step_s)
+    half = kernel.size // 2
+    if half > extra:
+        raise ValueError(f"jitter of {jitter_s_rms:.3g} s needs {half} extra instants, {extra} computed")
+    central = pdf.shape[1] - 2 * extra
+    mixed = np.zeros((pdf.shape[0], central, pdf.shape[2]))
+    for j, weight in enumerate(kernel):
+        start = extra - half + j
+        mixed += weight * pdf[:, start:start + central]
+    return mixed
+
+
+def slicer_ber(level_pdf):
+    """BER of each slicer at each threshold bin, from the PDF of each sent level.
+
+    Slicer s errs when a level at or below s lands above its threshold or one above s lands
+    below it; each level is sent a quarter of the time.
+    """
+    lower_tail = np.cumsum(level_pdf, axis=-1) - 0.5 * level_pdf
+    upper_tail = np.cumsum(level_pdf[..., ::-1], axis=-1)[..., ::-1] - 0.5 * level_pdf
+    lower_tail, upper_tail = np.maximum(lower_tail, 0.0), np.maximum(upper_tail, 0.0)
+    return np.stack([0.25 * (upper_tail[:s + 1].sum(axis=0) + lower_tail[s + 1:].sum(axis=0))
+                     for s in range(SLICERS)])
+
+
+# THE EYE
+
+def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
+                    launch_vppd=LAUNCH_VPPD, phases_per_ui=PHASES_PER_UI):
+    """Statistical eye of PAM4 through the pulse of a CTLE code.
+
+    At each sampling instant the distribution of the cursors other than the main one is
+    convolved from their per-cursor distributions. Each of the four main levels adds its
+    main cursor, the sum goes through the CTLE's DC curve, the eye is averaged over the
+    jitter, and Gaussian noise is convolved in last.
+    """
+    corner = as_corner(params)
+    if code not in range(corner.pulses.shape[0]):
+        raise ValueError(f"CTLE code {code} is not 0 to {corner.pulses.shape[0] - 1}")
+    if not noise_v_rms > 0:
+        raise ValueError(f"noise of {noise_v_rms!r} V rms: the eye needs some noise")
+    if not jitter_s_rms >= 0:
+        raise ValueError(f"jitter of {jitter_s_rms!r} s rms is negative")
+    if not launch_vppd > 0:
+        raise ValueError(f"launch of {launch_vppd!r} Vppd is not positive")
+
+    step_s = corner.unit_interval_s / phases_per_ui
+    times_s, extra = sampling_times_s(corner, code, phases_per_ui, NOISE_SPAN_SIGMA * jitter_s_rms + step_s)
+    cursors, main = cursors_v(corner, code, times_s, launch_vppd)
+    main_cursor = cursors[:, main]
+    others = np.delete(cursors, main, axis=1)
+    others = others[:, np.any(others != 0.0, axis=0)]
+
+    # ISI grid
+    isi_span_v = 3 * np.abs(others).sum(axis=1).max() + 4 * noise_v_rms / ISI_BINS_PER_SIGMA
+    isi_bin_v = max(noise_v_rms / ISI_BINS_PER_SIGMA, 2 * isi_span_v / MAX_ISI_BINS)
+    isi_bins = 2 * int(math.ceil(isi_span_v / isi_bin_v)) + 3
+    isi_v = (np.arange(isi_bins) - isi_bins // 2) * isi_bin_v
+    isi = np.stack([isi_pdf(row, isi_bin_v, isi_bins) for row in others])
+
+    # main levels through the DC curve
+    linear_v = LEVELS[:, None, None] * main_cursor[None, :, None] + isi_v[None, None, :]
+    level_v = corner.compressed(linear_v)
+    output_bin_v = noise_v_rms / OUTPUT_BINS_PER_SIGMA
+    margin_v = (NOISE_SPAN_SIGMA + 2) * noise_v_rms
+    low_v = level_v.min() - margin_v
+    bins = int(math.ceil((level_v.max() + margin_v - low_v) / output_bin_v)) + 2
+    weights = np.broadcast_to(isi[None], level_v.shape)
+    level_pdf = np.stack([
+        np.stack([rebinned(level_v[i, t], weights[i, t], low_v, output_bin_v, bins)
+                  for t in range(level_v.shape[1])])
+        for i in range(level_v.shape[0])])
+    means_v = (level_v * weights).sum(axis=-1)[:, extra:level_v.shape[1] - extra]
+
+    level_pdf = with_jitter(level_pdf, extra, jitter_s_rms, step_s)
+    level_pdf = convolve1d(level_pdf, gaussian_kernel(noise_v_rms, output_bin_v), axis=-1, mode="constant")
+
+    return StatisticalEye(
+        code=code,
+        times_s=times_s[extra:times_s.size - extra],
+        voltages_v=low_v + np.arange(bins) * output_bin_v,
+        ber=slicer_ber(level_pdf),
+        level_means_v=means_v,
+        noise_v_rms=noise_v_rms,
+        jitter_s_rms=jitter_s_rms,
+        launch_vppd=launch_vppd,
+    )
+
+
+# CONTOURS
+
+def log_ber(ber):
+    return np.log10(np.maximum(ber, 1e-300))
+
+
+def run_below(values, limit, index):
+    """Edges of the run of values at or below limit that contains index, in fractional indices.
+
+    The edges are interpolated linearly between the last sample inside and the first outside;
+    a run that reaches the end of the array ends there. None if values[index] exceeds limit.
+    """
+    if values[index] > limit:
+        return None
+    low = index
+    while low > 0 and values[low - 1] <= limit:
+        low -= 1
+    high = index
+    while high < values.size - 1 and values[high + 1] <= limit:
+        high += 1
+    left, right = float(low), float(high)
+    if low > 0:
+        left = low - (limit - values[low]) / (values[low - 1] - values[low])
+    if high < values.size - 1:
+        right = high + (limit - values[high]) / (values[high + 1] - values[high])
+    return left, right
+
+
+def sub_eye(eye, slicer, time_index, target_ber=TARGET_BER):
+    """Height and centre (V) of one slicer's sub-eye at the target BER contour.
+
+    The sub-eye is the run of thresholds at or below the target that holds the lowest BER
+    between the means of the two levels the slicer separates. A closed sub-eye has height
+    zero and its centre at that lowest BER.
+    """
+    voltages = eye.voltages_v
+    bin_v = voltages[1] - voltages[0]
+    below, above = eye.level_means_v[slicer, time_index], eye.level_means_v[slicer + 1, time_index]
+    inside = (voltages >= below) & (voltages <= above)
+    if not np.any(inside):
+        return dict(height_v=0.0, centre_v=0.5 * (below + above))
+    logs = log_ber(eye.ber[slicer, time_index])
+    candidates = np.flatnonzero(inside)
+    lowest = candidates[np.argmin(logs[candidates])]
+    edges = run_below(logs, math.log10(target_ber), lowest)
+    if edges is None:
+        return dict(height_v=0.0, centre_v=float(voltages[lowest]))
+    bottom, top = voltages[0] + edges[0] * bin_v, voltages[0] + edges[1] * bin_v
+    return dict(height_v=float(top - bottom), centre_v=float(0.5 * (top + bottom)))
+
+
+def sub_eyes(eye, time_index, target_ber=TARGET_BER):
+    return [sub_eye(eye, s, time_index, target_ber) for s in range(SLICERS)]
+
+
+def smallest_sub_eye(eyes):
+    """Index and entry of the sub-eye of least height."""
+    index = min(range(len(eyes)), key=lambda s: eyes[s]["height_v"])
+    return index, eyes[index]
+
+
+def threshold_error_pct(thresholds_v, eyes):
+    """Worst |threshold - centre| / height over the slicers, in %; a closed sub-eye gives inf."""
+    if len(thresholds_v) != len(eyes):
+        raise ValueError(f"{len(thresholds_v)} thresholds for {len(eyes)} sub-eyes")
+    errors = []
+    for threshold, entry in zip(thresholds_v, eyes):
+        distance = abs(threshold - entry["centre_v"])
+        errors.append(100 * distance / entry["height_v"] if entry["height_v"] > 0 else math.inf)
+    return max(errors)
+
+
+def best_time_index(eye, target_ber=TARGET_BER):
+    """Sampling instant with the largest smallest sub-eye, at the middle of a flat top."""
+    heights = np.array([smallest_sub_eye(sub_eyes(eye, t, target_ber))[1]["height_v"]
+                        for t in range(eye.times_s.size)])
+    best = heights.max()
+    if best <= 0:
+        raise ValueError(f"every sub-eye closes at {target_ber:g} ({eye.assumptions})")
+    top = np.flatnonzero(heights >= best - 1e-9)
+    first = top[0]
+    last = first
+    while last + 1 < heights.size and heights[last + 1] >= best - 1e-9:
+        last += 1
+    return (first + last) // 2
+
+
+def ber_at_thresholds(eye, thresholds_v):
+    """BER of each slicer at its own threshold, at every sampling instant (slicer, time)."""
+    if len(thresholds_v) != SLICERS:
+        raise ValueError(f"{len(thresholds_v)} thresholds, {SLICERS} needed")
+    low, high = eye.voltages_v[0], eye.voltages_v[-1]
+    result = []
+    for s, threshold in enumerate(thresholds_v):
+        if not low <= threshold <= high:
+            raise ValueError(f"threshold {threshold:.4g} V of slicer {s} lies outside {low:.4g} to {high:.4g} V")
+        logs = log_ber(eye.ber[s])
+        result.append(10 ** np.array([np.interp(threshold, eye.voltages_v, row) for row in logs]))
+    return np.stack(result)
+
+
+def phase_window_ui(eye, thresholds_v, target_ber=TARGET_BER):
+    """Widest run of sampling instants at which every slicer stays at or below the target (UI).
+
+    The instants span one UI around the pulse peak, so the window can't exceed 1 UI.
+    """
+    worst = log_ber(ber_at_thresholds(eye, thresholds_v)).max(axis=0)
+    limit = math.log10(target_ber)
+    widest = 0.0
+    t = 0
+    while t < worst.size:
+        edges = run_below(worst, limit, t)
+        if edges is None:
+            t += 1
+            continue
+        widest = max(widest, edges[1] - edges[0])
+        t = int(math.floor(edges[1])) + 1
+    return widest / eye.times_s.size
+
+
+# DETERMINISTIC PRBS7 EYE
+
+def prbs7_samples_v(params, code, time_s, launch_vppd=LAUNCH_VPPD):
+    """Noiseless slicer-input samples of periodic PRBS7 PAM4 and the level of each.
+
+    The board couplings are settled, so the pattern's mean (3/127 of a level) is removed
+    at the DC gain.
+    """
+    corner = as_corner(params)
+    levels = prbs7_symbols()
+    cursors, main = cursors_v(corner, code, [time_s], launch_vppd)
+    cursors = cursors[0]
+    period = levels.size
+    linear_v = np.zeros(period)
+    for column, cursor in enumerate(cursors):
+        linear_v += cursor * np.roll(levels, column - main)
+    linear_v -= levels.mean() * cursors.sum()
+    return corner.compressed(linear_v), levels
+
+
+def deterministic_sub_eyes(samples_v, levels):
+    """Height and centre of each sub-eye: lowest sample of the level above less the highest below."""
+    eyes = []
+    for lower, upper in zip(LEVELS[:-1], LEVELS[1:]):
+        if not np.any(levels == lower) or not np.any(levels == upper):
+            raise ValueError(f"no sample of level {lower} or {upper}")
+        top, bottom = samples_v[levels == upper].min(), samples_v[levels == lower].max()
+        eyes.append(dict(height_v=float(top - bottom), centre_v=float(0.5 * (top + bottom))))
+    return eyes
+
+
+def prbs7_sub_eyes(params, code, time_s, launch_vppd=LAUNCH_VPPD):
+    return deterministic_sub_eyes(*prbs7_samples_v(params, code, time_s, launch_vppd))
+
+
+def model_error_pct(model_v, transistor_v):
+    """100 |model - transistor| / transistor, on the smallest sub-eye."""
+    if not transistor_v > 0:
+        raise ValueError(f"transistor sub-eye of {transistor_v!r} V is not open")
+    return 100 * abs(model_v - transistor_v) / transistor_v
+
+
+# CLOCK
+
+def clock_source_phase_s(params, sampling_time_s):
+    """Where the bench clock source must cross rising, within the UI, so that the slicers
+    sample sampling_time_s after a symbol's launch edge starts."""
+    corner = as_corner(params)
+    return (sampling_time_s - corner.aperture_s - corner.clock_path_delay_s) % corner.unit_interval_s
+
+
+def best_sampling_time_s(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
+                         launch_vppd=LAUNCH_VPPD):
+    eye = statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
+    return float(eye.times_s[best_time_index(eye)])

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from model import corner  # noqa: E402
+
+# Block-run files of a made-up corner, in the format that the block runs write, and the
+# corner file fitted from them. No circuit is simulated here: the channel, pads and CTLE
+# are a few poles and a skin-effect term, chosen so that the pulse looks like ours (8 dB
+# of channel loss at 8 GHz, about 8 dB of boost at the top code, near-unity DC gain).
+
+UI = corner.UNIT_INTERVAL_S
+TIME_STEP_S = 0.5e-12
+STEP_START_S = 0.5e-9
+STOP_S = 4.5e-9
+LAUNCH_STEP_V = 0.1
+EDGE_S = 12e-12
+
+CHANNEL_DELAY_S = 0.8e-9
+SKIN_NEPER = 0.35             # at 1 GHz, growing with the square root of frequency
+DIELECTRIC_POLE_HZ = 12e9
+PAD_POLE_HZ = 30e9
+TERMINATION_GAIN = 2 * 88 / 188   # matched launch into 2 x 44 ohm
+CTLE_GAIN = 0.97
+CTLE_ZERO_HZ = (8e9, 5e9, 3.5e9, 2.5e9)
+CTLE_POLES_HZ = (12e9, 30e9)
+TRIM_RESIDUE = 10 ** (-2.5 / 20)
+CTLE_LIMIT_V = 1.2            # tanh knee of the DC curve, at the pad
+
+APERTURE_S = 4e-12
+CLOCK_PATH_DELAY_S = 45e-12
+LSB_V = 2.40e-3
+NOISE_MV_RMS = 0.85
+
+
+def front_end(f, code):
+    """Made-up transfer from the launched voltage to the slicer input."""
+    s = 2j * np.pi * f
+    channel = np.exp(-SKIN_NEPER * np.sqrt(1j * f / 1e9) - s * CHANNEL_DELAY_S) / (1 + 1j * f / DIELECTRIC_POLE_HZ)
+    pad = TERMINATION_GAIN / (1 + 1j * f / PAD_POLE_HZ)
+    ctle = CTLE_GAIN * (1 + 1j * f / CTLE_ZERO_HZ[code])
+    for pole in CTLE_POLES_HZ:
+        ctle = ctle / (1 + 1j * f / pole)
+    return channel * pad * ctle
+
+
+def step_response(code, scale=1.0):
+    """Time and slicer-input voltage after a step of LAUNCH_STEP_V with a linear edge."""
+    points = 1 << 16
+    f = np.fft.rfftfreq(points, TIME_STEP_S)
+    impulse = np.fft.irfft(front_end(f, code), points)
+    step = np.cumsum(impulse)
+    edge = int(round(EDGE_S / TIME_STEP_S))
+    step = np.convolve(step, np.ones(edge) / edge)[:points]
+    time_s = np.arange(int(round(STOP_S / TIME_STEP_S)) + 1) * TIME_STEP_S
+    delayed = np.interp(time_s - STEP_START_S, np.arange(points) * TIME_STEP_S, step, left=0.0)
+    return time_s, scale * LAUNCH_STEP_V * delayed
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.9e}" for value in row) for row in rows)
+    Path(path).write_text(text + "\n")
+
+
+def write_block_runs(directory):
+    directory = Path(directory)
+    for code in range(corner.CODES):
+        time_s, vout = step_response(code)
+        write_table(directory / f"step_code{code}.txt", {"time": time_s, "vout": vout})
+    time_s, vout = step_response(corner.CODES - 1, TRIM_RESIDUE)
+    write_table(directory / "step_trim.txt", {"time": time_s, "vout": vout})
+    (directory / "step.log").write_text(f"launch_step_v = {LAUNCH_STEP_V}\nstep_start_s = {STEP_START_S}\n")
+
+    vin = np.linspace(-0.6, 0.6, 121)
+    vout = CTLE_GAIN * CTLE_LIMIT_V * np.tanh(vin / CTLE_LIMIT_V)
+    write_table(directory / "ctle_dc.txt", {"v-sweep": vin, "vin": vin, "vout": vout})
+
+    (directory / "slicer.log").write_text(f"aperture_s = {APERTURE_S}\nclock_path_delay_s = {CLOCK_PATH_DELAY_S}\n")
+
+    # each unary cell within 0.3 % and each binary bit within 1 % of its nominal weight
+    rng = np.random.default_rng(7)
+    lines = [f"vth_off_v = {-127.5 * LSB_V + 0.3e-3:.6e}"]
+    off = -127.5 * LSB_V + 0.3e-3
+    for k in range(corner.UNARY_LINES):
+        lines.append(f"vth_u{k}_v = {off + 16 * LSB_V * (1 + 0.003 * rng.standard_normal()):.6e}")
+    for i in range(corner.BINARY_LINES):
+        lines.append(f"vth_b{i}_v = {off + 2 ** i * LSB_V * (1 + 0.01 * rng.standard_normal()):.6e}")
+    (directory / "dac.log").write_text("\n".join(lines) + "\n")
+    (directory / "noise.log").write_text(f"input_mv_rms = {NOISE_MV_RMS}\n")
+
+
+def main(argv):
+    if len(argv) != 2:
+        print("usage: synthetic_corner.py OUT.json", file=sys.stderr)
+        return 2
+    with tempfile.TemporaryDirectory(prefix="synthetic_corner_") as folder:
+        write_block_runs(folder)
+        data = corner.fit(folder, "synthetic_typical", "tests/cases/synthetic_corner.py tests/cases/corner_typical.json")
+    corner.save(data, argv[1])
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
