@@ -15,7 +15,7 @@ LAUNCH_VPPD = 0.8
 PHASES_PER_UI = 128
 NOISE_SPAN_SIGMA = 8          # Gaussian tails beyond this are below 1e-15
 ISI_BINS_PER_SIGMA = 20
-OUTPUT_BINS_PER_SIGMA = 5
+OUTPUT_BINS_PER_SIGMA = 10
 MAX_ISI_BINS = 1 << 16
 
 
@@ -45,8 +45,14 @@ class StatisticalEye:
 # CURSORS
 
 def peak_time_s(corner, code):
-    """Time of the pulse's largest sample after the launch (s)."""
-    return int(np.argmax(corner.pulses[code])) * corner.sample_step_s
+    """Time of the pulse's peak after the launch (s), the middle of a flat top."""
+    pulse = corner.pulses[code]
+    top = pulse >= pulse.max() - 1e-9 * abs(pulse.max())
+    first = int(np.argmax(top))
+    last = first
+    while last + 1 < pulse.size and top[last + 1]:
+        last += 1
+    return 0.5 * (first + last) * corner.sample_step_s
 
 
 def sampling_times_s(corner, code, phases_per_ui, margin_s):
@@ -142,14 +148,15 @@ def with_jitter(pdf, extra, jitter_s_rms, step_s):
 
 
 def slicer_ber(level_pdf):
-    """BER of each slicer at each threshold bin, from the PDF of each sent level.
+    """BER of each slicer at the upper edge of each bin, from the PDF of each sent level.
 
     Slicer s errs when a level at or below s lands above its threshold or one above s lands
-    below it; each level is sent a quarter of the time.
+    below it; each level is sent a quarter of the time. Each tail is summed from its own
+    end, so that a small tail keeps its precision.
     """
-    lower_tail = np.cumsum(level_pdf, axis=-1) - 0.5 * level_pdf
-    upper_tail = np.cumsum(level_pdf[..., ::-1], axis=-1)[..., ::-1] - 0.5 * level_pdf
-    lower_tail, upper_tail = np.maximum(lower_tail, 0.0), np.maximum(upper_tail, 0.0)
+    lower_tail = np.cumsum(level_pdf, axis=-1)
+    upper_tail = np.cumsum(level_pdf[..., ::-1], axis=-1)[..., ::-1] - level_pdf
+    upper_tail = np.maximum(upper_tail, 0.0)
     return np.stack([0.25 * (upper_tail[:s + 1].sum(axis=0) + lower_tail[s + 1:].sum(axis=0))
                      for s in range(SLICERS)])
 
@@ -209,7 +216,7 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
     return StatisticalEye(
         code=code,
         times_s=times_s[extra:times_s.size - extra],
-        voltages_v=low_v + np.arange(bins) * output_bin_v,
+        voltages_v=low_v + (np.arange(bins) + 0.5) * output_bin_v,
         ber=slicer_ber(level_pdf),
         level_means_v=means_v,
         noise_v_rms=noise_v_rms,
@@ -232,12 +239,10 @@ def run_below(values, limit, index):
     """
     if values[index] > limit:
         return None
-    low = index
-    while low > 0 and values[low - 1] <= limit:
-        low -= 1
-    high = index
-    while high < values.size - 1 and values[high + 1] <= limit:
-        high += 1
+    above = np.flatnonzero(values > limit)
+    before, after = above[above < index], above[above > index]
+    low = before[-1] + 1 if before.size else 0
+    high = after[0] - 1 if after.size else values.size - 1
     left, right = float(low), float(high)
     if low > 0:
         left = low - (limit - values[low]) / (values[low - 1] - values[low])

@@ -1,0 +1,551 @@
+#!/usr/bin/env python3
+import contextlib
+import io
+import json
+import math
+import shutil
+import sys
+import tempfile
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.stats import norm
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests/cases"
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(CASES))
+
+import synthetic_corner  # noqa: E402
+from model import corner, cycle, ngspice, pam4, stateye  # noqa: E402
+from model.__main__ import main as model_main  # noqa: E402
+
+UI = corner.UNIT_INTERVAL_S
+SAMPLES = corner.SAMPLES_PER_UI
+LSB_V = 2.4e-3
+STEP_V = stateye.level_step_v(0.8)       # 133.3 mV a level
+MAIN_UI = 10
+PEAK_S = (MAIN_UI + 0.5) * UI               # middle of the flat main cursor
+TYPICAL = CASES / "corner_typical.json"
+
+
+def corner_data(cursors, weights_v=None):
+    """Corner data with a flat pulse of the given cursors {k: value}, main cursor k = 0 at 10 UI.
+
+    k > 0 is a postcursor, k < 0 a precursor. The CTLE is linear with unity gain and the
+    DAC is exact unless weights_v (19 line weights) are given.
+    """
+    pulse = np.zeros(24 * SAMPLES)
+    for k, value in cursors.items():
+        start = (MAIN_UI + k) * SAMPLES
+        pulse[start:start + SAMPLES] = value
+    if weights_v is None:
+        weights_v = [16 * LSB_V] * 15 + [LSB_V * 2 ** i for i in range(4)]
+    entry = {"off_v": -127.5 * LSB_V, "unary_v": list(weights_v[:15]), "binary_v": list(weights_v[15:])}
+    line = list(np.linspace(-1, 1, 201))
+    return {
+        "format": corner.FORMAT, "corner": "test", "generator": "tests/test_model.py",
+        "unit_interval_s": UI, "samples_per_ui": SAMPLES,
+        "pulse_v_per_v": [list(pulse)] * 4,
+        "trim_residue": 0.75,
+        "ctle_dc": {"input_v": line, "output_v": line},
+        "aperture_s": 4e-12, "clock_path_delay_s": 45e-12,
+        "dac": [entry] * 3,
+        "input_noise_v_rms": 1e-3, "slicer_offset_sigma_v": 0.0, "coupling_time_constant_s": 1e-5,
+    }
+
+
+def raises(function, *words):
+    """Call function; it must raise ValueError whose message holds every word."""
+    try:
+        function()
+    except ValueError as error:
+        for word in words:
+            assert str(word) in str(error), f"'{word}' missing from: {error}"
+        return
+    raise AssertionError(f"no ValueError, expected one naming {words}")
+
+
+def close(value, expected, tolerance, what):
+    assert abs(value - expected) <= tolerance, f"{what}: {value:.6g}, expected {expected:.6g} +- {tolerance:.2g}"
+
+
+def eye_at_best(data, noise_v_rms=1e-3, jitter_s_rms=0.5e-12):
+    eye = stateye.statistical_eye(data, 0, noise_v_rms, jitter_s_rms)
+    return eye, stateye.sub_eyes(eye, stateye.best_time_index(eye))
+
+
+def decoded_levels(words):
+    bits = np.concatenate([cycle.word_bits(word).reshape(3, 4, 32).transpose(0, 2, 1).reshape(3, 128)
+                           for word in words], axis=1)
+    return 2 * bits.astype(int).sum(axis=0) - 3
+
+
+def prbs7_errors(levels):
+    """Fewest and next fewest mismatches of levels against PRBS7 PAM4 over its 127 alignments."""
+    reference = pam4.prbs7_symbols()
+    index = np.arange(levels.size)
+    errors = sorted(int(np.count_nonzero(levels != reference[(index + offset) % 127])) for offset in range(127))
+    return errors[0], errors[1]
+
+
+# READING NGSPICE OUTPUT
+
+def test_wrdata_table():
+    table = ngspice.read_table(CASES / "wave_good.txt", ["time", "ck4"])
+    assert np.allclose(table["time"], [0, 1e-12, 2e-12]) and np.allclose(table["ck4"], [0, 0.6, 1.2])
+
+
+def test_wrdata_faults_fail():
+    raises(lambda: ngspice.read_table(CASES / "wave_absent.txt", ["time"]), "wave_absent.txt", "no such file")
+    raises(lambda: ngspice.read_table(CASES / "wave_garbled.txt", ["time"]), "wave_garbled.txt", "1.1e-0l")
+    raises(lambda: ngspice.read_table(CASES / "wave_short_row.txt", ["time"]), "wave_short_row.txt", "line 3")
+    raises(lambda: ngspice.read_table(CASES / "wave_no_header.txt", ["time"]), "wave_no_header.txt", "header")
+    raises(lambda: ngspice.read_table(CASES / "wave_good.txt", ["vout"]), "wave_good.txt", "vout")
+    raises(lambda: ngspice.read_table(CASES / "channel_garbled_wrdata.txt", ["vdiff"]), "-nan")
+
+
+def test_log_figures():
+    with tempfile.TemporaryDirectory() as folder:
+        log = Path(folder) / "run.log"
+        log.write_text("Circuit: x\nslope = 2.5e-3\nDoing analysis\ndelay = 1.2e-11 targ= 3e-11 trig= 1e-11\n")
+        assert ngspice.read_figures(log, ["slope", "delay"]) == {"slope": 2.5e-3, "delay": 1.2e-11}
+        raises(lambda: ngspice.read_figures(log, ["slope", "gain"]), "run.log", "gain")
+        log.write_text("slope = 2.5e-3x\n")
+        raises(lambda: ngspice.read_figures(log, ["slope"]), "run.log", "2.5e-3x")
+        log.write_text("slope = 1\nslope = 2\n")
+        raises(lambda: ngspice.read_figures(log, ["slope"]), "run.log", "twice")
+        raises(lambda: ngspice.read_figures(Path(folder) / "absent.log", ["slope"]), "absent.log")
+
+
+# FIT FROM THE BLOCK RUNS
+
+def write_single_pole_runs(folder, pole_s=10e-12, scales=(1.0, 1.1, 1.2, 1.3)):
+    """Block runs of a known answer: each code's step goes through one pole, gain scale."""
+    folder = Path(folder)
+    synthetic_corner.write_block_runs(folder)
+    start, launched = synthetic_corner.STEP_START_S, synthetic_corner.LAUNCH_STEP_V
+    time_s = np.arange(0, 3e-9, 0.5e-12)
+    settled = 1 - np.exp(-np.maximum(time_s - start, 0) / pole_s)
+    for code, scale in enumerate(scales):
+        synthetic_corner.write_table(folder / f"step_code{code}.txt", {"time": time_s, "vout": launched * scale * settled})
+    synthetic_corner.write_table(folder / "step_trim.txt", {"time": time_s, "vout": 0.75 * launched * scales[3] * settled})
+
+
+def test_fit_single_pole_pulse():
+    with tempfile.TemporaryDirectory() as folder:
+        write_single_pole_runs(folder)
+        params = corner.check(corner.fit(folder, "test", "test"))
+    expected = 1 - math.exp(-UI / 10e-12)
+    for code, scale in enumerate((1.0, 1.1, 1.2, 1.3)):
+        pulse = params.pulses[code]
+        close(pulse.max(), scale * expected, 2e-4, f"peak of code {code}")
+        close(np.argmax(pulse), SAMPLES, 1, "peak sample")
+        close(pulse[SAMPLES // 2], scale * (1 - math.exp(-UI / 2 / 10e-12)), 2e-4, "pulse half a UI in")
+    close(params.trim_residue, 0.75, 1e-6, "trim residue")
+    close(params.ctle_dc_gain, synthetic_corner.CTLE_GAIN, 1e-3, "CTLE DC gain")
+    close(params.input_noise_v_rms, 0.85e-3, 1e-12, "noise")
+
+
+def test_fit_dac_lines():
+    with tempfile.TemporaryDirectory() as folder:
+        write_single_pole_runs(folder)
+        names = (["vth_off_v"] + [f"vth_u{k}_v" for k in range(15)] + [f"vth_b{i}_v" for i in range(4)])
+        values = [-0.3] + [-0.3 + 0.0384 + 1e-4 * k for k in range(15)] + [-0.3 + 0.0024 * 2 ** i for i in range(4)]
+        (Path(folder) / "dac.log").write_text("".join(f"{n} = {v}\n" for n, v in zip(names, values)))
+        params = corner.check(corner.fit(folder, "test", "test"))
+    assert np.allclose(params.dac_off_v, -0.3)
+    assert np.allclose(params.dac_weight_v[1], [0.0384 + 1e-4 * k for k in range(15)] + [0.0024 * 2 ** i for i in range(4)])
+
+
+def test_fit_faults_fail():
+    def garble(folder, name, old, new):
+        path = Path(folder) / name
+        text = path.read_text()
+        assert old in text
+        path.write_text(text.replace(old, new, 1))
+
+    faults = [
+        (lambda f: (Path(f) / "step_code2.txt").unlink(), ["step_code2.txt", "no such file"]),
+        (lambda f: garble(f, "ctle_dc.txt", "\n", "\n0.1 garbage 0.2\n"), ["ctle_dc.txt", "garbage"]),
+        (lambda f: garble(f, "dac.log", "vth_u7_v", "vth_u7"), ["dac.log", "vth_u7_v"]),
+        (lambda f: garble(f, "noise.log", "0.85", "abc"), ["noise.log", "abc"]),
+        (lambda f: garble(f, "step_trim.txt", "\n", "\n1e-9\n"), ["step_trim.txt", "1 values"]),
+        (lambda f: garble(f, "step.log", "launch_step_v", "launch_step"), ["step.log", "launch_step_v"]),
+        (lambda f: garble(f, "slicer.log", "aperture_s", "aperture"), ["slicer.log", "aperture_s"]),
+    ]
+    for fault, words in faults:
+        with tempfile.TemporaryDirectory() as folder:
+            write_single_pole_runs(folder)
+            fault(folder)
+            raises(lambda: corner.fit(folder, "test", "test"), *words)
+
+
+def test_fit_refuses_a_bad_step():
+    time_s = np.arange(0, 3e-9, 0.5e-12)
+    settled = 0.1 * (1 - np.exp(-np.maximum(time_s - 0.5e-9, 0) / 10e-12))
+    raises(lambda: corner.pulse_from_step(time_s, -settled, 0.5e-9, 0.1), "negative")
+    raises(lambda: corner.pulse_from_step(time_s[::20], settled[::20], 0.5e-9, 0.1), "time step")
+    rising = settled + 0.05 * np.maximum(time_s - 0.5e-9, 0) / 1e-9
+    raises(lambda: corner.pulse_from_step(time_s, rising, 0.5e-9, 0.1), "not settled")
+    raises(lambda: corner.pulse_from_step(time_s, settled, 5e-9, 0.1), "step start")
+
+
+def test_corner_file_faults_fail():
+    good = corner_data({0: 1.0})
+    corner.check(good)
+    faults = [
+        ({"trim_residue": None}, "trim_residue"),
+        ({"aperture_s": "4 ps"}, "aperture_s"),
+        ({"dac": [good["dac"][0]] * 2}, "dac"),
+        ({"ctle_dc": {"input_v": [0, 1, 2, 3, 4], "output_v": [0, 1, 2, 3, 4]}}, "ctle_dc.input_v"),
+        ({"format": "islenta-corner-0"}, "islenta-corner-0"),
+    ]
+    for change, word in faults:
+        data = dict(good, **change)
+        raises(lambda: corner.check(data, "case.json"), "case.json", word)
+    data = dict(good)
+    del data["generator"]
+    raises(lambda: corner.check(data, "case.json"), "generator", "missing")
+    data = dict(good, pulse_v_per_v=[good["pulse_v_per_v"][0][:-1]] + good["pulse_v_per_v"][1:])
+    raises(lambda: corner.check(data, "case.json"), "differ in length")
+    data = json.loads(json.dumps(good))
+    data["dac"][2]["unary_v"] = data["dac"][2]["unary_v"][:14]
+    raises(lambda: corner.check(data, "case.json"), "dac[2].unary_v", "14 values")
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "broken.json"
+        path.write_text(TYPICAL.read_text()[:5000])
+        raises(lambda: corner.load(path), "broken.json", "not JSON")
+
+
+def test_schema_names_the_checked_keys():
+    schema = json.loads((ROOT / "model/corner.schema.json").read_text())
+    assert schema["required"] == list(corner.KEYS)
+    assert set(schema["properties"]) == set(corner.KEYS)
+
+
+def test_committed_synthetic_corner():
+    with tempfile.TemporaryDirectory() as folder:
+        fresh = Path(folder) / "corner.json"
+        assert synthetic_corner.main(["synthetic_corner.py", str(fresh)]) == 0
+        made, committed = corner.load(fresh), corner.load(TYPICAL)
+    assert np.max(np.abs(made.pulses - committed.pulses)) < 1e-6
+    assert np.allclose(made.dac_weight_v, committed.dac_weight_v, rtol=0, atol=1e-9)
+    assert json.loads(TYPICAL.read_text())["generator"].startswith("tests/cases/synthetic_corner.py")
+
+
+# STATISTICAL EYE
+
+def test_one_cursor_eye():
+    eye, eyes = eye_at_best(corner_data({0: 1.0}))
+    z = norm.isf(4e-12)             # one level of four sits on each side of the edge
+    for s, centre in enumerate((-2 * STEP_V, 0.0, 2 * STEP_V)):
+        close(eyes[s]["height_v"], 2 * STEP_V - 2 * z * 1e-3, 5e-5, f"sub-eye {s} height")
+        close(eyes[s]["centre_v"], centre, 5e-5, f"sub-eye {s} centre")
+
+
+def test_two_cursor_eyes():
+    z = norm.isf(16e-12)            # one level of four, with the worst of four ISI values
+    for cursors, ratio in (({0: 1.0, 1: 0.1}, 0.1), ({-1: -0.15, 0: 1.0}, 0.15)):
+        data = corner_data(cursors)
+        _, eyes = eye_at_best(data)
+        for s, centre in enumerate((-2 * STEP_V, 0.0, 2 * STEP_V)):
+            close(eyes[s]["height_v"], 2 * STEP_V * (1 - 3 * ratio) - 2 * z * 1e-3, 5e-5,
+                  f"sub-eye {s} of {cursors}")
+            close(eyes[s]["centre_v"], centre, 5e-5, f"centre {s} of {cursors}")
+
+
+def test_noise_doubled_moves_the_eye():
+    data = corner_data({0: 1.0, 1: 0.1})
+    _, single = eye_at_best(data, 1e-3)
+    _, double = eye_at_best(data, 2e-3)
+    z = norm.isf(16e-12)
+    for s in range(3):
+        close(single[s]["height_v"] - double[s]["height_v"], 2 * z * 1e-3, 1e-4, f"sub-eye {s} loss")
+
+
+def test_jitter_narrows_the_window():
+    data = corner_data({0: 1.0})
+    thresholds = [-2 * STEP_V, 0.0, 2 * STEP_V]
+    windows = [stateye.phase_window_ui(stateye.statistical_eye(data, 0, 1e-3, jitter), thresholds)
+               for jitter in (0.5e-12, 1e-12)]
+    # At the window's edge the middle slicer errs on half the symbols once the instant
+    # jitters past the pulse, so each edge moves by isf(2e-12) sigma.
+    close(windows[0] - windows[1], 2 * norm.isf(2e-12) * 0.5e-12 / UI, 0.01, "window lost to 0.5 ps more jitter")
+    assert 0.7 < windows[0] < 1.0, f"window {windows[0]}"
+
+
+def test_threshold_margin_closes_the_window():
+    eye = stateye.statistical_eye(corner_data({0: 1.0}), 0)
+    centred = stateye.phase_window_ui(eye, [-2 * STEP_V, 0.0, 2 * STEP_V])
+    # one level of four may cross a threshold this close to it: isf(4e-12) = 6.84 sigma
+    margins = [stateye.phase_window_ui(eye, [-2 * STEP_V, STEP_V - margin_v, 2 * STEP_V])
+               for margin_v in (7.1e-3, 6.6e-3)]
+    assert centred > 0.7 and abs(margins[0] - centred) < 0.02 and margins[1] == 0.0, (centred, margins)
+
+
+def test_compression_through_the_dc_curve():
+    data = corner_data({0: 1.0})
+    line = np.linspace(-1, 1, 201)
+    data["ctle_dc"] = {"input_v": list(line), "output_v": list(0.5 * np.tanh(line / 0.5))}
+    _, eyes = eye_at_best(data)
+    levels = 0.5 * np.tanh(np.array([-3, -1, 1, 3]) * STEP_V / 0.5)
+    z = norm.isf(4e-12)
+    for s in range(3):
+        close(eyes[s]["height_v"], levels[s + 1] - levels[s] - 2 * z * 1e-3, 2e-4, f"compressed sub-eye {s}")
+        close(eyes[s]["centre_v"], 0.5 * (levels[s + 1] + levels[s]), 1e-4, f"compressed centre {s}")
+
+
+def test_prbs7_eye():
+    for cursors, ratio in (({0: 1.0}, 0.0), ({0: 1.0, 1: 0.1}, 0.1), ({-1: -0.15, 0: 1.0}, 0.15)):
+        data = corner_data(cursors)
+        params = corner.check(data)
+        time_s = stateye.peak_time_s(params, 0)
+        eyes = stateye.prbs7_sub_eyes(data, 0, time_s)
+        # every pair of levels occurs in PRBS7 PAM4, so the worst ISI is reached
+        for s in range(3):
+            close(eyes[s]["height_v"], 2 * STEP_V * (1 - 3 * ratio), 1e-9, f"PRBS7 sub-eye {s} of {cursors}")
+        mean = 3 / 127 * STEP_V * sum(cursors.values())
+        for s, centre in enumerate((-2 * STEP_V, 0.0, 2 * STEP_V)):
+            close(eyes[s]["centre_v"], centre - mean, 1e-9, f"PRBS7 centre {s} of {cursors}")
+
+
+def test_prbs7_samples_follow_the_cursor_order():
+    levels = pam4.prbs7_symbols()
+    for cursors in ({0: 1.0, 1: 0.1}, {-1: -0.15, 0: 1.0}):
+        data = corner_data(cursors)
+        samples, sent = stateye.prbs7_samples_v(data, 0, stateye.peak_time_s(corner.check(data), 0))
+        expected = sum(value * STEP_V * np.roll(levels, k) for k, value in cursors.items())
+        expected -= levels.mean() * STEP_V * sum(cursors.values())
+        assert np.array_equal(sent, levels)
+        assert np.allclose(samples, expected, atol=1e-12), f"samples of {cursors}"
+
+
+def test_smallest_sub_eye_in_both_orders():
+    heights = [0.04, 0.05, 0.06]
+    for order in (heights, heights[::-1]):
+        eyes = [dict(height_v=h, centre_v=0.0) for h in order]
+        index, entry = stateye.smallest_sub_eye(eyes)
+        assert entry["height_v"] == 0.04 and order[index] == 0.04, (order, index)
+
+
+def test_threshold_error_in_both_orders():
+    eyes = [dict(height_v=0.1, centre_v=-0.2), dict(height_v=0.08, centre_v=0.0), dict(height_v=0.12, centre_v=0.2)]
+    errors = [0.01, 0.001, -0.002]                # 10 %, 1.25 %, 1.67 %
+    thresholds = [entry["centre_v"] + error for entry, error in zip(eyes, errors)]
+    close(stateye.threshold_error_pct(thresholds, eyes), 10.0, 1e-9, "worst first")
+    close(stateye.threshold_error_pct(thresholds[::-1], eyes[::-1]), 10.0, 1e-9, "worst last")
+    closed = [dict(eyes[0]), eyes[1], eyes[2]]
+    closed[0]["height_v"] = 0.0
+    assert math.isinf(stateye.threshold_error_pct(thresholds, closed))
+
+
+def test_model_error():
+    close(stateye.model_error_pct(0.09, 0.1), 10.0, 1e-9, "model below")
+    close(stateye.model_error_pct(0.12, 0.1), 20.0, 1e-9, "model above")
+    raises(lambda: stateye.model_error_pct(0.1, 0.0), "not open")
+
+
+def test_clock_source_phase():
+    params = corner.check(corner_data({0: 1.0}))
+    close(stateye.clock_source_phase_s(params, 10.5 * UI), 1.5 * UI - 49e-12, 1e-18, "clock phase")
+    close(stateye.clock_source_phase_s(params, 10.2 * UI), (0.2 + 1) * UI - 49e-12, 1e-18, "clock phase, wrapped")
+
+
+# CYCLE MODEL
+
+def test_cycle_ideal_thresholds_no_errors():
+    params = corner.load(TYPICAL)
+    model = cycle.CycleModel(params, seed=5, noise_v_rms=0.0)
+    model.slicer_offset_v = [0.0, 0.0, 0.0]
+    model.far_end = "prbs7"
+    model.cursors(2)
+    eyes = stateye.prbs7_sub_eyes(params, 2, model.sampling_time_s[2])
+    codes = [round(entry["centre_v"] / LSB_V + 127.5) for entry in eyes]
+    lines = [cycle.lines_of_code(code) for code in codes]
+    words = [model.step(lines, 2, False) for _ in range(300)]
+    errors, second = prbs7_errors(decoded_levels(words)[256:])
+    assert errors == 0 and second > 10000, (codes, errors, second)
+
+
+def test_cycle_word_format():
+    decisions = np.zeros((3, 128), dtype=np.uint8)
+    decisions[1, 4 * 5 + 2] = 1
+    word = cycle.word_of_decisions(decisions)
+    assert word == 1 << (32 * (4 * 1 + 2) + 5), hex(word)
+    rng = np.random.default_rng(11)
+    decisions = rng.integers(0, 2, (3, 128)).astype(np.uint8)
+    bits = cycle.word_bits(cycle.word_of_decisions(decisions))
+    for s, symbol in ((0, 0), (1, 37), (2, 127), (2, 64)):
+        assert bits[4 * s + symbol % 4, symbol // 4] == decisions[s, symbol]
+
+
+def test_cycle_shift():
+    data = corner_data({0: 1.0})
+    lines = [cycle.lines_of_code(code) for code in (17, 128, 238)]   # about -2, 0, +2 levels
+    streams = []
+    for shift in range(4):
+        model = cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=2, shift=shift, noise_v_rms=0.0)
+        model.far_end = "prbs7"
+        streams.append(decoded_levels([model.step(lines, 0, False) for _ in range(4)]))
+    assert prbs7_errors(streams[0][16:])[0] == 0
+    for shift in range(1, 4):
+        assert np.array_equal(streams[shift][shift:], streams[0][:-shift]), f"shift {shift}"
+        assert np.all(streams[shift][:shift] == -1), "idle input decides -1 with thresholds -2, 0, +2"
+    assert len({cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=seed).shift for seed in range(20)}) == 4
+
+
+def test_cycle_baseline_after_constant_symbol():
+    data = corner_data({0: 1.0})
+    model = cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=4, noise_v_rms=0.0)
+    model.slicer_offset_v = [0.0, 0.0, 0.0]
+    lines = [cycle.lines_of_code(code) for code in (17, 128, 238)]
+    model.far_end = ("constant", 3)
+    for _ in range(10):
+        model.step(lines, 0, False)
+    close(model.baseline_v, 3 * STEP_V, 1e-12, "couplings settled on the constant symbol")
+
+    model.far_end = "prbs7"
+    start_s = model.time_s
+    first = cycle.word_bits(model.step(lines, 0, False))
+    mean_v = 3 / 127 * STEP_V
+    for microseconds in (10, 30, 60):
+        while model.time_s - start_s < microseconds * 1e-6 - 1e-12:
+            word = model.step(lines, 0, False)
+        elapsed_s = model.time_s - start_s
+        expected = mean_v + (3 * STEP_V - mean_v) * math.exp(-elapsed_s / 1e-5)
+        close(model.baseline_v, expected, 0.01 * (3 * STEP_V) * math.exp(-elapsed_s / 1e-5) + 2e-4,
+              f"baseline after {microseconds} us")
+    last = cycle.word_bits(word)
+    middle_first, middle_last = first[4:8].mean(), last[4:8].mean()
+    assert middle_first < 0.05 and 0.35 < middle_last < 0.65, (middle_first, middle_last)
+
+
+def test_cycle_lines_against_code():
+    weights = [16 * LSB_V] * 15 + [LSB_V * 2 ** i for i in range(4)]
+    model = cycle.CycleModel(corner_data({0: 1.0}, weights), sampling_time_s=PEAK_S, seed=1)
+    for code in range(256):
+        thresholds = model.thresholds_v([cycle.lines_of_code(code)] * 3)
+        assert np.allclose(thresholds, (code - 127.5) * LSB_V, atol=1e-12), code
+
+    # b1 and b2 wired to each other's line
+    right = cycle.lines_of_code(0x12)
+    crossed = right ^ (0b110 << 15)
+    change = model.thresholds_v([crossed] * 3) - model.thresholds_v([right] * 3)
+    assert np.allclose(change, 2 * LSB_V), change
+
+    # u3 stuck low under a higher unary line
+    stuck = cycle.lines_of_code(0x80) & ~(1 << 3)
+    change = model.thresholds_v([stuck] * 3) - model.thresholds_v([cycle.lines_of_code(0x80)] * 3)
+    assert np.allclose(change, -16 * LSB_V), change
+
+    # the weights come line by line from the corner
+    weights[5] = 20 * LSB_V
+    model = cycle.CycleModel(corner_data({0: 1.0}, weights), sampling_time_s=PEAK_S, seed=1)
+    change = model.thresholds_v([cycle.lines_of_code(0x60)] * 3) - (0x60 - 127.5) * LSB_V
+    assert np.allclose(change, 4 * LSB_V), change
+    raises(lambda: model.thresholds_v([1 << 19, 0, 0]), "19-bit", str(1 << 19))
+    raises(lambda: model.thresholds_v([0, 0]), "2 line words")
+
+
+def test_cycle_trim_short():
+    data = corner_data({0: 1.0})
+    lines = [cycle.lines_of_code(128)] * 3
+    inputs = []
+    for trim_short in (False, True):
+        model = cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=3, noise_v_rms=0.0)
+        model.far_end = "prbs7"
+        model.baseline_v = 0.0
+        inputs.append(model.slicer_input_v(model.launch(), 0, trim_short))
+    assert np.allclose(inputs[1], 0.75 * inputs[0]) and np.max(np.abs(inputs[0])) > 0.3
+
+    # idle far end with the input shorted: offsets and noise alone
+    for offset_v, density in ((+5e-3, 1.0), (-5e-3, 0.0), (0.0, norm.sf(1.2))):
+        model = cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=3, noise_v_rms=1e-3)
+        model.slicer_offset_v = [offset_v] * 3
+        ones = np.mean([cycle.word_bits(model.step([cycle.lines_of_code(128)] * 3, 0, True)).mean()
+                        for _ in range(20)])
+        close(ones, density, 0.02, f"ones density at {offset_v} V offset, threshold 1.2 mV, noise 1 mV rms")
+
+
+def test_cycle_bad_settings_fail():
+    model = cycle.CycleModel(corner_data({0: 1.0}), sampling_time_s=PEAK_S, seed=1)
+    lines = [cycle.lines_of_code(128)] * 3
+
+    def far_end(value):
+        model.far_end = value
+
+    raises(lambda: far_end("noise"), "noise")
+    raises(lambda: far_end(("constant", 2)), "constant")
+    raises(lambda: model.step(lines, 4, False), "CTLE code 4")
+    raises(lambda: model.step(lines, 0, 2), "trim_short 2")
+    raises(lambda: cycle.CycleModel(corner_data({0: 1.0}), sampling_time_s=PEAK_S, shift=4), "shift 4")
+    raises(lambda: cycle.lines_of_code(256), "256")
+
+
+def test_cycle_speed():
+    model = cycle.CycleModel(TYPICAL, seed=1)
+    model.far_end = "prbs7"
+    lines = [cycle.lines_of_code(code) for code in (46, 127, 207)]
+    model.step(lines, 2, False)
+    count = 3000
+    began = time.perf_counter()
+    for _ in range(count):
+        model.step(lines, 2, False)
+    seconds = time.perf_counter() - began
+    print(f"cycle model: {count} words in {seconds:.2f} s, {count / seconds:.0f} words/s")
+
+
+# COMMAND LINE
+
+def test_command_line():
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        status = model_main(["eye", str(TYPICAL), "--code", "2", "--codes", "46", "127", "207"])
+    text = output.getvalue()
+    assert status == 0, text
+    assert "1.000 mV rms noise, 0.50 ps rms jitter" in text and "0.850 mV rms noise" in text
+    for name in ("phase_window_ui", "threshold_error_pct", "prbs_sub_eye_mv", "sampling_time_ps",
+                 "clock_source_phase_ps", "phase_window_measured_noise_ui"):
+        assert f"\n{name} = " in text, name
+    errors = io.StringIO()
+    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
+        assert model_main(["eye", str(CASES / "corner_absent.json"), "--code", "2"]) == 1
+    assert "corner_absent.json" in errors.getvalue()
+
+
+def test_command_line_fit():
+    with tempfile.TemporaryDirectory() as folder:
+        runs = Path(folder) / "runs"
+        runs.mkdir()
+        write_single_pole_runs(runs)
+        out = Path(folder) / "test.json"
+        with contextlib.redirect_stdout(io.StringIO()):
+            assert model_main(["fit", str(runs), "--corner", "test", "--out", str(out)]) == 0
+        data = json.loads(out.read_text())
+        assert data["generator"].endswith(f"--corner test --out {out}")
+        shutil.rmtree(runs / "step_code1.txt", ignore_errors=True)
+        (runs / "step_code1.txt").unlink()
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
+            assert model_main(["fit", str(runs), "--corner", "test", "--out", str(out)]) == 1
+
+
+def main():
+    cases = [(name[5:], case) for name, case in globals().items() if name.startswith("test_")]
+    failures = 0
+    for name, case in cases:
+        try:
+            case()
+        except Exception as error:
+            failures += 1
+            print(f"FAIL {name}")
+            print(f"  {name}: {type(error).__name__} {error}".rstrip(), file=sys.stderr)
+        else:
+            print(f"PASS {name}")
+    print(f"{len(cases) - failures} passed, {failures} failed")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
