@@ -1,6 +1,7 @@
 import json
 import math
 from dataclasses import dataclass
+from functools import cached_property
 from pathlib import Path
 
 import numpy as np
@@ -52,7 +53,7 @@ class Corner:
     def sample_step_s(self):
         return self.unit_interval_s / self.samples_per_ui
 
-    @property
+    @cached_property
     def ctle_dc_gain(self):
         """Small-signal slope of the CTLE's DC curve at zero input (V/V)."""
         near = np.abs(self.dc_input_v) <= 0.02

@@ -81,6 +81,7 @@ class CycleModel:
         if sampling_time_s is not None:
             self.sampling_time_s = {code: float(sampling_time_s) for code in range(self.corner.pulses.shape[0])}
         self._cursors = {}
+        self._thresholds = {}
         self._history = None
         self._carry = None
         self._prbs = prbs7_symbols()
@@ -154,6 +155,16 @@ class CycleModel:
 
     def thresholds_v(self, lines):
         """Threshold of each slicer from its 19 lines (bit k < 15 = u[k], bit 15 + i = b[i])."""
+        try:
+            key = tuple(lines)
+            hash(key)
+        except TypeError as error:
+            raise ValueError(f"lines {lines!r} are not three 19-bit words") from error
+        if key not in self._thresholds:
+            self._thresholds[key] = self.line_thresholds_v(lines)
+        return self._thresholds[key]
+
+    def line_thresholds_v(self, lines):
         if len(lines) != SLICERS:
             raise ValueError(f"{len(lines)} line words, {SLICERS} needed")
         thresholds = []
