@@ -69,6 +69,9 @@ def eye_figures(params, code, noise_v_rms, jitter_s_rms, launch_vppd, thresholds
     """Print the figures of one statistical eye; returns the eye, its sampling index and thresholds."""
     eye = stateye.statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
     print(f"statistical eye: {eye.assumptions}, contours at BER {stateye.TARGET_BER:g}")
+    if time_s is None and stateye.smallest_heights_v(eye).max() <= 0:
+        time_s = stateye.peak_time_s(params, code)
+        print(f"every sub-eye is closed at BER {stateye.TARGET_BER:g}: sampled at the pulse peak")
     if time_s is None:
         index = stateye.best_time_index(eye)
     else:

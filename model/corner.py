@@ -7,10 +7,10 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice
+from .pam4 import SLICERS
 
 FORMAT = "islenta-corner-1"
 CODES = 4
-SLICERS = 3
 UNARY_LINES = 15
 BINARY_LINES = 4
 DAC_LINES = UNARY_LINES + BINARY_LINES

@@ -295,10 +295,15 @@ def threshold_error_pct(thresholds_v, eyes):
     return max(errors)
 
 
+def smallest_heights_v(eye, target_ber=TARGET_BER):
+    """Smallest sub-eye at each sampling instant (V)."""
+    return np.array([smallest_sub_eye(sub_eyes(eye, t, target_ber))[1]["height_v"]
+                     for t in range(eye.times_s.size)])
+
+
 def best_time_index(eye, target_ber=TARGET_BER):
     """Sampling instant with the largest smallest sub-eye, at the middle of a flat top."""
-    heights = np.array([smallest_sub_eye(sub_eyes(eye, t, target_ber))[1]["height_v"]
-                        for t in range(eye.times_s.size)])
+    heights = smallest_heights_v(eye, target_ber)
     best = heights.max()
     if best <= 0:
         raise ValueError(f"every sub-eye closes at {target_ber:g} ({eye.assumptions})")
@@ -396,5 +401,8 @@ def clock_source_phase_s(params, sampling_time_s):
 
 def best_sampling_time_s(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
                          launch_vppd=LAUNCH_VPPD):
+    """Best sampling instant of a code's eye, or the pulse peak where every sub-eye is closed."""
     eye = statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
+    if smallest_heights_v(eye).max() <= 0:
+        return peak_time_s(as_corner(params), code)
     return float(eye.times_s[best_time_index(eye)])

@@ -469,6 +469,12 @@ def test_cycle_trim_short():
         close(ones, density, 0.02, f"ones density at {offset_v} V offset, threshold 1.2 mV, noise 1 mV rms")
 
 
+def test_cycle_closed_eye_samples_at_the_peak():
+    model = cycle.CycleModel(corner_data({0: 1.0, 1: 0.4}), seed=1)
+    model.cursors(0)
+    close(model.sampling_time_s[0], PEAK_S, UI / SAMPLES, "sampling instant of a closed eye")
+
+
 def test_cycle_bad_settings_fail():
     model = cycle.CycleModel(corner_data({0: 1.0}), sampling_time_s=PEAK_S, seed=1)
     lines = [cycle.lines_of_code(128)] * 3
@@ -513,6 +519,18 @@ def test_command_line():
     with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
         assert model_main(["eye", str(CASES / "corner_absent.json"), "--code", "2"]) == 1
     assert "corner_absent.json" in errors.getvalue()
+
+
+def test_command_line_closed_eye():
+    output = io.StringIO()
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "closed.json"
+        corner.save(corner_data({0: 1.0, 1: 0.4}), path)
+        with contextlib.redirect_stdout(output):
+            assert model_main(["eye", str(path), "--code", "0"]) == 0
+    text = output.getvalue()
+    for line in ("phase_window_ui = 0.0000", "threshold_error_pct = inf", "smallest_sub_eye_mv = 0.00"):
+        assert f"\n{line}\n" in text, line
 
 
 def test_command_line_fit():
