@@ -117,6 +117,7 @@ def eye_command(args):
                                            thresholds_v, None, "")
     time_s = float(eye.times_s[index])
     figure("sampling_time_ps", 1e12 * time_s, 2)
+    figure("clock_pad_phase_ps", 1e12 * stateye.clock_pad_phase_s(params, time_s), 2)
     figure("clock_source_phase_ps", 1e12 * stateye.clock_source_phase_s(params, time_s), 2)
     if args.plot:
         from .plot import plot_eye

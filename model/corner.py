@@ -27,7 +27,7 @@ COUPLING_TIME_CONSTANT_S = 100e-9 * 100.0
 DC_SWEEP_SPAN_V = 0.5
 
 KEYS = ("format", "corner", "generator", "unit_interval_s", "samples_per_ui", "pulse_v_per_v",
-        "trim_residue", "ctle_dc", "aperture_s", "clock_path_delay_s", "dac",
+        "trim_residue", "ctle_dc", "aperture_s", "clock_path_delay_s", "clock_source_delay_s", "dac",
         "input_noise_v_rms", "slicer_offset_sigma_v", "coupling_time_constant_s")
 
 
@@ -43,6 +43,7 @@ class Corner:
     dc_output_v: np.ndarray
     aperture_s: float
     clock_path_delay_s: float
+    clock_source_delay_s: float
     dac_off_v: np.ndarray       # (slicer,)
     dac_weight_v: np.ndarray    # (slicer, line): u0..u14, b0..b3
     input_noise_v_rms: float
@@ -185,6 +186,7 @@ def check(data, source="corner"):
         dc_output_v=dc_output_v,
         aperture_s=finite_number(source, "aperture_s", data["aperture_s"], -unit_interval_s, unit_interval_s),
         clock_path_delay_s=finite_number(source, "clock_path_delay_s", data["clock_path_delay_s"], 0.0, 1e-9),
+        clock_source_delay_s=finite_number(source, "clock_source_delay_s", data["clock_source_delay_s"], 0.0, 1e-9),
         dac_off_v=np.array(dac_off_v),
         dac_weight_v=np.stack(dac_weight_v),
         input_noise_v_rms=finite_number(source, "input_noise_v_rms", data["input_noise_v_rms"], 1e-6, 0.1),
@@ -208,7 +210,8 @@ def load(path):
     | trim_residue | the data left at the slicer input with trim_short asserted, as a fraction of the data without it |
     | ctle_dc | {"input_v": [...], "output_v": [...]}: the CTLE's DC curve, pad differential in, slicer-input differential out, both rising strictly |
     | aperture_s | the slicer's sampling instant after the rising crossing of its clock (ckd) |
-    | clock_path_delay_s | from the rising zero crossing of the bench clock source to that of ckd |
+    | clock_path_delay_s | from the rising zero crossing of the pad clock (ckp, ckn) to that of ckd |
+    | clock_source_delay_s | from the rising zero crossing of the bench clock source to that of the pad clock |
     | dac | three entries (lower, middle, upper slicer) of {"off_v": threshold with every line low, "unary_v": 15 rises of the threshold, one per line u0..u14, "binary_v": 4 rises, b0..b3} |
     | input_noise_v_rms | input-referred noise at the slicer input |
     | slicer_offset_sigma_v | standard deviation of each slicer's offset |
@@ -297,7 +300,7 @@ def fit(directory, corner, generator):
     | step_trim.txt | wrdata | the same at code 3 with trim_short asserted |
     | step.log | log | launch_step_v (the step into a matched load, differential), step_start_s (start of its edge) |
     | ctle_dc.txt | wrdata | columns vin (pad differential) and vout (slicer-input differential) of a DC sweep |
-    | slicer.log | log | aperture_s, clock_path_delay_s |
+    | slicer.log | log | aperture_s, clock_path_delay_s, clock_source_delay_s |
     | dac.log | log | vth_off_v (threshold with every line low), vth_u0_v .. vth_u14_v, vth_b0_v .. vth_b3_v (threshold with that line alone high) |
     | noise.log | log | input_mv_rms |
     """
@@ -324,7 +327,8 @@ def fit(directory, corner, generator):
     order = np.argsort(table["vin"])
     dc_input_v, dc_output_v = table["vin"][order], table["vout"][order]
 
-    slicer = ngspice.read_figures(directory / "slicer.log", ["aperture_s", "clock_path_delay_s"])
+    slicer = ngspice.read_figures(directory / "slicer.log", ["aperture_s", "clock_path_delay_s",
+                                                             "clock_source_delay_s"])
     dac_names = (["vth_off_v"] + [f"vth_u{k}_v" for k in range(UNARY_LINES)]
                  + [f"vth_b{i}_v" for i in range(BINARY_LINES)])
     dac = dac_entry(ngspice.read_figures(directory / "dac.log", dac_names))
@@ -341,6 +345,7 @@ def fit(directory, corner, generator):
         "ctle_dc": {"input_v": rounded(dc_input_v), "output_v": rounded(dc_output_v)},
         "aperture_s": slicer["aperture_s"],
         "clock_path_delay_s": slicer["clock_path_delay_s"],
+        "clock_source_delay_s": slicer["clock_source_delay_s"],
         "dac": [dac] * SLICERS,
         "input_noise_v_rms": noise["input_mv_rms"] * 1e-3,
         "slicer_offset_sigma_v": SLICER_OFFSET_SIGMA_V,

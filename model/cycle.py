@@ -54,7 +54,7 @@ class CycleModel:
 
     The couplings start settled on the pattern that the far end sends at the first step,
     as if it had been sending it for long. The sampling instant of each CTLE code is the
-    best phase of its statistical eye (1 mV rms noise, 0.5 ps rms jitter), unless
+    best phase of its statistical eye at 800 mVppd (1 mV rms noise, 0.5 ps rms jitter), unless
     sampling_time_s is given.
     """
 

@@ -4,7 +4,8 @@ from pathlib import Path
 import numpy as np
 
 NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
-FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S+)(\s.*)?")
+FIGURE = re.compile(r"\s*([A-Za-z_]\w*)\s*=\s*(\S*)(.*)")
+MEASURE_TAIL = re.compile(r"(\s+\w+=\s*\S+)*\s*")
 
 
 def is_number(word):
@@ -54,17 +55,17 @@ def read_figures(path, names):
     """Values of 'name = number' lines in an ngspice log, for each of names.
 
     A name that is missing, printed with something other than a number, or printed twice
-    with different values is an error. Words after the number (trig= targ= of .meas) are
-    dropped.
+    with different values is an error. Pairs such as trig= and targ= that .meas prints after
+    the number are dropped.
     """
     found = {}
     for number, line in enumerate(read_text(path).splitlines(), 1):
         match = FIGURE.fullmatch(line)
         if not match or match.group(1) not in names:
             continue
-        name, word = match.group(1), match.group(2)
-        if not is_number(word):
-            raise ValueError(f"{path}: line {number}: {name} = {word!r} is not a number")
+        name, word, tail = match.groups()
+        if not is_number(word) or not MEASURE_TAIL.fullmatch(tail):
+            raise ValueError(f"{path}: line {number}: {name} = {(word + tail).strip()!r} is not a number")
         value = float(word)
         if name in found and found[name] != value:
             raise ValueError(f"{path}: {name} printed twice, {found[name]!r} and {value!r}")

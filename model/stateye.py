@@ -169,8 +169,9 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
 
     At each sampling instant the distribution of the cursors other than the main one is
     convolved from their per-cursor distributions. Each of the four main levels adds its
-    main cursor, the sum goes through the CTLE's DC curve, the eye is averaged over the
-    jitter, and Gaussian noise is convolved in last.
+    main cursor and the sum goes through the CTLE's DC curve. Jitter makes the sampling
+    instant Gaussian about its nominal value, every cursor moving with it, so the eye is a
+    weighted mean of its neighbours in time. Gaussian noise is convolved in last.
     """
     corner = as_corner(params)
     if code not in range(corner.pulses.shape[0]):
@@ -392,11 +393,17 @@ def model_error_pct(model_v, transistor_v):
 
 # CLOCK
 
-def clock_source_phase_s(params, sampling_time_s):
-    """Where the bench clock source must cross rising, within the UI, so that the slicers
-    sample sampling_time_s after a symbol's launch edge starts."""
+def clock_pad_phase_s(params, sampling_time_s):
+    """Where the pad clock must cross rising, within the UI, so that the slicers sample
+    sampling_time_s after a symbol's launch edge starts at the transmitter."""
     corner = as_corner(params)
     return (sampling_time_s - corner.aperture_s - corner.clock_path_delay_s) % corner.unit_interval_s
+
+
+def clock_source_phase_s(params, sampling_time_s):
+    """The same for the bench clock source, ahead of the pad clock by its own delay."""
+    corner = as_corner(params)
+    return (clock_pad_phase_s(corner, sampling_time_s) - corner.clock_source_delay_s) % corner.unit_interval_s
 
 
 def best_sampling_time_s(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,

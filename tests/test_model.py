@@ -50,7 +50,7 @@ def corner_data(cursors, weights_v=None):
         "pulse_v_per_v": [list(pulse)] * 4,
         "trim_residue": 0.75,
         "ctle_dc": {"input_v": line, "output_v": line},
-        "aperture_s": 4e-12, "clock_path_delay_s": 45e-12,
+        "aperture_s": 4e-12, "clock_path_delay_s": 45e-12, "clock_source_delay_s": 3e-12,
         "dac": [entry] * 3,
         "input_noise_v_rms": 1e-3, "slicer_offset_sigma_v": 0.0, "coupling_time_constant_s": 1e-5,
     }
@@ -174,6 +174,8 @@ def test_fit_faults_fail():
         (lambda f: garble(f, "step_trim.txt", "\n", "\n1e-9\n"), ["step_trim.txt", "1 values"]),
         (lambda f: garble(f, "step.log", "launch_step_v", "launch_step"), ["step.log", "launch_step_v"]),
         (lambda f: garble(f, "slicer.log", "aperture_s", "aperture"), ["slicer.log", "aperture_s"]),
+        (lambda f: garble(f, "slicer.log", "clock_source_delay_s = 3e-12", "clock_source_delay_s = 3e-12 ps"),
+         ["slicer.log", "clock_source_delay_s"]),
     ]
     for fault, words in faults:
         with tempfile.TemporaryDirectory() as folder:
@@ -349,8 +351,10 @@ def test_model_error():
 
 def test_clock_source_phase():
     params = corner.check(corner_data({0: 1.0}))
-    close(stateye.clock_source_phase_s(params, 10.5 * UI), 1.5 * UI - 49e-12, 1e-18, "clock phase")
-    close(stateye.clock_source_phase_s(params, 10.2 * UI), (0.2 + 1) * UI - 49e-12, 1e-18, "clock phase, wrapped")
+    close(stateye.clock_pad_phase_s(params, 10.5 * UI), 1.5 * UI - 49e-12, 1e-18, "pad clock phase")
+    close(stateye.clock_pad_phase_s(params, 10.2 * UI), 1.2 * UI - 49e-12, 1e-18, "pad clock phase")
+    close(stateye.clock_source_phase_s(params, 10.5 * UI), 1.5 * UI - 52e-12, 1e-18, "source clock phase")
+    close(stateye.clock_source_phase_s(params, 10.9 * UI), 0.9 * UI - 52e-12, 1e-18, "source clock phase")
 
 
 # CYCLE MODEL
@@ -513,7 +517,7 @@ def test_command_line():
     assert status == 0, text
     assert "1.000 mV rms noise, 0.50 ps rms jitter" in text and "0.850 mV rms noise" in text
     for name in ("phase_window_ui", "threshold_error_pct", "prbs_sub_eye_mv", "sampling_time_ps",
-                 "clock_source_phase_ps", "phase_window_measured_noise_ui"):
+                 "clock_pad_phase_ps", "clock_source_phase_ps", "phase_window_measured_noise_ui"):
         assert f"\n{name} = " in text, name
     errors = io.StringIO()
     with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):

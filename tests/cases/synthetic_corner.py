@@ -35,6 +35,7 @@ CTLE_LIMIT_V = 1.2            # tanh knee of the DC curve, at the pad
 
 APERTURE_S = 4e-12
 CLOCK_PATH_DELAY_S = 45e-12
+CLOCK_SOURCE_DELAY_S = 3e-12
 LSB_V = 2.40e-3
 NOISE_MV_RMS = 0.85
 
@@ -83,7 +84,8 @@ def write_block_runs(directory):
     vout = CTLE_GAIN * CTLE_LIMIT_V * np.tanh(vin / CTLE_LIMIT_V)
     write_table(directory / "ctle_dc.txt", {"v-sweep": vin, "vin": vin, "vout": vout})
 
-    (directory / "slicer.log").write_text(f"aperture_s = {APERTURE_S}\nclock_path_delay_s = {CLOCK_PATH_DELAY_S}\n")
+    (directory / "slicer.log").write_text(f"aperture_s = {APERTURE_S}\nclock_path_delay_s = {CLOCK_PATH_DELAY_S}\n"
+                                          f"clock_source_delay_s = {CLOCK_SOURCE_DELAY_S}\n")
 
     # each unary cell within 0.3 % and each binary bit within 1 % of its nominal weight
     rng = np.random.default_rng(7)
