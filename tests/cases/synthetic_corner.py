@@ -87,7 +87,7 @@ def write_block_runs(directory):
     (directory / "slicer.log").write_text(f"aperture_s = {APERTURE_S}\nclock_path_delay_s = {CLOCK_PATH_DELAY_S}\n"
                                           f"clock_source_delay_s = {CLOCK_SOURCE_DELAY_S}\n")
 
-    # each unary cell within 0.3 % and each binary bit within 1 % of its nominal weight
+    # unary cells 0.3 % and binary bits 1 % rms off their nominal weights
     rng = np.random.default_rng(7)
     lines = [f"vth_off_v = {-127.5 * LSB_V + 0.3e-3:.6e}"]
     off = -127.5 * LSB_V + 0.3e-3

@@ -13,9 +13,9 @@ Two errors of the voltage grid added up, both about 0.07 mV in height at a bin o
 
 - Each level's atoms are split between the two nearest output bins, which spreads them by
   up to a quarter of a bin squared in variance and so widens the noise a little.
-- The BER was read at bin centres, taking half of the bin's own mass as above the
-  threshold. At 6.8 σ the Gaussian falls by a factor of four across a σ/5 bin, so half the
-  bin's mass is far from its share above the centre.
+- The BER was read at bin centres, counting half of the bin's own mass as above the
+  threshold. At 6.8 σ the Gaussian falls by a factor of four across a σ/5 bin, so most of
+  that bin's mass lies on its inner side and the half was a poor guess.
 
 ## Fix
 
