@@ -24,7 +24,7 @@ from model.__main__ import main as model_main  # noqa: E402
 UI = corner.UNIT_INTERVAL_S
 SAMPLES = corner.SAMPLES_PER_UI
 LSB_V = 2.4e-3
-STEP_V = stateye.level_step_v(0.8)       # 133.3 mV a level
+STEP_V = 0.8 / 6                         # launched volts a level at 800 mVppd
 MAIN_UI = 10
 PEAK_S = (MAIN_UI + 0.5) * UI               # middle of the flat main cursor
 TYPICAL = CASES / "corner_typical.json"
