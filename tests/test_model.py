@@ -24,7 +24,7 @@ from model.__main__ import main as model_main  # noqa: E402
 UI = corner.UNIT_INTERVAL_S
 SAMPLES = corner.SAMPLES_PER_UI
 LSB_V = 2.4e-3
-STEP_V = stateye.level_step_v(0.8)       # 133.3 mV a level
+STEP_V = 0.8 / 6                         # launched volts a level at 800 mVppd
 MAIN_UI = 10
 PEAK_S = (MAIN_UI + 0.5) * UI               # middle of the flat main cursor
 TYPICAL = CASES / "corner_typical.json"
@@ -50,7 +50,7 @@ def corner_data(cursors, weights_v=None):
         "pulse_v_per_v": [list(pulse)] * 4,
         "trim_residue": 0.75,
         "ctle_dc": {"input_v": line, "output_v": line},
-        "aperture_s": 4e-12, "clock_path_delay_s": 45e-12,
+        "aperture_s": 4e-12, "clock_path_delay_s": 45e-12, "clock_source_delay_s": 3e-12,
         "dac": [entry] * 3,
         "input_noise_v_rms": 1e-3, "slicer_offset_sigma_v": 0.0, "coupling_time_constant_s": 1e-5,
     }
@@ -174,6 +174,8 @@ def test_fit_faults_fail():
         (lambda f: garble(f, "step_trim.txt", "\n", "\n1e-9\n"), ["step_trim.txt", "1 values"]),
         (lambda f: garble(f, "step.log", "launch_step_v", "launch_step"), ["step.log", "launch_step_v"]),
         (lambda f: garble(f, "slicer.log", "aperture_s", "aperture"), ["slicer.log", "aperture_s"]),
+        (lambda f: garble(f, "slicer.log", "clock_source_delay_s = 3e-12", "clock_source_delay_s = 3e-12 ps"),
+         ["slicer.log", "clock_source_delay_s"]),
     ]
     for fault, words in faults:
         with tempfile.TemporaryDirectory() as folder:
@@ -349,8 +351,10 @@ def test_model_error():
 
 def test_clock_source_phase():
     params = corner.check(corner_data({0: 1.0}))
-    close(stateye.clock_source_phase_s(params, 10.5 * UI), 1.5 * UI - 49e-12, 1e-18, "clock phase")
-    close(stateye.clock_source_phase_s(params, 10.2 * UI), (0.2 + 1) * UI - 49e-12, 1e-18, "clock phase, wrapped")
+    close(stateye.clock_pad_phase_s(params, 10.5 * UI), 1.5 * UI - 49e-12, 1e-18, "pad clock phase")
+    close(stateye.clock_pad_phase_s(params, 10.2 * UI), 1.2 * UI - 49e-12, 1e-18, "pad clock phase")
+    close(stateye.clock_source_phase_s(params, 10.5 * UI), 1.5 * UI - 52e-12, 1e-18, "source clock phase")
+    close(stateye.clock_source_phase_s(params, 10.9 * UI), 0.9 * UI - 52e-12, 1e-18, "source clock phase")
 
 
 # CYCLE MODEL
@@ -469,6 +473,12 @@ def test_cycle_trim_short():
         close(ones, density, 0.02, f"ones density at {offset_v} V offset, threshold 1.2 mV, noise 1 mV rms")
 
 
+def test_cycle_closed_eye_samples_at_the_peak():
+    model = cycle.CycleModel(corner_data({0: 1.0, 1: 0.4}), seed=1)
+    model.cursors(0)
+    close(model.sampling_time_s[0], PEAK_S, UI / SAMPLES, "sampling instant of a closed eye")
+
+
 def test_cycle_bad_settings_fail():
     model = cycle.CycleModel(corner_data({0: 1.0}), sampling_time_s=PEAK_S, seed=1)
     lines = [cycle.lines_of_code(128)] * 3
@@ -507,12 +517,24 @@ def test_command_line():
     assert status == 0, text
     assert "1.000 mV rms noise, 0.50 ps rms jitter" in text and "0.850 mV rms noise" in text
     for name in ("phase_window_ui", "threshold_error_pct", "prbs_sub_eye_mv", "sampling_time_ps",
-                 "clock_source_phase_ps", "phase_window_measured_noise_ui"):
+                 "clock_pad_phase_ps", "clock_source_phase_ps", "phase_window_measured_noise_ui"):
         assert f"\n{name} = " in text, name
     errors = io.StringIO()
     with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
         assert model_main(["eye", str(CASES / "corner_absent.json"), "--code", "2"]) == 1
     assert "corner_absent.json" in errors.getvalue()
+
+
+def test_command_line_closed_eye():
+    output = io.StringIO()
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "closed.json"
+        corner.save(corner_data({0: 1.0, 1: 0.4}), path)
+        with contextlib.redirect_stdout(output):
+            assert model_main(["eye", str(path), "--code", "0"]) == 0
+    text = output.getvalue()
+    for line in ("phase_window_ui = 0.0000", "threshold_error_pct = inf", "smallest_sub_eye_mv = 0.00"):
+        assert f"\n{line}\n" in text, line
 
 
 def test_command_line_fit():
