@@ -1,0 +1,133 @@
+# Islenta logic
+
+The logic runs on the 125 MHz word clock (ck4 divided by 32) and has a single clock domain.
+It takes the twelve deserialiser words as one 384-bit word, trains the three slicer
+thresholds, and drives the 57 static DAC lines, the CTLE code and trim_short. Every output
+comes from a flop. The reset is asynchronous and active low, and its release must be
+synchronous to clk_i.
+
+| Block | Function |
+|---|---|
+| apb_regs | register block on a zero-wait-state APB port |
+| thr_decode | one for each DAC: code[7:4] to 15 unary lines (u[k] = code[7:4] > k), code[3:0] passed to the binary lines, both held in flops |
+| word_align | reorders the lines into symbol order and moves the word boundary by 0 to 3 symbols, taken from the end of the previous word |
+| prbs7_check | locks on the middle slicer's MSB stream, predicts every slicer's bit and counts ones and errors of each slicer in each word |
+| bringup_seq | trim, alignment, baseline wait, threshold search and final check, with a time-out in every state |
+
+## Ports
+
+| Port | Direction | Meaning |
+|---|---|---|
+| clk_i, rst_ni | in | word clock, reset |
+| psel_i, penable_i, pwrite_i, paddr_i[7:0], pwdata_i[31:0] | in | APB |
+| prdata_o[31:0], pready_o, pslverr_o | out | APB, pready_o is always high |
+| word_i[383:0] | in | bit 32·l + n is line out[l] at ck4 cycle n, n = 0 earliest |
+| dac0_u_o[14:0], dac0_b_o[3:0] | out | lower slicer's DAC lines |
+| dac1_u_o[14:0], dac1_b_o[3:0] | out | middle slicer's DAC lines |
+| dac2_u_o[14:0], dac2_b_o[3:0] | out | upper slicer's DAC lines |
+| ctle_code_o[1:0] | out | CTLE bank step |
+| trim_short_o | out | shorts the CTLE input |
+
+## Registers
+
+The register map is given once, in `registers.txt`, with one row for each field and one
+for each named value of STATUS.state and CAUSE.cause. `make regs` runs `regs.tcl`, which
+checks the table and writes the SystemVerilog package, the C header for the training code
+and the Python constants for the bench into the build folder. Nothing generated is kept in
+the repository.
+
+Read data and the error of a transfer are taken in its setup phase. Unmapped addresses and
+writes to read-only registers end with pslverr. While the sequence runs, a write to a DAC
+register and a CTRL write with any bit set are refused: they end with pslverr, change
+nothing and set STATUS.refused, which the next start clears.
+
+| Register | Reset | Reason |
+|---|---|---|
+| DAC0..2 | 128 | the middle of the range, near zero threshold |
+| CTLE | 3 | the top code, which gives the specified boost |
+| SEARCH_WAIT | 7500 | 60 µs, six time constants of the 100 nF couplings against 100 Ω |
+| DWELL settle | 4 words | with the three words of the logic's pipeline, more than six time constants of the DAC's output filter (612 Ω across 7.8 pF) pass before the first counted symbol, even if the deserialiser adds a word |
+| DWELL search | 32 words | 4096 symbols a code, and about 40 word clocks a code in all |
+| DWELL trim | 8 words | 1024 symbols, which resolves the 50% point well inside one code |
+| MIN_SPAN | 8 codes | about 19 mV, while a 40 mV sub-eye, the smallest that the specification allows, leaves about 12 clean codes inside its noise tails |
+| EXPECT_OUTER | 72 codes | inside the outer error-free runs both for the ±300 mV levels of the design (83 codes) and for the codes that the schematic lane found (56 to 68 codes from the middle) |
+| TO_TRIM, TO_CHECK | 1250 | 10 µs, seven and thirty times the 170 and 41 word clocks they need |
+| TO_ALIGN | 12500 | 100 µs, so that the couplings can recover from a long constant symbol before the first clean lock |
+| TO_WAIT | 12500 | 100 µs, above SEARCH_WAIT |
+| TO_SEARCH | 37500 | 300 µs, which covers a scan of every code of all three slicers (31,488 word clocks) |
+
+## Sequence
+
+A write of CTRL.start from idle, done or fail clears the results and the checker's lock and
+starts the sequence. Each measurement sets the codes, waits for the settle words and three
+more words for the logic's own pipeline, and then sums ones or errors of every slicer over
+the counted words.
+
+- **Trim.** trim_short is high. All three slicers are bisected together from code 128, MSB
+  first, and each bit is kept while at least half of the symbols are ones. A result of 0
+  or 255 fails with "trim at rail". Four codes below the result at least 7/8 of the symbols
+  must be ones and four codes above at most 1/8, or the sequence fails with "input not
+  idle".
+- **Align.** trim_short goes low, DAC1 is set to TRIM1, DAC0 to TRIM0 − EXPECT_OUTER and
+  DAC2 to TRIM2 + EXPECT_OUTER, clamped to the range. The sequencer then makes one lock
+  trial at each shift in turn (0, 1, 2, 3, 0, ...). A trial seeds the predictor with the
+  last seven MSBs of a word and counts the MSB errors and ones of the next four words. It
+  locks on no error and 40 to 60% ones (205 to 307 of 512), and an all-zero seed is
+  rejected at once.
+- **Wait.** SEARCH_WAIT word clocks pass after the lock while the predictor free-runs.
+- **Search.** The slicers are searched in the order 0, 2, 1. The expected code (as set in
+  align) must be error-free, or the sequence fails with "no error-free code at the expected
+  code". The scan then goes up one code at a time to the first erroring code, and down from
+  the lowest clean code to the first erroring code below. The clean run is the span
+  (SPAN0..2), and the code is set to (low + high) / 2, rounded down. A span narrower than
+  MIN_SPAN fails with "span too narrow".
+- **Check.** All three trained codes are measured once more. Any error fails with "errors
+  in final check", and the counts stay in ERR0..2. Otherwise the sequence ends in done, and
+  the trained codes stay in DAC0..2.
+
+The checker locks only when the sequencer asks in align, or on a CTRL.lock write while the
+sequence is not running. Its predictor then free-runs, so a dead stream during the search
+shows as errors instead of a fresh lock. Because a boundary shift moves the whole stream,
+lines in time order lock at the first shift tried, and lines out of order (out[4s+1] and
+out[4s+2] swapped in every slicer) lock at no shift.
+
+Every state counts word clocks from its entry, and reaching its TO register fails with
+"time-out" and that state. In align, a time-out after every shift has failed a trial is
+reported as "no lock" instead. After a failure the DAC registers keep the codes applied at
+that moment.
+
+## Timing at the reset values
+
+These figures are counted from the RTL.
+
+| Step | Word clocks |
+|---|---|
+| one measurement | 3 + settle + counted words + 2 |
+| trim step | 17 |
+| trim, 8 steps and 2 checks | 170 |
+| align, when the first trial locks | 16 |
+| baseline wait | SEARCH_WAIT + 1 |
+| search code | 41 |
+| final check | 41 |
+
+A slicer whose span does not reach a rail costs span + 2 codes. Error-free spans of 45 to
+85 codes on every slicer give about 13,500 to 18,400 word clocks, that is 108 to 147 µs of
+training.
+
+## Make targets
+
+All outputs go to `build/logic` under the project root, or to the folder given as `BUILD=`.
+
+| Target | What it does |
+|---|---|
+| `make regs` | generates the package, header and constants |
+| `make lint` | Verilator `-Wall`, with the single waiver of `lint.vlt` for the package's unused constants |
+| `make synth` | Yosys with `read_slang` to generic cells, fails on a latch, a logic loop or any other problem that `check` finds, and prints `cells = N` |
+| `make reset` | the reset test in Icarus, which prints `unknown_outputs = N` |
+| `make bench` | the logic bench on the model |
+
+The reset test holds the reset for eight clocks while every input takes random values from
+a fixed seed, so that only the state that reset must clear starts unknown. It then checks
+every output, reads all 64 word addresses and checks prdata_o and pslverr_o after each
+read. A test that cannot compile, or whose read of ID returns the wrong value, exits
+non-zero without a figure.
