@@ -24,9 +24,9 @@ build/spice/typical.sp: scripts/header.tcl
 
 venv: $(VENV)/.installed
 
-$(VENV)/.installed: channel/requirements.txt
+$(VENV)/.installed: channel/requirements.txt logic/bench/requirements.txt
 	/usr/bin/python3 -m venv $(VENV)
-	$(VENV)/bin/pip install --quiet -r channel/requirements.txt
+	$(VENV)/bin/pip install --quiet -r channel/requirements.txt -r logic/bench/requirements.txt
 	touch $@
 
 lane: netlist

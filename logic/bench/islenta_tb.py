@@ -1,0 +1,302 @@
+import json
+import os
+import subprocess
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ClockCycles, FallingEdge, Lock, ReadOnly, RisingEdge
+
+import islenta_regs as regs
+from model.cycle import CycleModel
+
+WORD_CLOCK_NS = 8
+SLICERS = 3
+LINES = 19                    # u0..u14, b0..b3 of one slicer
+LINE_MASK = (1 << LINES) - 1
+
+
+class BenchError(Exception):
+    pass
+
+
+# LINES AND CODES
+def line_word(u, b):
+    return u | (b << 15)
+
+
+def line_list(word):
+    return [(word >> k) & 1 for k in range(LINES)]
+
+
+def code_of(word):
+    return 16 * bin(word & 0x7FFF).count("1") + (word >> 15)
+
+
+def decoded(code):
+    """Lines that thr_decode must drive for a code: u[k] = (code[7:4] > k), b = code[3:0]."""
+    return line_word(sum(1 << k for k in range(15) if code >> 4 > k), code & 0xF)
+
+
+def swap_middle_lines(word):
+    """Exchange out[4s+1] and out[4s+2] of every slicer in a deserialiser word."""
+    mask = (1 << 32) - 1
+    for s in range(SLICERS):
+        first, second = 32 * (4 * s + 1), 32 * (4 * s + 2)
+        a, b = (word >> first) & mask, (word >> second) & mask
+        word &= ~((mask << first) | (mask << second))
+        word |= (b << first) | (a << second)
+    return word
+
+
+def field(value, name):
+    return (value & getattr(regs, name + "_MASK")) >> getattr(regs, name + "_SHIFT")
+
+
+def load_params(path):
+    with open(path) as handle:
+        return json.load(handle)
+
+
+def known(signal, what):
+    value = signal.value
+    if not value.is_resolvable:
+        raise BenchError(f"{what} is {value}")
+    return int(value)
+
+
+# APB
+class ApbMaster:
+    """APB requester, setup and access phases driven just after the rising edge."""
+
+    def __init__(self, dut, clock, wait_limit=16):
+        self.dut = dut
+        self.clock = clock
+        self.wait_limit = wait_limit
+        self.lock = Lock()
+        dut.psel_i.value = 0
+        dut.penable_i.value = 0
+        dut.pwrite_i.value = 0
+        dut.paddr_i.value = 0
+        dut.pwdata_i.value = 0
+
+    async def read(self, address):
+        """Returns (data, slave_error)."""
+        return await self._transfer(address, False, 0)
+
+    async def write(self, address, data):
+        """Returns True on a slave error."""
+        return (await self._transfer(address, True, data))[1]
+
+    async def _transfer(self, address, write, data):
+        dut = self.dut
+        async with self.lock:
+            await RisingEdge(self.clock)
+            dut.psel_i.value = 1
+            dut.penable_i.value = 0
+            dut.pwrite_i.value = int(write)
+            dut.paddr_i.value = address
+            dut.pwdata_i.value = data if write else 0
+
+            await RisingEdge(self.clock)
+            dut.penable_i.value = 1
+            for _ in range(self.wait_limit):
+                await ReadOnly()
+                if known(dut.pready_o, "pready"):
+                    break
+                await RisingEdge(self.clock)
+            else:
+                raise BenchError(f"no pready within {self.wait_limit} clocks at 0x{address:02x}")
+            slave_error = bool(known(dut.pslverr_o, f"pslverr at 0x{address:02x}"))
+            value = 0
+            if not write and not slave_error:
+                value = known(dut.prdata_o, f"prdata at 0x{address:02x}")
+
+            await RisingEdge(self.clock)
+            dut.psel_i.value = 0
+            dut.penable_i.value = 0
+            return value, slave_error
+
+
+# TRAINING PROGRAM
+class Firmware:
+    """Runs the C training program as a child and serves its bus requests.
+
+    The program blocks on every answer, so a plain blocking read of its next line cannot
+    deadlock the simulator.
+    """
+
+    def __init__(self, bench, program, log_path):
+        self.bench = bench
+        self.program = program
+        self.log_path = log_path
+
+    def answer(self, process, text):
+        process.stdin.write(text + "\n")
+        process.stdin.flush()
+
+    async def run(self, arguments):
+        bench = self.bench
+        figures = {}
+        with open(self.log_path, "a") as log:
+            log.write(" ".join([self.program, *arguments]) + "\n")
+            log.flush()
+            process = subprocess.Popen([self.program, *arguments], stdin=subprocess.PIPE,
+                                       stdout=subprocess.PIPE, stderr=log, text=True, bufsize=1)
+            try:
+                while True:
+                    line = process.stdout.readline()
+                    if not line:
+                        break
+                    fields = line.split()
+                    if len(fields) == 2 and fields[0] == "R":
+                        data, error = await bench.apb.read(int(fields[1], 16))
+                        self.answer(process, "ERR" if error else f"{data:08x}")
+                    elif len(fields) == 3 and fields[0] == "W":
+                        address, data = int(fields[1], 16), int(fields[2], 16)
+                        if address == regs.CTRL and data & regs.CTRL_START_MASK:
+                            bench.mark_start()
+                        error = await bench.apb.write(address, data)
+                        self.answer(process, "ERR" if error else "OK")
+                    elif len(fields) == 2 and fields[0] == "I":
+                        await ClockCycles(bench.clock, int(fields[1]))
+                        self.answer(process, "OK")
+                    elif len(fields) == 3 and fields[1] == "=":
+                        figures[fields[0]] = int(fields[2])
+                    else:
+                        raise BenchError(f"training program sent '{line.rstrip()}'")
+            finally:
+                process.stdin.close()
+                status = process.wait()
+        if status != 0:
+            raise BenchError(f"training program exited with {status}, see {self.log_path}")
+        return figures
+
+
+# BENCH
+class LogicBench:
+    def __init__(self, dut, params, seed=1, shift=None, launch_vppd=0.8):
+        self.dut = dut
+        self.clock = dut.clk_i
+        self.model = CycleModel(params, seed=seed, shift=shift, launch_vppd=launch_vppd)
+        self.apb = ApbMaster(dut, self.clock)
+        self.case_dir = os.environ.get("ISLENTA_CASE_DIR", ".")
+        self.program = os.environ["ISLENTA_PROGRAM"]
+
+        # far end and faults
+        self.data_during_trim = False
+        self.after_trim = [(0, "prbs7")]          # (words after trim_short falls, far end)
+        self.swap = False
+        self.force = None                         # (slicer, code, from state)
+
+        # records
+        self.lines = [0, 0, 0]                    # as the RTL drives them
+        self.ctle_code = None
+        self.trim_short = None
+        self.state = None
+        self.trace = []
+        self.start_time_s = None
+        self.end_time_s = None
+        self.forcing = False
+        self._trimmed = False
+        self._words_after_trim = 0
+
+    async def start(self):
+        self.dut.word_i.value = 0
+        self.dut.rst_ni.value = 0
+        cocotb.start_soon(Clock(self.clock, WORD_CLOCK_NS, unit="ns").start())
+        await ClockCycles(self.clock, 4)
+        self.dut.rst_ni.value = 1
+        await ClockCycles(self.clock, 2)
+        cocotb.start_soon(self.model_loop())
+        await ClockCycles(self.clock, 2)
+
+    def mark_start(self):
+        self.start_time_s = self.model.time_s
+        self.end_time_s = None
+
+    def far_end(self, trim_short):
+        if trim_short:
+            self._trimmed = True
+            self._words_after_trim = 0
+            return "prbs7" if self.data_during_trim else "idle"
+        if not self._trimmed:
+            return "prbs7"
+        chosen = self.after_trim[0][1]
+        for words, far_end in self.after_trim:
+            if self._words_after_trim >= words:
+                chosen = far_end
+        self._words_after_trim += 1
+        return chosen
+
+    async def model_loop(self):
+        dut = self.dut
+        last = None
+        while True:
+            await FallingEdge(self.clock)
+            probe = known(dut.probe_o, "probe of the slice controls")
+            lines = [(probe >> (LINES * s)) & LINE_MASK for s in range(SLICERS)]
+            self.ctle_code = (probe >> 57) & 3
+            self.trim_short = (probe >> 59) & 1
+            self.state = probe >> 60
+            self.lines = lines
+
+            # faults and far end
+            seen = list(lines)
+            if self.force is not None:
+                slicer, code, from_state = self.force
+                self.forcing |= self.state == from_state
+                if self.forcing:
+                    seen[slicer] = decoded(code)
+            far_end = self.far_end(self.trim_short)
+            if far_end != self.model.far_end:
+                self.model.far_end = far_end
+
+            word = self.model.step(seen, self.ctle_code, self.trim_short)
+            dut.word_i.value = swap_middle_lines(word) if self.swap else word
+
+            # trace
+            if self.start_time_s is not None and self.end_time_s is None and \
+                    self.state in (regs.STATE_DONE, regs.STATE_FAIL):
+                self.end_time_s = self.model.time_s
+            entry = (tuple(code_of(line) for line in seen), self.state)
+            if entry != last:
+                self.trace.append((self.model.time_s, *entry[0], self.state))
+                last = entry
+
+    async def train(self, *arguments):
+        log_path = os.path.join(self.case_dir, "program.log")
+        figures = await Firmware(self, self.program, log_path).run([str(a) for a in arguments])
+        if self.start_time_s is not None and self.end_time_s is not None:
+            figures["training_us"] = 1e6 * (self.end_time_s - self.start_time_s)
+        return figures
+
+    def write_trace(self, path, title):
+        with open(path, "w") as handle:
+            handle.write(f"# {title}\n")
+            handle.write("time_us dac0 dac1 dac2 state\n")
+            for time_s, c0, c1, c2, state in self.trace:
+                handle.write(f"{1e6 * time_s:.4f} {c0} {c1} {c2} {state}\n")
+
+
+# VERDICTS
+class Report:
+    """Verdicts and figures of one case, rewritten after each so that a crash keeps them."""
+
+    def __init__(self):
+        self.path = os.path.join(os.environ.get("ISLENTA_CASE_DIR", "."), "verdicts.json")
+        self.verdicts = []
+        self.figures = {}
+
+    def check(self, name, ok, detail=""):
+        self.verdicts.append([name, bool(ok), detail])
+        cocotb.log.info("%s %s %s", "PASS" if ok else "FAIL", name, detail)
+        self._write()
+        return ok
+
+    def figure(self, name, value):
+        self.figures[name] = value
+        self._write()
+
+    def _write(self):
+        with open(self.path, "w") as handle:
+            json.dump({"verdicts": self.verdicts, "figures": self.figures}, handle, indent=1)
