@@ -6,7 +6,8 @@ from cocotb.triggers import ClockCycles
 
 import islenta_regs as regs
 from model import stateye
-from islenta_tb import SLICERS, LogicBench, Report, code_of, decoded, load_params
+from islenta_tb import LogicBench, Report, load_params
+from slice_lines import SLICERS, code_of, decoded
 
 TIMEOUT_STATES = {"trim": regs.STATE_TRIM, "align": regs.STATE_ALIGN, "wait": regs.STATE_WAIT,
                   "search": regs.STATE_SEARCH, "check": regs.STATE_CHECK}
@@ -156,9 +157,11 @@ async def relock_during_search(dut):
 
     record_training(report, bench, figures, "relock")
     report.check("relock_during_search", figures["during_written"] and figures["refused"]
+                 and figures["during_locks_change"] == 0
                  and figures["locks_after"] - figures["locks_before"] == 1 and trained_ok(figures),
-                 f"refused {figures['refused']}, locks {figures['locks_before']} to "
-                 f"{figures['locks_after']}, codes {[figures[f'code{s}'] for s in range(SLICERS)]}")
+                 f"refused {figures['refused']}, LOCKS {figures['during_locks_change']:+d} across "
+                 f"the attempt and {figures['locks_before']} to {figures['locks_after']} across "
+                 f"the training, codes {[figures[f'code{s}'] for s in range(SLICERS)]}")
 
 
 @cocotb.test()

@@ -5,7 +5,8 @@ from pathlib import Path
 import cocotb
 
 import islenta_regs as regs
-from islenta_tb import SLICERS, LogicBench, line_list, load_params
+from islenta_tb import LogicBench, load_params
+from slice_lines import SLICERS, line_list
 
 
 @cocotb.test()

@@ -7,6 +7,7 @@
 
 #define SLICERS 3
 #define EXIT_DEVICE 4
+#define DURING_PAUSE_WORDS 32
 
 struct setting {
     const char *option;
@@ -106,7 +107,7 @@ static void parse_during(char *text, struct plan *plan)
 
 static void parse(int argc, char **argv, struct plan *plan)
 {
-    *plan = (struct plan){.polls = 20000, .poll_words = 64, .during_state = -1};
+    *plan = (struct plan){.polls = 2000, .poll_words = 64, .during_state = -1};
 
     for (int k = 1; k < argc; k += 2) {
         if (k + 1 >= argc)
@@ -225,6 +226,7 @@ int main(int argc, char **argv)
     long polls = 0;
     int during_written = 0;
     int during_refused = 0;
+    uint32_t locks_around[2] = {0, 0};
     while (polls < plan.polls && !(status & (ISLENTA_STATUS_DONE_MASK | ISLENTA_STATUS_FAIL_MASK))) {
         bus_idle(plan.poll_words);
         status = read_register(ISLENTA_STATUS);
@@ -232,8 +234,13 @@ int main(int argc, char **argv)
 
         int state = (int)((status & ISLENTA_STATUS_STATE_MASK) >> ISLENTA_STATUS_STATE_SHIFT);
         if (!during_written && state == plan.during_state) {
+            locks_around[0] = read_register(ISLENTA_LOCKS);
             during_refused = bus_write(plan.during_address, plan.during_value) != BUS_OK;
             during_written = 1;
+
+            // A lock trial takes a few words, so LOCKS is read again after a pause.
+            bus_idle(DURING_PAUSE_WORDS);
+            locks_around[1] = read_register(ISLENTA_LOCKS);
         }
     }
     int passed = (status & ISLENTA_STATUS_DONE_MASK) != 0;
@@ -272,6 +279,7 @@ int main(int argc, char **argv)
     report("locks_after", locks_after);
     report("during_written", during_written);
     report("during_refused", during_refused);
+    report("during_locks_change", (long)locks_around[1] - (long)locks_around[0]);
     report("readback_errors", readback_errors);
     report("centre_errors", passed ? centre_errors(&result) : 0);
     return 0;

@@ -1,0 +1,204 @@
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "logic" / "bench"))
+
+from slice_lines import code_of, decoded, swap_middle_lines  # noqa: E402
+
+C_FLAGS = ["-O2", "-Wall", "-Wextra", "-Werror", "-std=c11"]
+
+
+def verdict(name, ok, detail=""):
+    print(f"PASS {name}" if ok else f"FAIL {name} ({detail})")
+
+
+class Device:
+    """Register file that answers the training program as the bench does, without RTL.
+
+    The sequence ends after `busy_polls` reads of STATUS in `final` (done or fail). Codes,
+    spans and the cause are set by the test; `second_codes` replaces the DAC codes from the
+    second read of each on, and `replies` overrides the answer to the n-th request.
+    """
+
+    def __init__(self, regs, codes=(64, 128, 192), spans=((40, 88), (100, 156), (170, 214)),
+                 final="done", cause=0, busy_polls=3):
+        self.regs = regs
+        self.values = {regs.ID: regs.REGISTERS["ID"][2], regs.STATUS: 0, regs.CAUSE: cause,
+                       regs.LOCKS: 0}
+        for s in range(3):
+            self.values[getattr(regs, f"DAC{s}")] = codes[s]
+            self.values[getattr(regs, f"TRIM{s}")] = 128
+            self.values[getattr(regs, f"SPAN{s}")] = spans[s][0] | spans[s][1] << 8
+            self.values[getattr(regs, f"ERR{s}")] = 0
+        self.final = final
+        self.busy_polls = busy_polls
+        self.status_reads = 0
+        self.dac_reads = {}
+        self.second_codes = None
+        self.refuse = set()
+        self.replies = {}
+        self.requests = []
+
+    def status(self):
+        regs = self.regs
+        if self.values.get(regs.CTRL, 0) & regs.CTRL_START_MASK == 0:
+            return 0
+        self.status_reads += 1
+        if self.status_reads <= self.busy_polls:
+            return regs.STATUS_BUSY_MASK | regs.STATE_SEARCH << regs.STATUS_STATE_SHIFT
+        if self.final == "never":
+            return regs.STATUS_BUSY_MASK | regs.STATE_SEARCH << regs.STATUS_STATE_SHIFT
+        if self.final == "done":
+            return regs.STATUS_DONE_MASK | regs.STATE_DONE << regs.STATUS_STATE_SHIFT
+        return regs.STATUS_FAIL_MASK | regs.STATE_FAIL << regs.STATUS_STATE_SHIFT
+
+    def answer(self, line):
+        self.requests.append(line)
+        if len(self.requests) in self.replies:
+            return self.replies[len(self.requests)]
+        fields = line.split()
+        if fields[0] == "I":
+            return "OK"
+        address = int(fields[1], 16)
+        if fields[0] == "W":
+            if address in self.refuse:
+                return "ERR"
+            self.values[address] = int(fields[2], 16)
+            return "OK"
+        if address == self.regs.STATUS:
+            return f"{self.status():08x}"
+        value = self.values.get(address, 0)
+        if self.second_codes and address in (self.regs.DAC0, self.regs.DAC1, self.regs.DAC2):
+            self.dac_reads[address] = self.dac_reads.get(address, 0) + 1
+            if self.dac_reads[address] > 1:
+                value = self.second_codes[(address - self.regs.DAC0) // 4]
+        return f"{value:08x}"
+
+
+def run(program, device, *arguments, close_after=None):
+    """Serve the program until it exits; returns its status and its figures."""
+    process = subprocess.Popen([str(program), *arguments], stdin=subprocess.PIPE,
+                               stdout=subprocess.PIPE, stderr=subprocess.DEVNULL, text=True)
+    figures = {}
+    served = 0
+    for line in process.stdout:
+        fields = line.split()
+        if len(fields) == 3 and fields[1] == "=":
+            figures[fields[0]] = int(fields[2])
+            continue
+        if close_after is not None and served == close_after:
+            break
+        process.stdin.write(device.answer(line.strip()) + "\n")
+        process.stdin.flush()
+        served += 1
+    process.stdin.close()
+    process.stdout.close()
+    return process.wait(), figures
+
+
+def main():
+    work = Path(tempfile.mkdtemp(prefix="logic_program_"))
+    subprocess.run(["tclsh", str(ROOT / "logic" / "regs.tcl"), str(work)], check=True,
+                   stdout=subprocess.DEVNULL)
+    program = work / "train"
+    subprocess.run(["gcc", *C_FLAGS, f"-I{work}", "-o", str(program),
+                    *map(str, sorted((ROOT / "logic" / "sw").glob("*.c")))], check=True)
+    sys.path.insert(0, str(work))
+    import islenta_regs as regs
+
+    # KNOWN TRAINING
+    device = Device(regs)
+    status, figures = run(program, device, "--ctle", "2")
+    verdict("program_trained", status == 0 and figures.get("passed") == 1
+            and [figures.get(f"code{s}") for s in range(3)] == [64, 128, 192]
+            and figures.get("centre_errors") == 0 and figures.get("readback_errors") == 0
+            and device.values[regs.CTLE] == 2, f"status {status}, {figures}")
+    verdict("program_writes_codes_back", sum(line.startswith(f"W {regs.DAC0:02x} ")
+                                             for line in device.requests) == 1)
+
+    # CODES OFF THE SPAN CENTRE, BOTH WAYS
+    device = Device(regs, codes=(40, 156, 192))
+    status, figures = run(program, device)
+    verdict("program_centre_errors", figures.get("centre_errors") == 2, str(figures.get("centre_errors")))
+
+    # READ-BACK CHANGED
+    device = Device(regs)
+    device.second_codes = (64, 129, 192)
+    status, figures = run(program, device)
+    verdict("program_readback_errors", figures.get("readback_errors") == 1,
+            str(figures.get("readback_errors")))
+
+    # FAILURE AND ITS CAUSE
+    cause = regs.CAUSE_TIMEOUT | regs.STATE_CHECK << regs.CAUSE_STATE_SHIFT | 2 << regs.CAUSE_SLICER_SHIFT
+    device = Device(regs, final="fail", cause=cause)
+    status, figures = run(program, device)
+    verdict("program_cause", status == 0 and figures.get("passed") == 0 and figures.get("finished") == 1
+            and (figures.get("cause"), figures.get("cause_state"), figures.get("cause_slicer"))
+            == (regs.CAUSE_TIMEOUT, regs.STATE_CHECK, 2), str(figures))
+
+    # POLL LIMIT
+    device = Device(regs, final="never")
+    status, figures = run(program, device, "--polls", "5")
+    verdict("program_poll_limit", status == 0 and figures.get("finished") == 0
+            and figures.get("polls") == 5, str(figures))
+
+    # WRITE DURING THE SEQUENCE
+    device = Device(regs)
+    device.refuse.add(regs.DAC1)
+    status, figures = run(program, device, "--during", f"{regs.STATE_SEARCH},dac1,0")
+    verdict("program_during_refused", figures.get("during_written") == 1
+            and figures.get("during_refused") == 1, str(figures))
+
+    # GARBLED OR MISSING ANSWERS
+    device = Device(regs)
+    device.replies[1] = "4953 4C01"
+    status, _ = run(program, device)
+    verdict("program_garbled_answer", status == 3, f"status {status}")
+    device = Device(regs)
+    device.replies[3] = "DONE"
+    status, _ = run(program, device, "--ctle", "1")
+    verdict("program_garbled_write_answer", status == 3, f"status {status}")
+    status, _ = run(program, Device(regs), close_after=2)
+    verdict("program_no_answer", status == 3, f"status {status}")
+    device = Device(regs)
+    device.values[regs.ID] = 0x12345678
+    status, _ = run(program, device)
+    verdict("program_wrong_id", status == 4, f"status {status}")
+    device = Device(regs)
+    device.refuse.add(regs.CTRL)
+    status, _ = run(program, device)
+    verdict("program_start_refused", status == 4, f"status {status}")
+    status, _ = run(program, Device(regs), "--ctle", "4")
+    verdict("program_bad_option", status == 2, f"status {status}")
+
+    # LINES AND WORDS
+    verdict("decoded_known", decoded(0) == 0 and decoded(0x1F) == 0b1111 << 15 | 1
+            and decoded(255) == 0b1111 << 15 | 0x7FFF, f"{decoded(0x1F):019b}")
+    verdict("code_of_decoded", all(code_of(decoded(code)) == code for code in range(256)))
+    word = sum(line << (32 * line) for line in range(12))
+    swapped = swap_middle_lines(word)
+    order = [(swapped >> (32 * line)) & 0xFFFFFFFF for line in range(12)]
+    verdict("swap_middle_lines", order == [0, 2, 1, 3, 4, 6, 5, 7, 8, 10, 9, 11]
+            and swap_middle_lines(swapped) == word, str(order))
+
+    # TRACE PLOT
+    plot = ROOT / "scripts" / "plot_training.py"
+    good = "# a made-up trace\ntime_us dac0 dac1 dac2 state\n0 128 128 128 0\n1.5 64 128 192 1\n3 36 129 217 6\n"
+    traces = {"good": good, "no_title": good.split("\n", 1)[1],
+              "columns": good.replace("dac2 state", "state dac2"),
+              "backwards": good.replace("\n3 36", "\n1 36"), "empty": good.split("0 128")[0]}
+    outcomes = {}
+    for name, text in traces.items():
+        (work / f"{name}.txt").write_text(text)
+        outcomes[name] = subprocess.run([sys.executable, str(plot), str(work / f"{name}.txt"),
+                                         str(work / f"{name}.png")], capture_output=True).returncode
+    verdict("plot_training_draws", outcomes["good"] == 0 and (work / "good.png").stat().st_size > 0)
+    verdict("plot_training_refuses_garbled", all(outcomes[name] != 0 for name in traces if name != "good"),
+            str(outcomes))
+
+
+if __name__ == "__main__":
+    main()
