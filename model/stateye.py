@@ -15,7 +15,7 @@ LAUNCH_VPPD = 0.8
 PHASES_PER_UI = 128
 NOISE_SPAN_SIGMA = 8          # Gaussian tails beyond this are below 1e-15
 ISI_BINS_PER_SIGMA = 20
-OUTPUT_BINS_PER_SIGMA = 5
+OUTPUT_BINS_PER_SIGMA = 10
 MAX_ISI_BINS = 1 << 16
 
 
@@ -45,8 +45,14 @@ class StatisticalEye:
 # CURSORS
 
 def peak_time_s(corner, code):
-    """Time of the pulse's largest sample after the launch (s)."""
-    return int(np.argmax(corner.pulses[code])) * corner.sample_step_s
+    """Time of the pulse's peak after the launch (s), the middle of a flat top."""
+    pulse = corner.pulses[code]
+    top = pulse >= pulse.max() - 1e-9 * abs(pulse.max())
+    first = int(np.argmax(top))
+    last = first
+    while last + 1 < pulse.size and top[last + 1]:
+        last += 1
+    return 0.5 * (first + last) * corner.sample_step_s
 
 
 def sampling_times_s(corner, code, phases_per_ui, margin_s):
@@ -142,14 +148,15 @@ def with_jitter(pdf, extra, jitter_s_rms, step_s):
 
 
 def slicer_ber(level_pdf):
-    """BER of each slicer at each threshold bin, from the PDF of each sent level.
+    """BER of each slicer at the upper edge of each bin, from the PDF of each sent level.
 
     Slicer s errs when a level at or below s lands above its threshold or one above s lands
-    below it; each level is sent a quarter of the time.
+    below it; each level is sent a quarter of the time. Each tail is summed from its own
+    end, so that a small tail keeps its precision.
     """
-    lower_tail = np.cumsum(level_pdf, axis=-1) - 0.5 * level_pdf
-    upper_tail = np.cumsum(level_pdf[..., ::-1], axis=-1)[..., ::-1] - 0.5 * level_pdf
-    lower_tail, upper_tail = np.maximum(lower_tail, 0.0), np.maximum(upper_tail, 0.0)
+    lower_tail = np.cumsum(level_pdf, axis=-1)
+    upper_tail = np.cumsum(level_pdf[..., ::-1], axis=-1)[..., ::-1] - level_pdf
+    upper_tail = np.maximum(upper_tail, 0.0)
     return np.stack([0.25 * (upper_tail[:s + 1].sum(axis=0) + lower_tail[s + 1:].sum(axis=0))
                      for s in range(SLICERS)])
 
@@ -162,8 +169,9 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
 
     At each sampling instant the distribution of the cursors other than the main one is
     convolved from their per-cursor distributions. Each of the four main levels adds its
-    main cursor, the sum goes through the CTLE's DC curve, the eye is averaged over the
-    jitter, and Gaussian noise is convolved in last.
+    main cursor and the sum goes through the CTLE's DC curve. Jitter makes the sampling
+    instant Gaussian about its nominal value, every cursor moving with it, so the eye is a
+    weighted mean of its neighbours in time. Gaussian noise is convolved in last.
     """
     corner = as_corner(params)
     if code not in range(corner.pulses.shape[0]):
@@ -209,7 +217,7 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
     return StatisticalEye(
         code=code,
         times_s=times_s[extra:times_s.size - extra],
-        voltages_v=low_v + np.arange(bins) * output_bin_v,
+        voltages_v=low_v + (np.arange(bins) + 0.5) * output_bin_v,
         ber=slicer_ber(level_pdf),
         level_means_v=means_v,
         noise_v_rms=noise_v_rms,
@@ -232,12 +240,10 @@ def run_below(values, limit, index):
     """
     if values[index] > limit:
         return None
-    low = index
-    while low > 0 and values[low - 1] <= limit:
-        low -= 1
-    high = index
-    while high < values.size - 1 and values[high + 1] <= limit:
-        high += 1
+    above = np.flatnonzero(values > limit)
+    before, after = above[above < index], above[above > index]
+    low = before[-1] + 1 if before.size else 0
+    high = after[0] - 1 if after.size else values.size - 1
     left, right = float(low), float(high)
     if low > 0:
         left = low - (limit - values[low]) / (values[low - 1] - values[low])
@@ -290,10 +296,15 @@ def threshold_error_pct(thresholds_v, eyes):
     return max(errors)
 
 
+def smallest_heights_v(eye, target_ber=TARGET_BER):
+    """Smallest sub-eye at each sampling instant (V)."""
+    return np.array([smallest_sub_eye(sub_eyes(eye, t, target_ber))[1]["height_v"]
+                     for t in range(eye.times_s.size)])
+
+
 def best_time_index(eye, target_ber=TARGET_BER):
     """Sampling instant with the largest smallest sub-eye, at the middle of a flat top."""
-    heights = np.array([smallest_sub_eye(sub_eyes(eye, t, target_ber))[1]["height_v"]
-                        for t in range(eye.times_s.size)])
+    heights = smallest_heights_v(eye, target_ber)
     best = heights.max()
     if best <= 0:
         raise ValueError(f"every sub-eye closes at {target_ber:g} ({eye.assumptions})")
@@ -382,14 +393,23 @@ def model_error_pct(model_v, transistor_v):
 
 # CLOCK
 
-def clock_source_phase_s(params, sampling_time_s):
-    """Where the bench clock source must cross rising, within the UI, so that the slicers
-    sample sampling_time_s after a symbol's launch edge starts."""
+def clock_pad_phase_s(params, sampling_time_s):
+    """Where the pad clock must cross rising, within the UI, so that the slicers sample
+    sampling_time_s after a symbol's launch edge starts at the transmitter."""
     corner = as_corner(params)
     return (sampling_time_s - corner.aperture_s - corner.clock_path_delay_s) % corner.unit_interval_s
 
 
+def clock_source_phase_s(params, sampling_time_s):
+    """The same for the bench clock source, ahead of the pad clock by its own delay."""
+    corner = as_corner(params)
+    return (clock_pad_phase_s(corner, sampling_time_s) - corner.clock_source_delay_s) % corner.unit_interval_s
+
+
 def best_sampling_time_s(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
                          launch_vppd=LAUNCH_VPPD):
+    """Best sampling instant of a code's eye, or the pulse peak where every sub-eye is closed."""
     eye = statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
+    if smallest_heights_v(eye).max() <= 0:
+        return peak_time_s(as_corner(params), code)
     return float(eye.times_s[best_time_index(eye)])
