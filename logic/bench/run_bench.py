@@ -143,7 +143,7 @@ def main():
         ok, detail = verdicts.get(name, (False, "did not run"))
         print(f"{'PASS' if ok else 'FAIL'} {name}" + (f" ({detail})" if detail else ""))
     for key in sorted(figures):
-        if re.search(r"_(codes|training_us|error_pct)$", key):
+        if re.search(r"_(codes|training_us|error_pct|wait_us)$", key):
             value = figures[key]
             if isinstance(value, list):
                 for slicer, item in enumerate(value):

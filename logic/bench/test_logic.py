@@ -6,7 +6,7 @@ from cocotb.triggers import ClockCycles
 
 import islenta_regs as regs
 from model import stateye
-from islenta_tb import LogicBench, Report, load_params
+from islenta_tb import WORD_CLOCK_NS, LogicBench, Report, load_params
 from slice_lines import SLICERS, code_of, decoded
 
 TIMEOUT_STATES = {"trim": regs.STATE_TRIM, "align": regs.STATE_ALIGN, "wait": regs.STATE_WAIT,
@@ -15,6 +15,7 @@ CENTRING_LIMIT_PCT = 10.0
 TINY_TIMEOUT = 2              # word clocks
 SHORT_WAIT = 64               # word clocks of baseline wait where the case is about a later state
 CONSTANT_WORDS = 5000         # 40 us of a constant +3 ahead of the PRBS
+BASELINE_WAIT_US = 60.0
 
 
 def case_params():
@@ -41,18 +42,23 @@ def record_training(report, bench, figures, name):
 
 
 def threshold_errors_pct(bench):
-    """Each trained threshold against the centre of its PRBS7 sub-eye, in % of the sub-eye height.
+    """Each trained threshold against its sub-eye centre, in % of the sub-eye height.
 
-    The sub-eyes are the model's noiseless PRBS7 eye at the cycle model's own sampling
+    The verdict uses the model's noiseless PRBS7 sub-eyes at the cycle model's own sampling
     instant, with the couplings settled on the pattern, which is the signal that the search
-    saw. A slicer's offset adds to its input, so it is taken off the DAC threshold.
+    saw. The statistical eye at 1e-12 is returned beside it. A slicer's offset adds to its
+    input, so it is taken off the DAC threshold.
     """
     model = bench.model
-    time_s = model.sampling_time_s[bench.ctle_code]
-    eyes = stateye.prbs7_sub_eyes(model.corner, bench.ctle_code, time_s, model.launch_vppd)
+    code = bench.ctle_code
     thresholds_v = model.thresholds_v(bench.lines) - model.slicer_offset_v
-    return [100 * abs(threshold - eye["centre_v"]) / eye["height_v"] if eye["height_v"] > 0 else math.inf
-            for threshold, eye in zip(thresholds_v, eyes)]
+    prbs_eyes = stateye.prbs7_sub_eyes(model.corner, code, model.sampling_time_s[code],
+                                       model.launch_vppd)
+    eye = stateye.statistical_eye(model.corner, code, launch_vppd=model.launch_vppd)
+    statistical_eyes = stateye.sub_eyes(eye, stateye.best_time_index(eye))
+    return [[100 * abs(threshold - entry["centre_v"]) / entry["height_v"] if entry["height_v"] > 0
+             else math.inf for threshold, entry in zip(thresholds_v, eyes)]
+            for eyes in (prbs_eyes, statistical_eyes)]
 
 
 def trained_ok(figures):
@@ -76,10 +82,13 @@ async def train_corner(dut):
                  f"spans {[(figures[f'span_low{s}'], figures[f'span_high{s}']) for s in range(SLICERS)]}, "
                  f"{cause_text(figures)}")
 
-    errors = threshold_errors_pct(bench)
+    errors, statistical = threshold_errors_pct(bench)
     report.figure(f"{corner}_threshold_error_pct", round(max(errors), 2))
+    report.figure(f"{corner}_statistical_threshold_error_pct", round(max(statistical), 2))
     report.check(f"centring_{corner}", max(errors) <= CENTRING_LIMIT_PCT,
-                 "lower, middle, upper " + ", ".join(f"{error:.1f}" for error in errors) + " %")
+                 "lower, middle, upper " + ", ".join(f"{error:.1f}" for error in errors)
+                 + " % of the PRBS7 sub-eyes, "
+                 + ", ".join(f"{error:.1f}" for error in statistical) + " % of the statistical ones")
 
 
 @cocotb.test()
@@ -184,14 +193,17 @@ async def constant_then_prbs(dut):
     await bench.start()
     figures = await bench.train()
 
-    # words from the lock (entry to the wait) to the first search word
+    # lock (entry to the wait) to the first search word
     entered = {}
-    for index, (time_s, *_, state) in enumerate(bench.trace):
+    for time_s, *_, state in bench.trace:
         entered.setdefault(state, time_s)
-    wait_us = 1e6 * (entered.get(regs.STATE_SEARCH, 0) - entered.get(regs.STATE_WAIT, 0))
-    report.figure("baseline_wait_us", round(wait_us, 3))
-    report.check("constant_then_prbs", trained_ok(figures) and wait_us >= 60.0 - 1e-6,
-                 f"wait {wait_us:.3f} us, {cause_text(figures)}")
+    wait_words = round((entered.get(regs.STATE_SEARCH, 0) - entered.get(regs.STATE_WAIT, 0))
+                       / bench.model.word_time_s)
+    wait_us = wait_words * WORD_CLOCK_NS / 1000
+    align_us = 1e6 * (entered.get(regs.STATE_WAIT, 0) - entered.get(regs.STATE_ALIGN, 0))
+    report.figure("baseline_wait_us", wait_us)
+    report.check("constant_then_prbs", trained_ok(figures) and wait_us >= BASELINE_WAIT_US,
+                 f"alignment {align_us:.1f} us, wait {wait_us:.3f} us, {cause_text(figures)}")
 
 
 @cocotb.test()

@@ -29,6 +29,8 @@ async def train_once(dut):
         "trim_codes": [figures[f"trim{s}"] for s in range(SLICERS)],
         "training_us": round(figures["training_us"], 3) if "training_us" in figures else None,
         "shift": figures["shift"],
+        "slicer_offset_v": [float(offset) for offset in bench.model.slicer_offset_v],
+        "sampling_time_s": bench.model.sampling_time_s.get(bench.ctle_code),
         "params": str(Path(params_path).resolve()),
         "seed": seed,
     }
