@@ -17,6 +17,10 @@ SHORT_WAIT = 64               # word clocks of baseline wait where the case is a
 CONSTANT_WORDS = 5000         # 40 us of a constant +3 ahead of the PRBS
 BASELINE_WAIT_US = 60.0
 
+# Every shift gets a lock trial about every 60 words, so 10 us of alignment tries each of
+# them about 20 times, and the case need not wait the full 100 us of the reset value.
+SWAPPED_ALIGN_TIMEOUT = 1250
+
 
 def case_params():
     return load_params(os.environ["ISLENTA_PARAMS"])
@@ -179,7 +183,7 @@ async def swapped_lines(dut):
     bench = LogicBench(dut, case_params())
     bench.swap = True
     await bench.start()
-    figures = await bench.train()
+    figures = await bench.train("--to-align", SWAPPED_ALIGN_TIMEOUT)
 
     report.check("swapped_lines", figures["cause"] == regs.CAUSE_NO_LOCK
                  and figures["cause_state"] == regs.STATE_ALIGN, cause_text(figures))

@@ -71,7 +71,7 @@ the corner runs use the typical corner's parameters with seed 1.
 | dac1_forced_0, dac1_forced_255 | from the wait on, the model's dac1 lines held at the code, and the same code written to DAC1 | the write is refused, exactly one lock, and the sequence ends in fail |
 | relock_during_search | CTRL.lock written in the search | STATUS.refused, LOCKS unchanged across the attempt, training passes |
 | relock_unaffected | | the codes equal those of train_typical |
-| swapped_lines | out[4s+1] and out[4s+2] exchanged in every word | cause "no lock" in align |
+| swapped_lines | out[4s+1] and out[4s+2] exchanged in every word, TO_ALIGN at 1250 word clocks | cause "no lock" in align |
 | constant_then_prbs | a constant +3 for 40 µs after trim, then PRBS | training passes, and the search starts at least 60 µs after the lock |
 | timeout_STATE | that state's time-out register at 2 word clocks (baseline wait 64 words for search and check) | cause "time-out" in that state |
 | readback | all training runs | no trained code reads back changed, and the lines equal the codes |
