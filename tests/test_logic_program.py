@@ -4,6 +4,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "logic" / "bench"))
 
 from slice_lines import code_of, decoded, swap_middle_lines  # noqa: E402
@@ -99,8 +100,7 @@ def run(program, device, *arguments, close_after=None):
     return process.wait(), figures
 
 
-def main():
-    work = Path(tempfile.mkdtemp(prefix="logic_program_"))
+def main(work):
     subprocess.run(["tclsh", str(ROOT / "logic" / "regs.tcl"), str(work)], check=True,
                    stdout=subprocess.DEVNULL)
     program = work / "train"
@@ -201,4 +201,5 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    with tempfile.TemporaryDirectory(prefix="logic_program_") as folder:
+        main(Path(folder))

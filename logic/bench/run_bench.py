@@ -7,6 +7,9 @@ import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+# Bytecode caches would land in the source tree, which benches running side by side share.
+sys.dont_write_bytecode = True
+
 from simulation import ROOT, BuildError, build, default_out, run_case
 
 CORNER_DIR = ROOT / "model" / "corners"

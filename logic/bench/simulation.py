@@ -70,7 +70,7 @@ def run_case(built, module, test_filter, case_dir, environment):
             sys.path.insert(0, path)
     runner = get_runner("icarus")
     extra = {"ISLENTA_PROGRAM": str(built["program"]), "ISLENTA_CASE_DIR": str(case_dir),
-             **environment}
+             "PYTHONDONTWRITEBYTECODE": "1", **environment}
     results = case_dir / "results.xml"
     runner.test(test_module=module, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
                 test_filter=test_filter,

@@ -3,6 +3,9 @@ import json
 import sys
 from pathlib import Path
 
+# Bytecode caches would land in the source tree, which benches running side by side share.
+sys.dont_write_bytecode = True
+
 from simulation import BuildError, build, run_case
 
 
