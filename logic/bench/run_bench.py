@@ -4,6 +4,7 @@ import re
 import subprocess
 import sys
 import time
+import xml.etree.ElementTree as ElementTree
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -63,7 +64,22 @@ def run_one(built, test, folder, environment, out):
     except (OSError, ValueError):
         record = {"verdicts": [], "figures": {}}
         error = error or f"no verdicts in {case_dir}"
+    if not error and not test_passed(case_dir / "results.xml"):
+        error = f"the test raised, see {case_dir / 'sim.log'}"
     return test, record, error, seconds
+
+
+def test_passed(results):
+    """True when cocotb's results file shows exactly one test run, without a failure or an error.
+
+    The tests that the filter left out are listed as skipped.
+    """
+    try:
+        cases = ElementTree.parse(results).getroot().findall(".//testcase")
+    except (OSError, ElementTree.ParseError):
+        return False
+    ran = [case for case in cases if case.find("skipped") is None]
+    return len(ran) == 1 and ran[0].find("failure") is None and ran[0].find("error") is None
 
 
 def reset_test(out):
@@ -114,10 +130,13 @@ def main():
             for name, ok, detail in record["verdicts"]:
                 verdicts[name] = (ok, detail)
             figures.update(record["figures"])
+            missing = [name for name in names if name not in verdicts]
+            if missing and not error:
+                error = f"gave no verdict {', '.join(missing)}"
             if error:
                 problems.append(f"{test}: {error}")
                 for name in names:
-                    verdicts.setdefault(name, (False, error))
+                    verdicts[name] = (False, error) if name in missing else verdicts.get(name, (False, error))
 
     # CROSS-CASE CHECKS
     training = [key for key in figures if key.endswith("_readback_errors")]
