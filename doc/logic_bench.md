@@ -98,3 +98,52 @@ train.json holds passed, cause, cause_state, codes, lines (u0..u14, b0..b3 of ea
 the decoder holds them after training), ctle_code, trim_codes, training_us (model time from
 the start write to done or fail), shift, slicer_offset_v and sampling_time_s of the run, with
 the parameter file and the seed.
+
+## Results
+
+These figures come from the model, not from transistors. They are from one run of
+`make -C logic bench JOBS=4` at commit ddddb31, on the synthetic typical corner
+(`tests/cases/corner_typical.json`, a made-up channel and CTLE fitted by
+`tests/cases/synthetic_corner.py`, no ngspice), because no corner file from the block runs
+exists yet. The cycle model adds 1 mV rms of noise and draws each slicer's offset from
+seed 1. Every case passed, and the reset test printed `unknown_outputs = 0`.
+
+| Figure | Value |
+|---|---|
+| trained codes, lower, middle, upper | 36, 129, 217 |
+| error-free spans | 7 to 65, 101 to 157, 188 to 246 |
+| training_us (start to done, model time) | 121.2 |
+| threshold error against the PRBS7 sub-eyes | 0.0, 0.2, 0.4 % |
+| threshold error against the statistical eye at 1e-12 | 7.3, 3.7, 12.0 % |
+| alignment after 40 µs of a constant +3 | 55.2 µs |
+| search start after the lock | 7501 word clocks (60.008 µs) |
+| failures, small_swing_reported, readback_errors | 0, 1, 0 |
+
+The statistical eye has no baseline, while the cycle model, like the slice, removes the
+PRBS7 mean (3/127 of a level) through the couplings. That mean moves every PRBS7 sub-eye by
+about 3 mV, which is most of the difference between the two error rows.
+
+![Training trace on the synthetic corner](logic_training_synthetic.png)
+
+The trace was drawn by `scripts/plot_training.py` from the trace of
+`make -C logic train PARAMS=../tests/cases/corner_typical.json` at the same commit.
+
+The run took 7.9 CPU minutes, nearly all of it in Icarus once the checker has locked, and
+a single training takes about a minute. With the RTL's checker as committed, the cases
+took the following times on a loaded machine (four at a time).
+
+| Case | s | Case | s |
+|---|---|---|---|
+| decoder | 20 | relock_during_search | 123 |
+| train_synthetic_typical | 137 | swapped_lines | 20 |
+| small_swing | 63 | constant_then_prbs | 104 |
+| trim_data_present | 7 | timeout_trim | 8 |
+| trim_rail_high, trim_rail_low | 7, 8 | timeout_align, timeout_wait, timeout_search | 11 each |
+| dac1_forced_0, dac1_forced_255 | 105, 109 | timeout_check | 45 |
+
+## Planted fault
+
+With `tests/faults/search_lower_edge.patch` applied to a copy, the search leaves each code at
+the lower edge of its span. The same bench then printed `failures = 4`: train_typical and
+constant_then_prbs end in "errors in final check", relock_during_search fails with them,
+and the thresholds sit 48 % of their PRBS7 sub-eyes from the centres.
