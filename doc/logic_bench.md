@@ -115,7 +115,7 @@ seed 1. Every case passed, and the reset test printed `unknown_outputs = 0`.
 | training_us (start to done, model time) | 121.2 |
 | threshold error against the PRBS7 sub-eyes | 0.0, 0.2, 0.4 % |
 | threshold error against the statistical eye at 1e-12 | 7.3, 3.7, 12.0 % |
-| alignment after 40 µs of a constant +3 | 55.2 µs |
+| time in align, with 40 µs of a constant +3 after the trim | 55.2 µs |
 | search start after the lock | 7501 word clocks (60.008 µs) |
 | failures, small_swing_reported, readback_errors | 0, 1, 0 |
 
@@ -128,7 +128,7 @@ about 3 mV, which is most of the difference between the two error rows.
 The trace was drawn by `scripts/plot_training.py` from the trace of
 `make -C logic train PARAMS=../tests/cases/corner_typical.json` at the same commit.
 
-The run took 7.9 CPU minutes, nearly all of it in Icarus once the checker has locked, and
+The run took 7.9 CPU minutes, most of it in Icarus while the checker is locked, and
 a single training takes about a minute. With the RTL's checker as committed, the cases
 took the following times on a loaded machine (four at a time).
 
@@ -144,6 +144,7 @@ took the following times on a loaded machine (four at a time).
 ## Planted fault
 
 With `tests/faults/search_lower_edge.patch` applied to a copy, the search leaves each code at
-the lower edge of its span. The same bench then printed `failures = 4`: train_typical and
-constant_then_prbs end in "errors in final check", relock_during_search fails with them,
-and the thresholds sit 48 % of their PRBS7 sub-eyes from the centres.
+the lower edge of its span. The same bench then printed `failures = 4`. The sequence ends in
+"errors in final check" in train_synthetic_typical, relock_during_search and
+constant_then_prbs, and centring_synthetic_typical finds the thresholds 48 % of their PRBS7
+sub-eyes from the centres.
