@@ -1,12 +1,22 @@
 BUILD ?= ../build/logic
 override BUILD := $(abspath $(BUILD))
+PYTHON := $(abspath ../build/venv/bin/python)
 
 RTL := rtl/thr_decode.sv rtl/word_align.sv rtl/prbs7_check.sv rtl/bringup_seq.sv \
        rtl/apb_regs.sv rtl/islenta_logic.sv
 PKG := $(BUILD)/islenta_regs_pkg.sv
 REGS := $(BUILD)/regs.stamp
 
-.PHONY: regs lint synth reset bench clean
+# Every file of a bench run goes under BENCH_DIR, which a sign-off run points at its own folder.
+BENCH_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/bench)
+JOBS ?= 2
+
+# one training on the cycle model, paths relative to this folder
+PARAMS ?= ../model/corners/typical.json
+TRAIN_DIR ?= $(BUILD)/train
+CTLE ?= 3
+
+.PHONY: regs lint synth reset bench train clean
 
 regs: $(REGS)
 
@@ -24,10 +34,12 @@ reset: $(REGS)
 	iverilog -g2012 -Wall -o $(BUILD)/reset.vvp $(PKG) $(RTL) tests/reset_tb.sv
 	vvp -n $(BUILD)/reset.vvp
 
-# the self-checking bench on the model
-bench: reset
-	@echo "bench: the logic bench on the model is not in place yet" >&2
-	@exit 1
+# the self-checking bench on the model, with the reset test
+bench:
+	$(PYTHON) bench/run_bench.py --out $(BENCH_DIR) --jobs $(JOBS)
+
+train:
+	$(PYTHON) bench/train.py --params $(PARAMS) --out $(TRAIN_DIR) --ctle $(CTLE)
 
 clean:
 	rm -rf $(BUILD)
