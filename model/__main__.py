@@ -58,6 +58,7 @@ def fit_command(args):
     print(f"corner {args.corner} fitted from the block runs in {args.directory}")
     for code in range(corner.CODES):
         figure(f"pulse_peak_code{code}_v_per_v", float(params.pulses[code].max()))
+    figure("pulse_length_ui", params.pulses.shape[1] / params.samples_per_ui, 0)
     figure("ctle_dc_gain", params.ctle_dc_gain)
     figure("trim_residue", params.trim_residue)
     figure("dac_unary_mean_mv", 1e3 * float(params.dac_weight_v[0, :corner.UNARY_LINES].mean()))
@@ -119,6 +120,10 @@ def eye_command(args):
     figure("sampling_time_ps", 1e12 * time_s, 2)
     figure("clock_pad_phase_ps", 1e12 * stateye.clock_pad_phase_s(params, time_s), 2)
     figure("clock_source_phase_ps", 1e12 * stateye.clock_source_phase_s(params, time_s), 2)
+    launched_v = eye.mean_level * stateye.level_step_v(launch_vppd)
+    print(f"baseline: the PRBS7 mean, {1e3 * launched_v:.3f} mV launched, through the pulse's DC gain of "
+          f"{eye.baseline_v[index] / launched_v:.4f}, taken off every level of both eyes")
+    figure("baseline_mv", 1e3 * eye.baseline_v[index], 3)
     if args.plot:
         from .plot import plot_eye
         plot_eye(eye, args.plot, thresholds_v, index)
@@ -136,6 +141,21 @@ def eye_command(args):
     figure("prbs_sub_eye_mv", 1e3 * smallest, 2)
     if args.transistor_mv is not None:
         figure("model_error_pct", stateye.model_error_pct(smallest, 1e-3 * args.transistor_mv), 2)
+    return 0
+
+
+def choose_command(args):
+    params = corner.load(args.params)
+    noise_v_rms, jitter_s_rms, launch_vppd = 1e-3 * args.noise_mv, 1e-12 * args.jitter_ps, args.launch_vppd
+    print(f"phase window at each CTLE code: model estimate, PAM4 at {1e3 * launch_vppd:.0f} mVppd, "
+          f"{1e3 * noise_v_rms:.3f} mV rms noise, {1e12 * jitter_s_rms:.2f} ps rms jitter, couplings settled on "
+          f"PRBS7, thresholds at the sub-eye centres, BER {stateye.TARGET_BER:g}")
+    windows = []
+    for code in range(params.pulses.shape[0]):
+        windows.append(stateye.centred_phase_window_ui(params, code, noise_v_rms, jitter_s_rms, launch_vppd))
+        figure(f"phase_window_code{code}_ui", windows[-1], 4)
+    print("the widest window wins, and the higher code where two are equal")
+    print(f"ctle_code = {stateye.widest_window_code(windows)}")
     return 0
 
 
@@ -161,9 +181,16 @@ def main(argv=None):
     eye.add_argument("--transistor-mv", type=float, help="smallest transistor sub-eye, for model_error_pct")
     eye.add_argument("--plot", type=Path, help="PNG of the eye and its bathtub")
 
+    choose = commands.add_parser("choose", help="phase window at each CTLE code and the code with the widest")
+    choose.add_argument("params", type=Path)
+    choose.add_argument("--noise-mv", type=float, default=1e3 * stateye.NOISE_V_RMS)
+    choose.add_argument("--jitter-ps", type=float, default=1e12 * stateye.JITTER_S_RMS)
+    choose.add_argument("--launch-vppd", type=float, default=stateye.LAUNCH_VPPD)
+
     args = parser.parse_args(argv)
+    command = {"fit": fit_command, "eye": eye_command, "choose": choose_command}[args.command]
     try:
-        return fit_command(args) if args.command == "fit" else eye_command(args)
+        return command(args)
     except ValueError as error:
         print(f"model {args.command} failed: {error}", file=sys.stderr)
         return 1

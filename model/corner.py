@@ -26,6 +26,13 @@ COUPLING_TIME_CONSTANT_S = 100e-9 * 100.0
 # along its end slopes.
 DC_SWEEP_SPAN_V = 0.5
 
+# Bench transmitter and the transfer runs
+EDGE_S = 12e-12               # 0 to 100 %
+MAX_FREQUENCY_STEP_HZ = 100e6   # a window of at least 10 ns
+TOP_FREQUENCY_UI = 4          # highest frequency at least four times the symbol rate
+SETTLED_FRACTION = 1e-3       # of the peak, for the pulse's end and the window's second half
+GRID_TOLERANCE = 1e-3         # of a frequency step
+
 KEYS = ("format", "corner", "generator", "unit_interval_s", "samples_per_ui", "pulse_v_per_v",
         "trim_residue", "ctle_dc", "aperture_s", "clock_path_delay_s", "clock_source_delay_s", "dac",
         "input_noise_v_rms", "slicer_offset_sigma_v", "coupling_time_constant_s")
@@ -206,7 +213,7 @@ def load(path):
     | generator | the command that wrote the file |
     | unit_interval_s | 62.5e-12 |
     | samples_per_ui | pulse samples per unit interval (64) |
-    | pulse_v_per_v | four lists, one per CTLE code 0 to 3: the differential pulse at the slicer input for a one-UI pulse of 1 V launched into a matched load, sample n at n UI / samples_per_ui after the start of the launch edge |
+    | pulse_v_per_v | four lists, one per CTLE code 0 to 3: the differential pulse at the slicer input for a 1 V trapezoid launched into a matched load (one UI wide at half height, 12 ps edges), sample n at n UI / samples_per_ui after the start of its first edge |
     | trim_residue | the data left at the slicer input with trim_short asserted, as a fraction of the data without it |
     | ctle_dc | {"input_v": [...], "output_v": [...]}: the CTLE's DC curve, pad differential in, slicer-input differential out, both rising strictly |
     | aperture_s | the slicer's sampling instant after the rising crossing of its clock (ckd) |
@@ -238,44 +245,108 @@ def as_corner(params, source="corner"):
 
 # FIT FROM THE BLOCK RUNS
 
-def pulse_from_step(time_s, output_v, step_start_s, launch_step_v, unit_interval_s=UNIT_INTERVAL_S,
-                    samples_per_ui=SAMPLES_PER_UI, source="step"):
-    """Pulse p(t) = s(t) - s(t - UI) of a step response, s normalised to 1 V launched.
+def trapezoid_spectrum(frequency_hz, unit_interval_s=UNIT_INTERVAL_S, edge_s=EDGE_S):
+    """Spectrum of the transmitter's 1 V pulse, one UI wide at half height, its first edge from t = 0 (V s).
 
-    The step's launch edge starts at step_start_s; s is taken from the output's value there.
+    The trapezoid is a rectangle one UI long convolved with one of an edge's length and unit area.
     """
-    time_s, output_v = np.asarray(time_s, dtype=float), np.asarray(output_v, dtype=float)
-    if np.any(np.diff(time_s) < 0):
-        raise ValueError(f"{source}: time falls at row {int(np.argmax(np.diff(time_s) < 0)) + 2}")
-    if not time_s[0] < step_start_s < time_s[-1]:
-        raise ValueError(f"{source}: step start {step_start_s:.4g} s lies outside {time_s[0]:.4g} to {time_s[-1]:.4g} s")
-    if launch_step_v == 0:
-        raise ValueError(f"{source}: launched step is zero")
-    after = time_s >= step_start_s
-    coarsest = np.max(np.diff(time_s[after])) if np.count_nonzero(after) > 1 else math.inf
-    if coarsest > unit_interval_s / 16:
-        raise ValueError(f"{source}: time step {coarsest:.3g} s after the step, at most UI/16 needed")
+    f = np.asarray(frequency_hz, dtype=float)
+    return (unit_interval_s * np.sinc(f * unit_interval_s) * np.sinc(f * edge_s)
+            * np.exp(-1j * np.pi * f * (unit_interval_s + edge_s)))
 
-    # Repeated time points at breakpoints are dropped so that interpolation stays defined.
-    keep = np.concatenate([np.diff(time_s) > 0, [True]])
-    time_s, output_v = time_s[keep], output_v[keep]
 
+def transfer_points(frequency_hz, unit_interval_s, samples_per_ui, source):
+    """Points of one period of the pulse for a transfer's frequency grid.
+
+    The grid must run in equal steps from one step above DC, finely enough for a window of
+    10 ns and high enough for four times the symbol rate, and its step must divide the
+    sample rate of the pulse.
+    """
+    f = np.asarray(frequency_hz, dtype=float)
+    step_hz = f[-1] / f.size
+    if not step_hz > 0:
+        raise ValueError(f"{source}: the grid ends at {f[-1]:.6g} Hz")
+    nominal = step_hz * np.arange(1, f.size + 1)
+    off = np.abs(f - nominal)
+    if off.max() > GRID_TOLERANCE * step_hz:
+        point = int(np.argmax(off))
+        raise ValueError(f"{source}: frequency {point + 1} is {f[point]:.9g} Hz, not {nominal[point]:.9g} Hz "
+                         f"of a uniform grid from one step above DC")
+    if step_hz > MAX_FREQUENCY_STEP_HZ:
+        raise ValueError(f"{source}: frequency step {step_hz:.4g} Hz is too coarse, "
+                         f"at most {MAX_FREQUENCY_STEP_HZ:.4g} Hz needed")
+    top_hz = TOP_FREQUENCY_UI / unit_interval_s
+    if f[-1] < top_hz * (1 - GRID_TOLERANCE):
+        raise ValueError(f"{source}: the transfer stops at {f[-1]:.4g} Hz, at least {top_hz:.4g} Hz needed")
+
+    exact = samples_per_ui / (step_hz * unit_interval_s)
+    points = int(round(exact))
+    if abs(exact - points) > 1e-6 * points:
+        raise ValueError(f"{source}: frequency step {step_hz:.6g} Hz does not divide the sample rate "
+                         f"{samples_per_ui / unit_interval_s:.6g} Hz")
+    if points // 2 < f.size:
+        raise ValueError(f"{source}: the transfer runs past half the sample rate")
+    return points
+
+
+def pulse_window(frequency_hz, transfer, unit_interval_s=UNIT_INTERVAL_S, samples_per_ui=SAMPLES_PER_UI,
+                 edge_s=EDGE_S, source="transfer"):
+    """Pulse over one period of the frequency grid, from the transfer H(f) per volt launched.
+
+    The inverse FFT takes H(f) times the transmitter's trapezoid. The couplings block DC and
+    their corner lies far below the grid, so the DC bin takes the real part of H at the lowest
+    frequency. Above the highest frequency the spectrum is zero. The second half of the
+    period stands for the time before the launch and for a tail that has not yet died, so it
+    must hold less than 0.1 % of the peak.
+    """
+    f = np.asarray(frequency_hz, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if f.shape != transfer.shape or f.ndim != 1:
+        raise ValueError(f"{source}: {f.size} frequencies and {transfer.size} transfer values")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(transfer)):
+        raise ValueError(f"{source}: holds a value that is not finite")
+    points = transfer_points(f, unit_interval_s, samples_per_ui, source)
+    step_hz = samples_per_ui / (points * unit_interval_s)
+
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    spectrum[0] = transfer[0].real * trapezoid_spectrum(0.0, unit_interval_s, edge_s)
+    spectrum[1:f.size + 1] = transfer * trapezoid_spectrum(step_hz * np.arange(1, f.size + 1), unit_interval_s, edge_s)
+    pulse = np.fft.irfft(spectrum, points) * points * step_hz
+
+    # checks
     sample_step_s = unit_interval_s / samples_per_ui
-    count = int((time_s[-1] - step_start_s) / sample_step_s) + 1
-    if count < 16 * samples_per_ui:
-        raise ValueError(f"{source}: {count / samples_per_ui:.1f} UI after the step, at least 16 needed")
-    grid_s = step_start_s + np.arange(count) * sample_step_s
-    step = (np.interp(grid_s, time_s, output_v) - np.interp(step_start_s, time_s, output_v)) / launch_step_v
-    pulse = step - np.concatenate([np.zeros(samples_per_ui), step[:-samples_per_ui]])
-    pulse = pulse[:count - samples_per_ui]
-
-    peak = np.max(np.abs(pulse))
-    if pulse.max() < peak:
-        raise ValueError(f"{source}: the pulse peaks negative ({pulse.min():.4g} V/V): sign swapped?")
-    tail = np.max(np.abs(pulse[-2 * samples_per_ui:]))
-    if tail > 0.01 * peak:
-        raise ValueError(f"{source}: the pulse has not settled, {100 * tail / peak:.2f} % of its peak in the last 2 UI")
+    peak_index = int(np.argmax(np.abs(pulse)))
+    peak = abs(pulse[peak_index])
+    if pulse[peak_index] < 0:
+        raise ValueError(f"{source}: the pulse peaks negative ({pulse[peak_index]:.4g} V/V): sign swapped?")
+    if peak_index >= points // 2:
+        raise ValueError(f"{source}: the pulse peaks {1e9 * (points - peak_index) * sample_step_s:.3f} ns "
+                         f"before its launch: imaginary part of the wrong sign?")
+    tail = np.max(np.abs(pulse[points // 2:]))
+    if tail > SETTLED_FRACTION * peak:
+        raise ValueError(f"{source}: the pulse has not settled, {100 * tail / peak:.3f} % of its peak in the "
+                         f"second half of the {1e9 * points * sample_step_s:.1f} ns window")
     return pulse
+
+
+def settled_samples(pulse, samples_per_ui=SAMPLES_PER_UI):
+    """Length to keep of a pulse window, in whole UIs reaching 2 UI past its last sample above 0.1 % of the peak."""
+    half = np.abs(pulse[:pulse.size // 2])
+    last = int(np.flatnonzero(half > SETTLED_FRACTION * half.max())[-1])
+    return (last // samples_per_ui + 3) * samples_per_ui
+
+
+def pulse_from_transfer(frequency_hz, transfer, unit_interval_s=UNIT_INTERVAL_S, samples_per_ui=SAMPLES_PER_UI,
+                        edge_s=EDGE_S, source="transfer"):
+    """Pulse of a transfer on the grid of samples_per_ui from the start of the launch edge, once settled."""
+    pulse = pulse_window(frequency_hz, transfer, unit_interval_s, samples_per_ui, edge_s, source)
+    return pulse[:settled_samples(pulse, samples_per_ui)]
+
+
+def read_transfer(path):
+    """Frequency grid and complex transfer of an ac wrdata file (columns frequency, re, im)."""
+    table = ngspice.read_table(path, ["frequency", "re", "im"])
+    return table["frequency"], table["re"] + 1j * table["im"]
 
 
 def dac_entry(figures):
@@ -296,30 +367,29 @@ def fit(directory, corner, generator):
 
     | File | Kind | Contents |
     |---|---|---|
-    | step_code0.txt .. step_code3.txt | wrdata | columns time and vout: the slicer-input differential (CTLE output loaded by its three thr_adder) after a step of the bench transmitter, at each CTLE code, time step at most UI/16, at least 16 UI after the step |
-    | step_trim.txt | wrdata | the same at code 3 with trim_short asserted |
-    | step.log | log | launch_step_v (the step into a matched load, differential), step_start_s (start of its edge) |
+    | ac_code0.txt .. ac_code3.txt | wrdata | columns frequency, re and im: the transfer H(f) from the bench transmitter's matched differential launch to the slicer input (CTLE output loaded by its three slicers), through the channel, pads and couplings, at each CTLE code, on a uniform grid from one step above DC |
+    | ac_trim.txt | wrdata | the same at code 3 with trim_short asserted |
     | ctle_dc.txt | wrdata | columns vin (pad differential) and vout (slicer-input differential) of a DC sweep |
     | slicer.log | log | aperture_s, clock_path_delay_s, clock_source_delay_s |
     | dac.log | log | vth_off_v (threshold with every line low), vth_u0_v .. vth_u14_v, vth_b0_v .. vth_b3_v (threshold with that line alone high) |
     | noise.log | log | input_mv_rms |
+
+    Every pulse is cut to the length that the slowest code needs to settle.
     """
     directory = Path(directory)
-    step = ngspice.read_figures(directory / "step.log", ["launch_step_v", "step_start_s"])
-
-    pulses = []
-    for code in range(CODES):
-        path = directory / f"step_code{code}.txt"
-        table = ngspice.read_table(path, ["time", "vout"])
-        pulses.append(pulse_from_step(table["time"], table["vout"], step["step_start_s"],
-                                      step["launch_step_v"], source=str(path)))
-    length = min(pulse.size for pulse in pulses)
-    pulses = [pulse[:length] for pulse in pulses]
-
-    path = directory / "step_trim.txt"
-    table = ngspice.read_table(path, ["time", "vout"])
-    trimmed = pulse_from_step(table["time"], table["vout"], step["step_start_s"], step["launch_step_v"],
-                              source=str(path))
+    grid = None
+    windows = []
+    for name in [f"ac_code{code}.txt" for code in range(CODES)] + ["ac_trim.txt"]:
+        path = directory / name
+        frequency_hz, transfer = read_transfer(path)
+        windows.append(pulse_window(frequency_hz, transfer, source=str(path)))
+        if grid is None:
+            grid = frequency_hz
+        elif frequency_hz.shape != grid.shape or not np.allclose(frequency_hz, grid, rtol=1e-9, atol=0):
+            raise ValueError(f"{path}: frequency grid differs from that of ac_code0.txt")
+    *windows, trimmed = windows
+    length = max(settled_samples(window) for window in windows)
+    pulses = [window[:length] for window in windows]
     trim_residue = float(np.max(trimmed) / np.max(pulses[CODES - 1]))
 
     path = directory / "ctle_dc.txt"

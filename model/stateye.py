@@ -17,6 +17,7 @@ NOISE_SPAN_SIGMA = 8          # Gaussian tails beyond this are below 1e-15
 ISI_BINS_PER_SIGMA = 20
 OUTPUT_BINS_PER_SIGMA = 10
 MAX_ISI_BINS = 1 << 16
+PRBS7_MEAN_LEVEL = float(prbs7_symbols().mean())    # 3/127
 
 
 def level_step_v(launch_vppd):
@@ -32,14 +33,17 @@ class StatisticalEye:
     voltages_v: np.ndarray      # thresholds at the slicer input
     ber: np.ndarray             # (slicer, time, threshold)
     level_means_v: np.ndarray   # (level, time)
+    baseline_v: np.ndarray      # (time,) removed at the slicer input
     noise_v_rms: float
     jitter_s_rms: float
     launch_vppd: float
+    mean_level: float
 
     @property
     def assumptions(self):
         return (f"model estimate, CTLE code {self.code}, PAM4 at {1e3 * self.launch_vppd:.0f} mVppd, "
-                f"{1e3 * self.noise_v_rms:.3f} mV rms noise, {1e12 * self.jitter_s_rms:.2f} ps rms jitter")
+                f"{1e3 * self.noise_v_rms:.3f} mV rms noise, {1e12 * self.jitter_s_rms:.2f} ps rms jitter, "
+                f"couplings settled on a mean level of {self.mean_level:.4f}")
 
 
 # CURSORS
@@ -80,6 +84,11 @@ def cursors_v(corner, code, times_s, launch_vppd):
     k = np.arange(-before, after + 1)
     cursors = level_step_v(launch_vppd) * corner.pulse_at(code, times_s[:, None] + k[None, :] * ui)
     return cursors, before
+
+
+def baseline_v(cursors, mean_level=PRBS7_MEAN_LEVEL):
+    """Couplings' baseline at the slicer input: the launched mean level through the sum of the cursors (V)."""
+    return mean_level * np.sum(cursors, axis=-1)
 
 
 # PER-CURSOR DISTRIBUTIONS
@@ -164,14 +173,19 @@ def slicer_ber(level_pdf):
 # THE EYE
 
 def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
-                    launch_vppd=LAUNCH_VPPD, phases_per_ui=PHASES_PER_UI):
+                    launch_vppd=LAUNCH_VPPD, phases_per_ui=PHASES_PER_UI, mean_level=PRBS7_MEAN_LEVEL):
     """Statistical eye of PAM4 through the pulse of a CTLE code.
 
     At each sampling instant the distribution of the cursors other than the main one is
     convolved from their per-cursor distributions. Each of the four main levels adds its
-    main cursor and the sum goes through the CTLE's DC curve. Jitter makes the sampling
-    instant Gaussian about its nominal value, every cursor moving with it, so the eye is a
-    weighted mean of its neighbours in time. Gaussian noise is convolved in last.
+    main cursor, the couplings' baseline is taken off, and the sum goes through the CTLE's
+    DC curve. Jitter makes the sampling instant Gaussian about its nominal value, every
+    cursor moving with it, so the eye is a weighted mean of its neighbours in time.
+    Gaussian noise is convolved in last.
+
+    The levels are drawn independently with a mean of zero, but the slice receives PRBS7,
+    whose mean the couplings hold, so the baseline is mean_level (PRBS7 by default) through
+    the pulse's DC gain.
     """
     corner = as_corner(params)
     if code not in range(corner.pulses.shape[0]):
@@ -187,6 +201,7 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
     times_s, extra = sampling_times_s(corner, code, phases_per_ui, NOISE_SPAN_SIGMA * jitter_s_rms + step_s)
     cursors, main = cursors_v(corner, code, times_s, launch_vppd)
     main_cursor = cursors[:, main]
+    baseline = baseline_v(cursors, mean_level)
     others = np.delete(cursors, main, axis=1)
     others = others[:, np.any(others != 0.0, axis=0)]
 
@@ -198,7 +213,7 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
     isi = np.stack([isi_pdf(row, isi_bin_v, isi_bins) for row in others])
 
     # main levels through the DC curve
-    linear_v = LEVELS[:, None, None] * main_cursor[None, :, None] + isi_v[None, None, :]
+    linear_v = LEVELS[:, None, None] * main_cursor[None, :, None] + isi_v[None, None, :] - baseline[None, :, None]
     level_v = corner.compressed(linear_v)
     output_bin_v = noise_v_rms / OUTPUT_BINS_PER_SIGMA
     margin_v = (NOISE_SPAN_SIGMA + 2) * noise_v_rms
@@ -220,9 +235,11 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
         voltages_v=low_v + (np.arange(bins) + 0.5) * output_bin_v,
         ber=slicer_ber(level_pdf),
         level_means_v=means_v,
+        baseline_v=baseline[extra:baseline.size - extra],
         noise_v_rms=noise_v_rms,
         jitter_s_rms=jitter_s_rms,
         launch_vppd=launch_vppd,
+        mean_level=mean_level,
     )
 
 
@@ -349,13 +366,35 @@ def phase_window_ui(eye, thresholds_v, target_ber=TARGET_BER):
     return widest / eye.times_s.size
 
 
+def centred_phase_window_ui(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
+                            launch_vppd=LAUNCH_VPPD, target_ber=TARGET_BER):
+    """Phase window of a code's eye with each threshold at its sub-eye centre at the best instant (UI).
+
+    A code whose sub-eyes are all closed has a window of zero.
+    """
+    eye = statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
+    if smallest_heights_v(eye, target_ber).max() <= 0:
+        return 0.0
+    thresholds = [entry["centre_v"] for entry in sub_eyes(eye, best_time_index(eye, target_ber), target_ber)]
+    return phase_window_ui(eye, thresholds, target_ber)
+
+
+def widest_window_code(windows_ui, digits=4):
+    """CTLE code of the widest phase window; windows equal to digits decimals go to the higher code."""
+    rounded = [round(window, digits) for window in windows_ui]
+    widest = max(rounded)
+    if not widest > 0:
+        raise ValueError(f"no CTLE code opens a phase window: {', '.join(f'{w:.{digits}f}' for w in rounded)} UI")
+    return max(code for code, window in enumerate(rounded) if window == widest)
+
+
 # DETERMINISTIC PRBS7 EYE
 
 def prbs7_samples_v(params, code, time_s, launch_vppd=LAUNCH_VPPD):
     """Noiseless slicer-input samples of periodic PRBS7 PAM4 and the level of each.
 
-    The board couplings are settled, so the pattern's mean (3/127 of a level) is removed
-    at the DC gain.
+    The board couplings are settled, so the pattern's mean is removed as the statistical
+    eye's baseline.
     """
     corner = as_corner(params)
     levels = prbs7_symbols()
@@ -365,7 +404,7 @@ def prbs7_samples_v(params, code, time_s, launch_vppd=LAUNCH_VPPD):
     linear_v = np.zeros(period)
     for column, cursor in enumerate(cursors):
         linear_v += cursor * np.roll(levels, column - main)
-    linear_v -= levels.mean() * cursors.sum()
+    linear_v -= baseline_v(cursors)
     return corner.compressed(linear_v), levels
 
 

@@ -3,7 +3,7 @@ import contextlib
 import io
 import json
 import math
-import shutil
+import subprocess
 import sys
 import tempfile
 import time
@@ -25,6 +25,7 @@ UI = corner.UNIT_INTERVAL_S
 SAMPLES = corner.SAMPLES_PER_UI
 LSB_V = 2.4e-3
 STEP_V = 0.8 / 6                         # launched volts a level at 800 mVppd
+BASELINE_V = 3 / 127 * STEP_V             # PRBS7 mean at a DC gain of one
 MAIN_UI = 10
 PEAK_S = (MAIN_UI + 0.5) * UI               # middle of the flat main cursor
 TYPICAL = CASES / "corner_typical.json"
@@ -54,6 +55,14 @@ def corner_data(cursors, weights_v=None):
         "dac": [entry] * 3,
         "input_noise_v_rms": 1e-3, "slicer_offset_sigma_v": 0.0, "coupling_time_constant_s": 1e-5,
     }
+
+
+def sloped_pulse(rise_ui):
+    """One-UI pulse at 10 UI whose edges each take rise_ui; slower edges leave a narrower window."""
+    pulse = np.zeros(24 * SAMPLES)
+    pulse[MAIN_UI * SAMPLES:(MAIN_UI + 1) * SAMPLES] = 1.0
+    width = int(round(rise_ui * SAMPLES))
+    return np.roll(np.convolve(pulse, np.ones(width) / width)[:pulse.size], -(width // 2))
 
 
 def raises(function, *words):
@@ -121,31 +130,133 @@ def test_log_figures():
 
 # FIT FROM THE BLOCK RUNS
 
-def write_single_pole_runs(folder, pole_s=10e-12, scales=(1.0, 1.1, 1.2, 1.3)):
-    """Block runs of a known answer: each code's step goes through one pole, gain scale."""
+POLE_S = 20e-12
+DELAY_S = 0.3e-9
+GRID_HZ = 25e6 * np.arange(1, 4001)
+
+
+def single_pole(f, pole_s=POLE_S, delay_s=DELAY_S):
+    s = 2j * np.pi * np.asarray(f)
+    return np.exp(-s * delay_s) / (1 + s * pole_s)
+
+
+def single_pole_pulse(time_s, pole_s=POLE_S, delay_s=DELAY_S):
+    """The transmitter's trapezoid through one pole and a delay, as four ramp responses."""
+    def ramp(t):
+        t = np.maximum(t, 0.0)
+        return t - pole_s * (1 - np.exp(-t / pole_s))
+
+    t = np.asarray(time_s) - delay_s
+    edge = corner.EDGE_S
+    return (ramp(t) - ramp(t - edge) - ramp(t - UI) + ramp(t - UI - edge)) / edge
+
+
+def write_single_pole_runs(folder, scales=(1.0, 1.1, 1.2, 1.3)):
+    """Block runs of a known answer: each code's transfer is one pole and a delay, times its scale."""
     folder = Path(folder)
     synthetic_corner.write_block_runs(folder)
-    start, launched = synthetic_corner.STEP_START_S, synthetic_corner.LAUNCH_STEP_V
-    time_s = np.arange(0, 3e-9, 0.5e-12)
-    settled = 1 - np.exp(-np.maximum(time_s - start, 0) / pole_s)
     for code, scale in enumerate(scales):
-        synthetic_corner.write_table(folder / f"step_code{code}.txt", {"time": time_s, "vout": launched * scale * settled})
-    synthetic_corner.write_table(folder / "step_trim.txt", {"time": time_s, "vout": 0.75 * launched * scales[3] * settled})
+        synthetic_corner.write_transfer(folder / f"ac_code{code}.txt", GRID_HZ, scale * single_pole(GRID_HZ))
+    synthetic_corner.write_transfer(folder / "ac_trim.txt", GRID_HZ, 0.75 * scales[3] * single_pole(GRID_HZ))
+
+
+def test_transfer_single_pole_pulse():
+    pulse = corner.pulse_from_transfer(GRID_HZ, single_pole(GRID_HZ))
+    time_s = np.arange(pulse.size) * UI / SAMPLES
+    expected = single_pole_pulse(time_s)
+    # A sample of time shift moves the edges by 3.6 % of the peak; the cut at 100 GHz rings by 0.2 %.
+    error = np.max(np.abs(pulse - expected))
+    assert error < 2.5e-3, f"pulse off the analytic one by {error:.4g} V/V"
+    assert np.flatnonzero(np.abs(expected) > 1e-3 * expected.max())[-1] <= pulse.size - 2 * SAMPLES
+    close(pulse.size, 11 * SAMPLES, 0, "samples kept")
+
+
+def test_transfer_from_ngspice():
+    deck = "\n".join([
+        "single pole and delay",
+        "vsrc src 0 dc 0 ac 1",
+        "rsrc src line 50",
+        f"tline line 0 far 0 z0=50 td={DELAY_S}",
+        "rload far 0 50",
+        "rpole far out 100k",
+        f"cpole out 0 {POLE_S / 100e3}",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "ac lin 4000 25e6 100e9",
+        "let h = v(out) / 0.5",
+        "let re = real(h)",
+        "let im = imag(h)",
+        "wrdata ac_pole.txt re im",
+        ".endc",
+        ".end",
+        "",
+    ])
+    with tempfile.TemporaryDirectory() as folder:
+        (Path(folder) / "pole.sp").write_text(deck)
+        run = subprocess.run(["ngspice", "-b", "pole.sp"], cwd=folder, capture_output=True, text=True)
+        assert run.returncode == 0, run.stdout[-500:] + run.stderr[-500:]
+        frequency_hz, transfer = corner.read_transfer(Path(folder) / "ac_pole.txt")
+    pulse = corner.pulse_from_transfer(frequency_hz, transfer)
+    expected = single_pole_pulse(np.arange(pulse.size) * UI / SAMPLES)
+    error = np.max(np.abs(pulse - expected))
+    assert error < 2.5e-3, f"pulse off the analytic one by {error:.4g} V/V"
+
+
+def test_transfer_couplings_leave_the_pulse():
+    couplings = 2j * np.pi * GRID_HZ * 1e-5 / (1 + 2j * np.pi * GRID_HZ * 1e-5)
+    plain = corner.pulse_from_transfer(GRID_HZ, single_pole(GRID_HZ))
+    coupled = corner.pulse_from_transfer(GRID_HZ, couplings * single_pole(GRID_HZ))
+    assert plain.size == coupled.size and np.max(np.abs(plain - coupled)) < 1e-5
+
+
+def test_transfer_refuses_a_bad_pulse():
+    transfer = single_pole(GRID_HZ)
+    raises(lambda: corner.pulse_from_transfer(GRID_HZ, np.conj(transfer), source="case"), "case",
+           "before its launch")
+    raises(lambda: corner.pulse_from_transfer(GRID_HZ, -transfer), "negative")
+    raises(lambda: corner.pulse_from_transfer(GRID_HZ, single_pole(GRID_HZ, pole_s=5e-9)), "not settled")
+    raises(lambda: corner.pulse_from_transfer(GRID_HZ, single_pole(GRID_HZ, delay_s=25e-9)), "before its launch")
+
+
+def test_transfer_refuses_a_bad_grid():
+    def pulse(f):
+        return corner.pulse_from_transfer(f, single_pole(f))
+
+    raises(lambda: pulse(200e6 * np.arange(1, 501)), "too coarse")
+    raises(lambda: pulse(GRID_HZ[:2000]), "stops at 5e+10 Hz")
+    raises(lambda: pulse(np.delete(GRID_HZ, 1000)), "frequency 1001", "uniform")
+    raises(lambda: pulse(GRID_HZ - 25e6), "frequency 1 is 0 Hz")
+    raises(lambda: pulse(GRID_HZ + 10e6), "frequency 1 is 35000000 Hz")
+    raises(lambda: pulse(30e6 * np.arange(1, 3001)), "does not divide")
+    raises(lambda: pulse(25e6 * np.arange(1, 24001)), "past half the sample rate")
 
 
 def test_fit_single_pole_pulse():
     with tempfile.TemporaryDirectory() as folder:
         write_single_pole_runs(folder)
         params = corner.check(corner.fit(folder, "test", "test"))
-    expected = 1 - math.exp(-UI / 10e-12)
+    expected = single_pole_pulse(np.arange(params.pulses.shape[1]) * UI / SAMPLES)
     for code, scale in enumerate((1.0, 1.1, 1.2, 1.3)):
         pulse = params.pulses[code]
-        close(pulse.max(), scale * expected, 2e-4, f"peak of code {code}")
-        close(np.argmax(pulse), SAMPLES, 1, "peak sample")
-        close(pulse[SAMPLES // 2], scale * (1 - math.exp(-UI / 2 / 10e-12)), 2e-4, "pulse half a UI in")
+        assert np.max(np.abs(pulse - scale * expected)) < 2.5e-3 * scale, f"pulse of code {code}"
+        close(pulse.max(), scale * expected.max(), 2.5e-3 * scale, f"peak of code {code}")
     close(params.trim_residue, 0.75, 1e-6, "trim residue")
     close(params.ctle_dc_gain, synthetic_corner.CTLE_GAIN, 1e-3, "CTLE DC gain")
     close(params.input_noise_v_rms, 0.85e-3, 1e-12, "noise")
+
+
+def test_fit_keeps_the_slowest_settling():
+    with tempfile.TemporaryDirectory() as folder:
+        write_single_pole_runs(folder)
+        slow = single_pole(GRID_HZ, pole_s=60e-12, delay_s=0.5e-9)
+        synthetic_corner.write_transfer(Path(folder) / "ac_code1.txt", GRID_HZ, slow)
+        params = corner.check(corner.fit(folder, "test", "test"))
+    length = corner.pulse_from_transfer(GRID_HZ, slow).size
+    assert params.pulses.shape[1] == length > 11 * SAMPLES, params.pulses.shape
+    expected = single_pole_pulse(np.arange(length) * UI / SAMPLES, pole_s=60e-12, delay_s=0.5e-9)
+    assert np.max(np.abs(params.pulses[1] - expected)) < 2.5e-3
 
 
 def test_fit_dac_lines():
@@ -166,13 +277,30 @@ def test_fit_faults_fail():
         assert old in text
         path.write_text(text.replace(old, new, 1))
 
+    def rewrite(folder, name, change):
+        path = Path(folder) / name
+        lines = path.read_text().splitlines()
+        path.write_text("\n".join(change(lines)) + "\n")
+
+    def flip_im(folder, name):
+        f, transfer = corner.read_transfer(Path(folder) / name)
+        synthetic_corner.write_transfer(Path(folder) / name, f, np.conj(transfer))
+
     faults = [
-        (lambda f: (Path(f) / "step_code2.txt").unlink(), ["step_code2.txt", "no such file"]),
+        (lambda f: (Path(f) / "ac_code2.txt").unlink(), ["ac_code2.txt", "no such file"]),
+        (lambda f: (Path(f) / "ac_trim.txt").unlink(), ["ac_trim.txt", "no such file"]),
+        (lambda f: flip_im(f, "ac_code1.txt"), ["ac_code1.txt", "before its launch"]),
+        (lambda f: rewrite(f, "ac_code3.txt", lambda lines: lines[:1001]), ["ac_code3.txt", "stops at"]),
+        (lambda f: rewrite(f, "ac_code0.txt", lambda lines: lines[:1]), ["ac_code0.txt", "0 rows"]),
+        (lambda f: rewrite(f, "ac_trim.txt", lambda lines: lines[:500] + lines[501:]), ["ac_trim.txt", "uniform"]),
+        (lambda f: rewrite(f, "ac_code2.txt", lambda lines: [lines[0].replace("im", "imag")] + lines[1:]),
+         ["ac_code2.txt", "'im'"]),
+        (lambda f: garble(f, "ac_code0.txt", "e-01 ", "e-0l "), ["ac_code0.txt", "e-0l"]),
+        (lambda f: garble(f, "ac_code3.txt", "\n", "\n2.5e7 0.1\n"), ["ac_code3.txt", "2 values"]),
+        (lambda f: rewrite(f, "ac_code2.txt", lambda lines: lines[:3001]), ["ac_code2.txt", "grid differs"]),
         (lambda f: garble(f, "ctle_dc.txt", "\n", "\n0.1 garbage 0.2\n"), ["ctle_dc.txt", "garbage"]),
         (lambda f: garble(f, "dac.log", "vth_u7_v", "vth_u7"), ["dac.log", "vth_u7_v"]),
         (lambda f: garble(f, "noise.log", "0.85", "abc"), ["noise.log", "abc"]),
-        (lambda f: garble(f, "step_trim.txt", "\n", "\n1e-9\n"), ["step_trim.txt", "1 values"]),
-        (lambda f: garble(f, "step.log", "launch_step_v", "launch_step"), ["step.log", "launch_step_v"]),
         (lambda f: garble(f, "slicer.log", "aperture_s", "aperture"), ["slicer.log", "aperture_s"]),
         (lambda f: garble(f, "slicer.log", "clock_source_delay_s = 3e-12", "clock_source_delay_s = 3e-12 ps"),
          ["slicer.log", "clock_source_delay_s"]),
@@ -184,14 +312,13 @@ def test_fit_faults_fail():
             raises(lambda: corner.fit(folder, "test", "test"), *words)
 
 
-def test_fit_refuses_a_bad_step():
-    time_s = np.arange(0, 3e-9, 0.5e-12)
-    settled = 0.1 * (1 - np.exp(-np.maximum(time_s - 0.5e-9, 0) / 10e-12))
-    raises(lambda: corner.pulse_from_step(time_s, -settled, 0.5e-9, 0.1), "negative")
-    raises(lambda: corner.pulse_from_step(time_s[::20], settled[::20], 0.5e-9, 0.1), "time step")
-    rising = settled + 0.05 * np.maximum(time_s - 0.5e-9, 0) / 1e-9
-    raises(lambda: corner.pulse_from_step(time_s, rising, 0.5e-9, 0.1), "not settled")
-    raises(lambda: corner.pulse_from_step(time_s, settled, 5e-9, 0.1), "step start")
+def test_fit_refuses_grids_that_differ():
+    with tempfile.TemporaryDirectory() as folder:
+        write_single_pole_runs(folder)
+        f = 20e6 * np.arange(1, 5001)
+        synthetic_corner.write_transfer(Path(folder) / "ac_code2.txt", f, single_pole(f))
+        corner.pulse_from_transfer(f, single_pole(f))
+        raises(lambda: corner.fit(folder, "test", "test"), "ac_code2.txt", "grid differs")
 
 
 def test_corner_file_faults_fail():
@@ -244,7 +371,7 @@ def test_one_cursor_eye():
     z = norm.isf(4e-12)             # one level of four sits on each side of the edge
     for s, centre in enumerate((-2 * STEP_V, 0.0, 2 * STEP_V)):
         close(eyes[s]["height_v"], 2 * STEP_V - 2 * z * 1e-3, 5e-5, f"sub-eye {s} height")
-        close(eyes[s]["centre_v"], centre, 5e-5, f"sub-eye {s} centre")
+        close(eyes[s]["centre_v"], centre - BASELINE_V, 5e-5, f"sub-eye {s} centre")
 
 
 def test_two_cursor_eyes():
@@ -255,7 +382,8 @@ def test_two_cursor_eyes():
         for s, centre in enumerate((-2 * STEP_V, 0.0, 2 * STEP_V)):
             close(eyes[s]["height_v"], 2 * STEP_V * (1 - 3 * ratio) - 2 * z * 1e-3, 5e-5,
                   f"sub-eye {s} of {cursors}")
-            close(eyes[s]["centre_v"], centre, 5e-5, f"centre {s} of {cursors}")
+            close(eyes[s]["centre_v"], centre - BASELINE_V * sum(cursors.values()), 5e-5,
+                  f"centre {s} of {cursors}")
 
 
 def test_noise_doubled_moves_the_eye():
@@ -269,7 +397,7 @@ def test_noise_doubled_moves_the_eye():
 
 def test_jitter_narrows_the_window():
     data = corner_data({0: 1.0})
-    thresholds = [-2 * STEP_V, 0.0, 2 * STEP_V]
+    thresholds = [-2 * STEP_V - BASELINE_V, -BASELINE_V, 2 * STEP_V - BASELINE_V]
     windows = [stateye.phase_window_ui(stateye.statistical_eye(data, 0, 1e-3, jitter), thresholds)
                for jitter in (0.5e-12, 1e-12)]
     # At the window's edge the middle slicer errs on half the symbols once the instant
@@ -280,9 +408,10 @@ def test_jitter_narrows_the_window():
 
 def test_threshold_margin_closes_the_window():
     eye = stateye.statistical_eye(corner_data({0: 1.0}), 0)
-    centred = stateye.phase_window_ui(eye, [-2 * STEP_V, 0.0, 2 * STEP_V])
+    outer = [-2 * STEP_V - BASELINE_V, 2 * STEP_V - BASELINE_V]
+    centred = stateye.phase_window_ui(eye, [outer[0], -BASELINE_V, outer[1]])
     # one level of four may cross a threshold this close to it: isf(4e-12) = 6.84 sigma
-    margins = [stateye.phase_window_ui(eye, [-2 * STEP_V, STEP_V - margin_v, 2 * STEP_V])
+    margins = [stateye.phase_window_ui(eye, [outer[0], STEP_V - BASELINE_V - margin_v, outer[1]])
                for margin_v in (7.1e-3, 6.6e-3)]
     assert centred > 0.7 and abs(margins[0] - centred) < 0.02 and margins[1] == 0.0, (centred, margins)
 
@@ -292,11 +421,39 @@ def test_compression_through_the_dc_curve():
     line = np.linspace(-1, 1, 201)
     data["ctle_dc"] = {"input_v": list(line), "output_v": list(0.5 * np.tanh(line / 0.5))}
     _, eyes = eye_at_best(data)
-    levels = 0.5 * np.tanh(np.array([-3, -1, 1, 3]) * STEP_V / 0.5)
+    levels = 0.5 * np.tanh((np.array([-3, -1, 1, 3]) * STEP_V - BASELINE_V) / 0.5)
     z = norm.isf(4e-12)
     for s in range(3):
         close(eyes[s]["height_v"], levels[s + 1] - levels[s] - 2 * z * 1e-3, 2e-4, f"compressed sub-eye {s}")
         close(eyes[s]["centre_v"], 0.5 * (levels[s + 1] + levels[s]), 1e-4, f"compressed centre {s}")
+
+
+def test_baseline_of_the_statistical_eye():
+    for cursors in ({0: 1.0}, {0: 0.5}, {0: 1.0, 1: 0.1}):
+        data = corner_data(cursors)
+        gain = sum(cursors.values())
+        eye, eyes = eye_at_best(data)
+        index = stateye.best_time_index(eye)
+        plain = stateye.sub_eyes(stateye.statistical_eye(data, 0, mean_level=0.0), index)
+        prbs = stateye.prbs7_sub_eyes(data, 0, eye.times_s[index])
+        close(eye.baseline_v[index], BASELINE_V * gain, 1e-12, f"baseline of {cursors}")
+        for s in range(3):
+            close(plain[s]["centre_v"] - eyes[s]["centre_v"], BASELINE_V * gain, 5e-5, f"centre {s} moved, {cursors}")
+            close(eyes[s]["centre_v"], prbs[s]["centre_v"], 5e-5, f"centre {s} against PRBS7, {cursors}")
+            close(eyes[s]["height_v"], plain[s]["height_v"], 5e-5, f"height {s}, {cursors}")
+
+    # the cycle model's levels with the couplings settled on PRBS7
+    data = corner_data({0: 0.5})
+    eye, _ = eye_at_best(data)
+    model = cycle.CycleModel(data, sampling_time_s=float(eye.times_s[stateye.best_time_index(eye)]), seed=1,
+                             noise_v_rms=0.0)
+    model.far_end = "prbs7"
+    model.baseline_v = model.level_step_v * model.pattern_mean()
+    launched = [model.launch() for _ in range(2)]
+    signal = np.concatenate([model.slicer_input_v(levels, 0, False) for levels in launched])
+    levels = np.concatenate(launched)[:-MAIN_UI]
+    for level, mean in zip(pam4.LEVELS, eye.level_means_v[:, stateye.best_time_index(eye)]):
+        assert np.allclose(signal[MAIN_UI:][levels == level], mean, rtol=0, atol=1e-9), (level, mean)
 
 
 def test_prbs7_eye():
@@ -341,6 +498,17 @@ def test_threshold_error_in_both_orders():
     closed = [dict(eyes[0]), eyes[1], eyes[2]]
     closed[0]["height_v"] = 0.0
     assert math.isinf(stateye.threshold_error_pct(thresholds, closed))
+
+
+def test_widest_window_in_both_orders():
+    windows = [0.2, 0.5, 0.3, 0.1]
+    assert stateye.widest_window_code(windows) == 1
+    assert stateye.widest_window_code(windows[::-1]) == 2
+    assert stateye.widest_window_code([0.3, 0.5, 0.5, 0.1]) == 2
+    assert stateye.widest_window_code([0.5, 0.1, 0.2, 0.50004]) == 3, "equal as printed"
+    assert stateye.widest_window_code([0.5, 0.4999, 0.0, 0.0]) == 0
+    raises(lambda: stateye.widest_window_code([0.0, 0.0, 0.0, 0.0]), "no CTLE code")
+    close(stateye.centred_phase_window_ui(corner_data({0: 1.0, 1: 0.4}), 0), 0.0, 0.0, "window of a closed eye")
 
 
 def test_model_error():
@@ -494,6 +662,27 @@ def test_cycle_bad_settings_fail():
     raises(lambda: cycle.lines_of_code(256), "256")
 
 
+def test_cycle_fits_the_dc_slope_once():
+    fits = []
+    polyfit = np.polyfit
+
+    def counted(*args, **kwargs):
+        fits.append(1)
+        return polyfit(*args, **kwargs)
+
+    model = cycle.CycleModel(corner_data({0: 1.0}), sampling_time_s=PEAK_S, seed=1)
+    model.far_end = "prbs7"
+    lines = [cycle.lines_of_code(code) for code in (17, 128, 238)]
+    np.polyfit = counted
+    try:
+        for _ in range(50):
+            model.step(lines, 0, False)
+        stateye.prbs7_sub_eyes(model.corner, 0, PEAK_S)
+    finally:
+        np.polyfit = polyfit
+    assert len(fits) == 1, f"{len(fits)} fits of the DC slope"
+
+
 def test_cycle_speed():
     model = cycle.CycleModel(TYPICAL, seed=1)
     model.far_end = "prbs7"
@@ -537,6 +726,28 @@ def test_command_line_closed_eye():
         assert f"\n{line}\n" in text, line
 
 
+def test_command_line_choose():
+    rises = [0.2, 0.5, 0.35, 0.6]
+    for order, expected in ((rises, 0), (rises[::-1], 3)):
+        data = corner_data({0: 1.0})
+        data["pulse_v_per_v"] = [list(sloped_pulse(rise)) for rise in order]
+        output = io.StringIO()
+        with tempfile.TemporaryDirectory() as folder:
+            path = Path(folder) / "codes.json"
+            corner.save(data, path)
+            with contextlib.redirect_stdout(output):
+                assert model_main(["choose", str(path)]) == 0
+        text = output.getvalue()
+        windows = [float(text.split(f"phase_window_code{code}_ui = ")[1].split()[0]) for code in range(4)]
+        assert windows[expected] == max(windows) and len(set(windows)) == 4, windows
+        assert f"\nctle_code = {expected}\n" in text, text
+        assert "1.000 mV rms noise, 0.50 ps rms jitter" in text
+    errors = io.StringIO()
+    with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
+        assert model_main(["choose", str(CASES / "corner_absent.json")]) == 1
+    assert "corner_absent.json" in errors.getvalue()
+
+
 def test_command_line_fit():
     with tempfile.TemporaryDirectory() as folder:
         runs = Path(folder) / "runs"
@@ -547,8 +758,7 @@ def test_command_line_fit():
             assert model_main(["fit", str(runs), "--corner", "test", "--out", str(out)]) == 0
         data = json.loads(out.read_text())
         assert data["generator"].endswith(f"--corner test --out {out}")
-        shutil.rmtree(runs / "step_code1.txt", ignore_errors=True)
-        (runs / "step_code1.txt").unlink()
+        (runs / "ac_code1.txt").unlink()
         with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(io.StringIO()):
             assert model_main(["fit", str(runs), "--corner", "test", "--out", str(out)]) == 1
 

@@ -11,16 +11,13 @@ sys.path.insert(0, str(ROOT))
 from model import corner  # noqa: E402
 
 # Block-run files of a made-up corner, in the format that the block runs write, and the
-# corner file fitted from them. No circuit is simulated here: the channel, pads and CTLE
-# are a few poles and a skin-effect term, chosen so that the pulse looks like ours (8 dB
-# of channel loss at 8 GHz, about 8 dB of boost at the top code, near-unity DC gain).
+# corner file fitted from them. No circuit is simulated here: the couplings, channel, pads
+# and CTLE are a few poles and a skin-effect term, chosen so that the pulse looks like ours
+# (8 dB of channel loss at 8 GHz, about 8 dB of boost at the top code, near-unity gain
+# above the couplings' 16 kHz corner).
 
-UI = corner.UNIT_INTERVAL_S
-TIME_STEP_S = 0.5e-12
-STEP_START_S = 0.5e-9
-STOP_S = 4.5e-9
-LAUNCH_STEP_V = 0.1
-EDGE_S = 12e-12
+FREQUENCY_STEP_HZ = 25e6
+FREQUENCIES = 4000
 
 CHANNEL_DELAY_S = 0.8e-9
 SKIN_NEPER = 0.35             # at 1 GHz, growing with the square root of frequency
@@ -43,25 +40,13 @@ NOISE_MV_RMS = 0.85
 def front_end(f, code):
     """Made-up transfer from the launched voltage to the slicer input."""
     s = 2j * np.pi * f
+    couplings = s * corner.COUPLING_TIME_CONSTANT_S / (1 + s * corner.COUPLING_TIME_CONSTANT_S)
     channel = np.exp(-SKIN_NEPER * np.sqrt(1j * f / 1e9) - s * CHANNEL_DELAY_S) / (1 + 1j * f / DIELECTRIC_POLE_HZ)
     pad = TERMINATION_GAIN / (1 + 1j * f / PAD_POLE_HZ)
     ctle = CTLE_GAIN * (1 + 1j * f / CTLE_ZERO_HZ[code])
     for pole in CTLE_POLES_HZ:
         ctle = ctle / (1 + 1j * f / pole)
-    return channel * pad * ctle
-
-
-def step_response(code, scale=1.0):
-    """Time and slicer-input voltage after a step of LAUNCH_STEP_V with a linear edge."""
-    points = 1 << 16
-    f = np.fft.rfftfreq(points, TIME_STEP_S)
-    impulse = np.fft.irfft(front_end(f, code), points)
-    step = np.cumsum(impulse)
-    edge = int(round(EDGE_S / TIME_STEP_S))
-    step = np.convolve(step, np.ones(edge) / edge)[:points]
-    time_s = np.arange(int(round(STOP_S / TIME_STEP_S)) + 1) * TIME_STEP_S
-    delayed = np.interp(time_s - STEP_START_S, np.arange(points) * TIME_STEP_S, step, left=0.0)
-    return time_s, scale * LAUNCH_STEP_V * delayed
+    return couplings * channel * pad * ctle
 
 
 def write_table(path, columns):
@@ -71,14 +56,16 @@ def write_table(path, columns):
     Path(path).write_text(text + "\n")
 
 
+def write_transfer(path, f, transfer):
+    write_table(path, {"frequency": f, "re": transfer.real, "im": transfer.imag})
+
+
 def write_block_runs(directory):
     directory = Path(directory)
+    f = FREQUENCY_STEP_HZ * np.arange(1, FREQUENCIES + 1)
     for code in range(corner.CODES):
-        time_s, vout = step_response(code)
-        write_table(directory / f"step_code{code}.txt", {"time": time_s, "vout": vout})
-    time_s, vout = step_response(corner.CODES - 1, TRIM_RESIDUE)
-    write_table(directory / "step_trim.txt", {"time": time_s, "vout": vout})
-    (directory / "step.log").write_text(f"launch_step_v = {LAUNCH_STEP_V}\nstep_start_s = {STEP_START_S}\n")
+        write_transfer(directory / f"ac_code{code}.txt", f, front_end(f, code))
+    write_transfer(directory / "ac_trim.txt", f, TRIM_RESIDUE * front_end(f, corner.CODES - 1))
 
     vin = np.linspace(-0.6, 0.6, 121)
     vout = CTLE_GAIN * CTLE_LIMIT_V * np.tanh(vin / CTLE_LIMIT_V)
