@@ -119,9 +119,12 @@ seed 1. Every case passed, and the reset test printed `unknown_outputs = 0`.
 | search start after the lock | 7501 word clocks (60.008 µs) |
 | failures, small_swing_reported, readback_errors | 0, 1, 0 |
 
-The statistical eye has no baseline, while the cycle model, like the slice, removes the
-PRBS7 mean (3/127 of a level) through the couplings. That mean moves every PRBS7 sub-eye by
-about 3 mV, which is most of the difference between the two error rows.
+At that commit the statistical eye had no baseline, while the cycle model, like the slice,
+removes the PRBS7 mean (3/127 of a level) through the couplings. The statistical eye now
+takes off the same baseline, and with the same codes and offsets it reads 11.1, 7.3 and
+8.2 %. Most of the difference comes from the PRBS7 pattern, as the failure note "Trained
+thresholds read 12 % off the statistical eye" shows. The logic counts PRBS7 errors, so it
+centres on the PRBS7 eye.
 
 ![Training trace on the synthetic corner](logic_training_synthetic.png)
 
