@@ -122,7 +122,7 @@ def eye_command(args):
     figure("clock_source_phase_ps", 1e12 * stateye.clock_source_phase_s(params, time_s), 2)
     launched_v = eye.mean_level * stateye.level_step_v(launch_vppd)
     print(f"baseline: the PRBS7 mean, {1e3 * launched_v:.3f} mV launched, through the pulse's DC gain of "
-          f"{eye.baseline_v[index] / launched_v:.4f}, taken off every level of both eyes")
+          f"{eye.baseline_v[index] / launched_v:.4f}, taken off every level of the statistical and PRBS7 eyes")
     figure("baseline_mv", 1e3 * eye.baseline_v[index], 3)
     if args.plot:
         from .plot import plot_eye
