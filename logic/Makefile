@@ -16,7 +16,7 @@ PARAMS ?= ../model/corners/typical.json
 TRAIN_DIR ?= $(BUILD)/train
 CTLE ?= 3
 
-.PHONY: regs lint synth reset bench train clean
+.PHONY: regs lint synth reset checker bench train clean
 
 regs: $(REGS)
 
@@ -34,7 +34,11 @@ reset: $(REGS)
 	iverilog -g2012 -Wall -o $(BUILD)/reset.vvp $(PKG) $(RTL) tests/reset_tb.sv
 	vvp -n $(BUILD)/reset.vvp
 
-# the self-checking bench on the model, with the reset test
+checker: $(REGS)
+	iverilog -g2012 -Wall -o $(BUILD)/checker.vvp $(PKG) $(RTL) tests/checker_tb.sv
+	vvp -n $(BUILD)/checker.vvp
+
+# the self-checking bench on the model, with the reset and checker tests
 bench:
 	$(PYTHON) bench/run_bench.py --out $(BENCH_DIR) --jobs $(JOBS)
 

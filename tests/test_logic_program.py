@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "logic" / "bench"))
 
-from slice_lines import code_of, decoded, swap_middle_lines  # noqa: E402
+from slice_lines import code_of, decoded, swap_lines  # noqa: E402
 
 C_FLAGS = ["-O2", "-Wall", "-Wextra", "-Werror", "-std=c11"]
 
@@ -179,10 +179,13 @@ def main(work):
             and decoded(255) == 0b1111 << 15 | 0x7FFF, f"{decoded(0x1F):019b}")
     verdict("code_of_decoded", all(code_of(decoded(code)) == code for code in range(256)))
     word = sum(line << (32 * line) for line in range(12))
-    swapped = swap_middle_lines(word)
+    swapped = swap_lines(word, [(1, 2)])
     order = [(swapped >> (32 * line)) & 0xFFFFFFFF for line in range(12)]
-    verdict("swap_middle_lines", order == [0, 2, 1, 3, 4, 6, 5, 7, 8, 10, 9, 11]
-            and swap_middle_lines(swapped) == word, str(order))
+    verdict("swap_lines_one_pair", order == [0, 2, 1, 3, 4, 5, 6, 7, 8, 9, 10, 11]
+            and swap_lines(swapped, [(2, 1)]) == word, str(order))
+    swapped = swap_lines(word, [(4 * s + 1, 4 * s + 2) for s in range(3)])
+    order = [(swapped >> (32 * line)) & 0xFFFFFFFF for line in range(12)]
+    verdict("swap_lines_every_slicer", order == [0, 2, 1, 3, 4, 6, 5, 7, 8, 10, 9, 11], str(order))
 
     # TRACE PLOT
     plot = ROOT / "scripts" / "plot_training.py"

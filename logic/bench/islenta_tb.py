@@ -8,7 +8,7 @@ from cocotb.triggers import ClockCycles, FallingEdge, Lock, ReadOnly, RisingEdge
 
 import islenta_regs as regs
 from model.cycle import CycleModel
-from slice_lines import LINES, SLICERS, code_of, decoded, swap_middle_lines
+from slice_lines import LINES, SLICERS, code_of, decoded, swap_lines
 
 WORD_CLOCK_NS = 8
 LINE_MASK = (1 << LINES) - 1
@@ -24,10 +24,13 @@ def load_params(path):
 
 
 def known(signal, what):
-    value = signal.value
-    if not value.is_resolvable:
-        raise BenchError(f"{what} is {value}")
-    return int(value)
+    # Parsing the value's text is much cheaper than the per-bit test of is_resolvable, and
+    # the probe is read every word clock.
+    text = str(signal.value)
+    try:
+        return int(text, 2)
+    except ValueError:
+        raise BenchError(f"{what} is {text}") from None
 
 
 # APB
@@ -132,6 +135,7 @@ class Firmware:
                         raise BenchError(f"training program sent '{line.rstrip()}'")
             finally:
                 process.stdin.close()
+                process.stdout.close()
                 status = process.wait()
         if status != 0:
             raise BenchError(f"training program exited with {status}, see {self.log_path}")
@@ -151,8 +155,9 @@ class LogicBench:
         # far end and faults
         self.data_during_trim = False
         self.after_trim = [(0, "prbs7")]          # (words after trim_short falls, far end)
-        self.swap = False
+        self.swap = []                            # pairs of lines exchanged in every word
         self.force = None                         # (slicer, code, from state)
+        self.watch_trials = False
 
         # records
         self.lines = [0, 0, 0]                    # as the RTL drives them
@@ -163,6 +168,7 @@ class LogicBench:
         self.start_time_s = None
         self.end_time_s = None
         self.forcing = False
+        self.trials = []                          # one record for each lock trial
         self._trimmed = False
         self._words_after_trim = 0
 
@@ -174,6 +180,8 @@ class LogicBench:
         self.dut.rst_ni.value = 1
         await ClockCycles(self.clock, 2)
         cocotb.start_soon(self.model_loop())
+        if self.watch_trials:
+            cocotb.start_soon(self.trial_loop())
         await ClockCycles(self.clock, 2)
 
     def mark_start(self):
@@ -218,7 +226,7 @@ class LogicBench:
                 self.model.far_end = far_end
 
             word = self.model.step(seen, self.ctle_code, self.trim_short)
-            dut.word_i.value = swap_middle_lines(word) if self.swap else word
+            dut.word_i.value = swap_lines(word, self.swap) if self.swap else word
 
             # trace
             if self.start_time_s is not None and self.end_time_s is None and \
@@ -228,6 +236,21 @@ class LogicBench:
             if entry != last:
                 self.trace.append((self.model.time_s, *entry[0], self.state))
                 last = entry
+
+    async def trial_loop(self):
+        """Records every lock trial as the checker ends it, with the shift it was made at."""
+        checker = self.dut.u_logic.u_prbs7_check
+        sequencer = self.dut.u_logic.u_bringup_seq
+        while True:
+            await RisingEdge(checker.trial_done_q)
+            await ReadOnly()
+            self.trials.append({
+                "shift": known(sequencer.shift_q, "shift"),
+                "errors": known(checker.trial_errors_q, "trial errors"),
+                "ones": known(checker.trial_ones_q, "trial ones"),
+                "bubbles": known(checker.trial_bubbles_q, "trial bubbles"),
+                "locked": known(checker.locked_q, "checker lock"),
+            })
 
     async def train(self, *arguments):
         log_path = os.path.join(self.case_dir, "program.log")

@@ -33,6 +33,7 @@ def case_table(corners):
         ("dac1_forced/code=255", "dac1_forced_255"),
         ("relock_during_search", "relock_during_search"),
         ("swapped_lines", "swapped_lines"),
+        ("swapped_lines_every_slicer", "swapped_lines_every_slicer"),
         ("constant_then_prbs", "constant_then_prbs"),
     )]
     cases += [(f"timeout/state={s}", [f"timeout_{s}"], {}) for s in TIMEOUT_STATES]
@@ -92,6 +93,20 @@ def reset_test(out):
     if run.returncode != 0 or len(found) != 1:
         return None, f"the reset test exited with {run.returncode}, see {log}"
     return int(found[0]), ""
+
+
+def checker_test(out):
+    """Verdict of the checker test in Icarus, and the reason when it could not run."""
+    log = out / "checker.log"
+    run = subprocess.run(["make", "-s", "-C", str(ROOT / "logic"), "checker", f"BUILD={out / 'checker'}"],
+                         capture_output=True, text=True)
+    log.write_text(run.stdout + run.stderr)
+    found = re.findall(r"^checker_mismatches = (\d+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or len(found) != 1:
+        reason = f"the checker test exited with {run.returncode}, see {log}"
+        return (False, reason), reason
+    mismatches = int(found[0])
+    return (mismatches == 0, f"{mismatches} mismatches"), ""
 
 
 def main():
@@ -156,6 +171,11 @@ def main():
         verdicts["relock_unaffected"] = (False, "the typical or the re-lock training did not run")
     expected.append("relock_unaffected")
 
+    verdicts["checker"], checker_problem = checker_test(out)
+    expected.append("checker")
+    if checker_problem:
+        problems.append(checker_problem)
+
     unknown, reset_problem = reset_test(out)
     if reset_problem:
         problems.append(reset_problem)
@@ -165,7 +185,7 @@ def main():
         ok, detail = verdicts.get(name, (False, "did not run"))
         print(f"{'PASS' if ok else 'FAIL'} {name}" + (f" ({detail})" if detail else ""))
     for key in sorted(figures):
-        if re.search(r"_(codes|training_us|error_pct|wait_us)$", key):
+        if re.search(r"_(codes|training_us|error_pct|wait_us|bubbles)$", key):
             value = figures[key]
             if isinstance(value, list):
                 for slicer, item in enumerate(value):

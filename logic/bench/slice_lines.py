@@ -19,12 +19,11 @@ def decoded(code):
     return line_word(sum(1 << k for k in range(15) if code >> 4 > k), code & 0xF)
 
 
-def swap_middle_lines(word):
-    """Exchange out[4s+1] and out[4s+2] of every slicer in a deserialiser word."""
+def swap_lines(word, pairs):
+    """Exchange each pair of lines (out[a], out[b]) in a deserialiser word."""
     mask = (1 << 32) - 1
-    for s in range(SLICERS):
-        first, second = 32 * (4 * s + 1), 32 * (4 * s + 2)
-        a, b = (word >> first) & mask, (word >> second) & mask
-        word &= ~((mask << first) | (mask << second))
-        word |= (b << first) | (a << second)
+    for first, second in pairs:
+        a, b = (word >> 32 * first) & mask, (word >> 32 * second) & mask
+        word &= ~((mask << 32 * first) | (mask << 32 * second))
+        word |= (b << 32 * first) | (a << 32 * second)
     return word

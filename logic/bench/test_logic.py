@@ -81,6 +81,7 @@ async def train_corner(dut):
     figures = await bench.train()
 
     record_training(report, bench, figures, corner)
+    report.figure(f"{corner}_lock_bubbles", figures["trial_bubbles"])
     report.check(f"train_{corner}", trained_ok(figures),
                  f"codes {[figures[f'code{s}'] for s in range(SLICERS)]}, "
                  f"spans {[(figures[f'span_low{s}'], figures[f'span_high{s}']) for s in range(SLICERS)]}, "
@@ -177,16 +178,51 @@ async def relock_during_search(dut):
                  f"the training, codes {[figures[f'code{s}'] for s in range(SLICERS)]}")
 
 
+def trial_text(trials):
+    clean = [trial for trial in trials if trial["errors"] == 0 and trial["ones"] > 0]
+    text = f"{len(trials)} trials, {len(clean)} with an error-free MSB stream"
+    if clean:
+        bubbles = [trial["bubbles"] for trial in clean]
+        text += f" and {min(bubbles)} to {max(bubbles)} bubbles"
+    return clean, text
+
+
 @cocotb.test()
 async def swapped_lines(dut):
+    """out[1] and out[2] exchanged, two lines of the lower slicer.
+
+    The middle slicer's MSB stream is intact, so the trial at the right shift finds no MSB
+    error, and only the bubbles of the lower slicer's bits can refuse the lock.
+    """
     report = Report()
     bench = LogicBench(dut, case_params())
-    bench.swap = True
+    bench.swap = [(1, 2)]
+    bench.watch_trials = True
     await bench.start()
     figures = await bench.train("--to-align", SWAPPED_ALIGN_TIMEOUT)
 
+    clean, text = trial_text(bench.trials)
+    report.figure("swapped_lines_bubbles", figures["trial_bubbles"])
     report.check("swapped_lines", figures["cause"] == regs.CAUSE_NO_LOCK
-                 and figures["cause_state"] == regs.STATE_ALIGN, cause_text(figures))
+                 and figures["cause_state"] == regs.STATE_ALIGN and clean
+                 and not any(trial["locked"] for trial in bench.trials),
+                 f"{text}, {cause_text(figures)}")
+
+
+@cocotb.test()
+async def swapped_lines_every_slicer(dut):
+    report = Report()
+    bench = LogicBench(dut, case_params())
+    bench.swap = [(4 * s + 1, 4 * s + 2) for s in range(SLICERS)]
+    bench.watch_trials = True
+    await bench.start()
+    figures = await bench.train("--to-align", SWAPPED_ALIGN_TIMEOUT)
+
+    _, text = trial_text(bench.trials)
+    report.check("swapped_lines_every_slicer", figures["cause"] == regs.CAUSE_NO_LOCK
+                 and figures["cause_state"] == regs.STATE_ALIGN
+                 and not any(trial["locked"] for trial in bench.trials),
+                 f"{text}, {cause_text(figures)}")
 
 
 @cocotb.test()

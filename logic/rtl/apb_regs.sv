@@ -49,7 +49,10 @@ module apb_regs
   input  logic [2:0][7:0]   span_low_i,
   input  logic [2:0][7:0]   span_high_i,
   input  logic [2:0][15:0]  check_errors_i,
-  input  logic [15:0]       locks_i
+  input  logic [15:0]       locks_i,
+  input  logic [9:0]        trial_errors_i,
+  input  logic [9:0]        trial_ones_i,
+  input  logic [9:0]        trial_bubbles_i
 );
 
   logic             trim_short_q;
@@ -182,6 +185,11 @@ module apb_regs
       Err2Offset:  read_data[Err2ErrorsLsb +: Err2ErrorsWidth] = check_errors_i[2];
       LocksOffset: read_data[LocksCountLsb +: LocksCountWidth] = locks_i;
       IdOffset:    read_data[IdValueLsb +: IdValueWidth] = IdValueReset;
+      TrialOffset: begin
+        read_data[TrialErrorsLsb +: TrialErrorsWidth]   = trial_errors_i;
+        read_data[TrialOnesLsb +: TrialOnesWidth]       = trial_ones_i;
+        read_data[TrialBubblesLsb +: TrialBubblesWidth] = trial_bubbles_i;
+      end
       default:     mapped = 1'b0;
     endcase
   end

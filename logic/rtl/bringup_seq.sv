@@ -187,7 +187,6 @@ module bringup_seq
     cause_slicer_d = cause_slicer_q;
     dac_set_o      = '0;
     dac_code_o     = dac_i;
-    lock_o         = 1'b0;
     measure_start  = 1'b0;
     count_words    = '0;
     sum_ones       = 1'b0;
@@ -281,7 +280,6 @@ module bringup_seq
       // alignment: one lock trial for each shift in turn
       StateAlign: begin
         if (measure_q == MeasureDone) begin
-          lock_o      = 1'b1;
           lock_wait_d = 1'b1;
         end
         if (lock_wait_q && trial_done_i) begin
@@ -387,10 +385,13 @@ module bringup_seq
       cause_state_d  = state_q;
       cause_slicer_d = fail_slicer;
       dac_set_o      = '0;
-      lock_o         = 1'b0;
       measure_start  = 1'b0;
     end
   end
+
+  // The lock request is decoded apart from the sequence, where the search's failure
+  // logic would put it at the end of the longest path. In align only the time-out fails.
+  assign lock_o = state_q == StateAlign && measure_q == MeasureDone && timer_q < timeout;
 
   // MEASUREMENT
   // Each measurement settles, then sums ones (trim) or errors of every slicer over the

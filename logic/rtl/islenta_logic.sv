@@ -59,6 +59,7 @@ module islenta_logic
   logic [2:0][7:0]   ones;
   logic [2:0][7:0]   errors;
   logic [15:0]       locks;
+  logic [9:0]        trial_errors, trial_ones, trial_bubbles;
 
   apb_regs u_apb_regs (
     .clk_i,
@@ -100,7 +101,10 @@ module islenta_logic
     .span_low_i      (span_low),
     .span_high_i     (span_high),
     .check_errors_i  (check_errors),
-    .locks_i         (locks)
+    .locks_i         (locks),
+    .trial_errors_i  (trial_errors),
+    .trial_ones_i    (trial_ones),
+    .trial_bubbles_i (trial_bubbles)
   );
 
   // DECODERS
@@ -140,14 +144,17 @@ module islenta_logic
   prbs7_check u_prbs7_check (
     .clk_i,
     .rst_ni,
-    .therm_i      (therm),
-    .lock_i       (sequence_lock || manual_lock),
-    .clear_i      (start),
-    .locked_o     (locked),
-    .trial_done_o (trial_done),
-    .ones_o       (ones),
-    .errors_o     (errors),
-    .locks_o      (locks)
+    .therm_i         (therm),
+    .lock_i          (sequence_lock || manual_lock),
+    .clear_i         (start),
+    .locked_o        (locked),
+    .trial_done_o    (trial_done),
+    .ones_o          (ones),
+    .errors_o        (errors),
+    .trial_errors_o  (trial_errors),
+    .trial_ones_o    (trial_ones),
+    .trial_bubbles_o (trial_bubbles),
+    .locks_o         (locks)
   );
 
   // SEQUENCER

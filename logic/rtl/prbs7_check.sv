@@ -5,33 +5,50 @@ module prbs7_check (
   input  logic              clk_i,
   input  logic              rst_ni,
   input  logic [2:0][127:0] therm_i,
-  input  logic              lock_i,        // take a seed from this word and start a trial
-  input  logic              clear_i,       // drop the lock
+  input  logic              lock_i,          // take a seed from this word and start a trial
+  input  logic              clear_i,         // drop the lock
   output logic              locked_o,
-  output logic              trial_done_o,  // trial over, locked_o tells the outcome
-  output logic [2:0][7:0]   ones_o,        // ones of each slicer in the last word
-  output logic [2:0][7:0]   errors_o,      // errors of each slicer in the last word
+  output logic              trial_done_o,    // trial over, locked_o tells the outcome
+  output logic [2:0][7:0]   ones_o,          // ones of each slicer in the last word
+  output logic [2:0][7:0]   errors_o,        // errors of each slicer in the last word
+  output logic [9:0]        trial_errors_o,  // sums over the last trial
+  output logic [9:0]        trial_ones_o,
+  output logic [9:0]        trial_bubbles_o,
   output logic [15:0]       locks_o
 );
 
   localparam int unsigned TrialWords = 4;
   localparam int unsigned TrialSymbols = 128 * TrialWords;
 
-  // Each predicted MSB is the parity of the state bits named here, bit 7 being the word's
-  // first symbol. A chain through the recurrence would put the last symbols of a word
-  // about 28 XOR gates deep.
-  function automatic logic [7*199-1:0] stream_taps();
-    logic [7*199-1:0] taps;
+  // A healthy slice shows no bubble, while one pair of swapped outer-slicer lines gives 32 to
+  // 34 in a trial. The limit leaves room for a rare upset without passing a swapped pair.
+  localparam logic [9:0] BubbleLimit = 10'd8;
+
+  // Column i is the period of MSBs that follows a seed holding a one in bit i alone, so
+  // a seed's period is the XOR of the columns of its ones.
+  function automatic logic [7*127-1:0] seed_columns();
+    logic [7*127-1:0] columns;
+    logic [133:0]     stream;
     for (int i = 0; i < 7; i++) begin
-      taps[7*i +: 7] = 7'(1) << i;
+      stream = 134'(1) << i;
+      for (int k = 7; k < 134; k++) begin
+        stream[k] = stream[k-7] ^ stream[k-6];
+      end
+      columns[127*i +: 127] = stream[133:7];
     end
-    for (int i = 7; i < 199; i++) begin
-      taps[7*i +: 7] = taps[7*(i-7) +: 7] ^ taps[7*(i-6) +: 7];
-    end
-    return taps;
+    return columns;
   endfunction
 
-  localparam logic [7*199-1:0] StreamTaps = stream_taps();
+  localparam logic [7*127-1:0] SeedColumns = seed_columns();
+
+  function automatic logic [126:0] period_of(input logic [6:0] seed);
+    logic [126:0] period;
+    period = '0;
+    for (int i = 0; i < 7; i++) begin
+      period ^= {127{seed[i]}} & SeedColumns[127*i +: 127];
+    end
+    return period;
+  endfunction
 
   // Adder tree on whole vectors. The masks leave the top bit of every field clear in
   // both operands, and no carry crosses a field.
@@ -47,67 +64,75 @@ module prbs7_check (
     return sum[7:0];
   endfunction
 
-  logic [6:0]  state_q, state_d;       // last seven MSBs before the word, oldest in bit 0
-  logic        locked_q, locked_d;
-  logic        trial_q, trial_d;
-  logic [2:0]  trial_words_q, trial_words_d;
-  logic [9:0]  trial_errors_q, trial_errors_d;
-  logic [9:0]  trial_ones_q, trial_ones_d;
-  logic        trial_done_q, trial_done_d;
-  logic [15:0] locks_q, locks_d;
+  logic [126:0] period_q, period_d;    // expected MSBs of the word's first 127 symbols
+  logic         locked_q, locked_d;
+  logic         trial_q, trial_d;
+  logic [2:0]   trial_words_q, trial_words_d;
+  logic [9:0]   trial_errors_q, trial_errors_d;
+  logic [9:0]   trial_ones_q, trial_ones_d;
+  logic [9:0]   trial_bubbles_q, trial_bubbles_d;
+  logic         trial_done_q, trial_done_d;
+  logic [15:0]  locks_q, locks_d;
+  logic [7:0]   bubbles_q;             // bubbles in the last word
 
-  logic [198:0]      msb_stream;
+  logic [127:0]      msb;
+  logic [127:0]      lsb;
   logic [2:0][127:0] expected;
   logic [2:0][7:0]   ones;
   logic [2:0][7:0]   errors;
+  logic [7:0]        bubbles;
+  logic [6:0]        seed;
   logic              density_ok;
 
-  // PREDICTION
-  // The MSB stream is PRBS7 itself, and the LSB stream is the MSB stream 64 symbols ahead.
+  // PREDICTION AND COUNTS
+  // PRBS7 repeats every 127 symbols, so the 128th symbol of a word equals its first, and
+  // the next word's period is this one rotated by a single symbol. The LSB stream is the
+  // MSB stream 64 symbols ahead. A bubble is a symbol whose three bits are not a
+  // thermometer code. The prediction shares the counts' process because Icarus would
+  // otherwise run the counts again for every expected vector that changes.
   always_comb begin
-    for (int i = 0; i < 199; i++) begin
-      msb_stream[i] = ^(state_q & StreamTaps[7*i +: 7]);
-    end
-    for (int k = 0; k < 128; k++) begin
-      expected[0][k] = msb_stream[7+k] | msb_stream[71+k];
-      expected[1][k] = msb_stream[7+k];
-      expected[2][k] = msb_stream[7+k] & ~msb_stream[71+k];
-    end
-  end
+    msb = {period_q[0], period_q};
+    lsb = {period_q[64], period_q[63:0], period_q[126:64]};
+    expected[0] = msb | lsb;
+    expected[1] = msb;
+    expected[2] = msb & ~lsb;
 
-  // COUNTS
-  always_comb begin
     for (int s = 0; s < 3; s++) begin
       ones[s]   = count_ones(therm_i[s]);
       errors[s] = count_ones(therm_i[s] ^ expected[s]);
     end
+    bubbles = count_ones((~therm_i[0] & therm_i[1]) | (~therm_i[1] & therm_i[2]));
   end
 
   assign density_ok = 5 * 32'(trial_ones_q) >= 2 * TrialSymbols &&
                       5 * 32'(trial_ones_q) <= 3 * TrialSymbols;
 
   // LOCK TRIAL
+  // The last seven MSBs of this word are the seed, oldest in bit 0.
+  assign seed = therm_i[1][127:121];
+
   always_comb begin
-    state_d        = msb_stream[134:128];
-    locked_d       = locked_q;
-    trial_d        = trial_q;
-    trial_words_d  = trial_words_q;
-    trial_errors_d = trial_errors_q;
-    trial_ones_d   = trial_ones_q;
-    trial_done_d   = 1'b0;
-    locks_d        = locks_q;
+    period_d        = {period_q[0], period_q[126:1]};
+    locked_d        = locked_q;
+    trial_d         = trial_q;
+    trial_words_d   = trial_words_q;
+    trial_errors_d  = trial_errors_q;
+    trial_ones_d    = trial_ones_q;
+    trial_bubbles_d = trial_bubbles_q;
+    trial_done_d    = 1'b0;
+    locks_d         = locks_q;
 
     if (clear_i) begin
       locked_d = 1'b0;
       trial_d  = 1'b0;
     end else if (lock_i && !trial_q) begin
-      // The last seven MSBs of this word are the state for the next word.
-      state_d        = therm_i[1][127:121];
-      locked_d       = 1'b0;
-      trial_words_d  = '0;
-      trial_errors_d = '0;
-      trial_ones_d   = '0;
-      if (therm_i[1][127:121] == '0) begin
+      period_d        = period_of(seed);
+      locked_d        = 1'b0;
+      trial_words_d   = '0;
+      trial_errors_d  = '0;
+      trial_ones_d    = '0;
+      trial_bubbles_d = '0;
+      if (seed == '0) begin
         trial_done_d = 1'b1;
       end else begin
         trial_d = 1'b1;
@@ -116,13 +141,14 @@ module prbs7_check (
       // Skip the trial's first word, whose registered counts come from before the seed.
       trial_words_d = trial_words_q + 3'd1;
       if (trial_words_q != '0 && trial_words_q <= 3'(TrialWords)) begin
-        trial_errors_d = trial_errors_q + 10'(errors_o[1]);
-        trial_ones_d   = trial_ones_q + 10'(ones_o[1]);
+        trial_errors_d  = trial_errors_q + 10'(errors_o[1]);
+        trial_ones_d    = trial_ones_q + 10'(ones_o[1]);
+        trial_bubbles_d = trial_bubbles_q + 10'(bubbles_q);
       end
       if (trial_words_q == 3'(TrialWords + 1)) begin
         trial_d      = 1'b0;
         trial_done_d = 1'b1;
-        if (trial_errors_q == '0 && density_ok) begin
+        if (trial_errors_q == '0 && density_ok && trial_bubbles_q <= BubbleLimit) begin
           locked_d = 1'b1;
           if (locks_q != '1) begin
             locks_d = locks_q + 16'd1;
@@ -134,39 +160,46 @@ module prbs7_check (
 
   always_ff @(posedge clk_i or negedge rst_ni) begin
     if (!rst_ni) begin
-      state_q        <= '0;
-      locked_q       <= 1'b0;
-      trial_q        <= 1'b0;
-      trial_words_q  <= '0;
-      trial_errors_q <= '0;
-      trial_ones_q   <= '0;
-      trial_done_q   <= 1'b0;
-      locks_q        <= '0;
-      ones_o         <= '0;
-      errors_o       <= '0;
+      period_q        <= '0;
+      locked_q        <= 1'b0;
+      trial_q         <= 1'b0;
+      trial_words_q   <= '0;
+      trial_errors_q  <= '0;
+      trial_ones_q    <= '0;
+      trial_bubbles_q <= '0;
+      trial_done_q    <= 1'b0;
+      locks_q         <= '0;
+      ones_o          <= '0;
+      errors_o        <= '0;
+      bubbles_q       <= '0;
     end else begin
-      state_q        <= state_d;
-      locked_q       <= locked_d;
-      trial_q        <= trial_d;
-      trial_words_q  <= trial_words_d;
-      trial_errors_q <= trial_errors_d;
-      trial_ones_q   <= trial_ones_d;
-      trial_done_q   <= trial_done_d;
-      locks_q        <= locks_d;
-      ones_o         <= ones;
-      errors_o       <= errors;
+      period_q        <= period_d;
+      locked_q        <= locked_d;
+      trial_q         <= trial_d;
+      trial_words_q   <= trial_words_d;
+      trial_errors_q  <= trial_errors_d;
+      trial_ones_q    <= trial_ones_d;
+      trial_bubbles_q <= trial_bubbles_d;
+      trial_done_q    <= trial_done_d;
+      locks_q         <= locks_d;
+      ones_o          <= ones;
+      errors_o        <= errors;
+      bubbles_q       <= bubbles;
     end
   end
 
-  assign locked_o     = locked_q;
-  assign trial_done_o = trial_done_q;
-  assign locks_o      = locks_q;
+  assign locked_o        = locked_q;
+  assign trial_done_o    = trial_done_q;
+  assign trial_errors_o  = trial_errors_q;
+  assign trial_ones_o    = trial_ones_q;
+  assign trial_bubbles_o = trial_bubbles_q;
+  assign locks_o         = locks_q;
 
   // ASSERTIONS
 `ifndef SYNTHESIS
   always @(posedge clk_i or negedge rst_ni) begin
     if (rst_ni) begin
-      assert (!locked_q || state_q != '0)
+      assert (!locked_q || period_q != '0)
         else $error("prbs7_check: locked on the all-zero state");
       assert (!(locked_q && trial_q))
         else $error("prbs7_check: trial running while locked");

@@ -246,6 +246,7 @@ int main(int argc, char **argv)
     int passed = (status & ISLENTA_STATUS_DONE_MASK) != 0;
     int finished = (status & (ISLENTA_STATUS_DONE_MASK | ISLENTA_STATUS_FAIL_MASK)) != 0;
     uint32_t cause = read_register(ISLENTA_CAUSE);
+    uint32_t trial = read_register(ISLENTA_TRIAL);
 
     // RESULTS
     read_trained(&result);
@@ -263,6 +264,9 @@ int main(int argc, char **argv)
     report("cause", (long)((cause & ISLENTA_CAUSE_CAUSE_MASK) >> ISLENTA_CAUSE_CAUSE_SHIFT));
     report("cause_state", (long)((cause & ISLENTA_CAUSE_STATE_MASK) >> ISLENTA_CAUSE_STATE_SHIFT));
     report("cause_slicer", (long)((cause & ISLENTA_CAUSE_SLICER_MASK) >> ISLENTA_CAUSE_SLICER_SHIFT));
+    report("trial_errors", (long)((trial & ISLENTA_TRIAL_ERRORS_MASK) >> ISLENTA_TRIAL_ERRORS_SHIFT));
+    report("trial_ones", (long)((trial & ISLENTA_TRIAL_ONES_MASK) >> ISLENTA_TRIAL_ONES_SHIFT));
+    report("trial_bubbles", (long)((trial & ISLENTA_TRIAL_BUBBLES_MASK) >> ISLENTA_TRIAL_BUBBLES_SHIFT));
     for (int s = 0; s < SLICERS; s++) {
         snprintf(name, sizeof name, "code%d", s);
         report(name, result.codes[s] & 0xff);

@@ -11,7 +11,7 @@ synchronous to clk_i.
 | apb_regs | register block on a zero-wait-state APB port |
 | thr_decode | one for each DAC: code[7:4] to 15 unary lines (u[k] = code[7:4] > k), code[3:0] passed to the binary lines, both held in flops |
 | word_align | reorders the lines into symbol order and moves the word boundary by 0 to 3 symbols, taken from the end of the previous word |
-| prbs7_check | locks on the middle slicer's MSB stream, predicts every slicer's bit and counts ones and errors of each slicer in each word |
+| prbs7_check | locks on the middle slicer's MSB stream when the three slicers give thermometer codes, predicts every slicer's bit and counts ones and errors of each slicer in each word |
 | bringup_seq | trim, alignment, baseline wait, threshold search and final check, with a time-out in every state |
 
 ## Ports
@@ -56,6 +56,9 @@ nothing and set STATUS.refused, which the next start clears.
 | TO_WAIT | 12500 | 100 µs, above SEARCH_WAIT |
 | TO_SEARCH | 37500 | 300 µs, which covers a scan of every code of all three slicers (31,488 word clocks) |
 
+TRIAL is read-only and holds the sums of the last lock trial, so firmware can tell an
+alignment that failed on MSB errors from one that failed on bubbles.
+
 ## Sequence
 
 A write of CTRL.start from idle, done or fail clears the results and the checker's lock and
@@ -71,9 +74,11 @@ the counted words.
 - **Align.** trim_short goes low, DAC1 is set to TRIM1, DAC0 to TRIM0 − EXPECT_OUTER and
   DAC2 to TRIM2 + EXPECT_OUTER, clamped to the range. The sequencer then makes one lock
   trial at each shift in turn (0, 1, 2, 3, 0, ...). A trial seeds the predictor with the
-  last seven MSBs of a word and counts the MSB errors and ones of the next four words. It
-  locks on no error and 40 to 60% ones (205 to 307 of 512), and an all-zero seed is
-  rejected at once.
+  last seven MSBs of a word and sums, over the next four words, the MSB errors, the MSB
+  ones and the bubbles. A bubble is a symbol whose three bits are not a thermometer code
+  (t0 < t1 or t1 < t2). The trial locks on no error, 40 to 60% ones (205 to 307 of 512)
+  and at most 8 bubbles, and an all-zero seed is rejected at once. TRIAL holds the three
+  sums of the last trial.
 - **Wait.** SEARCH_WAIT word clocks pass after the lock while the predictor free-runs.
 - **Search.** The slicers are searched in the order 0, 2, 1. The expected code (as set in
   align) must be error-free, or the sequence fails with "no error-free code at the expected
@@ -86,10 +91,16 @@ the counted words.
   the trained codes stay in DAC0..2.
 
 The checker locks only when the sequencer asks in align, or on a CTRL.lock write while the
-sequence is not running. Its predictor then free-runs, so a dead stream during the search
-shows as errors instead of a fresh lock. Because a boundary shift moves the whole stream,
-lines in time order lock at the first shift tried, and lines out of order (out[4s+1] and
-out[4s+2] swapped in every slicer) lock at no shift.
+sequence is not running, and the same rule applies to both. Its predictor then free-runs,
+so a dead stream during the search shows as errors instead of a fresh lock.
+
+Because a boundary shift moves the whole stream, lines in time order lock at the first
+shift tried. Lines of the middle slicer out of order (out[4s+1] and out[4s+2] swapped in
+every slicer, for example) give MSB errors at every shift. Lines of an outer slicer out of
+order leave the MSB stream intact, and the bubbles refuse them instead. With the outer
+thresholds at their expected codes, a bubble needs two slicers to disagree by more than a
+level step, so a healthy slice shows none. With out[1] and out[2] swapped, a trial on
+noiseless PRBS7 counts 32 to 34 bubbles at every phase of the pattern, four times the limit.
 
 Every state counts word clocks from its entry, and reaching its TO register fails with
 "time-out" and that state. In align, a time-out after every shift has failed a trial is
@@ -124,6 +135,7 @@ All outputs go to `build/logic` under the project root, or to the folder given a
 | `make lint` | Verilator `-Wall`, with the single waiver of `lint.vlt` for the package's unused constants |
 | `make synth` | Yosys with `read_slang` to generic cells, fails on a latch, a logic loop or any other problem that `check` finds, and prints `cells = N` |
 | `make reset` | the reset test in Icarus, which prints `unknown_outputs = N` |
+| `make checker` | the checker test in Icarus, which prints `checker_mismatches = N` |
 | `make bench` | the logic bench on the model |
 
 The reset test holds the reset for eight clocks while every input takes random values from
@@ -131,3 +143,9 @@ a fixed seed, so that only the state that reset must clear starts unknown. It th
 every output, reads all 64 word addresses and checks prdata_o and pslverr_o after each
 read. A test that cannot compile, or whose read of ID returns the wrong value, exits
 non-zero without a figure.
+
+The checker test feeds PRBS7 words in line order and locks through CTRL.lock, which must
+give a trial with no error, 256 to 260 ones and no bubble. After 5000 clean words it flips
+1, 2 and 3 symbols of the lower, middle and upper slicer in each of 100 words, and the
+checker must count exactly 100, 200 and 300 errors. With out[1] and out[2] swapped a trial
+must then fail with 32 to 34 bubbles, and the lock must return once the lines are restored.
