@@ -52,6 +52,7 @@ The bench fails a case when the program exits non-zero or sends a line it cannot
 | codeS, trimS, span_lowS, span_highS, errorsS | DAC, TRIM, SPAN and ERR of slicer S |
 | locks_before, locks_after | LOCKS before the start and at the end |
 | during_written, during_refused, during_locks_change | the write during the sequence, its pslverr, and LOCKS across it |
+| trial_errors, trial_ones, trial_bubbles | TRIAL fields at the end, the sums of the last lock trial |
 | readback_errors | registers that read differently the second time, plus refused write-backs |
 | centre_errors | trained codes other than the span's (low + high) / 2, rounded down, after a pass |
 
@@ -71,14 +72,23 @@ the corner runs use the typical corner's parameters with seed 1.
 | dac1_forced_0, dac1_forced_255 | from the wait on, the model's dac1 lines held at the code, and the same code written to DAC1 | the write is refused, exactly one lock, and the sequence ends in fail |
 | relock_during_search | CTRL.lock written in the search | STATUS.refused, LOCKS unchanged across the attempt, training passes |
 | relock_unaffected | | the codes equal those of train_typical |
-| swapped_lines | out[4s+1] and out[4s+2] exchanged in every word, TO_ALIGN at 1250 word clocks | cause "no lock" in align |
+| swapped_lines | out[1] and out[2] exchanged in every word, TO_ALIGN at 1250 word clocks | cause "no lock" in align, no trial locked, and at least one trial had an error-free MSB stream |
+| swapped_lines_every_slicer | out[4s+1] and out[4s+2] exchanged in every slicer, TO_ALIGN at 1250 word clocks | cause "no lock" in align, and no trial locked |
 | constant_then_prbs | a constant +3 for 40 µs after trim, then PRBS | training passes, and the search starts at least 60 µs after the lock |
 | timeout_STATE | that state's time-out register at 2 word clocks (baseline wait 64 words for search and check) | cause "time-out" in that state |
 | readback | all training runs | no trained code reads back changed, and the lines equal the codes |
+| checker | the checker test (`make checker`), without the model | `checker_mismatches = 0` |
 
 With codes held at a rail the middle slicer's output is constant, which a checker that
 locked again during the search would read as error-free. The dac1 cases show that the
 sequence still fails, because the checker locks once and its predictor free-runs.
+
+In both swapped-lines cases the bench records every lock trial from the checker's own
+registers as the checker ends it. out[1] and out[2] belong to the lower slicer, so the MSB
+stream stays intact and a trial with no MSB error shows that only the bubbles refused the
+lock. The TRIAL fields that the program reads at the end are printed as
+swapped_lines_bubbles, and the bubbles of the trial that locked each corner as
+CORNER_lock_bubbles.
 
 The bench prints `PASS name` or `FAIL name` for each, then `failures`,
 `small_swing_reported`, `readback_errors` and, from the reset test, `unknown_outputs`, with
