@@ -20,3 +20,14 @@ if {![regexp -line {^\s+(\d+) cells$} $stat -> cells]} {
     error "synth.tcl: no cell count in $build/synth_stat.txt"
 }
 puts "cells = $cells"
+
+# LONGEST PATH
+flatten
+tee -q -o $build/synth_ltp.txt ltp -noff
+set fd [open $build/synth_ltp.txt]
+set ltp [read $fd]
+close $fd
+if {![regexp {Longest topological path in \S+ \(length=(\d+)\)} $ltp -> levels]} {
+    error "synth.tcl: no longest path in $build/synth_ltp.txt"
+}
+puts "longest_path = $levels"

@@ -112,11 +112,12 @@ the parameter file and the seed.
 ## Results
 
 These figures come from the model, not from transistors. They are from one run of
-`make -C logic bench JOBS=4` at commit ddddb31, on the synthetic typical corner
+`make -C logic bench JOBS=2` at commit 9b796cd, on the synthetic typical corner
 (`tests/cases/corner_typical.json`, a made-up channel and CTLE fitted by
 `tests/cases/synthetic_corner.py`, no ngspice), because no corner file from the block runs
 exists yet. The cycle model adds 1 mV rms of noise and draws each slicer's offset from
-seed 1. Every case passed, and the reset test printed `unknown_outputs = 0`.
+seed 1. Every case passed, the checker test printed `checker_mismatches = 0` and the reset
+test printed `unknown_outputs = 0`.
 
 | Figure | Value |
 |---|---|
@@ -125,9 +126,11 @@ seed 1. Every case passed, and the reset test printed `unknown_outputs = 0`.
 | training_us (start to done, model time) | 121.2 |
 | threshold error against the PRBS7 sub-eyes | 0.0, 0.2, 0.4 % |
 | threshold error against the statistical eye at 1e-12 | 7.3, 3.7, 12.0 % |
+| bubbles in the trial that locked | 0 |
+| lock trials in swapped_lines, bubbles in those trials | 78, 32 to 33 |
 | time in align, with 40 µs of a constant +3 after the trim | 55.2 µs |
 | search start after the lock | 7501 word clocks (60.008 µs) |
-| failures, small_swing_reported, readback_errors | 0, 1, 0 |
+| failures, small_swing_reported, readback_errors, unknown_outputs | 0, 1, 0, 0 |
 
 The statistical eye has no baseline, while the cycle model, like the slice, removes the
 PRBS7 mean (3/127 of a level) through the couplings. That mean moves every PRBS7 sub-eye by
@@ -136,25 +139,27 @@ about 3 mV, which is most of the difference between the two error rows.
 ![Training trace on the synthetic corner](logic_training_synthetic.png)
 
 The trace was drawn by `scripts/plot_training.py` from the trace of
-`make -C logic train PARAMS=../tests/cases/corner_typical.json` at the same commit.
+`make -C logic train PARAMS=../tests/cases/corner_typical.json` at commit ddddb31. The same
+command at 9b796cd writes an identical trace.
 
-The run took 7.9 CPU minutes, most of it in Icarus while the checker is locked, and
-a single training takes about a minute. With the RTL's checker as committed, the cases
-took the following times on a loaded machine (four at a time).
+The run took 2.7 CPU minutes (146 s user and 17 s system, 84 s of wall time), and one
+training with `make train` took 17 CPU s. The cases took the following wall times, two at
+a time on a shared machine.
 
 | Case | s | Case | s |
 |---|---|---|---|
-| decoder | 20 | relock_during_search | 123 |
-| train_synthetic_typical | 137 | swapped_lines | 20 |
-| small_swing | 63 | constant_then_prbs | 104 |
-| trim_data_present | 7 | timeout_trim | 8 |
-| trim_rail_high, trim_rail_low | 7, 8 | timeout_align, timeout_wait, timeout_search | 11 each |
-| dac1_forced_0, dac1_forced_255 | 105, 109 | timeout_check | 45 |
+| decoder | 9.8 | relock_during_search | 17.6 |
+| train_synthetic_typical | 16.2 | swapped_lines | 6.0 |
+| small_swing | 9.0 | swapped_lines_every_slicer | 6.3 |
+| trim_data_present | 4.1 | constant_then_prbs | 21.1 |
+| trim_rail_high, trim_rail_low | 4.8, 4.8 | timeout_trim, timeout_align | 4.8, 5.2 |
+| dac1_forced_0, dac1_forced_255 | 14.9, 14.3 | timeout_wait, timeout_search | 5.3, 4.9 |
+| | | timeout_check | 8.7 |
 
 ## Planted fault
 
-With `tests/faults/search_lower_edge.patch` applied to a copy, the search leaves each code at
-the lower edge of its span. The same bench then printed `failures = 4`. The sequence ends in
-"errors in final check" in train_synthetic_typical, relock_during_search and
-constant_then_prbs, and centring_synthetic_typical finds the thresholds 48 % of their PRBS7
-sub-eyes from the centres.
+With `tests/faults/search_lower_edge.patch` applied to a copy at 9b796cd, the search leaves
+each code at the lower edge of its span. The same bench then printed `failures = 4`. The
+sequence ends in "errors in final check" in train_synthetic_typical, relock_during_search
+and constant_then_prbs, and centring_synthetic_typical finds the thresholds 48 % of their
+PRBS7 sub-eyes from the centres.

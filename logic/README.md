@@ -133,7 +133,7 @@ All outputs go to `build/logic` under the project root, or to the folder given a
 |---|---|
 | `make regs` | generates the package, header and constants |
 | `make lint` | Verilator `-Wall`, with the single waiver of `lint.vlt` for the package's unused constants |
-| `make synth` | Yosys with `read_slang` to generic cells, fails on a latch, a logic loop or any other problem that `check` finds, and prints `cells = N` |
+| `make synth` | Yosys with `read_slang` to generic cells, fails on a latch, a logic loop or any other problem that `check` finds, and prints `cells = N` and the longest path in cells of the flattened design, `longest_path = N` |
 | `make reset` | the reset test in Icarus, which prints `unknown_outputs = N` |
 | `make checker` | the checker test in Icarus, which prints `checker_mismatches = N` |
 | `make bench` | the logic bench on the model |

@@ -2,7 +2,7 @@
 
 ## Symptom
 
-The first synthesis of islenta_logic to Yosys' generic cells (`make synth`, then `ltp
+The first synthesis of islenta_logic to Yosys' generic cells (`make synth` with `ltp
 -noff`) gave a longest path of 52 cells, from the checker's predictor state through the
 error count of a word into the lock trial's error sum. A word clock is 8 ns, and the
 OpenROAD flow still has to place, route and derate the design at the slow corner.
@@ -48,21 +48,23 @@ changed.
 
 ## Results
 
-The cells and levels come from `make synth` followed by `ltp -noff` on the flattened
-design, and on prbs7_check synthesised alone. The checker's cells include the bubble count
+The cells and levels are those that `make synth` prints (`ltp -noff` on the flattened
+design), and the same steps on prbs7_check alone. The checker's cells include the bubble count
 that alignment now uses, one more 128-bit count. The Icarus figure is the time of the
 checker test's 5000 locked words (`make checker`), less that of a run without them. The
 earlier RTL ran the same words without reading TRIAL, which it does not have. Training and
-bench times are the CPU time of `make train` and `make bench JOBS=2` on the synthetic
-typical corner, builds included.
+bench times are CPU times on the synthetic typical corner, builds included, of `make train`
+at commits 0278bee and 9b796cd and of `make bench` at ddddb31 (four cases at a time) and
+9b796cd (two at a time).
 
 | Figure | Before | After |
 |---|---|---|
 | prbs7_check cells, longest path | 5486, 27 | 6873, 24 |
 | islenta_logic cells, longest path | 11177, 39 | 12684, 39 |
 | Icarus, a locked word clock | 3.3 ms | 0.26 ms |
-| one training | 57 CPU s | 20 CPU s |
+| one training | 57 CPU s | 17 CPU s |
 | logic bench | 7.9 CPU min | 2.7 CPU min |
 
-About a third of a training is now the cycle model, and most of the rest is cocotb's own
-work in each word clock.
+By a profile of one run and the rate above, a training now spends about 8 CPU s in the
+cycle model (its statistical eye included) and 4 s in Icarus, and the rest in cocotb and
+the builds.
