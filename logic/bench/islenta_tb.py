@@ -238,14 +238,12 @@ class LogicBench:
                 last = entry
 
     async def trial_loop(self):
-        """Records every lock trial as the checker ends it, with the shift it was made at."""
+        """Records the sums and the outcome of every lock trial as the checker ends it."""
         checker = self.dut.u_logic.u_prbs7_check
-        sequencer = self.dut.u_logic.u_bringup_seq
         while True:
             await RisingEdge(checker.trial_done_q)
             await ReadOnly()
             self.trials.append({
-                "shift": known(sequencer.shift_q, "shift"),
                 "errors": known(checker.trial_errors_q, "trial errors"),
                 "ones": known(checker.trial_ones_q, "trial ones"),
                 "bubbles": known(checker.trial_bubbles_q, "trial bubbles"),

@@ -191,8 +191,8 @@ def trial_text(trials):
 async def swapped_lines(dut):
     """out[1] and out[2] exchanged, two lines of the lower slicer.
 
-    The middle slicer's MSB stream is intact, so the trial at the right shift finds no MSB
-    error, and only the bubbles of the lower slicer's bits can refuse the lock.
+    The middle slicer's MSB stream is intact, so the trials find no MSB error, and only the
+    bubbles of the lower slicer's bits can refuse the lock.
     """
     report = Report()
     bench = LogicBench(dut, case_params())
@@ -204,7 +204,7 @@ async def swapped_lines(dut):
     clean, text = trial_text(bench.trials)
     report.figure("swapped_lines_bubbles", figures["trial_bubbles"])
     report.check("swapped_lines", figures["cause"] == regs.CAUSE_NO_LOCK
-                 and figures["cause_state"] == regs.STATE_ALIGN and clean
+                 and figures["cause_state"] == regs.STATE_ALIGN and len(clean) > 0
                  and not any(trial["locked"] for trial in bench.trials),
                  f"{text}, {cause_text(figures)}")
 
