@@ -6,9 +6,10 @@ With out[1] and out[2] exchanged, the checker still locked in align, and the fau
 only later as a failed search. The checker test run on the earlier RTL locked with that
 pair swapped. On a copy of the present RTL with the bubble limit taken out, the
 swapped_lines case locked at its first trial and failed in the search of slicer 0 with "no
-error-free code at the expected code". The logic bench missed it, because its swapped-lines case exchanged
-out[4s+1] and out[4s+2] in every slicer, which the middle slicer's MSB errors refuse
-alone.
+error-free code at the expected code".
+
+The logic bench had not caught this, because its swapped-lines case exchanged out[4s+1]
+and out[4s+2] in every slicer, which the middle slicer's MSB errors refuse on their own.
 
 ## Cause
 
