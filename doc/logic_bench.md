@@ -112,7 +112,7 @@ the parameter file and the seed.
 ## Results
 
 These figures come from the model, not from transistors. They are from one run of
-`make -C logic bench JOBS=2` at commit 9b796cd, on the synthetic typical corner
+`make -C logic bench JOBS=2` at commit 6c738cf, on the synthetic typical corner
 (`tests/cases/corner_typical.json`, a made-up channel and CTLE fitted by
 `tests/cases/synthetic_corner.py`, no ngspice), because no corner file from the block runs
 exists yet. The cycle model adds 1 mV rms of noise and draws each slicer's offset from
@@ -140,25 +140,25 @@ about 3 mV, which is most of the difference between the two error rows.
 
 The trace was drawn by `scripts/plot_training.py` from the trace of
 `make -C logic train PARAMS=../tests/cases/corner_typical.json` at commit ddddb31. The same
-command at 9b796cd writes an identical trace.
+command at 6c738cf writes an identical trace.
 
-The run took 2.7 CPU minutes (146 s user and 17 s system, 84 s of wall time), and one
-training with `make train` took 17 CPU s. The cases took the following wall times, two at
+The run took 2.7 CPU minutes (147 s user and 16 s system, 85 s of wall time), and one
+training with `make train` took 18 CPU s. The cases took the following wall times, two at
 a time on a shared machine.
 
 | Case | s | Case | s |
 |---|---|---|---|
-| decoder | 9.8 | relock_during_search | 17.6 |
-| train_synthetic_typical | 16.2 | swapped_lines | 6.0 |
-| small_swing | 9.0 | swapped_lines_every_slicer | 6.3 |
-| trim_data_present | 4.1 | constant_then_prbs | 21.1 |
-| trim_rail_high, trim_rail_low | 4.8, 4.8 | timeout_trim, timeout_align | 4.8, 5.2 |
-| dac1_forced_0, dac1_forced_255 | 14.9, 14.3 | timeout_wait, timeout_search | 5.3, 4.9 |
-| | | timeout_check | 8.7 |
+| decoder | 10.8 | relock_during_search | 15.6 |
+| train_synthetic_typical | 20.1 | swapped_lines | 5.3 |
+| small_swing | 12.0 | swapped_lines_every_slicer | 5.6 |
+| trim_data_present | 4.7 | constant_then_prbs | 18.2 |
+| trim_rail_high, trim_rail_low | 4.9, 5.3 | timeout_trim, timeout_align | 3.8, 3.9 |
+| dac1_forced_0, dac1_forced_255 | 15.1, 14.5 | timeout_wait, timeout_search | 3.6, 4.6 |
+| | | timeout_check | 8.4 |
 
 ## Planted fault
 
-With `tests/faults/search_lower_edge.patch` applied to a copy at 9b796cd, the search leaves
+With `tests/faults/search_lower_edge.patch` applied to a copy at 6c738cf, the search leaves
 each code at the lower edge of its span. The same bench then printed `failures = 4`. The
 sequence ends in "errors in final check" in train_synthetic_typical, relock_during_search
 and constant_then_prbs, and centring_synthetic_typical finds the thresholds 48 % of their

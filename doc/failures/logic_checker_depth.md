@@ -54,15 +54,15 @@ that alignment now uses, one more 128-bit count. The Icarus figure is the time o
 checker test's 5000 locked words (`make checker`), less that of a run without them. The
 earlier RTL ran the same words without reading TRIAL, which it does not have. Training and
 bench times are CPU times on the synthetic typical corner, builds included, of `make train`
-at commits 0278bee and 9b796cd and of `make bench` at ddddb31 (four cases at a time) and
-9b796cd (two at a time).
+at commits 0278bee and 6c738cf and of `make bench` at ddddb31 (four cases at a time) and
+6c738cf (two at a time).
 
 | Figure | Before | After |
 |---|---|---|
 | prbs7_check cells, longest path | 5486, 27 | 6873, 24 |
 | islenta_logic cells, longest path | 11177, 39 | 12684, 39 |
 | Icarus, a locked word clock | 3.3 ms | 0.26 ms |
-| one training | 57 CPU s | 17 CPU s |
+| one training | 57 CPU s | 18 CPU s |
 | logic bench | 7.9 CPU min | 2.7 CPU min |
 
 By a profile of one run and the rate above, a training now spends about 8 CPU s in the
