@@ -52,6 +52,7 @@ The bench fails a case when the program exits non-zero or sends a line it cannot
 | codeS, trimS, span_lowS, span_highS, errorsS | DAC, TRIM, SPAN and ERR of slicer S |
 | locks_before, locks_after | LOCKS before the start and at the end |
 | during_written, during_refused, during_locks_change | the write during the sequence, its pslverr, and LOCKS across it |
+| trial_errors, trial_ones, trial_bubbles | TRIAL fields at the end, the sums of the last lock trial |
 | readback_errors | registers that read differently the second time, plus refused write-backs |
 | centre_errors | trained codes other than the span's (low + high) / 2, rounded down, after a pass |
 
@@ -71,14 +72,23 @@ the corner runs use the typical corner's parameters with seed 1.
 | dac1_forced_0, dac1_forced_255 | from the wait on, the model's dac1 lines held at the code, and the same code written to DAC1 | the write is refused, exactly one lock, and the sequence ends in fail |
 | relock_during_search | CTRL.lock written in the search | STATUS.refused, LOCKS unchanged across the attempt, training passes |
 | relock_unaffected | | the codes equal those of train_typical |
-| swapped_lines | out[4s+1] and out[4s+2] exchanged in every word, TO_ALIGN at 1250 word clocks | cause "no lock" in align |
+| swapped_lines | out[1] and out[2] exchanged in every word, TO_ALIGN at 1250 word clocks | cause "no lock" in align, no trial locked, and at least one trial had an error-free MSB stream |
+| swapped_lines_every_slicer | out[4s+1] and out[4s+2] exchanged in every slicer, TO_ALIGN at 1250 word clocks | cause "no lock" in align, and no trial locked |
 | constant_then_prbs | a constant +3 for 40 µs after trim, then PRBS | training passes, and the search starts at least 60 µs after the lock |
 | timeout_STATE | that state's time-out register at 2 word clocks (baseline wait 64 words for search and check) | cause "time-out" in that state |
 | readback | all training runs | no trained code reads back changed, and the lines equal the codes |
+| checker | the checker test (`make checker`), without the model | `checker_mismatches = 0` |
 
 With codes held at a rail the middle slicer's output is constant, which a checker that
 locked again during the search would read as error-free. The dac1 cases show that the
 sequence still fails, because the checker locks once and its predictor free-runs.
+
+In both swapped-lines cases the bench records every lock trial from the checker's own
+registers as the checker ends it. out[1] and out[2] belong to the lower slicer, so the MSB
+stream stays intact and a trial with no MSB error shows that only the bubbles refused the
+lock. The TRIAL fields that the program reads at the end are printed as
+swapped_lines_bubbles, and the bubbles of the trial that locked each corner as
+CORNER_lock_bubbles.
 
 The bench prints `PASS name` or `FAIL name` for each, then `failures`,
 `small_swing_reported`, `readback_errors` and, from the reset test, `unknown_outputs`, with
@@ -102,11 +112,12 @@ the parameter file and the seed.
 ## Results
 
 These figures come from the model, not from transistors. They are from one run of
-`make -C logic bench JOBS=4` at commit ddddb31, on the synthetic typical corner
+`make -C logic bench JOBS=2` at commit 6c738cf, on the synthetic typical corner
 (`tests/cases/corner_typical.json`, a made-up channel and CTLE fitted by
 `tests/cases/synthetic_corner.py`, no ngspice), because no corner file from the block runs
 exists yet. The cycle model adds 1 mV rms of noise and draws each slicer's offset from
-seed 1. Every case passed, and the reset test printed `unknown_outputs = 0`.
+seed 1. Every case passed, the checker test printed `checker_mismatches = 0` and the reset
+test printed `unknown_outputs = 0`.
 
 | Figure | Value |
 |---|---|
@@ -115,9 +126,11 @@ seed 1. Every case passed, and the reset test printed `unknown_outputs = 0`.
 | training_us (start to done, model time) | 121.2 |
 | threshold error against the PRBS7 sub-eyes | 0.0, 0.2, 0.4 % |
 | threshold error against the statistical eye at 1e-12 | 7.3, 3.7, 12.0 % |
+| bubbles in the trial that locked | 0 |
+| lock trials in swapped_lines, bubbles in those trials | 78, 32 to 33 |
 | time in align, with 40 µs of a constant +3 after the trim | 55.2 µs |
 | search start after the lock | 7501 word clocks (60.008 µs) |
-| failures, small_swing_reported, readback_errors | 0, 1, 0 |
+| failures, small_swing_reported, readback_errors, unknown_outputs | 0, 1, 0, 0 |
 
 At that commit the statistical eye had no baseline, while the cycle model, like the slice,
 removes the PRBS7 mean (3/127 of a level) through the couplings. The statistical eye now
@@ -129,25 +142,27 @@ centres on the PRBS7 eye.
 ![Training trace on the synthetic corner](logic_training_synthetic.png)
 
 The trace was drawn by `scripts/plot_training.py` from the trace of
-`make -C logic train PARAMS=../tests/cases/corner_typical.json` at the same commit.
+`make -C logic train PARAMS=../tests/cases/corner_typical.json` at commit ddddb31. The same
+command at 6c738cf writes an identical trace.
 
-The run took 7.9 CPU minutes, most of it in Icarus while the checker is locked, and
-a single training takes about a minute. With the RTL's checker as committed, the cases
-took the following times on a loaded machine (four at a time).
+The run took 2.7 CPU minutes (147 s user and 16 s system, 85 s of wall time), and one
+training with `make train` took 18 CPU s. The cases took the following wall times, two at
+a time on a shared machine.
 
 | Case | s | Case | s |
 |---|---|---|---|
-| decoder | 20 | relock_during_search | 123 |
-| train_synthetic_typical | 137 | swapped_lines | 20 |
-| small_swing | 63 | constant_then_prbs | 104 |
-| trim_data_present | 7 | timeout_trim | 8 |
-| trim_rail_high, trim_rail_low | 7, 8 | timeout_align, timeout_wait, timeout_search | 11 each |
-| dac1_forced_0, dac1_forced_255 | 105, 109 | timeout_check | 45 |
+| decoder | 10.8 | relock_during_search | 15.6 |
+| train_synthetic_typical | 20.1 | swapped_lines | 5.3 |
+| small_swing | 12.0 | swapped_lines_every_slicer | 5.6 |
+| trim_data_present | 4.7 | constant_then_prbs | 18.2 |
+| trim_rail_high, trim_rail_low | 4.9, 5.3 | timeout_trim, timeout_align | 3.8, 3.9 |
+| dac1_forced_0, dac1_forced_255 | 15.1, 14.5 | timeout_wait, timeout_search | 3.6, 4.6 |
+| | | timeout_check | 8.4 |
 
 ## Planted fault
 
-With `tests/faults/search_lower_edge.patch` applied to a copy, the search leaves each code at
-the lower edge of its span. The same bench then printed `failures = 4`. The sequence ends in
-"errors in final check" in train_synthetic_typical, relock_during_search and
-constant_then_prbs, and centring_synthetic_typical finds the thresholds 48 % of their PRBS7
-sub-eyes from the centres.
+With `tests/faults/search_lower_edge.patch` applied to a copy at 6c738cf, the search leaves
+each code at the lower edge of its span. The same bench then printed `failures = 4`. The
+sequence ends in "errors in final check" in train_synthetic_typical, relock_during_search
+and constant_then_prbs, and centring_synthetic_typical finds the thresholds 48 % of their
+PRBS7 sub-eyes from the centres.
