@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 # the slicer input by the summer's gain at 100 MHz. The pads see a 50 ohm source per
 # side behind the board capacitors. Thresholds sit near the three sub-eye centres.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
-set circuit [slice::circuit {44 128 212} 3]
+set circuit [slice::circuit [lmap code {44 128 212} {slice::decode $code}] 3]
 append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
 append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
 append circuit "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
@@ -13,12 +13,9 @@ append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
 append circuit [parts::clock_stopped ckp ckn]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 
-set nodesets ""
-dict for {node value} [slice::settle noise_settle $circuit 400p] {
-    if {$node ne "0"} {
-        append nodesets ".nodeset v($node)=$value\n"
-    }
-}
+# The latch states and thermal nodes go in as .nodeset, because .ic holds only a
+# transient's operating point.
+set circuit "$circuit[slice::start nodeset]"
 
 # Totals go through shell variables, because each analysis starts a plot of its own.
 set control ".control\nac dec 20 10meg 32g\n"
@@ -32,7 +29,7 @@ foreach slicer {0 1 2} {
     append control "print onoise_total\n"
 }
 append control ".endc\n.end\n"
-set log [spice::run noise [slice::deck "islenta noise" "$circuit$nodesets" $control]]
+set log [spice::run noise [slice::deck "islenta noise" $circuit $control]]
 
 set gains [regexp -all -inline -line {^summer_gain\d\s*=\s*(\S+)} $log]
 set totals [regexp -all -inline -line {^onoise_total\s*=\s*(\S+)} $log]

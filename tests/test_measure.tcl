@@ -219,4 +219,19 @@ fails read_short_row {measure::read_table [cases wave_short_row.txt]}
 fails read_no_header {measure::read_table [cases wave_no_header.txt]}
 fails read_missing_column {measure::column $table pad}
 
+# COST
+
+proc log_of {name} {
+    set fd [open [cases $name]]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+set usage [measure::rusage [log_of rusage_good.txt]]
+check rusage_transient {[near [dict get $usage transient] 640.5 1e-9] && [dict get $usage points] == 3210}
+check rusage_op_is_rest {[near [dict get $usage op] 172.0 1e-9]}
+fails rusage_no_transient {measure::rusage [log_of rusage_no_transient.txt]}
+fails rusage_garbled {measure::rusage [log_of rusage_garbled.txt]}
+fails rusage_empty {measure::rusage ""}
+
 exit [expr {$failures > 0}]

@@ -2,6 +2,7 @@ namespace eval levels {}
 
 # Subcircuits of hand-written SPICE: a dict from name to {ports instances}, where each
 # instance is {name nodes subckt}. Continuation lines are joined and comments dropped.
+# Instances outside every subcircuit belong to the deck, under the name (deck).
 proc levels::parse {text} {
     set lines {}
     foreach line [split $text \n] {
@@ -14,8 +15,8 @@ proc levels::parse {text} {
             lappend lines $line
         }
     }
-    set subckts [dict create]
-    set current ""
+    set subckts [dict create (deck) {{} {}}]
+    set current (deck)
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt"} {
@@ -28,8 +29,8 @@ proc levels::parse {text} {
             }
             dict set subckts $current [list $ports {}]
         } elseif {[lindex $words 0] eq ".ends"} {
-            set current ""
-        } elseif {$current ne "" && [string match x* [lindex $words 0]]} {
+            set current (deck)
+        } elseif {[string match x* [lindex $words 0]]} {
             set nodes {}
             foreach word [lrange $words 1 end] {
                 if {[string first = $word] < 0} {
@@ -58,19 +59,36 @@ proc levels::find {subckts top path cell {names {}}} {
                 lappend nets [dict get $names $node]
             } elseif {$node in {0 gnd}} {
                 lappend nets $node
+            } elseif {$path eq ""} {
+                lappend nets $node
             } else {
                 lappend nets $path.$node
             }
         }
+        set here [expr {$path eq "" ? $name : "$path.$name"}]
         if {$child eq [string tolower $cell]} {
-            lappend found [list $path.$name $nets]
+            lappend found [list $here $nets]
         } elseif {[dict exists $subckts $child]} {
             set inner [dict create]
             foreach port [lindex [dict get $subckts $child] 0] net $nets {
                 dict set inner $port $net
             }
-            lappend found {*}[find $subckts $child $path.$name $cell $inner]
+            lappend found {*}[find $subckts $child $here $cell $inner]
         }
     }
     return $found
+}
+
+# A .nodeset of 0 K on the thermal node of every npn13G2 in a deck, whose text holds
+# the deck's instances and every subcircuit they reach.
+proc levels::thermal_nodesets {text} {
+    set found [find [parse $text] (deck) "" npn13g2]
+    if {![llength $found]} {
+        error "levels: the deck holds no npn13G2"
+    }
+    set result ""
+    foreach item $found {
+        append result ".nodeset v([lindex $item 0].t)=0\n"
+    }
+    return $result
 }

@@ -424,3 +424,31 @@ proc measure::latency {cycles changes offset period start ui} {
     }
     return $worst
 }
+
+# COST
+
+# CPU seconds of the operating point and of the transient, and the transient's time
+# points, from the `rusage all` report in an ngspice log. The report's total covers both
+# analyses; the operating point is the rest.
+proc measure::rusage {log} {
+    foreach {key pattern} {
+        total {^Total analysis time \(seconds\) = (\S+)}
+        transient {^Transient analysis time = (\S+)}
+        points {^Transient timepoints = (\S+)}
+    } {
+        set found [regexp -all -inline -line $pattern $log]
+        if {![llength $found]} {
+            error "measure: the log holds no rusage report of the $key"
+        }
+        set value [lindex $found end]
+        if {![string is double -strict $value] || $value < 0} {
+            error "measure: rusage $key '$value' is not a number"
+        }
+        set usage($key) $value
+    }
+    if {$usage(transient) <= 0 || $usage(transient) > $usage(total)} {
+        error "measure: rusage gives a transient of $usage(transient) s in a total of $usage(total) s"
+    }
+    return [dict create op [expr {$usage(total) - $usage(transient)}] \
+            transient $usage(transient) points [expr {int($usage(points))}]]
+}

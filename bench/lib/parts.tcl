@@ -16,19 +16,21 @@ namespace eval parts {
 # TRANSMITTER
 
 # PWL points of one side of the transmitter's open-circuit voltage. Symbol k
-# (level -3 to 3) starts at boundary k and ramps over one edge time; before the
-# first boundary the output idles at zero.
-proc parts::tx_points {symbols boundaries side} {
+# (level -3 to 3) starts at boundary k and ramps over one edge time. Before the first
+# boundary the output rests at the idle level, so the board capacitors charge to it.
+# Times carry seven significant digits, because rounded breakpoints a few fs apart
+# stopped runs with "timestep too small".
+proc parts::tx_points {symbols boundaries side {idle 0.0}} {
     variable edge
     variable swing
     # open circuit is twice the matched swing, shared by two sides over 3 levels
     set scale [expr {$side * $swing / 6.0}]
-    set points [list 0 0]
-    set previous 0.0
+    set previous [expr {$idle * $scale}]
+    set points [list 0 [format %.6f $previous]]
     foreach level $symbols t $boundaries {
         set value [expr {$level * $scale}]
-        lappend points [format %.4e $t] [format %.5f $previous]
-        lappend points [format %.4e [expr {$t + $edge}]] [format %.5f $value]
+        lappend points [format %.7g $t] [format %.6f $previous]
+        lappend points [format %.7g [expr {$t + $edge}]] [format %.6f $value]
         set previous $value
     }
     return $points
@@ -61,12 +63,12 @@ proc parts::pwl {points} {
 }
 
 # Bench transmitter, channel and pads up to the receiver's pad nodes.
-proc parts::link {symbols boundaries rxp rxn} {
+proc parts::link {symbols boundaries rxp rxn {idle 0.0}} {
     variable pad
     variable coupling
     set text "* transmitter: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
-    append text "vtxp txsp 0 [pwl [tx_points $symbols $boundaries 1]]\n"
-    append text "vtxn txsn 0 [pwl [tx_points $symbols $boundaries -1]]\n"
+    append text "vtxp txsp 0 [pwl [tx_points $symbols $boundaries 1 $idle]]\n"
+    append text "vtxn txsn 0 [pwl [tx_points $symbols $boundaries -1 $idle]]\n"
     append text "rtxp txsp txp 50\nrtxn txsn txn 50\n"
     append text "ctxpadp txp 0 $pad\nctxpadn txn 0 $pad\n"
     append text "cbrdp txp chp $coupling\ncbrdn txn chn $coupling\n"
@@ -77,33 +79,63 @@ proc parts::link {symbols boundaries rxp rxn} {
 
 # CLOCK
 
-# 16 GHz clock with real edges, 50 ohm per side. It starts from zero, so the board
-# capacitors charge to the mean; the first rising edge is centred on delay.
-proc parts::clock {ckp ckn delay} {
+# 16 GHz clock through 50 ohm per side, its first rising crossing at delay (at least one
+# edge time). The sine shape is a 12 ps trapezoid's Fourier series up to the third
+# harmonic (the fifth is 1% of the fundamental), so the time step control sees no
+# breakpoints. The pwl shape is the trapezoid itself, whose four vertices a period hold
+# the time steps under 1 ps. Both rest at zero until the first edge, so the board
+# capacitors charge to the clock's mean.
+proc parts::clock {ckp ckn delay {shape sine}} {
     variable ui
     variable edge
     variable clock_swing
-    variable pad
-    variable coupling
-    set high [expr {$clock_swing / 2.0}]
-    set half [expr {$edge / 2.0}]
     if {$delay < $edge} {
         set delay [expr {$delay + $ui}]
     }
-    set points [list 0 0 [expr {$delay}] 0]
-    foreach {t v} [list $half $high [expr {$ui / 2 - $half}] $high [expr {$ui / 2 + $half}] -$high \
-            [expr {$ui - $half}] -$high [expr {$ui + $half}] $high] {
-        lappend points [format %.4e [expr {$delay + $t}]] $v
+    set high [expr {$clock_swing / 2.0}]
+    set text "* bench clock ($shape): 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
+    switch -- $shape {
+        sine {
+            set pi [expr {acos(-1)}]
+            foreach side {p n} sign {1 -1} {
+                set node 0
+                foreach harmonic {1 3} {
+                    set x [expr {$pi * $harmonic * $edge / $ui}]
+                    set amplitude [expr {$sign * $high * 4 / ($pi * $harmonic) * sin($x) / $x}]
+                    set next [expr {$harmonic == 3 ? "cks$side" : "cks${side}_$harmonic"}]
+                    append text "vck${side}_$harmonic $next $node sin(0 [format %.6f $amplitude]\
+                            [format %.7g [expr {$harmonic / $ui}]] [format %.7g $delay] 0 0)\n"
+                    set node $next
+                }
+            }
+        }
+        pwl {
+            set half [expr {$edge / 2.0}]
+            set points [list 0 0 [format %.7g $delay] 0]
+            foreach {t v} [list $half $high [expr {$ui / 2 - $half}] $high [expr {$ui / 2 + $half}] -$high \
+                    [expr {$ui - $half}] -$high [expr {$ui + $half}] $high] {
+                lappend points [format %.7g [expr {$delay + $t}]] $v
+            }
+            set negative {}
+            foreach {t v} $points {
+                lappend negative $t [expr {-$v}]
+            }
+            set repeat [format %.7g [expr {$delay + $half}]]
+            append text "vckp cksp 0 pwl($points) r=$repeat\n"
+            append text "vckn cksn 0 pwl($negative) r=$repeat\n"
+        }
+        default {
+            error "parts: clock shape '$shape' is not sine or pwl"
+        }
     }
-    set repeat [format %.4e [expr {$delay + $half}]]
-    set text "* bench clock: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
-    set negative {}
-    foreach {t v} $points {
-        lappend negative $t [expr {-$v}]
-    }
-    append text "vckp cksp 0 pwl($points) r=$repeat\n"
-    append text "vckn cksn 0 pwl($negative) r=$repeat\n"
-    append text "rckp cksp ckbp 50\nrckn cksn ckbn 50\n"
+    append text [clock_network $ckp $ckn]
+    return $text
+}
+
+proc parts::clock_network {ckp ckn} {
+    variable pad
+    variable coupling
+    set text "rckp cksp ckbp 50\nrckn cksn ckbn 50\n"
     append text "cckpadp ckbp 0 $pad\ncckpadn ckbn 0 $pad\n"
     append text "cckp ckbp $ckp $coupling\ncckn ckbn $ckn $coupling\n"
     append text "cckrxpadp $ckp 0 $pad\ncckrxpadn $ckn 0 $pad\n"

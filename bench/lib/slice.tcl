@@ -1,4 +1,4 @@
-foreach library {parts spice levels oppoint} {
+foreach library {parts spice levels oppoint measure} {
     source [file join [file dirname [file normalize [info script]]] $library.tcl]
 }
 
@@ -83,40 +83,73 @@ proc slice::lines {} {
     return $lines
 }
 
+# Names of the 19 threshold lines of one slicer's DAC: u0 to u14, then b0 to b3.
+proc slice::dac_lines {slicer} {
+    set names {}
+    for {set k 0} {$k < 15} {incr k} {
+        lappend names dac${slicer}_u$k
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        lappend names dac${slicer}_b$k
+    }
+    return $names
+}
+
+# The levels thr_decode drives for a code, u0 first: u[k] = code[7:4] > k, b = code[3:0].
+proc slice::decode {code} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 255} {
+        error "slice: DAC code '$code' is not an integer from 0 to 255"
+    }
+    set levels {}
+    for {set k 0} {$k < 15} {incr k} {
+        lappend levels [expr {($code >> 4) > $k}]
+    }
+    for {set k 0} {$k < 4} {incr k} {
+        lappend levels [expr {($code >> $k) & 1}]
+    }
+    return $levels
+}
+
 proc slice::instance {} {
     set dac {}
     foreach slicer {0 1 2} {
-        for {set bit 0} {$bit < 8} {incr bit} {
-            lappend dac dac${slicer}_$bit
-        }
+        lappend dac {*}[dac_lines $slicer]
     }
     return "xdut rxp rxn ckp ckn [lines] ck4 $dac ctle_code0 ctle_code1 trim_short vcc vdd gnd rx_slice\n"
 }
 
-# The slice with its supplies and static controls.
-proc slice::circuit {codes ctle_code} {
-    return "[instance][supplies][controls $codes $ctle_code]"
+# The slice with its supplies and static controls. dac holds the 19 line levels of
+# each slicer (u0 to u14, b0 to b3), as thr_decode drives them.
+proc slice::circuit {dac ctle_code} {
+    return "[instance][supplies][controls $dac $ctle_code]"
 }
 
 proc slice::supplies {} {
     return "vvcc vcc 0 {vdd}\nvvdd vdd 0 {vdd_cmos}\nrgnd gnd 0 1m\n"
 }
 
-# Static 1.2 V controls from the register block, behind 1 kohm.
-proc slice::controls {codes ctle_code} {
-    set text "* static controls\n"
-    foreach slicer {0 1 2} code $codes {
-        for {set bit 0} {$bit < 8} {incr bit} {
-            set level [expr {($code >> $bit) & 1 ? "{vdd_cmos}" : 0}]
-            append text "vdac${slicer}_$bit dacs${slicer}_$bit 0 $level\n"
-            append text "rdac${slicer}_$bit dacs${slicer}_$bit dac${slicer}_$bit 1k\n"
+# Static 1.2 V controls from the logic, each behind 1 kohm.
+proc slice::controls {dac ctle_code} {
+    if {[llength $dac] != 3} {
+        error "slice: need the DAC lines of three slicers, got [llength $dac]"
+    }
+    set text "* static controls\nvhigh ctl_high 0 {vdd_cmos}\nvlow ctl_low 0 0\n"
+    foreach slicer {0 1 2} levels $dac {
+        if {[llength $levels] != 19} {
+            error "slice: slicer $slicer needs 19 DAC lines, got [llength $levels]"
+        }
+        foreach name [dac_lines $slicer] level $levels {
+            if {$level ni {0 1}} {
+                error "slice: line $name is '$level', not 0 or 1"
+            }
+            append text "r$name ctl_[expr {$level ? "high" : "low"}] $name 1k\n"
         }
     }
     foreach bit {0 1} {
-        set level [expr {($ctle_code >> $bit) & 1 ? "{vdd_cmos}" : 0}]
-        append text "vcode$bit codes$bit 0 $level\nrcode$bit codes$bit ctle_code$bit 1k\n"
+        set level [expr {($ctle_code >> $bit) & 1 ? "high" : "low"}]
+        append text "rcode$bit ctl_$level ctle_code$bit 1k\n"
     }
-    append text "vtrim trims 0 0\nrtrim trims trim_short 1k\n"
+    append text "rtrim ctl_low trim_short 1k\n"
     return $text
 }
 
@@ -133,10 +166,128 @@ proc slice::latch_states {} {
     return [spice::latch_states $subckts rx_slice xdut $names [list cml_latch {4 5} {} slicer_ff {4 5} $inner]]
 }
 
-# The slice at rest after a short transient from set latch states, as the node voltages
-# at its end. Extra control lines run after the transient.
+# OPERATING POINT
+
+# Thermal node of every npn13G2 below instance path of subckt top. The devices sit in
+# the leaf cells, so the netlist is parsed with the SPICE levels.
+proc slice::thermal_nodes {top path names} {
+    variable cells
+    variable levels
+    set text $cells
+    foreach f $levels {
+        append text \n[spice::read_file $f]
+    }
+    set nodes {}
+    foreach item [levels::find [levels::parse $text] $top $path npn13g2 $names] {
+        lappend nodes [lindex $item 0].t
+    }
+    if {![llength $nodes]} {
+        error "slice: no npn13G2 below $path"
+    }
+    return $nodes
+}
+
+# Latch states and a .nodeset of 0 K on every npn13G2 thermal node. ngspice starts each
+# junction from a voltage set by the 27 C saturation current, which at 100 C makes the
+# self-heating network return NaN. Thermal nodes held at the die temperature until the
+# first gmin step converges stay finite. The direct Newton pass is skipped because its
+# NaN would use up the single NaN recovery that ngspice allows a run.
+proc slice::start {{latches ic}} {
+    variable subckts
+    variable standin
+    set names [dict create]
+    foreach port [lindex [dict get $subckts rx_slice] 0] {
+        dict set names $port $port
+    }
+    set text "* OPERATING POINT\n.options noopiter\n"
+    if {$latches eq "ic"} {
+        append text [latch_states]
+    } else {
+        append text [string map {.ic .nodeset} [latch_states]]
+    }
+    if {!$standin} {
+        foreach node [thermal_nodes rx_slice xdut $names] {
+            append text ".nodeset v($node)=0\n"
+        }
+    }
+    return $text
+}
+
+# The slice at rest after a short transient from set latch states. Returns the node
+# voltages at its end and the CPU seconds of its operating point. Extra control lines
+# run after the transient.
 proc slice::settle {name circuit settle {extra ""}} {
-    set control ".control\ntran 20p $settle 0 20p\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
-    spice::run $name [deck "islenta $name" "$circuit[latch_states]" $control] [list $name.raw]
-    return [oppoint::read_raw_last [file join $spice::workdir $name.raw]]
+    set control ".control\ntran 20p $settle 0 20p\nrusage all\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
+    set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
+    set nodes [oppoint::read_raw_last [file join $spice::workdir $name.raw]]
+    return [list $nodes [dict get [measure::rusage $log] op]]
+}
+
+# A transient deck of the slice from its operating point; returns the ngspice log.
+proc slice::simulate {name circuit control args} {
+    return [spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args]
+}
+
+# Lane inputs: the DAC lines of the three slicers and the delay of the bench clock.
+# A file holds `codes C0 C1 C2` (decoded as thr_decode does) or `lines0`, `lines1` and
+# `lines2` with 19 levels each (u0 to u14, b0 to b3), and `clock_delay_ps`. Returns a
+# dict with dac (three lists of 19 levels), codes (empty when lines were given) and
+# delay in seconds.
+proc slice::read_inputs {file} {
+    if {![file exists $file]} {
+        error "slice: no inputs file $file"
+    }
+    set fields [dict create]
+    set number 0
+    foreach line [split [spice::read_file $file] \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        set key [lindex $words 0]
+        if {$key ni {codes lines0 lines1 lines2 clock_delay_ps}} {
+            error "slice: $file line $number: unknown entry '$key'"
+        }
+        if {[dict exists $fields $key]} {
+            error "slice: $file line $number: '$key' given twice"
+        }
+        dict set fields $key [lrange $words 1 end]
+    }
+    if {![dict exists $fields clock_delay_ps]} {
+        error "slice: $file gives no clock_delay_ps"
+    }
+    set delay [dict get $fields clock_delay_ps]
+    if {[llength $delay] != 1 || ![string is double -strict $delay]} {
+        error "slice: $file: clock_delay_ps '$delay' is not one number"
+    }
+    set given [lmap key {lines0 lines1 lines2} {dict exists $fields $key}]
+    if {[dict exists $fields codes] == ("1" in $given)} {
+        error "slice: $file must give either codes or lines0 to lines2"
+    }
+    if {[dict exists $fields codes]} {
+        set codes [dict get $fields codes]
+        if {[llength $codes] != 3} {
+            error "slice: $file gives [llength $codes] codes, not 3"
+        }
+        set dac [lmap code $codes {decode $code}]
+    } else {
+        if {"0" in $given} {
+            error "slice: $file must give all of lines0, lines1 and lines2"
+        }
+        set codes {}
+        set dac [lmap key {lines0 lines1 lines2} {dict get $fields $key}]
+        foreach levels $dac key {lines0 lines1 lines2} {
+            if {[llength $levels] != 19} {
+                error "slice: $file: $key holds [llength $levels] levels, not 19"
+            }
+            foreach level $levels {
+                if {$level ni {0 1}} {
+                    error "slice: $file: $key level '$level' is not 0 or 1"
+                }
+            }
+        }
+    }
+    return [dict create dac $dac codes $codes delay [expr {$delay * 1e-12}]]
 }

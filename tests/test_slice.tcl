@@ -1,0 +1,101 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] .. bench lib slice.tcl]
+
+set failures 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc fails {name script} {
+    if {[catch {uplevel 1 $script}]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc cases {name} {
+    return [file join [file dirname [file normalize [info script]]] cases $name]
+}
+
+# code of 19 line levels, u0 first, as the DAC weighs them
+proc code_of {levels} {
+    set code 0
+    foreach level [lrange $levels 0 14] {
+        incr code [expr {16 * $level}]
+    }
+    foreach level [lrange $levels 15 18] weight {1 2 4 8} {
+        incr code [expr {$weight * $level}]
+    }
+    return $code
+}
+
+# DECODE
+
+check decode_zero {[slice::decode 0] eq [lrepeat 19 0]}
+check decode_full {[slice::decode 255] eq [lrepeat 19 1]}
+check decode_191 {[slice::decode 191] eq [concat [lrepeat 11 1] [lrepeat 4 0] {1 1 1 1}]}
+check decode_lsb_first {[lrange [slice::decode 1] 15 end] eq {1 0 0 0} &&
+    [lrange [slice::decode 8] 15 end] eq {0 0 0 1}}
+set same 1
+set rising 1
+for {set code 0} {$code < 256} {incr code} {
+    set levels [slice::decode $code]
+    if {[code_of $levels] != $code} {
+        set same 0
+    }
+    if {$code > 0} {
+        foreach now [lrange $levels 0 14] before [lrange [slice::decode [expr {$code - 1}]] 0 14] {
+            if {$now < $before} {
+                set rising 0
+            }
+        }
+    }
+}
+check decode_every_code {$same}
+check decode_thermometer {$rising}
+fails decode_range {slice::decode 256}
+fails decode_negative {slice::decode -1}
+fails decode_garbled {slice::decode 12x}
+
+# INPUTS
+
+set inputs [slice::read_inputs [cases inputs_codes.txt]]
+check inputs_codes {[dict get $inputs codes] eq {64 128 191} &&
+    [lmap levels [dict get $inputs dac] {code_of $levels}] eq {64 128 191}}
+check inputs_delay {abs([dict get $inputs delay] - 23.5e-12) < 1e-18}
+set inputs [slice::read_inputs [cases inputs_lines.txt]]
+check inputs_lines {[lmap levels [dict get $inputs dac] {code_of $levels}] eq {49 128 191} &&
+    [dict get $inputs codes] eq {}}
+check inputs_negative_delay {abs([dict get $inputs delay] + 4e-12) < 1e-18}
+fails inputs_missing_file {slice::read_inputs [cases no_such_inputs.txt]}
+fails inputs_codes_and_lines {slice::read_inputs [cases inputs_both.txt]}
+fails inputs_no_delay {slice::read_inputs [cases inputs_no_delay.txt]}
+fails inputs_bad_level {slice::read_inputs [cases inputs_bad_level.txt]}
+fails inputs_short_line {slice::read_inputs [cases inputs_short_line.txt]}
+fails inputs_unknown_entry {slice::read_inputs [cases inputs_unknown.txt]}
+fails inputs_code_range {slice::read_inputs [cases inputs_code_range.txt]}
+
+# CONTROLS
+
+# each line of the middle slicer goes to the rail of its level
+set dac [list [slice::decode 0] [slice::decode 49] [slice::decode 255]]
+set text [slice::controls $dac 2]
+check controls_high {[regexp -line {^rdac1_u2 ctl_high dac1_u2 1k$} $text] &&
+    [regexp -line {^rdac1_b0 ctl_high dac1_b0 1k$} $text]}
+check controls_low {[regexp -line {^rdac1_u3 ctl_low dac1_u3 1k$} $text] &&
+    [regexp -line {^rdac1_b1 ctl_low dac1_b1 1k$} $text]}
+check controls_count {[regexp -all -line {^rdac\d_[ub]\d+ } $text] == 57}
+check controls_ctle_code {[regexp -line {^rcode0 ctl_low } $text] && [regexp -line {^rcode1 ctl_high } $text]}
+fails controls_two_slicers {slice::controls [lrange $dac 0 1] 3}
+fails controls_short_slicer {slice::controls [list [lrange [slice::decode 0] 0 17] [slice::decode 0] [slice::decode 0]] 3}
+check instance_ports {[llength [regexp -all -inline {\S+} [slice::instance]]] == 2 + 4 + 13 + 57 + 6}
+
+exit [expr {$failures > 0}]

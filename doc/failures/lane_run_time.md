@@ -2,30 +2,59 @@
 
 ## Symptom
 
-The plan budgeted about one CPU second a bit, 10 to 15 CPU minutes a corner. The first
-lane runs on transistors took about an hour for the calibration transient alone, and the
-typical corner ran past the bench's 60-minute time-out with four other benches running.
+The first lane on transistors cost 3.0 CPU s a bit of transient and about 95 minutes a
+corner in CI, against a budget of 1.5 CPU s a bit and 30 CPU minutes a corner. Each corner
+ran two transients (a calibration run and the lane), each from its own operating point.
 
 ## Cause
 
-The slice is a bigger circuit than the plan assumed. ngspice sees 15010 equations, from
-about 720 npn13G2 (each with its self-heating node) and 1350 sg13_lv devices, 915 of them
-in the three DAC decoders. A 0.6 ns run with `rusage` at typical gave:
+The slice is 14283 equations, from 718 npn13G2 (each with its self-heating node and
+internal nodes) and about 1000 sg13_lv devices. ngspice 45 solves them with Sparse 1.3 by
+default. Three things made the lane slow:
 
-| Part | Iterations | Load time |
-|---|---|---|
-| operating point (dynamic gmin stepping) | 1364 | 0.67 s each |
-| transient, 760 time points | 4140 | 0.038 s each |
-
-The operating point does not converge directly: its first iteration reports a NaN from the
-self-heating network, and dynamic gmin stepping then takes several CPU minutes. Every deck
-of the bench pays it again. KLU (`.options klu`) and an operating point by transient
-(`optran 0 0 0 100n 50u 0`) both failed to find the operating point at all.
+- The PWL bench clock put four breakpoints in every 62.5 ps period, and half of the time
+  steps fell under 1 ps right after them.
+- The calibration transient doubled the work and the DAC decoders added 15% of the load.
+- Every operating point costs 400 to 1200 CPU s, because ngspice applies each `.ic` and
+  `.nodeset` by clearing its row over all equations, at every iteration (see the note on
+  the slow corner's operating point).
 
 ## Fix
 
-Partial. The calibration is shorter (40 vernier and 120 PRBS symbols), the lane compares
-276 symbols out of 316, and the largest time step is 2 ps instead of 1 ps. The bench's
-time-out is 200 minutes. In the first whole sign-off run each corner of the lane took about
-95 minutes, with the four corners and the other benches sharing 8 cores. Reusing one operating point for both transients, and moving the
-thermometer decoding of the DACs into the logic, are the next steps.
+The lane is now one transient a corner from one operating point. The codes and the clock
+delay are inputs, the decoders are in the logic, and the slicer's aperture comes from 40
+vernier symbols at the start of the same transient, while the slice settles.
+
+The bench clock is a 12 ps trapezoid's Fourier series up to its third harmonic (the fifth
+is 1% of the fundamental), two sine sources a side behind the same 50 Ω, pads and board
+capacitors. Its 20 to 80% edge is 6.6 ps against 7.2 ps for the PWL clock. Both rest at
+zero until the first edge, so the board capacitors charge to the clock's mean.
+
+Runs at typical, schematic netlists, codes 64, 128 and 191, clock delay 59.9 ps,
+40 vernier and 88 PRBS symbols (64 compared), one ngspice process each:
+
+| Figure | PWL clock, 2 ps | sine clock, 2 ps | sine, 3 ps | sine, 2 ps, KLU |
+|---|---|---|---|---|
+| time points | 6944 | 5163 | 3725 | 5166 |
+| Newton iterations of the transient | 25357 | 20033 | 16236 | 20145 |
+| CPU s a bit | 2.77 | 2.23 | 1.74 | 1.53 |
+| aperture (ps from the rising ckd crossing) | −8.43 | −8.47 | −8.46 | −8.47 |
+| smallest sub-eye at the sampling instants (mV) | 134.6 | 134.7 | 134.9 | 134.7 |
+| sampling instant from the best eye phase (ps) | −0.50 | −0.51 | −0.45 | −0.51 |
+| threshold minus centre, lower, middle, upper (% of height) | −0.62, 0.22, 0.75 | −0.61, 0.21, 0.72 | −0.53, 0.16, 0.54 | −0.61, 0.21, 0.72 |
+| L1 demultiplexer edge in its bit (%) | 61.27 to 61.94 | 61.28 to 61.93 | 61.41 to 62.02 | 61.28 to 61.93 |
+| L2 demultiplexer edge in its bit (%) | 59.84 to 60.32 | 59.86 to 60.32 | 59.88 to 60.34 | 59.86 to 60.32 |
+| falling ck4 edge in the line bit (%) | 61.25 to 61.33 | 61.24 to 61.32 | 61.12 to 61.20 | 61.24 to 61.32 |
+| latency (UI) | 7.798 | 7.799 | 7.805 | 7.799 |
+
+The column headed 2 or 3 ps gives the largest time step. The sine clock changes no figure
+by more than 0.04 ps or 0.1 mV. At 2 ps most steps sat at the limit, so a 3 ps limit cut
+the time points by 28%. It moved the sampling instant by 0.06 ps, an edge position by at
+most 0.13% of a bit and the centring by at most 0.18% of a sub-eye. A 5 ps limit stopped
+with the trapezoidal method, and Gear at 5 ps took as long, rejected a quarter of its
+steps and moved the sampling instant by 1.6 ps, so neither is used.
+
+KLU changes no figure, and factors and solves four to five times faster than Sparse, but
+its operating point at typical took source stepping after both gmin methods failed. The
+CPU times above come from a machine shared with other jobs, so they vary by up to 30%
+between identical runs; the iteration counts do not.
