@@ -1,8 +1,11 @@
 Threshold DAC referred to the slicer input, all 256 codes and every line alone
 
 * SUPPLIES
-vcc vcc 0 {vdd}
-vdd vdd 0 {vdd_cmos}
+* The run starts from zero with uic and the supplies ramp up in a microsecond, because at
+* 100 C no operating point is found for some mismatch samples. A ramp over two slots
+* stopped at 5 us with the time step too small in the slicer.
+vcc vcc 0 pwl(0 0 {tramp} {vdd})
+vdd vdd 0 pwl(0 0 {tramp} {vdd_cmos})
 
 * BIAS AND THE OTHER TWO DACS
 * idac1 and idac2 feed the DACs of the other two slicers, held at code 128.
@@ -14,41 +17,42 @@ xdac2 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
 
 * LINES
 * Slot k runs from k*tcode to (k+1)*tcode. Slot and edge are powers of two seconds, so
-* that no two edges land a rounding error apart. In slots 1, 3, .. 29 one unary line is
-* high alone, every other slot up to 30 has all lines low. From slot 30 the 256 codes
+* that no two edges land a rounding error apart. Slots 0 to 7 power up and settle. In
+* slots 9, 11, .. 37 one unary line is high alone, and every other slot up to 38 has all
+* lines low. From slot 38 the 256 codes
 * follow, 16 per unary count: u[k] is high from count k + 1 on, as thr_decode drives it,
 * and the binary lines follow a Gray code that is reflected in odd counts, so that each
 * edge moves exactly one line.
-.param tcode={1 / 65536} tedge={1 / 1073741824} tsweep={30 / 65536}
-vu0 us0 0 pwl(0 0 {1 * tcode} 0 {1 * tcode + tedge} {vdd_cmos} {2 * tcode} {vdd_cmos} {2 * tcode + tedge} 0
+.param tcode={1 / 65536} tedge={1 / 1073741824} tramp=1u tstart={8 / 65536} tsweep={38 / 65536}
+vu0 us0 0 pwl(0 0 {tstart + 1 * tcode} 0 {tstart + 1 * tcode + tedge} {vdd_cmos} {tstart + 2 * tcode} {vdd_cmos} {tstart + 2 * tcode + tedge} 0
 + {tsweep + 16 * tcode} 0 {tsweep + 16 * tcode + tedge} {vdd_cmos})
-vu1 us1 0 pwl(0 0 {3 * tcode} 0 {3 * tcode + tedge} {vdd_cmos} {4 * tcode} {vdd_cmos} {4 * tcode + tedge} 0
+vu1 us1 0 pwl(0 0 {tstart + 3 * tcode} 0 {tstart + 3 * tcode + tedge} {vdd_cmos} {tstart + 4 * tcode} {vdd_cmos} {tstart + 4 * tcode + tedge} 0
 + {tsweep + 32 * tcode} 0 {tsweep + 32 * tcode + tedge} {vdd_cmos})
-vu2 us2 0 pwl(0 0 {5 * tcode} 0 {5 * tcode + tedge} {vdd_cmos} {6 * tcode} {vdd_cmos} {6 * tcode + tedge} 0
+vu2 us2 0 pwl(0 0 {tstart + 5 * tcode} 0 {tstart + 5 * tcode + tedge} {vdd_cmos} {tstart + 6 * tcode} {vdd_cmos} {tstart + 6 * tcode + tedge} 0
 + {tsweep + 48 * tcode} 0 {tsweep + 48 * tcode + tedge} {vdd_cmos})
-vu3 us3 0 pwl(0 0 {7 * tcode} 0 {7 * tcode + tedge} {vdd_cmos} {8 * tcode} {vdd_cmos} {8 * tcode + tedge} 0
+vu3 us3 0 pwl(0 0 {tstart + 7 * tcode} 0 {tstart + 7 * tcode + tedge} {vdd_cmos} {tstart + 8 * tcode} {vdd_cmos} {tstart + 8 * tcode + tedge} 0
 + {tsweep + 64 * tcode} 0 {tsweep + 64 * tcode + tedge} {vdd_cmos})
-vu4 us4 0 pwl(0 0 {9 * tcode} 0 {9 * tcode + tedge} {vdd_cmos} {10 * tcode} {vdd_cmos} {10 * tcode + tedge} 0
+vu4 us4 0 pwl(0 0 {tstart + 9 * tcode} 0 {tstart + 9 * tcode + tedge} {vdd_cmos} {tstart + 10 * tcode} {vdd_cmos} {tstart + 10 * tcode + tedge} 0
 + {tsweep + 80 * tcode} 0 {tsweep + 80 * tcode + tedge} {vdd_cmos})
-vu5 us5 0 pwl(0 0 {11 * tcode} 0 {11 * tcode + tedge} {vdd_cmos} {12 * tcode} {vdd_cmos} {12 * tcode + tedge} 0
+vu5 us5 0 pwl(0 0 {tstart + 11 * tcode} 0 {tstart + 11 * tcode + tedge} {vdd_cmos} {tstart + 12 * tcode} {vdd_cmos} {tstart + 12 * tcode + tedge} 0
 + {tsweep + 96 * tcode} 0 {tsweep + 96 * tcode + tedge} {vdd_cmos})
-vu6 us6 0 pwl(0 0 {13 * tcode} 0 {13 * tcode + tedge} {vdd_cmos} {14 * tcode} {vdd_cmos} {14 * tcode + tedge} 0
+vu6 us6 0 pwl(0 0 {tstart + 13 * tcode} 0 {tstart + 13 * tcode + tedge} {vdd_cmos} {tstart + 14 * tcode} {vdd_cmos} {tstart + 14 * tcode + tedge} 0
 + {tsweep + 112 * tcode} 0 {tsweep + 112 * tcode + tedge} {vdd_cmos})
-vu7 us7 0 pwl(0 0 {15 * tcode} 0 {15 * tcode + tedge} {vdd_cmos} {16 * tcode} {vdd_cmos} {16 * tcode + tedge} 0
+vu7 us7 0 pwl(0 0 {tstart + 15 * tcode} 0 {tstart + 15 * tcode + tedge} {vdd_cmos} {tstart + 16 * tcode} {vdd_cmos} {tstart + 16 * tcode + tedge} 0
 + {tsweep + 128 * tcode} 0 {tsweep + 128 * tcode + tedge} {vdd_cmos})
-vu8 us8 0 pwl(0 0 {17 * tcode} 0 {17 * tcode + tedge} {vdd_cmos} {18 * tcode} {vdd_cmos} {18 * tcode + tedge} 0
+vu8 us8 0 pwl(0 0 {tstart + 17 * tcode} 0 {tstart + 17 * tcode + tedge} {vdd_cmos} {tstart + 18 * tcode} {vdd_cmos} {tstart + 18 * tcode + tedge} 0
 + {tsweep + 144 * tcode} 0 {tsweep + 144 * tcode + tedge} {vdd_cmos})
-vu9 us9 0 pwl(0 0 {19 * tcode} 0 {19 * tcode + tedge} {vdd_cmos} {20 * tcode} {vdd_cmos} {20 * tcode + tedge} 0
+vu9 us9 0 pwl(0 0 {tstart + 19 * tcode} 0 {tstart + 19 * tcode + tedge} {vdd_cmos} {tstart + 20 * tcode} {vdd_cmos} {tstart + 20 * tcode + tedge} 0
 + {tsweep + 160 * tcode} 0 {tsweep + 160 * tcode + tedge} {vdd_cmos})
-vu10 us10 0 pwl(0 0 {21 * tcode} 0 {21 * tcode + tedge} {vdd_cmos} {22 * tcode} {vdd_cmos} {22 * tcode + tedge} 0
+vu10 us10 0 pwl(0 0 {tstart + 21 * tcode} 0 {tstart + 21 * tcode + tedge} {vdd_cmos} {tstart + 22 * tcode} {vdd_cmos} {tstart + 22 * tcode + tedge} 0
 + {tsweep + 176 * tcode} 0 {tsweep + 176 * tcode + tedge} {vdd_cmos})
-vu11 us11 0 pwl(0 0 {23 * tcode} 0 {23 * tcode + tedge} {vdd_cmos} {24 * tcode} {vdd_cmos} {24 * tcode + tedge} 0
+vu11 us11 0 pwl(0 0 {tstart + 23 * tcode} 0 {tstart + 23 * tcode + tedge} {vdd_cmos} {tstart + 24 * tcode} {vdd_cmos} {tstart + 24 * tcode + tedge} 0
 + {tsweep + 192 * tcode} 0 {tsweep + 192 * tcode + tedge} {vdd_cmos})
-vu12 us12 0 pwl(0 0 {25 * tcode} 0 {25 * tcode + tedge} {vdd_cmos} {26 * tcode} {vdd_cmos} {26 * tcode + tedge} 0
+vu12 us12 0 pwl(0 0 {tstart + 25 * tcode} 0 {tstart + 25 * tcode + tedge} {vdd_cmos} {tstart + 26 * tcode} {vdd_cmos} {tstart + 26 * tcode + tedge} 0
 + {tsweep + 208 * tcode} 0 {tsweep + 208 * tcode + tedge} {vdd_cmos})
-vu13 us13 0 pwl(0 0 {27 * tcode} 0 {27 * tcode + tedge} {vdd_cmos} {28 * tcode} {vdd_cmos} {28 * tcode + tedge} 0
+vu13 us13 0 pwl(0 0 {tstart + 27 * tcode} 0 {tstart + 27 * tcode + tedge} {vdd_cmos} {tstart + 28 * tcode} {vdd_cmos} {tstart + 28 * tcode + tedge} 0
 + {tsweep + 224 * tcode} 0 {tsweep + 224 * tcode + tedge} {vdd_cmos})
-vu14 us14 0 pwl(0 0 {29 * tcode} 0 {29 * tcode + tedge} {vdd_cmos} {30 * tcode} {vdd_cmos} {30 * tcode + tedge} 0
+vu14 us14 0 pwl(0 0 {tstart + 29 * tcode} 0 {tstart + 29 * tcode + tedge} {vdd_cmos} {tstart + 30 * tcode} {vdd_cmos} {tstart + 30 * tcode + tedge} 0
 + {tsweep + 240 * tcode} 0 {tsweep + 240 * tcode + tedge} {vdd_cmos})
 vb0 bs0 0 pulse(0 {vdd_cmos} {tsweep + 1 * tcode} {tedge} {tedge} {2 * tcode - tedge} {4 * tcode})
 vb1 bs1 0 pulse(0 {vdd_cmos} {tsweep + 2 * tcode} {tedge} {tedge} {4 * tcode - tedge} {8 * tcode})
@@ -84,8 +88,8 @@ xadd inp inn refp refn outp outn vtail vcc 0 thr_adder
 * The clock rests with ckp below ckn, so the master is transparent and its data pair
 * loads the adder as it does while sampling.
 xff outp outn ckp ckn qp qn vtail vcc 0 slicer_ff
-vckp ckps 0 {vdd - 0.3}
-vckn ckns 0 {vdd}
+vckp ckps 0 pwl(0 0 {tramp} {vdd - 0.3})
+vckn ckns 0 pwl(0 0 {tramp} {vdd})
 rckp ckps ckp 50
 rckn ckns ckn 50
 
@@ -93,10 +97,10 @@ rckn ckns ckn 50
 * The CTLE output seen through its own 90 ohm rppd loads. The drive follows v(refp,refn),
 * so the adder stays near balance through every edge, and a slow integrator trims it
 * until the adder output is nulled: once a slot has settled, v(inp,inn) is the threshold
-* of its code. The integrator gain ramps up over the first microsecond, so the operating
-* point is solved open loop.
-vcm cm 0 {vdd - 0.4}
-bnull 0 null i=0.2m * min(time / 1u, 1) * (v(outn) - v(outp))
+* of its code. The integrator comes in over a microsecond from slot 2, once the supplies
+* have settled.
+vcm cm 0 pwl(0 0 {tramp} {vdd - 0.4})
+bnull 0 null i=0.2m * min(max(time - 2 * tcode, 0) / 1u, 1) * (v(outn) - v(outp))
 cnull null 0 1p
 rnull null 0 1g
 bdrive drive 0 v=v(refp) - v(refn) + 0.05 * tanh(v(null) / 0.05)
@@ -111,22 +115,22 @@ xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 .options method=gear
 
 .control
-tran 15.2587890625u 4.364013671875m 0 1.9073486328125u
+tran 15.2587890625u 4.486083984375m 0 1.9073486328125u uic
 linearize v(inp) v(inn) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11) v(u12) v(u13) v(u14) v(b0) v(b1) v(b2) v(b3) v(vdd)
 
 * LINES AND CODE OF EACH SAMPLE
 * Sample k sits at the end of slot k - 1.
 let vin = (v(inp) - v(inn)) * 1000
-let supply = v(vdd)
-let count = (v(u0) + v(u1) + v(u2) + v(u3) + v(u4) + v(u5) + v(u6) + v(u7) + v(u8) + v(u9) + v(u10) + v(u11) + v(u12) + v(u13) + v(u14)) / supply
-let code = 16 * count + (v(b0) + 2 * v(b1) + 4 * v(b2) + 8 * v(b3)) / supply
+let half = v(vdd) / 2
+let count = (v(u0) gt half) + (v(u1) gt half) + (v(u2) gt half) + (v(u3) gt half) + (v(u4) gt half) + (v(u5) gt half) + (v(u6) gt half) + (v(u7) gt half) + (v(u8) gt half) + (v(u9) gt half) + (v(u10) gt half) + (v(u11) gt half) + (v(u12) gt half) + (v(u13) gt half) + (v(u14) gt half)
+let code = 16 * count + (v(b0) gt half) + 2 * (v(b1) gt half) + 4 * (v(b2) gt half) + 8 * (v(b3) gt half)
 
 * THRESHOLD OF EACH CODE
 * A code or line that never got its sample keeps 1e6 mV, so a broken run cannot print a
 * plausible figure.
 let vth = vector(256) * 0 + 1e6
-let k = 31
-while k < 287
+let k = 39
+while k < 295
   let c = floor(code[$&k] + 0.5)
   let vth[c] = vin[$&k]
   let k = k + 1
@@ -137,10 +141,10 @@ end
 let weight = vector(15) * 0 + 1e6
 let k = 0
 while k < 15
-  let high = 2 * k + 2
+  let high = 2 * k + 10
   let low = high - 1
-  let alone = v(u$&k) / supply
-  if alone[$&high] > 0.9 and abs(count[$&high] - 1) < 0.1 and abs(code[$&high] - 16) < 0.1 and abs(code[$&low]) < 0.1
+  let alone = v(u$&k) gt half
+  if alone[$&high] > 0.5 and abs(count[$&high] - 1) < 0.1 and abs(code[$&high] - 16) < 0.1 and abs(code[$&low]) < 0.1
     let weight[k] = vin[$&high] - vin[$&low]
   end
   let k = k + 1

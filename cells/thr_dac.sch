@@ -143,11 +143,11 @@ C {sg13g2_pr/rppd.sym} 3700 -680 0 0 {name=RC w=14u l=12.6u model=rppd body=gnd 
 C {devices/lab_pin.sym} 3700 -710 0 0 {name=l76 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3700 -650 0 0 {name=l77 sig_type=std_logic lab=top}
 T {rppd 239 ohm: the constant 1.02 mA puts refp and refn near vcc - 0.4 V, the CTLE output level} 3745 -690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3700 -540 0 0 {name=RP w=14u l=16.205u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 -540 0 0 {name=RP w=14u l=16.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3700 -570 0 0 {name=l78 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 3700 -510 0 0 {name=l79 sig_type=std_logic lab=refp}
-T {rppd 306 ohm: LSB = 2 x 306 ohm x 3.95 uA = 2.42 mV; 227 um2 gives 0.1% sigma} 3745 -550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4300 -540 0 0 {name=RN w=14u l=16.205u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {rppd 305 ohm: LSB = 2 x 305 ohm x 3.96 uA = 2.417 mV, where the step and range rows keep equal margin (2.4 sigma) against 0.89% LSB sigma from the bias, 1.1% on the worst step and 2 mV of adder offset} 3745 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4300 -540 0 0 {name=RN w=14u l=16.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4300 -570 0 0 {name=l80 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 4300 -510 0 0 {name=l81 sig_type=std_logic lab=refn}
 T {same as RP} 4345 -550 0 0 0.15 0.15 {}

@@ -1,0 +1,110 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build tests dac_bench]
+file mkdir $work
+set failures 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
+}
+
+# RUN
+# The deck is bench/dac.sp on the behavioural cells of tests/cases/dac_standin.sp.
+# weights: unary line -> units; edit: {old new} replacements in the deck. Returns the
+# figures as a dict, empty when ngspice stopped with an error.
+proc run {name weights {polarity 1} {edit {}}} {
+    global root work
+    set fd [open [file join $root bench dac.sp]]
+    set deck [read $fd]
+    close $fd
+    set deck [string range $deck [string first \n $deck] end]
+    foreach {old new} $edit {
+        if {[string first $old $deck] < 0} {
+            error "test_dac_bench: '$old' is not in bench/dac.sp"
+        }
+        set deck [string map [list $old $new] $deck]
+    }
+    set params ".param vdd=2.5 vdd_cmos=1.2 lsb=2.4m polarity=$polarity"
+    for {set k 0} {$k < 15} {incr k} {
+        set units 16
+        if {[dict exists $weights $k]} {
+            set units [dict get $weights $k]
+        }
+        append params " unary$k=$units"
+    }
+    set path [file join $work $name.sp]
+    set fd [open $path w]
+    puts $fd "dac bench on behavioural cells, case $name"
+    puts $fd $params
+    puts $fd ".include [file join $root tests cases dac_standin.sp]"
+    puts $fd $deck
+    close $fd
+    set fd [open [file join $work .spiceinit] w]
+    puts $fd "set num_threads=1"
+    close $fd
+    set here [pwd]
+    cd $work
+    set status [catch {exec ngspice -b $path 2>@1} log]
+    cd $here
+    set figures [dict create]
+    # ngspice -b always ends a deck whose analyses sit in .control with this message
+    regsub -all {Error: incomplete or empty netlist\s+or no "\.plot"[^\n]*\n[^\n]*\n?} $log {} log
+    if {$status || [regexp -nocase {(^|\n)\s*error} $log]} {
+        return $figures
+    }
+    foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+proc figure {figures key} {
+    if {[dict exists $figures $key]} {
+        return [dict get $figures $key]
+    }
+    return missing
+}
+
+# IDEAL DAC
+set ideal [run ideal {}]
+check ideal_range {[near [figure $ideal range_mv] 306.0 1e-3]}
+check ideal_step {[near [figure $ideal step_mv] 2.4 1e-3]}
+check ideal_lsb {[near [figure $ideal lsb_mv] 2.4 1e-3]}
+check ideal_dnl {[near [figure $ideal dnl_lsb] 0.0 1e-3]}
+check ideal_off {[near [figure $ideal off_mv] -306.0 1e-3]}
+check ideal_unary_weight {[near [figure $ideal weight_u14_mv] 38.4 1e-3]}
+check ideal_binary_weights {[near [figure $ideal weight_b0_mv] 2.4 1e-3] && [near [figure $ideal weight_b3_mv] 19.2 1e-3]}
+
+# UNEQUAL UNARY WEIGHTS
+# u3 at 15 units gives a zero step, u4 at 17 and u5 at 17.6 give steps of 2 and 2.6 LSB,
+# and each lone weight must land on its own line. The largest step sets the DNL.
+set unequal [run unequal {3 15 4 17 5 17.6}]
+check unequal_step {[near [figure $unequal step_mv] 6.24 1e-3]}
+check unequal_lsb {[near [figure $unequal lsb_mv] [expr {615.84 / 255}] 1e-3]}
+check unequal_dnl {[near [figure $unequal dnl_lsb] [expr {6.24 / (615.84 / 255) - 1}] 1e-3]}
+check unequal_weights_in_order {[near [figure $unequal weight_u3_mv] 36.0 1e-3] && [near [figure $unequal weight_u4_mv] 40.8 1e-3] && [near [figure $unequal weight_u5_mv] 42.24 1e-3] && [near [figure $unequal weight_u6_mv] 38.4 1e-3]}
+
+# LINES THAT LOWER THE THRESHOLD
+set reversed [run reversed {} -1]
+check reversed_range_fails {[near [figure $reversed range_mv] -306.0 1e-3]}
+check reversed_weight_sign {[near [figure $reversed weight_u0_mv] -38.4 1e-3]}
+
+# A LINE THAT NEVER RISES
+# The codes with b2 high are never reached, so their thresholds keep the 1e6 mV marker.
+set stuck [run stuck {} 1 [list "vb2 bs2 0 pulse(" "vb2 bs2 0 0\n* pulse("]]
+check stuck_fails {[dict size $stuck] == 0 || ([figure $stuck step_mv] ne "missing" && [figure $stuck step_mv] > 1e5)}
+
+# A RUN CUT SHORT
+set short [run short {} 1 [list "tran 15.2587890625u 4.486083984375m" "tran 15.2587890625u 2.2430419921875m"]]
+check short_run_fails {[dict size $short] == 0 || [figure $short step_mv] eq "missing" || [figure $short step_mv] > 1e5}
+
+exit [expr {$failures > 0}]
