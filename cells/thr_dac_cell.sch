@@ -18,7 +18,7 @@ C {devices/lab_pin.sym} 20 -630 0 0 {name=l1 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 20 -690 0 0 {name=l2 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} -20 -660 2 0 {name=l3 sig_type=std_logic lab=line}
 C {devices/lab_pin.sym} 20 -660 0 0 {name=l4 sig_type=std_logic lab=vdd}
-T {1 um gates: the line is static, and fast edges stalled the code-stepping bench} 45 -670 0 0 0.15 0.15 {}
+T {1 um long: the line is static, and picosecond edges of minimum-length gates stalled the code-stepping transient} 45 -670 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -540 0 0 {name=MNA model=sg13_lv_nmos spiceprefix=X w=0.5u l=1u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l5 sig_type=std_logic lab=off}
@@ -39,7 +39,7 @@ C {devices/lab_pin.sym} 320 -510 0 0 {name=l14 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 280 -540 2 0 {name=l15 sig_type=std_logic lab=off}
 C {devices/lab_pin.sym} 320 -540 0 0 {name=l16 sig_type=std_logic lab=gnd}
 T {STEERING PAIR AND SOURCE} -100 -400 0 0 0.3 0.3 {}
-T {Every device is the unit cell with units fingers, so all cells run at one current density.} -100 -360 0 0 0.2 0.2 {}
+T {Every device has units fingers of its unit width, so all cells run at one current density.} -100 -360 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -260 0 0 {name=MCN model=sg13_hv_nmos spiceprefix=X w='1e-6*units' l=0.45u ng=units m=1 as='units>1?1e-12*(0.30+0.19*units):0.34e-12' ad='units>1?0.19e-12*units:0.34e-12' ps='units>1?1e-6*(2.6+1.38*units):2.68e-6' pd='units>1?1.38e-6*units:2.68e-6'
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -290 0 0 {name=l17 sig_type=std_logic lab=refn}

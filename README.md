@@ -72,6 +72,33 @@ The block benches.
 | dac_step_mismatch (project row, 20 samples) | at most 2.5 mV | 2.500028 | | | | dac |
 | dac_range_mismatch (project row, 20 samples) | at least 300 mV | 300.08 | | | | dac |
 
+thr_dac was redrawn after that run. Its thermometer decoder moved into the logic, and the
+dac bench now drives the decoded lines as thr_decode does, loads the bias with all three
+DACs and starts from a supply ramp in place of an operating point. Its figures below come
+from `signoff sim signoff/islenta.toml dac` at commit 9a4795a, on the schematic, nominal at
+each corner.
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| range (mV) | 308.17 | 307.32 | 309.16 | 306.83 |
+| largest step (mV) | 2.4186 | 2.4126 | 2.4263 | 2.4082 |
+| LSB (mV) | 2.4170 | 2.4104 | 2.4248 | 2.4065 |
+| DNL (LSB) | 0.0007 | 0.0009 | 0.0006 | 0.0007 |
+
+At typical every unary line weighs 38.690 mV, the binary lines 2.4186, 4.8371, 9.6739 and
+19.347 mV, and the threshold with all lines low is −308.17 mV. On the 20 mismatch samples
+at typical the largest step is 2.4977 mV (sample 8) and the smallest range 301.32 mV
+(sample 19), so both mismatch rows are met, sample 8 by only 2.3 µV. The LSB spreads by
+1.1% rms there, and most of that spread comes from the bias cell's bandgap.
+
+The length of RP and RN was set from the design, not on those samples. It puts the nominal
+LSB at 2.417 mV, where the step and range rows keep the same margin, 2.4 sigma,
+against three spreads: 0.89% rms of the LSB from the bias (an operating-point run of the
+bias cell with three thr_dac loads, 40 samples of another draw, `--seed 7`), 1.1% rms on the
+worst step (the current cells' matching and the adder's end steps) and 2 mV rms of adder
+offset. The nominal LSB differs from that of the previous length, which had been chosen on
+the sign-off samples, by 0.03%.
+
 At the slow corner the slice finds no operating point, and the noise and headroom benches
 ran into their 30-minute time-out while still in gmin stepping. The design failure note on
 the slow corner's operating point gives what we found of its cause. The model, the trim bench, the logic, the flow and

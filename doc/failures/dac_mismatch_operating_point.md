@@ -2,30 +2,43 @@
 
 ## Symptom
 
-In a 20-sample mismatch run of the dac bench at the slow corner (`signoff sim`, which ran
-the samples at every corner, while `signoff run` runs them at typical), three samples (6,
-12 and one more) stopped with "Transient op failed, timestep too small" after gmin and source
-stepping, so the mismatch rows have no figure there. The nominal run and the other 17
-samples converge, and so does every sample at typical, slow_cold and fast.
+In a 20-sample mismatch run of the dac bench at the slow corner, three samples stopped
+with "Transient op failed, timestep too small" after gmin and source stepping, so the
+mismatch rows had no figure there. The nominal run and the other 17 samples converged, and
+so did every sample at typical, slow_cold and fast. The first Newton iteration already
+reports "The temperature limiting function received NaN" from the npn13G2 self-heating,
+and from then on every node of the bias cell is NaN.
 
 ## Cause
 
-Not found. The first Newton iteration already reports "The temperature limiting function
-received NaN" from the npn13G2 self-heating network, and from then on every node of the
-bias cell is NaN, so gmin and source stepping cannot recover. We have not traced which
-device produces the first NaN.
+Not found, but it is not the structure of thr_dac. We ran the bench's circuit with an
+operating point alone at slow (`signoff sim --corner slow`, one process):
 
-## What we tried
-
-Runs of the operating point alone at slow, seeds 6 and 12:
-
-| Change | Seed 6 | Seed 12 |
+| Deck | Samples | Operating point fails on |
 |---|---|---|
-| `.nodeset` on refp and refn near their code-0 levels | fails | not run |
-| `.nodeset` on the bias nodes, vtail, ctap, refp, refn and the summer outputs | fails | converges |
-| the same with `.option itl1=1000 gmin=1e-10` | fails | not run |
-| `.option itl1=1000` alone | fails | not run |
+| thr_dac with its thermometer decoder inside, bias loads of rppd | the 20 sign-off samples | 6, 12, 17 |
+| thr_dac on decoded lines, the other two DACs as bias loads | the 20 sign-off samples | none |
+| the same | samples 30001 to 30008 and 30010 of `--seed 3` | 30010 |
 
-The deck is unchanged until a fix holds on every failing sample. The same NaN stops the
-whole slice at the slow corner, as described in the note on that corner's operating
-point.
+The two decks draw their mismatch in a different order, so the first two rows are no
+comparison of one sample. On sample 30010 gmin stepping, true gmin stepping and source
+stepping failed, and the transient operating point was still running after six minutes
+when we stopped it. The NaN message also appears on every sample that converges, as it
+does in the slice, so it is a symptom and not the cause.
+
+## Fix
+
+The dac bench needs no operating point. It starts from zero with `uic`, ramps both
+supplies, the clock levels and the signal source's common mode up in 1 µs, and leaves the
+circuit eight slots (122 µs) to settle before the first measured slot. The nulling
+integrator comes in after two slots.
+
+- With this start all 20 samples of `--seed 3` at slow settle, 30010 among them, with the
+  adder output nulled to within 0.03 µV at the end of slot 7.
+- At typical and slow the nominal figures equal those from an operating-point start to
+  five digits (range 308.17 and 307.32 mV, LSB 2.4170 and 2.4104 mV).
+- A ramp over two slots (30 µs) stopped at 5 µs, with the time step too small in an
+  npn13G2 of slicer_ff, on every sample of `--seed 3`.
+- vdd is zero at the first sample, so the bench compares each line with half the supply
+  at that sample. Dividing the line voltages by the supply stopped the first run with
+  "argument out of range for divide".
