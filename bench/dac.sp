@@ -19,10 +19,9 @@ xdac2 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
 * Slot k runs from k*tcode to (k+1)*tcode. Slot and edge are powers of two seconds, so
 * that no two edges land a rounding error apart. Slots 0 to 7 power up and settle. In
 * slots 9, 11, .. 37 one unary line is high alone, and every other slot up to 38 has all
-* lines low. From slot 38 the 256 codes
-* follow, 16 per unary count: u[k] is high from count k + 1 on, as thr_decode drives it,
-* and the binary lines follow a Gray code that is reflected in odd counts, so that each
-* edge moves exactly one line.
+* lines low. From slot 38 the 256 codes follow, 16 for each unary count: u[k] is high
+* from count k + 1 on, as thr_decode drives it, and the binary lines follow a Gray code
+* that is reflected in odd counts, so that each edge moves exactly one line.
 .param tcode={1 / 65536} tedge={1 / 1073741824} tramp=1u tstart={8 / 65536} tsweep={38 / 65536}
 vu0 us0 0 pwl(0 0 {tstart + 1 * tcode} 0 {tstart + 1 * tcode + tedge} {vdd_cmos} {tstart + 2 * tcode} {vdd_cmos} {tstart + 2 * tcode + tedge} 0
 + {tsweep + 16 * tcode} 0 {tsweep + 16 * tcode + tedge} {vdd_cmos})
