@@ -89,7 +89,10 @@ At typical every unary line weighs 38.690 mV, the binary lines 2.4186, 4.8371, 9
 19.347 mV, and the threshold with all lines low is −308.17 mV. On the 20 mismatch samples
 at typical the largest step is 2.4977 mV (sample 8) and the smallest range 301.32 mV
 (sample 19), so both mismatch rows are met, sample 8 by only 2.3 µV. The LSB spreads by
-1.1% rms there, and most of that spread comes from the bias cell's bandgap.
+1.1% rms there, and most of that spread comes from the bias cell's bandgap. The same 20
+samples at slow run through, but sample 19 gives a range of 299.36 mV there. The rows are
+judged at typical, and the design failure note on the DAC range at slow explains why no
+resistor length holds both corners on these samples.
 
 The length of RP and RN was set from the design, not on those samples. It puts the nominal
 LSB at 2.417 mV, where the step and range rows keep the same margin, 2.4 sigma,

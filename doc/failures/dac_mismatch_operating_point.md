@@ -35,6 +35,8 @@ integrator comes in after two slots.
 
 - With this start all 20 samples of `--seed 3` at slow settle, 30010 among them, with the
   adder output nulled to within 0.03 µV at the end of slot 7.
+- The whole bench then runs through all 20 sign-off samples at slow, 6, 12 and 17 among
+  them.
 - At typical and slow the nominal figures equal those from an operating-point start to
   five digits (range 308.17 and 307.32 mV, LSB 2.4170 and 2.4104 mV).
 - A ramp over two slots (30 µs) stopped at 5 µs, with the time step too small in an
