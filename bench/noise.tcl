@@ -13,9 +13,17 @@ append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
 append circuit [parts::clock_stopped ckp ckn]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 
-# The latch states and thermal nodes go in as .nodeset, because .ic holds only a
-# transient's operating point.
-set circuit "$circuit[slice::start nodeset]"
+# The ac and noise analyses cannot hold an .ic, so their operating points start from
+# the node voltages of the settled slice, thermal nodes included. Gmin stepping holds
+# them until its first step converges; a direct Newton pass would start every junction
+# afresh and fail at 100 C.
+lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
+set nodesets ".options noopiter\n"
+dict for {node value} $nodes {
+    if {$node ne "0"} {
+        append nodesets ".nodeset v($node)=$value\n"
+    }
+}
 
 # Totals go through shell variables, because each analysis starts a plot of its own.
 set control ".control\nac dec 20 10meg 32g\n"
@@ -29,7 +37,7 @@ foreach slicer {0 1 2} {
     append control "print onoise_total\n"
 }
 append control ".endc\n.end\n"
-set log [spice::run noise [slice::deck "islenta noise" $circuit $control]]
+set log [spice::run noise [slice::deck "islenta noise" "$circuit$nodesets" $control]]
 
 set gains [regexp -all -inline -line {^summer_gain\d\s*=\s*(\S+)} $log]
 set totals [regexp -all -inline -line {^onoise_total\s*=\s*(\S+)} $log]
@@ -48,3 +56,4 @@ foreach slicer {0 1 2} {
     set worst [expr {max($worst, $input)}]
 }
 puts "input_mv_rms = [format %.4f $worst]"
+puts "settle_op_cpu_s = [format %.1f $op_cpu]"

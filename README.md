@@ -109,23 +109,28 @@ loaded by one deserialiser data input, the D pin of sg13g2_dfrbpq_1 (1.42 fF in 
 typical Liberty) and 50 µm of wire, 11.4 fF in all. ck4 drives the A pin of one
 sg13g2_buf_8 (8.57 fF) in each of the twelve deserialisers and 80 fF of wire, 183 fF.
 The lines are sampled on the falling edge of ck4, the word boundary is found among the four shifts by aligning the received
-symbols with the sent PRBS over all 127 offsets, and the symbols after 40 symbols of
-settling are compared.
+symbols with the sent PRBS over all 127 offsets, and every ck4 cycle from the 24th PRBS
+symbol on is compared.
 
-Until the logic trains on the model, the bench derives the three threshold codes and the
-clock phase from its own calibration transient at the same corner. That run holds the DACs
-at codes 64, 128 and 192, whose V(refp, refn) give each corner's line from code to
-threshold. It first sends alternating outer symbols whose period is 1/40 longer than a unit
-interval, so their edges walk once through the middle slicer's aperture and show where it
-samples, then a PRBS section whose eye at the slicer input gives the sub-eye centres and the
-best sampling phase. The clock is then moved by the difference. This stands open as
-`lane-codes` in `signoff/pending`.
+The bench takes the three slicers' DAC lines and the clock delay from an inputs file,
+`bench/parts/lane_inputs.txt` by default. It holds either the codes, which the bench
+decodes as thr_decode does, or the 57 decoded lines themselves. Until the logic trains on
+the model, the file holds codes 64, 128 and 191 and the delay that the lane's own short
+run at typical found. This stands open as `lane-codes` in `signoff/pending`.
+
+Each corner is one transient from one operating point. The transmitter rests at the
+PRBS7 mean, so the board capacitors start charged as after training, and then sends 40
+alternating outer symbols whose period is 1/40 longer than a unit interval. Their edges
+walk once through the middle slicer's aperture while the slice settles, which gives the
+instant at which it samples. 284 PRBS7 symbols follow. The bench clock is a 12 ps
+trapezoid's Fourier series up to its third harmonic, as sine sources, because a PWL
+clock's vertices hold the time steps under 1 ps. The lane prints its CPU seconds per bit
+of transient and those of its operating point. The failure notes on the lane's run time
+and on the slow corner's operating point give the measurements behind these choices.
 
 Each latch output starts from an `.ic` that puts it in one of its states, because the
-slice's operating point does not converge from balance. Each transient first spends
-several CPU minutes on its operating point, and in the run above a corner of the lane took
-about 95 minutes with the other benches beside it. The eye above was drawn from that
-run's typical waveform by `scripts/plot_eye.py`.
+slice's operating point does not converge from balance. The eye above was drawn from the
+typical waveform of the run that the results come from, by `scripts/plot_eye.py`.
 
 ## Layout
 

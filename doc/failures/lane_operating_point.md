@@ -18,8 +18,11 @@ it. We did not find a stepping schedule that converges at every corner.
 
 - Every latch output gets an `.ic` that puts it in one of its states, written by the
   bench from the SPICE levels (`slice::latch_states`), including the master outputs
-  inside slicer_ff.
-- The headroom bench runs 400 ps of transient from those states with the clock stopped
-  and reads the node voltages at its end. The noise bench runs the same transient and
-  uses its last node voltages as `.nodeset` values for the operating point of its ac and
-  noise analyses.
+  inside slicer_ff. A `.nodeset` in its place lets the latches settle at balance.
+- `slice::start` adds the thermal `.nodeset` and `noopiter` described in the note on the
+  slow corner's operating point, so the same start serves every corner.
+- The headroom bench runs 400 ps of transient from that operating point with the clock
+  stopped and reads the node voltages at its end. The noise bench, whose ac and noise
+  analyses cannot hold an `.ic`, gives those voltages as `.nodeset` to their operating
+  points, because a `.nodeset` of the latch states alone left dynamic gmin stepping
+  failing at typical.

@@ -15,7 +15,7 @@ default. Three things made the lane slow:
 - The PWL bench clock put four breakpoints in every 62.5 ps period, and half of the time
   steps fell under 1 ps right after them.
 - The calibration transient doubled the work and the DAC decoders added 15% of the load.
-- Every operating point costs 400 to 1200 CPU s, because ngspice applies each `.ic` and
+- Every operating point costs 400 to 1100 CPU s, because ngspice applies each `.ic` and
   `.nodeset` by clearing its row over all equations, at every iteration (see the note on
   the slow corner's operating point).
 
@@ -57,4 +57,24 @@ steps and moved the sampling instant by 1.6 ps, so neither is used.
 KLU changes no figure, and factors and solves four to five times faster than Sparse, but
 its operating point at typical took source stepping after both gmin methods failed. The
 CPU times above come from a machine shared with other jobs, so they vary by up to 30%
-between identical runs; the iteration counts do not.
+between identical runs, while the iteration counts do not.
+
+## Full lane
+
+The full lane (40 vernier and 284 PRBS symbols, 648 bits of transient) with the sine
+clock and a 3 ps step limit, schematic netlists, codes 64, 128 and 191, clock delay
+59.9 ps:
+
+| Figure | typical, Sparse | typical, KLU | slow, Sparse |
+|---|---|---|---|
+| CPU s a bit of transient | 1.44 | 0.92 | 1.10 |
+| transient, CPU s | 932 | 595 | 711 |
+| operating point, CPU s | 472 | 477 | 1034 |
+| whole run, CPU minutes | 23.5 | 18.1 | 29.1 |
+| time points | 9017 | 9010 | 9037 |
+| Newton iterations of the transient | 38872 | 38647 | 34771 |
+
+Both typical runs give the same figures to the last printed digit (0 errors in 260
+symbols, smallest sub-eye 125.4 mV, latency 7.838 UI). The bench keeps Sparse, because
+the KLU operating point reached its solution only by source stepping. The slow run
+compared nothing, because ck4 stopped (see the note on ck4 at the slow corner).

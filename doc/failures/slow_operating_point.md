@@ -14,8 +14,9 @@ DAC mismatch samples failed the same way at slow.
 The cause lies in how ngspice starts the npn13G2 model with self-heating, not in the
 benches. We found no floating node: every partial deck below converges with `selft=0`.
 
-- A single diode-connected npn13G2 fed with 10 µA fails a direct Newton solve from 66 °C
-  up, with the typical, wcs and bcs HBT parameters alike, and solves at 60 °C and below.
+- A single diode-connected npn13G2 fed with 10 µA fails a direct Newton solve from about
+  65 °C up, with the typical, wcs and bcs HBT parameters alike, and solves at 60 °C and
+  below.
   With `selft=0` it solves at 100 °C. Its nodes are already NaN after the first iteration.
 - ngspice starts each VBIC junction at the critical voltage vt · ln(vt / (√2 · IS)), with
   vt at the device temperature but IS at the model's tnom of 27 °C (we read this in the
@@ -24,11 +25,11 @@ benches. We found no floating node: every partial deck below converges with `sel
   to, and the self-heating network's first solution is NaN.
 - ngspice replaces only the first NaN of a run by zero. The flag that prints the message
   once also ends the recovery, so later NaNs pass through and the whole solution stays NaN.
-  At 100 °C the direct Newton solve uses up that recovery, and each stepping method then
-  starts from the same junction voltages and fails.
-- Off devices (base-emitter at or below 0 V) also give a NaN in the direct Newton pass,
-  at every temperature. That is the message seen at typical, slow_cold and fast, where
-  gmin stepping then converges.
+  At 100 °C the direct Newton solve uses up that recovery, and in our runs every stepping
+  method then failed as well.
+- A single npn13G2 held off (base-emitter at or below 0 V) also gives a NaN in the direct
+  Newton pass, at 27 °C as at 100 °C. This fits the message seen at typical, slow_cold and
+  fast, where gmin stepping then converges.
 
 The clock path (bias, clk_rx, both div2, ck4_drv) shows the whole pattern in a few
 seconds, so most variants were tried there first. All runs hold the latches with `.ic`.
@@ -49,9 +50,9 @@ seconds, so most variants were tried there first. All runs hold the latches with
 | `.nodeset` in place of the latch `.ic` | converges with every latch at balance |
 
 On the whole slice at slow, the two-pass start that the clock path pointed to did not
-hold. An operating point with `selft=0` converges (2036 iterations), but its node
-voltages given as `.nodeset` to the run with self-heating failed direct Newton and gmin
-stepping, and source stepping then failed too.
+hold. An operating point with `selft=0` converges (2036 iterations), but with its node
+voltages as `.nodeset` the run with self-heating failed direct Newton and dynamic gmin
+stepping, and with gmin stepping skipped, source stepping failed.
 
 ## Fix
 
@@ -59,9 +60,9 @@ Every operating point of the slice benches starts from `slice::start` in the ben
 library:
 
 - `.ic` on every latch output, as before, because a `.nodeset` lets the latches settle
-  at balance;
+  at balance.
 - `.nodeset` of 0 K on the thermal node of every npn13G2, found from the netlist and the
-  SPICE levels;
+  SPICE levels.
 - `.options noopiter`, so the direct Newton pass, whose NaN would use up the recovery,
   is skipped.
 
@@ -72,17 +73,30 @@ that are not built from the slice library, `levels::thermal_nodesets` writes the
 `.nodeset` lines for every npn13G2 in a deck.
 
 Operating points with this start, schematic netlists, each in one ngspice process on a
-shared machine (other jobs ran beside them, so CPU times vary by up to a factor of 2):
+shared machine (other jobs ran beside them, so CPU times of identical runs differ by up
+to a factor of 2). Each cell gives the Newton iterations and CPU seconds of the op.
 
 | Deck | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| headroom (whole slice, clock stopped), CPU s of the whole run | 402 | 1164 | | |
-| lane (whole slice), op iterations / CPU s | 2250 / 406 to 791 | | | |
-| clock path, iterations / CPU s | 971 / 1.2 | 968 / 2.8 | 891 / 1.8 | 954 / 2.2 |
-| one slicer with the bias cell, iterations / CPU s | | | | |
+| lane (whole slice, sine clock resting at zero) | 2250, 472 | 3353, 1034 | | |
+| headroom (whole slice, clock stopped) | 402 for the whole run | 1164 for the whole run | 3403, 684 | 718 |
+| noise, settling transient (whole slice) | 1258, 241 | | | |
+| one slicer with the bias cell | 583, 2.0 | 922, 4.5 | 693, 2.7 | 602, 2.1 |
+| clock path | 971, 1.2 | 968, 2.8 | 891, 1.8 | 954, 2.2 |
 
-Switching self-heating off is not used in any analysed circuit. Each op is costly because
-ngspice applies every `.ic` and `.nodeset` by clearing its row node by node over all 14283
+The headroom figures are the first at slow and slow_cold (vce, vbc and lv, in V):
+1.4322, 0.2698 and 1.2001 at typical, 1.3568, 0.2809 and 1.2251 at slow, 1.5006,
+0.2543 and 1.1401 at slow_cold, 1.4741, 0.2830 and 1.2600 at fast.
+
+Self-heating stays on in every analysed circuit. Each op is costly because ngspice applies
+every `.ic` and `.nodeset` by clearing its matrix row node by node over all 14283
 equations, at every iteration of a transient operating point for `.ic` and until the first
-step converges for `.nodeset`. A full `.nodeset` of all 3400 outer nodes therefore costs
-about 2 CPU s an iteration.
+step converges for `.nodeset`. On the slicer deck (2692 equations) each extra `.ic` cost
+73 µs an iteration. Scaled to the slice, that is about 40 ms an iteration for its 102
+latch nodes against 12 to 15 ms of device load, 0.3 CPU s an iteration for the 718
+thermal nodes and 1.3 CPU s an iteration for a `.nodeset` of all 3400 outer nodes.
+
+The noise bench's ac and noise analyses need plain operating points. With the settled
+node voltages as `.nodeset` they converge directly at typical (0.8534 mV rms input
+noise, as before). At slow the first of them failed direct Newton, dynamic and true gmin
+stepping, so the noise row still has no figure there.
