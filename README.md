@@ -72,6 +72,36 @@ The block benches.
 | dac_step_mismatch (project row, 20 samples) | at most 2.5 mV | 2.500028 | | | | dac |
 | dac_range_mismatch (project row, 20 samples) | at least 300 mV | 300.08 | | | | dac |
 
+thr_dac was redrawn after that run. Its thermometer decoder moved into the logic, and the
+dac bench now drives the decoded lines as thr_decode does, loads the bias with all three
+DACs and starts from a supply ramp in place of an operating point. Its figures below come
+from `signoff sim signoff/islenta.toml dac` at commit 9a4795a, on the schematic, nominal at
+each corner.
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| range (mV) | 308.17 | 307.32 | 309.16 | 306.83 |
+| largest step (mV) | 2.4186 | 2.4126 | 2.4263 | 2.4082 |
+| LSB (mV) | 2.4170 | 2.4104 | 2.4248 | 2.4065 |
+| DNL (LSB) | 0.0007 | 0.0009 | 0.0006 | 0.0007 |
+
+At typical every unary line weighs 38.690 mV, the binary lines 2.4186, 4.8371, 9.6739 and
+19.347 mV, and the threshold with all lines low is −308.17 mV. On the 20 mismatch samples
+at typical the largest step is 2.4977 mV (sample 8) and the smallest range 301.32 mV
+(sample 19), so both mismatch rows are met, sample 8 by only 2.3 µV. The LSB spreads by
+1.1% rms there, and most of that spread comes from the bias cell's bandgap. The same 20
+samples at slow run through, but sample 19 gives a range of 299.36 mV there. The rows are
+judged at typical, and the design failure note on the DAC range at slow explains why no
+resistor length holds both corners on these samples.
+
+The length of RP and RN was set from the design, not on those samples. It puts the nominal
+LSB at 2.417 mV, where the step and range rows keep the same margin, 2.4 sigma,
+against three spreads: 0.89% rms of the LSB from the bias (an operating-point run of the
+bias cell with three thr_dac loads, 40 samples of another draw, `--seed 7`), 1.1% rms on the
+worst step (the current cells' matching and the adder's end steps) and 2 mV rms of adder
+offset. The nominal LSB differs from that of the previous length, which had been chosen on
+the sign-off samples, by 0.03%.
+
 At the slow corner the slice finds no operating point, and the noise and headroom benches
 ran into their 30-minute time-out while still in gmin stepping. The design failure note on
 the slow corner's operating point gives what we found of its cause. The model, the trim bench, the logic, the flow and
@@ -109,23 +139,28 @@ loaded by one deserialiser data input, the D pin of sg13g2_dfrbpq_1 (1.42 fF in 
 typical Liberty) and 50 µm of wire, 11.4 fF in all. ck4 drives the A pin of one
 sg13g2_buf_8 (8.57 fF) in each of the twelve deserialisers and 80 fF of wire, 183 fF.
 The lines are sampled on the falling edge of ck4, the word boundary is found among the four shifts by aligning the received
-symbols with the sent PRBS over all 127 offsets, and the symbols after 40 symbols of
-settling are compared.
+symbols with the sent PRBS over all 127 offsets, and every ck4 cycle from the 24th PRBS
+symbol on is compared.
 
-Until the logic trains on the model, the bench derives the three threshold codes and the
-clock phase from its own calibration transient at the same corner. That run holds the DACs
-at codes 64, 128 and 192, whose V(refp, refn) give each corner's line from code to
-threshold. It first sends alternating outer symbols whose period is 1/40 longer than a unit
-interval, so their edges walk once through the middle slicer's aperture and show where it
-samples, then a PRBS section whose eye at the slicer input gives the sub-eye centres and the
-best sampling phase. The clock is then moved by the difference. This stands open as
-`lane-codes` in `signoff/pending`.
+The bench takes the three slicers' DAC lines and the clock delay from an inputs file,
+`bench/parts/lane_inputs.txt` by default. It holds either the codes, which the bench
+decodes as thr_decode does, or the 57 decoded lines themselves. Until the logic trains on
+the model, the file holds codes 64, 128 and 191 and the delay that the lane's own short
+run at typical found. This stands open as `lane-codes` in `signoff/pending`.
+
+Each corner is one transient from one operating point. The transmitter rests at the
+PRBS7 mean, so the board capacitors start charged as after training, and then sends 40
+alternating outer symbols whose period is 1/40 longer than a unit interval. Their edges
+walk once through the middle slicer's aperture while the slice settles, which gives the
+instant at which it samples. 284 PRBS7 symbols follow. The bench clock is a 12 ps
+trapezoid's Fourier series up to its third harmonic, as sine sources, because a PWL
+clock's vertices hold the time steps under 1 ps. The lane prints its CPU seconds per bit
+of transient and those of its operating point. The failure notes on the lane's run time
+and on the slow corner's operating point give the measurements behind these choices.
 
 Each latch output starts from an `.ic` that puts it in one of its states, because the
-slice's operating point does not converge from balance. Each transient first spends
-several CPU minutes on its operating point, and in the run above a corner of the lane took
-about 95 minutes with the other benches beside it. The eye above was drawn from that
-run's typical waveform by `scripts/plot_eye.py`.
+slice's operating point does not converge from balance. The eye above was drawn from the
+typical waveform of the run that the results come from, by `scripts/plot_eye.py`.
 
 ## Layout
 
