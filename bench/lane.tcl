@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
-source [file join $here lib slice.tcl]
+source [file join $here lib training.tcl]
 
 set ui $parts::ui
 set period 127                  ;# PRBS7 symbols
@@ -9,16 +9,21 @@ set vernier_symbols 40
 set prbs_symbols 284
 set settle_symbols 24           ;# PRBS symbols before the first compared ck4 cycle
 set max_delay 1.6e-9            ;# search range from the transmitter to the slicer input
-set ctle_code 1                 ;# flattest pulse through the bench channel at typical
 
 # OPTIONS
-set inputs_file [file join $here parts lane_inputs.txt]
+# Under signoff the lane takes its DAC lines, CTLE code and clock phase from the logic
+# trained on the model of its corner. --inputs replaces the training by a file, for
+# design runs and the behavioural stand-ins.
+set usage "usage: lane.tcl model|lane \[--inputs FILE\] \[--clock sine|pwl\] \[--prbs SYMBOLS\] \[--standin\]"
+set mode [lindex $argv 0]
+if {$mode ni {model lane}} {
+    puts stderr $usage
+    exit 2
+}
+set inputs_file ""
 set clock_shape sine
 set standin 0
-set arguments $argv
-if {[lindex $arguments 0] eq "lane"} {
-    set arguments [lrange $arguments 1 end]
-}
+set arguments [lrange $argv 1 end]
 while {[llength $arguments]} {
     set arguments [lassign $arguments option]
     switch -- $option {
@@ -38,7 +43,7 @@ while {[llength $arguments]} {
             }
         }
         default {
-            puts stderr "usage: lane.tcl \[lane\] \[--inputs FILE\] \[--clock sine|pwl\] \[--prbs SYMBOLS\] \[--standin\]"
+            puts stderr $usage
             exit 2
         }
     }
@@ -47,11 +52,30 @@ if {![string is integer -strict $prbs_symbols] || $prbs_symbols < $settle_symbol
     puts stderr "lane: --prbs needs at least [expr {$settle_symbols + 64}] symbols"
     exit 2
 }
+if {$standin && $inputs_file eq ""} {
+    puts stderr "lane: the stand-ins have no model; give --inputs"
+    exit 2
+}
+
+proc figure {name value {format %.4g}} {
+    puts "$name = [format $format $value]"
+}
+
+# MODEL AND TRAINING
+
+if {$mode eq "model"} {
+    set workdir [slice::setup model 0]
+    set trained [training::model $::env(SIGNOFF_CORNER) [file join $workdir eye.png]]
+    puts [string trimright [dict get $trained eye_text]]
+    figure ctle_code [dict get $trained ctle_code] %d
+    foreach slicer {0 1 2} code [dict get $trained train codes] {
+        figure code$slicer $code %d
+    }
+    figure training_us [dict get $trained train training_us]
+    exit 0
+}
 
 set workdir [slice::setup lane $standin]
-set inputs [slice::read_inputs $inputs_file]
-set dac [dict get $inputs dac]
-set clock_delay [dict get $inputs delay]
 set lines [slice::lines]
 set vcc $slice::vcc
 set vdd_cmos $slice::vdd_cmos
@@ -79,6 +103,30 @@ lappend symbols {*}[lrange $sent 0 [expr {$prbs_symbols - 1}]]
 lappend boundaries {*}[parts::boundaries $prbs_symbols $prbs_start]
 set rest_level [measure::mean [measure::pam4 [measure::prbs7 [expr {2 * $period}]]]]
 set stop [expr {$prbs_start + $prbs_symbols * $ui}]
+
+# LANE INPUTS
+
+# The DAC lines that thr_decode holds after training, the trained CTLE code, and the
+# bench clock placed so that the slicers sample the PRBS symbols where the model's eye
+# is best.
+if {$inputs_file ne ""} {
+    set inputs [slice::read_inputs $inputs_file]
+    set dac [dict get $inputs dac]
+    set clock_delay [dict get $inputs delay]
+    set ctle_code [dict get $inputs ctle_code]
+} else {
+    set trained [training::model $::env(SIGNOFF_CORNER)]
+    set dac [dict get $trained train lines]
+    set ctle_code [dict get $trained train ctle_code]
+    set phase [expr {1e-12 * [training::figure [dict get $trained eye] clock_source_phase_ps]}]
+    set clock_delay [expr {fmod(fmod($prbs_start + $phase, $ui) + $ui, $ui)}]
+    figure ctle_code $ctle_code %d
+    foreach slicer {0 1 2} code [dict get $trained train codes] {
+        figure code$slicer $code %d
+    }
+    figure training_us [dict get $trained train training_us]
+}
+figure clock_delay_ps [expr {1e12 * $clock_delay}]
 
 # TRANSIENT
 
@@ -213,7 +261,13 @@ foreach level $settled {
     incr k
 }
 set eyes [measure::subeyes $settled $samples]
-figure sub_eye_mv [expr {1e3 * [measure::smallest_height $eyes]}]
+set sub_eye [expr {1e3 * [measure::smallest_height $eyes]}]
+figure sub_eye_mv $sub_eye
+if {$inputs_file eq ""} {
+    set compared [training::compare $trained $sub_eye]
+    figure model_sub_eye_mv [training::figure $compared prbs_sub_eye_mv]
+    figure model_error_pct [training::figure $compared model_error_pct]
+}
 figure sub_eye_best_mv [expr {1e3 * [dict get $best height]}]
 figure sampling_offset_ps [expr {1e12 * $error}]
 figure centred_clock_delay_ps [expr {1e12 * fmod(fmod($clock_delay - $error, $ui) + $ui, $ui)}]

@@ -71,6 +71,7 @@ set inputs [slice::read_inputs [cases inputs_codes.txt]]
 check inputs_codes {[dict get $inputs codes] eq {64 128 191} &&
     [lmap levels [dict get $inputs dac] {code_of $levels}] eq {64 128 191}}
 check inputs_delay {abs([dict get $inputs delay] - 23.5e-12) < 1e-18}
+check inputs_ctle_code {[dict get $inputs ctle_code] == 1}
 set inputs [slice::read_inputs [cases inputs_lines.txt]]
 check inputs_lines {[lmap levels [dict get $inputs dac] {code_of $levels}] eq {49 128 191} &&
     [dict get $inputs codes] eq {}}
@@ -82,6 +83,8 @@ fails inputs_bad_level {slice::read_inputs [cases inputs_bad_level.txt]}
 fails inputs_short_line {slice::read_inputs [cases inputs_short_line.txt]}
 fails inputs_unknown_entry {slice::read_inputs [cases inputs_unknown.txt]}
 fails inputs_code_range {slice::read_inputs [cases inputs_code_range.txt]}
+fails inputs_no_ctle_code {slice::read_inputs [cases inputs_no_ctle.txt]}
+fails inputs_ctle_code_range {slice::read_inputs [cases inputs_ctle_range.txt]}
 
 # CONTROLS
 

@@ -228,11 +228,12 @@ proc slice::simulate {name circuit control args} {
     return [spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args]
 }
 
-# Lane inputs: the DAC lines of the three slicers and the delay of the bench clock.
+# Lane inputs: the DAC lines of the three slicers, the CTLE code and the delay of the
+# bench clock.
 # A file holds `codes C0 C1 C2` (decoded as thr_decode does) or `lines0`, `lines1` and
 # `lines2` with 19 levels each (u0 to u14, b0 to b3), and `clock_delay_ps`. Returns a
-# dict with dac (three lists of 19 levels), codes (empty when lines were given) and
-# delay in seconds.
+# dict with dac (three lists of 19 levels), codes (empty when lines were given), delay
+# in seconds and ctle_code.
 proc slice::read_inputs {file} {
     if {![file exists $file]} {
         error "slice: no inputs file $file"
@@ -247,7 +248,7 @@ proc slice::read_inputs {file} {
         }
         set words [regexp -all -inline {\S+} $line]
         set key [lindex $words 0]
-        if {$key ni {codes lines0 lines1 lines2 clock_delay_ps}} {
+        if {$key ni {codes lines0 lines1 lines2 clock_delay_ps ctle_code}} {
             error "slice: $file line $number: unknown entry '$key'"
         }
         if {[dict exists $fields $key]} {
@@ -257,6 +258,13 @@ proc slice::read_inputs {file} {
     }
     if {![dict exists $fields clock_delay_ps]} {
         error "slice: $file gives no clock_delay_ps"
+    }
+    if {![dict exists $fields ctle_code]} {
+        error "slice: $file gives no ctle_code"
+    }
+    set ctle_code [dict get $fields ctle_code]
+    if {$ctle_code ni {0 1 2 3}} {
+        error "slice: $file: ctle_code '$ctle_code' is not 0 to 3"
     }
     set delay [dict get $fields clock_delay_ps]
     if {[llength $delay] != 1 || ![string is double -strict $delay]} {
@@ -289,5 +297,5 @@ proc slice::read_inputs {file} {
             }
         }
     }
-    return [dict create dac $dac codes $codes delay [expr {$delay * 1e-12}]]
+    return [dict create dac $dac codes $codes delay [expr {$delay * 1e-12}] ctle_code $ctle_code]
 }

@@ -1,0 +1,86 @@
+source [file join [file dirname [file normalize [info script]]] blocks.tcl]
+package require json
+
+namespace eval training {}
+
+proc training::python {} {
+    set python [file join $slice::root build venv bin python]
+    if {![file executable $python]} {
+        error "training: no Python at $python; run make venv"
+    }
+    return $python
+}
+
+# Runs a command from the project's root with its output in NAME.log in the work folder.
+# A non-zero exit is an error that quotes the log's last lines.
+proc training::run {name args} {
+    set log [file join $spice::workdir $name.log]
+    set here [pwd]
+    cd $slice::root
+    set status [catch {exec {*}$args >& $log}]
+    cd $here
+    set text [spice::read_file $log]
+    if {$status} {
+        set tail [join [lrange [split [string trimright $text] \n] end-9 end] \n]
+        error "training: $name failed:\n$tail"
+    }
+    return $text
+}
+
+# The `name = number` lines of a command's output, as a dict.
+proc training::figures {text} {
+    set figures [dict create]
+    foreach {all name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        if {![string is double -strict $value]} {
+            error "training: $name = '$value' is not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
+proc training::figure {figures name} {
+    if {![dict exists $figures $name]} {
+        error "training: no figure $name"
+    }
+    return [dict get $figures $name]
+}
+
+# MODEL AND TRAINING
+
+# Block runs, the model's fit and its choice of CTLE code, one training of the logic on
+# the cycle model at that code, and the model's eye at the trained DAC lines. Returns a
+# dict of the corner file, the training result (train.json), the eye's figures and its
+# printed text, and the chosen code. With plot, the eye and its bathtub go to that PNG.
+proc training::model {corner {plot ""}} {
+    set workdir $spice::workdir
+    blocks::run_all
+    set python [python]
+    set params [file join $workdir corner.json]
+    run fit $python -m model fit $workdir --corner $corner --out $params
+    set choice [figures [run choose $python -m model choose $params]]
+    set code [expr {int([figure $choice ctle_code])}]
+
+    set trained [file join $workdir train]
+    run train make -s -C logic train PARAMS=$params TRAIN_DIR=$trained CTLE=$code BUILD=[file join $workdir logic]
+    set train_file [file join $trained train.json]
+    set result [json::json2dict [spice::read_file $train_file]]
+    if {![dict get $result passed]} {
+        error "training: the logic did not train at $corner: [dict get $result cause]"
+    }
+    set command [list $python -m model eye $params --train $train_file]
+    if {$plot ne ""} {
+        lappend command --plot $plot
+    }
+    set text [run eye {*}$command]
+    return [dict create params $params train_file $train_file train $result eye [figures $text] \
+            eye_text $text choice $choice ctle_code $code]
+}
+
+# The model's PRBS7 eye at the trained lines against the smallest sub-eye of the
+# transistor lane, in mV.
+proc training::compare {trained transistor_mv} {
+    set python [python]
+    return [figures [run compare $python -m model eye [dict get $trained params] \
+            --train [dict get $trained train_file] --transistor-mv $transistor_mv]]
+}
