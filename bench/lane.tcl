@@ -169,13 +169,12 @@ set ctle [measure::column $table ctle]
 set settled [lrange $sent 16 [expr {$prbs_symbols - 32}]]
 set start [expr {$prbs_start + 16 * $ui}]
 set best [measure::best_delay $time $ctle $settled $start $ui 0 $max_delay 1e-12]
-set best_phase [expr {fmod($start + [dict get $best delay], $ui)}]
 
 # APERTURE
 
 # The middle slicer's alternating decisions slip once as the vernier edges walk through
-# its aperture. The input's crossing of the threshold nearest the clock edge of the slip
-# marks the instant it samples.
+# its aperture, which brackets its sampling instant to 1/40 of a unit interval. The
+# middle of the bracket is taken.
 set thresholds {}
 foreach name {ref0 ref1 ref2} {
     lappend thresholds [lindex [measure::column $table $name] end]
@@ -190,29 +189,16 @@ foreach edge [measure::crossings $time $ckd 0 rise] {
         lappend edges $edge
     }
 }
-set decisions {}
-foreach edge [lrange $edges 1 end] {
-    lappend decisions [expr {[measure::value_at $time $s1 [expr {$edge - 2e-12}]] > 0}]
-}
-set slip [measure::slip $decisions]
-set clock_edge [lindex $edges [expr {$slip + 1}]]
-set crossing [measure::nearest [measure::crossings $time $ctle [lindex $thresholds 1] both] $clock_edge]
-set aperture [expr {$crossing - $clock_edge}]
+lassign [measure::aperture $time $s1 $ctle [lindex $thresholds 1] $edges] aperture_low aperture_high
+set aperture [expr {($aperture_low + $aperture_high) / 2}]
 figure aperture_ps [expr {1e12 * $aperture}]
+puts [format "aperture: between %.2f and %.2f ps" [expr {1e12 * $aperture_low}] [expr {1e12 * $aperture_high}]]
 
 # SUB-EYES AT THE SAMPLING INSTANTS
 
-set clock_phase [expr {fmod([lindex [measure::crossings $time $ckd 0 rise] end], $ui)}]
-set sample_phase [expr {fmod($clock_phase + $aperture + 10 * $ui, $ui)}]
-set error [expr {fmod($sample_phase - $best_phase + 10.5 * $ui, $ui) - 0.5 * $ui}]
-set delay [expr {[dict get $best delay] + $error}]
-set samples {}
-set k 0
-foreach level $settled {
-    lappend samples [measure::value_at $time $ctle [expr {$start + $k * $ui + $delay}]]
-    incr k
-}
-set eyes [measure::subeyes $settled $samples]
+set clock_edge [lindex [measure::crossings $time $ckd 0 rise] end]
+set error [measure::sampling_offset $clock_edge $aperture $start [dict get $best delay] $ui]
+set eyes [measure::eyes_at $time $ctle $settled $start $ui [expr {[dict get $best delay] + $error}]]
 figure sub_eye_mv [expr {1e3 * [measure::smallest_height $eyes]}]
 figure sub_eye_best_mv [expr {1e3 * [dict get $best height]}]
 figure sampling_offset_ps [expr {1e12 * $error}]
@@ -232,8 +218,7 @@ foreach eye $eyes threshold $thresholds slicer {0 1 2} {
 
 # from a symbol's start at the pad to the change of its output line
 set pad_wave [measure::column $table pad]
-set pad [measure::best_delay $time $pad_wave $settled $start $ui 0 $max_delay 1e-12]
-set pad_start [expr {$start - 16 * $ui + [dict get $pad delay] - 0.5 * $ui}]
+set pad_start [expr {[measure::symbol_start $time $pad_wave $settled $start $ui $max_delay 1e-12] - 16 * $ui}]
 set changes [measure::line_changes $time $lane_lines $falls [expr {$vdd_cmos / 2}]]
 set latency [measure::latency $keep $changes [dict get $alignment offset] $period $pad_start $ui]
 figure latency_ui [expr {$latency / $ui}]
@@ -276,10 +261,6 @@ figure ck4_edge_max_pct [expr {100 * $high}]
 # ENERGY
 
 # over the compared window, both supplies
-set power {}
-foreach t $time icc [measure::column $table icc] idd [measure::column $table idd] {
-    if {$t > $first && $t < $stop} {
-        lappend power [expr {$vcc * $icc + $vdd_cmos * $idd}]
-    }
-}
-figure energy_pj_per_bit [expr {1e12 * [measure::mean $power] / (2.0 / $ui)}]
+set supplies [list $vcc [measure::column $table icc] $vdd_cmos [measure::column $table idd]]
+set end [expr {min($stop, [lindex $time end])}]
+figure energy_pj_per_bit [expr {1e12 * [measure::energy_per_bit $time $supplies $first $end $ui]}]

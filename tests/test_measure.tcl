@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] .. bench lib measure.tcl]
 
+set passes 0
 set failures 0
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -15,6 +17,7 @@ proc check {name condition} {
 proc fails {name script} {
     if {[catch {uplevel 1 $script}]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -56,6 +59,8 @@ check crossing_fall {[llength $falls] == 1 && [near [lindex $falls 0] 30e-12 1e-
 check crossing_both {[llength [measure::crossings $time $wave 0.5 both]] == 2}
 check value_interpolated {[near [measure::value_at $time $wave 9.5e-12] 0.375 1e-9]}
 fails value_outside_waveform {measure::value_at $time $wave 41e-12}
+fails value_empty_waveform {measure::value_at {} {} 0}
+fails value_unequal_lists {measure::value_at $time [lrange $wave 0 end-1] 20e-12}
 fails crossing_bad_direction {measure::crossings $time $wave 0.5 up}
 
 # PRBS7 AND PAM4
@@ -121,10 +126,52 @@ set delay [dict get $best delay]
 check best_delay_found {$delay > 137e-12 + 0.3 * $ui && $delay < 137e-12 + $ui}
 check best_delay_height {[near [dict get $best height] 0.2 1e-6]}
 
+# SAMPLING INSTANT
+
+# PAM4 of 0.1 V a level, linear between symbol centres, so symbol k starts at
+# t0 + k * ui and every sub-eye is 0.2 V tall at the centres, falling by 0.8 V for
+# each unit interval off them. The search starts at symbol 2, 0.25 ps after its
+# start, so the widest eye lies on the 1 ps grid at 31 ps.
+set t0 1.3e-9
+set sequence [measure::pam4 [measure::prbs7 320]]
+set time {}
+set wave {}
+set k 0
+foreach level $sequence {
+    lappend time [expr {$t0 + ($k + 0.5) * $ui}]
+    lappend wave [expr {0.1 * $level}]
+    incr k
+}
+set search [lrange $sequence 2 141]
+set start [expr {$t0 + 2 * $ui + 0.25e-12}]
+set first [measure::symbol_start $time $wave $search $start $ui 100e-12 1e-12]
+check symbol_start_half_ui {[near $first [expr {$t0 + 2 * $ui}] 1e-16]}
+fails symbol_start_outside {measure::symbol_start $time $wave $search $start $ui 2e-9 1e-12}
+set eyes [measure::eyes_at $time $wave $search $start $ui 31e-12]
+check eyes_at_centre {[near [measure::smallest_height $eyes] 0.2 1e-9]}
+set eyes [measure::eyes_at $time $wave $search $start $ui 39e-12]
+check eyes_at_8ps {[near [measure::smallest_height $eyes] [expr {0.2 - 0.8 * 8 / 62.5}] 1e-9]}
+
+# a clock edge 37 UI and 3 ps after an eye centre, sampling 5 ps after its edge
+set centre [expr {$start + 31e-12}]
+set offset [measure::sampling_offset [expr {$centre + 37 * $ui + 3e-12}] 5e-12 $start 31e-12 $ui]
+check sampling_offset_late {[near $offset 8e-12 1e-18]}
+set offset [measure::sampling_offset [expr {$centre + 37 * $ui + 3e-12}] -5e-12 $start 31e-12 $ui]
+check sampling_offset_early {[near $offset -2e-12 1e-18]}
+# 35 ps late on an edge 10 UI before the search is 27.5 ps early
+set offset [measure::sampling_offset [expr {$centre - 10 * $ui + 20e-12}] 15e-12 $start 31e-12 $ui]
+check sampling_offset_wraps_back {[near $offset -27.5e-12 1e-18]}
+# 40 ps early on an edge 5 UI on is 22.5 ps late
+set offset [measure::sampling_offset [expr {$centre + 5 * $ui}] -40e-12 $start 31e-12 $ui]
+check sampling_offset_wraps_on {[near $offset 22.5e-12 1e-18]}
+set eyes [measure::eyes_at $time $wave $search $start $ui [expr {31e-12 + $offset}]]
+check sub_eye_at_offset {[near [measure::smallest_height $eyes] [expr {0.2 - 0.8 * 22.5 / 62.5}] 1e-9]}
+
 # CAPTURE AND DECODE
 
-# a 250 ps clock that falls at 125 ps + n * 250 ps; each line changes 10 ps after the
-# rising clock, so sampling on the rising edge would read the old bit
+# A 250 ps clock that rises at 125 ps + n * 250 ps and falls 125 ps later. Each line
+# changes 10 ps after the rising clock, so a capture on the rising edge would read every
+# symbol one clock late, with four symbols of -3 ahead of them.
 set symbols {3 -3 1 -1 -1 3 -3 1 1 -1 3 -3}
 set levels {}
 foreach level $symbols {
@@ -136,7 +183,7 @@ set clock {}
 for {set i 0} {$i < 800} {incr i} {
     set t [expr {$i * 1e-12}]
     lappend time $t
-    lappend clock [expr {fmod($t, 250e-12) < 125e-12 ? 1.2 : 0.0}]
+    lappend clock [expr {fmod($t, 250e-12) < 125e-12 ? 0.0 : 1.2}]
 }
 set lines {}
 for {set line 0} {$line < 12} {incr line} {
@@ -144,7 +191,7 @@ for {set line 0} {$line < 12} {incr line} {
     set place [expr {$line % 4}]
     set wave {}
     foreach t $time {
-        set cycle [expr {int(floor(($t - 10e-12) / 250e-12))}]
+        set cycle [expr {int(floor(($t - 135e-12) / 250e-12))}]
         if {$cycle < 0} {
             lappend wave 0.0
             continue
@@ -156,10 +203,13 @@ for {set line 0} {$line < 12} {incr line} {
 }
 lassign [measure::capture $time $clock $lines 0.6] edges captured
 set received [measure::decode $captured]
-check capture_falling_edge {[near [lindex $edges 0] 125e-12 1e-12] && $received eq $symbols}
+check capture_falling_edge {[llength $edges] == 3 && [near [lindex $edges 0] 250e-12 1e-12] &&
+    $received eq $symbols}
 set swapped [lreplace $captured 1 2 [lindex $captured 2] [lindex $captured 1]]
 check decode_line_order {[measure::decode $swapped] ne $symbols}
 fails decode_eleven_lines {measure::decode [lrange $captured 0 10]}
+fails decode_empty_lines {measure::decode [lrepeat 12 {}]}
+fails decode_garbled_bit {measure::decode [lreplace $captured 5 5 {1 x 0}]}
 fails capture_clock_never_falls {measure::capture $time [lrepeat 800 1.2] $lines 0.6}
 
 # ALIGNMENT
@@ -172,6 +222,12 @@ set alignment [measure::align $received $sent 127]
 check align_offset {[dict get $alignment offset] == 37 && [dict get $alignment errors] == 2}
 check align_unique {[dict get $alignment second] > 100}
 fails align_short_reference {measure::align $received [lrange $sent 0 99] 127}
+fails align_empty_capture {measure::align {} $sent 127}
+fails align_garbled_symbol {measure::align [lreplace $received 20 20 2] $sent 127}
+fails align_garbled_reference {measure::align $received [lreplace $sent 3 3 x] 127}
+fails align_no_period {measure::align $received $sent 0}
+# a single symbol fits every offset that sends the same level
+fails align_undecided {measure::align {3} $sent 127}
 
 # TIMING
 
@@ -193,6 +249,59 @@ check slip_first {[measure::slip {0 1 1 0 0 1}] == 1}
 fails slip_never {measure::slip {1 0 1 0 1 0}}
 fails slip_garbled {measure::slip {1 0 x 0}}
 
+# Clock edges every ui from 1 ns. Outer symbols of +-0.3 V alternate every 1.025 ui,
+# their 10 ps edges centred on the boundaries b0 + m * 1.025 ui, and a slicer with
+# aperture a decides on the input at edge + a and shows it 20 ps after the edge. The
+# boundaries are placed so that edge 20 samples ui / 80 after boundary 20, so the
+# decisions of edges 20 and 21 are equal and the aperture lies from a - ui / 80 to
+# a + ui / 80.
+proc vernier {aperture {stretch 1.025}} {
+    set ui 62.5e-12
+    set period [expr {$stretch * $ui}]
+    set b0 [expr {1e-9 + $aperture - 20.5 * $ui / 40}]
+    set edges {}
+    for {set n 0} {$n <= 40} {incr n} {
+        lappend edges [expr {1e-9 + $n * $ui}]
+    }
+    set time {}
+    set input {}
+    for {set i 0} {$i <= 14000} {incr i} {
+        set t [expr {$i * 0.25e-12}]
+        lappend time $t
+        set m [expr {int(floor(($t - $b0) / $period))}]
+        set j [expr {int(round(($t - $b0) / $period))}]
+        set boundary [expr {$b0 + $j * $period}]
+        if {abs($t - $boundary) < 5e-12} {
+            set after [expr {$j % 2 ? -0.3 : 0.3}]
+            lappend input [expr {-$after + 2 * $after * ($t - $boundary + 5e-12) / 10e-12}]
+        } else {
+            lappend input [expr {$m % 2 ? -0.3 : 0.3}]
+        }
+    }
+    set decision {}
+    set n -1
+    set level 0.0
+    foreach t $time {
+        while {$n < 40 && $t >= [lindex $edges [expr {$n + 1}]] + 20e-12} {
+            incr n
+            set sample [measure::value_at $time $input [expr {[lindex $edges $n] + $aperture}]]
+            set level [expr {$sample > 0 ? 0.2 : -0.2}]
+        }
+        lappend decision $level
+    }
+    return [list $time $decision $input $edges]
+}
+lassign [vernier 5e-12] time decision input edges
+lassign [measure::aperture $time $decision $input 0.0 $edges] low high
+check aperture_late {[near $low 4.21875e-12 1e-15] && [near $high 5.78125e-12 1e-15]}
+lassign [vernier -7e-12] time decision input edges
+lassign [measure::aperture $time $decision $input 0.0 $edges] low high
+check aperture_early {[near $low -7.78125e-12 1e-15] && [near $high -6.21875e-12 1e-15]}
+fails aperture_few_edges {measure::aperture $time $decision $input 0.0 [lrange $edges 0 2]}
+# symbols exactly one clock period long never slip
+lassign [vernier 5e-12 1.0] time decision input edges
+fails aperture_no_slip {measure::aperture $time $decision $input 0.0 $edges}
+
 # Symbol k starts at the pad at 100 ps + k * ui. Lines change at 1 ns + n * 250 ps
 # and carry symbols 4n + 2 to 4n + 5 (offset 2), so the first of each group waits
 # longest: 1 ns - 100 ps - 2 * ui = 775 ps for n = 0.
@@ -201,7 +310,17 @@ set latency [measure::latency {1 2 3} $changes 2 127 100e-12 $ui]
 check latency_value {[near $latency [expr {1.0e-9 - 100e-12 - 2 * $ui}] 1e-15]}
 set late [measure::latency {1 2 3} [list {} 1.0e-9 1.30e-9 1.5e-9] 2 127 100e-12 $ui]
 check latency_worst {[near $late [expr {1.30e-9 - 100e-12 - 6 * $ui}] 1e-15]}
+set first_late [measure::latency {1 2 3} [list {} 1.05e-9 1.25e-9 1.5e-9] 2 127 100e-12 $ui]
+check latency_worst_first {[near $first_late [expr {1.05e-9 - 100e-12 - 2 * $ui}] 1e-15]}
+set last_late [measure::latency {1 2 3} [list {} 1.0e-9 1.25e-9 1.58e-9] 2 127 100e-12 $ui]
+check latency_worst_last {[near $last_late [expr {1.58e-9 - 100e-12 - 10 * $ui}] 1e-15]}
+# offset 125 puts symbols 125, 126, 127 and 128 in the first cycle; 127 and 128 are
+# symbols 0 and 1 of the second period
+set change [expr {100e-12 + 131 * $ui + 500e-12}]
+set wrapped [measure::latency {1} [list {} $change] 125 127 100e-12 $ui]
+check latency_period_wrap {[near $wrapped [expr {6 * $ui + 500e-12}] 1e-15]}
 fails latency_no_change {measure::latency {1} [list {} {}] 2 127 100e-12 $ui}
+fails latency_before_pad {measure::latency {1} [list {} 50e-12] 2 127 100e-12 $ui}
 
 set time {0 1e-12 2e-12 3e-12 4e-12 5e-12 6e-12}
 set line1 {0 0 1 1 1 1 1}
@@ -219,6 +338,33 @@ fails read_short_row {measure::read_table [cases wave_short_row.txt]}
 fails read_no_header {measure::read_table [cases wave_no_header.txt]}
 fails read_missing_column {measure::column $table pad}
 
+# ENERGY
+
+# 10 to 30 mA drawn from 2.5 V, rising linearly over 2 ns on a time step 20 times finer
+# in the first quarter, and 5 mA from 1.2 V. From 0.25 ns to 1.25 ns the mean is
+# 17.5 mA, so the power is 49.75 mW and a bit at 32 Gb/s takes 1.5546875 pJ. A
+# plain mean of the samples would weight the fine steps.
+set time {}
+for {set i 0} {$i < 100} {incr i} {
+    lappend time [expr {$i * 5e-12}]
+}
+for {set i 0} {$i <= 60} {incr i} {
+    lappend time [expr {0.5e-9 + $i * 25e-12}]
+}
+set icc [lmap t $time {expr {0.01 + 0.02 * $t / 2e-9}}]
+set idd [lrepeat [llength $time] 0.005]
+check average_ramp {[near [measure::average $time $icc 0.25e-9 1.25e-9] 0.0175 1e-12]}
+set energy [measure::energy_per_bit $time [list 2.5 $icc 1.2 $idd] 0.25e-9 1.25e-9 $ui]
+check energy_per_bit {[near $energy 1.5546875e-12 1e-21]}
+set reversed [measure::energy_per_bit $time [list 1.2 $idd 2.5 $icc] 0.25e-9 1.25e-9 $ui]
+check energy_supply_order {[near $reversed 1.5546875e-12 1e-21]}
+set negative [lmap current $icc {expr {-$current}}]
+fails energy_sign {measure::energy_per_bit $time [list 2.5 $negative 1.2 $idd] 0.25e-9 1.25e-9 $ui}
+fails energy_empty_window {measure::energy_per_bit $time [list 2.5 $icc] 1.25e-9 1.25e-9 $ui}
+fails energy_outside {measure::energy_per_bit $time [list 2.5 $icc] 0.25e-9 3e-9 $ui}
+fails energy_no_current {measure::energy_per_bit $time [list 2.5] 0.25e-9 1.25e-9 $ui}
+fails energy_garbled_current {measure::energy_per_bit $time [list 2.5 [lreplace $icc 120 120 x]] 0.25e-9 1.25e-9 $ui}
+
 # COST
 
 proc log_of {name} {
@@ -234,4 +380,5 @@ fails rusage_no_transient {measure::rusage [log_of rusage_no_transient.txt]}
 fails rusage_garbled {measure::rusage [log_of rusage_garbled.txt]}
 fails rusage_empty {measure::rusage ""}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

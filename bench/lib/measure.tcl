@@ -58,6 +58,9 @@ proc measure::column {table name} {
 # Value of a waveform at time t, by linear interpolation; time must rise.
 proc measure::value_at {time values t} {
     set last [expr {[llength $time] - 1}]
+    if {$last < 0 || [llength $values] != $last + 1} {
+        error "measure: a waveform of [llength $time] times and [llength $values] values"
+    }
     if {$t < [lindex $time 0] || $t > [lindex $time $last]} {
         error "measure: time $t lies outside the waveform"
     }
@@ -187,19 +190,39 @@ proc measure::smallest_height {eyes} {
 proc measure::best_delay {time values sent start ui first last step} {
     set best {}
     for {set delay $first} {$delay <= $last + 1e-18} {set delay [expr {$delay + $step}]} {
-        set samples {}
-        set k 0
-        foreach level $sent {
-            lappend samples [value_at $time $values [expr {$start + $k * $ui + $delay}]]
-            incr k
-        }
-        set eyes [subeyes $sent $samples]
+        set eyes [eyes_at $time $values $sent $start $ui $delay]
         set height [smallest_height $eyes]
         if {$best eq "" || $height > [dict get $best height]} {
             set best [dict create delay $delay height $height eyes $eyes]
         }
     }
     return $best
+}
+
+# Sub-eyes of a waveform with sent symbol k taken at start + k * ui + delay.
+proc measure::eyes_at {time values sent start ui delay} {
+    set samples {}
+    set k 0
+    foreach level $sent {
+        lappend samples [value_at $time $values [expr {$start + $k * $ui + $delay}]]
+        incr k
+    }
+    return [subeyes $sent $samples]
+}
+
+# Time at which the first sent symbol starts at a node, half a symbol ahead of the
+# centre of its widest eye; the delay is searched from 0 to last.
+proc measure::symbol_start {time values sent start ui last step} {
+    set best [best_delay $time $values $sent $start $ui 0 $last $step]
+    return [expr {$start + [dict get $best delay] - 0.5 * $ui}]
+}
+
+# Offset of a clock's sampling instants from the delay of the widest eye, within half a
+# symbol. The clock samples aperture after each rising edge, one of which falls at
+# clock_edge, and sent symbol k is taken at start + k * ui + delay.
+proc measure::sampling_offset {clock_edge aperture start delay ui} {
+    set lag [expr {$clock_edge + $aperture - $start - $delay}]
+    return [expr {$lag - $ui * round($lag / $ui)}]
 }
 
 # CAPTURE
@@ -229,9 +252,17 @@ proc measure::decode {captured} {
         error "measure: decode needs twelve lines, got [llength $captured]"
     }
     set count [llength [lindex $captured 0]]
+    if {$count == 0} {
+        error "measure: the captured lines hold no bits"
+    }
     foreach line $captured {
         if {[llength $line] != $count} {
             error "measure: the captured lines differ in length"
+        }
+        foreach bit $line {
+            if {$bit ni {0 1}} {
+                error "measure: captured bit '$bit' is not 0 or 1"
+            }
         }
     }
     set received {}
@@ -250,10 +281,23 @@ proc measure::decode {captured} {
 
 # Find where the received levels sit in the sent sequence, which repeats every
 # period symbols. Returns the offset (received symbol i is sent symbol
-# offset + i), its error count and the next best count.
+# offset + i), its error count and the next best count. Two offsets with the same
+# count leave the alignment undecided, which is an error.
 proc measure::align {received sent period} {
+    variable levels
+    if {![string is integer -strict $period] || $period < 2} {
+        error "measure: cannot align to a period of '$period' symbols"
+    }
+    if {[llength $received] == 0} {
+        error "measure: no received symbols to align"
+    }
     if {[llength $sent] < $period} {
         error "measure: fewer sent symbols than one period"
+    }
+    foreach level [concat $received [lrange $sent 0 [expr {$period - 1}]]] {
+        if {$level ni $levels} {
+            error "measure: '$level' is not a PAM4 level"
+        }
     }
     set best {}
     set second {}
@@ -274,6 +318,9 @@ proc measure::align {received sent period} {
         } elseif {$second eq "" || $errors < $second} {
             set second $errors
         }
+    }
+    if {$second == [dict get $best errors]} {
+        error "measure: two offsets fit the received symbols with $second errors"
     }
     dict set best second $second
     return $best
@@ -369,6 +416,38 @@ proc measure::slip {decisions} {
     error "measure: the decisions never slip"
 }
 
+# Where a slicer samples, from alternating symbols a little longer than the clock
+# period. edges are the rising clock edges; the slicer's output changes soon after
+# each, so the level read just before an edge is the decision of the edge before.
+# The slip's two equal decisions come from edges n and n + 1 in one symbol, so the
+# sampling instant lies after edge n by at least the input's threshold crossing
+# nearest edge n less edge n, and by less than the next crossing less edge n + 1.
+# Returns those two bounds.
+proc measure::aperture {time decision input threshold edges {read 2e-12}} {
+    if {[llength $edges] < 4} {
+        error "measure: [llength $edges] clock edges are too few to find the aperture"
+    }
+    set decisions {}
+    foreach edge [lrange $edges 1 end] {
+        lappend decisions [expr {[value_at $time $decision [expr {$edge - $read}]] > 0}]
+    }
+    set slip [slip $decisions]
+    set early [lindex $edges $slip]
+    set late [lindex $edges [expr {$slip + 1}]]
+    set crossings [crossings $time $input $threshold both]
+    set first [nearest $crossings $early]
+    set next [lindex $crossings [expr {[lsearch -exact $crossings $first] + 1}]]
+    if {$next eq ""} {
+        error "measure: the input does not cross its threshold after the slip"
+    }
+    set low [expr {$first - $early}]
+    set high [expr {$next - $late}]
+    if {$high <= $low} {
+        error "measure: the aperture bounds $low s and $high s are out of order"
+    }
+    return [list $low $high]
+}
+
 # LATENCY
 
 # Mean time at which the lines change between consecutive sampling edges; the first
@@ -423,6 +502,49 @@ proc measure::latency {cycles changes offset period start ui} {
         error "measure: no line changed in the compared cycles"
     }
     return $worst
+}
+
+# ENERGY
+
+# Time average of a waveform from t0 to t1, by the trapezoid rule, so that an uneven
+# time step does not weight the average.
+proc measure::average {time values t0 t1} {
+    if {!($t1 > $t0)} {
+        error "measure: an average from $t0 s to $t1 s"
+    }
+    set previous $t0
+    set before [value_at $time $values $t0]
+    set after [value_at $time $values $t1]
+    set sum 0.0
+    foreach t $time value $values {
+        if {$t <= $t0} {
+            continue
+        }
+        if {$t >= $t1} {
+            break
+        }
+        set sum [expr {$sum + ($t - $previous) * ($value + $before) / 2.0}]
+        set previous $t
+        set before $value
+    }
+    set sum [expr {$sum + ($t1 - $previous) * ($after + $before) / 2.0}]
+    return [expr {$sum / ($t1 - $t0)}]
+}
+
+# Energy a bit from t0 to t1, two bits a symbol. supplies holds a voltage and the
+# current drawn from it, for each supply.
+proc measure::energy_per_bit {time supplies t0 t1 ui} {
+    if {[llength $supplies] == 0 || [llength $supplies] % 2} {
+        error "measure: supplies must pair each voltage with its current"
+    }
+    set power 0.0
+    foreach {volts current} $supplies {
+        set power [expr {$power + $volts * [average $time $current $t0 $t1]}]
+    }
+    if {$power <= 0} {
+        error "measure: the supplies deliver $power W"
+    }
+    return [expr {$power * $ui / 2.0}]
 }
 
 # COST
