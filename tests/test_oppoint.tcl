@@ -1,12 +1,14 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] .. bench lib oppoint.tcl]
 
+set passes 0
 set failures 0
 set cases [file join [file dirname [file normalize [info script]]] cases]
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -16,6 +18,7 @@ proc check {name condition} {
 proc fails {name script} {
     if {[catch {uplevel 1 $script}]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -26,23 +29,31 @@ proc near {a b} {
     return [expr {abs($a - $b) < 1e-9}]
 }
 
-# x1: vce 0.8 V, forward vbc 0.2 V; x2: vce 1.9 V, vbc -1.0 V; xm1 spans 1.0 V; the
-# sg13_hv device at 2.5 V is not an sg13_lv device
-set nodes [dict create 0 0.0 b1 2.2 c1 2.0 e1 1.2 b2 1.5 c2 2.5 e2 0.6 d1 1.0 g1 0.7 d2 2.5 g2 2.5]
+# x1: vce 0.8 V, forward vbc 0.2 V; x2: vce 1.9 V, vbc -1.0 V; xm1 spans 1.0 V and
+# xm3 0.6 V; the sg13_hv device at 2.5 V is not an sg13_lv device
+set nodes [dict create 0 0.0 b1 2.2 c1 2.0 e1 1.2 b2 1.5 c2 2.5 e2 0.6 d1 1.0 g1 0.7 d2 2.5 g2 2.5 \
+        d3 0.9 g3 0.6 s3 1.2]
 set devices [oppoint::read_devices [file join $cases op_listing.txt]]
 lassign [oppoint::headroom $nodes $devices] vce vbc lv
-check device_count {[llength [lindex $devices 0]] == 2 && [llength [lindex $devices 1]] == 1}
+check device_count {[llength [lindex $devices 0]] == 2 && [llength [lindex $devices 1]] == 2}
+check lv_terminals {[lindex $devices 1 1] eq {n.xm3.nsg13_lv_pmos d3 g3 s3 s3}}
 check vce_worst {[near [lindex $vce 0] 1.9] && [lindex $vce 1] eq "q.x2.xq1.qnpn13g2"}
 check vbc_forward_sign {[near [lindex $vbc 0] 0.2] && [lindex $vbc 1] eq "q.x1.xq1.qnpn13g2"}
-check lv_pairs {[near [lindex $lv 0] 1.0]}
+check lv_pairs {[near [lindex $lv 0] 1.0] && [lindex $lv 1] eq "n.xm1.nsg13_lv_nmos"}
 
 # the same devices in the other order give the same worst
-set swapped [list [lreverse [lindex $devices 0]] [lindex $devices 1]]
-lassign [oppoint::headroom $nodes $swapped] vce2 vbc2
+set swapped [list [lreverse [lindex $devices 0]] [lreverse [lindex $devices 1]]]
+lassign [oppoint::headroom $nodes $swapped] vce2 vbc2 lv2
 check vce_order {[near [lindex $vce2 0] 1.9] && [near [lindex $vbc2 0] 0.2]}
+check lv_order {[near [lindex $lv2 0] 1.0] && [lindex $lv2 1] eq "n.xm1.nsg13_lv_nmos"}
 
 fails node_missing {oppoint::headroom [dict remove $nodes e2] $devices}
 fails listing_without_npn {oppoint::read_devices [file join $cases op_listing_no_npn.txt]}
+fails listing_without_lv {oppoint::read_devices [file join $cases op_listing_no_lv.txt]}
+fails listing_short_npn {oppoint::read_devices [file join $cases op_listing_garbled.txt]}
+fails listing_short_mos {oppoint::read_devices [file join $cases op_listing_short_mos.txt]}
+fails listing_missing_file {oppoint::read_devices [file join $cases no_such_listing.txt]}
+fails headroom_without_lv {oppoint::headroom $nodes [list [lindex $devices 0] {}]}
 
 # the raw file's last point, with branch currents left out
 set raw [oppoint::read_raw_last [file join $cases op_raw.txt]]
@@ -53,4 +64,5 @@ fails raw_truncated {oppoint::read_raw_last [file join $cases op_raw_truncated.t
 fails raw_not_raw {oppoint::read_raw_last [file join $cases op_listing.txt]}
 fails raw_garbled {oppoint::read_raw_last [file join $cases op_raw_garbled.txt]}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

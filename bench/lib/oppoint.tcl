@@ -16,14 +16,28 @@ proc oppoint::read_devices {file} {
         set name [string tolower $name]
         set fields [regexp -all -inline {\S+} [string tolower $rest]]
         if {[string match q.* $name] && [string match *npn13g2* $rest]} {
-            lappend npn [list $name {*}[lrange $fields 0 2]]
+            set count 3
+            set class npn
         } elseif {[string match n.* $name] && [regexp {sg13g2_lv_[np]mos} $rest]} {
-            lappend lv [list $name {*}[lrange $fields 0 3]]
+            set count 4
+            set class lv
+        } else {
+            continue
         }
+        # the model name follows the nodes and holds a colon
+        set nodes [lrange $fields 0 [expr {$count - 1}]]
+        if {[llength $nodes] < $count || [lsearch -glob $nodes *:*] >= 0} {
+            close $fd
+            error "oppoint: $file lists $name with too few nodes"
+        }
+        lappend $class [list $name {*}$nodes]
     }
     close $fd
     if {[llength $npn] == 0} {
         error "oppoint: $file lists no npn13G2"
+    }
+    if {[llength $lv] == 0} {
+        error "oppoint: $file lists no sg13_lv device"
     }
     return [list $npn $lv]
 }
@@ -39,6 +53,9 @@ proc oppoint::voltage {nodes node} {
 # largest voltage across two terminals of an sg13_lv device, each with its device.
 proc oppoint::headroom {nodes devices} {
     lassign $devices npn lv
+    if {[llength $npn] == 0 || [llength $lv] == 0} {
+        error "oppoint: headroom needs both npn13G2 and sg13_lv devices"
+    }
     set vce {-1e9 {}}
     set vbc {-1e9 {}}
     foreach device $npn {
@@ -52,7 +69,7 @@ proc oppoint::headroom {nodes devices} {
             set vbc [list $value $name]
         }
     }
-    set across {0.0 {}}
+    set across {-1 {}}
     foreach device $lv {
         set name [lindex $device 0]
         set terminals [lrange $device 1 end]
