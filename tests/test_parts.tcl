@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] .. bench lib parts.tcl]
 
+set passes 0
 set failures 0
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -15,6 +17,7 @@ proc check {name condition} {
 proc fails {name script} {
     if {[catch {uplevel 1 $script}]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -35,6 +38,10 @@ check tx_seven_digits {[lindex $points 2] eq "1.234568e-08" && [lindex $points 4
 check tx_levels {[near [lindex $points 5] 0.4 1e-9] && [near [lindex $points 9] [expr {-0.8 / 6}] 1e-6]}
 set negative [parts::tx_points {3} {1e-9} -1 0.5]
 check tx_sides {[near [lindex $negative 1] [expr {-0.5 * 0.8 / 6}] 1e-6] && [near [lindex $negative 5] -0.4 1e-9]}
+fails tx_bad_level {parts::tx_points {3 2} {1e-9 1.0625e-9} 1}
+fails tx_unequal_lists {parts::tx_points {3 -1 1} {1e-9 1.0625e-9} 1}
+fails tx_boundaries_backwards {parts::tx_points {3 -1} {1.0625e-9 1e-9} 1}
+fails tx_boundary_at_zero {parts::tx_points {3} {0} 1}
 
 # CLOCK
 
@@ -64,4 +71,5 @@ check clock_pwl_rise {[regexp {pwl\(0 0 2e-11 0 2.6e-11 0.3 } $pwl] && [regexp {
 check clock_network {[regexp -line {^rckp cksp ckbp 50$} $pwl] && [regexp -line {^cckp ckbp ckp 100e-9$} $pwl]}
 fails clock_bad_shape {parts::clock ckp ckn 20e-12 square}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

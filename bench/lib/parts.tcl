@@ -25,9 +25,20 @@ proc parts::tx_points {symbols boundaries side {idle 0.0}} {
     variable swing
     # open circuit is twice the matched swing, shared by two sides over 3 levels
     set scale [expr {$side * $swing / 6.0}]
+    if {[llength $symbols] != [llength $boundaries]} {
+        error "parts: [llength $symbols] symbols on [llength $boundaries] boundaries"
+    }
     set previous [expr {$idle * $scale}]
     set points [list 0 [format %.6f $previous]]
+    set last [expr {-$edge}]
     foreach level $symbols t $boundaries {
+        if {$level ni {-3 -1 1 3}} {
+            error "parts: '$level' is not a PAM4 level"
+        }
+        if {!($t > $last + $edge)} {
+            error "parts: boundary $t s comes within an edge of the one before"
+        }
+        set last $t
         set value [expr {$level * $scale}]
         lappend points [format %.7g $t] [format %.6f $previous]
         lappend points [format %.7g [expr {$t + $edge}]] [format %.6f $value]
