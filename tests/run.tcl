@@ -43,16 +43,31 @@ proc outcome {ok name {detail ""}} {
 }
 
 # OWN TESTS
+# A script whose cases fail closes with the line "N passed, M failed" and exits with 1.
+# Any other non-zero exit fails the run, even when every FAIL it printed is a listed
+# miss, because the script may have stopped before its later cases.
 set scripts [lsort [glob -nocomplain tests/test_*.tcl tests/test_*.py]]
 foreach script $scripts {
     set interpreter [expr {[file extension $script] eq ".py" ? $python : "tclsh"}]
     puts "== $script"
-    set status [catch {exec $interpreter $script 2>@1} output]
+    set status 0
+    if {[catch {exec $interpreter $script 2>@1} output options]} {
+        lassign [dict get $options -errorcode] kind pid code
+        set status [expr {$kind eq "CHILDSTATUS" ? $code : $kind}]
+        regsub {\n?child process exited abnormally$} $output {} output
+    }
     puts $output
     set cases 0
+    set count(PASS) 0
+    set count(FAIL) 0
+    set closing ""
     foreach line [split $output \n] {
+        if {[string trim $line] ne ""} {
+            set closing [string trim $line]
+        }
         if {[regexp {^(PASS|FAIL) (\S+)} $line -> verdict name]} {
             incr cases
+            incr count($verdict)
             set key [file rootname [file tail $script]]:$name
             lappend seen $key
             if {[dict exists $misses $key]} {
@@ -66,10 +81,13 @@ foreach script $scripts {
             }
         }
     }
-    if {$cases == 0} {
+    set closed [regexp {^(\d+) passed, (\d+) failed$} $closing -> closed_passes closed_failures]
+    if {$closed && ($closed_passes != $count(PASS) || $closed_failures != $count(FAIL))} {
+        outcome 0 $script "closed with '$closing' after $count(PASS) PASS and $count(FAIL) FAIL lines"
+    } elseif {$cases == 0} {
         outcome 0 $script "printed no cases"
-    } elseif {$status && [regexp -line {^FAIL } $output] == 0} {
-        outcome 0 $script "exited with an error"
+    } elseif {$status ne "0" && !($status eq "1" && $closed && $count(FAIL) > 0)} {
+        outcome 0 $script "exited with status $status"
     }
 }
 dict for {key reason} $misses {

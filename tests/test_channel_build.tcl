@@ -5,18 +5,18 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 cd $root
 if {![info exists env(PYTHON)]} {
     puts "FAIL channel_python_set"
+    puts "0 passed, 1 failed"
     exit 1
 }
 set python $env(PYTHON)
 set out [file join build channel]
 file mkdir $out
 
+set passes 0
 set failures 0
 proc result {name ok} {
     puts [expr {$ok ? "PASS" : "FAIL"}]\ $name
-    if {!$ok} {
-        incr ::failures
-    }
+    incr [expr {$ok ? "::passes" : "::failures"}]
 }
 
 set built [expr {![catch {exec $python channel/channel.py --model $out/channel.sp \
@@ -39,4 +39,5 @@ set checked [expr {![catch {exec $python channel/check.py --model bench/parts/ch
 puts $log
 result channel_pulse_within_2pct $checked
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

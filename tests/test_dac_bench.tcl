@@ -2,11 +2,13 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set work [file join $root build tests dac_bench]
 file mkdir $work
+set passes 0
 set failures 0
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -107,4 +109,5 @@ check stuck_fails {[dict size $stuck] == 0 || ([figure $stuck step_mv] ne "missi
 set short [run short {} 1 [list "tran 15.2587890625u 4.486083984375m" "tran 15.2587890625u 2.2430419921875m"]]
 check short_run_fails {[dict size $short] == 0 || [figure $short step_mv] eq "missing" || [figure $short step_mv] > 1e5}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] .. bench lib levels.tcl]
 
+set passes 0
 set failures 0
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -15,6 +17,7 @@ proc check {name condition} {
 proc fails {name script} {
     if {[catch {uplevel 1 $script}]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -63,4 +66,5 @@ set found [levels::find [levels::parse $deck] (deck) "" pair]
 check find_nets {[lindex $found 1 0] eq "xdut.xb" && [lindex $found 1 1] eq {xdut.mp xdut.mn c d t vcc 0}}
 fails thermal_none {levels::thermal_nodesets "A deck of resistors\nr1 a 0 1k\n"}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

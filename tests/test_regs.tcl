@@ -5,11 +5,13 @@ set generator [file join $root logic regs.tcl]
 set cases [file join $here cases]
 set out [file join $root build tests regs]
 
+set passes 0
 set failures 0
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -19,6 +21,7 @@ proc check {name condition} {
 proc fails {name script} {
     if {[catch {uplevel 1 $script}]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -54,4 +57,5 @@ foreach table {regs_overlap regs_columns regs_reset regs_offset regs_value regs_
     fails $table {exec tclsh $generator $out [file join $cases $table.txt]}
 }
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -1,11 +1,13 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] .. bench lib slice.tcl]
 
+set passes 0
 set failures 0
 
 proc check {name condition} {
     if {[uplevel 1 [list expr $condition]]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -15,6 +17,7 @@ proc check {name condition} {
 proc fails {name script} {
     if {[catch {uplevel 1 $script}]} {
         puts "PASS $name"
+        incr ::passes
     } else {
         puts "FAIL $name"
         incr ::failures
@@ -98,4 +101,5 @@ fails controls_two_slicers {slice::controls [lrange $dac 0 1] 3}
 fails controls_short_slicer {slice::controls [list [lrange [slice::decode 0] 0 17] [slice::decode 0] [slice::decode 0]] 3}
 check instance_ports {[llength [regexp -all -inline {\S+} [slice::instance]]] == 2 + 4 + 13 + 57 + 6}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]
