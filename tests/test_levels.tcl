@@ -65,6 +65,9 @@ check thermal_order {[lsort $again] eq [lsort $names]}
 set found [levels::find [levels::parse $deck] (deck) "" pair]
 check find_nets {[lindex $found 1 0] eq "xdut.xb" && [lindex $found 1 1] eq {xdut.mp xdut.mn c d t vcc 0}}
 fails thermal_none {levels::thermal_nodesets "A deck of resistors\nr1 a 0 1k\n"}
+fails find_port_count {levels::find [levels::parse [string map {"xb mp mn outp" "xb mp mn"} $deck]] (deck) "" pair}
+fails parse_subckt_without_name {levels::parse ".subckt\n.ends\n"}
+fails parse_instance_without_subckt {levels::parse "x1\n"}
 
 puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -20,6 +20,9 @@ proc levels::parse {text} {
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
         if {[lindex $words 0] eq ".subckt"} {
+            if {[llength $words] < 2} {
+                error "levels: a .subckt line without a name"
+            }
             set current [lindex $words 1]
             set ports {}
             foreach word [lrange $words 2 end] {
@@ -36,6 +39,9 @@ proc levels::parse {text} {
                 if {[string first = $word] < 0} {
                     lappend nodes $word
                 }
+            }
+            if {![llength $nodes]} {
+                error "levels: instance [lindex $words 0] names no subcircuit"
             }
             set instance [list [lindex $words 0] [lrange $nodes 0 end-1] [lindex $nodes end]]
             lassign [dict get $subckts $current] ports instances
@@ -66,11 +72,17 @@ proc levels::find {subckts top path cell {names {}}} {
             }
         }
         set here [expr {$path eq "" ? $name : "$path.$name"}]
+        if {[dict exists $subckts $child]} {
+            set ports [lindex [dict get $subckts $child] 0]
+            if {[llength $ports] != [llength $nets]} {
+                error "levels: $here has [llength $nets] nodes for the [llength $ports] ports of $child"
+            }
+        }
         if {$child eq [string tolower $cell]} {
             lappend found [list $here $nets]
         } elseif {[dict exists $subckts $child]} {
             set inner [dict create]
-            foreach port [lindex [dict get $subckts $child] 0] net $nets {
+            foreach port $ports net $nets {
                 dict set inner $port $net
             }
             lappend found {*}[find $subckts $child $here $cell $inner]
