@@ -37,7 +37,7 @@ lane: netlist
 
 # the lane on the behavioural stand-ins of bench/standin, outside signoff
 lane-standin: header
-	tclsh bench/lane.tcl --standin
+	tclsh bench/lane.tcl lane --standin --inputs bench/parts/lane_inputs.txt
 
 test: netlist venv
 	tclsh tests/run.tcl $(PYTHON) $(CONFIGS)

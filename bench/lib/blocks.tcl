@@ -10,7 +10,6 @@ namespace eval blocks {
     variable vernier_step 40        ;# the walk is a 40th of a unit interval a symbol
     variable dc_span 1.2            ;# source differential, either side of zero; about 0.56 V at the pad
     variable dc_step 0.02           ;# about 9.4 mV at the pad
-    variable ramp 200e-9            ;# supply ramp of the start-up transient
 }
 
 # FRONT END
@@ -44,7 +43,7 @@ proc blocks::front_end {ctle_code trim {flip_flops 1}} {
             append text "r$name ctl_[expr {$level ? "high" : "low"}] $name 1k\n"
             lappend lines $name
         }
-        if {$flip_flops} {
+        if {$flip_flops ne "0"} {
             append text "xs$slicer eqp eqn ckdp ckdn s${slicer}p s${slicer}n $lines idac$slicer vtail vcc vdd gnd slicer\n"
         } else {
             append text "xdac$slicer $lines ref${slicer}p ref${slicer}n idac$slicer vcc vdd gnd thr_dac\n"
@@ -90,28 +89,40 @@ proc blocks::start {circuit {latches ic}} {
     return $text
 }
 
-# Start of an AC or noise run: node voltages of the circuit brought up from zero by a
-# transient, as .nodeset lines, and source stepping straight away. Every source with a
-# parameter value ramps from zero over ramp. At 100 C and slow process neither gmin
-# stepping nor source stepping from ngspice's own starting point converges with the
-# slicers' latches in the circuit, while source stepping from these nodesets takes
-# about 30 CPU s. The ramp only gives the starting point, and every figure comes from
-# the analysis that follows it.
-proc blocks::ramped_nodesets {name circuit} {
-    variable ramp
-    set ramped ""
-    foreach line [split $circuit \n] {
-        if {[regexp {^(v\S+\s+\S+\s+\S+)\s+(?:dc\s+)?(\{[^\}]+\})\s*$} $line -> source value]} {
-            set line "$source pwl(0 0 [format %.7g $ramp] $value)"
-        }
-        append ramped "$line\n"
+# Start of an AC or noise run. At typical the plain start converges. Elsewhere the node
+# voltages of the same circuit's operating point at typical process, temperature and
+# supplies are given as .nodeset lines, and source stepping starts straight away. At
+# 100 C and slow process neither gmin stepping nor source stepping from ngspice's own
+# starting point converges with the slicers' latches in the circuit. The typical run
+# only gives the starting point, and every figure comes from the analysis that
+# follows it.
+proc blocks::ac_start {name circuit} {
+    if {$::env(SIGNOFF_CORNER) eq "typical"} {
+        return [start $circuit nodeset]
     }
-    set stop [format %.7g [expr {2 * $ramp}]]
-    set control ".control\ntran [format %.7g [expr {$ramp / 100}]] $stop 0 [format %.7g [expr {$ramp / 20}]] uic\n"
-    append control "rusage all\nset filetype=ascii\nwrite $name.raw\n.endc\n.end\n"
-    spice::run $name [slice::deck "islenta model, $name" "$ramped* OPERATING POINT\n.options noopiter\n" $control] [list $name.raw]
+    set header [spice::read_file $slice::header]
+    foreach {pattern value} {
+        {mos_\w+} mos_tt {res_\w+} res_typ {cap_\w+} cap_typ {hbt_\w+} hbt_typ {dio_\w+} dio_tt
+        {(?n)^\.temp .*$} {.temp 27} {(?n)^\.param vdd=.*$} {.param vdd=2.5}
+        {(?n)^\.param vdd_cmos=.*$} {.param vdd_cmos=1.2}
+    } {
+        if {![regsub -all $pattern $header $value header]} {
+            error "blocks: the corner's header has no line for $pattern"
+        }
+    }
+    set typical [file join $spice::workdir ${name}_typical.spice]
+    spice::write_file $typical $header
+    set text "* islenta model, $name, typical start\n.include $typical\n$slice::cells"
+    foreach f [list {*}$slice::levels $slice::channel] {
+        append text ".include $f\n"
+    }
+    set control ".control\nop\nset filetype=ascii\nwrite $name.raw\n.endc\n.end\n"
+    spice::run $name "$text$circuit[start $circuit nodeset]$control" [list $name.raw]
+    set raw [file join $spice::workdir $name.raw]
+    set nodes [oppoint::read_raw_last $raw]
+    file delete $raw
     set text "* OPERATING POINT\n.options noopiter gminsteps=0\n"
-    dict for {node value} [oppoint::read_raw_last [file join $spice::workdir $name.raw]] {
+    dict for {node value} $nodes {
         if {$node ne "0" && ![string match -nocase gnd $node]} {
             append text ".nodeset v($node)=[format %.7g $value]\n"
         }
@@ -128,32 +139,36 @@ proc blocks::ramped_nodesets {name circuit} {
 proc blocks::transfer {} {
     variable ac_step
     variable ac_stop
-    set circuit [front_end 3 0]
-    append circuit "* transmitter: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
-    append circuit "vtxp txsp 0 dc 0 ac 0.5\nvtxn txsn 0 dc 0 ac -0.5\n"
-    append circuit "rtxp txsp txp 50\nrtxn txsn txn 50\n"
-    append circuit "ctxpadp txp 0 $parts::pad\nctxpadn txn 0 $parts::pad\n"
-    append circuit "cbrdp txp chp $parts::coupling\ncbrdn txn chn $parts::coupling\n"
-    append circuit "xchannel chp chn rxp rxn channel\n"
-    append circuit "crxpadp rxp 0 $parts::pad\ncrxpadn rxn 0 $parts::pad\n"
-
-    # The first analysis runs at the deck's own code, and each later one starts from the
-    # solution before it.
     set points [expr {int(round($ac_stop / $ac_step))}]
-    set control ".control\nset wr_singlescale\nset wr_vecnames\n"
-    foreach {name code trim} {ac_code3 3 0 ac_code2 2 0 ac_code1 1 0 ac_code0 0 0 ac_trim 3 1} {
-        foreach bit {0 1} {
-            append control "alter vcode$bit dc = [expr {($code >> $bit) & 1 ? $slice::vdd_cmos : 0}]\n"
-        }
-        append control "alter vtrim dc = [expr {$trim ? $slice::vdd_cmos : 0}]\n"
+    set files {}
+
+    # Each code is a deck of its own with its own start, because source stepping from
+    # the nodesets of another code fails at the slow corner.
+    # With the trim switch closed no start converges at the slow corner while the
+    # flip-flops load the summers, so that run leaves the summers on their own loads,
+    # as the DAC run does. The switch sits at the CTLE input, and the model takes only
+    # the peak of that run's pulse against the loaded top code.
+    foreach {name code trim} {ac_code0 0 0 ac_code1 1 0 ac_code2 2 0 ac_code3 3 0 ac_trim 3 1} {
+        set circuit [front_end $code $trim [expr {!$trim}]]
+        append circuit "* transmitter: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
+        append circuit "vtxp txsp 0 dc 0 ac 0.5\nvtxn txsn 0 dc 0 ac -0.5\n"
+        append circuit "rtxp txsp txp 50\nrtxn txsn txn 50\n"
+        append circuit "ctxpadp txp 0 $parts::pad\nctxpadn txn 0 $parts::pad\n"
+        append circuit "cbrdp txp chp $parts::coupling\ncbrdn txn chn $parts::coupling\n"
+        append circuit "xchannel chp chn rxp rxn channel\n"
+        append circuit "crxpadp rxp 0 $parts::pad\ncrxpadn rxn 0 $parts::pad\n"
+        set control ".control\nset wr_singlescale\nset wr_vecnames\n"
         append control "ac lin $points [format %.7g $ac_step] [format %.7g $ac_stop]\n"
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"
-        append control "wrdata $name.txt re im\n"
+        append control "wrdata $name.txt re im\n.endc\n.end\n"
+        if {$trim} {
+            set nodesets [start $circuit]
+        } else {
+            set nodesets [ac_start ${name}_start $circuit]
+        }
+        spice::run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt
+        lappend files $name.txt
     }
-    set files {ac_code0.txt ac_code1.txt ac_code2.txt ac_code3.txt ac_trim.txt}
-    append control ".endc\n.end\n"
-    set nodesets [ramped_nodesets transfer_start $circuit]
-    spice::run transfer [slice::deck "islenta model, transfer" "$circuit$nodesets" $control] $files
     return $files
 }
 
@@ -246,7 +261,7 @@ proc blocks::noise {} {
     append control "let gain = mag((v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn)))\n"
     append control "meas ac summer_gain find gain at=100meg\n"
     append control "noise v(xs1.dp, xs1.dn) vsrcp dec 20 10meg 32g\nprint onoise_total\n.endc\n.end\n"
-    set nodesets [ramped_nodesets noise_start $circuit]
+    set nodesets [ac_start noise_start $circuit]
     set log [spice::run noise [slice::deck "islenta model, noise" "$circuit$nodesets" $control]]
     if {![regexp -line {^summer_gain\s*=\s*(\S+)} $log -> gain] ||
             ![regexp -line {^onoise_total\s*=\s*(\S+)} $log -> total] ||

@@ -45,9 +45,11 @@ bop outp gnd v = v(vcc) - 0.2 + v(xl) / 2
 bon outn gnd v = v(vcc) - 0.2 - v(xl) / 2
 .ends
 
-.subckt thr_dac d0 d1 d2 d3 d4 d5 d6 d7 refp refn idac vcc vdd gnd
-bcode code gnd v = (v(d0) > 0.6) + 2 * (v(d1) > 0.6) + 4 * (v(d2) > 0.6) + 8 * (v(d3) > 0.6)
-+ + 16 * (v(d4) > 0.6) + 32 * (v(d5) > 0.6) + 64 * (v(d6) > 0.6) + 128 * (v(d7) > 0.6)
+.subckt thr_dac u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 b0 b1 b2 b3 refp refn idac vcc vdd gnd
+bunary unary gnd v = (v(u0) > 0.6) + (v(u1) > 0.6) + (v(u2) > 0.6) + (v(u3) > 0.6) + (v(u4) > 0.6)
++ + (v(u5) > 0.6) + (v(u6) > 0.6) + (v(u7) > 0.6) + (v(u8) > 0.6) + (v(u9) > 0.6)
++ + (v(u10) > 0.6) + (v(u11) > 0.6) + (v(u12) > 0.6) + (v(u13) > 0.6) + (v(u14) > 0.6)
+bcode code gnd v = 16 * v(unary) + (v(b0) > 0.6) + 2 * (v(b1) > 0.6) + 4 * (v(b2) > 0.6) + 8 * (v(b3) > 0.6)
 brefp refp gnd v = v(vcc) - 0.4 + (v(code) - 127.5) * 1.2m
 brefn refn gnd v = v(vcc) - 0.4 - (v(code) - 127.5) * 1.2m
 ridac idac gnd 15k

@@ -1,0 +1,38 @@
+# Model block runs find no AC operating point at the slow corner
+
+## Symptom
+
+The transfer and noise runs of the model (front end with its three slicers, the slicer
+clock held so the masters track) found no operating point at slow. With a `.nodeset` of
+0 K on every thermal node and on each slave latch, dynamic and true gmin stepping and
+source stepping all failed and the transient operating point ran for more than 9 CPU
+minutes. With the trim switch closed the same happened even from good nodesets.
+
+## Cause
+
+At 100 °C ngspice's starting point for the npn13G2 junctions drives the self-heating
+network of the bias cell's diode-connected banks to NaN (the message "temperature
+limiting function received NaN"). From there Newton does not recover while the slave
+latches, which are bistable, sit in the circuit. We tried and dropped:
+
+- nodesets from a supply-ramp transient with `uic`: through the 100 nF board capacitors
+  the pads are still near 0 V after the ramp, so the nodesets are far from the
+  operating point and source stepping fails at typical and, with the trim switch
+  closed, at slow
+- the same ramp with 1 pF or 100 pF board capacitors: the transient stops on
+  "timestep too small" in a slicer_ff 25 ns after the ramp
+- ngspice's own transient operating point (`optran`), with and without its supply ramp:
+  it stops on the same NaN at its first step
+
+## Fix
+
+Away from typical, each AC and noise run first solves the same circuit at typical
+process, temperature and supplies (the plain start converges there) and gives those node
+voltages, thermal nodes included, as `.nodeset` lines to the corner's run, which goes
+straight to source stepping (`.options noopiter gminsteps=0`). Each CTLE code is a run
+of its own, because source stepping from the nodesets of another code failed. At slow
+each code takes about 50 CPU s this way.
+
+The run with the trim switch closed still fails from those nodesets at slow, so it
+leaves the summers on their own loads, as the DAC run does. The model takes only that
+run's pulse peak against the loaded top code (the trim residue).
