@@ -5,7 +5,7 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 # the slicer input by the summer's gain at 100 MHz. The pads see a 50 ohm source per
 # side behind the board capacitors. Thresholds sit near the three sub-eye centres.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
-set circuit [slice::circuit {44 128 212} 3]
+set circuit [slice::circuit [lmap code {44 128 212} {slice::decode $code}] 3]
 append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
 append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
 append circuit "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
@@ -13,8 +13,13 @@ append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
 append circuit [parts::clock_stopped ckp ckn]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 
-set nodesets ""
-dict for {node value} [slice::settle noise_settle $circuit 400p] {
+# The ac and noise analyses cannot hold an .ic, so their operating points start from
+# the node voltages of the settled slice, thermal nodes included. Gmin stepping holds
+# them until its first step converges; a direct Newton pass would start every junction
+# afresh and fail at 100 C.
+lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
+set nodesets ".options noopiter\n"
+dict for {node value} $nodes {
     if {$node ne "0"} {
         append nodesets ".nodeset v($node)=$value\n"
     }
@@ -51,3 +56,4 @@ foreach slicer {0 1 2} {
     set worst [expr {max($worst, $input)}]
 }
 puts "input_mv_rms = [format %.4f $worst]"
+puts "settle_op_cpu_s = [format %.1f $op_cpu]"
