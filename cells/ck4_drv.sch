@@ -47,27 +47,27 @@ C {devices/lab_pin.sym} 520 -630 0 0 {name=l39 lab=cn}
 C {devices/lab_pin.sym} 480 -600 2 0 {name=l40 lab=e1p}
 C {devices/lab_pin.sym} 520 -570 0 0 {name=l41 lab=es}
 C {devices/lab_pin.sym} 520 -600 0 0 {name=l42 lab=gnd}
-T {Q3, Q4: gain pair, 0.75 V swing at 300 uA} 540 -645 0 0 0.15 0.15 {}
+T {Q3, Q4: gain pair, 0.75 V swing at 600 uA} 540 -645 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 700 -600 0 0 {name=Q4 model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 720 -630 0 0 {name=l45 lab=cp}
 C {devices/lab_pin.sym} 680 -600 2 0 {name=l46 lab=e1n}
 C {devices/lab_pin.sym} 720 -570 0 0 {name=l47 lab=es}
 C {devices/lab_pin.sym} 720 -600 0 0 {name=l48 lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 580 -420 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=3 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 580 -420 0 0 {name=M3 model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=6 as=1.36p ad=1.36p ps=8.68u pd=8.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 600 -450 0 0 {name=l50 lab=es}
 C {devices/lab_pin.sym} 560 -420 2 0 {name=l51 lab=vtail}
 C {devices/lab_pin.sym} 600 -390 0 0 {name=l52 lab=gnd}
 C {devices/lab_pin.sym} 600 -420 0 0 {name=l53 lab=gnd}
-T {M3: three unit tails, 300 uA} 620 -465 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 600 -900 0 0 {name=R3 w=1e-6 l=1.80e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {M3: six unit tails, 600 uA} 620 -465 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 600 -900 0 0 {name=R3 w=2e-6 l=1.80e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 600 -930 0 0 {name=l56 lab=vcc}
 C {devices/lab_pin.sym} 600 -870 0 0 {name=l57 lab=cm}
-T {R3: 500 Ohm, 0.15 V common drop keeps Q3, Q4 below 1.6 V} 640 -945 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 520 -780 0 0 {name=R4 w=0.5e-6 l=4.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {R3: 250 Ohm, 0.15 V common drop keeps Q3, Q4 below 1.6 V} 640 -945 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 520 -780 0 0 {name=R4 w=1e-6 l=4.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 520 -810 0 0 {name=l60 lab=cm}
 C {devices/lab_pin.sym} 520 -750 0 0 {name=l61 lab=cn}
-T {R4, R5: 2.5 kOhm loads} 560 -825 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 720 -780 0 0 {name=R5 w=0.5e-6 l=4.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {R4, R5: 1.25 kOhm loads, so cp/cn settle within a 125 ps half period at slow} 560 -825 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 720 -780 0 0 {name=R5 w=1e-6 l=4.73e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 720 -810 0 0 {name=l64 lab=cm}
 C {devices/lab_pin.sym} 720 -750 0 0 {name=l65 lab=cp}
 C {sg13g2_pr/rppd.sym} 1100 -900 0 0 {name=R11 w=1e-6 l=4.51e-6 model=rppd body=gnd spiceprefix=X b=0 m=1}
@@ -176,43 +176,43 @@ C {devices/lab_pin.sym} 1520 -110 0 0 {name=l168 lab=z1}
 C {devices/lab_pin.sym} 1480 -80 2 0 {name=l169 lab=gn}
 C {devices/lab_pin.sym} 1520 -50 0 0 {name=l170 lab=gnd}
 C {devices/lab_pin.sym} 1520 -80 0 0 {name=l171 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -200 0 0 {name=M15 model=sg13_lv_pmos spiceprefix=X w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 -200 0 0 {name=M15 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1740 -170 0 0 {name=l173 lab=z2}
 C {devices/lab_pin.sym} 1700 -200 2 0 {name=l174 lab=z1}
 C {devices/lab_pin.sym} 1740 -230 0 0 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l176 lab=vdd}
-T {M15-M22: taper of fan-out 2 to 113 fF, kept short for 125 ps half periods} 1760 -245 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -80 0 0 {name=M16 model=sg13_lv_nmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {M15-M22: taper to the 183 fF of ck4, fan-out 1.3 then 2, five stages only for 125 ps half periods} 1760 -245 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -80 0 0 {name=M16 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1740 -110 0 0 {name=l179 lab=z2}
 C {devices/lab_pin.sym} 1700 -80 2 0 {name=l180 lab=z1}
 C {devices/lab_pin.sym} 1740 -50 0 0 {name=l181 lab=gnd}
 C {devices/lab_pin.sym} 1740 -80 0 0 {name=l182 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -200 0 0 {name=M17 model=sg13_lv_pmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 -200 0 0 {name=M17 model=sg13_lv_pmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1960 -170 0 0 {name=l184 lab=z3}
 C {devices/lab_pin.sym} 1920 -200 2 0 {name=l185 lab=z2}
 C {devices/lab_pin.sym} 1960 -230 0 0 {name=l186 lab=vdd}
 C {devices/lab_pin.sym} 1960 -200 0 0 {name=l187 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -80 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=3u l=0.13u ng=1 m=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1940 -80 0 0 {name=M18 model=sg13_lv_nmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1960 -110 0 0 {name=l189 lab=z3}
 C {devices/lab_pin.sym} 1920 -80 2 0 {name=l190 lab=z2}
 C {devices/lab_pin.sym} 1960 -50 0 0 {name=l191 lab=gnd}
 C {devices/lab_pin.sym} 1960 -80 0 0 {name=l192 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -200 0 0 {name=M19 model=sg13_lv_pmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2160 -200 0 0 {name=M19 model=sg13_lv_pmos spiceprefix=X w=16u l=0.13u ng=8 m=1 as=3.64p ad=3.04p ps=23.64u pd=19.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2180 -170 0 0 {name=l194 lab=z4}
 C {devices/lab_pin.sym} 2140 -200 2 0 {name=l195 lab=z3}
 C {devices/lab_pin.sym} 2180 -230 0 0 {name=l196 lab=vdd}
 C {devices/lab_pin.sym} 2180 -200 0 0 {name=l197 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -80 0 0 {name=M20 model=sg13_lv_nmos spiceprefix=X w=6u l=0.13u ng=2 m=1 as=2.04p ad=1.14p ps=13.36u pd=6.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 -80 0 0 {name=M20 model=sg13_lv_nmos spiceprefix=X w=8u l=0.13u ng=4 m=1 as=2.12p ad=1.52p ps=14.12u pd=9.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2180 -110 0 0 {name=l199 lab=z4}
 C {devices/lab_pin.sym} 2140 -80 2 0 {name=l200 lab=z3}
 C {devices/lab_pin.sym} 2180 -50 0 0 {name=l201 lab=gnd}
 C {devices/lab_pin.sym} 2180 -80 0 0 {name=l202 lab=gnd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -200 0 0 {name=M21 model=sg13_lv_pmos spiceprefix=X w=24u l=0.13u ng=8 m=1 as=5.46p ad=4.56p ps=33.64u pd=27.04u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2380 -200 0 0 {name=M21 model=sg13_lv_pmos spiceprefix=X w=32u l=0.13u ng=12 m=1 as=6.88p ad=6.08p ps=42.49u pd=36.56u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2400 -170 0 0 {name=l204 lab=ck4}
 C {devices/lab_pin.sym} 2360 -200 2 0 {name=l205 lab=z4}
 C {devices/lab_pin.sym} 2400 -230 0 0 {name=l206 lab=vdd}
 C {devices/lab_pin.sym} 2400 -200 0 0 {name=l207 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -80 0 0 {name=M22 model=sg13_lv_nmos spiceprefix=X w=12u l=0.13u ng=4 m=1 as=3.18p ad=2.28p ps=20.12u pd=13.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2380 -80 0 0 {name=M22 model=sg13_lv_nmos spiceprefix=X w=16u l=0.13u ng=6 m=1 as=3.84p ad=3.04p ps=24.21u pd=18.28u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2400 -110 0 0 {name=l209 lab=ck4}
 C {devices/lab_pin.sym} 2360 -80 2 0 {name=l210 lab=z4}
 C {devices/lab_pin.sym} 2400 -50 0 0 {name=l211 lab=gnd}
@@ -222,7 +222,7 @@ C {devices/lab_pin.sym} 2620 -170 0 0 {name=l214 lab=zd}
 C {devices/lab_pin.sym} 2580 -200 2 0 {name=l215 lab=gp}
 C {devices/lab_pin.sym} 2620 -230 0 0 {name=l216 lab=vdd}
 C {devices/lab_pin.sym} 2620 -200 0 0 {name=l217 lab=vdd}
-T {M23, M24: equal load on gp} 2640 -245 0 0 0.15 0.15 {}
+T {M23-M26: the gp side of the first two stages, equal load on gp} 2640 -245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 -80 0 0 {name=M24 model=sg13_lv_nmos spiceprefix=X w=1.5u l=0.13u ng=1 m=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2620 -110 0 0 {name=l220 lab=zd}
 C {devices/lab_pin.sym} 2580 -80 2 0 {name=l221 lab=gp}
@@ -277,3 +277,36 @@ C {devices/lab_pin.sym} 1760 -1040 0 0 {name=l269 lab=zd}
 C {devices/parax_cap.sym} 1760 -1030 0 0 {name=Cw23 gnd=gnd value=1f m=1}
 C {devices/lab_pin.sym} 1840 -1040 0 0 {name=l271 lab=ck4}
 C {devices/parax_cap.sym} 1840 -1030 0 0 {name=Cw24 gnd=gnd value=2f m=1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2820 -200 0 0 {name=M25 model=sg13_lv_pmos spiceprefix=X w=4u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2840 -170 0 0 {name=l300 lab=y2}
+C {devices/lab_pin.sym} 2800 -200 2 0 {name=l301 lab=zd}
+C {devices/lab_pin.sym} 2840 -230 0 0 {name=l302 lab=vdd}
+C {devices/lab_pin.sym} 2840 -200 0 0 {name=l303 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2820 -80 0 0 {name=M26 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 2840 -110 0 0 {name=l304 lab=y2}
+C {devices/lab_pin.sym} 2800 -80 2 0 {name=l305 lab=zd}
+C {devices/lab_pin.sym} 2840 -50 0 0 {name=l306 lab=gnd}
+C {devices/lab_pin.sym} 2840 -80 0 0 {name=l307 lab=gnd}
+T {M27-M30: cross-coupled pair at a quarter of the stage drive. It holds z2 and y2 in antiphase, so the taper cannot narrow one phase until ck4 stops (it did at slow).} 1500 80 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 180 0 0 {name=M27 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 210 0 0 {name=l308 lab=y2}
+C {devices/lab_pin.sym} 1480 180 2 0 {name=l309 lab=z2}
+C {devices/lab_pin.sym} 1520 150 0 0 {name=l310 lab=vdd}
+C {devices/lab_pin.sym} 1520 180 0 0 {name=l311 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1500 300 0 0 {name=M28 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1520 270 0 0 {name=l313 lab=y2}
+C {devices/lab_pin.sym} 1480 300 2 0 {name=l314 lab=z2}
+C {devices/lab_pin.sym} 1520 330 0 0 {name=l315 lab=gnd}
+C {devices/lab_pin.sym} 1520 300 0 0 {name=l316 lab=gnd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 180 0 0 {name=M29 model=sg13_lv_pmos spiceprefix=X w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1740 210 0 0 {name=l318 lab=z2}
+C {devices/lab_pin.sym} 1700 180 2 0 {name=l319 lab=y2}
+C {devices/lab_pin.sym} 1740 150 0 0 {name=l320 lab=vdd}
+C {devices/lab_pin.sym} 1740 180 0 0 {name=l321 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1720 300 0 0 {name=M30 model=sg13_lv_nmos spiceprefix=X w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} 1740 270 0 0 {name=l323 lab=z2}
+C {devices/lab_pin.sym} 1700 300 2 0 {name=l324 lab=y2}
+C {devices/lab_pin.sym} 1740 330 0 0 {name=l325 lab=gnd}
+C {devices/lab_pin.sym} 1740 300 0 0 {name=l326 lab=gnd}
+C {devices/lab_pin.sym} 1920 -1040 0 0 {name=l330 lab=y2}
+C {devices/parax_cap.sym} 1920 -1030 0 0 {name=Cw25 gnd=gnd value=1f m=1}
