@@ -184,41 +184,21 @@ set time [measure::column $table time]
 
 # One fall every 4 UI after the start-up. Each line alternates, so a missed or extra
 # ck4 cycle also shows as a repeated bit.
-set ck4 [measure::column $table ck4]
 set line_waves [lmap line $lines {measure::column $table $line}]
-lassign [measure::capture $time $ck4 $line_waves [expr {$vdd_cmos / 2}]] falls captured
+set ck4 [measure::column $table ck4]
 set cycle [expr {4 * $ui}]
-set expected [expr {int(floor(($stop - $first) / $cycle))}]
-set judged {}
-set index 0
-foreach fall $falls {
-    if {$fall > $first} {
-        lappend judged $index
-    }
-    incr index
-}
-figure ck4_falls [llength $judged] %d
-figure ck4_missed [expr {max(0, $expected - [llength $judged])}] %d
-set repeats 0
-foreach bits $captured {
-    foreach i [lrange $judged 1 end] {
-        if {[lindex $bits $i] == [lindex $bits [expr {$i - 1}]]} {
-            incr repeats
-        }
-    }
-}
-figure line_repeats $repeats %d
-if {[llength $judged] < 2} {
-    puts stderr "clock_path: ck4 fell [llength $judged] times after [expr {1e9 * $first}] ns"
+if {[catch {
+    lassign [measure::capture $time $ck4 $line_waves [expr {$vdd_cmos / 2}]] falls captured
+    measure::clock_cycles $falls $captured $first $stop $cycle
+} cycles]} {
+    puts stderr "clock_path: $cycles"
     exit 1
 }
-set spacings {}
-foreach i [lrange $judged 1 end] {
-    lappend spacings [expr {[lindex $falls $i] - [lindex $falls [expr {$i - 1}]]}]
-}
-lassign [measure::extremes $spacings] shortest longest
-figure ck4_period_min_ps [expr {1e12 * $shortest}]
-figure ck4_period_max_ps [expr {1e12 * $longest}]
+figure ck4_falls [llength [dict get $cycles judged]] %d
+figure ck4_missed [dict get $cycles missed] %d
+figure line_repeats [dict get $cycles repeats] %d
+figure ck4_period_min_ps [expr {1e12 * [dict get $cycles shortest]}]
+figure ck4_period_max_ps [expr {1e12 * [dict get $cycles longest]}]
 
 # where ck4 falls within the line bit
 set transitions {}
@@ -229,7 +209,7 @@ foreach wave $line_waves {
         }
     }
 }
-set inside [lmap i $judged {lindex $falls $i}]
+set inside [lmap i [dict get $cycles judged] {lindex $falls $i}]
 lassign [measure::extremes [measure::positions $inside $transitions $cycle]] low high
 figure ck4_edge_min_pct [expr {100 * $low}]
 figure ck4_edge_max_pct [expr {100 * $high}]

@@ -193,6 +193,19 @@ check slip_first {[measure::slip {0 1 1 0 0 1}] == 1}
 fails slip_never {measure::slip {1 0 1 0 1 0}}
 fails slip_garbled {measure::slip {1 0 x 0}}
 
+# ck4 every 250 ps from 1 ns, one line alternating; then the edge at 1.5 ns missing
+set cycles [measure::clock_cycles {0.5e-9 1.0e-9 1.25e-9 1.5e-9 1.75e-9} {{1 0 1 0 1}} 0.9e-9 1.9e-9 250e-12]
+check cycles_clean {[dict get $cycles missed] == 0 && [dict get $cycles repeats] == 0 &&
+    [dict get $cycles judged] eq {1 2 3 4} && [near [dict get $cycles longest] 250e-12 1e-18]}
+set cycles [measure::clock_cycles {1.0e-9 1.25e-9 1.75e-9} {{0 1 1}} 0.9e-9 1.9e-9 250e-12]
+check cycles_missed {[dict get $cycles missed] == 1 && [dict get $cycles repeats] == 1 &&
+    [near [dict get $cycles shortest] 250e-12 1e-18] && [near [dict get $cycles longest] 500e-12 1e-18]}
+set cycles [measure::clock_cycles {1.0e-9 1.5e-9 1.75e-9} {{0 1 0}} 0.9e-9 1.9e-9 250e-12]
+check cycles_spacing_order {[near [dict get $cycles shortest] 250e-12 1e-18] &&
+    [near [dict get $cycles longest] 500e-12 1e-18]}
+fails cycles_one_edge {measure::clock_cycles {0.5e-9 1.0e-9} {{0 1}} 0.9e-9 1.9e-9 250e-12}
+fails cycles_short_line {measure::clock_cycles {1.0e-9 1.25e-9} {{0}} 0.9e-9 1.9e-9 250e-12}
+
 # Symbol k starts at the pad at 100 ps + k * ui. Lines change at 1 ns + n * 250 ps
 # and carry symbols 4n + 2 to 4n + 5 (offset 2), so the first of each group waits
 # longest: 1 ns - 100 ps - 2 * ui = 775 ps for n = 0.

@@ -222,6 +222,42 @@ proc measure::capture {time clock lines threshold} {
     return [list $edges $captured]
 }
 
+# Sampling edges after first against one each period up to stop. Lines that alternate
+# every cycle show a missed or extra edge as a repeated bit. Returns the indices of the
+# judged edges, the edges missed, the repeated bits and the shortest and longest spacing.
+proc measure::clock_cycles {falls captured first stop period} {
+    set judged {}
+    set index 0
+    foreach fall $falls {
+        if {$fall > $first && $fall <= $stop} {
+            lappend judged $index
+        }
+        incr index
+    }
+    if {[llength $judged] < 2} {
+        error "measure: [llength $judged] sampling edges after $first s"
+    }
+    set expected [expr {int(floor(($stop - $first) / $period))}]
+    set repeats 0
+    foreach bits $captured {
+        if {[llength $bits] != [llength $falls]} {
+            error "measure: a line holds [llength $bits] bits for [llength $falls] edges"
+        }
+        foreach i [lrange $judged 1 end] {
+            if {[lindex $bits $i] == [lindex $bits [expr {$i - 1}]]} {
+                incr repeats
+            }
+        }
+    }
+    set spacings {}
+    foreach i [lrange $judged 1 end] {
+        lappend spacings [expr {[lindex $falls $i] - [lindex $falls [expr {$i - 1}]]}]
+    }
+    lassign [extremes $spacings] shortest longest
+    return [dict create judged $judged missed [expr {max(0, $expected - [llength $judged])}] \
+            repeats $repeats shortest $shortest longest $longest]
+}
+
 # Received levels in time order from twelve captured lines: slicer s drives lines
 # 4s to 4s+3, which hold four consecutive symbols in each clock period.
 proc measure::decode {captured} {
