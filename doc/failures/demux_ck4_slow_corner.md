@@ -76,7 +76,22 @@ bit.
 The ck4 edge now lands 7 points earlier at typical, because the faster chain takes
 about 20 ps less. It stays between 47 and 63% at every corner.
 
-Lane, `signoff sim signoff/islenta.toml lane`, schematic netlists, 40 vernier and 284
-PRBS symbols:
+Lane, `signoff sim signoff/islenta.toml lane` at each corner, schematic netlists, 40
+vernier and 284 PRBS symbols, the codes and clock delay of the bench's inputs file:
 
-LANE_TABLE
+| Figure | typical | slow |
+|---|---|---|
+| symbols compared | 260 | 260 |
+| symbol errors | 0 | 0 |
+| smallest sub-eye (mV) | 125.4 | 143.5 |
+| latency (UI) | 7.838 | 8.68 |
+| ck4 fall in the line bit | 53.98 to 54.05% | 57.14 to 57.46% |
+| energy (pJ/b) | 10.91 | 9.09 |
+| CPU s a bit of transient | 1.117 | 1.055 |
+| operating point, CPU s | 352 | 908 |
+
+At typical the errors, the sub-eye and the latency are those of the lane before the
+change, to the last printed digit. The energy
+row (8 pJ/b, stretch) was missed before and is still missed. At slow the lower and upper
+thresholds sit 14% and 11% of their sub-eye off centre, since the codes of the inputs
+file were set at typical. A run this short proves no low error rate.
