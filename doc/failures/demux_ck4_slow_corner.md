@@ -53,10 +53,17 @@ they were:
   matters. A second pair on z1 and zd, at a third of the first stage, latched the chain
   at slow and slow_cold, because the first stage is driven by only ±0.3 V.
 
-The bipolar operating points barely move. In the clock-path runs Q3 and Q4 have a
-forward base-collector voltage of 0.28 V at slow and 0.24 V at fast, and Q4 a
-collector-emitter voltage of 1.34 V at slow and 1.49 V at fast. We did not rerun the
-headroom bench. The gain pair draws 300 uA more from vcc.
+The bipolar operating points barely move. The headroom bench (`signoff sim
+signoff/islenta.toml headroom`, schematic netlists) gives the following after the change:
+
+| Corner | vce max (V) | vbc max (V) | sg13_lv max (V) |
+|---|---|---|---|
+| slow | 1.359 (ck4_drv Q5) | 0.281 (ck4_drv Q4) | 1.225 |
+| fast | 1.495 (ck4_drv Q3) | 0.283 (first div2) | 1.26 |
+
+The rows allow 1.6, 0.3 and 1.32 V. ck4_drv's gain pair sets the largest forward
+base-collector voltage at slow, as it did before, because its DC levels did not change.
+The gain pair draws 300 uA more from vcc.
 
 ## Runs
 
