@@ -181,7 +181,7 @@ C {devices/lab_pin.sym} 1740 -170 0 0 {name=l173 lab=z2}
 C {devices/lab_pin.sym} 1700 -200 2 0 {name=l174 lab=z1}
 C {devices/lab_pin.sym} 1740 -230 0 0 {name=l175 lab=vdd}
 C {devices/lab_pin.sym} 1740 -200 0 0 {name=l176 lab=vdd}
-T {M15-M22: taper to the 183 fF of ck4, fan-out 1.3 then 2, five stages only for 125 ps half periods} 1760 -245 0 0 0.15 0.15 {}
+T {M15-M22: taper to the 183 fF of ck4, fan-out 1 then 2, five stages only for 125 ps half periods} 1760 -245 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1720 -80 0 0 {name=M16 model=sg13_lv_nmos spiceprefix=X w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1740 -110 0 0 {name=l179 lab=z2}
 C {devices/lab_pin.sym} 1700 -80 2 0 {name=l180 lab=z1}

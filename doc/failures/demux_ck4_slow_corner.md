@@ -50,7 +50,7 @@ they were:
   of ck4 at an estimated fan-out of 2.4 instead of 3.3.
 - The gp side gets its own second stage (M25, M26, output y2), and a cross-coupled pair
   at a quarter of the stage drive (M27 to M30) holds z2 and y2 in antiphase. Its strength
-  matters. A second pair on z1 and zd, at a third of the first stage, latched the chain
+  matters. A second pair on z1 and zd, at about a third of the first stage, latched the chain
   at slow and slow_cold, because the first stage is driven by only ±0.3 V.
 
 The bipolar operating points barely move. The headroom bench (`signoff sim
@@ -62,7 +62,8 @@ signoff/islenta.toml headroom`, schematic netlists) gives the following after th
 | fast | 1.495 (ck4_drv Q3) | 0.283 (first div2) | 1.26 |
 
 The rows allow 1.6, 0.3 and 1.32 V. ck4_drv's gain pair sets the largest forward
-base-collector voltage at slow, as it did before, because its DC levels did not change.
+base-collector voltage at slow. Its DC levels did not change (Q3 at 0.28 V in the
+clock-path runs at slow before and after).
 The gain pair draws 300 uA more from vcc.
 
 ## Runs
