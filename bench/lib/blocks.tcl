@@ -89,15 +89,15 @@ proc blocks::start {circuit {latches ic}} {
     return $text
 }
 
-# Start of an AC or noise run. At typical the plain start converges. Elsewhere the node
-# voltages of the same circuit's operating point at typical process, temperature and
-# supplies are given as .nodeset lines, and source stepping starts straight away. At
-# 100 C and slow process neither gmin stepping nor source stepping from ngspice's own
+# Start of an AC or noise run. Up to room temperature the plain start converges. Hot,
+# the node voltages of the same circuit's operating point at typical process,
+# temperature and supplies are given as .nodeset lines, and source stepping starts
+# straight away. At 100 C neither gmin stepping nor source stepping from ngspice's own
 # starting point converges with the slicers' latches in the circuit. The typical run
 # only gives the starting point, and every figure comes from the analysis that
 # follows it.
 proc blocks::ac_start {name circuit} {
-    if {$::env(SIGNOFF_CORNER) eq "typical"} {
+    if {$::env(SIGNOFF_TEMP) <= 27} {
         return [start $circuit nodeset]
     }
     set header [spice::read_file $slice::header]

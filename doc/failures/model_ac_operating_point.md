@@ -26,12 +26,14 @@ latches, which are bistable, sit in the circuit. We tried and dropped:
 
 ## Fix
 
-Away from typical, each AC and noise run first solves the same circuit at typical
-process, temperature and supplies (the plain start converges there) and gives those node
+At 100 °C each AC and noise run first solves the same circuit at typical process,
+temperature and supplies (the plain start converges there) and gives those node
 voltages, thermal nodes included, as `.nodeset` lines to the corner's run, which goes
 straight to source stepping (`.options noopiter gminsteps=0`). Each CTLE code is a run
 of its own, because source stepping from the nodesets of another code failed. At slow
-each code takes about 50 CPU s this way.
+each code takes about 50 CPU s this way. At fast the same source stepping failed and
+ngspice's transient operating point took over at about 3 CPU minutes a code, so up to
+room temperature the runs keep the plain start.
 
 The run with the trim switch closed still fails from those nodesets at slow, so it
 leaves the summers on their own loads, as the DAC run does. The model takes only that
