@@ -8,7 +8,7 @@ namespace eval blocks {
     variable ac_stop 80e9
     variable vernier_symbols 56     ;# 1.4 UI of walk, so one slip falls well inside
     variable vernier_step 40        ;# the walk is a 40th of a unit interval a symbol
-    variable dc_span 1.2            ;# source differential, either side of zero; about 0.56 V at the pad
+    variable dc_span 1.4            ;# source differential either side of zero, over 0.55 V at the pad
     variable dc_step 0.02           ;# about 9.4 mV at the pad
 }
 
