@@ -34,23 +34,30 @@ Vctp rxp ctp 0
 Vctn rxn ctn 0
 Xctle ctp ctn outp outn code1 code0 vtail vcc 0 ctle
 
-* LOAD
-* The three slicer inputs, each a thr_adder with its thr_dac at code 128. Each adder output
-* carries 10 fF in place of slicer_ff.
+* SLICERS
+* Each slicer is its thr_adder with its thr_dac near a sub-eye centre (codes 64, 128 and
+* 192) and its slicer_ff.
 Vhi hi 0 {vdd_cmos}
 Vlo lo 0 0
-Xdac0 lo lo lo lo lo lo lo hi ref0p ref0n idac0 vcc vdd 0 thr_dac
+Xdac0 lo lo lo lo lo lo hi lo ref0p ref0n idac0 vcc vdd 0 thr_dac
 Xdac1 lo lo lo lo lo lo lo hi ref1p ref1n idac1 vcc vdd 0 thr_dac
-Xdac2 lo lo lo lo lo lo lo hi ref2p ref2n idac2 vcc vdd 0 thr_dac
+Xdac2 lo lo lo lo lo lo hi hi ref2p ref2n idac2 vcc vdd 0 thr_dac
 Xadd0 outp outn ref0p ref0n sum0p sum0n vtail vcc 0 thr_adder
 Xadd1 outp outn ref1p ref1n sum1p sum1n vtail vcc 0 thr_adder
 Xadd2 outp outn ref2p ref2n sum2p sum2n vtail vcc 0 thr_adder
-Csum0p sum0p 0 10f
-Csum0n sum0n 0 10f
-Csum1p sum1p 0 10f
-Csum1n sum1n 0 10f
-Csum2p sum2p 0 10f
-Csum2n sum2n 0 10f
+Xff0 sum0p sum0n ckdp ckdn q0p q0n vtail vcc 0 slicer_ff
+Xff1 sum1p sum1n ckdp ckdn q1p q1n vtail vcc 0 slicer_ff
+Xff2 sum2p sum2n ckdp ckdn q2p q2n vtail vcc 0 slicer_ff
+
+* SLICER CLOCK
+* The clock rests with ckp below ckn, so every master is transparent and its data pair
+* loads the adder as it does while sampling. The slaves hold, and the nodesets keep them
+* off their balance point.
+Vckp ckps 0 {vdd - 0.3}
+Vckn ckns 0 {vdd}
+Rckp ckps ckdp 50
+Rckn ckns ckdn 50
+.nodeset v(q0p)={vdd} v(q0n)={vdd-0.3} v(q1p)={vdd} v(q1n)={vdd-0.3} v(q2p)={vdd} v(q2n)={vdd-0.3}
 
 .control
 ac dec 50 10e6 8e9

@@ -13,15 +13,23 @@ C {devices/ipin.sym} -700 -250 0 0 {name=p6 lab=code0_hv}
 C {devices/ipin.sym} -700 -220 0 0 {name=p7 lab=vtail}
 C {devices/iopin.sym} -700 -190 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -700 -160 0 0 {name=p9 lab=gnd}
-T {LOADS} -100 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -440 0 0 {name=RL1 w=8u l=2.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -470 0 0 {name=l10 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 0 -410 0 0 {name=l11 sig_type=std_logic lab=outn}
-T {90 ohm: collectors at vcc - 0.4 V at 4.4 mA. w=8u for 0.5 mA/um} 20 -450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 -440 0 0 {name=RL2 w=8u l=2.5u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -470 0 0 {name=l12 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1400 -410 0 0 {name=l13 sig_type=std_logic lab=outp}
-T {90 ohm, same as RL1} 1420 -450 0 0 0.15 0.15 {}
+T {LOADS} -100 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RP1 w=16u l=3.18u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -590 0 0 {name=l10 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 0 -530 0 0 {name=l11 sig_type=std_logic lab=midn}
+T {rppd 56 ohm: with RH1, 91 ohm and the collectors at vcc - 0.4 V at 4.4 mA and 27 C} 20 -570 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RH1 w=20u l=0.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -470 0 0 {name=l12 sig_type=std_logic lab=midn}
+C {devices/lab_pin.sym} 0 -410 0 0 {name=l13 sig_type=std_logic lab=outn}
+T {rhigh 35 ohm, 38% of the load: at -2300 ppm/K the gain falls as the rsil termination lifts the pad level, equally at every frequency. The share is set on the drift bench. w=20u for 0.22 mA/um} 20 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=RP2 w=16u l=3.18u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -590 0 0 {name=l100 sig_type=std_logic lab=vcc}
+C {devices/lab_pin.sym} 1400 -530 0 0 {name=l101 sig_type=std_logic lab=midp}
+T {same as RP1} 1420 -570 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 1400 -440 0 0 {name=RH2 w=20u l=0.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -470 0 0 {name=l102 sig_type=std_logic lab=midp}
+C {devices/lab_pin.sym} 1400 -410 0 0 {name=l103 sig_type=std_logic lab=outp}
+T {same as RH1} 1420 -450 0 0 0.15 0.15 {}
 T {INPUT PAIR} -100 -350 0 0 0.3 0.3 {}
 C {sg13g2_pr/npn13G2.sym} 0 -300 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 20 -330 0 0 {name=l14 sig_type=std_logic lab=outn}
@@ -36,18 +44,14 @@ C {devices/lab_pin.sym} 1420 -270 0 0 {name=l20 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 1420 -300 0 0 {name=l21 sig_type=std_logic lab=gnd}
 T {Nx=2, same as Q1} 1440 -310 0 0 0.15 0.15 {}
 T {DEGENERATION} -100 -200 0 0 0.3 0.3 {}
-C {sg13g2_pr/rsil.sym} 0 -140 0 0 {name=RD1 w=2u l=15.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -140 0 0 {name=RD1 w=4u l=1.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -170 0 0 {name=l22 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 0 -110 0 0 {name=l23 sig_type=std_logic lab=x1}
-T {rsil 58 ohm: the rsil half tracks the termination over temperature} 20 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 700 -140 0 0 {name=RD2 w=4u l=1.18u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 700 -170 0 0 {name=l24 sig_type=std_logic lab=x1}
-C {devices/lab_pin.sym} 700 -110 0 0 {name=l25 sig_type=std_logic lab=x2}
-T {rppd 94 ohm: 210 ohm in all, so the outer level steers 32 to 38% of a tail} 720 -150 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 1400 -140 0 0 {name=RD3 w=2u l=15.4u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -170 0 0 {name=l26 sig_type=std_logic lab=x2}
+T {rppd 120 ohm, 240 ohm in all: the outer level steers at most 37% of a tail at the slow corner, where the pad level is highest. rppd only, so the zero stays put over temperature} 20 -150 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 -140 0 0 {name=RD2 w=4u l=1.58u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -170 0 0 {name=l26 sig_type=std_logic lab=x1}
 C {devices/lab_pin.sym} 1400 -110 0 0 {name=l27 sig_type=std_logic lab=eb}
-T {rsil 58 ohm, same as RD1} 1420 -150 0 0 0.15 0.15 {}
+T {same as RD1} 1420 -150 0 0 0.15 0.15 {}
 T {TAILS} -100 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=T1 model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=40 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -64,11 +68,11 @@ C {devices/lab_pin.sym} 1420 30 0 0 {name=l34 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l35 sig_type=std_logic lab=gnd}
 T {m=40, same as T1} 1440 -10 0 0 0.15 0.15 {}
 T {RC BANK} -100 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0A model=cap_cmim w=13.5u l=13.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0A model=cap_cmim w=12.4u l=12.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 150 0 0 {name=l36 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l37 sig_type=std_logic lab=m0a}
-T {13.5u x 13.5u, 275 fF: code0 step, half of it across the emitters} 20 170 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 180 0 0 {name=C0B model=cap_cmim w=13.5u l=13.5u m=1 spiceprefix=X}
+T {12.4u x 12.4u, 232 fF: code0 step, half of it across the emitters. Scaled with the 240 ohm emitter network for 8.5 dB at the top code} 20 170 0 0 0.15 0.15 {}
+C {sg13g2_pr/cap_cmim.sym} 1400 180 0 0 {name=C0B model=cap_cmim w=12.4u l=12.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 150 0 0 {name=l38 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 1400 210 0 0 {name=l39 sig_type=std_logic lab=m0b}
 T {same as C0A} 1420 170 0 0 0.15 0.15 {}
@@ -87,11 +91,11 @@ C {sg13g2_pr/rhigh.sym} 1400 380 0 0 {name=RB0B w=0.5u l=10u model=rhigh body=gn
 C {devices/lab_pin.sym} 1400 350 0 0 {name=l46 sig_type=std_logic lab=m0b}
 C {devices/lab_pin.sym} 1400 410 0 0 {name=l47 sig_type=std_logic lab=gnd}
 T {same as RB0A} 1420 370 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C1A model=cap_cmim w=13.5u l=13.5u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 500 0 0 {name=C1A model=cap_cmim w=12.4u l=12.4u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 0 470 0 0 {name=l48 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 0 530 0 0 {name=l49 sig_type=std_logic lab=m1a}
 T {m=2 of C0A: code1 step} 20 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=C1B model=cap_cmim w=13.5u l=13.5u m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1400 500 0 0 {name=C1B model=cap_cmim w=12.4u l=12.4u m=2 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 470 0 0 {name=l50 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 1400 530 0 0 {name=l51 sig_type=std_logic lab=m1b}
 T {m=2 of C0B} 1420 490 0 0 0.15 0.15 {}
@@ -133,8 +137,11 @@ C {devices/parax_cap.sym} 2100 -80 0 0 {name=Cw7 gnd=gnd value=1f m=1}
 C {devices/lab_pin.sym} 2100 -90 0 0 {name=l66 sig_type=std_logic lab=x1}
 T {5 um} 2115 -75 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 2100 -20 0 0 {name=Cw8 gnd=gnd value=1f m=1}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l67 sig_type=std_logic lab=x2}
+C {devices/lab_pin.sym} 2100 -30 0 0 {name=l67 sig_type=std_logic lab=midn}
 T {5 um} 2115 -15 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 2100 460 0 0 {name=Cw16 gnd=gnd value=1f m=1}
+C {devices/lab_pin.sym} 2100 450 0 0 {name=l75 sig_type=std_logic lab=midp}
+T {5 um} 2115 465 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 2100 40 0 0 {name=Cw9 gnd=gnd value=2f m=1}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l68 sig_type=std_logic lab=m0a}
 T {10 um} 2115 45 0 0 0.15 0.15 {}
