@@ -71,7 +71,7 @@ T {RC BANK} -100 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0A model=cap_cmim w=12.4u l=12.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 150 0 0 {name=l36 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l37 sig_type=std_logic lab=m0a}
-T {12.4u x 12.4u, 232 fF: code0 step, half of it across the emitters. Scaled with the 240 ohm emitter network for 8.5 dB at the top code} 20 170 0 0 0.15 0.15 {}
+T {12.4u x 12.4u, 232 fF: code0 step, half of it across the emitters. Scaled down with the 240 ohm emitter network, so the top code keeps about 9 dB} 20 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 180 0 0 {name=C0B model=cap_cmim w=12.4u l=12.4u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 150 0 0 {name=l38 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 1400 210 0 0 {name=l39 sig_type=std_logic lab=m0b}
