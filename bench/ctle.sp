@@ -81,6 +81,8 @@ let drive = 0.4 * 0.02 / (pad[1] - pad[0])
 set drive = "$&drive"
 let step = 2 * drive
 set step = "$&step"
+let last = 1.0001 * drive
+set last = "$&last"
 echo "dc_gain = $dc_gain"
 
 * BOOST FOR EVERY CODE
@@ -112,8 +114,9 @@ end
 echo "boost_db = $&boost"
 
 * ±400 MV AT THE PAD
+* Each sweep ends a little beyond its second point, which rounding may otherwise drop.
 reset
-dc vdiff -$drive $drive $step
+dc vdiff -$drive $last $step
 let out = v(outp) - v(outn)
 let pad = v(rxp) - v(rxn)
 let compression_pct = 100 * (1 - (out[1] - out[0]) / (pad[1] - pad[0]) / $dc_gain)
@@ -132,7 +135,7 @@ echo "vbc_peak_v = $&vbc_peak_v"
 * 2 x 50 ohm. Each collector carries its transistor's current on an equal load, so the
 * steered share of a tail follows from the two collector drops.
 reset
-dc vdiff -0.8 0.8 1.6
+dc vdiff -0.8 0.8001 1.6
 let share = abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn))
 let steer_pct = 100 * vecmax(share)
 echo "steer_pct = $&steer_pct"
