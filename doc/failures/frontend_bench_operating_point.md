@@ -35,8 +35,14 @@ We did not find the device that fails first. What the runs show:
 
 - The ctle bench sets its inputs with `alterparam` and runs `reset` before every
   analysis, so each operating point starts from scratch. It uses `.options noopiter`.
-- The drift bench finds no operating point at all. Each of its two runs starts from zero
-  with `uic` while the supplies ramp over 200 ns, and the pulse leaves the transmitter at
-  500 ns. The board capacitors sit at the receiver end of the channel and start charged to
-  the pads' common mode, so no node needs the 60 µs time constant of the couplings to
-  settle.
+  This converges at typical, slow_cold and fast. At slow (100 °C) its operating points
+  still fail, so the ctle bench gives no figure there. This is open.
+- The drift bench uses no operating point at all. Each of its two runs starts from zero
+  with `uic` while the supplies ramp over 100 ns, and the pulse leaves the transmitter at
+  300 ns, when the output has settled to within 1 µV. The board capacitors sit at the
+  receiver end of the channel and start charged to the pads' common mode, so no node needs
+  the 60 µs time constant of the couplings to settle. A pulse source that drives nothing
+  but a resistor puts a breakpoint every picosecond over the window in which the cursors
+  are read, because the 28 ps steps that ngspice chose there gave cursors off by tens of
+  millivolts.
+- The pad bench converges at every corner as it is.
