@@ -44,16 +44,17 @@ on this branch. An empty cell was not measured.
 | peak Vce at ±400 mV (V) | at most 1.6 | 1.409 | | 1.438 | 1.411 |
 | return_loss (dB) | at most −10 | −12.71 | −11.08 | −12.64 | −11.74 |
 | CTLE input a side at 8 GHz (fF) | at most 30 | 24.8 | 27.3 | 26.4 | 21.8 |
-| main cursor at 0 °C, 100 °C (mV) | | 267.6, 266.9 | 198.1, 216.0 | 198.1, 216.0 | FAST_MAIN |
-| gain_drift, main cursor (%) | within ±1 | −0.24 | +9.05 | +9.05 | FAST_DRIFT |
-| main cursor at the 0 °C peak time (%) | | −0.37 | +8.99 | +8.99 | FAST_HELD |
-| pre-cursor change (% of main) | | +0.16 | +0.99 | +0.99 | FAST_PRE |
-| post-cursor change (% of main) | | +3.03 | −1.14 | −1.14 | FAST_POST |
+| main cursor at 0 °C, 100 °C (mV) | | 267.6, 266.9 | 198.1, 216.0 | 198.1, 216.0 | 248.9, 256.3 |
+| gain_drift, main cursor (%) | within ±1 | −0.24 | +9.05 | +9.05 | +2.95 |
+| main cursor at the 0 °C peak time (%) | | −0.37 | +8.99 | +8.99 | +2.70 |
+| pre-cursor change (% of main) | | +0.16 | +0.99 | +0.99 | +0.22 |
+| post-cursor change (% of main) | | +3.03 | −1.14 | −1.14 | +1.35 |
 
 The ctle bench at slow found no operating point for its DC sweeps with the slicers in place,
 so it gives no figure there (see the failure note on the front-end benches). The drift
 bench sets its own temperatures, so slow and slow_cold, which share process and supplies,
-give the same run. The drift at slow misses its row and has its own failure note.
+give the same run. The drift misses its row at slow and fast, which the failure note on
+the drift at the process corners covers.
 The input noise was not measured on this design.
 
 ## Planted fault
