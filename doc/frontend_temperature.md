@@ -7,7 +7,7 @@ the zero with the RC bank is rppd only and stays put. The rhigh share of the loa
 of 91 Ω) was set on the drift bench at typical.
 
 Because the tail current is V_BG over an rppd resistor, the load drop follows the load
-resistance. It is 0.40 V at 27 °C and falls by about 12% from 0 to 100 °C.
+resistance. It is 0.40 V at 27 °C and falls with the load from 0 to 100 °C.
 
 ## Benches
 

@@ -22,7 +22,8 @@ The emitter network is rppd only (+170 ppm/K), so the zero stays where it is. Th
 cancellation moved into the load, which is rppd in series with rhigh (−2300 ppm/K), and so
 acts equally at every frequency. The rhigh share of the load sets the slope. In the same
 exploratory runs at typical, a 60% share gave −2.1% on the main cursor, 50% gave +0.2% and
-45% gave +1.3%. We took 52% (47 Ω of 91 Ω).
+45% gave +1.3%. On the drift bench, a transient with the real slicers as load, a 52% share
+read −3.0%, and we took 38% (35 Ω of 91 Ω), which reads −0.24% at typical.
 
 What is left over is a change of shape. Hot, the HBTs are slower and their emitter
 resistance higher, so the gain at 8 GHz falls by about 3% against the main cursor while
@@ -30,4 +31,5 @@ the first post-cursor and the pre-cursor shrink. The drift bench prints these ch
 beside the main cursor.
 
 The load drop now follows the load resistance, because the tail current is V_BG over an
-rppd resistor. At typical it goes from 0.414 V at 0 °C to 0.364 V at 100 °C.
+rppd resistor. With a 50% share it went from 0.414 V at 0 °C to 0.364 V at 100 °C in the
+exploratory runs at typical.
