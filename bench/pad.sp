@@ -35,13 +35,16 @@ Vctn rxn ctn 0
 Xctle ctp ctn outp outn code1 code0 vtail vcc 0 ctle
 
 * SLICERS
-* Each slicer is its thr_adder with its thr_dac near a sub-eye centre (codes 64, 128 and
-* 192) and its slicer_ff.
+* Each slicer is its thr_adder, its slicer_ff and its thr_dac on decoded lines at a code
+* near a sub-eye centre (44, 128 and 212).
 Vhi hi 0 {vdd_cmos}
 Vlo lo 0 0
-Xdac0 lo lo lo lo lo lo hi lo ref0p ref0n idac0 vcc vdd 0 thr_dac
-Xdac1 lo lo lo lo lo lo lo hi ref1p ref1n idac1 vcc vdd 0 thr_dac
-Xdac2 lo lo lo lo lo lo hi hi ref2p ref2n idac2 vcc vdd 0 thr_dac
+Xdac0 hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo hi hi ref0p ref0n idac0 vcc vdd 0 thr_dac
+Xdac1 hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo
++ lo lo lo lo ref1p ref1n idac1 vcc vdd 0 thr_dac
+Xdac2 hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo
++ lo lo hi lo ref2p ref2n idac2 vcc vdd 0 thr_dac
 Xadd0 outp outn ref0p ref0n sum0p sum0n vtail vcc 0 thr_adder
 Xadd1 outp outn ref1p ref1n sum1p sum1n vtail vcc 0 thr_adder
 Xadd2 outp outn ref2p ref2n sum2p sum2n vtail vcc 0 thr_adder
