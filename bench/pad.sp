@@ -62,6 +62,72 @@ Rckp ckps ckdp 50
 Rckn ckns ckdn 50
 .nodeset v(q0p)={vdd} v(q0n)={vdd-0.3} v(q1p)={vdd} v(q1n)={vdd-0.3} v(q2p)={vdd} v(q2n)={vdd-0.3}
 
+* THERMAL NODES
+* Every npn13G2 starts its operating point at the die temperature, and the direct Newton
+* pass is skipped. At 100 C the model's first junction guess otherwise gives a NaN in the
+* self-heating network, from which ngspice does not recover.
+.nodeset v(xbias.xq1[0].t)=0 v(xbias.xq1[1].t)=0 v(xbias.xq1[2].t)=0 v(xbias.xq1[3].t)=0
++ v(xbias.xq1[4].t)=0 v(xbias.xq1[5].t)=0 v(xbias.xq1[6].t)=0 v(xbias.xq1[7].t)=0
++ v(xbias.xq2[0].t)=0 v(xbias.xq2[1].t)=0 v(xbias.xq2[2].t)=0 v(xbias.xq2[3].t)=0
++ v(xbias.xq2[4].t)=0 v(xbias.xq2[5].t)=0 v(xbias.xq2[6].t)=0 v(xbias.xq2[7].t)=0
++ v(xbias.xq2[8].t)=0 v(xbias.xq2[9].t)=0 v(xbias.xq2[10].t)=0 v(xbias.xq2[11].t)=0
++ v(xbias.xq2[12].t)=0 v(xbias.xq2[13].t)=0 v(xbias.xq2[14].t)=0 v(xbias.xq2[15].t)=0
++ v(xbias.xq2[16].t)=0 v(xbias.xq2[17].t)=0 v(xbias.xq2[18].t)=0 v(xbias.xq2[19].t)=0
++ v(xbias.xq2[20].t)=0 v(xbias.xq2[21].t)=0 v(xbias.xq2[22].t)=0 v(xbias.xq2[23].t)=0
++ v(xbias.xq2[24].t)=0 v(xbias.xq2[25].t)=0 v(xbias.xq2[26].t)=0 v(xbias.xq2[27].t)=0
++ v(xbias.xq2[28].t)=0 v(xbias.xq2[29].t)=0 v(xbias.xq2[30].t)=0 v(xbias.xq2[31].t)=0
++ v(xbias.xq2[32].t)=0 v(xbias.xq2[33].t)=0 v(xbias.xq2[34].t)=0 v(xbias.xq2[35].t)=0
++ v(xbias.xq2[36].t)=0 v(xbias.xq2[37].t)=0 v(xbias.xq2[38].t)=0 v(xbias.xq2[39].t)=0
++ v(xbias.xq2[40].t)=0 v(xbias.xq2[41].t)=0 v(xbias.xq2[42].t)=0 v(xbias.xq2[43].t)=0
++ v(xbias.xq2[44].t)=0 v(xbias.xq2[45].t)=0 v(xbias.xq2[46].t)=0 v(xbias.xq2[47].t)=0
++ v(xbias.xq2[48].t)=0 v(xbias.xq2[49].t)=0 v(xbias.xq2[50].t)=0 v(xbias.xq2[51].t)=0
++ v(xbias.xq2[52].t)=0 v(xbias.xq2[53].t)=0 v(xbias.xq2[54].t)=0 v(xbias.xq2[55].t)=0
++ v(xbias.xq2[56].t)=0 v(xbias.xq2[57].t)=0 v(xbias.xq2[58].t)=0 v(xbias.xq2[59].t)=0
++ v(xbias.xq2[60].t)=0 v(xbias.xq2[61].t)=0 v(xbias.xq2[62].t)=0 v(xbias.xq2[63].t)=0
++ v(xbias.xq3[0].t)=0 v(xbias.xq3[1].t)=0 v(xbias.xq3[2].t)=0 v(xbias.xq3[3].t)=0
++ v(xbias.xq3[4].t)=0 v(xbias.xq3[5].t)=0 v(xbias.xq3[6].t)=0 v(xbias.xq3[7].t)=0
+.nodeset v(xctle.xq1.t)=0 v(xctle.xq2.t)=0
+.nodeset v(xadd0.xq1[0].t)=0 v(xadd0.xq1[1].t)=0 v(xadd0.xq1[2].t)=0 v(xadd0.xq1[3].t)=0
++ v(xadd0.xq1[4].t)=0 v(xadd0.xq1[5].t)=0 v(xadd0.xq1[6].t)=0 v(xadd0.xq1[7].t)=0
++ v(xadd0.xq2[0].t)=0 v(xadd0.xq2[1].t)=0 v(xadd0.xq2[2].t)=0 v(xadd0.xq2[3].t)=0
++ v(xadd0.xq2[4].t)=0 v(xadd0.xq2[5].t)=0 v(xadd0.xq2[6].t)=0 v(xadd0.xq2[7].t)=0
++ v(xadd0.xq3[0].t)=0 v(xadd0.xq3[1].t)=0 v(xadd0.xq3[2].t)=0 v(xadd0.xq3[3].t)=0
++ v(xadd0.xq3[4].t)=0 v(xadd0.xq3[5].t)=0 v(xadd0.xq3[6].t)=0 v(xadd0.xq3[7].t)=0
++ v(xadd0.xq4[0].t)=0 v(xadd0.xq4[1].t)=0 v(xadd0.xq4[2].t)=0 v(xadd0.xq4[3].t)=0
++ v(xadd0.xq4[4].t)=0 v(xadd0.xq4[5].t)=0 v(xadd0.xq4[6].t)=0 v(xadd0.xq4[7].t)=0
+.nodeset v(xff0.xq1[0].t)=0 v(xff0.xq1[1].t)=0 v(xff0.xq2[0].t)=0 v(xff0.xq2[1].t)=0
++ v(xff0.xq3[0].t)=0 v(xff0.xq3[1].t)=0 v(xff0.xq3[2].t)=0 v(xff0.xq3[3].t)=0
++ v(xff0.xq4[0].t)=0 v(xff0.xq4[1].t)=0 v(xff0.xq4[2].t)=0 v(xff0.xq4[3].t)=0 v(xff0.xq5.t)=0
++ v(xff0.xq6.t)=0 v(xff0.xq7.t)=0 v(xff0.xq8.t)=0 v(xff0.xq9.t)=0 v(xff0.xq10.t)=0
++ v(xff0.xq11.t)=0 v(xff0.xq12.t)=0 v(xff0.xqb1.t)=0 v(xff0.xqb2.t)=0
+.nodeset v(xadd1.xq1[0].t)=0 v(xadd1.xq1[1].t)=0 v(xadd1.xq1[2].t)=0 v(xadd1.xq1[3].t)=0
++ v(xadd1.xq1[4].t)=0 v(xadd1.xq1[5].t)=0 v(xadd1.xq1[6].t)=0 v(xadd1.xq1[7].t)=0
++ v(xadd1.xq2[0].t)=0 v(xadd1.xq2[1].t)=0 v(xadd1.xq2[2].t)=0 v(xadd1.xq2[3].t)=0
++ v(xadd1.xq2[4].t)=0 v(xadd1.xq2[5].t)=0 v(xadd1.xq2[6].t)=0 v(xadd1.xq2[7].t)=0
++ v(xadd1.xq3[0].t)=0 v(xadd1.xq3[1].t)=0 v(xadd1.xq3[2].t)=0 v(xadd1.xq3[3].t)=0
++ v(xadd1.xq3[4].t)=0 v(xadd1.xq3[5].t)=0 v(xadd1.xq3[6].t)=0 v(xadd1.xq3[7].t)=0
++ v(xadd1.xq4[0].t)=0 v(xadd1.xq4[1].t)=0 v(xadd1.xq4[2].t)=0 v(xadd1.xq4[3].t)=0
++ v(xadd1.xq4[4].t)=0 v(xadd1.xq4[5].t)=0 v(xadd1.xq4[6].t)=0 v(xadd1.xq4[7].t)=0
+.nodeset v(xff1.xq1[0].t)=0 v(xff1.xq1[1].t)=0 v(xff1.xq2[0].t)=0 v(xff1.xq2[1].t)=0
++ v(xff1.xq3[0].t)=0 v(xff1.xq3[1].t)=0 v(xff1.xq3[2].t)=0 v(xff1.xq3[3].t)=0
++ v(xff1.xq4[0].t)=0 v(xff1.xq4[1].t)=0 v(xff1.xq4[2].t)=0 v(xff1.xq4[3].t)=0 v(xff1.xq5.t)=0
++ v(xff1.xq6.t)=0 v(xff1.xq7.t)=0 v(xff1.xq8.t)=0 v(xff1.xq9.t)=0 v(xff1.xq10.t)=0
++ v(xff1.xq11.t)=0 v(xff1.xq12.t)=0 v(xff1.xqb1.t)=0 v(xff1.xqb2.t)=0
+.nodeset v(xadd2.xq1[0].t)=0 v(xadd2.xq1[1].t)=0 v(xadd2.xq1[2].t)=0 v(xadd2.xq1[3].t)=0
++ v(xadd2.xq1[4].t)=0 v(xadd2.xq1[5].t)=0 v(xadd2.xq1[6].t)=0 v(xadd2.xq1[7].t)=0
++ v(xadd2.xq2[0].t)=0 v(xadd2.xq2[1].t)=0 v(xadd2.xq2[2].t)=0 v(xadd2.xq2[3].t)=0
++ v(xadd2.xq2[4].t)=0 v(xadd2.xq2[5].t)=0 v(xadd2.xq2[6].t)=0 v(xadd2.xq2[7].t)=0
++ v(xadd2.xq3[0].t)=0 v(xadd2.xq3[1].t)=0 v(xadd2.xq3[2].t)=0 v(xadd2.xq3[3].t)=0
++ v(xadd2.xq3[4].t)=0 v(xadd2.xq3[5].t)=0 v(xadd2.xq3[6].t)=0 v(xadd2.xq3[7].t)=0
++ v(xadd2.xq4[0].t)=0 v(xadd2.xq4[1].t)=0 v(xadd2.xq4[2].t)=0 v(xadd2.xq4[3].t)=0
++ v(xadd2.xq4[4].t)=0 v(xadd2.xq4[5].t)=0 v(xadd2.xq4[6].t)=0 v(xadd2.xq4[7].t)=0
+.nodeset v(xff2.xq1[0].t)=0 v(xff2.xq1[1].t)=0 v(xff2.xq2[0].t)=0 v(xff2.xq2[1].t)=0
++ v(xff2.xq3[0].t)=0 v(xff2.xq3[1].t)=0 v(xff2.xq3[2].t)=0 v(xff2.xq3[3].t)=0
++ v(xff2.xq4[0].t)=0 v(xff2.xq4[1].t)=0 v(xff2.xq4[2].t)=0 v(xff2.xq4[3].t)=0 v(xff2.xq5.t)=0
++ v(xff2.xq6.t)=0 v(xff2.xq7.t)=0 v(xff2.xq8.t)=0 v(xff2.xq9.t)=0 v(xff2.xq10.t)=0
++ v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
+.options noopiter
+
 .control
 ac dec 50 10e6 8e9
 let zd = (v(rxp) - v(rxn)) / i(vip)

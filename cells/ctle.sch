@@ -14,20 +14,20 @@ C {devices/ipin.sym} -700 -220 0 0 {name=p7 lab=vtail}
 C {devices/iopin.sym} -700 -190 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -700 -160 0 0 {name=p9 lab=gnd}
 T {LOADS} -100 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RP1 w=16u l=3.18u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RP1 w=8u l=5.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -590 0 0 {name=l10 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 0 -530 0 0 {name=l11 sig_type=std_logic lab=midn}
-T {rppd 56 ohm: with RH1, 91 ohm and the collectors at vcc - 0.4 V at 4.4 mA and 27 C} 20 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RH1 w=20u l=0.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 0 -470 0 0 {name=l12 sig_type=std_logic lab=midn}
+C {devices/lab_pin.sym} 0 -530 0 0 {name=l11 sig_type=std_logic lab=outn}
+T {rppd 171 ohm: with RH1, 91 ohm and the collectors at vcc - 0.4 V at 4.4 mA and 27 C} 20 -570 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RH1 w=10u l=1.3u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 0 -470 0 0 {name=l12 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 -410 0 0 {name=l13 sig_type=std_logic lab=outn}
-T {rhigh 35 ohm, 38% of the load: at -2300 ppm/K the gain falls as the rsil termination lifts the pad level, equally at every frequency. The share is set on the drift bench. w=20u for 0.22 mA/um} 20 -450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=RP2 w=16u l=3.18u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {rhigh 194 ohm beside RP1, 47% of the load conductance: at -2300 ppm/K the gain falls as the rsil termination lifts the pad level, equally at every frequency. In parallel, the rhigh share grows at the low-resistance corner, where the termination's drift is largest. w=10u for 0.21 mA/um} 20 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=RP2 w=8u l=5.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -590 0 0 {name=l100 sig_type=std_logic lab=vcc}
-C {devices/lab_pin.sym} 1400 -530 0 0 {name=l101 sig_type=std_logic lab=midp}
+C {devices/lab_pin.sym} 1400 -530 0 0 {name=l101 sig_type=std_logic lab=outp}
 T {same as RP1} 1420 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1400 -440 0 0 {name=RH2 w=20u l=0.4u model=rhigh body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 1400 -470 0 0 {name=l102 sig_type=std_logic lab=midp}
+C {sg13g2_pr/rhigh.sym} 1400 -440 0 0 {name=RH2 w=10u l=1.3u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1400 -470 0 0 {name=l102 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l103 sig_type=std_logic lab=outp}
 T {same as RH1} 1420 -450 0 0 0.15 0.15 {}
 T {INPUT PAIR} -100 -350 0 0 0.3 0.3 {}
@@ -136,12 +136,6 @@ T {emitter, 15 um} 2115 -135 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 2100 -80 0 0 {name=Cw7 gnd=gnd value=1f m=1}
 C {devices/lab_pin.sym} 2100 -90 0 0 {name=l66 sig_type=std_logic lab=x1}
 T {5 um} 2115 -75 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 2100 -20 0 0 {name=Cw8 gnd=gnd value=1f m=1}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l67 sig_type=std_logic lab=midn}
-T {5 um} 2115 -15 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 2100 460 0 0 {name=Cw16 gnd=gnd value=1f m=1}
-C {devices/lab_pin.sym} 2100 450 0 0 {name=l75 sig_type=std_logic lab=midp}
-T {5 um} 2115 465 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 2100 40 0 0 {name=Cw9 gnd=gnd value=2f m=1}
 C {devices/lab_pin.sym} 2100 30 0 0 {name=l68 sig_type=std_logic lab=m0a}
 T {10 um} 2115 45 0 0 0.15 0.15 {}
