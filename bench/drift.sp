@@ -134,6 +134,8 @@ Rckn ckns ckdn 50
 .control
 * Each temperature gets its own operating point from a reset circuit. Steps are held to
 * 1 ps, because longer steps near the peak put the cursors off by millivolts.
+* The drift is the larger of two changes, signed: the main cursor at its own peak, and
+* the hot pulse read at the cold peak time, where a slicer trained cold keeps sampling.
 foreach celsius 0 100
   reset
   option temp=$celsius
@@ -151,25 +153,26 @@ foreach celsius 0 100
   let post_mv = 1000 * (post - base)
   if $celsius = 0
     echo "main_cold_mv = $&main"
-    echo "pre_cold_mv = $&pre_mv"
-    echo "post_cold_mv = $&post_mv"
     set main_cold = "$&main"
     set pre_cold = "$&pre_mv"
     set post_cold = "$&post_mv"
     set peak_cold = "$&peak_at"
   else
     echo "main_hot_mv = $&main"
-    echo "pre_hot_mv = $&pre_mv"
-    echo "post_hot_mv = $&post_mv"
     meas tran held find out at=$peak_cold
     let held_mv = 1000 * (held - base)
-    let drift_pct = 100 * (main / $main_cold - 1)
-    let drift_held_phase_pct = 100 * (held_mv / $main_cold - 1)
+    let own_pct = 100 * (main / $main_cold - 1)
+    let held_pct = 100 * (held_mv / $main_cold - 1)
+    let drift_pct = own_pct
+    if abs(held_pct) > abs(own_pct)
+      let drift_pct = held_pct
+    end
     let pre_change_pct = 100 * (pre_mv - $pre_cold) / $main_cold
     let post_change_pct = 100 * (post_mv - $post_cold) / $main_cold
     let shift_ps = 1e12 * (peak_at - $peak_cold)
+    echo "own_peak_pct = $&own_pct"
+    echo "held_phase_pct = $&held_pct"
     echo "drift_pct = $&drift_pct"
-    echo "drift_held_phase_pct = $&drift_held_phase_pct"
     echo "pre_change_pct = $&pre_change_pct"
     echo "post_change_pct = $&post_change_pct"
     echo "peak_shift_ps = $&shift_ps"

@@ -1,0 +1,104 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+set work [file join $root build tests drift_bench]
+file mkdir $work
+set failures 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc near {value expected tolerance} {
+    return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
+}
+
+# RUN
+# The deck is bench/drift.sp on the behavioural cells of tests/cases/drift_standin.sp,
+# with the channel in place and the thermal nodesets left out, since the stand-ins have no
+# npn13G2. edit: {old new} replacements in the deck. Returns the figures as a dict, empty
+# when ngspice stopped with an error.
+proc run {name gain_tc load_tc {edit {}}} {
+    global root work
+    set fd [open [file join $root bench drift.sp]]
+    set deck [read $fd]
+    close $fd
+    set deck [string range $deck [string first \n $deck] end]
+    set first [string first "* THERMAL NODES" $deck]
+    set last [string first ".options noopiter" $deck]
+    if {$first < 0 || $last < 0} {
+        error "test_drift_bench: no thermal nodesets in bench/drift.sp"
+    }
+    set deck [string replace $deck $first [expr {$last - 1}] ""]
+    set deck [string map [list {$ROOT} $root] $deck]
+    foreach {old new} $edit {
+        if {[string first $old $deck] < 0} {
+            error "test_drift_bench: '$old' is not in bench/drift.sp"
+        }
+        set deck [string map [list $old $new] $deck]
+    }
+    set path [file join $work $name.sp]
+    set fd [open $path w]
+    puts $fd "drift bench on behavioural cells, case $name"
+    puts $fd ".param vdd=2.5 vdd_cmos=1.2 gm0=0.008 gain_tc=$gain_tc load_tc=$load_tc"
+    puts $fd ".include [file join $root tests cases drift_standin.sp]"
+    puts $fd $deck
+    close $fd
+    set fd [open [file join $work .spiceinit] w]
+    puts $fd "set num_threads=1"
+    close $fd
+    set here [pwd]
+    cd $work
+    set status [catch {exec ngspice -b $path 2>@1} log]
+    cd $here
+    set figures [dict create]
+    # ngspice -b always ends a deck whose analyses sit in .control with this message
+    regsub -all {Error: incomplete or empty netlist\s+or no "\.plot"[^\n]*\n[^\n]*\n?} $log {} log
+    if {$status || [regexp -nocase {(^|\n)\s*error} $log]} {
+        return $figures
+    }
+    foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
+        dict set figures $key $value
+    }
+    return $figures
+}
+
+proc figure {figures key} {
+    if {[dict exists $figures $key]} {
+        return [dict get $figures $key]
+    }
+    return missing
+}
+
+# GAIN ALONE
+# Only the scale changes, so the pulse keeps its shape and time and both readings agree.
+set rising [run rising 0.02 0]
+check rising_drift {[near [figure $rising drift_pct] 2.0 0.02]}
+check rising_readings_agree {[near [figure $rising held_phase_pct] 2.0 0.02] && [near [figure $rising own_peak_pct] 2.0 0.02]}
+set falling [run falling -0.03 0]
+check falling_drift {[near [figure $falling drift_pct] -3.0 0.02]}
+
+# WIDER PULSE HOT
+# A flat gain with a slower load lowers the hot peak and moves it later, so the reading at
+# the cold peak time falls further and is the one kept.
+set slower [run slower 0 0.01]
+check slower_own_falls {[figure $slower own_peak_pct] ne "missing" && [figure $slower own_peak_pct] < -0.1}
+check slower_held_kept {[figure $slower held_phase_pct] ne "missing" && [figure $slower held_phase_pct] < [figure $slower own_peak_pct] && [figure $slower drift_pct] == [figure $slower held_phase_pct]}
+check slower_peak_later {[figure $slower peak_shift_ps] ne "missing" && [figure $slower peak_shift_ps] > 0}
+
+# A rising gain on the same slower load lifts both readings, and the own peak, which
+# lost less, is the larger change and is kept.
+set both [run both 0.1 0.01]
+check both_own_kept {[figure $both own_peak_pct] ne "missing" && [figure $both own_peak_pct] > [figure $both held_phase_pct] && [figure $both held_phase_pct] > 0 && [figure $both drift_pct] == [figure $both own_peak_pct]}
+
+# NO PULSE
+# A transmitter that stays at idle leaves no main cursor, and the bench must not print a
+# drift near zero.
+set idle [run idle 0.02 0 [list "0.4 \{tpulse + 62.5p\} 0.4" "0 \{tpulse + 62.5p\} 0" "-0.4 \{tpulse + 62.5p\} -0.4" "0 \{tpulse + 62.5p\} 0"]]
+check idle_fails {[dict size $idle] == 0 || ![string is double -strict [figure $idle drift_pct]] || abs([figure $idle drift_pct]) > 10}
+
+exit [expr {$failures > 0}]
