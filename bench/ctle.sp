@@ -146,7 +146,7 @@ let dc_gain = (out[1] - out[0]) / (pad[1] - pad[0])
 set dc_gain = "$&dc_gain"
 let drive = 0.4 * 0.02 / (pad[1] - pad[0])
 set drive = "$&drive"
-let step = 2 * drive
+let step = drive / 4
 set step = "$&step"
 let last = 1.0001 * drive
 set last = "$&last"
@@ -181,35 +181,59 @@ end
 echo "boost_db = $&boost"
 
 * ±400 MV AT THE PAD
-* Each sweep ends a little beyond its second point, which rounding may otherwise drop.
+* Each sweep starts at zero and steps out to one side, because at slow an operating
+* point that starts at the full input fails in every stepping method. The transfer is
+* monotonic, so each end is the sweep's maximum or minimum. Every sweep makes a plot of
+* its own, so the figures of the first are carried over as variables.
 reset
-dc vdiff -$drive $last $step
-let out = v(outp) - v(outn)
-let pad = v(rxp) - v(rxn)
-let compression_pct = 100 * (1 - (out[1] - out[0]) / (pad[1] - pad[0]) / $dc_gain)
-echo "compression_pct = $&compression_pct"
-let vce1 = vecmax(v(outn) - v(xctle.ea))
+dc vdiff 0 $last $step
+let out_high = vecmax(v(outp) - v(outn))
+let pad_high = vecmax(v(rxp) - v(rxn))
+let vce = vecmax(v(outn) - v(xctle.ea))
 let vce2 = vecmax(v(outp) - v(xctle.eb))
-let vce_peak_v = (vce1 + vce2 + abs(vce1 - vce2)) / 2
-echo "vce_peak_v = $&vce_peak_v"
-let vbc1 = vecmax(v(rxp) - v(outn))
+let vce = (vce + vce2 + abs(vce - vce2)) / 2
+let vbc = vecmax(v(rxp) - v(outn))
 let vbc2 = vecmax(v(rxn) - v(outp))
-let vbc_peak_v = (vbc1 + vbc2 + abs(vbc1 - vbc2)) / 2
+let vbc = (vbc + vbc2 + abs(vbc - vbc2)) / 2
+set out_high = "$&out_high"
+set pad_high = "$&pad_high"
+set vce_high = "$&vce"
+set vbc_high = "$&vbc"
+reset
+dc vdiff 0 -$last -$step
+let out_low = vecmin(v(outp) - v(outn))
+let pad_low = vecmin(v(rxp) - v(rxn))
+let compression_pct = 100 * (1 - ($out_high - out_low) / ($pad_high - pad_low) / $dc_gain)
+echo "compression_pct = $&compression_pct"
+let vce = vecmax(v(outn) - v(xctle.ea))
+let vce2 = vecmax(v(outp) - v(xctle.eb))
+let vce = (vce + vce2 + abs(vce - vce2)) / 2
+let vce_peak_v = (vce + $vce_high + abs(vce - $vce_high)) / 2
+echo "vce_peak_v = $&vce_peak_v"
+let vbc = vecmax(v(rxp) - v(outn))
+let vbc2 = vecmax(v(rxn) - v(outp))
+let vbc = (vbc + vbc2 + abs(vbc - vbc2)) / 2
+let vbc_peak_v = (vbc + $vbc_high + abs(vbc - $vbc_high)) / 2
 echo "vbc_peak_v = $&vbc_peak_v"
 
 * OUTER LEVEL
 * The transmitter launches ±400 mV into a matched 100 ohm, so ±800 mV open circuit behind
 * 2 x 50 ohm. Each collector carries its transistor's current on an equal load, so the
-* steered share of a tail follows from the two collector drops.
+* steered share of a tail follows from the two collector drops. Both sweeps step out from
+* zero as above.
 reset
-dc vdiff -0.8 0.8001 1.6
-let share = abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn))
-let steer_pct = 100 * vecmax(share)
-echo "steer_pct = $&steer_pct"
-let level = 1000 * (v(rxp)[1] - v(rxn)[1])
+dc vdiff 0 0.8001 0.1
+let share = vecmax(abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn)))
+set share_high = "$&share"
+let level = 1000 * vecmax(v(rxp) - v(rxn))
 echo "outer_level_mv = $&level"
-let slicer_level = 1000 * (v(outp)[1] - v(outn)[1])
+let slicer_level = 1000 * vecmax(v(outp) - v(outn))
 echo "slicer_level_mv = $&slicer_level"
+reset
+dc vdiff 0 -0.8001 -0.1
+let share = vecmax(abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn)))
+let steer_pct = 50 * (share + $share_high + abs(share - $share_high))
+echo "steer_pct = $&steer_pct"
 .endc
 
 .end
