@@ -125,7 +125,7 @@ Rckn ckns ckdn 50
 + v(xff2.xq4[0].t)=0 v(xff2.xq4[1].t)=0 v(xff2.xq4[2].t)=0 v(xff2.xq4[3].t)=0 v(xff2.xq5.t)=0
 + v(xff2.xq6.t)=0 v(xff2.xq7.t)=0 v(xff2.xq8.t)=0 v(xff2.xq9.t)=0 v(xff2.xq10.t)=0
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
-.options noopiter
+.options noopiter itl2=200
 
 .control
 * Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
@@ -146,7 +146,7 @@ let dc_gain = (out[1] - out[0]) / (pad[1] - pad[0])
 set dc_gain = "$&dc_gain"
 let drive = 0.4 * 0.02 / (pad[1] - pad[0])
 set drive = "$&drive"
-let step = drive / 4
+let step = drive / 8
 set step = "$&step"
 let last = 1.0001 * drive
 set last = "$&last"
@@ -181,9 +181,10 @@ end
 echo "boost_db = $&boost"
 
 * ±400 MV AT THE PAD
-* Each sweep starts at zero and steps out to one side, because at slow an operating
-* point that starts at the full input fails in every stepping method. The transfer is
-* monotonic, so each end is the sweep's maximum or minimum. Every sweep makes a plot of
+* Each sweep starts at zero and steps out to one side in small steps with a raised
+* iteration limit, because at slow an operating point at the full input, or after a
+* coarse step, fails in every stepping method. The transfer is monotonic, so each end is
+* the sweep's maximum or minimum. Every sweep makes a plot of
 * its own, so the figures of the first are carried over as variables.
 reset
 dc vdiff 0 $last $step
@@ -222,7 +223,7 @@ echo "vbc_peak_v = $&vbc_peak_v"
 * steered share of a tail follows from the two collector drops. Both sweeps step out from
 * zero as above.
 reset
-dc vdiff 0 0.8001 0.1
+dc vdiff 0 0.8001 0.05
 let share = vecmax(abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn)))
 set share_high = "$&share"
 let level = 1000 * vecmax(v(rxp) - v(rxn))
@@ -230,7 +231,7 @@ echo "outer_level_mv = $&level"
 let slicer_level = 1000 * vecmax(v(outp) - v(outn))
 echo "slicer_level_mv = $&slicer_level"
 reset
-dc vdiff 0 -0.8001 -0.1
+dc vdiff 0 -0.8001 -0.05
 let share = vecmax(abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn)))
 let steer_pct = 50 * (share + $share_high + abs(share - $share_high))
 echo "steer_pct = $&steer_pct"

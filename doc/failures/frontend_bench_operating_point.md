@@ -33,16 +33,25 @@ We did not find the device that fails first. What the runs show:
 
 ## Fix
 
+- Every front-end bench starts its operating points as the slice does: a `.nodeset` of
+  0 K on the thermal node of every npn13G2 and `.options noopiter` (see the note on the
+  slow corner's operating point), with a `.nodeset` on the slave outputs. With this start
+  the pad, ctle and drift benches converge at all four corners, 100 °C included. The
+  trial at 100 °C that failed with the same start (above) ran on the previous thr_dac,
+  and we did not find which of the changes since then made the difference.
 - The ctle bench sets its inputs with `alterparam` and runs `reset` before every
-  analysis, so each operating point starts from scratch. It uses `.options noopiter`.
-  This converges at typical, slow_cold and fast. At slow (100 °C) its operating points
-  still fail, so the ctle bench gives no figure there. This is open.
-- The drift bench uses no operating point at all. Each of its two runs starts from zero
-  with `uic` while the supplies ramp over 100 ns, and the pulse leaves the transmitter at
-  300 ns, when the output has settled to within 1 µV. The board capacitors sit at the
-  receiver end of the channel and start charged to the pads' common mode, so no node needs
-  the 60 µs time constant of the couplings to settle. A pulse source that drives nothing
-  but a resistor puts a breakpoint every picosecond over the window in which the cursors
-  are read, because the 28 ps steps that ngspice chose there gave cursors off by tens of
-  millivolts.
-- The pad bench converges at every corner as it is.
+  analysis, so each operating point starts from scratch.
+- At slow the ctle bench's sweep to ±400 mV at the pad still failed when its first point
+  was the full input (dynamic and true gmin stepping and source stepping failed, and the
+  transient operating point ran for more than 6 minutes before we stopped it). Each
+  large-signal sweep now starts at zero and steps out to one side, so every point starts
+  from a converged neighbour.
+- The drift bench runs one operating point for each temperature, from a reset circuit,
+  and sends its pulse 100 ps into the transient. It replaced a start from zero supplies
+  ramped over 100 ns, which at slow had not settled when the pulse left (main cursor
+  198.1 mV against 327.2 mV from an operating point, see the note on the drift at the
+  process corners).
+- A pulse source that drives nothing but a resistor once put a breakpoint every picosecond
+  over the window in which the cursors are read. The bench now holds the step to 1 ps
+  with the transient's own maximum step, because the 28 ps steps that ngspice chose
+  there gave cursors off by tens of millivolts.

@@ -2,28 +2,70 @@
 
 ## Symptom
 
-With the load of rppd and rhigh, the drift bench meets its row at typical (−0.24% on the
-main cursor from 0 to 100 °C) and misses it at fast by +2.95% and at slow by +9.05%. At slow the main cursor is
-198.1 mV at 0 °C and 216.0 mV at 100 °C, against 267.6 mV and 266.9 mV at typical, and the
-first post-cursor is positive (+7.0 mV cold) where at typical it is −40.6 mV.
+The first load that cancels the termination's drift, rppd in series with rhigh (38% of the
+91 Ω), met the gain_drift row at typical and missed it at slow and fast. The drift bench
+then started each temperature from zero supplies with a 100 ns ramp and read −0.24% at
+typical, +9.05% at slow and +2.95% at fast.
+
+Part of that miss was the bench. At slow the ramped start had not settled when the pulse
+left the transmitter: it read a main cursor of 198.1 mV at 0 °C, where an operating point
+gives 327.2 mV on the same circuit. Once each temperature started from its own operating
+point (thermal nodesets and `noopiter`, as in the note on the slow corner's operating
+point), the same circuit read +2.46% at typical, +0.55% at slow and +4.59% at fast. So it
+still missed, at typical and fast.
 
 ## Cause
 
-Not found yet. At fast the rhigh share of the load falls from 38% to 32% with the bcs
-sheet resistances, which tilts the drift positive, and the exploratory runs at typical
-(about 0.23% of drift for each percent of share) account for about +1.4% of the +2.95%.
-At slow the DC terms cannot explain it: at the wcs resistor corner the rhigh share of
-the load rises from 38% to 41%, which would tilt the drift slightly negative. The smaller
-and wider pulse points at bandwidth. At slow the DC level at the slicer input is 278.5 mV
-(ctle bench at slow_cold) while the pulse's main cursor is 198.1 mV, so the main cursor
-there is set by the bandwidth of the CTLE and its load more than by the gain, and we
-suspect that bandwidth rises with temperature on the wcs models. This has not been
-checked.
+Two terms tilt the drift towards the fast corner, and both come from the resistor
+corners. Values from an operating point of each resistor alone (ngspice, kit models):
 
-## Fix
+| Term | typical | slow (wcs) | fast (bcs) |
+|---|---|---|---|
+| rsil termination a side, 0 °C and 100 °C (Ω) | 40.2, 53.9 | 45.6, 61.0 | 34.9, 46.7 |
+| rise of the pad level, Rt / (Rt + 50 Ω), 0 to 100 °C | +16.4% | +15.3% | +17.6% |
+| fall of the series load, 0 to 100 °C | −7.7% | −8.2% | −7.2% |
 
-Open. The next runs are the ac response from pad to slicer input at 0 and 100 °C on the
-slow and fast corners, split into the CTLE alone and the CTLE with its load, to find which
-pole moves. A cancellation that tracks the process as well as the temperature (a tail
-current from a resistor of the load's own mix, so that the drop and the share stay fixed)
-is the design change we would try first.
+- A lower termination lets a larger part of its own rise through to the pad, so the pad
+  level drifts 2.3% more at fast than at slow.
+- rhigh moves ±25% with the process and rppd ±10%, so at the bcs corner the rhigh share of
+  a series load falls from 39% to 36% of the resistance and at wcs it rises to 41%. The
+  series load cancels least where the termination drifts most.
+
+Together these make about 3.2% of the 4.0% between fast and slow. The rest (about 0.9%)
+comes from the active devices, which we did not split further. The load
+had also been sized on the ramped bench, which read typical 2.7% too low.
+
+## Attempt 2: rppd beside rhigh
+
+The two resistors of each load sit in parallel, rppd 8 × 5.0 µm (171 Ω) beside rhigh
+10 × 1.3 µm (194 Ω), 91 Ω as before. In parallel the resistors share the conductance, and
+the rhigh share rises where its resistance falls. It is 47% at typical, about 51% at bcs
+and about 44% at wcs, so the load now falls most at the fast corner, where the
+termination rises most. The emitter network and the RC bank did not change, so the zero
+stays where it was.
+
+Scaling the attempt-1 figures by the new load's fall, we expected about −0.1% at typical,
+−0.8% at slow and +0.4% at fast. The drift bench read, each temperature from its own
+operating point, the larger of the two changes kept as drift_pct:
+
+| Corner | main cursor 0 °C, 100 °C (mV) | change at own peak | change at the 0 °C peak time | drift_pct |
+|---|---|---|---|---|
+| typical | 293.5, 294.3 | +0.26% | +0.19% | +0.26% |
+| slow | 331.6, 330.1 | −0.47% | −0.59% | −0.59% |
+| slow_cold | 331.6, 330.1 | −0.47% | −0.59% | −0.59% |
+| fast | 244.5, 246.2 | +0.69% | +0.59% | +0.69% |
+
+The row is met at every corner, with 0.31% to spare at fast. Slow and slow_cold share the
+process and supplies and the bench sets both temperatures itself, so they give the same
+run. The boost at the top code stays between 8.2 and 9.1 dB and the return loss between
+−11.1 and −12.7 dB (see the front-end temperature note). We made no third attempt.
+
+## Runs
+
+- Ramped bench, attempt 1: the figures of the front-end temperature note before this
+  change.
+- Attempt 1 from an operating point: `signoff sim signoff/islenta.toml drift --corner C` at
+  typical and fast on the deck of commit 027741e, and at slow the same deck run by hand
+  with the attempt-1 ctle netlist.
+- Attempt 2: `signoff sim signoff/islenta.toml drift --corner C` at each of the four
+  corners, on commit 652e91c.
