@@ -125,7 +125,7 @@ Rckn ckns ckdn 50
 + v(xff2.xq4[0].t)=0 v(xff2.xq4[1].t)=0 v(xff2.xq4[2].t)=0 v(xff2.xq4[3].t)=0 v(xff2.xq5.t)=0
 + v(xff2.xq6.t)=0 v(xff2.xq7.t)=0 v(xff2.xq8.t)=0 v(xff2.xq9.t)=0 v(xff2.xq10.t)=0
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
-.options noopiter itl2=200
+.options noopiter
 
 .control
 * Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
@@ -181,9 +181,9 @@ end
 echo "boost_db = $&boost"
 
 * ±400 MV AT THE PAD
-* Each sweep starts at zero and steps out to one side in small steps with a raised
-* iteration limit, because at slow an operating point at the full input, or after a
-* coarse step, fails in every stepping method. The transfer is monotonic, so each end is
+* Each sweep starts at zero and steps out to one side in small steps, because at slow an
+* operating point at the full input, or after a coarse step, fails in every stepping
+* method. The transfer is monotonic, so each end is
 * the sweep's maximum or minimum. Every sweep makes a plot of
 * its own, so the figures of the first are carried over as variables.
 reset

@@ -11,8 +11,9 @@ Part of that miss was the bench. At slow the ramped start had not settled when t
 left the transmitter: it read a main cursor of 198.1 mV at 0 °C, where an operating point
 gives 327.2 mV on the same circuit. Once each temperature started from its own operating
 point (thermal nodesets and `noopiter`, as in the note on the slow corner's operating
-point), the same circuit read +2.46% at typical, +0.55% at slow and +4.59% at fast. So it
-still missed, at typical and fast.
+point), the same circuit read +2.46% at typical, +0.55% at slow and +4.59% at fast on the
+main cursor, and +2.37%, +0.43% and +4.36% at the 0 °C peak time. So it still missed, at
+typical and fast.
 
 ## Cause
 
@@ -39,13 +40,13 @@ had also been sized on the ramped bench, which read typical 2.7% too low.
 
 The two resistors of each load sit in parallel, rppd 8 × 5.0 µm (171 Ω) beside rhigh
 10 × 1.3 µm (194 Ω), 91 Ω as before. In parallel the resistors share the conductance, and
-the rhigh share rises where its resistance falls. It is 47% at typical, about 51% at bcs
-and about 44% at wcs, so the load now falls most at the fast corner, where the
-termination rises most. The emitter network and the RC bank did not change, so the zero
-stays where it was.
+the rhigh share rises where its resistance falls. It is 47% at typical, 51% at bcs and 44%
+at wcs, so from 0 to 100 °C the load falls by 10.0% at typical, 9.3% at slow and 10.9% at
+fast. It now falls most where the termination rises most. The emitter network and the RC
+bank did not change, so the zero stays where it was.
 
 Scaling the attempt-1 figures by the new load's fall, we expected about −0.1% at typical,
-−0.8% at slow and +0.4% at fast. The drift bench read, each temperature from its own
+−0.7% at slow and +0.4% at fast. The drift bench read, each temperature from its own
 operating point, the larger of the two changes kept as drift_pct:
 
 | Corner | main cursor 0 °C, 100 °C (mV) | change at own peak | change at the 0 °C peak time | drift_pct |
@@ -65,7 +66,8 @@ run. The boost at the top code stays between 8.2 and 9.1 dB and the return loss 
 - Ramped bench, attempt 1: the figures of the front-end temperature note before this
   change.
 - Attempt 1 from an operating point: `signoff sim signoff/islenta.toml drift --corner C` at
-  typical and fast on the deck of commit 027741e, and at slow the same deck run by hand
-  with the attempt-1 ctle netlist.
+  typical and fast on commit 027741e, and at all three corners the deck that signoff wrote
+  for attempt 2, run in ngspice with the attempt-1 ctle netlist in place of the new one
+  (typical and fast agreed with the signoff runs to the last digit printed).
 - Attempt 2: `signoff sim signoff/islenta.toml drift --corner C` at each of the four
   corners, on commit 652e91c.
