@@ -7,7 +7,7 @@ Xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
 
 * STATIC CONTROLS
 * trim switch open; the code is stepped below
-.param code1=1 code0=1 vin=0
+.param code1=1 code0=1 vin=0 drive=0.58
 Vcode1 code1_in 0 {code1 * vdd_cmos}
 Vcode0 code0_in 0 {code0 * vdd_cmos}
 Vtrim trim_in 0 0
@@ -18,7 +18,8 @@ Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 * SOURCE, 50 OHM A SIDE
 * The source is DC coupled with its common mode on ctap, so that the DC levels below see
 * the same pad voltages as the board-coupled transmitter does at low frequency.
-Vdiff diff 0 dc {vin} ac 1
+Vdiff diff 0 dc {vin} ac 1 pwl(0 0 20n 0 120n {drive} 320n {drive} 520n {-drive} 720n {-drive}
++ 920n 0.8 1120n 0.8 1420n -0.8 1620n -0.8)
 Ecm cm 0 ctap 0 1
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
@@ -146,10 +147,6 @@ let dc_gain = (out[1] - out[0]) / (pad[1] - pad[0])
 set dc_gain = "$&dc_gain"
 let drive = 0.4 * 0.02 / (pad[1] - pad[0])
 set drive = "$&drive"
-let step = drive / 8
-set step = "$&step"
-let last = 1.0001 * drive
-set last = "$&last"
 echo "dc_gain = $dc_gain"
 
 * BOOST FOR EVERY CODE
@@ -180,61 +177,52 @@ foreach code 0 1 2 3
 end
 echo "boost_db = $&boost"
 
-* ±400 MV AT THE PAD
-* Each sweep starts at zero and steps out to one side in small steps, because at slow an
-* operating point at the full input, or after a coarse step, fails in every stepping
-* method. The transfer is monotonic, so each end is
-* the sweep's maximum or minimum. Every sweep makes a plot of
-* its own, so the figures of the first are carried over as variables.
+* LARGE SIGNAL
+* A transient walks the input from zero to ±400 mV at the pad and then to the outer level,
+* with plateaus of 200 ns, ten times the HBT thermal time constant, so every reading is
+* static. At slow, operating points at these inputs failed in every stepping method,
+* from scratch and stepped out from zero alike.
+alterparam drive = $drive
 reset
-dc vdiff 0 $last $step
-let out_high = vecmax(v(outp) - v(outn))
-let pad_high = vecmax(v(rxp) - v(rxn))
-let vce = vecmax(v(outn) - v(xctle.ea))
-let vce2 = vecmax(v(outp) - v(xctle.eb))
-let vce = (vce + vce2 + abs(vce - vce2)) / 2
-let vbc = vecmax(v(rxp) - v(outn))
-let vbc2 = vecmax(v(rxn) - v(outp))
-let vbc = (vbc + vbc2 + abs(vbc - vbc2)) / 2
-set out_high = "$&out_high"
-set pad_high = "$&pad_high"
-set vce_high = "$&vce"
-set vbc_high = "$&vbc"
-reset
-dc vdiff 0 -$last -$step
-let out_low = vecmin(v(outp) - v(outn))
-let pad_low = vecmin(v(rxp) - v(rxn))
-let compression_pct = 100 * (1 - ($out_high - out_low) / ($pad_high - pad_low) / $dc_gain)
+tran 1n 1620n 0 5n
+let out = v(outp) - v(outn)
+let pad = v(rxp) - v(rxn)
+meas tran out_high find out at=315n
+meas tran out_low find out at=715n
+meas tran pad_high find pad at=315n
+meas tran pad_low find pad at=715n
+let compression_pct = 100 * (1 - (out_high - out_low) / (pad_high - pad_low) / $dc_gain)
 echo "compression_pct = $&compression_pct"
-let vce = vecmax(v(outn) - v(xctle.ea))
-let vce2 = vecmax(v(outp) - v(xctle.eb))
-let vce = (vce + vce2 + abs(vce - vce2)) / 2
-let vce_peak_v = (vce + $vce_high + abs(vce - $vce_high)) / 2
+
+* The transistor voltages are taken over the walk to ±400 mV only.
+let vce1 = v(outn) - v(xctle.ea)
+let vce2 = v(outp) - v(xctle.eb)
+meas tran vce1_max max vce1 from=20n to=720n
+meas tran vce2_max max vce2 from=20n to=720n
+let vce_peak_v = (vce1_max + vce2_max + abs(vce1_max - vce2_max)) / 2
 echo "vce_peak_v = $&vce_peak_v"
-let vbc = vecmax(v(rxp) - v(outn))
-let vbc2 = vecmax(v(rxn) - v(outp))
-let vbc = (vbc + vbc2 + abs(vbc - vbc2)) / 2
-let vbc_peak_v = (vbc + $vbc_high + abs(vbc - $vbc_high)) / 2
+let vbc1 = v(rxp) - v(outn)
+let vbc2 = v(rxn) - v(outp)
+meas tran vbc1_max max vbc1 from=20n to=720n
+meas tran vbc2_max max vbc2 from=20n to=720n
+let vbc_peak_v = (vbc1_max + vbc2_max + abs(vbc1_max - vbc2_max)) / 2
 echo "vbc_peak_v = $&vbc_peak_v"
 
 * OUTER LEVEL
 * The transmitter launches ±400 mV into a matched 100 ohm, so ±800 mV open circuit behind
 * 2 x 50 ohm. Each collector carries its transistor's current on an equal load, so the
-* steered share of a tail follows from the two collector drops. Both sweeps step out from
-* zero as above.
-reset
-dc vdiff 0 0.8001 0.05
-let share = vecmax(abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn)))
-set share_high = "$&share"
-let level = 1000 * vecmax(v(rxp) - v(rxn))
-echo "outer_level_mv = $&level"
-let slicer_level = 1000 * vecmax(v(outp) - v(outn))
-echo "slicer_level_mv = $&slicer_level"
-reset
-dc vdiff 0 -0.8001 -0.05
-let share = vecmax(abs(v(outp) - v(outn)) / (2 * v(vcc) - v(outp) - v(outn)))
-let steer_pct = 50 * (share + $share_high + abs(share - $share_high))
+* steered share of a tail follows from the two collector drops.
+let share = abs(out) / (2 * v(vcc) - v(outp) - v(outn))
+meas tran share_high find share at=1115n
+meas tran share_low find share at=1615n
+let steer_pct = 50 * (share_high + share_low + abs(share_high - share_low))
 echo "steer_pct = $&steer_pct"
+meas tran level find pad at=1115n
+let outer_level_mv = 1000 * level
+echo "outer_level_mv = $&outer_level_mv"
+meas tran slicer_level find out at=1115n
+let slicer_level_mv = 1000 * slicer_level
+echo "slicer_level_mv = $&slicer_level_mv"
 .endc
 
 .end
