@@ -179,8 +179,8 @@ echo "boost_db = $&boost"
 
 * LARGE SIGNAL
 * A transient walks the input from zero to ±400 mV at the pad and then to the outer level,
-* with plateaus of 200 ns, ten times the HBT thermal time constant, so every reading is
-* static. At slow, operating points at these inputs failed in every stepping method,
+* with plateaus of 200 ns, about 40 times the npn13G2 thermal time constant, so every
+* reading is static. At slow, operating points at these inputs failed in every stepping method,
 * from scratch and stepped out from zero alike.
 alterparam drive = $drive
 reset

@@ -41,11 +41,17 @@ We did not find the device that fails first. What the runs show:
   and we did not find which of the changes since then made the difference.
 - The ctle bench sets its inputs with `alterparam` and runs `reset` before every
   analysis, so each operating point starts from scratch.
-- At slow the ctle bench's sweep to ±400 mV at the pad still failed when its first point
-  was the full input (dynamic and true gmin stepping and source stepping failed, and the
-  transient operating point ran for more than 6 minutes before we stopped it). Each
-  large-signal sweep now starts at zero and steps out to one side, so every point starts
-  from a converged neighbour.
+- At slow the ctle bench's operating points at large inputs still failed. A DC sweep whose
+  first point was the full input failed in dynamic and true gmin stepping and in source
+  stepping, and the transient operating point ran for more than 6 minutes before we
+  stopped it. Sweeps that stepped out from zero in steps of 50 mV at the pad failed the
+  same way part of the way out, and a chain of operating points 35 mV apart at the pad,
+  each from the one before, failed at its third point. Raising the sweep's iteration limit (itl2) made the first
+  operating point fail, because dynamic gmin stepping uses the same limit. The
+  large-signal figures (compression, peak Vce and Vbc, steered share, outer level) now
+  come from one transient that walks the input from zero to ±400 mV at the pad and then to
+  the outer level, with plateaus of 200 ns. The npn13G2 thermal time constant (rth · cth
+  of the model) is about 5 ns, so each reading is static.
 - The drift bench runs one operating point for each temperature, from a reset circuit,
   and sends its pulse 100 ps into the transient. It replaced a start from zero supplies
   ramped over 100 ns, which at slow had not settled when the pulse left (main cursor
