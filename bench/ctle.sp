@@ -7,7 +7,7 @@ Xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
 
 * STATIC CONTROLS
 * trim switch open; the code is stepped below
-.param code1=1 code0=1 vin=0 drive=0.58
+.param code1=1 code0=1 vin=0 level=0
 Vcode1 code1_in 0 {code1 * vdd_cmos}
 Vcode0 code0_in 0 {code0 * vdd_cmos}
 Vtrim trim_in 0 0
@@ -18,8 +18,7 @@ Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 * SOURCE, 50 OHM A SIDE
 * The source is DC coupled with its common mode on ctap, so that the DC levels below see
 * the same pad voltages as the board-coupled transmitter does at low frequency.
-Vdiff diff 0 dc {vin} ac 1 pwl(0 0 20n 0 120n {drive} 320n {drive} 520n {-drive} 720n {-drive}
-+ 920n 0.8 1120n 0.8 1420n -0.8 1620n -0.8)
+Vdiff diff 0 dc {vin} ac 1 pwl(0 0 2n 0 3n {level})
 Ecm cm 0 ctap 0 1
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
@@ -178,50 +177,62 @@ end
 echo "boost_db = $&boost"
 
 * LARGE SIGNAL
-* A transient walks the input from zero to ±400 mV at the pad and then to the outer level,
-* with plateaus of 200 ns, about 40 times the npn13G2 thermal time constant, so every
-* reading is static. At slow, operating points at these inputs failed in every stepping method,
-* from scratch and stepped out from zero alike.
-alterparam drive = $drive
-reset
-tran 1n 1620n 0 5n
-let out = v(outp) - v(outn)
-let pad = v(rxp) - v(rxn)
-meas tran out_high find out at=315n
-meas tran out_low find out at=715n
-meas tran pad_high find pad at=315n
-meas tran pad_low find pad at=715n
-let compression_pct = 100 * (1 - (out_high - out_low) / (pad_high - pad_low) / $dc_gain)
-echo "compression_pct = $&compression_pct"
+* Each input level is a short transient of its own from a reset circuit: a 1 ns step from
+* zero and 44 ns of hold, nine times the npn13G2 thermal time constant, so the reading at
+* the end is static. At slow, operating points at these inputs failed in every stepping
+* method, and a long transient through all four levels ended on a NaN in one of the
+* HBTs, from which ngspice recovers only once a run.
+foreach name high low outer_high outer_low
+  if $name = high
+    alterparam level = $drive
+  end
+  if $name = low
+    alterparam level = -$drive
+  end
+  if $name = outer_high
+    alterparam level = 0.8
+  end
+  if $name = outer_low
+    alterparam level = -0.8
+  end
+  reset
+  tran 0.5n 48n 0 1n
+  let out = v(outp) - v(outn)
+  let pad = v(rxp) - v(rxn)
+  let share = abs(out) / (2 * v(vcc) - v(outp) - v(outn))
+  meas tran out_end find out at=47n
+  meas tran pad_end find pad at=47n
+  meas tran share_end find share at=47n
+  set out_$name = "$&out_end"
+  set pad_$name = "$&pad_end"
+  set share_$name = "$&share_end"
+  let vce = vecmax(v(outn) - v(xctle.ea))
+  let vce2 = vecmax(v(outp) - v(xctle.eb))
+  let vce = (vce + vce2 + abs(vce - vce2)) / 2
+  set vce_$name = "$&vce"
+  let vbc = vecmax(v(rxp) - v(outn))
+  let vbc2 = vecmax(v(rxn) - v(outp))
+  let vbc = (vbc + vbc2 + abs(vbc - vbc2)) / 2
+  set vbc_$name = "$&vbc"
+end
 
-* The transistor voltages are taken over the walk to ±400 mV only.
-let vce1 = v(outn) - v(xctle.ea)
-let vce2 = v(outp) - v(xctle.eb)
-meas tran vce1_max max vce1 from=20n to=720n
-meas tran vce2_max max vce2 from=20n to=720n
-let vce_peak_v = (vce1_max + vce2_max + abs(vce1_max - vce2_max)) / 2
+* ±400 MV AT THE PAD
+let compression_pct = 100 * (1 - ($out_high - ($out_low)) / ($pad_high - ($pad_low)) / $dc_gain)
+echo "compression_pct = $&compression_pct"
+let vce_peak_v = ($vce_high + $vce_low + abs($vce_high - $vce_low)) / 2
 echo "vce_peak_v = $&vce_peak_v"
-let vbc1 = v(rxp) - v(outn)
-let vbc2 = v(rxn) - v(outp)
-meas tran vbc1_max max vbc1 from=20n to=720n
-meas tran vbc2_max max vbc2 from=20n to=720n
-let vbc_peak_v = (vbc1_max + vbc2_max + abs(vbc1_max - vbc2_max)) / 2
+let vbc_peak_v = ($vbc_high + $vbc_low + abs($vbc_high - $vbc_low)) / 2
 echo "vbc_peak_v = $&vbc_peak_v"
 
 * OUTER LEVEL
 * The transmitter launches ±400 mV into a matched 100 ohm, so ±800 mV open circuit behind
 * 2 x 50 ohm. Each collector carries its transistor's current on an equal load, so the
 * steered share of a tail follows from the two collector drops.
-let share = abs(out) / (2 * v(vcc) - v(outp) - v(outn))
-meas tran share_high find share at=1115n
-meas tran share_low find share at=1615n
-let steer_pct = 50 * (share_high + share_low + abs(share_high - share_low))
+let steer_pct = 50 * ($share_outer_high + $share_outer_low + abs($share_outer_high - $share_outer_low))
 echo "steer_pct = $&steer_pct"
-meas tran level find pad at=1115n
-let outer_level_mv = 1000 * level
+let outer_level_mv = 1000 * $pad_outer_high
 echo "outer_level_mv = $&outer_level_mv"
-meas tran slicer_level find out at=1115n
-let slicer_level_mv = 1000 * slicer_level
+let slicer_level_mv = 1000 * $out_outer_high
 echo "slicer_level_mv = $&slicer_level_mv"
 .endc
 
