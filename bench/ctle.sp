@@ -182,17 +182,18 @@ echo "boost_db = $&boost"
 * the end is static. At slow, operating points at these inputs failed in every stepping
 * method, and a long transient through all four levels ended on a NaN in one of the
 * HBTs, from which ngspice recovers only once a run.
-foreach name high low outer_high outer_low
-  if $name = high
+* Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level.
+foreach k 1 2 3 4
+  if $k = 1
     alterparam level = $drive
   end
-  if $name = low
+  if $k = 2
     alterparam level = -$drive
   end
-  if $name = outer_high
+  if $k = 3
     alterparam level = 0.8
   end
-  if $name = outer_low
+  if $k = 4
     alterparam level = -0.8
   end
   reset
@@ -203,36 +204,36 @@ foreach name high low outer_high outer_low
   meas tran out_end find out at=47n
   meas tran pad_end find pad at=47n
   meas tran share_end find share at=47n
-  set out_$name = "$&out_end"
-  set pad_$name = "$&pad_end"
-  set share_$name = "$&share_end"
+  set out_$k = "$&out_end"
+  set pad_$k = "$&pad_end"
+  set share_$k = "$&share_end"
   let vce = vecmax(v(outn) - v(xctle.ea))
   let vce2 = vecmax(v(outp) - v(xctle.eb))
   let vce = (vce + vce2 + abs(vce - vce2)) / 2
-  set vce_$name = "$&vce"
+  set vce_$k = "$&vce"
   let vbc = vecmax(v(rxp) - v(outn))
   let vbc2 = vecmax(v(rxn) - v(outp))
   let vbc = (vbc + vbc2 + abs(vbc - vbc2)) / 2
-  set vbc_$name = "$&vbc"
+  set vbc_$k = "$&vbc"
 end
 
 * ±400 MV AT THE PAD
-let compression_pct = 100 * (1 - ($out_high - ($out_low)) / ($pad_high - ($pad_low)) / $dc_gain)
+let compression_pct = 100 * (1 - ($out_1 - ($out_2)) / ($pad_1 - ($pad_2)) / $dc_gain)
 echo "compression_pct = $&compression_pct"
-let vce_peak_v = ($vce_high + $vce_low + abs($vce_high - $vce_low)) / 2
+let vce_peak_v = ($vce_1 + $vce_2 + abs($vce_1 - $vce_2)) / 2
 echo "vce_peak_v = $&vce_peak_v"
-let vbc_peak_v = ($vbc_high + $vbc_low + abs($vbc_high - $vbc_low)) / 2
+let vbc_peak_v = ($vbc_1 + $vbc_2 + abs($vbc_1 - $vbc_2)) / 2
 echo "vbc_peak_v = $&vbc_peak_v"
 
 * OUTER LEVEL
 * The transmitter launches ±400 mV into a matched 100 ohm, so ±800 mV open circuit behind
 * 2 x 50 ohm. Each collector carries its transistor's current on an equal load, so the
 * steered share of a tail follows from the two collector drops.
-let steer_pct = 50 * ($share_outer_high + $share_outer_low + abs($share_outer_high - $share_outer_low))
+let steer_pct = 50 * ($share_3 + $share_4 + abs($share_3 - $share_4))
 echo "steer_pct = $&steer_pct"
-let outer_level_mv = 1000 * $pad_outer_high
+let outer_level_mv = 1000 * $pad_3
 echo "outer_level_mv = $&outer_level_mv"
-let slicer_level_mv = 1000 * $out_outer_high
+let slicer_level_mv = 1000 * $out_3
 echo "slicer_level_mv = $&slicer_level_mv"
 .endc
 
