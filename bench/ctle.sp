@@ -18,7 +18,7 @@ Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 * SOURCE, 50 OHM A SIDE
 * The source is DC coupled with its common mode on ctap, so that the DC levels below see
 * the same pad voltages as the board-coupled transmitter does at low frequency.
-Vdiff diff 0 dc {vin} ac 1 pwl(0 0 2n 0 3n {level})
+Vdiff diff 0 dc {vin} ac 1 pwl(0 0 2n 0 2.02n {level})
 Ecm cm 0 ctap 0 1
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
@@ -125,7 +125,7 @@ Rckn ckns ckdn 50
 + v(xff2.xq4[0].t)=0 v(xff2.xq4[1].t)=0 v(xff2.xq4[2].t)=0 v(xff2.xq4[3].t)=0 v(xff2.xq5.t)=0
 + v(xff2.xq6.t)=0 v(xff2.xq7.t)=0 v(xff2.xq8.t)=0 v(xff2.xq9.t)=0 v(xff2.xq10.t)=0
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
-.options noopiter
+.options noopiter method=gear
 
 .control
 * Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
@@ -177,11 +177,12 @@ end
 echo "boost_db = $&boost"
 
 * LARGE SIGNAL
-* Each input level is a short transient of its own from a reset circuit: a 1 ns step from
-* zero and 44 ns of hold, nine times the npn13G2 thermal time constant, so the reading at
-* the end is static. At slow, operating points at these inputs failed in every stepping
-* method, and a long transient through all four levels ended on a NaN in one of the
-* HBTs, from which ngspice recovers only once a run.
+* Each input level is a short transient of its own from a reset circuit: a 20 ps step
+* from zero and 46 ns of hold, nine times the npn13G2 thermal time constant, so every
+* reading at the end is static. At slow, operating points at these inputs failed in every
+* stepping method, and slower steps or the trapezoidal method ended on a NaN in one of
+* the HBTs, from which ngspice recovers only once a run. Gear integration is set for
+* that reason.
 * Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level.
 foreach k 1 2 3 4
   if $k = 1
@@ -207,13 +208,17 @@ foreach k 1 2 3 4
   set out_$k = "$&out_end"
   set pad_$k = "$&pad_end"
   set share_$k = "$&share_end"
-  let vce = vecmax(v(outn) - v(xctle.ea))
-  let vce2 = vecmax(v(outp) - v(xctle.eb))
-  let vce = (vce + vce2 + abs(vce - vce2)) / 2
+  let vce1 = v(outn) - v(xctle.ea)
+  let vce2 = v(outp) - v(xctle.eb)
+  meas tran vce1_end find vce1 at=47n
+  meas tran vce2_end find vce2 at=47n
+  let vce = (vce1_end + vce2_end + abs(vce1_end - vce2_end)) / 2
   set vce_$k = "$&vce"
-  let vbc = vecmax(v(rxp) - v(outn))
-  let vbc2 = vecmax(v(rxn) - v(outp))
-  let vbc = (vbc + vbc2 + abs(vbc - vbc2)) / 2
+  let vbc1 = v(rxp) - v(outn)
+  let vbc2 = v(rxn) - v(outp)
+  meas tran vbc1_end find vbc1 at=47n
+  meas tran vbc2_end find vbc2 at=47n
+  let vbc = (vbc1_end + vbc2_end + abs(vbc1_end - vbc2_end)) / 2
   set vbc_$k = "$&vbc"
 end
 
