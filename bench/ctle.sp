@@ -18,7 +18,7 @@ Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 * SOURCE, 50 OHM A SIDE
 * The source is DC coupled with its common mode on ctap, so that the DC levels below see
 * the same pad voltages as the board-coupled transmitter does at low frequency.
-Vdiff diff 0 dc {vin} ac 1 pwl(0 0 2n 0 2.02n {level})
+Vdiff diff 0 dc {vin} ac 1 pwl(0 0 2n 0 2.1n {level})
 Ecm cm 0 ctap 0 1
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
@@ -125,7 +125,7 @@ Rckn ckns ckdn 50
 + v(xff2.xq4[0].t)=0 v(xff2.xq4[1].t)=0 v(xff2.xq4[2].t)=0 v(xff2.xq4[3].t)=0 v(xff2.xq5.t)=0
 + v(xff2.xq6.t)=0 v(xff2.xq7.t)=0 v(xff2.xq8.t)=0 v(xff2.xq9.t)=0 v(xff2.xq10.t)=0
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
-.options noopiter method=gear
+.options noopiter
 
 .control
 * Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
@@ -177,12 +177,11 @@ end
 echo "boost_db = $&boost"
 
 * LARGE SIGNAL
-* Each input level is a short transient of its own from a reset circuit: a 20 ps step
+* Each input level is a short transient of its own from a reset circuit: a 100 ps step
 * from zero and 46 ns of hold, nine times the npn13G2 thermal time constant, so every
 * reading at the end is static. At slow, operating points at these inputs failed in every
-* stepping method, and slower steps or the trapezoidal method ended on a NaN in one of
-* the HBTs, from which ngspice recovers only once a run. Gear integration is set for
-* that reason.
+* stepping method. Transients with longer time steps ended with the step too small in
+* one HBT or another, so the step is held to 20 ps as in the drift bench.
 * Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level.
 foreach k 1 2 3 4
   if $k = 1
@@ -198,7 +197,7 @@ foreach k 1 2 3 4
     alterparam level = -0.8
   end
   reset
-  tran 0.5n 48n 0 1n
+  tran 20p 48n 0 20p
   let out = v(outp) - v(outn)
   let pad = v(rxp) - v(rxn)
   let share = abs(out) / (2 * v(vcc) - v(outp) - v(outn))
