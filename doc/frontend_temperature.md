@@ -41,18 +41,18 @@ and drift_pct keeps whichever change is larger, with its sign.
 ## Results
 
 From the schematic, one `signoff sim signoff/islenta.toml BENCH --corner CORNER` run each
-on this branch (drift at commit 652e91c, pad at c66a5b0, ctle at the commit of this note).
+on this branch: drift at commit 652e91c, pad at c66a5b0 and ctle at dac8050.
 
 | Figure | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| ctle_boost, top code (dB) | at least 6 | 8.86 | SLOW_BOOST | 8.42 | FAST_BOOST |
-| boost, codes 0, 1, 2 (dB) | | 1.42, 5.29, 7.50 | SLOW_CODES | 1.20, 5.19, 7.24 | FAST_CODES |
-| DC gain, pad to slicer input | | 0.687 | SLOW_GAIN | 0.744 | FAST_GAIN |
-| collector drop (V) | 0.4 | 0.401 | SLOW_DROP | 0.419 | FAST_DROP |
-| steered share at the outer level (%) | at most 40 | 32.0 | SLOW_STEER | 33.9 | FAST_STEER |
-| outer level at the pad, at the slicer input (mV) | | 373.7, 256.2 | SLOW_LEVEL | 381.1, 283.0 | FAST_LEVEL |
-| compression at ±400 mV at the pad (%) | | 0.16 | SLOW_COMP | 0.15 | FAST_COMP |
-| peak Vce at ±400 mV (V) | at most 1.6 | 1.410 | SLOW_VCE | 1.434 | FAST_VCE |
+| ctle_boost, top code (dB) | at least 6 | 8.86 | 8.17 | 8.42 | 9.10 |
+| boost, codes 0, 1, 2 (dB) | | 1.42, 5.29, 7.50 | 1.49, 5.17, 7.06 | 1.20, 5.19, 7.24 | 1.47, 5.13, 7.51 |
+| DC gain, pad to slicer input | | 0.687 | 0.651 | 0.744 | 0.664 |
+| collector drop (V) | 0.4 | 0.401 | 0.375 | 0.419 | 0.397 |
+| steered share at the outer level (%) | at most 40 | 32.0 | 38.0 | 33.9 | 27.4 |
+| outer level at the pad, at the slicer input (mV) | | 373.7, 256.2 | 439.0, 285.1 | 381.1, 283.0 | 328.6, 218.0 |
+| compression at ±400 mV at the pad (%) | | 0.16 | 0.21 | 0.15 | 0.13 |
+| Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 | 1.384 | 1.434 | 1.420 |
 | return_loss (dB) | at most −10 | −12.71 | −11.08 | −12.64 | −11.75 |
 | CTLE input a side at 8 GHz (fF) | at most 30 | 24.8 | 27.3 | 26.5 | 21.6 |
 | main cursor at 0 °C, 100 °C (mV) | | 293.5, 294.3 | 331.6, 330.1 | 331.6, 330.1 | 244.5, 246.2 |

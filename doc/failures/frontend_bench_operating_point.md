@@ -49,18 +49,18 @@ We did not find the device that fails first. What the runs show:
   each from the one before, failed at its third point. Raising the sweep's iteration
   limit (itl2) made the first operating point fail, because dynamic gmin stepping uses
   the same limit.
-- A transient that walked the input slowly through all four levels ended at slow with
-  the time step too small, each time in another HBT (an upper adder input device, a bias
-  diode, a CTLE input device), near where the upper adder passes its balance. Steps of
-  1 ns did the same with the trapezoidal method. We take it for the NaN that ngspice
-  recovers from only once a run (see the note on the slow corner's operating point), but
-  did not prove it.
+- Transients ended at slow or at typical with the time step too small, each time in
+  another HBT (an upper adder input device, a bias diode, a CTLE input device): a slow
+  walk through all four levels with 5 ns steps, steps of 1 ns or 20 ps from zero, with
+  the trapezoidal or the Gear method. None of them passed at both corners. We take it for the NaN that ngspice recovers from only once a run
+  (see the note on the slow corner's operating point), but did not prove it.
 - The large-signal figures (compression, Vce and Vbc at ±400 mV, steered share, outer
   level) now come from one short transient for each input level, from a reset circuit: a
-  20 ps step from zero, 46 ns of hold and Gear integration. The npn13G2 thermal time
-  constant (rth · cth of the model) is about 5 ns, so the readings at the end are static.
-  At slow they agree with the DC sweep of the first load (compression 0.21%, outer level
-  439.0 mV) and with the sweep from zero on this load (285.05 mV at the slicer input).
+  100 ps step from zero, 46 ns of hold and the time step held to 20 ps, as in the drift
+  bench. The npn13G2 thermal time constant (rth · cth of the model) is about 5 ns, so the
+  readings at the end are static. In trial runs at typical and slow they agreed with DC
+  sweeps of the same circuit to 0.1 mV in Vce and Vbc, 0.01 mV in the outer level and
+  0.001 percentage points in compression.
 - The drift bench runs one operating point for each temperature, from a reset circuit,
   and sends its pulse 100 ps into the transient. It replaced a start from zero supplies
   ramped over 100 ns, which at slow had not settled when the pulse left (main cursor

@@ -33,3 +33,7 @@ beside the main cursor.
 The load drop now follows the load resistance, because the tail current is V_BG over an
 rppd resistor. With a 50% share it went from 0.414 V at 0 °C to 0.364 V at 100 °C in the
 exploratory runs at typical.
+
+The series load later missed the row at typical and fast once the drift bench started from
+an operating point. The two resistors now sit in parallel, which the failure note on the
+drift at the process corners explains.
