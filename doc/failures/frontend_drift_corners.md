@@ -23,8 +23,8 @@ corners. Values from an operating point of each resistor alone (ngspice, kit mod
 | Term | typical | slow (wcs) | fast (bcs) |
 |---|---|---|---|
 | rsil termination a side, 0 °C and 100 °C (Ω) | 40.2, 53.9 | 45.6, 61.0 | 34.9, 46.7 |
-| rise of the pad level, Rt / (Rt + 50 Ω), 0 to 100 °C | +16.4% | +15.3% | +17.6% |
-| fall of the series load, 0 to 100 °C | −7.7% | −8.2% | −7.2% |
+| rise of the pad level from the row above, Rt / (Rt + 50 Ω), 0 to 100 °C | +16.4% | +15.3% | +17.6% |
+| fall of the series load from its resistors, 0 to 100 °C | −7.7% | −8.2% | −7.2% |
 
 - A lower termination lets a larger part of its own rise through to the pad, so the pad
   level drifts 2.3% more at fast than at slow.
@@ -33,8 +33,8 @@ corners. Values from an operating point of each resistor alone (ngspice, kit mod
   series load cancels least where the termination drifts most.
 
 Together these make about 3.2% of the 4.0% between fast and slow. The rest (about 0.9%)
-comes from the active devices, which we did not split further. The load
-had also been sized on the ramped bench, which read typical 2.7% too low.
+comes from the active devices, which we did not split further. The load had also been
+sized on the ramped bench, which read typical 2.7% too low.
 
 ## Attempt 2: rppd beside rhigh
 
@@ -63,8 +63,8 @@ run. The boost at the top code stays between 8.2 and 9.1 dB and the return loss 
 
 ## Runs
 
-- Ramped bench, attempt 1: the figures of the front-end temperature note before this
-  change.
+- Attempt 1 on the ramped bench: `signoff sim signoff/islenta.toml drift --corner C` at
+  typical, slow and fast on the drift deck of commit 1649bd7.
 - Attempt 1 from an operating point: `signoff sim signoff/islenta.toml drift --corner C` at
   typical and fast on commit 027741e, and at all three corners the deck that signoff wrote
   for attempt 2, run in ngspice with the attempt-1 ctle netlist in place of the new one
