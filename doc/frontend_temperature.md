@@ -66,6 +66,13 @@ slow_cold, which share process and supplies, give the same run. Code 2 alone als
 more than 6 dB at every corner, and codes 0 and 1 give less. The input noise was not
 measured on this design.
 
+The drift row is benched at the top code, the CTLE register's reset value. At code 2 the
+cancellation does not hold. The drift decks that signoff wrote for the runs above, run in
+ngspice with code0 low, read drift_pct of +1.09% at typical, +0.34% at slow and +1.57% at
+fast. The drift rises by 0.8 to 0.9 points from code 3 to code 2 at every corner, so a
+part trained at code 2 would miss the row at typical and fast. We did not analyse the
+code dependence further.
+
 What is left of the drift is a change of shape. Hot, the HBTs are slower and their
 emitter resistance higher, so the first post-cursor shrinks by 1 to 2% of the main cursor
 and the peak comes 1 to 2 ps later.
