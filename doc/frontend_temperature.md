@@ -69,7 +69,7 @@ measured on this design.
 The drift row is benched at the top code, the CTLE register's reset value. At code 2 the
 cancellation does not hold. The drift decks that signoff wrote for the runs above, run in
 ngspice with code0 low, read drift_pct of +1.09% at typical, +0.34% at slow and +1.57% at
-fast. The drift rises by 0.8 to 0.9 points from code 3 to code 2 at every corner, so a
+fast. The drift rises by 0.83 to 0.93 points from code 3 to code 2 at every corner, so a
 part trained at code 2 would miss the row at typical and fast. We did not analyse the
 code dependence further.
 

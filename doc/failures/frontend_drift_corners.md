@@ -64,7 +64,7 @@ run. The boost at the top code stays between 8.2 and 9.1 dB and the return loss 
 ## Open at code 2
 
 Both attempts were judged at the top code, where the row is benched. At code 2 the same
-load reads +1.09% at typical, +0.34% at slow and +1.57% at fast, 0.8 to 0.9 points above
+load reads +1.09% at typical, +0.34% at slow and +1.57% at fast, 0.83 to 0.93 points above
 code 3 at every corner. Between the two codes and the corners the change spans 2.16
 points, more than the 2 points of the row's window, so no shift of the rhigh share holds
 both codes. The cause of the code dependence is not known yet.
