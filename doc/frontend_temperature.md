@@ -70,8 +70,9 @@ The drift row is benched at the top code, the CTLE register's reset value. At co
 cancellation does not hold. The drift decks that signoff wrote for the runs above, run in
 ngspice with code0 low, read drift_pct of +1.09% at typical, +0.34% at slow and +1.57% at
 fast. The drift rises by 0.83 to 0.93 points from code 3 to code 2 at every corner, so a
-part trained at code 2 would miss the row at typical and fast. We did not analyse the
-code dependence further.
+part trained at code 2 would miss the row at typical and fast. At typical, codes 0 and 1
+read +2.20% and +2.04%. The failure note on the drift at the process corners keeps this
+open.
 
 What is left of the drift is a change of shape. Hot, the HBTs are slower and their
 emitter resistance higher, so the first post-cursor shrinks by 1 to 2% of the main cursor

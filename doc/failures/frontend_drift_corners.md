@@ -61,13 +61,16 @@ process and supplies and the bench sets both temperatures itself, so they give t
 run. The boost at the top code stays between 8.2 and 9.1 dB and the return loss between
 −11.1 and −12.7 dB (see the front-end temperature note). We made no third attempt.
 
-## Open at code 2
+## Open at the lower codes
 
 Both attempts were judged at the top code, where the row is benched. At code 2 the same
-load reads +1.09% at typical, +0.34% at slow and +1.57% at fast, 0.83 to 0.93 points above
-code 3 at every corner. Between the two codes and the corners the change spans 2.16
+load reads +1.09% at typical, +0.34% at slow and +1.57% at fast, 0.83 to 0.93 points
+above code 3 at every corner. Between the two codes and the corners the change spans 2.16
 points, more than the 2 points of the row's window, so no shift of the rhigh share holds
-both codes. The cause of the code dependence is not known yet.
+both codes. At typical, codes 0 and 1 read +2.20% and +2.04%, so the drift falls as the
+boost rises, and the load cancels it fully only at the top code. Code 0 switches no bank
+capacitor in, so the part of the drift that depends on the code comes from the bank and
+its switches. We have not split it further.
 
 ## Runs
 
@@ -79,5 +82,5 @@ both codes. The cause of the code dependence is not known yet.
   (typical and fast agreed with the signoff runs to the last digit printed).
 - Attempt 2: `signoff sim signoff/islenta.toml drift --corner C` at each of the four
   corners, on commit 652e91c.
-- Code 2: the attempt-2 decks that signoff wrote at typical, slow and fast, run in ngspice
-  with code0 low.
+- Lower codes: the attempt-2 decks that signoff wrote at typical, slow and fast, run in
+  ngspice with the code lines changed (code 2 at all three, codes 0 and 1 at typical).
