@@ -29,8 +29,12 @@ does, which converges at all four corners with self-heating on.
 | Bench | What it prints |
 |---|---|
 | pad | return loss from 10 MHz to 8 GHz at the top code, CTLE input capacitance a side at 8 GHz |
-| ctle | collector drop, DC gain, boost at 8 GHz for every code, compression at ±400 mV at the pad, peak Vce and Vbc there, steered share of a tail at the outer level |
+| ctle | collector drop, DC gain, boost at 8 GHz for every code, compression at ±400 mV at the pad, the larger Vce and Vbc there, steered share of a tail at the outer level |
 | drift | main cursor at the slicer input at 0 and 100 °C, its change at its own peak and at the 0 °C peak time, the larger of the two as drift_pct, and the changes of the first pre- and post-cursor |
+
+The ctle bench reads its large-signal figures at the end of a short transient for each
+input level, because at slow no operating point at those inputs converged (see the
+failure note on the front-end benches with the slicers as load).
 
 The drift bench sends one outer symbol (400 mV into a matched load) from the bench
 transmitter through the channel model, at the top code, on the corner's process and
