@@ -1,4 +1,4 @@
-Islenta front-end gain drift from 0 to 100 C
+Islenta front-end drift: pulse main cursor at the slicer input at 0 and 100 C
 
 * SUPPLIES AND BIAS
 Vcc vcc 0 {vdd}
@@ -14,14 +14,20 @@ Xlvl1 code1_in code1 code1b vcc vdd 0 lvl_up
 Xlvl0 code0_in code0 code0b vcc vdd 0 lvl_up
 Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 
-* SOURCE, 50 OHM A SIDE
-* DC coupled with its common mode on ctap, as the board-coupled transmitter is at low frequency
-Vdiff diff 0 dc 0
-Ecm cm 0 ctap 0 1
-Esp sp cm diff 0 0.5
-Esn sn cm diff 0 -0.5
-Rsp sp rxp 50
-Rsn sn rxn 50
+* TRANSMITTER AND CHANNEL
+* One outer symbol after idle, 400 mV into a matched load: 50 ohm a side, 12 ps edges,
+* 150 fF pads and 100 nF board capacitors at the receiver end.
+.param tpulse=100p
+Vtxp txsp 0 pwl(0 0 {tpulse} 0 {tpulse + 12p} 0.4 {tpulse + 62.5p} 0.4 {tpulse + 74.5p} 0)
+Vtxn txsn 0 pwl(0 0 {tpulse} 0 {tpulse + 12p} -0.4 {tpulse + 62.5p} -0.4 {tpulse + 74.5p} 0)
+Rtxp txsp txp 50
+Rtxn txsn txn 50
+Ctxpadp txp 0 150f
+Ctxpadn txn 0 150f
+.include $ROOT/bench/parts/channel.sp
+Xchannel txp txn chp chn channel
+Cbrdp chp rxp 100n
+Cbrdn chn rxn 100n
 
 * PADS
 Cpadp rxp 0 150f
@@ -31,47 +37,147 @@ Cpadn rxn 0 150f
 Xterm rxp rxn ctap trim trimb vcc 0 rx_term
 Xctle rxp rxn outp outn code1 code0 vtail vcc 0 ctle
 
-* LOAD
-* The three slicer inputs, each a thr_adder with its thr_dac at code 128. Each adder output
-* carries 10 fF in place of slicer_ff.
+* SLICERS
+* Each slicer is its thr_adder, its slicer_ff and its thr_dac on decoded lines at a code
+* near a sub-eye centre (44, 128 and 212).
 Vhi hi 0 {vdd_cmos}
 Vlo lo 0 0
-Xdac0 lo lo lo lo lo lo lo hi ref0p ref0n idac0 vcc vdd 0 thr_dac
-Xdac1 lo lo lo lo lo lo lo hi ref1p ref1n idac1 vcc vdd 0 thr_dac
-Xdac2 lo lo lo lo lo lo lo hi ref2p ref2n idac2 vcc vdd 0 thr_dac
+Xdac0 hi hi lo lo lo lo lo lo lo lo lo lo lo lo lo
++ lo lo hi hi ref0p ref0n idac0 vcc vdd 0 thr_dac
+Xdac1 hi hi hi hi hi hi hi hi lo lo lo lo lo lo lo
++ lo lo lo lo ref1p ref1n idac1 vcc vdd 0 thr_dac
+Xdac2 hi hi hi hi hi hi hi hi hi hi hi hi hi lo lo
++ lo lo hi lo ref2p ref2n idac2 vcc vdd 0 thr_dac
 Xadd0 outp outn ref0p ref0n sum0p sum0n vtail vcc 0 thr_adder
 Xadd1 outp outn ref1p ref1n sum1p sum1n vtail vcc 0 thr_adder
 Xadd2 outp outn ref2p ref2n sum2p sum2n vtail vcc 0 thr_adder
-Csum0p sum0p 0 10f
-Csum0n sum0n 0 10f
-Csum1p sum1p 0 10f
-Csum1n sum1n 0 10f
-Csum2p sum2p 0 10f
-Csum2n sum2n 0 10f
+Xff0 sum0p sum0n ckdp ckdn q0p q0n vtail vcc 0 slicer_ff
+Xff1 sum1p sum1n ckdp ckdn q1p q1n vtail vcc 0 slicer_ff
+Xff2 sum2p sum2n ckdp ckdn q2p q2n vtail vcc 0 slicer_ff
 
-* The header's temperature is overridden here: the check compares the two ends of the range on
-* the corner's process, and is meant to run at the typical corner.
-.dc vdiff -0.01 0.01 0.02 temp 0 100 100
+* SLICER CLOCK
+* The clock rests with ckp below ckn, so every master is transparent and its data pair
+* loads the adder as it does while sampling. The slaves hold, and the nodesets keep them
+* off their balance point.
+Vckp ckps 0 {vdd - 0.3}
+Vckn ckns 0 {vdd}
+Rckp ckps ckdp 50
+Rckn ckns ckdn 50
+.nodeset v(q0p)={vdd} v(q0n)={vdd-0.3} v(q1p)={vdd} v(q1n)={vdd-0.3} v(q2p)={vdd} v(q2n)={vdd-0.3}
+
+* THERMAL NODES
+* Every npn13G2 starts its operating point at the die temperature, and the direct Newton
+* pass is skipped. At 100 C the model's first junction guess otherwise gives a NaN in the
+* self-heating network, from which ngspice does not recover.
+.nodeset v(xbias.xq1[0].t)=0 v(xbias.xq1[1].t)=0 v(xbias.xq1[2].t)=0 v(xbias.xq1[3].t)=0
++ v(xbias.xq1[4].t)=0 v(xbias.xq1[5].t)=0 v(xbias.xq1[6].t)=0 v(xbias.xq1[7].t)=0
++ v(xbias.xq2[0].t)=0 v(xbias.xq2[1].t)=0 v(xbias.xq2[2].t)=0 v(xbias.xq2[3].t)=0
++ v(xbias.xq2[4].t)=0 v(xbias.xq2[5].t)=0 v(xbias.xq2[6].t)=0 v(xbias.xq2[7].t)=0
++ v(xbias.xq2[8].t)=0 v(xbias.xq2[9].t)=0 v(xbias.xq2[10].t)=0 v(xbias.xq2[11].t)=0
++ v(xbias.xq2[12].t)=0 v(xbias.xq2[13].t)=0 v(xbias.xq2[14].t)=0 v(xbias.xq2[15].t)=0
++ v(xbias.xq2[16].t)=0 v(xbias.xq2[17].t)=0 v(xbias.xq2[18].t)=0 v(xbias.xq2[19].t)=0
++ v(xbias.xq2[20].t)=0 v(xbias.xq2[21].t)=0 v(xbias.xq2[22].t)=0 v(xbias.xq2[23].t)=0
++ v(xbias.xq2[24].t)=0 v(xbias.xq2[25].t)=0 v(xbias.xq2[26].t)=0 v(xbias.xq2[27].t)=0
++ v(xbias.xq2[28].t)=0 v(xbias.xq2[29].t)=0 v(xbias.xq2[30].t)=0 v(xbias.xq2[31].t)=0
++ v(xbias.xq2[32].t)=0 v(xbias.xq2[33].t)=0 v(xbias.xq2[34].t)=0 v(xbias.xq2[35].t)=0
++ v(xbias.xq2[36].t)=0 v(xbias.xq2[37].t)=0 v(xbias.xq2[38].t)=0 v(xbias.xq2[39].t)=0
++ v(xbias.xq2[40].t)=0 v(xbias.xq2[41].t)=0 v(xbias.xq2[42].t)=0 v(xbias.xq2[43].t)=0
++ v(xbias.xq2[44].t)=0 v(xbias.xq2[45].t)=0 v(xbias.xq2[46].t)=0 v(xbias.xq2[47].t)=0
++ v(xbias.xq2[48].t)=0 v(xbias.xq2[49].t)=0 v(xbias.xq2[50].t)=0 v(xbias.xq2[51].t)=0
++ v(xbias.xq2[52].t)=0 v(xbias.xq2[53].t)=0 v(xbias.xq2[54].t)=0 v(xbias.xq2[55].t)=0
++ v(xbias.xq2[56].t)=0 v(xbias.xq2[57].t)=0 v(xbias.xq2[58].t)=0 v(xbias.xq2[59].t)=0
++ v(xbias.xq2[60].t)=0 v(xbias.xq2[61].t)=0 v(xbias.xq2[62].t)=0 v(xbias.xq2[63].t)=0
++ v(xbias.xq3[0].t)=0 v(xbias.xq3[1].t)=0 v(xbias.xq3[2].t)=0 v(xbias.xq3[3].t)=0
++ v(xbias.xq3[4].t)=0 v(xbias.xq3[5].t)=0 v(xbias.xq3[6].t)=0 v(xbias.xq3[7].t)=0
+.nodeset v(xctle.xq1.t)=0 v(xctle.xq2.t)=0
+.nodeset v(xadd0.xq1[0].t)=0 v(xadd0.xq1[1].t)=0 v(xadd0.xq1[2].t)=0 v(xadd0.xq1[3].t)=0
++ v(xadd0.xq1[4].t)=0 v(xadd0.xq1[5].t)=0 v(xadd0.xq1[6].t)=0 v(xadd0.xq1[7].t)=0
++ v(xadd0.xq2[0].t)=0 v(xadd0.xq2[1].t)=0 v(xadd0.xq2[2].t)=0 v(xadd0.xq2[3].t)=0
++ v(xadd0.xq2[4].t)=0 v(xadd0.xq2[5].t)=0 v(xadd0.xq2[6].t)=0 v(xadd0.xq2[7].t)=0
++ v(xadd0.xq3[0].t)=0 v(xadd0.xq3[1].t)=0 v(xadd0.xq3[2].t)=0 v(xadd0.xq3[3].t)=0
++ v(xadd0.xq3[4].t)=0 v(xadd0.xq3[5].t)=0 v(xadd0.xq3[6].t)=0 v(xadd0.xq3[7].t)=0
++ v(xadd0.xq4[0].t)=0 v(xadd0.xq4[1].t)=0 v(xadd0.xq4[2].t)=0 v(xadd0.xq4[3].t)=0
++ v(xadd0.xq4[4].t)=0 v(xadd0.xq4[5].t)=0 v(xadd0.xq4[6].t)=0 v(xadd0.xq4[7].t)=0
+.nodeset v(xff0.xq1[0].t)=0 v(xff0.xq1[1].t)=0 v(xff0.xq2[0].t)=0 v(xff0.xq2[1].t)=0
++ v(xff0.xq3[0].t)=0 v(xff0.xq3[1].t)=0 v(xff0.xq3[2].t)=0 v(xff0.xq3[3].t)=0
++ v(xff0.xq4[0].t)=0 v(xff0.xq4[1].t)=0 v(xff0.xq4[2].t)=0 v(xff0.xq4[3].t)=0 v(xff0.xq5.t)=0
++ v(xff0.xq6.t)=0 v(xff0.xq7.t)=0 v(xff0.xq8.t)=0 v(xff0.xq9.t)=0 v(xff0.xq10.t)=0
++ v(xff0.xq11.t)=0 v(xff0.xq12.t)=0 v(xff0.xqb1.t)=0 v(xff0.xqb2.t)=0
+.nodeset v(xadd1.xq1[0].t)=0 v(xadd1.xq1[1].t)=0 v(xadd1.xq1[2].t)=0 v(xadd1.xq1[3].t)=0
++ v(xadd1.xq1[4].t)=0 v(xadd1.xq1[5].t)=0 v(xadd1.xq1[6].t)=0 v(xadd1.xq1[7].t)=0
++ v(xadd1.xq2[0].t)=0 v(xadd1.xq2[1].t)=0 v(xadd1.xq2[2].t)=0 v(xadd1.xq2[3].t)=0
++ v(xadd1.xq2[4].t)=0 v(xadd1.xq2[5].t)=0 v(xadd1.xq2[6].t)=0 v(xadd1.xq2[7].t)=0
++ v(xadd1.xq3[0].t)=0 v(xadd1.xq3[1].t)=0 v(xadd1.xq3[2].t)=0 v(xadd1.xq3[3].t)=0
++ v(xadd1.xq3[4].t)=0 v(xadd1.xq3[5].t)=0 v(xadd1.xq3[6].t)=0 v(xadd1.xq3[7].t)=0
++ v(xadd1.xq4[0].t)=0 v(xadd1.xq4[1].t)=0 v(xadd1.xq4[2].t)=0 v(xadd1.xq4[3].t)=0
++ v(xadd1.xq4[4].t)=0 v(xadd1.xq4[5].t)=0 v(xadd1.xq4[6].t)=0 v(xadd1.xq4[7].t)=0
+.nodeset v(xff1.xq1[0].t)=0 v(xff1.xq1[1].t)=0 v(xff1.xq2[0].t)=0 v(xff1.xq2[1].t)=0
++ v(xff1.xq3[0].t)=0 v(xff1.xq3[1].t)=0 v(xff1.xq3[2].t)=0 v(xff1.xq3[3].t)=0
++ v(xff1.xq4[0].t)=0 v(xff1.xq4[1].t)=0 v(xff1.xq4[2].t)=0 v(xff1.xq4[3].t)=0 v(xff1.xq5.t)=0
++ v(xff1.xq6.t)=0 v(xff1.xq7.t)=0 v(xff1.xq8.t)=0 v(xff1.xq9.t)=0 v(xff1.xq10.t)=0
++ v(xff1.xq11.t)=0 v(xff1.xq12.t)=0 v(xff1.xqb1.t)=0 v(xff1.xqb2.t)=0
+.nodeset v(xadd2.xq1[0].t)=0 v(xadd2.xq1[1].t)=0 v(xadd2.xq1[2].t)=0 v(xadd2.xq1[3].t)=0
++ v(xadd2.xq1[4].t)=0 v(xadd2.xq1[5].t)=0 v(xadd2.xq1[6].t)=0 v(xadd2.xq1[7].t)=0
++ v(xadd2.xq2[0].t)=0 v(xadd2.xq2[1].t)=0 v(xadd2.xq2[2].t)=0 v(xadd2.xq2[3].t)=0
++ v(xadd2.xq2[4].t)=0 v(xadd2.xq2[5].t)=0 v(xadd2.xq2[6].t)=0 v(xadd2.xq2[7].t)=0
++ v(xadd2.xq3[0].t)=0 v(xadd2.xq3[1].t)=0 v(xadd2.xq3[2].t)=0 v(xadd2.xq3[3].t)=0
++ v(xadd2.xq3[4].t)=0 v(xadd2.xq3[5].t)=0 v(xadd2.xq3[6].t)=0 v(xadd2.xq3[7].t)=0
++ v(xadd2.xq4[0].t)=0 v(xadd2.xq4[1].t)=0 v(xadd2.xq4[2].t)=0 v(xadd2.xq4[3].t)=0
++ v(xadd2.xq4[4].t)=0 v(xadd2.xq4[5].t)=0 v(xadd2.xq4[6].t)=0 v(xadd2.xq4[7].t)=0
+.nodeset v(xff2.xq1[0].t)=0 v(xff2.xq1[1].t)=0 v(xff2.xq2[0].t)=0 v(xff2.xq2[1].t)=0
++ v(xff2.xq3[0].t)=0 v(xff2.xq3[1].t)=0 v(xff2.xq3[2].t)=0 v(xff2.xq3[3].t)=0
++ v(xff2.xq4[0].t)=0 v(xff2.xq4[1].t)=0 v(xff2.xq4[2].t)=0 v(xff2.xq4[3].t)=0 v(xff2.xq5.t)=0
++ v(xff2.xq6.t)=0 v(xff2.xq7.t)=0 v(xff2.xq8.t)=0 v(xff2.xq9.t)=0 v(xff2.xq10.t)=0
++ v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
+.options noopiter
 
 .control
-run
-let source = 0.02
-let pad = v(rxp) - v(rxn)
-let out = v(outp) - v(outn)
-let level_0c = (pad[1] - pad[0]) / source
-let level_100c = (pad[3] - pad[2]) / source
-let ctle_0c = (out[1] - out[0]) / (pad[1] - pad[0])
-let ctle_100c = (out[3] - out[2]) / (pad[3] - pad[2])
-let gain_0c = level_0c * ctle_0c
-let gain_100c = level_100c * ctle_100c
-let level_rise_pct = 100 * (level_100c / level_0c - 1)
-let ctle_change_pct = 100 * (ctle_100c / ctle_0c - 1)
-let drift_pct = 100 * (gain_100c / gain_0c - 1)
-echo "gain_0c = $&gain_0c"
-echo "gain_100c = $&gain_100c"
-echo "level_rise_pct = $&level_rise_pct"
-echo "ctle_change_pct = $&ctle_change_pct"
-echo "drift_pct = $&drift_pct"
+* Each temperature gets its own operating point from a reset circuit. Steps are held to
+* 1 ps, because longer steps near the peak put the cursors off by millivolts.
+* The drift is the larger of two changes, signed: the main cursor at its own peak, and
+* the hot pulse read at the cold peak time, where a slicer trained cold keeps sampling.
+foreach celsius 0 100
+  reset
+  option temp=$celsius
+  tran 1p 1.4n 0 1p
+  let out = v(outp) - v(outn)
+  meas tran base find out at=0.1n
+  meas tran peak max out from=0.7n to=1.3n
+  meas tran peak_at max_at out from=0.7n to=1.3n
+  let before = peak_at - 62.5p
+  let after = peak_at + 62.5p
+  meas tran pre find out at=$&before
+  meas tran post find out at=$&after
+  let main = 1000 * (peak - base)
+  let pre_mv = 1000 * (pre - base)
+  let post_mv = 1000 * (post - base)
+  if $celsius = 0
+    echo "main_cold_mv = $&main"
+    set main_cold = "$&main"
+    set pre_cold = "$&pre_mv"
+    set post_cold = "$&post_mv"
+    set peak_cold = "$&peak_at"
+  else
+    echo "main_hot_mv = $&main"
+    meas tran held find out at=$peak_cold
+    let held_mv = 1000 * (held - base)
+    let own_pct = 100 * (main / $main_cold - 1)
+    let held_pct = 100 * (held_mv / $main_cold - 1)
+    let drift_pct = own_pct
+    if abs(held_pct) > abs(own_pct)
+      let drift_pct = held_pct
+    end
+    let pre_change_pct = 100 * (pre_mv - $pre_cold) / $main_cold
+    let post_change_pct = 100 * (post_mv - $post_cold) / $main_cold
+    let shift_ps = 1e12 * (peak_at - $peak_cold)
+    echo "own_peak_pct = $&own_pct"
+    echo "held_phase_pct = $&held_pct"
+    echo "drift_pct = $&drift_pct"
+    echo "pre_change_pct = $&pre_change_pct"
+    echo "post_change_pct = $&post_change_pct"
+    echo "peak_shift_ps = $&shift_ps"
+  end
+end
 .endc
 
 .end

@@ -1,0 +1,86 @@
+# Main cursor drift at the process corners
+
+## Symptom
+
+The first load that cancels the termination's drift, rppd in series with rhigh (38% of the
+91 Ω), met the gain_drift row at typical and missed it at slow and fast. The drift bench
+then started each temperature from zero supplies with a 100 ns ramp and read −0.24% at
+typical, +9.05% at slow and +2.95% at fast.
+
+Part of that miss was the bench. At slow the ramped start had not settled when the pulse
+left the transmitter: it read a main cursor of 198.1 mV at 0 °C, where an operating point
+gives 327.2 mV on the same circuit. Once each temperature started from its own operating
+point (thermal nodesets and `noopiter`, as in the note on the slow corner's operating
+point), the same circuit read +2.46% at typical, +0.55% at slow and +4.59% at fast on the
+main cursor, and +2.37%, +0.43% and +4.36% at the 0 °C peak time. So it still missed, at
+typical and fast.
+
+## Cause
+
+Two terms tilt the drift towards the fast corner, and both come from the resistor
+corners. Values from an operating point of each resistor alone (ngspice, kit models):
+
+| Term | typical | slow (wcs) | fast (bcs) |
+|---|---|---|---|
+| rsil termination a side, 0 °C and 100 °C (Ω) | 40.2, 53.9 | 45.6, 61.0 | 34.9, 46.7 |
+| rise of the pad level from the row above, Rt / (Rt + 50 Ω), 0 to 100 °C | +16.4% | +15.3% | +17.6% |
+| fall of the series load from its resistors, 0 to 100 °C | −7.7% | −8.2% | −7.2% |
+
+- A lower termination lets a larger part of its own rise through to the pad, so the pad
+  level drifts 2.3% more at fast than at slow.
+- rhigh moves ±25% with the process and rppd ±10%, so at the bcs corner the rhigh share of
+  a series load falls from 39% to 36% of the resistance and at wcs it rises to 41%. The
+  series load cancels least where the termination drifts most.
+
+Together these make about 3.2% of the 4.0% between fast and slow. The rest (about 0.9%)
+comes from the active devices, which we did not split further. The load had also been
+sized on the ramped bench, which read typical 2.7% too low.
+
+## Attempt 2: rppd beside rhigh
+
+The two resistors of each load sit in parallel, rppd 8 × 5.0 µm (171 Ω) beside rhigh
+10 × 1.3 µm (194 Ω), 91 Ω as before. In parallel the resistors share the conductance, and
+the rhigh share rises where its resistance falls. It is 47% at typical, 51% at bcs and 44%
+at wcs, so from 0 to 100 °C the load falls by 10.0% at typical, 9.3% at slow and 10.9% at
+fast. It now falls most where the termination rises most. The emitter network and the RC
+bank did not change, so the zero stays where it was.
+
+Scaling the attempt-1 figures by the new load's fall, we expected about −0.1% at typical,
+−0.7% at slow and +0.4% at fast. The drift bench read, each temperature from its own
+operating point, the larger of the two changes kept as drift_pct:
+
+| Corner | main cursor 0 °C, 100 °C (mV) | change at own peak | change at the 0 °C peak time | drift_pct |
+|---|---|---|---|---|
+| typical | 293.5, 294.3 | +0.26% | +0.19% | +0.26% |
+| slow | 331.6, 330.1 | −0.47% | −0.59% | −0.59% |
+| slow_cold | 331.6, 330.1 | −0.47% | −0.59% | −0.59% |
+| fast | 244.5, 246.2 | +0.69% | +0.59% | +0.69% |
+
+The row is met at every corner, with 0.31% to spare at fast. Slow and slow_cold share the
+process and supplies and the bench sets both temperatures itself, so they give the same
+run. The boost at the top code stays between 8.2 and 9.1 dB and the return loss between
+−11.1 and −12.7 dB (see the front-end temperature note). We made no third attempt.
+
+## Open at the lower codes
+
+Both attempts were judged at the top code, where the row is benched. At code 2 the same
+load reads +1.09% at typical, +0.34% at slow and +1.57% at fast, 0.83 to 0.93 points
+above code 3 at every corner. Between the two codes and the corners the change spans 2.16
+points, more than the 2 points of the row's window, so no shift of the rhigh share holds
+both codes. At typical, codes 0 and 1 read +2.20% and +2.04%, so the drift falls as the
+boost rises, and the load cancels it fully only at the top code. Code 0 switches no bank
+capacitor in, so the part of the drift that depends on the code comes from the bank and
+its switches. We have not split it further.
+
+## Runs
+
+- Attempt 1 on the ramped bench: `signoff sim signoff/islenta.toml drift --corner C` at
+  typical, slow and fast on the drift deck of commit 1649bd7.
+- Attempt 1 from an operating point: `signoff sim signoff/islenta.toml drift --corner C` at
+  typical and fast on commit 027741e, and at all three corners the deck that signoff wrote
+  for attempt 2, run in ngspice with the attempt-1 ctle netlist in place of the new one
+  (typical and fast agreed with the signoff runs to the last digit printed).
+- Attempt 2: `signoff sim signoff/islenta.toml drift --corner C` at each of the four
+  corners, on commit 652e91c.
+- Lower codes: the attempt-2 decks that signoff wrote at typical, slow and fast, run in
+  ngspice with the code lines changed (code 2 at all three, codes 0 and 1 at typical).
