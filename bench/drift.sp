@@ -6,9 +6,10 @@ Vdd vdd 0 {vdd_cmos}
 Xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
 
 * STATIC CONTROLS
-* top code, trim switch open
-Vcode1 code1_in 0 {vdd_cmos}
-Vcode0 code0_in 0 {vdd_cmos}
+* CTLE code from bit1 and bit0, which the control section steps; trim switch open
+.param bit1=1 bit0=1
+Vcode1 code1_in 0 {vdd_cmos * bit1}
+Vcode0 code0_in 0 {vdd_cmos * bit0}
 Vtrim trim_in 0 0
 Xlvl1 code1_in code1 code1b vcc vdd 0 lvl_up
 Xlvl0 code0_in code0 code0b vcc vdd 0 lvl_up
@@ -132,52 +133,73 @@ Rckn ckns ckdn 50
 .options noopiter
 
 .control
-* Each temperature gets its own operating point from a reset circuit. Steps are held to
-* 1 ps, because longer steps near the peak put the cursors off by millivolts.
-* The drift is the larger of two changes, signed: the main cursor at its own peak, and
-* the hot pulse read at the cold peak time, where a slicer trained cold keeps sampling.
-foreach celsius 0 100
-  reset
-  option temp=$celsius
-  tran 1p 1.4n 0 1p
-  let out = v(outp) - v(outn)
-  meas tran base find out at=0.1n
-  meas tran peak max out from=0.7n to=1.3n
-  meas tran peak_at max_at out from=0.7n to=1.3n
-  let before = peak_at - 62.5p
-  let after = peak_at + 62.5p
-  meas tran pre find out at=$&before
-  meas tran post find out at=$&after
-  let main = 1000 * (peak - base)
-  let pre_mv = 1000 * (pre - base)
-  let post_mv = 1000 * (post - base)
-  if $celsius = 0
-    echo "main_cold_mv = $&main"
-    set main_cold = "$&main"
-    set pre_cold = "$&pre_mv"
-    set post_cold = "$&post_mv"
-    set peak_cold = "$&peak_at"
-  else
-    echo "main_hot_mv = $&main"
-    meas tran held find out at=$peak_cold
-    let held_mv = 1000 * (held - base)
-    let own_pct = 100 * (main / $main_cold - 1)
-    let held_pct = 100 * (held_mv / $main_cold - 1)
-    let drift_pct = own_pct
-    if abs(held_pct) > abs(own_pct)
-      let drift_pct = held_pct
+* Each code and temperature gets its own operating point from a reset circuit. Steps
+* are held to 1 ps, because longer steps near the peak put the cursors off by
+* millivolts. At each code the drift is the larger of two changes, signed: the main
+* cursor at its own peak, and the hot pulse read at the cold peak time, where a slicer
+* trained cold keeps sampling. drift_pct is the largest over codes 1 to 3, any of
+* which the training may choose; code 0 gives no phase window.
+let worst = 0
+foreach code 1 2 3
+  if $code = 1
+    alterparam bit1 = 0
+    alterparam bit0 = 1
+  end
+  if $code = 2
+    alterparam bit1 = 1
+    alterparam bit0 = 0
+  end
+  if $code = 3
+    alterparam bit1 = 1
+    alterparam bit0 = 1
+  end
+  foreach celsius 0 100
+    reset
+    option temp=$celsius
+    tran 1p 1.4n 0 1p
+    let out = v(outp) - v(outn)
+    meas tran base find out at=0.1n
+    meas tran peak max out from=0.7n to=1.3n
+    meas tran peak_at max_at out from=0.7n to=1.3n
+    let before = peak_at - 62.5p
+    let after = peak_at + 62.5p
+    meas tran pre find out at=$&before
+    meas tran post find out at=$&after
+    let main = 1000 * (peak - base)
+    let pre_mv = 1000 * (pre - base)
+    let post_mv = 1000 * (post - base)
+    if $celsius = 0
+      echo "main_cold_mv_code$code = $&main"
+      set main_cold = "$&main"
+      set pre_cold = "$&pre_mv"
+      set post_cold = "$&post_mv"
+      set peak_cold = "$&peak_at"
+    else
+      echo "main_hot_mv_code$code = $&main"
+      meas tran held find out at=$peak_cold
+      let held_mv = 1000 * (held - base)
+      let own_pct = 100 * (main / $main_cold - 1)
+      let held_pct = 100 * (held_mv / $main_cold - 1)
+      let drift = own_pct
+      if abs(held_pct) > abs(own_pct)
+        let drift = held_pct
+      end
+      if abs(drift) > abs(worst)
+        let worst = drift
+      end
+      let pre_change_pct = 100 * (pre_mv - $pre_cold) / $main_cold
+      let post_change_pct = 100 * (post_mv - $post_cold) / $main_cold
+      let shift_ps = 1e12 * (peak_at - $peak_cold)
+      echo "own_peak_pct_code$code = $&own_pct"
+      echo "held_phase_pct_code$code = $&held_pct"
+      echo "drift_pct_code$code = $&drift"
+      echo "pre_change_pct_code$code = $&pre_change_pct"
+      echo "post_change_pct_code$code = $&post_change_pct"
+      echo "peak_shift_ps_code$code = $&shift_ps"
     end
-    let pre_change_pct = 100 * (pre_mv - $pre_cold) / $main_cold
-    let post_change_pct = 100 * (post_mv - $post_cold) / $main_cold
-    let shift_ps = 1e12 * (peak_at - $peak_cold)
-    echo "own_peak_pct = $&own_pct"
-    echo "held_phase_pct = $&held_pct"
-    echo "drift_pct = $&drift_pct"
-    echo "pre_change_pct = $&pre_change_pct"
-    echo "post_change_pct = $&post_change_pct"
-    echo "peak_shift_ps = $&shift_ps"
   end
 end
+echo "drift_pct = $&worst"
 .endc
 
 .end

@@ -78,7 +78,7 @@ proc figure {figures key} {
 # Only the scale changes, so the pulse keeps its shape and time and both readings agree.
 set rising [run rising 0.02 0]
 check rising_drift {[near [figure $rising drift_pct] 2.0 0.02]}
-check rising_readings_agree {[near [figure $rising held_phase_pct] 2.0 0.02] && [near [figure $rising own_peak_pct] 2.0 0.02]}
+check rising_readings_agree {[near [figure $rising held_phase_pct_code3] 2.0 0.02] && [near [figure $rising own_peak_pct_code3] 2.0 0.02]}
 set falling [run falling -0.03 0]
 check falling_drift {[near [figure $falling drift_pct] -3.0 0.02]}
 
@@ -86,14 +86,32 @@ check falling_drift {[near [figure $falling drift_pct] -3.0 0.02]}
 # A flat gain with a slower load lowers the hot peak and moves it later, so the reading at
 # the cold peak time falls further and is the one kept.
 set slower [run slower 0 0.01]
-check slower_own_falls {[figure $slower own_peak_pct] ne "missing" && [figure $slower own_peak_pct] < -0.1}
-check slower_held_kept {[figure $slower held_phase_pct] ne "missing" && [figure $slower held_phase_pct] < [figure $slower own_peak_pct] && [figure $slower drift_pct] == [figure $slower held_phase_pct]}
-check slower_peak_later {[figure $slower peak_shift_ps] ne "missing" && [figure $slower peak_shift_ps] > 0}
+check slower_own_falls {[figure $slower own_peak_pct_code3] ne "missing" && [figure $slower own_peak_pct_code3] < -0.1}
+check slower_held_kept {[figure $slower held_phase_pct_code3] ne "missing" && [figure $slower held_phase_pct_code3] < [figure $slower own_peak_pct_code3] && [figure $slower drift_pct_code3] == [figure $slower held_phase_pct_code3]}
+check slower_peak_later {[figure $slower peak_shift_ps_code3] ne "missing" && [figure $slower peak_shift_ps_code3] > 0}
 
 # A rising gain on the same slower load lifts both readings, and the own peak, which
 # lost less, is the larger change and is kept.
 set both [run both 0.1 0.01]
-check both_own_kept {[figure $both own_peak_pct] ne "missing" && [figure $both own_peak_pct] > [figure $both held_phase_pct] && [figure $both held_phase_pct] > 0 && [figure $both drift_pct] == [figure $both own_peak_pct]}
+check both_own_kept {[figure $both own_peak_pct_code3] ne "missing" && [figure $both own_peak_pct_code3] > [figure $both held_phase_pct_code3] && [figure $both held_phase_pct_code3] > 0 && [figure $both drift_pct_code3] == [figure $both own_peak_pct_code3]}
+
+# WORST OVER CODES
+# drift_pct is the largest change of the three codes, with its sign.
+proc worst_of_codes {figures} {
+    set worst ""
+    foreach code {1 2 3} {
+        set value [figure $figures drift_pct_code$code]
+        if {![string is double -strict $value]} {
+            return missing
+        }
+        if {$worst eq "" || abs($value) > abs($worst)} {
+            set worst $value
+        }
+    }
+    return $worst
+}
+check worst_code_rising {[worst_of_codes $rising] ne "missing" && [near [figure $rising drift_pct] [worst_of_codes $rising] 1e-9]}
+check worst_code_slower {[worst_of_codes $slower] ne "missing" && [near [figure $slower drift_pct] [worst_of_codes $slower] 1e-9]}
 
 # NO PULSE
 # A transmitter that stays at idle leaves no main cursor, and the bench must not print a
