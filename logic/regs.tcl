@@ -231,8 +231,21 @@ dict for {field about} $values {
     lappend py "\}"
 }
 
+# MARKDOWN TABLE
+set md [list "<!-- $banner. -->" "" "| Register | Offset | Access | Reset | Fields |" "|---|---|---|---|---|"]
+dict for {register known} $registers {
+    set parts {}
+    dict for {field about} [dict get $fields $register] {
+        set lsb [dict get $about lsb]
+        set msb [expr {$lsb + [dict get $about width] - 1}]
+        lappend parts [expr {$msb == $lsb ? "$field \[$lsb\]" : "$field \[$msb:$lsb\]"}]
+    }
+    lappend md [format "| %s | 0x%02X | %s | %s | %s |" $register [dict get $known offset] \
+        [string toupper [dict get $known access]] [hex32 [dict get $known reset]] [join $parts ", "]]
+}
+
 # WRITING
-foreach {file text} [list islenta_regs_pkg.sv $sv islenta_regs.h $c islenta_regs.py $py] {
+foreach {file text} [list islenta_regs_pkg.sv $sv islenta_regs.h $c islenta_regs.py $py islenta_regs.md $md] {
     set fd [open [file join $out $file] w]
     puts $fd [join $text \n]
     close $fd
