@@ -84,3 +84,13 @@ its switches. We have not split it further.
   corners, on commit 652e91c.
 - Lower codes: the attempt-2 decks that signoff wrote at typical, slow and fast, run in
   ngspice with the code lines changed (code 2 at all three, codes 0 and 1 at typical).
+
+## The row over codes 1 to 3
+
+The model chooses code 2 at typical and code 1 at slow and slow_cold, so the drift bench
+now steps the CTLE through codes 1, 2 and 3 and prints the largest change as drift_pct.
+With attempt 2's load, `signoff sim signoff/islenta.toml drift --corner typical` on commit
+85208b9 read +2.04% at code 1, +1.09% at code 2 and +0.26% at code 3, so the row is
+missed at typical with +2.04%. It stays in `signoff/pending` after two recorded attempts.
+A third attempt has to cancel the part of the drift that follows the bank and its
+switches, without moving the zero.
