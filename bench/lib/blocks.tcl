@@ -144,12 +144,8 @@ proc blocks::transfer {} {
 
     # Each code is a deck of its own with its own start, because source stepping from
     # the nodesets of another code fails at the slow corner.
-    # With the trim switch closed no start converges at the slow corner while the
-    # flip-flops load the summers, so that run leaves the summers on their own loads,
-    # as the DAC run does. The switch sits at the CTLE input, and the model takes only
-    # the peak of that run's pulse against the loaded top code.
     foreach {name code trim} {ac_code0 0 0 ac_code1 1 0 ac_code2 2 0 ac_code3 3 0 ac_trim 3 1} {
-        set circuit [front_end $code $trim [expr {!$trim}]]
+        set circuit [front_end $code $trim]
         append circuit "* transmitter: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
         append circuit "vtxp txsp 0 dc 0 ac 0.5\nvtxn txsn 0 dc 0 ac -0.5\n"
         append circuit "rtxp txsp txp 50\nrtxn txsn txn 50\n"
@@ -161,11 +157,7 @@ proc blocks::transfer {} {
         append control "ac lin $points [format %.7g $ac_step] [format %.7g $ac_stop]\n"
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"
         append control "wrdata $name.txt re im\n.endc\n.end\n"
-        if {$trim} {
-            set nodesets [start $circuit]
-        } else {
-            set nodesets [ac_start ${name}_start $circuit]
-        }
+        set nodesets [ac_start ${name}_start $circuit]
         spice::run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt
         lappend files $name.txt
     }

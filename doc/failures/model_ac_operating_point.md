@@ -35,6 +35,7 @@ each code takes about 50 CPU s this way. At fast the same source stepping failed
 ngspice's transient operating point took over at about 3 CPU minutes a code, so up to
 room temperature the runs keep the plain start.
 
-The run with the trim switch closed still fails from those nodesets at slow, so it
-leaves the summers on their own loads, as the DAC run does. The model takes only that
-run's pulse peak against the loaded top code (the trim residue).
+With the trim switch closed, the first CTLE load still converged this way at slow only
+without the flip-flops, and with the parallel load of the temperature fix only from the
+typical nodesets, with the flip-flops in place (about 45 CPU s). Every transfer run now
+keeps the flip-flops as the summers' load.
