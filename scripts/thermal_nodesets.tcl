@@ -9,26 +9,29 @@ foreach library {spice levels} {
     source [file join $root bench lib $library.tcl]
 }
 
-proc thermal_nodesets {root deck} {
-    set text [spice::read_file $deck]
-    foreach f [lsort [glob -nocomplain [file join $root build netlist *.spice]]] {
-        append text \n[spice::read_file $f]
-    }
-    foreach f [lsort [glob -nocomplain [file join $root spice *.sp]]] {
-        append text \n[spice::read_file $f]
-    }
+# The text holds the deck and every subcircuit that it places, name is the deck's file.
+proc thermal_nodesets {text name} {
     set nodes {}
     foreach item [levels::find [levels::parse $text] (deck) "" npn13g2] {
         lappend nodes [lindex $item 0].t
     }
     if {![llength $nodes]} {
-        error "thermal_nodesets: $deck places no npn13G2"
+        error "thermal_nodesets: $name places no npn13G2"
     }
-    set out "* Written by scripts/thermal_nodesets.tcl from [file tail $deck]; do not edit.\n"
+    set out "* Written by scripts/thermal_nodesets.tcl from $name; do not edit.\n"
     foreach node $nodes {
         append out ".nodeset v($node)=0\n"
     }
     return $out
+}
+
+proc thermal_nodesets_of {root deck} {
+    set text [spice::read_file $deck]
+    foreach f [concat [lsort [glob -nocomplain [file join $root build netlist *.spice]]] \
+            [lsort [glob -nocomplain [file join $root spice *.sp]]]] {
+        append text \n[spice::read_file $f]
+    }
+    return [thermal_nodesets $text [file tail $deck]]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
@@ -45,7 +48,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         puts stderr "thermal_nodesets: no leaf netlists in build/netlist; run make netlist"
         exit 1
     }
-    if {[catch {spice::write_file $outfile [thermal_nodesets $root $deck]} message]} {
+    if {[catch {spice::write_file $outfile [thermal_nodesets_of $root $deck]} message]} {
         puts stderr $message
         exit 1
     }
