@@ -179,19 +179,3 @@
 .nodeset v(xclk.xq2.t)=0
 .nodeset v(xclk.xq3.t)=0
 .nodeset v(xclk.xq4.t)=0
-.nodeset v(xdiv8.xl1.xq1.t)=0
-.nodeset v(xdiv8.xl1.xq2.t)=0
-.nodeset v(xdiv8.xl1.xq3.t)=0
-.nodeset v(xdiv8.xl1.xq4.t)=0
-.nodeset v(xdiv8.xl1.xq5.t)=0
-.nodeset v(xdiv8.xl1.xq6.t)=0
-.nodeset v(xdiv8.xl1.xq7.t)=0
-.nodeset v(xdiv8.xl1.xq8.t)=0
-.nodeset v(xdiv8.xl2.xq1.t)=0
-.nodeset v(xdiv8.xl2.xq2.t)=0
-.nodeset v(xdiv8.xl2.xq3.t)=0
-.nodeset v(xdiv8.xl2.xq4.t)=0
-.nodeset v(xdiv8.xl2.xq5.t)=0
-.nodeset v(xdiv8.xl2.xq6.t)=0
-.nodeset v(xdiv8.xl2.xq7.t)=0
-.nodeset v(xdiv8.xl2.xq8.t)=0
