@@ -260,7 +260,7 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 .include $ROOT/spice/demux2.sp
 
 * OPERATING POINT
-.options noopiter method=gear
+.options noopiter method=gear trtol=1
 .include $ROOT/bench/parts/trim_thermal.sp
 .ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}
 
@@ -296,7 +296,6 @@ let vhi = 0
 let ones_seen = 0
 let zeros_seen = 0
 let measuring = 0
-let reading = 0
 let trial = 0
 let kind = 0
 let units = 0
@@ -318,6 +317,16 @@ let value = 0
 let ones = 0
 let last = 0
 let offset = 0
+let preset = 0
+let first = 0
+let tswitch = 0
+let tsettled = 0
+let flip_up = 0
+let flip_down = 0
+let found = 0
+let hysteresis = 0
+let hysteresis_corner = -1
+let inputmv = 0
 let lines = vector(22)
 let previous = vector(22)
 let t0 = 0
@@ -343,7 +352,7 @@ foreach pass 0 1 2
     let dotrim = 0
     let kind = 2
   end
-  let slots = 8 * dotrim + 10 * (kind gt 0)
+  let slots = 8 * dotrim + 19 * (kind gt 0)
   if $pass eq 1 and abs(corner) lt 0.5
     let code_cold = code_corner
     let slots = 0
@@ -368,16 +377,17 @@ foreach pass 0 1 2
 
       * LINES, SHORT AND TRANSMITTER OF THE SLOT
       * A trim step drives its code with the short asserted. A reading opens the short
-      * and holds the input idle for one slot, then bisects the transmitter's level for
-      * the decision's flip over nine.
+      * and holds the input idle for one slot. Then it bisects the transmitter's level
+      * for the flip over nine slots with the decision set to zero first, and over nine
+      * with it set to one, because the flip-flop remembers its last decision.
       let measuring = k - 8 * dotrim
+      let preset = 0
       if measuring lt 0
         let target = code
         let short = vline
         let x = 0
       else
-        let reading = floor(measuring / 10)
-        let trial = measuring - 10 * reading
+        let trial = measuring
         let target = code_cold
         if kind eq 1
           let target = code
@@ -386,11 +396,17 @@ foreach pass 0 1 2
         let x = 0
         if trial gt 0.5
           let x = (lo + hi) / 2
+          let preset = -span / 2
+        end
+        if trial gt 9.5
+          let preset = span / 2
         end
       end
       * Each source steps from its old level over a real edge at the start of the slot,
       * because a level altered without a breakpoint stopped a later time step.
       let t0 = k * slot + 20p
+      let tswitch = k * slot + hold + 3.5 * ui + 10p
+      let tsettled = tswitch + 12p
       let units = floor(target / 16)
       let rest = target - 16 * units
       let kk = 0
@@ -419,7 +435,12 @@ foreach pass 0 1 2
           if k eq 0
             alter $name pwl = [ 0 $&new ]
           else
-            alter $name pwl = [ 0 $&old $&t0 $&old $&t1 $&new ]
+            if measuring ge 1 and kk gt 18.5 and kk lt 20.5
+              let first = preset / 2 * (39 - 2 * kk)
+              alter $name pwl = [ 0 $&old $&t0 $&old $&t1 $&first $&tswitch $&first $&tsettled $&new ]
+            else
+              alter $name pwl = [ 0 $&old $&t0 $&old $&t1 $&new ]
+            end
           end
           let previous[kk] = new
           let kk = kk + 1
@@ -476,6 +497,9 @@ foreach pass 0 1 2
         let i = i - 1
       end
 
+      let inputmv = 1000 * (last - vzero * (measuring ge 1))
+      echo "slot $&k at $&ptemp C: code $&target, input $&inputmv mV, ones $&ones of 4"
+
       * TRIM STEP
       * As the sequencer does: keep the bit while at least half of the decisions are ones,
       * then try the next lower bit.
@@ -496,17 +520,23 @@ foreach pass 0 1 2
       end
 
       * READING
-      * The flip lies between the highest level read as zeros and the lowest read as
-      * ones, each taken at the slicer input, and the offset is its distance from the
-      * idle input.
+      * Each flip lies between the highest level read as zeros and the lowest read as
+      * ones, taken at the slicer input. The offset is the distance of their mean from
+      * the idle input, and their difference is the flip-flop's hysteresis.
       if measuring ge 0
-        if trial eq 0
-          let vzero = last
+        if trial eq 0 or trial eq 9
+          if trial eq 0
+            let vzero = last
+          else
+            let flip_up = (vlo + vhi) / 2
+            let found = ones_seen * zeros_seen
+          end
           let lo = -span / 2
           let hi = span / 2
           let ones_seen = 0
           let zeros_seen = 0
-        else
+        end
+        if trial gt 0.5
           if 2 * ones ge 4
             let hi = x
             let vhi = last
@@ -517,12 +547,16 @@ foreach pass 0 1 2
             let zeros_seen = 1
           end
         end
-        if trial eq 9
-          if ones_seen gt 0.5 and zeros_seen gt 0.5
-            let offset = 1000 * ((vlo + vhi) / 2 - vzero)
-            echo "offset at $&ptemp C, code $&target: $&offset mV"
+        if trial eq 18
+          let flip_down = (vlo + vhi) / 2
+          let found = found * ones_seen * zeros_seen
+          if found gt 0.5
+            let offset = 1000 * ((flip_up + flip_down) / 2 - vzero)
+            let hysteresis = 1000 * (flip_up - flip_down)
+            echo "offset at $&ptemp C, code $&target: $&offset mV, hysteresis $&hysteresis mV"
             if kind eq 1
               let residual = abs(offset)
+              let hysteresis_corner = hysteresis
             else
               let hot = abs(offset)
             end
@@ -542,6 +576,7 @@ echo "trim_code = $&code_corner"
 echo "cold_trim_code = $&code_cold"
 if residual ge 0
   echo "residual_mv = $&residual"
+  echo "hysteresis_mv = $&hysteresis_corner"
 end
 if hot ge 0
   echo "hot_residual_mv = $&hot"
