@@ -271,7 +271,7 @@ let slot = 32n
 let hold = 31.4n
 let ui = 62.5p
 let delay = 45p
-let span = 80m
+let span = 160m
 let corner = $temp
 let vline = 0
 let code_cold = -1
@@ -524,6 +524,17 @@ foreach pass 0 1 2
       * ones, taken at the slicer input. The offset is the distance of their mean from
       * the idle input, and their difference is the flip-flop's hysteresis.
       if measuring ge 0
+        if trial gt 0.5
+          if 2 * ones ge 4
+            let hi = x
+            let vhi = last
+            let ones_seen = 1
+          else
+            let lo = x
+            let vlo = last
+            let zeros_seen = 1
+          end
+        end
         if trial eq 0 or trial eq 9
           if trial eq 0
             let vzero = last
@@ -535,17 +546,6 @@ foreach pass 0 1 2
           let hi = span / 2
           let ones_seen = 0
           let zeros_seen = 0
-        end
-        if trial gt 0.5
-          if 2 * ones ge 4
-            let hi = x
-            let vhi = last
-            let ones_seen = 1
-          else
-            let lo = x
-            let vlo = last
-            let zeros_seen = 1
-          end
         end
         if trial eq 18
           let flip_down = (vlo + vhi) / 2

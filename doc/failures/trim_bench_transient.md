@@ -1,0 +1,55 @@
+# Trim bench: transient and operating point
+
+The trim bench runs one transient a temperature and stops it at the end of every 32 ns
+slot, where the control section reads the decisions and sets the DAC lines, the trim
+short and the transmitter for the next slot. Three problems stopped it before it gave
+a figure.
+
+## Symptoms
+
+- A run stopped with "Timestep too small" and a time step near 1e-22 s, each time in
+  the burst after a held-clock stretch in which the middle slicer's decision flipped
+  (at typical, 127.76 ns, in the fourth trim step). The time was the same with the
+  largest time step at 20, 50 and 200 ps, and with the clock written out in full in
+  place of a repeated PWL. The device named changed from run to run (CTLE input pair,
+  summer reference pair, flip-flop master, bandgap bank).
+- With a running divider clocking the demultiplexer load and `.ic` on its latches, the
+  operating point failed at code 144 at typical and the transient stopped at the first
+  clock edge at the slow corner.
+- At code 128 with no mismatch the bisection kept code 128 from the first slot, while
+  the same code read zeros after slot 7. The flip-flop kept its previous decision over
+  a burst of eight cycles with about 7 mV at its input.
+
+## Causes
+
+- The same 40 ns at code 144 ran through with `selft=0`, and with self-heating on when
+  the time step was held at 3 ps throughout (192 CPU s for 40 ns). So the failure comes
+  from the npn13G2 thermal network after long time steps, at a regenerative flip. We
+  did not find the exact mechanism.
+- The divider's latches and the demultiplexer's latches with fixed `.ic` stood on both
+  sides of the slicer's output in the operating point.
+- The flip-flop has hysteresis at 16 GHz: a decision is biased by the one before it,
+  so a noiseless bisection lands on one edge of the band, set by where it came from.
+
+## Fixes
+
+- `method=gear` and `trtol=1`. With these, typical ran through the trim at every
+  temperature and through the reading that had failed with the trapezoidal rule.
+- The demultiplexer load keeps its clock held at the divider followers' levels, with
+  the first latch of path A transparent and that of path B holding, as in half of every
+  8 GHz period. The divider is not placed.
+- Every source change steps over a real edge from a PWL altered at the stop, so that
+  ngspice sets breakpoints for it.
+- The offset reading bisects the flip twice, once with the decision set to zero and
+  once set to one, and prints their mean as the offset and their difference as
+  `hysteresis_mv`. The trim itself is the sequencer's algorithm and keeps whatever edge
+  the history gives it, as the hardware would without noise.
+
+## Still open
+
+- At the slow corner the operating point fails: dynamic and true gmin stepping and
+  source stepping all fail with the held demultiplexer clock (it converged by dynamic
+  gmin stepping with the running divider, whose transient then stopped). No figure.
+- `trtol=1` shortens the steps. A sample at typical costs about 8 CPU minutes (three
+  temperatures, 62 slots), against the 2 minutes aimed at, so 20 samples at four
+  corners do not fit in CI.
