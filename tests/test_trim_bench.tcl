@@ -74,7 +74,8 @@ proc figure {figures key} {
 }
 
 # Expected figures: the trim keeps the highest code whose threshold lies below the
-# offset, and the residual is the distance between them.
+# offset, and the residual is the distance between them. The reading resolves 0.15 mV
+# at the slicer input (nine halvings of the transmitter's 160 mV span, twice).
 proc expected {offset} {
     set code [expr {int(ceil($offset / 2.4e-3 + 127.5)) - 1}]
     return [list $code [expr {1e3 * abs(($code - 127.5) * 2.4e-3 - $offset)}]]
@@ -85,8 +86,8 @@ proc expected {offset} {
 set plain [run plain 27 5e-3 0]
 lassign [expected 5e-3] code residual
 check plain_code {[figure $plain trim_code] == $code && [figure $plain cold_trim_code] == $code}
-check plain_residual {[near [figure $plain residual_mv] $residual 0.1]}
-check plain_hot {[near [figure $plain hot_residual_mv] $residual 0.1]}
+check plain_residual {[near [figure $plain residual_mv] $residual 0.15]}
+check plain_hot {[near [figure $plain hot_residual_mv] $residual 0.15]}
 
 # NEGATIVE OFFSET AND DRIFT
 # -7 mV at 27 C and 20 uV/K: -7.54 mV cold and -5.54 mV hot, so the cold code reads
@@ -97,16 +98,16 @@ lassign [expected -7.54e-3] cold cold_residual
 set hot [expr {1e3 * abs(($cold - 127.5) * 2.4e-3 + 5.54e-3)}]
 check drifting_code {[figure $drifting trim_code] == $code}
 check drifting_cold_code {[figure $drifting cold_trim_code] == $cold}
-check drifting_residual {[near [figure $drifting residual_mv] $residual 0.1]}
-check drifting_hot {[near [figure $drifting hot_residual_mv] $hot 0.1]}
+check drifting_residual {[near [figure $drifting residual_mv] $residual 0.15]}
+check drifting_hot {[near [figure $drifting hot_residual_mv] $hot 0.15]}
 
 # A CORNER AT 0 C
 # The corner's own trim serves as the cold one.
 set cold_corner [run cold_corner 0 -7e-3 20e-6]
 lassign [expected -7.54e-3] code residual
 check cold_corner_code {[figure $cold_corner trim_code] == $code && [figure $cold_corner cold_trim_code] == $code}
-check cold_corner_residual {[near [figure $cold_corner residual_mv] $residual 0.1]}
-check cold_corner_hot {[near [figure $cold_corner hot_residual_mv] $hot 0.1]}
+check cold_corner_residual {[near [figure $cold_corner residual_mv] $residual 0.15]}
+check cold_corner_hot {[near [figure $cold_corner hot_residual_mv] $hot 0.15]}
 
 # AN OUTPUT STUCK AT ONE
 # No flip within the transmitter's span, so neither residual is printed.
