@@ -19,7 +19,7 @@ xtrim trim_short trim_hv trim_hvb vcc vdd 0 lvl_up
 
 * TRANSMITTER
 * Idle while trimming, 50 ohm per side behind the pads and the board capacitors. The
-* measurement ramps it through the trimmed threshold.
+* offset reading steps it through the trimmed threshold.
 vtxp txsp 0 pwl(0 0)
 vtxn txsn 0 pwl(0 0)
 rtxp txsp txp 50
@@ -260,6 +260,8 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 .include $ROOT/spice/demux2.sp
 
 * OPERATING POINT
+* Gear with trtol=1, because with the trapezoidal rule the step after a held stretch
+* failed at a flip-flop flip with the time step near 1e-22 s.
 .options noopiter method=gear trtol=1
 .include $ROOT/bench/parts/trim_thermal.sp
 .ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}
