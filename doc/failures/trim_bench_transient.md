@@ -47,9 +47,21 @@ a figure.
 
 ## Still open
 
-- At the slow corner the operating point fails: dynamic and true gmin stepping and
-  source stepping all fail with the held demultiplexer clock (it converged by dynamic
-  gmin stepping with the running divider, whose transient then stopped). No figure.
-- `trtol=1` shortens the steps. A sample at typical costs about 8 CPU minutes (three
-  temperatures, 62 slots), against the 2 minutes aimed at, so 20 samples at four
-  corners do not fit in CI.
+The bench gives no residual figure yet at any corner.
+
+- Typical, no mismatch: the trim ended at code 128 at 27 C and at 0 C. Set to zero
+  first, the decision flipped to one between 0.2 and 0.4 mV above the idle input. Set
+  to one first, it read one in every counted decision down to 27 mV below the idle
+  input, the end of the transmitter's span, so the reading found no flip and printed no
+  residual. A flip-flop that keeps a one against 27 mV for four cycles while it drops a
+  zero at 0.3 mV does not fit a plain hysteresis, and we have not yet told a bench fault
+  (clock levels from clk_rx, the read-out instant) from a property of slicer_ff.
+- Typical, mismatch sample 2: dynamic and true gmin stepping and source stepping
+  failed, the transient operating point converged, and the transient stopped at 33 ns
+  with the time step too small.
+- Slow: the operating point fails with the held demultiplexer clock (dynamic and true
+  gmin stepping and source stepping). It converged by dynamic gmin stepping with the
+  running divider, whose transient then stopped at the first clock edge.
+- Cost: with `trtol=1` a slot costs about 10 CPU s, so a sample at typical (three
+  temperatures, 62 slots) takes about 10 CPU minutes against the 2 minutes aimed at,
+  and 20 samples at four corners do not fit in CI.
