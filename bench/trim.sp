@@ -97,155 +97,21 @@ rc8n c8sn c8fn 50
 * the DAC's reference filter settles over about 30 ns after a code change, and the held
 * clock lets the time steps grow while it does.
 vckp cksp 0 pwl(
-+ 0p 0 5p 0 17p 0.3 31394p 0.3 31406p -0.3 31425.25p -0.3 31437.25p 0.3 31456.5p 0.3
-+ 31468.5p -0.3 31487.75p -0.3 31499.75p 0.3 31519p 0.3 31531p -0.3 31550.25p -0.3 31562.25p 0.3 31581.5p 0.3
-+ 31593.5p -0.3 31612.75p -0.3 31624.75p 0.3 31644p 0.3 31656p -0.3 31675.25p -0.3 31687.25p 0.3 31706.5p 0.3
-+ 31718.5p -0.3 31737.75p -0.3 31749.75p 0.3 31769p 0.3 31781p -0.3 31800.25p -0.3 31812.25p 0.3 31831.5p 0.3
-+ 31843.5p -0.3 31862.75p -0.3 31874.75p 0.3 63394p 0.3 63406p -0.3 63425.25p -0.3 63437.25p 0.3 63456.5p 0.3
-+ 63468.5p -0.3 63487.75p -0.3 63499.75p 0.3 63519p 0.3 63531p -0.3 63550.25p -0.3 63562.25p 0.3 63581.5p 0.3
-+ 63593.5p -0.3 63612.75p -0.3 63624.75p 0.3 63644p 0.3 63656p -0.3 63675.25p -0.3 63687.25p 0.3 63706.5p 0.3
-+ 63718.5p -0.3 63737.75p -0.3 63749.75p 0.3 63769p 0.3 63781p -0.3 63800.25p -0.3 63812.25p 0.3 63831.5p 0.3
-+ 63843.5p -0.3 63862.75p -0.3 63874.75p 0.3 95394p 0.3 95406p -0.3 95425.25p -0.3 95437.25p 0.3 95456.5p 0.3
-+ 95468.5p -0.3 95487.75p -0.3 95499.75p 0.3 95519p 0.3 95531p -0.3 95550.25p -0.3 95562.25p 0.3 95581.5p 0.3
-+ 95593.5p -0.3 95612.75p -0.3 95624.75p 0.3 95644p 0.3 95656p -0.3 95675.25p -0.3 95687.25p 0.3 95706.5p 0.3
-+ 95718.5p -0.3 95737.75p -0.3 95749.75p 0.3 95769p 0.3 95781p -0.3 95800.25p -0.3 95812.25p 0.3 95831.5p 0.3
-+ 95843.5p -0.3 95862.75p -0.3 95874.75p 0.3 127394p 0.3 127406p -0.3 127425.25p -0.3 127437.25p 0.3 127456.5p 0.3
-+ 127468.5p -0.3 127487.75p -0.3 127499.75p 0.3 127519p 0.3 127531p -0.3 127550.25p -0.3 127562.25p 0.3 127581.5p 0.3
-+ 127593.5p -0.3 127612.75p -0.3 127624.75p 0.3 127644p 0.3 127656p -0.3 127675.25p -0.3 127687.25p 0.3 127706.5p 0.3
-+ 127718.5p -0.3 127737.75p -0.3 127749.75p 0.3 127769p 0.3 127781p -0.3 127800.25p -0.3 127812.25p 0.3 127831.5p 0.3
-+ 127843.5p -0.3 127862.75p -0.3 127874.75p 0.3 159394p 0.3 159406p -0.3 159425.25p -0.3 159437.25p 0.3 159456.5p 0.3
-+ 159468.5p -0.3 159487.75p -0.3 159499.75p 0.3 159519p 0.3 159531p -0.3 159550.25p -0.3 159562.25p 0.3 159581.5p 0.3
-+ 159593.5p -0.3 159612.75p -0.3 159624.75p 0.3 159644p 0.3 159656p -0.3 159675.25p -0.3 159687.25p 0.3 159706.5p 0.3
-+ 159718.5p -0.3 159737.75p -0.3 159749.75p 0.3 159769p 0.3 159781p -0.3 159800.25p -0.3 159812.25p 0.3 159831.5p 0.3
-+ 159843.5p -0.3 159862.75p -0.3 159874.75p 0.3 191394p 0.3 191406p -0.3 191425.25p -0.3 191437.25p 0.3 191456.5p 0.3
-+ 191468.5p -0.3 191487.75p -0.3 191499.75p 0.3 191519p 0.3 191531p -0.3 191550.25p -0.3 191562.25p 0.3 191581.5p 0.3
-+ 191593.5p -0.3 191612.75p -0.3 191624.75p 0.3 191644p 0.3 191656p -0.3 191675.25p -0.3 191687.25p 0.3 191706.5p 0.3
-+ 191718.5p -0.3 191737.75p -0.3 191749.75p 0.3 191769p 0.3 191781p -0.3 191800.25p -0.3 191812.25p 0.3 191831.5p 0.3
-+ 191843.5p -0.3 191862.75p -0.3 191874.75p 0.3 223394p 0.3 223406p -0.3 223425.25p -0.3 223437.25p 0.3 223456.5p 0.3
-+ 223468.5p -0.3 223487.75p -0.3 223499.75p 0.3 223519p 0.3 223531p -0.3 223550.25p -0.3 223562.25p 0.3 223581.5p 0.3
-+ 223593.5p -0.3 223612.75p -0.3 223624.75p 0.3 223644p 0.3 223656p -0.3 223675.25p -0.3 223687.25p 0.3 223706.5p 0.3
-+ 223718.5p -0.3 223737.75p -0.3 223749.75p 0.3 223769p 0.3 223781p -0.3 223800.25p -0.3 223812.25p 0.3 223831.5p 0.3
-+ 223843.5p -0.3 223862.75p -0.3 223874.75p 0.3 255394p 0.3 255406p -0.3 255425.25p -0.3 255437.25p 0.3 255456.5p 0.3
-+ 255468.5p -0.3 255487.75p -0.3 255499.75p 0.3 255519p 0.3 255531p -0.3 255550.25p -0.3 255562.25p 0.3 255581.5p 0.3
-+ 255593.5p -0.3 255612.75p -0.3 255624.75p 0.3 255644p 0.3 255656p -0.3 255675.25p -0.3 255687.25p 0.3 255706.5p 0.3
-+ 255718.5p -0.3 255737.75p -0.3 255749.75p 0.3 255769p 0.3 255781p -0.3 255800.25p -0.3 255812.25p 0.3 255831.5p 0.3
-+ 255843.5p -0.3 255862.75p -0.3 255874.75p 0.3 287394p 0.3 287406p -0.3 287425.25p -0.3 287437.25p 0.3 287456.5p 0.3
-+ 287468.5p -0.3 287487.75p -0.3 287499.75p 0.3 287519p 0.3 287531p -0.3 287550.25p -0.3 287562.25p 0.3 287581.5p 0.3
-+ 287593.5p -0.3 287612.75p -0.3 287624.75p 0.3 287644p 0.3 287656p -0.3 287675.25p -0.3 287687.25p 0.3 287706.5p 0.3
-+ 287718.5p -0.3 287737.75p -0.3 287749.75p 0.3 287769p 0.3 287781p -0.3 287800.25p -0.3 287812.25p 0.3 287831.5p 0.3
-+ 287843.5p -0.3 287862.75p -0.3 287874.75p 0.3 319394p 0.3 319406p -0.3 319425.25p -0.3 319437.25p 0.3 319456.5p 0.3
-+ 319468.5p -0.3 319487.75p -0.3 319499.75p 0.3 319519p 0.3 319531p -0.3 319550.25p -0.3 319562.25p 0.3 319581.5p 0.3
-+ 319593.5p -0.3 319612.75p -0.3 319624.75p 0.3 319644p 0.3 319656p -0.3 319675.25p -0.3 319687.25p 0.3 319706.5p 0.3
-+ 319718.5p -0.3 319737.75p -0.3 319749.75p 0.3 319769p 0.3 319781p -0.3 319800.25p -0.3 319812.25p 0.3 319831.5p 0.3
-+ 319843.5p -0.3 319862.75p -0.3 319874.75p 0.3 351394p 0.3 351406p -0.3 351425.25p -0.3 351437.25p 0.3 351456.5p 0.3
-+ 351468.5p -0.3 351487.75p -0.3 351499.75p 0.3 351519p 0.3 351531p -0.3 351550.25p -0.3 351562.25p 0.3 351581.5p 0.3
-+ 351593.5p -0.3 351612.75p -0.3 351624.75p 0.3 351644p 0.3 351656p -0.3 351675.25p -0.3 351687.25p 0.3 351706.5p 0.3
-+ 351718.5p -0.3 351737.75p -0.3 351749.75p 0.3 351769p 0.3 351781p -0.3 351800.25p -0.3 351812.25p 0.3 351831.5p 0.3
-+ 351843.5p -0.3 351862.75p -0.3 351874.75p 0.3 383394p 0.3 383406p -0.3 383425.25p -0.3 383437.25p 0.3 383456.5p 0.3
-+ 383468.5p -0.3 383487.75p -0.3 383499.75p 0.3 383519p 0.3 383531p -0.3 383550.25p -0.3 383562.25p 0.3 383581.5p 0.3
-+ 383593.5p -0.3 383612.75p -0.3 383624.75p 0.3 383644p 0.3 383656p -0.3 383675.25p -0.3 383687.25p 0.3 383706.5p 0.3
-+ 383718.5p -0.3 383737.75p -0.3 383749.75p 0.3 383769p 0.3 383781p -0.3 383800.25p -0.3 383812.25p 0.3 383831.5p 0.3
-+ 383843.5p -0.3 383862.75p -0.3 383874.75p 0.3 415394p 0.3 415406p -0.3 415425.25p -0.3 415437.25p 0.3 415456.5p 0.3
-+ 415468.5p -0.3 415487.75p -0.3 415499.75p 0.3 415519p 0.3 415531p -0.3 415550.25p -0.3 415562.25p 0.3 415581.5p 0.3
-+ 415593.5p -0.3 415612.75p -0.3 415624.75p 0.3 415644p 0.3 415656p -0.3 415675.25p -0.3 415687.25p 0.3 415706.5p 0.3
-+ 415718.5p -0.3 415737.75p -0.3 415749.75p 0.3 415769p 0.3 415781p -0.3 415800.25p -0.3 415812.25p 0.3 415831.5p 0.3
-+ 415843.5p -0.3 415862.75p -0.3 415874.75p 0.3 447394p 0.3 447406p -0.3 447425.25p -0.3 447437.25p 0.3 447456.5p 0.3
-+ 447468.5p -0.3 447487.75p -0.3 447499.75p 0.3 447519p 0.3 447531p -0.3 447550.25p -0.3 447562.25p 0.3 447581.5p 0.3
-+ 447593.5p -0.3 447612.75p -0.3 447624.75p 0.3 447644p 0.3 447656p -0.3 447675.25p -0.3 447687.25p 0.3 447706.5p 0.3
-+ 447718.5p -0.3 447737.75p -0.3 447749.75p 0.3 447769p 0.3 447781p -0.3 447800.25p -0.3 447812.25p 0.3 447831.5p 0.3
-+ 447843.5p -0.3 447862.75p -0.3 447874.75p 0.3 479394p 0.3 479406p -0.3 479425.25p -0.3 479437.25p 0.3 479456.5p 0.3
-+ 479468.5p -0.3 479487.75p -0.3 479499.75p 0.3 479519p 0.3 479531p -0.3 479550.25p -0.3 479562.25p 0.3 479581.5p 0.3
-+ 479593.5p -0.3 479612.75p -0.3 479624.75p 0.3 479644p 0.3 479656p -0.3 479675.25p -0.3 479687.25p 0.3 479706.5p 0.3
-+ 479718.5p -0.3 479737.75p -0.3 479749.75p 0.3 479769p 0.3 479781p -0.3 479800.25p -0.3 479812.25p 0.3 479831.5p 0.3
-+ 479843.5p -0.3 479862.75p -0.3 479874.75p 0.3 511394p 0.3 511406p -0.3 511425.25p -0.3 511437.25p 0.3 511456.5p 0.3
-+ 511468.5p -0.3 511487.75p -0.3 511499.75p 0.3 511519p 0.3 511531p -0.3 511550.25p -0.3 511562.25p 0.3 511581.5p 0.3
-+ 511593.5p -0.3 511612.75p -0.3 511624.75p 0.3 511644p 0.3 511656p -0.3 511675.25p -0.3 511687.25p 0.3 511706.5p 0.3
-+ 511718.5p -0.3 511737.75p -0.3 511749.75p 0.3 511769p 0.3 511781p -0.3 511800.25p -0.3 511812.25p 0.3 511831.5p 0.3
-+ 511843.5p -0.3 511862.75p -0.3 511874.75p 0.3 543394p 0.3 543406p -0.3 543425.25p -0.3 543437.25p 0.3 543456.5p 0.3
-+ 543468.5p -0.3 543487.75p -0.3 543499.75p 0.3 543519p 0.3 543531p -0.3 543550.25p -0.3 543562.25p 0.3 543581.5p 0.3
-+ 543593.5p -0.3 543612.75p -0.3 543624.75p 0.3 543644p 0.3 543656p -0.3 543675.25p -0.3 543687.25p 0.3 543706.5p 0.3
-+ 543718.5p -0.3 543737.75p -0.3 543749.75p 0.3 543769p 0.3 543781p -0.3 543800.25p -0.3 543812.25p 0.3 543831.5p 0.3
-+ 543843.5p -0.3 543862.75p -0.3 543874.75p 0.3 575394p 0.3 575406p -0.3 575425.25p -0.3 575437.25p 0.3 575456.5p 0.3
-+ 575468.5p -0.3 575487.75p -0.3 575499.75p 0.3 575519p 0.3 575531p -0.3 575550.25p -0.3 575562.25p 0.3 575581.5p 0.3
-+ 575593.5p -0.3 575612.75p -0.3 575624.75p 0.3 575644p 0.3 575656p -0.3 575675.25p -0.3 575687.25p 0.3 575706.5p 0.3
-+ 575718.5p -0.3 575737.75p -0.3 575749.75p 0.3 575769p 0.3 575781p -0.3 575800.25p -0.3 575812.25p 0.3 575831.5p 0.3
-+ 575843.5p -0.3 575862.75p -0.3 575874.75p 0.3
-+ )
++ 0 0 5e-12 0 1.7e-11 0.3 3.1394e-08 0.3 3.1406e-08 -0.3 3.142525e-08 -0.3
++ 3.143725e-08 0.3 3.14565e-08 0.3 3.14685e-08 -0.3 3.148775e-08 -0.3 3.149975e-08 0.3 3.1519e-08 0.3
++ 3.1531e-08 -0.3 3.155025e-08 -0.3 3.156225e-08 0.3 3.15815e-08 0.3 3.15935e-08 -0.3 3.161275e-08 -0.3
++ 3.162475e-08 0.3 3.1644e-08 0.3 3.1656e-08 -0.3 3.167525e-08 -0.3 3.168725e-08 0.3 3.17065e-08 0.3
++ 3.17185e-08 -0.3 3.173775e-08 -0.3 3.174975e-08 0.3 3.1769e-08 0.3 3.1781e-08 -0.3 3.180025e-08 -0.3
++ 3.181225e-08 0.3 3.18315e-08 0.3 3.18435e-08 -0.3 3.186275e-08 -0.3 3.187475e-08 0.3 3.2017e-08 0.3
++ ) r=17p
 vckn cksn 0 pwl(
-+ 0p 0 5p 0 17p -0.3 31394p -0.3 31406p 0.3 31425.25p 0.3 31437.25p -0.3 31456.5p -0.3
-+ 31468.5p 0.3 31487.75p 0.3 31499.75p -0.3 31519p -0.3 31531p 0.3 31550.25p 0.3 31562.25p -0.3 31581.5p -0.3
-+ 31593.5p 0.3 31612.75p 0.3 31624.75p -0.3 31644p -0.3 31656p 0.3 31675.25p 0.3 31687.25p -0.3 31706.5p -0.3
-+ 31718.5p 0.3 31737.75p 0.3 31749.75p -0.3 31769p -0.3 31781p 0.3 31800.25p 0.3 31812.25p -0.3 31831.5p -0.3
-+ 31843.5p 0.3 31862.75p 0.3 31874.75p -0.3 63394p -0.3 63406p 0.3 63425.25p 0.3 63437.25p -0.3 63456.5p -0.3
-+ 63468.5p 0.3 63487.75p 0.3 63499.75p -0.3 63519p -0.3 63531p 0.3 63550.25p 0.3 63562.25p -0.3 63581.5p -0.3
-+ 63593.5p 0.3 63612.75p 0.3 63624.75p -0.3 63644p -0.3 63656p 0.3 63675.25p 0.3 63687.25p -0.3 63706.5p -0.3
-+ 63718.5p 0.3 63737.75p 0.3 63749.75p -0.3 63769p -0.3 63781p 0.3 63800.25p 0.3 63812.25p -0.3 63831.5p -0.3
-+ 63843.5p 0.3 63862.75p 0.3 63874.75p -0.3 95394p -0.3 95406p 0.3 95425.25p 0.3 95437.25p -0.3 95456.5p -0.3
-+ 95468.5p 0.3 95487.75p 0.3 95499.75p -0.3 95519p -0.3 95531p 0.3 95550.25p 0.3 95562.25p -0.3 95581.5p -0.3
-+ 95593.5p 0.3 95612.75p 0.3 95624.75p -0.3 95644p -0.3 95656p 0.3 95675.25p 0.3 95687.25p -0.3 95706.5p -0.3
-+ 95718.5p 0.3 95737.75p 0.3 95749.75p -0.3 95769p -0.3 95781p 0.3 95800.25p 0.3 95812.25p -0.3 95831.5p -0.3
-+ 95843.5p 0.3 95862.75p 0.3 95874.75p -0.3 127394p -0.3 127406p 0.3 127425.25p 0.3 127437.25p -0.3 127456.5p -0.3
-+ 127468.5p 0.3 127487.75p 0.3 127499.75p -0.3 127519p -0.3 127531p 0.3 127550.25p 0.3 127562.25p -0.3 127581.5p -0.3
-+ 127593.5p 0.3 127612.75p 0.3 127624.75p -0.3 127644p -0.3 127656p 0.3 127675.25p 0.3 127687.25p -0.3 127706.5p -0.3
-+ 127718.5p 0.3 127737.75p 0.3 127749.75p -0.3 127769p -0.3 127781p 0.3 127800.25p 0.3 127812.25p -0.3 127831.5p -0.3
-+ 127843.5p 0.3 127862.75p 0.3 127874.75p -0.3 159394p -0.3 159406p 0.3 159425.25p 0.3 159437.25p -0.3 159456.5p -0.3
-+ 159468.5p 0.3 159487.75p 0.3 159499.75p -0.3 159519p -0.3 159531p 0.3 159550.25p 0.3 159562.25p -0.3 159581.5p -0.3
-+ 159593.5p 0.3 159612.75p 0.3 159624.75p -0.3 159644p -0.3 159656p 0.3 159675.25p 0.3 159687.25p -0.3 159706.5p -0.3
-+ 159718.5p 0.3 159737.75p 0.3 159749.75p -0.3 159769p -0.3 159781p 0.3 159800.25p 0.3 159812.25p -0.3 159831.5p -0.3
-+ 159843.5p 0.3 159862.75p 0.3 159874.75p -0.3 191394p -0.3 191406p 0.3 191425.25p 0.3 191437.25p -0.3 191456.5p -0.3
-+ 191468.5p 0.3 191487.75p 0.3 191499.75p -0.3 191519p -0.3 191531p 0.3 191550.25p 0.3 191562.25p -0.3 191581.5p -0.3
-+ 191593.5p 0.3 191612.75p 0.3 191624.75p -0.3 191644p -0.3 191656p 0.3 191675.25p 0.3 191687.25p -0.3 191706.5p -0.3
-+ 191718.5p 0.3 191737.75p 0.3 191749.75p -0.3 191769p -0.3 191781p 0.3 191800.25p 0.3 191812.25p -0.3 191831.5p -0.3
-+ 191843.5p 0.3 191862.75p 0.3 191874.75p -0.3 223394p -0.3 223406p 0.3 223425.25p 0.3 223437.25p -0.3 223456.5p -0.3
-+ 223468.5p 0.3 223487.75p 0.3 223499.75p -0.3 223519p -0.3 223531p 0.3 223550.25p 0.3 223562.25p -0.3 223581.5p -0.3
-+ 223593.5p 0.3 223612.75p 0.3 223624.75p -0.3 223644p -0.3 223656p 0.3 223675.25p 0.3 223687.25p -0.3 223706.5p -0.3
-+ 223718.5p 0.3 223737.75p 0.3 223749.75p -0.3 223769p -0.3 223781p 0.3 223800.25p 0.3 223812.25p -0.3 223831.5p -0.3
-+ 223843.5p 0.3 223862.75p 0.3 223874.75p -0.3 255394p -0.3 255406p 0.3 255425.25p 0.3 255437.25p -0.3 255456.5p -0.3
-+ 255468.5p 0.3 255487.75p 0.3 255499.75p -0.3 255519p -0.3 255531p 0.3 255550.25p 0.3 255562.25p -0.3 255581.5p -0.3
-+ 255593.5p 0.3 255612.75p 0.3 255624.75p -0.3 255644p -0.3 255656p 0.3 255675.25p 0.3 255687.25p -0.3 255706.5p -0.3
-+ 255718.5p 0.3 255737.75p 0.3 255749.75p -0.3 255769p -0.3 255781p 0.3 255800.25p 0.3 255812.25p -0.3 255831.5p -0.3
-+ 255843.5p 0.3 255862.75p 0.3 255874.75p -0.3 287394p -0.3 287406p 0.3 287425.25p 0.3 287437.25p -0.3 287456.5p -0.3
-+ 287468.5p 0.3 287487.75p 0.3 287499.75p -0.3 287519p -0.3 287531p 0.3 287550.25p 0.3 287562.25p -0.3 287581.5p -0.3
-+ 287593.5p 0.3 287612.75p 0.3 287624.75p -0.3 287644p -0.3 287656p 0.3 287675.25p 0.3 287687.25p -0.3 287706.5p -0.3
-+ 287718.5p 0.3 287737.75p 0.3 287749.75p -0.3 287769p -0.3 287781p 0.3 287800.25p 0.3 287812.25p -0.3 287831.5p -0.3
-+ 287843.5p 0.3 287862.75p 0.3 287874.75p -0.3 319394p -0.3 319406p 0.3 319425.25p 0.3 319437.25p -0.3 319456.5p -0.3
-+ 319468.5p 0.3 319487.75p 0.3 319499.75p -0.3 319519p -0.3 319531p 0.3 319550.25p 0.3 319562.25p -0.3 319581.5p -0.3
-+ 319593.5p 0.3 319612.75p 0.3 319624.75p -0.3 319644p -0.3 319656p 0.3 319675.25p 0.3 319687.25p -0.3 319706.5p -0.3
-+ 319718.5p 0.3 319737.75p 0.3 319749.75p -0.3 319769p -0.3 319781p 0.3 319800.25p 0.3 319812.25p -0.3 319831.5p -0.3
-+ 319843.5p 0.3 319862.75p 0.3 319874.75p -0.3 351394p -0.3 351406p 0.3 351425.25p 0.3 351437.25p -0.3 351456.5p -0.3
-+ 351468.5p 0.3 351487.75p 0.3 351499.75p -0.3 351519p -0.3 351531p 0.3 351550.25p 0.3 351562.25p -0.3 351581.5p -0.3
-+ 351593.5p 0.3 351612.75p 0.3 351624.75p -0.3 351644p -0.3 351656p 0.3 351675.25p 0.3 351687.25p -0.3 351706.5p -0.3
-+ 351718.5p 0.3 351737.75p 0.3 351749.75p -0.3 351769p -0.3 351781p 0.3 351800.25p 0.3 351812.25p -0.3 351831.5p -0.3
-+ 351843.5p 0.3 351862.75p 0.3 351874.75p -0.3 383394p -0.3 383406p 0.3 383425.25p 0.3 383437.25p -0.3 383456.5p -0.3
-+ 383468.5p 0.3 383487.75p 0.3 383499.75p -0.3 383519p -0.3 383531p 0.3 383550.25p 0.3 383562.25p -0.3 383581.5p -0.3
-+ 383593.5p 0.3 383612.75p 0.3 383624.75p -0.3 383644p -0.3 383656p 0.3 383675.25p 0.3 383687.25p -0.3 383706.5p -0.3
-+ 383718.5p 0.3 383737.75p 0.3 383749.75p -0.3 383769p -0.3 383781p 0.3 383800.25p 0.3 383812.25p -0.3 383831.5p -0.3
-+ 383843.5p 0.3 383862.75p 0.3 383874.75p -0.3 415394p -0.3 415406p 0.3 415425.25p 0.3 415437.25p -0.3 415456.5p -0.3
-+ 415468.5p 0.3 415487.75p 0.3 415499.75p -0.3 415519p -0.3 415531p 0.3 415550.25p 0.3 415562.25p -0.3 415581.5p -0.3
-+ 415593.5p 0.3 415612.75p 0.3 415624.75p -0.3 415644p -0.3 415656p 0.3 415675.25p 0.3 415687.25p -0.3 415706.5p -0.3
-+ 415718.5p 0.3 415737.75p 0.3 415749.75p -0.3 415769p -0.3 415781p 0.3 415800.25p 0.3 415812.25p -0.3 415831.5p -0.3
-+ 415843.5p 0.3 415862.75p 0.3 415874.75p -0.3 447394p -0.3 447406p 0.3 447425.25p 0.3 447437.25p -0.3 447456.5p -0.3
-+ 447468.5p 0.3 447487.75p 0.3 447499.75p -0.3 447519p -0.3 447531p 0.3 447550.25p 0.3 447562.25p -0.3 447581.5p -0.3
-+ 447593.5p 0.3 447612.75p 0.3 447624.75p -0.3 447644p -0.3 447656p 0.3 447675.25p 0.3 447687.25p -0.3 447706.5p -0.3
-+ 447718.5p 0.3 447737.75p 0.3 447749.75p -0.3 447769p -0.3 447781p 0.3 447800.25p 0.3 447812.25p -0.3 447831.5p -0.3
-+ 447843.5p 0.3 447862.75p 0.3 447874.75p -0.3 479394p -0.3 479406p 0.3 479425.25p 0.3 479437.25p -0.3 479456.5p -0.3
-+ 479468.5p 0.3 479487.75p 0.3 479499.75p -0.3 479519p -0.3 479531p 0.3 479550.25p 0.3 479562.25p -0.3 479581.5p -0.3
-+ 479593.5p 0.3 479612.75p 0.3 479624.75p -0.3 479644p -0.3 479656p 0.3 479675.25p 0.3 479687.25p -0.3 479706.5p -0.3
-+ 479718.5p 0.3 479737.75p 0.3 479749.75p -0.3 479769p -0.3 479781p 0.3 479800.25p 0.3 479812.25p -0.3 479831.5p -0.3
-+ 479843.5p 0.3 479862.75p 0.3 479874.75p -0.3 511394p -0.3 511406p 0.3 511425.25p 0.3 511437.25p -0.3 511456.5p -0.3
-+ 511468.5p 0.3 511487.75p 0.3 511499.75p -0.3 511519p -0.3 511531p 0.3 511550.25p 0.3 511562.25p -0.3 511581.5p -0.3
-+ 511593.5p 0.3 511612.75p 0.3 511624.75p -0.3 511644p -0.3 511656p 0.3 511675.25p 0.3 511687.25p -0.3 511706.5p -0.3
-+ 511718.5p 0.3 511737.75p 0.3 511749.75p -0.3 511769p -0.3 511781p 0.3 511800.25p 0.3 511812.25p -0.3 511831.5p -0.3
-+ 511843.5p 0.3 511862.75p 0.3 511874.75p -0.3 543394p -0.3 543406p 0.3 543425.25p 0.3 543437.25p -0.3 543456.5p -0.3
-+ 543468.5p 0.3 543487.75p 0.3 543499.75p -0.3 543519p -0.3 543531p 0.3 543550.25p 0.3 543562.25p -0.3 543581.5p -0.3
-+ 543593.5p 0.3 543612.75p 0.3 543624.75p -0.3 543644p -0.3 543656p 0.3 543675.25p 0.3 543687.25p -0.3 543706.5p -0.3
-+ 543718.5p 0.3 543737.75p 0.3 543749.75p -0.3 543769p -0.3 543781p 0.3 543800.25p 0.3 543812.25p -0.3 543831.5p -0.3
-+ 543843.5p 0.3 543862.75p 0.3 543874.75p -0.3 575394p -0.3 575406p 0.3 575425.25p 0.3 575437.25p -0.3 575456.5p -0.3
-+ 575468.5p 0.3 575487.75p 0.3 575499.75p -0.3 575519p -0.3 575531p 0.3 575550.25p 0.3 575562.25p -0.3 575581.5p -0.3
-+ 575593.5p 0.3 575612.75p 0.3 575624.75p -0.3 575644p -0.3 575656p 0.3 575675.25p 0.3 575687.25p -0.3 575706.5p -0.3
-+ 575718.5p 0.3 575737.75p 0.3 575749.75p -0.3 575769p -0.3 575781p 0.3 575800.25p 0.3 575812.25p -0.3 575831.5p -0.3
-+ 575843.5p 0.3 575862.75p 0.3 575874.75p -0.3
-+ )
++ 0 0 5e-12 0 1.7e-11 -0.3 3.1394e-08 -0.3 3.1406e-08 0.3 3.142525e-08 0.3
++ 3.143725e-08 -0.3 3.14565e-08 -0.3 3.14685e-08 0.3 3.148775e-08 0.3 3.149975e-08 -0.3 3.1519e-08 -0.3
++ 3.1531e-08 0.3 3.155025e-08 0.3 3.156225e-08 -0.3 3.15815e-08 -0.3 3.15935e-08 0.3 3.161275e-08 0.3
++ 3.162475e-08 -0.3 3.1644e-08 -0.3 3.1656e-08 0.3 3.167525e-08 0.3 3.168725e-08 -0.3 3.17065e-08 -0.3
++ 3.17185e-08 0.3 3.173775e-08 0.3 3.174975e-08 -0.3 3.1769e-08 -0.3 3.1781e-08 0.3 3.180025e-08 0.3
++ 3.181225e-08 -0.3 3.18315e-08 -0.3 3.18435e-08 0.3 3.186275e-08 0.3 3.187475e-08 -0.3 3.2017e-08 -0.3
++ ) r=17p
 rckp cksp ckbp 50
 rckn cksn ckbn 50
 cckpadp ckbp 0 150f
