@@ -16,9 +16,9 @@ a figure.
 - With a running divider clocking the demultiplexer load and `.ic` on its latches, the
   operating point failed at code 144 at typical and the transient stopped at the first
   clock edge at the slow corner.
-- At code 128 with no mismatch the bisection kept code 128 from the first slot, while
-  the same code read zeros after slot 7. The flip-flop kept its previous decision over
-  a burst of eight cycles with about 7 mV at its input.
+- At code 128 with no mismatch the bisection read ones in the first slot, where the
+  flip-flop starts from its `.ic`, while the same code read zeros after slot 7. A
+  noiseless flip-flop near its threshold keeps its previous decision.
 
 ## Causes
 
@@ -28,8 +28,8 @@ a figure.
   did not find the exact mechanism.
 - The divider's latches and the demultiplexer's latches with fixed `.ic` stood on both
   sides of the slicer's output in the operating point.
-- The flip-flop has hysteresis at 16 GHz: a decision is biased by the one before it,
-  so a noiseless bisection lands on one edge of the band, set by where it came from.
+- A decision is biased by the one before it, so a noiseless bisection lands on one
+  edge of a small band, set by where it came from.
 
 ## Fixes
 
@@ -49,19 +49,15 @@ a figure.
 
 The bench gives no residual figure yet at any corner.
 
-- Typical, no mismatch: the trim ended at code 128 at 27 C and at 0 C. Set to zero
-  first, the decision flipped to one between 0.2 and 0.4 mV above the idle input. Set
-  to one first, it read one in every counted decision down to 27 mV below the idle
-  input, the end of the transmitter's span, so the reading found no flip and printed no
-  residual. A flip-flop that keeps a one against 27 mV for four cycles while it drops a
-  zero at 0.3 mV does not fit a plain hysteresis, and we have not yet told a bench fault
-  (clock levels from clk_rx, the read-out instant) from a property of slicer_ff.
-- Typical, mismatch sample 2: dynamic and true gmin stepping and source stepping
-  failed, the transient operating point converged, and the transient stopped at 33 ns
-  with the time step too small.
+- Typical, mismatch samples 1 and 2: the transient stopped with the time step too
+  small within 3 ns of the first code change of 64 LSB (at 33.0 and 34.5 ns), in the
+  held stretch. Holding ckp low in
+  place of high stopped sample 2 at the same place. In sample 2 the operating point
+  came only from the transient operating point, after dynamic and true gmin stepping
+  and source stepping had failed.
 - Slow: the operating point fails with the held demultiplexer clock (dynamic and true
   gmin stepping and source stepping). It converged by dynamic gmin stepping with the
   running divider, whose transient then stopped at the first clock edge.
 - Cost: with `trtol=1` a slot costs about 10 CPU s, so a sample at typical (three
-  temperatures, 62 slots) takes about 10 CPU minutes against the 2 minutes aimed at,
+  temperatures, 54 slots) takes about 10 CPU minutes against the 2 minutes aimed at,
   and 20 samples at four corners do not fit in CI.
