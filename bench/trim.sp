@@ -95,122 +95,22 @@ rc8n c8sn c8fn 50
 * for the operating point, then holds ckp high (master holding, slave transparent) and
 * runs a burst of eight cycles at the end of every 32 ns slot. The slots are long because
 * the DAC's reference filter settles over about 30 ns after a code change, and the held
-* clock lets the time steps grow while it does. Vertices every 10 ps over the first 4 ns
-* of a slot hold the time step down while a code change swings the summer, because with
-* mismatch a longer step there stopped the run with the time step too small.
+* clock lets the time steps grow while it does.
 vckp cksp 0 pwl(
-+ 0 0 5e-12 0 1.7e-11 0.3 3e-11 0.3 4e-11 0.3 5e-11 0.3 6e-11 0.3 7e-11 0.3
-+ 8e-11 0.3 9e-11 0.3 1e-10 0.3 1.1e-10 0.3 1.2e-10 0.3 1.3e-10 0.3 1.4e-10 0.3 1.5e-10 0.3
-+ 1.6e-10 0.3 1.7e-10 0.3 1.8e-10 0.3 1.9e-10 0.3 2e-10 0.3 2.1e-10 0.3 2.2e-10 0.3 2.3e-10 0.3
-+ 2.4e-10 0.3 2.5e-10 0.3 2.6e-10 0.3 2.7e-10 0.3 2.8e-10 0.3 2.9e-10 0.3 3e-10 0.3 3.1e-10 0.3
-+ 3.2e-10 0.3 3.3e-10 0.3 3.4e-10 0.3 3.5e-10 0.3 3.6e-10 0.3 3.7e-10 0.3 3.8e-10 0.3 3.9e-10 0.3
-+ 4e-10 0.3 4.1e-10 0.3 4.2e-10 0.3 4.3e-10 0.3 4.4e-10 0.3 4.5e-10 0.3 4.6e-10 0.3 4.7e-10 0.3
-+ 4.8e-10 0.3 4.9e-10 0.3 5e-10 0.3 5.1e-10 0.3 5.2e-10 0.3 5.3e-10 0.3 5.4e-10 0.3 5.5e-10 0.3
-+ 5.6e-10 0.3 5.7e-10 0.3 5.8e-10 0.3 5.9e-10 0.3 6e-10 0.3 6.1e-10 0.3 6.2e-10 0.3 6.3e-10 0.3
-+ 6.4e-10 0.3 6.5e-10 0.3 6.6e-10 0.3 6.7e-10 0.3 6.8e-10 0.3 6.9e-10 0.3 7e-10 0.3 7.1e-10 0.3
-+ 7.2e-10 0.3 7.3e-10 0.3 7.4e-10 0.3 7.5e-10 0.3 7.6e-10 0.3 7.7e-10 0.3 7.8e-10 0.3 7.9e-10 0.3
-+ 8e-10 0.3 8.1e-10 0.3 8.2e-10 0.3 8.3e-10 0.3 8.4e-10 0.3 8.5e-10 0.3 8.6e-10 0.3 8.7e-10 0.3
-+ 8.8e-10 0.3 8.9e-10 0.3 9e-10 0.3 9.1e-10 0.3 9.2e-10 0.3 9.3e-10 0.3 9.4e-10 0.3 9.5e-10 0.3
-+ 9.6e-10 0.3 9.7e-10 0.3 9.8e-10 0.3 9.9e-10 0.3 1e-09 0.3 1.01e-09 0.3 1.02e-09 0.3 1.03e-09 0.3
-+ 1.04e-09 0.3 1.05e-09 0.3 1.06e-09 0.3 1.07e-09 0.3 1.08e-09 0.3 1.09e-09 0.3 1.1e-09 0.3 1.11e-09 0.3
-+ 1.12e-09 0.3 1.13e-09 0.3 1.14e-09 0.3 1.15e-09 0.3 1.16e-09 0.3 1.17e-09 0.3 1.18e-09 0.3 1.19e-09 0.3
-+ 1.2e-09 0.3 1.21e-09 0.3 1.22e-09 0.3 1.23e-09 0.3 1.24e-09 0.3 1.25e-09 0.3 1.26e-09 0.3 1.27e-09 0.3
-+ 1.28e-09 0.3 1.29e-09 0.3 1.3e-09 0.3 1.31e-09 0.3 1.32e-09 0.3 1.33e-09 0.3 1.34e-09 0.3 1.35e-09 0.3
-+ 1.36e-09 0.3 1.37e-09 0.3 1.38e-09 0.3 1.39e-09 0.3 1.4e-09 0.3 1.41e-09 0.3 1.42e-09 0.3 1.43e-09 0.3
-+ 1.44e-09 0.3 1.45e-09 0.3 1.46e-09 0.3 1.47e-09 0.3 1.48e-09 0.3 1.49e-09 0.3 1.5e-09 0.3 1.51e-09 0.3
-+ 1.52e-09 0.3 1.53e-09 0.3 1.54e-09 0.3 1.55e-09 0.3 1.56e-09 0.3 1.57e-09 0.3 1.58e-09 0.3 1.59e-09 0.3
-+ 1.6e-09 0.3 1.61e-09 0.3 1.62e-09 0.3 1.63e-09 0.3 1.64e-09 0.3 1.65e-09 0.3 1.66e-09 0.3 1.67e-09 0.3
-+ 1.68e-09 0.3 1.69e-09 0.3 1.7e-09 0.3 1.71e-09 0.3 1.72e-09 0.3 1.73e-09 0.3 1.74e-09 0.3 1.75e-09 0.3
-+ 1.76e-09 0.3 1.77e-09 0.3 1.78e-09 0.3 1.79e-09 0.3 1.8e-09 0.3 1.81e-09 0.3 1.82e-09 0.3 1.83e-09 0.3
-+ 1.84e-09 0.3 1.85e-09 0.3 1.86e-09 0.3 1.87e-09 0.3 1.88e-09 0.3 1.89e-09 0.3 1.9e-09 0.3 1.91e-09 0.3
-+ 1.92e-09 0.3 1.93e-09 0.3 1.94e-09 0.3 1.95e-09 0.3 1.96e-09 0.3 1.97e-09 0.3 1.98e-09 0.3 1.99e-09 0.3
-+ 2e-09 0.3 2.01e-09 0.3 2.02e-09 0.3 2.03e-09 0.3 2.04e-09 0.3 2.05e-09 0.3 2.06e-09 0.3 2.07e-09 0.3
-+ 2.08e-09 0.3 2.09e-09 0.3 2.1e-09 0.3 2.11e-09 0.3 2.12e-09 0.3 2.13e-09 0.3 2.14e-09 0.3 2.15e-09 0.3
-+ 2.16e-09 0.3 2.17e-09 0.3 2.18e-09 0.3 2.19e-09 0.3 2.2e-09 0.3 2.21e-09 0.3 2.22e-09 0.3 2.23e-09 0.3
-+ 2.24e-09 0.3 2.25e-09 0.3 2.26e-09 0.3 2.27e-09 0.3 2.28e-09 0.3 2.29e-09 0.3 2.3e-09 0.3 2.31e-09 0.3
-+ 2.32e-09 0.3 2.33e-09 0.3 2.34e-09 0.3 2.35e-09 0.3 2.36e-09 0.3 2.37e-09 0.3 2.38e-09 0.3 2.39e-09 0.3
-+ 2.4e-09 0.3 2.41e-09 0.3 2.42e-09 0.3 2.43e-09 0.3 2.44e-09 0.3 2.45e-09 0.3 2.46e-09 0.3 2.47e-09 0.3
-+ 2.48e-09 0.3 2.49e-09 0.3 2.5e-09 0.3 2.51e-09 0.3 2.52e-09 0.3 2.53e-09 0.3 2.54e-09 0.3 2.55e-09 0.3
-+ 2.56e-09 0.3 2.57e-09 0.3 2.58e-09 0.3 2.59e-09 0.3 2.6e-09 0.3 2.61e-09 0.3 2.62e-09 0.3 2.63e-09 0.3
-+ 2.64e-09 0.3 2.65e-09 0.3 2.66e-09 0.3 2.67e-09 0.3 2.68e-09 0.3 2.69e-09 0.3 2.7e-09 0.3 2.71e-09 0.3
-+ 2.72e-09 0.3 2.73e-09 0.3 2.74e-09 0.3 2.75e-09 0.3 2.76e-09 0.3 2.77e-09 0.3 2.78e-09 0.3 2.79e-09 0.3
-+ 2.8e-09 0.3 2.81e-09 0.3 2.82e-09 0.3 2.83e-09 0.3 2.84e-09 0.3 2.85e-09 0.3 2.86e-09 0.3 2.87e-09 0.3
-+ 2.88e-09 0.3 2.89e-09 0.3 2.9e-09 0.3 2.91e-09 0.3 2.92e-09 0.3 2.93e-09 0.3 2.94e-09 0.3 2.95e-09 0.3
-+ 2.96e-09 0.3 2.97e-09 0.3 2.98e-09 0.3 2.99e-09 0.3 3e-09 0.3 3.01e-09 0.3 3.02e-09 0.3 3.03e-09 0.3
-+ 3.04e-09 0.3 3.05e-09 0.3 3.06e-09 0.3 3.07e-09 0.3 3.08e-09 0.3 3.09e-09 0.3 3.1e-09 0.3 3.11e-09 0.3
-+ 3.12e-09 0.3 3.13e-09 0.3 3.14e-09 0.3 3.15e-09 0.3 3.16e-09 0.3 3.17e-09 0.3 3.18e-09 0.3 3.19e-09 0.3
-+ 3.2e-09 0.3 3.21e-09 0.3 3.22e-09 0.3 3.23e-09 0.3 3.24e-09 0.3 3.25e-09 0.3 3.26e-09 0.3 3.27e-09 0.3
-+ 3.28e-09 0.3 3.29e-09 0.3 3.3e-09 0.3 3.31e-09 0.3 3.32e-09 0.3 3.33e-09 0.3 3.34e-09 0.3 3.35e-09 0.3
-+ 3.36e-09 0.3 3.37e-09 0.3 3.38e-09 0.3 3.39e-09 0.3 3.4e-09 0.3 3.41e-09 0.3 3.42e-09 0.3 3.43e-09 0.3
-+ 3.44e-09 0.3 3.45e-09 0.3 3.46e-09 0.3 3.47e-09 0.3 3.48e-09 0.3 3.49e-09 0.3 3.5e-09 0.3 3.51e-09 0.3
-+ 3.52e-09 0.3 3.53e-09 0.3 3.54e-09 0.3 3.55e-09 0.3 3.56e-09 0.3 3.57e-09 0.3 3.58e-09 0.3 3.59e-09 0.3
-+ 3.6e-09 0.3 3.61e-09 0.3 3.62e-09 0.3 3.63e-09 0.3 3.64e-09 0.3 3.65e-09 0.3 3.66e-09 0.3 3.67e-09 0.3
-+ 3.68e-09 0.3 3.69e-09 0.3 3.7e-09 0.3 3.71e-09 0.3 3.72e-09 0.3 3.73e-09 0.3 3.74e-09 0.3 3.75e-09 0.3
-+ 3.76e-09 0.3 3.77e-09 0.3 3.78e-09 0.3 3.79e-09 0.3 3.8e-09 0.3 3.81e-09 0.3 3.82e-09 0.3 3.83e-09 0.3
-+ 3.84e-09 0.3 3.85e-09 0.3 3.86e-09 0.3 3.87e-09 0.3 3.88e-09 0.3 3.89e-09 0.3 3.9e-09 0.3 3.91e-09 0.3
-+ 3.92e-09 0.3 3.93e-09 0.3 3.94e-09 0.3 3.95e-09 0.3 3.96e-09 0.3 3.97e-09 0.3 3.98e-09 0.3 3.99e-09 0.3
-+ 4e-09 0.3 4.01e-09 0.3 3.1394e-08 0.3 3.1406e-08 -0.3 3.142525e-08 -0.3 3.143725e-08 0.3 3.14565e-08 0.3 3.14685e-08 -0.3
-+ 3.148775e-08 -0.3 3.149975e-08 0.3 3.1519e-08 0.3 3.1531e-08 -0.3 3.155025e-08 -0.3 3.156225e-08 0.3 3.15815e-08 0.3 3.15935e-08 -0.3
-+ 3.161275e-08 -0.3 3.162475e-08 0.3 3.1644e-08 0.3 3.1656e-08 -0.3 3.167525e-08 -0.3 3.168725e-08 0.3 3.17065e-08 0.3 3.17185e-08 -0.3
-+ 3.173775e-08 -0.3 3.174975e-08 0.3 3.1769e-08 0.3 3.1781e-08 -0.3 3.180025e-08 -0.3 3.181225e-08 0.3 3.18315e-08 0.3 3.18435e-08 -0.3
-+ 3.186275e-08 -0.3 3.187475e-08 0.3 3.2017e-08 0.3
++ 0 0 5e-12 0 1.7e-11 0.3 3.1394e-08 0.3 3.1406e-08 -0.3 3.142525e-08 -0.3
++ 3.143725e-08 0.3 3.14565e-08 0.3 3.14685e-08 -0.3 3.148775e-08 -0.3 3.149975e-08 0.3 3.1519e-08 0.3
++ 3.1531e-08 -0.3 3.155025e-08 -0.3 3.156225e-08 0.3 3.15815e-08 0.3 3.15935e-08 -0.3 3.161275e-08 -0.3
++ 3.162475e-08 0.3 3.1644e-08 0.3 3.1656e-08 -0.3 3.167525e-08 -0.3 3.168725e-08 0.3 3.17065e-08 0.3
++ 3.17185e-08 -0.3 3.173775e-08 -0.3 3.174975e-08 0.3 3.1769e-08 0.3 3.1781e-08 -0.3 3.180025e-08 -0.3
++ 3.181225e-08 0.3 3.18315e-08 0.3 3.18435e-08 -0.3 3.186275e-08 -0.3 3.187475e-08 0.3 3.2017e-08 0.3
 + ) r=17p
 vckn cksn 0 pwl(
-+ 0 0 5e-12 0 1.7e-11 -0.3 3e-11 -0.3 4e-11 -0.3 5e-11 -0.3 6e-11 -0.3 7e-11 -0.3
-+ 8e-11 -0.3 9e-11 -0.3 1e-10 -0.3 1.1e-10 -0.3 1.2e-10 -0.3 1.3e-10 -0.3 1.4e-10 -0.3 1.5e-10 -0.3
-+ 1.6e-10 -0.3 1.7e-10 -0.3 1.8e-10 -0.3 1.9e-10 -0.3 2e-10 -0.3 2.1e-10 -0.3 2.2e-10 -0.3 2.3e-10 -0.3
-+ 2.4e-10 -0.3 2.5e-10 -0.3 2.6e-10 -0.3 2.7e-10 -0.3 2.8e-10 -0.3 2.9e-10 -0.3 3e-10 -0.3 3.1e-10 -0.3
-+ 3.2e-10 -0.3 3.3e-10 -0.3 3.4e-10 -0.3 3.5e-10 -0.3 3.6e-10 -0.3 3.7e-10 -0.3 3.8e-10 -0.3 3.9e-10 -0.3
-+ 4e-10 -0.3 4.1e-10 -0.3 4.2e-10 -0.3 4.3e-10 -0.3 4.4e-10 -0.3 4.5e-10 -0.3 4.6e-10 -0.3 4.7e-10 -0.3
-+ 4.8e-10 -0.3 4.9e-10 -0.3 5e-10 -0.3 5.1e-10 -0.3 5.2e-10 -0.3 5.3e-10 -0.3 5.4e-10 -0.3 5.5e-10 -0.3
-+ 5.6e-10 -0.3 5.7e-10 -0.3 5.8e-10 -0.3 5.9e-10 -0.3 6e-10 -0.3 6.1e-10 -0.3 6.2e-10 -0.3 6.3e-10 -0.3
-+ 6.4e-10 -0.3 6.5e-10 -0.3 6.6e-10 -0.3 6.7e-10 -0.3 6.8e-10 -0.3 6.9e-10 -0.3 7e-10 -0.3 7.1e-10 -0.3
-+ 7.2e-10 -0.3 7.3e-10 -0.3 7.4e-10 -0.3 7.5e-10 -0.3 7.6e-10 -0.3 7.7e-10 -0.3 7.8e-10 -0.3 7.9e-10 -0.3
-+ 8e-10 -0.3 8.1e-10 -0.3 8.2e-10 -0.3 8.3e-10 -0.3 8.4e-10 -0.3 8.5e-10 -0.3 8.6e-10 -0.3 8.7e-10 -0.3
-+ 8.8e-10 -0.3 8.9e-10 -0.3 9e-10 -0.3 9.1e-10 -0.3 9.2e-10 -0.3 9.3e-10 -0.3 9.4e-10 -0.3 9.5e-10 -0.3
-+ 9.6e-10 -0.3 9.7e-10 -0.3 9.8e-10 -0.3 9.9e-10 -0.3 1e-09 -0.3 1.01e-09 -0.3 1.02e-09 -0.3 1.03e-09 -0.3
-+ 1.04e-09 -0.3 1.05e-09 -0.3 1.06e-09 -0.3 1.07e-09 -0.3 1.08e-09 -0.3 1.09e-09 -0.3 1.1e-09 -0.3 1.11e-09 -0.3
-+ 1.12e-09 -0.3 1.13e-09 -0.3 1.14e-09 -0.3 1.15e-09 -0.3 1.16e-09 -0.3 1.17e-09 -0.3 1.18e-09 -0.3 1.19e-09 -0.3
-+ 1.2e-09 -0.3 1.21e-09 -0.3 1.22e-09 -0.3 1.23e-09 -0.3 1.24e-09 -0.3 1.25e-09 -0.3 1.26e-09 -0.3 1.27e-09 -0.3
-+ 1.28e-09 -0.3 1.29e-09 -0.3 1.3e-09 -0.3 1.31e-09 -0.3 1.32e-09 -0.3 1.33e-09 -0.3 1.34e-09 -0.3 1.35e-09 -0.3
-+ 1.36e-09 -0.3 1.37e-09 -0.3 1.38e-09 -0.3 1.39e-09 -0.3 1.4e-09 -0.3 1.41e-09 -0.3 1.42e-09 -0.3 1.43e-09 -0.3
-+ 1.44e-09 -0.3 1.45e-09 -0.3 1.46e-09 -0.3 1.47e-09 -0.3 1.48e-09 -0.3 1.49e-09 -0.3 1.5e-09 -0.3 1.51e-09 -0.3
-+ 1.52e-09 -0.3 1.53e-09 -0.3 1.54e-09 -0.3 1.55e-09 -0.3 1.56e-09 -0.3 1.57e-09 -0.3 1.58e-09 -0.3 1.59e-09 -0.3
-+ 1.6e-09 -0.3 1.61e-09 -0.3 1.62e-09 -0.3 1.63e-09 -0.3 1.64e-09 -0.3 1.65e-09 -0.3 1.66e-09 -0.3 1.67e-09 -0.3
-+ 1.68e-09 -0.3 1.69e-09 -0.3 1.7e-09 -0.3 1.71e-09 -0.3 1.72e-09 -0.3 1.73e-09 -0.3 1.74e-09 -0.3 1.75e-09 -0.3
-+ 1.76e-09 -0.3 1.77e-09 -0.3 1.78e-09 -0.3 1.79e-09 -0.3 1.8e-09 -0.3 1.81e-09 -0.3 1.82e-09 -0.3 1.83e-09 -0.3
-+ 1.84e-09 -0.3 1.85e-09 -0.3 1.86e-09 -0.3 1.87e-09 -0.3 1.88e-09 -0.3 1.89e-09 -0.3 1.9e-09 -0.3 1.91e-09 -0.3
-+ 1.92e-09 -0.3 1.93e-09 -0.3 1.94e-09 -0.3 1.95e-09 -0.3 1.96e-09 -0.3 1.97e-09 -0.3 1.98e-09 -0.3 1.99e-09 -0.3
-+ 2e-09 -0.3 2.01e-09 -0.3 2.02e-09 -0.3 2.03e-09 -0.3 2.04e-09 -0.3 2.05e-09 -0.3 2.06e-09 -0.3 2.07e-09 -0.3
-+ 2.08e-09 -0.3 2.09e-09 -0.3 2.1e-09 -0.3 2.11e-09 -0.3 2.12e-09 -0.3 2.13e-09 -0.3 2.14e-09 -0.3 2.15e-09 -0.3
-+ 2.16e-09 -0.3 2.17e-09 -0.3 2.18e-09 -0.3 2.19e-09 -0.3 2.2e-09 -0.3 2.21e-09 -0.3 2.22e-09 -0.3 2.23e-09 -0.3
-+ 2.24e-09 -0.3 2.25e-09 -0.3 2.26e-09 -0.3 2.27e-09 -0.3 2.28e-09 -0.3 2.29e-09 -0.3 2.3e-09 -0.3 2.31e-09 -0.3
-+ 2.32e-09 -0.3 2.33e-09 -0.3 2.34e-09 -0.3 2.35e-09 -0.3 2.36e-09 -0.3 2.37e-09 -0.3 2.38e-09 -0.3 2.39e-09 -0.3
-+ 2.4e-09 -0.3 2.41e-09 -0.3 2.42e-09 -0.3 2.43e-09 -0.3 2.44e-09 -0.3 2.45e-09 -0.3 2.46e-09 -0.3 2.47e-09 -0.3
-+ 2.48e-09 -0.3 2.49e-09 -0.3 2.5e-09 -0.3 2.51e-09 -0.3 2.52e-09 -0.3 2.53e-09 -0.3 2.54e-09 -0.3 2.55e-09 -0.3
-+ 2.56e-09 -0.3 2.57e-09 -0.3 2.58e-09 -0.3 2.59e-09 -0.3 2.6e-09 -0.3 2.61e-09 -0.3 2.62e-09 -0.3 2.63e-09 -0.3
-+ 2.64e-09 -0.3 2.65e-09 -0.3 2.66e-09 -0.3 2.67e-09 -0.3 2.68e-09 -0.3 2.69e-09 -0.3 2.7e-09 -0.3 2.71e-09 -0.3
-+ 2.72e-09 -0.3 2.73e-09 -0.3 2.74e-09 -0.3 2.75e-09 -0.3 2.76e-09 -0.3 2.77e-09 -0.3 2.78e-09 -0.3 2.79e-09 -0.3
-+ 2.8e-09 -0.3 2.81e-09 -0.3 2.82e-09 -0.3 2.83e-09 -0.3 2.84e-09 -0.3 2.85e-09 -0.3 2.86e-09 -0.3 2.87e-09 -0.3
-+ 2.88e-09 -0.3 2.89e-09 -0.3 2.9e-09 -0.3 2.91e-09 -0.3 2.92e-09 -0.3 2.93e-09 -0.3 2.94e-09 -0.3 2.95e-09 -0.3
-+ 2.96e-09 -0.3 2.97e-09 -0.3 2.98e-09 -0.3 2.99e-09 -0.3 3e-09 -0.3 3.01e-09 -0.3 3.02e-09 -0.3 3.03e-09 -0.3
-+ 3.04e-09 -0.3 3.05e-09 -0.3 3.06e-09 -0.3 3.07e-09 -0.3 3.08e-09 -0.3 3.09e-09 -0.3 3.1e-09 -0.3 3.11e-09 -0.3
-+ 3.12e-09 -0.3 3.13e-09 -0.3 3.14e-09 -0.3 3.15e-09 -0.3 3.16e-09 -0.3 3.17e-09 -0.3 3.18e-09 -0.3 3.19e-09 -0.3
-+ 3.2e-09 -0.3 3.21e-09 -0.3 3.22e-09 -0.3 3.23e-09 -0.3 3.24e-09 -0.3 3.25e-09 -0.3 3.26e-09 -0.3 3.27e-09 -0.3
-+ 3.28e-09 -0.3 3.29e-09 -0.3 3.3e-09 -0.3 3.31e-09 -0.3 3.32e-09 -0.3 3.33e-09 -0.3 3.34e-09 -0.3 3.35e-09 -0.3
-+ 3.36e-09 -0.3 3.37e-09 -0.3 3.38e-09 -0.3 3.39e-09 -0.3 3.4e-09 -0.3 3.41e-09 -0.3 3.42e-09 -0.3 3.43e-09 -0.3
-+ 3.44e-09 -0.3 3.45e-09 -0.3 3.46e-09 -0.3 3.47e-09 -0.3 3.48e-09 -0.3 3.49e-09 -0.3 3.5e-09 -0.3 3.51e-09 -0.3
-+ 3.52e-09 -0.3 3.53e-09 -0.3 3.54e-09 -0.3 3.55e-09 -0.3 3.56e-09 -0.3 3.57e-09 -0.3 3.58e-09 -0.3 3.59e-09 -0.3
-+ 3.6e-09 -0.3 3.61e-09 -0.3 3.62e-09 -0.3 3.63e-09 -0.3 3.64e-09 -0.3 3.65e-09 -0.3 3.66e-09 -0.3 3.67e-09 -0.3
-+ 3.68e-09 -0.3 3.69e-09 -0.3 3.7e-09 -0.3 3.71e-09 -0.3 3.72e-09 -0.3 3.73e-09 -0.3 3.74e-09 -0.3 3.75e-09 -0.3
-+ 3.76e-09 -0.3 3.77e-09 -0.3 3.78e-09 -0.3 3.79e-09 -0.3 3.8e-09 -0.3 3.81e-09 -0.3 3.82e-09 -0.3 3.83e-09 -0.3
-+ 3.84e-09 -0.3 3.85e-09 -0.3 3.86e-09 -0.3 3.87e-09 -0.3 3.88e-09 -0.3 3.89e-09 -0.3 3.9e-09 -0.3 3.91e-09 -0.3
-+ 3.92e-09 -0.3 3.93e-09 -0.3 3.94e-09 -0.3 3.95e-09 -0.3 3.96e-09 -0.3 3.97e-09 -0.3 3.98e-09 -0.3 3.99e-09 -0.3
-+ 4e-09 -0.3 4.01e-09 -0.3 3.1394e-08 -0.3 3.1406e-08 0.3 3.142525e-08 0.3 3.143725e-08 -0.3 3.14565e-08 -0.3 3.14685e-08 0.3
-+ 3.148775e-08 0.3 3.149975e-08 -0.3 3.1519e-08 -0.3 3.1531e-08 0.3 3.155025e-08 0.3 3.156225e-08 -0.3 3.15815e-08 -0.3 3.15935e-08 0.3
-+ 3.161275e-08 0.3 3.162475e-08 -0.3 3.1644e-08 -0.3 3.1656e-08 0.3 3.167525e-08 0.3 3.168725e-08 -0.3 3.17065e-08 -0.3 3.17185e-08 0.3
-+ 3.173775e-08 0.3 3.174975e-08 -0.3 3.1769e-08 -0.3 3.1781e-08 0.3 3.180025e-08 0.3 3.181225e-08 -0.3 3.18315e-08 -0.3 3.18435e-08 0.3
-+ 3.186275e-08 0.3 3.187475e-08 -0.3 3.2017e-08 -0.3
++ 0 0 5e-12 0 1.7e-11 -0.3 3.1394e-08 -0.3 3.1406e-08 0.3 3.142525e-08 0.3
++ 3.143725e-08 -0.3 3.14565e-08 -0.3 3.14685e-08 0.3 3.148775e-08 0.3 3.149975e-08 -0.3 3.1519e-08 -0.3
++ 3.1531e-08 0.3 3.155025e-08 0.3 3.156225e-08 -0.3 3.15815e-08 -0.3 3.15935e-08 0.3 3.161275e-08 0.3
++ 3.162475e-08 -0.3 3.1644e-08 -0.3 3.1656e-08 0.3 3.167525e-08 0.3 3.168725e-08 -0.3 3.17065e-08 -0.3
++ 3.17185e-08 0.3 3.173775e-08 0.3 3.174975e-08 -0.3 3.1769e-08 -0.3 3.1781e-08 0.3 3.180025e-08 0.3
++ 3.181225e-08 -0.3 3.18315e-08 -0.3 3.18435e-08 0.3 3.186275e-08 0.3 3.187475e-08 -0.3 3.2017e-08 -0.3
 + ) r=17p
 rckp cksp ckbp 50
 rckn cksn ckbn 50

@@ -40,9 +40,7 @@ a figure.
   8 GHz period. The divider is not placed.
 - Every source change steps over a real edge from a PWL altered at the stop, so that
   ngspice sets breakpoints for it.
-- The clock source carries vertices every 10 ps over the first 4 ns of every slot, which
-  hold the time step down while a code change swings the summer. With them, mismatch
-  sample 1 at typical ran past the code change where it had stopped.
+
 - The offset reading bisects the flip twice, once with the decision set to zero and
   once set to one, and prints their mean as the offset and their difference as
   `hysteresis_mv`. The trim itself is the sequencer's algorithm and keeps whatever edge
@@ -61,6 +59,10 @@ The bench gives no residual figure yet at any corner.
 - Slow: the operating point fails with the held demultiplexer clock (dynamic and true
   gmin stepping and source stepping). It converged by dynamic gmin stepping with the
   running divider, whose transient then stopped at the first clock edge.
-- Cost: with `trtol=1` and the held-down steps a slot costs about 30 CPU s, so a
-  sample at typical (three temperatures, 54 slots) takes about 27 CPU minutes against
-  the 2 minutes aimed at, and 20 samples at four corners do not fit in CI.
+- Vertices every 10 ps over the first 4 ns of every slot in the clock source held the
+  time step down after each code change. Mismatch sample 1 then ran past 34.5 ns but
+  stopped the same way at 203.4 ns, 11.4 ns into the seventh slot, and a slot cost
+  about 30 CPU s in place of 10. The bench does not keep them.
+- Cost: with `trtol=1` a slot costs about 10 CPU s, so a sample at typical (three
+  temperatures, 54 slots) takes about 9 CPU minutes against the 2 minutes aimed at,
+  and 20 samples at four corners do not fit in CI.
