@@ -48,7 +48,9 @@ a figure.
 
 ## Still open
 
-The bench gives no residual figure yet at any corner.
+Without mismatch at typical the bench runs through (run of commit 559b8ec, schematic):
+the trim keeps code 128 at 27 C and at 0 C, `residual_mv` is 0.41, `hot_residual_mv`
+0.37 and `hysteresis_mv` -0.39. It gives no figure on a mismatch sample yet.
 
 - Typical, mismatch samples 1 and 2: the transient stopped with the time step too
   small within 3 ns of the first code change of 64 LSB (at 33.0 and 34.5 ns), in the
@@ -63,6 +65,6 @@ The bench gives no residual figure yet at any corner.
   time step down after each code change. Mismatch sample 1 then ran past 34.5 ns but
   stopped the same way at 203.4 ns, 11.4 ns into the seventh slot, and a slot cost
   about 30 CPU s in place of 10. The bench does not keep them.
-- Cost: with `trtol=1` a slot costs about 10 CPU s, so a sample at typical (three
-  temperatures, 54 slots) takes about 9 CPU minutes against the 2 minutes aimed at,
-  and 20 samples at four corners do not fit in CI.
+- Cost: with `trtol=1` the run without mismatch at typical (three operating points, 54
+  slots) took 820 s on one thread against the 2 minutes aimed at a sample, so 20
+  samples at four corners do not fit in CI.
