@@ -270,8 +270,9 @@ foreach pass 0 1 2
           let preset = span / 2
         end
       end
-      * Each source steps from its old level over a real edge at the start of the slot,
-      * because a level altered without a breakpoint stopped a later time step.
+      * Each source steps from its old level at the start of the slot, over 50 ps for a
+      * line and the short and 12 ps for the transmitter. In a reading the transmitter
+      * holds the preset level until just after the third rising edge of the burst.
       let t0 = k * slot + 20p
       let tswitch = k * slot + hold + 3.5 * ui + 10p
       let tsettled = tswitch + 12p

@@ -38,8 +38,9 @@ a figure.
 - The demultiplexer load keeps its clock held at the divider followers' levels, with
   the first latch of path A transparent and that of path B holding, as in half of every
   8 GHz period. The divider is not placed.
-- Every source change steps over a real edge from a PWL altered at the stop, so that
-  ngspice sets breakpoints for it.
+- Every source change steps over a real edge from a PWL altered at the stop. This
+  alone did not move the failure, which came at the same instant as with levels
+  altered in a step.
 
 - The offset reading bisects the flip twice, once with the decision set to zero and
   once set to one, and prints their mean as the offset and their difference as
