@@ -49,9 +49,15 @@ a figure.
 
 ## Still open
 
-Without mismatch at typical the bench runs through (run of commit 559b8ec, schematic):
-the trim keeps code 128 at 27 C and at 0 C, `residual_mv` is 0.41, `hot_residual_mv`
-0.37 and `hysteresis_mv` -0.39. It gives no figure on a mismatch sample yet.
+Without mismatch the bench runs through at typical and fast (schematic, deck of commit
+559b8ec, `signoff sim --samples 0`). It gives no figure on a mismatch sample yet.
+
+| Corner, no mismatch | Code at the corner / at 0 C | residual_mv | hot_residual_mv | hysteresis_mv |
+|---|---|---|---|---|
+| typical | 128 / 128 | 0.41 | 0.37 | -0.39 |
+| fast | 128 / 128 | 0.43 | 0.39 | -0.38 |
+| slow_cold | 128 / 128 | 0.05 | none, no operating point with the devices at 100 C | -1.74 |
+| slow | none, no operating point | | | |
 
 - Typical, mismatch samples 1 and 2: the transient stopped with the time step too
   small within 3 ns of the first code change of 64 LSB (at 33.0 and 34.5 ns), in the
