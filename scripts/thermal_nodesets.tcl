@@ -1,0 +1,55 @@
+#!/usr/bin/env tclsh
+# Usage: tclsh scripts/thermal_nodesets.tcl DECK OUTFILE
+#
+# Writes a .nodeset of 0 K on the thermal node of every npn13G2 that a plain deck
+# places, through the leaf netlists in build/netlist and the SPICE levels in spice/.
+
+set root [file normalize [file dirname [file dirname [info script]]]]
+foreach library {spice levels} {
+    source [file join $root bench lib $library.tcl]
+}
+
+# The text holds the deck and every subcircuit that it places, name is the deck's file.
+proc thermal_nodesets {text name} {
+    set nodes {}
+    foreach item [levels::find [levels::parse $text] (deck) "" npn13g2] {
+        lappend nodes [lindex $item 0].t
+    }
+    if {![llength $nodes]} {
+        error "thermal_nodesets: $name places no npn13G2"
+    }
+    set out "* Written by scripts/thermal_nodesets.tcl from $name; do not edit.\n"
+    foreach node $nodes {
+        append out ".nodeset v($node)=0\n"
+    }
+    return $out
+}
+
+proc thermal_nodesets_of {root deck} {
+    set text [spice::read_file $deck]
+    foreach f [concat [lsort [glob -nocomplain [file join $root build netlist *.spice]]] \
+            [lsort [glob -nocomplain [file join $root spice *.sp]]]] {
+        append text \n[spice::read_file $f]
+    }
+    return [thermal_nodesets $text [file tail $deck]]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    lassign $argv deck outfile
+    if {$deck eq "" || $outfile eq ""} {
+        puts stderr "usage: thermal_nodesets.tcl DECK OUTFILE"
+        exit 2
+    }
+    if {![file exists $deck]} {
+        puts stderr "thermal_nodesets: no file $deck"
+        exit 1
+    }
+    if {![llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
+        puts stderr "thermal_nodesets: no leaf netlists in build/netlist; run make netlist"
+        exit 1
+    }
+    if {[catch {spice::write_file $outfile [thermal_nodesets_of $root $deck]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
