@@ -1,20 +1,52 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 
-# The slice at rest: transmitter idle and the clock stopped, the
-# lower, middle and upper DACs at codes 0, 128 and 255, and the CTLE at its top code.
-# The latches start from set states and settle for 400 ps before the voltages are read.
+# The slice at the lower, middle and upper DAC codes 0, 128 and 255 and the top CTLE code,
+# held in four states: each clock phase at each outer input level. Clock and input are
+# forced at the pads, because the couplings are open at DC. The operating point has the
+# clock and the transmitter at rest, and each state holds 500 ps before it is read.
 set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
+set states {{1 3} {-1 3} {-1 -3} {1 -3}}
+set hold 500e-12
+set times [lmap state $states {expr {[lsearch $states $state] * $hold}}]
+
 set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3]
 append circuit [parts::link {} {} rxp rxn]
-append circuit [parts::clock_stopped ckp ckn]
+append circuit [parts::input_held rxp rxn [lmap state $states {lindex $state 1}] $times]
+append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] $times]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
-lassign [slice::settle headroom $circuit 400p "listing expand > listing.txt\n"] nodes op_cpu
+lassign [slice::hold headroom $circuit $hold [llength $states] "listing expand > listing.txt\n"] points usage
 set devices [oppoint::read_devices [file join $workdir listing.txt]]
-lassign [oppoint::headroom $nodes $devices] vce vbc lv
-puts "vce_max_v = [format %.4f [lindex $vce 0]]"
-puts "vbc_max_v = [format %.4f [lindex $vbc 0]]"
-puts "lv_max_v = [format %.4f [lindex $lv 0]]"
-puts "worst: vce [lindex $vce 1], vbc [lindex $vbc 1], lv [lindex $lv 1]"
+
+# WORST OF THE STATES
+# A state whose pads do not sit on the side asked for is an error, not a reading.
+set worst [dict create vce {-1e9 {}} vbc {-1e9 {}} lv {-1e9 {}}]
+foreach nodes $points state $states {
+    lassign $state phase level
+    set clock [expr {[oppoint::voltage $nodes ckp] - [oppoint::voltage $nodes ckn]}]
+    set input [expr {[oppoint::voltage $nodes rxp] - [oppoint::voltage $nodes rxn]}]
+    if {$clock * $phase < 0.1 || $input * $level < 0.1} {
+        error "headroom: clock [format %.3f $clock] V and input [format %.3f $input] V do not hold state $state"
+    }
+    set name [format "clock %s, input %+d" [expr {$phase > 0 ? "high" : "low"}] $level]
+    set figures [oppoint::headroom $nodes $devices]
+    foreach key {vce vbc lv} figure $figures {
+        if {[lindex $figure 0] > [lindex [dict get $worst $key] 0]} {
+            dict set worst $key [list {*}$figure $name]
+        }
+    }
+    puts "$name (pads [format %.3f $clock] V, [format %.3f $input] V):\
+            vce [format %.4f [lindex $figures 0 0]], vbc [format %.4f [lindex $figures 1 0]],\
+            lv [format %.4f [lindex $figures 2 0]]"
+}
+
+puts "vce_max_v = [format %.4f [lindex [dict get $worst vce] 0]]"
+puts "vbc_max_v = [format %.4f [lindex [dict get $worst vbc] 0]]"
+puts "lv_max_v = [format %.4f [lindex [dict get $worst lv] 0]]"
+foreach key {vce vbc lv} {
+    lassign [dict get $worst $key] value device name
+    puts "worst $key: $device, $name"
+}
 puts "devices: [llength [lindex $devices 0]] npn13G2, [llength [lindex $devices 1]] sg13_lv"
-puts "op_cpu_s = [format %.1f $op_cpu]"
+puts "op_cpu_s = [format %.1f [dict get $usage op]]"
+puts "transient_cpu_s = [format %.1f [dict get $usage transient]]"

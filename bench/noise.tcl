@@ -1,23 +1,36 @@
 #!/usr/bin/env tclsh
 source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 
-# Noise at each summer's output, from 10 MHz to 32 GHz at the top CTLE code, referred to
-# the slicer input by the summer's gain at 100 MHz. The pads see a 50 ohm source per
-# side behind the board capacitors. Thresholds sit near the three sub-eye centres.
+# Noise at each master's decision node in its sampling phase, from 10 MHz to 32 GHz at the
+# top CTLE code, referred to the slicer input by the gain to that node at 100 MHz. The pads
+# see a 50 ohm source per side behind the board capacitors. Thresholds sit near the three
+# sub-eye centres, and each slicer is read with the input at its own threshold.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
-set circuit [slice::circuit [lmap code {44 128 212} {slice::decode $code}] 3]
+set codes {44 128 212}
+set circuit [slice::circuit [lmap code $codes {slice::decode $code}] 3]
 append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
 append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
 append circuit "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
 append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
-append circuit [parts::clock_stopped ckp ckn]
+append circuit "iinput rxn rxp dc 0\n"
+append circuit [parts::clock_stopped ckp ckn "dc -3m"]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
+
+# SETTLED SLICE
+# The clock is held with ckp low, where the master's data pair conducts.
+lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
+foreach slicer {0 1 2} {
+    set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
+    if {$phase < 0.1} {
+        error "noise: the master of slicer $slicer is not sampling (kn - kp = [format %.3f $phase] V)"
+    }
+    set master_input($slicer) [expr {[oppoint::voltage $nodes xdut.xs$slicer.dp] - [oppoint::voltage $nodes xdut.xs$slicer.dn]}]
+}
 
 # The ac and noise analyses cannot hold an .ic, so their operating points start from
 # the node voltages of the settled slice, thermal nodes included. Gmin stepping holds
 # them until its first step converges; a direct Newton pass would start every junction
 # afresh and fail at 100 C.
-lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
 set nodesets ".options noopiter\n"
 dict for {node value} $nodes {
     if {$node ne "0"} {
@@ -25,35 +38,47 @@ dict for {node value} $nodes {
     }
 }
 
-# Totals go through shell variables, because each analysis starts a plot of its own.
-set control ".control\nac dec 20 10meg 32g\n"
-foreach slicer {0 1 2} {
-    append control "let gain = mag((v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
-    append control "meas ac summer_gain$slicer find gain at=100meg\n"
-    append control "set gain$slicer = \"\$&summer_gain$slicer\"\n"
+# BALANCED MASTERS
+# The middle slicer is balanced with the input idle. An outer slicer's master is balanced
+# by a DC current at the pads, found by one secant step from the settled slice and a probe
+# at level -1 or +1. A current is used because the couplings are open at DC.
+set probe [expr {$parts::swing / 3.0 / 100.0}]
+set control ".control\n"
+foreach slicer {1 0 2} {
+    set master "v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn)"
+    set input "(v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn))"
+    if {$slicer == 1} {
+        append control "alter iinput dc = 0\nlet current = 0\nlet residual = [format %.6e $master_input(1)]\n"
+    } else {
+        set current [expr {$slicer == 0 ? -$probe : $probe}]
+        set settled [format %.6e $master_input($slicer)]
+        append control "alter iinput dc = [format %.6e $current]\nop\n"
+        append control "let current = [format %.6e $current] * $settled / ($settled - $input)\n"
+        append control "alter iinput dc = \$&current\nop\nlet residual = $input\n"
+    }
+    append control "set current$slicer = \"\$&current\"\nset residual$slicer = \"\$&residual\"\n"
+    append control "ac dec 20 10meg 32g\n"
+    append control "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
+    append control "meas ac master_gain$slicer find gain at=100meg\n"
+    append control "set gain$slicer = \"\$&master_gain$slicer\"\n"
+    append control "noise $master vinp dec 20 10meg 32g\n"
+    append control "set total$slicer = \"\$&onoise_total\"\n"
+    append control "echo noise_result $slicer \$gain$slicer \$total$slicer \$residual$slicer\n"
+    append control "echo input current of slicer $slicer: \$current$slicer A\n"
 }
-foreach slicer {0 1 2} {
-    append control "noise v(xdut.xs$slicer.dp, xdut.xs$slicer.dn) vinp dec 20 10meg 32g\n"
-    append control "print onoise_total\n"
-}
-append control ".endc\n.end\n"
+append control "rusage all\n.endc\n.end\n"
 set log [spice::run noise [slice::deck "islenta noise" "$circuit$nodesets" $control]]
 
-set gains [regexp -all -inline -line {^summer_gain\d\s*=\s*(\S+)} $log]
-set totals [regexp -all -inline -line {^onoise_total\s*=\s*(\S+)} $log]
-if {[llength $gains] != 6 || [llength $totals] != 6} {
-    puts stderr "noise: expected three gains and three totals in the log"
-    exit 1
+set result [measure::input_noise $log]
+foreach slicer {0 1 2} value [dict get $result input_mv] {
+    puts "input_mv_rms$slicer = [format %.4f $value]"
 }
-set worst 0.0
-foreach slicer {0 1 2} {
-    set gain [lindex $gains [expr {2 * $slicer + 1}]]
-    set total [lindex $totals [expr {2 * $slicer + 1}]]
-    set input [expr {1e3 * $total / $gain}]
-    puts "summer_gain$slicer = [format %.4f $gain]"
-    puts "output_mv_rms$slicer = [format %.4f [expr {1e3 * $total}]]"
-    puts "input_mv_rms$slicer = [format %.4f $input]"
-    set worst [expr {max($worst, $input)}]
+puts "input_mv_rms = [format %.4f [dict get $result worst_mv]]"
+puts "worst: slicer [dict get $result worst]"
+foreach line [regexp -all -inline -line {^(?:noise_result|input current).*$} $log] {
+    puts $line
 }
-puts "input_mv_rms = [format %.4f $worst]"
 puts "settle_op_cpu_s = [format %.1f $op_cpu]"
+if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
+    puts "noise_run_cpu_s = $seconds"
+}

@@ -43,6 +43,7 @@ check vce_order {[near [lindex $vce2 0] 1.9] && [near [lindex $vbc2 0] 0.2]}
 
 fails node_missing {oppoint::headroom [dict remove $nodes e2] $devices}
 fails listing_without_npn {oppoint::read_devices [file join $cases op_listing_no_npn.txt]}
+fails listing_without_lv {oppoint::read_devices [file join $cases op_listing_no_lv.txt]}
 
 # the raw file's last point, with branch currents left out
 set raw [oppoint::read_raw_last [file join $cases op_raw.txt]]

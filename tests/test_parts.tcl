@@ -64,4 +64,17 @@ check clock_pwl_rise {[regexp {pwl\(0 0 2e-11 0 2.6e-11 0.3 } $pwl] && [regexp {
 check clock_network {[regexp -line {^rckp cksp ckbp 50$} $pwl] && [regexp -line {^cckp ckbp ckp 100e-9$} $pwl]}
 fails clock_bad_shape {parts::clock ckp ckn 20e-12 square}
 
+# HELD LEVELS
+
+# 0.6 V open circuit over two 50 ohm sides is 6 mA; the second step starts at 500 ps
+set pwl [parts::steps 0.6 {1 -1} {0 500e-12}]
+check steps_points {$pwl eq "pwl(0 0 1.2e-11 0.006 5e-10 0.006 5.12e-10 -0.006)"}
+set clock [parts::clock_held ckp ckn {1 -1} {0 500e-12}]
+check clock_held_ckp_high {[regexp -line {^iheld ckn ckp pwl\(0 0 1.2e-11 0.006 } $clock]}
+set stopped [parts::clock_stopped ckp ckn]
+check clock_stopped_high {[regexp -line {^iheld ckn ckp dc 3m$} $stopped]}
+# the outer level is 0.8 V open circuit, 8 mA
+set input [parts::input_held rxp rxn {3 -3} {0 500e-12}]
+check input_held_outer {[regexp -line {^iinput rxn rxp pwl\(0 0 1.2e-11 0.008 5e-10 0.008 5.12e-10 -0.008\)$} $input]}
+
 exit [expr {$failures > 0}]

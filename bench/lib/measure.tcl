@@ -452,3 +452,55 @@ proc measure::rusage {log} {
     return [dict create op [expr {$usage(total) - $usage(transient)}] \
             transient $usage(transient) points [expr {int($usage(points))}]]
 }
+
+# NOISE
+
+# Input-referred noise of the three slicers from the noise bench's log: one line
+# `noise_result S GAIN TOTAL RESIDUAL` for each slicer S, giving the gain from the slicer
+# input to the master's decision node, the output noise there in V rms and what is left
+# of the master's input in V after it was balanced. Returns a dict with input_mv (one a
+# slicer, in slicer order), worst_mv and worst (the slicer).
+proc measure::input_noise {log {largest_residual 0.01}} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^noise_result\s} $line]} {
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {
+            error "measure: cannot read '$line'"
+        }
+        lassign $fields -> slicer gain total residual
+        if {$slicer ni {0 1 2}} {
+            error "measure: '$line' names no slicer 0, 1 or 2"
+        }
+        if {[dict exists $found $slicer]} {
+            error "measure: slicer $slicer has two noise results"
+        }
+        foreach value [list $gain $total $residual] {
+            if {![string is double -strict $value]} {
+                error "measure: '$value' in '$line' is not a number"
+            }
+        }
+        if {$gain <= 0 || $total <= 0} {
+            error "measure: slicer $slicer has a gain of $gain and a noise of $total V"
+        }
+        if {abs($residual) > $largest_residual} {
+            error "measure: slicer $slicer master input is $residual V off balance"
+        }
+        dict set found $slicer [expr {1e3 * $total / $gain}]
+    }
+    set input {}
+    set worst {}
+    foreach slicer {0 1 2} {
+        if {![dict exists $found $slicer]} {
+            error "measure: the log holds no noise result of slicer $slicer"
+        }
+        set value [dict get $found $slicer]
+        lappend input $value
+        if {$worst eq "" || $value > [lindex $input $worst]} {
+            set worst $slicer
+        }
+    }
+    return [dict create input_mv $input worst_mv [lindex $input $worst] worst $worst]
+}

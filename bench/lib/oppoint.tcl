@@ -25,6 +25,9 @@ proc oppoint::read_devices {file} {
     if {[llength $npn] == 0} {
         error "oppoint: $file lists no npn13G2"
     }
+    if {[llength $lv] == 0} {
+        error "oppoint: $file lists no sg13_lv device"
+    }
     return [list $npn $lv]
 }
 
@@ -68,8 +71,8 @@ proc oppoint::headroom {nodes devices} {
     return [list $vce $vbc $across]
 }
 
-# Node voltages at the last point of an ngspice ASCII raw file.
-proc oppoint::read_raw_last {file} {
+# Node voltages at every point of an ngspice ASCII raw file, one dict a point.
+proc oppoint::read_raw_points {file} {
     if {![file exists $file]} {
         error "oppoint: no file $file"
     }
@@ -99,17 +102,24 @@ proc oppoint::read_raw_last {file} {
     if {[llength $data] < $variables || [llength $data] % $variables} {
         error "oppoint: $file holds [llength $data] values for $variables variables"
     }
-    set last [lrange $data end-[expr {$variables - 1}] end]
-    set nodes [dict create 0 0.0]
-    foreach variable $names value $last {
-        lassign $variable name type
-        if {![string is double -strict $value]} {
-            error "oppoint: '$value' in $file is not a number"
+    set points {}
+    for {set first 0} {$first < [llength $data]} {incr first $variables} {
+        set nodes [dict create 0 0.0]
+        foreach variable $names value [lrange $data $first [expr {$first + $variables - 1}]] {
+            lassign $variable name type
+            if {![string is double -strict $value]} {
+                error "oppoint: '$value' in $file is not a number"
+            }
+            if {$type eq "voltage" && ![string match *#* $name]} {
+                regexp {^v\((.*)\)$} $name -> name
+                dict set nodes $name $value
+            }
         }
-        if {$type eq "voltage" && ![string match *#* $name]} {
-            regexp {^v\((.*)\)$} $name -> name
-            dict set nodes $name $value
-        }
+        lappend points $nodes
     }
-    return $nodes
+    return $points
+}
+
+proc oppoint::read_raw_last {file} {
+    return [lindex [read_raw_points $file] end]
 }

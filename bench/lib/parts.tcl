@@ -142,18 +142,51 @@ proc parts::clock_network {ckp ckn} {
     return $text
 }
 
-# The clock input stopped high: its source idle behind the board capacitors, and a
-# differential current that holds the pads 300 mV apart, so no latch rests at balance
-# and the dividers do not free-run.
-proc parts::clock_stopped {ckp ckn} {
+# The clock input stopped: its source idle behind the board capacitors, and a
+# differential current that holds the pads about 300 mV apart, so no latch rests at
+# balance and the dividers do not free-run. A positive current holds ckp high.
+proc parts::clock_stopped {ckp ckn {held "dc 3m"}} {
     variable pad
     variable coupling
     set text "* bench clock, stopped: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
-    append text "rckp ckbp 0 50\nrckn ckbn 0 50\niheld $ckn $ckp dc 3m\n"
+    append text "rckp ckbp 0 50\nrckn ckbn 0 50\niheld $ckn $ckp $held\n"
     append text "cckpadp ckbp 0 $pad\ncckpadn ckbn 0 $pad\n"
     append text "cckp ckbp $ckp $coupling\ncckn ckbn $ckn $coupling\n"
     append text "cckrxpadp $ckp 0 $pad\ncckrxpadn $ckn 0 $pad\n"
     return $text
+}
+
+# HELD LEVELS
+
+# Norton current of a source whose open-circuit differential voltage steps to
+# open * level at each time, starting from zero, over one edge time. Applied at the pads
+# once the operating point has charged the couplings, it sees the source's own
+# 50 ohm per side through them, so the pads reach the level a matched source gives.
+proc parts::steps {open levels times} {
+    variable edge
+    set points [list 0 0]
+    set previous 0.0
+    foreach level $levels t $times {
+        set value [expr {$open * $level / 100.0}]
+        if {$t > 0} {
+            lappend points [format %.7g $t] [format %.6g $previous]
+        }
+        lappend points [format %.7g [expr {$t + $edge}]] [format %.6g $value]
+        set previous $value
+    }
+    return "pwl($points)"
+}
+
+# The bench clock held in one phase after another: +1 holds ckp high.
+proc parts::clock_held {ckp ckn phases times} {
+    variable clock_swing
+    return [clock_stopped $ckp $ckn [steps $clock_swing $phases $times]]
+}
+
+# The receiver input held at transmitter levels (-3 to 3) at the pads, after the couplings.
+proc parts::input_held {rxp rxn levels times} {
+    variable swing
+    return "* input held at the pads\niinput $rxn $rxp [steps [expr {$swing / 3.0}] $levels $times]\n"
 }
 
 # CAPTURE LOADS

@@ -223,6 +223,22 @@ proc slice::settle {name circuit settle {extra ""}} {
     return [list $nodes [dict get [measure::rusage $log] op]]
 }
 
+# The slice through count held states of hold seconds each, from set latch states. The
+# run is resampled on the hold grid before it is written, because the whole slice at every
+# time point would be a raw file of about 100 MB. Returns the node voltages at the end of
+# each state and the rusage dict of the run.
+proc slice::hold {name circuit hold count {extra ""}} {
+    set stop [expr {$hold * $count}]
+    set control ".control\ntran [format %.7g $hold] [format %.7g $stop] 0 20p\nrusage all\n"
+    append control "linearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
+    set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
+    set points [oppoint::read_raw_points [file join $spice::workdir $name.raw]]
+    if {[llength $points] != $count + 1} {
+        error "slice: $name.raw holds [llength $points] points, not [expr {$count + 1}]"
+    }
+    return [list [lrange $points 1 end] [measure::rusage $log]]
+}
+
 # A transient deck of the slice from its operating point; returns the ngspice log.
 proc slice::simulate {name circuit control args} {
     return [spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args]
