@@ -28,10 +28,11 @@ foreach slicer {0 1 2} {
 }
 
 # The ac and noise analyses cannot hold an .ic, so their operating points start from
-# the node voltages of the settled slice, thermal nodes included. Gmin stepping holds
-# them until its first step converges; a direct Newton pass would start every junction
-# afresh and fail at 100 C.
-set nodesets ".options noopiter\n"
+# the node voltages of the settled slice, thermal nodes included, with a direct Newton
+# pass. Gmin stepping is no help here, because it drops the nodesets once its first step,
+# taken with a large shunt conductance on every node, has converged, and the latches are
+# then free to lose their states.
+set nodesets ""
 dict for {node value} $nodes {
     if {$node ne "0"} {
         append nodesets ".nodeset v($node)=$value\n"
