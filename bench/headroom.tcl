@@ -4,16 +4,19 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 # The slice at the lower, middle and upper DAC codes 0, 128 and 255 and the top CTLE code,
 # held in four states: each clock phase at each outer input level. Clock and input are
 # forced at the pads, because the couplings are open at DC. The operating point has the
-# clock and the transmitter at rest, and each state holds 500 ps before it is read.
+# clock stopped high and the transmitter at rest, and each state holds 500 ps before it
+# is read. The steps ramp over 50 ps, because a 12 ps clock step from a balanced clock
+# stopped the transient at 100 C with too small a time step.
 set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
 set states {{1 3} {-1 3} {-1 -3} {1 -3}}
 set hold 500e-12
+set ramp 50e-12
 set times [lmap state $states {expr {[lsearch $states $state] * $hold}}]
 
 set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3]
 append circuit [parts::link {} {} rxp rxn]
-append circuit [parts::input_held rxp rxn [lmap state $states {lindex $state 1}] $times]
-append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] $times]
+append circuit [parts::input_held rxp rxn [lmap state $states {lindex $state 1}] $times $ramp]
+append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] $times $ramp]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 lassign [slice::hold headroom $circuit $hold [llength $states] "listing expand > listing.txt\n"] points usage
 set devices [oppoint::read_devices [file join $workdir listing.txt]]

@@ -66,15 +66,18 @@ fails clock_bad_shape {parts::clock ckp ckn 20e-12 square}
 
 # HELD LEVELS
 
-# 0.6 V open circuit over two 50 ohm sides is 6 mA; the second step starts at 500 ps
-set pwl [parts::steps 0.6 {1 -1} {0 500e-12}]
-check steps_points {$pwl eq "pwl(0 0 1.2e-11 0.006 5e-10 0.006 5.12e-10 -0.006)"}
-set clock [parts::clock_held ckp ckn {1 -1} {0 500e-12}]
-check clock_held_ckp_high {[regexp -line {^iheld ckn ckp pwl\(0 0 1.2e-11 0.006 } $clock]}
+set pwl [parts::steps {0.003 -0.009} {0 500e-12} 50e-12]
+check steps_points {$pwl eq "pwl(0 0.003 5e-10 0.003 5.5e-10 -0.009)"}
+fails steps_uneven {parts::steps {0.003 -0.009} {0} 50e-12}
+# the stopped clock's 3 mA, then twice the matched 0.3 V in current across 100 ohm: 12 mA
+set clock [parts::clock_held ckp ckn {1 -1 1} {0 500e-12 1e-9} 50e-12]
+check clock_held_steps {[regexp -line {^iheld ckn ckp pwl\(0 0.003 5e-10 0.003 5.5e-10 -0.009 1e-09 -0.009 1.05e-09 0.003\)$} $clock]}
+set clock [parts::clock_held ckp ckn {-1 1} {0 500e-12} 50e-12]
+check clock_held_low_first {[regexp -line {^iheld ckn ckp pwl\(0 -0.003 5e-10 -0.003 5.5e-10 0.009\)$} $clock]}
 set stopped [parts::clock_stopped ckp ckn]
 check clock_stopped_high {[regexp -line {^iheld ckn ckp dc 3m$} $stopped]}
-# the outer level is 0.8 V open circuit, 8 mA
-set input [parts::input_held rxp rxn {3 -3} {0 500e-12}]
-check input_held_outer {[regexp -line {^iinput rxn rxp pwl\(0 0 1.2e-11 0.008 5e-10 0.008 5.12e-10 -0.008\)$} $input]}
+# the outer level is 0.8 V open circuit, 8 mA, from rest
+set input [parts::input_held rxp rxn {3 -3} {0 500e-12} 50e-12]
+check input_held_outer {[regexp -line {^iinput rxn rxp pwl\(0 0 5e-11 0.008 5e-10 0.008 5.5e-10 -0.008\)$} $input]}
 
 exit [expr {$failures > 0}]

@@ -158,35 +158,43 @@ proc parts::clock_stopped {ckp ckn {held "dc 3m"}} {
 
 # HELD LEVELS
 
-# Norton current of a source whose open-circuit differential voltage steps to
-# open * level at each time, starting from zero, over one edge time. Applied at the pads
-# once the operating point has charged the couplings, it sees the source's own
-# 50 ohm per side through them, so the pads reach the level a matched source gives.
-proc parts::steps {open levels times} {
-    variable edge
-    set points [list 0 0]
-    set previous 0.0
-    foreach level $levels t $times {
-        set value [expr {$open * $level / 100.0}]
+# PWL current through values, the first at the operating point, each later one reached
+# by a ramp that starts at its time.
+proc parts::steps {values times ramp} {
+    if {[llength $values] != [llength $times] || ![llength $values]} {
+        error "parts: [llength $values] values for [llength $times] times"
+    }
+    set points [list 0 [format %.6g [lindex $values 0]]]
+    set previous [lindex $values 0]
+    foreach value [lrange $values 1 end] t [lrange $times 1 end] {
         if {$t > 0} {
             lappend points [format %.7g $t] [format %.6g $previous]
         }
-        lappend points [format %.7g [expr {$t + $edge}]] [format %.6g $value]
+        lappend points [format %.7g [expr {$t + $ramp}]] [format %.6g $value]
         set previous $value
     }
     return "pwl($points)"
 }
 
-# The bench clock held in one phase after another: +1 holds ckp high.
-proc parts::clock_held {ckp ckn phases times} {
+# The bench clock held in one phase after another (+1 holds ckp high), starting from
+# the stopped clock's 3 mA. The couplings keep the operating point's charge through the
+# run, so a later step sees the bench's 50 ohm per side through them, and twice the
+# matched clock level in current (12 mA) takes the pads to about the opposite level.
+proc parts::clock_held {ckp ckn phases times ramp} {
     variable clock_swing
-    return [clock_stopped $ckp $ckn [steps $clock_swing $phases $times]]
+    set first [lindex $phases 0]
+    set values [lmap phase $phases {expr {$first * 3e-3 + ($phase - $first) * $clock_swing / 100.0}}]
+    return [clock_stopped $ckp $ckn [steps $values $times $ramp]]
 }
 
-# The receiver input held at transmitter levels (-3 to 3) at the pads, after the couplings.
-proc parts::input_held {rxp rxn levels times} {
+# The receiver input held at transmitter levels (-3 to 3) at the pads, from rest at the
+# operating point. As for the clock, the current sees the transmitter's 50 ohm per side
+# through the couplings, so the pads reach the level of a matched transmitter.
+proc parts::input_held {rxp rxn levels times ramp} {
     variable swing
-    return "* input held at the pads\niinput $rxn $rxp [steps [expr {$swing / 3.0}] $levels $times]\n"
+    set values [list 0 {*}[lmap level $levels {expr {$level * $swing / 300.0}}]]
+    set times [list 0 {*}$times]
+    return "* input held at the pads\niinput $rxn $rxp [steps $values $times $ramp]\n"
 }
 
 # CAPTURE LOADS
