@@ -226,10 +226,12 @@ proc slice::settle {name circuit settle {extra ""}} {
 # The slice through count held states of hold seconds each, from set latch states. The
 # run is resampled on the hold grid before it is written, because the whole slice at every
 # time point would be a raw file of about 100 MB. Returns the node voltages at the end of
-# each state and the rusage dict of the run.
+# each state and the rusage dict of the run. Time steps are held to 3 ps as in the lane,
+# because with 20 ps steps a latch turning over at 100 C stopped the run with too small a
+# time step.
 proc slice::hold {name circuit hold count {extra ""}} {
     set stop [expr {$hold * $count}]
-    set control ".control\ntran [format %.7g $hold] [format %.7g $stop] 0 20p\nrusage all\n"
+    set control ".control\ntran [format %.7g $hold] [format %.7g $stop] 0 3p\nrusage all\n"
     append control "linearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
     set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
     set points [oppoint::read_raw_points [file join $spice::workdir $name.raw]]
