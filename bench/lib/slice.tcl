@@ -214,10 +214,10 @@ proc slice::start {{latches ic}} {
 }
 
 # The slice at rest after a short transient from set latch states, with time steps of at
-# most 3 ps as in slice::hold. Returns the node voltages at its end and the CPU seconds of
+# most 3 ps and resampled as in slice::hold. Returns the node voltages at its end and the CPU seconds of
 # its operating point. Extra control lines run after the transient.
 proc slice::settle {name circuit settle {extra ""}} {
-    set control ".control\ntran 20p $settle 0 3p\nrusage all\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
+    set control ".control\ntran $settle $settle 0 3p\nrusage all\nlinearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
     set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
     set nodes [oppoint::read_raw_last [file join $spice::workdir $name.raw]]
     return [list $nodes [dict get [measure::rusage $log] op]]
