@@ -22,6 +22,22 @@ Newton pass from the nodesets. At typical every one of them converged in that pa
 the whole noise run (three ac and three noise analyses and four further operating points) cost
 197 CPU s after the 166 CPU s operating point of the settling run.
 
-A direct Newton pass is the step that fails at 100 °C when it starts from the junctions'
-critical voltages (see the note on the slow corner's operating point). Here every outer
-node, the thermal nodes included, is held by its nodeset from the first iteration on.
+## At the slow corner
+
+The fix does not hold at slow. There the settling run converged (2378 iterations, 958 CPU s
+of operating point and 15 CPU s of transient, with 3 ps time steps), but the direct Newton
+pass of the first ac operating point failed even with every outer node, the thermal
+nodes included, held by its nodeset, and ngspice went on to dynamic gmin stepping. We
+stopped the run 8 CPU minutes into the noise deck, because with the settling run it would
+have passed the bench's 30-minute time-out, so `input_noise` still has no figure at slow.
+This is the failure that the note on the slow corner's operating point describes for a
+junction started at its critical voltage at 100 °C, which the nodesets of the outer nodes
+do not prevent.
+
+What is left to try, none of it run yet:
+
+- the thermal nodes held at 0 K, as in the start of the transient benches, with the other
+  outer nodes from the settled slice;
+- a noise deck of the front end, the three slicers and their level-one loads, whose
+  operating point costs seconds instead of 16 minutes, so that a failed start can fall
+  back to source stepping within the time-out.

@@ -96,7 +96,7 @@ step converges for `.nodeset`. On the slicer deck (2692 equations) each extra `.
 latch nodes against 12 to 15 ms of device load, 0.3 CPU s an iteration for the 718
 thermal nodes and 1.3 CPU s an iteration for a `.nodeset` of all 3400 outer nodes.
 
-The noise bench's ac and noise analyses need plain operating points. With the settled
-node voltages as `.nodeset` they converge directly at typical (0.8534 mV rms input
-noise, as before). At slow the first of them failed direct Newton, dynamic and true gmin
-stepping, so the noise row still has no figure there.
+The noise bench's ac and noise analyses need plain operating points. They start from the
+settled node voltages as `.nodeset` with a direct Newton pass, which converges at typical
+and fails at slow, as the note on the noise bench's operating points records, so the
+noise row still has no figure there.
