@@ -30,9 +30,9 @@ pass of the first ac operating point failed even with every outer node, the ther
 nodes included, held by its nodeset, and ngspice went on to dynamic gmin stepping. We
 stopped the run 8 CPU minutes into the noise deck, because with the settling run it would
 have passed the bench's 30-minute time-out, so `input_noise` still has no figure at slow.
-This is the failure that the note on the slow corner's operating point describes for a
+It fits the failure that the note on the slow corner's operating point describes for a
 junction started at its critical voltage at 100 °C, which the nodesets of the outer nodes
-do not prevent.
+did not prevent here.
 
 What is left to try, none of it run yet:
 
