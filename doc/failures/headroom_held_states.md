@@ -31,7 +31,8 @@ converged at every corner, and the steps between states ramp over 50 ps.
 The couplings keep their operating-point charge through the 2 ns run, so a current step
 at the pads sees the bench's own 50 Ω per side through them. The clock's low phase is
 therefore reached by 12 mA, twice the matched clock level in current, and its two phases
-differ at the pads (0.298 and −0.300 V at typical, 0.412 and −0.282 V at slow, where the
+differ at the pads (0.298 and −0.300 V at typical, 0.308 and −0.300 V at slow_cold,
+0.412 and −0.282 V at slow, where the
 3 mA of the stopped clock sees only the hot termination).
 
 ## Figures
@@ -44,8 +45,9 @@ process each on a shared machine. Worst of the four states.
 | typical (attempt 1) | 1.4351 | 0.2722 | 1.2001 | 353 | 55 |
 | typical (attempt 3) | 1.4349 | 0.2700 | 1.2000 | 475 | 62 |
 | slow (attempt 3) | 1.4898 | 0.2804 | 1.2251 | 1017 | 42 |
+| slow_cold | 1.4997 | 0.2547 | 1.1400 | 586 | 79 |
 
 At slow the largest vce is the CTLE's Q2 (clock low, input +3), the largest forward
 base-collector voltage is ck4_drv's Q4 (clock high, input +3) and the largest lv voltage
-is a DAC current-cell switch. slow_cold and fast have not been run with this bench yet. The
+is a DAC current-cell switch. fast has not been run with this bench yet. The
 operating point takes most of the bench's 30-minute time-out at slow, for the reason given in the note on the slow corner's operating point.
