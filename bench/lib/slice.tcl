@@ -213,14 +213,32 @@ proc slice::start {{latches ic}} {
     return $text
 }
 
-# The slice at rest after a short transient from set latch states. Returns the node
-# voltages at its end and the CPU seconds of its operating point. Extra control lines
-# run after the transient.
+# The slice at rest after a short transient from set latch states, with time steps of at
+# most 3 ps and resampled as in slice::hold. Returns the node voltages at its end and the CPU seconds of
+# its operating point. Extra control lines run after the transient.
 proc slice::settle {name circuit settle {extra ""}} {
-    set control ".control\ntran 20p $settle 0 20p\nrusage all\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
+    set control ".control\ntran $settle $settle 0 3p\nrusage all\nlinearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
     set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
     set nodes [oppoint::read_raw_last [file join $spice::workdir $name.raw]]
     return [list $nodes [dict get [measure::rusage $log] op]]
+}
+
+# The slice through count held states of hold seconds each, from set latch states. The
+# run is resampled on the hold grid before it is written, because the whole slice at every
+# time point would be a raw file of about 100 MB. Returns the node voltages at the end of
+# each state and the rusage dict of the run. Time steps are held to 3 ps as in the lane,
+# because with 20 ps steps a latch turning over at 100 C stopped the run with too small a
+# time step.
+proc slice::hold {name circuit hold count {extra ""}} {
+    set stop [expr {$hold * $count}]
+    set control ".control\ntran [format %.7g $hold] [format %.7g $stop] 0 3p\nrusage all\n"
+    append control "linearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
+    set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
+    set points [oppoint::read_raw_points [file join $spice::workdir $name.raw]]
+    if {[llength $points] != $count + 1} {
+        error "slice: $name.raw holds [llength $points] points, not [expr {$count + 1}]"
+    }
+    return [list [lrange $points 1 end] [measure::rusage $log]]
 }
 
 # A transient deck of the slice from its operating point; returns the ngspice log.
