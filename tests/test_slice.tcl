@@ -104,5 +104,12 @@ fails controls_two_slicers {slice::controls [lrange $dac 0 1] 3}
 fails controls_short_slicer {slice::controls [list [lrange [slice::decode 0] 0 17] [slice::decode 0] [slice::decode 0]] 3}
 check instance_ports {[llength [regexp -all -inline {\S+} [slice::instance]]] == 2 + 4 + 13 + 57 + 6}
 
+# NGSPICE LOG
+set stepping "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x1\nNote: Dynamic gmin stepping completed\n"
+check log_stepping_warning {[spice::failure $stepping] eq ""}
+check log_singular {[spice::failure "doAnalyses: singular matrix:  check node x1\n"] ne ""}
+check log_error {[spice::failure "${stepping}Error: The operating point could not be simulated\n"] ne ""}
+check log_timestep {[spice::failure "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"] ne ""}
+
 puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -27,6 +27,21 @@ proc spice::init {dir} {
     write_file [file join $dir .spiceinit] $text
 }
 
+# First line of an ngspice log that reports a failure, or "". A singular matrix that
+# ngspice reports as a warning comes from one step of gmin stepping, which goes on; its
+# outcome shows in the lines that follow.
+proc spice::failure {text} {
+    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {failed!}} {
+        if {[regexp -line "^.*$pattern.*$" $text line]} {
+            return $line
+        }
+    }
+    if {[regexp -line {^(?!Warning: ).*singular matrix.*$} $text line]} {
+        return $line
+    }
+    return ""
+}
+
 # Runs a deck in the work folder. Any ngspice error, a non-zero exit or a missing
 # output file is an error.
 proc spice::run {name deck {outputs {}}} {
@@ -39,10 +54,9 @@ proc spice::run {name deck {outputs {}}} {
     set status [catch {exec ngspice -b $path >& $log} message]
     cd $here
     set text [read_file $log]
-    foreach pattern {{[Ee]rror} {aborted} {[Tt]imestep too small} {singular matrix} {failed!}} {
-        if {[regexp -line "^.*$pattern.*$" $text line]} {
-            error "$name: $line"
-        }
+    set line [failure $text]
+    if {$line ne ""} {
+        error "$name: $line"
     }
     if {$status} {
         error "$name: ngspice failed: $message"
