@@ -147,3 +147,150 @@ stands in ``signoff/pending``.
        the other corners with ``signoff sim`` gave a largest step of 2.509 mV at slow_cold
        and a smallest range of 299.43 mV at fast, and at slow three samples found no
        operating point.
+
+Second reading, after the first lane
+------------------------------------
+
+The first lane's netlists, benches, tests and a typical lane run were read again, and
+short runs measured the lane's cost and the slow corner. Each finding below was checked
+against the netlists or a run. No limit of the specification was eased. Figures are from
+the schematic netlists; the runs that made them are named in the README and in the
+failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 16
+     - A fresh fit of the channel model is byte-identical on one machine and differs on
+       another, so two cases listed as misses passed and failed CI.
+     - serious
+     - The committed channel model is compared with a fresh fit by its pulse through
+       ngspice (within 0.5% of the peak) and the loss plot by its pixels, never by bytes.
+     - ``tests/test_channel_build.tcl``; the clean-clone CI run.
+   * - 17
+     - The lane cost 3.0 CPU s a bit and 95 minutes a corner: a PWL clock held half the
+       time steps under 1 ps, a calibration transient doubled the work and the DAC
+       decoders were 15% of the load.
+     - serious
+     - One transient a corner from one operating point, on the codes and clock phase that
+       the logic found on the model; a sine clock with its third harmonic; 3 ps steps; PWL
+       times with seven digits; the decoders moved into the logic.
+     - The lane prints ``cpu_s_per_bit`` and the CPU seconds of its operating point and
+       transient at every corner.
+   * - 18
+     - No operating point at 100 °C: the slice, the headroom bench and three DAC mismatch
+       samples failed at slow, because the self-heating network of the bias cell's diode
+       banks returns NaN from ngspice's first junction guess.
+     - serious
+     - Every thermal node starts at the die temperature, the direct Newton pass is
+       skipped, and latches start from an ``.ic``. The model's ac and noise runs at
+       100 °C start from the same circuit's typical operating point and go straight to
+       source stepping.
+     - Lane, headroom, model and dac benches at all four corners; the failure notes on the
+       slow corner's operating point and on the model's ac operating point.
+   * - 19
+     - The gain from pad to slicer was held against temperature at DC only, while the
+       emitter network's rsil moved the CTLE zero, so thresholds trained cold sit 9 to
+       25 mV off hot.
+     - serious
+     - The CTLE load is rppd beside rhigh, whose conductance share rises where the
+       termination drifts most. The emitter network and the bank, which set the zero,
+       are rppd and did not change.
+     - ``drift`` bench on the pulse main cursor at 0 and 100 °C, codes 1 to 3, every corner
+       (project row ``gain_drift``, ±1%). Met at code 3 at every corner, missed at codes 1
+       and 2; the row stands in ``signoff/pending`` after two attempts. Lane runs trained
+       at one temperature and run at the other are not built yet (``drift-lane``).
+   * - 20
+     - A bipolar pair's offset grows with absolute temperature, so an offset trimmed cold
+       is partly back hot.
+     - serious
+     - Project row: the middle slicer's offset trimmed at 0 °C and read at 100 °C on each
+       of 20 mismatch samples.
+     - ``trim`` bench (``bench/trim.sp``): 0.41 mV trimmed and 0.37 mV read hot at
+       typical without mismatch. Mismatch samples stop on a numerical failure and a
+       sample costs 12 to 14 CPU minutes, so the bench is not in signoff and both trim
+       rows stand in ``signoff/pending``.
+   * - 21
+     - The headroom bench held one clock phase with an idle transmitter behind open
+       couplings, so a clock pair's other phase and the CTLE's outer levels went unseen.
+     - serious
+     - Both clock phases at both outer input levels, forced by currents at the pads on
+       the CTLE side of the couplings, in one transient.
+     - ``headroom`` bench (rows ``headroom_vce``, ``headroom_vbc``, ``headroom_lv``) at all
+       four corners.
+   * - 22
+     - The decoders' lines were never seen by anything that judges a threshold, so a
+       decoder with its binary bits reversed passed every bench.
+     - serious
+     - The cycle model reads the 57 decoded lines through per-line weights from the model's
+       DAC run; the lane drives the lines that the RTL decoder holds after training.
+     - Logic bench case ``decoder``; the lane on the trained lines; the dac bench.
+   * - 23
+     - An npn13G2 tail under a clock pair is forward biased at slow_cold.
+     - serious
+     - sg13_lv NMOS tails under every clock pair.
+     - Every cell was read: clk_rx, slicer_ff, cml_latch (so div2 and demux2) and ck4_drv
+       have sg13_lv tails, and so does the bias cell's tail diode. Row
+       ``headroom_vbc``.
+   * - 24
+     - One gate line sets every tail, so a drawn tail moves with the ground drop.
+     - minor
+     - A drawn block mirrors its tails from its own diode.
+     - Not built yet: the drawn ``slicer_ff`` (``slicer_ff-layout`` in
+       ``signoff/pending``).
+   * - 25
+     - The noise row left out the sample pair's own noise.
+     - minor
+     - Noise referred from each master's decision node in its sampling phase, each slicer
+       balanced at its own threshold.
+     - ``noise`` bench (row ``input_noise``). At slow its ac operating point fails, so the
+       row stands in ``signoff/pending``.
+   * - 26
+     - Benches loaded the summers with 10 fF and the DAC references with resistors.
+     - minor
+     - Every bench loads a block with its real next stage.
+     - ``pad``, ``ctle``, ``drift`` and ``dac`` benches load the CTLE with three thr_adder,
+       thr_dac and slicer_ff.
+   * - 27
+     - Measurements that could not fail: an empty capture aligned with no errors, a
+       listing with no lv device met the lv row at 0.0 V, and several procedures had no
+       test.
+     - minor
+     - Each fails on missing or garbled input.
+     - ``tests/test_measure.tcl``, ``test_oppoint.tcl``, ``test_parts.tcl``,
+       ``test_levels.tcl``, ``test_noise.tcl`` and ``test_run.tcl`` (the runner fails on a
+       script's non-zero exit after a listed miss).
+   * - 28
+     - The lane and the model started from different baselines, placing thresholds
+       1.3 LSB apart.
+     - minor
+     - The transmitter rests at the PRBS7 mean, and the model's eye takes the same mean
+       off every level.
+     - The lane prints each threshold's place in its sub-eye and ``model_error_pct``.
+   * - 29
+     - The settle row's levels were read from a node's own step.
+     - minor
+     - Levels of the equations, vcc − 0.05 R(I1 + I2) rising and vcc − 0.45 R(I1 + I2)
+       falling, with the clock-to-tail delay printed apart.
+     - Not built yet: the drawn ``slicer_ff`` and its datasheet sweep.
+   * - 30
+     - The thermometer decoder sat in the analog cell, 144 sg13_lv devices a DAC drawn gate
+       by gate.
+     - minor
+     - ``thr_decode`` in the logic; ``thr_dac`` keeps its current cells, drawn once and
+       placed as a bus, its switches and level shift, on ports ``dacS_u[14:0]`` and
+       ``dacS_b[3:0]``.
+     - ``dac`` bench (rows ``dac_range``, ``dac_step``); logic bench case ``decoder``; the
+       fault of a unary cell on a binary line must fail ``dac_step``.
+   * - 31
+     - In every hold phase the flip-flop's output falls to R·I2, about half of what level one
+       of the demultiplexer sees while it passes.
+     - minor
+     - The datasheet gives the smallest slicer output in the hold phase.
+     - Not built yet: the datasheet.
