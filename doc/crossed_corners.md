@@ -44,7 +44,7 @@ Schematic, one `signoff sim` run per cell of the table.
 | Bench | Row (limit) | a, fast hot low | b, slow on bcs passives | c, fast on wcs passives |
 |---|---|---|---|---|
 | pad | return_loss (at most −10 dB) | −12.78 dB, met | −12.63 dB, met | −12.73 dB, met |
-| ctle | ctle_boost (at least 6 dB) | no figure, operating point not found (see below) | 7.56 dB, met | CTLE_C |
+| ctle | ctle_boost (at least 6 dB) | no figure, operating point not found (see below) | 7.56 dB, met | 10.22 dB, met |
 | dac | dac_range (at least 300 mV) | no figure, the start-up transient stopped | 308.45 mV, met | 305.05 mV, met |
 | dac | dac_step (at most 2.5 mV) | no figure, the start-up transient stopped | 2.421 mV, met | 2.395 mV, met |
 | clock_path | ck4_cycles (0 missed) | 0 of 24, met | no figure, operating point not found | 0 of 24, met |
@@ -55,11 +55,13 @@ Other figures of the same runs:
 
 | Figure | a | b | c |
 |---|---|---|---|
-| CTLE collector drop (V) | 0.332 | 0.324 | CTLE_C_DROP |
+| CTLE collector drop (V) | 0.332 | 0.324 | 0.454 |
 | DC gain, pad to slicer input | 0.578 | 0.543 | 0.780 |
 | boost at codes 0, 1, 2 (dB) | | 1.48, 4.55, 6.39 | 1.51, 6.14, 8.68 |
-| steered share at the outer level (%) | | 32.3 | CTLE_C_SHARE |
-| Vce at ±400 mV, larger side (V) | | 1.432 | CTLE_C_VCE |
+| steered share at the outer level (%) | | 32.3 | 32.7 |
+| Vce at ±400 mV, larger side (V) | | 1.432 | 1.377 |
+| Vbc at ±400 mV, larger side (V) | | 0.046 | 0.228 |
+| outer level at the slicer input (mV) | | 208.9 | 297.2 |
 | DAC LSB (mV), DNL (LSB) | | 2.419, 0.0007 | 2.393, 0.0009 |
 | CTLE input a side at 8 GHz (fF) | 22.3 | 25.8 | 24.5 |
 | ck4 low / high (V) | −0.03 / 1.18 | | −0.03 / 1.31 |
@@ -70,6 +72,12 @@ Every figure that was measured meets its row. Four runs gave no figure, and each
 stopped in the simulator before it measured anything. None of them shows a circuit that
 misses a limit, but none proves the row either, so the three rows stay open at those
 crossings.
+
+Note that the passives set the front-end gain more than the transistors do. The DC gain
+from pad to slicer input is 0.543 at b and 0.780 at c, so the outer level at the slicer
+input spreads from 209 to 297 mV between them. The CTLE's forward base-collector voltage
+at ±400 mV reaches 0.228 V at c. The headroom row allows 0.3 V at the operating point,
+and its own bench was not run at the crossings.
 
 ## Runs without a figure
 
