@@ -96,8 +96,12 @@ fails first, so ck4 is unknown at this crossing.
 **ctle at a.** The first two operating points converged (collector drop and DC gain in the
 table). The third, for the AC run at code 0 after `alterparam` and `reset`, failed in
 dynamic gmin, true gmin and source stepping, and the transient operating point was still
-running after 11 minutes. We stopped it then to keep within the two processes allowed.
-CTLE_A2
+running after 11 minutes, when we stopped it. A second run of the same bench failed the
+same way. Its transient operating point for code 0 stopped after about 11 minutes with the
+time step too small at `xbias.xq1[7]`, the device named at b, and the operating point for
+code 1 then failed gmin and source stepping as well. We stopped that run after 17 minutes.
+Since signoff voids a run on any ngspice error, this bench cannot give ctle_boost at a
+until every operating point converges.
 The failure note on the front-end benches with the slicers as load describes the same
 failures of later operating points at slow.
 
@@ -122,7 +126,8 @@ signoff sim /tmp/crossed/c.toml BENCH --corner fast_wcs_cold_high --schematic --
 BENCH is `pad`, `ctle`, `dac` and `clock_path` in turn. `--samples 0` leaves out the two
 mismatch rows of the dac bench (20 samples each), so only the nominal DAC was run.
 
-The two checks of the clock path at b were plain ngspice runs of decks taken from the
+The second ctle run at a used `--out /tmp/crossed/out/a.ctle2`. The two checks of the
+clock path at b were plain ngspice runs of decks taken from the
 failed run's folder: the bias cell alone with the bench's idac loads (`op`, at crossing b
 and with the slow corner's res and cap sections), and the whole clock-path deck with the
 `.ic` lines removed and `op` in place of `tran`.
