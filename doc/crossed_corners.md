@@ -70,12 +70,13 @@ Other figures of the same runs:
 
 Every figure that was measured meets its row. Four runs gave no figure, and each of them
 stopped in the simulator before it measured anything. None of them shows a circuit that
-misses a limit, but none proves the row either, so the three rows stay open at those
+misses a limit, but none proves its rows either, so those rows stay open at those
 crossings.
 
-Note that the passives set the front-end gain more than the transistors do. The DC gain
-from pad to slicer input is 0.543 at b and 0.780 at c, so the outer level at the slicer
-input spreads from 209 to 297 mV between them. The CTLE's forward base-collector voltage
+The front-end gain follows the passives more than the transistors. The DC gain from pad
+to slicer input is 0.578 and 0.543 with bcs passives (a and b) and 0.780 with wcs
+passives (c, which is also cold and on the high supply). The outer level at the slicer
+input therefore spreads from 209 mV at b to 297 mV at c. The CTLE's forward base-collector voltage
 at ±400 mV reaches 0.228 V at c. The headroom row allows 0.3 V at the operating point,
 and its own bench was not run at the crossings.
 
@@ -86,11 +87,11 @@ gmin and source stepping failed, and the transient operating point stopped with 
 step too small at `xbias.xq1[7]`. The circuit does have an operating point there. The same
 deck with the `.ic` lines taken out and a plain `op` in place of the transient converged in
 dynamic gmin stepping (vtail 0.6255 V, with the dividers balanced at zero as expected
-without `.ic`). This is the trap already seen on the whole slice at 100 C, where the
-latches held by `.ic` prevent convergence. The crossing makes it worse than the locked slow
-corner, which converges with the same start. With bcs resistors the bias cell alone
-puts vtail at 0.6255 V against 0.5897 V at slow (ss, wcs, 100 C, low supplies), so every
-tail draws more current at the hottest and lowest supply. We did not find which device
+without `.ic`). The whole slice is known to fail the same way at 100 C with its latches
+held by `.ic`, while the clock-path bench converges with that start at the locked slow
+corner. With bcs resistors the bias cell alone puts vtail at 0.6255 V against 0.5897 V at
+slow (ss, wcs, 100 C, low supplies), so the tails run at more current than at slow on the
+same supply. We did not find which device
 fails first, so ck4 is unknown at this crossing.
 
 **ctle at a.** The first two operating points converged (collector drop and DC gain in the
@@ -101,8 +102,7 @@ same way. Its transient operating point for code 0 stopped after about 11 minute
 time step too small at `xbias.xq1[7]`, the device named at b, and the operating point for
 code 1 then failed gmin and source stepping as well. We stopped that run after 17 minutes.
 Since signoff voids a run on any ngspice error, this bench cannot give ctle_boost at a
-until every operating point converges.
-The failure note on the front-end benches with the slicers as load describes the same
+until every operating point converges. The failure note on the front-end benches with the slicers as load describes the same
 failures of later operating points at slow.
 
 **dac at a.** The bench starts from zero with `uic` and ramps both supplies over 1 µs. The
@@ -127,10 +127,11 @@ BENCH is `pad`, `ctle`, `dac` and `clock_path` in turn. `--samples 0` leaves out
 mismatch rows of the dac bench (20 samples each), so only the nominal DAC was run.
 
 The second ctle run at a used `--out /tmp/crossed/out/a.ctle2`. The two checks of the
-clock path at b were plain ngspice runs of decks taken from the
-failed run's folder: the bias cell alone with the bench's idac loads (`op`, at crossing b
-and with the slow corner's res and cap sections), and the whole clock-path deck with the
-`.ic` lines removed and `op` in place of `tran`.
+clock path at b were plain ngspice runs of decks taken from the failed run's folder:
+
+- the bias cell alone with the bench's idac loads, `op` at crossing b and again with the
+  slow corner's res and cap sections,
+- the whole clock-path deck with the `.ic` lines removed and `op` in place of `tran`.
 
 ## Not run
 
