@@ -1,3 +1,5 @@
+import textwrap
+
 import matplotlib
 
 matplotlib.use("Agg")
@@ -42,6 +44,7 @@ def plot_eye(eye, path, thresholds_v, time_index, target_ber=stateye.TARGET_BER)
     right.set_ylabel("log10 BER at the threshold")
     right.legend(fontsize=7, loc="lower right")
 
-    figure.suptitle(f"{eye.assumptions}, white contour at BER {target_ber:g}", fontsize=8)
+    title = f"{eye.assumptions}, white contour at BER {target_ber:g}"
+    figure.suptitle(textwrap.fill(title, 120), fontsize=7)
     figure.savefig(path)
     plt.close(figure)
