@@ -33,10 +33,9 @@ stands in ``signoff/pending``.
      - serious
      - Fourth corner ``slow_cold``. Clock pairs at most 0.25 V forward base-collector, tails
        keep 0.3 V. Clock pairs take clock-level (follower) inputs.
-     - ``headroom`` bench on the operating point of ``rx_slice`` at all four corners (rows
-       ``headroom_vce``, ``headroom_vbc``, ``headroom_lv``). Met at typical (1.43, 0.27 and
-       1.20 V) and fast (1.47, 0.28 and 1.26 V). At slow the slice finds no operating point
-       and at slow_cold the bench timed out, so the rows stand in ``signoff/pending``.
+     - ``headroom`` bench on ``rx_slice`` in both clock phases at both outer levels, at
+       all four corners (rows ``headroom_vce``, ``headroom_vbc``, ``headroom_lv``; figures
+       in the README).
    * - 3
      - With the DAC current on the adder's tail the threshold carries 2 V_T atanh(x), and the
        range and step rows cannot both close at the fast and slow corners.
@@ -51,8 +50,8 @@ stands in ``signoff/pending``.
      - serious
      - The checker locks once during alignment and then free-runs; a span is the error-free
        run that holds the expected code; the middle slicer is scanned last.
-     - Part not built yet: logic bench cases (middle code forced to 0 and 255, small swing,
-       re-lock during search).
+     - Logic bench cases ``dac1_forced_0``, ``dac1_forced_255``, ``small_swing`` and
+       ``relock_during_search``.
    * - 5
      - In the five-latch cell the master-slave-master path carries the earlier symbol, so a
        line order that assumed consecutive symbols never aligns on transistors.
@@ -60,8 +59,8 @@ stands in ``signoff/pending``.
      - ``rx_slice`` drives out[4s] to out[4s+3] from L2(A) MSM, L2(B) MSM, L2(A) MS and
        L2(B) MS.
      - Lane alignment and rows ``prbs_typical`` and ``symbols``; the capture test
-       ``decode_line_order`` fails on swapped lines. The logic case with lines 1 and 2
-       swapped comes with the logic.
+       ``decode_line_order`` fails on swapped lines; logic bench cases ``swapped_lines``
+       and ``swapped_lines_every_slicer`` must fail alignment.
    * - 6
      - An adder limited to a 0.225 V load drop has a gain of 0.24 to 0.42, so the noise at the
        slicer input is 1.1 to 2.1 mV rms against the 1 mV the model assumes.
@@ -70,9 +69,8 @@ stands in ``signoff/pending``.
        0.7 at zero threshold and 0.4 at ±300 mV. The built summer reaches only 0.52 at zero
        threshold, because lighter degeneration made its end steps depend on tail matching
        (see the failure note on the summer's linearity).
-     - ``noise`` bench at all corners, top CTLE code (row ``input_noise``): 0.85 mV rms at
-       typical, 0.81 at slow_cold and 0.82 at fast (schematic). At slow the bench's settling run
-       was still in gmin stepping at its time-out, so the row stands in
+     - ``noise`` bench at all corners (row ``input_noise``), now referred from each
+       master's decision node. At slow its ac operating point fails, so the row stands in
        ``signoff/pending``.
    * - 7
      - With a fixed 1.8 V centre tap and 2.625 V at 0 °C, the CTLE sees 1.48 to 1.58 V
@@ -94,16 +92,16 @@ stands in ``signoff/pending``.
      - minor
      - Trim needs an idle far end; the sequencer checks for near 0% and 100% ones four codes
        either side and fails with "input not idle", or "trim at rail".
-     - Part not built yet: logic cases for trim with data present and trim at a rail.
+     - Logic bench cases ``trim_data_present``, ``trim_rail_high`` and ``trim_rail_low``.
    * - 10
      - ck4 drives twelve deserialiser clock inputs and their wire, ten times a line's load,
        so a line converter would place its falling edge outside 30 to 70% of the bit.
      - minor
      - ``ck4_drv`` is a driver of its own, sized for that load.
      - The lane prints where the falling edge of ck4 falls within the line bits, at every
-       corner. With twelve sg13g2_buf_8 inputs and 80 fF of wire (183 fF) it falls at 61%
-       at typical, 58 to 64% at slow_cold and 54% at fast (schematic, lane bench). The
-       slow corner has no figure yet, because the slice finds no operating point there.
+       corner, held by the project rows ``ck4_edge_early`` (at least 30%) and
+       ``ck4_edge_late`` (at most 70%). ck4_drv was mended for the slow corner (see the
+       failure note on ck4 at slow); ``bench/clock_path.tcl`` checks the clock path alone.
    * - 11
      - A missing-contact layout fault in a configuration of kind models is never caught,
        because that kind runs no LVS.
@@ -115,38 +113,33 @@ stands in ``signoff/pending``.
        8 pJ/b stretch row.
      - minor
      - Budget restated; the stretch row stays and is printed.
-     - Lane figure ``energy_pj_per_bit`` (row ``energy``, stretch): 10.9 pJ/b at typical,
-       9.0 at slow_cold and 13.1 at fast (schematic), above the stretch row.
+     - Lane figure ``energy_pj_per_bit`` (row ``energy``, stretch), above the stretch row
+       at every corner (figures in the README).
    * - 13
      - A 44 Ω rsil termination rises 16% in received level from 0 to 100 °C, while the
        bandgap thresholds stay, so thresholds trained cold sit about 30 mV off centre hot.
      - serious
      - About half of the CTLE's emitter degeneration is rsil, so its gain falls with
        temperature as the received level rises.
-     - ``drift`` bench (front end at 0 and 100 °C on one process corner, project row
-       ``gain_drift``, at most ±2%): −0.13% at typical, −1.00% at slow and +0.75% at fast
-       (schematic, ``signoff sim`` runs of the drift bench). Lane runs trained at one
-       temperature and checked at the other are not built yet (``drift-lane`` in
-       ``signoff/pending``).
+     - Superseded by the second reading (19 below): the ``drift`` bench now reads the pulse
+       main cursor at codes 1 to 3 against ±1%.
    * - 14
      - After an idle far end the coupling capacitors still shift the baseline when PRBS
        starts, so the lower slicer's threshold is scanned with 14 mV of shift left.
      - serious
      - The search is to wait at least 60 µs after checker lock, and the model is to carry the
        coupling capacitors' baseline shift.
-     - Part not built yet: a logic case from a constant symbol to PRBS on the model
-       (``baseline-after-idle`` in ``signoff/pending``).
+     - Logic bench case ``constant_then_prbs`` on a cycle model that carries the
+       couplings' baseline shift; the search starts 60.008 µs after the lock.
    * - 15
      - With a nominal step of 2.40 mV against 2.5 mV, one unary cell 1% high makes a 2.78 mV
        step, and a DAC bench without mismatch never shows it.
      - serious
      - Unary and binary cells are built from matched unit cells, sized for mismatch.
      - ``dac`` bench with 20 fixed-seed mismatch samples at typical (project rows
-       ``dac_step_mismatch`` and ``dac_range_mismatch``). The largest step is 2.500028 mV,
-       so ``dac_step_mismatch`` stands in ``signoff/pending``. Runs of the same samples at
-       the other corners with ``signoff sim`` gave a largest step of 2.509 mV at slow_cold
-       and a smallest range of 299.43 mV at fast, and at slow three samples found no
-       operating point.
+       ``dac_step_mismatch`` and ``dac_range_mismatch``), met there (figures in the
+       README). At slow one sample's range is 299.36 mV (failure note on the DAC range at
+       slow); signoff judges the samples at typical.
 
 Second reading, after the first lane
 ------------------------------------
