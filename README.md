@@ -5,7 +5,8 @@ that talk to each other over a board trace. Every symbol is decided at full rate
 slicers, with no DFE and no ADC in the path, and demultiplexed to twelve 4 Gb/s thermometer
 lines. The analog path is npn13G2 current-mode logic on 2.5 V; bias, controls and the
 output lines use sg13_lv CMOS on 1.2 V. It is specified from 0 to 100 °C with both supplies
-at ±5%.
+at ±5%. Logic on the 125 MHz word clock trims the slicers' offsets and trains their
+thresholds.
 
 ```
  bench TX ─ channel ─ pad ─ rx_term ─ ctle ─┬─ slicer 0 ─ L1 demux2 ─┬─ L2 demux2 ─ cml2cmos ×2 ─ out[1:0]
@@ -15,152 +16,256 @@ at ±5%.
  bench clock ─ clk_rx ─┬─ slicer clock buffers
                        └─ div2 ─ 8 GHz to L1 ─ div2 ─ 4 GHz to L2 ─ ck4_drv ─ ck4
  bias (bandgap, tails, DAC references, centre taps)     lvl_up (1.2 to 2.5 V controls)
+
+ islenta_logic (125 MHz): apb_regs ─ bringup_seq ─ word_align ─ prbs7_check
+                          thr_decode ─ dac0..2_u[14:0], dac0..2_b[3:0], ctle_code, trim_short
 ```
 
-Each slicer is a replica summer (thr_adder) with its 8-bit threshold DAC (thr_dac) ahead of
-a master-slave flip-flop (slicer_ff). In that flip-flop the sample pairs of master and
-slave share one current source and the hold pairs another, with the hold current below the
+Each slicer is a replica summer (thr_adder) with its threshold DAC (thr_dac) ahead of a
+master-slave flip-flop (slicer_ff). In that flip-flop the sample pairs of master and slave
+share one current source and the hold pairs another, with the hold current below the
 sample current so the output node charges and discharges faster, after "12 Gb/s Data
-Decision and 1:2 Demultiplexer in 0.25 µm CMOS", section 2. The port tables are in
-[doc/blocks.md](doc/blocks.md).
+Decision and 1:2 Demultiplexer in 0.25 µm CMOS", section 2. thr_dac holds only its current
+cells, switches and level shift. The logic's thr_decode drives its fifteen unary lines
+(`dacS_u[14:0]`, 16 LSB each) and four binary lines (`dacS_b[3:0]`), so code
+16 · (unary lines high) + b sets the threshold at (code − 127.5) · LSB. The port tables
+are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 2af9651,
-that is `make test` and `signoff run signoff/islenta.toml`, on 2026-12-20. All of them are
-from the schematic netlists of the leaf cells, with no layout extracted. The run's verdict
-was SIGNOFF OPEN: nothing is signed off yet, and every row it did not meet stands in
-`signoff/pending`.
+Every figure in this section comes from one run of `.ci/run` on a clean clone of commit
+7e3862b (`make test`, then `signoff run signoff/islenta.toml`), which took 74 minutes on
+8 cores and ended in SIGNOFF FAIL: the headroom bench ran into its 30-minute time-out at slow, and
+every other failing item stood in the pending list. The three headroom rows were added to
+the pending list after that run, with the figures of the bench run alone. All figures are from the schematic netlists of the leaf
+cells, with no layout extracted, so every row reads "met on the schematic" at best, and
+`prbs` holds the schematic slicers only until the drawn slicer_ff exists. Nothing is
+signed off yet. Every row that run did not meet stands in `signoff/pending`.
 
-The lane on transistors, 276 symbols compared at each corner after 40 symbols of
-settling. A run this short proves no low error rate.
+### Lane on transistors
+
+Each corner is one transient of the whole slice on the DAC lines, CTLE code and clock
+phase that the logic found on that corner's model, with 260 symbols compared after the
+vernier and 24 PRBS symbols of settling. A run this short proves no low error rate.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| prbs_typical, prbs (symbol errors) | 0 | 0 | no operating point | 0 | 0 |
-| symbols (compared) | at least 254 | 276 | no operating point | 276 | 276 |
-| sub_eye (mV, smallest of three) | at least 40 | 110.9 | no operating point | 116.7 | 80.7 |
-| latency (UI) | at most 14 | 7.92 | no operating point | 8.99 | 7.26 |
-| energy (pJ/b, stretch row) | at most 8 | 10.87 | no operating point | 9.00 | 13.13 |
+| prbs_typical, prbs (symbol errors) | 0 | 0 | 0 | 0 | 0 |
+| symbols (compared) | at least 254 | 260 | 260 | 260 | 260 |
+| sub_eye (mV, smallest of three) | at least 40 | 117.3 | 141.7 | 137.0 | 101.2 |
+| latency (UI) | at most 14 | 7.60 | 8.72 | 8.82 | 6.90 |
+| model_agreement (%) | at most 20 | 2.10 | 0.97 | 0.52 | 1.04 |
+| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.0 to 54.1 | 57.1 to 57.5 | 59.3 to 60.0 | 47.2 to 47.3 |
+| energy (pJ/b, stretch row) | at most 8 | 10.91 | 9.09 | 9.03 | 13.17 |
 
-The same runs print where each threshold sits in its sub-eye and where each sampling edge
-falls within its bit.
+| Lane figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| trained CTLE code | 2 | 1 | 1 | 2 |
+| trained codes, lower, middle, upper | 61, 127, 192 | 59, 127, 193 | 61, 127, 191 | 73, 128, 180 |
+| bench clock delay from the model (ps) | 48.23 | 61.24 | 0.98 | 42.70 |
+| sampling instant against the best of the eye (ps) | 0.02 | -0.79 | 1.01 | 1.28 |
+| model's PRBS7 sub-eye (mV) | 114.8 | 143.0 | 137.7 | 100.1 |
+| threshold minus sub-eye centre, lower, middle, upper (% of height) | -0.4, -0.8, -2.0 | 0.5, 0.4, -2.1 | 1.3, -0.4, -3.3 | 0.8, 0.9, -2.2 |
+| ck4 fall within the line bit (%) | 54.0, 54.1 | 57.1, 57.5 | 59.3, 60.0 | 47.2, 47.3 |
+| CPU s a bit of transient | 1.616 | 1.427 | 1.851 | 1.827 |
+| operating point, transient (CPU s) | 382, 1047 | 1383, 925 | 643, 1199 | 548, 1184 |
 
-| Figure | typical | slow_cold | fast |
-|---|---|---|---|
-| codes of the lower, middle and upper slicer | 64, 128, 191 | 61, 128, 195 | 71, 128, 184 |
-| threshold minus sub-eye centre, lower, middle, upper (% of sub-eye height) | 0.9, −1.5, 2.9 | 1.9, −1.8, 5.4 | 1.7, 2.0, 3.4 |
-| L1 demultiplexer clock edge within its bit (%) | 61.9 to 62.7 | 63.1 to 64.5 | 57.7 to 60.4 |
-| L2 demultiplexer clock edge within its bit (%) | 59.6 to 60.5 | 61.3 to 61.8 | 57.3 to 58.4 |
-| falling edge of ck4 within the line bit (%) | 61.0 to 61.2 | 58.4 to 64.4 | 53.8 to 54.5 |
+The CPU seconds a bit were measured with eight benches sharing the eight cores, and exceed
+the lane's budget of 1.5 at typical, slow_cold and fast there. With the block runs, the
+operating point and the transient, a lane corner cost about 30 to 45 CPU minutes in that
+run, over its budget of 30. On a lightly loaded machine the same
+transient took 1.06 to 1.12 CPU s a bit (the failure note on ck4 at slow).
 
-![Eye at the slicer input at typical](doc/eye_typical.png)
+### Model and training
 
-The block benches.
+Model estimates from the block runs of each corner, 1 mV rms noise and 0.5 ps rms jitter,
+at the DAC lines that the logic trained, BER 1e-12 contours.
+
+| Row | Limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| phase_window (UI) | at least 0.2 | 0.4378 | 0.3562 | 0.3753 | 0.4981 |
+| threshold_centring (%) | at most 10 | 2.70 | 2.30 | 1.50 | 2.81 |
+| training_time (µs, stretch row) | at most 500 | 110.7 | 120.6 | 119.3 | 104.5 |
+| CTLE code chosen by the model |  | 2 | 1 | 1 | 2 |
+
+![Statistical eye and bathtub at slow](doc/eye_slow_model.png)
+
+The statistical eye and its bathtub at the slow corner come from `python -m model eye` on
+the corner file and `train.json` of `signoff sim signoff/islenta.toml model --corner slow`
+at commit da10264 (model estimate, 1 mV rms noise, 0.5 ps rms jitter). The training trace
+below is `make -C logic train` on that corner's cycle model, which the same run made,
+drawn by `scripts/plot_training.py`.
+
+![Training trace at slow](doc/training_slow.png)
+
+The logic bench (`make -C logic bench`, no corner bears on it) trains on the committed
+corner files of all four corners and runs every case of the logic; in that CI run it gave
+failures 0, small_swing_reported 1, readback_errors 0 and unknown_outputs
+0 (rows logic_bench, logic_small_swing, logic_readback and logic_reset).
+
+### Block benches
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
-| return_loss | at most −10 dB | −12.67 | −11.08 | −12.63 | −11.70 | pad |
-| ctle_boost | at least 6 dB | 8.45 | 8.44 | 7.98 | 8.27 | ctle |
-| dac_range | at least 300 mV | 308.26 | 307.42 | 309.25 | 306.92 | dac |
-| dac_step | at most 2.5 mV | 2.419 | 2.413 | 2.427 | 2.409 | dac |
-| input_noise | at most 1.0 mV rms | 0.853 | time-out | 0.813 | 0.818 | noise |
-| headroom_vce | at most 1.6 V | 1.432 | no operating point | time-out | 1.474 | headroom |
-| headroom_vbc | at most 0.3 V | 0.270 | no operating point | time-out | 0.283 | headroom |
-| headroom_lv | at most 1.32 V | 1.200 | no operating point | time-out | 1.260 | headroom |
-| gain_drift (project row) | within ±2% | −0.13 | | | | drift |
-| dac_step_mismatch (project row, 20 samples) | at most 2.5 mV | 2.500028 | | | | dac |
-| dac_range_mismatch (project row, 20 samples) | at least 300 mV | 300.08 | | | | dac |
+| return_loss (dB) | at most −10 | -12.71 | -11.08 | -12.64 | -11.74 | pad |
+| ctle_boost (dB) | at least 6 | 8.86 | 8.17 | 8.42 | 9.10 | ctle |
+| dac_range (mV) | at least 300 | 308.17 | 307.32 | 309.16 | 306.83 | dac |
+| dac_step (mV) | at most 2.5 | 2.4186 | 2.4126 | 2.4263 | 2.4082 | dac |
+| input_noise (mV rms) | at most 1.0 | 0.941 | no operating point | 0.924 | 0.861 | noise |
+| headroom_vce (V) | at most 1.6 | 1.461 | time-out (1.490 alone) | 1.529 | 1.495 | headroom |
+| headroom_vbc (V) | at most 0.3 | 0.270 | time-out (0.280 alone) | 0.255 | 0.286 | headroom |
+| headroom_lv (V) | at most 1.32 | 1.200 | time-out (1.225 alone) | 1.140 | 1.260 | headroom |
+| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | 2.04 | 1.38 | 1.38 | 2.35 | drift |
+| drift at codes 1, 2, 3 (%) | | +2.04, +1.09, +0.26 | +1.38, +0.34, -0.59 | +1.38, +0.34, -0.59 | +2.35, +1.57, +0.69 | drift |
 
-thr_dac was redrawn after that run. Its thermometer decoder moved into the logic, and the
-dac bench now drives the decoded lines as thr_decode does, loads the bias with all three
-DACs and starts from a supply ramp in place of an operating point. Its figures below come
-from `signoff sim signoff/islenta.toml dac` at commit 9a4795a, on the schematic, nominal at
-each corner.
+The dac mismatch rows run 20 fixed-seed samples at typical: the largest step is
+2.4977 mV (sample 8) and the smallest range 301.32 mV (sample 19) (project rows dac_step_mismatch, at most 2.5 mV,
+and dac_range_mismatch, at least 300 mV). At slow one of the same samples reads 299.36 mV
+(failure note on the DAC range at slow), which signoff does not judge.
 
-| Figure | typical | slow | slow_cold | fast |
+The trim bench (`bench/trim.sp`) is built but not run in signoff, because a mismatch
+sample costs 12 to 14 CPU minutes and the mismatch samples stop on a numerical failure.
+Without mismatch it trims the middle slicer to 0.41 mV at typical and 0.43 mV at fast,
+and reads 0.37 mV and 0.39 mV at 100 °C after a trim at 0 °C (`signoff sim ... trim
+--samples 0` at commit 559b8ec). The drift row misses at codes 1 and 2 (failure note on the
+drift at the corners), and the noise bench finds no ac operating point at slow (failure
+note on the noise operating points). The headroom figures "alone" at slow come from
+`signoff sim signoff/islenta.toml headroom --corner slow` (attempt 3 in the failure note on
+the held states at slow).
+
+Planted faults, each a patch applied to a copy: a unary DAC cell on a binary line must
+fail dac_step, and a search that keeps the lower edge of its span must fail the logic
+bench. The third, a CTLE bank capacitor of code 1 left out, was run outside CI with the
+model bench at typical and slow_cold (commit da10264 with the patch): it is not caught, because code 1's
+window falls to 0 and the model chooses code 2, whose window meets phase_window (0.435 UI
+at typical, 0.373 UI at slow_cold). It stands in `signoff/pending`.
+
+The crossed corners of process, passives, temperature and supply are in
+[doc/crossed_corners.md](doc/crossed_corners.md): no measured figure missed, and three
+runs found no operating point.
+
+## Registers
+
+The register block (`apb_regs`) is 32 bits wide on APB, byte addressed. The table below
+is generated by `logic/regs.tcl` from `logic/registers.txt`, which also gives the
+SystemVerilog package, the C header and the bench's Python constants (`make -C logic
+regs`, into `build/logic`).
+
+<!-- Generated by logic/regs.tcl from logic/registers.txt. -->
+
+| Register | Offset | Access | Reset | Fields |
 |---|---|---|---|---|
-| range (mV) | 308.17 | 307.32 | 309.16 | 306.83 |
-| largest step (mV) | 2.4186 | 2.4126 | 2.4263 | 2.4082 |
-| LSB (mV) | 2.4170 | 2.4104 | 2.4248 | 2.4065 |
-| DNL (LSB) | 0.0007 | 0.0009 | 0.0006 | 0.0007 |
+| CTRL | 0x00 | RW | 0x00000000 | start [0], lock [1], trim_short [2] |
+| STATUS | 0x04 | RO | 0x00000000 | busy [0], done [1], fail [2], locked [3], shift [5:4], state [11:8], refused [12] |
+| CAUSE | 0x08 | RO | 0x00000000 | cause [3:0], state [11:8], slicer [13:12] |
+| DAC0 | 0x0C | RW | 0x00000080 | code [7:0] |
+| DAC1 | 0x10 | RW | 0x00000080 | code [7:0] |
+| DAC2 | 0x14 | RW | 0x00000080 | code [7:0] |
+| CTLE | 0x18 | RW | 0x00000003 | code [1:0] |
+| TO_TRIM | 0x1C | RW | 0x000004E2 | cycles [23:0] |
+| TO_ALIGN | 0x20 | RW | 0x000030D4 | cycles [23:0] |
+| TO_WAIT | 0x24 | RW | 0x000030D4 | cycles [23:0] |
+| TO_SEARCH | 0x28 | RW | 0x0000927C | cycles [23:0] |
+| TO_CHECK | 0x2C | RW | 0x000004E2 | cycles [23:0] |
+| SEARCH_WAIT | 0x30 | RW | 0x00001D4C | cycles [23:0] |
+| DWELL | 0x34 | RW | 0x00082004 | settle [7:0], search [15:8], trim [23:16] |
+| MIN_SPAN | 0x38 | RW | 0x00000008 | codes [7:0] |
+| EXPECT_OUTER | 0x3C | RW | 0x00000048 | codes [7:0] |
+| TRIM0 | 0x40 | RO | 0x00000000 | code [7:0] |
+| TRIM1 | 0x44 | RO | 0x00000000 | code [7:0] |
+| TRIM2 | 0x48 | RO | 0x00000000 | code [7:0] |
+| SPAN0 | 0x4C | RO | 0x00000000 | low [7:0], high [15:8] |
+| SPAN1 | 0x50 | RO | 0x00000000 | low [7:0], high [15:8] |
+| SPAN2 | 0x54 | RO | 0x00000000 | low [7:0], high [15:8] |
+| ERR0 | 0x58 | RO | 0x00000000 | errors [15:0] |
+| ERR1 | 0x5C | RO | 0x00000000 | errors [15:0] |
+| ERR2 | 0x60 | RO | 0x00000000 | errors [15:0] |
+| LOCKS | 0x64 | RO | 0x00000000 | count [15:0] |
+| ID | 0x68 | RO | 0x49534C02 | value [31:0] |
+| TRIAL | 0x6C | RO | 0x00000000 | errors [9:0], ones [19:10], bubbles [29:20] |
 
-At typical every unary line weighs 38.690 mV, the binary lines 2.4186, 4.8371, 9.6739 and
-19.347 mV, and the threshold with all lines low is −308.17 mV. On the 20 mismatch samples
-at typical the largest step is 2.4977 mV (sample 8) and the smallest range 301.32 mV
-(sample 19), so both mismatch rows are met, sample 8 by only 2.3 µV. The LSB spreads by
-1.1% rms there, and most of that spread comes from the bias cell's bandgap. The same 20
-samples at slow run through, but sample 19 gives a range of 299.36 mV there. The rows are
-judged at typical, and the design failure note on the DAC range at slow explains why no
-resistor length holds both corners on these samples.
-
-The length of RP and RN was set from the design, not on those samples. It puts the nominal
-LSB at 2.417 mV, where the step and range rows keep the same margin, 2.4 sigma,
-against three spreads: 0.89% rms of the LSB from the bias (an operating-point run of the
-bias cell with three thr_dac loads, 40 samples of another draw, `--seed 7`), 1.1% rms on the
-worst step (the current cells' matching and the adder's end steps) and 2 mV rms of adder
-offset. The nominal LSB differs from that of the previous length, which had been chosen on
-the sign-off samples, by 0.03%.
-
-At the slow corner the slice finds no operating point, and the noise and headroom benches
-ran into their 30-minute time-out while still in gmin stepping. The design failure note on
-the slow corner's operating point gives what we found of its cause. The model, the trim bench, the logic, the flow and
-the drawn slicer_ff are not built yet. `signoff/pending` lists each of these with its
-reason.
+Sequencer states (STATUS.state, CAUSE.state): 0 idle, 1 trim, 2 align, 3 wait, 4 search,
+5 check, 6 done, 7 fail. Causes: 0 none, 1 input not idle, 2 trim at rail, 3 no lock, 4 no
+error-free code at the expected code, 5 span too narrow, 6 errors in the final check,
+7 time-out. Writes to DAC0 to DAC2 and CTLE are refused with pslverr while the sequence
+runs.
 
 ## Using it
 
-The project needs these tools on the machine: ngspice 45, xschem, Tcl 8.6, make, Python 3
-with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command. Only
-a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
+The project needs these tools on the machine: ngspice 45, xschem, Tcl 8.6 with tcllib,
+make, Python 3 with venv, gcc, Icarus Verilog, Verilator and Yosys (for `make -C logic
+lint synth`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the sign-off command.
+Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 
 | Command | What it does |
 |---|---|
-| `make lane` | netlists the cells and runs the lane at the typical corner, printing its figures |
 | `make test` | runs the project's own tests, then `signoff run` on every configuration in `signoff/`; the last line is `N passed, N failed` |
+| `make lane` | netlists the cells and runs the lane at the typical corner, with its block runs and training |
+| `make -C logic bench` | the logic bench on the cycle model (cocotb on Icarus), with the reset and checker tests |
+| `make -C logic train PARAMS=FILE` | one training of the logic on a corner file, writing `train.json` and a trace |
+| `make -C logic lint synth reset` | Verilator lint, Yosys synthesis through `read_slang`, the reset test |
 | `make lane-standin` | the lane bench on the behavioural stand-ins of `bench/standin` (bring-up only) |
 | `make header` | model headers in `build/spice` for design runs outside signoff |
+| `tclsh scripts/save_corner.tcl RUN` | copies a model bench run's corner file to `model/corners/` |
 
 `.ci/run` installs what the project uses and calls `make test`. A failing test case that
-stays in is listed with its reason in `tests/misses` and printed as a listed miss. The
-channel generator and its check run in a virtual environment that `make venv` builds from
-`channel/requirements.txt` (scikit-rf, NumPy, SciPy, Matplotlib). A vector fit's last digits
-follow the machine's BLAS kernel, so the rebuild test holds a fresh fit to the committed
-channel model by its pulse through ngspice (within 0.5% of the peak) and the loss plot by its
-pixels (mean difference at most 0.02), never by bytes.
+stays in is listed with its reason in `tests/misses` and printed as a listed miss; every
+test script ends with its own `N passed, M failed` line. The channel generator, the model
+and the logic bench run in a virtual environment that `make venv` builds from
+`channel/requirements.txt` and `logic/bench/requirements.txt` (scikit-rf, NumPy, SciPy,
+Matplotlib, cocotb 2.0.1). A vector fit's last digits follow the machine's BLAS kernel, so
+the rebuild test holds a fresh fit to the committed channel model by its pulse through
+ngspice (within 0.5% of the peak) and the loss plot by its pixels, never by bytes.
 
-## How the lane runs
+## How the slice trains
 
-The lane bench (`bench/lane.tcl`) drives the whole slice on transistors. The bench
-transmitter sends PRBS7 PAM4 at 800 mVppd through 50 Ω per side, 12 ps edges, 150 fF pads
-and 100 nF board capacitors into the channel model, and the receiver pads add 150 fF per
-side. The 16 GHz clock comes through 50 Ω per side with 12 ps edges. Each output line is
-loaded by one deserialiser data input, the D pin of sg13g2_dfrbpq_1 (1.42 fF in the kit's
-typical Liberty) and 50 µm of wire, 11.4 fF in all. ck4 drives the A pin of one
-sg13g2_buf_8 (8.57 fF) in each of the twelve deserialisers and 80 fF of wire, 183 fF.
-The lines are sampled on the falling edge of ck4, the word boundary is found among the four shifts by aligning the received
-symbols with the sent PRBS over all 127 offsets, and every ck4 cycle from the 24th PRBS
-symbol on is compared.
+The `model` and `lane` benches are one script, `bench/lane.tcl`, with an argument. Both
+start with short ngspice runs of the front end and its three slicers at the corner, never
+the whole slice (`bench/lib/blocks.tcl`):
 
-The bench takes the three slicers' DAC lines and the clock delay from an inputs file,
-`bench/parts/lane_inputs.txt` by default. It holds either the codes, which the bench
-decodes as thr_decode does, or the 57 decoded lines themselves. Until the logic trains on
-the model, the file holds codes 64, 128 and 191 and the delay that the lane's own short
-run at typical found. This stands open as `lane-codes` in `signoff/pending`.
+| Run | What the model takes from it |
+|---|---|
+| transfer | the transfer from the bench transmitter through couplings, channel and pads to the slicer input, at each CTLE code and with trim_short asserted, 50 MHz to 80 GHz |
+| ctle_dc | the CTLE's large-signal curve at the top code |
+| dac | the threshold of each of the middle DAC's 19 lines alone, and with all lines low |
+| noise | the noise at the middle slicer's input |
+| slicer | the aperture of the middle slicer and the delays from the bench clock source to its pad and on to the slicer clock |
 
-Each corner is one transient from one operating point. The transmitter rests at the
-PRBS7 mean, so the board capacitors start charged as after training, and then sends 40
-alternating outer symbols whose period is 1/40 longer than a unit interval. Their edges
-walk once through the middle slicer's aperture while the slice settles, which gives the
-instant at which it samples. 284 PRBS7 symbols follow. The bench clock is a 12 ps
-trapezoid's Fourier series up to its third harmonic, as sine sources, because a PWL
-clock's vertices hold the time steps under 1 ps. The lane prints its CPU seconds per bit
-of transient and those of its operating point. The failure notes on the lane's run time
-and on the slow corner's operating point give the measurements behind these choices.
+`python -m model fit` turns these into a corner file (`model/`), `python -m model choose`
+picks the CTLE code with the widest phase window of the statistical eye (1 mV rms noise,
+0.5 ps rms jitter, BER 1e-12), and `make -C logic train` runs the RTL with the C training
+program on that corner's cycle model. The cycle model reads the 57 decoded DAC lines
+through the per-line weights of the dac run, adds each slicer's offset and 1 mV rms of
+noise, and carries the couplings' baseline shift (100 nF against 100 Ω). The model bench
+then prints the statistical eye at the trained lines: `phase_window_ui`,
+`threshold_error_pct` and `training_us`.
 
-Each latch output starts from an `.ic` that puts it in one of its states, because the
-slice's operating point does not converge from balance. The eye above was drawn from the
-typical waveform of the run that the results come from, by `scripts/plot_eye.py`.
+The lane drives the whole slice on transistors with the DAC lines that the RTL decoder
+holds after that training, the trained CTLE code, and the bench clock placed where the
+model puts the best sampling instant. The bench transmitter sends PRBS7 PAM4 at 800 mVppd
+through 50 Ω per side, 12 ps edges, 150 fF pads and 100 nF board capacitors into the
+channel model, and the receiver pads add 150 fF per side. It rests at the PRBS7 mean, then
+sends 40 alternating outer symbols 1/40 longer than a unit interval, whose edges walk once
+through the middle slicer's aperture, and 284 PRBS7 symbols. The 16 GHz clock comes through
+50 Ω per side as a 12 ps trapezoid's Fourier series up to its third harmonic. Each output
+line is loaded by one deserialiser data input and 50 µm of wire (11.4 fF), and ck4 by
+twelve sg13g2_buf_8 inputs and 80 fF of wire (183 fF). The lines are sampled on the falling
+edge of ck4, the word boundary is found by aligning the received symbols with the sent PRBS
+over all 127 offsets, and every ck4 cycle from the 24th PRBS symbol on is compared. Each
+corner is one transient from one operating point, and the lane prints its CPU seconds a
+bit. `model_error_pct` compares the model's PRBS7 eye at the trained lines with the
+smallest transistor sub-eye.
+
+At 100 °C the operating points start with every npn13G2 thermal node at the die
+temperature and no direct Newton pass, and the model's ac and noise runs start from the
+same circuit's typical operating point (see the failure notes on the slow corner's
+operating point and on the model's ac operating point).
+
+The logic's cases, its pipe protocol to the training program and its figures are in
+[doc/logic_bench.md](doc/logic_bench.md). The front end's temperature behaviour is in
+[doc/frontend_temperature.md](doc/frontend_temperature.md), the crossed corners in
+[doc/crossed_corners.md](doc/crossed_corners.md), and the design review with both of its
+readings in [doc/design_review.rst](doc/design_review.rst).
 
 ## Layout
 
@@ -168,8 +273,10 @@ typical waveform of the run that the results come from, by `scripts/plot_eye.py`
 |---|---|
 | `cells/` | leaf cells, xschem schematics and symbols |
 | `spice/` | SPICE levels above the leaves: slicer, demux2, div2, rx_slice |
-| `bench/` | sign-off benches, the lane bench and its measurement code, bench parts |
+| `bench/` | sign-off benches, the lane and model script, block runs, measurement code, bench parts |
+| `model/` | the NumPy model, its statistical eye and cycle model, and the committed corner files |
+| `logic/` | the SystemVerilog logic, its register table and generator, the C training program and the cocotb bench |
 | `channel/` | the channel generator and its pulse check |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code; inputs we wrote are in `tests/cases/` |
-| `doc/` | block ports, the design review, design failures, plots |
+| `tests/` | own tests; inputs we wrote are in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | block ports, the design review, design failures, notes and plots |
