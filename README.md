@@ -34,7 +34,7 @@ are in [doc/blocks.md](doc/blocks.md).
 ## Results
 
 Every figure in this section comes from one run of `.ci/run` on a clean clone of commit
-7e3862b (`make test`, then `signoff run signoff/islenta.toml`), which took 74 minutes on
+7e3862b (`make test`, then `signoff run signoff/islenta.toml`), which took 77 minutes on
 8 cores and ended in SIGNOFF FAIL: the headroom bench ran into its 30-minute time-out at slow, and
 every other failing item stood in the pending list. The three headroom rows were added to
 the pending list after that run, with the figures of the bench run alone. All figures are from the schematic netlists of the leaf
@@ -73,7 +73,8 @@ vernier and 24 PRBS symbols of settling. A run this short proves no low error ra
 The CPU seconds a bit were measured with eight benches sharing the eight cores, and exceed
 the lane's budget of 1.5 at typical, slow_cold and fast there. With the block runs, the
 operating point and the transient, a lane corner cost about 30 to 45 CPU minutes in that
-run, over its budget of 30. On a lightly loaded machine the same
+run, over its budget of 30, and the whole CI run took 77 minutes against its aim of 30
+and its limit of 60. On a lightly loaded machine the same
 transient took 1.06 to 1.12 CPU s a bit (the failure note on ck4 at slow).
 
 ### Model and training
@@ -135,7 +136,7 @@ the held states at slow).
 
 Planted faults, each a patch applied to a copy: a unary DAC cell on a binary line must
 fail dac_step, and a search that keeps the lower edge of its span must fail the logic
-bench. The third, a CTLE bank capacitor of code 1 left out, was run outside CI with the
+bench. The CI run caught both. The third, a CTLE bank capacitor of code 1 left out, was run outside CI with the
 model bench at typical and slow_cold (commit da10264 with the patch): it is not caught, because code 1's
 window falls to 0 and the model chooses code 2, whose window meets phase_window (0.435 UI
 at typical, 0.373 UI at slow_cold). It stands in `signoff/pending`.
