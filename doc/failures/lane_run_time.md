@@ -78,3 +78,12 @@ Both typical runs give the same figures to the last printed digit (0 errors in 2
 symbols, smallest sub-eye 125.4 mV, latency 7.838 UI). The bench keeps Sparse, because
 the KLU operating point reached its solution only by source stepping. The slow run
 compared nothing, because ck4 stopped (see the note on ck4 at the slow corner).
+
+With ck4_drv mended, the slow corner compares 260 symbols too. In the CI run at commit
+7e3862b, with eight benches on the eight cores, the lane's transient took 1.43 CPU s a bit
+at slow and 1.62 to 1.85 at the other corners, and its operating point 382 to 1383 CPU s.
+Each lane corner also repeats the model's block runs (about 6 to 17 minutes) before the
+training, so a lane corner cost 30 to 45 CPU minutes there, and the whole CI run took 77
+minutes. The budget of 1.5 CPU s a bit and 30 CPU minutes a corner is not met under that
+load. The next step is a lane that trains on the model bench's corner file, checked
+against a fresh fit, in place of repeating the block runs.
