@@ -1,5 +1,6 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests lib decks.tcl]
 set work [file join $root build tests trim_bench]
 file mkdir $work
 set failures 0
@@ -47,30 +48,7 @@ proc run {name temp offset drift {edit {}}} {
     puts $fd ".include [file join $root tests cases trim_standin.sp]"
     puts $fd $deck
     close $fd
-    set fd [open [file join $work .spiceinit] w]
-    puts $fd "set num_threads=1"
-    close $fd
-    set here [pwd]
-    cd $work
-    set status [catch {exec ngspice -b $path 2>@1} log]
-    cd $here
-    set figures [dict create]
-    # ngspice -b always ends a deck whose analyses sit in .control with this message
-    regsub -all {Error: incomplete or empty netlist\s+or no "\.plot"[^\n]*\n[^\n]*\n?} $log {} log
-    if {$status || [regexp -nocase {(^|\n)\s*error} $log]} {
-        return $figures
-    }
-    foreach {all key value} [regexp -all -inline -line {^(\w+) = (\S+)$} $log] {
-        dict set figures $key $value
-    }
-    return $figures
-}
-
-proc figure {figures key} {
-    if {[dict exists $figures $key]} {
-        return [dict get $figures $key]
-    }
-    return missing
+    return [deck_figures $work $path]
 }
 
 # Expected figures: the trim keeps the highest code whose threshold lies below the
