@@ -112,12 +112,9 @@ proc blocks::ac_start {name circuit} {
     }
     set typical [file join $spice::workdir ${name}_typical.spice]
     spice::write_file $typical $header
-    set text "* islenta model, $name, typical start\n.include $typical\n$slice::cells"
-    foreach f [list {*}$slice::levels $slice::channel] {
-        append text ".include $f\n"
-    }
     set control ".control\nop\nset filetype=ascii\nwrite $name.raw\n.endc\n.end\n"
-    spice::run $name "$text$circuit[start $circuit nodeset]$control" [list $name.raw]
+    set deck [slice::deck "islenta model, $name, typical start" "$circuit[start $circuit nodeset]" $control $typical]
+    spice::run $name $deck [list $name.raw]
     set raw [file join $spice::workdir $name.raw]
     set nodes [oppoint::read_raw_last $raw]
     file delete $raw
@@ -148,11 +145,7 @@ proc blocks::transfer {} {
         set circuit [front_end $code $trim]
         append circuit "* transmitter: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
         append circuit "vtxp txsp 0 dc 0 ac 0.5\nvtxn txsn 0 dc 0 ac -0.5\n"
-        append circuit "rtxp txsp txp 50\nrtxn txsn txn 50\n"
-        append circuit "ctxpadp txp 0 $parts::pad\nctxpadn txn 0 $parts::pad\n"
-        append circuit "cbrdp txp chp $parts::coupling\ncbrdn txn chn $parts::coupling\n"
-        append circuit "xchannel chp chn rxp rxn channel\n"
-        append circuit "crxpadp rxp 0 $parts::pad\ncrxpadn rxn 0 $parts::pad\n"
+        append circuit [parts::link_network rxp rxn]
         set control ".control\nset wr_singlescale\nset wr_vecnames\n"
         append control "ac lin $points [format %.7g $ac_step] [format %.7g $ac_stop]\n"
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"

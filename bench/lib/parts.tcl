@@ -75,12 +75,18 @@ proc parts::pwl {points} {
 
 # Bench transmitter, channel and pads up to the receiver's pad nodes.
 proc parts::link {symbols boundaries rxp rxn {idle 0.0}} {
-    variable pad
-    variable coupling
     set text "* transmitter: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
     append text "vtxp txsp 0 [pwl [tx_points $symbols $boundaries 1 $idle]]\n"
     append text "vtxn txsn 0 [pwl [tx_points $symbols $boundaries -1 $idle]]\n"
-    append text "rtxp txsp txp 50\nrtxn txsn txn 50\n"
+    append text [link_network $rxp $rxn]
+    return $text
+}
+
+# Everything of the link after the transmitter's sources txsp and txsn.
+proc parts::link_network {rxp rxn} {
+    variable pad
+    variable coupling
+    set text "rtxp txsp txp 50\nrtxn txsn txn 50\n"
     append text "ctxpadp txp 0 $pad\nctxpadn txn 0 $pad\n"
     append text "cbrdp txp chp $coupling\ncbrdn txn chn $coupling\n"
     append text "xchannel chp chn $rxp $rxn channel\n"

@@ -62,13 +62,17 @@ proc slice::setup {name standin_wanted} {
     return $workdir
 }
 
-# Header, cells and the SPICE levels; the channel is a bench part.
-proc slice::deck {title circuit control} {
+# Header, cells and the SPICE levels; the channel is a bench part. A run that only gives
+# another's starting point may name a header of its own.
+proc slice::deck {title circuit control {model_header ""}} {
     variable header
     variable cells
     variable levels
     variable channel
-    set text "* $title\n.include $header\n$cells"
+    if {$model_header eq ""} {
+        set model_header $header
+    }
+    set text "* $title\n.include $model_header\n$cells"
     foreach f [list {*}$levels $channel] {
         append text ".include $f\n"
     }
