@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist header venv lane lane-standin test clean
+.PHONY: all netlist header venv lane lane-standin test clean drift-corners drift-lane
 
 all: netlist
 
@@ -44,3 +44,19 @@ test: netlist venv
 
 clean:
 	rm -rf build
+
+# DRIFT LANES
+# The typical process at 0 C and 100 C: the model's corner files at both ends, then a
+# lane at each end on the codes trained at the other. Outside signoff, about an hour of
+# CPU each.
+DRIFT_LANE := build/signoff/drift_lane
+
+drift-corners: netlist venv
+	signoff sim bench/drift_lane.toml fit --corner typical_cold --out $(DRIFT_LANE)/fit_cold
+	tclsh scripts/save_corner.tcl $(DRIFT_LANE)/fit_cold/spec/fit/typical_cold bench/drift_lane.toml
+	signoff sim bench/drift_lane.toml fit --corner typical_hot --out $(DRIFT_LANE)/fit_hot
+	tclsh scripts/save_corner.tcl $(DRIFT_LANE)/fit_hot/spec/fit/typical_hot bench/drift_lane.toml
+
+drift-lane: netlist venv
+	signoff sim bench/drift_lane.toml lane_trained_cold --corner typical_hot --out $(DRIFT_LANE)/cold_to_hot
+	signoff sim bench/drift_lane.toml lane_trained_hot --corner typical_cold --out $(DRIFT_LANE)/hot_to_cold

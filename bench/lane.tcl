@@ -12,17 +12,21 @@ set max_delay 1.6e-9            ;# search range from the transmitter to the slic
 
 # OPTIONS
 # Under signoff the lane takes its DAC lines, CTLE code and clock phase from the logic
-# trained on the model of its corner. --inputs replaces the training by a file, for
+# trained on the committed model of its corner, which the model bench checks against a
+# fresh fit. --corner-file trains on another corner's committed file, as the lanes
+# trained at one end of the temperature range and run at the other do. --inputs replaces the training by a file, for
 # design runs and the behavioural stand-ins.
-set usage "usage: lane.tcl model|lane \[--inputs FILE\] \[--clock sine|pwl\] \[--prbs SYMBOLS\] \[--standin\]"
+set usage "usage: lane.tcl model \[--fit-only\] | lane \[--inputs FILE | --corner-file NAME\] \[--clock sine|pwl\] \[--prbs SYMBOLS\] \[--standin\]"
 set mode [lindex $argv 0]
 if {$mode ni {model lane}} {
     puts stderr $usage
     exit 2
 }
 set inputs_file ""
+set corner_file ""
 set clock_shape sine
 set standin 0
+set fit_only 0
 set arguments [lrange $argv 1 end]
 while {[llength $arguments]} {
     set arguments [lassign $arguments option]
@@ -30,7 +34,10 @@ while {[llength $arguments]} {
         --standin {
             set standin 1
         }
-        --inputs - --clock - --prbs {
+        --fit-only {
+            set fit_only 1
+        }
+        --inputs - --corner-file - --clock - --prbs {
             if {![llength $arguments]} {
                 puts stderr "lane: $option needs a value"
                 exit 2
@@ -38,6 +45,7 @@ while {[llength $arguments]} {
             set arguments [lassign $arguments value]
             switch -- $option {
                 --inputs {set inputs_file $value}
+                --corner-file {set corner_file $value}
                 --clock {set clock_shape $value}
                 --prbs {set prbs_symbols $value}
             }
@@ -52,6 +60,10 @@ if {![string is integer -strict $prbs_symbols] || $prbs_symbols < $settle_symbol
     puts stderr "lane: --prbs needs at least [expr {$settle_symbols + 64}] symbols"
     exit 2
 }
+if {$inputs_file ne "" && $corner_file ne ""} {
+    puts stderr "lane: --inputs and --corner-file exclude each other"
+    exit 2
+}
 if {$standin && $inputs_file eq ""} {
     puts stderr "lane: the stand-ins have no model; give --inputs"
     exit 2
@@ -63,15 +75,47 @@ proc figure {name value {format %.4g}} {
 
 # MODEL AND TRAINING
 
+# The model bench fits its corner from fresh block runs and trains on that fit. It also
+# trains on the committed corner file, which the lane trains on in place of repeating the
+# block runs, and prints how far that training lies from the fresh one.
 if {$mode eq "model"} {
     set workdir [slice::setup model 0]
-    set trained [training::model $::env(SIGNOFF_CORNER) [file join $workdir eye.png]]
+    set corner $::env(SIGNOFF_CORNER)
+    set trained [training::train [training::fit $corner] $corner "" [file join $workdir eye.png]]
     puts [string trimright [dict get $trained eye_text]]
     figure ctle_code [dict get $trained ctle_code] %d
     foreach slicer {0 1 2} code [dict get $trained train codes] {
         figure code$slicer $code %d
     }
     figure training_us [dict get $trained train training_us]
+    if {$fit_only} {
+        exit 0
+    }
+
+    set committed [training::train [training::committed $corner] $corner committed_]
+    set applied [training::apply $committed [dict get $trained params] committed_on_fit]
+    set shift 0
+    foreach fresh [dict get $trained train codes] old [dict get $committed train codes] {
+        set shift [expr {max($shift, abs($fresh - $old))}]
+    }
+    set phase_change [expr {[training::figure [dict get $committed eye] clock_source_phase_ps]
+                            - [training::figure [dict get $trained eye] clock_source_phase_ps]}]
+    set unit_ps [expr {1e12 * $ui}]
+    set phase_change [expr {fmod(fmod($phase_change, $unit_ps) + 1.5 * $unit_ps, $unit_ps) - 0.5 * $unit_ps}]
+    figure corner_file_ctle_change [expr {abs([dict get $committed ctle_code] - [dict get $trained ctle_code])}] %d
+    figure corner_file_code_change $shift %d
+    figure corner_file_threshold_error_pct [training::figure $applied threshold_error_pct]
+    figure corner_file_phase_ps [expr {abs($phase_change)}]
+
+    # The two slow corners are one part at 100 C and at 0 C. The codes trained on the
+    # other's committed file are held and read on this fresh fit.
+    set partners {slow slow_cold slow_cold slow}
+    if {[dict exists $partners $corner]} {
+        set partner [dict get $partners $corner]
+        set other [training::train [training::committed $partner $partner] $partner ${partner}_]
+        set held [training::apply $other [dict get $trained params] ${partner}_on_fit]
+        figure cross_temperature_threshold_error_pct [training::figure $held threshold_error_pct]
+    }
     exit 0
 }
 
@@ -115,7 +159,8 @@ if {$inputs_file ne ""} {
     set clock_delay [dict get $inputs delay]
     set ctle_code [dict get $inputs ctle_code]
 } else {
-    set trained [training::model $::env(SIGNOFF_CORNER)]
+    set corner [expr {$corner_file eq "" ? $::env(SIGNOFF_CORNER) : $corner_file}]
+    set trained [training::train [training::committed $corner] $corner]
     set dac [dict get $trained train lines]
     set ctle_code [dict get $trained train ctle_code]
     set phase [expr {1e-12 * [training::figure [dict get $trained eye] clock_source_phase_ps]}]

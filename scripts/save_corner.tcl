@@ -1,14 +1,19 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/save_corner.tcl RUN_DIR
+# Usage: tclsh scripts/save_corner.tcl RUN_DIR [CONFIG]
 #
 # Copies the corner file that a model bench run fitted (RUN_DIR/corner.json, from
-# `signoff sim signoff/islenta.toml model --corner NAME`) to model/corners/NAME.json,
-# where the logic bench trains on it. The copy's generator entry names that run.
+# `signoff sim CONFIG BENCH --corner NAME` in RUN_DIR = .../spec/BENCH/NAME, CONFIG
+# signoff/islenta.toml unless given) to
+# model/corners/NAME.json, where the lane and the logic bench train on it. The copy's
+# generator entry names that run.
 
-set run [lindex $argv 0]
-if {$run eq "" || [llength $argv] != 1} {
-    puts stderr "usage: save_corner.tcl RUN_DIR"
+lassign $argv run config
+if {$run eq "" || [llength $argv] > 2} {
+    puts stderr "usage: save_corner.tcl RUN_DIR \[CONFIG\]"
     exit 2
+}
+if {$config eq ""} {
+    set config signoff/islenta.toml
 }
 set source [file join $run corner.json]
 if {![file exists $source]} {
@@ -22,8 +27,9 @@ if {![regexp {"corner":\s*"(\w+)"} $text -> corner]} {
     puts stderr "save_corner: $source names no corner"
     exit 1
 }
+set bench [file tail [file dirname [file normalize $run]]]
 set generator "python -m model fit on the block runs of bench/lane.tcl model\
-(signoff sim signoff/islenta.toml model --corner $corner), copied by scripts/save_corner.tcl"
+(signoff sim $config $bench --corner $corner), copied by scripts/save_corner.tcl"
 if {![regsub {"generator":\s*"[^"]*"} $text "\"generator\": \"$generator\"" text]} {
     puts stderr "save_corner: $source has no generator entry"
     exit 1

@@ -48,21 +48,43 @@ proc training::figure {figures name} {
 
 # MODEL AND TRAINING
 
-# Block runs, the model's fit and its choice of CTLE code, one training of the logic on
-# the cycle model at that code, and the model's eye at the trained DAC lines. Returns a
-# dict of the corner file, the training result (train.json), the eye's figures and its
-# printed text, and the chosen code. With plot, the eye and its bathtub go to that PNG.
-proc training::model {corner {plot ""}} {
-    set workdir $spice::workdir
+# Block runs and the model's fit of one corner. Returns the corner file.
+proc training::fit {corner} {
     blocks::run_all
+    set params [file join $spice::workdir corner.json]
+    run fit [python] -m model fit $spice::workdir --corner $corner --out $params
+    return $params
+}
+
+# The committed corner file of a corner (model/corners), copied into the work folder as
+# NAME.json, so that the run records what it trained on.
+proc training::committed {corner {name committed}} {
+    set source [file join $slice::root model corners $corner.json]
+    if {![file exists $source]} {
+        error "training: no committed corner file $source"
+    }
+    if {![regexp {"corner":\s*"(\w+)"} [spice::read_file $source] -> named] || $named ne $corner} {
+        error "training: $source is not the corner file of $corner"
+    }
+    set params [file join $spice::workdir $name.json]
+    file copy -force $source $params
+    return $params
+}
+
+# The model's choice of CTLE code, one training of the logic on the cycle model at that
+# code, and the model's eye at the trained DAC lines. Logs and the training folder carry
+# the prefix, so that two trainings can share a work folder. Returns a dict of the corner
+# file, the training result (train.json), the eye's figures and its printed text, and the
+# chosen code. With plot, the eye and its bathtub go to that PNG.
+proc training::train {params corner {prefix ""} {plot ""}} {
+    set workdir $spice::workdir
     set python [python]
-    set params [file join $workdir corner.json]
-    run fit $python -m model fit $workdir --corner $corner --out $params
-    set choice [figures [run choose $python -m model choose $params]]
+    set choice [figures [run ${prefix}choose $python -m model choose $params]]
     set code [expr {int([figure $choice ctle_code])}]
 
-    set trained [file join $workdir train]
-    run train make -s -C logic train PARAMS=$params TRAIN_DIR=$trained CTLE=$code BUILD=[file join $workdir logic]
+    set trained [file join $workdir ${prefix}train]
+    run ${prefix}train make -s -C logic train PARAMS=$params TRAIN_DIR=$trained CTLE=$code \
+            BUILD=[file join $workdir ${prefix}logic]
     set train_file [file join $trained train.json]
     set result [json::json2dict [spice::read_file $train_file]]
     if {![dict get $result passed]} {
@@ -72,9 +94,14 @@ proc training::model {corner {plot ""}} {
     if {$plot ne ""} {
         lappend command --plot $plot
     }
-    set text [run eye {*}$command]
+    set text [run ${prefix}eye {*}$command]
     return [dict create params $params train_file $train_file train $result eye [figures $text] \
             eye_text $text choice $choice ctle_code $code]
+}
+
+# The eye of one corner file at the lines trained on another.
+proc training::apply {trained params name} {
+    return [figures [run $name [python] -m model eye $params --train [dict get $trained train_file]]]
 }
 
 # The model's PRBS7 eye at the trained lines against the smallest sub-eye of the
