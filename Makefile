@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist header venv lane lane-standin test clean
+.PHONY: all netlist header venv lane lane-standin trim-nodesets test clean
 
 all: netlist
 
@@ -38,6 +38,10 @@ lane: netlist
 # the lane on the behavioural stand-ins of bench/standin, outside signoff
 lane-standin: header
 	tclsh bench/lane.tcl lane --standin --inputs bench/parts/lane_inputs.txt
+
+# the trim bench's start at typical, after a change of its circuit
+trim-nodesets: header netlist
+	tclsh scripts/trim_nodesets.tcl bench/parts/trim_nodesets.sp
 
 test: netlist venv
 	tclsh tests/run.tcl $(PYTHON) $(CONFIGS)

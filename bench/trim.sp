@@ -92,26 +92,11 @@ rc8n c8sn c8fn 50
 
 * CLOCK
 * 16 GHz, 600 mVppd into a matched load, 50 ohm per side with 12 ps edges. It rests at zero
-* for the operating point, then holds ckp high (master holding, slave transparent) and
-* runs a burst of eight cycles at the end of every 32 ns slot. The slots are long because
-* the DAC's reference filter settles over about 30 ns after a code change, and the held
-* clock lets the time steps grow while it does.
-vckp cksp 0 pwl(
-+ 0 0 5e-12 0 1.7e-11 0.3 3.1394e-08 0.3 3.1406e-08 -0.3 3.142525e-08 -0.3
-+ 3.143725e-08 0.3 3.14565e-08 0.3 3.14685e-08 -0.3 3.148775e-08 -0.3 3.149975e-08 0.3 3.1519e-08 0.3
-+ 3.1531e-08 -0.3 3.155025e-08 -0.3 3.156225e-08 0.3 3.15815e-08 0.3 3.15935e-08 -0.3 3.161275e-08 -0.3
-+ 3.162475e-08 0.3 3.1644e-08 0.3 3.1656e-08 -0.3 3.167525e-08 -0.3 3.168725e-08 0.3 3.17065e-08 0.3
-+ 3.17185e-08 -0.3 3.173775e-08 -0.3 3.174975e-08 0.3 3.1769e-08 0.3 3.1781e-08 -0.3 3.180025e-08 -0.3
-+ 3.181225e-08 0.3 3.18315e-08 0.3 3.18435e-08 -0.3 3.186275e-08 -0.3 3.187475e-08 0.3 3.2017e-08 0.3
-+ ) r=17p
-vckn cksn 0 pwl(
-+ 0 0 5e-12 0 1.7e-11 -0.3 3.1394e-08 -0.3 3.1406e-08 0.3 3.142525e-08 0.3
-+ 3.143725e-08 -0.3 3.14565e-08 -0.3 3.14685e-08 0.3 3.148775e-08 0.3 3.149975e-08 -0.3 3.1519e-08 -0.3
-+ 3.1531e-08 0.3 3.155025e-08 0.3 3.156225e-08 -0.3 3.15815e-08 -0.3 3.15935e-08 0.3 3.161275e-08 0.3
-+ 3.162475e-08 -0.3 3.1644e-08 -0.3 3.1656e-08 0.3 3.167525e-08 0.3 3.168725e-08 -0.3 3.17065e-08 -0.3
-+ 3.17185e-08 0.3 3.173775e-08 0.3 3.174975e-08 -0.3 3.1769e-08 -0.3 3.1781e-08 0.3 3.180025e-08 0.3
-+ 3.181225e-08 -0.3 3.18315e-08 -0.3 3.18435e-08 0.3 3.186275e-08 0.3 3.187475e-08 -0.3 3.2017e-08 -0.3
-+ ) r=17p
+* for the operating point, then holds ckp low (master transparent, slave holding) apart
+* from a burst of three cycles at the end of every slot. The control section writes the
+* bursts of each pass.
+vckp cksp 0 pwl(0 0)
+vckn cksn 0 pwl(0 0)
 rckp cksp ckbp 50
 rckn cksn ckbn 50
 cckpadp ckbp 0 150f
@@ -126,31 +111,47 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 .include $ROOT/spice/demux2.sp
 
 * OPERATING POINT
-* Gear with trtol=1, because with the trapezoidal rule the step after a held stretch
-* failed at a flip-flop flip with the time step near 1e-22 s.
-.options noopiter method=gear trtol=1
+* Every pass starts at code 128 with the short asserted and the transmitter idle. Below
+* 50 C the start takes nodesets of that state at typical, from which direct iteration
+* converges in about 20 steps. On the typical and fast processes at 100 C those nodesets
+* lead every method astray, and only the thermal nodesets at 0 K with dynamic gmin
+* stepping converge. Options inside the .if are applied in both branches, so they stay
+* outside it.
+.options method=gear trtol=1
+.param trim_start=0
+.if (trim_start == 1)
 .include $ROOT/bench/parts/trim_thermal.sp
+.else
+.include $ROOT/bench/parts/trim_nodesets.sp
+.endif
 .ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}
 
 .control
 * Every vector is made here, before the first analysis, so that it lives in the constant
 * plot and outlasts the transient plots of the passes.
-let slot = 32n
-let hold = 31.4n
 let ui = 62.5p
 let delay = 45p
 let span = 160m
+let cycles = 3
+let settle = 32n
+let reading_hold = 1n
+let start_hold = 0.3n
 let corner = $temp
-let vline = 0
+let vline = @vdd[dc]
+let supply = @vcc[dc]
+let start = 0
+let start_now = 0
 let code_cold = -1
 let code_corner = -1
 let residual = -1
 let hot = -1
 let ptemp = 0
 let dotrim = 0
+let kind = 0
 let shift = 0
 let slots = 0
 let k = 0
+let c = 0
 let code = 0
 let bit = 0
 let target = 0
@@ -164,17 +165,15 @@ let vhi = 0
 let ones_seen = 0
 let zeros_seen = 0
 let measuring = 0
-let trial = 0
-let kind = 0
 let units = 0
 let rest = 0
 let half = 0
 let kk = 0
-let level = 0
+let idx = 0
 let tstop = 0
 let tnext = 0
+let tburst = 0
 let n = 0
-let idx = 0
 let next = 0
 let i = 0
 let ts = 0
@@ -183,24 +182,20 @@ let searching = 0
 let fraction = 0
 let value = 0
 let ones = 0
-let last = 0
+let input = 0
 let offset = 0
-let preset = 0
-let first = 0
-let tswitch = 0
-let tsettled = 0
-let flip_up = 0
-let flip_down = 0
-let found = 0
-let hysteresis = 0
-let hysteresis_corner = -1
 let inputmv = 0
-let lines = vector(22)
-let previous = vector(22)
 let t0 = 0
 let t1 = 0
 let old = 0
 let new = 0
+let lines = vector(22)
+let previous = vector(22)
+let starts = vector(18)
+let holds = vector(18)
+let clock = vector(8 + 8 * 18 * 3)
+let clockp = vector(8)
+let clockn = vector(8)
 
 * PASSES
 * The corner's own temperature trims and reads its code. The cold code is trimmed with
@@ -220,13 +215,16 @@ foreach pass 0 1 2
     let dotrim = 0
     let kind = 2
   end
-  let slots = 8 * dotrim + 19 * (kind gt 0)
+  let slots = 8 * dotrim + 10 * (kind gt 0)
   if $pass eq 1 and abs(corner) lt 0.5
     let code_cold = code_corner
     let slots = 0
   end
+  let start = (ptemp gt 50) and (supply gt 2.45)
   if slots gt 0
-    if $pass gt 0
+    if $pass gt 0 or start ne start_now
+      let start_now = start
+      alterparam trim_start = $&start
       let shift = ptemp - corner
       alterparam npn13g2 dtemp = {0+($&shift)}
       alterparam sg13_lv_nmos trise = {0+($&shift)}
@@ -238,6 +236,97 @@ foreach pass 0 1 2
       alterparam rhigh trise = {0+($&shift)}
       reset
     end
+
+    * SLOTS
+    * A slot after a code change holds the clock while the DAC's reference filter settles
+    * to about 0.07 LSB, in 32 ns for the first trim change of 64 LSB and in proportion
+    * to the logarithm of the change after it. The first trim slot starts at code 128
+    * from the operating point and a reading slot moves only the transmitter, so both
+    * are short. The first reading slot opens the short and, in the hot pass, sets the
+    * cold code, so it settles in full.
+    let k = 0
+    let tnext = 0
+    while k lt slots
+      let holds[k] = settle
+      if dotrim gt 0 and k lt 8
+        let holds[k] = settle * (ln(20) + (7 - k) * ln(2)) / (ln(20) + 6 * ln(2))
+      end
+      if dotrim gt 0 and k eq 0
+        let holds[k] = start_hold
+      end
+      if k gt 8 * dotrim
+        let holds[k] = reading_hold
+      end
+      let starts[k] = tnext
+      let tnext = tnext + holds[k] + (cycles + 1) * ui
+      let k = k + 1
+    end
+    let tstop = tnext + 20p
+
+    * BURSTS
+    let clock[0] = 0
+    let clock[1] = 0
+    let clock[2] = 5p
+    let clock[3] = 0
+    let clock[4] = 17p
+    let clock[5] = -0.3
+    let idx = 6
+    let k = 0
+    while k lt slots
+      let c = 0
+      while c lt cycles
+        let tburst = starts[k] + holds[k] - 6p + c * ui
+        let clock[idx] = tburst
+        let clock[idx + 1] = -0.3
+        let clock[idx + 2] = tburst + 12p
+        let clock[idx + 3] = 0.3
+        let clock[idx + 4] = tburst + 31.25p
+        let clock[idx + 5] = 0.3
+        let clock[idx + 6] = tburst + 43.25p
+        let clock[idx + 7] = -0.3
+        let idx = idx + 8
+        let c = c + 1
+      end
+      let k = k + 1
+    end
+    let clock[idx] = tstop
+    let clock[idx + 1] = -0.3
+    let clockp = vector(idx + 2)
+    let clockn = vector(idx + 2)
+    let i = 0
+    while i le idx
+      let clockp[i] = clock[i]
+      let clockn[i] = clock[i]
+      let clockp[i + 1] = clock[i + 1]
+      let clockn[i + 1] = -clock[i + 1]
+      let i = i + 2
+    end
+    alter vckp pwl = clockp
+    alter vckn pwl = clockn
+
+    * OPERATING POINT OF THE PASS
+    * Code 128, the short asserted and the transmitter idle. The run stops at the start
+    * of every slot, where the sources of the slot are written.
+    let kk = 0
+    while kk lt 22
+      let previous[kk] = vline * ((kk lt 8) or (kk eq 21))
+      let kk = kk + 1
+    end
+    delete all
+    let k = 0
+    while k lt slots
+      let tnext = starts[k] + 20p
+      stop when time = $&tnext
+      let k = k + 1
+    end
+    tran 5p $&tstop 0 200p
+    let n = 0
+    let n = length(time)
+    if n lt 2
+      echo "trim: no operating point at $&ptemp C"
+      let slots = 0
+    end
+
     let code = 128
     let bit = 128
     let k = 0
@@ -245,37 +334,24 @@ foreach pass 0 1 2
 
       * LINES, SHORT AND TRANSMITTER OF THE SLOT
       * A trim step drives its code with the short asserted. A reading opens the short
-      * and holds the input idle for one slot. Then it bisects the transmitter's level
-      * for the flip over nine slots with the decision set to zero first, and over nine
-      * with it set to one, because the flip-flop remembers its last decision.
+      * and holds the input idle for one slot, then bisects the transmitter's level for
+      * the flip over nine slots.
       let measuring = k - 8 * dotrim
-      let preset = 0
       if measuring lt 0
         let target = code
         let short = vline
         let x = 0
       else
-        let trial = measuring
         let target = code_cold
         if kind eq 1
           let target = code
         end
         let short = 0
         let x = 0
-        if trial gt 0.5
+        if measuring gt 0.5
           let x = (lo + hi) / 2
-          let preset = -span / 2
-        end
-        if trial gt 9.5
-          let preset = span / 2
         end
       end
-      * Each source steps from its old level at the start of the slot, over 50 ps for a
-      * line and the short and 12 ps for the transmitter. In a reading the transmitter
-      * holds the preset level until just after the third rising edge of the burst.
-      let t0 = k * slot + 20p
-      let tswitch = k * slot + hold + 3.5 * ui + 10p
-      let tsettled = tswitch + 12p
       let units = floor(target / 16)
       let rest = target - 16 * units
       let kk = 0
@@ -292,88 +368,81 @@ foreach pass 0 1 2
       let lines[19] = x / 2
       let lines[20] = -x / 2
       let lines[21] = short
-      if vline gt 0
-        let kk = 0
-        foreach name vu0 vu1 vu2 vu3 vu4 vu5 vu6 vu7 vu8 vu9 vu10 vu11 vu12 vu13 vu14 vb0 vb1 vb2 vb3 vtxp vtxn vtrim
-          let old = previous[kk]
-          let new = lines[kk]
-          let t1 = t0 + 50p
-          if kk gt 18.5 and kk lt 20.5
-            let t1 = t0 + 12p
-          end
-          if k eq 0
-            alter $name pwl = [ 0 $&new ]
-          else
-            if measuring ge 1 and kk gt 18.5 and kk lt 20.5
-              let first = preset / 2 * (39 - 2 * kk)
-              alter $name pwl = [ 0 $&old $&t0 $&old $&t1 $&first $&tswitch $&first $&tsettled $&new ]
-            else
-              alter $name pwl = [ 0 $&old $&t0 $&old $&t1 $&new ]
-            end
-          end
-          let previous[kk] = new
-          let kk = kk + 1
-        end
-      end
 
-      * RUN TO THE END OF THE SLOT
-      if k eq 0
-        delete all
-        let kk = 1
-        while kk lt slots
-          let tnext = kk * slot + 20p
-          stop when time = $&tnext
-          let kk = kk + 1
+      * Each source steps from its old level at the start of the slot, over 50 ps for a
+      * line and the short and 12 ps for the transmitter.
+      let t0 = starts[k] + 20p
+      let kk = 0
+      foreach name vu0 vu1 vu2 vu3 vu4 vu5 vu6 vu7 vu8 vu9 vu10 vu11 vu12 vu13 vu14 vb0 vb1 vb2 vb3 vtxp vtxn vtrim
+        let old = previous[kk]
+        let new = lines[kk]
+        let t1 = t0 + 50p
+        if kk gt 18.5 and kk lt 20.5
+          let t1 = t0 + 12p
         end
-        let tstop = slots * slot + 20p
-        tran 5p $&tstop 0 200p
-        if vline le 0
-          let vline = v(vdd)[0]
-          let kk = 0
-          while kk lt 22
-            let previous[kk] = vline * ((kk lt 8) or (kk eq 21))
-            let kk = kk + 1
-          end
-        end
-      else
-        resume
+        alter $name pwl = [ 0 $&old $&t0 $&old $&t1 $&new ]
+        let previous[kk] = new
+        let kk = kk + 1
       end
+      resume
 
       * DECISIONS
-      * The last four of the burst count, each read 45 ps after its rising clock edge on
-      * the slicer's output pair, which carries the demultiplexer's input.
+      * The master tracks the input through the held stretch, so the first decision of a
+      * burst carries no memory of the one before. A master held in its decision for the
+      * 30 ns of a code change instead kept that decision against more than 10 mV of
+      * overdrive on a mismatch sample, through a burst of six cycles. The last two
+      * decisions count, each read 45 ps after its rising clock edge on the slicer's
+      * output pair, which carries the demultiplexer's input. The input is read at the
+      * rising edge of the last one.
+      let n = 0
       let n = length(time)
+      let tnow = 0
+      if n gt 1
+        let tnow = time[n - 1]
+      end
+      if tnow lt starts[k] + holds[k] + cycles * ui + delay
+        echo "trim: the transient stopped at $&ptemp C, slot $&k"
+        break
+      end
       let idx = n - 2
-      let last = v(eqp)[n - 1] - v(eqn)[n - 1]
       let ones = 0
-      let i = 7
-      while i gt 3
-        let ts = k * slot + hold + (i + 0.5) * ui + delay
-        let searching = 1
-        while searching gt 0
-          let tnow = time[$&idx]
-          if tnow gt ts and idx gt 0
-            let idx = idx - 1
+      let i = cycles - 1
+      while i gt cycles - 3
+        foreach lag 1 0
+          let ts = starts[k] + holds[k] + i * ui + $lag * delay
+          let searching = 1
+          while searching gt 0
+            let tnow = time[$&idx]
+            if tnow gt ts and idx gt 0
+              let idx = idx - 1
+            else
+              let searching = 0
+            end
+          end
+          let next = idx + 1
+          let fraction = (ts - time[$&idx]) / (time[$&next] - time[$&idx])
+          if $lag eq 1
+            let value = v(qp)[$&idx] - v(qn)[$&idx]
+            let value = value + fraction * (v(qp)[$&next] - v(qn)[$&next] - value)
+            let ones = ones + (value gt 0)
           else
-            let searching = 0
+            if i eq cycles - 1
+              let input = v(eqp)[$&idx] - v(eqn)[$&idx]
+              let input = input + fraction * (v(eqp)[$&next] - v(eqn)[$&next] - input)
+            end
           end
         end
-        let next = idx + 1
-        let fraction = (ts - time[$&idx]) / (time[$&next] - time[$&idx])
-        let value = v(qp)[$&idx] - v(qn)[$&idx]
-        let value = value + fraction * (v(qp)[$&next] - v(qn)[$&next] - value)
-        let ones = ones + (value gt 0)
         let i = i - 1
       end
 
-      let inputmv = 1000 * (last - vzero * (measuring ge 1))
-      echo "slot $&k at $&ptemp C: code $&target, input $&inputmv mV, ones $&ones of 4"
+      let inputmv = 1000 * (input - vzero * (measuring ge 1))
+      echo "slot $&k at $&ptemp C: code $&target, input $&inputmv mV, ones $&ones of 2"
 
       * TRIM STEP
       * As the sequencer does: keep the bit while at least half of the decisions are ones,
       * then try the next lower bit.
       if measuring lt 0
-        if 2 * ones lt 4
+        if 2 * ones lt 2
           let code = code - bit
         end
         let code = code + floor(bit / 2)
@@ -389,49 +458,38 @@ foreach pass 0 1 2
       end
 
       * READING
-      * Each flip lies between the highest level read as zeros and the lowest read as
-      * ones, taken at the slicer input. The offset is the distance of their mean from
-      * the idle input, and their difference is the flip-flop's hysteresis.
-      if measuring ge 0
-        if trial gt 0.5
-          if 2 * ones ge 4
-            let hi = x
-            let vhi = last
-            let ones_seen = 1
-          else
-            let lo = x
-            let vlo = last
-            let zeros_seen = 1
-          end
+      * The flip lies between the highest level read as zeros and the lowest read as ones,
+      * taken at the slicer input. The offset is the distance of their mean from the idle
+      * input.
+      if measuring eq 0
+        let vzero = input
+        let lo = -span / 2
+        let hi = span / 2
+        let ones_seen = 0
+        let zeros_seen = 0
+      end
+      if measuring gt 0.5
+        if 2 * ones ge 2
+          let hi = x
+          let vhi = input
+          let ones_seen = 1
+        else
+          let lo = x
+          let vlo = input
+          let zeros_seen = 1
         end
-        if trial eq 0 or trial eq 9
-          if trial eq 0
-            let vzero = last
+      end
+      if measuring eq 9
+        if ones_seen * zeros_seen gt 0.5
+          let offset = 1000 * ((vlo + vhi) / 2 - vzero)
+          echo "offset at $&ptemp C, code $&target: $&offset mV"
+          if kind eq 1
+            let residual = abs(offset)
           else
-            let flip_up = (vlo + vhi) / 2
-            let found = ones_seen * zeros_seen
+            let hot = abs(offset)
           end
-          let lo = -span / 2
-          let hi = span / 2
-          let ones_seen = 0
-          let zeros_seen = 0
-        end
-        if trial eq 18
-          let flip_down = (vlo + vhi) / 2
-          let found = found * ones_seen * zeros_seen
-          if found gt 0.5
-            let offset = 1000 * ((flip_up + flip_down) / 2 - vzero)
-            let hysteresis = 1000 * (flip_up - flip_down)
-            echo "offset at $&ptemp C, code $&target: $&offset mV, hysteresis $&hysteresis mV"
-            if kind eq 1
-              let residual = abs(offset)
-              let hysteresis_corner = hysteresis
-            else
-              let hot = abs(offset)
-            end
-          else
-            echo "trim: no flip within the transmitter's span at $&ptemp C, code $&target"
-          end
+        else
+          echo "trim: no flip within the transmitter's span at $&ptemp C, code $&target"
         end
       end
       let k = k + 1
@@ -445,7 +503,6 @@ echo "trim_code = $&code_corner"
 echo "cold_trim_code = $&code_cold"
 if residual ge 0
   echo "residual_mv = $&residual"
-  echo "hysteresis_mv = $&hysteresis_corner"
 end
 if hot ge 0
   echo "hot_residual_mv = $&hot"

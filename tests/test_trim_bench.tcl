@@ -29,11 +29,11 @@ proc run {name temp offset drift {edit {}}} {
     set deck [read $fd]
     close $fd
     set deck [string range $deck [string first \n $deck] end]
-    # The stand-ins need no thermal start and hold no latch. Gmin stepping or an .ic on
+    # The stand-ins need neither start and hold no latch. Gmin stepping or an .ic on
     # them stops ngspice with a segmentation fault.
-    foreach {old new} [list {.include $ROOT/spice/demux2.sp} {} \
-            {.include $ROOT/bench/parts/trim_thermal.sp} {} \
-            {.options noopiter method=gear} {.options method=gear} \
+    set start ".if (trim_start == 1)\n.include \$ROOT/bench/parts/trim_thermal.sp\n.else\n"
+    append start ".include \$ROOT/bench/parts/trim_nodesets.sp\n.endif\n"
+    foreach {old new} [list {.include $ROOT/spice/demux2.sp} {} $start {} \
             {.ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}} {} {*}$edit] {
         if {[string first $old $deck] < 0} {
             error "test_trim_bench: '$old' is not in bench/trim.sp"
@@ -53,7 +53,7 @@ proc run {name temp offset drift {edit {}}} {
 
 # Expected figures: the trim keeps the highest code whose threshold lies below the
 # offset, and the residual is the distance between them. The reading resolves 0.15 mV
-# at the slicer input (nine halvings of the transmitter's 160 mV span, twice).
+# at the slicer input (nine halvings of the transmitter's 160 mV span).
 proc expected {offset} {
     set code [expr {int(ceil($offset / 2.4e-3 + 127.5)) - 1}]
     return [list $code [expr {1e3 * abs(($code - 127.5) * 2.4e-3 - $offset)}]]

@@ -1,0 +1,791 @@
+* Written by scripts/trim_nodesets.tcl from bench/trim.sp; do not edit.
+.nodeset v(an)=2.233876
+.nodeset v(ap)=2.499919
+.nodeset v(b0)=8.126183e-08
+.nodeset v(b1)=8.126183e-08
+.nodeset v(b2)=8.126183e-08
+.nodeset v(b3)=8.126182e-08
+.nodeset v(bn)=2.233876
+.nodeset v(bp)=2.499919
+.nodeset v(bs0)=0
+.nodeset v(bs1)=0
+.nodeset v(bs2)=0
+.nodeset v(bs3)=0
+.nodeset v(c8fn)=1.26
+.nodeset v(c8fp)=1.549469
+.nodeset v(c8sn)=1.26
+.nodeset v(c8sp)=1.55
+.nodeset v(ckbn)=0
+.nodeset v(ckbp)=0
+.nodeset v(ckdn)=2.357831
+.nodeset v(ckdp)=2.357831
+.nodeset v(ckln)=1.50334
+.nodeset v(cklp)=1.50334
+.nodeset v(ckn)=1.894125
+.nodeset v(ckp)=1.894125
+.nodeset v(cksn)=0
+.nodeset v(cksp)=0
+.nodeset v(code0_hv)=2.5
+.nodeset v(code0_hvb)=2.569028e-10
+.nodeset v(code1_hv)=2.5
+.nodeset v(code1_hvb)=2.569028e-10
+.nodeset v(ctap)=1.898283
+.nodeset v(ctl_high)=1.2
+.nodeset v(ctl_low)=0
+.nodeset v(ctle_code0)=1.2
+.nodeset v(ctle_code1)=1.2
+.nodeset v(dn)=2.299407
+.nodeset v(dp)=2.29878
+.nodeset v(eqn)=2.101186
+.nodeset v(eqp)=2.101186
+.nodeset v(idac0)=2.5
+.nodeset v(idac1)=0.6673353
+.nodeset v(idac2)=2.5
+.nodeset v(qn)=2.299095
+.nodeset v(qp)=2.499729
+.nodeset v(refn)=2.102535
+.nodeset v(refp)=2.103743
+.nodeset v(rxn)=1.887657
+.nodeset v(rxp)=1.887657
+.nodeset v(trim_hv)=2.5
+.nodeset v(trim_hvb)=2.569028e-10
+.nodeset v(trim_short)=1.2
+.nodeset v(trim_src)=1.2
+.nodeset v(txn)=0
+.nodeset v(txp)=0
+.nodeset v(txsn)=0
+.nodeset v(txsp)=0
+.nodeset v(u0)=1.2
+.nodeset v(u1)=1.2
+.nodeset v(u2)=1.2
+.nodeset v(u3)=1.2
+.nodeset v(u4)=1.2
+.nodeset v(u5)=1.2
+.nodeset v(u6)=1.2
+.nodeset v(u7)=1.2
+.nodeset v(u8)=8.126182e-08
+.nodeset v(u9)=8.126182e-08
+.nodeset v(u10)=8.126182e-08
+.nodeset v(u11)=8.126182e-08
+.nodeset v(u12)=8.126182e-08
+.nodeset v(u13)=8.126182e-08
+.nodeset v(u14)=8.126182e-08
+.nodeset v(us0)=1.2
+.nodeset v(us1)=1.2
+.nodeset v(us2)=1.2
+.nodeset v(us3)=1.2
+.nodeset v(us4)=1.2
+.nodeset v(us5)=1.2
+.nodeset v(us6)=1.2
+.nodeset v(us7)=1.2
+.nodeset v(us8)=0
+.nodeset v(us9)=0
+.nodeset v(us10)=0
+.nodeset v(us11)=0
+.nodeset v(us12)=0
+.nodeset v(us13)=0
+.nodeset v(us14)=0
+.nodeset v(vtail)=0.5522613
+.nodeset v(xadd.e1)=1.300846
+.nodeset v(xadd.e2)=1.300845
+.nodeset v(xadd.e3)=1.303292
+.nodeset v(xadd.e4)=1.30228
+.nodeset v(xadd.tr)=1.14282
+.nodeset v(xadd.ts)=1.140928
+.nodeset v(xadd.xq1[0].s1)=9.177945e-10
+.nodeset v(xadd.xq1[0].t)=1.605331
+.nodeset v(xadd.xq1[1].s1)=9.177945e-10
+.nodeset v(xadd.xq1[1].t)=1.605331
+.nodeset v(xadd.xq1[2].s1)=9.177945e-10
+.nodeset v(xadd.xq1[2].t)=1.605331
+.nodeset v(xadd.xq1[3].s1)=9.177945e-10
+.nodeset v(xadd.xq1[3].t)=1.605331
+.nodeset v(xadd.xq1[4].s1)=9.177945e-10
+.nodeset v(xadd.xq1[4].t)=1.605331
+.nodeset v(xadd.xq1[5].s1)=9.177945e-10
+.nodeset v(xadd.xq1[5].t)=1.605331
+.nodeset v(xadd.xq1[6].s1)=9.177945e-10
+.nodeset v(xadd.xq1[6].t)=1.605331
+.nodeset v(xadd.xq1[7].s1)=9.177945e-10
+.nodeset v(xadd.xq1[7].t)=1.605331
+.nodeset v(xadd.xq2[0].s1)=9.175437e-10
+.nodeset v(xadd.xq2[0].t)=1.604317
+.nodeset v(xadd.xq2[1].s1)=9.175437e-10
+.nodeset v(xadd.xq2[1].t)=1.604317
+.nodeset v(xadd.xq2[2].s1)=9.175437e-10
+.nodeset v(xadd.xq2[2].t)=1.604317
+.nodeset v(xadd.xq2[3].s1)=9.175437e-10
+.nodeset v(xadd.xq2[3].t)=1.604317
+.nodeset v(xadd.xq2[4].s1)=9.175437e-10
+.nodeset v(xadd.xq2[4].t)=1.604317
+.nodeset v(xadd.xq2[5].s1)=9.175437e-10
+.nodeset v(xadd.xq2[5].t)=1.604317
+.nodeset v(xadd.xq2[6].s1)=9.175437e-10
+.nodeset v(xadd.xq2[6].t)=1.604317
+.nodeset v(xadd.xq2[7].s1)=9.175437e-10
+.nodeset v(xadd.xq2[7].t)=1.604317
+.nodeset v(xadd.xq3[0].s1)=9.175337e-10
+.nodeset v(xadd.xq3[0].t)=1.605948
+.nodeset v(xadd.xq3[1].s1)=9.175337e-10
+.nodeset v(xadd.xq3[1].t)=1.605948
+.nodeset v(xadd.xq3[2].s1)=9.175337e-10
+.nodeset v(xadd.xq3[2].t)=1.605948
+.nodeset v(xadd.xq3[3].s1)=9.175337e-10
+.nodeset v(xadd.xq3[3].t)=1.605948
+.nodeset v(xadd.xq3[4].s1)=9.175337e-10
+.nodeset v(xadd.xq3[4].t)=1.605948
+.nodeset v(xadd.xq3[5].s1)=9.175337e-10
+.nodeset v(xadd.xq3[5].t)=1.605948
+.nodeset v(xadd.xq3[6].s1)=9.175337e-10
+.nodeset v(xadd.xq3[6].t)=1.605948
+.nodeset v(xadd.xq3[7].s1)=9.175337e-10
+.nodeset v(xadd.xq3[7].t)=1.605948
+.nodeset v(xadd.xq4[0].s1)=9.178021e-10
+.nodeset v(xadd.xq4[0].t)=1.59844
+.nodeset v(xadd.xq4[1].s1)=9.178021e-10
+.nodeset v(xadd.xq4[1].t)=1.59844
+.nodeset v(xadd.xq4[2].s1)=9.178021e-10
+.nodeset v(xadd.xq4[2].t)=1.59844
+.nodeset v(xadd.xq4[3].s1)=9.178021e-10
+.nodeset v(xadd.xq4[3].t)=1.59844
+.nodeset v(xadd.xq4[4].s1)=9.178021e-10
+.nodeset v(xadd.xq4[4].t)=1.59844
+.nodeset v(xadd.xq4[5].s1)=9.178021e-10
+.nodeset v(xadd.xq4[5].t)=1.59844
+.nodeset v(xadd.xq4[6].s1)=9.178021e-10
+.nodeset v(xadd.xq4[6].t)=1.59844
+.nodeset v(xadd.xq4[7].s1)=9.178021e-10
+.nodeset v(xadd.xq4[7].t)=1.59844
+.nodeset v(xadd.xre1.dt)=0
+.nodeset v(xadd.xre2.dt)=0
+.nodeset v(xadd.xre3.dt)=0
+.nodeset v(xadd.xre4.dt)=0
+.nodeset v(xadd.xrl1.dt)=0
+.nodeset v(xadd.xrl2.dt)=0
+.nodeset v(xbias.m1)=0.7830911
+.nodeset v(xbias.m2)=0.9979619
+.nodeset v(xbias.na)=0.6900566
+.nodeset v(xbias.nb)=0.6900068
+.nodeset v(xbias.nc)=1.051534
+.nodeset v(xbias.ne2)=0.6349544
+.nodeset v(xbias.ne3)=0.6900224
+.nodeset v(xbias.o1)=0.7902795
+.nodeset v(xbias.pb)=1.077977
+.nodeset v(xbias.pg)=1.474594
+.nodeset v(xbias.sn)=1.004279
+.nodeset v(xbias.su)=0.0145151
+.nodeset v(xbias.t1)=1.18145
+.nodeset v(xbias.t2)=1.704351
+.nodeset v(xbias.vbg)=1.04494
+.nodeset v(xbias.vr)=1.04535
+.nodeset v(xbias.xcc1.1)=0.7902795
+.nodeset v(xbias.xcct.1)=1.898283
+.nodeset v(xbias.xcpb.1)=1.077977
+.nodeset v(xbias.xcvt.1)=0.5522613
+.nodeset v(xbias.xq1[0].s1)=2.76775e-10
+.nodeset v(xbias.xq1[0].t)=0.01989187
+.nodeset v(xbias.xq1[1].s1)=2.76775e-10
+.nodeset v(xbias.xq1[1].t)=0.01989187
+.nodeset v(xbias.xq1[2].s1)=2.76775e-10
+.nodeset v(xbias.xq1[2].t)=0.01989187
+.nodeset v(xbias.xq1[3].s1)=2.76775e-10
+.nodeset v(xbias.xq1[3].t)=0.01989187
+.nodeset v(xbias.xq1[4].s1)=2.76775e-10
+.nodeset v(xbias.xq1[4].t)=0.01989187
+.nodeset v(xbias.xq1[5].s1)=2.76775e-10
+.nodeset v(xbias.xq1[5].t)=0.01989187
+.nodeset v(xbias.xq1[6].s1)=2.76775e-10
+.nodeset v(xbias.xq1[6].t)=0.01989187
+.nodeset v(xbias.xq1[7].s1)=2.76775e-10
+.nodeset v(xbias.xq1[7].t)=0.01989187
+.nodeset v(xbias.xq2[0].s1)=2.547785e-10
+.nodeset v(xbias.xq2[0].t)=0.002287922
+.nodeset v(xbias.xq2[1].s1)=2.547785e-10
+.nodeset v(xbias.xq2[1].t)=0.002287922
+.nodeset v(xbias.xq2[2].s1)=2.547785e-10
+.nodeset v(xbias.xq2[2].t)=0.002287922
+.nodeset v(xbias.xq2[3].s1)=2.547785e-10
+.nodeset v(xbias.xq2[3].t)=0.002287922
+.nodeset v(xbias.xq2[4].s1)=2.547785e-10
+.nodeset v(xbias.xq2[4].t)=0.002287922
+.nodeset v(xbias.xq2[5].s1)=2.547785e-10
+.nodeset v(xbias.xq2[5].t)=0.002287922
+.nodeset v(xbias.xq2[6].s1)=2.547785e-10
+.nodeset v(xbias.xq2[6].t)=0.002287922
+.nodeset v(xbias.xq2[7].s1)=2.547785e-10
+.nodeset v(xbias.xq2[7].t)=0.002287922
+.nodeset v(xbias.xq2[8].s1)=2.547785e-10
+.nodeset v(xbias.xq2[8].t)=0.002287922
+.nodeset v(xbias.xq2[9].s1)=2.547785e-10
+.nodeset v(xbias.xq2[9].t)=0.002287922
+.nodeset v(xbias.xq2[10].s1)=2.547785e-10
+.nodeset v(xbias.xq2[10].t)=0.002287922
+.nodeset v(xbias.xq2[11].s1)=2.547785e-10
+.nodeset v(xbias.xq2[11].t)=0.002287922
+.nodeset v(xbias.xq2[12].s1)=2.547785e-10
+.nodeset v(xbias.xq2[12].t)=0.002287922
+.nodeset v(xbias.xq2[13].s1)=2.547785e-10
+.nodeset v(xbias.xq2[13].t)=0.002287922
+.nodeset v(xbias.xq2[14].s1)=2.547785e-10
+.nodeset v(xbias.xq2[14].t)=0.002287922
+.nodeset v(xbias.xq2[15].s1)=2.547785e-10
+.nodeset v(xbias.xq2[15].t)=0.002287922
+.nodeset v(xbias.xq2[16].s1)=2.547785e-10
+.nodeset v(xbias.xq2[16].t)=0.002287922
+.nodeset v(xbias.xq2[17].s1)=2.547785e-10
+.nodeset v(xbias.xq2[17].t)=0.002287922
+.nodeset v(xbias.xq2[18].s1)=2.547785e-10
+.nodeset v(xbias.xq2[18].t)=0.002287922
+.nodeset v(xbias.xq2[19].s1)=2.547785e-10
+.nodeset v(xbias.xq2[19].t)=0.002287922
+.nodeset v(xbias.xq2[20].s1)=2.547785e-10
+.nodeset v(xbias.xq2[20].t)=0.002287922
+.nodeset v(xbias.xq2[21].s1)=2.547785e-10
+.nodeset v(xbias.xq2[21].t)=0.002287922
+.nodeset v(xbias.xq2[22].s1)=2.547785e-10
+.nodeset v(xbias.xq2[22].t)=0.002287922
+.nodeset v(xbias.xq2[23].s1)=2.547785e-10
+.nodeset v(xbias.xq2[23].t)=0.002287922
+.nodeset v(xbias.xq2[24].s1)=2.547785e-10
+.nodeset v(xbias.xq2[24].t)=0.002287922
+.nodeset v(xbias.xq2[25].s1)=2.547785e-10
+.nodeset v(xbias.xq2[25].t)=0.002287922
+.nodeset v(xbias.xq2[26].s1)=2.547785e-10
+.nodeset v(xbias.xq2[26].t)=0.002287922
+.nodeset v(xbias.xq2[27].s1)=2.547785e-10
+.nodeset v(xbias.xq2[27].t)=0.002287922
+.nodeset v(xbias.xq2[28].s1)=2.547785e-10
+.nodeset v(xbias.xq2[28].t)=0.002287922
+.nodeset v(xbias.xq2[29].s1)=2.547785e-10
+.nodeset v(xbias.xq2[29].t)=0.002287922
+.nodeset v(xbias.xq2[30].s1)=2.547785e-10
+.nodeset v(xbias.xq2[30].t)=0.002287922
+.nodeset v(xbias.xq2[31].s1)=2.547785e-10
+.nodeset v(xbias.xq2[31].t)=0.002287922
+.nodeset v(xbias.xq2[32].s1)=2.547785e-10
+.nodeset v(xbias.xq2[32].t)=0.002287922
+.nodeset v(xbias.xq2[33].s1)=2.547785e-10
+.nodeset v(xbias.xq2[33].t)=0.002287922
+.nodeset v(xbias.xq2[34].s1)=2.547785e-10
+.nodeset v(xbias.xq2[34].t)=0.002287922
+.nodeset v(xbias.xq2[35].s1)=2.547785e-10
+.nodeset v(xbias.xq2[35].t)=0.002287922
+.nodeset v(xbias.xq2[36].s1)=2.547785e-10
+.nodeset v(xbias.xq2[36].t)=0.002287922
+.nodeset v(xbias.xq2[37].s1)=2.547785e-10
+.nodeset v(xbias.xq2[37].t)=0.002287922
+.nodeset v(xbias.xq2[38].s1)=2.547785e-10
+.nodeset v(xbias.xq2[38].t)=0.002287922
+.nodeset v(xbias.xq2[39].s1)=2.547785e-10
+.nodeset v(xbias.xq2[39].t)=0.002287922
+.nodeset v(xbias.xq2[40].s1)=2.547785e-10
+.nodeset v(xbias.xq2[40].t)=0.002287922
+.nodeset v(xbias.xq2[41].s1)=2.547785e-10
+.nodeset v(xbias.xq2[41].t)=0.002287922
+.nodeset v(xbias.xq2[42].s1)=2.547785e-10
+.nodeset v(xbias.xq2[42].t)=0.002287922
+.nodeset v(xbias.xq2[43].s1)=2.547785e-10
+.nodeset v(xbias.xq2[43].t)=0.002287922
+.nodeset v(xbias.xq2[44].s1)=2.547785e-10
+.nodeset v(xbias.xq2[44].t)=0.002287922
+.nodeset v(xbias.xq2[45].s1)=2.547785e-10
+.nodeset v(xbias.xq2[45].t)=0.002287922
+.nodeset v(xbias.xq2[46].s1)=2.547785e-10
+.nodeset v(xbias.xq2[46].t)=0.002287922
+.nodeset v(xbias.xq2[47].s1)=2.547785e-10
+.nodeset v(xbias.xq2[47].t)=0.002287922
+.nodeset v(xbias.xq2[48].s1)=2.547785e-10
+.nodeset v(xbias.xq2[48].t)=0.002287922
+.nodeset v(xbias.xq2[49].s1)=2.547785e-10
+.nodeset v(xbias.xq2[49].t)=0.002287922
+.nodeset v(xbias.xq2[50].s1)=2.547785e-10
+.nodeset v(xbias.xq2[50].t)=0.002287922
+.nodeset v(xbias.xq2[51].s1)=2.547785e-10
+.nodeset v(xbias.xq2[51].t)=0.002287922
+.nodeset v(xbias.xq2[52].s1)=2.547785e-10
+.nodeset v(xbias.xq2[52].t)=0.002287922
+.nodeset v(xbias.xq2[53].s1)=2.547785e-10
+.nodeset v(xbias.xq2[53].t)=0.002287922
+.nodeset v(xbias.xq2[54].s1)=2.547785e-10
+.nodeset v(xbias.xq2[54].t)=0.002287922
+.nodeset v(xbias.xq2[55].s1)=2.547785e-10
+.nodeset v(xbias.xq2[55].t)=0.002287922
+.nodeset v(xbias.xq2[56].s1)=2.547785e-10
+.nodeset v(xbias.xq2[56].t)=0.002287922
+.nodeset v(xbias.xq2[57].s1)=2.547785e-10
+.nodeset v(xbias.xq2[57].t)=0.002287922
+.nodeset v(xbias.xq2[58].s1)=2.547785e-10
+.nodeset v(xbias.xq2[58].t)=0.002287922
+.nodeset v(xbias.xq2[59].s1)=2.547785e-10
+.nodeset v(xbias.xq2[59].t)=0.002287922
+.nodeset v(xbias.xq2[60].s1)=2.547785e-10
+.nodeset v(xbias.xq2[60].t)=0.002287922
+.nodeset v(xbias.xq2[61].s1)=2.547785e-10
+.nodeset v(xbias.xq2[61].t)=0.002287922
+.nodeset v(xbias.xq2[62].s1)=2.547785e-10
+.nodeset v(xbias.xq2[62].t)=0.002287922
+.nodeset v(xbias.xq2[63].s1)=2.547785e-10
+.nodeset v(xbias.xq2[63].t)=0.002287922
+.nodeset v(xbias.xq3[0].s1)=2.767614e-10
+.nodeset v(xbias.xq3[0].t)=0.01986529
+.nodeset v(xbias.xq3[1].s1)=2.767614e-10
+.nodeset v(xbias.xq3[1].t)=0.01986529
+.nodeset v(xbias.xq3[2].s1)=2.767614e-10
+.nodeset v(xbias.xq3[2].t)=0.01986529
+.nodeset v(xbias.xq3[3].s1)=2.767614e-10
+.nodeset v(xbias.xq3[3].t)=0.01986529
+.nodeset v(xbias.xq3[4].s1)=2.767614e-10
+.nodeset v(xbias.xq3[4].t)=0.01986529
+.nodeset v(xbias.xq3[5].s1)=2.767614e-10
+.nodeset v(xbias.xq3[5].t)=0.01986529
+.nodeset v(xbias.xq3[6].s1)=2.767614e-10
+.nodeset v(xbias.xq3[6].t)=0.01986529
+.nodeset v(xbias.xq3[7].s1)=2.767614e-10
+.nodeset v(xbias.xq3[7].t)=0.01986529
+.nodeset v(xbias.xr1.dt)=0
+.nodeset v(xbias.xr2.dt)=0
+.nodeset v(xbias.xrb.dt)=0
+.nodeset v(xbias.xrc.dt)=0
+.nodeset v(xbias.xrsn.dt)=0
+.nodeset v(xclk.ct)=1.894324
+.nodeset v(xclk.e)=1.029954
+.nodeset v(xclk.et)=0.623484
+.nodeset v(xclk.f1)=0.8587628
+.nodeset v(xclk.f2)=0.8587628
+.nodeset v(xclk.xct.1)=1.894324
+.nodeset v(xclk.xq1.s1)=1.405362e-09
+.nodeset v(xclk.xq1.t)=14.28918
+.nodeset v(xclk.xq2.s1)=1.405362e-09
+.nodeset v(xclk.xq2.t)=14.28918
+.nodeset v(xclk.xq3.s1)=1.237895e-09
+.nodeset v(xclk.xq3.t)=7.831253
+.nodeset v(xclk.xq4.s1)=1.237895e-09
+.nodeset v(xclk.xq4.t)=7.831253
+.nodeset v(xclk.xr1.dt)=0
+.nodeset v(xclk.xr2.dt)=0
+.nodeset v(xclk.xrc.dt)=0
+.nodeset v(xclk.xre.dt)=0
+.nodeset v(xclk.xrf1.dt)=0
+.nodeset v(xclk.xrf2.dt)=0
+.nodeset v(xclk.xrt1.dt)=0
+.nodeset v(xclk.xrt2.dt)=0
+.nodeset v(xcode0.inb)=7.728613e-08
+.nodeset v(xcode0.x)=2.5
+.nodeset v(xcode0.xb)=1.38244e-11
+.nodeset v(xcode1.inb)=7.728613e-08
+.nodeset v(xcode1.x)=2.5
+.nodeset v(xcode1.xb)=1.38244e-11
+.nodeset v(xctle.ea)=0.9620654
+.nodeset v(xctle.eb)=0.9620654
+.nodeset v(xctle.m0a)=0
+.nodeset v(xctle.m0b)=0
+.nodeset v(xctle.m1a)=0
+.nodeset v(xctle.m1b)=0
+.nodeset v(xctle.x1)=0.9620654
+.nodeset v(xctle.xc0a.1)=0.9620654
+.nodeset v(xctle.xc0b.1)=0.9620654
+.nodeset v(xctle.xc1a.1)=0.9620654
+.nodeset v(xctle.xc1b.1)=0.9620654
+.nodeset v(xctle.xq1.s1)=1.059906e-09
+.nodeset v(xctle.xq1.t)=30.43645
+.nodeset v(xctle.xq2.s1)=1.059906e-09
+.nodeset v(xctle.xq2.t)=30.43645
+.nodeset v(xctle.xrb0a.dt)=0
+.nodeset v(xctle.xrb0b.dt)=0
+.nodeset v(xctle.xrb1a.dt)=0
+.nodeset v(xctle.xrb1b.dt)=0
+.nodeset v(xctle.xrd1.dt)=0
+.nodeset v(xctle.xrd2.dt)=0
+.nodeset v(xctle.xrh1.dt)=0
+.nodeset v(xctle.xrh2.dt)=0
+.nodeset v(xctle.xrp1.dt)=0
+.nodeset v(xctle.xrp2.dt)=0
+.nodeset v(xdac.mr_1)=0.2134551
+.nodeset v(xdac.mr_2)=0.123329
+.nodeset v(xdac.mr_3)=0.05611956
+.nodeset v(xdac.mx_1)=0.2061142
+.nodeset v(xdac.mx_2)=0.118946
+.nodeset v(xdac.mx_3)=0.05408299
+.nodeset v(xdac.top)=2.257992
+.nodeset v(xdac.vb)=0.650081
+.nodeset v(xdac.vcas)=1.518181
+.nodeset v(xdac.xb0.dn)=1.115111
+.nodeset v(xdac.xb0.dp)=0.6590051
+.nodeset v(xdac.xb0.mid1)=0.2128761
+.nodeset v(xdac.xb0.mid2)=0.1230683
+.nodeset v(xdac.xb0.mid3)=0.0560147
+.nodeset v(xdac.xb0.off)=1.199994
+.nodeset v(xdac.xb0.on)=9.486666e-07
+.nodeset v(xdac.xb0.src)=0.6243705
+.nodeset v(xdac.xb1.dn)=1.115228
+.nodeset v(xdac.xb1.dp)=0.6590051
+.nodeset v(xdac.xb1.mid1)=0.2128762
+.nodeset v(xdac.xb1.mid2)=0.1230683
+.nodeset v(xdac.xb1.mid3)=0.05601472
+.nodeset v(xdac.xb1.off)=1.199994
+.nodeset v(xdac.xb1.on)=9.601578e-07
+.nodeset v(xdac.xb1.src)=0.6243705
+.nodeset v(xdac.xb2.dn)=1.11524
+.nodeset v(xdac.xb2.dp)=0.6590052
+.nodeset v(xdac.xb2.mid1)=0.2128762
+.nodeset v(xdac.xb2.mid2)=0.1230683
+.nodeset v(xdac.xb2.mid3)=0.05601473
+.nodeset v(xdac.xb2.off)=1.199994
+.nodeset v(xdac.xb2.on)=9.831326e-07
+.nodeset v(xdac.xb2.src)=0.6243705
+.nodeset v(xdac.xb3.dn)=1.11524
+.nodeset v(xdac.xb3.dp)=0.6590052
+.nodeset v(xdac.xb3.mid1)=0.2128762
+.nodeset v(xdac.xb3.mid2)=0.1230683
+.nodeset v(xdac.xb3.mid3)=0.05601473
+.nodeset v(xdac.xb3.off)=1.199994
+.nodeset v(xdac.xb3.on)=1.02908e-06
+.nodeset v(xdac.xb3.src)=0.6243705
+.nodeset v(xdac.xcb.1)=1.518181
+.nodeset v(xdac.xcf.1)=2.103743
+.nodeset v(xdac.xrb.dt)=0
+.nodeset v(xdac.xrc.dt)=0
+.nodeset v(xdac.xrn.dt)=0
+.nodeset v(xdac.xrp.dt)=0
+.nodeset v(xdac.xu[0].dn)=0.6589771
+.nodeset v(xdac.xu[0].dp)=1.115265
+.nodeset v(xdac.xu[0].mid1)=0.212876
+.nodeset v(xdac.xu[0].mid2)=0.1230683
+.nodeset v(xdac.xu[0].mid3)=0.0560147
+.nodeset v(xdac.xu[0].off)=1.63555e-06
+.nodeset v(xdac.xu[0].on)=1.199998
+.nodeset v(xdac.xu[0].src)=0.6243567
+.nodeset v(xdac.xu[1].dn)=0.6589771
+.nodeset v(xdac.xu[1].dp)=1.115265
+.nodeset v(xdac.xu[1].mid1)=0.212876
+.nodeset v(xdac.xu[1].mid2)=0.1230683
+.nodeset v(xdac.xu[1].mid3)=0.0560147
+.nodeset v(xdac.xu[1].off)=1.63555e-06
+.nodeset v(xdac.xu[1].on)=1.199998
+.nodeset v(xdac.xu[1].src)=0.6243567
+.nodeset v(xdac.xu[2].dn)=0.6589771
+.nodeset v(xdac.xu[2].dp)=1.115265
+.nodeset v(xdac.xu[2].mid1)=0.212876
+.nodeset v(xdac.xu[2].mid2)=0.1230683
+.nodeset v(xdac.xu[2].mid3)=0.0560147
+.nodeset v(xdac.xu[2].off)=1.63555e-06
+.nodeset v(xdac.xu[2].on)=1.199998
+.nodeset v(xdac.xu[2].src)=0.6243567
+.nodeset v(xdac.xu[3].dn)=0.6589771
+.nodeset v(xdac.xu[3].dp)=1.115265
+.nodeset v(xdac.xu[3].mid1)=0.212876
+.nodeset v(xdac.xu[3].mid2)=0.1230683
+.nodeset v(xdac.xu[3].mid3)=0.0560147
+.nodeset v(xdac.xu[3].off)=1.63555e-06
+.nodeset v(xdac.xu[3].on)=1.199998
+.nodeset v(xdac.xu[3].src)=0.6243567
+.nodeset v(xdac.xu[4].dn)=0.6589771
+.nodeset v(xdac.xu[4].dp)=1.115265
+.nodeset v(xdac.xu[4].mid1)=0.212876
+.nodeset v(xdac.xu[4].mid2)=0.1230683
+.nodeset v(xdac.xu[4].mid3)=0.0560147
+.nodeset v(xdac.xu[4].off)=1.63555e-06
+.nodeset v(xdac.xu[4].on)=1.199998
+.nodeset v(xdac.xu[4].src)=0.6243567
+.nodeset v(xdac.xu[5].dn)=0.6589771
+.nodeset v(xdac.xu[5].dp)=1.115265
+.nodeset v(xdac.xu[5].mid1)=0.212876
+.nodeset v(xdac.xu[5].mid2)=0.1230683
+.nodeset v(xdac.xu[5].mid3)=0.0560147
+.nodeset v(xdac.xu[5].off)=1.63555e-06
+.nodeset v(xdac.xu[5].on)=1.199998
+.nodeset v(xdac.xu[5].src)=0.6243567
+.nodeset v(xdac.xu[6].dn)=0.6589771
+.nodeset v(xdac.xu[6].dp)=1.115265
+.nodeset v(xdac.xu[6].mid1)=0.212876
+.nodeset v(xdac.xu[6].mid2)=0.1230683
+.nodeset v(xdac.xu[6].mid3)=0.0560147
+.nodeset v(xdac.xu[6].off)=1.63555e-06
+.nodeset v(xdac.xu[6].on)=1.199998
+.nodeset v(xdac.xu[6].src)=0.6243567
+.nodeset v(xdac.xu[7].dn)=0.6589771
+.nodeset v(xdac.xu[7].dp)=1.115265
+.nodeset v(xdac.xu[7].mid1)=0.212876
+.nodeset v(xdac.xu[7].mid2)=0.1230683
+.nodeset v(xdac.xu[7].mid3)=0.0560147
+.nodeset v(xdac.xu[7].off)=1.63555e-06
+.nodeset v(xdac.xu[7].on)=1.199998
+.nodeset v(xdac.xu[7].src)=0.6243567
+.nodeset v(xdac.xu[8].dn)=1.11524
+.nodeset v(xdac.xu[8].dp)=0.6590052
+.nodeset v(xdac.xu[8].mid1)=0.2128762
+.nodeset v(xdac.xu[8].mid2)=0.1230683
+.nodeset v(xdac.xu[8].mid3)=0.05601474
+.nodeset v(xdac.xu[8].off)=1.199994
+.nodeset v(xdac.xu[8].on)=1.120976e-06
+.nodeset v(xdac.xu[8].src)=0.6243705
+.nodeset v(xdac.xu[9].dn)=1.11524
+.nodeset v(xdac.xu[9].dp)=0.6590052
+.nodeset v(xdac.xu[9].mid1)=0.2128762
+.nodeset v(xdac.xu[9].mid2)=0.1230683
+.nodeset v(xdac.xu[9].mid3)=0.05601474
+.nodeset v(xdac.xu[9].off)=1.199994
+.nodeset v(xdac.xu[9].on)=1.120976e-06
+.nodeset v(xdac.xu[9].src)=0.6243705
+.nodeset v(xdac.xu[10].dn)=1.11524
+.nodeset v(xdac.xu[10].dp)=0.6590052
+.nodeset v(xdac.xu[10].mid1)=0.2128762
+.nodeset v(xdac.xu[10].mid2)=0.1230683
+.nodeset v(xdac.xu[10].mid3)=0.05601474
+.nodeset v(xdac.xu[10].off)=1.199994
+.nodeset v(xdac.xu[10].on)=1.120976e-06
+.nodeset v(xdac.xu[10].src)=0.6243705
+.nodeset v(xdac.xu[11].dn)=1.11524
+.nodeset v(xdac.xu[11].dp)=0.6590052
+.nodeset v(xdac.xu[11].mid1)=0.2128762
+.nodeset v(xdac.xu[11].mid2)=0.1230683
+.nodeset v(xdac.xu[11].mid3)=0.05601474
+.nodeset v(xdac.xu[11].off)=1.199994
+.nodeset v(xdac.xu[11].on)=1.120976e-06
+.nodeset v(xdac.xu[11].src)=0.6243705
+.nodeset v(xdac.xu[12].dn)=1.11524
+.nodeset v(xdac.xu[12].dp)=0.6590052
+.nodeset v(xdac.xu[12].mid1)=0.2128762
+.nodeset v(xdac.xu[12].mid2)=0.1230683
+.nodeset v(xdac.xu[12].mid3)=0.05601474
+.nodeset v(xdac.xu[12].off)=1.199994
+.nodeset v(xdac.xu[12].on)=1.120976e-06
+.nodeset v(xdac.xu[12].src)=0.6243705
+.nodeset v(xdac.xu[13].dn)=1.11524
+.nodeset v(xdac.xu[13].dp)=0.6590052
+.nodeset v(xdac.xu[13].mid1)=0.2128762
+.nodeset v(xdac.xu[13].mid2)=0.1230683
+.nodeset v(xdac.xu[13].mid3)=0.05601474
+.nodeset v(xdac.xu[13].off)=1.199994
+.nodeset v(xdac.xu[13].on)=1.120976e-06
+.nodeset v(xdac.xu[13].src)=0.6243705
+.nodeset v(xdac.xu[14].dn)=1.11524
+.nodeset v(xdac.xu[14].dp)=0.6590052
+.nodeset v(xdac.xu[14].mid1)=0.2128762
+.nodeset v(xdac.xu[14].mid2)=0.1230683
+.nodeset v(xdac.xu[14].mid3)=0.05601474
+.nodeset v(xdac.xu[14].off)=1.199994
+.nodeset v(xdac.xu[14].on)=1.120976e-06
+.nodeset v(xdac.xu[14].src)=0.6243705
+.nodeset v(xff.be)=1.477131
+.nodeset v(xff.bn)=2.36477
+.nodeset v(xff.bp)=2.364764
+.nodeset v(xff.bt)=0.8354952
+.nodeset v(xff.k1)=0.6832048
+.nodeset v(xff.k2)=0.6834794
+.nodeset v(xff.kn)=1.455316
+.nodeset v(xff.kp)=1.45499
+.nodeset v(xff.mh)=1.680149
+.nodeset v(xff.mn)=2.2
+.nodeset v(xff.mp)=2.5
+.nodeset v(xff.ms)=1.454884
+.nodeset v(xff.sh)=1.68019
+.nodeset v(xff.ss)=1.620146
+.nodeset v(xff.t1)=0.5785852
+.nodeset v(xff.t2)=0.5792365
+.nodeset v(xff.xcs1.1)=2.364764
+.nodeset v(xff.xcs2.1)=2.36477
+.nodeset v(xff.xq1[0].s1)=8.712318e-10
+.nodeset v(xff.xq1[0].t)=4.098687
+.nodeset v(xff.xq1[1].s1)=8.712318e-10
+.nodeset v(xff.xq1[1].t)=4.098687
+.nodeset v(xff.xq2[0].s1)=9.91048e-10
+.nodeset v(xff.xq2[0].t)=6.044223
+.nodeset v(xff.xq2[1].s1)=9.91048e-10
+.nodeset v(xff.xq2[1].t)=6.044223
+.nodeset v(xff.xq3[0].s1)=8.762789e-10
+.nodeset v(xff.xq3[0].t)=1.480768
+.nodeset v(xff.xq3[1].s1)=8.762789e-10
+.nodeset v(xff.xq3[1].t)=1.480768
+.nodeset v(xff.xq3[2].s1)=8.762789e-10
+.nodeset v(xff.xq3[2].t)=1.480768
+.nodeset v(xff.xq3[3].s1)=8.762789e-10
+.nodeset v(xff.xq3[3].t)=1.480768
+.nodeset v(xff.xq4[0].s1)=1.000803e-09
+.nodeset v(xff.xq4[0].t)=3.821084e-05
+.nodeset v(xff.xq4[1].s1)=1.000803e-09
+.nodeset v(xff.xq4[1].t)=3.821084e-05
+.nodeset v(xff.xq4[2].s1)=1.000803e-09
+.nodeset v(xff.xq4[2].t)=3.821084e-05
+.nodeset v(xff.xq4[3].s1)=1.000803e-09
+.nodeset v(xff.xq4[3].t)=3.821084e-05
+.nodeset v(xff.xq5.s1)=1.128388e-09
+.nodeset v(xff.xq5.t)=8.409901
+.nodeset v(xff.xq6.s1)=1.251729e-09
+.nodeset v(xff.xq6.t)=0.0004240551
+.nodeset v(xff.xq7.s1)=1.606519e-09
+.nodeset v(xff.xq7.t)=2.035409
+.nodeset v(xff.xq8.s1)=1.754705e-09
+.nodeset v(xff.xq8.t)=0.001851195
+.nodeset v(xff.xq9.s1)=7.080229e-10
+.nodeset v(xff.xq9.t)=10.61547
+.nodeset v(xff.xq10.s1)=7.920717e-10
+.nodeset v(xff.xq10.t)=12.91365
+.nodeset v(xff.xq11.s1)=6.547034e-10
+.nodeset v(xff.xq11.t)=12.55077
+.nodeset v(xff.xq12.s1)=6.546248e-10
+.nodeset v(xff.xq12.t)=12.62781
+.nodeset v(xff.xqb1.s1)=1.161761e-09
+.nodeset v(xff.xqb1.t)=11.57085
+.nodeset v(xff.xqb2.s1)=1.161758e-09
+.nodeset v(xff.xqb2.t)=11.57076
+.nodeset v(xff.xrb1.dt)=0
+.nodeset v(xff.xrb2.dt)=0
+.nodeset v(xff.xrbt.dt)=0
+.nodeset v(xff.xrm1.dt)=0
+.nodeset v(xff.xrm2.dt)=0
+.nodeset v(xff.xrq1.dt)=0
+.nodeset v(xff.xrq2.dt)=0
+.nodeset v(xff.xrs1.dt)=0
+.nodeset v(xff.xrs2.dt)=0
+.nodeset v(xff.xrt1.dt)=0
+.nodeset v(xff.xrt2.dt)=0
+.nodeset v(xl1.a1fn)=1.442849
+.nodeset v(xl1.a1fp)=1.706122
+.nodeset v(xl1.a1n)=2.234407
+.nodeset v(xl1.a1p)=2.499387
+.nodeset v(xl1.a2fn)=1.442322
+.nodeset v(xl1.a2fp)=1.705769
+.nodeset v(xl1.a2n)=2.233875
+.nodeset v(xl1.a2p)=2.499032
+.nodeset v(xl1.a3fn)=1.442322
+.nodeset v(xl1.a3fp)=1.706651
+.nodeset v(xl1.b1fn)=1.442322
+.nodeset v(xl1.b1fp)=1.705769
+.nodeset v(xl1.b1n)=2.233875
+.nodeset v(xl1.b1p)=2.499032
+.nodeset v(xl1.b2fn)=1.442322
+.nodeset v(xl1.b2fp)=1.706651
+.nodeset v(xl1.xa1.e1)=1.60742
+.nodeset v(xl1.xa1.e2)=1.89969
+.nodeset v(xl1.xa1.sn)=0.7824902
+.nodeset v(xl1.xa1.sp)=1.014704
+.nodeset v(xl1.xa1.t)=0.6603763
+.nodeset v(xl1.xa1.xq1.s1)=8.724352e-10
+.nodeset v(xl1.xa1.xq1.t)=8.763368
+.nodeset v(xl1.xa1.xq2.s1)=1.000504e-09
+.nodeset v(xl1.xa1.xq2.t)=0.02735354
+.nodeset v(xl1.xa1.xq3.s1)=8.9464e-10
+.nodeset v(xl1.xa1.xq3.t)=0.0003184022
+.nodeset v(xl1.xa1.xq4.s1)=1.000558e-09
+.nodeset v(xl1.xa1.xq4.t)=2.588972e-08
+.nodeset v(xl1.xa1.xq5.s1)=6.211043e-10
+.nodeset v(xl1.xa1.xq5.t)=13.27795
+.nodeset v(xl1.xa1.xq6.s1)=7.606774e-10
+.nodeset v(xl1.xa1.xq6.t)=0.001178143
+.nodeset v(xl1.xa1.xq7.s1)=9.986022e-10
+.nodeset v(xl1.xa1.xq7.t)=0.9995579
+.nodeset v(xl1.xa1.xq8.s1)=9.98736e-10
+.nodeset v(xl1.xa1.xq8.t)=1.270853
+.nodeset v(xl1.xa1.xr1.dt)=0
+.nodeset v(xl1.xa1.xr2.dt)=0
+.nodeset v(xl1.xa1.xr3.dt)=0
+.nodeset v(xl1.xa1.xr4.dt)=0
+.nodeset v(xl1.xa2.e1)=1.899681
+.nodeset v(xl1.xa2.e2)=1.606598
+.nodeset v(xl1.xa2.sn)=0.7820296
+.nodeset v(xl1.xa2.sp)=1.01439
+.nodeset v(xl1.xa2.t)=0.6603676
+.nodeset v(xl1.xa2.xq1.s1)=8.94429e-10
+.nodeset v(xl1.xa2.xq1.t)=0.0003180112
+.nodeset v(xl1.xa2.xq2.s1)=1.000416e-09
+.nodeset v(xl1.xa2.xq2.t)=2.588341e-08
+.nodeset v(xl1.xa2.xq3.s1)=8.721787e-10
+.nodeset v(xl1.xa2.xq3.t)=8.784972
+.nodeset v(xl1.xa2.xq4.s1)=1.000411e-09
+.nodeset v(xl1.xa2.xq4.t)=0.002408143
+.nodeset v(xl1.xa2.xq5.s1)=7.606739e-10
+.nodeset v(xl1.xa2.xq5.t)=0.00117853
+.nodeset v(xl1.xa2.xq6.s1)=6.207702e-10
+.nodeset v(xl1.xa2.xq6.t)=13.26654
+.nodeset v(xl1.xa2.xq7.s1)=9.986023e-10
+.nodeset v(xl1.xa2.xq7.t)=0.9999455
+.nodeset v(xl1.xa2.xq8.s1)=9.987363e-10
+.nodeset v(xl1.xa2.xq8.t)=1.271358
+.nodeset v(xl1.xa2.xr1.dt)=0
+.nodeset v(xl1.xa2.xr2.dt)=0
+.nodeset v(xl1.xa2.xr3.dt)=0
+.nodeset v(xl1.xa2.xr4.dt)=0
+.nodeset v(xl1.xa3.e1)=1.606598
+.nodeset v(xl1.xa3.e2)=1.900213
+.nodeset v(xl1.xa3.sn)=0.7820297
+.nodeset v(xl1.xa3.sp)=1.015174
+.nodeset v(xl1.xa3.t)=0.6603676
+.nodeset v(xl1.xa3.xq1.s1)=8.721788e-10
+.nodeset v(xl1.xa3.xq1.t)=8.784974
+.nodeset v(xl1.xa3.xq2.s1)=1.000766e-09
+.nodeset v(xl1.xa3.xq2.t)=0.002410544
+.nodeset v(xl1.xa3.xq3.s1)=8.944306e-10
+.nodeset v(xl1.xa3.xq3.t)=0.0003175085
+.nodeset v(xl1.xa3.xq4.s1)=1.000771e-09
+.nodeset v(xl1.xa3.xq4.t)=2.488582e-08
+.nodeset v(xl1.xa3.xq5.s1)=6.207702e-10
+.nodeset v(xl1.xa3.xq5.t)=13.26654
+.nodeset v(xl1.xa3.xq6.s1)=7.608866e-10
+.nodeset v(xl1.xa3.xq6.t)=0.001179039
+.nodeset v(xl1.xa3.xq7.s1)=9.986019e-10
+.nodeset v(xl1.xa3.xq7.t)=0.9989769
+.nodeset v(xl1.xa3.xq8.s1)=9.987363e-10
+.nodeset v(xl1.xa3.xq8.t)=1.271358
+.nodeset v(xl1.xa3.xr1.dt)=0
+.nodeset v(xl1.xa3.xr2.dt)=0
+.nodeset v(xl1.xa3.xr3.dt)=0
+.nodeset v(xl1.xa3.xr4.dt)=0
+.nodeset v(xl1.xb1.e1)=1.900035
+.nodeset v(xl1.xb1.e2)=1.606598
+.nodeset v(xl1.xb1.sn)=0.7820296
+.nodeset v(xl1.xb1.sp)=1.01439
+.nodeset v(xl1.xb1.t)=0.6603676
+.nodeset v(xl1.xb1.xq1.s1)=8.9443e-10
+.nodeset v(xl1.xb1.xq1.t)=0.0003175268
+.nodeset v(xl1.xb1.xq2.s1)=1.000416e-09
+.nodeset v(xl1.xb1.xq2.t)=2.916215e-07
+.nodeset v(xl1.xb1.xq3.s1)=8.721787e-10
+.nodeset v(xl1.xb1.xq3.t)=8.784972
+.nodeset v(xl1.xb1.xq4.s1)=1.000411e-09
+.nodeset v(xl1.xb1.xq4.t)=0.002408145
+.nodeset v(xl1.xb1.xq5.s1)=7.608156e-10
+.nodeset v(xl1.xb1.xq5.t)=0.001178869
+.nodeset v(xl1.xb1.xq6.s1)=6.207702e-10
+.nodeset v(xl1.xb1.xq6.t)=13.26654
+.nodeset v(xl1.xb1.xq7.s1)=9.986023e-10
+.nodeset v(xl1.xb1.xq7.t)=0.9999455
+.nodeset v(xl1.xb1.xq8.s1)=9.987363e-10
+.nodeset v(xl1.xb1.xq8.t)=1.271358
+.nodeset v(xl1.xb1.xr1.dt)=0
+.nodeset v(xl1.xb1.xr2.dt)=0
+.nodeset v(xl1.xb1.xr3.dt)=0
+.nodeset v(xl1.xb1.xr4.dt)=0
+.nodeset v(xl1.xb2.e1)=1.606598
+.nodeset v(xl1.xb2.e2)=1.900213
+.nodeset v(xl1.xb2.sn)=0.7820297
+.nodeset v(xl1.xb2.sp)=1.015174
+.nodeset v(xl1.xb2.t)=0.6603676
+.nodeset v(xl1.xb2.xq1.s1)=8.721788e-10
+.nodeset v(xl1.xb2.xq1.t)=8.784974
+.nodeset v(xl1.xb2.xq2.s1)=1.000766e-09
+.nodeset v(xl1.xb2.xq2.t)=0.002410546
+.nodeset v(xl1.xb2.xq3.s1)=8.944306e-10
+.nodeset v(xl1.xb2.xq3.t)=0.0003175085
+.nodeset v(xl1.xb2.xq4.s1)=1.000771e-09
+.nodeset v(xl1.xb2.xq4.t)=2.488582e-08
+.nodeset v(xl1.xb2.xq5.s1)=6.207702e-10
+.nodeset v(xl1.xb2.xq5.t)=13.26654
+.nodeset v(xl1.xb2.xq6.s1)=7.608866e-10
+.nodeset v(xl1.xb2.xq6.t)=0.001179039
+.nodeset v(xl1.xb2.xq7.s1)=9.986019e-10
+.nodeset v(xl1.xb2.xq7.t)=0.9989769
+.nodeset v(xl1.xb2.xq8.s1)=9.987363e-10
+.nodeset v(xl1.xb2.xq8.t)=1.271358
+.nodeset v(xl1.xb2.xr1.dt)=0
+.nodeset v(xl1.xb2.xr2.dt)=0
+.nodeset v(xl1.xb2.xr3.dt)=0
+.nodeset v(xl1.xb2.xr4.dt)=0
+.nodeset v(xterm.mid)=1.888106
+.nodeset v(xterm.xc1.1)=1.888106
+.nodeset v(xterm.xr1.dt)=0
+.nodeset v(xterm.xr2.dt)=0
+.nodeset v(xterm.xr3.dt)=0
+.nodeset v(xtrim.inb)=7.728613e-08
+.nodeset v(xtrim.x)=2.5
+.nodeset v(xtrim.xb)=1.38244e-11

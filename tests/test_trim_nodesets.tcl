@@ -1,0 +1,46 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root scripts trim_nodesets.tcl]
+set failures 0
+
+proc check {name condition} {
+    if {[uplevel 1 [list expr $condition]]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+proc fails {name script} {
+    if {[catch {uplevel 1 $script}]} {
+        puts "PASS $name"
+    } else {
+        puts "FAIL $name"
+        incr ::failures
+    }
+}
+
+# CIRCUIT
+# The title and everything from the start on are left out, and $ROOT is filled in.
+set deck "title\nr1 a 0 1k\n.include \$ROOT/spice/x.sp\n* OPERATING POINT\n.options gear\n.end\n"
+set circuit [trim_circuit $deck]
+check circuit_body {$circuit eq "r1 a 0 1k\n.include $root/spice/x.sp\n"}
+fails circuit_no_start {trim_circuit "title\nr1 a 0 1k\n.end\n"}
+
+# NODESETS
+# Ground and the two supplies are held by sources, so they get none.
+set text [trim_nodesets [dict create 0 0.0 vcc 2.5 vdd 1.2 xff.mp 2.4 refp 1.98765432]]
+set lines [lrange [split [string trim $text] \n] 1 end]
+check nodesets_lines {$lines eq [list ".nodeset v(xff.mp)=2.4" ".nodeset v(refp)=1.987654"]}
+check nodesets_note {[string match "* Written by scripts/trim_nodesets.tcl*" $text]}
+fails nodesets_empty {trim_nodesets [dict create 0 0.0 vcc 2.5]}
+
+# COMMITTED FILE
+# The file holds the whole start, the slicer's nodes among them.
+set committed [spice::read_file [file join $root bench parts trim_nodesets.sp]]
+set names [regexp -all -inline {\.nodeset v\(([^)]+)\)} $committed]
+check committed_count {[llength $names] / 2 > 700}
+check committed_slicer {[string first ".nodeset v(xff.mp)=" $committed] >= 0 && [string first ".nodeset v(refp)=" $committed] >= 0}
+
+exit [expr {$failures > 0}]
