@@ -111,12 +111,16 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 .include $ROOT/spice/demux2.sp
 
 * OPERATING POINT
-* Every pass starts at code 128 with the short asserted and the transmitter idle. Below
-* 50 C the start takes nodesets of that state at typical, from which direct iteration
-* converges in about 20 steps. On the typical and fast processes at 100 C those nodesets
-* lead every method astray, and only the thermal nodesets at 0 K with dynamic gmin
-* stepping converge. Options inside the .if are applied in both branches, so they stay
-* outside it.
+* Every pass starts at code 128 with the short asserted and the transmitter idle, because
+* a start from these nodesets at another code fails. Below 50 C the start takes the
+* nodesets of that state at typical, from which direct iteration converges in about 20
+* steps, and the slow process at 100 C converges from them by source stepping. On the
+* typical and fast processes at 100 C they lead every method astray, and only the
+* thermal nodesets at 0 K with dynamic gmin stepping converge, which still fail on two
+* of the 20 mismatch samples. Options inside the .if are applied in both branches, so
+* they stay outside it. Gear with trtol=1, because with
+* the default tolerance the step at the first clock edge after a held stretch fell to
+* 1e-21 s.
 .options method=gear trtol=1
 .param trim_start=0
 .if (trim_start == 1)
@@ -387,10 +391,9 @@ foreach pass 0 1 2
       resume
 
       * DECISIONS
-      * The master tracks the input through the held stretch, so the first decision of a
-      * burst carries no memory of the one before. A master held in its decision for the
-      * 30 ns of a code change instead kept that decision against more than 10 mV of
-      * overdrive on a mismatch sample, through a burst of six cycles. The last two
+      * The master tracks the input through the held stretch. Held in its decision for
+      * the 30 ns of a code change instead, it kept that decision against more than 10 mV
+      * of overdrive on a mismatch sample through a burst of six cycles. The last two
       * decisions count, each read 45 ps after its rising clock edge on the slicer's
       * output pair, which carries the demultiplexer's input. The input is read at the
       * rising edge of the last one.

@@ -205,10 +205,11 @@ failure notes.
      - serious
      - Project row: the middle slicer's offset trimmed at 0 °C and read at 100 °C on each
        of 20 mismatch samples.
-     - ``trim`` bench (``bench/trim.sp``): 0.41 mV trimmed and 0.37 mV read hot at
-       typical without mismatch. Mismatch samples stop on a numerical failure and a
-       sample costs 12 to 14 CPU minutes, so the bench is not in signoff and both trim
-       rows stand in ``signoff/pending``.
+     - ``trim`` bench (``bench/trim.sp``): runs through at every corner without
+       mismatch at about 230 to 310 CPU s a run. Its decisions near the threshold follow
+       their history across slots, so the printed figures are an edge of that band and
+       not the offset. Both trim rows stand in ``signoff/pending`` (failure note on the
+       trim bench).
    * - 21
      - The headroom bench held one clock phase with an idle transmitter behind open
        couplings, so a clock pair's other phase and the CTLE's outer levels went unseen.

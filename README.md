@@ -124,11 +124,32 @@ The dac mismatch rows run 20 fixed-seed samples at typical: the largest step is
 and dac_range_mismatch, at least 300 mV). At slow one of the same samples reads 299.36 mV
 (failure note on the DAC range at slow), which signoff does not judge.
 
-The trim bench (`bench/trim.sp`) is built but not run in signoff, because a mismatch
-sample costs 12 to 14 CPU minutes and the mismatch samples stop on a numerical failure.
-Without mismatch it trims the middle slicer to 0.41 mV at typical and 0.43 mV at fast,
-and reads 0.37 mV and 0.39 mV at 100 °C after a trim at 0 °C (`signoff sim ... trim
---samples 0` at commit 559b8ec). The drift row misses at codes 1 and 2 (failure note on the
+The trim bench (`bench/trim.sp`) trims the middle slicer on transistors as the sequencer
+does, with eight bisection steps on the code from the slicer's decisions while the short
+is asserted, then reads the flip with the transmitter. The hot figure is read at 100 °C
+with the code trimmed at 0 °C on the same sample. It runs through at every corner
+without mismatch (schematic, `signoff sim` of the trim bench at each corner, deck of
+commit 29d1081, CPU seconds of the ngspice run while other runs shared the machine):
+
+| Corner | Code at the corner / at 0 °C | residual_mv | hot_residual_mv | CPU s |
+|---|---|---|---|---|
+| typical | 128 / 128 | 0.040 | 0.043 | 286 |
+| slow | 128 / 128 | 0.387 | 0.070 | 311 |
+| slow_cold | 128 / 128 | 0.022 | 0.071 | 234 |
+| fast | 127 / 127 | 0.112 | 0.071 | 257 |
+
+These figures are not yet measurements of the offset, and the bench stays out of
+signoff. Near its threshold the slicer's decision follows its history across slots, so
+the trim and the reading land on an edge of that band rather than in its middle: six of
+the seven runs at 27 °C read 0.03 to 0.04 mV where a trim by whole codes leaves up to one
+LSB. On the 20 fixed-seed mismatch samples at typical (`signoff sim` of the trim bench
+with `--samples 20`, same deck) 18 samples run through, and samples 3 and 18 find no
+operating point at 100 °C. The residuals fall in three groups, 0.03 to 0.09 mV (11
+samples), 1.55 to 1.64 mV (3) and 3.10 to 3.18 mV (6), which are the reading's own
+bisection levels, and the hot readings reach 12.93 mV (sample 11). The failure note on
+the trim bench has the runs and what is left.
+
+The drift row misses at codes 1 and 2 (failure note on the
 drift at the corners), and the noise bench finds no ac operating point at slow (failure
 note on the noise operating points). The headroom figures "alone" at slow come from
 `signoff sim signoff/islenta.toml headroom --corner slow` (attempt 3 in the failure note on
