@@ -139,10 +139,10 @@ commit 29d1081, CPU seconds of the ngspice run while other runs shared the machi
 | fast | 127 / 127 | 0.112 | 0.071 | 257 |
 
 These figures are not yet measurements of the offset, and the bench stays out of
-signoff. Near its threshold the slicer's decision follows its history across slots, so
-the trim and the reading land on an edge of that band rather than in its middle: six of
-the seven runs at 27 °C read 0.03 to 0.04 mV where a trim by whole codes leaves up to one
-LSB. On the 20 fixed-seed mismatch samples at typical (`signoff sim` of the trim bench
+signoff. Near its threshold the slicer's decision follows its history across slots over
+a band of input, so the trim and the reading land on an edge of that band rather than in its middle, and most
+runs at 27 °C read a few hundredths of a millivolt where a trim by whole codes leaves up
+to one LSB. On the 20 fixed-seed mismatch samples at typical (`signoff sim` of the trim bench
 with `--samples 20`, same deck) 18 samples run through, and samples 3 and 18 find no
 operating point at 100 °C. The residuals fall in three groups, 0.03 to 0.09 mV (11
 samples), 1.55 to 1.64 mV (3) and 3.10 to 3.18 mV (6), which are the reading's own

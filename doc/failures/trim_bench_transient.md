@@ -93,10 +93,9 @@ offset yet.
   slots of ones, and zeros at the same code and input two slots later, after three
   slots of zeros. The trim then ends at the code whose flip lies inside that band, and
   the reading, which starts at the idle input after zeros and then comes down from above
-  through ones, finds the flip 0.03 to 0.04 mV above the idle input. Six of the seven
-  runs at 27 °C read so (typical without mismatch, samples 1 and 3 to 6), where a trim
-  by whole codes leaves anything up to one LSB. The printed residual is the edge of the
-  band, not its middle.
+  through ones, finds the flip 0.03 to 0.09 mV above the idle input. Typical without
+  mismatch and 11 of the 20 samples read so, where a trim by whole codes leaves
+  anything up to one LSB. The printed residual is the edge of the band, not its middle.
 - On sample 2 the trim read zeros at code 136 although the reading later put that code's
   flip 0.7 mV below the input, so there the band is at least 0.7 mV wide.
 - At typical without mismatch, a run of short slots at code 128 with the short open
@@ -107,11 +106,12 @@ offset yet.
 - We suspect the self-heating of the slicer's devices, whose thermal time constants are
   far longer than a slot. In the logic each bisection step counts symbols over
   microseconds with noise at the input, so the hardware should settle near the middle
-  of the band, which the noiseless bench does not. A reading that measures both edges, each after a preset of comparable
-  length, would give the middle and the width. We did not build it.
-- On sample 3 the hot pass found no operating point (thermal start, dynamic gmin
-  stepping, then the transient operating point failed), so that sample prints no hot
-  figure.
+  of the band, which the noiseless bench does not. A reading that measures both edges,
+  each after a preset of comparable length, would give the middle and the width. We did
+  not build it.
+- On samples 3 and 18 the hot pass found no operating point (dynamic and true gmin
+  stepping, source stepping and the transient operating point failed from the thermal
+  start), so those samples print no hot figure and signoff counts the run as failed.
 - A sample costs about three times the 90 CPU s aimed at.
 
 The 20 fixed-seed samples at typical (`signoff sim` with `--samples 20`, deck of commit
@@ -124,8 +124,8 @@ give 1.57, 3.15, 6.3 and 12.6 mV at the slicer input).
 | residual_mv | 0.03 to 0.09 (1, 3, 4, 5, 6, 9, 11, 13, 15, 17, 20), 1.55 to 1.64 (7, 16, 18), 3.10 to 3.18 (2, 8, 10, 12, 14, 19) |
 | hot_residual_mv | 0.04 to 0.05 (15, 19, 20), 0.66 (4), 1.56 to 1.57 (8, 9, 13), 2.56 (1), 3.10 to 3.20 (6, 7, 12, 16), 6.15 to 6.40 (2, 17), 10.7 to 12.9 (5, 10, 11, 14), none (3, 18) |
 
-On sample 10 at 100 °C, for example, the input 12.74 mV below the idle level still read
-ones after ones, and 12.87 mV below it read zeros after zeros, so the flip seen from
-either side lies more than 12 mV apart from where the other side sees it, or the band
-between them is that wide. The codes at 27 °C and 0 °C moved by at most two codes
-(samples 1, 5, 8, 11, 16, 19).
+On sample 10 at 100 °C, for example, the reading read ones 12.74 mV below the idle input
+after ones, then zeros at every level from 19.1 up to 12.87 mV below it after zeros, so
+its figure of 12.80 mV marks the first change of decision and not the offset. The codes
+at 27 °C and at 0 °C differed by one code on samples 8, 16 and 19, by two on samples 1,
+5 and 11, and not at all on the rest.
