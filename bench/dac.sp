@@ -17,12 +17,12 @@ xdac2 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
 
 * LINES
 * Slot k runs from k*tcode to (k+1)*tcode. Slot and edge are powers of two seconds, so
-* that no two edges land a rounding error apart. Slots 0 to 7 power up and settle. In
-* slots 9, 11, .. 37 one unary line is high alone, and every other slot up to 38 has all
-* lines low. From slot 38 the 256 codes follow, 16 for each unary count: u[k] is high
+* that no two edges land a rounding error apart. Slots 0 to 15 power up and settle. In
+* slots 17, 19, .. 45 one unary line is high alone, and every other slot up to 46 has all
+* lines low. From slot 46 the 256 codes follow, 16 for each unary count: u[k] is high
 * from count k + 1 on, as thr_decode drives it, and the binary lines follow a Gray code
 * that is reflected in odd counts, so that each edge moves exactly one line.
-.param tcode={1 / 65536} tedge={1 / 1073741824} tramp=1u tstart={8 / 65536} tsweep={38 / 65536}
+.param tcode={1 / 131072} tedge={1 / 1073741824} tramp=1u tstart={16 / 131072} tsweep={46 / 131072}
 vu0 us0 0 pwl(0 0 {tstart + 1 * tcode} 0 {tstart + 1 * tcode + tedge} {vdd_cmos} {tstart + 2 * tcode} {vdd_cmos} {tstart + 2 * tcode + tedge} 0
 + {tsweep + 16 * tcode} 0 {tsweep + 16 * tcode + tedge} {vdd_cmos})
 vu1 us1 0 pwl(0 0 {tstart + 3 * tcode} 0 {tstart + 3 * tcode + tedge} {vdd_cmos} {tstart + 4 * tcode} {vdd_cmos} {tstart + 4 * tcode + tedge} 0
@@ -96,10 +96,10 @@ rckn ckns ckn 50
 * The CTLE output seen through its own 90 ohm rppd loads. The drive follows v(refp,refn),
 * so the adder stays near balance through every edge, and a slow integrator trims it
 * until the adder output is nulled: once a slot has settled, v(inp,inn) is the threshold
-* of its code. The integrator comes in over a microsecond from slot 2, once the supplies
+* of its code. The integrator comes in over a microsecond from slot 4, once the supplies
 * have settled.
 vcm cm 0 pwl(0 0 {tramp} {vdd - 0.4})
-bnull 0 null i=0.2m * min(max(time - 2 * tcode, 0) / 1u, 1) * (v(outn) - v(outp))
+bnull 0 null i=0.2m * min(max(time - 4 * tcode, 0) / 1u, 1) * (v(outn) - v(outp))
 cnull null 0 1p
 rnull null 0 1g
 bdrive drive 0 v=v(refp) - v(refn) + 0.05 * tanh(v(null) / 0.05)
@@ -108,13 +108,18 @@ esn sn cm drive 0 -0.5
 xrsp sp inp 0 rppd w=8u l=2.5u m=1 b=0
 xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 
-* Gear steps of at most tcode / 8 settle each slot to its DC solution; the slowest node is
-* the current-source gate line, about 4 us. A DC sweep costs more, because almost every
-* cell flip falls back to gmin stepping.
-.options method=gear
+* STEP CONTROL
+* After an edge the threshold settles with a time constant near 2 us, set by the
+* current-source gate line, so a slot of 7.6 us with gear steps of at most a quarter slot
+* ends within 0.03 uV of what a slot twice as long gives. Almost every time step goes into
+* the doubling back up from the breakpoint at the end of each edge. trtol=100 keeps that
+* doubling from stalling on the reference filter's few-nanosecond settling, which has died
+* out long before the slot ends.
+* Slower edges than 1 ns and trtol of 1000 or more stop on "timestep too small" in xff.
+.options method=gear trtol=100
 
 .control
-tran 15.2587890625u 4.486083984375m 0 1.9073486328125u uic
+tran 7.62939453125u 2.3040771484375m 0 1.9073486328125u uic
 linearize v(inp) v(inn) v(u0) v(u1) v(u2) v(u3) v(u4) v(u5) v(u6) v(u7) v(u8) v(u9) v(u10) v(u11) v(u12) v(u13) v(u14) v(b0) v(b1) v(b2) v(b3) v(vdd)
 
 * LINES AND CODE OF EACH SAMPLE
@@ -128,8 +133,8 @@ let code = 16 * count + (v(b0) gt half) + 2 * (v(b1) gt half) + 4 * (v(b2) gt ha
 * A code or line that never got its sample keeps 1e6 mV, so a broken run cannot print a
 * plausible figure.
 let vth = vector(256) * 0 + 1e6
-let k = 39
-while k < 295
+let k = 47
+while k < 303
   let c = floor(code[$&k] + 0.5)
   let vth[c] = vin[$&k]
   let k = k + 1
@@ -140,7 +145,7 @@ end
 let weight = vector(15) * 0 + 1e6
 let k = 0
 while k < 15
-  let high = 2 * k + 10
+  let high = 2 * k + 18
   let low = high - 1
   let alone = v(u$&k) gt half
   if alone[$&high] > 0.5 and abs(count[$&high] - 1) < 0.1 and abs(code[$&high] - 16) < 0.1 and abs(code[$&low]) < 0.1

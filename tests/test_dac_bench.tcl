@@ -84,7 +84,7 @@ set stuck [run stuck {} 1 [list "vb2 bs2 0 pulse(" "vb2 bs2 0 0\n* pulse("]]
 check stuck_fails {[dict size $stuck] == 0 || ([figure $stuck step_mv] ne "missing" && [figure $stuck step_mv] > 1e5)}
 
 # A RUN CUT SHORT
-set short [run short {} 1 [list "tran 15.2587890625u 4.486083984375m" "tran 15.2587890625u 2.2430419921875m"]]
+set short [run short {} 1 [list "tran 7.62939453125u 2.3040771484375m" "tran 7.62939453125u 1.15203857421875m"]]
 check short_run_fails {[dict size $short] == 0 || [figure $short step_mv] eq "missing" || [figure $short step_mv] > 1e5}
 
 puts "$passes passed, $failures failed"

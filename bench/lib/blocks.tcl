@@ -191,7 +191,16 @@ proc blocks::ctle_dc {code} {
 # the threshold at the slicer input. The summers drive no flip-flops here, whose
 # bistable slaves would leave each operating point to chance. The inputs idle on 50 ohm
 # behind the board capacitors.
+#
+# One transient from the all-low operating point steps the lines, because an operating
+# point of its own for each line costs a full gmin stepping at every line. Line k is
+# high alone in slot k + 1, so each edge moves one line up and the line before it down,
+# and every slot is read at its end. Slot and edge are powers of two seconds, so that no
+# two edges land a rounding error apart. The slot leaves the current-source gate line
+# about four of its time constants to settle after an edge.
 proc blocks::dac {} {
+    set slot [expr {2.0 ** -17}]
+    set edge [expr {2.0 ** -30}]
     set names [slice::dac_lines 1]
     set circuit ""
     foreach line [split [front_end 3 0 0] \n] {
@@ -199,25 +208,38 @@ proc blocks::dac {} {
             append circuit "$line\n"
         }
     }
+    set index 0
     foreach name $names {
-        append circuit "v$name src_$name 0 dc 0\nr$name src_$name $name 1k\n"
+        set rise [expr {($index + 1) * $slot}]
+        set fall [expr {($index + 2) * $slot}]
+        set points "0 0 [format %.17g $rise] 0 [format %.17g [expr {$rise + $edge}]] {vdd_cmos}"
+        append points " [format %.17g $fall] {vdd_cmos} [format %.17g [expr {$fall + $edge}]] 0"
+        append circuit "v$name src_$name 0 pwl($points)\nr$name src_$name $name 1k\n"
+        incr index
     }
     append circuit [source_network 0]
-    set threshold "let vth = v(ref1p) - v(ref1n)\nprint vth\n"
-    set control ".control\nop\n$threshold"
-    foreach name $names {
-        append control "alter v$name dc = $slice::vdd_cmos\nop\n${threshold}alter v$name dc = 0\n"
+    append circuit ".options method=gear\n"
+
+    # SAMPLES
+    # Sample k sits at the end of slot k - 1, just before the next edge starts.
+    set labels [concat off [lmap name $names {string range $name 5 end}]]
+    set stop [expr {[llength $labels] * $slot}]
+    set control ".control\ntran [format %.17g $slot] [format %.17g $stop] 0 [format %.17g [expr {$slot / 2}]]\n"
+    append control "linearize v(ref1p) v(ref1n)\nlet vth = v(ref1p) - v(ref1n)\n"
+    set sample 1
+    foreach label $labels {
+        append control "let vth_$label = vth\[$sample\]\nprint vth_$label\n"
+        incr sample
     }
     append control ".endc\n.end\n"
     set log [spice::run dac [slice::deck "islenta model, threshold per line" "$circuit[start $circuit]" $control]]
-    set values [regexp -all -inline -line {^vth\s*=\s*(\S+)} $log]
-    set labels [concat off [lmap name $names {string range $name 5 end}]]
-    if {[llength $values] != 2 * [llength $labels]} {
-        error "blocks: the DAC run printed [expr {[llength $values] / 2}] thresholds, not [llength $labels]"
-    }
+
     set figures {}
-    foreach label $labels {value text} $values {
-        lappend figures vth_${label}_v $text
+    foreach label $labels {
+        if {![regexp -line "^vth_$label\\s*=\\s*(\\S+)\\s*$" $log all value] || ![string is double -strict $value]} {
+            error "blocks: the DAC run printed no threshold for line $label"
+        }
+        lappend figures vth_${label}_v $value
     }
     write_log dac.log $figures
     return dac.log
