@@ -111,12 +111,11 @@ xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 * STEP CONTROL
 * After an edge the threshold settles with a time constant near 2 us, set by the
 * current-source gate line, so a slot of 7.6 us with gear steps of at most a quarter slot
-* ends within 0.03 uV of what a slot twice as long gives. Almost every time step goes into
-* the doubling back up from the breakpoint at the end of each edge. trtol=100 keeps that
-* doubling from stalling on the reference filter's few-nanosecond settling, which has died
-* out long before the slot ends.
-* Slower edges than 1 ns and trtol of 1000 or more stop on "timestep too small" in xff.
-.options method=gear trtol=100
+* ends within 0.03 uV of what a slot twice as long gives. Most time steps go into the
+* doubling back up from the breakpoint at the end of each edge. trtol=20 keeps that
+* doubling from stalling on the reference filter's settling of a few nanoseconds. Slower
+* edges, and trtol of 100 or more, stopped at slow on "timestep too small" at an edge.
+.options method=gear trtol=20
 
 .control
 tran 7.62939453125u 2.3040771484375m 0 1.9073486328125u uic

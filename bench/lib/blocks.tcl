@@ -224,7 +224,7 @@ proc blocks::dac {} {
     # Sample k sits at the end of slot k - 1, just before the next edge starts.
     set labels [concat off [lmap name $names {string range $name 5 end}]]
     set stop [expr {[llength $labels] * $slot}]
-    set control ".control\ntran [format %.17g $slot] [format %.17g $stop] 0 [format %.17g [expr {$slot / 2}]]\n"
+    set control ".control\ntran [format %.17g $slot] [format %.17g $stop] 0 [format %.17g [expr {$slot / 4}]]\n"
     append control "linearize v(ref1p) v(ref1n)\nlet vth = v(ref1p) - v(ref1n)\n"
     set sample 1
     foreach label $labels {

@@ -30,8 +30,10 @@ does in the slice, so it is a symptom and not the cause.
 
 The dac bench needs no operating point. It starts from zero with `uic`, ramps both
 supplies, the clock levels and the signal source's common mode up in 1 µs, and leaves the
-circuit eight slots (122 µs) to settle before the first measured slot. The nulling
-integrator comes in after two slots.
+circuit 122 µs (16 slots of 2^-17 s) to settle before the first measured slot. The nulling
+integrator comes in after 30.5 µs (four slots). The first runs below used slots of 2^-16 s,
+eight of them before the first measured slot, and the integrator after two, which gives
+the same times.
 
 - With this start all 20 samples of `--seed 3` at slow settle, 30010 among them, with the
   adder output nulled to within 0.03 µV at the end of slot 7.

@@ -21,8 +21,9 @@ sit at a few tens of millivolts. Single-cell flips in a DAC-only deck converged 
 ## Fix
 
 The dac bench steps the code in a transient instead, where every edge is a small,
-well-conditioned step. Each code holds for 2^-16 s, the inputs follow a Gray code so each
-edge moves one input, and gear steps of at most a slot over eight settle the current-source
-gate line (about 4 us) before the slot ends. The drive follows v(refp,refn) and a slow
+well-conditioned step. Each code holds for 2^-17 s, the inputs follow a Gray code so each
+edge moves one input, and gear steps of at most a quarter slot settle the current-source
+gate line (time constant near 2 us) before the slot ends. The model's run of each DAC line
+alone steps the lines in one transient in the same way, from a single operating point. The drive follows v(refp,refn) and a slow
 integrator trims the rest of the adder offset; its gain ramps in over the first
 microsecond, so the operating point is solved open loop.
