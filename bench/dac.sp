@@ -109,12 +109,13 @@ xrsp sp inp 0 rppd w=8u l=2.5u m=1 b=0
 xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 
 * STEP CONTROL
-* After an edge the threshold settles with a time constant near 2 us, set by the
-* current-source gate line, so a slot of 7.6 us with gear steps of at most a quarter slot
-* ends within 0.03 uV of what a slot twice as long gives. Most time steps go into the
-* doubling back up from the breakpoint at the end of each edge. trtol=20 keeps that
-* doubling from stalling on the reference filter's settling of a few nanoseconds. Slower
-* edges, and trtol of 100 or more, stopped at slow on "timestep too small" at an edge.
+* The threshold settles after an edge with a time constant near 2 us, so a slot of 7.6 us
+* with gear steps of at most a quarter slot ends within 0.04 uV of what a slot twice as
+* long gives. Most time steps go into the doubling back up from the breakpoint at the end
+* of each edge, and trtol=20 keeps that doubling from stalling on the first nanoseconds of
+* settling. Slower edges, and trtol of 100 or more, stopped at slow on "timestep too
+* small". A DC sweep costs more, because almost every cell flip falls back to gmin
+* stepping.
 .options method=gear trtol=20
 
 .control

@@ -32,9 +32,9 @@ Slot 2^-17 s and edge 2^-30 s, exact in binary. Decoder gates of 1 um length (th
 static, so slow is fine). Both the LSBs and the MSBs follow a Gray code, so each edge moves
 one input. The drive follows v(refp,refn) directly and the integrator only trims the
 residual offset, so the adder stays near balance through every edge. Gear order 2 with
-steps up to a quarter slot, trtol=100, no nodesets.
+steps up to a quarter slot, trtol=20, no nodesets.
 
-Slower edges stop the same way. Edges of 2^-21, 2^-22, 2^-24 and 2^-26 s, with trtol at
-its default or at 100, each stopped at the first edge with the time step too small in
-`xff.xq12`, while the same decks with 2^-30 s edges ran through. The note on the dac
+Slower edges stop the same way. Edges of 2^-21, 2^-24 and 2^-26 s with the default trtol,
+and of 2^-22 s with trtol=100, each stopped at the first edge with the time step too small
+in `xff.xq12`, while the same decks with 2^-30 s edges ran through. The note on the dac
 bench's run time has the runs.
