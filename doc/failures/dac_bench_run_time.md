@@ -58,6 +58,8 @@ fairer measure of the two benches:
 | slow | 2^-17 | 20 | 8074 | 29175 | 321 | 307.32401 | 2.412626 |
 | typical, sample 8 | 2^-16 | 7 | 10734 | 39650 | 317 | 313.37196 | 2.497695 |
 | typical, sample 8 | 2^-17 | 20 | 8005 | 28354 | 339 | 313.37196 | 2.497695 |
+| typical, sample 19 | 2^-16 | 7 | 10750 | 39524 | 348 | 301.31588 | 2.412815 |
+| typical, sample 19 | 2^-17 | 20 | 8004 | 28317 | 341 | 301.31589 | 2.412823 |
 
 At typical every figure the bench prints (range, step, LSB, DNL and the 19 line weights)
 moves by at most 0.03 µV between the first and the third row.
@@ -81,15 +83,16 @@ Every stop names `xff.xq12` and follows the message that the temperature limitin
 function received NaN, also in the supply ramp where the slicer carries no signal. We did
 not find where the NaN first appears.
 
-The model's DAC run, with the lane's schematic netlists, one process:
+The model's DAC run, with the lane's schematic netlists, one process, on the shared machine
+(its load varied between these runs):
 
 | Corner | 20 operating points | One operating point and a transient |
 |---|---|---|
-| typical | 82 CPU s | 30 CPU s |
+| typical | 82 CPU s | 47 CPU s |
 | slow | 72 CPU s | 58 CPU s |
 
 Every threshold of the transient equals that of the operating points to the seven digits
-the run writes (0.1 µV). At slow most of the remaining time is the operating point.
+the run writes (0.1 µV).
 
 A cheaper dac bench needs the stop on NaN found and removed first, because every setting
 that cut the iterations further stopped on it at some corner.
