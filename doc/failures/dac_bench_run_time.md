@@ -5,8 +5,7 @@
 One run of the dac bench cost 360 to 420 CPU s in CI, so its 24 runs (four corners and 20
 mismatch samples at typical) took about 9000 CPU s of a CI run that must end within an
 hour on eight cores. The model's run of the DAC lines (`blocks::dac`, one operating point
-for all lines low and one for each line alone) was the slowest block run after the
-transfer runs.
+for all lines low and one for each line alone) cost six CPU minutes at slow in CI.
 
 ## Cause
 
@@ -30,14 +29,15 @@ The model's run restarted gmin stepping from nothing at each of its 20 operating
 
 The fix is partial. The bench now holds each code for 2^-17 s, keeps 122 µs (16 slots)
 for start-up, and runs with `trtol=20`, which takes about 72% of the former Newton
-iterations. The model's run solves one operating point with every
-line low and then steps the lines in a transient on the same 2^-17 s slots, each line
-high alone in its own slot.
+iterations. The model's run solves one operating point with every line low and then
+steps the lines in a transient on the same 2^-17 s slots, each line high alone in its own
+slot.
 
-First 70 slots at typical, against the former bench (slot 2^-16 s, largest step 2^-19 s,
-default `trtol`), schematic netlists, one ngspice process each:
+First 70 slots at typical, with eight slots for start-up, against the former bench (slot
+2^-16 s, largest step 2^-19 s, default `trtol`), schematic netlists, one ngspice process
+each. The last column is the largest difference over slots 9 to 70:
 
-| Slot (s) | Largest step (s) | trtol | Time points | Iterations | Largest difference at a slot's end |
+| Slot (s) | Largest step (s) | trtol | Time points | Iterations | Difference at a slot's end |
 |---|---|---|---|---|---|
 | 2^-16 | 2^-19 | 7 | 2547 | 9716 | reference |
 | 2^-18 | 2^-19 | 7 | 2127 | 8862 | 0.76 µV |
@@ -64,8 +64,9 @@ fairer measure of the two benches:
 At typical every figure the bench prints (range, step, LSB, DNL and the 19 line weights)
 moves by at most 0.03 µV between the first and the third row.
 
-The threshold of every slot at typical with 2^-17 s slots and `trtol=100` lies within
-0.04 µV of the former bench's over the first 70 slots.
+With 2^-17 s slots, steps of at most a quarter slot and `trtol=100`, the threshold at the
+end of every slot at typical lies within 0.04 µV of the former bench's over its first 70
+slots.
 
 The looser settings that would have cut more did not run through:
 
