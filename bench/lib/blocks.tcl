@@ -189,7 +189,7 @@ proc blocks::ctle_dc {code} {
 # The middle slicer's DAC with all lines low, then each of its 19 lines alone. The
 # replica summer crosses zero where its input equals V(refp, refn), so that voltage is
 # the threshold at the slicer input. The summers drive no flip-flops here, whose
-# bistable slaves would leave each operating point to chance. The inputs idle on 50 ohm
+# bistable slaves would leave the operating point to chance. The inputs idle on 50 ohm
 # behind the board capacitors.
 #
 # One transient from the all-low operating point steps the lines, because an operating
