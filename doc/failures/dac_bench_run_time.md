@@ -64,6 +64,12 @@ fairer measure of the two benches:
 At typical every figure the bench prints (range, step, LSB, DNL and the 19 line weights)
 moves by at most 0.03 µV between the first and the third row.
 
+All 20 mismatch samples at typical ran through with the new bench, in 28044 to 28552
+iterations each (samples 1 to 3 under `signoff sim`, the others from its deck for sample 1
+with the seed changed). The largest step is 2.49770 mV (sample 8) and the smallest range
+301.3159 mV (sample 19), as with the former bench. The nominal runs at slow_cold and fast
+gave 309.1579 and 306.8291 mV of range and steps of 2.426357 and 2.408247 mV.
+
 With 2^-17 s slots, steps of at most a quarter slot and `trtol=100`, the threshold at the
 end of every slot at typical lies within 0.04 µV of the former bench's over its first 70
 slots.
