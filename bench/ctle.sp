@@ -6,10 +6,9 @@ Vdd vdd 0 {vdd_cmos}
 Xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
 
 * STATIC CONTROLS
-* trim switch open; the code is stepped below
-.param code1=1 code0=1 vin=0 level=0
-Vcode1 code1_in 0 {code1 * vdd_cmos}
-Vcode0 code0_in 0 {code0 * vdd_cmos}
+* top code, trim switch open; the code is stepped below
+Vcode1 code1_in 0 {vdd_cmos}
+Vcode0 code0_in 0 {vdd_cmos}
 Vtrim trim_in 0 0
 Xlvl1 code1_in code1 code1b vcc vdd 0 lvl_up
 Xlvl0 code0_in code0 code0b vcc vdd 0 lvl_up
@@ -18,7 +17,8 @@ Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 * SOURCE, 50 OHM A SIDE
 * The source is DC coupled with its common mode on ctap, so that the DC levels below see
 * the same pad voltages as the board-coupled transmitter does at low frequency.
-Vdiff diff 0 dc {vin} ac 1 pwl(0 0 2n 0 2.1n {level})
+.param drive=0.4 sign=1
+Vdiff diff 0 dc 0 ac 1 pwl(0 0 2n 0 2.1n {sign * drive} 48n {sign * drive} 48.1n {sign * 0.8})
 Ecm cm 0 ctap 0 1
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
@@ -128,97 +128,98 @@ Rckn ckns ckdn 50
 .options noopiter
 
 .control
-* Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
-* slicers in place, an operating point that starts from the one before it fails in
-* ngspice 45, while one from scratch converges.
-op
-let drop = v(vcc) - (v(outp) + v(outn)) / 2
-echo "collector_drop_v = $&drop"
+* The DC and ac analyses run without a reset between them, with the code lines altered in
+* place, because every reset parses the kit again (about 4 CPU s).
 
 * DC GAIN AT THE TOP CODE
 * Taken from a DC sweep, not from ac: the HBT self-heating lifts the static gain by about
-* 2% over the gain at 1 MHz.
-reset
-dc vdiff -0.01 0.01 0.02
+* 2% over the gain at 1 MHz. The middle point is the operating point at zero input.
+dc vdiff -0.01 0.01 0.01
 let out = v(outp) - v(outn)
 let pad = v(rxp) - v(rxn)
-let dc_gain = (out[1] - out[0]) / (pad[1] - pad[0])
+let drop = v(vcc)[1] - (v(outp)[1] + v(outn)[1]) / 2
+echo "collector_drop_v = $&drop"
+let dc_gain = (out[2] - out[0]) / (pad[2] - pad[0])
 set dc_gain = "$&dc_gain"
-let drive = 0.4 * 0.02 / (pad[1] - pad[0])
+let drive = 0.4 * 0.02 / (pad[2] - pad[0])
 set drive = "$&drive"
 echo "dc_gain = $dc_gain"
+let logic = v(vdd)[1]
+set logic = "$&logic"
 
 * BOOST FOR EVERY CODE
-foreach code 0 1 2 3
-  if $code = 0
-    alterparam code1=0
-    alterparam code0=0
+foreach code 3 2 1 0
+  if $code = 2
+    alter vcode0 dc = 0
   end
   if $code = 1
-    alterparam code1=0
-    alterparam code0=1
+    alter vcode1 dc = 0
+    alter vcode0 dc = $logic
   end
-  if $code = 2
-    alterparam code1=1
-    alterparam code0=0
+  if $code = 0
+    alter vcode0 dc = 0
   end
-  if $code = 3
-    alterparam code1=1
-    alterparam code0=1
-  end
-  reset
   ac lin 1 8e9 8e9
   let gain = mag((v(outp) - v(outn)) / (v(rxp) - v(rxn)))
   let boost = db(gain / $dc_gain)
-  if $code < 3
+  if $code = 3
+    echo "boost_db = $&boost"
+  else
     echo "boost_db_code$code = $&boost"
   end
 end
-echo "boost_db = $&boost"
 
 * LARGE SIGNAL
-* Each input level is a short transient of its own from a reset circuit: a 100 ps step
-* from zero and 46 ns of hold, nine times the npn13G2 thermal time constant, so every
-* reading at the end is static. At slow, operating points at these inputs failed in every
-* stepping method. Transients with longer time steps ended with the step too small in
-* one HBT or another, so the step is held to 20 ps as in the drift bench.
+* Two transients at the top code, the reset value of the code lines, one for each sign.
+* Each steps out from zero to the ±400 mV level and then to the outer level, each step
+* 100 ps long and held for 46 ns, nine times the npn13G2 thermal time constant, so the
+* readings at the end of the holds are static. At slow, operating points at these inputs
+* failed in every stepping method, and a step back towards zero or across it stopped
+* with the time step too small. Gear integration stopped the same way at the first step,
+* so the trapezoidal method stays.
 * Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level.
-foreach k 1 2 3 4
-  if $k = 1
-    alterparam level = $drive
-  end
-  if $k = 2
-    alterparam level = -$drive
-  end
-  if $k = 3
-    alterparam level = 0.8
-  end
-  if $k = 4
-    alterparam level = -0.8
-  end
+alterparam drive = $drive
+foreach sign 1 -1
+  alterparam sign = $sign
   reset
-  tran 20p 48n 0 20p
+  tran 200p 94n 0 200p
   let out = v(outp) - v(outn)
   let pad = v(rxp) - v(rxn)
   let share = abs(out) / (2 * v(vcc) - v(outp) - v(outn))
-  meas tran out_end find out at=47n
-  meas tran pad_end find pad at=47n
-  meas tran share_end find share at=47n
-  set out_$k = "$&out_end"
-  set pad_$k = "$&pad_end"
-  set share_$k = "$&share_end"
   let vce1 = v(outn) - v(xctle.ea)
   let vce2 = v(outp) - v(xctle.eb)
-  meas tran vce1_end find vce1 at=47n
-  meas tran vce2_end find vce2 at=47n
-  let vce = (vce1_end + vce2_end + abs(vce1_end - vce2_end)) / 2
-  set vce_$k = "$&vce"
   let vbc1 = v(rxp) - v(outn)
   let vbc2 = v(rxn) - v(outp)
-  meas tran vbc1_end find vbc1 at=47n
-  meas tran vbc2_end find vbc2 at=47n
-  let vbc = (vbc1_end + vbc2_end + abs(vbc1_end - vbc2_end)) / 2
-  set vbc_$k = "$&vbc"
+  foreach at 47n 93n
+    if $sign = 1
+      if $at = 47n
+        set k = 1
+      else
+        set k = 3
+      end
+    else
+      if $at = 47n
+        set k = 2
+      else
+        set k = 4
+      end
+    end
+    meas tran out_end find out at=$at
+    meas tran pad_end find pad at=$at
+    meas tran share_end find share at=$at
+    set out_$k = "$&out_end"
+    set pad_$k = "$&pad_end"
+    set share_$k = "$&share_end"
+    meas tran vce1_end find vce1 at=$at
+    meas tran vce2_end find vce2 at=$at
+    let vce = (vce1_end + vce2_end + abs(vce1_end - vce2_end)) / 2
+    set vce_$k = "$&vce"
+    meas tran vbc1_end find vbc1 at=$at
+    meas tran vbc2_end find vbc2 at=$at
+    let vbc = (vbc1_end + vbc2_end + abs(vbc1_end - vbc2_end)) / 2
+    set vbc_$k = "$&vbc"
+    unlet out_end pad_end share_end vce1_end vce2_end vbc1_end vbc2_end
+  end
 end
 
 * ±400 MV AT THE PAD
