@@ -25,6 +25,16 @@ Esn sn cm diff 0 -0.5
 Rsp sp rxp 50
 Rsn sn rxn 50
 
+* TIME STEP AFTER THE EDGES
+* Each source puts a breakpoint every 10 ps for 2 ns from the start of an input step, so
+* the steps there stay as short as under a 20 ps limit, and the holds run on 200 ps steps.
+* With 200 ps allowed right after the edge, one HBT stopped the transient at the first
+* edge with the time step too small. The sources drive only their resistors.
+Vfine1 fine1 0 pulse(0 1 2n 10p 10p 0 20p 100)
+Rfine1 fine1 0 1k
+Vfine2 fine2 0 pulse(0 1 48n 10p 10p 0 20p 100)
+Rfine2 fine2 0 1k
+
 * PADS
 Cpadp rxp 0 150f
 Cpadn rxn 0 150f
