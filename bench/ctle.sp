@@ -6,9 +6,10 @@ Vdd vdd 0 {vdd_cmos}
 Xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
 
 * STATIC CONTROLS
-* top code, trim switch open; the code is stepped below
-Vcode1 code1_in 0 {vdd_cmos}
-Vcode0 code0_in 0 {vdd_cmos}
+* trim switch open; the code is stepped below
+.param code1=1 code0=1
+Vcode1 code1_in 0 {code1 * vdd_cmos}
+Vcode0 code0_in 0 {code0 * vdd_cmos}
 Vtrim trim_in 0 0
 Xlvl1 code1_in code1 code1b vcc vdd 0 lvl_up
 Xlvl0 code0_in code0 code0b vcc vdd 0 lvl_up
@@ -138,8 +139,10 @@ Rckn ckns ckdn 50
 .options noopiter
 
 .control
-* The DC and ac analyses run without a reset between them, with the code lines altered in
-* place, because every reset parses the kit again (about 4 CPU s).
+* Every reset parses the kit again (about 4 CPU s), so the DC sweep and the ac point at the
+* top code share one circuit. Every other code gets a reset circuit, because on a copy with
+* a bank capacitor left out an operating point after the code lines were altered in place
+* failed in gmin and source stepping and ended in a transient operating point.
 
 * DC GAIN AT THE TOP CODE
 * Taken from a DC sweep, not from ac: the HBT self-heating lifts the static gain by about
@@ -154,20 +157,21 @@ set dc_gain = "$&dc_gain"
 let drive = 0.4 * 0.02 / (pad[2] - pad[0])
 set drive = "$&drive"
 echo "dc_gain = $dc_gain"
-let logic = v(vdd)[1]
-set logic = "$&logic"
 
 * BOOST FOR EVERY CODE
 foreach code 3 2 1 0
   if $code = 2
-    alter vcode0 dc = 0
+    alterparam code0 = 0
+    reset
   end
   if $code = 1
-    alter vcode1 dc = 0
-    alter vcode0 dc = $logic
+    alterparam code1 = 0
+    alterparam code0 = 1
+    reset
   end
   if $code = 0
-    alter vcode0 dc = 0
+    alterparam code0 = 0
+    reset
   end
   ac lin 1 8e9 8e9
   let gain = mag((v(outp) - v(outn)) / (v(rxp) - v(rxn)))
@@ -180,15 +184,16 @@ foreach code 3 2 1 0
 end
 
 * LARGE SIGNAL
-* Two transients at the top code, the reset value of the code lines, one for each sign.
-* Each steps out from zero to the ±400 mV level and then to the outer level, each step
-* 100 ps long and held for 46 ns, nine times the npn13G2 thermal time constant, so the
-* readings at the end of the holds are static. At slow, operating points at these inputs
-* failed in every stepping method, and a step back towards zero or across it stopped
-* with the time step too small. Gear integration stopped the same way at the first step,
-* so the trapezoidal method stays.
+* Two transients at the top code, one for each sign. Each steps out from zero to the
+* ±400 mV level and then to the outer level, each step 100 ps long and held for 46 ns,
+* nine times the npn13G2 thermal time constant, so the readings at the end of the holds
+* are static. At slow, operating points at these inputs failed in every stepping method,
+* and a step back towards zero or across it stopped with the time step too small. Gear
+* integration stopped the same way at the first step, so the trapezoidal method stays.
 * Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level.
 alterparam drive = $drive
+alterparam code1 = 1
+alterparam code0 = 1
 foreach sign 1 -1
   alterparam sign = $sign
   reset

@@ -14,19 +14,19 @@ C {devices/ipin.sym} -700 -220 0 0 {name=p7 lab=vtail}
 C {devices/iopin.sym} -700 -190 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -700 -160 0 0 {name=p9 lab=gnd}
 T {LOADS} -100 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RP1 w=8u l=5.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RP1 w=8u l=6.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -590 0 0 {name=l10 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l11 sig_type=std_logic lab=outn}
-T {rppd 197 ohm: with RH1, 91 ohm and the collectors at vcc - 0.4 V at 4.4 mA and 27 C} 20 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RH1 w=10u l=1.12u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {rppd 204 ohm: with RH1, 91 ohm and the collectors at vcc - 0.4 V at 4.4 mA and 27 C} 20 -570 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RH1 w=10u l=1.09u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l12 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 -410 0 0 {name=l13 sig_type=std_logic lab=outn}
-T {rhigh 170 ohm beside RP1, 54% of the load conductance: at -2300 ppm/K the gain falls as the rsil termination lifts the pad level, equally at every frequency. The share also takes back what the HBTs lose hot above the zero, about 1.6% of the main cursor. In parallel, the rhigh share grows at the low-resistance corner, where the termination's drift is largest. w=10u for 0.24 mA/um} 20 -450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=RP2 w=8u l=5.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {rhigh 165 ohm beside RP1, 55% of the load conductance: at -2300 ppm/K the gain falls as the rsil termination lifts the pad level, equally at every frequency. The share is above what the termination alone needs, to take back what the slice loses hot above the zero. In parallel, the rhigh share grows at the low-resistance corner, where the termination's drift is largest. w=10u for 0.24 mA/um} 20 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=RP2 w=8u l=6.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -590 0 0 {name=l100 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1400 -530 0 0 {name=l101 sig_type=std_logic lab=outp}
 T {same as RP1} 1420 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1400 -440 0 0 {name=RH2 w=10u l=1.12u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -440 0 0 {name=RH2 w=10u l=1.09u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -470 0 0 {name=l102 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l103 sig_type=std_logic lab=outp}
 T {same as RH1} 1420 -450 0 0 0.15 0.15 {}
@@ -79,7 +79,7 @@ T {same as C0A} 1420 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RS0A w=84u l=0.96u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l80 sig_type=std_logic lab=m0a}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l81 sig_type=std_logic lab=s0a}
-T {rhigh 17.5 ohm a side, 35 ohm against the 17 ohm switch: its -2300 ppm/K takes back the switch's +4400 ppm/K, so the branch resistance and the bank corner stay put over temperature. Wide for its own contacts} 420 290 0 0 0.15 0.15 {}
+T {rhigh 17.5 ohm a side, 35 ohm beside the 19 ohm switch: its -2300 ppm/K takes back the switch's +4400 ppm/K, so the branch stays near 54 ohm from 0 to 100 C and the top code keeps its boost hot. Wide, so its contacts stay a small part} 420 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1000 300 0 0 {name=RS0B w=84u l=0.96u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l82 sig_type=std_logic lab=m0b}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l83 sig_type=std_logic lab=s0b}
@@ -90,7 +90,7 @@ C {devices/lab_pin.sym} 720 270 0 0 {name=l40 sig_type=std_logic lab=s0a}
 C {devices/lab_pin.sym} 680 300 2 0 {name=l41 sig_type=std_logic lab=code0_hv}
 C {devices/lab_pin.sym} 720 330 0 0 {name=l42 sig_type=std_logic lab=s0b}
 C {devices/lab_pin.sym} 720 300 0 0 {name=l43 sig_type=std_logic lab=gnd}
-T {hv for the 0/vcc gate. Channel held at 0 V, 17 ohm at typical and 27 C. ng=15 keeps both sides equal} 740 290 0 0 0.15 0.15 {}
+T {hv for the 0/vcc gate. Channel held at 0 V, 19 ohm at typical and 27 C. ng=15 keeps both sides equal} 740 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 380 0 0 {name=RB0A w=0.5u l=10u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 350 0 0 {name=l44 sig_type=std_logic lab=s0a}
 C {devices/lab_pin.sym} 0 410 0 0 {name=l45 sig_type=std_logic lab=gnd}

@@ -2,16 +2,25 @@
 
 The rsil termination (+3100 ppm/K) lifts the level at the pad by 15% to 18% from 0 to
 100 °C, depending on the resistor corner. The CTLE takes that back in its load, rppd beside
-rhigh (−2300 ppm/K) in parallel, 91 Ω at 27 °C with 47% of the conductance in rhigh. The
+rhigh (−2300 ppm/K) in parallel, 91 Ω at 27 °C with 54% of the conductance in rhigh. The
 load scales the gain equally at every frequency. The emitter network that sets the zero
 with the RC bank is rppd only and stays put.
 
-In parallel the two resistors share the conductance, so the rhigh share rises where its
-resistance falls. At the low-resistance corner (bcs) the rhigh share is 51% and the load
-falls by 10.9% from 0 to 100 °C, and at wcs the share is 44% and the load falls by 9.3%.
-That follows the termination, whose rise reaches the pad most where the termination is
-lowest. The failure note on the drift at the process corners has the figures behind the
-choice and the series load that came before.
+Each bank branch holds its resistance over temperature. A bank switch (sg13_hv_nmos, gate
+at vcc) rises by about 44% from 0 to 100 °C, and above the zero that resistance limits the
+boost, so a bank of bare switches made the main cursor fall hot by up to 1.3% more at the
+top code than at code 1. Each switch therefore carries rhigh in series on both sides, about
+twice its own resistance, and the branch stays within 1.4% between 0 and 100 °C at every
+corner (54 Ω for the code0 branch at typical). What the HBTs and the rest of the slice lose
+hot above the zero is then close to equal at every code, and the load's rhigh share is set
+to take it back together with the termination's drift.
+
+In parallel the two load resistors share the conductance, so the rhigh share rises where
+its resistance falls. At the low-resistance corner (bcs) the rhigh share is 56% and the
+load falls by 12.3% from 0 to 100 °C, and at wcs the share is 49% and the load falls by
+10.9%. That follows the termination, whose rise reaches the pad most where the termination
+is lowest. The failure note on the drift at the process corners has the figures behind the
+choice, the loads that came before and the split of the drift by device group.
 
 Because the tail current is V_BG over an rppd resistor, the collector drop follows the
 load resistance. It is 0.40 V at 27 °C, and from the resistor values it falls by about 11%
@@ -32,13 +41,19 @@ does, which converges at all four corners with self-heating on.
 | ctle | collector drop, DC gain, boost at 8 GHz for every code, compression at ±400 mV at the pad, the larger Vce and Vbc there, steered share of a tail at the outer level |
 | drift | main cursor at the slicer input at 0 and 100 °C, its change at its own peak and at the 0 °C peak time, the larger of the two as drift_pct, and the changes of the first pre- and post-cursor |
 
-The ctle bench reads its large-signal figures at the end of a short transient for each
-input level, because at slow no operating point at those inputs converged (see the
-failure note on the front-end benches with the slicers as load).
+The ctle bench takes the collector drop and the DC gain from one DC sweep and runs the
+ac point of the top code on the same circuit. Codes 2, 1 and 0 each get a reset circuit.
+It reads its large-signal figures at the end of 46 ns holds in two transients, one for
+each sign, that step out from zero to the ±400 mV level and on to the outer level, because
+at slow no operating point at those inputs converged (see the failure note on the
+front-end benches with the slicers as load). The holds run on 200 ps steps, with a
+breakpoint every 10 ps for 2 ns after each input step. At typical and slow the readings
+agree with the former separate 20 ps transients to 3 µV and 0.0004 points of compression,
+and the run costs about a third of the CPU time (see the results).
 
 The drift bench sends one outer symbol (400 mV into a matched load) from the bench
-transmitter through the channel model, at the top code, on the corner's process and
-supplies. Each temperature has its own operating point from a reset circuit. A slicer
+transmitter through the channel model, at CTLE codes 1, 2 and 3, on the corner's process
+and supplies. Each temperature has its own operating point from a reset circuit. A slicer
 trained cold keeps its clock phase, so the hot pulse is also read at the 0 °C peak time,
 and drift_pct keeps whichever change is larger, with its sign.
 

@@ -94,3 +94,48 @@ With attempt 2's load, `signoff sim signoff/islenta.toml drift --corner typical`
 missed at typical with +2.04%. It stays in `signoff/pending` after two recorded attempts.
 A third attempt has to cancel the part of the drift that follows the bank and its
 switches, without moving the zero.
+
+## Where the lower codes differ
+
+We ran the drift deck at typical with one group of devices held at 0 °C in the 100 °C run
+(instance `trise` or `dtemp` of −100 K), and read the main cursor at its own peak:
+
+| Held at 0 °C in the hot run | code 1 | code 3 |
+|---|---|---|
+| nothing (attempt 2 as it stands) | +2.04% | +0.26% |
+| bank switches S0 and S1 | +2.25% | +1.53% |
+| thr_adder, slicer_ff and thr_dac | +2.45% | not run |
+
+The bank switches alone make 1.07 of the 1.78 points between code 1 and code 3. An
+sg13_hv_nmos with its gate at vcc rises from 51 Ω to 74 Ω (+44%) between 0 and 100 °C at
+typical, and by 43% to 46% at fast and slow (operating points of the former 30 µm switch
+alone). Above the zero that resistance sits in series with the bank capacitance and limits
+the boost, so the main cursor of the top code, which owes most to the boost, loses most
+when hot. The capacitors (cap_cmim) and the 30 kΩ bias resistors RB were not
+split out, since the switches account for most of the difference. The rest, about 0.7
+points, is common to the codes in its cause but weighted by the boost, and we did not
+split it further.
+
+## Attempt 3: bank branches that hold their resistance
+
+Each switch is now three times wider (w=90u, ng=15), and each branch carries rhigh in
+series on both sides, 17.5 Ω a side for the code0 branch and half that for code1. The
+rhigh fall takes back the switch's rise, so the code0 branch reads 54.2 Ω, 53.8 Ω and
+53.8 Ω at 0, 27 and 100 °C at typical, against 51.1 Ω, 56.7 Ω and 73.7 Ω before. At slow
+and fast it stays within 1.4% between 0 and 100 °C (operating points of the branch alone). The emitter
+resistors are unchanged, and the termination's drift is still taken back in the load
+alone. Because the wider switches bring more capacitance when off, C0
+went from 232 fF to 177 fF and C1 from 464 fF to 436 fF, which keeps codes 1 and 2 near
+their former boost. With the switches held, the rest of the drift above the zero is
+nearly equal at every code, so the rhigh share of the load went from 47% to 54% (rhigh
+10 × 1.12 µm beside rppd 8 × 5.8 µm, 91 Ω).
+
+Two steps on the way, at typical on the former load and capacitors:
+
+| Bank | code 1 | code 2 | code 3 |
+|---|---|---|---|
+| switches 2.2 times wider, 15 Ω rhigh a side | +2.19% | not run | +1.28% |
+| switches 3 times wider, 17.5 Ω rhigh a side | +2.27% | +1.92% | +1.51% |
+
+The second matches the run with the switches held at 0 °C, so the rhigh cancels the
+switches' drift. The spread over the codes fell from 1.78 to 0.76 points.
