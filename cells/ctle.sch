@@ -14,19 +14,19 @@ C {devices/ipin.sym} -700 -220 0 0 {name=p7 lab=vtail}
 C {devices/iopin.sym} -700 -190 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -700 -160 0 0 {name=p9 lab=gnd}
 T {LOADS} -100 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RP1 w=8u l=6.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -560 0 0 {name=RP1 w=8u l=5.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -590 0 0 {name=l10 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 -530 0 0 {name=l11 sig_type=std_logic lab=outn}
-T {rppd 204 ohm: with RH1, 91 ohm and the collectors at vcc - 0.4 V at 4.4 mA and 27 C} 20 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RH1 w=10u l=1.09u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+T {rppd 197 ohm: with RH1, 91 ohm and the collectors at vcc - 0.4 V at 4.4 mA and 27 C} 20 -570 0 0 0.15 0.15 {}
+C {sg13g2_pr/rhigh.sym} 0 -440 0 0 {name=RH1 w=10u l=1.12u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -470 0 0 {name=l12 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 -410 0 0 {name=l13 sig_type=std_logic lab=outn}
-T {rhigh 165 ohm beside RP1, 55% of the load conductance: at -2300 ppm/K the gain falls as the rsil termination lifts the pad level, equally at every frequency. The share is above what the termination alone needs, to take back what the slice loses hot above the zero. In parallel, the rhigh share grows at the low-resistance corner, where the termination's drift is largest. w=10u for 0.24 mA/um} 20 -450 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=RP2 w=8u l=6.0u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {rhigh 170 ohm beside RP1, 54% of the load conductance: at -2300 ppm/K the gain falls as the rsil termination lifts the pad level, equally at every frequency. The share is above what the termination alone needs, to take back what the slice loses hot above the zero. In parallel, the rhigh share grows at the low-resistance corner, where the termination's drift is largest. w=10u for 0.24 mA/um} 20 -450 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 1400 -560 0 0 {name=RP2 w=8u l=5.8u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -590 0 0 {name=l100 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1400 -530 0 0 {name=l101 sig_type=std_logic lab=outp}
 T {same as RP1} 1420 -570 0 0 0.15 0.15 {}
-C {sg13g2_pr/rhigh.sym} 1400 -440 0 0 {name=RH2 w=10u l=1.09u model=rhigh body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1400 -440 0 0 {name=RH2 w=10u l=1.12u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1400 -470 0 0 {name=l102 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 1400 -410 0 0 {name=l103 sig_type=std_logic lab=outp}
 T {same as RH1} 1420 -450 0 0 0.15 0.15 {}
