@@ -70,3 +70,22 @@ We did not find the device that fails first. What the runs show:
   over the window in which the cursors are read. The bench now holds the step to 1 ps
   with the transient's own maximum step, because the 28 ps steps that ngspice chose
   there gave cursors off by tens of millivolts.
+
+## A cheaper ctle bench
+
+The ctle bench cost 405 to 506 CPU s a corner in CI. Most of it went into four 48 ns
+transients held to 20 ps steps (about 6650 Newton iterations each) and into ten operating
+points (about 800 iterations of dynamic gmin stepping each), each after a reset that
+parses the kit again in about 4 CPU s. What we met on the way to a cheaper bench:
+
+- Operating points after the code lines were altered in place, without a reset, converged
+  at typical and slow on the product, but on a copy with a bank capacitor left out they
+  failed in gmin and source stepping and ended in a transient operating point. Only the
+  ac point of the top code now shares the circuit of the DC sweep.
+- One transient walking through all four levels stopped with the time step too small at
+  slow, at the step from +400 mV to −400 mV at the pad, and a walk that came back to zero
+  from the outer level stopped the same way. Each sign now has its own walk out from zero.
+- With Gear integration the walk stopped at its first step, at typical and at slow.
+- Steps up to 200 ps read the same levels as 20 ps steps, but on the bank with rhigh in
+  series one HBT stopped the transient 8 ps after the first step, at typical. A pulse
+  source into a resistor now puts a breakpoint every 10 ps for 2 ns after each input step.
