@@ -71,7 +71,7 @@ T {RC BANK} -100 100 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 0 180 0 0 {name=C0A model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 150 0 0 {name=l36 sig_type=std_logic lab=ea}
 C {devices/lab_pin.sym} 0 210 0 0 {name=l37 sig_type=std_logic lab=m0a}
-T {10.8u x 10.8u, 177 fF: code0 step, half of it across the emitters. At code 1 the off capacitance of the wide S1 adds to it, so it is smaller than the 232 fF that the narrower switches needed for the same boost} 20 170 0 0 0.15 0.15 {}
+T {10.8u x 10.8u, 177 fF: code0 step, half of it across the emitters. At code 1 the off capacitance of the wide S1 adds to it, so it is smaller than the 232 fF used with narrower switches} 20 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 1400 180 0 0 {name=C0B model=cap_cmim w=10.8u l=10.8u m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 150 0 0 {name=l38 sig_type=std_logic lab=eb}
 C {devices/lab_pin.sym} 1400 210 0 0 {name=l39 sig_type=std_logic lab=m0b}
@@ -79,7 +79,7 @@ T {same as C0A} 1420 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=RS0A w=84u l=0.96u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 270 0 0 {name=l80 sig_type=std_logic lab=m0a}
 C {devices/lab_pin.sym} 400 330 0 0 {name=l81 sig_type=std_logic lab=s0a}
-T {rhigh 17.5 ohm a side, 35 ohm beside the 19 ohm switch: its -2300 ppm/K takes back the switch's +4400 ppm/K, so the branch stays near 54 ohm from 0 to 100 C and the top code keeps its boost hot. Wide, so its contacts stay a small part} 420 290 0 0 0.15 0.15 {}
+T {rhigh 17.5 ohm a side, 35 ohm beside the 19 ohm switch: its -2300 ppm/K takes back the switch's +4400 ppm/K, so the branch stays near 54 ohm from 0 to 100 C at typical and the top code keeps its boost hot. Wide, so its contacts stay a small part} 420 290 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 1000 300 0 0 {name=RS0B w=84u l=0.96u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l82 sig_type=std_logic lab=m0b}
 C {devices/lab_pin.sym} 1000 330 0 0 {name=l83 sig_type=std_logic lab=s0b}
