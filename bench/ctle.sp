@@ -139,22 +139,26 @@ Rckn ckns ckdn 50
 .options noopiter
 
 .control
-* Every reset parses the kit again (about 4 CPU s), so the DC sweep and the ac point at the
-* top code share one circuit. Every other code gets a reset circuit, because on a copy with
-* a bank capacitor left out an operating point after the code lines were altered in place
-* failed in gmin and source stepping and ended in a transient operating point.
+* Every reset parses the kit again (about 4 CPU s), so the ac point at the top code runs on
+* the circuit of the DC sweeps. The other codes each start from a reset circuit, since an
+* operating point that starts from the state of another code can fail in ngspice 45.
 
 * DC GAIN AT THE TOP CODE
-* Taken from a DC sweep, not from ac: the HBT self-heating lifts the static gain by about
-* 2% over the gain at 1 MHz. The middle point is the operating point at zero input.
-dc vdiff -0.01 0.01 0.01
-let out = v(outp) - v(outn)
-let pad = v(rxp) - v(rxn)
-let drop = v(vcc)[1] - (v(outp)[1] + v(outn)[1]) / 2
+* Taken from DC sweeps, not from ac: the HBT self-heating lifts the static gain by about
+* 2% over the gain at 1 MHz. Both sweeps step out from zero input, because at slow an
+* operating point at -10 mV from scratch failed in every stepping method. The first point
+* of the first sweep is the operating point at zero input.
+dc vdiff 0 0.01 0.01
+let out_high = v(outp)[1] - v(outn)[1]
+let pad_high = v(rxp)[1] - v(rxn)[1]
+let drop = v(vcc)[0] - (v(outp)[0] + v(outn)[0]) / 2
 echo "collector_drop_v = $&drop"
-let dc_gain = (out[2] - out[0]) / (pad[2] - pad[0])
+dc vdiff 0 -0.01 -0.01
+let out_low = v(outp)[1] - v(outn)[1]
+let pad_low = v(rxp)[1] - v(rxn)[1]
+let dc_gain = (out_high - out_low) / (pad_high - pad_low)
 set dc_gain = "$&dc_gain"
-let drive = 0.4 * 0.02 / (pad[2] - pad[0])
+let drive = 0.4 * 0.02 / (pad_high - pad_low)
 set drive = "$&drive"
 echo "dc_gain = $dc_gain"
 

@@ -41,8 +41,9 @@ does, which converges at all four corners with self-heating on.
 | ctle | collector drop, DC gain, boost at 8 GHz for every code, compression at ±400 mV at the pad, the larger Vce and Vbc there, steered share of a tail at the outer level |
 | drift | main cursor at the slicer input at 0 and 100 °C, its change at its own peak and at the 0 °C peak time, the larger of the two as drift_pct, and the changes of the first pre- and post-cursor |
 
-The ctle bench takes the collector drop and the DC gain from one DC sweep and runs the
-ac point of the top code on the same circuit. Codes 2, 1 and 0 each get a reset circuit.
+The ctle bench takes the collector drop and the DC gain from two DC sweeps that step out
+from zero input to ±10 mV, and runs the ac point of the top code on the same circuit.
+Codes 2, 1 and 0 each get a reset circuit.
 It reads its large-signal figures at the end of 46 ns holds in two transients, one for
 each sign, that step out from zero to the ±400 mV level and on to the outer level, because
 at slow no operating point at those inputs converged (see the failure note on the
@@ -82,9 +83,9 @@ Drift of the main cursor from 0 to 100 °C:
 | Code | typical | slow and slow_cold | fast |
 |---|---|---|---|
 | 1 | +0.85% | +0.74% | +0.74% |
-| 2 | +0.49% | +0.33% | FAST2 |
-| 3 | +0.21% | +0.04% | FAST3 |
-| gain_drift, drift_pct (limit ±1%) | +0.85% | +0.74% | FASTW |
+| 2 | +0.49% | +0.33% | +0.43% |
+| 3 | +0.21% | +0.04% | +0.16% |
+| gain_drift, drift_pct (limit ±1%) | +0.85% | +0.74% | +0.74% |
 
 The drift bench sets its own temperatures, so slow and slow_cold, which share process and
 supplies, give the same run. At typical the first post-cursor changes by −1.00%, −0.51% and

@@ -79,13 +79,17 @@ points (about 800 iterations of dynamic gmin stepping each), each after a reset 
 parses the kit again in about 4 CPU s. What we met on the way to a cheaper bench:
 
 - Operating points after the code lines were altered in place, without a reset, converged
-  at typical and slow on the product, but on a copy with a bank capacitor left out they
-  failed in gmin and source stepping and ended in a transient operating point. Only the
-  ac point of the top code now shares the circuit of the DC sweep.
+  at typical and slow on the product. On a copy with C1A left out, the operating point at
+  code 2 failed in gmin and source stepping with and without a reset. The lower codes keep
+  their reset, as in the former bench, and only the ac point of the top code shares the
+  circuit of the DC sweep.
 - One transient walking through all four levels stopped with the time step too small at
   slow, at the step from +400 mV to −400 mV at the pad, and a walk that came back to zero
   from the outer level stopped the same way. Each sign now has its own walk out from zero.
 - With Gear integration the walk stopped at its first step, at typical and at slow.
+- On the bank with rhigh in series, the operating point at −10 mV at the source, the first
+  point of the former DC sweep, failed at slow in every stepping method, while the one at
+  zero input converged. The DC gain now comes from two sweeps that step out from zero.
 - Steps up to 200 ps read the same levels as 20 ps steps, but on the bank with rhigh in
   series one HBT stopped the transient 8 ps after the first step, at typical. A pulse
   source into a resistor now puts a breakpoint every 10 ps for 2 ns after each input step.

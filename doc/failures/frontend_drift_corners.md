@@ -152,7 +152,7 @@ With the 54% share, drift of the main cursor from 0 to 100 °C:
 |---|---|---|---|
 | typical | +0.85% | +0.49% | +0.21% |
 | slow and slow_cold | +0.74% | +0.33% | +0.04% |
-| fast | +0.74% | FAST2 | FAST3 |
+| fast | +0.74% | +0.43% | +0.16% |
 
 The row is met at every corner, with 0.15 points to spare at typical and code 1. The
 spread over the codes is now 0.6 to 0.7 points at every corner, and the corners sit within
