@@ -146,8 +146,9 @@ Rckn ckns ckdn 50
 * DC GAIN AT THE TOP CODE
 * Taken from DC sweeps, not from ac: the HBT self-heating lifts the static gain by about
 * 2% over the gain at 1 MHz. Both sweeps step out from zero input, because at slow an
-* operating point at -10 mV from scratch failed in every stepping method. The first point
-* of the first sweep is the operating point at zero input.
+* operating point at -10 mV from scratch failed in gmin and source stepping and ran on in
+* the transient operating point. The first point of the first sweep is the operating point
+* at zero input.
 dc vdiff 0 0.01 0.01
 let out_high = v(outp)[1] - v(outn)[1]
 let pad_high = v(rxp)[1] - v(rxn)[1]

@@ -88,8 +88,9 @@ parses the kit again in about 4 CPU s. What we met on the way to a cheaper bench
   from the outer level stopped the same way. Each sign now has its own walk out from zero.
 - With Gear integration the walk stopped at its first step, at typical and at slow.
 - On the bank with rhigh in series, the operating point at −10 mV at the source, the first
-  point of the former DC sweep, failed at slow in every stepping method, while the one at
-  zero input converged. The DC gain now comes from two sweeps that step out from zero.
+  point of the former DC sweep, failed at slow in gmin and source stepping and had not
+  converged after 6 CPU minutes in the transient operating point, while the one at zero
+  input converged. The DC gain now comes from two sweeps that step out from zero.
 - Steps up to 200 ps read the same levels as 20 ps steps, but on the bank with rhigh in
   series one HBT stopped the transient 8 ps after the first step, at typical. A pulse
   source into a resistor now puts a breakpoint every 10 ps for 2 ns after each input step.
