@@ -152,14 +152,16 @@ Rckn ckns ckdn 50
 dc vdiff 0 0.01 0.01
 let out_high = v(outp)[1] - v(outn)[1]
 let pad_high = v(rxp)[1] - v(rxn)[1]
+set out_high = "$&out_high"
+set pad_high = "$&pad_high"
 let drop = v(vcc)[0] - (v(outp)[0] + v(outn)[0]) / 2
 echo "collector_drop_v = $&drop"
 dc vdiff 0 -0.01 -0.01
 let out_low = v(outp)[1] - v(outn)[1]
 let pad_low = v(rxp)[1] - v(rxn)[1]
-let dc_gain = (out_high - out_low) / (pad_high - pad_low)
+let dc_gain = ($out_high - out_low) / ($pad_high - pad_low)
 set dc_gain = "$&dc_gain"
-let drive = 0.4 * 0.02 / (pad_high - pad_low)
+let drive = 0.4 * 0.02 / ($pad_high - pad_low)
 set drive = "$&drive"
 echo "dc_gain = $dc_gain"
 
