@@ -18,23 +18,13 @@ Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 * SOURCE, 50 OHM A SIDE
 * The source is DC coupled with its common mode on ctap, so that the DC levels below see
 * the same pad voltages as the board-coupled transmitter does at low frequency.
-.param drive=0.4 sign=1
-Vdiff diff 0 dc 0 ac 1 pwl(0 0 2n 0 2.1n {sign * drive} 48n {sign * drive} 48.1n {sign * 0.8})
+.param level=0
+Vdiff diff 0 dc 0 ac 1 pwl(0 0 2n 0 2.1n {level})
 Ecm cm 0 ctap 0 1
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
 Rsp sp rxp 50
 Rsn sn rxn 50
-
-* TIME STEP AFTER THE EDGES
-* Each source puts a breakpoint every 10 ps for 2 ns from the start of an input step, so
-* the steps there stay as short as under a 20 ps limit, and the holds run on 200 ps steps.
-* With 200 ps allowed right after the edge, one HBT stopped the transient at the first
-* edge with the time step too small. The sources drive only their resistors.
-Vfine1 fine1 0 pulse(0 1 2n 10p 10p 0 20p 100)
-Rfine1 fine1 0 1k
-Vfine2 fine2 0 pulse(0 1 48n 10p 10p 0 20p 100)
-Rfine2 fine2 0 1k
 
 * PADS
 Cpadp rxp 0 150f
@@ -191,57 +181,51 @@ foreach code 3 2 1 0
 end
 
 * LARGE SIGNAL
-* Two transients at the top code, one for each sign. Each steps out from zero to the
-* ±400 mV level and then to the outer level, each step 100 ps long and held for 46 ns,
-* nine times the npn13G2 thermal time constant, so the readings at the end of the holds
-* are static. At slow, operating points at these inputs failed in every stepping method,
-* and a step back towards zero or across it stopped with the time step too small. Gear
-* integration stopped the same way at the first step, so the trapezoidal method stays.
-* Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level.
-alterparam drive = $drive
+* Each input level is a short transient of its own from a reset circuit: a 100 ps step
+* from zero and 46 ns of hold, nine times the npn13G2 thermal time constant, so every
+* reading at the end is static. At slow, operating points at these inputs failed in every
+* stepping method. Transients with longer time steps ended with the step too small in
+* one HBT or another, so the step is held to 20 ps as in the drift bench.
+* Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level, all at the top
+* code.
 alterparam code1 = 1
 alterparam code0 = 1
-foreach sign 1 -1
-  alterparam sign = $sign
+foreach k 1 2 3 4
+  if $k = 1
+    alterparam level = $drive
+  end
+  if $k = 2
+    alterparam level = -$drive
+  end
+  if $k = 3
+    alterparam level = 0.8
+  end
+  if $k = 4
+    alterparam level = -0.8
+  end
   reset
-  tran 200p 94n 0 200p
+  tran 20p 48n 0 20p
   let out = v(outp) - v(outn)
   let pad = v(rxp) - v(rxn)
   let share = abs(out) / (2 * v(vcc) - v(outp) - v(outn))
+  meas tran out_end find out at=47n
+  meas tran pad_end find pad at=47n
+  meas tran share_end find share at=47n
+  set out_$k = "$&out_end"
+  set pad_$k = "$&pad_end"
+  set share_$k = "$&share_end"
   let vce1 = v(outn) - v(xctle.ea)
   let vce2 = v(outp) - v(xctle.eb)
+  meas tran vce1_end find vce1 at=47n
+  meas tran vce2_end find vce2 at=47n
+  let vce = (vce1_end + vce2_end + abs(vce1_end - vce2_end)) / 2
+  set vce_$k = "$&vce"
   let vbc1 = v(rxp) - v(outn)
   let vbc2 = v(rxn) - v(outp)
-  foreach at 47n 93n
-    if $sign = 1
-      if $at = 47n
-        set k = 1
-      else
-        set k = 3
-      end
-    else
-      if $at = 47n
-        set k = 2
-      else
-        set k = 4
-      end
-    end
-    meas tran out_end find out at=$at
-    meas tran pad_end find pad at=$at
-    meas tran share_end find share at=$at
-    set out_$k = "$&out_end"
-    set pad_$k = "$&pad_end"
-    set share_$k = "$&share_end"
-    meas tran vce1_end find vce1 at=$at
-    meas tran vce2_end find vce2 at=$at
-    let vce = (vce1_end + vce2_end + abs(vce1_end - vce2_end)) / 2
-    set vce_$k = "$&vce"
-    meas tran vbc1_end find vbc1 at=$at
-    meas tran vbc2_end find vbc2 at=$at
-    let vbc = (vbc1_end + vbc2_end + abs(vbc1_end - vbc2_end)) / 2
-    set vbc_$k = "$&vbc"
-    unlet out_end pad_end share_end vce1_end vce2_end vbc1_end vbc2_end
-  end
+  meas tran vbc1_end find vbc1 at=47n
+  meas tran vbc2_end find vbc2 at=47n
+  let vbc = (vbc1_end + vbc2_end + abs(vbc1_end - vbc2_end)) / 2
+  set vbc_$k = "$&vbc"
 end
 
 * ±400 MV AT THE PAD
