@@ -43,14 +43,10 @@ does, which converges at all four corners with self-heating on.
 
 The ctle bench takes the collector drop and the DC gain from two DC sweeps that step out
 from zero input to ±10 mV, and runs the ac point of the top code on the same circuit.
-Codes 2, 1 and 0 each get a reset circuit.
-It reads its large-signal figures at the end of 46 ns holds in two transients, one for
-each sign, that step out from zero to the ±400 mV level and on to the outer level, because
-at slow no operating point at those inputs converged (see the failure note on the
-front-end benches with the slicers as load). The holds run on 200 ps steps, with a
-breakpoint every 10 ps for 2 ns after each input step. At typical and slow the readings
-agree with the former separate 20 ps transients to 3 µV and 0.0004 points of compression,
-and the run costs about a third of the CPU time (see the results).
+Codes 2, 1 and 0 each get a reset circuit. It reads its large-signal figures at the end of
+a short transient for each input level, because at slow no operating point at those
+inputs converged (see the failure note on the front-end benches with the slicers as load,
+which also has the cheaper transients that were tried).
 
 The drift bench sends one outer symbol (400 mV into a matched load) from the bench
 transmitter through the channel model, at CTLE codes 1, 2 and 3, on the corner's process
@@ -60,23 +56,28 @@ and drift_pct keeps whichever change is larger, with its sign.
 
 ## Results
 
-From the schematic. The ctle and drift figures at typical come from one
-`signoff sim signoff/islenta.toml BENCH --corner typical` run each on commit 90ee223. The
-drift figures at slow and fast come from the drift deck that signoff writes for that
-corner, split into one ngspice run for each code and temperature, which reads the main
-cursor at its own peak only. The pad, and the ctle bench at the other corners, were not
-run on this design.
+From the schematic. The ctle figures at typical and slow come from one
+`signoff sim signoff/islenta.toml ctle --corner CORNER` run each on commit e592b6d, and at
+fast from one on commit 6222e6c, whose large-signal levels came from 200 ps walks (same
+circuit). The return loss comes from one pad run at slow on commit 883badb. The drift
+figures at typical come from `signoff sim signoff/islenta.toml drift --corner typical` on
+commit 90ee223. At slow and fast they come from the drift deck that signoff writes for
+that corner, split into one ngspice run for each code and temperature, which reads the
+main cursor at its own peak only. slow_cold was not run with the ctle and pad benches on
+this design.
 
-| Figure | Limit | typical |
-|---|---|---|
-| ctle_boost, top code (dB) | at least 6 | 8.51 |
-| boost, codes 0, 1, 2 (dB) | | 3.48, 5.55, 7.61 |
-| DC gain, pad to slicer input | | 0.688 |
-| collector drop (V) | 0.4 | 0.402 |
-| steered share at the outer level (%) | at most 40 | 32.0 |
-| outer level at the pad, at the slicer input (mV) | | 373.6, 256.7 |
-| compression at ±400 mV at the pad (%) | | 0.16 |
-| Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 |
+| Figure | Limit | typical | slow | fast |
+|---|---|---|---|---|
+| ctle_boost, top code (dB) | at least 6 | 8.51 | 8.20 | 8.61 |
+| boost, codes 0, 1, 2 (dB) | | 3.48, 5.55, 7.61 | 3.66, 5.67, 7.44 | 3.38, 5.36, 7.59 |
+| DC gain, pad to slicer input | | 0.688 | 0.649 | 0.662 |
+| collector drop (V) | 0.4 | 0.402 | 0.374 | 0.396 |
+| steered share at the outer level (%) | at most 40 | 32.0 | SLOWSTEER | 27.5 |
+| outer level at the pad, at the slicer input (mV) | | 373.6, 256.7 | SLOWOUTER | 328.6, 217.4 |
+| compression at ±400 mV at the pad (%) | | 0.16 | SLOWCOMP | 0.13 |
+| Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 | SLOWVCE | 1.421 |
+| return_loss (dB) | at most −10 | not run | −11.05 | not run |
+| CTLE input a side at 8 GHz (fF) | at most 30 | not run | 27.3 | not run |
 
 Drift of the main cursor from 0 to 100 °C:
 
@@ -110,21 +111,15 @@ because C0 is smaller. The model and the lane have not been rerun on these figur
 
 `tests/faults/ctle_bank_cap_open.patch` leaves out bank capacitor C1A with its wire to the
 emitter of Q1, so the code1 step adds almost nothing. Code 2, which the model chooses at
-typical and fast, uses that step alone. With the patch applied, the ctle deck's DC sweep
-and ac points at typical read (one ngspice run of the deck that signoff writes, on commit
-90ee223 with the patch):
-
-| Code | boost intact (dB) | with the fault (dB) |
-|---|---|---|
-| 0 | 3.48 | FB0 |
-| 1 | 5.55 | FB1 |
-| 2 | 7.61 | FB2 |
-| 3 | 8.51 | FB3 |
-
+typical and fast, uses that step alone. With the patch applied to commit 90ee223, the ctle
+deck reads a boost of 5.04 dB at the top code at typical, against 8.51 dB intact (one
+ngspice run of the deck's DC sweep and its first ac point; the lower codes were not read).
 The top code then boosts less than the 6 dB of ctle_boost, so the ctle bench catches the
-fault. The model bench would not: training chooses the code with the widest phase window,
-and with either step of the bank gone one code with a wide window is left. In the model
-runs of the former bank, codes 1 and 2 each had a window of 0.34 to 0.49 UI at every
-corner, against 0.2 UI for phase_window, and with C0A left out the model chose code 2 at
-typical and slow_cold and met the row. With C1A left out we expect codes 1 and 3 to keep a
-window near that of code 1, but the model was not run on this fault or on the new bank.
+fault.
+
+The model bench would not: training chooses the code with the widest phase window, and
+with either step of the bank gone one code with a wide window is left. In the model runs
+of the former bank, codes 1 and 2 each had a window of 0.34 to 0.49 UI at every corner,
+against 0.2 UI for phase_window, and with C0A left out the model chose code 2 at typical
+and slow_cold and met the row. With C1A left out we expect codes 1 and 3 to keep a window
+near that of code 1, but the model was not run on this fault or on the new bank.
