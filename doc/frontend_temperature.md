@@ -11,9 +11,10 @@ at vcc) rises by about 44% from 0 to 100 °C, and above the zero that resistance
 boost, so a bank of bare switches made the main cursor fall hot by up to 1.3% more at the
 top code than at code 1. Each switch therefore carries rhigh in series on both sides, about
 twice its own resistance, and the branch stays within 1.4% between 0 and 100 °C at every
-corner (54 Ω for the code0 branch at typical). What the HBTs and the rest of the slice lose
-hot above the zero is then close to equal at every code, and the load's rhigh share is set
-to take it back together with the termination's drift.
+corner (54 Ω for the code0 branch at typical). What the rest of the slice loses hot above
+the zero then differs by 0.6 to 0.7 points of main cursor between codes 1 and 3, and the
+load's rhigh share is set above what the termination alone needs, to take back the part
+that all codes share.
 
 In parallel the two load resistors share the conductance, so the rhigh share rises where
 its resistance falls. At the low-resistance corner (bcs) the rhigh share is 56% and the
@@ -23,8 +24,8 @@ is lowest. The failure note on the drift at the process corners has the figures 
 choice, the loads that came before and the split of the drift by device group.
 
 Because the tail current is V_BG over an rppd resistor, the collector drop follows the
-load resistance. It is 0.40 V at 27 °C, and from the resistor values it falls by about 11%
-from 0 to 100 °C.
+load resistance. It is 0.40 V at 27 °C, and from the resistor values it falls by about 11.5%
+from 0 to 100 °C at typical.
 
 ## Benches
 
