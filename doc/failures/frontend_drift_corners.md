@@ -111,10 +111,9 @@ sg13_hv_nmos with its gate at vcc rises from 51 Ω to 74 Ω (+44%) between 0 and
 typical, and by 43% to 46% at fast and slow (operating points of the former 30 µm switch
 alone). Above the zero that resistance sits in series with the bank capacitance and limits
 the boost, so the main cursor of the top code, which owes most to the boost, loses most
-when hot. The capacitors (cap_cmim) and the 30 kΩ bias resistors RB were not
-split out, since the switches account for most of the difference. The rest, about 0.7
-points, is common to the codes in its cause but weighted by the boost, and we did not
-split it further.
+when hot. The capacitors (cap_cmim) and the 30 kΩ bias resistors RB were not split out,
+since the switches account for most of the difference, and we did not split the rest
+(about 0.7 points) further.
 
 ## Attempt 3: bank branches that hold their resistance
 
@@ -122,13 +121,12 @@ Each switch is now three times wider (w=90u, ng=15), and each branch carries rhi
 series on both sides, 17.5 Ω a side for the code0 branch and half that for code1. The
 rhigh fall takes back the switch's rise, so the code0 branch reads 54.2 Ω, 53.8 Ω and
 53.8 Ω at 0, 27 and 100 °C at typical, against 51.1 Ω, 56.7 Ω and 73.7 Ω before. At slow
-and fast it stays within 1.4% between 0 and 100 °C (operating points of the branch alone). The emitter
-resistors are unchanged, and the termination's drift is still taken back in the load
-alone. Because the wider switches bring more capacitance when off, C0
-went from 232 fF to 177 fF and C1 from 464 fF to 436 fF, which keeps codes 1 and 2 near
-their former boost. With the switches held, the rest of the drift above the zero is
-nearly equal at every code, so the rhigh share of the load went from 47% to 54% (rhigh
-10 × 1.12 µm beside rppd 8 × 5.8 µm, 91 Ω).
+and fast it stays within 1.4% between 0 and 100 °C (operating points of the branch alone).
+The emitter resistors are unchanged, and the termination's drift is still taken back in
+the load alone. Because the wider switches bring more capacitance when off, C0 went from
+232 fF to 177 fF and C1 from 464 fF to 436 fF, which keeps codes 1 and 2 near their former
+boost. Without the switches' drift every code sat 1.5 to 2.3 points high, so the rhigh
+share of the load went from 47% to 54% (rhigh 10 × 1.12 µm beside rppd 8 × 5.8 µm, 91 Ω).
 
 Two steps on the way, at typical on the former load and capacitors:
 
