@@ -73,12 +73,14 @@ this design.
 | boost, codes 0, 1, 2 (dB) | | 3.48, 5.55, 7.61 | 3.66, 5.67, 7.44 | 3.38, 5.36, 7.59 |
 | DC gain, pad to slicer input | | 0.688 | 0.649 | 0.662 |
 | collector drop (V) | 0.4 | 0.402 | 0.374 | 0.396 |
-| steered share at the outer level (%) | at most 40 | 32.0 | SLOWSTEER | 27.5 |
-| outer level at the pad, at the slicer input (mV) | | 373.6, 256.7 | SLOWOUTER | 328.6, 217.4 |
-| compression at ±400 mV at the pad (%) | | 0.16 | SLOWCOMP | 0.13 |
-| Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 | SLOWVCE | 1.421 |
+| steered share at the outer level (%) | at most 40 | 32.0 | 38.1 | 27.5 |
+| outer level at the pad, at the slicer input (mV) | | 373.6, 256.7 | 439.0, 284.1 | 328.6, 217.4 |
+| compression at ±400 mV at the pad (%) | | 0.16 | 0.21 | 0.13 |
+| Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 | 1.385 | 1.421 |
 | return_loss (dB) | at most −10 | not run | −11.05 | not run |
 | CTLE input a side at 8 GHz (fF) | at most 30 | not run | 27.3 | not run |
+
+The ctle runs took 441 CPU s at typical and 581 CPU s at slow, on a fully loaded machine.
 
 Drift of the main cursor from 0 to 100 °C:
 
