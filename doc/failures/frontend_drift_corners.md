@@ -59,7 +59,7 @@ operating point, the larger of the two changes kept as drift_pct:
 The row is met at every corner, with 0.31% to spare at fast. Slow and slow_cold share the
 process and supplies and the bench sets both temperatures itself, so they give the same
 run. The boost at the top code stays between 8.2 and 9.1 dB and the return loss between
-−11.1 and −12.7 dB (see the front-end temperature note). We made no third attempt.
+−11.1 and −12.7 dB in the ctle and pad runs of that design.
 
 ## Open at the lower codes
 
@@ -94,3 +94,79 @@ With attempt 2's load, `signoff sim signoff/islenta.toml drift --corner typical`
 missed at typical with +2.04%. It stays in `signoff/pending` after two recorded attempts.
 A third attempt has to cancel the part of the drift that follows the bank and its
 switches, without moving the zero.
+
+## Where the lower codes differ
+
+We ran the drift deck at typical with one group of devices held at 0 °C in the 100 °C run
+(instance `trise` or `dtemp` of −100 K), and read the main cursor at its own peak:
+
+| Held at 0 °C in the hot run | code 1 | code 3 |
+|---|---|---|
+| nothing (attempt 2 as it stands) | +2.04% | +0.26% |
+| bank switches S0 and S1 | +2.25% | +1.53% |
+| thr_adder, slicer_ff and thr_dac | +2.45% | not run |
+
+The bank switches alone make 1.07 of the 1.78 points between code 1 and code 3. An
+sg13_hv_nmos with its gate at vcc rises from 51 Ω to 74 Ω (+44%) between 0 and 100 °C at
+typical, and by 43% to 46% at fast and slow (operating points of the former 30 µm switch
+alone). Above the zero that resistance sits in series with the bank capacitance and limits
+the boost, so the main cursor of the top code, which owes most to the boost, loses most
+when hot. The capacitors (cap_cmim) and the 30 kΩ bias resistors RB were not split out,
+since the switches account for most of the difference, and we did not split the rest
+(about 0.7 points) further.
+
+## Attempt 3: bank branches that hold their resistance
+
+Each switch is now three times wider (w=90u, ng=15), and each branch carries rhigh in
+series on both sides, 17.5 Ω a side for the code0 branch and half that for code1. The
+rhigh fall takes back the switch's rise, so the code0 branch reads 54.2 Ω, 53.8 Ω and
+53.8 Ω at 0, 27 and 100 °C at typical, against 51.1 Ω, 56.7 Ω and 73.7 Ω before. At slow
+and fast it stays within 1.4% between 0 and 100 °C (operating points of the branch alone).
+The emitter resistors are unchanged, and the termination's drift is still taken back in
+the load alone. Because the wider switches bring more capacitance when off, C0 went from
+232 fF to 177 fF and C1 from 464 fF to 436 fF, which keeps codes 1 and 2 near their former
+boost. Without the switches' drift every code sat 1.5 to 2.3 points high, so the rhigh
+share of the load went from 47% to 54% (rhigh 10 × 1.12 µm beside rppd 8 × 5.8 µm, 91 Ω).
+
+Two steps on the way, at typical on the former load and capacitors:
+
+| Bank | code 1 | code 2 | code 3 |
+|---|---|---|---|
+| switches 2.2 times wider, 15 Ω rhigh a side | +2.19% | not run | +1.28% |
+| switches 3 times wider, 17.5 Ω rhigh a side | +2.27% | +1.92% | +1.51% |
+
+The second matches the run with the switches held at 0 °C, so the rhigh cancels the
+switches' drift. The spread over the codes fell from 1.78 to 0.76 points.
+
+A rhigh share of 55% (rhigh 10 × 1.09 µm beside rppd 8 × 6.0 µm) would have centred the
+codes better, but with it the drift bench found no operating point at 100 °C at typical
+and code 1: dynamic and true gmin stepping, source stepping and the transient operating
+point all failed on a NaN in the bias cell. We kept 54%, which converged in every run
+below.
+
+With the 54% share, drift of the main cursor from 0 to 100 °C:
+
+| Corner | code 1 | code 2 | code 3 |
+|---|---|---|---|
+| typical | +0.85% | +0.49% | +0.21% |
+| slow and slow_cold | +0.74% | +0.33% | +0.04% |
+| fast | +0.74% | +0.43% | +0.16% |
+
+The row is met at every corner, with 0.15 points to spare at typical and code 1. The
+spread over the codes is now 0.6 to 0.7 points at every corner, and the corners sit within
+0.2 points of each other at each code. What is left follows the boost and was not split
+further. The bank change costs code 3 about 0.35 dB of boost and 4% of main cursor at
+typical, and raises code 0 from 1.4 to 3.5 dB (see the front-end temperature note).
+
+Runs for attempt 3:
+
+- Split by device group, and the two steps on the way: the drift deck that signoff wrote
+  at typical on commit 6158e1e, one ngspice run for each code and temperature, with the
+  instance temperature offsets or the bank netlist changed.
+- Branch resistance over temperature: operating points of the switch and its rhigh alone
+  at typical, slow and fast.
+- The 54% share: `signoff sim signoff/islenta.toml drift --corner typical` on commit
+  90ee223, and at slow and fast the deck that signoff writes for that corner, one ngspice
+  run for each code and temperature (main cursor at its own peak).
+- The 55% share: `signoff sim signoff/islenta.toml drift --corner typical` on commit
+  6c4d4ab, stopped after the failed operating point.
