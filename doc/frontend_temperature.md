@@ -113,7 +113,7 @@ because C0 is smaller. The model and the lane have not been rerun on these figur
 ## Planted fault
 
 `tests/faults/ctle_bank_cap_open.patch` leaves out bank capacitor C1A with its wire to the
-emitter of Q1, so the code1 step is lost. Code 2, which the model chooses at
+emitter of Q1, so the code1 step keeps only its other half, C1B. Code 2, which the model chooses at
 typical and fast, uses that step alone. With the patch applied to commit 90ee223, the ctle
 deck reads a boost of 5.04 dB at the top code at typical, against 8.51 dB intact (one
 ngspice run of the deck's DC sweep and its first ac point; the lower codes were not read).
