@@ -31,12 +31,18 @@ foreach slicer {0 1 2} {
 # the node voltages of the settled slice, thermal nodes included, with a direct Newton
 # pass. Gmin stepping is no help here, because it drops the nodesets once its first step,
 # taken with a large shunt conductance on every node, has converged, and the latches are
-# then free to lose their states.
+# then free to lose their states. Hot, the pass converges only with every npn13G2
+# flagged off. At typical the same flag sent it into gmin stepping, so it is left out up
+# to room temperature.
 set nodesets ""
 dict for {node value} $nodes {
     if {$node ne "0"} {
         append nodesets ".nodeset v($node)=$value\n"
     }
+}
+set control ".control\n"
+if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
+    append control [slice::junctions_off]
 }
 
 # BALANCED MASTERS
@@ -44,7 +50,6 @@ dict for {node value} $nodes {
 # by a DC current at the pads, found by one secant step from the settled slice and a probe
 # at level -1 or +1. A current is used because the couplings are open at DC.
 set probe [expr {$parts::swing / 3.0 / 100.0}]
-set control ".control\n"
 foreach slicer {1 0 2} {
     set master "v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn)"
     set input "(v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn))"

@@ -104,6 +104,32 @@ fails controls_two_slicers {slice::controls [lrange $dac 0 1] 3}
 fails controls_short_slicer {slice::controls [list [lrange [slice::decode 0] 0 17] [slice::decode 0] [slice::decode 0]] 3}
 check instance_ports {[llength [regexp -all -inline {\S+} [slice::instance]]] == 2 + 4 + 13 + 57 + 6}
 
+# DEVICES FLAGGED OFF
+
+set slice::cells ".subckt stage inp inn outp outn vcc gnd
+XQ1 outn inp tail gnd npn13G2 Nx=1
+XQ2\[1\] outp inn tail gnd npn13G2 Nx=2
+rtail tail gnd 1k
+.ends
+.subckt rx_slice rxp rxn out0 vcc gnd
+xfront rxp rxn a b vcc gnd stage
+xback a b out0 c vcc gnd stage
+.ends
+"
+set slice::levels {}
+set slice::subckts [levels::parse $slice::cells]
+set slice::standin 0
+set text [slice::junctions_off]
+check off_count {[regexp -all -line {^alter q\.\S+\.qnpn13g2 off = 1$} $text] == 4}
+check off_names {[lsort [regexp -all -inline {q\.\S+\.qnpn13g2} $text]] eq [lsort {
+    q.xdut.xfront.xq1.qnpn13g2 q.xdut.xfront.xq2[1].qnpn13g2
+    q.xdut.xback.xq1.qnpn13g2 q.xdut.xback.xq2[1].qnpn13g2}]}
+set slice::standin 1
+check off_standin {[slice::junctions_off] eq ""}
+set slice::standin 0
+set slice::cells [string map {npn13G2 resistor} $slice::cells]
+fails off_no_device {slice::junctions_off}
+
 # NGSPICE LOG
 set stepping "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x1\nNote: Dynamic gmin stepping completed\n"
 check log_stepping_warning {[spice::failure $stepping] eq ""}

@@ -162,33 +162,56 @@ proc slice::controls {dac ctle_code} {
 proc slice::latch_states {} {
     variable subckts
     variable standin
-    set names [dict create]
-    foreach port [lindex [dict get $subckts rx_slice] 0] {
-        dict set names $port $port
-    }
     set inner [expr {$standin ? {} : {mp {{vdd}} mn {{vdd-0.3}}}}]
-    return [spice::latch_states $subckts rx_slice xdut $names [list cml_latch {4 5} {} slicer_ff {4 5} $inner]]
+    return [spice::latch_states $subckts rx_slice xdut [port_names] [list cml_latch {4 5} {} slicer_ff {4 5} $inner]]
 }
 
 # OPERATING POINT
 
-# Thermal node of every npn13G2 below instance path of subckt top. The devices sit in
+# Instance path of every npn13G2 below instance path of subckt top. The devices sit in
 # the leaf cells, so the netlist is parsed with the SPICE levels.
-proc slice::thermal_nodes {top path names} {
+proc slice::npn_paths {top path names} {
     variable cells
     variable levels
     set text $cells
     foreach f $levels {
         append text \n[spice::read_file $f]
     }
-    set nodes {}
-    foreach item [levels::find [levels::parse $text] $top $path npn13g2 $names] {
-        lappend nodes [lindex $item 0].t
-    }
-    if {![llength $nodes]} {
+    set paths [lmap item [levels::find [levels::parse $text] $top $path npn13g2 $names] {lindex $item 0}]
+    if {![llength $paths]} {
         error "slice: no npn13G2 below $path"
     }
-    return $nodes
+    return $paths
+}
+
+proc slice::thermal_nodes {top path names} {
+    return [lmap device [npn_paths $top $path $names] {string cat $device .t}]
+}
+
+proc slice::port_names {} {
+    variable subckts
+    set names [dict create]
+    foreach port [lindex [dict get $subckts rx_slice] 0] {
+        dict set names $port $port
+    }
+    return $names
+}
+
+# Control lines that flag every npn13G2 of the slice off, for an operating point that
+# starts from the nodesets of a settled slice. ngspice otherwise starts each junction at
+# its critical voltage, taken from the 27 C saturation current, and at 100 C the first
+# Newton step drives the self-heating network to NaN. The flag only moves the start.
+# From the plain start it made gmin stepping fail, so the transient benches go without.
+proc slice::junctions_off {} {
+    variable standin
+    if {$standin} {
+        return ""
+    }
+    set text ""
+    foreach device [npn_paths rx_slice xdut [port_names]] {
+        append text "alter q.$device.qnpn13g2 off = 1\n"
+    }
+    return $text
 }
 
 # Latch states and a .nodeset of 0 K on every npn13G2 thermal node. ngspice starts each
@@ -197,12 +220,7 @@ proc slice::thermal_nodes {top path names} {
 # first gmin step converges stay finite. The direct Newton pass is skipped because its
 # NaN would use up the single NaN recovery that ngspice allows a run.
 proc slice::start {{latches ic}} {
-    variable subckts
     variable standin
-    set names [dict create]
-    foreach port [lindex [dict get $subckts rx_slice] 0] {
-        dict set names $port $port
-    }
     set text "* OPERATING POINT\n.options noopiter\n"
     if {$latches eq "ic"} {
         append text [latch_states]
@@ -210,7 +228,7 @@ proc slice::start {{latches ic}} {
         append text [string map {.ic .nodeset} [latch_states]]
     }
     if {!$standin} {
-        foreach node [thermal_nodes rx_slice xdut $names] {
+        foreach node [thermal_nodes rx_slice xdut [port_names]] {
             append text ".nodeset v($node)=0\n"
         }
     }

@@ -97,6 +97,51 @@ latch nodes against 12 to 15 ms of device load, 0.3 CPU s an iteration for the 7
 thermal nodes and 1.3 CPU s an iteration for a `.nodeset` of all 3400 outer nodes.
 
 The noise bench's ac and noise analyses need plain operating points. They start from the
-settled node voltages as `.nodeset` with a direct Newton pass, which converges at typical
-and fails at slow, as the note on the noise bench's operating points records, so the
-noise row still has no figure there.
+settled node voltages as `.nodeset` with a direct Newton pass, which needs every npn13G2
+flagged `off` at slow, as the note on the noise bench's operating points records.
+
+## Devices flagged off
+
+The VBIC instance flag `off` makes ngspice start the device's junctions at zero instead of
+at the critical voltage. A diode-connected npn13G2 fed with 10 µA at the slow corner took
+247 iterations with the NaN message and dynamic gmin stepping from the plain start, and 10
+iterations of direct Newton with `alter q.NAME off = 1`. The flag acts only in the first
+Newton iterations, so it moves the start and not the solution. From the nodesets of an
+own settled slice it carries a direct Newton pass to convergence at 100 °C, which is how
+the noise bench uses it. From the plain start it does not help: the slice then failed
+direct Newton and gmin stepping at typical and at slow (table below).
+
+## Cost of the start
+
+We sampled the operating points of the headroom deck at typical and of the noise bench's
+settling run at slow with perf while they ran. About 80% of their CPU time is spent in
+ngspice's row clearing for `.ic` and `.nodeset`, which searches every column of the matrix
+for each held node, and device load is about 20 ms an iteration. At typical the 110 latch
+nodes held by `.ic` cost about 0.08 CPU s an iteration over about 1000 iterations. At slow
+the samples show the nodeset loop through the whole operating point, so its first gmin
+step stayed in ngspice's initial modes, where the nodesets apply, and each of about 2000
+iterations cost about 0.5 CPU s. We did not find which device keeps that step from converging.
+
+Variants of the start on the headroom deck (operating point only), each in one ngspice
+process on a machine shared with other runs, so CPU times are rough. "Stopped" means we
+ended the run after the time given, without a result.
+
+| Start | Corner | Result |
+|---|---|---|
+| present start | typical | converges, 996 iterations, 129 CPU s |
+| present start without the thermal nodesets | typical | converges, 994 iterations, 98 CPU s |
+| `.ic` on one output of each latch, no thermal nodesets | typical | NaN, then every stepping method and the transient operating point failed |
+| every npn13G2 `off`, direct Newton, no thermal nodesets | typical | direct Newton failed, stopped in gmin stepping |
+| the same | slow | direct Newton and dynamic gmin stepping failed, stopped in true gmin stepping |
+| present start with every npn13G2 `off` | slow | dynamic gmin stepping failed, stopped |
+| present start with `itl2=200` | slow | still in the first gmin step after 18 CPU min, stopped |
+| every outer node from the typical operating point as `.nodeset`, latch `.ic`, `off`, direct Newton | slow | failed with `itl1` at 100 and at 500 |
+| the same without `off`, `noopiter gminsteps=0` | slow | still in the first source step after 6 CPU min, stopped |
+| present start with every other outer node from the typical operating point | slow | still in the first gmin step after 3 CPU min, stopped |
+| `dc temp 27 100` from the typical nodesets with `off` | typical models | first point still in its nodeset iterations after 2 CPU min, stopped |
+
+So the transient benches keep the present start at every corner, and its cost at slow
+stands. A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
+constant is short (about 5 ns from the kit's rth and cth), but the 100 nF couplings keep
+the pads near 0 V after any short ramp, as the note on the model's ac operating point
+records.
