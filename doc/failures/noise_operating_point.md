@@ -24,20 +24,32 @@ the whole noise run (three ac and three noise analyses and four further operatin
 
 ## At the slow corner
 
-The fix does not hold at slow. There the settling run converged (2378 iterations, 958 CPU s
-of operating point and 15 CPU s of transient, with 3 ps time steps), but the direct Newton
-pass of the first ac operating point failed even with every outer node, the thermal
-nodes included, held by its nodeset, and ngspice went on to dynamic gmin stepping. We
-stopped the run 8 CPU minutes into the noise deck, because with the settling run it would
-have passed the bench's 30-minute time-out, so `input_noise` still has no figure at slow.
-It fits the failure that the note on the slow corner's operating point describes for a
-junction started at its critical voltage at 100 °C, which the nodesets of the outer nodes
-did not prevent here.
+At slow the settling run converged (2378 iterations, 958 CPU s of operating point and 15
+CPU s of transient, with 3 ps time steps), but the direct Newton pass of the first ac
+operating point failed even with every outer node, the thermal nodes included, held by its
+nodeset, and ngspice went on to dynamic gmin stepping. The cause is the junction start
+that the note on the slow corner's operating point describes. In the first Newton
+iteration every junction sits at its critical voltage, whatever the nodesets say.
 
-What is left to try, none of it run yet:
+Above room temperature the bench now flags every npn13G2 `off` (`slice::junctions_off`)
+before its analyses, so ngspice starts the junctions at zero and the nodesets carry the
+direct Newton pass. On an earlier netlist of the slice at slow, the first ac operating
+point then converged in 20 iterations and 18 to 23 CPU s (two runs), and its node
+voltages matched the settled slice within 45 mV.
 
-- the thermal nodes held at 0 K, as in the start of the transient benches, with the other
-  outer nodes from the settled slice;
-- a noise deck of the front end, the three slicers and their level-one loads, whose
-  operating point costs seconds instead of 16 minutes, so that a failed start can fall
-  back to source stepping within the time-out.
+At typical the same flag sent the first pass into dynamic gmin stepping, so it is not used
+up to room temperature. The decks at typical, slow_cold and fast are unchanged, and the
+typical run gave the same figures before and after (0.9403, 0.9142 and 0.9411 mV rms).
+
+On the present netlist the bench has not reached that point at slow. Its settling run,
+with the clock held low and the start of the note on the slow corner's operating point,
+failed every method in a run outside signoff: dynamic and true gmin stepping, source
+stepping and the transient operating point, after 4098 iterations and 2060 CPU s, with
+NaN on every node at the end. Under `signoff sim`, with other runs on every core, the same
+run reached the bench's 30-minute time-out still in its operating point. So `input_noise` still has no figure at slow. What is left to try:
+
+- the settling run started from the clock stopped high, the start that converges for the
+  headroom bench at slow, with the clock current stepped to its low value inside the
+  settling transient;
+- a cheaper start for the transient benches at 100 °C, for which the variants in the note
+  on the slow corner's operating point did not give one.
