@@ -46,7 +46,8 @@ with the clock held low and the start of the note on the slow corner's operating
 failed every method in a run outside signoff: dynamic and true gmin stepping, source
 stepping and the transient operating point, after 4098 iterations and 2060 CPU s, with
 NaN on every node at the end. Under `signoff sim`, with other runs on every core, the same
-run reached the bench's 30-minute time-out still in its operating point. So `input_noise` still has no figure at slow. What is left to try:
+run reached the bench's 30-minute time-out still in its operating point. So `input_noise`
+still has no figure at slow. What is left to try:
 
 - the settling run started from the clock stopped high, the start that converges for the
   headroom bench at slow, with the clock current stepped to its low value inside the

@@ -107,8 +107,8 @@ at the critical voltage. A diode-connected npn13G2 fed with 10 µA at the slow c
 247 iterations with the NaN message and dynamic gmin stepping from the plain start, and 10
 iterations of direct Newton with `alter q.NAME off = 1`. The flag acts only in the first
 Newton iterations, so it moves the start and not the solution. From the nodesets of an
-own settled slice it carries a direct Newton pass to convergence at 100 °C, which is how
-the noise bench uses it. From the plain start it does not help: the slice then failed
+own settled slice it carried a direct Newton pass to convergence at 100 °C (on an
+earlier netlist of the slice), which is how the noise bench uses it. From the plain start it does not help: the slice then failed
 direct Newton and gmin stepping at typical and at slow (table below).
 
 ## Cost of the start
@@ -141,7 +141,8 @@ ended the run after the time given, without a result.
 | `dc temp 27 100` from the typical nodesets with `off` | typical models | first point still in its nodeset iterations after 2 CPU min, stopped |
 
 So the transient benches keep the present start at every corner, and its cost at slow
-stands. A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
+stands. On the present netlist that start failed at slow for the noise bench's settling
+run, whose clock is held low (note on the noise bench's operating points). A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
 constant is short (about 5 ns from the kit's rth and cth), but the 100 nF couplings keep
 the pads near 0 V after any short ramp, as the note on the model's ac operating point
 records.
