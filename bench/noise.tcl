@@ -31,9 +31,9 @@ foreach slicer {0 1 2} {
 # the node voltages of the settled slice, thermal nodes included, with a direct Newton
 # pass. Gmin stepping is no help here, because it drops the nodesets once its first step,
 # taken with a large shunt conductance on every node, has converged, and the latches are
-# then free to lose their states. Hot, the pass converges only with every npn13G2
-# flagged off. At typical the same flag sent it into gmin stepping, so it is left out up
-# to room temperature.
+# then free to lose their states. Hot, the pass needs every npn13G2 flagged off, because
+# from ngspice's own junction start it fails at 100 C. At typical the same flag sent it into
+# gmin stepping, so it is left out up to room temperature.
 set nodesets ""
 dict for {node value} $nodes {
     if {$node ne "0"} {
