@@ -141,8 +141,12 @@ ended the run after the time given, without a result.
 | `dc temp 27 100` from the typical nodesets with `off` | typical models | first point still in its nodeset iterations after 2 CPU min, stopped |
 
 So the transient benches keep the present start at every corner, and its cost at slow
-stands. On the present netlist that start failed at slow for the noise bench's settling
-run, whose clock is held low (note on the noise bench's operating points). A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
+stands. On the present netlist that start no longer converges at slow the way the table
+above records. Dynamic gmin stepping failed there for the noise bench's settling run with
+the clock held low (every later method failed too, after 4098 iterations and 2060 CPU s),
+for the same run with the clock stopped high, and for the headroom deck. We stopped the
+last two in true gmin stepping after 28 and 15 CPU minutes, so the headroom figures at
+slow in the note on the held states come from an earlier netlist. A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
 constant is short (about 5 ns from the kit's rth and cth), but the 100 nF couplings keep
 the pads near 0 V after any short ramp, as the note on the model's ac operating point
 records.
