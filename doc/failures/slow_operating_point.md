@@ -145,8 +145,10 @@ stands. On the present netlist that start no longer converges at slow the way th
 above records. Dynamic gmin stepping failed there for the noise bench's settling run with
 the clock held low (every later method failed too, after 4098 iterations and 2060 CPU s),
 for the same run with the clock stopped high, and for the headroom deck. We stopped the
-last two in true gmin stepping after 28 and 15 CPU minutes, so the headroom figures at
-slow in the note on the held states come from an earlier netlist. A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
+last two in true gmin stepping after 28 and 15 CPU minutes. A headroom run at slow on the
+netlist before the CTLE's parallel load had completed dynamic gmin stepping, so the
+headroom figures at slow may not hold for the present netlist until the bench runs there
+again. A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
 constant is short (about 5 ns from the kit's rth and cth), but the 100 nF couplings keep
 the pads near 0 V after any short ramp, as the note on the model's ac operating point
 records.
