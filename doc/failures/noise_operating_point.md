@@ -47,8 +47,10 @@ failed every method in a run outside signoff: dynamic and true gmin stepping, so
 stepping and the transient operating point, after 4098 iterations and 2060 CPU s, with
 NaN on every node at the end. Under `signoff sim`, with other runs on every core, the same
 run reached the bench's 30-minute time-out still in its operating point. So `input_noise`
-still has no figure at slow. The same operating point with the clock stopped high (+3 mA, as the headroom bench starts)
-also failed dynamic gmin stepping at slow, and we stopped it in true gmin stepping after
-28 CPU minutes. What is left is a start for the slice at 100 °C that converges on the
+still has no figure at slow.
+
+The same operating point with the clock stopped high (+3 mA, as the headroom bench
+starts) also failed dynamic gmin stepping at slow, and we stopped it in true gmin stepping
+after 28 CPU minutes. What is left is a start for the slice at 100 °C that converges on the
 present netlist, for which the variants in the note on the slow corner's operating point
 did not give one.
