@@ -222,13 +222,15 @@ Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 | Command | What it does |
 |---|---|
 | `make test` | runs the project's own tests, then `signoff run` on every configuration in `signoff/`; the last line is `N passed, N failed` |
-| `make lane` | netlists the cells and runs the lane at the typical corner, with its block runs and training |
+| `make lane` | netlists the cells and runs the lane at the typical corner, trained on the committed corner file |
+| `make drift-corners`, `make drift-lane` | corner files of the typical process at 0 °C and 100 °C, then a lane at each end on the codes trained at the other (`bench/drift_lane.toml`, outside signoff) |
+| `make trim-nodesets` | the trim bench's typical start (`bench/parts/trim_nodesets.sp`), after a change of its circuit |
 | `make -C logic bench` | the logic bench on the cycle model (cocotb on Icarus), with the reset and checker tests |
 | `make -C logic train PARAMS=FILE` | one training of the logic on a corner file, writing `train.json` and a trace |
 | `make -C logic lint synth reset` | Verilator lint, Yosys synthesis through `read_slang`, the reset test |
 | `make lane-standin` | the lane bench on the behavioural stand-ins of `bench/standin` (bring-up only) |
 | `make header` | model headers in `build/spice` for design runs outside signoff |
-| `tclsh scripts/save_corner.tcl RUN` | copies a model bench run's corner file to `model/corners/` |
+| `tclsh scripts/save_corner.tcl RUN [CONFIG]` | copies a model bench run's corner file to `model/corners/` |
 
 `.ci/run` installs what the project uses and calls `make test`. A failing test case that
 stays in is listed with its reason in `tests/misses` and printed as a listed miss; every
@@ -241,9 +243,9 @@ ngspice (within 0.5% of the peak) and the loss plot by its pixels, never by byte
 
 ## How the slice trains
 
-The `model` and `lane` benches are one script, `bench/lane.tcl`, with an argument. Both
-start with short ngspice runs of the front end and its three slicers at the corner, never
-the whole slice (`bench/lib/blocks.tcl`):
+The `model` and `lane` benches are one script, `bench/lane.tcl`, with an argument. The
+model bench starts with short ngspice runs of the front end and its three slicers at the
+corner, never the whole slice (`bench/lib/blocks.tcl`):
 
 | Run | What the model takes from it |
 |---|---|
@@ -261,6 +263,17 @@ through the per-line weights of the dac run, adds each slicer's offset and 1 mV 
 noise, and carries the couplings' baseline shift (100 nF against 100 Ω). The model bench
 then prints the statistical eye at the trained lines: `phase_window_ui`,
 `threshold_error_pct` and `training_us`.
+
+The lane does not repeat these block runs. It trains the logic on the committed corner
+file of its corner (`model/corners`, written from a model bench run by
+`scripts/save_corner.tcl`), which the logic bench also trains on. So that the file cannot
+fall behind the circuit unseen, the model bench trains on it as well and prints how far
+that training lies from the one on its fresh fit: the CTLE code (project row
+corner_file_ctle, no change), the thresholds read on the fresh model (corner_file_thresholds,
+at most 10% of a sub-eye) and the clock phase (corner_file_phase, within 3 ps). At the two
+slow corners, one part at 100 °C and at 0 °C, the model bench also holds the codes trained
+on the other corner's file and reads them on its own fit (project row
+cross_temperature_thresholds, at most 10%).
 
 The lane drives the whole slice on transistors with the DAC lines that the RTL decoder
 holds after that training, the trained CTLE code, and the bench clock placed where the
