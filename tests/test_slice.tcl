@@ -134,6 +134,8 @@ fails off_no_device {slice::junctions_off}
 set stepping "Note: Starting dynamic gmin stepping\nWarning: singular matrix:  check node n.x1\nNote: Dynamic gmin stepping completed\n"
 check log_stepping_warning {[spice::failure $stepping] eq ""}
 check log_singular {[spice::failure "doAnalyses: singular matrix:  check node x1\n"] ne ""}
+set interleaved "OSDI(debug) n.x1.nr1: WARNING: V(i1,c) voltage is greater than sWarning: singular matrix:  check node x2\n"
+check log_stepping_warning_interleaved {[spice::failure $interleaved] eq ""}
 check log_error {[spice::failure "${stepping}Error: The operating point could not be simulated\n"] ne ""}
 check log_timestep {[spice::failure "doAnalyses: TRAN:  Timestep too small; time = 1e-09\n"] ne ""}
 

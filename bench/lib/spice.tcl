@@ -36,8 +36,12 @@ proc spice::failure {text} {
             return $line
         }
     }
-    if {[regexp -line {^(?!Warning: ).*singular matrix.*$} $text line]} {
-        return $line
+    # A stepping method's singular-matrix warning may land in the middle of a device
+    # model's debug line, because the two are written to different streams.
+    foreach line [split $text \n] {
+        if {[string match "*singular matrix*" $line] && ![string match "*Warning: singular matrix*" $line]} {
+            return $line
+        }
     }
     return ""
 }
