@@ -7,7 +7,7 @@ Xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
 
 * STATIC CONTROLS
 * trim switch open; the code is stepped below
-.param code1=1 code0=1
+.param code1=1 code0=1 vin=0 level=0
 Vcode1 code1_in 0 {code1 * vdd_cmos}
 Vcode0 code0_in 0 {code0 * vdd_cmos}
 Vtrim trim_in 0 0
@@ -18,8 +18,7 @@ Xlvlt trim_in trim trimb vcc vdd 0 lvl_up
 * SOURCE, 50 OHM A SIDE
 * The source is DC coupled with its common mode on ctap, so that the DC levels below see
 * the same pad voltages as the board-coupled transmitter does at low frequency.
-.param level=0
-Vdiff diff 0 dc 0 ac 1 pwl(0 0 2n 0 2.1n {level})
+Vdiff diff 0 dc {vin} ac 1 pwl(0 0 2n 0 2.1n {level})
 Ecm cm 0 ctap 0 1
 Esp sp cm diff 0 0.5
 Esn sn cm diff 0 -0.5
@@ -129,56 +128,53 @@ Rckn ckns ckdn 50
 .options noopiter
 
 .control
-* Every reset parses the kit again (about 4 CPU s), so the ac point at the top code runs on
-* the circuit of the DC sweeps. The other codes each start from a reset circuit, since an
-* operating point that starts from the state of another code can fail in ngspice 45.
+* Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
+* slicers in place, an operating point that starts from the one before it fails in
+* ngspice 45, while one from scratch converges.
+op
+let drop = v(vcc) - (v(outp) + v(outn)) / 2
+echo "collector_drop_v = $&drop"
 
 * DC GAIN AT THE TOP CODE
-* Taken from DC sweeps, not from ac: the HBT self-heating lifts the static gain by about
-* 2% over the gain at 1 MHz. Both sweeps step out from zero input, because at slow an
-* operating point at -10 mV from scratch failed in gmin and source stepping and ran on in
-* the transient operating point. The first point of the first sweep is the operating point
-* at zero input.
-dc vdiff 0 0.01 0.01
-let out_high = v(outp)[1] - v(outn)[1]
-let pad_high = v(rxp)[1] - v(rxn)[1]
-set out_high = "$&out_high"
-set pad_high = "$&pad_high"
-let drop = v(vcc)[0] - (v(outp)[0] + v(outn)[0]) / 2
-echo "collector_drop_v = $&drop"
-dc vdiff 0 -0.01 -0.01
-let out_low = v(outp)[1] - v(outn)[1]
-let pad_low = v(rxp)[1] - v(rxn)[1]
-let dc_gain = ($out_high - out_low) / ($pad_high - pad_low)
+* Taken from a DC sweep, not from ac: the HBT self-heating lifts the static gain by about
+* 2% over the gain at 1 MHz.
+reset
+dc vdiff -0.01 0.01 0.02
+let out = v(outp) - v(outn)
+let pad = v(rxp) - v(rxn)
+let dc_gain = (out[1] - out[0]) / (pad[1] - pad[0])
 set dc_gain = "$&dc_gain"
-let drive = 0.4 * 0.02 / ($pad_high - pad_low)
+let drive = 0.4 * 0.02 / (pad[1] - pad[0])
 set drive = "$&drive"
 echo "dc_gain = $dc_gain"
 
 * BOOST FOR EVERY CODE
-foreach code 3 2 1 0
-  if $code = 2
-    alterparam code0 = 0
-    reset
+foreach code 0 1 2 3
+  if $code = 0
+    alterparam code1=0
+    alterparam code0=0
   end
   if $code = 1
-    alterparam code1 = 0
-    alterparam code0 = 1
-    reset
+    alterparam code1=0
+    alterparam code0=1
   end
-  if $code = 0
-    alterparam code0 = 0
-    reset
+  if $code = 2
+    alterparam code1=1
+    alterparam code0=0
   end
+  if $code = 3
+    alterparam code1=1
+    alterparam code0=1
+  end
+  reset
   ac lin 1 8e9 8e9
   let gain = mag((v(outp) - v(outn)) / (v(rxp) - v(rxn)))
   let boost = db(gain / $dc_gain)
-  if $code = 3
-    echo "boost_db = $&boost"
-  else
+  if $code < 3
     echo "boost_db_code$code = $&boost"
   end
 end
+echo "boost_db = $&boost"
 
 * LARGE SIGNAL
 * Each input level is a short transient of its own from a reset circuit: a 100 ps step
@@ -186,10 +182,7 @@ end
 * reading at the end is static. At slow, operating points at these inputs failed in every
 * stepping method. Transients with longer time steps ended with the step too small in
 * one HBT or another, so the step is held to 20 ps as in the drift bench.
-* Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level, all at the top
-* code.
-alterparam code1 = 1
-alterparam code0 = 1
+* Levels 1 and 2 are ±400 mV at the pad, levels 3 and 4 the outer level.
 foreach k 1 2 3 4
   if $k = 1
     alterparam level = $drive

@@ -156,7 +156,7 @@ foreach code 1 2 3
   foreach celsius 0 100
     reset
     option temp=$celsius
-    tran 1p 1.3n 0 1p
+    tran 1p 1.4n 0 1p
     let out = v(outp) - v(outn)
     meas tran base find out at=0.1n
     meas tran peak max out from=0.7n to=1.3n

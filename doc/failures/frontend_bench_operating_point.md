@@ -70,32 +70,3 @@ We did not find the device that fails first. What the runs show:
   over the window in which the cursors are read. The bench now holds the step to 1 ps
   with the transient's own maximum step, because the 28 ps steps that ngspice chose
   there gave cursors off by tens of millivolts.
-
-## A cheaper ctle bench
-
-The ctle bench cost 405 to 506 CPU s a corner in CI. Most of it goes into four 48 ns
-transients held to 20 ps steps (about 6650 Newton iterations each) and into ten operating
-points (about 800 iterations of dynamic gmin stepping each), each after a reset that
-parses the kit again in about 4 CPU s. What we tried:
-
-- Operating points after the code lines were altered in place, without a reset, converged
-  at typical and slow and gave the same boosts. On a copy with C1A left out, the operating
-  point at code 2 failed in gmin and source stepping with and without a reset. The lower
-  codes keep their reset, and only the ac point of the top code shares the circuit of the
-  DC sweeps.
-- On the bank with rhigh in series, the operating point at −10 mV at the source, the first
-  point of the former DC sweep, failed at slow in gmin and source stepping and had not
-  converged after 6 CPU minutes in the transient operating point, while the one at zero
-  input converged. The DC gain now comes from two sweeps that step out from zero.
-- Two transients, one a sign, that step out from zero to the ±400 mV level and on to the
-  outer level with steps up to 200 ps, read the same levels as the separate 20 ps
-  transients to 3 µV and 0.0004 points of compression on the former bank at typical and
-  slow. The whole bench then took 93 CPU s at typical on the new bank, against 409 s for
-  the former bench on the former bank, in runs a few minutes apart under the same load. A single walk through all four levels stopped with the time step too
-  small at slow, at the step from +400 mV to −400 mV at the pad, and so did a walk back to
-  zero from the outer level. Gear integration stopped at the first step.
-- On the bank with rhigh in series the walks stopped at the first step with the time step
-  too small, at typical without and at slow with a breakpoint every 10 ps around the step
-  (a pulse source into a resistor), while the separate 20 ps transient of the first level
-  ran through at slow. The large-signal levels therefore stay separate 20 ps transients,
-  and the bench costs about what it did.

@@ -170,3 +170,19 @@ Runs for attempt 3:
   run for each code and temperature (main cursor at its own peak).
 - The 55% share: `signoff sim signoff/islenta.toml drift --corner typical` on commit
   6c4d4ab, stopped after the failed operating point.
+
+## Attempt 3 withdrawn
+
+The model bench on attempt 3's bank (`signoff sim signoff/islenta.toml model`, all four
+corners) could not use it. At typical, every ac operating point of the front end with its
+three slicers failed dynamic gmin stepping, and those of codes 1 and 3 and of the trim
+code also failed true gmin and source stepping. Their transient operating point then
+finished in a state in which the front end has almost no gain: the pulse of code 1 peaked
+at −0.0033 V/V, and the fit stopped on it. Before the change every one of those operating
+points converged by dynamic gmin stepping. The lane at slow was still in dynamic gmin
+stepping when it was stopped. The schematic, the ctle bench and the drift bench went back
+to attempt 2, so the figures in the README are attempt 2's, and gain_drift stays pending
+after three recorded attempts with attempt 2's worst figure, +2.35% at fast and code 1.
+A fourth attempt needs the bank's temperature compensation without the extra branch
+resistance and switch capacitance that upset the operating point, or a start of the
+front end's operating point that holds with them.
