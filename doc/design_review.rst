@@ -175,7 +175,13 @@ failure notes.
        the logic found on the model; a sine clock with its third harmonic; 3 ps steps; PWL
        times with seven digits; the decoders moved into the logic.
      - The lane prints ``cpu_s_per_bit`` and the CPU seconds of its operating point and
-       transient at every corner.
+       transient at every corner. It trains on the committed corner file in place of
+       repeating the model's block runs, and the model bench checks that file against a
+       fresh fit (project rows ``corner_file_ctle``, ``corner_file_thresholds`` and
+       ``corner_file_phase``). In the CI run at commit 5cc37c2 a lane corner cost 24 to
+       38 CPU minutes and 1.46 to 1.87 CPU s a bit with eight benches on the eight
+       cores, over the budget at slow, slow_cold and fast, and the CI run took longer
+       than its hour (figures in the README).
    * - 18
      - No operating point at 100 °C: the slice, the headroom bench and three DAC mismatch
        samples failed at slow, because the self-heating network of the bias cell's diode
@@ -185,8 +191,11 @@ failure notes.
        skipped, and latches start from an ``.ic``. The model's ac and noise runs at
        100 °C start from the same circuit's typical operating point and go straight to
        source stepping.
-     - Lane, headroom, model and dac benches at all four corners; the failure notes on the
-       slow corner's operating point and on the model's ac operating point.
+     - Lane, model and dac benches at all four corners; the failure notes on the slow
+       corner's operating point and on the model's ac operating point. Still open at
+       slow: the headroom bench and the noise bench's settling run find no operating
+       point of the whole slice on the present netlist, so their rows stand in
+       ``signoff/pending``.
    * - 19
      - The gain from pad to slicer was held against temperature at DC only, while the
        emitter network's rsil moved the CTLE zero, so thresholds trained cold sit 9 to
@@ -197,8 +206,11 @@ failure notes.
        are rppd and did not change.
      - ``drift`` bench on the pulse main cursor at 0 and 100 °C, codes 1 to 3, every corner
        (project row ``gain_drift``, ±1%). Met at code 3 at every corner, missed at codes 1
-       and 2; the row stands in ``signoff/pending`` after two attempts. Lane runs trained
-       at one temperature and run at the other are not built yet (``drift-lane``).
+       and 2; the row stands in ``signoff/pending`` after three attempts, the third
+       withdrawn because the front end's operating points found no solution with it. The
+       model bench holds codes trained at one slow corner at the other (project row
+       ``cross_temperature_thresholds``, 3.42% and 6.26%). The drift lanes at the typical
+       process are built as make targets but have not run (``drift-lane``).
    * - 20
      - A bipolar pair's offset grows with absolute temperature, so an offset trimmed cold
        is partly back hot.

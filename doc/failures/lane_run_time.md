@@ -87,3 +87,16 @@ training, so a lane corner cost 30 to 45 CPU minutes there, and the whole CI run
 minutes. The budget of 1.5 CPU s a bit and 30 CPU minutes a corner is not met under that
 load. The next step is a lane that trains on the model bench's corner file, checked
 against a fresh fit, in place of repeating the block runs.
+
+The lane now trains on the committed corner file of its corner, which the model bench
+checks against a fresh fit, so it no longer repeats the block runs. In the CI run at
+commit 5cc37c2, again with eight benches on the eight cores, a lane corner cost 24 to 38
+CPU minutes: operating points of 451, 1113, 448 and 482 CPU s and transients of 949,
+1107, 1211 and 1165 CPU s (1.46 to 1.87 CPU s a bit) at typical, slow, slow_cold and fast,
+and about a minute of training. The transient's cost a bit is 30 to 70% above that on a
+lightly loaded machine, and the slow corner's operating point alone takes 18 minutes, so
+the budget of 1.5 CPU s a bit and 30 CPU minutes a corner is still not met under CI's load.
+The next steps are a cheaper operating point of the whole slice (most of its CPU goes into
+ngspice clearing one matrix row for every `.ic` and `.nodeset` node, see the note on the
+slow corner's operating point) and the KLU solver for the transient once its operating
+point converges with it.
