@@ -34,10 +34,15 @@ are in [doc/blocks.md](doc/blocks.md).
 ## Results
 
 Every figure in this section comes from one run of `.ci/run` on a clean clone of commit
-5cc37c2 (`make test`, then `signoff run signoff/islenta.toml`), which took CI_MINUTES minutes on
-8 cores and ended in VERDICT_LINE. All figures are from the schematic netlists of the leaf cells, with no
-layout extracted, so every row reads "met on the schematic" at best, and `prbs` holds the
-schematic slicers only until the drawn slicer_ff exists. Nothing is signed off yet. Every
+5cc37c2 (`make test`, then `signoff run signoff/islenta.toml`), which took 94 minutes on
+8 cores, against CI's limit of 60. The test runner gave 348 passed and 1 failed: every
+own test passed, and the sign-off ended in SIGNOFF FAIL, because the CTLE bank fault was
+counted as not caught (see below). Every other failing item stood in the pending list.
+The fault was taken out of signoff after that run, and the headroom and noise benches went
+back to a 30-minute time-out; that last commit was not itself run through CI. All figures
+are from the schematic netlists of the leaf cells, with no layout extracted, so every row
+reads "met on the schematic" at best, and `prbs` holds the schematic slicers only until
+the drawn slicer_ff exists. Nothing is signed off yet. Every
 row that run did not meet stands in `signoff/pending`.
 
 ### Lane on transistors
@@ -173,8 +178,13 @@ runs and what is left.
 
 Planted faults, each a patch applied to a copy: a unary DAC cell on a binary line must
 fail dac_step, a search that keeps the lower edge of its span must fail the logic bench,
-and the CTLE's bank capacitor C1A left out must fail ctle_boost. FAULTS_LINE The CTLE
-fault is judged by ctle_boost and not by phase_window: the model re-chooses the CTLE code,
+and the CTLE's bank capacitor C1A left out must fail ctle_boost. The CI run caught the
+first two. With the third, the ctle bench read a top-code boost of 5.34 dB at typical,
+5.22 dB at slow_cold and 5.20 dB at fast, below the 6 dB of ctle_boost, but at slow it was
+still in its transient operating point at the 30-minute time-out, so signoff counted no
+item going from pass to fail, and the fault stage took 37 minutes. That fault is out of
+signoff and stands in `signoff/pending` until the faulted bench finds its operating point
+at slow. It is judged by ctle_boost and not by phase_window: the model re-chooses the CTLE code,
 and codes 1 and 2 each keep a wide window with the other step of the bank gone (the note
 on the front end over temperature).
 

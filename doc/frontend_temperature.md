@@ -93,7 +93,11 @@ on the drift at the corners).
 emitter of Q1, so the code1 step keeps only its other half, C1B. Code 2, which the model
 chooses at typical and fast, uses that step alone, and the top code loses a third of its
 bank. One ctle bench run at typical with the patch, outside CI, read a boost of 5.34 dB at
-the top code against 8.86 dB intact, so ctle_boost (at least 6 dB) catches it. The
+the top code against 8.86 dB intact, so ctle_boost (at least 6 dB) catches it. In the CI
+run at commit 5cc37c2 the faulted ctle bench read 5.34, 5.22 and 5.20 dB at typical,
+slow_cold and fast, but at slow it was still in its transient operating point at the
+30-minute time-out, so signoff did not count the fault as caught, and it is out of
+signoff until that operating point is found. The
 model bench would not catch it by phase_window: training chooses the code with the widest
 phase window, and with either step of the bank gone one code with a wide window is left.
 In the model runs of the CI run at commit 7e3862b, codes 1 and 2 each had a window of 0.34
