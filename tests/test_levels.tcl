@@ -4,25 +4,7 @@ source [file join [file dirname [file normalize [info script]]] .. bench lib lev
 set passes 0
 set failures 0
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-        incr ::passes
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
-proc fails {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "PASS $name"
-        incr ::passes
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
 # two pairs, one of them in a cell placed twice, a diode bank and a resistor
 set cells {

@@ -3,23 +3,7 @@ source [file join [file dirname [file normalize [info script]]] .. bench lib mea
 
 set failures 0
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
-proc fails {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
 proc near {a b} {
     return [expr {abs($a - $b) < 1e-9}]

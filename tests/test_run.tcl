@@ -5,15 +5,7 @@ set runner [file join $here run.tcl]
 set passes 0
 set failures 0
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-        incr ::passes
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
 # A scratch tree with a copy of the runner, one test script and a misses file. Returns
 # the runner's exit status and its output.

@@ -4,25 +4,7 @@ source [file join [file dirname [file normalize [info script]]] .. bench lib sli
 set passes 0
 set failures 0
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-        incr ::passes
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
-proc fails {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "PASS $name"
-        incr ::passes
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
 proc cases {name} {
     return [file join [file dirname [file normalize [info script]]] cases $name]

@@ -4,23 +4,7 @@ source [file join $root scripts thermal_nodesets.tcl]
 set cases [file join $root tests cases]
 set failures 0
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
-proc fails {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
 # KNOWN DECK
 # two devices in each of two pairs, then one at the top level

@@ -5,14 +5,7 @@ set work [file join $root build tests trim_bench]
 file mkdir $work
 set failures 0
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
 proc near {value expected tolerance} {
     return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]

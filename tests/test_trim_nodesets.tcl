@@ -3,23 +3,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts trim_nodesets.tcl]
 set failures 0
 
-proc check {name condition} {
-    if {[uplevel 1 [list expr $condition]]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
-
-proc fails {name script} {
-    if {[catch {uplevel 1 $script}]} {
-        puts "PASS $name"
-    } else {
-        puts "FAIL $name"
-        incr ::failures
-    }
-}
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
 # CIRCUIT
 # The title and everything from the start on are left out, and $ROOT is filled in.
