@@ -14,8 +14,8 @@ set max_delay 1.6e-9            ;# search range from the transmitter to the slic
 # Under signoff the lane takes its DAC lines, CTLE code and clock phase from the logic
 # trained on the committed model of its corner, which the model bench checks against a
 # fresh fit. --corner-file trains on another corner's committed file, as the lanes
-# trained at one end of the temperature range and run at the other do. --inputs replaces the training by a file, for
-# design runs and the behavioural stand-ins.
+# trained at one end of the temperature range and run at the other do. --inputs replaces
+# the training by a file, for design runs and the behavioural stand-ins.
 set usage "usage: lane.tcl model \[--fit-only\] | lane \[--inputs FILE | --corner-file NAME\] \[--clock sine|pwl\] \[--prbs SYMBOLS\] \[--standin\]"
 set mode [lindex $argv 0]
 if {$mode ni {model lane}} {

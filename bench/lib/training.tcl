@@ -99,15 +99,14 @@ proc training::train {params corner {prefix ""} {plot ""}} {
             eye_text $text choice $choice ctle_code $code]
 }
 
-# The eye of one corner file at the lines trained on another.
-proc training::apply {trained params name} {
-    return [figures [run $name [python] -m model eye $params --train [dict get $trained train_file]]]
+# The eye of one corner file at the lines of a training, which may be another file's.
+# Extra arguments go to the model's eye command.
+proc training::apply {trained params name args} {
+    return [figures [run $name [python] -m model eye $params --train [dict get $trained train_file] {*}$args]]
 }
 
 # The model's PRBS7 eye at the trained lines against the smallest sub-eye of the
 # transistor lane, in mV.
 proc training::compare {trained transistor_mv} {
-    set python [python]
-    return [figures [run compare $python -m model eye [dict get $trained params] \
-            --train [dict get $trained train_file] --transistor-mv $transistor_mv]]
+    return [apply $trained [dict get $trained params] compare --transistor-mv $transistor_mv]
 }
