@@ -51,3 +51,11 @@ At slow the largest vce is the CTLE's Q2 (clock low, input +3), the largest forw
 base-collector voltage is ck4_drv's Q4 (clock high, input +3) and the largest lv voltage
 is a DAC current-cell switch. fast has not been run with this bench yet. The
 operating point takes most of the bench's 30-minute time-out at slow, for the reason given in the note on the slow corner's operating point.
+
+## Time-out at slow_cold under load
+
+In the CI run at commit 5cc37c2 the bench had a 20-minute time-out, and at slow_cold it
+ran into it while its operating point was still in gmin stepping, with eight benches on
+the eight cores. Run alone on the same commit it converged after 351 CPU s of operating
+point and met every row (1.529, 0.255 and 1.140 V), as it had in the CI run at 7e3862b in
+574 s. We put the bench back on the default 30-minute time-out.

@@ -39,3 +39,13 @@ With the trim switch closed, the first CTLE load still converged this way at slo
 without the flip-flops, and with the parallel load of the temperature fix only from the
 typical nodesets, with the flip-flops in place (about 45 CPU s). Every transfer run now
 keeps the flip-flops as the summers' load.
+
+## Typical process at 100 °C
+
+For the drift lanes the model bench ran at the typical process and 100 °C (a corner of
+`bench/drift_lane.toml`, commit a32069b). The transfer run of CTLE code 0 failed there
+with "Transient op failed, timestep too small", on the typical nodesets that carry the
+slow corner. Its deck without `gminsteps=0`, and without `noopiter` as well, failed
+dynamic and true gmin and source stepping and was still in the transient operating point
+after 10 CPU minutes. So there is no corner file at 100 °C on the typical process, and the
+drift lanes have not run.
