@@ -105,7 +105,8 @@ if {$mode eq "model"} {
     figure corner_file_ctle_change [expr {abs([dict get $committed ctle_code] - [dict get $trained ctle_code])}] %d
     figure corner_file_code_change $shift %d
     figure corner_file_threshold_error_pct [training::figure $applied threshold_error_pct]
-    figure corner_file_phase_ps [expr {abs($phase_change)}]
+    # Rounded to 1 fs, so that equal phases print 0 and not the remainder of fmod
+    figure corner_file_phase_ps [expr {round(1000 * abs($phase_change)) / 1000.0}]
 
     # The two slow corners are one part at 100 C and at 0 C. The codes trained on the
     # other's committed file are held and read on this fresh fit.
