@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach library {parts spice levels measure} {
+foreach library {parts spice levels measure oppoint} {
     source [file join $here lib $library.tcl]
 }
 
@@ -135,10 +135,41 @@ append circuit [parts::deserialiser_loads $lines ck4]
 # until the first gmin step converges, and no direct Newton pass.
 set level_text [join [lmap level $levels {spice::read_file $level}] \n]
 set subckts [levels::parse "$cell_text\n$level_text\n$circuit"]
-set start_text ".options noopiter\n"
-append start_text [spice::latch_states $subckts (deck) "" {} \
+set latch_text [spice::latch_states $subckts (deck) "" {} \
         [list cml_latch {4 5} {} slicer_ff {4 5} {mp {{vdd}} mn {{vdd-0.3}}}]]
+set start_text ".options noopiter\n$latch_text"
 append start_text [levels::thermal_nodesets "$cell_text\n$level_text\n$circuit"]
+
+set include_text ""
+foreach level $levels {
+    append include_text ".include $level\n"
+}
+
+# HOT START
+# Above room temperature the same circuit is first solved at the typical process, 27 C
+# and the nominal supplies, and its node voltages at the first time point start the
+# corner's run as .nodeset lines, with source stepping straight away. With slow
+# transistors on bcs passives at 100 C every stepping method failed from the start above.
+# The latch nodes keep their .ic, and the typical run gives nothing but the start.
+if {[spice::temperature [spice::read_file $header]] > 27} {
+    set typical [file join $workdir clock_path_typical.spice]
+    spice::write_file $typical [spice::typical_header [spice::read_file $header]]
+    set control ".control\ntran 1p 1p\nrusage all\nset filetype=ascii\nwrite clock_path_start.raw\n.endc\n.end\n"
+    set start_log [spice::run clock_path_start "* islenta clock path, typical start\n.include $typical\n$cell_text$include_text$circuit$start_text$control" \
+            clock_path_start.raw]
+    set start_usage [measure::rusage $start_log]
+    figure start_cpu_s [expr {[dict get $start_usage op] + [dict get $start_usage transient]}] %.1f
+    set raw [file join $workdir clock_path_start.raw]
+    set nodes [lindex [oppoint::read_raw_points $raw] 0]
+    file delete $raw
+    set held [lmap {all node} [regexp -all -inline {v\(([^)]+)\)} $latch_text] {string tolower $node}]
+    set start_text ".options noopiter gminsteps=0\n$latch_text"
+    dict for {node value} $nodes {
+        if {$node ni [list 0 gnd {*}$held]} {
+            append start_text ".nodeset v($node)=[format %.7g $value]\n"
+        }
+    }
+}
 
 # TRANSIENT
 
@@ -167,11 +198,7 @@ foreach line [concat $lines ck4] {
 }
 append control "linearize $names\nwrdata clock_path.txt $names\n.endc\n.end\n"
 
-set deck "* islenta clock path\n.include $header\n$cell_text"
-foreach level $levels {
-    append deck ".include $level\n"
-}
-append deck "$circuit$start_text$control"
+set deck "* islenta clock path\n.include $header\n$cell_text$include_text$circuit$start_text$control"
 set log [spice::run clock_path $deck clock_path.txt]
 set usage [measure::rusage $log]
 figure op_cpu_s [dict get $usage op] %.1f

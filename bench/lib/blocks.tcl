@@ -100,16 +100,7 @@ proc blocks::ac_start {name circuit} {
     if {$::env(SIGNOFF_TEMP) <= 27} {
         return [start $circuit nodeset]
     }
-    set header [spice::read_file $slice::header]
-    foreach {pattern value} {
-        {mos_\w+} mos_tt {res_\w+} res_typ {cap_\w+} cap_typ {hbt_\w+} hbt_typ {dio_\w+} dio_tt
-        {(?n)^\.temp .*$} {.temp 27} {(?n)^\.param vdd=.*$} {.param vdd=2.5}
-        {(?n)^\.param vdd_cmos=.*$} {.param vdd_cmos=1.2}
-    } {
-        if {![regsub -all $pattern $header $value header]} {
-            error "blocks: the corner's header has no line for $pattern"
-        }
-    }
+    set header [spice::typical_header [spice::read_file $slice::header]]
     set typical [file join $spice::workdir ${name}_typical.spice]
     spice::write_file $typical $header
     set control ".control\nop\nset filetype=ascii\nwrite $name.raw\n.endc\n.end\n"

@@ -27,6 +27,27 @@ proc spice::init {dir} {
     write_file [file join $dir .spiceinit] $text
 }
 
+# A corner's model header moved to the typical process, 27 C and the nominal supplies.
+proc spice::typical_header {text} {
+    foreach {pattern value} {
+        {mos_\w+} mos_tt {res_\w+} res_typ {cap_\w+} cap_typ {hbt_\w+} hbt_typ {dio_\w+} dio_tt
+        {(?n)^\.temp .*$} {.temp 27} {(?n)^\.param vdd=.*$} {.param vdd=2.5}
+        {(?n)^\.param vdd_cmos=.*$} {.param vdd_cmos=1.2}
+    } {
+        if {![regsub -all $pattern $text $value text]} {
+            error "spice: the corner's header has no line for $pattern"
+        }
+    }
+    return $text
+}
+
+proc spice::temperature {text} {
+    if {![regexp -line {^\.temp\s+(\S+)\s*$} $text -> temperature] || ![string is double -strict $temperature]} {
+        error "spice: the header gives no temperature"
+    }
+    return $temperature
+}
+
 # First line of an ngspice log that reports a failure, or "". A singular matrix that
 # ngspice reports as a warning comes from one step of gmin stepping, which goes on; its
 # outcome shows in the lines that follow.
