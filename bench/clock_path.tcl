@@ -148,9 +148,12 @@ foreach level $levels {
 # HOT START
 # Above room temperature the same circuit is first solved at the typical process, 27 C
 # and the nominal supplies, and its node voltages at the first time point start the
-# corner's run as .nodeset lines, with source stepping straight away. With slow
-# transistors on bcs passives at 100 C every stepping method failed from the start above.
-# The latch nodes keep their .ic, and the typical run gives nothing but the start.
+# corner's run as .nodeset lines, with source stepping straight away. The latch nodes keep
+# their .ic, and the typical run gives nothing but the start. With slow transistors on bcs
+# passives at 100 C every stepping method failed from the plain start. With fast ones on
+# bcs passives at 100 C this start failed where the plain one converges, so the plain
+# start stays behind it.
+set starts [list $start_text]
 if {[spice::temperature [spice::read_file $header]] > 27} {
     set typical [file join $workdir clock_path_typical.spice]
     spice::write_file $typical [spice::typical_header [spice::read_file $header]]
@@ -163,12 +166,13 @@ if {[spice::temperature [spice::read_file $header]] > 27} {
     set nodes [lindex [oppoint::read_raw_points $raw] 0]
     file delete $raw
     set held [lmap {all node} [regexp -all -inline {v\(([^)]+)\)} $latch_text] {string tolower $node}]
-    set start_text ".options noopiter gminsteps=0\n$latch_text"
+    set hot_text ".options noopiter gminsteps=0\n$latch_text"
     dict for {node value} $nodes {
         if {$node ni [list 0 gnd {*}$held]} {
-            append start_text ".nodeset v($node)=[format %.7g $value]\n"
+            append hot_text ".nodeset v($node)=[format %.7g $value]\n"
         }
     }
+    set starts [list $hot_text $start_text]
 }
 
 # TRANSIENT
@@ -198,8 +202,18 @@ foreach line [concat $lines ck4] {
 }
 append control "linearize $names\nwrdata clock_path.txt $names\n.endc\n.end\n"
 
-set deck "* islenta clock path\n.include $header\n$cell_text$include_text$circuit$start_text$control"
-set log [spice::run clock_path $deck clock_path.txt]
+# A start whose operating point fails gives way to the next one. Any other failure ends
+# the run.
+foreach start $starts {
+    set deck "* islenta clock path\n.include $header\n$cell_text$include_text$circuit$start$control"
+    if {![catch {spice::run clock_path $deck clock_path.txt} log]} {
+        break
+    }
+    if {$start eq [lindex $starts end] || ![regexp {op failed|operating point could not} $log]} {
+        error $log
+    }
+    figure typical_start_failed 1 %d
+}
 set usage [measure::rusage $log]
 figure op_cpu_s [dict get $usage op] %.1f
 figure transient_cpu_s [dict get $usage transient] %.1f
