@@ -2,10 +2,9 @@
 
 The four locked corners move the MOS process, the npn13G2 and the passives in the same
 direction and pair each with one temperature and one supply. The specification allows
-0 to 100 C and ±5% on both supplies at any process, so we also ran three crossings that
-the locked corners do not hold. Each block's shortest bench ran once at each crossing, on
-the schematic netlists of commit 85208b9. These runs are checks outside CI and the limits
-file is unchanged.
+0 to 100 C and ±5% on both supplies at any process, so we also run three crossings that
+the locked corners do not hold. Each block's shortest bench runs once at each crossing.
+These runs are checks outside CI, and the locked corners and the limits file are unchanged.
 
 ## Crossings
 
@@ -15,12 +14,19 @@ file is unchanged.
 | b, slow transistors on fast passives | ss | wcs | bcs | 100 C | 2.375, 1.14 |
 | c, fast transistors on slow passives | ff | bcs | wcs | 0 C | 2.625, 1.26 |
 
-Each crossing is one extra `[[corner]]` in a configuration outside the repository that
-includes `signoff/islenta.toml` and adds nothing else. Crossing b, for example:
+Each crossing is a configuration outside the repository that includes
+`signoff/islenta.toml` and adds one `[[corner]]`. The clock-path bench has no entry in
+that file, because its ck4 rows are judged on the lane, so the configuration adds it as
+well. Crossing b, for example:
 
 ```toml
 include = "signoff/islenta.toml"
 name = "crossed-b"
+
+[[bench]]
+name = "clock_path"
+command = "tclsh bench/clock_path.tcl"
+cell = ["bias", "clk_rx", "slicer_ff", "cml_latch", "cml2cmos", "ck4_drv"]
 
 [[corner]]
 name = "slow_bcs_hot_low"
@@ -33,23 +39,33 @@ hbt = "wcs"
 params = {vdd_cmos = 1.14}
 ```
 
-Crossings a and c are written the same way, named `fast_hot_low` and `fast_wcs_cold_high`.
-The deck headers that signoff wrote were checked for the library sections (mos, res, cap,
-hbt and dio), `.temp` and both supply parameters.
+Crossings a and c are written the same way, named `fast_hot_low` and
+`fast_wcs_cold_high`. From the worktree's root, two processes at a time:
+
+```sh
+signoff sim CONFIG BENCH --corner CORNER --schematic --samples 0 -j 1 --out DIR
+```
+
+BENCH is `pad`, `ctle`, `dac` and `clock_path` in turn. `--samples 0` leaves out the
+mismatch rows of the dac bench, so only the nominal DAC is run.
 
 ## Results
 
-Schematic, one `signoff sim` run per cell of the table.
+Schematic netlists from `make netlist`, benches and cells of commit 579a380. The pad, ctle
+and dac runs were made at commit 2a7d04c, whose benches and cells are the same. The ck4
+rows belong to the lane, and the clock-path bench gives the same figures on the clock path
+alone. The dac figures at a come from the bench's deck with a shorter supply ramp (see
+below), because the bench's own start stops there.
 
 | Bench | Row (limit) | a, fast hot low | b, slow on bcs passives | c, fast on wcs passives |
 |---|---|---|---|---|
 | pad | return_loss (at most −10 dB) | −12.78 dB, met | −12.63 dB, met | −12.73 dB, met |
-| ctle | ctle_boost (at least 6 dB) | no figure, operating point not found (see below) | 7.56 dB, met | 10.22 dB, met |
-| dac | dac_range (at least 300 mV) | no figure, the start-up transient stopped | 308.45 mV, met | 305.05 mV, met |
-| dac | dac_step (at most 2.5 mV) | no figure, the start-up transient stopped | 2.421 mV, met | 2.395 mV, met |
-| clock_path | ck4_cycles (0 missed) | 0 of 24, met | no figure, operating point not found | 0 of 24, met |
-| clock_path | ck4_edge_early (at least 30%) | 53.81%, met | no figure | 44.83%, met |
-| clock_path | ck4_edge_late (at most 70%) | 53.86%, met | no figure | 44.94%, met |
+| ctle | ctle_boost (at least 6 dB) | no figure, operating point not found | 7.56 dB, met | 10.22 dB, met |
+| dac | dac_range (at least 300 mV) | 293.11 mV, missed (200 ns ramp) | 308.45 mV, met | 305.05 mV, met |
+| dac | dac_step (at most 2.5 mV) | 2.304 mV, met (200 ns ramp) | 2.421 mV, met | 2.395 mV, met |
+| clock_path | ck4 cycles missed of 24 (none) | 0, met | 0, met | 0, met |
+| clock_path | ck4_edge_early (at least 30%) | 53.81%, met | 58.06%, met | 44.83%, met |
+| clock_path | ck4_edge_late (at most 70%) | 53.87%, met | 58.61%, met | 44.94%, met |
 
 Other figures of the same runs:
 
@@ -59,84 +75,60 @@ Other figures of the same runs:
 | DC gain, pad to slicer input | 0.578 | 0.543 | 0.780 |
 | boost at codes 0, 1, 2 (dB) | | 1.48, 4.55, 6.39 | 1.51, 6.14, 8.68 |
 | steered share at the outer level (%) | | 32.3 | 32.7 |
-| Vce at ±400 mV, larger side (V) | | 1.432 | 1.377 |
+| Vce at ±400 mV, larger side (V) | | 1.431 | 1.377 |
 | Vbc at ±400 mV, larger side (V) | | 0.046 | 0.228 |
 | outer level at the slicer input (mV) | | 208.9 | 297.2 |
-| DAC LSB (mV), DNL (LSB) | | 2.419, 0.0007 | 2.393, 0.0009 |
+| DAC LSB (mV), DNL (LSB) | 2.299, 0.0021 | 2.419, 0.0007 | 2.393, 0.0010 |
 | CTLE input a side at 8 GHz (fF) | 22.3 | 25.8 | 24.5 |
-| ck4 low / high (V) | −0.03 / 1.18 | | −0.03 / 1.31 |
-| ck4 period (ps) | 250.0 to 250.0 | | 249.9 to 250.1 |
-| repeated line bits | 0 | | 0 |
+| ck4 low / high (V) | −0.03 / 1.18 | −0.03 / 1.04 | −0.03 / 1.31 |
+| ck4 period (ps) | 250.0 to 250.0 | 249.9 to 250.3 | 249.9 to 250.1 |
+| repeated line bits | 0 | 0 | 0 |
 
-Every figure that was measured meets its row. Four runs gave no figure, and each of them
-stopped in the simulator before it measured anything. None of them shows a circuit that
-misses a limit, but none proves its rows either, so those rows stay open at those
-crossings.
+Every figure meets its row except the DAC range at a. The front-end gain follows the passives
+more than the transistors: 0.578 and 0.543 with bcs passives, 0.780 with wcs passives (c,
+which is also cold and on the high supply). The outer level at the slicer input therefore
+spreads from 209 mV at b to 297 mV at c, and the CTLE's forward base-collector voltage at
+±400 mV reaches 0.228 V at c. The headroom row allows 0.3 V at the operating point, and
+its own bench was not run at the crossings.
 
-The front-end gain follows the passives more than the transistors. The DC gain from pad
-to slicer input is 0.578 and 0.543 with bcs passives (a and b) and 0.780 with wcs
-passives (c, which is also cold and on the high supply). The outer level at the slicer
-input therefore spreads from 209 mV at b to 297 mV at c. The CTLE's forward base-collector voltage
-at ±400 mV reaches 0.228 V at c. The headroom row allows 0.3 V at the operating point,
-and its own bench was not run at the crossings.
+## Failures and mends
 
-## Runs without a figure
+**clock_path at b, mended.** From the plain start (latches held by `.ic`, thermal nodesets,
+no direct Newton pass) dynamic gmin stepping failed, and we stopped true gmin stepping
+after 5 CPU minutes. Above 27 C the bench now solves the same circuit at the typical
+process, 27 C and the nominal supplies first, and starts the corner's transient from those
+node voltages with source stepping, which costs about 80 CPU s. That start fails at
+crossing a, where the plain start converges, so the bench falls back to the plain start
+when it fails. At typical the bench is unchanged. At the locked slow corner both starts
+give every figure of the bench alike:
 
-**clock_path at b.** The bench holds the divider latches with `.ic`. Dynamic gmin, true
-gmin and source stepping failed, and the transient operating point stopped with the time
-step too small at `xbias.xq1[7]`. The circuit does have an operating point there. The same
-deck with the `.ic` lines taken out and a plain `op` in place of the transient converged in
-dynamic gmin stepping (vtail 0.6255 V, with the dividers balanced at zero as expected
-without `.ic`). The whole slice is known to fail the same way at 100 C with its latches
-held by `.ic`, while the clock-path bench converges with that start at the locked slow
-corner. With bcs resistors the bias cell alone puts vtail at 0.6255 V against 0.5897 V at
-slow (ss, wcs, 100 C, low supplies), so the tails run at more current than at slow on the
-same supply. We did not find which device
-fails first, so ck4 is unknown at this crossing.
+| Clock path, locked corner | ck4 missed | ck4 fall in the line bit | ck4 period (ps) | ck4 low / high (V) |
+|---|---|---|---|---|
+| typical | 0 | 53.88 to 54.00% | 249.9 to 250.1 | −0.04 / 1.25 |
+| slow, plain start | 0 | 58.37 to 58.93% | 249.8 to 250.2 | −0.03 / 1.11 |
+| slow, typical start | 0 | 58.37 to 58.93% | 249.8 to 250.2 | −0.03 / 1.11 |
 
-**ctle at a.** The first two operating points converged (collector drop and DC gain in the
-table). The third, for the AC run at code 0 after `alterparam` and `reset`, failed in
-dynamic gmin, true gmin and source stepping, and the transient operating point was still
-running after 11 minutes, when we stopped it. A second run of the same bench failed the
-same way. Its transient operating point for code 0 stopped after about 11 minutes with the
-time step too small at `xbias.xq1[7]`, the device named at b, and the operating point for
-code 1 then failed gmin and source stepping as well. We stopped that run after 17 minutes.
-Since signoff voids a run on any ngspice error, this bench cannot give ctle_boost at a
-until every operating point converges. The failure note on the front-end benches with the slicers as load describes the same
-failures of later operating points at slow.
+**ctle at a, open.** The first operating point (code 3) and the DC sweep converge. The
+operating point for the AC run at code 0 fails in every stepping method, also as the only
+analysis of a run. Nodesets on the bias cell from the code 3 solution carried codes 0 and 1
+(boost 1.69 and 5.14 dB), and then code 2 failed. No start that we tried carried the
+whole bench, so it is left as it was and ctle_boost has no figure at a.
 
-**dac at a.** The bench starts from zero with `uic` and ramps both supplies over 1 µs. The
-run stopped at 194 ns, with vcc near 0.46 V, with the time step too small in the npn13G2
-`xff.xq12` of slicer_ff. The DAC therefore never reached its first code. The note on the
-DAC bench's operating point with mismatch reports the same stop in slicer_ff for a faster
-ramp. Here the 1 µs ramp does not avoid it at ff and bcs, 100 C and 2.375 V. The cause is
-not found.
+**dac at a, open, and the range misses the row.** The bench's start-up transient from
+`uic` stopped at 172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in
+place of 1 µs ran through and gave a range of 293.11 mV and a largest step of 2.304 mV
+(LSB 2.299 mV). At typical that ramp reproduces the bench's figures, so the range is the
+settled one and falls 6.9 mV short of dac_range. Ramps of 300 ns and 5 µs stopped like
+1 µs, so the bench keeps its ramp. The DAC is not changed, because the scale that crossing
+a needs would put the typical mismatch sample 8 over the step limit.
 
-## Commands
-
-From the worktree's root, with the three configurations in /tmp/crossed, two processes
-at a time:
-
-```sh
-signoff sim /tmp/crossed/a.toml BENCH --corner fast_hot_low --schematic --samples 0 -j 1 --out /tmp/crossed/out/a.BENCH
-signoff sim /tmp/crossed/b.toml BENCH --corner slow_bcs_hot_low --schematic --samples 0 -j 1 --out /tmp/crossed/out/b.BENCH
-signoff sim /tmp/crossed/c.toml BENCH --corner fast_wcs_cold_high --schematic --samples 0 -j 1 --out /tmp/crossed/out/c.BENCH
-```
-
-BENCH is `pad`, `ctle`, `dac` and `clock_path` in turn. `--samples 0` leaves out the two
-mismatch rows of the dac bench (20 samples each), so only the nominal DAC was run.
-
-The second ctle run at a used `--out /tmp/crossed/out/a.ctle2`. The two checks of the
-clock path at b were plain ngspice runs of decks taken from the failed run's folder:
-
-- the bias cell alone with the bench's idac loads, `op` at crossing b and again with the
-  slow corner's res and cap sections,
-- the whole clock-path deck with the `.ic` lines removed and `op` in place of `tran`.
+The failure notes on operating points at the crossed corners and on the DAC range at the
+fast hot crossing give the starts that were tried and the cause.
 
 ## Not run
 
 - The mismatch rows (dac_step_mismatch, dac_range_mismatch) at any crossing.
 - The noise, headroom, drift, model and lane benches. The headroom rows (Vce, Vbc and the
-  sg13_lv voltage) are the ones most likely to move at crossing c, with fast devices on the
-  high supply at 0 C.
+  sg13_lv voltage) are the ones most likely to move at crossing c, with fast devices on
+  the high supply at 0 C.
 - Crossings other than a, b and c, such as slow transistors with bcs passives at 0 C.

@@ -30,7 +30,8 @@ describes. What we found for each bench:
   same crossing, it converged in dynamic gmin stepping (1853 iterations). The other
   starts we tried failed (table below).
 - In the dac bench the stop depends on the ramp, not on the circuit's settled state. At
-  crossing a a ramp of 200 ns ran through, while 300 ns and 1 µs stopped in the same device.
+  crossing a a ramp of 200 ns ran through, while 300 ns, 1 µs and 5 µs stopped in the same
+  device.
   At typical the 200 ns ramp gives the figures of the unchanged bench to five digits.
 
 | ctle at crossing a, start tried | Result |
@@ -49,8 +50,11 @@ describes. What we found for each bench:
   27 C and the nominal supplies first, and starts the corner's transient from those node
   voltages as `.nodeset` lines with `gminsteps=0`. The latch nodes keep their `.ic`. At
   crossing b it converged (80 CPU s for the typical start, 117 CPU s for the operating
-  point). The figures at typical, where the start is unchanged, and at slow are in the
-  note on crossed corners.
+  point). At crossing a, where the plain start converges, this start failed in source
+  stepping and in the transient operating point (137 CPU s). Dynamic gmin stepping from
+  the same nodesets, in place of source stepping, failed at crossing b. The bench
+  therefore falls back to the plain start when the typical start's operating point fails. The figures at typical,
+  where the start is unchanged, and at slow are in the note on crossed corners.
 - ctle, not mended. No start we tried carried every operating point of the bench at
   crossing a, and the bench is left as it was.
 - dac, not mended. A 200 ns ramp is no more certain than 1 µs, because 300 ns stopped, so
