@@ -65,7 +65,7 @@ below), because the bench's own start stops there.
 | dac | dac_step (at most 2.5 mV) | 2.304 mV, met (200 ns ramp) | 2.421 mV, met | 2.395 mV, met |
 | clock_path | ck4 cycles missed of 24 (none) | 0, met | 0, met | 0, met |
 | clock_path | ck4_edge_early (at least 30%) | 53.81%, met | 58.06%, met | 44.83%, met |
-| clock_path | ck4_edge_late (at most 70%) | 53.87%, met | 58.61%, met | 44.94%, met |
+| clock_path | ck4_edge_late (at most 70%) | 53.86%, met | 58.61%, met | 44.94%, met |
 
 Other figures of the same runs:
 
@@ -84,12 +84,12 @@ Other figures of the same runs:
 | ck4 period (ps) | 250.0 to 250.0 | 249.9 to 250.3 | 249.9 to 250.1 |
 | repeated line bits | 0 | 0 | 0 |
 
-Every figure meets its row except the DAC range at a. The front-end gain follows the passives
-more than the transistors: 0.578 and 0.543 with bcs passives, 0.780 with wcs passives (c,
-which is also cold and on the high supply). The outer level at the slicer input therefore
-spreads from 209 mV at b to 297 mV at c, and the CTLE's forward base-collector voltage at
-±400 mV reaches 0.228 V at c. The headroom row allows 0.3 V at the operating point, and
-its own bench was not run at the crossings.
+Every figure meets its row except the DAC range at a. The front-end gain follows the
+passives more than the transistors: 0.578 and 0.543 with bcs passives, 0.780 with wcs
+passives (c, which is also cold and on the high supply). The outer level at the slicer
+input therefore spreads from 209 mV at b to 297 mV at c, and the CTLE's forward base-
+collector voltage at ±400 mV reaches 0.228 V at c. The headroom row allows 0.3 V at the
+operating point, and its own bench was not run at the crossings.
 
 ## Failures and mends
 
@@ -99,8 +99,9 @@ after 5 CPU minutes. Above 27 C the bench now solves the same circuit at the typ
 process, 27 C and the nominal supplies first, and starts the corner's transient from those
 node voltages with source stepping, which costs about 80 CPU s. That start fails at
 crossing a, where the plain start converges, so the bench falls back to the plain start
-when it fails. At typical the bench is unchanged. At the locked slow corner both starts
-give every figure of the bench alike:
+when it fails. At crossing a the whole run then costs 375 CPU s against 188 CPU s with the
+plain start alone, and its figures are the same. At typical the bench is unchanged, and at
+the locked slow corner both starts give every figure of the bench alike:
 
 | Clock path, locked corner | ck4 missed | ck4 fall in the line bit | ck4 period (ps) | ck4 low / high (V) |
 |---|---|---|---|---|

@@ -53,11 +53,12 @@ describes. What we found for each bench:
   point). At crossing a, where the plain start converges, this start failed in source
   stepping and in the transient operating point (137 CPU s). Dynamic gmin stepping from
   the same nodesets, in place of source stepping, failed at crossing b. The bench
-  therefore falls back to the plain start when the typical start's operating point fails. The figures at typical,
-  where the start is unchanged, and at slow are in the note on crossed corners.
+  therefore falls back to the plain start when the typical start's operating point fails.
+  The figures at typical, where the start is unchanged, and at slow are in the note on
+  crossed corners.
 - ctle, not mended. No start we tried carried every operating point of the bench at
   crossing a, and the bench is left as it was.
-- dac, not mended. A 200 ns ramp is no more certain than 1 µs, because 300 ns stopped, so
-  the bench keeps the ramp that carries the 20 mismatch samples at slow. The 200 ns run
-  at crossing a gives a range below the row (note on the DAC range at the fast hot
-  crossing).
+- dac, not mended. A 200 ns ramp is no more certain than 1 µs, because 300 ns and 5 µs
+  stopped, so the bench keeps the ramp that carries the 20 mismatch samples at slow. The
+  200 ns run at crossing a gives a range below the row (note on the DAC range at the fast
+  hot crossing).

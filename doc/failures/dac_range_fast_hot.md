@@ -15,14 +15,14 @@ unchanged bench at the locked typical corner.
 
 The LSB follows the transistors more than the passives. Crossing b has the same passives,
 temperature and supplies with ss MOS and wcs HBT, and its LSB is 2.419 mV. The largest
-step at the locked corners lies between 2.408 and 2.426 mV. We did not find which device moves the scale at ff and
-100 C on the low supplies.
+step at the locked corners lies between 2.408 and 2.426 mV. We did not find which device
+moves the scale at ff and 100 C on the low supplies.
 
 Both DAC rows leave the LSB a window of about 2.353 to 2.5 mV (a range of 300 mV over
 127.5 LSB at each end, and the step limit). The locked corners sit near 2.417 mV, and
-sample 8 of the typical mismatch run already steps 2.4977 mV (note on the DAC range at
-slow with mismatch). Raising the scale by the 2.4% that crossing a needs would put that
-sample above 2.5 mV.
+sample 8 of the typical mismatch run already steps 2.4977 mV (note on the DAC range miss
+on one mismatch sample at the slow corner). Raising the scale by the 2.4% that crossing a
+needs would put that sample above 2.5 mV.
 
 ## Fix
 
