@@ -40,7 +40,7 @@ params = {vdd_cmos = 1.14}
 ```
 
 Crossings a and c are written the same way, named `fast_hot_low` and
-`fast_wcs_cold_high`. From the worktree's root, two processes at a time:
+`fast_wcs_cold_high`. From the repository's root, two processes at a time:
 
 ```sh
 signoff sim CONFIG BENCH --corner CORNER --schematic --samples 0 -j 1 --out DIR
@@ -101,7 +101,9 @@ node voltages with source stepping, which costs about 80 CPU s. That start fails
 crossing a, where the plain start converges, so the bench falls back to the plain start
 when it fails. At crossing a the whole run then costs 375 CPU s against 188 CPU s with the
 plain start alone, and its figures are the same. At typical the bench is unchanged, and at
-the locked slow corner both starts give every figure of the bench alike:
+the locked slow corner both starts give every figure of the bench alike. These runs use
+the same configurations with `--corner typical` and `--corner slow`, and the plain start at
+slow is the bench of commit 2a7d04c.
 
 | Clock path, locked corner | ck4 missed | ck4 fall in the line bit | ck4 period (ps) | ck4 low / high (V) |
 |---|---|---|---|---|
@@ -118,10 +120,11 @@ whole bench, so it is left as it was and ctle_boost has no figure at a.
 **dac at a, open, and the range misses the row.** The bench's start-up transient from
 `uic` stopped at 172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in
 place of 1 µs ran through and gave a range of 293.11 mV and a largest step of 2.304 mV
-(LSB 2.299 mV). At typical that ramp reproduces the bench's figures, so the range is the
-settled one and falls 6.9 mV short of dac_range. Ramps of 300 ns and 5 µs stopped like
-1 µs, so the bench keeps its ramp. The DAC is not changed, because the scale that crossing
-a needs would put the typical mismatch sample 8 over the step limit.
+(LSB 2.299 mV). At typical and at b that ramp reproduces the bench's figures to five
+digits, so the range is the settled one and falls 6.9 mV short of dac_range. Ramps of 300
+ns and 5 µs stopped like 1 µs, so the bench keeps its ramp. The DAC is not changed,
+because the scale that crossing a needs would put the typical mismatch sample 8 over the
+step limit.
 
 The failure notes on operating points at the crossed corners and on the DAC range at the
 fast hot crossing give the starts that were tried and the cause.

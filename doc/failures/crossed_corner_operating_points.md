@@ -32,7 +32,8 @@ describes. What we found for each bench:
 - In the dac bench the stop depends on the ramp, not on the circuit's settled state. At
   crossing a a ramp of 200 ns ran through, while 300 ns, 1 µs and 5 µs stopped in the same
   device.
-  At typical the 200 ns ramp gives the figures of the unchanged bench to five digits.
+  At typical and at crossing b the 200 ns ramp gives the figures of the unchanged bench to
+  five digits.
 
 | ctle at crossing a, start tried | Result |
 |---|---|

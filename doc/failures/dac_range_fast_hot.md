@@ -8,8 +8,8 @@ for dac_range. Its LSB is 2.299 mV, the largest step 2.304 mV and the DNL 0.002 
 DAC is linear and only its scale is low. The figures come from the dac bench's deck, as
 signoff wrote it for that crossing, with the supply ramp shortened from 1 µs to 200 ns,
 because the bench's own start stops there (note on operating points at the crossed
-corners). At typical the same change gives 308.168 mV and 2.4186 mV, the figures of the
-unchanged bench at the locked typical corner.
+corners). The same change gives 308.168 mV and 2.4186 mV at typical and 308.453 mV and
+2.4211 mV at crossing b, the figures of the unchanged bench there.
 
 ## Cause
 
