@@ -121,8 +121,8 @@ whole bench, so it is left as it was and ctle_boost has no figure at a.
 `uic` stopped at 172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in
 place of 1 µs ran through and gave a range of 293.11 mV and a largest step of 2.304 mV
 (LSB 2.299 mV). At typical and at b that ramp reproduces the bench's figures to five
-digits, so the range is the settled one and falls 6.9 mV short of dac_range. Ramps of 300
-ns and 5 µs stopped like 1 µs, so the bench keeps its ramp. The DAC is not changed,
+digits, so the range is the settled one and falls 6.9 mV short of dac_range. Ramps of
+300 ns and 5 µs stopped like 1 µs, so the bench keeps its ramp. The DAC is not changed,
 because the scale that crossing a needs would put the typical mismatch sample 8 over the
 step limit.
 

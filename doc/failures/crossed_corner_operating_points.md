@@ -11,15 +11,15 @@ parallel load:
   when we stopped it.
 - ctle at crossing a (ff, bcs, 100 C, low supplies). The first operating point (code 3)
   and the DC sweep converged. The operating point for the AC run at code 0 failed in
-  dynamic and true gmin stepping and in source stepping, and we stopped the transient
-  operating point after 3.5 CPU minutes.
+  dynamic and true gmin stepping and in source stepping, and we stopped the run in the
+  transient operating point after 3.5 CPU minutes in all.
 - dac at crossing a. The start-up transient from `uic` stopped at 172.6 ns, with vcc near
   0.41 V, on "timestep too small" in `xff.xq12` of slicer_ff.
 
 ## Cause
 
-All three are the npn13G2 start at 100 C that the note on the slow corner's operating point
-describes. What we found for each bench:
+All three are at 100 C, and we take them for the npn13G2 start that the note on the slow
+corner's operating point describes, but did not prove it. What we found for each bench:
 
 - The clock path has an operating point at crossing b. The same deck started from the
   node voltages of its own circuit at typical, with the latches held by the same `.ic`,
