@@ -44,6 +44,7 @@ corner's operating point describes, but did not prove it. What we found for each
 | whole bench, 16 bias-cell nodes from the first operating point as `.nodeset` after it | codes 0 and 1 converged (boost 1.69 and 5.14 dB), code 2 failed every method |
 | the same nodesets from typical values, also on the first operating point | first operating point failed dynamic gmin stepping |
 | whole bench, the 16 nodes with vtail, ctap, the CTLE and summer nodes after the first operating point | the DC sweep's operating point failed dynamic gmin stepping |
+| whole bench, every bias-cell node of the converged single run above, after the first operating point | code 0 failed dynamic gmin stepping |
 
 ## Fix
 
