@@ -3,10 +3,10 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 
 # The slice at the lower, middle and upper DAC codes 0, 128 and 255 and the top CTLE code,
 # held in four states: each clock phase at each outer input level. Clock and input are
-# forced at the pads, because the couplings are open at DC. The operating point has the
-# clock stopped high and the transmitter at rest, and each state holds 500 ps before it
-# is read. The steps ramp over 50 ps, because a 12 ps clock step from a balanced clock
-# stopped the transient at 100 C with too small a time step.
+# forced at the pads, because the couplings are open at DC. The operating point is the
+# lane's, with the clock and the transmitter at rest, and every state is reached by a
+# 50 ps ramp and held 500 ps before it is read. At 100 C the slice found no operating
+# point with the clock stopped in either phase.
 set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
 set states {{1 3} {-1 3} {-1 -3} {1 -3}}
 set hold 500e-12

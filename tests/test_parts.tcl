@@ -58,11 +58,11 @@ fails clock_bad_shape {parts::clock ckp ckn 20e-12 square}
 set pwl [parts::steps {0.003 -0.009} {0 500e-12} 50e-12]
 check steps_points {$pwl eq "pwl(0 0.003 5e-10 0.003 5.5e-10 -0.009)"}
 fails steps_uneven {parts::steps {0.003 -0.009} {0} 50e-12}
-# the stopped clock's 3 mA, then twice the matched 0.3 V in current across 100 ohm: 12 mA
+# from rest, the matched 0.3 V in current across the bench and the termination: 6 mA
 set clock [parts::clock_held ckp ckn {1 -1 1} {0 500e-12 1e-9} 50e-12]
-check clock_held_steps {[regexp -line {^iheld ckn ckp pwl\(0 0.003 5e-10 0.003 5.5e-10 -0.009 1e-09 -0.009 1.05e-09 0.003\)$} $clock]}
+check clock_held_steps {[regexp -line {^iheld ckn ckp pwl\(0 0 5e-11 0.006 5e-10 0.006 5.5e-10 -0.006 1e-09 -0.006 1.05e-09 0.006\)$} $clock]}
 set clock [parts::clock_held ckp ckn {-1 1} {0 500e-12} 50e-12]
-check clock_held_low_first {[regexp -line {^iheld ckn ckp pwl\(0 -0.003 5e-10 -0.003 5.5e-10 0.009\)$} $clock]}
+check clock_held_low_first {[regexp -line {^iheld ckn ckp pwl\(0 0 5e-11 -0.006 5e-10 -0.006 5.5e-10 0.006\)$} $clock]}
 set stopped [parts::clock_stopped ckp ckn]
 check clock_stopped_high {[regexp -line {^iheld ckn ckp dc 3m$} $stopped]}
 # the outer level is 0.8 V open circuit, 8 mA, from rest

@@ -193,14 +193,14 @@ proc parts::steps {values times ramp} {
     return "pwl($points)"
 }
 
-# The bench clock held in one phase after another (+1 holds ckp high), starting from
-# the stopped clock's 3 mA. The couplings keep the operating point's charge through the
-# run, so a later step sees the bench's 50 ohm per side through them, and twice the
-# matched clock level in current (12 mA) takes the pads to about the opposite level.
+# The bench clock held in one phase after another (+1 holds ckp high), from rest at the
+# operating point, as the input is. The couplings keep the operating point's charge
+# through the run, so each phase sees the bench's 50 ohm per side through them beside the
+# termination, and the matched clock level in current (6 mA) takes the pads to it.
 proc parts::clock_held {ckp ckn phases times ramp} {
     variable clock_swing
-    set first [lindex $phases 0]
-    set values [lmap phase $phases {expr {$first * 3e-3 + ($phase - $first) * $clock_swing / 100.0}}]
+    set values [list 0 {*}[lmap phase $phases {expr {$phase * $clock_swing / 100.0}}]]
+    set times [list 0 {*}$times]
     return [clock_stopped $ckp $ckn [steps $values $times $ramp]]
 }
 
