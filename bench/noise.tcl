@@ -13,16 +13,18 @@ append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
 append circuit "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
 append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
 append circuit "iinput rxn rxp dc 0\n"
-append circuit [parts::clock_stopped ckp ckn "dc -3m [parts::steps {0 -6e-3} {0 0} 50e-12]"]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 
 # SETTLED SLICE
 # The clock is held with ckp low, where the master's data pair conducts. The settling run
-# starts as the lane does, from the clock at rest, and ramps to the low phase, because at
-# 100 C the slice found no operating point with the clock stopped. The ac analyses take
-# the DC current, which holds the pads about as far apart as the ramp's 6 mA across the
-# couplings and the termination.
-lassign [slice::settle noise_settle $circuit 500p] nodes op_cpu
+# starts as the lane does, with the clock at rest, and ramps to the low phase, because at
+# 100 C the slice found no operating point with the clock stopped. ngspice would take a
+# source's DC value for the transient's operating point too, so only the ac analyses get
+# one. Their 3 mA through the termination alone hold the pads about as far apart as the
+# ramp's 6 mA does across the couplings.
+set settling "$circuit[parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]"
+append circuit [parts::clock_stopped ckp ckn "dc -3m"]
+lassign [slice::settle noise_settle $settling 500p] nodes op_cpu
 foreach slicer {0 1 2} {
     set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
     if {$phase < 0.1} {
