@@ -3,22 +3,26 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 
 # The slice at the lower, middle and upper DAC codes 0, 128 and 255 and the top CTLE code,
 # held in four states: each clock phase at each outer input level. Clock and input are
-# forced at the pads, because the couplings are open at DC. The operating point is the
-# lane's, with the clock and the transmitter at rest, and every state is reached by a
-# 50 ps ramp and held 500 ps before it is read. At 100 C the slice found no operating
-# point with the clock stopped in either phase.
+# forced at the pads, because the couplings are open at DC. Each state is reached by a
+# 50 ps ramp and held 500 ps before it is read.
 set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
 set states {{1 3} {-1 3} {-1 -3} {1 -3}}
 set hold 500e-12
 set ramp 50e-12
-set times [lmap state $states {expr {[lsearch $states $state] * $hold}}]
+set times [lmap state $states {expr {([lsearch $states $state] + 1) * $hold}}]
 
-set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3]
+# The operating point is the one the lane finds at 100 C: clock and transmitter at rest,
+# the lane's trained codes at slow and CTLE code 1. With the clock stopped in either
+# phase, or with these codes, the slice found none there. The codes and the CTLE code
+# then move in the first hold, before the first state.
+set start [list [lmap code {59 127 193} {slice::decode $code}] 1 $ramp]
+set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3 $start]
 append circuit [parts::link {} {} rxp rxn]
 append circuit [parts::input_held rxp rxn [lmap state $states {lindex $state 1}] $times $ramp]
 append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] $times $ramp]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
-lassign [slice::hold headroom $circuit $hold [llength $states] "listing expand > listing.txt\n"] points usage
+lassign [slice::hold headroom $circuit $hold [expr {[llength $states] + 1}] "listing expand > listing.txt\n"] points usage
+set points [lrange $points 1 end]
 set devices [oppoint::read_devices [file join $workdir listing.txt]]
 
 # WORST OF THE STATES

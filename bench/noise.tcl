@@ -7,24 +7,27 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 # sub-eye centres, and each slicer is read with the input at its own threshold.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
 set codes {44 128 212}
-set circuit [slice::circuit [lmap code $codes {slice::decode $code}] 3]
-append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
-append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
-append circuit "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
-append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
-append circuit "iinput rxn rxp dc 0\n"
-append circuit [parts::deserialiser_loads [slice::lines] ck4]
+set bench "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
+append bench "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
+append bench "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
+append bench "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
+append bench "iinput rxn rxp dc 0\n"
+append bench [parts::deserialiser_loads [slice::lines] ck4]
+set circuit "[slice::circuit [lmap code $codes {slice::decode $code}] 3]$bench"
+append circuit [parts::clock_stopped ckp ckn "dc -3m"]
 
 # SETTLED SLICE
 # The clock is held with ckp low, where the master's data pair conducts. The settling run
-# starts as the lane does, with the clock at rest, and ramps to the low phase, because at
-# 100 C the slice found no operating point with the clock stopped. ngspice would take a
-# source's DC value for the transient's operating point too, so only the ac analyses get
-# one. Their 3 mA through the termination alone hold the pads about as far apart as the
-# ramp's 6 mA does across the couplings.
-set settling "$circuit[parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]"
-append circuit [parts::clock_stopped ckp ckn "dc -3m"]
-lassign [slice::settle noise_settle $settling 500p] nodes op_cpu
+# starts from the operating point that the lane finds at 100 C, with the clock at rest,
+# the lane's trained codes at slow and CTLE code 1, because with the clock stopped the
+# slice found none there. The codes and the clock then ramp to those of the noise runs.
+# The ac analyses hold the pads apart by a DC current through the termination, which
+# the ramp cannot use (ngspice would take it for the transient's operating point too),
+# so the ramp's 6 mA across the couplings and the termination stand in for it.
+set start [list [lmap code {59 127 193} {slice::decode $code}] 1 50e-12]
+set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 $start]$bench"
+append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]
+lassign [slice::settle noise_settle $settling 1n] nodes op_cpu
 foreach slicer {0 1 2} {
     set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
     if {$phase < 0.1} {

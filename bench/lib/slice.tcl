@@ -123,9 +123,11 @@ proc slice::instance {} {
 }
 
 # The slice with its supplies and static controls. dac holds the 19 line levels of
-# each slicer (u0 to u14, b0 to b3), as thr_decode drives them.
-proc slice::circuit {dac ctle_code} {
-    return "[instance][supplies][controls $dac $ctle_code]"
+# each slicer (u0 to u14, b0 to b3), as thr_decode drives them. A start of
+# {dac ctle_code ramp} gives other levels at the operating point, and every line that
+# differs there moves to its level over the first ramp seconds of a transient.
+proc slice::circuit {dac ctle_code {start {}}} {
+    return "[instance][supplies][controls $dac $ctle_code $start]"
 }
 
 proc slice::supplies {} {
@@ -133,11 +135,40 @@ proc slice::supplies {} {
 }
 
 # Static 1.2 V controls from the logic, each behind 1 kohm.
-proc slice::controls {dac ctle_code} {
+proc slice::controls {dac ctle_code {start {}}} {
+    set lines [control_levels $dac $ctle_code]
+    set text "* static controls\nvhigh ctl_high 0 {vdd_cmos}\nvlow ctl_low 0 0\n"
+    if {[llength $start]} {
+        lassign $start start_dac start_code ramp
+        if {!([string is double -strict $ramp] && $ramp > 0)} {
+            error "slice: control ramp '$ramp' is not a time"
+        }
+        set first [control_levels $start_dac $start_code]
+        set ramp [format %.7g $ramp]
+        append text "vrise ctl_rise 0 pwl(0 0 $ramp {vdd_cmos})\nvfall ctl_fall 0 pwl(0 {vdd_cmos} $ramp 0)\n"
+    } else {
+        set first $lines
+    }
+    foreach {name node level} $lines {- - before} $first {
+        set source [expr {$level ? "high" : "low"}]
+        if {$before != $level} {
+            set source [expr {$level ? "rise" : "fall"}]
+        }
+        append text "r$name ctl_$source $node 1k\n"
+    }
+    return $text
+}
+
+# Resistor name, node and level of every control line: the DAC lines of the three slicers,
+# the CTLE code and trim_short, which is low.
+proc slice::control_levels {dac ctle_code} {
     if {[llength $dac] != 3} {
         error "slice: need the DAC lines of three slicers, got [llength $dac]"
     }
-    set text "* static controls\nvhigh ctl_high 0 {vdd_cmos}\nvlow ctl_low 0 0\n"
+    if {$ctle_code ni {0 1 2 3}} {
+        error "slice: CTLE code '$ctle_code' is not 0 to 3"
+    }
+    set lines {}
     foreach slicer {0 1 2} levels $dac {
         if {[llength $levels] != 19} {
             error "slice: slicer $slicer needs 19 DAC lines, got [llength $levels]"
@@ -146,15 +177,14 @@ proc slice::controls {dac ctle_code} {
             if {$level ni {0 1}} {
                 error "slice: line $name is '$level', not 0 or 1"
             }
-            append text "r$name ctl_[expr {$level ? "high" : "low"}] $name 1k\n"
+            lappend lines $name $name $level
         }
     }
     foreach bit {0 1} {
-        set level [expr {($ctle_code >> $bit) & 1 ? "high" : "low"}]
-        append text "rcode$bit ctl_$level ctle_code$bit 1k\n"
+        lappend lines code$bit ctle_code$bit [expr {($ctle_code >> $bit) & 1}]
     }
-    append text "rtrim ctl_low trim_short 1k\n"
-    return $text
+    lappend lines trim trim_short 0
+    return $lines
 }
 
 # Initial conditions on every latch output of the slice: the CML latches and the
