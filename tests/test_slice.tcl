@@ -84,6 +84,25 @@ check controls_count {[regexp -all -line {^rdac\d_[ub]\d+ } $text] == 57}
 check controls_ctle_code {[regexp -line {^rcode0 ctl_low } $text] && [regexp -line {^rcode1 ctl_high } $text]}
 fails controls_two_slicers {slice::controls [lrange $dac 0 1] 3}
 fails controls_short_slicer {slice::controls [list [lrange [slice::decode 0] 0 17] [slice::decode 0] [slice::decode 0]] 3}
+# from codes 59 and 1 at the operating point: 59 -> 0 drops u0..u2 and b0, b1, b3, and
+# the CTLE code 1 -> 3 raises code1 only
+set start [list [list [slice::decode 59] [slice::decode 49] [slice::decode 255]] 1 50e-12]
+set text [slice::controls $dac 3 $start]
+check controls_ramped_sources {[regexp -line {^vrise ctl_rise 0 pwl\(0 0 5e-11 \{vdd_cmos\}\)$} $text] &&
+    [regexp -line {^vfall ctl_fall 0 pwl\(0 \{vdd_cmos\} 5e-11 0\)$} $text]}
+check controls_falling_lines {[regexp -all -line {^r\S+ ctl_fall } $text] == 6 &&
+    [regexp -line {^rdac0_u2 ctl_fall dac0_u2 1k$} $text] && [regexp -line {^rdac0_b2 ctl_low dac0_b2 1k$} $text]}
+check controls_rising_lines {[regexp -all -line {^r\S+ ctl_rise } $text] == 1 &&
+    [regexp -line {^rcode1 ctl_rise ctle_code1 1k$} $text] && [regexp -line {^rcode0 ctl_high } $text]}
+check controls_unchanged_slicers {[regexp -all -line {^rdac[12]_\S+ ctl_(high|low) } $text] == 38}
+set text [slice::controls $dac 1 [list [list [slice::decode 0] [slice::decode 49] [slice::decode 59]] 3 50e-12]]
+# 59 -> 255 raises u3..u14 and b2
+check controls_ramped_both_ways {[regexp -all -line {^r\S+ ctl_rise } $text] == 13 &&
+    [regexp -line {^rcode1 ctl_fall ctle_code1 1k$} $text] && [regexp -line {^rdac0_u3 ctl_low } $text]}
+check controls_static_without_start {![regexp {ctl_rise|ctl_fall} [slice::controls $dac 3]]}
+fails controls_no_ramp {slice::controls $dac 3 [list $dac 1 0]}
+fails controls_start_code_range {slice::controls $dac 3 [list $dac 4 50e-12]}
+fails controls_start_short_slicer {slice::controls $dac 3 [list [lrange $dac 0 1] 1 50e-12]}
 check instance_ports {[llength [regexp -all -inline {\S+} [slice::instance]]] == 2 + 4 + 13 + 57 + 6}
 
 # DEVICES FLAGGED OFF
