@@ -9,20 +9,22 @@ set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
 set states {{1 3} {-1 3} {-1 -3} {1 -3}}
 set hold 500e-12
 set ramp 50e-12
-set times [lmap state $states {expr {([lsearch $states $state] + 1) * $hold}}]
+set lead 10                     ;# holds before the first state
+set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
 
 # The operating point is the one the lane finds at 100 C: clock and transmitter at rest,
 # the lane's trained codes at slow and CTLE code 1. With the clock stopped in either
 # phase, or with these codes, the slice found none there. The codes and the CTLE code
-# then move in the first hold, before the first state.
+# and the clock's first phase then move at the start of the lead, which lasts 5 ns
+# because the DAC cell's line inverters take about 3 ns to turn a cell over at slow.
 set start [list [lmap code {59 127 193} {slice::decode $code}] 1 $ramp]
 set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3 $start]
 append circuit [parts::link {} {} rxp rxn]
 append circuit [parts::input_held rxp rxn [lmap state $states {lindex $state 1}] $times $ramp]
-append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] $times $ramp]
+append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] [lreplace $times 0 0 0] $ramp]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
-lassign [slice::hold headroom $circuit $hold [expr {[llength $states] + 1}] "listing expand > listing.txt\n"] points usage
-set points [lrange $points 1 end]
+lassign [slice::hold headroom $circuit $hold [expr {[llength $states] + $lead}] "listing expand > listing.txt\n"] points usage
+set points [lrange $points $lead end]
 set devices [oppoint::read_devices [file join $workdir listing.txt]]
 
 # WORST OF THE STATES

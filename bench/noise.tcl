@@ -20,14 +20,16 @@ append circuit [parts::clock_stopped ckp ckn "dc -3m"]
 # The clock is held with ckp low, where the master's data pair conducts. The settling run
 # starts from the operating point that the lane finds at 100 C, with the clock at rest,
 # the lane's trained codes at slow and CTLE code 1, because with the clock stopped the
-# slice found none there. The codes and the clock then ramp to those of the noise runs.
+# slice found none there. The codes and the clock then ramp to those of the noise runs,
+# and the run lasts 5 ns because the DAC cell's line inverters take about 3 ns to turn a
+# cell over at slow.
 # The ac analyses hold the pads apart by a DC current through the termination, which
 # the ramp cannot use (ngspice would take it for the transient's operating point too),
 # so the ramp's 6 mA across the couplings and the termination stand in for it.
 set start [list [lmap code {59 127 193} {slice::decode $code}] 1 50e-12]
 set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 $start]$bench"
 append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]
-lassign [slice::settle noise_settle $settling 1n] nodes op_cpu
+lassign [slice::settle noise_settle $settling 5n] nodes op_cpu
 foreach slicer {0 1 2} {
     set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
     if {$phase < 0.1} {
