@@ -47,44 +47,90 @@ foreach slicer {0 1 2} {
 # gmin stepping, so it is left out up to room temperature.
 set nodesets ""
 dict for {node value} $nodes {
-    if {$node ne "0"} {
+    if {$node ni {0 ctl_rise ctl_fall}} {
         append nodesets ".nodeset v($node)=$value\n"
     }
 }
-set control ".control\n"
-if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
-    append control [slice::junctions_off]
+set hot [expr {!$slice::standin && $::env(SIGNOFF_TEMP) > 27}]
+set deck [slice::deck "islenta noise" "$circuit$nodesets" ""]
+set probe [expr {$parts::swing / 3.0 / 100.0}]
+
+proc gain_lines {slicer} {
+    set text "ac dec 20 10meg 32g\n"
+    append text "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
+    return "${text}meas ac master_gain$slicer find gain at=100meg\n"
+}
+
+proc noise_lines {slicer} {
+    return "noise v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn) vinp dec 20 10meg 32g\n"
+}
+
+proc input {slicer} {
+    return "(v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn))"
 }
 
 # BALANCED MASTERS
 # The middle slicer is balanced with the input idle. An outer slicer's master is balanced
 # by a DC current at the pads, found by one secant step from the settled slice and a probe
 # at level -1 or +1. A current is used because the couplings are open at DC.
-set probe [expr {$parts::swing / 3.0 / 100.0}]
-foreach slicer {1 0 2} {
-    set master "v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn)"
-    set input "(v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn))"
-    if {$slicer == 1} {
-        append control "alter iinput dc = 0\nlet current = 0\nlet residual = [format %.6e $master_input(1)]\n"
-    } else {
-        set current [expr {$slicer == 0 ? -$probe : $probe}]
-        set settled [format %.6e $master_input($slicer)]
-        append control "alter iinput dc = [format %.6e $current]\nop\n"
-        append control "let current = [format %.6e $current] * $settled / ($settled - $input)\n"
-        append control "alter iinput dc = \$&current\nop\nlet residual = $input\n"
+if {!$hot} {
+    set control ".control\n"
+    foreach slicer {1 0 2} {
+        if {$slicer == 1} {
+            append control "alter iinput dc = 0\nlet current = 0\nlet residual = [format %.6e $master_input(1)]\n"
+        } else {
+            set current [expr {$slicer == 0 ? -$probe : $probe}]
+            set settled [format %.6e $master_input($slicer)]
+            append control "alter iinput dc = [format %.6e $current]\nop\n"
+            append control "let current = [format %.6e $current] * $settled / ($settled - [input $slicer])\n"
+            append control "alter iinput dc = \$&current\nop\nlet residual = [input $slicer]\n"
+        }
+        append control "set current$slicer = \"\$&current\"\nset residual$slicer = \"\$&residual\"\n"
+        append control [gain_lines $slicer]
+        append control "set gain$slicer = \"\$&master_gain$slicer\"\n"
+        append control [noise_lines $slicer]
+        append control "set total$slicer = \"\$&onoise_total\"\n"
+        append control "echo noise_result $slicer \$gain$slicer \$total$slicer \$residual$slicer\n"
+        append control "echo input current of slicer $slicer: \$current$slicer A\n"
     }
-    append control "set current$slicer = \"\$&current\"\nset residual$slicer = \"\$&residual\"\n"
-    append control "ac dec 20 10meg 32g\n"
-    append control "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
-    append control "meas ac master_gain$slicer find gain at=100meg\n"
-    append control "set gain$slicer = \"\$&master_gain$slicer\"\n"
-    append control "noise $master vinp dec 20 10meg 32g\n"
-    append control "set total$slicer = \"\$&onoise_total\"\n"
-    append control "echo noise_result $slicer \$gain$slicer \$total$slicer \$residual$slicer\n"
-    append control "echo input current of slicer $slicer: \$current$slicer A\n"
+    append control "rusage all\n.endc\n.end\n"
+    set log [spice::run noise "$deck$control"]
+    set seconds [measure::printed $log "Total analysis time (seconds)"]
+} else {
+    # Hot, only the first operating point of an ngspice run converged: a later one in the
+    # same run (the noise analysis after the ac analysis) failed every method, even after
+    # a reset. So every operating point gets a run of its own, and the secant step and
+    # the results pass between the runs here.
+    proc hot_run {name current control} {
+        upvar deck deck
+        set text "$deck.control\n[slice::junctions_off]alter iinput dc = [format %.6e $current]\n$control"
+        return [spice::run $name "${text}rusage all\n.endc\n.end\n"]
+    }
+    set log ""
+    set seconds 0.0
+    foreach slicer {1 0 2} {
+        if {$slicer == 1} {
+            set current 0.0
+            set residual $master_input(1)
+        } else {
+            set level [expr {$slicer == 0 ? -$probe : $probe}]
+            set run [hot_run noise_probe$slicer $level "op\nlet master_input = [input $slicer]\nprint master_input\n"]
+            set probed [measure::printed $run master_input]
+            set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+            set current [expr {$level * $master_input($slicer) / ($master_input($slicer) - $probed)}]
+            set run [hot_run noise_balance$slicer $current "op\nlet residual = [input $slicer]\nprint residual\n"]
+            set residual [measure::printed $run residual]
+            set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        }
+        set run [hot_run noise_ac$slicer $current [gain_lines $slicer]]
+        set gain [measure::printed $run master_gain$slicer]
+        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        set run [hot_run noise_noise$slicer $current "[noise_lines $slicer]print onoise_total\n"]
+        set total [measure::printed $run onoise_total]
+        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        append log "noise_result $slicer $gain $total $residual\ninput current of slicer $slicer: [format %.6e $current] A\n"
+    }
 }
-append control "rusage all\n.endc\n.end\n"
-set log [spice::run noise [slice::deck "islenta noise" "$circuit$nodesets" $control]]
 
 set result [measure::input_noise $log]
 foreach slicer {0 1 2} value [dict get $result input_mv] {
@@ -96,6 +142,4 @@ foreach line [regexp -all -inline -line {^(?:noise_result|input current).*$} $lo
     puts $line
 }
 puts "settle_op_cpu_s = [format %.1f $op_cpu]"
-if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-    puts "noise_run_cpu_s = $seconds"
-}
+puts "noise_run_cpu_s = [format %.1f $seconds]"

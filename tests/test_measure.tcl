@@ -376,4 +376,17 @@ fails rusage_garbled {measure::rusage [log_of rusage_garbled.txt]}
 fails rusage_empty {measure::rusage ""}
 
 puts "$passes passed, $failures failed"
+# PRINTED VALUES
+
+set log "master_gain10        =  2.5e-01\nmaster_gain1        =  9.824290e-01\nonoise_total = 1.0081425167e-03\n"
+append log "Total analysis time (seconds) = 16.88\nTotal iterations = 25\n"
+check printed_meas {[measure::printed $log master_gain1] == 0.982429}
+check printed_longer_name {[measure::printed $log master_gain10] == 0.25}
+check printed_print {[measure::printed $log onoise_total] == 1.0081425167e-03}
+check printed_parentheses {[measure::printed $log "Total analysis time (seconds)"] == 16.88}
+fails printed_missing {measure::printed $log residual}
+fails printed_twice {measure::printed "residual = 1e-3\nresidual = 2e-3\n" residual}
+fails printed_garbled {measure::printed "residual = nan\n" residual}
+fails printed_not_at_line_start {measure::printed "let residual = 1e-3\n" residual}
+
 exit [expr {$failures > 0}]

@@ -611,6 +611,24 @@ proc measure::rusage {log} {
             transient $usage(transient) points [expr {int($usage(points))}]]
 }
 
+# The value that ngspice printed for one name (`print`, `meas`) in a log, as a number.
+# A name printed twice or not as a number is an error.
+proc measure::printed {log name} {
+    set pattern [regsub -all {[][{}()*+?.\\^$|]} $name {\\&}]
+    set found [regexp -all -inline -line "^$pattern\\s*=\\s*(\\S+)\\s*\$" $log]
+    if {![llength $found]} {
+        error "measure: the log prints no value of $name"
+    }
+    if {[llength $found] > 2} {
+        error "measure: the log prints $name [expr {[llength $found] / 2}] times"
+    }
+    set value [lindex $found 1]
+    if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+        error "measure: $name is '$value', not a number"
+    }
+    return $value
+}
+
 # NOISE
 
 # Input-referred noise of the three slicers from the noise bench's log: one line
