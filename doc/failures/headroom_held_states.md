@@ -25,32 +25,49 @@ transient at slow.
 ## Fix
 
 The held states and the settling transient of the slice benches keep their time steps to
-3 ps, as the lane does. The clock starts stopped high, as the operating point that has
-converged at every corner, and the steps between states ramp over 50 ps.
+3 ps, as the lane does, and the steps between states ramp over 50 ps.
 
-The couplings keep their operating-point charge through the 2 ns run, so a current step
-at the pads sees the bench's own 50 Ω per side through them. The clock's low phase is
-therefore reached by 12 mA, twice the matched clock level in current, and its two phases
-differ at the pads (0.298 and −0.300 V at typical, 0.308 and −0.300 V at slow_cold,
-0.412 and −0.282 V at slow, where the
-3 mA of the stopped clock sees only the hot termination).
+The bench first started with the clock stopped high. On the present netlist that
+operating point no longer converges at slow (note on the slow corner's operating point),
+so the deck now starts as the lane does: clock and transmitter at rest, the lane's trained
+codes at slow (59, 127 and 193) and CTLE code 1. In the transient the DAC lines and the
+CTLE code move to the bench's codes (0, 128, 255 and code 3) and the clock to its first
+phase, all over 50 ps at the start, and the four states follow a 5 ns lead.
+
+The lead is 5 ns because a DAC cell turns over slowly at slow. Its line inverter (a
+1/1 µm sg13_lv PMOS) charges the gates of the cell's switches, and 2.5 ns after the code
+change the `off` node of slicer 0's cell u2 had reached 0.90 of its 1.14 V. With a 500 ps
+lead the lv figure read 1.466 to 1.581 V across the four states, on the drain of that
+cell's switch, which was still settling. With 5 ns it reads 1.2213 to 1.2223 V.
+
+The couplings keep their operating-point charge through the run, so a current step at
+the pads sees the bench's own 50 Ω per side through them beside the termination. Each
+clock phase is reached by the matched clock level in current (6 mA) from rest, and each
+input level by the matched transmitter level (8 mA at level 3). The pads sit at 0.347
+and −0.347 V (clock) and 0.442 and −0.436 V (input) at slow.
 
 ## Figures
 
-Schematic netlists, `signoff sim signoff/islenta.toml headroom --corner C`, one ngspice
-process each on a shared machine. Worst of the four states.
+Schematic netlists, one ngspice process each on a shared machine. Worst of the four
+states. The present start is attempt 4. Runs marked `signoff sim` are
+`signoff sim signoff/islenta.toml headroom --corner C`, the others ran the bench under
+the same header and netlist outside signoff.
 
-| Corner | vce_max_v | vbc_max_v | lv_max_v | op CPU s | transient CPU s |
-|---|---|---|---|---|---|
-| typical (attempt 1) | 1.4351 | 0.2722 | 1.2001 | 353 | 55 |
-| typical (attempt 3) | 1.4349 | 0.2700 | 1.2000 | 475 | 62 |
-| slow (attempt 3) | 1.4898 | 0.2804 | 1.2251 | 1017 | 42 |
-| slow_cold | 1.4997 | 0.2547 | 1.1400 | 586 | 79 |
+| Corner | Start | vce_max_v | vbc_max_v | lv_max_v | op CPU s | transient CPU s |
+|---|---|---|---|---|---|---|
+| typical (attempt 1) | clock balanced | 1.4351 | 0.2722 | 1.2001 | 353 | 55 |
+| typical (attempt 3) | clock stopped high | 1.4349 | 0.2700 | 1.2000 | 475 | 62 |
+| slow (attempt 3) | clock stopped high, earlier netlist | 1.4898 | 0.2804 | 1.2251 | 1017 | 42 |
+| slow_cold (attempt 3) | clock stopped high | 1.4997 | 0.2547 | 1.1400 | 586 | 79 |
+| slow (attempt 4, 500 ps lead) | lane's | 1.4995 | 0.2867 | 1.5806 | 488 | 85 |
+| slow (attempt 4) | lane's | 1.4866 | 0.2845 | 1.2223 | 568 | 163 |
+| typical (attempt 4, `signoff sim`) | lane's | 1.4587 | 0.2711 | 1.2013 | 316 | 123 |
+FAST_ROW
+SLOW_COLD_ROW
 
 At slow the largest vce is the CTLE's Q2 (clock low, input +3), the largest forward
-base-collector voltage is ck4_drv's Q4 (clock high, input +3) and the largest lv voltage
-is a DAC current-cell switch. fast has not been run with this bench yet. The
-operating point takes most of the bench's 30-minute time-out at slow, for the reason given in the note on the slow corner's operating point.
+base-collector voltage is ck4_drv's Q3 (clock low, input +3) and the largest lv voltage
+is a DAC current-cell switch of slicer 0. The whole slow run took 731 CPU s in ngspice.
 
 ## Time-out at slow_cold under load
 

@@ -145,10 +145,40 @@ stands. On the present netlist that start no longer converges at slow the way th
 above records. Dynamic gmin stepping failed there for the noise bench's settling run with
 the clock held low (every later method failed too, after 4098 iterations and 2060 CPU s),
 for the same run with the clock stopped high, and for the headroom deck. We stopped the
-last two in true gmin stepping after 28 and 15 CPU minutes. A headroom run at slow on the
-netlist before the CTLE's parallel load had completed dynamic gmin stepping, so the
-headroom figures at slow may not hold for the present netlist until the bench runs there
-again. A supply ramp from zero was not tried on the slice. The npn13G2 thermal time
-constant is short (about 5 ns from the kit's rth and cth), but the 100 nF couplings keep
-the pads near 0 V after any short ramp, as the note on the model's ac operating point
-records.
+last two in true gmin stepping after 28 and 15 CPU minutes. The lane's operating point,
+with the same start, still converged at slow (1113 CPU s in the CI run at 5cc37c2).
+
+## The lane's operating point for the held benches
+
+The lane's deck and the held benches differ at DC only in the DAC codes and the CTLE
+code, because the couplings block the clock and the transmitter. The lane rests with its
+clock and input at zero, the lane's trained codes at slow (59, 127 and 193) and CTLE code
+1. The headroom and noise benches now start from exactly that DC circuit and reach their
+own codes, clock phase and input levels inside the transient. Every line that differs is
+fed from a source that ramps over 50 ps at the start (`slice::circuit` with a start), and
+the DAC cells are given 5 ns to turn over before anything is read.
+
+We tried the following starts in this order at slow, on the present schematic netlists,
+each in one ngspice process on a machine shared with up to seven other runs. CPU times
+are those of ngspice.
+
+| Attempt | Deck | Result | CPU s |
+|---|---|---|---|
+| 1 | headroom, clock and input at rest, codes 0, 128, 255 and CTLE code 3 | dynamic gmin stepping failed, stopped in true gmin stepping | about 750 |
+| 1 | noise settling run, the same with codes 44, 128, 212 | still in dynamic gmin stepping, stopped | 580 |
+| 2 | headroom, supply ramp from zero over 1 ns with `uic`, no operating point, 4 ns at 3 ps steps | ran through, but the bias core had not started (tail line 0.155 V, PMOS gate line 2.31 V) | 90 |
+| 3 | headroom, lane's operating point, codes moved in a 500 ps lead | converged by dynamic gmin stepping, but the DAC cells were still turning over when read | 488 op, 85 transient |
+| 3 | noise settling run, lane's operating point, 1 ns | converged, 2084 iterations | 578 op, 28 transient |
+| 4 | headroom, lane's operating point, 5 ns lead | converged, every row met | 568 op, 163 transient |
+| 4 | noise settling run, lane's operating point, 5 ns | converged, 2084 iterations | 686 op, 109 transient |
+
+A start without an operating point (attempt 2) cannot work on this slice with 3 ps time
+steps. The bias core starts 0.6 to 1.2 µs after its supply ramp ends (note on the bias
+start-up), which would take about 300000 time points, and the 100 nF couplings keep the
+pads near 0 V after any short ramp, as the note on the model's ac operating point
+records. It would need the bias cell's node voltages at the corner as initial
+conditions, from an operating point of its own.
+
+The lane's own operating point is the one these benches now share, so the new start
+does not make the lane's cheaper. At slow it still costs 500 to 700 CPU s on a shared
+machine, most of it in the row clearing described above.
