@@ -41,16 +41,32 @@ At typical the same flag sent the first pass into dynamic gmin stepping, so it i
 up to room temperature. The decks at typical, slow_cold and fast are unchanged, and the
 typical run gave the same figures before and after (0.9403, 0.9142 and 0.9411 mV rms).
 
-On the present netlist the bench has not reached that point at slow. Its settling run,
-with the clock held low and the start of the note on the slow corner's operating point,
-failed every method in a run outside signoff: dynamic and true gmin stepping, source
+On the present netlist the settling run, with the clock held low from the start, failed
+every method at slow in a run outside signoff: dynamic and true gmin stepping, source
 stepping and the transient operating point, after 4098 iterations and 2060 CPU s, with
 NaN on every node at the end. Under `signoff sim`, with other runs on every core, the same
-run reached the bench's 30-minute time-out still in its operating point. So `input_noise`
-still has no figure at slow.
+run reached the bench's 30-minute time-out still in its operating point. With the clock
+stopped high (+3 mA, as the headroom bench then started) dynamic gmin stepping failed as
+well, and we stopped the run in true gmin stepping after 28 CPU minutes.
 
-The same operating point with the clock stopped high (+3 mA, as the headroom bench
-starts) also failed dynamic gmin stepping at slow, and we stopped it in true gmin stepping
-after 28 CPU minutes. What is left is a start for the slice at 100 °C that converges on the
-present netlist, for which the variants in the note on the slow corner's operating point
-did not give one.
+## Settling from the lane's operating point
+
+The settling run now starts from the operating point that the lane finds at slow (clock
+and input at rest, the lane's trained codes and CTLE code 1), and the codes, the CTLE code
+and the clock ramp to those of the noise runs over the first 50 ps of a 5 ns transient
+(note on the slow corner's operating point). The clock source of that run has no DC value,
+because ngspice takes a source's DC value for the transient's operating point too. Its
+6 mA across the couplings and the termination hold the pads about as far apart as the
+3 mA DC current of the ac analyses does through the termination alone.
+
+At slow that settling run converged (2084 iterations, 686 CPU s of operating point and
+109 CPU s of transient). The first ac operating point after it then converged in its
+direct Newton pass with every npn13G2 `off`. The noise analysis that followed in the same
+ngspice run did not: its direct Newton pass met the NaN of the temperature limiting
+function, and dynamic and true gmin stepping and source stepping failed. A `reset`
+before each analysis, with the `off` flags and the input current set again, changed
+nothing. The same noise analysis as the first analysis of a fresh run converged in 25
+iterations and 17 CPU s, so above room temperature every operating point of the bench
+(probe, balance, ac and noise for each slicer, ten in all) now has an ngspice run of its
+own. The bench carries the secant step and the results between the runs. Up to room
+temperature all analyses stay in one run, as before.
