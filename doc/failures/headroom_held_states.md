@@ -62,8 +62,7 @@ the same header and netlist outside signoff.
 | slow (attempt 4, 500 ps lead) | lane's | 1.4995 | 0.2867 | 1.5806 | 488 | 85 |
 | slow (attempt 4) | lane's | 1.4866 | 0.2845 | 1.2223 | 568 | 163 |
 | typical (attempt 4, `signoff sim`) | lane's | 1.4587 | 0.2711 | 1.2013 | 316 | 123 |
-FAST_ROW
-SLOW_COLD_ROW
+| fast (attempt 4, `signoff sim`) | lane's | 1.4920 | 0.2879 | 1.2605 | 388 | 139 |
 
 At slow the largest vce is the CTLE's Q2 (clock low, input +3), the largest forward
 base-collector voltage is ck4_drv's Q3 (clock low, input +3) and the largest lv voltage
