@@ -59,7 +59,7 @@ the same header and netlist outside signoff.
 | typical (attempt 3) | clock stopped high | 1.4349 | 0.2700 | 1.2000 | 475 | 62 |
 | slow (attempt 3) | clock stopped high, earlier netlist | 1.4898 | 0.2804 | 1.2251 | 1017 | 42 |
 | slow_cold (attempt 3) | clock stopped high | 1.4997 | 0.2547 | 1.1400 | 586 | 79 |
-| slow (attempt 4, 500 ps lead) | lane's | 1.4995 | 0.2867 | 1.5806 | 488 | 85 |
+| slow (500 ps lead) | lane's | 1.4995 | 0.2867 | 1.5806 | 488 | 85 |
 | slow (attempt 4) | lane's | 1.4866 | 0.2845 | 1.2223 | 568 | 163 |
 | typical (attempt 4, `signoff sim`) | lane's | 1.4587 | 0.2711 | 1.2013 | 316 | 123 |
 | fast (attempt 4, `signoff sim`) | lane's | 1.4920 | 0.2879 | 1.2605 | 388 | 139 |
