@@ -17,15 +17,13 @@ set circuit "[slice::circuit [lmap code $codes {slice::decode $code}] 3]$bench"
 append circuit [parts::clock_stopped ckp ckn "dc -3m"]
 
 # SETTLED SLICE
-# The clock is held with ckp low, where the master's data pair conducts. The settling run
-# starts from the operating point that the lane finds at 100 C, with the clock at rest,
-# the lane's trained codes at slow and CTLE code 1, because with the clock stopped the
-# slice found none there. The codes and the clock then ramp to those of the noise runs,
-# and the run lasts 5 ns because the DAC cell's line inverters take about 3 ns to turn a
-# cell over at slow.
-# The ac analyses hold the pads apart by a DC current through the termination, which
-# the ramp cannot use (ngspice would take it for the transient's operating point too),
-# so the ramp's 6 mA across the couplings and the termination stand in for it.
+# The clock is held with ckp low, where the master's data pair conducts. At 100 C the
+# slice finds no operating point with the clock stopped, so the settling run starts from
+# the lane's (clock at rest, the lane's codes at slow, CTLE code 1) and ramps to the codes
+# and clock of the noise runs. It lasts 5 ns because a DAC cell takes about 3 ns to turn
+# over at slow. Its clock source has no DC value, which ngspice would also take for the
+# transient's operating point, and its 6 mA across the couplings hold the pads about as
+# far apart as the 3 mA of the ac analyses through the termination alone.
 set start [list [lmap code {59 127 193} {slice::decode $code}] 1 50e-12]
 set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 $start]$bench"
 append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]
