@@ -13,10 +13,10 @@ set lead 10                     ;# holds before the first state
 set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
 
 # The operating point is the one the lane finds at 100 C: clock and transmitter at rest,
-# the lane's trained codes at slow and CTLE code 1. With the clock stopped in either
-# phase, or with these codes, the slice found none there. The codes and the CTLE code
-# and the clock's first phase then move at the start of the lead, which lasts 5 ns
-# because the DAC cell's line inverters take about 3 ns to turn a cell over at slow.
+# the lane's trained codes at slow and CTLE code 1. The slice found none there with the
+# clock stopped in either phase, nor with the bench's own codes. The codes, the CTLE code
+# and the clock's first phase move at the start of the lead, which lasts 5 ns because a
+# DAC cell takes about 3 ns to turn over at slow.
 set start [list [lmap code {59 127 193} {slice::decode $code}] 1 $ramp]
 set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3 $start]
 append circuit [parts::link {} {} rxp rxn]
