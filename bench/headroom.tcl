@@ -9,19 +9,32 @@ set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
 set states {{1 3} {-1 3} {-1 -3} {1 -3}}
 set hold 500e-12
 set ramp 50e-12
-set lead 10                     ;# holds before the first state
-set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
+set codes [lmap code {0 128 255} {slice::decode $code}]
+set phases [lmap state $states {lindex $state 0}]
+set levels [lmap state $states {lindex $state 1}]
 
-# The operating point is the one the lane finds at 100 C: clock and transmitter at rest,
-# the lane's trained codes at slow and CTLE code 1. The slice found none there with the
-# clock stopped in either phase, nor with the bench's own codes. The codes, the CTLE code
-# and the clock's first phase move at the start of the lead, which lasts 5 ns because a
-# DAC cell takes about 3 ns to turn over at slow.
-set start [list [lmap code {59 127 193} {slice::decode $code}] 1 $ramp]
-set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3 $start]
+# Up to room temperature the operating point has the clock stopped high and the input at
+# rest. At 100 C the slice finds none so, nor with the clock at rest and the bench's own
+# codes, so it starts from the lane's operating point: clock and transmitter at rest, the
+# lane's trained codes at slow and CTLE code 1. The codes, the CTLE code and the clock's
+# first phase move at the start of a lead, which lasts 5 ns because a DAC cell takes
+# about 3 ns to turn over at slow. The lane's start also holds at typical and fast, but
+# failed dynamic gmin stepping at slow_cold.
+if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
+    set lead 10                 ;# holds before the first state
+    set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
+    set start [list [lmap code {59 127 193} {slice::decode $code}] 1 $ramp]
+    set circuit [slice::circuit $codes 3 $start]
+    set clock [parts::clock_held ckp ckn $phases [lreplace $times 0 0 0] $ramp]
+} else {
+    set lead 0
+    set times [lmap state $states {expr {[lsearch $states $state] * $hold}}]
+    set circuit [slice::circuit $codes 3]
+    set clock [parts::clock_held ckp ckn $phases $times $ramp 1]
+}
 append circuit [parts::link {} {} rxp rxn]
-append circuit [parts::input_held rxp rxn [lmap state $states {lindex $state 1}] $times $ramp]
-append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] [lreplace $times 0 0 0] $ramp]
+append circuit [parts::input_held rxp rxn $levels $times $ramp]
+append circuit $clock
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 lassign [slice::hold headroom $circuit $hold [expr {[llength $states] + $lead}] "listing expand > listing.txt\n"] points usage
 set points [lrange $points $lead end]

@@ -7,27 +7,32 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 # sub-eye centres, and each slicer is read with the input at its own threshold.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
 set codes {44 128 212}
-set bench "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
-append bench "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
-append bench "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
-append bench "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
-append bench "iinput rxn rxp dc 0\n"
-append bench [parts::deserialiser_loads [slice::lines] ck4]
-set circuit "[slice::circuit [lmap code $codes {slice::decode $code}] 3]$bench"
-append circuit [parts::clock_stopped ckp ckn "dc -3m"]
+set source "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
+append source "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
+append source "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
+append source "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
+append source "iinput rxn rxp dc 0\n"
+set loads [parts::deserialiser_loads [slice::lines] ck4]
+set circuit "[slice::circuit [lmap code $codes {slice::decode $code}] 3]$source"
+append circuit [parts::clock_stopped ckp ckn "dc -3m"]$loads
+set hot [expr {!$slice::standin && $::env(SIGNOFF_TEMP) > 27}]
 
 # SETTLED SLICE
 # The clock is held with ckp low, where the master's data pair conducts. At 100 C the
-# slice finds no operating point with the clock stopped, so the settling run starts from
-# the lane's (clock at rest, the lane's codes at slow, CTLE code 1) and ramps to the codes
-# and clock of the noise runs. It lasts 5 ns because a DAC cell takes about 3 ns to turn
-# over at slow. Its clock source has no DC value, which ngspice would also take for the
-# transient's operating point, and its 6 mA across the couplings hold the pads about as
-# far apart as the 3 mA of the ac analyses through the termination alone.
-set start [list [lmap code {59 127 193} {slice::decode $code}] 1 50e-12]
-set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 $start]$bench"
-append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]
-lassign [slice::settle noise_settle $settling 5n] nodes op_cpu
+# slice finds no operating point with the clock stopped, so there the settling run starts
+# from the lane's (clock at rest, the lane's codes at slow, CTLE code 1) and ramps to the
+# codes and clock of the noise runs. It lasts 5 ns because a DAC cell takes about 3 ns to
+# turn over at slow. Its clock source has no DC value, which ngspice would also take for
+# the transient's operating point, and its 6 mA across the couplings hold the pads about
+# as far apart as the 3 mA of the ac analyses through the termination alone.
+if {$hot} {
+    set start [list [lmap code {59 127 193} {slice::decode $code}] 1 50e-12]
+    set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 $start]$source"
+    append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]$loads
+    lassign [slice::settle noise_settle $settling 5n] nodes op_cpu
+} else {
+    lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
+}
 foreach slicer {0 1 2} {
     set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
     if {$phase < 0.1} {
@@ -49,7 +54,6 @@ dict for {node value} $nodes {
         append nodesets ".nodeset v($node)=$value\n"
     }
 }
-set hot [expr {!$slice::standin && $::env(SIGNOFF_TEMP) > 27}]
 set deck [slice::deck "islenta noise" "$circuit$nodesets" ""]
 set probe [expr {$parts::swing / 3.0 / 100.0}]
 

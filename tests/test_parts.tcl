@@ -63,6 +63,11 @@ set clock [parts::clock_held ckp ckn {1 -1 1} {0 500e-12 1e-9} 50e-12]
 check clock_held_steps {[regexp -line {^iheld ckn ckp pwl\(0 0 5e-11 0.006 5e-10 0.006 5.5e-10 -0.006 1e-09 -0.006 1.05e-09 0.006\)$} $clock]}
 set clock [parts::clock_held ckp ckn {-1 1} {0 500e-12} 50e-12]
 check clock_held_low_first {[regexp -line {^iheld ckn ckp pwl\(0 0 5e-11 -0.006 5e-10 -0.006 5.5e-10 0.006\)$} $clock]}
+# stopped: the 3 mA at the operating point, then twice the matched level, 12 mA
+set clock [parts::clock_held ckp ckn {1 -1 1} {0 500e-12 1e-9} 50e-12 1]
+check clock_held_stopped_steps {[regexp -line {^iheld ckn ckp pwl\(0 0.003 5e-10 0.003 5.5e-10 -0.009 1e-09 -0.009 1.05e-09 0.003\)$} $clock]}
+set clock [parts::clock_held ckp ckn {-1 1} {0 500e-12} 50e-12 1]
+check clock_held_stopped_low_first {[regexp -line {^iheld ckn ckp pwl\(0 -0.003 5e-10 -0.003 5.5e-10 0.009\)$} $clock]}
 set stopped [parts::clock_stopped ckp ckn]
 check clock_stopped_high {[regexp -line {^iheld ckn ckp dc 3m$} $stopped]}
 # the outer level is 0.8 V open circuit, 8 mA, from rest

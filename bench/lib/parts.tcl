@@ -193,14 +193,21 @@ proc parts::steps {values times ramp} {
     return "pwl($points)"
 }
 
-# The bench clock held in one phase after another (+1 holds ckp high), from rest at the
-# operating point, as the input is. The couplings keep the operating point's charge
-# through the run, so each phase sees the bench's 50 ohm per side through them beside the
-# termination, and the matched clock level in current (6 mA) takes the pads to it.
-proc parts::clock_held {ckp ckn phases times ramp} {
+# The bench clock held in one phase after another (+1 holds ckp high). The couplings keep
+# the operating point's charge through the run, so each step sees the bench's 50 ohm per
+# side through them beside the termination, and the matched clock level in current
+# (6 mA) moves the pads by 0.3 V. From rest, each phase is that level. With stopped, the
+# first phase is the stopped clock's 3 mA at the operating point, which sees only the
+# termination, and each later phase is reached by a step of twice the level (12 mA).
+proc parts::clock_held {ckp ckn phases times ramp {stopped 0}} {
     variable clock_swing
-    set values [list 0 {*}[lmap phase $phases {expr {$phase * $clock_swing / 100.0}}]]
-    set times [list 0 {*}$times]
+    if {$stopped} {
+        set first [lindex $phases 0]
+        set values [lmap phase $phases {expr {$first * 3e-3 + ($phase - $first) * $clock_swing / 100.0}}]
+    } else {
+        set values [list 0 {*}[lmap phase $phases {expr {$phase * $clock_swing / 100.0}}]]
+        set times [list 0 {*}$times]
+    }
     return [clock_stopped $ckp $ckn [steps $values $times $ramp]]
 }
 
