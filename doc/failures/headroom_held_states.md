@@ -27,12 +27,16 @@ transient at slow.
 The held states and the settling transient of the slice benches keep their time steps to
 3 ps, as the lane does, and the steps between states ramp over 50 ps.
 
-The bench first started with the clock stopped high. On the present netlist that
+Up to room temperature the operating point has the clock stopped high and the input at
+rest, and each later state is reached by a current step. On the present netlist that
 operating point no longer converges at slow (note on the slow corner's operating point),
-so the deck now starts as the lane does: clock and transmitter at rest, the lane's trained
-codes at slow (59, 127 and 193) and CTLE code 1. In the transient the DAC lines and the
-CTLE code move to the bench's codes (0, 128, 255 and code 3) and the clock to its first
-phase, all over 50 ps at the start, and the four states follow a 5 ns lead.
+so above room temperature the deck starts as the lane does: clock and transmitter at
+rest, the lane's trained codes at slow (59, 127 and 193) and CTLE code 1. In the
+transient the DAC lines and the CTLE code move to the bench's codes (0, 128, 255 and code
+3) and the clock to its first phase, all over 50 ps at the start, and the four states
+follow a 5 ns lead. The lane's start also gave the figures of the stopped clock within
+3 mV at typical and fast, but at slow_cold it failed dynamic gmin stepping, where the
+stopped clock converges, so it is used only when hot.
 
 The lead is 5 ns because a DAC cell turns over slowly at slow. Its line inverter (a
 1/1 µm sg13_lv PMOS) charges the gates of the cell's switches, and 2.5 ns after the code
@@ -41,15 +45,19 @@ lead the lv figure read 1.466 to 1.581 V across the four states, on the drain of
 cell's switch, which was still settling. With 5 ns it reads 1.2213 to 1.2223 V.
 
 The couplings keep their operating-point charge through the run, so a current step at
-the pads sees the bench's own 50 Ω per side through them beside the termination. Each
-clock phase is reached by the matched clock level in current (6 mA) from rest, and each
-input level by the matched transmitter level (8 mA at level 3). The pads sit at 0.347
-and −0.347 V (clock) and 0.442 and −0.436 V (input) at slow.
+the pads sees the bench's own 50 Ω per side through them beside the termination. From
+the stopped clock the low phase is reached by 12 mA, twice the matched clock level in
+current, and the two phases differ at the pads (0.298 and −0.300 V at typical, 0.308 and
+−0.300 V at slow_cold, where the 3 mA of the stopped clock sees only the termination).
+When hot, each clock phase is reached from rest by the matched level (6 mA), and the
+pads sit at 0.347 and −0.347 V (clock) and 0.442 and −0.436 V (input) at slow.
 
 ## Figures
 
 Schematic netlists, one ngspice process each on a shared machine. Worst of the four
-states. The present start is attempt 4. Runs marked `signoff sim` are
+states. Attempt 4 is the start from the lane's operating point, which the bench uses
+above room temperature, and up to room temperature it keeps attempt 3. Runs marked
+`signoff sim` are
 `signoff sim signoff/islenta.toml headroom --corner C`, the others ran the bench under
 the same header and netlist outside signoff.
 
@@ -63,6 +71,7 @@ the same header and netlist outside signoff.
 | slow (attempt 4) | lane's | 1.4866 | 0.2845 | 1.2223 | 568 | 163 |
 | typical (attempt 4, `signoff sim`) | lane's | 1.4587 | 0.2711 | 1.2013 | 316 | 123 |
 | fast (attempt 4, `signoff sim`) | lane's | 1.4920 | 0.2879 | 1.2605 | 388 | 139 |
+| slow_cold (attempt 4, `signoff sim`) | lane's | dynamic gmin stepping failed, stopped | | | about 790 | |
 
 At slow the largest vce is the CTLE's Q2 (clock low, input +3), the largest forward
 base-collector voltage is ck4_drv's Q3 (clock low, input +3) and the largest lv voltage

@@ -69,4 +69,7 @@ nothing. The same noise analysis as the first analysis of a fresh run converged 
 iterations and 17 CPU s, so above room temperature every operating point of the bench
 (probe, balance, ac and noise for each slicer, ten in all) now has an ngspice run of its
 own. The bench carries the secant step and the results between the runs. Up to room
-temperature all analyses stay in one run, as before.
+temperature the settling run keeps the clock held low from its operating point, and all
+analyses stay in one run, as before. The lane's start gave 0.9435 mV rms at typical
+(`signoff sim signoff/islenta.toml noise --corner typical`, 214 CPU s of settling
+operating point and 135 of analyses), against 0.941 from the held clock.

@@ -172,6 +172,13 @@ are those of ngspice.
 | 4 | headroom, lane's operating point, 5 ns lead | converged, every row met | 568 op, 163 transient |
 | 4 | noise settling run, lane's operating point, 5 ns | converged, 2084 iterations | 686 op, 109 transient |
 
+Attempt 4 at the other corners, with `signoff sim`, converged at typical (headroom 316 CPU
+s of operating point, noise settling run 214) and fast (headroom 388), within 3 mV of the
+stopped clock's headroom figures and 0.3% of its noise. At slow_cold its headroom
+operating point failed dynamic gmin stepping, and we stopped it in true gmin stepping
+after about 790 CPU s, where the stopped clock converges in 351 to 586. Both benches
+therefore use the lane's start only above room temperature.
+
 A start without an operating point (attempt 2) cannot work on this slice with 3 ps time
 steps. The bias core starts 0.6 to 1.2 µs after its supply ramp ends (note on the bias
 start-up), which would take about 300000 time points, and the 100 nF couplings keep the
