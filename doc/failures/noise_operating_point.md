@@ -73,3 +73,21 @@ temperature the settling run keeps the clock held low from its operating point, 
 analyses stay in one run, as before. The lane's start gave 0.9435 mV rms at typical
 (`signoff sim signoff/islenta.toml noise --corner typical`, 214 CPU s of settling
 operating point and 135 of analyses), against 0.941 from the held clock.
+
+## Figure at slow
+
+The bench run at slow with this start (outside signoff, present schematic netlists, the
+slow header of `signoff sim`, 1228 CPU s in all) reached the analyses of the middle
+slicer, which sit on the settled slice. Its master gain was 0.9824 and its output noise
+1.0081 mV rms, so its input-referred noise is 1.026 mV rms, above the 1.0 mV of
+`input_noise`. We have not analysed where the extra noise comes from. At typical and
+slow_cold the same slicer reads 0.914 and 0.924 mV rms.
+
+The outer slicers were not reached. Their probe operating point (the input held at level
+−1 by a DC current of −2.67 mA, from the nodesets of the settled slice with its input at
+rest) met the NaN in its direct Newton pass and failed dynamic and true gmin stepping and
+source stepping, and we stopped it in the transient operating point after 289 CPU s. Its
+nodesets lie about 0.36 V from that operating point at the pads. A settling run with the
+probe and balancing currents ramped in the transient is the next step, so the bench
+still fails at slow, and `input_noise` is unmet there by at least the middle slicer's
+1.026 mV rms.
