@@ -86,8 +86,9 @@ slow_cold the same slicer reads 0.914 and 0.924 mV rms.
 The outer slicers were not reached. Their probe operating point (the input held at level
 −1 by a DC current of −2.67 mA, from the nodesets of the settled slice with its input at
 rest) met the NaN in its direct Newton pass and failed dynamic and true gmin stepping and
-source stepping, and we stopped it in the transient operating point after 289 CPU s. Its
-nodesets lie about 0.36 V from that operating point at the pads. A settling run with the
+source stepping, and we stopped it in the transient operating point after 289 CPU s. We
+estimate that the current moves the pads about 0.37 V from their nodesets, from the
+stopped clock's 0.412 V for 3 mA through the same termination. A settling run with the
 probe and balancing currents ramped in the transient is the next step, so the bench
 still fails at slow, and `input_noise` is unmet there by at least the middle slicer's
 1.026 mV rms.
