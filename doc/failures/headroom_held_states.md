@@ -69,13 +69,15 @@ the same header and netlist outside signoff.
 | slow_cold (attempt 3) | clock stopped high | 1.4997 | 0.2547 | 1.1400 | 586 | 79 |
 | slow (500 ps lead) | lane's | 1.4995 | 0.2867 | 1.5806 | 488 | 85 |
 | slow (attempt 4) | lane's | 1.4866 | 0.2845 | 1.2223 | 568 | 163 |
+| slow (attempt 4, `signoff sim`) | lane's | 1.4866 | 0.2845 | 1.2223 | 511 | 196 |
 | typical (attempt 4, `signoff sim`) | lane's | 1.4587 | 0.2711 | 1.2013 | 316 | 123 |
 | fast (attempt 4, `signoff sim`) | lane's | 1.4920 | 0.2879 | 1.2605 | 388 | 139 |
 | slow_cold (attempt 4, `signoff sim`) | lane's | dynamic gmin stepping failed, stopped | | | about 790 | |
 
 At slow the largest vce is the CTLE's Q2 (clock low, input +3), the largest forward
 base-collector voltage is ck4_drv's Q3 (clock low, input +3) and the largest lv voltage
-is a DAC current-cell switch of slicer 0. The whole slow run took 731 CPU s in ngspice.
+is a DAC current-cell switch of slicer 0. Under `signoff sim` the whole slow run took
+717 CPU s and 718 s of wall time, with six other simulations on the eight cores.
 
 ## Time-out at slow_cold under load
 
