@@ -77,7 +77,7 @@ the same header and netlist outside signoff.
 At slow the largest vce is the CTLE's Q2 (clock low, input +3), the largest forward
 base-collector voltage is ck4_drv's Q3 (clock low, input +3) and the largest lv voltage
 is a DAC current-cell switch of slicer 0. Under `signoff sim` the whole slow run took
-717 CPU s and 718 s of wall time, with six other simulations on the eight cores.
+717 CPU s and 718 s of wall time, with a load average of about 6 on the eight cores.
 
 ## Time-out at slow_cold under load
 
