@@ -187,5 +187,5 @@ records. It would need the bias cell's node voltages at the corner as initial
 conditions, from an operating point of its own.
 
 The lane's own operating point is the one these benches now share, so the new start
-does not make the lane's cheaper. At slow it still costs 500 to 700 CPU s on a shared
+does not make the lane's cheaper. At slow it cost 490 to 780 CPU s in our runs on a shared
 machine, most of it in the row clearing described above.
