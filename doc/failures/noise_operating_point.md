@@ -90,8 +90,9 @@ source stepping, and we stopped it in the transient operating point after 289 CP
 estimate that the current moves the pads about 0.37 V from their nodesets, from the
 stopped clock's 0.412 V for 3 mA through the same termination. From the same nodesets
 the operating point at 0 mA converged in 25 iterations and 23 CPU s, but at −0.5 and
-−1 mA the direct Newton pass met the NaN as well and went on to gmin stepping, so small
-steps from one operating point to the next are no way out either. A settling run with the
+−1 mA the direct Newton pass met the NaN as well and went on to gmin stepping, so a
+smaller probe does not help. We did not try steps that pass each solution on as the
+next nodesets. A settling run with the
 probe and balancing currents ramped in the transient is the next step, so the bench
 still fails at slow, and `input_noise` is unmet there by at least the middle slicer's
 1.026 mV rms.
