@@ -80,8 +80,9 @@ The bench run at slow with this start (outside signoff, present schematic netlis
 slow header of `signoff sim`, 1228 CPU s in all) reached the analyses of the middle
 slicer, which sit on the settled slice. Its master gain was 0.9824 and its output noise
 1.0081 mV rms, so its input-referred noise is 1.026 mV rms, above the 1.0 mV of
-`input_noise`. We have not analysed where the extra noise comes from. At typical and
-slow_cold the same slicer reads 0.914 and 0.924 mV rms.
+`input_noise`. We have not analysed where the extra noise comes from. At typical the same
+slicer reads 0.914 mV rms, and the worst slicer reads 0.941 at typical and 0.924 at
+slow_cold.
 
 The outer slicers were not reached. Their probe operating point (the input held at level
 −1 by a DC current of −2.67 mA, from the nodesets of the settled slice with its input at
@@ -92,7 +93,6 @@ stopped clock's 0.412 V for 3 mA through the same termination. From the same nod
 the operating point at 0 mA converged in 25 iterations and 23 CPU s, but at −0.5 and
 −1 mA the direct Newton pass met the NaN as well and went on to gmin stepping, so a
 smaller probe does not help. We did not try steps that pass each solution on as the
-next nodesets. A settling run with the
-probe and balancing currents ramped in the transient is the next step, so the bench
-still fails at slow, and `input_noise` is unmet there by at least the middle slicer's
-1.026 mV rms.
+next nodesets. A settling run with the probe and balancing currents ramped in the
+transient is the next step. Until then the bench fails at slow, and `input_noise` is
+unmet there by at least the middle slicer's 1.026 mV rms.
