@@ -3,22 +3,41 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 
 # The slice at the lower, middle and upper DAC codes 0, 128 and 255 and the top CTLE code,
 # held in four states: each clock phase at each outer input level. Clock and input are
-# forced at the pads, because the couplings are open at DC. The operating point has the
-# clock stopped high and the transmitter at rest, and each state holds 500 ps before it
-# is read. The steps ramp over 50 ps, because a 12 ps clock step from a balanced clock
-# stopped the transient at 100 C with too small a time step.
+# forced at the pads, because the couplings are open at DC. Each state is reached by a
+# 50 ps ramp and held 500 ps before it is read.
 set workdir [slice::setup headroom [expr {[lsearch $argv --standin] >= 0}]]
 set states {{1 3} {-1 3} {-1 -3} {1 -3}}
 set hold 500e-12
 set ramp 50e-12
-set times [lmap state $states {expr {[lsearch $states $state] * $hold}}]
+set codes [lmap code {0 128 255} {slice::decode $code}]
+set phases [lmap state $states {lindex $state 0}]
+set levels [lmap state $states {lindex $state 1}]
 
-set circuit [slice::circuit [lmap code {0 128 255} {slice::decode $code}] 3]
+# Up to room temperature the operating point has the clock stopped high and the input at
+# rest. At 100 C the slice finds none so, nor with the clock at rest and the bench's own
+# codes, so it starts from the lane's operating point: clock and transmitter at rest, the
+# lane's trained codes at slow and CTLE code 1. The codes, the CTLE code and the clock's
+# first phase move at the start of a lead, which lasts 5 ns because a DAC cell takes
+# about 3 ns to turn over at slow. The lane's start also holds at typical and fast, but
+# failed dynamic gmin stepping at slow_cold.
+if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
+    set lead 10                 ;# holds before the first state
+    set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
+    set start [list [lmap code {59 127 193} {slice::decode $code}] 1 $ramp]
+    set circuit [slice::circuit $codes 3 $start]
+    set clock [parts::clock_held ckp ckn $phases [lreplace $times 0 0 0] $ramp]
+} else {
+    set lead 0
+    set times [lmap state $states {expr {[lsearch $states $state] * $hold}}]
+    set circuit [slice::circuit $codes 3]
+    set clock [parts::clock_held ckp ckn $phases $times $ramp 1]
+}
 append circuit [parts::link {} {} rxp rxn]
-append circuit [parts::input_held rxp rxn [lmap state $states {lindex $state 1}] $times $ramp]
-append circuit [parts::clock_held ckp ckn [lmap state $states {lindex $state 0}] $times $ramp]
+append circuit [parts::input_held rxp rxn $levels $times $ramp]
+append circuit $clock
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
-lassign [slice::hold headroom $circuit $hold [llength $states] "listing expand > listing.txt\n"] points usage
+lassign [slice::hold headroom $circuit $hold [expr {[llength $states] + $lead}] "listing expand > listing.txt\n"] points usage
+set points [lrange $points $lead end]
 set devices [oppoint::read_devices [file join $workdir listing.txt]]
 
 # WORST OF THE STATES

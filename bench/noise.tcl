@@ -7,18 +7,32 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 # sub-eye centres, and each slicer is read with the input at its own threshold.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
 set codes {44 128 212}
-set circuit [slice::circuit [lmap code $codes {slice::decode $code}] 3]
-append circuit "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
-append circuit "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
-append circuit "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
-append circuit "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
-append circuit "iinput rxn rxp dc 0\n"
-append circuit [parts::clock_stopped ckp ckn "dc -3m"]
-append circuit [parts::deserialiser_loads [slice::lines] ck4]
+set source "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
+append source "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
+append source "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
+append source "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
+append source "iinput rxn rxp dc 0\n"
+set loads [parts::deserialiser_loads [slice::lines] ck4]
+set circuit "[slice::circuit [lmap code $codes {slice::decode $code}] 3]$source"
+append circuit [parts::clock_stopped ckp ckn "dc -3m"]$loads
+set hot [expr {!$slice::standin && $::env(SIGNOFF_TEMP) > 27}]
 
 # SETTLED SLICE
-# The clock is held with ckp low, where the master's data pair conducts.
-lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
+# The clock is held with ckp low, where the master's data pair conducts. At 100 C the
+# slice finds no operating point with the clock stopped, so there the settling run starts
+# from the lane's (clock at rest, the lane's codes at slow, CTLE code 1) and ramps to the
+# codes and clock of the noise runs. It lasts 5 ns because a DAC cell takes about 3 ns to
+# turn over at slow. Its clock source has no DC value, which ngspice would also take for
+# the transient's operating point, and its 6 mA across the couplings hold the pads about
+# as far apart as the 3 mA of the ac analyses through the termination alone.
+if {$hot} {
+    set start [list [lmap code {59 127 193} {slice::decode $code}] 1 50e-12]
+    set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 $start]$source"
+    append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]$loads
+    lassign [slice::settle noise_settle $settling 5n] nodes op_cpu
+} else {
+    lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
+}
 foreach slicer {0 1 2} {
     set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
     if {$phase < 0.1} {
@@ -36,44 +50,89 @@ foreach slicer {0 1 2} {
 # gmin stepping, so it is left out up to room temperature.
 set nodesets ""
 dict for {node value} $nodes {
-    if {$node ne "0"} {
+    if {$node ni {0 ctl_rise ctl_fall}} {
         append nodesets ".nodeset v($node)=$value\n"
     }
 }
-set control ".control\n"
-if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
-    append control [slice::junctions_off]
+set deck [slice::deck "islenta noise" "$circuit$nodesets" ""]
+set probe [expr {$parts::swing / 3.0 / 100.0}]
+
+proc gain_lines {slicer} {
+    set text "ac dec 20 10meg 32g\n"
+    append text "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
+    return "${text}meas ac master_gain$slicer find gain at=100meg\n"
+}
+
+proc noise_lines {slicer} {
+    return "noise v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn) vinp dec 20 10meg 32g\n"
+}
+
+proc input {slicer} {
+    return "(v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn))"
 }
 
 # BALANCED MASTERS
 # The middle slicer is balanced with the input idle. An outer slicer's master is balanced
 # by a DC current at the pads, found by one secant step from the settled slice and a probe
 # at level -1 or +1. A current is used because the couplings are open at DC.
-set probe [expr {$parts::swing / 3.0 / 100.0}]
-foreach slicer {1 0 2} {
-    set master "v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn)"
-    set input "(v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn))"
-    if {$slicer == 1} {
-        append control "alter iinput dc = 0\nlet current = 0\nlet residual = [format %.6e $master_input(1)]\n"
-    } else {
-        set current [expr {$slicer == 0 ? -$probe : $probe}]
-        set settled [format %.6e $master_input($slicer)]
-        append control "alter iinput dc = [format %.6e $current]\nop\n"
-        append control "let current = [format %.6e $current] * $settled / ($settled - $input)\n"
-        append control "alter iinput dc = \$&current\nop\nlet residual = $input\n"
+if {!$hot} {
+    set control ".control\n"
+    foreach slicer {1 0 2} {
+        if {$slicer == 1} {
+            append control "alter iinput dc = 0\nlet current = 0\nlet residual = [format %.6e $master_input(1)]\n"
+        } else {
+            set current [expr {$slicer == 0 ? -$probe : $probe}]
+            set settled [format %.6e $master_input($slicer)]
+            append control "alter iinput dc = [format %.6e $current]\nop\n"
+            append control "let current = [format %.6e $current] * $settled / ($settled - [input $slicer])\n"
+            append control "alter iinput dc = \$&current\nop\nlet residual = [input $slicer]\n"
+        }
+        append control "set current$slicer = \"\$&current\"\nset residual$slicer = \"\$&residual\"\n"
+        append control [gain_lines $slicer]
+        append control "set gain$slicer = \"\$&master_gain$slicer\"\n"
+        append control [noise_lines $slicer]
+        append control "set total$slicer = \"\$&onoise_total\"\n"
+        append control "echo noise_result $slicer \$gain$slicer \$total$slicer \$residual$slicer\n"
+        append control "echo input current of slicer $slicer: \$current$slicer A\n"
     }
-    append control "set current$slicer = \"\$&current\"\nset residual$slicer = \"\$&residual\"\n"
-    append control "ac dec 20 10meg 32g\n"
-    append control "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
-    append control "meas ac master_gain$slicer find gain at=100meg\n"
-    append control "set gain$slicer = \"\$&master_gain$slicer\"\n"
-    append control "noise $master vinp dec 20 10meg 32g\n"
-    append control "set total$slicer = \"\$&onoise_total\"\n"
-    append control "echo noise_result $slicer \$gain$slicer \$total$slicer \$residual$slicer\n"
-    append control "echo input current of slicer $slicer: \$current$slicer A\n"
+    append control "rusage all\n.endc\n.end\n"
+    set log [spice::run noise "$deck$control"]
+    set seconds [measure::printed $log "Total analysis time (seconds)"]
+} else {
+    # Hot, only the first operating point of an ngspice run converged: a later one in the
+    # same run (the noise analysis after the ac analysis) failed every method, even after
+    # a reset. So every operating point gets a run of its own, and the secant step and
+    # the results pass between the runs here.
+    proc hot_run {name current control} {
+        upvar deck deck
+        set text "$deck.control\n[slice::junctions_off]alter iinput dc = [format %.6e $current]\n$control"
+        return [spice::run $name "${text}rusage all\n.endc\n.end\n"]
+    }
+    set log ""
+    set seconds 0.0
+    foreach slicer {1 0 2} {
+        if {$slicer == 1} {
+            set current 0.0
+            set residual $master_input(1)
+        } else {
+            set level [expr {$slicer == 0 ? -$probe : $probe}]
+            set run [hot_run noise_probe$slicer $level "op\nlet master_input = [input $slicer]\nprint master_input\n"]
+            set probed [measure::printed $run master_input]
+            set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+            set current [expr {$level * $master_input($slicer) / ($master_input($slicer) - $probed)}]
+            set run [hot_run noise_balance$slicer $current "op\nlet residual = [input $slicer]\nprint residual\n"]
+            set residual [measure::printed $run residual]
+            set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        }
+        set run [hot_run noise_ac$slicer $current [gain_lines $slicer]]
+        set gain [measure::printed $run master_gain$slicer]
+        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        set run [hot_run noise_noise$slicer $current "[noise_lines $slicer]print onoise_total\n"]
+        set total [measure::printed $run onoise_total]
+        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        append log "noise_result $slicer $gain $total $residual\ninput current of slicer $slicer: [format %.6e $current] A\n"
+    }
 }
-append control "rusage all\n.endc\n.end\n"
-set log [spice::run noise [slice::deck "islenta noise" "$circuit$nodesets" $control]]
 
 set result [measure::input_noise $log]
 foreach slicer {0 1 2} value [dict get $result input_mv] {
@@ -85,6 +144,4 @@ foreach line [regexp -all -inline -line {^(?:noise_result|input current).*$} $lo
     puts $line
 }
 puts "settle_op_cpu_s = [format %.1f $op_cpu]"
-if {[regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-    puts "noise_run_cpu_s = $seconds"
-}
+puts "noise_run_cpu_s = [format %.1f $seconds]"
