@@ -41,7 +41,7 @@ lane-standin: header
 
 # the trim bench's start at typical, after a change of its circuit
 trim-nodesets: header netlist
-	tclsh scripts/trim_nodesets.tcl bench/parts/trim_nodesets.sp
+	tclsh scripts/trim_nodesets.tcl bench/parts/trim_nodesets.sp bench/parts/trim_off.sp
 
 test: netlist venv
 	tclsh tests/run.tcl $(PYTHON) $(CONFIGS)

@@ -111,23 +111,15 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 .include $ROOT/spice/demux2.sp
 
 * OPERATING POINT
-* Every pass starts at code 128 with the short asserted and the transmitter idle, because
-* a start from these nodesets at another code fails. Below 50 C the start takes the
-* nodesets of that state at typical, from which direct iteration converges in about 20
-* steps, and the slow process at 100 C converges from them by source stepping. On the
-* typical and fast processes at 100 C they lead every method astray, and only the
-* thermal nodesets at 0 K with dynamic gmin stepping converge, which still fail on two
-* of the 20 mismatch samples. Options inside the .if are applied in both branches, so
-* they stay outside it. Gear with trtol=1, because with
-* the default tolerance the step at the first clock edge after a held stretch fell to
-* 1e-21 s.
+* Every pass starts at code 128 with the short asserted and the transmitter idle, from
+* the nodesets of that state at typical, because a start from them at another code
+* fails. Below 50 C direct iteration converges from them in about 20 steps. Above 50 C
+* the control section flags every npn13G2 off first, because ngspice otherwise starts
+* each junction at a voltage set by the 27 C saturation current, and from there every
+* method failed on two of the 20 mismatch samples. Gear with trtol=1, because with the
+* default tolerance the step at the first clock edge after a held stretch fell to 1e-21 s.
 .options method=gear trtol=1
-.param trim_start=0
-.if (trim_start == 1)
-.include $ROOT/bench/parts/trim_thermal.sp
-.else
 .include $ROOT/bench/parts/trim_nodesets.sp
-.endif
 .ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}
 
 .control
@@ -136,19 +128,20 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 let ui = 62.5p
 let delay = 45p
 let span = 160m
+let steps = 8
 let cycles = 3
 let settle = 32n
 let reading_hold = 1n
+let preset_hold = 0.3n
 let start_hold = 0.3n
 let corner = $temp
 let vline = @vdd[dc]
-let supply = @vcc[dc]
-let start = 0
-let start_now = 0
 let code_cold = -1
 let code_corner = -1
 let residual = -1
+let band = 0
 let hot = -1
+let hot_band = 0
 let ptemp = 0
 let dotrim = 0
 let kind = 0
@@ -168,7 +161,18 @@ let vlo = 0
 let vhi = 0
 let ones_seen = 0
 let zeros_seen = 0
+let preset_failed = 0
+let above = 0
+let below = 0
+let above_found = 0
+let below_found = 0
 let measuring = 0
+let reading = 0
+let edge = 0
+let step = 0
+let preset = 0
+let counted = 0
+let decided = 0
 let units = 0
 let rest = 0
 let half = 0
@@ -188,6 +192,7 @@ let value = 0
 let ones = 0
 let input = 0
 let offset = 0
+let width = 0
 let inputmv = 0
 let t0 = 0
 let t1 = 0
@@ -195,9 +200,11 @@ let old = 0
 let new = 0
 let lines = vector(22)
 let previous = vector(22)
-let starts = vector(18)
-let holds = vector(18)
-let clock = vector(8 + 8 * 18 * 3)
+let most = 9 + 4 * steps
+let starts = vector(most)
+let holds = vector(most)
+let bursts = vector(most)
+let clock = vector(8 + 8 * cycles * most)
 let clockp = vector(8)
 let clockn = vector(8)
 
@@ -219,16 +226,13 @@ foreach pass 0 1 2
     let dotrim = 0
     let kind = 2
   end
-  let slots = 8 * dotrim + 10 * (kind gt 0)
+  let slots = 8 * dotrim + (1 + 4 * steps) * (kind gt 0)
   if $pass eq 1 and abs(corner) lt 0.5
     let code_cold = code_corner
     let slots = 0
   end
-  let start = (ptemp gt 50) and (supply gt 2.45)
   if slots gt 0
-    if $pass gt 0 or start ne start_now
-      let start_now = start
-      alterparam trim_start = $&start
+    if $pass gt 0
       let shift = ptemp - corner
       alterparam npn13g2 dtemp = {0+($&shift)}
       alterparam sg13_lv_nmos trise = {0+($&shift)}
@@ -240,29 +244,40 @@ foreach pass 0 1 2
       alterparam rhigh trise = {0+($&shift)}
       reset
     end
+    if ptemp gt 50
+.include $ROOT/bench/parts/trim_off.sp
+    end
 
     * SLOTS
     * A slot after a code change holds the clock while the DAC's reference filter settles
     * to about 0.07 LSB, in 32 ns for the first trim change of 64 LSB and in proportion
     * to the logarithm of the change after it. The first trim slot starts at code 128
-    * from the operating point and a reading slot moves only the transmitter, so both
-    * are short. The first reading slot opens the short and, in the hot pass, sets the
-    * cold code, so it settles in full.
+    * from the operating point, so it is short. The first reading slot opens the short
+    * and, in the hot pass, sets the cold code, so it settles in full. A preset slot
+    * only has to leave its decision in the slave, so it gets one clock cycle after the
+    * input has crossed the threshold.
     let k = 0
     let tnext = 0
     while k lt slots
+      let measuring = k - 8 * dotrim
       let holds[k] = settle
-      if dotrim gt 0 and k lt 8
+      let bursts[k] = cycles
+      if measuring lt 0
         let holds[k] = settle * (ln(20) + (7 - k) * ln(2)) / (ln(20) + 6 * ln(2))
+        if k eq 0
+          let holds[k] = start_hold
+        end
       end
-      if dotrim gt 0 and k eq 0
-        let holds[k] = start_hold
-      end
-      if k gt 8 * dotrim
+      if measuring gt 0
         let holds[k] = reading_hold
+        let reading = measuring - 1
+        if reading - 2 * floor(reading / 2) lt 0.5
+          let holds[k] = preset_hold
+          let bursts[k] = 1
+        end
       end
       let starts[k] = tnext
-      let tnext = tnext + holds[k] + (cycles + 1) * ui
+      let tnext = tnext + holds[k] + (bursts[k] + 1) * ui
       let k = k + 1
     end
     let tstop = tnext + 20p
@@ -278,7 +293,7 @@ foreach pass 0 1 2
     let k = 0
     while k lt slots
       let c = 0
-      while c lt cycles
+      while c lt bursts[k]
         let tburst = starts[k] + holds[k] - 6p + c * ui
         let clock[idx] = tburst
         let clock[idx + 1] = -0.3
@@ -338,9 +353,12 @@ foreach pass 0 1 2
 
       * LINES, SHORT AND TRANSMITTER OF THE SLOT
       * A trim step drives its code with the short asserted. A reading opens the short
-      * and holds the input idle for one slot, then bisects the transmitter's level for
-      * the flip over nine slots.
+      * and holds the input idle for one slot. It then finds the flip twice, once coming
+      * down after ones and once coming up after zeros, each by bisecting the
+      * transmitter's level. Every level is preceded by a preset slot at the end of the
+      * span on the side of the approach.
       let measuring = k - 8 * dotrim
+      let preset = 0
       if measuring lt 0
         let target = code
         let short = vline
@@ -353,7 +371,21 @@ foreach pass 0 1 2
         let short = 0
         let x = 0
         if measuring gt 0.5
-          let x = (lo + hi) / 2
+          let reading = measuring - 1
+          let edge = floor(reading / (2 * steps))
+          let step = floor((reading - 2 * steps * edge) / 2)
+          let preset = (reading - 2 * steps * edge - 2 * step) lt 0.5
+          if preset gt 0.5
+            if step eq 0
+              let lo = -span / 2
+              let hi = span / 2
+              let ones_seen = 0
+              let zeros_seen = 0
+            end
+            let x = (1 - 2 * edge) * span / 2
+          else
+            let x = (lo + hi) / 2
+          end
         end
       end
       let units = floor(target / 16)
@@ -394,23 +426,27 @@ foreach pass 0 1 2
       * The master tracks the input through the held stretch. Held in its decision for
       * the 30 ns of a code change instead, it kept that decision against more than 10 mV
       * of overdrive on a mismatch sample through a burst of six cycles. The last two
-      * decisions count, each read 45 ps after its rising clock edge on the slicer's
-      * output pair, which carries the demultiplexer's input. The input is read at the
-      * rising edge of the last one.
+      * decisions of a burst count, each read 45 ps after its rising clock edge on the
+      * slicer's output pair, which carries the demultiplexer's input. The input is read
+      * at the rising edge of the last one.
       let n = 0
       let n = length(time)
       let tnow = 0
       if n gt 1
         let tnow = time[n - 1]
       end
-      if tnow lt starts[k] + holds[k] + cycles * ui + delay
+      if tnow lt starts[k] + holds[k] + bursts[k] * ui + delay
         echo "trim: the transient stopped at $&ptemp C, slot $&k"
         break
       end
+      let counted = 2
+      if bursts[k] lt 2
+        let counted = 1
+      end
       let idx = n - 2
       let ones = 0
-      let i = cycles - 1
-      while i gt cycles - 3
+      let i = bursts[k] - 1
+      while i gt bursts[k] - 1 - counted
         foreach lag 1 0
           let ts = starts[k] + holds[k] + i * ui + $lag * delay
           let searching = 1
@@ -429,7 +465,7 @@ foreach pass 0 1 2
             let value = value + fraction * (v(qp)[$&next] - v(qn)[$&next] - value)
             let ones = ones + (value gt 0)
           else
-            if i eq cycles - 1
+            if i eq bursts[k] - 1
               let input = v(eqp)[$&idx] - v(eqn)[$&idx]
               let input = input + fraction * (v(eqp)[$&next] - v(eqn)[$&next] - input)
             end
@@ -439,13 +475,13 @@ foreach pass 0 1 2
       end
 
       let inputmv = 1000 * (input - vzero * (measuring ge 1))
-      echo "slot $&k at $&ptemp C: code $&target, input $&inputmv mV, ones $&ones of 2"
+      echo "slot $&k at $&ptemp C: code $&target, input $&inputmv mV, ones $&ones of $&counted"
 
       * TRIM STEP
       * As the sequencer does: keep the bit while at least half of the decisions are ones,
       * then try the next lower bit.
       if measuring lt 0
-        if 2 * ones lt 2
+        if 2 * ones lt counted
           let code = code - bit
         end
         let code = code + floor(bit / 2)
@@ -461,38 +497,63 @@ foreach pass 0 1 2
       end
 
       * READING
-      * The flip lies between the highest level read as zeros and the lowest read as ones,
-      * taken at the slicer input. The offset is the distance of their mean from the idle
-      * input.
+      * A level counts for the side of its preset only while both decisions keep the
+      * preset's value, so that both approaches judge alike. Each edge lies between the
+      * highest input read as zeros and the lowest read as ones. The offset is the
+      * distance of the middle of the two edges from the idle input, and the band is
+      * the upper edge less the lower.
       if measuring eq 0
         let vzero = input
-        let lo = -span / 2
-        let hi = span / 2
-        let ones_seen = 0
-        let zeros_seen = 0
+        let preset_failed = 0
+        let above_found = 0
+        let below_found = 0
       end
       if measuring gt 0.5
-        if 2 * ones ge 2
-          let hi = x
-          let vhi = input
-          let ones_seen = 1
-        else
-          let lo = x
-          let vlo = input
-          let zeros_seen = 1
-        end
-      end
-      if measuring eq 9
-        if ones_seen * zeros_seen gt 0.5
-          let offset = 1000 * ((vlo + vhi) / 2 - vzero)
-          echo "offset at $&ptemp C, code $&target: $&offset mV"
-          if kind eq 1
-            let residual = abs(offset)
-          else
-            let hot = abs(offset)
+        if preset gt 0.5
+          if ones ne (1 - edge)
+            let preset_failed = 1
           end
         else
-          echo "trim: no flip within the transmitter's span at $&ptemp C, code $&target"
+          let decided = ones gt 0
+          if edge lt 0.5
+            let decided = ones gt 1
+          end
+          if decided gt 0.5
+            let hi = x
+            let vhi = input
+            let ones_seen = 1
+          else
+            let lo = x
+            let vlo = input
+            let zeros_seen = 1
+          end
+          if step eq steps - 1
+            if ones_seen * zeros_seen gt 0.5
+              if edge lt 0.5
+                let above = (vlo + vhi) / 2
+                let above_found = 1
+              else
+                let below = (vlo + vhi) / 2
+                let below_found = 1
+              end
+            end
+            if edge gt 0.5
+              if above_found * below_found gt 0.5 and preset_failed lt 0.5
+                let offset = 1000 * ((above + below) / 2 - vzero)
+                let width = 1000 * (below - above)
+                echo "offset at $&ptemp C, code $&target: $&offset mV, band $&width mV"
+                if kind eq 1
+                  let residual = abs(offset)
+                  let band = width
+                else
+                  let hot = abs(offset)
+                  let hot_band = width
+                end
+              else
+                echo "trim: no flip within the transmitter's span at $&ptemp C, code $&target"
+              end
+            end
+          end
         end
       end
       let k = k + 1
@@ -501,14 +562,16 @@ foreach pass 0 1 2
 end
 
 * FIGURES
-* A reading that found no flip leaves its figure unprinted, so the run fails.
+* A reading that found no flip leaves its figures unprinted, so the run fails.
 echo "trim_code = $&code_corner"
 echo "cold_trim_code = $&code_cold"
 if residual ge 0
   echo "residual_mv = $&residual"
+  echo "band_mv = $&band"
 end
 if hot ge 0
   echo "hot_residual_mv = $&hot"
+  echo "hot_band_mv = $&hot_band"
 end
 rusage
 .endc

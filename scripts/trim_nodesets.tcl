@@ -1,13 +1,14 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/trim_nodesets.tcl OUTFILE
+# Usage: tclsh scripts/trim_nodesets.tcl NODESETS OFF
 #
 # Writes a .nodeset of every node of bench/trim.sp at its operating point at typical:
 # code 128, the trim short asserted, the transmitter idle and the flip-flop's master
-# held by the deck's .ic. Needs the design-run header (make header) and the leaf
+# held by the deck's .ic. OFF gets the control lines that flag every npn13G2 of the
+# deck off for its hot passes. Needs the design-run header (make header) and the leaf
 # netlists (make netlist).
 
 set root [file normalize [file dirname [file dirname [info script]]]]
-foreach library {spice oppoint} {
+foreach library {spice oppoint levels} {
     source [file join $root bench lib $library.tcl]
 }
 
@@ -39,10 +40,24 @@ proc trim_nodesets {nodes} {
     return $out
 }
 
+# One alter line a device, for the control section of the deck, whose text holds the
+# deck and every subcircuit that it places.
+proc trim_junctions_off {text} {
+    set found [levels::find [levels::parse $text] (deck) "" npn13g2]
+    if {![llength $found]} {
+        error "trim_nodesets: the deck places no npn13G2"
+    }
+    set out "* Written by scripts/trim_nodesets.tcl from bench/trim.sp; do not edit.\n"
+    foreach item $found {
+        append out "alter q.[lindex $item 0].qnpn13g2 off = 1\n"
+    }
+    return $out
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    set outfile [lindex $argv 0]
-    if {$outfile eq ""} {
-        puts stderr "usage: trim_nodesets.tcl OUTFILE"
+    lassign $argv outfile offfile
+    if {$outfile eq "" || $offfile eq ""} {
+        puts stderr "usage: trim_nodesets.tcl NODESETS OFF"
         exit 2
     }
     set header [file join $root build spice typical.sp]
@@ -61,6 +76,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         append deck ".include $netlist\n"
     }
     if {[catch {
+        set text [spice::read_file [file join $root bench trim.sp]]
+        foreach f [concat $netlists [lsort [glob [file join $root spice *.sp]]]] {
+            append text \n[spice::read_file $f]
+        }
+        spice::write_file $offfile [trim_junctions_off $text]
         append deck [trim_circuit [spice::read_file [file join $root bench trim.sp]]]
         append deck ".options noopiter method=gear\n"
         append deck ".include [file join $root bench parts trim_thermal.sp]\n"

@@ -13,20 +13,21 @@ proc near {value expected tolerance} {
 
 # RUN
 # bench/trim.sp on the behavioural cells of tests/cases/trim_standin.sp, at temp C.
-# offset and drift are the flip-flop's input-referred offset (V) and its change (V/K);
-# edit holds {old new} replacements in the deck. Returns the figures as a dict, empty
-# when ngspice stopped with an error.
-proc run {name temp offset drift {edit {}}} {
+# offset and drift are the flip-flop's input-referred offset (V) and its change (V/K),
+# hysteresis the shift of its flip towards its last decision (V); edit holds {old new}
+# replacements in the deck. Returns the figures as a dict, empty when ngspice stopped
+# with an error.
+proc run {name temp offset drift {edit {}} {hysteresis 0}} {
     global root work
     set fd [open [file join $root bench trim.sp]]
     set deck [read $fd]
     close $fd
     set deck [string range $deck [string first \n $deck] end]
-    # The stand-ins need neither start and hold no latch. Gmin stepping or an .ic on
-    # them stops ngspice with a segmentation fault.
-    set start ".if (trim_start == 1)\n.include \$ROOT/bench/parts/trim_thermal.sp\n.else\n"
-    append start ".include \$ROOT/bench/parts/trim_nodesets.sp\n.endif\n"
-    foreach {old new} [list {.include $ROOT/spice/demux2.sp} {} $start {} \
+    # The stand-ins need no start, hold no latch and have no npn13G2 to flag off. Gmin
+    # stepping or an .ic on them stops ngspice with a segmentation fault.
+    foreach {old new} [list {.include $ROOT/spice/demux2.sp} {} \
+            {.include $ROOT/bench/parts/trim_nodesets.sp} {} \
+            {.include $ROOT/bench/parts/trim_off.sp} {} \
             {.ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}} {} {*}$edit] {
         if {[string first $old $deck] < 0} {
             error "test_trim_bench: '$old' is not in bench/trim.sp"
@@ -36,7 +37,7 @@ proc run {name temp offset drift {edit {}}} {
     set path [file join $work $name.sp]
     set fd [open $path w]
     puts $fd "trim bench on behavioural cells, case $name"
-    puts $fd ".param vdd=2.5 vdd_cmos=1.2 lsb=2.4m offset=$offset drift=$drift"
+    puts $fd ".param vdd=2.5 vdd_cmos=1.2 lsb=2.4m offset=$offset drift=$drift hysteresis=$hysteresis"
     puts $fd ".temp $temp"
     puts $fd ".include [file join $root tests cases trim_standin.sp]"
     puts $fd $deck
@@ -45,8 +46,9 @@ proc run {name temp offset drift {edit {}}} {
 }
 
 # Expected figures: the trim keeps the highest code whose threshold lies below the
-# offset, and the residual is the distance between them. The reading resolves 0.15 mV
-# at the slicer input (nine halvings of the transmitter's 160 mV span).
+# offset, and the residual is the distance between them. Each edge of the reading lies
+# within 0.15 mV at the slicer input (eight halvings of the transmitter's 160 mV span,
+# 75 mV there), so the band is known to 0.3 mV.
 proc expected {offset} {
     set code [expr {int(ceil($offset / 2.4e-3 + 127.5)) - 1}]
     return [list $code [expr {1e3 * abs(($code - 127.5) * 2.4e-3 - $offset)}]]
@@ -59,6 +61,16 @@ lassign [expected 5e-3] code residual
 check plain_code {[figure $plain trim_code] == $code && [figure $plain cold_trim_code] == $code}
 check plain_residual {[near [figure $plain residual_mv] $residual 0.15]}
 check plain_hot {[near [figure $plain hot_residual_mv] $residual 0.15]}
+check plain_band {[near [figure $plain band_mv] 0 0.3] && [near [figure $plain hot_band_mv] 0 0.3]}
+
+# HYSTERESIS
+# 0.5 mV towards the last decision on the same 5 mV offset. No code's threshold lies
+# within 0.5 mV of the offset, so the trim ends as before, and the two edges lie 1 mV
+# apart with the offset in their middle.
+set hysteresis [run hysteresis 27 5e-3 0 {} 0.5e-3]
+check hysteresis_code {[figure $hysteresis trim_code] == $code}
+check hysteresis_residual {[near [figure $hysteresis residual_mv] $residual 0.15] && [near [figure $hysteresis hot_residual_mv] $residual 0.15]}
+check hysteresis_band {[near [figure $hysteresis band_mv] 1.0 0.3] && [near [figure $hysteresis hot_band_mv] 1.0 0.3]}
 
 # NEGATIVE OFFSET AND DRIFT
 # -7 mV at 27 C and 20 uV/K: -7.54 mV cold and -5.54 mV hot, so the cold code reads

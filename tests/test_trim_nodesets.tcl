@@ -20,11 +20,31 @@ check nodesets_lines {$lines eq [list ".nodeset v(xff.mp)=2.4" ".nodeset v(refp)
 check nodesets_note {[string match "* Written by scripts/trim_nodesets.tcl*" $text]}
 fails nodesets_empty {trim_nodesets [dict create 0 0.0 vcc 2.5]}
 
+# JUNCTIONS OFF
+# One line a device, with the instance of the kit's subcircuit inside each.
+set text [trim_junctions_off [spice::read_file [file join $root tests cases thermal_pairs.sp]]]
+set lines [lrange [split [string trim $text] \n] 1 end]
+check off_lines {$lines eq [list "alter q.xp1.xq1.qnpn13g2 off = 1" "alter q.xp1.xq2.qnpn13g2 off = 1" \
+        "alter q.xp2.xq1.qnpn13g2 off = 1" "alter q.xp2.xq2.qnpn13g2 off = 1" "alter q.xlone.qnpn13g2 off = 1"]}
+fails off_none {trim_junctions_off [spice::read_file [file join $root tests cases thermal_none.sp]]}
+
 # COMMITTED FILE
 # The file holds the whole start, the slicer's nodes among them.
 set committed [spice::read_file [file join $root bench parts trim_nodesets.sp]]
 set names [regexp -all -inline {\.nodeset v\(([^)]+)\)} $committed]
 check committed_count {[llength $names] / 2 > 700}
 check committed_slicer {[string first ".nodeset v(xff.mp)=" $committed] >= 0 && [string first ".nodeset v(refp)=" $committed] >= 0}
+
+# The flags must name every npn13G2 of the deck as the leaf netlists stand.
+if {[llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
+    set text [spice::read_file [file join $root bench trim.sp]]
+    foreach f [concat [lsort [glob [file join $root build netlist *.spice]]] [lsort [glob [file join $root spice *.sp]]]] {
+        append text \n[spice::read_file $f]
+    }
+    check committed_off {[trim_junctions_off $text] eq [spice::read_file [file join $root bench parts trim_off.sp]]}
+} else {
+    puts "FAIL committed_off (no leaf netlists; run make netlist)"
+    incr failures
+}
 
 exit [expr {$failures > 0}]

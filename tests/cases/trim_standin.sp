@@ -77,10 +77,18 @@ bop outp gnd v = v(vcc) - 0.2 + v(x) / 2
 bon outn gnd v = v(vcc) - 0.2 - v(x) / 2
 .ends
 
-* decides at every instant, so the bench's read-out times do not matter here
+* Decides at every instant, so the bench's read-out times do not matter here. The
+* decision is copied to held while the clock is high and kept while it is low, and held
+* adds the hysteresis to the offset, so that the flip after ones lies hysteresis below
+* the flip without it and the flip after zeros as far above. Held only follows in the
+* bursts, because a loop closed through the held clock flipped in large time steps.
 .subckt slicer_ff dp dn ckp ckn qp qn vtail vcc gnd
 xtemp t 0 0 0 npn13g2
-bq x gnd v = 0.2 * tanh((v(dp) - v(dn) + {offset} + {drift} * (temper + v(t) - 27)) / 1e-5)
+bq x gnd v = 0.2 * tanh((v(dp) - v(dn) + {offset} + {drift} * (temper + v(t) - 27)
++ + {hysteresis} * v(held) / 0.2) / 1e-5)
+bheld gnd held i = v(ckp) - v(ckn) > 0 ? (v(x) - v(held)) / 10k : 0
+cheld held gnd 1f
+rleak held gnd 1e12
 bqp qp gnd v = v(vcc) - 0.2 + v(x) / 2
 bqn qn gnd v = v(vcc) - 0.2 - v(x) / 2
 .ends
