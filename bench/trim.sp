@@ -128,6 +128,7 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 let ui = 62.5p
 let delay = 45p
 let span = 160m
+let margin = 20m
 let steps = 8
 let cycles = 3
 let settle = 32n
@@ -355,8 +356,10 @@ foreach pass 0 1 2
       * A trim step drives its code with the short asserted. A reading opens the short
       * and holds the input idle for one slot. It then finds the flip twice, once coming
       * down after ones and once coming up after zeros, each by bisecting the
-      * transmitter's level. Every level is preceded by a preset slot at the end of the
-      * span on the side of the approach.
+      * transmitter's level. Every level is preceded by a preset slot 20 mV beyond the
+      * bisection's bound on the side of the approach (about 6 mV at the slicer input).
+      * Presets at the ends of the span, 25 mV out, widened the band at typical to 5.1 mV,
+      * which we put down to the self-heating of the input pairs under the overdrive.
       let measuring = k - 8 * dotrim
       let preset = 0
       if measuring lt 0
@@ -382,7 +385,13 @@ foreach pass 0 1 2
               let ones_seen = 0
               let zeros_seen = 0
             end
-            let x = (1 - 2 * edge) * span / 2
+            let x = hi + margin
+            if edge gt 0.5
+              let x = lo - margin
+            end
+            if abs(x) gt span / 2
+              let x = (1 - 2 * edge) * span / 2
+            end
           else
             let x = (lo + hi) / 2
           end
