@@ -128,7 +128,7 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 let ui = 62.5p
 let delay = 45p
 let span = 160m
-let margin = 20m
+let margin = 40m
 let steps = 8
 let cycles = 3
 let settle = 32n
@@ -356,10 +356,11 @@ foreach pass 0 1 2
       * A trim step drives its code with the short asserted. A reading opens the short
       * and holds the input idle for one slot. It then finds the flip twice, once coming
       * down after ones and once coming up after zeros, each by bisecting the
-      * transmitter's level. Every level is preceded by a preset slot 20 mV beyond the
-      * bisection's bound on the side of the approach (about 6 mV at the slicer input).
-      * Presets at the ends of the span, 25 mV out, widened the band at typical to 5.1 mV,
-      * which we put down to the self-heating of the input pairs under the overdrive.
+      * transmitter's level. Every level is preceded by a preset slot 40 mV beyond the
+      * bisection's bound on the side of the approach (about 13 mV at the slicer input),
+      * which must decide as the preset, or the reading prints nothing. The margin keeps
+      * the overdrive of the last presets moderate and stays clear of the widest band
+      * met, 5.1 mV at typical.
       let measuring = k - 8 * dotrim
       let preset = 0
       if measuring lt 0
