@@ -127,9 +127,8 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 * plot and outlasts the transient plots of the passes.
 let ui = 62.5p
 let delay = 45p
-let span = 160m
-let margin = 40m
-let steps = 8
+let span = 80m
+let steps = 7
 let cycles = 3
 let settle = 32n
 let reading_hold = 1n
@@ -356,11 +355,11 @@ foreach pass 0 1 2
       * A trim step drives its code with the short asserted. A reading opens the short
       * and holds the input idle for one slot. It then finds the flip twice, once coming
       * down after ones and once coming up after zeros, each by bisecting the
-      * transmitter's level. Every level is preceded by a preset slot 40 mV beyond the
-      * bisection's bound on the side of the approach (about 13 mV at the slicer input),
-      * which must decide as the preset, or the reading prints nothing. The margin keeps
-      * the overdrive of the last presets moderate and stays clear of the widest band
-      * met, 5.1 mV at typical.
+      * transmitter's level. Every level is preceded by a preset slot at the end of the
+      * span on the side of the approach, which must decide as the preset, or the reading
+      * prints nothing. The span is held to 80 mV (about 25 mV at the slicer input),
+      * because at 100 C presets at 80 mV, half a wider span, stopped two mismatch
+      * samples with the time step too small.
       let measuring = k - 8 * dotrim
       let preset = 0
       if measuring lt 0
@@ -386,13 +385,7 @@ foreach pass 0 1 2
               let ones_seen = 0
               let zeros_seen = 0
             end
-            let x = hi + margin
-            if edge gt 0.5
-              let x = lo - margin
-            end
-            if abs(x) gt span / 2
-              let x = (1 - 2 * edge) * span / 2
-            end
+            let x = (1 - 2 * edge) * span / 2
           else
             let x = (lo + hi) / 2
           end

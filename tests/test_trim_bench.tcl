@@ -47,8 +47,8 @@ proc run {name temp offset drift {edit {}} {hysteresis 0}} {
 
 # Expected figures: the trim keeps the highest code whose threshold lies below the
 # offset, and the residual is the distance between them. Each edge of the reading lies
-# within 0.15 mV at the slicer input (eight halvings of the transmitter's 160 mV span,
-# 75 mV there), so the band is known to 0.3 mV.
+# within 0.15 mV at the slicer input (seven halvings of the transmitter's 80 mV span,
+# 37 mV there), so the band is known to 0.3 mV.
 proc expected {offset} {
     set code [expr {int(ceil($offset / 2.4e-3 + 127.5)) - 1}]
     return [list $code [expr {1e3 * abs(($code - 127.5) * 2.4e-3 - $offset)}]]
