@@ -125,20 +125,25 @@ of equal length and equal overdrive on both sides, a memory of either kind (the 
 decision or heat left by the preset) shifts the two edges by equal amounts in opposite
 directions to first order, so it drops out of the middle.
 
-### Attempts at typical
+### Attempts without mismatch
 
 Schematic, `signoff sim` of the trim bench at typical without mismatch, each in one
-ngspice process on a machine shared with other runs.
+ngspice process on a machine shared with other runs. The last column is the wall time
+that ngspice reports.
 
 | Deck | residual_mv | band_mv | hot_residual_mv | hot_band_mv | s |
 |---|---|---|---|---|---|
 | 160 mV span, presets at its ends, 8 halvings (commit 1040a65) | 1.29 | 5.14 | 1.31 | 3.55 | 357 wall |
 | the same, presets 20 mV beyond the bracket (commit 134f2d0) | 1.39 | 4.60 | 1.41 | 3.00 | 319 wall |
-TYPICAL_FINAL_ROW
+| 80 mV span, presets at its ends, 7 halvings (commit 9ec833b) | 1.29 | 4.78 | 1.31 | 3.18 | 307 wall |
 
-Both codes were 128. Presets of about 6 mV beyond the bracket at the slicer input in place
-of 25 mV moved the lower edge by 0.2 mV and left the upper edge within 0.1 mV, so the band
-is set by the decision and hardly by the preset's overdrive.
+Every code was 128. The last deck at slow, run beside it, read 0.99 mV with a band of
+1.31 mV and 1.01 mV hot with the same band (code 128 at 100 °C and at 0 °C, 245 s wall),
+with its 100 °C passes started from the flags as at typical.
+
+Presets of about 6 mV beyond the bracket at the slicer input in place of 25 mV moved the
+lower edge by 0.2 mV and left the upper edge within 0.1 mV, so the band is set by the
+decision and hardly by the preset's overdrive.
 
 ### Time step at 100 °C
 
