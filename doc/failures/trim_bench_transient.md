@@ -155,7 +155,7 @@ stopped at 100 °C with the time step too small, sample 1 in its first preset (3
 alone, a largest step of 100 ps, `maxord=2`, a transmitter edge of 25 ps and the earlier
 thermal start all stopped at the same point, and presets held to 40 mV ran through. The
 deck now bisects an 80 mV span in seven halvings, with presets at its ends, which keeps
-the bracket of 0.2 mV at the slicer input. Samples 2 to 4 of that run read as follows.
+the bracket of 0.2 mV at the slicer input. The five samples of that run read as follows.
 
 | Sample | code / cold code | residual_mv | band_mv | hot_residual_mv | hot_band_mv |
 |---|---|---|---|---|---|
