@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist header venv lane lane-standin trim-nodesets test clean drift-corners drift-lane
+.PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start test clean drift-corners drift-lane
 
 all: netlist
 
@@ -42,6 +42,10 @@ lane-standin: header
 # the trim bench's start at typical, after a change of its circuit
 trim-nodesets: header netlist
 	tclsh scripts/trim_nodesets.tcl bench/parts/trim_nodesets.sp
+
+# the ctle bench's nodeset parts, after a change of its deck or of a cell it places
+ctle-start: netlist
+	tclsh scripts/settled_start.tcl bench/ctle.sp bench/parts/ctle_start.sp
 
 test: netlist venv
 	tclsh tests/run.tcl $(PYTHON) $(CONFIGS)

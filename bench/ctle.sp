@@ -127,18 +127,58 @@ Rckn ckns ckdn 50
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
 .options noopiter
 
+* SETTLED START
+* Every operating point after the first starts from the nodesets of the first, with every
+* npn13G2 flagged off and source stepping alone, which converges in a few hundred
+* iterations. Dynamic gmin stepping from the plain start converged or failed on the order
+* of the matrix alone at 100 C, and failed once bank capacitor C1A was left out.
+.param settled=0
+.include $ROOT/bench/parts/ctle_start.sp
+
 .control
 * Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
 * slicers in place, an operating point that starts from the one before it fails in
 * ngspice 45, while one from scratch converges.
-op
-let drop = v(vcc) - (v(outp) + v(outn)) / 2
-echo "collector_drop_v = $&drop"
+
+* FIRST OPERATING POINT
+* Above room temperature the first operating point is solved at 27 C, and the corner's
+* own starts from its nodesets. ngspice starts each npn13G2 junction at a critical voltage
+* taken from the 27 C saturation current, which at 100 C is thousands of times too large.
+let corner = $temp
+set passes = ( $temp )
+if corner > 27
+  set passes = ( 27 $temp )
+end
+foreach pass $passes
+  option temp=$pass
+  op
+  let k = 0
+  foreach net $start_nets
+    let k = k + 1
+    let value = v($net)
+    alterparam start$&k = $&value
+  end
+  alterparam settled=1
+  if $pass < corner
+    reset
+    option gminsteps=0
+    foreach device $start_devices
+      alter $device off=1
+    end
+  else
+    let drop = v(vcc) - (v(outp) + v(outn)) / 2
+    echo "collector_drop_v = $&drop"
+  end
+end
 
 * DC GAIN AT THE TOP CODE
 * Taken from a DC sweep, not from ac: the HBT self-heating lifts the static gain by about
 * 2% over the gain at 1 MHz.
 reset
+option gminsteps=0
+foreach device $start_devices
+  alter $device off=1
+end
 dc vdiff -0.01 0.01 0.02
 let out = v(outp) - v(outn)
 let pad = v(rxp) - v(rxn)
@@ -167,6 +207,10 @@ foreach code 0 1 2 3
     alterparam code0=1
   end
   reset
+  option gminsteps=0
+  foreach device $start_devices
+    alter $device off=1
+  end
   ac lin 1 8e9 8e9
   let gain = mag((v(outp) - v(outn)) / (v(rxp) - v(rxn)))
   let boost = db(gain / $dc_gain)
@@ -197,6 +241,10 @@ foreach k 1 2 3 4
     alterparam level = -0.8
   end
   reset
+  option gminsteps=0
+  foreach device $start_devices
+    alter $device off=1
+  end
   tran 20p 48n 0 20p
   let out = v(outp) - v(outn)
   let pad = v(rxp) - v(rxn)

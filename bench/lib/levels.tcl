@@ -104,3 +104,42 @@ proc levels::thermal_nodesets {text} {
     }
     return $result
 }
+
+# Every net below subckt top as a full name, each once, in the order first met. Ground
+# is left out, and so are the inner nodes of kit devices.
+proc levels::nets {subckts top {path ""} {names {}}} {
+    set found {}
+    lassign [dict get $subckts [string tolower $top]] ports instances
+    foreach instance $instances {
+        lassign $instance name nodes child
+        set nets {}
+        foreach node $nodes {
+            if {[dict exists $names $node]} {
+                set net [dict get $names $node]
+            } elseif {$node in {0 gnd} || $path eq ""} {
+                set net $node
+            } else {
+                set net $path.$node
+            }
+            lappend nets $net
+            if {$net ni {0 gnd}} {
+                dict set found $net 1
+            }
+        }
+        if {[dict exists $subckts $child]} {
+            set here [expr {$path eq "" ? $name : "$path.$name"}]
+            set ports [lindex [dict get $subckts $child] 0]
+            if {[llength $ports] != [llength $nets]} {
+                error "levels: $here has [llength $nets] nodes for the [llength $ports] ports of $child"
+            }
+            set inner [dict create]
+            foreach port $ports net $nets {
+                dict set inner $port $net
+            }
+            foreach net [nets $subckts $child $here $inner] {
+                dict set found $net 1
+            }
+        }
+    }
+    return [dict keys $found]
+}
