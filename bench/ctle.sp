@@ -128,10 +128,11 @@ Rckn ckns ckdn 50
 .options noopiter
 
 * SETTLED START
-* Every operating point after the first starts from the nodesets of the first, with every
-* npn13G2 flagged off and source stepping alone, which converges in a few hundred
-* iterations. Dynamic gmin stepping from the plain start converged or failed on the order
-* of the matrix alone at 100 C, and failed once bank capacitor C1A was left out.
+* Above room temperature, every operating point after the first starts from the nodesets
+* of the first, with every npn13G2 flagged off and source stepping alone. At 100 C the
+* plain start converged or failed on the order of the matrix alone (it failed once bank
+* capacitor C1A was left out). At 27 C and below the plain start converges, and source
+* stepping from the nodesets failed there, so it is kept.
 .param settled=0
 .include $ROOT/bench/parts/ctle_start.sp
 
@@ -145,12 +146,9 @@ Rckn ckns ckdn 50
 * own starts from its nodesets. ngspice starts each npn13G2 junction at a critical voltage
 * taken from the 27 C saturation current, which at 100 C is thousands of times too large.
 let corner = $temp
-set passes = ( $temp )
-if corner > 27
-  set passes = ( 27 $temp )
-end
-foreach pass $passes
-  option temp=$pass
+let warm = corner gt 27
+if warm
+  option temp=27
   op
   let k = 0
   foreach net $start_nets
@@ -159,15 +157,21 @@ foreach pass $passes
     alterparam start$&k = $&value
   end
   alterparam settled=1
-  if $pass < corner
-    reset
-    option gminsteps=0
-    foreach device $start_devices
-      alter $device off=1
-    end
-  else
-    let drop = v(vcc) - (v(outp) + v(outn)) / 2
-    echo "collector_drop_v = $&drop"
+  reset
+  option gminsteps=0
+  foreach device $start_devices
+    alter $device off=1
+  end
+end
+op
+let drop = v(vcc) - (v(outp) + v(outn)) / 2
+echo "collector_drop_v = $&drop"
+if warm
+  let k = 0
+  foreach net $start_nets
+    let k = k + 1
+    let value = v($net)
+    alterparam start$&k = $&value
   end
 end
 
@@ -175,9 +179,11 @@ end
 * Taken from a DC sweep, not from ac: the HBT self-heating lifts the static gain by about
 * 2% over the gain at 1 MHz.
 reset
-option gminsteps=0
-foreach device $start_devices
-  alter $device off=1
+if warm
+  option gminsteps=0
+  foreach device $start_devices
+    alter $device off=1
+  end
 end
 dc vdiff -0.01 0.01 0.02
 let out = v(outp) - v(outn)
@@ -207,9 +213,11 @@ foreach code 0 1 2 3
     alterparam code0=1
   end
   reset
-  option gminsteps=0
-  foreach device $start_devices
-    alter $device off=1
+  if warm
+    option gminsteps=0
+    foreach device $start_devices
+      alter $device off=1
+    end
   end
   ac lin 1 8e9 8e9
   let gain = mag((v(outp) - v(outn)) / (v(rxp) - v(rxn)))
@@ -241,9 +249,11 @@ foreach k 1 2 3 4
     alterparam level = -0.8
   end
   reset
-  option gminsteps=0
-  foreach device $start_devices
-    alter $device off=1
+  if warm
+    option gminsteps=0
+    foreach device $start_devices
+      alter $device off=1
+    end
   end
   tran 20p 48n 0 20p
   let out = v(outp) - v(outn)
