@@ -70,3 +70,67 @@ We did not find the device that fails first. What the runs show:
   over the window in which the cursors are read. The bench now holds the step to 1 ps
   with the transient's own maximum step, because the 28 ps steps that ngspice chose
   there gave cursors off by tens of millivolts.
+
+## The bank fault at slow
+
+With bank capacitor C1A left out (`tests/faults/ctle_bank_cap_open.patch`), the ctle bench
+found no operating point at slow in the CI run at commit 5cc37c2. Its first op failed
+dynamic and true gmin stepping, source stepping and the transient operating point, the ac
+run of code 1 gave NaN, and the op of code 2 was still in the transient operating point at
+the 30-minute time-out. At typical, 7 of the 10 ops of the same run also failed dynamic
+gmin stepping and were saved by source stepping or the transient operating point.
+
+The capacitor is open at DC, and the cap_cmim model is a 55 mΩ resistor in series with
+it, so the faulted circuit has the same DC solution as the intact one. Node m1a stays
+held at 0 V by RB1A and is not floating. What changes is the matrix and its pivot order.
+So the plain start (thermal nodesets of 0 K, `noopiter`, dynamic gmin stepping) was
+marginal at 100 °C, and C1A only tipped it. The ten ops of a run are nearly the same
+problem, so they converge or fail together.
+
+Attempts, each an op of the ctle deck alone at slow in one ngspice process, on the faulted
+netlist unless noted. CPU is ngspice's analysis time.
+
+| Start | Result |
+|---|---|
+| plain start, intact netlist | dynamic gmin stepping, 1010 iterations, 14 s |
+| plain start | dynamic and true gmin and source stepping failed, stopped in the transient operating point after 3.5 CPU min |
+| transient operating point alone with a 5 ns supply ramp (`optran 0 0 0 10p 30n 5n`) | NaN message, stopped still in it after about 7 min |
+| plain start, every npn13G2 flagged `off` | dynamic gmin stepping failed, stopped |
+| plain start with nodesets on the 21 nets of the bias cell and its outputs, from the intact op | dynamic gmin stepping failed, stopped in true gmin stepping |
+| plain start with nodesets on all 972 outer nets, from the intact op | dynamic gmin stepping, 2147 iterations, 38 s |
+| plain start on the slow models at 27 °C | dynamic gmin stepping, 943 iterations, 10.5 s |
+| 951 nodesets from that 27 °C op, plain start | dynamic and true gmin stepping failed, stopped in source stepping |
+| the same nodesets, every npn13G2 `off`, direct Newton first | direct Newton and dynamic and true gmin failed, source stepping converged, 4749 iterations, 51 s |
+| the same nodesets, source stepping alone | 726 iterations, 36 s |
+| the same nodesets, source stepping alone, every npn13G2 `off` | 586 iterations, 6.6 s |
+
+The last one became the bench's start. Nodesets on the intact solution show that a start
+near the solution converges, but the intact solution is not known inside the deck. The
+slow models at 27 °C are, because that op converges from the plain start, and ngspice
+starts each npn13G2 junction at a critical voltage taken from the 27 °C saturation
+current, which is right there.
+
+## Settled start of the ctle bench
+
+Above room temperature the ctle deck solves its first op at 27 °C (`option temp=27`) and
+copies every net of the circuit into a parameter that a `.nodeset` reads. It then resets
+to the corner's temperature and solves with those nodesets, every npn13G2 flagged `off`
+and source stepping alone (`gminsteps=0`). Its own solution then replaces the nodesets, and
+every later op of the run (dc sweep, ac of each code, each large-signal transient) starts
+the same way. Every control-set option and every `alter` is lost at `reset`, so both are
+repeated after each one.
+
+- The net list comes from `scripts/settled_start.tcl` (`make ctle-start`), which walks the
+  deck and the leaf netlists and writes `bench/parts/ctle_start.sp`. The supplies, the
+  source-held code lines and the code's level shifters are left out, because their state
+  follows the code of each run. Net names with brackets (the DAC unit cells) are left
+  out too, because `v()` in `.control` cannot read them.
+- At 27 °C and below every op keeps the plain start. With the settled start at typical,
+  source stepping failed on the intact netlist and the transient operating point that
+  took over gave a DC gain of 0.6787 instead of 0.6867. The model's block runs met the
+  same at fast (note on the model's ac operating point).
+
+We also tried the large-signal levels as ops from the settled start in place of the four
+transients. At slow the run took 114.5 CPU s instead of 277 s and agreed within 0.0004
+percentage points in compression and 0.01 mV elsewhere, but the op at one level failed
+source stepping and came from the transient operating point. We kept the transients.
