@@ -94,11 +94,20 @@ emitter of Q1, so the code1 step keeps only its other half, C1B. Code 2, which t
 chooses at typical and fast, uses that step alone, and the top code loses a third of its
 bank. One ctle bench run at typical with the patch, outside CI, read a boost of 5.34 dB at
 the top code against 8.86 dB intact, so ctle_boost (at least 6 dB) catches it. In the CI
-run at commit 5cc37c2 the faulted ctle bench read 5.34, 5.22 and 5.20 dB at typical,
-slow_cold and fast, but at slow it was still in its transient operating point at the
-30-minute time-out, so signoff did not count the fault as caught, and it is out of
-signoff until that operating point is found. The
-model bench would not catch it by phase_window: training chooses the code with the widest
+run at commit 5cc37c2 the faulted ctle bench was still in its transient operating point
+at slow at the 30-minute time-out, so signoff did not count the fault as caught. With the
+bench's present start (failure note on the front-end benches' operating points), the
+faulted bench reaches its operating points at every corner. `signoff sim
+signoff/islenta.toml ctle` on a patched copy of commit 6c3c0bd (schematic) read:
+
+| Corner | Top-code boost, C1A left out (dB) | CPU s |
+|---|---|---|
+| typical | 5.338 | 344 |
+| slow | 5.204 | 346 |
+| slow_cold | 5.217 | 390 |
+| fast | 5.195 | 386 |
+
+The model bench would not catch it by phase_window: training chooses the code with the widest
 phase window, and with either step of the bank gone one code with a wide window is left.
 In the model runs of the CI run at commit 7e3862b, codes 1 and 2 each had a window of 0.34
 to 0.49 UI at every corner, against 0.2 UI for phase_window, and with C0A left out (run

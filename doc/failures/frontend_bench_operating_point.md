@@ -134,3 +134,39 @@ We also tried the large-signal levels as ops from the settled start in place of 
 transients. At slow the run took 114.5 CPU s instead of 277 s and agreed within 0.0004
 percentage points in compression and 0.01 mV elsewhere, but the op at one level failed
 source stepping and came from the transient operating point. We kept the transients.
+
+## Pivots at room temperature
+
+The settled start left the faulted deck's ops at typical on the plain start, where dynamic
+gmin stepping had failed in the CI run. Attempts, op of the faulted deck alone at typical:
+
+| Start | Result |
+|---|---|
+| plain start, source stepping alone (`gminsteps=0`) | failed, and the transient operating point that took over ended with the two outputs 20 µV apart, 1838 iterations, 22 s |
+| plain start with `pivrel=0.1` | dynamic gmin stepping, 675 iterations, 5.5 s |
+| plain start with `pivrel=0.1`, at slow | dynamic gmin stepping failed, stopped in true gmin stepping |
+
+Sparse 1.3 takes a pivot once it reaches a thousandth of the largest entry of its column.
+The bench now asks for a tenth (`pivrel=0.1`) at every corner, which changes the order in
+which the matrix is factored and not the solution. At 100 °C it is not enough alone, so
+the settled start stays.
+
+## Runs of the present start
+
+`signoff sim signoff/islenta.toml ctle --corner C` on commit 6c3c0bd, the faulted rows on a
+copy with the patch applied and `make netlist` run in it, each in one ngspice process on a
+machine shared with other runs:
+
+| Netlist | Corner | Top-code boost (dB) | Ops | CPU s |
+|---|---|---|---|---|
+| C1A left out | typical | 5.338 | 10 by dynamic gmin stepping | 344 |
+| C1A left out | slow | 5.204 | 27 °C pass by dynamic gmin stepping, 9 by source stepping | 346 |
+| C1A left out | slow_cold | 5.217 | 10 by dynamic gmin stepping | 390 |
+| C1A left out | fast | 5.195 | 10 by dynamic gmin stepping | 386 |
+| intact | slow | 8.170 | as the faulted run | 345 |
+| intact | typical | 8.862 | 10 by dynamic gmin stepping | 298 |
+
+Every intact figure equals that of the CI run at commit 5cc37c2 to the digits printed,
+except compression at slow, 0.20977% against 0.209774%. The faulted figures at typical,
+slow_cold and fast equal that run's too. Most of each run is now the four large-signal
+transients.
