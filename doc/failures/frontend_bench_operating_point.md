@@ -166,7 +166,8 @@ machine shared with other runs:
 | intact | slow | 8.170 | as the faulted run | 345 |
 | intact | typical | 8.862 | 10 by dynamic gmin stepping | 298 |
 
-Every intact figure equals that of the CI run at commit 5cc37c2 to the digits printed,
-except compression at slow, 0.20977% against 0.209774%. The faulted figures at typical,
-slow_cold and fast equal that run's too. Most of each run is now the four large-signal
-transients.
+Every intact figure at slow and typical equals that of the CI run at commit 5cc37c2 to
+the last digit that ngspice prints, and so do the faulted figures at slow_cold and fast.
+At typical the faulted boost of codes 1 and 2 reads 5.060 and 1.591 dB, against 5.050 and
+1.590 dB in the CI run, whose ops for those codes came from the transient operating point.
+Most of each run is now the four large-signal transients.
