@@ -89,16 +89,22 @@ proc blocks::start {circuit {latches ic}} {
     return $text
 }
 
-# Start of an AC or noise run. Up to room temperature the plain start converges. Hot,
-# the node voltages of the same circuit's operating point at typical process,
-# temperature and supplies are given as .nodeset lines, and source stepping starts
-# straight away. At 100 C neither gmin stepping nor source stepping from ngspice's own
-# starting point converges with the slicers' latches in the circuit. The typical run
-# only gives the starting point, and every figure comes from the analysis that
-# follows it.
+# Start of an AC or noise run. Up to room temperature the plain start converges. Hot on
+# the slow process, the node voltages of the same circuit's operating point at typical
+# process, temperature and supplies are given as .nodeset lines, and source stepping
+# starts straight away. At 100 C neither gmin stepping nor source stepping from ngspice's
+# own starting point converges there with the slicers' latches in the circuit. The
+# typical run only gives the starting point, and every figure comes from the analysis
+# that follows it.
+# On the typical process at 100 C source stepping from those nodesets failed, and the
+# plain start converges by dynamic gmin stepping once every pivot must reach a tenth of
+# the largest entry in its column (pivrel, default a thousandth).
 proc blocks::ac_start {name circuit} {
     if {$::env(SIGNOFF_TEMP) <= 27} {
         return [start $circuit nodeset]
+    }
+    if {$::env(SIGNOFF_PROCESS) ne "ss"} {
+        return "[start $circuit nodeset].options pivrel=0.1\n"
     }
     set header [spice::read_file $slice::header]
     foreach {pattern value} {
