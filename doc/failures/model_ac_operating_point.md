@@ -49,3 +49,27 @@ slow corner. Its deck without `gminsteps=0`, and without `noopiter` as well, fai
 dynamic and true gmin and source stepping and was still in the transient operating point
 after 10 CPU minutes. So there is no corner file at 100 °C on the typical process, and the
 drift lanes have not run.
+
+## Attempts at the typical process and 100 °C
+
+We took the deck of CTLE code 0 that the fit at typical_hot wrote at commit a32069b and
+ran its op alone, one ngspice process each on a shared machine (CPU is ngspice's
+analysis time):
+
+| Start | Result |
+|---|---|
+| typical nodesets and source stepping alone, as written, with `pivrel=0.1` | source stepping failed, stopped in the transient operating point |
+| the same with every npn13G2 flagged `off` | the same |
+| typical nodesets, every npn13G2 `off`, direct Newton first, `pivrel=0.1` | direct Newton and dynamic and true gmin stepping failed, stopped in source stepping |
+| typical nodesets, a first op at 64 °C (`option temp=64`), `pivrel=0.1` | source stepping failed at 64 °C already, stopped in the transient operating point |
+| typical nodesets without the 11 nets that sources hold (supplies, code and clock sources) | source stepping failed, stopped in the transient operating point |
+| the same, every npn13G2 `off`, dynamic gmin stepping, `pivrel=0.1` | dynamic and true gmin and source stepping failed |
+| plain start (thermal nodesets of 0 K, slave nodesets, `noopiter`) | dynamic gmin stepping failed, stopped in true gmin stepping |
+| plain start with `pivrel=0.1` | dynamic gmin stepping, 874 iterations, 9.9 s |
+
+Sparse 1.3 takes a pivot once it reaches a thousandth of the largest entry of its column,
+and `pivrel=0.1` asks for a tenth. The ctle bench met the same with the CTLE bank fault at
+typical (note on the front-end benches' operating points). So on any process but the slow
+one, the AC and noise runs at 100 °C now take the plain start with `pivrel=0.1`, and the
+slow corner keeps the typical nodesets, whose runs converged there. Up to room temperature
+nothing changed.
