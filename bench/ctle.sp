@@ -135,10 +135,11 @@ Rckn ckns ckdn 50
 
 * SETTLED START
 * Above room temperature, every operating point after the first starts from the nodesets
-* of the first, with every npn13G2 flagged off and source stepping alone. At 100 C the
-* plain start converged or failed on the order of the matrix alone (it failed once bank
-* capacitor C1A was left out). At 27 C and below the plain start converges, and source
-* stepping from the nodesets failed there, so it is kept.
+* of the first, with every npn13G2 flagged off and source stepping alone, because at
+* 100 C the plain start converged or failed on the order of the matrix alone. At 27 C and
+* below the plain start converges, and source stepping from the nodesets failed there,
+* so it is kept. Options set in .control and the off flags are lost at every reset, so
+* each reset is followed by both.
 .param settled=0
 .include $ROOT/bench/parts/ctle_start.sp
 
