@@ -73,3 +73,16 @@ typical (note on the front-end benches' operating points). So on any process but
 one, the AC and noise runs at 100 °C now take the plain start with `pivrel=0.1`, and the
 slow corner keeps the typical nodesets, whose runs converged there. Up to room temperature
 nothing changed.
+
+With this start, `make drift-corners` on commit 773206f ran both fits to the end, each in
+about 6.5 minutes of one ngspice process at a time (383 CPU s at typical_hot). Every ac
+run at typical_hot converged by dynamic gmin stepping. The model (schematic) chose CTLE
+code 2 at both ends, with a phase window of 0.443 UI at typical_cold and 0.421 UI at
+typical_hot, and threshold errors of 2.77% and 3.41%. The corner files
+`model/corners/typical_cold.json` and `typical_hot.json` come from that run. The two
+drift lanes (`make drift-lane`) have not run yet. `signoff sim signoff/islenta.toml model
+--corner typical` on the same commit printed the same 44 figures as the CI run at commit
+5cc37c2.
+With both files in `model/corners`, the logic bench (`signoff sim signoff/islenta.toml
+logic`) trains on them too, and every case passed, codes 53, 126 and 199 at typical_cold
+and 50, 126 and 201 at typical_hot.
