@@ -105,10 +105,9 @@ netlist unless noted. CPU is ngspice's analysis time.
 | the same nodesets, source stepping alone, every npn13G2 `off` | 586 iterations, 6.6 s |
 
 The last one became the bench's start. Nodesets on the intact solution show that a start
-near the solution converges, but the intact solution is not known inside the deck. The
-slow models at 27 °C are, because that op converges from the plain start, and ngspice
-starts each npn13G2 junction at a critical voltage taken from the 27 °C saturation
-current, which is right there.
+near the solution converges, but that solution is not known inside the deck. An op on the
+slow models at 27 °C can be solved there, because ngspice starts each npn13G2 junction at
+a critical voltage taken from the 27 °C saturation current, which is right at 27 °C.
 
 ## Settled start of the ctle bench
 
@@ -131,7 +130,8 @@ repeated after each one.
   same at fast (note on the model's ac operating point).
 
 We also tried the large-signal levels as ops from the settled start in place of the four
-transients. At slow the run took 114.5 CPU s instead of 277 s and agreed within 0.0004
+transients. At slow the run took 114.5 CPU s, against 277 s with the transients on the
+same start, and agreed within 0.0004
 percentage points in compression and 0.01 mV elsewhere, but the op at one level failed
 source stepping and came from the transient operating point. We kept the transients.
 
@@ -159,12 +159,12 @@ machine shared with other runs:
 
 | Netlist | Corner | Top-code boost (dB) | Ops | CPU s |
 |---|---|---|---|---|
-| C1A left out | typical | 5.338 | 10 by dynamic gmin stepping | 344 |
-| C1A left out | slow | 5.204 | 27 °C pass by dynamic gmin stepping, 9 by source stepping | 346 |
-| C1A left out | slow_cold | 5.217 | 10 by dynamic gmin stepping | 390 |
-| C1A left out | fast | 5.195 | 10 by dynamic gmin stepping | 386 |
+| C1A left out | typical | 5.338 | every one by dynamic gmin stepping | 344 |
+| C1A left out | slow | 5.204 | the 27 °C op by dynamic gmin stepping, the others from the settled start | 346 |
+| C1A left out | slow_cold | 5.217 | every one by dynamic gmin stepping | 390 |
+| C1A left out | fast | 5.195 | every one by dynamic gmin stepping | 386 |
 | intact | slow | 8.170 | as the faulted run | 345 |
-| intact | typical | 8.862 | 10 by dynamic gmin stepping | 298 |
+| intact | typical | 8.862 | every one by dynamic gmin stepping | 298 |
 
 Every intact figure at slow and typical equals that of the CI run at commit 5cc37c2 to
 the last digit that ngspice prints, and so do the faulted figures at slow_cold and fast.
