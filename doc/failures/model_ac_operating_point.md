@@ -79,10 +79,18 @@ about 6.5 minutes of one ngspice process at a time (383 CPU s at typical_hot). E
 run at typical_hot converged by dynamic gmin stepping. The model (schematic) chose CTLE
 code 2 at both ends, with a phase window of 0.443 UI at typical_cold and 0.421 UI at
 typical_hot, and threshold errors of 2.77% and 3.41%. The corner files
-`model/corners/typical_cold.json` and `typical_hot.json` come from that run. The two
-drift lanes (`make drift-lane`) have not run yet. `signoff sim signoff/islenta.toml model
---corner typical` on the same commit printed the same 44 figures as the CI run at commit
-5cc37c2.
+`model/corners/typical_cold.json` and `typical_hot.json` come from that run.
+`signoff sim signoff/islenta.toml model --corner typical` on the same commit printed the
+same 44 figures as the CI run at commit 5cc37c2.
 With both files in `model/corners`, the logic bench (`signoff sim signoff/islenta.toml
 logic`) trains on them too, and every case passed, codes 53, 126 and 199 at typical_cold
 and 50, 126 and 201 at typical_hot.
+
+The two drift lanes then ran on commit 5a5ea64, each target of `make drift-lane` as its
+own `signoff sim` (transistors, schematic, 260 symbols compared in each, so no error rate
+below about 1e-2 is shown):
+
+| Lane | Symbol errors | Sub-eye (mV) | Worst centring | CPU s (op, transient) |
+|---|---|---|---|---|
+| trained at typical_cold, run at typical_hot | 0 | 115.8 | 3.6% | 456, 880 |
+| trained at typical_hot, run at typical_cold | 0 | 114.8 | −4.2% | 328, 1005 |
