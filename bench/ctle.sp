@@ -127,18 +127,71 @@ Rckn ckns ckdn 50
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
 .options noopiter
 
+* PIVOTS
+* A pivot must reach a tenth of the largest entry of its column, not the default
+* thousandth. With the default, dynamic gmin stepping converged or failed with the pivot
+* order alone, and it failed at typical once bank capacitor C1A was left out.
+.options pivrel=0.1
+
+* SETTLED START
+* Above room temperature, every operating point after the first starts from the nodesets
+* of the first, with every npn13G2 flagged off and source stepping alone, because at
+* 100 C the plain start converged or failed on the order of the matrix alone. At 27 C and
+* below the plain start converges, and source stepping from the nodesets failed there,
+* so it is kept. Options set in .control and the off flags are lost at every reset, so
+* each reset is followed by both.
+.param settled=0
+.include $ROOT/bench/parts/ctle_start.sp
+
 .control
 * Every analysis starts from a reset circuit, with its inputs set by alterparam. With the
 * slicers in place, an operating point that starts from the one before it fails in
 * ngspice 45, while one from scratch converges.
+
+* FIRST OPERATING POINT
+* Above room temperature the first operating point is solved at 27 C, and the corner's
+* own starts from its nodesets. ngspice starts each npn13G2 junction at a critical voltage
+* taken from the 27 C saturation current, which at 100 C is thousands of times too large.
+let corner = $temp
+let warm = corner gt 27
+if warm
+  option temp=27
+  op
+  let k = 0
+  foreach net $start_nets
+    let k = k + 1
+    let value = v($net)
+    alterparam start$&k = $&value
+  end
+  alterparam settled=1
+  reset
+  option gminsteps=0
+  foreach device $start_devices
+    alter $device off=1
+  end
+end
 op
 let drop = v(vcc) - (v(outp) + v(outn)) / 2
 echo "collector_drop_v = $&drop"
+if warm
+  let k = 0
+  foreach net $start_nets
+    let k = k + 1
+    let value = v($net)
+    alterparam start$&k = $&value
+  end
+end
 
 * DC GAIN AT THE TOP CODE
 * Taken from a DC sweep, not from ac: the HBT self-heating lifts the static gain by about
 * 2% over the gain at 1 MHz.
 reset
+if warm
+  option gminsteps=0
+  foreach device $start_devices
+    alter $device off=1
+  end
+end
 dc vdiff -0.01 0.01 0.02
 let out = v(outp) - v(outn)
 let pad = v(rxp) - v(rxn)
@@ -167,6 +220,12 @@ foreach code 0 1 2 3
     alterparam code0=1
   end
   reset
+  if warm
+    option gminsteps=0
+    foreach device $start_devices
+      alter $device off=1
+    end
+  end
   ac lin 1 8e9 8e9
   let gain = mag((v(outp) - v(outn)) / (v(rxp) - v(rxn)))
   let boost = db(gain / $dc_gain)
@@ -197,6 +256,12 @@ foreach k 1 2 3 4
     alterparam level = -0.8
   end
   reset
+  if warm
+    option gminsteps=0
+    foreach device $start_devices
+      alter $device off=1
+    end
+  end
   tran 20p 48n 0 20p
   let out = v(outp) - v(outn)
   let pad = v(rxp) - v(rxn)

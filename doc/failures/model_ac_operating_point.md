@@ -49,3 +49,48 @@ slow corner. Its deck without `gminsteps=0`, and without `noopiter` as well, fai
 dynamic and true gmin and source stepping and was still in the transient operating point
 after 10 CPU minutes. So there is no corner file at 100 °C on the typical process, and the
 drift lanes have not run.
+
+## Attempts at the typical process and 100 °C
+
+We took the deck of CTLE code 0 that the fit at typical_hot wrote at commit a32069b and
+ran its op alone, one ngspice process each on a shared machine (CPU is ngspice's
+analysis time):
+
+| Start | Result |
+|---|---|
+| typical nodesets and source stepping alone, as written, with `pivrel=0.1` | source stepping failed, stopped in the transient operating point |
+| the same with every npn13G2 flagged `off` | the same |
+| typical nodesets, every npn13G2 `off`, direct Newton first, `pivrel=0.1` | direct Newton and dynamic and true gmin stepping failed, stopped in source stepping |
+| typical nodesets, a first op at 64 °C (`option temp=64`), `pivrel=0.1` | source stepping failed at 64 °C already, stopped in the transient operating point |
+| typical nodesets without the 11 nets that sources hold (supplies, code and clock sources) | source stepping failed, stopped in the transient operating point |
+| the same, every npn13G2 `off`, dynamic gmin stepping, `pivrel=0.1` | dynamic and true gmin and source stepping failed |
+| plain start (thermal nodesets of 0 K, slave nodesets, `noopiter`) | dynamic gmin stepping failed, stopped in true gmin stepping |
+| plain start with `pivrel=0.1` | dynamic gmin stepping, 874 iterations, 9.9 s |
+
+Sparse 1.3 takes a pivot once it reaches a thousandth of the largest entry of its column,
+and `pivrel=0.1` asks for a tenth. The ctle bench met the same with the CTLE bank fault at
+typical (note on the front-end benches' operating points). So on any process but the slow
+one, the AC and noise runs at 100 °C now take the plain start with `pivrel=0.1`, and the
+slow corner keeps the typical nodesets, whose runs converged there. Up to room temperature
+nothing changed.
+
+With this start, `make drift-corners` on commit 773206f ran both fits to the end, each in
+about 6.5 minutes of one ngspice process at a time (383 CPU s at typical_hot). Every ac
+run at typical_hot converged by dynamic gmin stepping. The model (schematic) chose CTLE
+code 2 at both ends, with a phase window of 0.443 UI at typical_cold and 0.421 UI at
+typical_hot, and threshold errors of 2.77% and 3.41%. The corner files
+`model/corners/typical_cold.json` and `typical_hot.json` come from that run.
+`signoff sim signoff/islenta.toml model --corner typical` on the same commit printed the
+same 44 figures as the CI run at commit 5cc37c2.
+With both files in `model/corners`, the logic bench (`signoff sim signoff/islenta.toml
+logic`) trains on them too, and every case passed, codes 53, 126 and 199 at typical_cold
+and 50, 126 and 201 at typical_hot.
+
+The two drift lanes then ran on commit 5a5ea64, each target of `make drift-lane` as its
+own `signoff sim` (transistors, schematic, 260 symbols compared in each, so no error rate
+below about 1e-2 is shown):
+
+| Lane | Symbol errors | Sub-eye (mV) | Worst centring | CPU s (op, transient) |
+|---|---|---|---|---|
+| trained at typical_cold, run at typical_hot | 0 | 115.8 | 3.6% | 456, 880 |
+| trained at typical_hot, run at typical_cold | 0 | 114.8 | −4.2% | 328, 1005 |
