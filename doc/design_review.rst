@@ -190,12 +190,15 @@ failure notes.
      - Every thermal node starts at the die temperature, the direct Newton pass is
        skipped, and latches start from an ``.ic``. The model's ac and noise runs at
        100 °C start from the same circuit's typical operating point and go straight to
-       source stepping.
-     - Lane, model and dac benches at all four corners; the failure notes on the slow
-       corner's operating point and on the model's ac operating point. Still open at
-       slow: the headroom bench and the noise bench's settling run find no operating
-       point of the whole slice on the present netlist, so their rows stand in
-       ``signoff/pending``.
+       source stepping. Above room temperature the headroom and noise benches start
+       from the lane's own DC circuit (its codes, clock and input at rest) and reach
+       their held states in the transient, and the noise bench gives each operating
+       point its own ngspice run, because at 100 °C only the first one of a run
+       converged.
+     - Lane, model, dac and headroom benches at all four corners; the failure notes on
+       the slow corner's operating point, the held states and the noise operating
+       points. Still open at slow: the noise bench's probe operating point of the outer
+       slicers, so ``input_noise`` stands in ``signoff/pending``.
    * - 19
      - The gain from pad to slicer was held against temperature at DC only, while the
        emitter network's rsil moved the CTLE zero, so thresholds trained cold sit 9 to
@@ -210,18 +213,20 @@ failure notes.
        withdrawn because the front end's operating points found no solution with it. The
        model bench holds codes trained at one slow corner at the other (project row
        ``cross_temperature_thresholds``, 3.42% and 6.26%). The drift lanes at the typical
-       process are built as make targets but have not run (``drift-lane``).
+       process (``make drift-corners drift-lane``, outside CI) ran with 0 errors in 260
+       symbols each way, sub-eyes 115.8 mV (trained cold, run hot) and 114.8 mV (trained
+       hot, run cold).
    * - 20
      - A bipolar pair's offset grows with absolute temperature, so an offset trimmed cold
        is partly back hot.
      - serious
      - Project row: the middle slicer's offset trimmed at 0 °C and read at 100 °C on each
        of 20 mismatch samples.
-     - ``trim`` bench (``bench/trim.sp``): runs through at every corner without
-       mismatch at about 230 to 310 CPU s a run. Its decisions near the threshold follow
-       their history across slots, so the printed figures are an edge of that band and
-       not the offset. Both trim rows stand in ``signoff/pending`` (failure note on the
-       trim bench).
+     - ``trim`` bench (``bench/trim.sp``): reads both edges of the flip after presets and
+       prints their middle and the band between them (3.6 to 5.4 mV at 27 °C). On 20
+       mismatch samples at typical it misses both rows, and one sample stops at 100 °C,
+       so both trim rows stand in ``signoff/pending`` and the bench is not run in
+       signoff (failure note on the trim bench).
    * - 21
      - The headroom bench held one clock phase with an idle transmitter behind open
        couplings, so a clock pair's other phase and the CTLE's outer levels went unseen.
@@ -255,8 +260,9 @@ failure notes.
      - minor
      - Noise referred from each master's decision node in its sampling phase, each slicer
        balanced at its own threshold.
-     - ``noise`` bench (row ``input_noise``). At slow its ac operating point fails, so the
-       row stands in ``signoff/pending``.
+     - ``noise`` bench (row ``input_noise``). At slow the middle slicer reads 1.026 mV rms
+       and the outer slicers' probe operating point fails, so the row stands in
+       ``signoff/pending``.
    * - 26
      - Benches loaded the summers with 10 fF and the DAC references with resistors.
      - minor
