@@ -34,16 +34,14 @@ are in [doc/blocks.md](doc/blocks.md).
 ## Results
 
 Every figure in this section comes from one run of `.ci/run` on a clean clone of commit
-5cc37c2 (`make test`, then `signoff run signoff/islenta.toml`), which took 94 minutes on
-8 cores, against CI's limit of 60. The test runner gave 348 passed and 1 failed: every
-own test passed, and the sign-off ended in SIGNOFF FAIL, because the CTLE bank fault was
-counted as not caught (see below). Every other failing item stood in the pending list.
-The fault was taken out of signoff after that run, and the headroom and noise benches went
-back to a 30-minute time-out; that last commit was not itself run through CI. All figures
-are from the schematic netlists of the leaf cells, with no layout extracted, so every row
-reads "met on the schematic" at best, and `prbs` holds the schematic slicers only until
-the drawn slicer_ff exists. Nothing is signed off yet. Every
-row that run did not meet stands in `signoff/pending`.
+1978189 (`make test`, then `signoff run signoff/islenta.toml`) with an empty HOME, which
+took 63 minutes on 8 cores against CI's limit of 60 and its aim of 30. The test runner
+gave 402 passed and 0 failed, and the sign-off ended SIGNOFF OPEN: 27 of 35 spec items
+passed in 2768 s, every failing item stood in `signoff/pending`, and the fault stage caught
+all three planted faults in 857 s. All figures are from the schematic netlists of the leaf
+cells, with no layout extracted, so every row reads "met on the schematic" at best, and
+`prbs` holds the schematic slicers only until the drawn slicer_ff exists. Nothing is
+signed off yet.
 
 ### Lane on transistors
 
@@ -70,15 +68,13 @@ rate.
 | sampling instant against the best of the eye (ps) | 0.02 | -0.79 | 1.01 | 1.28 |
 | model's PRBS7 sub-eye (mV) | 114.8 | 143.0 | 137.7 | 100.1 |
 | threshold minus sub-eye centre, lower, middle, upper (% of height) | -0.4, -0.8, -2.0 | 0.5, 0.4, -2.1 | 1.3, -0.4, -3.3 | 0.8, 0.9, -2.2 |
-| CPU s a bit of transient | 1.464 | 1.708 | 1.868 | 1.797 |
-| operating point, transient (CPU s) | 451, 949 | 1113, 1107 | 448, 1211 | 482, 1165 |
+| CPU s a bit of transient | 1.252 | 1.267 | 1.451 | 1.474 |
+| operating point, transient (CPU s) | 276, 811 | 847, 821 | 291, 940 | 280, 955 |
 
-The lane no longer repeats the model's block runs, so a corner cost 24 to 38 CPU minutes
-in that run, with eight benches sharing the eight cores: the operating point and the
-transient, and about a minute of training. The CPU seconds a bit exceed the lane's
-budget of 1.5 at slow, slow_cold and fast there, and the slow corner exceeds 30 CPU
-minutes. On a lightly loaded machine the same transient took 1.06 to 1.12 CPU s a bit
-(the failure note on ck4 at slow).
+In that run every lane corner kept the lane's budget of 1.5 CPU s a bit and stayed under
+30 CPU minutes (the slow corner 27.8), with other benches sharing the eight cores. The
+earlier run at commit 5cc37c2, under heavier load, read 1.46 to 1.87 CPU s a bit and 37
+CPU minutes at slow, so the budget holds only with some margin to the machine's load.
 
 ### Model and training
 
@@ -111,7 +107,7 @@ drawn by `scripts/plot_training.py`.
 ![Training trace at slow](doc/training_slow.png)
 
 The logic bench (`make -C logic bench`, no corner bears on it) trains on the committed
-corner files of all four corners and runs every case of the logic; in that CI run it gave
+corner files (the four locked corners and the typical process at 0 °C and 100 °C) and runs every case of the logic; in that CI run it gave
 failures 0, small_swing_reported 1, readback_errors 0 and unknown_outputs
 0 (rows logic_bench, logic_small_swing, logic_readback and logic_reset).
 
@@ -123,12 +119,11 @@ failures 0, small_swing_reported 1, readback_errors 0 and unknown_outputs
 | ctle_boost (dB) | at least 6 | 8.86 | 8.17 | 8.42 | 9.10 | ctle |
 | dac_range (mV) | at least 300 | 308.17 | 307.32 | 309.16 | 306.83 | dac |
 | dac_step (mV) | at most 2.5 | 2.4186 | 2.4126 | 2.4264 | 2.4082 | dac |
-| input_noise (mV rms) | at most 1.0 | 0.941 | time-out, no operating point | 0.924 | 0.861 | noise |
-| headroom_vce (V) | at most 1.6 | 1.461 | time-out, no operating point | time-out | 1.495 | headroom |
-| headroom_vbc (V) | at most 0.3 | 0.270 | time-out, no operating point | time-out | 0.286 | headroom |
-| headroom_lv (V) | at most 1.32 | 1.200 | time-out, no operating point | time-out | 1.260 | headroom |
+| input_noise (mV rms) | at most 1.0 | 0.941 | time-out, no figure | 0.924 | 0.861 | noise |
+| headroom_vce (V) | at most 1.6 | 1.461 | 1.487 | 1.529 | 1.495 | headroom |
+| headroom_vbc (V) | at most 0.3 | 0.270 | 0.285 | 0.255 | 0.286 | headroom |
+| headroom_lv (V) | at most 1.32 | 1.200 | 1.222 | 1.140 | 1.260 | headroom |
 | gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | 2.04 | 1.38 | 1.38 | 2.35 | drift |
-| drift at codes 1, 2, 3 (%) | | +2.04, +1.09, +0.26 | +1.38, +0.34, -0.59 | +1.38, +0.34, -0.59 | +2.35, +1.57, +0.69 | drift |
 
 The dac mismatch rows run 20 fixed-seed samples at typical: the largest step is
 2.4977 mV (sample 8) and the smallest range 301.32 mV (sample 19) (project rows
@@ -136,13 +131,16 @@ dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least 300 mV). At 
 the same samples reads 299.36 mV (failure note on the DAC range at slow), which signoff does
 not judge.
 
-The headroom bench at slow_cold ran into its 20-minute time-out in that run, in the gmin
-stepping of its operating point, with eight benches sharing the cores. Run alone afterwards
-on the same commit (`signoff sim signoff/islenta.toml headroom --corner slow_cold`) it
-converged after 351 CPU s and read 1.529, 0.255 and 1.140 V, as in the CI run at commit
-7e3862b, so the headroom and noise benches are back at the default 30-minute time-out. At slow the headroom and noise benches find
-no operating point of the whole slice on the present netlist (failure notes on the slow
-corner's operating point and on the noise operating points).
+Above room temperature the headroom and noise benches start from the lane's own DC circuit
+(the lane's codes, the clock and the input at rest) and reach their held states inside the
+transient, because from their own states no stepping method found an operating point at
+slow (failure notes on the slow corner's operating point and on the held states). The
+headroom bench now meets its three rows at every corner; its operating point at slow cost
+606 CPU s in that run. The noise bench at slow gets as far as the middle slicer, which reads
+1.026 mV rms in a run outside CI (above the 1.0 mV limit), and then the outer slicers'
+probe operating point finds no solution; in the CI run the bench was still in that
+operating point at its 30-minute time-out, so `input_noise` has no figure at slow and
+stands in `signoff/pending` (failure note on the noise operating points).
 
 The drift row misses at codes 1 and 2 after three recorded attempts (failure note on the
 drift at the corners). The third, wider bank switches with rhigh in series, met the row on
@@ -152,51 +150,40 @@ the second attempt, whose figures are above.
 
 The trim bench (`bench/trim.sp`) trims the middle slicer on transistors as the sequencer
 does, with eight bisection steps on the code from the slicer's decisions while the short
-is asserted, then reads the flip with the transmitter. The hot figure is read at 100 °C
-with the code trimmed at 0 °C on the same sample. It is not run in signoff, and both trim
-rows stand in `signoff/pending`. It runs through at every corner without mismatch
-(schematic, `signoff sim` of the trim bench at each corner, deck of commit 29d1081, CPU
-seconds of the ngspice run while other runs shared the machine):
+is asserted. It then reads both edges of the slicer's flip with the transmitter, each after
+a preset slot on its own side, and prints their middle as the residual and their distance
+as the band. The hot figure is read at 100 °C with the code trimmed at 0 °C on the same
+sample. Without mismatch (`signoff sim` of the trim bench, schematic, outside CI) it reads
+1.29 mV with a 4.78 mV band at typical and 0.99 mV with a 1.31 mV band at slow, and
+1.31 and 1.01 mV hot. On the 20 fixed-seed mismatch samples at typical the residual
+reaches 5.58 mV (sample 10), because the bench's trim decides on single decisions inside
+the band, and the hot residual reaches 10.75 mV (sample 14, whose offset moves 7.2 mV from
+27 °C to 100 °C at one code); samples 10 and 11 fall beyond the hot reading's span and
+sample 12 stops at 100 °C. A sample costs about 290 CPU s, so the bench is not run in
+signoff, and both trim rows stand in `signoff/pending` (failure note on the trim bench).
 
-| Corner | Code at the corner / at 0 °C | residual_mv | hot_residual_mv | CPU s |
-|---|---|---|---|---|
-| typical | 128 / 128 | 0.040 | 0.043 | 286 |
-| slow | 128 / 128 | 0.387 | 0.070 | 311 |
-| slow_cold | 128 / 128 | 0.022 | 0.071 | 234 |
-| fast | 127 / 127 | 0.112 | 0.071 | 257 |
+Planted faults, each a patch applied to a copy, all caught in the CI run: a unary DAC cell
+on a binary line fails dac_step (41 mV at every corner), a search that keeps the lower edge
+of its span fails the logic bench (14 failures), and the CTLE's bank capacitor C1A left out
+fails ctle_boost (5.34, 5.20, 5.22 and 5.20 dB at typical, slow, slow_cold and fast). The
+ctle bench reaches its faulted operating points because it now holds every pivot to a
+tenth of its column and, above room temperature, starts from its own 27 °C solution (the
+note on the front end's bench operating point). The fault is judged by ctle_boost and not by
+phase_window: the model re-chooses the CTLE code, and codes 1 and 2 each keep a wide window
+with the other step of the bank gone (the note on the front end over temperature).
 
-These figures are not yet measurements of the offset. Near its threshold the slicer's
-decision follows its history across slots over a band of input, so the trim and the
-reading land on an edge of that band rather than in its middle, and most runs at 27 °C
-read a few hundredths of a millivolt where a trim by whole codes leaves up to one LSB. On
-the 20 fixed-seed mismatch samples at typical (`signoff sim` of the trim bench with
-`--samples 20`, same deck) 18 samples run through, and samples 3 and 18 find no operating
-point at 100 °C. The residuals fall in three groups, 0.03 to 0.09 mV (11 samples), 1.55
-to 1.64 mV (3) and 3.10 to 3.18 mV (6), which are the reading's own bisection levels, and
-the hot readings reach 12.93 mV (sample 11). The failure note on the trim bench has the
-runs and what is left.
-
-Planted faults, each a patch applied to a copy: a unary DAC cell on a binary line must
-fail dac_step, a search that keeps the lower edge of its span must fail the logic bench,
-and the CTLE's bank capacitor C1A left out must fail ctle_boost. The CI run caught the
-first two. With the third, the ctle bench read a top-code boost of 5.34 dB at typical,
-5.22 dB at slow_cold and 5.20 dB at fast, below the 6 dB of ctle_boost, but at slow it was
-still in its transient operating point at the 30-minute time-out, so signoff counted no
-item going from pass to fail, and the fault stage took 37 minutes. That fault is out of
-signoff and stands in `signoff/pending` until the faulted bench finds its operating point
-at slow. It is judged by ctle_boost and not by phase_window: the model re-chooses the CTLE code,
-and codes 1 and 2 each keep a wide window with the other step of the bank gone (the note
-on the front end over temperature).
-
-The drift lanes (`make drift-corners drift-lane`, typical process trained at one end of
-the temperature range and run at the other) have not run: the model's block runs at the
-typical process and 100 °C found no ac operating point at commit a32069b, so there is no
-corner file to train on at 100 °C. The cross-temperature row above covers the slow
-process.
+The drift lanes (`make drift-corners drift-lane`, outside CI) train the typical process at
+one end of the temperature range and run the lane at the other. With the model's block runs
+at 100 °C now converging, both ran on the schematic at commit 5a5ea64 with 0 errors in 260
+symbols each: trained at 0 °C and run at 100 °C the smallest sub-eye was 115.8 mV and the
+worst threshold 3.6% off its centre, and trained at 100 °C and run at 0 °C 114.8 mV and
+-4.2%.
 
 The crossed corners of process, passives, temperature and supply are in
-[doc/crossed_corners.md](doc/crossed_corners.md): no measured figure missed, and three
-runs found no operating point.
+[doc/crossed_corners.md](doc/crossed_corners.md). On the present netlists every measured
+figure meets its row except the DAC range at fast transistors, 100 °C and low supplies
+(293.11 mV against 300 mV), and the ctle bench there found no operating point at code 0
+with the start it had at that commit.
 
 ## Registers
 
