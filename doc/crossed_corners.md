@@ -51,8 +51,9 @@ mismatch rows of the dac bench, so only the nominal DAC is run.
 
 ## Results
 
-Schematic netlists from `make netlist`, benches and cells of commit 579a380. The pad, ctle
-and dac runs were made at commit 2a7d04c, whose benches and cells are the same. The ck4
+Schematic netlists from `make netlist`, benches and cells of commit 579a380. The pad and
+dac runs were made at commit 2a7d04c, whose benches and cells are the same, and the ctle
+row comes from a clean clone of commit 1978189, whose ctle bench has a new start. The ck4
 rows belong to the lane, and the clock-path bench gives the same figures on the clock path
 alone. The dac figures at a come from the bench's deck with a shorter supply ramp (see
 below), because the bench's own start stops there.
@@ -60,7 +61,7 @@ below), because the bench's own start stops there.
 | Bench | Row (limit) | a, fast hot low | b, slow on bcs passives | c, fast on wcs passives |
 |---|---|---|---|---|
 | pad | return_loss (at most −10 dB) | −12.78 dB, met | −12.63 dB, met | −12.73 dB, met |
-| ctle | ctle_boost (at least 6 dB) | no figure, operating point not found | 7.56 dB, met | 10.22 dB, met |
+| ctle | ctle_boost (at least 6 dB) | 8.72 dB, met (1978189) | 7.56 dB, met (1978189) | no figure at 1978189, time-out (see below); 10.22 dB without the pivot option |
 | dac | dac_range (at least 300 mV) | 293.11 mV, missed (200 ns ramp) | 308.45 mV, met | 305.05 mV, met |
 | dac | dac_step (at most 2.5 mV) | 2.304 mV, met (200 ns ramp) | 2.421 mV, met | 2.395 mV, met |
 | clock_path | ck4 cycles missed of 24 (none) | 0, met | 0, met | 0, met |
@@ -73,18 +74,18 @@ Other figures of the same runs:
 |---|---|---|---|
 | CTLE collector drop (V) | 0.332 | 0.324 | 0.454 |
 | DC gain, pad to slicer input | 0.578 | 0.543 | 0.780 |
-| boost at codes 0, 1, 2 (dB) | | 1.48, 4.55, 6.39 | 1.51, 6.14, 8.68 |
-| steered share at the outer level (%) | | 32.3 | 32.7 |
-| Vce at ±400 mV, larger side (V) | | 1.431 | 1.377 |
-| Vbc at ±400 mV, larger side (V) | | 0.046 | 0.228 |
-| outer level at the slicer input (mV) | | 208.9 | 297.2 |
+| boost at codes 0, 1, 2 (dB) | 1.69, 5.14, 7.30 | 1.48, 4.55, 6.39 | 1.51, 6.14, 8.68 |
+| steered share at the outer level (%) | 33.6 | 32.3 | 32.7 |
+| Vce at ±400 mV, larger side (V) | 1.382 | 1.431 | 1.377 |
+| Vbc at ±400 mV, larger side (V) | 0.070 | 0.046 | 0.228 |
+| outer level at the slicer input (mV) | 222.9 | 208.9 | 297.2 |
 | DAC LSB (mV), DNL (LSB) | 2.299, 0.0021 | 2.419, 0.0007 | 2.393, 0.0010 |
 | CTLE input a side at 8 GHz (fF) | 22.3 | 25.8 | 24.5 |
 | ck4 low / high (V) | −0.03 / 1.18 | −0.03 / 1.04 | −0.03 / 1.31 |
 | ck4 period (ps) | 250.0 to 250.0 | 249.9 to 250.3 | 249.9 to 250.1 |
 | repeated line bits | 0 | 0 | 0 |
 
-Every figure meets its row except the DAC range at a. The front-end gain follows the
+Every measured figure meets its row except the DAC range at a. The front-end gain follows the
 passives more than the transistors: 0.578 and 0.543 with bcs passives, 0.780 with wcs
 passives (c, which is also cold and on the high supply). The outer level at the slicer
 input therefore spreads from 209 mV at b to 297 mV at c, and the CTLE's forward base-
@@ -111,11 +112,23 @@ slow is the bench of commit 2a7d04c.
 | slow, plain start | 0 | 58.37 to 58.93% | 249.8 to 250.2 | −0.03 / 1.11 |
 | slow, typical start | 0 | 58.37 to 58.93% | 249.8 to 250.2 | −0.03 / 1.11 |
 
-**ctle at a, open.** The first operating point (code 3) and the DC sweep converge. The
-operating point for the AC run at code 0 fails in every stepping method, also as the only
-analysis of a run. Nodesets on the bias cell from the code 3 solution carried codes 0 and 1
-(boost 1.69 and 5.14 dB), and then code 2 failed. No start that we tried carried the
-whole bench, so it is left as it was and ctle_boost has no figure at a.
+**ctle at a, mended.** At commit 2a7d04c the operating point for the AC run at code 0
+failed in every stepping method, and nodesets on the bias cell carried codes 0 and 1 and
+then lost code 2. From commit 1978189 the ctle bench holds every pivot to a tenth of its
+column (`.options pivrel=0.1`) and, above 27 C, starts each operating point from its own
+solution at 27 C (the note on the front end's bench operating point). With that bench
+crossing a reads codes 0 to 2 at 1.69, 5.14 and 7.30 dB and ctle_boost 8.72 dB, and
+crossing b gives the same figures as before (`signoff sim` of each crossing's
+configuration from a clean clone of 1978189).
+
+**ctle at c, open at 1978189.** The same run at crossing c, which keeps the plain start
+because it is at 0 C, was still in its operating points at the 30-minute time-out, with
+dynamic and true gmin stepping failing 17 times. Its deck with the one line
+`.options pivrel=0.1` taken out, run alone in ngspice, converged without a stepping
+failure and gave ctle_boost 10.22 dB and codes 0 to 2 at 1.51, 6.14 and 8.68 dB, the
+figures of commit 2a7d04c. The pivot option therefore carries the faulted deck at the
+locked corners and loses crossing c. We have not yet found a setting that serves both,
+so ctle_boost has no figure at c on the present bench.
 
 **dac at a, open, and the range misses the row.** The bench's start-up transient from
 `uic` stopped at 172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in
