@@ -182,8 +182,10 @@ worst threshold 3.6% off its centre, and trained at 100 °C and run at 0 °C 114
 The crossed corners of process, passives, temperature and supply are in
 [doc/crossed_corners.md](doc/crossed_corners.md). On the present netlists every measured
 figure meets its row except the DAC range at fast transistors, 100 °C and low supplies
-(293.11 mV against 300 mV), and the ctle bench there found no operating point at code 0
-with the start it had at that commit.
+(293.11 mV against 300 mV). The ctle bench of commit 1978189 meets ctle_boost at that
+crossing (8.72 dB), but at fast transistors on wcs passives, 0 °C and high supplies it ran
+into its time-out, which its pivot option causes (the same deck without it gives
+10.22 dB).
 
 ## Registers
 

@@ -171,3 +171,15 @@ the last digit that ngspice prints, and so do the faulted figures at slow_cold a
 At typical the faulted boost of codes 1 and 2 reads 5.060 and 1.591 dB, against 5.050 and
 1.590 dB in the CI run, whose ops for those codes came from the transient operating point.
 Most of each run is now the four large-signal transients.
+
+## The pivot option at a crossed corner
+
+In the CI run at commit 1978189 the bench met ctle_boost at every locked corner in 335 to
+378 s, and the faulted bench failed it at every one in 396 to 454 s. At the crossed corner
+of fast transistors on wcs passives, 0 °C and 2.625 V (outside CI), the same bench ran
+into the 30-minute time-out with 17 failed gmin stepping runs. Its deck with only the
+line `.options pivrel=0.1` taken out, run alone, converged without a failed stepping run
+and gave 10.22 dB, as at commit 2a7d04c. So the pivot order that carries the faulted deck
+loses that crossing. We have not yet found one setting that serves both. Taking the option
+only above 27 °C would keep the crossing but would bring back the transient operating
+point, and its small errors, to the faulted deck at typical.
