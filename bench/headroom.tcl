@@ -23,8 +23,7 @@ set levels [lmap state $states {lindex $state 1}]
 if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
     set lead 10                 ;# holds before the first state
     set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
-    set start [list [lmap code {59 127 193} {slice::decode $code}] 1 $ramp]
-    set circuit [slice::circuit $codes 3 $start]
+    set circuit [slice::circuit $codes 3 [slice::lane_start $ramp]]
     set clock [parts::clock_held ckp ckn $phases [lreplace $times 0 0 0] $ramp]
 } else {
     set lead 0

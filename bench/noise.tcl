@@ -26,8 +26,7 @@ set hot [expr {!$slice::standin && $::env(SIGNOFF_TEMP) > 27}]
 # the transient's operating point, and its 6 mA across the couplings hold the pads about
 # as far apart as the 3 mA of the ac analyses through the termination alone.
 if {$hot} {
-    set start [list [lmap code {59 127 193} {slice::decode $code}] 1 50e-12]
-    set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 $start]$source"
+    set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 [slice::lane_start 50e-12]]$source"
     append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]$loads
     lassign [slice::settle noise_settle $settling 5n] nodes op_cpu
 } else {
@@ -103,10 +102,15 @@ if {!$hot} {
     # same run (the noise analysis after the ac analysis) failed every method, even after
     # a reset. So every operating point gets a run of its own, and the secant step and
     # the results pass between the runs here.
-    proc hot_run {name current control} {
-        upvar deck deck
+
+    # One run; returns the value that it prints for figure and adds its analysis time.
+    proc hot_run {name current control figure} {
+        upvar deck deck seconds seconds
         set text "$deck.control\n[slice::junctions_off]alter iinput dc = [format %.6e $current]\n$control"
-        return [spice::run $name "${text}rusage all\n.endc\n.end\n"]
+        set run [spice::run $name "${text}rusage all\n.endc\n.end\n"]
+        set value [measure::printed $run $figure]
+        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        return $value
     }
     set log ""
     set seconds 0.0
@@ -116,20 +120,12 @@ if {!$hot} {
             set residual $master_input(1)
         } else {
             set level [expr {$slicer == 0 ? -$probe : $probe}]
-            set run [hot_run noise_probe$slicer $level "op\nlet master_input = [input $slicer]\nprint master_input\n"]
-            set probed [measure::printed $run master_input]
-            set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+            set probed [hot_run noise_probe$slicer $level "op\nlet master_input = [input $slicer]\nprint master_input\n" master_input]
             set current [expr {$level * $master_input($slicer) / ($master_input($slicer) - $probed)}]
-            set run [hot_run noise_balance$slicer $current "op\nlet residual = [input $slicer]\nprint residual\n"]
-            set residual [measure::printed $run residual]
-            set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+            set residual [hot_run noise_balance$slicer $current "op\nlet residual = [input $slicer]\nprint residual\n" residual]
         }
-        set run [hot_run noise_ac$slicer $current [gain_lines $slicer]]
-        set gain [measure::printed $run master_gain$slicer]
-        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
-        set run [hot_run noise_noise$slicer $current "[noise_lines $slicer]print onoise_total\n"]
-        set total [measure::printed $run onoise_total]
-        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        set gain [hot_run noise_ac$slicer $current [gain_lines $slicer] master_gain$slicer]
+        set total [hot_run noise_noise$slicer $current "[noise_lines $slicer]print onoise_total\n" onoise_total]
         append log "noise_result $slicer $gain $total $residual\ninput current of slicer $slicer: [format %.6e $current] A\n"
     }
 }

@@ -227,6 +227,13 @@ proc slice::port_names {} {
     return $names
 }
 
+# The start of slice::circuit at the lane's operating point at slow: the lane's trained
+# codes there and CTLE code 1, which the held benches move away from over ramp seconds.
+# At 100 C the slice finds an operating point with these controls and not with theirs.
+proc slice::lane_start {ramp} {
+    return [list [lmap code {59 127 193} {decode $code}] 1 $ramp]
+}
+
 # Control lines that flag every npn13G2 of the slice off, for an operating point that
 # starts from the nodesets of a settled slice. ngspice otherwise starts each junction at
 # its critical voltage, taken from the 27 C saturation current, and at 100 C the first
