@@ -59,36 +59,48 @@ proc levels::find {subckts top path cell {names {}}} {
     lassign [dict get $subckts [string tolower $top]] ports instances
     foreach instance $instances {
         lassign $instance name nodes child
-        set nets {}
-        foreach node $nodes {
-            if {[dict exists $names $node]} {
-                lappend nets [dict get $names $node]
-            } elseif {$node in {0 gnd}} {
-                lappend nets $node
-            } elseif {$path eq ""} {
-                lappend nets $node
-            } else {
-                lappend nets $path.$node
-            }
-        }
+        set nets [port_nets $nodes $path $names]
         set here [expr {$path eq "" ? $name : "$path.$name"}]
+        set inner {}
         if {[dict exists $subckts $child]} {
-            set ports [lindex [dict get $subckts $child] 0]
-            if {[llength $ports] != [llength $nets]} {
-                error "levels: $here has [llength $nets] nodes for the [llength $ports] ports of $child"
-            }
+            set inner [inner_names $subckts $child $here $nets]
         }
         if {$child eq [string tolower $cell]} {
             lappend found [list $here $nets]
         } elseif {[dict exists $subckts $child]} {
-            set inner [dict create]
-            foreach port $ports net $nets {
-                dict set inner $port $net
-            }
             lappend found {*}[find $subckts $child $here $cell $inner]
         }
     }
     return $found
+}
+
+# The full names of an instance's nodes: a node that is a port of the parent takes the
+# parent's name, ground keeps its own, and any other node gets the instance path.
+proc levels::port_nets {nodes path names} {
+    set nets {}
+    foreach node $nodes {
+        if {[dict exists $names $node]} {
+            lappend nets [dict get $names $node]
+        } elseif {$node in {0 gnd} || $path eq ""} {
+            lappend nets $node
+        } else {
+            lappend nets $path.$node
+        }
+    }
+    return $nets
+}
+
+# The ports of subckt child, placed at here, mapped to the nets on them.
+proc levels::inner_names {subckts child here nets} {
+    set ports [lindex [dict get $subckts $child] 0]
+    if {[llength $ports] != [llength $nets]} {
+        error "levels: $here has [llength $nets] nodes for the [llength $ports] ports of $child"
+    }
+    set inner [dict create]
+    foreach port $ports net $nets {
+        dict set inner $port $net
+    }
+    return $inner
 }
 
 # A .nodeset of 0 K on the thermal node of every npn13G2 in a deck, whose text holds
@@ -112,31 +124,15 @@ proc levels::nets {subckts top {path ""} {names {}}} {
     lassign [dict get $subckts [string tolower $top]] ports instances
     foreach instance $instances {
         lassign $instance name nodes child
-        set nets {}
-        foreach node $nodes {
-            if {[dict exists $names $node]} {
-                set net [dict get $names $node]
-            } elseif {$node in {0 gnd} || $path eq ""} {
-                set net $node
-            } else {
-                set net $path.$node
-            }
-            lappend nets $net
+        set nets [port_nets $nodes $path $names]
+        foreach net $nets {
             if {$net ni {0 gnd}} {
                 dict set found $net 1
             }
         }
         if {[dict exists $subckts $child]} {
             set here [expr {$path eq "" ? $name : "$path.$name"}]
-            set ports [lindex [dict get $subckts $child] 0]
-            if {[llength $ports] != [llength $nets]} {
-                error "levels: $here has [llength $nets] nodes for the [llength $ports] ports of $child"
-            }
-            set inner [dict create]
-            foreach port $ports net $nets {
-                dict set inner $port $net
-            }
-            foreach net [nets $subckts $child $here $inner] {
+            foreach net [nets $subckts $child $here [inner_names $subckts $child $here $nets]] {
                 dict set found $net 1
             }
         }
