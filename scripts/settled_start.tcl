@@ -30,10 +30,7 @@ proc settled_start {text name patterns} {
             lappend nets $net
         }
     }
-    set devices {}
-    foreach item [levels::find $subckts (deck) "" npn13g2] {
-        lappend devices q.[lindex $item 0].qnpn13g2
-    }
+    set devices [lmap path [levels::npn_paths $subckts] {string cat q. $path .qnpn13g2}]
     if {![llength $nets] || ![llength $devices]} {
         error "settled_start: $name places no net or no npn13G2"
     }
@@ -61,11 +58,7 @@ proc settled_start {text name patterns} {
 }
 
 proc settled_start_of {root deck patterns} {
-    set text [spice::read_file $deck]
-    foreach f [concat [lsort [glob -nocomplain [file join $root build netlist *.spice]]] \
-            [lsort [glob -nocomplain [file join $root spice *.sp]]]] {
-        append text \n[spice::read_file $f]
-    }
+    set text [levels::deck_text $root $deck]
     return [settled_start $text [file tail $deck] $patterns]
 }
 

@@ -11,10 +11,7 @@ foreach library {spice levels} {
 
 # The text holds the deck and every subcircuit that it places, name is the deck's file.
 proc thermal_nodesets {text name} {
-    set nodes {}
-    foreach item [levels::find [levels::parse $text] (deck) "" npn13g2] {
-        lappend nodes [lindex $item 0].t
-    }
+    set nodes [lmap path [levels::npn_paths [levels::parse $text]] {string cat $path .t}]
     if {![llength $nodes]} {
         error "thermal_nodesets: $name places no npn13G2"
     }
@@ -26,11 +23,7 @@ proc thermal_nodesets {text name} {
 }
 
 proc thermal_nodesets_of {root deck} {
-    set text [spice::read_file $deck]
-    foreach f [concat [lsort [glob -nocomplain [file join $root build netlist *.spice]]] \
-            [lsort [glob -nocomplain [file join $root spice *.sp]]]] {
-        append text \n[spice::read_file $f]
-    }
+    set text [levels::deck_text $root $deck]
     return [thermal_nodesets $text [file tail $deck]]
 }
 

@@ -43,13 +43,13 @@ proc trim_nodesets {nodes} {
 # One alter line a device, for the control section of the deck, whose text holds the
 # deck and every subcircuit that it places.
 proc trim_junctions_off {text} {
-    set found [levels::find [levels::parse $text] (deck) "" npn13g2]
-    if {![llength $found]} {
+    set paths [levels::npn_paths [levels::parse $text]]
+    if {![llength $paths]} {
         error "trim_nodesets: the deck places no npn13G2"
     }
     set out "* Written by scripts/trim_nodesets.tcl from bench/trim.sp; do not edit.\n"
-    foreach item $found {
-        append out "alter q.[lindex $item 0].qnpn13g2 off = 1\n"
+    foreach path $paths {
+        append out "alter q.$path.qnpn13g2 off = 1\n"
     }
     return $out
 }

@@ -103,16 +103,32 @@ proc levels::inner_names {subckts child here nets} {
     return $inner
 }
 
+# A plain deck followed by the leaf netlists in build/netlist and the SPICE levels in
+# spice/, so that every subcircuit it places can be parsed.
+proc levels::deck_text {root deck} {
+    set text [spice::read_file $deck]
+    foreach f [concat [lsort [glob -nocomplain [file join $root build netlist *.spice]]] \
+            [lsort [glob -nocomplain [file join $root spice *.sp]]]] {
+        append text \n[spice::read_file $f]
+    }
+    return $text
+}
+
+# The instance path of every npn13G2 that a deck places, from its parsed text.
+proc levels::npn_paths {subckts} {
+    return [lmap item [find $subckts (deck) "" npn13g2] {lindex $item 0}]
+}
+
 # A .nodeset of 0 K on the thermal node of every npn13G2 in a deck, whose text holds
 # the deck's instances and every subcircuit they reach.
 proc levels::thermal_nodesets {text} {
-    set found [find [parse $text] (deck) "" npn13g2]
-    if {![llength $found]} {
+    set paths [npn_paths [parse $text]]
+    if {![llength $paths]} {
         error "levels: the deck holds no npn13G2"
     }
     set result ""
-    foreach item $found {
-        append result ".nodeset v([lindex $item 0].t)=0\n"
+    foreach path $paths {
+        append result ".nodeset v($path.t)=0\n"
     }
     return $result
 }
