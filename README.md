@@ -137,7 +137,7 @@ transient, because from their own states no stepping method found an operating p
 slow (failure notes on the slow corner's operating point and on the held states). The
 headroom bench now meets its three rows at every corner; its operating point at slow cost
 606 CPU s in that run. The noise bench at slow gets as far as the middle slicer, which reads
-1.026 mV rms in a run outside CI (above the 1.0 mV limit), and then the outer slicers'
+1.026 mV rms (above the 1.0 mV limit) in the schematic run outside signoff that the note on the noise operating points records, and then the outer slicers'
 probe operating point finds no solution; in the CI run the bench was still in that
 operating point at its 30-minute time-out, so `input_noise` has no figure at slow and
 stands in `signoff/pending` (failure note on the noise operating points).
@@ -153,7 +153,7 @@ does, with eight bisection steps on the code from the slicer's decisions while t
 is asserted. It then reads both edges of the slicer's flip with the transmitter, each after
 a preset slot on its own side, and prints their middle as the residual and their distance
 as the band. The hot figure is read at 100 °C with the code trimmed at 0 °C on the same
-sample. Without mismatch (`signoff sim` of the trim bench, schematic, outside CI) it reads
+sample. Without mismatch (`signoff sim` of the trim bench, schematic, deck of commit 9ec833b, outside CI) it reads
 1.29 mV with a 4.78 mV band at typical and 0.99 mV with a 1.31 mV band at slow, and
 1.31 and 1.01 mV hot. On the 20 fixed-seed mismatch samples at typical the residual
 reaches 5.58 mV (sample 10), because the bench's trim decides on single decisions inside
