@@ -47,6 +47,17 @@ def thresholds_of(params, words, offsets_v):
     return [params.threshold_v(s, line_bits(word)) - offset for s, (word, offset) in enumerate(zip(words, offsets_v))]
 
 
+DIE_KELVIN = (150.0, 500.0)       # a temperature in Celsius falls below
+
+
+def carried_offsets_v(offsets_v, trained_k, here_k):
+    """Offsets read at trained_k carried to here_k in proportion to absolute temperature (V)."""
+    for name, value in (("trained", trained_k), ("present", here_k)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not DIE_KELVIN[0] < value < DIE_KELVIN[1]:
+            raise ValueError(f"{name} temperature {value!r} K lies outside {DIE_KELVIN[0]:g} to {DIE_KELVIN[1]:g} K")
+    return [offset * here_k / trained_k for offset in offsets_v]
+
+
 # COMMANDS
 
 def fit_command(args):
@@ -63,6 +74,8 @@ def fit_command(args):
     figure("trim_residue", params.trim_residue)
     figure("dac_unary_mean_mv", 1e3 * float(params.dac_weight_v[0, :corner.UNARY_LINES].mean()))
     figure("input_noise_mv_rms", 1e3 * params.input_noise_v_rms)
+    figure("aperture_width_ps", 1e12 * params.aperture_width_s)
+    figure("band_mv", 1e3 * params.band_v)
     return 0
 
 
@@ -107,9 +120,16 @@ def eye_command(args):
             offsets_v = [0.0] * SLICERS
         if len(offsets_v) != SLICERS:
             raise ValueError(f"{len(offsets_v)} slicer offsets, {SLICERS} needed")
+        carried = ""
+        if args.offsets_kelvin:
+            trained_k, here_k = args.offsets_kelvin
+            offsets_v = carried_offsets_v(offsets_v, trained_k, here_k)
+            carried = f" (carried from {trained_k:g} K to {here_k:g} K in proportion to absolute temperature)"
         thresholds_v = thresholds_of(params, words, offsets_v)
         print(f"thresholds: {source}, less slicer offsets of "
-              + ", ".join(f"{1e3 * offset:.2f}" for offset in offsets_v) + " mV")
+              + ", ".join(f"{1e3 * offset:.2f}" for offset in offsets_v) + f" mV{carried}")
+    elif args.offsets_kelvin:
+        raise ValueError("--offsets-kelvin needs the offsets of --train or --codes")
     if code is None:
         raise ValueError("no CTLE code: give --code or --train")
 
@@ -175,6 +195,8 @@ def main(argv=None):
     thresholds.add_argument("--train", type=Path, help="train.json of a training run")
     thresholds.add_argument("--codes", type=int, nargs=3, metavar="CODE", help="DAC codes of slicers 0, 1, 2")
     eye.add_argument("--offsets-mv", type=float, nargs=3, metavar="MV", help="slicer offsets (mV)")
+    eye.add_argument("--offsets-kelvin", type=float, nargs=2, metavar=("TRAINED", "HERE"),
+                     help="carry the offsets from the temperature they were read at to this corner's (K)")
     eye.add_argument("--noise-mv", type=float, default=1e3 * stateye.NOISE_V_RMS)
     eye.add_argument("--jitter-ps", type=float, default=1e12 * stateye.JITTER_S_RMS)
     eye.add_argument("--launch-vppd", type=float, default=stateye.LAUNCH_VPPD)

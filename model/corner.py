@@ -34,8 +34,9 @@ SETTLED_FRACTION = 1e-3       # of the peak, for the pulse's end and the window'
 GRID_TOLERANCE = 1e-3         # of a frequency step
 
 KEYS = ("format", "corner", "generator", "unit_interval_s", "samples_per_ui", "pulse_v_per_v",
-        "trim_residue", "ctle_dc", "aperture_s", "clock_path_delay_s", "clock_source_delay_s", "dac",
-        "input_noise_v_rms", "slicer_offset_sigma_v", "coupling_time_constant_s")
+        "trim_residue", "ctle_dc", "aperture_s", "aperture_width_s", "clock_path_delay_s", "clock_source_delay_s",
+        "dac", "band_v", "input_noise_v_rms", "slicer_offset_sigma_v", "coupling_time_constant_s")
+BAND_LIMIT_V = 0.05
 
 
 @dataclass
@@ -49,10 +50,12 @@ class Corner:
     dc_input_v: np.ndarray
     dc_output_v: np.ndarray
     aperture_s: float
+    aperture_width_s: float
     clock_path_delay_s: float
     clock_source_delay_s: float
     dac_off_v: np.ndarray       # (slicer,)
     dac_weight_v: np.ndarray    # (slicer, line): u0..u14, b0..b3
+    band_v: float
     input_noise_v_rms: float
     slicer_offset_sigma_v: float
     coupling_time_constant_s: float
@@ -72,6 +75,30 @@ class Corner:
         samples = self.pulses[code]
         position = np.asarray(time_s) / self.sample_step_s
         return np.interp(position, np.arange(samples.size), samples, left=0.0, right=0.0)
+
+    @cached_property
+    def pulse_integrals(self):
+        """Running integral of each pulse, piecewise linear between samples (V/V times samples)."""
+        steps = 0.5 * (self.pulses[:, 1:] + self.pulses[:, :-1])
+        return np.concatenate([np.zeros((self.pulses.shape[0], 1)), np.cumsum(steps, axis=1)], axis=1)
+
+    def pulse_integral(self, code, position):
+        """Integral of a pulse from its first sample to a position in samples, exact for the linear interpolation."""
+        samples, integral = self.pulses[code], self.pulse_integrals[code]
+        position = np.clip(np.asarray(position, dtype=float), 0.0, samples.size - 1)
+        whole = np.minimum(np.floor(position).astype(np.int64), samples.size - 2)
+        part = position - whole
+        slope = samples[whole + 1] - samples[whole]
+        return integral[whole] + part * (samples[whole] + 0.5 * part * slope)
+
+    def sampled_pulse(self, code, time_s):
+        """Pulse as the slicer samples it at each instant: its mean over the aperture centred there (V/V)."""
+        if self.aperture_width_s == 0:
+            return self.pulse_at(code, time_s)
+        half = 0.5 * self.aperture_width_s / self.sample_step_s
+        position = np.asarray(time_s, dtype=float) / self.sample_step_s
+        change = self.pulse_integral(code, position + half) - self.pulse_integral(code, position - half)
+        return change / (2 * half)
 
     def ctle_curve(self, input_v):
         """CTLE output for a DC input, extended past the sweep along its end slopes."""
@@ -192,10 +219,12 @@ def check(data, source="corner"):
         dc_input_v=dc_input_v,
         dc_output_v=dc_output_v,
         aperture_s=finite_number(source, "aperture_s", data["aperture_s"], -unit_interval_s, unit_interval_s),
+        aperture_width_s=finite_number(source, "aperture_width_s", data["aperture_width_s"], 0.0, unit_interval_s),
         clock_path_delay_s=finite_number(source, "clock_path_delay_s", data["clock_path_delay_s"], 0.0, 1e-9),
         clock_source_delay_s=finite_number(source, "clock_source_delay_s", data["clock_source_delay_s"], 0.0, 1e-9),
         dac_off_v=np.array(dac_off_v),
         dac_weight_v=np.stack(dac_weight_v),
+        band_v=finite_number(source, "band_v", data["band_v"], 0.0, BAND_LIMIT_V),
         input_noise_v_rms=finite_number(source, "input_noise_v_rms", data["input_noise_v_rms"], 1e-6, 0.1),
         slicer_offset_sigma_v=finite_number(source, "slicer_offset_sigma_v", data["slicer_offset_sigma_v"], 0.0, 0.1),
         coupling_time_constant_s=finite_number(source, "coupling_time_constant_s",
@@ -216,10 +245,12 @@ def load(path):
     | pulse_v_per_v | four lists, one per CTLE code 0 to 3: the differential pulse at the slicer input for a 1 V trapezoid launched into a matched load (one UI wide at half height, 12 ps edges), sample n at n UI / samples_per_ui after the start of its first edge |
     | trim_residue | the data left at the slicer input with trim_short asserted, as a fraction of the data without it |
     | ctle_dc | {"input_v": [...], "output_v": [...]}: the CTLE's DC curve, pad differential in, slicer-input differential out, both rising strictly |
-    | aperture_s | the slicer's sampling instant after the rising crossing of its clock (ckd) |
+    | aperture_s | the slicer's sampling instant after the rising crossing of its clock (ckd), the middle of its aperture |
+    | aperture_width_s | width of the bracket in which the aperture run placed that instant; the model averages the pulse over it |
     | clock_path_delay_s | from the rising zero crossing of the pad clock (ckp, ckn) to that of ckd |
     | clock_source_delay_s | from the rising zero crossing of the bench clock source to that of the pad clock |
     | dac | three entries (lower, middle, upper slicer) of {"off_v": threshold with every line low, "unary_v": 15 rises of the threshold, one per line u0..u14, "binary_v": 4 rises, b0..b3} |
+    | band_v | the flip-flop's decision band at the slicer input: the span of inputs over which it keeps its previous decision, read in a running clock without noise |
     | input_noise_v_rms | input-referred noise at the slicer input |
     | slicer_offset_sigma_v | standard deviation of each slicer's offset |
     | coupling_time_constant_s | time constant of the board couplings |
@@ -370,7 +401,8 @@ def fit(directory, corner, generator):
     | ac_code0.txt .. ac_code3.txt | wrdata | columns frequency, re and im: the transfer H(f) from the bench transmitter's matched differential launch to the slicer input (CTLE output loaded by its three slicers), through the channel, pads and couplings, at each CTLE code, on a uniform grid from one step above DC |
     | ac_trim.txt | wrdata | the same at code 3 with trim_short asserted |
     | ctle_dc.txt | wrdata | columns vin (pad differential) and vout (slicer-input differential) of a DC sweep |
-    | slicer.log | log | aperture_s, clock_path_delay_s, clock_source_delay_s |
+    | slicer.log | log | aperture_s, aperture_width_s, clock_path_delay_s, clock_source_delay_s |
+    | band.log | log | band_mv |
     | dac.log | log | vth_off_v (threshold with every line low), vth_u0_v .. vth_u14_v, vth_b0_v .. vth_b3_v (threshold with that line alone high) |
     | noise.log | log | input_mv_rms |
 
@@ -397,12 +429,16 @@ def fit(directory, corner, generator):
     order = np.argsort(table["vin"])
     dc_input_v, dc_output_v = table["vin"][order], table["vout"][order]
 
-    slicer = ngspice.read_figures(directory / "slicer.log", ["aperture_s", "clock_path_delay_s",
-                                                             "clock_source_delay_s"])
+    slicer = ngspice.read_figures(directory / "slicer.log", ["aperture_s", "aperture_width_s",
+                                                             "clock_path_delay_s", "clock_source_delay_s"])
     dac_names = (["vth_off_v"] + [f"vth_u{k}_v" for k in range(UNARY_LINES)]
                  + [f"vth_b{i}_v" for i in range(BINARY_LINES)])
     dac = dac_entry(ngspice.read_figures(directory / "dac.log", dac_names))
     noise = ngspice.read_figures(directory / "noise.log", ["input_mv_rms"])
+    band = ngspice.read_figures(directory / "band.log", ["band_mv"])
+    if not 0 <= band["band_mv"] <= 1e3 * BAND_LIMIT_V:
+        raise ValueError(f"{directory / 'band.log'}: band_mv = {band['band_mv']!r} lies outside 0 to "
+                         f"{1e3 * BAND_LIMIT_V:g} mV")
 
     data = {
         "format": FORMAT,
@@ -414,9 +450,11 @@ def fit(directory, corner, generator):
         "trim_residue": trim_residue,
         "ctle_dc": {"input_v": rounded(dc_input_v), "output_v": rounded(dc_output_v)},
         "aperture_s": slicer["aperture_s"],
+        "aperture_width_s": slicer["aperture_width_s"],
         "clock_path_delay_s": slicer["clock_path_delay_s"],
         "clock_source_delay_s": slicer["clock_source_delay_s"],
         "dac": [dac] * SLICERS,
+        "band_v": band["band_mv"] * 1e-3,
         "input_noise_v_rms": noise["input_mv_rms"] * 1e-3,
         "slicer_offset_sigma_v": SLICER_OFFSET_SIGMA_V,
         "coupling_time_constant_s": COUPLING_TIME_CONSTANT_S,

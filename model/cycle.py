@@ -10,6 +10,7 @@ SYMBOLS_PER_WORD = 128
 LINES = 12
 CYCLES_PER_WORD = 32
 NOISE_V_RMS = 1e-3
+JITTER_S_RMS = stateye.JITTER_S_RMS
 LINE_MASK = (1 << DAC_LINES) - 1
 
 
@@ -24,6 +25,22 @@ def lines_of_code(code):
 def line_bits(lines):
     """Bits u0..u14, b0..b3 of a 19-bit line word."""
     return (lines >> np.arange(DAC_LINES)) & 1
+
+
+def band_decisions(input_v, thresholds_v, band_v, previous):
+    """Decisions (slicer, symbol) of flip-flops that hold their previous decision inside the band.
+
+    A slicer whose previous decision was 1 keeps deciding 1 down to its threshold less half
+    the band, and one whose previous decision was 0 keeps 0 up to the threshold plus half
+    the band. previous holds each slicer's decision before the first symbol.
+    """
+    input_v = np.asarray(input_v, dtype=float)
+    high = input_v > thresholds_v + 0.5 * band_v
+    decided = high | (input_v <= thresholds_v - 0.5 * band_v)
+    index = np.where(decided, np.arange(input_v.shape[-1]), -1)
+    last = np.maximum.accumulate(index, axis=-1)
+    held = np.take_along_axis(high, np.maximum(last, 0), axis=-1)
+    return np.where(last >= 0, held, np.asarray(previous, dtype=bool)[:, None]).astype(np.uint8)
 
 
 def word_bits(word):
@@ -47,10 +64,14 @@ class CycleModel:
     Each step launches 128 symbols of the far end's pattern, samples the pulse of the CTLE
     code at the sampling instant, removes the couplings' baseline at the DC gain, shrinks
     the input to its residue while trim_short is asserted, and passes the sum through the
-    CTLE's DC curve. Slicer s decides 1 when that level plus its offset and seeded noise
-    exceeds the threshold of its 19 lines. The word is the decisions of 128 symbols, its
-    boundary `shift` symbols late: word w carries symbols 128 w - shift onwards of the
-    decided stream, and the first word starts with `shift` decisions on an idle input.
+    CTLE's DC curve. The pulse is averaged over the slicer's aperture, and each symbol's
+    sampling instant moves by its own draw of Gaussian jitter (0.5 ps rms by default),
+    every cursor with it. Slicer s decides 1 when that level plus its offset and seeded
+    noise exceeds the threshold of its 19 lines, less half the flip-flop's decision band
+    after a decision of 1 and plus half the band after a 0. The word is the decisions of
+    128 symbols, its boundary `shift` symbols late: word w carries symbols 128 w - shift
+    onwards of the decided stream, and the first word starts with `shift` decisions on an
+    idle input.
 
     The couplings start settled on the pattern that the far end sends at the first step,
     as if it had been sending it for long. The sampling instant of each CTLE code is the
@@ -59,7 +80,7 @@ class CycleModel:
     """
 
     def __init__(self, params, seed=1, shift=None, launch_vppd=stateye.LAUNCH_VPPD,
-                 noise_v_rms=NOISE_V_RMS, sampling_time_s=None):
+                 noise_v_rms=NOISE_V_RMS, sampling_time_s=None, jitter_s_rms=JITTER_S_RMS):
         self.corner = as_corner(params)
         self.rng = np.random.default_rng(seed)
         if shift is None:
@@ -70,9 +91,13 @@ class CycleModel:
             raise ValueError(f"launch of {launch_vppd!r} Vppd is negative")
         if not noise_v_rms >= 0:
             raise ValueError(f"noise of {noise_v_rms!r} V rms is negative")
+        if not jitter_s_rms >= 0:
+            raise ValueError(f"jitter of {jitter_s_rms!r} s rms is negative")
         self.shift = shift
         self.launch_vppd = launch_vppd
         self.noise_v_rms = noise_v_rms
+        self.jitter_s_rms = jitter_s_rms
+        self.jitter_s = np.zeros(0)       # sampling instants' offsets of the last symbols decided
         self.slicer_offset_v = self.rng.normal(0.0, self.corner.slicer_offset_sigma_v, SLICERS)
         self.far_end = "idle"
         self.time_s = 0.0
@@ -81,9 +106,11 @@ class CycleModel:
         if sampling_time_s is not None:
             self.sampling_time_s = {code: float(sampling_time_s) for code in range(self.corner.pulses.shape[0])}
         self._cursors = {}
+        self._derivatives = {}
         self._thresholds = {}
         self._history = None
         self._carry = None
+        self._previous = np.zeros(SLICERS, dtype=np.uint8)
         self._prbs = prbs7_symbols()
         self._prbs_index = 0
 
@@ -133,7 +160,7 @@ class CycleModel:
             first = self.sampling_time_s[ctle_code] % ui
             span_s = self.corner.pulses.shape[1] * self.corner.sample_step_s
             count = int(math.ceil((span_s - first) / ui))
-            self._cursors[ctle_code] = self.corner.pulse_at(ctle_code, first + np.arange(count) * ui)
+            self._cursors[ctle_code] = self.corner.sampled_pulse(ctle_code, first + np.arange(count) * ui)
         return self._cursors[ctle_code]
 
     def pattern_mean(self):
@@ -174,6 +201,18 @@ class CycleModel:
             thresholds.append(self.corner.threshold_v(s, line_bits(int(word))))
         return np.array(thresholds)
 
+    def cursor_derivatives(self, ctle_code):
+        """First and second time derivatives of the cursors, from the pulse a sample step either side."""
+        if ctle_code not in self._derivatives:
+            cursors = self.cursors(ctle_code)
+            ui, step_s = self.corner.unit_interval_s, self.corner.sample_step_s
+            times_s = self.sampling_time_s[ctle_code] % ui + np.arange(cursors.size) * ui
+            early = self.corner.sampled_pulse(ctle_code, times_s - step_s)
+            late = self.corner.sampled_pulse(ctle_code, times_s + step_s)
+            self._derivatives[ctle_code] = ((late - early) / (2 * step_s),
+                                            (late - 2 * cursors + early) / step_s ** 2)
+        return self._derivatives[ctle_code]
+
     def slicer_input_v(self, levels, ctle_code, trim_short):
         """Slicer-input levels of the newest samples, one per launched symbol."""
         cursors = self.cursors(ctle_code)
@@ -186,8 +225,18 @@ class CycleModel:
         window = np.concatenate([self._history, levels])
         self._history = window[window.size - self._history.size:]
 
-        linear_v = self.level_step_v * np.convolve(window, cursors, "valid")
-        linear_v -= cursors.sum() * self.baseline_v
+        def sampled(pulse):
+            return self.level_step_v * np.convolve(window, pulse, "valid") - pulse.sum() * self.baseline_v
+
+        linear_v = sampled(cursors)
+        if self.jitter_s_rms == 0:
+            self.jitter_s = np.zeros(levels.size)
+        else:
+            # Each sample moves with its own instant, to second order in the jitter, so
+            # that a sample at the pulse's peak loses through its curvature.
+            self.jitter_s = self.jitter_s_rms * self.rng.standard_normal(levels.size)
+            slope, curvature = self.cursor_derivatives(ctle_code)
+            linear_v += self.jitter_s * sampled(slope) + 0.5 * self.jitter_s ** 2 * sampled(curvature)
         if trim_short:
             linear_v *= self.corner.trim_residue
         return self.corner.compressed(linear_v)
@@ -211,14 +260,18 @@ class CycleModel:
             self.baseline_v = self.level_step_v * self.pattern_mean()
 
         offsets = self._slicer_offset_v[:, None]
+        band_v = self.corner.band_v
         if self._carry is None:
             idle = offsets + self.noise_v_rms * self.rng.standard_normal((SLICERS, self.shift))
-            self._carry = (self.corner.compressed(np.zeros(1)) + idle > thresholds).astype(np.uint8)
+            self._carry = band_decisions(self.corner.compressed(np.zeros(1)) + idle, thresholds, band_v, self._previous)
+            if self.shift:
+                self._previous = self._carry[:, -1]
 
         levels = self.launch()
         signal_v = self.slicer_input_v(levels, ctle_code, bool(trim_short))
         noise_v = self.noise_v_rms * self.rng.standard_normal((SLICERS, SYMBOLS_PER_WORD))
-        decisions = (signal_v[None, :] + offsets + noise_v > thresholds).astype(np.uint8)
+        decisions = band_decisions(signal_v[None, :] + offsets + noise_v, thresholds, band_v, self._previous)
+        self._previous = decisions[:, -1]
         self.settle_baseline(levels)
 
         stream = np.concatenate([self._carry, decisions], axis=1)

@@ -38,12 +38,16 @@ class StatisticalEye:
     jitter_s_rms: float
     launch_vppd: float
     mean_level: float
+    band_v: float
+    aperture_width_s: float
 
     @property
     def assumptions(self):
         return (f"model estimate, CTLE code {self.code}, PAM4 at {1e3 * self.launch_vppd:.0f} mVppd, "
                 f"{1e3 * self.noise_v_rms:.3f} mV rms noise, {1e12 * self.jitter_s_rms:.2f} ps rms jitter, "
-                f"couplings settled on a mean level of {self.mean_level:.4f}")
+                f"couplings settled on a mean level of {self.mean_level:.4f}, pulse averaged over "
+                f"{1e12 * self.aperture_width_s:.2f} ps of aperture, half of a {1e3 * self.band_v:.2f} mV "
+                f"decision band against the previous decision")
 
 
 # CURSORS
@@ -70,11 +74,12 @@ def sampling_times_s(corner, code, phases_per_ui, margin_s):
     return peak_time_s(corner, code) + index * step_s, extra
 
 
-def cursors_v(corner, code, times_s, launch_vppd):
+def cursors_v(corner, code, times_s, launch_vppd, averaged=True):
     """Cursors a p(t + k UI) at each sampling instant t (V per unit of level).
 
     Returns the cursors (time, k) and the column of the main cursor k = 0. Column j holds
-    the symbol launched j - main UI before the decided one.
+    the symbol launched j - main UI before the decided one. The pulse is averaged over the
+    slicer's aperture, or sampled at the instant itself when averaged is false.
     """
     ui = corner.unit_interval_s
     span_s = corner.pulses.shape[1] * corner.sample_step_s
@@ -82,7 +87,8 @@ def cursors_v(corner, code, times_s, launch_vppd):
     before = int(math.floor(times_s.max() / ui))
     after = int(math.ceil((span_s - times_s.min()) / ui))
     k = np.arange(-before, after + 1)
-    cursors = level_step_v(launch_vppd) * corner.pulse_at(code, times_s[:, None] + k[None, :] * ui)
+    pulse = corner.sampled_pulse if averaged else corner.pulse_at
+    cursors = level_step_v(launch_vppd) * pulse(code, times_s[:, None] + k[None, :] * ui)
     return cursors, before
 
 
@@ -156,8 +162,8 @@ def with_jitter(pdf, extra, jitter_s_rms, step_s):
     return mixed
 
 
-def slicer_ber(level_pdf):
-    """BER of each slicer at the upper edge of each bin, from the PDF of each sent level.
+def slicer_ber(level_pdf, slicers=range(SLICERS)):
+    """BER of each of the slicers at the upper edge of each bin, from the PDF of each sent level.
 
     Slicer s errs when a level at or below s lands above its threshold or one above s lands
     below it; each level is sent a quarter of the time. Each tail is summed from its own
@@ -167,7 +173,23 @@ def slicer_ber(level_pdf):
     upper_tail = np.cumsum(level_pdf[..., ::-1], axis=-1)[..., ::-1] - level_pdf
     upper_tail = np.maximum(upper_tail, 0.0)
     return np.stack([0.25 * (upper_tail[:s + 1].sum(axis=0) + lower_tail[s + 1:].sum(axis=0))
-                     for s in range(SLICERS)])
+                     for s in slicers])
+
+
+def shifted(pdf, shift_v, bin_v):
+    """PDF on bins centred on zero moved by shift_v, each bin split between two."""
+    position = shift_v / bin_v
+    whole = int(math.floor(position))
+    part = position - whole
+    if abs(whole) + 1 >= pdf.size:
+        raise ValueError(f"a shift of {shift_v:.4g} V leaves the grid")
+    moved = np.zeros_like(pdf)
+    for offset, weight in ((whole, 1.0 - part), (whole + 1, part)):
+        if offset >= 0:
+            moved[offset:] += weight * pdf[:pdf.size - offset]
+        else:
+            moved[:offset] += weight * pdf[-offset:]
+    return moved
 
 
 # THE EYE
@@ -176,12 +198,20 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
                     launch_vppd=LAUNCH_VPPD, phases_per_ui=PHASES_PER_UI, mean_level=PRBS7_MEAN_LEVEL):
     """Statistical eye of PAM4 through the pulse of a CTLE code.
 
-    At each sampling instant the distribution of the cursors other than the main one is
+    The pulse is averaged over the slicer's aperture. At each sampling instant the
+    distribution of the cursors other than the main one and the previous symbol's is
     convolved from their per-cursor distributions. Each of the four main levels adds its
-    main cursor, the couplings' baseline is taken off, and the sum goes through the CTLE's
-    DC curve. Jitter makes the sampling instant Gaussian about its nominal value, every
-    cursor moving with it, so the eye is a weighted mean of its neighbours in time.
-    Gaussian noise is convolved in last.
+    main cursor and each previous level its own cursor, the couplings' baseline is taken
+    off, and the sum goes through the CTLE's DC curve. Jitter makes the sampling instant
+    Gaussian about its nominal value, every cursor moving with it, so the eye is a weighted
+    mean of its neighbours in time. Gaussian noise is convolved in last.
+
+    The flip-flop's decision band enters as an offset of half the band against the
+    previous decision, which is taken as the correct decision of the previous symbol, as
+    it is at the BER of the contours. For slicer s the input after a previous level above
+    s is moved up by half the band and after one at or below s down by half the band, so
+    the two cases keep the previous symbol's own cursor beside them. The band is read
+    without noise, so the noise convolved afterwards is not counted twice.
 
     The levels are drawn independently with a mean of zero, but the slice receives PRBS7,
     whose mean the couplings hold, so the baseline is mean_level (PRBS7 by default) through
@@ -200,46 +230,65 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
     step_s = corner.unit_interval_s / phases_per_ui
     times_s, extra = sampling_times_s(corner, code, phases_per_ui, NOISE_SPAN_SIGMA * jitter_s_rms + step_s)
     cursors, main = cursors_v(corner, code, times_s, launch_vppd)
-    main_cursor = cursors[:, main]
+    main_cursor, previous_cursor = cursors[:, main], cursors[:, main + 1]
     baseline = baseline_v(cursors, mean_level)
     others = np.delete(cursors, main, axis=1)
-    others = others[:, np.any(others != 0.0, axis=0)]
+    rest = np.delete(cursors, [main, main + 1], axis=1)
+    rest = rest[:, np.any(rest != 0.0, axis=0)]
 
     # ISI grid
     isi_span_v = 3 * np.abs(others).sum(axis=1).max() + 4 * noise_v_rms / ISI_BINS_PER_SIGMA
     isi_bin_v = max(noise_v_rms / ISI_BINS_PER_SIGMA, 2 * isi_span_v / MAX_ISI_BINS)
     isi_bins = 2 * int(math.ceil(isi_span_v / isi_bin_v)) + 3
     isi_v = (np.arange(isi_bins) - isi_bins // 2) * isi_bin_v
-    isi = np.stack([isi_pdf(row, isi_bin_v, isi_bins) for row in others])
+    isi = np.stack([isi_pdf(row, isi_bin_v, isi_bins) for row in rest])
+    after = np.stack([np.stack([shifted(row, level * cursor, isi_bin_v) for row, cursor in zip(isi, previous_cursor)])
+                      for level in LEVELS])
 
-    # main levels through the DC curve
+    # main levels through the DC curve, each beside each previous level
     linear_v = LEVELS[:, None, None] * main_cursor[None, :, None] + isi_v[None, None, :] - baseline[None, :, None]
     level_v = corner.compressed(linear_v)
     output_bin_v = noise_v_rms / OUTPUT_BINS_PER_SIGMA
-    margin_v = (NOISE_SPAN_SIGMA + 2) * noise_v_rms
+    margin_v = (NOISE_SPAN_SIGMA + 2) * noise_v_rms + 0.5 * corner.band_v
     low_v = level_v.min() - margin_v
     bins = int(math.ceil((level_v.max() + margin_v - low_v) / output_bin_v)) + 2
-    weights = np.broadcast_to(isi[None], level_v.shape)
-    level_pdf = np.stack([
-        np.stack([rebinned(level_v[i, t], weights[i, t], low_v, output_bin_v, bins)
-                  for t in range(level_v.shape[1])])
-        for i in range(level_v.shape[0])])
-    means_v = (level_v * weights).sum(axis=-1)[:, extra:level_v.shape[1] - extra]
+    weights = after.mean(axis=0)
+    means_v = (level_v * weights[None]).sum(axis=-1)[:, extra:level_v.shape[1] - extra]
 
-    level_pdf = with_jitter(level_pdf, extra, jitter_s_rms, step_s)
-    level_pdf = convolve1d(level_pdf, gaussian_kernel(noise_v_rms, output_bin_v), axis=-1, mode="constant")
+    def level_pdf(parts):
+        """Sum of the rebinned levels, each part moved by its voltage and weighted by its ISI."""
+        return np.stack([
+            np.stack([sum(rebinned(level_v[i, t] + shift_v, part[t], low_v, output_bin_v, bins) for shift_v, part in parts)
+                      for t in range(level_v.shape[1])])
+            for i in range(level_v.shape[0])])
+
+    def blurred(pdf):
+        pdf = with_jitter(pdf, extra, jitter_s_rms, step_s)
+        return convolve1d(pdf, gaussian_kernel(noise_v_rms, output_bin_v), axis=-1, mode="constant")
+
+    if corner.band_v == 0:
+        ber = slicer_ber(blurred(level_pdf([(0.0, weights)])))
+    else:
+        # previous level at or below slicer s: decided 0 before, input moved down
+        half_v = 0.5 * corner.band_v
+        ber = np.concatenate([
+            slicer_ber(blurred(level_pdf([(-half_v, after[:s + 1].sum(axis=0) / LEVELS.size),
+                                          (half_v, after[s + 1:].sum(axis=0) / LEVELS.size)])), [s])
+            for s in range(SLICERS)])
 
     return StatisticalEye(
         code=code,
         times_s=times_s[extra:times_s.size - extra],
         voltages_v=low_v + (np.arange(bins) + 0.5) * output_bin_v,
-        ber=slicer_ber(level_pdf),
+        ber=ber,
         level_means_v=means_v,
         baseline_v=baseline[extra:baseline.size - extra],
         noise_v_rms=noise_v_rms,
         jitter_s_rms=jitter_s_rms,
         launch_vppd=launch_vppd,
         mean_level=mean_level,
+        band_v=corner.band_v,
+        aperture_width_s=corner.aperture_width_s,
     )
 
 
@@ -394,11 +443,12 @@ def prbs7_samples_v(params, code, time_s, launch_vppd=LAUNCH_VPPD):
     """Noiseless slicer-input samples of periodic PRBS7 PAM4 and the level of each.
 
     The board couplings are settled, so the pattern's mean is removed as the statistical
-    eye's baseline.
+    eye's baseline. The pulse is taken at the instant itself, as the lane reads its
+    waveform at the slicer input, not averaged over the aperture.
     """
     corner = as_corner(params)
     levels = prbs7_symbols()
-    cursors, main = cursors_v(corner, code, [time_s], launch_vppd)
+    cursors, main = cursors_v(corner, code, [time_s], launch_vppd, averaged=False)
     cursors = cursors[0]
     period = levels.size
     linear_v = np.zeros(period)

@@ -51,8 +51,8 @@ def corner_data(cursors, weights_v=None):
         "pulse_v_per_v": [list(pulse)] * 4,
         "trim_residue": 0.75,
         "ctle_dc": {"input_v": line, "output_v": line},
-        "aperture_s": 4e-12, "clock_path_delay_s": 45e-12, "clock_source_delay_s": 3e-12,
-        "dac": [entry] * 3,
+        "aperture_s": 4e-12, "aperture_width_s": 0.0, "clock_path_delay_s": 45e-12, "clock_source_delay_s": 3e-12,
+        "dac": [entry] * 3, "band_v": 0.0,
         "input_noise_v_rms": 1e-3, "slicer_offset_sigma_v": 0.0, "coupling_time_constant_s": 1e-5,
     }
 
@@ -270,6 +270,16 @@ def test_fit_dac_lines():
     assert np.allclose(params.dac_weight_v[1], [0.0384 + 1e-4 * k for k in range(15)] + [0.0024 * 2 ** i for i in range(4)])
 
 
+def test_fit_reads_the_band_and_the_aperture():
+    with tempfile.TemporaryDirectory() as folder:
+        write_single_pole_runs(folder)
+        (Path(folder) / "band.log").write_text("Circuit: band\nband_mv = 3.75\n")
+        params = corner.check(corner.fit(folder, "test", "test"))
+    close(params.band_v, 3.75e-3, 1e-12, "band")
+    close(params.aperture_width_s, synthetic_corner.APERTURE_WIDTH_S, 1e-18, "aperture width")
+    close(params.aperture_s, synthetic_corner.APERTURE_S, 1e-18, "aperture")
+
+
 def test_fit_faults_fail():
     def garble(folder, name, old, new):
         path = Path(folder) / name
@@ -304,6 +314,13 @@ def test_fit_faults_fail():
         (lambda f: garble(f, "slicer.log", "aperture_s", "aperture"), ["slicer.log", "aperture_s"]),
         (lambda f: garble(f, "slicer.log", "clock_source_delay_s = 3e-12", "clock_source_delay_s = 3e-12 ps"),
          ["slicer.log", "clock_source_delay_s"]),
+        (lambda f: garble(f, "slicer.log", "aperture_width_s", "aperture_span_s"), ["slicer.log", "aperture_width_s"]),
+        (lambda f: (Path(f) / "band.log").unlink(), ["band.log", "no such file"]),
+        (lambda f: garble(f, "band.log", "4.5", "4.5x"), ["band.log", "4.5x"]),
+        (lambda f: garble(f, "band.log", "4.5", ""), ["band.log", "band_mv"]),
+        (lambda f: garble(f, "band.log", "band_mv", "band"), ["band.log", "band_mv"]),
+        (lambda f: garble(f, "band.log", "4.5", "-0.5"), ["band.log", "-0.5"]),
+        (lambda f: (Path(f) / "band.log").write_text(""), ["band.log", "band_mv"]),
     ]
     for fault, words in faults:
         with tempfile.TemporaryDirectory() as folder:
@@ -330,13 +347,17 @@ def test_corner_file_faults_fail():
         ({"dac": [good["dac"][0]] * 2}, "dac"),
         ({"ctle_dc": {"input_v": [0, 1, 2, 3, 4], "output_v": [0, 1, 2, 3, 4]}}, "ctle_dc.input_v"),
         ({"format": "islenta-corner-0"}, "islenta-corner-0"),
+        ({"band_v": -1e-3}, "band_v"),
+        ({"band_v": "4 mV"}, "band_v"),
+        ({"aperture_width_s": 70e-12}, "aperture_width_s"),
     ]
     for change, word in faults:
         data = dict(good, **change)
         raises(lambda: corner.check(data, "case.json"), "case.json", word)
-    data = dict(good)
-    del data["generator"]
-    raises(lambda: corner.check(data, "case.json"), "generator", "missing")
+    for key in ("generator", "band_v", "aperture_width_s"):
+        data = dict(good)
+        del data[key]
+        raises(lambda: corner.check(data, "case.json"), key, "missing")
     data = dict(good, pulse_v_per_v=[good["pulse_v_per_v"][0][:-1]] + good["pulse_v_per_v"][1:])
     raises(lambda: corner.check(data, "case.json"), "differ in length")
     data = json.loads(json.dumps(good))
@@ -384,6 +405,91 @@ def test_two_cursor_eyes():
                   f"sub-eye {s} of {cursors}")
             close(eyes[s]["centre_v"], centre - BASELINE_V * sum(cursors.values()), 5e-5,
                   f"centre {s} of {cursors}")
+
+
+TAU_S = 10e-12
+APERTURE_WIDTH_S = 20e-12
+START_S = MAIN_UI * UI
+
+
+def exponential_corner(aperture_width_s=APERTURE_WIDTH_S):
+    """Corner data whose pulse is a single pole's decay exp(-(t - 10 UI) / 10 ps) from 10 UI on."""
+    data = corner_data({0: 1.0})
+    time_s = np.arange(24 * SAMPLES) * UI / SAMPLES
+    pulse = np.where(time_s >= START_S, np.exp(-(time_s - START_S) / TAU_S), 0.0)
+    data["pulse_v_per_v"] = [list(pulse)] * 4
+    data["aperture_width_s"] = aperture_width_s
+    return data
+
+
+def exponential_average(time_s, width_s=APERTURE_WIDTH_S):
+    """Mean of the decay over width_s centred on time_s, all of it after the start."""
+    return np.exp(-(np.asarray(time_s) - START_S) / TAU_S) * 2 * TAU_S / width_s * np.sinh(width_s / (2 * TAU_S))
+
+
+def test_aperture_average_of_a_single_pole_pulse():
+    # Over 20 ps the decay of 10 ps averages to sinh(1) = 1.175 times its middle; 10 ps of
+    # aperture would give 1.042 and none 1.
+    params = corner.check(exponential_corner())
+    times_s = START_S + np.array([10.5e-12, 15e-12, 22e-12, 40e-12])
+    expected = exponential_average(times_s)
+    got = params.sampled_pulse(0, times_s)
+    assert np.allclose(got, expected, rtol=3e-3, atol=0), (got, expected)
+    close(got[1] / params.pulse_at(0, times_s[1]), math.sinh(1.0), 5e-3, "average over the point value")
+    point = corner.check(exponential_corner(0.0))
+    assert np.array_equal(point.sampled_pulse(0, times_s), point.pulse_at(0, times_s))
+
+    # statistical eye: the four level means sit 6 level steps of the averaged pulse apart
+    eye = stateye.statistical_eye(exponential_corner(), 0, jitter_s_rms=0.0)
+    late = np.flatnonzero(eye.times_s > START_S + 11e-12)
+    assert late.size > 10, eye.times_s
+    spread = eye.level_means_v[3, late] - eye.level_means_v[0, late]
+    assert np.allclose(spread, 6 * STEP_V * exponential_average(eye.times_s[late]), rtol=3e-3, atol=0), spread
+
+    # PRBS7 eye: the waveform at the instant itself, as the lane reads it
+    samples, levels = stateye.prbs7_samples_v(exponential_corner(), 0, START_S + 15e-12)
+    expected = STEP_V * (math.exp(-1.5) * (levels - levels.mean())
+                         + math.exp(-1.5 - UI / TAU_S) * (np.roll(levels, 1) - levels.mean()))
+    assert np.allclose(samples, expected, rtol=0, atol=3e-3 * 3 * STEP_V * math.exp(-1.5))
+
+    # cycle model: main cursor and the next one
+    model = cycle.CycleModel(exponential_corner(), sampling_time_s=START_S + 15e-12, seed=1, noise_v_rms=0.0)
+    cursors = model.cursors(0)
+    close(cursors[MAIN_UI], exponential_average(START_S + 15e-12), 3e-3 * cursors[MAIN_UI], "cycle main cursor")
+    close(cursors[MAIN_UI + 1], exponential_average(START_S + 15e-12 + UI), 3e-3 * cursors[MAIN_UI + 1],
+          "cycle postcursor")
+
+
+BAND_V = 4e-3
+
+
+def test_band_closes_each_sub_eye():
+    # A slicer errs at the top of its sub-eye on the level above it after a previous level
+    # at or below it (s + 1 of four), its threshold raised by half the band, and at the
+    # bottom on the level below after a previous level above it (3 - s of four).
+    data = corner_data({0: 1.0})
+    data["band_v"] = BAND_V
+    _, eyes = eye_at_best(data)
+    for s, centre in enumerate((-2 * STEP_V, 0.0, 2 * STEP_V)):
+        top = norm.isf(16e-12 / (s + 1)) * 1e-3
+        bottom = norm.isf(16e-12 / (3 - s)) * 1e-3
+        close(eyes[s]["height_v"], 2 * STEP_V - BAND_V - top - bottom, 5e-5, f"sub-eye {s} with the band")
+        close(eyes[s]["centre_v"], centre - BASELINE_V + 0.5 * (bottom - top), 5e-5, f"centre {s} with the band")
+
+
+def test_band_beside_the_previous_cursor():
+    # The previous symbol both adds its cursor and sets the decision that the band holds.
+    # A positive postcursor's worst case (-3 before the upper level) comes after a 0 and
+    # loses half the band each side; a negative one's (+3 before the upper level) comes
+    # after a 1 and gains it.
+    z = norm.isf(16e-12)
+    for ratio, sign in ((0.1, -1), (-0.1, 1)):
+        data = corner_data({0: 1.0, 1: ratio})
+        data["band_v"] = BAND_V
+        _, eyes = eye_at_best(data)
+        for s in range(3):
+            close(eyes[s]["height_v"], 2 * STEP_V * (1 - 3 * abs(ratio)) + sign * BAND_V - 2 * z * 1e-3, 5e-5,
+                  f"sub-eye {s} with a postcursor of {ratio}")
 
 
 def test_noise_doubled_moves_the_eye():
@@ -539,6 +645,103 @@ def test_cycle_ideal_thresholds_no_errors():
     words = [model.step(lines, 2, False) for _ in range(300)]
     errors, second = prbs7_errors(decoded_levels(words)[256:])
     assert errors == 0 and second > 10000, (codes, errors, second)
+
+
+def test_band_decisions_hold_inside_the_band():
+    thresholds = np.array([[0.0], [0.0]])
+    inputs = np.array([[1.5e-3, -1.5e-3, -2.5e-3, 1.5e-3, 2.5e-3, 1.5e-3],
+                       [-1.5e-3, 1.5e-3, 2.5e-3, -1.5e-3, -2.5e-3, -1.5e-3]])
+    decided = cycle.band_decisions(inputs, thresholds, 4e-3, [0, 1])
+    assert decided.tolist() == [[0, 0, 0, 0, 1, 1], [1, 1, 1, 1, 0, 0]], decided
+    assert cycle.band_decisions(inputs, thresholds, 4e-3, [1, 0]).tolist() == [[1, 1, 0, 0, 1, 1],
+                                                                             [0, 0, 1, 1, 0, 0]]
+    assert cycle.band_decisions(inputs, thresholds, 0.0, [1, 0]).tolist() == [[1, 0, 0, 1, 1, 1],
+                                                                            [0, 1, 1, 0, 0, 0]]
+    # at exactly half the band below the threshold the held 1 gives way
+    assert cycle.band_decisions(np.array([[-2e-3]]), np.array([[0.0]]), 4e-3, [1]).tolist() == [[0]]
+
+
+def test_cycle_band_flips_a_known_decision():
+    # The upper slicer sits just above or below level +1. Inside half the band it keeps the
+    # decision of the symbol before, so a run of +1 decides 1 only when +3 came before it.
+    levels = pam4.prbs7_symbols()
+    last_other = [next(levels[(k - back) % 127] for back in range(1, 128) if levels[(k - back) % 127] != 1)
+                  for k in range(127)]
+    after_top = int(np.count_nonzero((levels == 1) & (np.array(last_other) == 3)))
+    tops, ones = int(np.count_nonzero(levels == 3)), int(np.count_nonzero(levels == 1))
+    assert 0 < after_top < ones - after_top, (after_top, ones)
+    data = corner_data({0: 1.0})
+    data["band_v"] = BAND_V
+    plain = dict(data, band_v=0.0)
+    cases = [(-1e-3, data, tops + after_top), (-3e-3, data, tops), (-1e-3, plain, tops),
+             (1e-3, data, tops + after_top), (3e-3, data, tops + ones), (1e-3, plain, tops + ones)]
+    lines = [cycle.lines_of_code(code) for code in (17, 128, 182)]
+    for distance_v, params, expected in cases:
+        model = cycle.CycleModel(params, sampling_time_s=PEAK_S, seed=6, noise_v_rms=0.0, jitter_s_rms=0.0)
+        model.far_end = "prbs7"
+        level_v = STEP_V - BASELINE_V
+        model.slicer_offset_v = [0.0, 0.0, model.thresholds_v(lines)[2] + distance_v - level_v]
+        words = [model.step(lines, 0, False) for _ in range(129)]
+        upper = np.concatenate([cycle.word_bits(word)[8:12].T.ravel() for word in words[2:]])
+        assert upper.size == 127 * 128
+        count = int(upper.sum())
+        assert count == 128 * expected, (distance_v, params["band_v"], count / 128, expected)
+
+
+def test_cycle_jitter_on_the_sampling_instants():
+    # A pulse that ramps through the sampling instant turns each instant's offset into a
+    # voltage, so the instants are read back from the slicer input.
+    pulse = np.zeros(24 * SAMPLES)
+    ramp = np.arange(SAMPLES) / SAMPLES
+    pulse[MAIN_UI * SAMPLES:(MAIN_UI + 1) * SAMPLES] = 0.2 + 0.8 * ramp
+    pulse[(MAIN_UI + 1) * SAMPLES:(MAIN_UI + 2) * SAMPLES] = 1.0
+    data = corner_data({0: 1.0})
+    data["pulse_v_per_v"] = [list(pulse)] * 4
+    slope = 0.8 / UI
+    model = cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=9, noise_v_rms=0.0)
+    assert model.jitter_s_rms == stateye.JITTER_S_RMS == 0.5e-12
+    model.far_end = "prbs7"
+    model.baseline_v = model.level_step_v * model.pattern_mean()
+    launched, signal, drawn = [], [], []
+    for _ in range(40):
+        levels = model.launch()
+        launched.append(levels)
+        signal.append(model.slicer_input_v(levels, 0, False))
+        drawn.append(model.jitter_s)
+    levels, signal, drawn = np.concatenate(launched), np.concatenate(signal), np.concatenate(drawn)
+    # sample n carries symbol n - 10 on the ramp and symbol n - 11 on the flat top
+    main, previous = levels[1:-MAIN_UI], levels[:-MAIN_UI - 1]
+    signal, drawn = signal[MAIN_UI + 1:], drawn[MAIN_UI + 1:]
+    nominal = STEP_V * (0.6 * main + previous) - model.baseline_v * 1.6
+    instants = (signal - nominal) / ((STEP_V * main - model.baseline_v) * slope)
+    assert np.allclose(instants, drawn, rtol=0, atol=1e-16)
+    close(np.sqrt(np.mean(instants ** 2)), 0.5e-12, 0.02e-12, f"rms jitter over {instants.size} instants")
+    close(np.mean(instants), 0.0, 0.03e-12, "mean instant")
+    still = cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=9, noise_v_rms=0.0, jitter_s_rms=0.0)
+    still.far_end = "prbs7"
+    still.baseline_v = model.baseline_v
+    levels = still.launch()
+    assert np.allclose(still.slicer_input_v(levels, 0, False)[MAIN_UI + 1:],
+                       STEP_V * (0.6 * levels[1:-MAIN_UI] + levels[:-MAIN_UI - 1]) - model.baseline_v * 1.6,
+                       rtol=0, atol=1e-12)
+    assert np.all(still.jitter_s == 0)
+    raises(lambda: cycle.CycleModel(data, sampling_time_s=PEAK_S, jitter_s_rms=-1e-12), "jitter")
+
+
+def test_cycle_jitter_at_the_peak():
+    # At a peak of curvature k the mean sample falls by k sigma^2 / 2.
+    pulse = np.zeros(24 * SAMPLES)
+    time_s = (np.arange(SAMPLES) - SAMPLES / 2) * UI / SAMPLES
+    curvature = -2.0 / (0.5 * UI) ** 2
+    pulse[MAIN_UI * SAMPLES:(MAIN_UI + 1) * SAMPLES] = 1.0 + 0.5 * curvature * time_s ** 2
+    data = corner_data({0: 1.0})
+    data["pulse_v_per_v"] = [list(pulse)] * 4
+    model = cycle.CycleModel(data, sampling_time_s=PEAK_S, seed=3, noise_v_rms=0.0, jitter_s_rms=2e-12)
+    model.far_end = ("constant", 3)
+    model.baseline_v = 0.0
+    samples = np.concatenate([model.slicer_input_v(model.launch(), 0, False) for _ in range(40)])[MAIN_UI:]
+    loss = 3 * STEP_V - samples.mean()
+    close(loss, -3 * STEP_V * 0.5 * curvature * (2e-12) ** 2, 0.05 * loss, "mean loss at the peak")
 
 
 def test_cycle_word_format():
@@ -712,6 +915,43 @@ def test_command_line():
     with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
         assert model_main(["eye", str(CASES / "corner_absent.json"), "--code", "2"]) == 1
     assert "corner_absent.json" in errors.getvalue()
+
+
+def test_command_line_carries_offsets_with_temperature():
+    # offsets read at 0 C and carried to 100 C grow by 373.15 / 273.15
+    codes = (17, 128, 238)
+    offsets_mv = (9.0, -3.0, 0.5)
+    with tempfile.TemporaryDirectory() as folder:
+        path = Path(folder) / "flat.json"
+        corner.save(corner_data({0: 1.0}), path)
+
+        def thresholds(*extra):
+            output = io.StringIO()
+            with contextlib.redirect_stdout(output):
+                status = model_main(["eye", str(path), "--code", "0", "--codes", *map(str, codes),
+                                     "--offsets-mv", *map(str, offsets_mv), *extra])
+            assert status == 0, output.getvalue()
+            text = output.getvalue()
+            return [float(text.split(f"\nthreshold{s}_mv = ")[1].split()[0]) for s in range(3)], text
+
+        for trained, here in ((273.15, 373.15), (373.15, 273.15)):
+            got, text = thresholds("--offsets-kelvin", str(trained), str(here))
+            for s, (code, offset) in enumerate(zip(codes, offsets_mv)):
+                close(got[s], (code - 127.5) * 2.4 - offset * here / trained, 0.006, f"threshold {s}, {trained} to {here} K")
+            assert f"carried from {trained:g} K to {here:g} K" in text
+        got, _ = thresholds()
+        for s, (code, offset) in enumerate(zip(codes, offsets_mv)):
+            close(got[s], (code - 127.5) * 2.4 - offset, 0.006, f"threshold {s} at the trained temperature")
+
+        for bad in (["--offsets-kelvin", "0", "100"], ["--offsets-kelvin", "273.15", "-5"]):
+            errors = io.StringIO()
+            with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
+                assert model_main(["eye", str(path), "--code", "0", "--codes", *map(str, codes), *bad]) == 1
+            assert "temperature" in errors.getvalue(), errors.getvalue()
+        errors = io.StringIO()
+        with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
+            assert model_main(["eye", str(path), "--code", "0", "--offsets-kelvin", "273.15", "373.15"]) == 1
+        assert "--offsets-kelvin" in errors.getvalue()
 
 
 def test_command_line_closed_eye():

@@ -327,7 +327,7 @@ proc blocks::slicer {} {
     # clock path, modulo one clock period: source to pad, pad to ckd
     set sources [measure::crossings $time [measure::column $table cksource] 0 rise]
     set pads [measure::crossings $time [measure::column $table ckpad] 0 rise]
-    write_log slicer.log [list aperture_s $aperture \
+    write_log slicer.log [list aperture_s $aperture aperture_width_s [expr {$high - $low}] \
             clock_source_delay_s [lag $sources $pads $edges $ui] \
             clock_path_delay_s [lag $pads $edges $edges $ui]]
     return slicer.log

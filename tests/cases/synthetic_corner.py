@@ -31,10 +31,12 @@ TRIM_RESIDUE = 10 ** (-2.5 / 20)
 CTLE_LIMIT_V = 1.2            # tanh knee of the DC curve, at the pad
 
 APERTURE_S = 4e-12
+APERTURE_WIDTH_S = 62.5e-12 / 40   # the aperture run's bracket, a 40th of a unit interval
 CLOCK_PATH_DELAY_S = 45e-12
 CLOCK_SOURCE_DELAY_S = 3e-12
 LSB_V = 2.40e-3
 NOISE_MV_RMS = 0.85
+BAND_MV = 4.5
 
 
 def front_end(f, code):
@@ -71,7 +73,8 @@ def write_block_runs(directory):
     vout = CTLE_GAIN * CTLE_LIMIT_V * np.tanh(vin / CTLE_LIMIT_V)
     write_table(directory / "ctle_dc.txt", {"v-sweep": vin, "vin": vin, "vout": vout})
 
-    (directory / "slicer.log").write_text(f"aperture_s = {APERTURE_S}\nclock_path_delay_s = {CLOCK_PATH_DELAY_S}\n"
+    (directory / "slicer.log").write_text(f"aperture_s = {APERTURE_S}\naperture_width_s = {APERTURE_WIDTH_S}\n"
+                                          f"clock_path_delay_s = {CLOCK_PATH_DELAY_S}\n"
                                           f"clock_source_delay_s = {CLOCK_SOURCE_DELAY_S}\n")
 
     # unary cells 0.3 % and binary bits 1 % rms off their nominal weights
@@ -84,6 +87,7 @@ def write_block_runs(directory):
         lines.append(f"vth_b{i}_v = {off + 2 ** i * LSB_V * (1 + 0.01 * rng.standard_normal()):.6e}")
     (directory / "dac.log").write_text("\n".join(lines) + "\n")
     (directory / "noise.log").write_text(f"input_mv_rms = {NOISE_MV_RMS}\n")
+    (directory / "band.log").write_text(f"band_mv = {BAND_MV}\n")
 
 
 def main(argv):
