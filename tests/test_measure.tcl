@@ -211,6 +211,66 @@ fails align_no_period {measure::align $received $sent 0}
 # a single symbol fits every offset that sends the same level
 fails align_undecided {measure::align {3} $sent 127}
 
+# COMPARISON WINDOW
+
+# Twelve captured lines of a symbol stream, four symbols a clock cycle.
+proc lines_of {stream} {
+    set captured {}
+    for {set line 0} {$line < 12} {incr line} {
+        set slicer [expr {$line / 4}]
+        set bits {}
+        for {set cycle 0} {4 * $cycle + 3 < [llength $stream]} {incr cycle} {
+            set level [lindex $stream [expr {4 * $cycle + $line % 4}]]
+            lappend bits [expr {$level > 2 * $slicer - 2 ? 1 : 0}]
+        }
+        lappend captured $bits
+    }
+    return $captured
+}
+
+# Idle, 40 vernier symbols with one slip, then PRBS7; the delayed capture's lines start
+# 2 UI later and end at the same time.
+set vernier {}
+for {set k 0} {$k < 40} {incr k} {
+    lappend vernier [expr {($k + ($k > 20)) % 2 ? -3 : 3}]
+}
+set windows {}
+foreach delay {0 2} {
+    set stream [concat [lrepeat [expr {6 + $delay}] -3] $vernier [lrange $sent 0 199]]
+    set received [measure::decode [lines_of [lrange $stream 0 243]]]
+    set arrival [measure::arrival $received $sent 64 127]
+    set window [measure::compared $received [dict get $arrival index] 16]
+    check arrival_delay_$delay {[dict get $arrival index] == 46 + $delay && [dict get $arrival errors] == 0 &&
+        [dict get $arrival second] > 20}
+    set symbols [dict get $window symbols]
+    set alignment [measure::align $symbols $sent 127]
+    check window_delay_$delay {[lindex $symbols 0] == [lindex $sent 16] && [dict get $alignment offset] == 16 &&
+        [dict get $alignment errors] == 0 && [llength $symbols] == 182 - $delay}
+    check window_cycles_delay_$delay {[dict get $window cycle_first] == 64 && [lindex [dict get $window cycles] 0] == 16 &&
+        [lindex [dict get $window cycles] end] == 60}
+    lappend windows $symbols
+}
+check window_same_symbols {[lindex $windows 1] eq [lrange [lindex $windows 0] 0 end-2]}
+
+# symbol errors in the first PRBS symbols leave the arrival where it is
+set stream [concat [lrepeat 6 -3] $vernier [lrange $sent 0 199]]
+foreach index {47 60} {
+    set stream [lreplace $stream $index $index [expr {-[lindex $stream $index]}]]
+}
+set arrival [measure::arrival [lrange $stream 0 243] $sent 64 127]
+check arrival_with_errors {[dict get $arrival index] == 46 && [dict get $arrival errors] == 2}
+fails arrival_too_short {measure::arrival [lrange $stream 0 62] $sent 64 127}
+fails arrival_few_symbols {measure::arrival $stream $sent 8 127}
+fails arrival_short_period {measure::arrival $stream $sent 64 40}
+fails arrival_garbled {measure::arrival [lreplace $stream 100 100 2] $sent 64 127}
+fails arrival_undecided {measure::arrival [lrepeat 100 3] [lrepeat 64 3] 64 127}
+fails arrival_before_the_search {measure::arrival [lrange $stream 0 243] $sent 64 127 -1}
+# searched from after the first period's arrival, the second period's is found
+check arrival_searched_later {[dict get [measure::arrival [lrange $stream 0 243] $sent 64 127 50] index] == 173}
+fails window_past_the_end {measure::compared [lrange $stream 0 99] 90 16}
+fails window_no_whole_cycle {measure::compared [lrange $stream 0 99] 80 17}
+fails window_garbled_settle {measure::compared $stream 46 -1}
+
 # TIMING
 
 # bits of 62.5 ps starting at 10 ps; edges at 30% and 70% of a bit
@@ -374,8 +434,6 @@ check rusage_op_is_rest {[near [dict get $usage op] 172.0 1e-9]}
 fails rusage_no_transient {measure::rusage [log_of rusage_no_transient.txt]}
 fails rusage_garbled {measure::rusage [log_of rusage_garbled.txt]}
 fails rusage_empty {measure::rusage ""}
-
-puts "$passes passed, $failures failed"
 # PRINTED VALUES
 
 set log "master_gain10        =  2.5e-01\nmaster_gain1        =  9.824290e-01\nonoise_total = 1.0081425167e-03\n"
@@ -389,4 +447,5 @@ fails printed_twice {measure::printed "residual = 1e-3\nresidual = 2e-3\n" resid
 fails printed_garbled {measure::printed "residual = nan\n" residual}
 fails printed_not_at_line_start {measure::printed "let residual = 1e-3\n" residual}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

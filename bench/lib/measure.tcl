@@ -362,6 +362,85 @@ proc measure::align {received sent period} {
     return $best
 }
 
+# COMPARISON WINDOW
+
+# Where the first sent symbol arrives in the received levels: the index, from first on
+# and within one period of the sent symbols, from which the next count received levels
+# differ least from the first count sent. The first symbol cannot arrive before it was
+# sent, and starts a whole period apart fit alike. Returns the index, its error count and
+# the next best count. Two starts with the same count leave the arrival undecided, which
+# is an error.
+proc measure::arrival {received sent count period {first 0}} {
+    variable levels
+    if {![string is integer -strict $count] || $count < 16} {
+        error "measure: an arrival needs at least 16 symbols, not '$count'"
+    }
+    if {![string is integer -strict $period] || $period < $count} {
+        error "measure: a period of '$period' symbols is shorter than the $count compared"
+    }
+    if {![string is integer -strict $first] || $first < 0} {
+        error "measure: an arrival searched from symbol '$first'"
+    }
+    if {[llength $sent] < $count} {
+        error "measure: [llength $sent] sent symbols, $count needed for the arrival"
+    }
+    if {[llength $received] < $first + $count + 1} {
+        error "measure: [llength $received] received symbols, [expr {$first + $count + 1}] needed for the arrival"
+    }
+    foreach level [concat $received [lrange $sent 0 [expr {$count - 1}]]] {
+        if {$level ni $levels} {
+            error "measure: '$level' is not a PAM4 level"
+        }
+    }
+    set reference [lrange $sent 0 [expr {$count - 1}]]
+    set best {}
+    set second {}
+    for {set index $first} {$index < $first + $period && $index + $count <= [llength $received]} {incr index} {
+        set errors 0
+        foreach got [lrange $received $index [expr {$index + $count - 1}]] expected $reference {
+            if {$got != $expected} {
+                incr errors
+            }
+        }
+        if {$best eq "" || $errors < [dict get $best errors]} {
+            if {$best ne ""} {
+                set second [dict get $best errors]
+            }
+            set best [dict create index $index errors $errors]
+        } elseif {$second eq "" || $errors < $second} {
+            set second $errors
+        }
+    }
+    if {$second == [dict get $best errors]} {
+        error "measure: two starts fit the first sent symbols with $second errors"
+    }
+    dict set best second $second
+    return $best
+}
+
+# The received levels compared with the sent ones: from the arrival of the first sent
+# symbol plus settle symbols to the end. Received symbol 4 n + j is line bit j of clock
+# cycle n. Returns the first compared index, the compared levels, and the cycles whose
+# four symbols are all compared, with the index of the first symbol of the first.
+proc measure::compared {received arrival settle} {
+    if {![string is integer -strict $settle] || $settle < 0} {
+        error "measure: '$settle' settling symbols"
+    }
+    set first [expr {$arrival + $settle}]
+    if {$first >= [llength $received]} {
+        error "measure: the window starts at symbol $first of [llength $received] received"
+    }
+    set cycles {}
+    for {set cycle [expr {($first + 3) / 4}]} {4 * $cycle + 3 < [llength $received]} {incr cycle} {
+        lappend cycles $cycle
+    }
+    if {![llength $cycles]} {
+        error "measure: no whole clock cycle after symbol $first"
+    }
+    return [dict create first $first symbols [lrange $received $first end] cycles $cycles \
+            cycle_first [expr {4 * [lindex $cycles 0]}]]
+}
+
 # TIMING
 
 # Where edges fall within bits whose boundaries lie on a grid of the given period,
