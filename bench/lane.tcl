@@ -1,4 +1,40 @@
 #!/usr/bin/env tclsh
+namespace eval lane {}
+
+# Largest change of any slicer's DAC code from one training to another.
+proc lane::code_change {fresh old} {
+    if {[llength $fresh] != 3 || [llength $old] != 3} {
+        error "lane: codes '$fresh' and '$old' are not three a training"
+    }
+    set largest 0
+    foreach new $fresh previous $old {
+        if {![string is integer -strict $new] || ![string is integer -strict $previous]} {
+            error "lane: codes '$fresh' and '$old' are not whole numbers"
+        }
+        set largest [expr {max($largest, abs($new - $previous))}]
+    }
+    return $largest
+}
+
+# Change of a clock phase from one training to another, folded into half a unit interval
+# either side, because phases a whole unit interval apart sample alike.
+proc lane::phase_change {from to unit} {
+    foreach value [list $from $to $unit] {
+        if {![string is double -strict $value]} {
+            error "lane: phase '$value' is not a number"
+        }
+    }
+    if {!($unit > 0)} {
+        error "lane: a unit interval of $unit"
+    }
+    return [expr {fmod(fmod($to - $from, $unit) + 1.5 * $unit, $unit) - 0.5 * $unit}]
+}
+
+# The tests read the procedures above without running the bench.
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
+
 set here [file dirname [file normalize [info script]]]
 source [file join $here lib training.tcl]
 
@@ -6,8 +42,9 @@ set ui $parts::ui
 set period 127                  ;# PRBS7 symbols
 set idle 0.5e-9                 ;# transmitter rests before the first symbol
 set vernier_symbols 40
-set prbs_symbols 284
-set settle_symbols 24           ;# PRBS symbols before the first compared ck4 cycle
+set prbs_symbols 300
+set settle_symbols 16           ;# PRBS symbols at the lines ahead of the first compared one
+set arrival_symbols 64          ;# PRBS symbols that place the first one at the lines
 set max_delay 1.6e-9            ;# search range from the transmitter to the slicer input
 
 # OPTIONS
@@ -56,8 +93,8 @@ while {[llength $arguments]} {
         }
     }
 }
-if {![string is integer -strict $prbs_symbols] || $prbs_symbols < $settle_symbols + 64} {
-    puts stderr "lane: --prbs needs at least [expr {$settle_symbols + 64}] symbols"
+if {![string is integer -strict $prbs_symbols] || $prbs_symbols < $settle_symbols + $arrival_symbols} {
+    puts stderr "lane: --prbs needs at least [expr {$settle_symbols + $arrival_symbols}] symbols"
     exit 2
 }
 if {$inputs_file ne "" && $corner_file ne ""} {
@@ -94,14 +131,9 @@ if {$mode eq "model"} {
 
     set committed [training::train [training::committed $corner] $corner committed_]
     set applied [training::apply $committed [dict get $trained params] committed_on_fit]
-    set shift 0
-    foreach fresh [dict get $trained train codes] old [dict get $committed train codes] {
-        set shift [expr {max($shift, abs($fresh - $old))}]
-    }
-    set phase_change [expr {[training::figure [dict get $committed eye] clock_source_phase_ps]
-                            - [training::figure [dict get $trained eye] clock_source_phase_ps]}]
-    set unit_ps [expr {1e12 * $ui}]
-    set phase_change [expr {fmod(fmod($phase_change, $unit_ps) + 1.5 * $unit_ps, $unit_ps) - 0.5 * $unit_ps}]
+    set shift [lane::code_change [dict get $trained train codes] [dict get $committed train codes]]
+    set phase_change [lane::phase_change [training::figure [dict get $trained eye] clock_source_phase_ps] \
+            [training::figure [dict get $committed eye] clock_source_phase_ps] [expr {1e12 * $ui}]]
     figure corner_file_ctle_change [expr {abs([dict get $committed ctle_code] - [dict get $trained ctle_code])}] %d
     figure corner_file_code_change $shift %d
     figure corner_file_threshold_error_pct [training::figure $applied threshold_error_pct]
@@ -109,12 +141,19 @@ if {$mode eq "model"} {
     figure corner_file_phase_ps [expr {round(1000 * abs($phase_change)) / 1000.0}]
 
     # The two slow corners are one part at 100 C and at 0 C. The codes trained on the
-    # other's committed file are held and read on this fresh fit.
-    set partners {slow slow_cold slow_cold slow}
+    # other's committed file are held and read on this fresh fit. Each slicer's offset,
+    # which that training saw at the other's temperature, grows here in proportion to
+    # absolute temperature, as a bipolar pair's does.
+    set partners {slow {slow_cold 0} slow_cold {slow 100}}
     if {[dict exists $partners $corner]} {
-        set partner [dict get $partners $corner]
+        lassign [dict get $partners $corner] partner partner_celsius
+        if {$partner_celsius == $::env(SIGNOFF_TEMP)} {
+            puts stderr "lane: $corner and $partner both run at $partner_celsius C"
+            exit 1
+        }
         set other [training::train [training::committed $partner $partner] $partner ${partner}_]
-        set held [training::apply $other [dict get $trained params] ${partner}_on_fit]
+        set held [training::apply $other [dict get $trained params] ${partner}_on_fit \
+                --offsets-kelvin [expr {$partner_celsius + 273.15}] [expr {$::env(SIGNOFF_TEMP) + 273.15}]]
         figure cross_temperature_threshold_error_pct [training::figure $held threshold_error_pct]
     }
     exit 0
@@ -233,28 +272,47 @@ foreach line $lines {
 }
 set ck4 [measure::column $table ck4]
 lassign [measure::capture $time $ck4 $lane_lines [expr {$vdd_cmos / 2}]] falls captured
-set first [expr {$prbs_start + $settle_symbols * $ui}]
-set keep {}
-set index 0
+
+# The window starts where the first PRBS symbol reaches the lines, which the channel and
+# the slice delay, and skips the settling symbols after it. No symbol reaches the lines
+# before its launch, so the search starts at the first cycle after it.
+set cycles 0
+set launched 0
 foreach fall $falls {
-    if {$fall > $first && $fall < $stop} {
-        lappend keep $index
+    if {$fall < $stop} {
+        incr cycles
     }
-    incr index
+    if {$fall <= $prbs_start} {
+        incr launched
+    }
 }
+set lines_before_stop {}
+foreach line_bits $captured {
+    lappend lines_before_stop [lrange $line_bits 0 [expr {$cycles - 1}]]
+}
+set decided [measure::decode $lines_before_stop]
+set arrival [measure::arrival $decided $sent $arrival_symbols $period [expr {4 * $launched}]]
+set window [measure::compared $decided [dict get $arrival index] $settle_symbols]
+set keep [dict get $window cycles]
 if {[llength $keep] < 16} {
     puts stderr "lane: only [llength $keep] ck4 cycles to compare"
     exit 1
 }
-set window {}
-foreach line_bits $captured {
-    lappend window [lrange $line_bits [lindex $keep 0] [lindex $keep end]]
-}
-set received [measure::decode $window]
+set first [lindex $falls [expr {[lindex $keep 0] - 1}]]
+set received [dict get $window symbols]
 set alignment [measure::align $received $sent $period]
+puts "arrival: the first PRBS symbol is line symbol [dict get $arrival index], at the ck4 fall at\
+[format %.1f [expr {1e12 * [lindex $falls [expr {[dict get $arrival index] / 4}]]}]] ps, with\
+[dict get $arrival errors] errors in its first $arrival_symbols symbols (next best [dict get $arrival second])"
+if {[dict get $alignment offset] != $settle_symbols % $period} {
+    puts stderr "lane: the symbols align at offset [dict get $alignment offset], not at symbol $settle_symbols after\
+the arrival"
+    exit 1
+}
 figure symbol_errors [dict get $alignment errors] %d
 figure symbols_compared [llength $received] %d
-puts "alignment: offset [dict get $alignment offset], word shift [expr {[dict get $alignment offset] % 4}],\
+puts "alignment: offset [dict get $alignment offset],\
+word shift [expr {([dict get $window cycle_first] - [dict get $arrival index]) % 4}],\
 next best [dict get $alignment second] errors"
 
 # EYE AT THE SLICER INPUT
@@ -320,7 +378,9 @@ foreach eye $eyes threshold $thresholds slicer {0 1 2} {
 set pad_wave [measure::column $table pad]
 set pad_start [expr {[measure::symbol_start $time $pad_wave $settled $start $ui $max_delay 1e-12] - 16 * $ui}]
 set changes [measure::line_changes $time $lane_lines $falls [expr {$vdd_cmos / 2}]]
-set latency [measure::latency $keep $changes [dict get $alignment offset] $period $pad_start $ui]
+# the first kept cycle's first symbol lies after the window's first
+set cycle_offset [expr {[dict get $alignment offset] + [dict get $window cycle_first] - [dict get $window first]}]
+set latency [measure::latency $keep $changes $cycle_offset $period $pad_start $ui]
 figure latency_ui [expr {$latency / $ui}]
 
 # SAMPLING EDGES
