@@ -36,7 +36,7 @@ GRID_TOLERANCE = 1e-3         # of a frequency step
 KEYS = ("format", "corner", "generator", "unit_interval_s", "samples_per_ui", "pulse_v_per_v",
         "trim_residue", "ctle_dc", "aperture_s", "aperture_width_s", "clock_path_delay_s", "clock_source_delay_s",
         "dac", "band_v", "input_noise_v_rms", "slicer_offset_sigma_v", "coupling_time_constant_s")
-BAND_LIMIT_V = 0.05
+BAND_LIMIT_V = 0.05            # a band this wide is a failed run, not a flip-flop
 
 
 @dataclass
