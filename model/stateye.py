@@ -2,7 +2,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.ndimage import convolve1d
+from scipy.ndimage import convolve1d, correlate1d
 from scipy.special import ndtr
 
 from .corner import as_corner
@@ -154,12 +154,7 @@ def with_jitter(pdf, extra, jitter_s_rms, step_s):
     half = kernel.size // 2
     if half > extra:
         raise ValueError(f"jitter of {jitter_s_rms:.3g} s needs {half} extra instants, {extra} computed")
-    central = pdf.shape[1] - 2 * extra
-    mixed = np.zeros((pdf.shape[0], central, pdf.shape[2]))
-    for j, weight in enumerate(kernel):
-        start = extra - half + j
-        mixed += weight * pdf[:, start:start + central]
-    return mixed
+    return correlate1d(pdf, kernel, axis=1, mode="constant")[:, extra:pdf.shape[1] - extra]
 
 
 def slicer_ber(level_pdf, slicers=range(SLICERS)):
