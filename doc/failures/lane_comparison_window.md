@@ -22,7 +22,8 @@ The lane now measures where the first PRBS symbol arrives in the decoded lines
 received symbols differ least from the first 64 sent) and compares from 16 symbols after
 it (`measure::compared`). The alignment must then fall on the 16th PRBS symbol, or the
 lane fails. To keep at least 254 compared symbols, the lane sends 300 PRBS symbols in
-place of 284.
+place of 284. Sixteen symbols at the lines are more settling than the fixed window ever
+left, and 24 would have needed about 308 PRBS symbols and another 30 CPU s a corner.
 
 No lane was run for this change. `tests/test_measure.tcl` builds a capture of idle
 symbols, 40 vernier symbols with one slip and PRBS7, and the same capture 2 UI late: the
