@@ -34,6 +34,11 @@ check status_state_mask {[string match "*#define ISLENTA_STATUS_STATE_MASK 0x000
 check cause_value {[string match "*CauseNarrowSpan = 4'd5*" $sv] &&
     [string match "*CAUSE_NARROW_SPAN = 5\n*" $py]}
 
+check ctrl_search {[string match "*#define ISLENTA_CTRL_SEARCH_MASK 0x00000008u*" $c] &&
+    [string match "*CAUSE_NO_CLEAN = 4\n*" $py]}
+check no_expect_outer {![string match "*EXPECT_OUTER*" $c] && ![string match "*ExpectOuter*" $sv]}
+check id_changed {[string match "*#define ISLENTA_ID_RESET 0x49534C03u*" $c]}
+
 # GARBLED TABLES
 foreach table {regs_overlap regs_columns regs_reset regs_offset regs_value regs_missing} {
     fails $table {exec tclsh $generator $out [file join $cases $table.txt]}

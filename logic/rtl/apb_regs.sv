@@ -19,6 +19,7 @@ module apb_regs
 
   // control and settings
   output logic              start_o,
+  output logic              search_o,
   output logic              lock_o,
   output logic              trim_short_o,
   output logic [2:0][7:0]   dac_o,
@@ -33,7 +34,6 @@ module apb_regs
   output logic [7:0]        search_words_o,
   output logic [7:0]        trim_words_o,
   output logic [7:0]        min_span_o,
-  output logic [7:0]        expect_outer_o,
 
   // sequencer and checker
   input  logic [2:0]        dac_set_i,
@@ -61,7 +61,7 @@ module apb_regs
   logic [23:0]      to_trim_q, to_align_q, to_wait_q, to_search_q, to_check_q;
   logic [23:0]      search_wait_q;
   logic [7:0]       settle_words_q, search_words_q, trim_words_q;
-  logic [7:0]       min_span_q, expect_outer_q;
+  logic [7:0]       min_span_q;
   logic             refused_q;
   logic [31:0]      prdata_q;
   logic             pslverr_q;
@@ -80,7 +80,7 @@ module apb_regs
   assign setup        = psel_i && !penable_i;
   assign write        = psel_i && penable_i && pwrite_i && !pslverr_q;
   assign control_bits = pwdata_i[CtrlStartLsb] || pwdata_i[CtrlLockLsb] ||
-                        pwdata_i[CtrlTrimShortLsb];
+                        pwdata_i[CtrlTrimShortLsb] || pwdata_i[CtrlSearchLsb];
 
   always_comb begin
     read_data = '0;
@@ -161,10 +161,6 @@ module apb_regs
         read_data[MinSpanCodesLsb +: MinSpanCodesWidth] = min_span_q;
         writable = 1'b1;
       end
-      ExpectOuterOffset: begin
-        read_data[ExpectOuterCodesLsb +: ExpectOuterCodesWidth] = expect_outer_q;
-        writable = 1'b1;
-      end
       Trim0Offset: read_data[Trim0CodeLsb +: Trim0CodeWidth] = trim_i[0];
       Trim1Offset: read_data[Trim1CodeLsb +: Trim1CodeWidth] = trim_i[1];
       Trim2Offset: read_data[Trim2CodeLsb +: Trim2CodeWidth] = trim_i[2];
@@ -208,7 +204,7 @@ module apb_regs
           refused_q <= 1'b1;
         end
       end
-      if (start_o) begin
+      if (start_o || search_o) begin
         refused_q <= 1'b0;
       end
     end
@@ -229,7 +225,6 @@ module apb_regs
       search_words_q <= DwellSearchReset;
       trim_words_q   <= DwellTrimReset;
       min_span_q     <= MinSpanCodesReset;
-      expect_outer_q <= ExpectOuterCodesReset;
     end else begin
       for (int s = 0; s < 3; s++) begin
         if (dac_set_i[s]) begin
@@ -255,15 +250,16 @@ module apb_regs
             trim_words_q   <= pwdata_i[DwellTrimLsb +: DwellTrimWidth];
           end
           MinSpanOffset:     min_span_q <= pwdata_i[MinSpanCodesLsb +: MinSpanCodesWidth];
-          ExpectOuterOffset: expect_outer_q <= pwdata_i[ExpectOuterCodesLsb +: ExpectOuterCodesWidth];
           default: ;
         endcase
       end
     end
   end
 
-  // A start or lock write is a single-cycle request, and CTRL reads them as 0.
-  assign start_o = write && paddr_i == CtrlOffset && pwdata_i[CtrlStartLsb];
+  // A start, search or lock write is a single-cycle request, and CTRL reads them as 0. A
+  // write with both start bits set takes the whole sequence.
+  assign start_o  = write && paddr_i == CtrlOffset && pwdata_i[CtrlStartLsb];
+  assign search_o = write && paddr_i == CtrlOffset && pwdata_i[CtrlSearchLsb] && !pwdata_i[CtrlStartLsb];
   assign lock_o  = write && paddr_i == CtrlOffset && pwdata_i[CtrlLockLsb];
 
   assign trim_short_o   = trim_short_q;
@@ -279,7 +275,6 @@ module apb_regs
   assign search_words_o = search_words_q;
   assign trim_words_o   = trim_words_q;
   assign min_span_o     = min_span_q;
-  assign expect_outer_o = expect_outer_q;
   assign prdata_o       = prdata_q;
   assign pready_o       = 1'b1;
   assign pslverr_o      = pslverr_q;
@@ -291,7 +286,7 @@ module apb_regs
       assert (!(busy_i && write && (paddr_i == Dac0Offset || paddr_i == Dac1Offset ||
                                     paddr_i == Dac2Offset)))
         else $error("apb_regs: DAC write landed while busy");
-      assert (!(dac_set_i != '0 && !busy_i && !start_o))
+      assert (!(dac_set_i != '0 && !busy_i && !start_o && !search_o))
         else $error("apb_regs: sequencer set a code while not busy");
     end
   end

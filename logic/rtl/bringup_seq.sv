@@ -9,6 +9,7 @@ module bringup_seq
 
   // control and settings
   input  logic              start_i,
+  input  logic              search_i,         // search and check alone, on the kept trim and lock
   input  logic              trim_short_i,     // manual value while not busy
   input  logic [23:0]       to_trim_i,
   input  logic [23:0]       to_align_i,
@@ -20,7 +21,6 @@ module bringup_seq
   input  logic [7:0]        search_words_i,
   input  logic [7:0]        trim_words_i,
   input  logic [7:0]        min_span_i,
-  input  logic [7:0]        expect_outer_i,
 
   // threshold codes
   input  logic [2:0][7:0]   dac_i,
@@ -62,7 +62,8 @@ module bringup_seq
   } measure_e;
 
   typedef enum logic [1:0] {
-    ScanExpected,
+    ScanStart,                // the middle slicer at its trim code
+    ScanSeek,                 // an outer slicer stepping outward to its first clean code
     ScanUp,
     ScanDown
   } scan_e;
@@ -119,10 +120,13 @@ module bringup_seq
   logic [16:0]       trim_symbols;
   logic [7:0]        trim_bit;
   logic              clean;
+  logic              outward_down;      // the lower slicer seeks downward, the upper one upward
+  logic              at_rail;
+  logic              middle;
   logic [7:0]        low_next, high_next;
-  logic              scan_up, scan_down;
+  logic              no_clean, seek_on, scan_up, scan_down;
+  logic [7:0]        seek_code;
   logic [8:0]        span;
-  logic [2:0][7:0]   expected;
 
   assign busy = state_q == StateTrim || state_q == StateAlign || state_q == StateWait ||
                 state_q == StateSearch || state_q == StateCheck;
@@ -131,14 +135,16 @@ module bringup_seq
   assign trim_bit     = 8'h80 >> step_q;
   assign trim_symbols = {2'b0, trim_words_i, 7'd0};
   assign clean        = sum_q[slicer] == '0;
-
-  assign expected[0] = sub_clamped(trim_q[0], expect_outer_i);
-  assign expected[1] = trim_q[1];
-  assign expected[2] = add_clamped(trim_q[2], expect_outer_i);
+  assign outward_down = slicer == 2'd0;
+  assign middle       = slicer == 2'd1;
+  assign at_rail      = code_q == (outward_down ? 8'd0 : 8'd255);
+  assign seek_code    = outward_down ? code_q - 8'd1 : code_q + 8'd1;
 
   // SEARCH SPAN
-  // A clean code widens the span on the side being scanned. The scan turns down at the
-  // first erroring code above and ends at the first erroring code below.
+  // An outer slicer steps outward from its trim code over erroring codes, and its span is
+  // the first clean run beyond them. The middle slicer's span is the clean run around its
+  // trim code: the scan goes up to the first erroring code, then down from the lowest
+  // clean code. A clean code widens the span on the side being scanned.
   always_comb begin
     low_next  = low_q[slicer];
     high_next = high_q[slicer];
@@ -152,8 +158,13 @@ module bringup_seq
         end
       endcase
     end
-    scan_up   = clean && scan_q != ScanDown && code_q != 8'd255;
-    scan_down = !scan_up && (clean || scan_q != ScanDown) && low_next != 8'd0;
+    no_clean  = !clean && (scan_q == ScanStart || scan_q == ScanSeek && at_rail);
+    seek_on   = !clean && scan_q == ScanSeek && !at_rail;
+    scan_up   = clean && code_q != 8'd255 &&
+                (scan_q == ScanStart || scan_q == ScanUp || scan_q == ScanSeek && !outward_down);
+    scan_down = !scan_up &&
+                (clean && code_q != 8'd0 && (scan_q == ScanDown || scan_q == ScanSeek && outward_down) ||
+                 middle && low_next != 8'd0 && (scan_q == ScanUp || scan_q == ScanStart && clean));
     span      = {1'b0, high_next} - {1'b0, low_next} + 9'd1;
   end
 
@@ -197,6 +208,28 @@ module bringup_seq
     unique case (state_q)
       // idle, done, fail
       StateIdle, StateDone, StateFail: begin
+        if (search_i) begin
+          low_d          = '0;
+          high_d         = '0;
+          check_errors_d = '0;
+          cause_d        = CauseNone;
+          cause_state_d  = StateIdle;
+          cause_slicer_d = '0;
+          if (locked_i) begin
+            state_d       = StateSearch;
+            order_d       = '0;
+            scan_d        = ScanSeek;
+            code_d        = trim_q[0];
+            dac_set_o[0]  = 1'b1;
+            dac_code_o[0] = trim_q[0];
+            measure_start = 1'b1;
+          end else begin
+            // a search needs the lock of an earlier alignment
+            state_d       = StateFail;
+            cause_d       = CauseNoLock;
+            cause_state_d = StateSearch;
+          end
+        end
         if (start_i) begin
           state_d        = StateTrim;
           step_d         = '0;
@@ -271,7 +304,7 @@ module bringup_seq
             tried_d       = '0;
             lock_wait_d   = 1'b0;
             dac_set_o     = '1;
-            dac_code_o    = expected;
+            dac_code_o    = trim_q;
             measure_start = 1'b1;
           end
         end
@@ -299,10 +332,10 @@ module bringup_seq
         if (timer_q >= search_wait_i) begin
           state_d       = StateSearch;
           order_d       = '0;
-          scan_d        = ScanExpected;
-          code_d        = expected[0];
+          scan_d        = ScanSeek;
+          code_d        = trim_q[0];
           dac_set_o[0]  = 1'b1;
-          dac_code_o[0] = expected[0];
+          dac_code_o[0] = trim_q[0];
           measure_start = 1'b1;
         end
       end
@@ -313,10 +346,15 @@ module bringup_seq
         if (measure_q == MeasureDone) begin
           low_d[slicer]  = low_next;
           high_d[slicer] = high_next;
-          if (scan_q == ScanExpected && !clean) begin
+          if (no_clean) begin
             fail        = 1'b1;
-            fail_cause  = CauseNoExpected;
+            fail_cause  = CauseNoClean;
             fail_slicer = slicer;
+          end else if (seek_on) begin
+            code_d             = seek_code;
+            dac_set_o[slicer]  = 1'b1;
+            dac_code_o[slicer] = seek_code;
+            measure_start      = 1'b1;
           end else if (scan_up || scan_down) begin
             scan_d = ScanDown;
             if (scan_up) begin
@@ -339,8 +377,11 @@ module bringup_seq
               state_d = StateCheck;
             end else begin
               order_d = order_q + 2'd1;
-              scan_d  = ScanExpected;
-              code_d  = expected[search_slicer(order_d)];
+              scan_d  = ScanSeek;
+              if (order_d == 2'd2) begin
+                scan_d = ScanStart;
+              end
+              code_d  = trim_q[search_slicer(order_d)];
               dac_set_o[search_slicer(order_d)]  = 1'b1;
               dac_code_o[search_slicer(order_d)] = code_d;
             end
@@ -416,7 +457,10 @@ module bringup_seq
         for (int s = 0; s < 3; s++) begin
           sum_d[s] = sum_q[s] + 16'(sum_ones ? ones_i[s] : errors_i[s]);
         end
-        if (words_q != '0) begin
+        if (state_q == StateSearch && errors_i[slicer] != '0) begin
+          // a search code is decided at its first error
+          measure_d = MeasureDone;
+        end else if (words_q != '0) begin
           words_d = words_q - 9'd1;
         end else begin
           measure_d = MeasureDone;
@@ -454,7 +498,7 @@ module bringup_seq
       tried_q        <= '0;
       lock_wait_q    <= 1'b0;
       order_q        <= '0;
-      scan_q         <= ScanExpected;
+      scan_q         <= ScanStart;
       code_q         <= '0;
       low_q          <= '0;
       high_q         <= '0;
@@ -509,7 +553,7 @@ module bringup_seq
         else $error("bringup_seq: search past the third slicer");
       assert (state_q != StateTrim || step_q <= TrimSteps + 4'd1)
         else $error("bringup_seq: trim step %0d", step_q);
-      assert (!(busy && start_i))
+      assert (!(busy && (start_i || search_i)))
         else $error("bringup_seq: start while busy");
     end
   end

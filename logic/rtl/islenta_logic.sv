@@ -32,13 +32,14 @@ module islenta_logic
 );
 
   logic              start;
+  logic              search;
   logic              manual_lock;
   logic              manual_trim_short;
   logic [2:0][7:0]   dac;
   logic [23:0]       to_trim, to_align, to_wait, to_search, to_check;
   logic [23:0]       search_wait;
   logic [7:0]        settle_words, search_words, trim_words;
-  logic [7:0]        min_span, expect_outer;
+  logic [7:0]        min_span;
 
   logic [2:0]        dac_set;
   logic [2:0][7:0]   dac_code;
@@ -73,6 +74,7 @@ module islenta_logic
     .pready_o,
     .pslverr_o,
     .start_o         (start),
+    .search_o        (search),
     .lock_o          (manual_lock),
     .trim_short_o    (manual_trim_short),
     .dac_o           (dac),
@@ -87,7 +89,6 @@ module islenta_logic
     .search_words_o  (search_words),
     .trim_words_o    (trim_words),
     .min_span_o      (min_span),
-    .expect_outer_o  (expect_outer),
     .dac_set_i       (dac_set),
     .dac_code_i      (dac_code),
     .busy_i          (busy),
@@ -162,6 +163,7 @@ module islenta_logic
     .clk_i,
     .rst_ni,
     .start_i         (start),
+    .search_i        (search),
     .trim_short_i    (manual_trim_short),
     .to_trim_i       (to_trim),
     .to_align_i      (to_align),
@@ -173,7 +175,6 @@ module islenta_logic
     .search_words_i  (search_words),
     .trim_words_i    (trim_words),
     .min_span_i      (min_span),
-    .expect_outer_i  (expect_outer),
     .dac_i           (dac),
     .dac_set_o       (dac_set),
     .dac_code_o      (dac_code),

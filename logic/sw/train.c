@@ -6,8 +6,13 @@
 #include "islenta_regs.h"
 
 #define SLICERS 3
+#define CODES 4
 #define EXIT_DEVICE 4
 #define DURING_PAUSE_WORDS 32
+
+// The sweep starts at the reset code, whose eye is open on every corner file, so that the
+// trim and the alignment run once on a working stream. The other codes follow upward.
+static const uint32_t sweep_order[CODES] = {3, 0, 1, 2};
 
 struct setting {
     const char *option;
@@ -27,7 +32,6 @@ static struct setting settings[] = {
     {"--search-wait", ISLENTA_SEARCH_WAIT, 0xffffff, 0, 0},
     {"--dwell", ISLENTA_DWELL, 0xffffff, 0, 0},
     {"--min-span", ISLENTA_MIN_SPAN, 0xff, 0, 0},
-    {"--expect-outer", ISLENTA_EXPECT_OUTER, 0xff, 0, 0},
 };
 
 #define SETTINGS (sizeof settings / sizeof settings[0])
@@ -60,6 +64,15 @@ struct plan {
     uint32_t during_value;
 };
 
+struct run {
+    uint32_t status;
+    long polls;
+    int during_written;
+    int during_refused;
+    int during_flagged;       // STATUS.refused just after the write
+    uint32_t locks_around[2];
+};
+
 struct trained {
     uint32_t codes[SLICERS];
     uint32_t trims[SLICERS];
@@ -71,7 +84,7 @@ static void usage(void)
 {
     fprintf(stderr, "usage: train [--ctle N] [--to-trim N] [--to-align N] [--to-wait N]"
                     " [--to-search N] [--to-check N] [--search-wait N] [--dwell N]"
-                    " [--min-span N] [--expect-outer N] [--polls N] [--poll-words N]"
+                    " [--min-span N] [--polls N] [--poll-words N]"
                     " [--during STATE,REGISTER,VALUE]\n");
     exit(EXIT_USAGE);
 }
@@ -191,6 +204,78 @@ static long centre_errors(const struct trained *result)
     return errors;
 }
 
+static void write_register(uint32_t address, uint32_t value, const char *name)
+{
+    if (bus_write(address, value) != BUS_OK)
+        fatal(EXIT_DEVICE, "write of %s refused", name);
+}
+
+// One start (the whole sequence or the search alone) polled to done or fail. The write
+// during the sequence is made once, in the first run that reaches its state.
+static void sequence(const struct plan *plan, struct run *run, uint32_t start)
+{
+    if (bus_write(ISLENTA_CTRL, start) != BUS_OK)
+        fatal(EXIT_DEVICE, "start refused");
+
+    run->status = 0;
+    run->polls = 0;
+    while (run->polls < plan->polls &&
+           !(run->status & (ISLENTA_STATUS_DONE_MASK | ISLENTA_STATUS_FAIL_MASK))) {
+        bus_idle(plan->poll_words);
+        run->status = read_register(ISLENTA_STATUS);
+        run->polls++;
+
+        int state = (int)((run->status & ISLENTA_STATUS_STATE_MASK) >> ISLENTA_STATUS_STATE_SHIFT);
+        if (!run->during_written && state == plan->during_state) {
+            run->locks_around[0] = read_register(ISLENTA_LOCKS);
+            run->during_refused = bus_write(plan->during_address, plan->during_value) != BUS_OK;
+            run->during_written = 1;
+            run->during_flagged = (read_register(ISLENTA_STATUS) & ISLENTA_STATUS_REFUSED_MASK) != 0;
+
+            // A lock trial takes a few words, so LOCKS is read again after a pause.
+            bus_idle(DURING_PAUSE_WORDS);
+            run->locks_around[1] = read_register(ISLENTA_LOCKS);
+        }
+    }
+}
+
+// True when a run ended in done, or failed in the search or the final check, which leave
+// the trim and the lock for the next code.
+static int searched(uint32_t status)
+{
+    if (status & ISLENTA_STATUS_DONE_MASK)
+        return 1;
+    if (!(status & ISLENTA_STATUS_FAIL_MASK))
+        return 0;
+    uint32_t cause = read_register(ISLENTA_CAUSE);
+    uint32_t state = (cause & ISLENTA_CAUSE_STATE_MASK) >> ISLENTA_CAUSE_STATE_SHIFT;
+    return state == ISLENTA_STATE_SEARCH || state == ISLENTA_STATE_CHECK;
+}
+
+// The narrowest error-free span of a run in codes. A run that failed on a narrow span
+// scores that span, which is the narrowest because the spans before it passed, and any
+// other failure scores 0.
+static long smallest_span(uint32_t status)
+{
+    long smallest = 256;
+
+    if (!(status & ISLENTA_STATUS_DONE_MASK)) {
+        uint32_t cause = read_register(ISLENTA_CAUSE);
+        if ((cause & ISLENTA_CAUSE_CAUSE_MASK) >> ISLENTA_CAUSE_CAUSE_SHIFT != ISLENTA_CAUSE_NARROW_SPAN)
+            return 0;
+        uint32_t slicer = (cause & ISLENTA_CAUSE_SLICER_MASK) >> ISLENTA_CAUSE_SLICER_SHIFT;
+        uint32_t span = read_register(span_registers[slicer]);
+        return (long)((span >> 8) & 0xff) - (long)(span & 0xff) + 1;
+    }
+    for (int s = 0; s < SLICERS; s++) {
+        uint32_t span = read_register(span_registers[s]);
+        long width = (long)((span >> 8) & 0xff) - (long)(span & 0xff) + 1;
+        if (width < smallest)
+            smallest = width;
+    }
+    return smallest;
+}
+
 int main(int argc, char **argv)
 {
     struct plan plan;
@@ -198,6 +283,7 @@ int main(int argc, char **argv)
     char name[32];
 
     parse(argc, argv, &plan);
+    const struct setting *ctle_setting = &settings[0];
 
     // DEVICE AND SETTINGS
     uint32_t id = read_register(ISLENTA_ID);
@@ -219,30 +305,35 @@ int main(int argc, char **argv)
     uint32_t locks_before = read_register(ISLENTA_LOCKS);
 
     // SEQUENCE
-    if (bus_write(ISLENTA_CTRL, ISLENTA_CTRL_START_MASK) != BUS_OK)
-        fatal(EXIT_DEVICE, "start refused");
+    struct run run = {0};
+    long spans[CODES] = {-1, -1, -1, -1};
+    int starts = 0;
 
-    uint32_t status = 0;
-    long polls = 0;
-    int during_written = 0;
-    int during_refused = 0;
-    uint32_t locks_around[2] = {0, 0};
-    while (polls < plan.polls && !(status & (ISLENTA_STATUS_DONE_MASK | ISLENTA_STATUS_FAIL_MASK))) {
-        bus_idle(plan.poll_words);
-        status = read_register(ISLENTA_STATUS);
-        polls++;
-
-        int state = (int)((status & ISLENTA_STATUS_STATE_MASK) >> ISLENTA_STATUS_STATE_SHIFT);
-        if (!during_written && state == plan.during_state) {
-            locks_around[0] = read_register(ISLENTA_LOCKS);
-            during_refused = bus_write(plan.during_address, plan.during_value) != BUS_OK;
-            during_written = 1;
-
-            // A lock trial takes a few words, so LOCKS is read again after a pause.
-            bus_idle(DURING_PAUSE_WORDS);
-            locks_around[1] = read_register(ISLENTA_LOCKS);
+    if (ctle_setting->given) {
+        sequence(&plan, &run, ISLENTA_CTRL_START_MASK);
+        starts = 1;
+    } else {
+        // one trim, alignment and wait, then a search alone at every other code
+        int best = -1;
+        for (int k = 0; k < CODES; k++) {
+            write_register(ISLENTA_CTLE, sweep_order[k], "ctle");
+            sequence(&plan, &run, k == 0 ? ISLENTA_CTRL_START_MASK : ISLENTA_CTRL_SEARCH_MASK);
+            starts++;
+            if (!searched(run.status))
+                break;
+            spans[sweep_order[k]] = smallest_span(run.status);
+            if (best < 0 || spans[sweep_order[k]] > spans[best] ||
+                (spans[sweep_order[k]] == spans[best] && (int)sweep_order[k] > best))
+                best = (int)sweep_order[k];
+        }
+        // the last code searched needs no second search
+        if (searched(run.status) && (uint32_t)best != sweep_order[starts - 1]) {
+            write_register(ISLENTA_CTLE, (uint32_t)best, "ctle");
+            sequence(&plan, &run, ISLENTA_CTRL_SEARCH_MASK);
+            starts++;
         }
     }
+    uint32_t status = run.status;
     int passed = (status & ISLENTA_STATUS_DONE_MASK) != 0;
     int finished = (status & (ISLENTA_STATUS_DONE_MASK | ISLENTA_STATUS_FAIL_MASK)) != 0;
     uint32_t cause = read_register(ISLENTA_CAUSE);
@@ -256,7 +347,13 @@ int main(int argc, char **argv)
 
     report("passed", passed);
     report("finished", finished);
-    report("polls", polls);
+    report("polls", run.polls);
+    report("starts", starts);
+    report("ctle_code", (long)(read_register(ISLENTA_CTLE) & ISLENTA_CTLE_CODE_MASK));
+    for (int code = 0; code < CODES; code++) {
+        snprintf(name, sizeof name, "smallest_span_code%d", code);
+        report(name, spans[code]);
+    }
     report("state", (long)((status & ISLENTA_STATUS_STATE_MASK) >> ISLENTA_STATUS_STATE_SHIFT));
     report("shift", (long)((status & ISLENTA_STATUS_SHIFT_MASK) >> ISLENTA_STATUS_SHIFT_SHIFT));
     report("locked", (status & ISLENTA_STATUS_LOCKED_MASK) != 0);
@@ -281,9 +378,10 @@ int main(int argc, char **argv)
     }
     report("locks_before", locks_before);
     report("locks_after", locks_after);
-    report("during_written", during_written);
-    report("during_refused", during_refused);
-    report("during_locks_change", (long)locks_around[1] - (long)locks_around[0]);
+    report("during_written", run.during_written);
+    report("during_refused", run.during_refused);
+    report("during_flagged", run.during_flagged);
+    report("during_locks_change", (long)run.locks_around[1] - (long)run.locks_around[0]);
     report("readback_errors", readback_errors);
     report("centre_errors", passed ? centre_errors(&result) : 0);
     return 0;
