@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import corner, stateye
-from .cycle import line_bits, lines_of_code
+from .cycle import clock_phase, line_bits, lines_of_code
 from .pam4 import SLICERS
 
 
@@ -114,8 +114,9 @@ def eye_command(args):
         raise ValueError("no CTLE code: give --code or --train")
 
     noise_v_rms, jitter_s_rms, launch_vppd = 1e-3 * args.noise_mv, 1e-12 * args.jitter_ps, args.launch_vppd
+    set_time_s = None if args.sampling_time_ps is None else 1e-12 * args.sampling_time_ps
     eye, index, thresholds_v = eye_figures(params, code, noise_v_rms, jitter_s_rms, launch_vppd,
-                                           thresholds_v, None, "")
+                                           thresholds_v, set_time_s, "")
     time_s = float(eye.times_s[index])
     figure("sampling_time_ps", 1e12 * time_s, 2)
     figure("clock_pad_phase_ps", 1e12 * stateye.clock_pad_phase_s(params, time_s), 2)
@@ -150,12 +151,15 @@ def choose_command(args):
     print(f"phase window at each CTLE code: model estimate, PAM4 at {1e3 * launch_vppd:.0f} mVppd, "
           f"{1e3 * noise_v_rms:.3f} mV rms noise, {1e12 * jitter_s_rms:.2f} ps rms jitter, couplings settled on "
           f"PRBS7, thresholds at the sub-eye centres, BER {stateye.TARGET_BER:g}")
-    windows = []
-    for code in range(params.pulses.shape[0]):
-        windows.append(stateye.centred_phase_window_ui(params, code, noise_v_rms, jitter_s_rms, launch_vppd))
-        figure(f"phase_window_code{code}_ui", windows[-1], 4)
-    print("the widest window wins, and the higher code where two are equal")
-    print(f"ctle_code = {stateye.widest_window_code(windows)}")
+    code, windows, time_s = clock_phase(params, noise_v_rms, jitter_s_rms, launch_vppd)
+    for other, window in enumerate(windows):
+        figure(f"phase_window_code{other}_ui", window, 4)
+    print("the widest window wins, and the higher code where two are equal; the bench clock "
+          "holds the best sampling instant of that code's eye for every code")
+    print(f"ctle_code = {code}")
+    figure("sampling_time_ps", 1e12 * time_s, 4)
+    figure("clock_pad_phase_ps", 1e12 * stateye.clock_pad_phase_s(params, time_s), 4)
+    figure("clock_source_phase_ps", 1e12 * stateye.clock_source_phase_s(params, time_s), 4)
     return 0
 
 
@@ -180,6 +184,8 @@ def main(argv=None):
     eye.add_argument("--launch-vppd", type=float, default=stateye.LAUNCH_VPPD)
     eye.add_argument("--transistor-mv", type=float, help="smallest transistor sub-eye, for model_error_pct")
     eye.add_argument("--plot", type=Path, help="PNG of the eye and its bathtub")
+    eye.add_argument("--sampling-time-ps", type=float,
+                     help="sample at this instant after the launch, as a set bench clock does")
 
     choose = commands.add_parser("choose", help="phase window at each CTLE code and the code with the widest")
     choose.add_argument("params", type=Path)

@@ -41,6 +41,21 @@ def word_of_decisions(decisions):
     return int.from_bytes(np.packbits(lines.ravel(), bitorder="little").tobytes(), "little")
 
 
+def clock_phase(params, noise_v_rms=stateye.NOISE_V_RMS, jitter_s_rms=stateye.JITTER_S_RMS,
+                launch_vppd=stateye.LAUNCH_VPPD):
+    """The model's own CTLE code, the phase window of every code and the best sampling
+    instant of the chosen code's eye.
+
+    The bench clock holds that one instant whatever code the logic applies, as a clock on a
+    card would. Raises ValueError when no code opens a phase window.
+    """
+    corner = as_corner(params)
+    windows = [stateye.centred_phase_window_ui(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
+               for code in range(corner.pulses.shape[0])]
+    code = stateye.widest_window_code(windows)
+    return code, windows, stateye.best_sampling_time_s(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
+
+
 class CycleModel:
     """The slice at the word clock: 128 symbols a step, decided by three slicers.
 
@@ -53,9 +68,10 @@ class CycleModel:
     decided stream, and the first word starts with `shift` decisions on an idle input.
 
     The couplings start settled on the pattern that the far end sends at the first step,
-    as if it had been sending it for long. The sampling instant of each CTLE code is the
-    best phase of its statistical eye at 800 mVppd (1 mV rms noise, 0.5 ps rms jitter), unless
-    sampling_time_s is given.
+    as if it had been sending it for long. Every CTLE code is sampled at one instant, unless
+    sampling_time_s is given: the best phase of the eye of the code that the model itself
+    chooses (clock_phase, 800 mVppd, 1 mV rms noise, 0.5 ps rms jitter). Where no code
+    opens a phase window, each code is sampled at its own best phase or pulse peak.
     """
 
     def __init__(self, params, seed=1, shift=None, launch_vppd=stateye.LAUNCH_VPPD,
@@ -127,6 +143,8 @@ class CycleModel:
     def cursors(self, ctle_code):
         """Pulse samples p(t_s mod UI + m UI), m = 0, 1, ..., at the code's sampling instant."""
         if ctle_code not in self._cursors:
+            if not self.sampling_time_s:
+                self.sampling_time_s = self.default_sampling_times_s()
             if ctle_code not in self.sampling_time_s:
                 self.sampling_time_s[ctle_code] = stateye.best_sampling_time_s(self.corner, ctle_code)
             ui = self.corner.unit_interval_s
@@ -135,6 +153,13 @@ class CycleModel:
             count = int(math.ceil((span_s - first) / ui))
             self._cursors[ctle_code] = self.corner.pulse_at(ctle_code, first + np.arange(count) * ui)
         return self._cursors[ctle_code]
+
+    def default_sampling_times_s(self):
+        try:
+            time_s = clock_phase(self.corner)[2]
+        except ValueError:
+            return {}
+        return {code: time_s for code in range(self.corner.pulses.shape[0])}
 
     def pattern_mean(self):
         if self._far_end == "idle":

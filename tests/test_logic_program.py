@@ -6,22 +6,33 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.dont_write_bytecode = True
 sys.path.insert(0, str(ROOT / "logic" / "bench"))
+sys.path.insert(0, str(ROOT))
 
+import contextlib  # noqa: E402
+import io  # noqa: E402
+
+from model import __main__ as model_main, cycle, stateye  # noqa: E402
 from slice_lines import code_of, decoded, swap_lines  # noqa: E402
 
 C_FLAGS = ["-O2", "-Wall", "-Wextra", "-Werror", "-std=c11"]
 
 
+COUNTS = {True: 0, False: 0}
+
+
 def verdict(name, ok, detail=""):
+    COUNTS[bool(ok)] += 1
     print(f"PASS {name}" if ok else f"FAIL {name} ({detail})")
 
 
 class Device:
     """Register file that answers the training program as the bench does, without RTL.
 
-    The sequence ends after `busy_polls` reads of STATUS in `final` (done or fail). Codes,
-    spans and the cause are set by the test; `second_codes` replaces the DAC codes from the
-    second read of each on, and `replies` overrides the answer to the n-th request.
+    Each start (CTRL.start or CTRL.search) ends after `busy_polls` reads of STATUS in
+    `final` (done or fail). Codes, spans and the cause are set by the test, or for each CTLE
+    code by `by_code` (code: (final, cause, spans)) as the start finds it; `second_codes`
+    replaces the DAC codes from the second read of each on, and `replies` overrides the
+    answer to the n-th request.
     """
 
     def __init__(self, regs, codes=(64, 128, 192), spans=((40, 88), (100, 156), (170, 214)),
@@ -42,10 +53,22 @@ class Device:
         self.refuse = set()
         self.replies = {}
         self.requests = []
+        self.by_code = None
+        self.starts = []                          # (CTRL value, CTLE code) of each start
+
+    def start(self, control):
+        regs = self.regs
+        code = self.values.get(regs.CTLE, 3)
+        self.starts.append((control, code))
+        self.status_reads = 0
+        if self.by_code is not None:
+            self.final, self.values[regs.CAUSE], spans = self.by_code[code]
+            for s in range(3):
+                self.values[getattr(regs, f"SPAN{s}")] = spans[s][0] | spans[s][1] << 8
 
     def status(self):
         regs = self.regs
-        if self.values.get(regs.CTRL, 0) & regs.CTRL_START_MASK == 0:
+        if not self.starts:
             return 0
         self.status_reads += 1
         if self.status_reads <= self.busy_polls:
@@ -68,6 +91,9 @@ class Device:
             if address in self.refuse:
                 return "ERR"
             self.values[address] = int(fields[2], 16)
+            if address == self.regs.CTRL and self.values[address] & (self.regs.CTRL_START_MASK
+                                                                      | self.regs.CTRL_SEARCH_MASK):
+                self.start(self.values[address])
             return "OK"
         if address == self.regs.STATUS:
             return f"{self.status():08x}"
@@ -112,12 +138,62 @@ def main(work):
     # KNOWN TRAINING
     device = Device(regs)
     status, figures = run(program, device, "--ctle", "2")
+    single = len(device.starts) == 1 and device.starts[0][0] == regs.CTRL_START_MASK
     verdict("program_trained", status == 0 and figures.get("passed") == 1
             and [figures.get(f"code{s}") for s in range(3)] == [64, 128, 192]
             and figures.get("centre_errors") == 0 and figures.get("readback_errors") == 0
-            and device.values[regs.CTLE] == 2, f"status {status}, {figures}")
+            and device.values[regs.CTLE] == 2 and single, f"status {status}, {figures}")
     verdict("program_writes_codes_back", sum(line.startswith(f"W {regs.DAC0:02x} ")
                                              for line in device.requests) == 1)
+
+    # CTLE SWEEP
+    # One whole sequence at code 3, a search alone at 0, 1 and 2, and a second search at the
+    # code with the widest smallest span unless it was the last one searched.
+    def sweep(smallest, fail_codes=(), cause=0):
+        device = Device(regs)
+        device.by_code = {}
+        for code, width in enumerate(smallest):
+            spans = ((40, 40 + width + 10), (100, 100 + width - 1), (170, 170 + width + 5))
+            final = "fail" if code in fail_codes else "done"
+            device.by_code[code] = (final, cause if code in fail_codes else 0, spans)
+        status, figures = run(program, device)
+        return device, status, figures
+
+    search_start = regs.CTRL_SEARCH_MASK
+    device, status, figures = sweep([20, 30, 45, 33])
+    verdict("program_sweep_last_best", status == 0 and figures.get("passed") == 1
+            and device.starts == [(regs.CTRL_START_MASK, 3), (search_start, 0), (search_start, 1),
+                                  (search_start, 2)]
+            and figures.get("ctle_code") == 2 and figures.get("starts") == 4
+            and [figures.get(f"smallest_span_code{code}") for code in range(4)] == [20, 30, 45, 33],
+            f"starts {device.starts}, {figures}")
+    device, status, figures = sweep([20, 50, 45, 33])
+    verdict("program_sweep_second_search", figures.get("passed") == 1 and device.starts[-1] == (search_start, 1)
+            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
+    device, status, figures = sweep([20, 33, 20, 33])
+    verdict("program_sweep_tie_higher", device.starts[-1] == (search_start, 3)
+            and figures.get("ctle_code") == 3, f"starts {device.starts}")
+    device, status, figures = sweep([20, 40, 40, 33])
+    verdict("program_sweep_tie_higher_last", device.starts[-1] == (search_start, 2)
+            and figures.get("ctle_code") == 2 and figures.get("starts") == 4, f"starts {device.starts}")
+
+    narrow = (regs.CAUSE_NARROW_SPAN | regs.STATE_SEARCH << regs.CAUSE_STATE_SHIFT
+              | 1 << regs.CAUSE_SLICER_SHIFT)
+    device, status, figures = sweep([3, 5, 4, 2], fail_codes=range(4), cause=narrow)
+    verdict("program_sweep_narrow", status == 0 and figures.get("passed") == 0
+            and figures.get("cause") == regs.CAUSE_NARROW_SPAN and figures.get("ctle_code") == 1
+            and [figures.get(f"smallest_span_code{code}") for code in range(4)] == [3, 5, 4, 2],
+            f"starts {device.starts}, {figures}")
+    no_clean = regs.CAUSE_NO_CLEAN | regs.STATE_SEARCH << regs.CAUSE_STATE_SHIFT
+    device, status, figures = sweep([30, 30, 30, 30], fail_codes=(0, 2), cause=no_clean)
+    verdict("program_sweep_failed_codes_score_zero", figures.get("passed") == 1
+            and [figures.get(f"smallest_span_code{code}") for code in range(4)] == [0, 30, 0, 30]
+            and figures.get("ctle_code") == 3, f"starts {device.starts}, {figures}")
+    trim_rail = regs.CAUSE_TRIM_RAIL | regs.STATE_TRIM << regs.CAUSE_STATE_SHIFT
+    device, status, figures = sweep([30, 30, 30, 30], fail_codes=(3,), cause=trim_rail)
+    verdict("program_sweep_stops_on_trim", status == 0 and figures.get("passed") == 0
+            and figures.get("starts") == 1 and figures.get("cause") == regs.CAUSE_TRIM_RAIL,
+            f"starts {device.starts}")
 
     # CODES OFF THE SPAN CENTRE, BOTH WAYS
     device = Device(regs, codes=(40, 156, 192))
@@ -174,6 +250,52 @@ def main(work):
     status, _ = run(program, Device(regs), "--ctle", "4")
     verdict("program_bad_option", status == 2, f"status {status}")
 
+    # SET CLOCK PHASE
+    # The model's choice and its instant are stood in for, so that only the wiring is tested.
+    corner_file = ROOT / "tests" / "cases" / "corner_typical.json"
+    chosen_time_s = 860.5e-12
+    calls = []
+
+    def stand_in(params, *args):
+        calls.append(1)
+        return 1, [0.0, 0.41, 0.38, 0.2], chosen_time_s
+
+    own_best = {code: (850 + 5 * code) * 1e-12 for code in range(4)}
+    saved = cycle.clock_phase, stateye.best_sampling_time_s
+    cycle.clock_phase = model_main.clock_phase = stand_in
+    stateye.best_sampling_time_s = lambda params, code, *args: own_best[code]
+    try:
+        model = cycle.CycleModel(str(corner_file), seed=1)
+        for code in (3, 0, 2, 1):
+            model.cursors(code)
+        verdict("cycle_set_phase", all(model.sampling_time_s[code] == chosen_time_s for code in range(4))
+                and len(calls) == 1, f"{model.sampling_time_s}, {len(calls)} calls")
+        given = cycle.CycleModel(str(corner_file), seed=1, sampling_time_s=855e-12)
+        given.cursors(2)
+        verdict("cycle_given_phase", given.sampling_time_s == {code: 855e-12 for code in range(4)}
+                and len(calls) == 1, str(given.sampling_time_s))
+
+        text = io.StringIO()
+        with contextlib.redirect_stdout(text):
+            status = model_main.main(["choose", str(corner_file)])
+        printed = dict(line.split(" = ") for line in text.getvalue().splitlines() if " = " in line)
+        verdict("choose_prints_phase", status == 0 and printed.get("ctle_code") == "1"
+                and printed.get("sampling_time_ps") == "860.5000"
+                and printed.get("phase_window_code2_ui") == "0.3800", str(printed))
+
+        def closed(params, *args):
+            raise ValueError("no CTLE code opens a phase window")
+
+        cycle.clock_phase = closed
+        model = cycle.CycleModel(str(corner_file), seed=1)
+        model.cursors(0)
+        model.cursors(3)
+        verdict("cycle_closed_eyes_own_phase", model.sampling_time_s == {0: own_best[0], 3: own_best[3]},
+                str(model.sampling_time_s))
+    finally:
+        cycle.clock_phase = model_main.clock_phase = saved[0]
+        stateye.best_sampling_time_s = saved[1]
+
     # LINES AND WORDS
     verdict("decoded_known", decoded(0) == 0 and decoded(0x1F) == 0b1111 << 15 | 1
             and decoded(255) == 0b1111 << 15 | 0x7FFF, f"{decoded(0x1F):019b}")
@@ -206,3 +328,5 @@ def main(work):
 if __name__ == "__main__":
     with tempfile.TemporaryDirectory(prefix="logic_program_") as folder:
         main(Path(folder))
+    print(f"{COUNTS[True]} passed, {COUNTS[False]} failed")
+    sys.exit(1 if COUNTS[False] else 0)
