@@ -84,6 +84,7 @@ if {$mode eq "model"} {
     set trained [training::train [training::fit $corner] $corner "" [file join $workdir eye.png]]
     puts [string trimright [dict get $trained eye_text]]
     figure ctle_code [dict get $trained ctle_code] %d
+    figure model_ctle_code [dict get $trained model_ctle_code] %d
     foreach slicer {0 1 2} code [dict get $trained train codes] {
         figure code$slicer $code %d
     }
@@ -167,6 +168,7 @@ if {$inputs_file ne ""} {
     set phase [expr {1e-12 * [training::figure [dict get $trained eye] clock_source_phase_ps]}]
     set clock_delay [expr {fmod(fmod($prbs_start + $phase, $ui) + $ui, $ui)}]
     figure ctle_code $ctle_code %d
+    figure model_ctle_code [dict get $trained model_ctle_code] %d
     foreach slicer {0 1 2} code [dict get $trained train codes] {
         figure code$slicer $code %d
     }

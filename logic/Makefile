@@ -9,12 +9,15 @@ REGS := $(BUILD)/regs.stamp
 
 # Every file of a bench run goes under BENCH_DIR, which a sign-off run points at its own folder.
 BENCH_DIR ?= $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR),$(BUILD)/bench)
-JOBS ?= 2
+JOBS ?= 4
 
 # one training on the cycle model, paths relative to this folder
 PARAMS ?= ../model/corners/typical.json
 TRAIN_DIR ?= $(BUILD)/train
-CTLE ?= 3
+# a fixed CTLE code, or empty for the logic's own choice; a sampling instant (ps), or empty
+# for the cycle model's set phase
+CTLE ?=
+SAMPLING_PS ?=
 
 .PHONY: regs lint synth reset checker bench train clean
 
@@ -43,7 +46,8 @@ bench:
 	$(PYTHON) bench/run_bench.py --out $(BENCH_DIR) --jobs $(JOBS)
 
 train:
-	$(PYTHON) bench/train.py --params $(PARAMS) --out $(TRAIN_DIR) --ctle $(CTLE)
+	$(PYTHON) bench/train.py --params $(PARAMS) --out $(TRAIN_DIR) $(if $(CTLE),--ctle $(CTLE)) \
+	    $(if $(SAMPLING_PS),--sampling-time-ps $(SAMPLING_PS))
 
 clean:
 	rm -rf $(BUILD)

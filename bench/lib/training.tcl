@@ -71,38 +71,49 @@ proc training::committed {corner {name committed}} {
     return $params
 }
 
-# The model's choice of CTLE code, one training of the logic on the cycle model at that
-# code, and the model's eye at the trained DAC lines. Logs and the training folder carry
-# the prefix, so that two trainings can share a work folder. Returns a dict of the corner
-# file, the training result (train.json), the eye's figures and its printed text, and the
-# chosen code. With plot, the eye and its bathtub go to that PNG.
+# One training of the logic on the cycle model and the model's eye at the trained DAC lines.
+# The model's own choice of CTLE code sets the bench clock: the best sampling instant of
+# that code's eye, which the cycle model holds for every code, as a set clock on a card
+# would. The logic then chooses its code on its own counts, and the eye is read at the
+# logic's code at that instant. Logs and the training folder carry the prefix, so that two
+# trainings can share a work folder. Returns a dict of the corner file, the training result
+# (train.json), the eye's figures and its printed text, the model's choice, the logic's
+# code (ctle_code), the model's (model_ctle_code) and the set instant (sampling_time_ps).
+# With plot, the eye and its bathtub go to that PNG.
 proc training::train {params corner {prefix ""} {plot ""}} {
     set workdir $spice::workdir
     set python [python]
     set choice [figures [run ${prefix}choose $python -m model choose $params]]
-    set code [expr {int([figure $choice ctle_code])}]
+    set model_code [expr {int([figure $choice ctle_code])}]
+    set time_ps [figure $choice sampling_time_ps]
 
     set trained [file join $workdir ${prefix}train]
-    run ${prefix}train make -s -C logic train PARAMS=$params TRAIN_DIR=$trained CTLE=$code \
+    run ${prefix}train make -s -C logic train PARAMS=$params TRAIN_DIR=$trained SAMPLING_PS=$time_ps \
             BUILD=[file join $workdir ${prefix}logic]
     set train_file [file join $trained train.json]
     set result [json::json2dict [spice::read_file $train_file]]
     if {![dict get $result passed]} {
         error "training: the logic did not train at $corner: [dict get $result cause]"
     }
-    set command [list $python -m model eye $params --train $train_file]
+    set code [dict get $result ctle_code]
+    if {$code ni {0 1 2 3}} {
+        error "training: $train_file gives CTLE code '$code'"
+    }
+    set command [list $python -m model eye $params --train $train_file --sampling-time-ps $time_ps]
     if {$plot ne ""} {
         lappend command --plot $plot
     }
     set text [run ${prefix}eye {*}$command]
     return [dict create params $params train_file $train_file train $result eye [figures $text] \
-            eye_text $text choice $choice ctle_code $code]
+            eye_text $text choice $choice ctle_code $code model_ctle_code $model_code \
+            sampling_time_ps $time_ps]
 }
 
-# The eye of one corner file at the lines of a training, which may be another file's.
-# Extra arguments go to the model's eye command.
+# The eye of one corner file at the lines and the set sampling instant of a training, which
+# may be another file's. Extra arguments go to the model's eye command.
 proc training::apply {trained params name args} {
-    return [figures [run $name [python] -m model eye $params --train [dict get $trained train_file] {*}$args]]
+    return [figures [run $name [python] -m model eye $params --train [dict get $trained train_file] \
+            --sampling-time-ps [dict get $trained sampling_time_ps] {*}$args]]
 }
 
 # The model's PRBS7 eye at the trained lines against the smallest sub-eye of the

@@ -13,6 +13,10 @@ from slice_lines import LINES, SLICERS, code_of, decoded, swap_lines
 WORD_CLOCK_NS = 8
 LINE_MASK = (1 << LINES) - 1
 
+# A partner told out of band idles for 2 us after the start, which covers the trim's 170
+# word clocks at the reset values, and then sends.
+PARTNER_IDLE_WORDS = 250
+
 
 class BenchError(Exception):
     pass
@@ -21,6 +25,12 @@ class BenchError(Exception):
 def load_params(path):
     with open(path) as handle:
         return json.load(handle)
+
+
+def set_sampling_time_s():
+    """The set sampling instant that the bench runner passes, or None for the model's default."""
+    text = os.environ.get("ISLENTA_SAMPLING_TIME_S", "")
+    return float(text) if text else None
 
 
 def known(signal, what):
@@ -122,7 +132,7 @@ class Firmware:
                         self.answer(process, "ERR" if error else f"{data:08x}")
                     elif len(fields) == 3 and fields[0] == "W":
                         address, data = int(fields[1], 16), int(fields[2], 16)
-                        if address == regs.CTRL and data & regs.CTRL_START_MASK:
+                        if address == regs.CTRL and data & (regs.CTRL_START_MASK | regs.CTRL_SEARCH_MASK):
                             bench.mark_start()
                         error = await bench.apb.write(address, data)
                         self.answer(process, "ERR" if error else "OK")
@@ -147,14 +157,16 @@ class LogicBench:
     def __init__(self, dut, params, seed=1, shift=None, launch_vppd=0.8):
         self.dut = dut
         self.clock = dut.clk_i
-        self.model = CycleModel(params, seed=seed, shift=shift, launch_vppd=launch_vppd)
+        self.model = CycleModel(params, seed=seed, shift=shift, launch_vppd=launch_vppd,
+                                sampling_time_s=set_sampling_time_s())
         self.apb = ApbMaster(dut, self.clock)
         self.case_dir = os.environ.get("ISLENTA_CASE_DIR", ".")
         self.program = os.environ["ISLENTA_PROGRAM"]
 
         # far end and faults
-        self.data_during_trim = False
-        self.after_trim = [(0, "prbs7")]          # (words after trim_short falls, far end)
+        self.data_during_trim = False             # the partner never idles
+        self.idle_words = PARTNER_IDLE_WORDS
+        self.after_idle = [(0, "prbs7")]          # (words after the idle spell, far end)
         self.swap = []                            # pairs of lines exchanged in every word
         self.force = None                         # (slicer, code, from state)
         self.watch_trials = False
@@ -169,8 +181,11 @@ class LogicBench:
         self.end_time_s = None
         self.forcing = False
         self.trials = []                          # one record for each lock trial
-        self._trimmed = False
-        self._words_after_trim = 0
+        self.trim_entries = 0
+        self.sending_codes = set()                # CTLE codes searched while the partner sent
+        self.silent_after_idle = 0                # words the partner did not send PRBS7 after its idle spell
+        self._words_since_start = None
+        self.running = False
 
     async def start(self):
         self.dut.word_i.value = 0
@@ -185,21 +200,23 @@ class LogicBench:
         await ClockCycles(self.clock, 2)
 
     def mark_start(self):
-        self.start_time_s = self.model.time_s
-        self.end_time_s = None
+        """Training time runs from the program's first start to its last done or fail."""
+        if self.start_time_s is None:
+            self.start_time_s = self.model.time_s
+            self._words_since_start = 0
 
-    def far_end(self, trim_short):
-        if trim_short:
-            self._trimmed = True
-            self._words_after_trim = 0
-            return "prbs7" if self.data_during_trim else "idle"
-        if not self._trimmed:
+    def far_end(self):
+        """The partner's pattern, on a timetable from the first start, blind to the slice."""
+        words = self._words_since_start
+        if words is None:
             return "prbs7"
-        chosen = self.after_trim[0][1]
-        for words, far_end in self.after_trim:
-            if self._words_after_trim >= words:
+        self._words_since_start += 1
+        if words < self.idle_words and not self.data_during_trim:
+            return "idle"
+        chosen = self.after_idle[0][1]
+        for after, far_end in self.after_idle:
+            if words - self.idle_words >= after:
                 chosen = far_end
-        self._words_after_trim += 1
         return chosen
 
     async def model_loop(self):
@@ -210,8 +227,15 @@ class LogicBench:
             probe = known(dut.probe_o, "probe of the slice controls")
             lines = [(probe >> (LINES * s)) & LINE_MASK for s in range(SLICERS)]
             self.ctle_code = (probe >> 57) & 3
-            self.trim_short = (probe >> 59) & 1
-            self.state = probe >> 60
+            trim_short = (probe >> 59) & 1
+            state = probe >> 60
+            entered = state != self.state
+            if entered and state == regs.STATE_TRIM:
+                self.trim_entries += 1
+            if entered and state in (regs.STATE_DONE, regs.STATE_FAIL) and self.start_time_s is not None:
+                self.end_time_s = self.model.time_s
+            self.trim_short = trim_short
+            self.state = state
             self.lines = lines
 
             # faults and far end
@@ -221,17 +245,20 @@ class LogicBench:
                 self.forcing |= self.state == from_state
                 if self.forcing:
                     seen[slicer] = decoded(code)
-            far_end = self.far_end(self.trim_short)
+            far_end = self.far_end()
             if far_end != self.model.far_end:
                 self.model.far_end = far_end
+            if self.running and self._words_since_start is not None \
+                    and self._words_since_start > self.idle_words:
+                if far_end != "prbs7":
+                    self.silent_after_idle += 1
+                elif state == regs.STATE_SEARCH:
+                    self.sending_codes.add(self.ctle_code)
 
             word = self.model.step(seen, self.ctle_code, self.trim_short)
             dut.word_i.value = swap_lines(word, self.swap) if self.swap else word
 
             # trace
-            if self.start_time_s is not None and self.end_time_s is None and \
-                    self.state in (regs.STATE_DONE, regs.STATE_FAIL):
-                self.end_time_s = self.model.time_s
             entry = (tuple(code_of(line) for line in seen), self.state)
             if entry != last:
                 self.trace.append((self.model.time_s, *entry[0], self.state))
@@ -252,7 +279,11 @@ class LogicBench:
 
     async def train(self, *arguments):
         log_path = os.path.join(self.case_dir, "program.log")
-        figures = await Firmware(self, self.program, log_path).run([str(a) for a in arguments])
+        self.running = True
+        try:
+            figures = await Firmware(self, self.program, log_path).run([str(a) for a in arguments])
+        finally:
+            self.running = False
         if self.start_time_s is not None and self.end_time_s is not None:
             figures["training_us"] = 1e6 * (self.end_time_s - self.start_time_s)
         return figures

@@ -16,22 +16,31 @@ from simulation import ROOT, BuildError, build, default_out, run_case
 CORNER_DIR = ROOT / "model" / "corners"
 SYNTHETIC_CORNER = ROOT / "tests" / "cases" / "corner_typical.json"
 TIMEOUT_STATES = ["trim", "align", "wait", "search", "check"]
+LAUNCHES_MVPPD = [800, 600, 400]
 
 
-def case_table(corners):
-    """cocotb test, the verdicts it must give and its own environment."""
-    cases = [("decoder", ["decoder"], {})]
+def case_table(corners, typical_name):
+    """cocotb test, the verdicts it must give and its own environment, the longest first."""
+    cases = []
+    for launch in LAUNCHES_MVPPD:
+        for name, path in corners.items():
+            verdicts = [f"train_{name}_{launch}", f"centring_{name}_{launch}"]
+            environment = {"ISLENTA_CORNER_FILE": str(path), "ISLENTA_LAUNCH_VPPD": str(launch / 1000)}
+            if launch == LAUNCHES_MVPPD[0] and name == typical_name:
+                verdicts.append("partner_sending")
+                environment["ISLENTA_PARTNER_CASE"] = "1"
+            cases.append(("train_corner", verdicts, environment))
+    cases.append(("relock_during_search", ["relock_during_search"], {}))
     for name, path in corners.items():
-        cases.append(("train_corner", [f"train_{name}", f"centring_{name}"],
-                      {"ISLENTA_CORNER_FILE": str(path)}))
+        cases.append(("boundary", [f"boundary_{name}"], {"ISLENTA_CORNER_FILE": str(path)}))
+        cases.append(("small_swing", [f"small_swing_{name}"], {"ISLENTA_CORNER_FILE": str(path)}))
+    cases.append(("decoder", ["decoder", "search_needs_lock"], {}))
     cases += [(test, [name], {}) for test, name in (
-        ("small_swing", "small_swing"),
         ("trim_data_present", "trim_data_present"),
         ("trim_rail/rail=high", "trim_rail_high"),
         ("trim_rail/rail=low", "trim_rail_low"),
         ("dac1_forced/code=0", "dac1_forced_0"),
         ("dac1_forced/code=255", "dac1_forced_255"),
-        ("relock_during_search", "relock_during_search"),
         ("swapped_lines", "swapped_lines"),
         ("swapped_lines_every_slicer", "swapped_lines_every_slicer"),
         ("constant_then_prbs", "constant_then_prbs"),
@@ -48,6 +57,19 @@ def corner_files():
         with open(path) as handle:
             corners[json.load(handle)["corner"]] = path
     return corners
+
+
+def clock_phase(path, out):
+    """The model's CTLE code and the set sampling instant (s) of a corner file, from `python -m model choose`."""
+    log = out / f"choose_{path.stem}.log"
+    run = subprocess.run([sys.executable, "-m", "model", "choose", str(path)], cwd=ROOT,
+                         capture_output=True, text=True)
+    log.write_text(run.stdout + run.stderr)
+    code = re.findall(r"^ctle_code = (\d+)$", run.stdout, re.MULTILINE)
+    time_ps = re.findall(r"^sampling_time_ps = (\S+)$", run.stdout, re.MULTILINE)
+    if run.returncode != 0 or len(code) != 1 or len(time_ps) != 1:
+        raise BuildError(f"the model's choice on {path.name} exited with {run.returncode}, see {log}")
+    return int(code[0]), 1e-12 * float(time_ps[0])
 
 
 def run_one(built, test, folder, environment, out):
@@ -113,6 +135,7 @@ def main():
     parser = argparse.ArgumentParser(description="logic bench on the cycle model")
     parser.add_argument("--out", type=Path, default=default_out("logic_bench"))
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--cases", default="", help="run only the cases whose first verdict matches this regular expression")
     arguments = parser.parse_args()
     out = arguments.out.resolve()
 
@@ -122,23 +145,32 @@ def main():
               file=sys.stderr)
     typical_name = "typical" if "typical" in corners else next(iter(corners))
     typical = corners[typical_name]
-    cases = case_table(corners)
+    cases = [case for case in case_table(corners, typical_name) if re.search(arguments.cases, case[1][0])]
     expected = [name for _, names, _ in cases for name in names]
     verdicts = {}
     figures = {}
     problems = []
 
-    # BUILD AND CASES
+    # BUILD, CLOCK PHASES AND CASES
+    phases = {}
     try:
         built = build(out)
+        with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+            chosen = {name: pool.submit(clock_phase, path, out) for name, path in corners.items()}
+            phases = {name: job.result() for name, job in chosen.items()}
     except BuildError as error:
         built = None
         problems.append(str(error))
     if built is not None:
+        def environment_of(extra):
+            path = Path(extra.get("ISLENTA_CORNER_FILE", typical))
+            name = next(name for name, known in corners.items() if Path(known) == path)
+            return {"ISLENTA_PARAMS": str(typical), "ISLENTA_SAMPLING_TIME_S": repr(phases[name][1]), **extra}
+
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-            jobs = [pool.submit(run_one, built, test, names[0],
-                                {"ISLENTA_PARAMS": str(typical), **environment}, out)
-                    for test, names, environment in cases]
+            folders = [names[0] for _, names, _ in cases]
+            jobs = [pool.submit(run_one, built, test, folder, environment_of(environment), out)
+                    for (test, names, environment), folder in zip(cases, folders)]
             results = [job.result() for job in jobs]
         for (test, names, _), (_, record, error, seconds) in zip(cases, results):
             print(f"{names[0]}: {seconds:.1f} s", file=sys.stderr)
@@ -162,11 +194,15 @@ def main():
         readback = None
         verdicts["readback"] = (False, "no training ran")
     expected.append("readback")
-    plain = f"{typical_name}_codes"
-    if "relock_codes" in figures and plain in figures:
-        same = figures["relock_codes"] == figures[plain]
-        verdicts["relock_unaffected"] = (same, f"codes {figures['relock_codes']} against "
-                                               f"{figures[plain]} without the attempt")
+    # The refused write and its pause move the later starts, so each search code sees other
+    # noise than in the plain training, and a span's end may move by one code.
+    plain = f"{typical_name}_{LAUNCHES_MVPPD[0]}"
+    if "relock_codes" in figures and f"{plain}_codes" in figures:
+        same = figures["relock_ctle_code"] == figures[f"{plain}_ctle_code"] and all(
+            abs(a - b) <= 1 for a, b in zip(figures["relock_codes"], figures[f"{plain}_codes"]))
+        verdicts["relock_unaffected"] = (same, f"CTLE code {figures['relock_ctle_code']} and codes "
+                                               f"{figures['relock_codes']} against {figures[f'{plain}_ctle_code']} "
+                                               f"and {figures[f'{plain}_codes']} without the attempt")
     else:
         verdicts["relock_unaffected"] = (False, "the typical or the re-lock training did not run")
     expected.append("relock_unaffected")
@@ -184,8 +220,11 @@ def main():
     for name in expected + sorted(set(verdicts) - set(expected)):
         ok, detail = verdicts.get(name, (False, "did not run"))
         print(f"{'PASS' if ok else 'FAIL'} {name}" + (f" ({detail})" if detail else ""))
+    for name, (code, time_s) in phases.items():
+        print(f"{name}_model_ctle_code = {code}")
+        print(f"{name}_sampling_time_ps = {1e12 * time_s:.4f}")
     for key in sorted(figures):
-        if re.search(r"_(codes|training_us|error_pct|wait_us|bubbles)$", key):
+        if re.search(r"_(codes|ctle_code|training_us|error_pct|wait_us|bubbles|boundary_mvppd)$", key):
             value = figures[key]
             if isinstance(value, list):
                 for slicer, item in enumerate(value):
@@ -194,10 +233,11 @@ def main():
                 print(f"{key} = {value}")
     failures = sum(not verdicts.get(name, (False,))[0] for name in set(expected) | set(verdicts))
     print(f"failures = {failures}")
-    if "small_swing_reported" in figures:
-        print(f"small_swing_reported = {figures['small_swing_reported']}")
+    reported = [figures.get(f"small_swing_{name}_reported") for name in corners]
+    if None in reported:
+        problems.append("small_swing_reported was not measured on every corner file")
     else:
-        problems.append("small_swing_reported was not measured")
+        print(f"small_swing_reported = {min(reported)}")
     if readback is not None:
         print(f"readback_errors = {readback}")
     if unknown is not None:

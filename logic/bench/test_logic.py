@@ -1,12 +1,16 @@
 import math
 import os
 
+import numpy as np
+
 import cocotb
 from cocotb.triggers import ClockCycles
 
 import islenta_regs as regs
 from model import stateye
-from islenta_tb import WORD_CLOCK_NS, LogicBench, Report, load_params
+from islenta_tb import WORD_CLOCK_NS, LogicBench, Report, load_params, set_sampling_time_s
+from model.cycle import CycleModel
+from model.corner import UNARY_LINES
 from slice_lines import SLICERS, code_of, decoded
 
 TIMEOUT_STATES = {"trim": regs.STATE_TRIM, "align": regs.STATE_ALIGN, "wait": regs.STATE_WAIT,
@@ -16,6 +20,17 @@ TINY_TIMEOUT = 2              # word clocks
 SHORT_WAIT = 64               # word clocks of baseline wait where the case is about a later state
 CONSTANT_WORDS = 5000         # 40 us of a constant +3 ahead of the PRBS
 BASELINE_WAIT_US = 60.0
+FIXED_CTLE = 3                # the reset code, for cases about other things than the CTLE choice
+CODES = 4
+
+# SMALL SWING AND BOUNDARY
+# The error-free span that MIN_SPAN asks for is 8 codes of about 2.4 mV. Over the 4096
+# symbols of a search code the 1 mV rms noise takes about 2.3 sigma off each side of the
+# PRBS7 sub-eye, so a sub-eye of 8 codes and 4.6 mV trains.
+MIN_SPAN_CODES = 8
+NOISE_ALLOWANCE_V = 4.6e-3
+SMALL_SWING_VPPD = 0.1
+ABOVE_BOUNDARY = 1.2
 
 # Every shift gets a lock trial about every 60 words, so 10 us of alignment tries each of
 # them about 20 times, and the case need not wait the full 100 us of the reset value.
@@ -45,24 +60,41 @@ def record_training(report, bench, figures, name):
         report.figure(f"{name}_training_us", round(figures["training_us"], 3))
 
 
-def threshold_errors_pct(bench):
+def threshold_errors_pct(bench, statistical=True):
     """Each trained threshold against its sub-eye centre, in % of the sub-eye height.
 
-    The verdict uses the model's noiseless PRBS7 sub-eyes at the cycle model's own sampling
+    The verdict uses the model's noiseless PRBS7 sub-eyes at the cycle model's sampling
     instant, with the couplings settled on the pattern, which is the signal that the search
-    saw. The statistical eye at 1e-12 is returned beside it. A slicer's offset adds to its
-    input, so it is taken off the DAC threshold.
+    saw. The statistical eye at 1e-12, at the same instant, is returned beside it. A
+    slicer's offset adds to its input, so it is taken off the DAC threshold.
     """
     model = bench.model
     code = bench.ctle_code
+    time_s = model.sampling_time_s[code]
     thresholds_v = model.thresholds_v(bench.lines) - model.slicer_offset_v
-    prbs_eyes = stateye.prbs7_sub_eyes(model.corner, code, model.sampling_time_s[code],
-                                       model.launch_vppd)
-    eye = stateye.statistical_eye(model.corner, code, launch_vppd=model.launch_vppd)
-    statistical_eyes = stateye.sub_eyes(eye, stateye.best_time_index(eye))
+    sets = [stateye.prbs7_sub_eyes(model.corner, code, time_s, model.launch_vppd)]
+    if statistical:
+        eye = stateye.statistical_eye(model.corner, code, launch_vppd=model.launch_vppd)
+        sets.append(stateye.sub_eyes(eye, int(np.argmin(np.abs(eye.times_s - time_s)))))
     return [[100 * abs(threshold - entry["centre_v"]) / entry["height_v"] if entry["height_v"] > 0
              else math.inf for threshold, entry in zip(thresholds_v, eyes)]
-            for eyes in (prbs_eyes, statistical_eyes)]
+            for eyes in sets]
+
+
+def boundary_vppd(model):
+    """Launch at which the best code's smallest PRBS7 sub-eye is MIN_SPAN codes and the noise allowance.
+
+    The sub-eyes are taken at 800 mVppd at the set sampling instant and scaled, which the
+    CTLE's DC curve allows at the small swings concerned.
+    """
+    corner = model.corner
+    lsb_v = float(np.mean(corner.dac_weight_v[1, :UNARY_LINES])) / 16
+    smallest = []
+    for code in range(CODES):
+        model.cursors(code)
+        eyes = stateye.prbs7_sub_eyes(corner, code, model.sampling_time_s[code], 0.8)
+        smallest.append(min(entry["height_v"] for entry in eyes))
+    return 0.8 * (MIN_SPAN_CODES * lsb_v + NOISE_ALLOWANCE_V) / max(smallest)
 
 
 def trained_ok(figures):
@@ -70,42 +102,84 @@ def trained_ok(figures):
             and all(figures[f"errors{s}"] == 0 for s in range(SLICERS)))
 
 
+def corner_case():
+    """Parameters, corner name and launch of a corner case."""
+    params = load_params(os.environ["ISLENTA_CORNER_FILE"])
+    return params, params["corner"], float(os.environ.get("ISLENTA_LAUNCH_VPPD", "0.8"))
+
+
 # TRAINING
 @cocotb.test()
 async def train_corner(dut):
-    params = load_params(os.environ["ISLENTA_CORNER_FILE"])
-    corner = params["corner"]
+    """The logic's own choice of CTLE code and training at one launch, the partner sending after the trim."""
+    params, corner, launch_vppd = corner_case()
+    name = f"{corner}_{round(1e3 * launch_vppd)}"
     report = Report()
-    bench = LogicBench(dut, params)
+    bench = LogicBench(dut, params, launch_vppd=launch_vppd)
     await bench.start()
     figures = await bench.train()
 
-    record_training(report, bench, figures, corner)
-    report.figure(f"{corner}_lock_bubbles", figures["trial_bubbles"])
-    report.check(f"train_{corner}", trained_ok(figures),
+    record_training(report, bench, figures, name)
+    report.figure(f"{name}_ctle_code", figures["ctle_code"])
+    report.figure(f"{name}_lock_bubbles", figures["trial_bubbles"])
+    spans = [figures[f"smallest_span_code{code}"] for code in range(CODES)]
+    report.check(f"train_{name}", trained_ok(figures),
+                 f"CTLE code {figures['ctle_code']} of smallest spans {spans}, "
                  f"codes {[figures[f'code{s}'] for s in range(SLICERS)]}, "
                  f"spans {[(figures[f'span_low{s}'], figures[f'span_high{s}']) for s in range(SLICERS)]}, "
-                 f"{cause_text(figures)}")
+                 f"{figures.get('training_us', math.nan):.1f} us, {cause_text(figures)}")
 
-    errors, statistical = threshold_errors_pct(bench)
-    report.figure(f"{corner}_threshold_error_pct", round(max(errors), 2))
-    report.figure(f"{corner}_statistical_threshold_error_pct", round(max(statistical), 2))
-    report.check(f"centring_{corner}", max(errors) <= CENTRING_LIMIT_PCT,
-                 "lower, middle, upper " + ", ".join(f"{error:.1f}" for error in errors)
-                 + " % of the PRBS7 sub-eyes, "
-                 + ", ".join(f"{error:.1f}" for error in statistical) + " % of the statistical ones")
+    errors = threshold_errors_pct(bench, statistical=launch_vppd == 0.8)
+    report.figure(f"{name}_threshold_error_pct", round(max(errors[0]), 2))
+    detail = "lower, middle, upper " + ", ".join(f"{error:.1f}" for error in errors[0]) + " % of the PRBS7 sub-eyes"
+    if len(errors) > 1:
+        report.figure(f"{name}_statistical_threshold_error_pct", round(max(errors[1]), 2))
+        detail += ", " + ", ".join(f"{error:.1f}" for error in errors[1]) + " % of the statistical ones"
+    report.check(f"centring_{name}", max(errors[0]) <= CENTRING_LIMIT_PCT, detail)
+
+    # The partner idles for the trim alone and sends through every code's search.
+    if os.environ.get("ISLENTA_PARTNER_CASE"):
+        report.check("partner_sending", trained_ok(figures) and bench.trim_entries == 1
+                     and bench.silent_after_idle == 0 and bench.sending_codes == set(range(CODES)),
+                     f"{bench.trim_entries} trims, codes searched while sending {sorted(bench.sending_codes)}, "
+                     f"{bench.silent_after_idle} words without PRBS7 after the idle spell, "
+                     f"{figures['starts']} starts")
 
 
 @cocotb.test()
 async def small_swing(dut):
+    """A launch well under the boundary must fail with a narrow span."""
+    params, corner, _ = corner_case()
     report = Report()
-    bench = LogicBench(dut, case_params(), launch_vppd=0.2)
+    bench = LogicBench(dut, params, launch_vppd=SMALL_SWING_VPPD)
+    boundary = boundary_vppd(bench.model)
     await bench.start()
     figures = await bench.train()
 
-    reported = figures["finished"] and not figures["passed"] and figures["cause"] != regs.CAUSE_NONE
-    report.figure("small_swing_reported", int(reported))
-    report.check("small_swing", reported, cause_text(figures))
+    spans = [figures[f"smallest_span_code{code}"] for code in range(CODES)]
+    report.figure(f"{corner}_boundary_mvppd", round(1e3 * boundary, 1))
+    report.figure(f"small_swing_{corner}_reported", int(figures["finished"] and not figures["passed"]
+                                                         and figures["cause"] != regs.CAUSE_NONE))
+    report.check(f"small_swing_{corner}", figures["cause"] == regs.CAUSE_NARROW_SPAN
+                 and figures["cause_state"] == regs.STATE_SEARCH and SMALL_SWING_VPPD < 0.8 * boundary,
+                 f"{1e3 * SMALL_SWING_VPPD:.0f} mVppd against a boundary of {1e3 * boundary:.0f} mVppd, "
+                 f"smallest spans {spans}, {cause_text(figures)}")
+
+
+@cocotb.test()
+async def boundary(dut):
+    """A launch just above the boundary must train."""
+    params, corner, _ = corner_case()
+    report = Report()
+    launch_vppd = ABOVE_BOUNDARY * boundary_vppd(CycleModel(params, sampling_time_s=set_sampling_time_s()))
+    bench = LogicBench(dut, params, launch_vppd=launch_vppd)
+    await bench.start()
+    figures = await bench.train()
+
+    spans = [figures[f"smallest_span_code{code}"] for code in range(CODES)]
+    report.check(f"boundary_{corner}", trained_ok(figures),
+                 f"{1e3 * launch_vppd:.0f} mVppd, CTLE code {figures['ctle_code']} of smallest spans {spans}, "
+                 f"{cause_text(figures)}")
 
 
 @cocotb.test()
@@ -114,10 +188,10 @@ async def trim_data_present(dut):
     bench = LogicBench(dut, case_params())
     bench.data_during_trim = True
     await bench.start()
-    figures = await bench.train()
+    figures = await bench.train("--ctle", FIXED_CTLE)
 
     report.check("trim_data_present", figures["cause"] == regs.CAUSE_NOT_IDLE
-                 and figures["cause_state"] == regs.STATE_TRIM, cause_text(figures))
+                 and figures["cause_state"] == regs.STATE_TRIM and figures["starts"] == 1, cause_text(figures))
 
 
 @cocotb.test()
@@ -131,7 +205,7 @@ async def trim_rail(dut, rail):
     offsets[slicer] = offset_v
     bench.model.slicer_offset_v = offsets
     await bench.start()
-    figures = await bench.train()
+    figures = await bench.train("--ctle", FIXED_CTLE)
 
     report.check(f"trim_rail_{rail}", figures["cause"] == regs.CAUSE_TRIM_RAIL
                  and figures["cause_slicer"] == slicer and figures[f"trim{slicer}"] in (0, 255),
@@ -147,17 +221,17 @@ async def dac1_forced(dut, code):
 
     The model's dac1 lines stay at the forced code whatever the RTL drives, so the MSB is
     constant through the whole search. A checker that re-locked on that stream would read it
-    error-free, so the sequence must end in failure here.
+    error-free, so the sequence must end in "no error-free code" on the middle slicer.
     """
     report = Report()
     bench = LogicBench(dut, case_params())
     bench.force = (1, code, regs.STATE_WAIT)
     await bench.start()
-    figures = await bench.train("--during", f"{regs.STATE_WAIT},dac1,{code}")
+    figures = await bench.train("--ctle", FIXED_CTLE, "--during", f"{regs.STATE_WAIT},dac1,{code}")
 
     report.check(f"dac1_forced_{code}", figures["during_written"] and figures["during_refused"]
-                 and figures["finished"] and not figures["passed"]
-                 and figures["locks_after"] - figures["locks_before"] == 1,
+                 and figures["cause"] == regs.CAUSE_NO_CLEAN and figures["cause_state"] == regs.STATE_SEARCH
+                 and figures["cause_slicer"] == 1 and figures["locks_after"] - figures["locks_before"] == 1,
                  f"write refused {figures['during_refused']}, locks "
                  f"{figures['locks_before']} to {figures['locks_after']}, {cause_text(figures)}")
 
@@ -170,10 +244,11 @@ async def relock_during_search(dut):
     figures = await bench.train("--during", f"{regs.STATE_SEARCH},ctrl,{regs.CTRL_LOCK_MASK}")
 
     record_training(report, bench, figures, "relock")
-    report.check("relock_during_search", figures["during_written"] and figures["refused"]
-                 and figures["during_locks_change"] == 0
+    report.figure("relock_ctle_code", figures["ctle_code"])
+    report.check("relock_during_search", figures["during_written"] and figures["during_refused"]
+                 and figures["during_flagged"] and figures["during_locks_change"] == 0
                  and figures["locks_after"] - figures["locks_before"] == 1 and trained_ok(figures),
-                 f"refused {figures['refused']}, LOCKS {figures['during_locks_change']:+d} across "
+                 f"refused {figures['during_refused']}, STATUS.refused {figures['during_flagged']}, LOCKS {figures['during_locks_change']:+d} across "
                  f"the attempt and {figures['locks_before']} to {figures['locks_after']} across "
                  f"the training, codes {[figures[f'code{s}'] for s in range(SLICERS)]}")
 
@@ -199,7 +274,7 @@ async def swapped_lines(dut):
     bench.swap = [(1, 2)]
     bench.watch_trials = True
     await bench.start()
-    figures = await bench.train("--to-align", SWAPPED_ALIGN_TIMEOUT)
+    figures = await bench.train("--ctle", FIXED_CTLE, "--to-align", SWAPPED_ALIGN_TIMEOUT)
 
     clean, text = trial_text(bench.trials)
     report.figure("swapped_lines_bubbles", figures["trial_bubbles"])
@@ -216,7 +291,7 @@ async def swapped_lines_every_slicer(dut):
     bench.swap = [(4 * s + 1, 4 * s + 2) for s in range(SLICERS)]
     bench.watch_trials = True
     await bench.start()
-    figures = await bench.train("--to-align", SWAPPED_ALIGN_TIMEOUT)
+    figures = await bench.train("--ctle", FIXED_CTLE, "--to-align", SWAPPED_ALIGN_TIMEOUT)
 
     _, text = trial_text(bench.trials)
     report.check("swapped_lines_every_slicer", figures["cause"] == regs.CAUSE_NO_LOCK
@@ -229,9 +304,9 @@ async def swapped_lines_every_slicer(dut):
 async def constant_then_prbs(dut):
     report = Report()
     bench = LogicBench(dut, case_params())
-    bench.after_trim = [(0, ("constant", 3)), (CONSTANT_WORDS, "prbs7")]
+    bench.after_idle = [(0, ("constant", 3)), (CONSTANT_WORDS, "prbs7")]
     await bench.start()
-    figures = await bench.train()
+    figures = await bench.train("--ctle", FIXED_CTLE)
 
     # lock (entry to the wait) to the first search word
     entered = {}
@@ -252,7 +327,7 @@ async def timeout(dut, state):
     report = Report()
     bench = LogicBench(dut, case_params())
     await bench.start()
-    arguments = [f"--to-{state}", TINY_TIMEOUT]
+    arguments = ["--ctle", FIXED_CTLE, f"--to-{state}", TINY_TIMEOUT]
     if TIMEOUT_STATES[state] > regs.STATE_WAIT:
         arguments += ["--search-wait", SHORT_WAIT]
     figures = await bench.train(*arguments)
@@ -280,3 +355,16 @@ async def decoder(dut):
                 mismatches.append(f"dac{slicer} code {code}: lines {held:019b}, read {read}")
     report.figure("decoder_mismatches", len(mismatches))
     report.check("decoder", not mismatches, "; ".join(mismatches[:4]))
+
+    # A search alone needs the checker's lock, which reset clears.
+    refused = await bench.apb.write(regs.CTRL, regs.CTRL_SEARCH_MASK)
+    await ClockCycles(bench.clock, 3)
+    status, _ = await bench.apb.read(regs.STATUS)
+    cause, _ = await bench.apb.read(regs.CAUSE)
+    state = (status & regs.STATUS_STATE_MASK) >> regs.STATUS_STATE_SHIFT
+    fields = {"cause": (cause & regs.CAUSE_CAUSE_MASK) >> regs.CAUSE_CAUSE_SHIFT,
+              "cause_state": (cause & regs.CAUSE_STATE_MASK) >> regs.CAUSE_STATE_SHIFT,
+              "cause_slicer": (cause & regs.CAUSE_SLICER_MASK) >> regs.CAUSE_SLICER_SHIFT}
+    report.check("search_needs_lock", not refused and state == regs.STATE_FAIL
+                 and fields["cause"] == regs.CAUSE_NO_LOCK and fields["cause_state"] == regs.STATE_SEARCH,
+                 f"state {state}, {cause_text(fields)}")

@@ -13,11 +13,11 @@ from slice_lines import SLICERS, line_list
 async def train_once(dut):
     out = Path(os.environ["ISLENTA_TRAIN_OUT"])
     params_path = os.environ["ISLENTA_PARAMS"]
-    ctle = int(os.environ["ISLENTA_CTLE"])
+    ctle = os.environ.get("ISLENTA_CTLE", "")
     seed = int(os.environ["ISLENTA_SEED"])
     bench = LogicBench(dut, load_params(params_path), seed=seed)
     await bench.start()
-    figures = await bench.train("--ctle", ctle)
+    figures = await bench.train(*(["--ctle", ctle] if ctle else []))
 
     result = {
         "passed": bool(figures["passed"]),
@@ -26,6 +26,7 @@ async def train_once(dut):
         "codes": [figures[f"code{s}"] for s in range(SLICERS)],
         "lines": [line_list(line) for line in bench.lines],
         "ctle_code": bench.ctle_code,
+        "smallest_spans": [figures[f"smallest_span_code{code}"] for code in range(4)],
         "trim_codes": [figures[f"trim{s}"] for s in range(SLICERS)],
         "training_us": round(figures["training_us"], 3) if "training_us" in figures else None,
         "shift": figures["shift"],
@@ -39,4 +40,4 @@ async def train_once(dut):
         handle.write("\n")
     bench.write_trace(out / "trace.txt",
                       f"logic/bench/train.py on the cycle model, {Path(params_path).name}, "
-                      f"CTLE code {ctle}, seed {seed}")
+                      f"CTLE code {ctle or 'chosen by the logic'}, seed {seed}")
