@@ -17,7 +17,7 @@ TIMEOUT_STATES = {"trim": regs.STATE_TRIM, "align": regs.STATE_ALIGN, "wait": re
                   "search": regs.STATE_SEARCH, "check": regs.STATE_CHECK}
 CENTRING_LIMIT_PCT = 10.0
 TINY_TIMEOUT = 2              # word clocks
-SHORT_WAIT = 64               # word clocks of baseline wait where the case is about a later state
+SHORT_WAIT = 64               # word clocks of baseline wait where the case is about the search or a later state
 CONSTANT_WORDS = 5000         # 40 us of a constant +3 ahead of the PRBS
 BASELINE_WAIT_US = 60.0
 FIXED_CTLE = 3                # the reset code, for cases about other things than the CTLE choice
@@ -154,7 +154,7 @@ async def small_swing(dut):
     bench = LogicBench(dut, params, launch_vppd=SMALL_SWING_VPPD)
     boundary = boundary_vppd(bench.model)
     await bench.start()
-    figures = await bench.train()
+    figures = await bench.train("--search-wait", SHORT_WAIT)
 
     spans = [figures[f"smallest_span_code{code}"] for code in range(CODES)]
     report.figure(f"{corner}_boundary_mvppd", round(1e3 * boundary, 1))
@@ -174,7 +174,7 @@ async def boundary(dut):
     launch_vppd = ABOVE_BOUNDARY * boundary_vppd(CycleModel(params, sampling_time_s=set_sampling_time_s()))
     bench = LogicBench(dut, params, launch_vppd=launch_vppd)
     await bench.start()
-    figures = await bench.train()
+    figures = await bench.train("--search-wait", SHORT_WAIT)
 
     spans = [figures[f"smallest_span_code{code}"] for code in range(CODES)]
     report.check(f"boundary_{corner}", trained_ok(figures),
