@@ -39,22 +39,21 @@ the repository.
 Read data and the error of a transfer are taken in its setup phase. Unmapped addresses and
 writes to read-only registers end with pslverr. While the sequence runs, a write to a DAC
 register and a CTRL write with any bit set are refused: they end with pslverr, change
-nothing and set STATUS.refused, which the next start clears.
+nothing and set STATUS.refused, which the next start or search clears.
 
 | Register | Reset | Reason |
 |---|---|---|
 | DAC0..2 | 128 | the middle of the range, near zero threshold |
 | CTLE | 3 | the top code, which gives the specified boost |
 | SEARCH_WAIT | 7500 | 60 µs, six time constants of the 100 nF couplings against 100 Ω |
-| DWELL settle | 4 words | with the three words of the logic's pipeline, more than six time constants of the DAC's output filter (612 Ω across 7.8 pF) pass before the first counted symbol, even if the deserialiser adds a word |
-| DWELL search | 32 words | 4096 symbols a code, and about 40 word clocks a code in all |
+| DWELL settle | 4 words | with the three words of the logic's pipeline, far more than six time constants of the DAC's reference filter (612 Ω across 2.4 pF, 1.5 ns) pass before the first counted symbol, even if the deserialiser adds a word |
+| DWELL search | 32 words | 4096 symbols a clean code, and 41 word clocks a clean code in all |
 | DWELL trim | 8 words | 1024 symbols, which resolves the 50% point well inside one code |
-| MIN_SPAN | 8 codes | about 19 mV, while a 40 mV sub-eye, the smallest that the specification allows, leaves about 12 clean codes inside its noise tails |
-| EXPECT_OUTER | 72 codes | inside the outer error-free runs both for the ±300 mV levels of the design (83 codes) and for the codes that the schematic lane found (56 to 68 codes from the middle) |
+| MIN_SPAN | 8 codes | about 19 mV error-free at 2.4 mV a code, the span that a PRBS7 sub-eye of about 24 mV leaves once 1 mV rms of noise has taken about 4.6 mV off it over a search code's 4096 symbols; a 40 mV sub-eye, the smallest that the specification allows, leaves about 14 clean codes |
 | TO_TRIM, TO_CHECK | 1250 | 10 µs, seven and thirty times the 170 and 41 word clocks they need |
 | TO_ALIGN | 12500 | 100 µs, so that the couplings can recover from a long constant symbol before the first clean lock |
 | TO_WAIT | 12500 | 100 µs, above SEARCH_WAIT |
-| TO_SEARCH | 37500 | 300 µs, which covers a scan of every code of all three slicers (31,488 word clocks) |
+| TO_SEARCH | 37500 | 300 µs, which covers a scan of every code of all three slicers at the full count (31,488 word clocks) |
 
 TRIAL is read-only and holds the sums of the last lock trial, so firmware can tell an
 alignment that failed on MSB errors from one that failed on bubbles.
@@ -62,30 +61,36 @@ alignment that failed on MSB errors from one that failed on bubbles.
 ## Sequence
 
 A write of CTRL.start from idle, done or fail clears the results and the checker's lock and
-starts the sequence. Each measurement sets the codes, waits for the settle words and three
-more words for the logic's own pipeline, and then sums ones or errors of every slicer over
-the counted words.
+starts the sequence. A write of CTRL.search from idle, done or fail clears the results,
+keeps the trim codes and the checker's lock, and runs the search and the final check alone,
+so that the training code can search again at another CTLE code without a second trim. If
+the checker is not locked, it fails at once with "no lock" in search. Each measurement sets
+the codes, waits for the settle words and three more words for the logic's own pipeline,
+and then sums ones or errors of every slicer over the counted words. A search code ends its
+count at the first word in which the searched slicer errs, because one error decides it.
 
 - **Trim.** trim_short is high. All three slicers are bisected together from code 128, MSB
   first, and each bit is kept while at least half of the symbols are ones. A result of 0
   or 255 fails with "trim at rail". Four codes below the result at least 7/8 of the symbols
   must be ones and four codes above at most 1/8, or the sequence fails with "input not
   idle".
-- **Align.** trim_short goes low, DAC1 is set to TRIM1, DAC0 to TRIM0 − EXPECT_OUTER and
-  DAC2 to TRIM2 + EXPECT_OUTER, clamped to the range. The sequencer then makes one lock
-  trial at each shift in turn (0, 1, 2, 3, 0, ...). A trial seeds the predictor with the
+- **Align.** trim_short goes low and each DAC is set to its trim code. The sequencer then
+  makes one lock trial at each shift in turn (0, 1, 2, 3, 0, ...). A trial seeds the predictor with the
   last seven MSBs of a word and sums, over the next four words, the MSB errors, the MSB
   ones and the bubbles. A bubble is a symbol whose three bits are not a thermometer code
   (t0 < t1 or t1 < t2). The trial locks on no error, 40 to 60% ones (205 to 307 of 512)
   and at most 8 bubbles, and an all-zero seed is rejected at once. TRIAL holds the three
   sums of the last trial.
 - **Wait.** SEARCH_WAIT word clocks pass after the lock while the predictor free-runs.
-- **Search.** The slicers are searched in the order 0, 2, 1. The expected code (as set in
-  align) must be error-free, or the sequence fails with "no error-free code at the expected
-  code". The scan then goes up one code at a time to the first erroring code, and down from
-  the lowest clean code to the first erroring code below. The clean run is the span
-  (SPAN0..2), and the code is set to (low + high) / 2, rounded down. A span narrower than
-  MIN_SPAN fails with "span too narrow".
+- **Search.** The slicers are searched in the order 0, 2, 1. An outer slicer steps outward
+  from its trim code, the lower one down and the upper one up, one code at a time over the
+  whole range. Its span is the first clean run it meets, which ends at the first erroring
+  code beyond it or at the rail. If no code up to the rail is clean, the sequence fails with
+  "no error-free code". The middle slicer starts at its trim code, which must be clean or
+  the sequence fails with "no error-free code". Its scan goes up to the first erroring
+  code, and then down from the lowest clean code to the first erroring code below. The
+  clean run is the span (SPAN0..2), and the code is set to (low + high) / 2, rounded down.
+  A span narrower than MIN_SPAN fails with "span too narrow".
 - **Check.** All three trained codes are measured once more. Any error fails with "errors
   in final check", and the counts stay in ERR0..2. Otherwise the sequence ends in done, and
   the trained codes stay in DAC0..2.
@@ -97,10 +102,11 @@ so a dead stream during the search shows as errors instead of a fresh lock.
 Because a boundary shift moves the whole stream, lines in time order lock at the first
 shift tried. Lines of the middle slicer out of order (out[4s+1] and out[4s+2] swapped in
 every slicer, for example) give MSB errors at every shift. Lines of an outer slicer out of
-order leave the MSB stream intact, and the bubbles refuse them instead. With the outer
-thresholds at their expected codes, a bubble needs two slicers to disagree by more than a
-level step, so a healthy slice shows none. With out[1] and out[2] swapped, a trial on
-noiseless PRBS7 counts 32 to 34 bubbles at every phase of the pattern, four times the limit.
+order leave the MSB stream intact, and the bubbles refuse them instead. With all three
+thresholds at their trim codes, the slicers decide alike on every symbol, which lies at
+least half a level step from zero, so a healthy slice shows no bubble. With out[1] and
+out[2] swapped, the lower slicer's bits of symbols 4n + 1 and 4n + 2 change places, which
+gives a bubble wherever those two symbols differ in sign, about 64 in a trial.
 
 Every state counts word clocks from its entry, and reaching its TO register fails with
 "time-out" and that state. In align, a time-out after every shift has failed a trial is
@@ -118,12 +124,35 @@ These figures are counted from the RTL.
 | trim, 8 steps and 2 checks | 170 |
 | align, when the first trial locks | 16 |
 | baseline wait | SEARCH_WAIT + 1 |
-| search code | 41 |
+| clean search code | 41 |
+| erroring search code, decided in its first counted word | 10 |
 | final check | 41 |
 
-A slicer whose span does not reach a rail costs span + 2 codes. Error-free spans of 45 to
-85 codes on every slicer give about 13,500 to 18,400 word clocks, that is 108 to 147 µs of
-training.
+An outer slicer costs its span at 41 word clocks a code and the erroring codes between its
+trim code and its span at about 10 each. On the typical corner file at 800 mVppd and CTLE
+code 2, spans of 48, 45 and 48 codes and about 90 erroring codes give about 6,700 word
+clocks (54 µs) of search and check.
+
+## Choosing the CTLE code
+
+The training code (`sw/train.c`) chooses the CTLE code on the slice's own counts. It starts
+the whole sequence at code 3, the reset value, whose eye is open on every corner file, so
+that the trim and the alignment run on a working stream. It then writes codes 0, 1 and 2
+in turn and starts the search alone at each. A code scores the narrowest of its three
+spans. A search that fails with "span too narrow" scores the span that failed, and any
+other failure in the search or the check scores 0. The code with the highest score wins,
+and the higher code where two are equal. Unless the winner was the last code searched, the
+program writes it and searches once more, so the trained codes and the final check belong
+to the code that stays. A failure in trim, align or wait ends the sweep at once.
+
+The trim needs an idle partner, and the sweep a sending one. The trim's short is a switch
+across the termination of about 300 Ω, which the pad's capacitance keeps that small, so
+about 87% of a signal still reaches the slicers. A partner that sends during the trim
+therefore moves its result, and the "input not idle" check is the guard. The searches
+need no idle spell, so the partner idles once, for the trim, and sends from then on.
+
+One trim, one alignment and one baseline wait, then four or five searches, take about 220
+to 260 µs at 800 mVppd on the committed corner files, inside the 500 µs stretch row.
 
 ## Make targets
 
