@@ -189,10 +189,16 @@ simulated 5.35 ms of model time in all, about 1.6 CPU ms a word clock. The six r
 `python -m model choose` took about 20 CPU s each. The trainings dominate: one at 800
 mVppd simulates 190 to 295 µs, and the 18 corner trainings together 3.4 ms.
 
-![Training trace on the synthetic corner](logic_training_synthetic.png)
+![Training trace on the committed slow corner file](logic_training_slow.png)
 
-The trace above was drawn by `scripts/plot_training.py` at commit ddddb31, before the
-search stepped outward and before the CTLE sweep, and has not been redrawn.
+The trace was drawn by `scripts/plot_training.py` from the trace of one training on the
+committed slow corner file through `training::train` (bench/lib/training.tcl, which runs
+`make -C logic train` at the model's set instant of 875.00 ps), on the working tree of
+branch logic with the RTL and training code of commit a20ebc5. It shows the whole sequence
+at code 3, the searches alone at codes 0, 1 and 2, and the second search at code 1, which
+won with a smallest span of 58 codes. Code 0 fails within a few microseconds, because its
+lower slicer finds no error-free code. That training took 292.6 µs, and the eye at its
+lines gave a phase window of 0.3562 UI and a threshold error of 2.30 %.
 
 ## Planted fault
 
