@@ -197,8 +197,8 @@ committed slow corner file through `training::train` (bench/lib/training.tcl, wh
 branch logic with the RTL and training code of commit a20ebc5. It shows the whole sequence
 at code 3, the searches alone at codes 0, 1 and 2, and the second search at code 1, which
 won with a smallest span of 58 codes. The search at code 0 ends within a few microseconds,
-because a span of 7 codes is narrower than MIN_SPAN. That training took 292.6 µs, and the eye at its
-lines gave a phase window of 0.3562 UI and a threshold error of 2.30 %.
+because a span of 7 codes is narrower than MIN_SPAN. That training took 292.6 µs, and the
+eye at its lines gave a phase window of 0.3562 UI and a threshold error of 2.30 %.
 
 ## Planted fault
 
