@@ -152,7 +152,7 @@ the seed.
 ## Results
 
 These figures come from the model, not from transistors: one run of `make -C logic bench`
-(JOBS=4) at commit 8495d67 on the committed corner files (model/corners, as they stand at
+(JOBS=4) at commit 773fe10 on the committed corner files (model/corners, as they stand at
 that commit). The cycle model adds 1 mV rms of noise and draws each slicer's offset from
 seed 1, and every CTLE code is sampled at the corner file's set instant. Every case passed
 (`failures = 0`), with `small_swing_reported = 1`, `readback_errors = 0`, `checker_mismatches
@@ -175,19 +175,19 @@ mVppd lie 1.5 to 3.4 % of a sub-eye from the centres.
 
 | Figure | Value |
 |---|---|
-| small swing, 100 mVppd, smallest span at the best code | 3 to 5 codes, "span too narrow" on every file |
-| boundary case, 1.2 times the boundary | trained on every file, smallest span 9 to 11 codes |
+| small swing, 100 mVppd, smallest span at the best code | 4 or 5 codes, "span too narrow" on every file |
+| boundary case, 1.2 times the boundary (160 to 229 mVppd) | trained on every file, smallest span 9 or 10 codes |
 | bubbles in the trial that locked | 0 in every training |
 | lock trials in swapped_lines, bubbles in those with an error-free MSB stream | 78, 64 to 66 |
 | time in align, with 40 µs of a constant +3 after the idle spell | 58.3 µs |
 | search start after the lock | 7501 word clocks (60.008 µs) |
 | relock_during_search against train_typical_800 | CTLE code 2 in both, codes 61, 127, 192 against 61, 128, 192 |
 
-The run took 21.1 CPU minutes (1234 s user and 33 s system) and 26.2 minutes of wall time,
-four cases at a time on a shared machine whose load stood near 15 on its 8 cores. The cases
-simulated 5.35 ms of model time in all, about 1.6 CPU ms a word clock. The six runs of
-`python -m model choose` took about 20 CPU s each. The trainings dominate: one at 800
-mVppd simulates 190 to 295 µs, and the 18 corner trainings together 3.4 ms.
+The run took 20.9 CPU minutes (1222 s user and 33 s system) and 18.5 minutes of wall time,
+four cases at a time on a shared machine whose load stood between 11 and 15 on its 8 cores.
+The cases simulated 4.62 ms of model time in all, about 1.6 CPU ms a word clock. The six
+runs of `python -m model choose` took about 20 CPU s each. The trainings dominate: one at
+800 mVppd simulates 190 to 295 µs, and the 18 corner trainings together 3.4 ms.
 
 ![Training trace on the committed slow corner file](logic_training_slow.png)
 
