@@ -14,15 +14,14 @@ search, as a link partner told out of band would. The trim needs that idle spell
 short is a switch across the termination of about 300 Ω, so about 87% of a signal still
 reaches the slicers, and a partner that sends during the trim moves the 50% point. The
 sequencer's "input not idle" check is the guard, which trim_data_present shows. The bench
-clock sits at one set phase
-for every CTLE code. Before the cases, the bench runs `python -m model choose` on each
-corner file, and every case on that file samples all codes at the best instant of the
-model's own code.
+clock sits at one set phase for every CTLE code. Before the cases, the bench runs `python
+-m model choose` on each corner file, and every case on that file samples all codes at the
+best instant of the model's own code.
 
 The C training program (`logic/sw`) is the firmware. The bench starts it as a child process
 and turns each of its requests into an APB transfer. The program blocks on every answer,
 so the bench can read its next request with a plain blocking read. It sets what it is asked
-to, runs the sequence and the CTLE sweep (logic/README.md, "Choosing the CTLE code"),
+to, runs the sequence and the CTLE sweep (Islenta logic, "Choosing the CTLE code"),
 polling STATUS with its own bounded poll count in every run, reads CAUSE, the trained
 codes, TRIM, SPAN and ERR, writes each trained code back and reads everything again.
 

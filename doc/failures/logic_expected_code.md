@@ -33,4 +33,4 @@ the middle. It encodes the swing, which the logic is supposed to measure.
 - EXPECT_OUTER is gone, and "no error-free code" is read from the counts.
 
 After the fix the same bench trained at 800, 600 and 400 mVppd on every committed corner
-file (doc/logic_bench.md gives the run and its figures).
+file (Logic bench, "Results", gives the run and its figures).
