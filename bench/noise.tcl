@@ -6,128 +6,178 @@ source [file join [file dirname [file normalize [info script]]] lib slice.tcl]
 # see a 50 ohm source per side behind the board capacitors. Thresholds sit near the three
 # sub-eye centres, and each slicer is read with the input at its own threshold.
 set workdir [slice::setup noise [expr {[lsearch $argv --standin] >= 0}]]
-set codes {44 128 212}
-set source "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
-append source "rsrcp srcp boardp 50\nrsrcn srcn boardn 50\n"
-append source "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
-append source "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
-append source "iinput rxn rxp dc 0\n"
-set loads [parts::deserialiser_loads [slice::lines] ck4]
-set circuit "[slice::circuit [lmap code $codes {slice::decode $code}] 3]$source"
-append circuit [parts::clock_stopped ckp ckn "dc -3m"]$loads
+set dac [lmap code {44 128 212} {slice::decode $code}]
 set hot [expr {!$slice::standin && $::env(SIGNOFF_TEMP) > 27}]
+set source_resistance 50
 
-# SETTLED SLICE
-# The clock is held with ckp low, where the master's data pair conducts. At 100 C the
-# slice finds no operating point with the clock stopped, so there the settling run starts
-# from the lane's (clock at rest, the lane's codes at slow, CTLE code 1) and ramps to the
-# codes and clock of the noise runs. It lasts 5 ns because a DAC cell takes about 3 ns to
-# turn over at slow. Its clock source has no DC value, which ngspice would also take for
-# the transient's operating point, and its 6 mA across the couplings hold the pads about
-# as far apart as the 3 mA of the ac analyses through the termination alone.
-if {$hot} {
-    set settling "[slice::circuit [lmap code $codes {slice::decode $code}] 3 [slice::lane_start 50e-12]]$source"
-    append settling [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]$loads
-    lassign [slice::settle noise_settle $settling 5n] nodes op_cpu
-} else {
-    lassign [slice::settle noise_settle $circuit 400p] nodes op_cpu
-}
-foreach slicer {0 1 2} {
-    set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
-    if {$phase < 0.1} {
-        error "noise: the master of slicer $slicer is not sampling (kn - kp = [format %.3f $phase] V)"
-    }
-    set master_input($slicer) [expr {[oppoint::voltage $nodes xdut.xs$slicer.dp] - [oppoint::voltage $nodes xdut.xs$slicer.dn]}]
-}
-
-# The ac and noise analyses cannot hold an .ic, so their operating points start from
-# the node voltages of the settled slice, thermal nodes included, with a direct Newton
-# pass. Gmin stepping is no help here, because it drops the nodesets once its first step,
-# taken with a large shunt conductance on every node, has converged, and the latches are
-# then free to lose their states. Hot, the pass needs every npn13G2 flagged off, because
-# from ngspice's own junction start it fails at 100 C. At typical the same flag sent it into
-# gmin stepping, so it is left out up to room temperature.
-set nodesets ""
-dict for {node value} $nodes {
-    if {$node ni {0 ctl_rise ctl_fall}} {
-        append nodesets ".nodeset v($node)=$value\n"
-    }
-}
-set deck [slice::deck "islenta noise" "$circuit$nodesets" ""]
-set probe [expr {$parts::swing / 3.0 / 100.0}]
-
-proc gain_lines {slicer} {
-    set text "ac dec 20 10meg 32g\n"
-    append text "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
-    return "${text}meas ac master_gain$slicer find gain at=100meg\n"
-}
-
-proc noise_lines {slicer} {
-    return "noise v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn) vinp dec 20 10meg 32g\n"
+proc input_network {current} {
+    global source_resistance
+    set text "vinp srcp 0 dc 0 ac 0.5\nvinn srcn 0 dc 0 ac -0.5\n"
+    append text "rsrcp srcp boardp $source_resistance\nrsrcn srcn boardn $source_resistance\n"
+    append text "cboardp boardp rxp $parts::coupling\ncboardn boardn rxn $parts::coupling\n"
+    append text "cpadp rxp 0 $parts::pad\ncpadn rxn 0 $parts::pad\n"
+    return "${text}iinput rxn rxp $current\n"
 }
 
 proc input {slicer} {
     return "(v(xdut.xs$slicer.dp) - v(xdut.xs$slicer.dn))"
 }
 
-# BALANCED MASTERS
-# The middle slicer is balanced with the input idle. An outer slicer's master is balanced
-# by a DC current at the pads, found by one secant step from the settled slice and a probe
-# at level -1 or +1. A current is used because the couplings are open at DC.
-if {!$hot} {
-    set control ".control\n"
-    foreach slicer {1 0 2} {
-        if {$slicer == 1} {
-            append control "alter iinput dc = 0\nlet current = 0\nlet residual = [format %.6e $master_input(1)]\n"
-        } else {
-            set current [expr {$slicer == 0 ? -$probe : $probe}]
-            set settled [format %.6e $master_input($slicer)]
-            append control "alter iinput dc = [format %.6e $current]\nop\n"
-            append control "let current = [format %.6e $current] * $settled / ($settled - [input $slicer])\n"
-            append control "alter iinput dc = \$&current\nop\nlet residual = [input $slicer]\n"
-        }
-        append control "set current$slicer = \"\$&current\"\nset residual$slicer = \"\$&residual\"\n"
-        append control [gain_lines $slicer]
-        append control "set gain$slicer = \"\$&master_gain$slicer\"\n"
-        append control [noise_lines $slicer]
-        append control "set total$slicer = \"\$&onoise_total\"\n"
-        append control "echo noise_result $slicer \$gain$slicer \$total$slicer \$residual$slicer\n"
-        append control "echo input current of slicer $slicer: \$current$slicer A\n"
-    }
-    append control "rusage all\n.endc\n.end\n"
-    set log [spice::run noise "$deck$control"]
-    set seconds [measure::printed $log "Total analysis time (seconds)"]
+# SETTLING AND SWEEP
+# The clock is held with ckp low, where the master's data pair conducts. At 100 C the
+# slice finds no operating point with the clock stopped, so there the run starts from the
+# lane's operating point (clock at rest, the lane's codes at slow, CTLE code 1) and ramps
+# to the codes and clock of the noise runs. That lead lasts 5 ns because a DAC cell takes
+# about 3 ns to turn over at slow. Its clock source has no DC value, which ngspice would
+# also take for the transient's operating point, and its 6 mA across the couplings hold
+# the pads about as far apart as the 3 mA of the ac analyses through the termination alone.
+if {$hot} {
+    set lead 5e-9
+    set settling [slice::circuit $dac 3 [slice::lane_start 50e-12]]
+    set clock [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]
 } else {
-    # Hot, only the first operating point of an ngspice run converged: a later one in the
-    # same run (the noise analysis after the ac analysis) failed every method, even after
-    # a reset. So every operating point gets a run of its own, and the secant step and
-    # the results pass between the runs here.
+    set lead 400e-12
+    set settling [slice::circuit $dac 3]
+    set clock [parts::clock_stopped ckp ckn "dc -3m"]
+}
 
-    # One run; returns the value that it prints for figure and adds its analysis time.
-    proc hot_run {name current control figure} {
-        upvar deck deck seconds seconds
-        set text "$deck.control\n[slice::junctions_off]alter iinput dc = [format %.6e $current]\n$control"
-        set run [spice::run $name "${text}rusage all\n.endc\n.end\n"]
-        set value [measure::printed $run $figure]
-        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
-        return $value
+# After the lead the input current sweeps down to the Norton current of a transmitter at
+# level -4, up to level +4 and back to zero, at one rate throughout. Each outer master
+# crosses its balance once on the way out and once on the way back, and the mean of the
+# two cancels the slice's delay behind the sweep. The operating points of the analyses
+# start from those states, because a current applied in one step from the idle slice
+# moved the pads 0.37 V at slow, where no operating point was then found.
+set leg 0.5e-9
+set grid 25e-12
+set reach [expr {4 * $parts::swing / 300.0}]
+set corners [list 0 0 $lead 0 [expr {$lead + $leg}] -$reach \
+        [expr {$lead + 3 * $leg}] $reach [expr {$lead + 4 * $leg}] 0]
+set stop [lindex $corners end-1]
+set sweep "pwl([join [lmap value $corners {format %.7g $value}]])"
+append settling [input_network $sweep]$clock[parts::deserialiser_loads [slice::lines] ck4]
+set control ".control\ntran [format %.7g $grid] [format %.7g $stop] [format %.7g $lead] 3p\nrusage all\n"
+append control "linearize\nset filetype=ascii\nwrite noise_settle.raw\n.endc\n.end\n"
+set log [slice::simulate noise_settle $settling $control noise_settle.raw]
+set usage [measure::rusage $log]
+set points [oppoint::read_raw_points [file join $workdir noise_settle.raw]]
+set count [expr {round(4 * $leg / $grid)}]
+if {[llength $points] != $count + 1} {
+    error "noise: noise_settle.raw holds [llength $points] points, not [expr {$count + 1}]"
+}
+
+foreach slicer {0 1 2} {
+    set nodes [lindex $points 0]
+    set phase [expr {[oppoint::voltage $nodes xdut.xs$slicer.xff.kn] - [oppoint::voltage $nodes xdut.xs$slicer.xff.kp]}]
+    if {$phase < 0.1} {
+        error "noise: the master of slicer $slicer is not sampling (kn - kp = [format %.3f $phase] V)"
     }
-    set log ""
-    set seconds 0.0
-    foreach slicer {1 0 2} {
-        if {$slicer == 1} {
-            set current 0.0
-            set residual $master_input(1)
-        } else {
-            set level [expr {$slicer == 0 ? -$probe : $probe}]
-            set probed [hot_run noise_probe$slicer $level "op\nlet master_input = [input $slicer]\nprint master_input\n" master_input]
-            set current [expr {$level * $master_input($slicer) / ($master_input($slicer) - $probed)}]
-            set residual [hot_run noise_balance$slicer $current "op\nlet residual = [input $slicer]\nprint residual\n" residual]
+}
+
+# The current that would hold each state at DC, where the couplings are open: the sweep
+# less what flows through the source resistors.
+proc sweep_current {t} {
+    global corners
+    foreach {t0 i0} [lrange $corners 0 end-2] {t1 i1} [lrange $corners 2 end] {
+        if {$t >= $t0 - 1e-15 && $t <= $t1 + 1e-15 && $t1 > $t0} {
+            return [expr {$i0 + ($i1 - $i0) * ($t - $t0) / ($t1 - $t0)}]
         }
-        set gain [hot_run noise_ac$slicer $current [gain_lines $slicer] master_gain$slicer]
-        set total [hot_run noise_noise$slicer $current "[noise_lines $slicer]print onoise_total\n" onoise_total]
-        append log "noise_result $slicer $gain $total $residual\ninput current of slicer $slicer: [format %.6e $current] A\n"
     }
+    error "noise: $t s lies outside the sweep"
+}
+set currents {}
+set k 0
+foreach nodes $points {
+    set board [expr {[oppoint::voltage $nodes boardp] - [oppoint::voltage $nodes boardn]}]
+    lappend currents [expr {[sweep_current [expr {$lead + $k * $grid}]] - $board / (2 * $source_resistance)}]
+    incr k
+}
+
+# Node voltages a fraction of the way from point k to the next.
+proc state_at {k fraction} {
+    global points
+    set before [lindex $points $k]
+    set after [lindex $points $k+1]
+    set state [dict create]
+    dict for {node value} $before {
+        dict set state $node [expr {$value + $fraction * ([dict get $after $node] - $value)}]
+    }
+    return $state
+}
+
+# BALANCED MASTERS
+# The middle slicer is balanced with the input idle, at the first point. Slicer 0
+# crosses on the first leg and the first half of the second, slicer 2 on the second half
+# of the second and on the third.
+set quarter [expr {$count / 4}]
+set balance(1) [list 0.0 [lindex $points 0] {}]
+foreach slicer {0 2} legs [list [list 0 $quarter $quarter [expr {2 * $quarter}]] \
+        [list [expr {2 * $quarter}] [expr {3 * $quarter}] [expr {3 * $quarter}] $count]] {
+    set found {}
+    set states {}
+    foreach {first last} $legs {
+        set inputs {}
+        foreach nodes [lrange $points $first $last] {
+            lappend inputs [expr {[oppoint::voltage $nodes xdut.xs$slicer.dp] - [oppoint::voltage $nodes xdut.xs$slicer.dn]}]
+        }
+        set crossing [measure::balance_current [lrange $currents $first $last] $inputs]
+        lappend found [dict get $crossing current]
+        lappend states [state_at [expr {$first + [dict get $crossing index]}] [dict get $crossing fraction]]
+    }
+    lassign $states out back
+    set state [dict create]
+    dict for {node value} $out {
+        dict set state $node [expr {($value + [dict get $back $node]) / 2.0}]
+    }
+    set balance($slicer) [list [expr {([lindex $found 0] + [lindex $found 1]) / 2.0}] $state $found]
+}
+
+# ANALYSES
+# The ac and noise analyses cannot hold an .ic, so their operating points start from the
+# balanced state, thermal nodes included, with a direct Newton pass. Gmin stepping is no
+# help here, because it drops the nodesets once its first step, taken with a large shunt
+# conductance on every node, has converged, and the latches are then free to lose their
+# states. The bench side of the couplings is left free, because at DC no current flows
+# there. Hot, the pass needs every npn13G2 flagged off, because from ngspice's own junction
+# start it fails at 100 C, and only the first operating point of an ngspice run converges,
+# so the ac and noise analyses get a run each.
+set analysis_circuit [slice::circuit $dac 3]
+set clock [parts::clock_stopped ckp ckn "dc -3m"]
+set loads [parts::deserialiser_loads [slice::lines] ck4]
+set seconds 0.0
+set log ""
+foreach slicer {1 0 2} {
+    lassign $balance($slicer) current state found
+    set nodesets ".options keepopinfo\n"
+    dict for {node value} $state {
+        if {$node ni {0 ctl_rise ctl_fall srcp srcn boardp boardn ckbp ckbn}} {
+            append nodesets ".nodeset v($node)=$value\n"
+        }
+    }
+    set circuit "$analysis_circuit[input_network "dc [format %.6e $current]"]$clock$loads$nodesets"
+    set deck [slice::deck "islenta noise, slicer $slicer" $circuit ""]
+    set ac "ac dec 20 10meg 32g\n"
+    append ac "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
+    append ac "meas ac master_gain find gain at=100meg\nsetplot op1\nlet residual = [input $slicer]\nprint residual\n"
+    # a summary interval beyond the sweep keeps each device's integrated noise
+    set noise "noise v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn) vinp dec 20 10meg 32g 1000\nprint all\n"
+    set off [expr {$hot ? [slice::junctions_off] : ""}]
+    set runs [expr {$hot ? [list ac$slicer $ac noise$slicer $noise] : [list $slicer "$ac$noise"]}]
+    set text ""
+    foreach {name lines} $runs {
+        set run [spice::run noise_$name "$deck.control\n$off${lines}rusage all\n.endc\n.end\n"]
+        set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+        append text $run
+    }
+    set gain [measure::printed $text master_gain]
+    set total [measure::printed $text onoise_total]
+    set residual [measure::printed $text residual]
+    append log "noise_result $slicer $gain $total $residual\n"
+    append log "input current of slicer $slicer: [format %.6e $current] A"
+    if {[llength $found]} {
+        append log " (crossings at [format %.6e [lindex $found 0]] and [format %.6e [lindex $found 1]] A)"
+    }
+    append log "\n"
+    set shares($slicer) [measure::noise_shares $text]
 }
 
 set result [measure::input_noise $log]
@@ -139,5 +189,15 @@ puts "worst: slicer [dict get $result worst]"
 foreach line [regexp -all -inline -line {^(?:noise_result|input current).*$} $log] {
     puts $line
 }
-puts "settle_op_cpu_s = [format %.1f $op_cpu]"
+foreach slicer {0 1 2} {
+    set blocks [lsort -stride 2 -index 1 -real -decreasing $shares($slicer)]
+    if {![dict exists $blocks xdut.xs$slicer.xdac]} {
+        error "noise: no noise from the DAC of slicer $slicer"
+    }
+    puts "dac_noise_share$slicer = [format %.4f [dict get $blocks xdut.xs$slicer.xdac]]"
+    puts "noise power of slicer $slicer by block: [join [lmap {block share} [lrange $blocks 0 11] {format "%s %.1f%%" $block [expr {100 * $share}]}] {, }]"
+}
+puts "settle_op_cpu_s = [format %.1f [dict get $usage op]]"
+puts "settle_transient_cpu_s = [format %.1f [dict get $usage transient]]"
+puts "settle_points = [dict get $usage points]"
 puts "noise_run_cpu_s = [format %.1f $seconds]"

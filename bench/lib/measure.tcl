@@ -631,6 +631,35 @@ proc measure::printed {log name} {
 
 # NOISE
 
+# Input current at which a master's input crosses zero on a sweep, by one secant step
+# between the two points around the first change of sign. currents and inputs are given
+# in sweep order. Returns a dict with current, index (the point before the crossing) and
+# fraction (how far the crossing lies towards the next point).
+proc measure::balance_current {currents inputs} {
+    if {[llength $currents] != [llength $inputs] || [llength $currents] < 2} {
+        error "measure: [llength $currents] currents for [llength $inputs] master inputs"
+    }
+    foreach value [concat $currents $inputs] {
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "measure: '$value' in a balance sweep is not a number"
+        }
+    }
+    for {set k 0} {$k < [llength $inputs] - 1} {incr k} {
+        set before [lindex $inputs $k]
+        set after [lindex $inputs $k+1]
+        if {$before == 0} {
+            return [dict create current [lindex $currents $k] index $k fraction 0.0]
+        }
+        if {$before * $after <= 0} {
+            set fraction [expr {$before / ($before - $after)}]
+            set low [lindex $currents $k]
+            set current [expr {$low + $fraction * ([lindex $currents $k+1] - $low)}]
+            return [dict create current $current index $k fraction $fraction]
+        }
+    }
+    error "measure: the master input keeps its sign from [lindex $inputs 0] to [lindex $inputs end] V"
+}
+
 # Input-referred noise of the three slicers from the noise bench's log: one line
 # `noise_result S GAIN TOTAL RESIDUAL` for each slicer S, giving the gain from the slicer
 # input to the master's decision node, the output noise there in V rms and what is left
@@ -679,4 +708,59 @@ proc measure::input_noise {log {largest_residual 0.01}} {
         }
     }
     return [dict create input_mv $input worst_mv [lindex $input $worst] worst $worst]
+}
+
+# Shares of a noise analysis's output noise power by block, from its integrated noise
+# printed in full (`print all` after `noise ... pts_per_summary`). A device belongs to its
+# slicer's block (xdut.xs1.xdac), to a block of the slice (xdut.xctle) or to the bench.
+# Lines that split a device's noise into its sources are left out. The devices must add
+# up to the printed total within 1%.
+proc measure::noise_shares {log} {
+    set devices [dict create]
+    foreach line [split $log \n] {
+        if {![regexp {^onoise_total(_\S+)?\s*=\s*(\S*)\s*$} $line -> name value]} {
+            continue
+        }
+        if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
+            error "measure: cannot read '$line'"
+        }
+        if {$name eq ""} {
+            set total $value
+        } else {
+            dict set devices [string range $name 1 end] $value
+        }
+    }
+    if {![info exists total] || $total <= 0 || ![dict size $devices]} {
+        error "measure: the log holds no integrated noise by device"
+    }
+    set shares [dict create]
+    set sum 0.0
+    dict for {device value} $devices {
+        set part 0
+        for {set at [string first _ $device]} {$at > 0} {set at [string first _ $device [expr {$at + 1}]]} {
+            if {[dict exists $devices [string range $device 0 $at-1]]} {
+                set part 1
+                break
+            }
+        }
+        if {$part} {
+            continue
+        }
+        set path [join [lrange [split $device .] 1 end-1] .]
+        if {![regexp {^xdut\.xs\d\.x[^.]+} $path block] && ![regexp {^xdut\.x[^.]+} $path block]} {
+            set block bench
+        }
+        set power [expr {$value * $value / ($total * $total)}]
+        if {[dict exists $shares $block]} {
+            set power [expr {$power + [dict get $shares $block]}]
+        }
+        dict set shares $block $power
+    }
+    foreach power [dict values $shares] {
+        set sum [expr {$sum + $power}]
+    }
+    if {abs($sum - 1.0) > 0.01} {
+        error "measure: the devices give [format %.4f $sum] of the printed noise power"
+    }
+    return $shares
 }
