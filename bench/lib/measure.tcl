@@ -713,12 +713,14 @@ proc measure::input_noise {log {largest_residual 0.01}} {
 # Shares of a noise analysis's output noise power by block, from its integrated noise
 # printed in full (`print all` after `noise ... pts_per_summary`). A device belongs to its
 # slicer's block (xdut.xs1.xdac), to a block of the slice (xdut.xctle) or to the bench.
-# Lines that split a device's noise into its sources are left out. The devices must add
-# up to the printed total within 1%.
+# A device that lists its sources counts as their sum, because the totals that ngspice
+# prints for the kit's OSDI devices are not. The devices must add up to the printed total
+# within 1%.
 proc measure::noise_shares {log} {
-    set devices [dict create]
+    set entries {}
+    set names [dict create]
     foreach line [split $log \n] {
-        if {![regexp {^onoise_total(_\S+)?\s*=\s*(\S*)\s*$} $line -> name value]} {
+        if {![regexp {^onoise_total(?:_([^=]*[^=\s]))?\s*=\s*(\S*)\s*$} $line -> name value]} {
             continue
         }
         if {![string is double -strict $value] || [catch {expr {abs($value) < 1e300}} finite] || !$finite} {
@@ -727,24 +729,36 @@ proc measure::noise_shares {log} {
         if {$name eq ""} {
             set total $value
         } else {
-            dict set devices [string range $name 1 end] $value
+            lappend entries $name $value
+            dict set names $name {}
         }
     }
-    if {![info exists total] || $total <= 0 || ![dict size $devices]} {
+    if {![info exists total] || $total <= 0 || ![llength $entries]} {
         error "measure: the log holds no integrated noise by device"
     }
-    set shares [dict create]
-    set sum 0.0
-    dict for {device value} $devices {
-        set part 0
-        for {set at [string first _ $device]} {$at > 0} {set at [string first _ $device [expr {$at + 1}]]} {
-            if {[dict exists $devices [string range $device 0 $at-1]]} {
-                set part 1
+
+    # the device of each source, where the line is a source
+    set owner [dict create]
+    set listed [dict create]
+    foreach {name value} $entries {
+        for {set at [string first _ $name]} {$at > 0} {set at [string first _ $name [expr {$at + 1}]]} {
+            set device [string range $name 0 $at-1]
+            if {[dict exists $names $device]} {
+                dict set owner $name $device
+                dict set listed $device {}
                 break
             }
         }
-        if {$part} {
+    }
+
+    set shares [dict create]
+    foreach {name value} $entries {
+        if {[dict exists $owner $name]} {
+            set device [dict get $owner $name]
+        } elseif {[dict exists $listed $name]} {
             continue
+        } else {
+            set device $name
         }
         set path [join [lrange [split $device .] 1 end-1] .]
         if {![regexp {^xdut\.xs\d\.x[^.]+} $path block] && ![regexp {^xdut\.x[^.]+} $path block]} {
@@ -756,6 +770,7 @@ proc measure::noise_shares {log} {
         }
         dict set shares $block $power
     }
+    set sum 0.0
     foreach power [dict values $shares] {
         set sum [expr {$sum + $power}]
     }
