@@ -2,97 +2,71 @@
 
 ## Symptom
 
-The noise bench gives its ac and noise analyses the node voltages of a settled transient
-as `.nodeset`, because those analyses cannot hold an `.ic`. With `.options noopiter` the
-first of these operating points failed dynamic and true gmin stepping at typical, once
-the clock was held in the master's sampling phase, and was still in source stepping after
-4 CPU minutes, when we stopped it.
+The ac and noise analyses of the noise bench need plain operating points, which start from
+the node voltages of a settled transient as `.nodeset`. At typical, with `.options noopiter`,
+the first of them failed dynamic and true gmin stepping. At slow a direct Newton pass met
+the NaN of the temperature limiting function, a second operating point in the same ngspice
+run failed every method, and the outer slicers' probe (the input held at level −1 by a DC
+current of −2.67 mA from the nodesets of the idle slice) found no solution. In CI the slow
+bench reached its 30-minute time-out.
 
 ## Cause
 
-ngspice applies a `.nodeset` only until the first step of gmin stepping converges, and that
-step is taken with a shunt conductance of about 1 mS on every node. The later steps start
-from a circuit far from the slice, without the nodesets, so the latches are free to leave
-their states, and the nodesets are of little help.
+- ngspice holds a `.nodeset` only until the first step of gmin stepping converges, with
+  about 1 mS on every node. The later steps start far from the slice, and the latches are
+  free to leave their states.
+- At 100 °C every junction starts at its critical voltage from the 27 °C saturation current,
+  whatever the nodesets say (note on the slow corner's operating point). ngspice recovers
+  from one NaN a run, so only the first operating point of a run converges there.
+- A current applied in one step moves the pads far from their nodesets: −2.67 mA moves them
+  about 0.37 V at slow (from the stopped clock's 0.412 V for 3 mA through the same
+  termination), and the direct Newton pass leaves the slice.
 
 ## Fix
 
-The noise bench leaves out `noopiter`, so each of its operating points starts with a direct
-Newton pass from the nodesets. At typical every one of them converged in that pass, and
-the whole noise run (three ac and three noise analyses and four further operating points) cost
-197 CPU s after the 166 CPU s operating point of the settling run.
+- Every operating point of the analyses is a direct Newton pass (no `noopiter`) from the
+  nodesets of a state that the settling run has reached at the same input. Above room
+  temperature every npn13G2 is flagged `off` first and each analysis has an ngspice run of
+  its own.
+- The settling run ramps the input current instead of stepping it. After the lead it
+  sweeps the current down to the Norton current of a transmitter at level −4 (−10.67 mA),
+  up to +4 and back to zero, at one rate, over 2 ns. Each outer master crosses its balance
+  once on the way out and once on the way back. A secant step between the two sweep points
+  around each crossing (`measure::balance_current`) gives the current, and the mean of the
+  two crossings, and of the two interpolated states, cancels the slice's delay behind the
+  sweep. The current is corrected for what flows through the source resistors, because the
+  couplings are open at DC.
+- The middle slicer is read with the input idle, from the state before the sweep.
 
-## At the slow corner
+At typical every operating point of the analyses converged in its direct Newton pass. At
+slow the middle slicer's did, but the first outer slicer's, from the mean of its two
+crossing states, met the NaN and went to gmin stepping, which failed. The same happened
+with every thermal node moved by 5 ns (rth·cth of an npn13G2) times its rate of change at
+the crossing, to undo the lag of the temperatures behind the sweep. So the bench still
+fails at slow. A state that the slice has held at the balance current, as it holds the
+idle input for the middle slicer, is the next step. It needs a settling start that
+converges in a few Newton steps, because a second settling run from the present start costs
+about 1500 CPU s at slow.
 
-At slow the settling run converged (2378 iterations, 958 CPU s of operating point and 15
-CPU s of transient, with 3 ps time steps), but the direct Newton pass of the first ac
-operating point failed even with every outer node, the thermal nodes included, held by its
-nodeset, and ngspice went on to dynamic gmin stepping. The cause is the junction start
-that the note on the slow corner's operating point describes. In the first Newton
-iteration every junction sits at its critical voltage, whatever the nodesets say.
+## Runs
 
-Above room temperature the bench now flags every npn13G2 `off` (`slice::junctions_off`)
-before its analyses, so ngspice starts the junctions at zero and the nodesets carry the
-direct Newton pass. On an earlier netlist of the slice at slow, the first ac operating
-point then converged in 20 iterations and 18 to 23 CPU s (two runs), and its node
-voltages matched the settled slice within 45 mV.
+Schematic netlists. CPU seconds are those of ngspice on a machine shared with other runs,
+so identical runs differ by up to a factor of 2.5.
 
-At typical the same flag sent the first pass into dynamic gmin stepping, so it is not used
-up to room temperature. The decks at typical, slow_cold and fast are unchanged, and the
-typical run gave the same figures before and after (0.9403, 0.9142 and 0.9411 mV rms).
-
-On the present netlist the settling run, with the clock held low from the start, failed
-every method at slow in a run outside signoff: dynamic and true gmin stepping, source
-stepping and the transient operating point, after 4098 iterations and 2060 CPU s, with
-NaN on every node at the end. Under `signoff sim`, with other runs on every core, the same
-run reached the bench's 30-minute time-out still in its operating point. With the clock
-stopped high (+3 mA, as the headroom bench then started) dynamic gmin stepping failed as
-well, and we stopped the run in true gmin stepping after 28 CPU minutes.
-
-## Settling from the lane's operating point
-
-The settling run now starts from the operating point that the lane finds at slow (clock
-and input at rest, the lane's trained codes and CTLE code 1), and the codes, the CTLE code
-and the clock ramp to those of the noise runs over the first 50 ps of a 5 ns transient
-(note on the slow corner's operating point). The clock source of that run has no DC value,
-because ngspice takes a source's DC value for the transient's operating point too. Its
-6 mA across the couplings and the termination hold the pads about as far apart as the
-3 mA DC current of the ac analyses does through the termination alone.
-
-At slow that settling run converged (2084 iterations, 686 CPU s of operating point and
-109 CPU s of transient). The first ac operating point after it then converged in its
-direct Newton pass with every npn13G2 `off`. The noise analysis that followed in the same
-ngspice run did not: its direct Newton pass met the NaN of the temperature limiting
-function, and dynamic and true gmin stepping and source stepping failed. A `reset`
-before each analysis, with the `off` flags and the input current set again, changed
-nothing. The same noise analysis as the first analysis of a fresh run converged in 25
-iterations and 17 CPU s, so above room temperature every operating point of the bench
-(probe, balance, ac and noise for each slicer, ten in all) now has an ngspice run of its
-own. The bench carries the secant step and the results between the runs. Up to room
-temperature the settling run keeps the clock held low from its operating point, and all
-analyses stay in one run, as before. The lane's start gave 0.9435 mV rms at typical
-(`signoff sim signoff/islenta.toml noise --corner typical`, 214 CPU s of settling
-operating point and 135 of analyses), against 0.941 from the held clock.
-
-## Figure at slow
-
-The bench run at slow with this start (outside signoff, present schematic netlists, the
-slow header of `signoff sim`, 1228 CPU s in all) reached the analyses of the middle
-slicer, which sit on the settled slice. Its master gain was 0.9824 and its output noise
-1.0081 mV rms, so its input-referred noise is 1.026 mV rms, above the 1.0 mV of
-`input_noise`. We have not analysed where the extra noise comes from. At typical the same
-slicer reads 0.914 mV rms, and the worst slicer reads 0.941 at typical and 0.924 at
-slow_cold.
-
-The outer slicers were not reached. Their probe operating point (the input held at level
-−1 by a DC current of −2.67 mA, from the nodesets of the settled slice with its input at
-rest) met the NaN in its direct Newton pass and failed dynamic and true gmin stepping and
-source stepping, and we stopped it in the transient operating point after 289 CPU s. We
-estimate that the current moves the pads about 0.37 V from their nodesets, from the
-stopped clock's 0.412 V for 3 mA through the same termination. From the same nodesets
-the operating point at 0 mA converged in 25 iterations and 23 CPU s, but at −0.5 and
-−1 mA the direct Newton pass met the NaN as well and went on to gmin stepping, so a
-smaller probe does not help. We did not try steps that pass each solution on as the
-next nodesets. A settling run with the probe and balancing currents ramped in the
-transient is the next step. Until then the bench fails at slow, and `input_noise` is
-unmet there by at least the middle slicer's 1.026 mV rms.
+| Start | Corner | Result | CPU s |
+|---|---|---|---|
+| `noopiter`, nodesets of the settled slice | typical | first op failed gmin stepping, stopped in source stepping | 240 |
+| direct Newton, one run, probes stepped | typical | 0.9403, 0.9142, 0.9411 mV rms | 166 settling op, 197 analyses |
+| the same | slow, earlier netlist | settling 2378 iterations; first ac op left direct Newton for gmin stepping | 958 op, 15 transient |
+| npn13G2 `off` | slow, earlier netlist | first ac op 20 iterations, within 45 mV of the settled slice (two runs) | 18 to 23 |
+| npn13G2 `off` | typical | first pass went to dynamic gmin stepping | |
+| clock held low from its operating point | slow | every method failed, NaN on every node, 4098 iterations; under `signoff sim` the 30-minute time-out | 2060 |
+| clock stopped high (+3 mA) | slow | dynamic gmin stepping failed, stopped in true gmin stepping | 1680 |
+| lane's operating point, 5 ns lead | slow | settling 2084 iterations; the noise op after the ac op in the same run failed every method, also after `reset` | 686 op, 109 transient |
+| the same noise analysis first in a fresh run | slow | 25 iterations | 17 |
+| lane's operating point | typical | 0.9435 mV rms against 0.941 from the held clock | 214 op, 135 analyses |
+| a run per operating point, probes stepped | slow | middle slicer: gain 0.9824, 1.0081 mV out, 1.026 mV rms in; outer probe at −2.67 mA failed every method, stopped in the transient op; at 0 mA 25 iterations, at −0.5 and −1 mA NaN and gmin stepping | 1228 in all, probe 289, 0 mA 23 |
+| swept input, 1 ns legs (working tree of branch noise before e882def) | typical | 0.9435, 0.9159, 0.9446 mV rms, residuals −1.26, −0.63, +1.51 mV | 549 op (1002 iterations), 158 transient, 416 analyses (38 to 58 iterations a run) |
+| swept input, 0.5 ns legs, adder gain raised (commit 563eb3d) | typical | 0.7674, 0.6859, 0.7717 mV rms, residuals −1.60, −0.90, +1.79 mV | 524 op (975 iterations), 89 transient, 384 analyses (38 to 58 iterations a run) |
+| the same (commit 98e1e01, outside signoff) | slow | settling 1716 iterations; middle slicer gain 1.3655, 1.0536 mV out, 0.7716 mV rms in (25 iterations an op); first outer ac op failed direct Newton and dynamic gmin stepping, stopped in true gmin stepping | 1508 op, 281 transient, 100 middle slicer, 240 outer op |
+| the same with the thermal nodes moved | slow | outer ac op went to dynamic gmin stepping, stopped | 90 |
