@@ -43,10 +43,12 @@ slow the middle slicer's did, but the first outer slicer's, from the mean of its
 crossing states, met the NaN and went to gmin stepping, which failed. The same happened
 with every thermal node moved by 5 ns (rth·cth of an npn13G2) times its rate of change at
 the crossing, to undo the lag of the temperatures behind the sweep. So the bench still
-fails at slow. A state that the slice has held at the balance current, as it holds the
-idle input for the middle slicer, is the next step. It needs a settling start that
-converges in a few Newton steps, because a second settling run from the present start costs
-about 1500 CPU s at slow.
+fails at slow. From the state of the outward crossing alone, at its own current, the same
+operating point converged in 25 iterations, but that state trails the sweep, and the
+master was left 17.7 mV off balance. A sweep slow enough that one crossing lies within a
+few mV of balance (legs of 2 ns or more), or a state that the slice has held at the
+balance current, is the next step. Either costs several hundred CPU s of transient at slow
+unless the settling run starts from an operating point that converges in a few Newton steps.
 
 ## Runs
 
@@ -70,3 +72,5 @@ so identical runs differ by up to a factor of 2.5.
 | swept input, 0.5 ns legs, adder gain raised (commit 563eb3d) | typical | 0.7674, 0.6859, 0.7717 mV rms, residuals −1.60, −0.90, +1.79 mV | 524 op (975 iterations), 89 transient, 384 analyses (38 to 58 iterations a run) |
 | the same (commit 98e1e01, outside signoff) | slow | settling 1716 iterations; middle slicer gain 1.3655, 1.0536 mV out, 0.7716 mV rms in (25 iterations an op); first outer ac op failed direct Newton and dynamic gmin stepping, stopped in true gmin stepping | 1508 op, 281 transient, 100 middle slicer, 240 outer op |
 | the same with the thermal nodes moved | slow | outer ac op went to dynamic gmin stepping, stopped | 90 |
+| the same from the outward crossing's state and current | slow | outer ac op 25 iterations, gain 1.1229, residual 17.7 mV | 43 |
+| swept input, 0.5 ns legs, adder gain raised (commit 563eb3d) | fast | 0.7058, 0.6390, 0.7094 mV rms, residuals −1.69, −0.92, +1.83 mV | 316 op (915 iterations), 78 transient, 275 analyses (46 to 50 iterations a run) |
