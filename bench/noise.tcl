@@ -45,8 +45,8 @@ if {$hot} {
 # level -4, up to level +4 and back to zero, at one rate throughout. Each outer master
 # crosses its balance once on the way out and once on the way back, and the mean of the
 # two cancels the slice's delay behind the sweep. The operating points of the analyses
-# start from those states, because a current applied in one step from the idle slice
-# moved the pads 0.37 V at slow, where no operating point was then found.
+# start from the mean of the two states, because a current applied in one step from the
+# idle slice moved the pads 0.37 V at slow, where no operating point was then found.
 set leg 0.5e-9
 set grid 25e-12
 set reach [expr {4 * $parts::swing / 300.0}]
