@@ -30,31 +30,32 @@ C {devices/iopin.sym} -900 -340 0 0 {name=p23 lab=vcc}
 C {devices/iopin.sym} -900 -310 0 0 {name=p24 lab=vdd}
 C {devices/iopin.sym} -900 -280 0 0 {name=p25 lab=gnd}
 T {REFERENCE AND CASCODE BIAS} -100 -760 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -680 0 0 {name=MR0 model=sg13_lv_nmos spiceprefix=X w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -680 0 0 {name=MR0 model=sg13_lv_nmos spiceprefix=X w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -710 0 0 {name=l1 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} -20 -680 2 0 {name=l2 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 20 -650 0 0 {name=l3 sig_type=std_logic lab=mr_1}
 C {devices/lab_pin.sym} 20 -680 0 0 {name=l4 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MR1 model=sg13_lv_nmos spiceprefix=X w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -600 0 0 {name=MR1 model=sg13_lv_nmos spiceprefix=X w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -630 0 0 {name=l5 sig_type=std_logic lab=mr_1}
 C {devices/lab_pin.sym} -20 -600 2 0 {name=l6 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 20 -570 0 0 {name=l7 sig_type=std_logic lab=mr_2}
 C {devices/lab_pin.sym} 20 -600 0 0 {name=l8 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -520 0 0 {name=MR2 model=sg13_lv_nmos spiceprefix=X w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -520 0 0 {name=MR2 model=sg13_lv_nmos spiceprefix=X w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -550 0 0 {name=l9 sig_type=std_logic lab=mr_2}
 C {devices/lab_pin.sym} -20 -520 2 0 {name=l10 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 20 -490 0 0 {name=l11 sig_type=std_logic lab=mr_3}
 C {devices/lab_pin.sym} 20 -520 0 0 {name=l12 sig_type=std_logic lab=gnd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 -440 0 0 {name=MR3 model=sg13_lv_nmos spiceprefix=X w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 -440 0 0 {name=MR3 model=sg13_lv_nmos spiceprefix=X w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -470 0 0 {name=l13 sig_type=std_logic lab=mr_3}
 C {devices/lab_pin.sym} -20 -440 2 0 {name=l14 sig_type=std_logic lab=idac}
 C {devices/lab_pin.sym} 20 -410 0 0 {name=l15 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 -440 0 0 {name=l16 sig_type=std_logic lab=gnd}
-T {10 units: 40 uA of idac at 4 uA a unit; idac sits at 0.61 to 0.78 V over the corners} 45 -690 0 0 0.15 0.15 {}
+T {40 units: 160 uA of idac at 4 uA a unit; idac sits at 0.61 to 0.78 V over the corners}
+T {The 42,000 um2 of thin-oxide gate on idac leaks 0.7 uA at typical and 2.3 uA at ff and 100 C, all taken from the diode. At 10 units that cut the LSB by 5% at ff and 100 C; at 40 units by 1.6%.} 45 -670 0 0 0.15 0.15 {} 45 -690 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 900 -680 0 0 {name=RB w=1u l=90u model=rhigh body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -710 0 0 {name=l17 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 900 -650 0 0 {name=l18 sig_type=std_logic lab=vcas}
@@ -143,18 +144,26 @@ C {sg13g2_pr/rppd.sym} 3700 -680 0 0 {name=RC w=14u l=12.6u model=rppd body=gnd 
 C {devices/lab_pin.sym} 3700 -710 0 0 {name=l76 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3700 -650 0 0 {name=l77 sig_type=std_logic lab=top}
 T {rppd 239 ohm: the constant 1.02 mA puts refp and refn near vcc - 0.4 V, the CTLE output level} 3745 -690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3700 -540 0 0 {name=RP w=14u l=16.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 -540 0 0 {name=RP w=14u l=15.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3700 -570 0 0 {name=l78 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 3700 -510 0 0 {name=l79 sig_type=std_logic lab=refp}
-T {rppd 305 ohm: LSB = 2 x 305 ohm x 3.96 uA = 2.417 mV, where the step and range rows keep equal margin (2.4 sigma) against 0.89% LSB sigma from the bias, 1.1% on the worst step and 2 mV of adder offset} 3745 -550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4300 -540 0 0 {name=RN w=14u l=16.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3700 -510 0 0 {name=l79 sig_type=std_logic lab=rp}
+T {rppd 293 ohm, 304 ohm with SP: LSB = 2 x 304 ohm x 3.97 uA = 2.41 mV at typical, 2.38 to 2.43 mV over the corners and crossings, set below the middle of the window because the worst typical mismatch sample steps 3.4% above its LSB} 3745 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4300 -540 0 0 {name=RN w=14u l=15.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4300 -570 0 0 {name=l80 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 4300 -510 0 0 {name=l81 sig_type=std_logic lab=refn}
+C {devices/lab_pin.sym} 4300 -510 0 0 {name=l81 sig_type=std_logic lab=rn}
 T {same as RP} 4345 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 4900 -540 0 0 {name=SP w=14u l=20u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 4900 -570 0 0 {name=l92 sig_type=std_logic lab=rp}
+C {devices/lab_pin.sym} 4900 -510 0 0 {name=l93 sig_type=std_logic lab=refp}
+T {rsil 10.6 ohm in series: its +3100 ppm/K tilts the LSB up by about 0.5% over 0 to 100 C against the leakage and the V_BG/R mirror, which pull it down hot} 4945 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rsil.sym} 5500 -540 0 0 {name=SN w=14u l=20u model=rsil body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 5500 -570 0 0 {name=l94 sig_type=std_logic lab=rn}
+C {devices/lab_pin.sym} 5500 -510 0 0 {name=l95 sig_type=std_logic lab=refn}
+T {same as SP} 5545 -550 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 -400 0 0 {name=CF model=cap_cmim w=20u l=20u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3700 -430 0 0 {name=l82 sig_type=std_logic lab=refp}
 C {devices/lab_pin.sym} 3700 -370 0 0 {name=l83 sig_type=std_logic lab=refn}
-T {2.4 pF across the outputs: tau = 2 x 305 ohm x 2.4 pF = 1.5 ns, so a 64-LSB code step settles to 0.07 LSB in 10 ns, and the reference pair's 8 fF of Cbc a side moves the threshold by about 0.3 mV} 3745 -410 0 0 0.15 0.15 {}
+T {2.4 pF across the outputs: tau = 2 x 304 ohm x 2.4 pF = 1.5 ns, so a 64-LSB code step settles to 0.07 LSB in 10 ns, and the reference pair's 8 fF of Cbc a side moves the threshold by about 0.3 mV} 3745 -410 0 0 0.15 0.15 {}
 T {WIRE} 6000 -760 0 0 0.3 0.3 {}
 T {Floor plan: 4 x 5 cell array 240 um x 240 um with the line pins on its left edge, resistors and filter on its right.} 6000 -720 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 6000 -640 0 0 {name=Cw1 gnd=gnd value=50f m=1}
