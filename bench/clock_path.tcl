@@ -9,7 +9,7 @@ set ui $parts::ui
 set stop 8e-9
 set first 2e-9                  ;# cycles before this are start-up and are not judged
 set clock_delay 59.9e-12
-set cells {bias clk_rx slicer_ff cml_latch cml2cmos ck4_drv}
+set cells {bias clk_rx slicer_ff cml_latch cml_latch_bare cml2cmos ck4_drv}
 set data_swing 0.2              ;# per side, peak to peak, at the flip-flop inputs
 set data_offset 0.2             ;# data common mode below vcc, as the summer's loads hold it
 
@@ -80,7 +80,7 @@ foreach slicer {0 1 2} {
         set drain [expr {$k ? "mr${slicer}_$k" : "idac$slicer"}]
         set source [expr {$k < 3 ? "mr${slicer}_[expr {$k + 1}]" : "gnd"}]
         append circuit "xmr${slicer}_$k $drain idac$slicer $source gnd sg13_lv_nmos\
-                w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u\n"
+                w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u\n"
     }
 }
 
@@ -136,7 +136,7 @@ append circuit [parts::deserialiser_loads $lines ck4]
 set level_text [join [lmap level $levels {spice::read_file $level}] \n]
 set subckts [levels::parse "$cell_text\n$level_text\n$circuit"]
 set latch_text [spice::latch_states $subckts (deck) "" {} \
-        [list cml_latch {4 5} {} slicer_ff {4 5} {mp {{vdd}} mn {{vdd-0.3}}}]]
+        [list cml_latch {4 5} {} cml_latch_bare {4 5} {} slicer_ff {4 5} {mp {{vdd}} mn {{vdd-0.3}}}]]
 set start_text ".options noopiter\n$latch_text"
 append start_text [levels::thermal_nodesets "$cell_text\n$level_text\n$circuit"]
 
@@ -182,6 +182,8 @@ set probes {
     c4      {v(c4p) - v(c4n)}
     c4f     {v(c4fp) - v(c4fn)}
     s0      {v(s0p) - v(s0n)}
+    s1      {v(s1p) - v(s1n)}
+    s2      {v(s2p) - v(s2n)}
     a0      {v(a0p) - v(a0n)}
     b0      {v(b0p) - v(b0n)}
 }
@@ -254,6 +256,30 @@ set inside [lmap i [dict get $cycles judged] {lindex $falls $i}]
 lassign [measure::extremes [measure::positions $inside $transitions $cycle]] low high
 figure ck4_edge_min_pct [expr {100 * $low}]
 figure ck4_edge_max_pct [expr {100 * $high}]
+
+# where each demultiplexer level's clock edge falls within the bit that it samples
+foreach {level data clock bit} {
+    l1 {s0 s1 s2} c8 1
+    l2 {a0 b0} c4f 2
+} {
+    set transitions {}
+    foreach name $data {
+        foreach t [measure::crossings $time [measure::column $table $name] 0 both] {
+            if {$t > $first} {
+                lappend transitions $t
+            }
+        }
+    }
+    set inside {}
+    foreach edge [measure::crossings $time [measure::column $table $clock] 0 both] {
+        if {$edge > $first} {
+            lappend inside $edge
+        }
+    }
+    lassign [measure::extremes [measure::positions $inside $transitions [expr {$bit * $ui}]]] low high
+    figure ${level}_edge_min_pct [expr {100 * $low}]
+    figure ${level}_edge_max_pct [expr {100 * $high}]
+}
 
 # CK4_DRV INSIDE
 

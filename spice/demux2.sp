@@ -3,16 +3,14 @@
 
 .subckt demux2 dp dn ckp ckn ap an bp bn vtail vcc gnd nt=12
 
-* The latch followers drive nothing in this cell, so each runs at one unit.
-
 * PATH A, MASTER-SLAVE-MASTER
-xa1 dp dn ckp ckn a1p a1n a1fp a1fn vtail vcc gnd cml_latch nt=nt nef=1
-xa2 a1p a1n ckn ckp a2p a2n a2fp a2fn vtail vcc gnd cml_latch nt=nt nef=1
-xa3 a2p a2n ckp ckn ap an a3fp a3fn vtail vcc gnd cml_latch nt=nt nef=1
+xa1 dp dn ckp ckn a1p a1n vtail vcc gnd cml_latch_bare nt=nt
+xa2 a1p a1n ckn ckp a2p a2n vtail vcc gnd cml_latch_bare nt=nt
+xa3 a2p a2n ckp ckn ap an vtail vcc gnd cml_latch_bare nt=nt
 
 * PATH B, MASTER-SLAVE
-xb1 dp dn ckn ckp b1p b1n b1fp b1fn vtail vcc gnd cml_latch nt=nt nef=1
-xb2 b1p b1n ckp ckn bp bn b2fp b2fn vtail vcc gnd cml_latch nt=nt nef=1
+xb1 dp dn ckn ckp b1p b1n vtail vcc gnd cml_latch_bare nt=nt
+xb2 b1p b1n ckp ckn bp bn vtail vcc gnd cml_latch_bare nt=nt
 
 * ESTIMATED WIRE
 * Latches in a row at 15 um pitch give 60 um of clock spine per side. The outputs run

@@ -1,5 +1,6 @@
 * Static divider of "12 Gb/s Data Decision and 1:2 Demultiplexer in 0.25 um CMOS", section 2.
 
+* Only the slave xl2 has followers, which drive the next level's clock or ck4_drv.
 * qp/qn come from the master latch xl1 and lead qf by a quarter of the output period;
 * ck4_drv relies on that lead (its chain is slower than a line's cml2cmos).
 * There is no reset. The operating point can rest at the balance of the loop, so benches
@@ -10,7 +11,7 @@
 .subckt div2 ckp ckn qp qn qfp qfn vtail vcc gnd nt=25 nef=20 wire_q=0 wire_qf=250
 
 * LOOP
-xl1 sn sp ckn ckp qp qn mfp mfn vtail vcc gnd cml_latch nt=nt nef=1
+xl1 sn sp ckn ckp qp qn vtail vcc gnd cml_latch_bare nt=nt
 xl2 qp qn ckp ckn sp sn qfp qfn vtail vcc gnd cml_latch nt=nt nef=nef
 
 * ESTIMATED WIRE

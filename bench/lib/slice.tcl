@@ -193,7 +193,7 @@ proc slice::latch_states {} {
     variable subckts
     variable standin
     set inner [expr {$standin ? {} : {mp {{vdd}} mn {{vdd-0.3}}}}]
-    return [spice::latch_states $subckts rx_slice xdut [port_names] [list cml_latch {4 5} {} slicer_ff {4 5} $inner]]
+    return [spice::latch_states $subckts rx_slice xdut [port_names] [list cml_latch {4 5} {} cml_latch_bare {4 5} {} slicer_ff {4 5} $inner]]
 }
 
 # OPERATING POINT

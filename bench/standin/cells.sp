@@ -82,6 +82,13 @@ bqfp qfp gnd v = v(qp) - 0.9
 bqfn qfn gnd v = v(qn) - 0.9
 .ends
 
+.subckt cml_latch_bare dp dn ckp ckn qp qn vtail vcc gnd nt=12
+bsel sel gnd v = 0.5 + 0.5 * tanh((v(ckp) - v(ckn)) / 0.03)
+xl dp dn sel x gnd latch_core
+bqp qp gnd v = v(vcc) - 0.15 + v(x) / 2
+bqn qn gnd v = v(vcc) - 0.15 - v(x) / 2
+.ends
+
 .subckt clk_rx ckp ckn ctap ckdp ckdn cklp ckln vtail vcc gnd
 rp ckp mid 50
 rn ckn mid 50
