@@ -1,4 +1,4 @@
-CELLS := rx_term ctle thr_adder thr_dac thr_dac_cell slicer_ff cml_latch clk_rx cml2cmos ck4_drv bias lvl_up
+CELLS := rx_term ctle thr_adder thr_dac thr_dac_cell slicer_ff cml_latch cml_latch_bare clk_rx cml2cmos ck4_drv bias lvl_up
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -7,6 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start test clean drift-corners drift-lane
+.PHONY: crossed-config dac-crossed dac-slow-mismatch clock-corners energy
 
 all: netlist
 
@@ -68,3 +69,27 @@ drift-corners: netlist venv
 drift-lane: netlist venv
 	signoff sim bench/drift_lane.toml lane_trained_cold --corner typical_hot --out $(DRIFT_LANE)/cold_to_hot
 	signoff sim bench/drift_lane.toml lane_trained_hot --corner typical_cold --out $(DRIFT_LANE)/hot_to_cold
+
+# CROSSED CORNERS, DAC SWEEPS AND ENERGY
+# Outside signoff, recorded in doc/crossed_corners.md, two ngspice processes at a time. The
+# configuration includes signoff/islenta.toml and adds the clock-path and energy benches and
+# the 24 crossings of MOS process, passives, temperature and supplies. A dac run costs about
+# 300 CPU s, so dac-crossed is about two CPU hours and dac-slow-mismatch one and a half.
+CROSSED := build/crossed/crossed.toml
+
+crossed-config:
+	@mkdir -p $(dir $(CROSSED))
+	tclsh scripts/crossed_corners.tcl $(CROSSED) > build/crossed/corners.txt
+
+dac-crossed: netlist crossed-config
+	signoff sim $(CROSSED) dac --corner $$(cat build/crossed/corners.txt) --samples 0 -j 2 --out build/signoff/dac_crossed
+
+dac-slow-mismatch: netlist
+	signoff sim signoff/islenta.toml dac --corner slow --samples 20 -j 2 --out build/signoff/dac_slow_mismatch
+
+clock-corners: netlist crossed-config
+	signoff sim $(CROSSED) clock_path --corner typical,slow,slow_cold,fast -j 2 --out build/signoff/clock_path
+
+# supply current of every block of the slice at rest, at typical
+energy: netlist crossed-config
+	signoff sim $(CROSSED) energy --corner typical --out build/signoff/energy
