@@ -52,10 +52,10 @@ C {devices/lab_pin.sym} 180 300 0 0 {name=l20 sig_type=std_logic lab=ne2}
 C {devices/lab_pin.sym} 220 330 0 1 {name=l21 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 220 300 0 1 {name=l22 sig_type=std_logic lab=gnd}
 T {64 units: 8:1 density against Q1} 170 345 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 150 0 0 {name=R2 w=2u l=135.1u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 150 0 0 {name=R2 w=2u l=141.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 400 120 0 1 {name=l23 sig_type=std_logic lab=vbg}
 C {devices/lab_pin.sym} 400 180 0 1 {name=l24 sig_type=std_logic lab=ne3}
-T {R2/R1 set for zero TC at typical} 370 195 0 0 0.15 0.15 {}
+T {R2/R1 4.5% above zero TC: V_BG rises 0.5% from 0 to 100 C, which the LSB needs against the DAC cells' gate leakage} 370 195 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 400 300 0 0 {name=Q3[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 420 270 0 1 {name=l25 sig_type=std_logic lab=ne3}
 C {devices/lab_pin.sym} 380 300 0 0 {name=l26 sig_type=std_logic lab=ne3}
@@ -198,10 +198,10 @@ C {devices/lab_pin.sym} 2530 0 0 0 {name=l100 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2570 30 0 1 {name=l101 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 2570 0 0 1 {name=l102 sig_type=std_logic lab=vcc}
 T {m=4: 40 uA = V_BG/Rb, pb unit 10 uA} 2520 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2550 200 0 0 {name=Rb w=2u l=202.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2550 200 0 0 {name=Rb w=2u l=205.2u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2550 170 0 1 {name=l103 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 2550 230 0 1 {name=l104 sig_type=std_logic lab=gnd}
-T {Rb: 26 kohm, the rppd that sets every current} 2520 245 0 0 0.15 0.15 {}
+T {Rb: 26.4 kohm, the rppd that sets every current, sized with V_BG so that the currents are unchanged at 27 C} 2520 245 0 0 0.15 0.15 {}
 T {OUTPUTS} 2860 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2900 0 0 0 {name=Mi0 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}

@@ -144,22 +144,14 @@ C {sg13g2_pr/rppd.sym} 3700 -680 0 0 {name=RC w=14u l=12.6u model=rppd body=gnd 
 C {devices/lab_pin.sym} 3700 -710 0 0 {name=l76 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3700 -650 0 0 {name=l77 sig_type=std_logic lab=top}
 T {rppd 239 ohm: the constant 1.02 mA puts refp and refn near vcc - 0.4 V, the CTLE output level} 3745 -690 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 3700 -540 0 0 {name=RP w=14u l=15.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3700 -540 0 0 {name=RP w=14u l=16.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 3700 -570 0 0 {name=l78 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 3700 -510 0 0 {name=l79 sig_type=std_logic lab=rp}
-T {rppd 293 ohm, 304 ohm with SP: LSB = 2 x 304 ohm x 3.97 uA = 2.41 mV at typical, 2.38 to 2.43 mV over the corners and crossings, set below the middle of the window because the worst typical mismatch sample steps 3.4% above its LSB} 3745 -550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 4300 -540 0 0 {name=RN w=14u l=15.51u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 3700 -510 0 0 {name=l79 sig_type=std_logic lab=refp}
+T {rppd 304 ohm: LSB = 2 x 304 ohm x 3.97 uA = 2.417 mV at typical, below the middle of the window because the worst typical mismatch sample steps 3.4% above its LSB} 3745 -550 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 4300 -540 0 0 {name=RN w=14u l=16.11u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 4300 -570 0 0 {name=l80 sig_type=std_logic lab=top}
-C {devices/lab_pin.sym} 4300 -510 0 0 {name=l81 sig_type=std_logic lab=rn}
+C {devices/lab_pin.sym} 4300 -510 0 0 {name=l81 sig_type=std_logic lab=refn}
 T {same as RP} 4345 -550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 4900 -540 0 0 {name=SP w=14u l=20u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 4900 -570 0 0 {name=l92 sig_type=std_logic lab=rp}
-C {devices/lab_pin.sym} 4900 -510 0 0 {name=l93 sig_type=std_logic lab=refp}
-T {rsil 10.6 ohm in series: its +3100 ppm/K tilts the LSB up by about 0.5% over 0 to 100 C against the leakage and the V_BG/R mirror, which pull it down hot} 4945 -550 0 0 0.15 0.15 {}
-C {sg13g2_pr/rsil.sym} 5500 -540 0 0 {name=SN w=14u l=20u model=rsil body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 5500 -570 0 0 {name=l94 sig_type=std_logic lab=rn}
-C {devices/lab_pin.sym} 5500 -510 0 0 {name=l95 sig_type=std_logic lab=refn}
-T {same as SP} 5545 -550 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 -400 0 0 {name=CF model=cap_cmim w=20u l=20u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3700 -430 0 0 {name=l82 sig_type=std_logic lab=refp}
 C {devices/lab_pin.sym} 3700 -370 0 0 {name=l83 sig_type=std_logic lab=refn}

@@ -19,7 +19,7 @@ sub-cell.
 | gnd | 0 | |
 | vtail | about 0.56 V | gate line of every tail; one unit tail is `sg13_lv_nmos w=4u l=0.5u ng=1` at 100 µA with at least 0.3 V across it, and a tail of N units is that device with `m=N` |
 | ctap | vcc − 0.6 V | centre-tap reference for rx_term and clk_rx |
-| idac0..2 | 40 µA | reference current that bias sources into each thr_dac |
+| idac0..2 | 160 µA | reference current that bias sources into each thr_dac |
 
 ## Signal levels
 
@@ -39,10 +39,11 @@ pass through lvl_up and arrive as 2.5 V levels (suffix `_hv`).
 | rx_term | rxp rxn ctap trim_hv trim_hvb vcc gnd | | 2 × 44 Ω rsil to a cmim-decoupled centre tap driven from ctap; the trim switch shorts rxp to rxn while trim_hv is high (trim_hvb is its complement) |
 | ctle | inp inn outp outn code1_hv code0_hv vtail vcc gnd | | input common mode is ctap; outputs DL at vcc − 0.4 V |
 | thr_adder | inp inn refp refn outp outn vtail vcc gnd | | output crosses zero where inp − inn = refp − refn; outputs at vcc − 0.2 V |
-| thr_dac | u0 .. u14 b0 .. b3 refp refn idac vcc vdd gnd | | refp − refn = (code − 127.5) · 2.40 mV, where code = 16 · (number of u lines high) + b and b0 is the LSB. Every high line raises the threshold. The lines are 1.2 V static CMOS from thr_decode |
+| thr_dac | u0 .. u14 b0 .. b3 refp refn idac vcc vdd gnd | | refp − refn = (code − 127.5) · 2.41 mV, where code = 16 · (number of u lines high) + b and b0 is the LSB. Every high line raises the threshold. The lines are 1.2 V static CMOS from thr_decode |
 | thr_dac_cell | line refp refn vcas idac vdd gnd | units | one current cell of thr_dac, which steers units × 4 µA to refn while line is high and to refp otherwise. It is placed only in thr_dac |
 | slicer_ff | dp dn ckp ckn qp qn vtail vcc gnd | | ckp/ckn are DL from clk_rx; decides on the rising edge of ckp − ckn; output DL |
 | cml_latch | dp dn ckp ckn qp qn qfp qfn vtail vcc gnd | nt, nef | transparent while ckp > ckn; d and q DL, ck and qf CL; tail nt × 100 µA, each follower nef × 100 µA |
+| cml_latch_bare | dp dn ckp ckn qp qn vtail vcc gnd | nt | cml_latch without its followers, for a latch whose next stage takes q directly |
 | clk_rx | ckp ckn ctap ckdp ckdn cklp ckln vtail vcc gnd | | ckd DL and ckl CL, both in phase with the pad clock |
 | cml2cmos | inp inn out vtail vcc vdd gnd | | out is vdd while inp > inn |
 | ck4_drv | inp inn ck4 vtail vcc vdd gnd | | DL in, ck4 is vdd while inp > inn |
@@ -54,8 +55,8 @@ pass through lvl_up and arrive as 2.5 V levels (suffix `_hv`).
 | Cell | Ports, in order | Contents |
 |---|---|---|
 | slicer | inp inn ckp ckn qp qn u0 .. u14 b0 .. b3 idac vtail vcc vdd gnd | thr_dac, thr_adder, slicer_ff |
-| demux2 | dp dn ckp ckn ap an bp bn vtail vcc gnd | five cml_latch; a is the master-slave-master output and carries the earlier symbol of each pair, b the master-slave output |
-| div2 | ckp ckn qp qn qfp qfn vtail vcc gnd | two cml_latch in a loop with inversion, no reset |
+| demux2 | dp dn ckp ckn ap an bp bn vtail vcc gnd | five cml_latch_bare; a is the master-slave-master output and carries the earlier symbol of each pair, b the master-slave output |
+| div2 | ckp ckn qp qn qfp qfn vtail vcc gnd | a cml_latch_bare master and a cml_latch slave in a loop with inversion, no reset; qf comes from the slave's followers |
 | rx_slice | rxp rxn ckp ckn out0 .. out11 ck4 dac0_u0 .. dac0_u14 dac0_b0 .. dac0_b3 dac1_u0 .. dac1_u14 dac1_b0 .. dac1_b3 dac2_u0 .. dac2_u14 dac2_b0 .. dac2_b3 ctle_code0 ctle_code1 trim_short vcc vdd gnd | the slice |
 
 ## Clocking

@@ -44,15 +44,27 @@ where the bench gave 2.299 mV.
 - The reference diode has 40 units (160 µA of idac) in place of 10, so the same leakage is
   a quarter of the fraction. The bias cell's three DAC outputs are four copies of the V_BG/R
   current each (m=16), which adds 0.36 mA from vcc.
-- A 10.6 Ω rsil resistor in series with each 293 Ω rppd leg gives the LSB about +0.5% over
-  0 to 100 C, against the remaining leakage and the V_BG/R mirror, which pull it down when
-  hot.
-- The rppd legs are shortened so that the typical LSB is 2.412 mV, below the middle of the
-  window, because the worst typical mismatch sample steps 3.4% above its LSB.
+- The bandgap's R2 is 4.5% longer (141.2 µm), so V_BG rises 0.5% from 0 to 100 C against
+  the remaining leakage and the V_BG/R mirror, which pull the LSB down when hot. Rb is
+  1.5% longer (205.2 µm), so every current from the bias is unchanged at 27 C and gains
+  0.5% from 0 to 100 C.
+- The rppd legs are 16.11 µm long, for an LSB of 2.417 mV at typical as before, below the
+  middle of the window because the worst typical mismatch sample steps 3.4% above its LSB.
 
-With the fix the same deck reads, over the 24 crossings of process, passives, temperature and
-supply, an LSB from 2.378 mV (ff, wcs passives, 100 C, low supplies) to 2.442 mV (ss, bcs
-passives, 100 C, high supplies) and at crossing a 2.382 mV, where 1.58% of the current is
-still lost. The dac bench's figures at the crossings are in the note on crossed corners.
-The LSB still rises about 0.5% from the low to the high supplies, in the ratio of the
-current cells to the diode; its cause was not found.
+The same deck with the fix reads (schematic, working tree of branch dac):
+
+| Corner | 0 C | 27 C | 100 C |
+|---|---|---|---|
+| typical process, 2.5 V: LSB | 2.4165 mV | 2.4175 mV | 2.4134 mV |
+| crossing a process, 2.375 V: LSB | 2.4083 mV | 2.4053 mV | 2.3829 mV |
+| slow (ss, wcs), 2.375 V: LSB | 2.4123 mV | 2.4147 mV | 2.4162 mV |
+
+At crossing a and 100 C 1.6% of the current is still lost. A first form of the fix tilted
+the LSB with 10.6 Ω of rsil in series with each leg. It moved the LSB as well (2.412 mV at
+typical, 2.382 mV at crossing a), but the two added resistors change every later mismatch
+draw of the fixed-seed samples, and on the new draws typical sample 8 stepped 2.5104 mV
+(dac bench deck of that sample, 594 CPU s), over the step row, while typical sample 1
+reached only 301.03 mV. No scale met both, so the fix keeps the DAC's devices and tilts
+V_BG. The dac bench's figures at the crossings and the mismatch runs are in the note on
+crossed corners. The LSB still rises about 0.5% from the low to the high supplies, in the
+ratio of the current cells to the diode; its cause was not found.
