@@ -130,21 +130,108 @@ figures of commit 2a7d04c. The pivot option therefore carries the faulted deck a
 locked corners and loses crossing c. We have not yet found a setting that serves both,
 so ctle_boost has no figure at c on the present bench.
 
-**dac at a, open, and the range misses the row.** The bench's start-up transient from
-`uic` stopped at 172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in
-place of 1 µs ran through and gave a range of 293.11 mV and a largest step of 2.304 mV
-(LSB 2.299 mV). At typical and at b that ramp reproduces the bench's figures to five
-digits, so the range is the settled one and falls 6.9 mV short of dac_range. Ramps of
-300 ns and 5 µs stopped like 1 µs, so the bench keeps its ramp. The DAC is not changed,
-because the scale that crossing a needs would put the typical mismatch sample 8 over the
-step limit.
+**dac at a, mended in the circuit.** The bench's start-up transient from `uic` stopped at
+172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in place of 1 µs ran
+through and gave a range of 293.11 mV and a largest step of 2.304 mV (LSB 2.299 mV). At
+typical and at b that ramp reproduces the bench's figures to five digits, so the range was
+the settled one and fell 6.9 mV short of dac_range. Ramps of 300 ns and 5 µs stopped like
+1 µs, so the bench keeps its ramp. The cause was the gate leakage of the current cells on
+the DAC's reference line, and the DAC now has a larger reference diode (next section and
+the failure note on the DAC range at the fast hot crossing).
 
 The failure notes on operating points at the crossed corners and on the DAC range at the
 fast hot crossing give the starts that were tried and the cause.
 
+## Threshold DAC at every crossing and with mismatch at slow
+
+The DAC's LSB fell 5% at crossing a because the current cells' thin-oxide gates on the
+reference line leak, and the leakage grows with temperature and the fast MOS process
+(failure note on the DAC range at the fast hot crossing). The reference diode now has 40
+units, and V_BG rises 0.5% from 0 to 100 C. Two make targets run the dac bench outside
+CI: `make dac-crossed` at all 24 crossings of MOS process (ss, tt, ff, with the npn13G2
+at wcs, typ, bcs), passives (wcs, bcs), 0 and 100 C and both supplies at ±5%, without
+mismatch, and `make dac-slow-mismatch` on the 20 fixed-seed samples at slow. A dac run
+costs about 600 CPU s on this machine under load, so neither has been run whole.
+
+An operating-point deck of bias, the three DACs and the adder (outside signoff) gives the
+LSB from codes 0 and 255 in about 25 CPU s. It matched the dac bench's LSB to 0.1% at
+typical and at crossing a. On the schematic of the working tree of branch dac, before the
+fix and with it:
+
+| Crossing | LSB before (mV) | LSB with the fix (mV) | range with the fix (mV) |
+|---|---|---|---|
+| typical | 2.4167 | 2.4172 | 308.20 |
+| ff, bcs, 100 C, low (a) | 2.2968 | 2.3826 | 303.78 |
+| ff, wcs, 100 C, low | | 2.3720 | 302.43 |
+| ff, wcs, 0 C, low | | 2.3913 | 304.88 |
+| tt, wcs, 0 C, low | | 2.4034 | 306.44 |
+| ss, wcs, 100 C, high | | 2.4287 | 309.66 |
+| ss, bcs, 100 C, high | | 2.4423 | 311.39 |
+
+The first form of the fix (rsil in the legs) gave all 24 crossings on the same deck, from
+2.3778 mV (ff, wcs, 100 C, low) to 2.4425 mV (ss, bcs, 100 C, high); the fix gives the
+same ends within 0.3%, so its smallest LSB is 0.8% above the 2.353 mV that the range needs,
+and its largest 2.3% below the step limit before DNL. The fast MOS process on low supplies
+at 100 C is the low end, because 1.3 to 1.6% of the reference still leaks there.
+
+Runs of the dac bench's own deck (schematic, working tree of branch dac, one process
+each):
+
+| Run | range_mv | step_mv | lsb_mv | dnl_lsb | CPU s |
+|---|---|---|---|---|---|
+| typical, before the bias change (first form of the fix, rsil in the legs) | 307.57 | 2.4136 | 2.4123 | 0.0005 | not recorded |
+| typical sample 8, first form of the fix | 312.76 | 2.5104 (missed) | 2.4728 | 0.0152 | 594 |
+| typical sample 8, with the fix | 313.60 | 2.4996 | 2.4692 | 0.0123 | 584 |
+| slow sample 19, with the fix | stopped at 0.73 µs in the supply ramp, "timestep too small" in the slicer | | | | 20 |
+| slow sample 19, with the fix, operating-point deck | 300.14 | | 2.3643 | | |
+
+The sample decks are signoff's deck for slow sample 1 with the seed and, for typical, the
+corner's libraries and supplies changed. The fixed-seed draws follow the order of the
+devices, so the first form of the fix, which added two resistors to thr_dac, drew other
+values for every later device. On those draws typical sample 8 stepped over the row and
+typical sample 1 reached only 301.03 mV (operating-point deck), so no scale held both. The
+fix keeps the DAC's devices, and its samples draw what the landed design drew.
+
+A code step does not settle in the 10 ns that the 2.4 pF reference filter alone would
+give. In a transient of bias, the three DACs, the adder and slicer_ff at typical (the
+dac bench's loads, lines driven through 1 kΩ with 1 ns edges, 50 ps steps, 53 CPU s), a
+step of four unary lines from code 96 to 160 (64.14 LSB) leaves 1.59 mV (0.66 LSB) of
+error 10 ns after the edge, 0.68 mV after 15 ns, and enters 0.07 LSB only 27 ns after the
+edge. The switching cells kick the idac gate line down by 2.9 mV and vcas up by 26 mV, and
+the cells' current follows the gate line until the diode has recharged it. The filter's own
+time constant is 1.46 ns, so the slow part is the reference line, not the filter. This is
+not yet mended.
+
+## Clock path and demultiplexer at the four corners
+
+The demultiplexer's latches and the dividers' master latches have no followers, since their
+outputs drive the next latch or a line converter directly (cml_latch_bare). Only the
+dividers' slave latches keep theirs, for the next level's clock and for ck4_drv. The
+clock-path bench prints where each sampling edge falls within the bit that it samples:
+the 8 GHz clock in the slicer's output bit (level one), the 4 GHz clock in the level-one
+bit (level two) and the fall of ck4 in the line bit. Each must lie between 30% and 70%.
+`make clock-corners` runs it at the four locked corners.
+
+Schematic netlists of the working tree of branch dac, `signoff sim` of the crossed
+configuration, one process at a time:
+
+| Corner | ck4 missed of 24 | ck4 fall in the line bit | level one | level two | ck4 period (ps) | ck4 low / high (V) | op, transient (CPU s) |
+|---|---|---|---|---|---|---|---|
+| typical | 0 | 54.00 to 54.12% | 63.15 to 63.90% | 60.14 to 60.80% | 249.9 to 250.1 | −0.03 / 1.25 | 217, 336 |
+| slow | 0 | 58.05 to 58.70% | 68.62 to 68.90% | 62.97 to 63.75% | 249.7 to 250.1 | −0.03 / 1.10 | 325, 296 (and 224 for the typical start) |
+| slow_cold | 0 | 61.20 to 63.09% | 64.98 to 65.76% | 61.86 to 62.48% | 249.1 to 250.4 | −0.03 / 1.18 | 297, 300 |
+| fast | 0 | 47.17 to 47.26% | 59.53 to 60.41% | 58.07 to 58.61% | 250.0 to 250.1 | −0.03 / 1.31 | 363, 360 |
+
+Every edge lies inside its window, with no line bit repeated. Level one at slow is the
+closest, 1.1% of a bit from the late bound. The bench did not print the level positions
+before the followers were removed, so we have no figure of the same bench to compare them
+with; ck4 moved by less than 0.4% of a bit at typical and slow against the table above.
+
 ## Not run
 
-- The mismatch rows (dac_step_mismatch, dac_range_mismatch) at any crossing.
+- The mismatch rows (dac_step_mismatch, dac_range_mismatch) at any crossing, and the dac
+  bench at the crossings and on 18 of the 20 slow samples with the fix (`make dac-crossed`,
+  `make dac-slow-mismatch`).
 - The noise, headroom, drift, model and lane benches. The headroom rows (Vce, Vbc and the
   sg13_lv voltage) are the ones most likely to move at crossing c, with fast devices on
   the high supply at 0 C.
