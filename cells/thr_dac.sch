@@ -155,7 +155,7 @@ T {same as RP} 4345 -550 0 0 0.15 0.15 {}
 C {sg13g2_pr/cap_cmim.sym} 3700 -400 0 0 {name=CF model=cap_cmim w=20u l=20u m=4 spiceprefix=X}
 C {devices/lab_pin.sym} 3700 -430 0 0 {name=l82 sig_type=std_logic lab=refp}
 C {devices/lab_pin.sym} 3700 -370 0 0 {name=l83 sig_type=std_logic lab=refn}
-T {2.4 pF across the outputs: tau = 2 x 304 ohm x 2.4 pF = 1.5 ns, so a 64-LSB code step settles to 0.07 LSB in 10 ns, and the reference pair's 8 fF of Cbc a side moves the threshold by about 0.3 mV} 3745 -410 0 0 0.15 0.15 {}
+T {2.4 pF across the outputs: tau = 2 x 304 ohm x 2.4 pF = 1.5 ns, but a 64-LSB code step settles to 0.07 LSB only after about 27 ns, because the switching cells kick the idac line; and the reference pair's 8 fF of Cbc a side moves the threshold by about 0.3 mV} 3745 -410 0 0 0.15 0.15 {}
 T {WIRE} 6000 -760 0 0 0.3 0.3 {}
 T {Floor plan: 4 x 5 cell array 240 um x 240 um with the line pins on its left edge, resistors and filter on its right.} 6000 -720 0 0 0.2 0.2 {}
 C {devices/parax_cap.sym} 6000 -640 0 0 {name=Cw1 gnd=gnd value=50f m=1}
