@@ -41,7 +41,8 @@ set devices [oppoint::read_devices [file join $workdir listing.txt]]
 
 # WORST OF THE STATES
 # A state whose pads do not sit on the side asked for is an error, not a reading.
-set worst [dict create vce {-1e9 {}} vbc {-1e9 {}} lv {-1e9 {}}]
+set figures {}
+set names {}
 foreach nodes $points state $states {
     lassign $state phase level
     set clock [expr {[oppoint::voltage $nodes ckp] - [oppoint::voltage $nodes ckn]}]
@@ -50,16 +51,14 @@ foreach nodes $points state $states {
         error "headroom: clock [format %.3f $clock] V and input [format %.3f $input] V do not hold state $state"
     }
     set name [format "clock %s, input %+d" [expr {$phase > 0 ? "high" : "low"}] $level]
-    set figures [oppoint::headroom $nodes $devices]
-    foreach key {vce vbc lv} figure $figures {
-        if {[lindex $figure 0] > [lindex [dict get $worst $key] 0]} {
-            dict set worst $key [list {*}$figure $name]
-        }
-    }
+    set state_figures [oppoint::headroom $nodes $devices]
+    lappend figures $state_figures
+    lappend names $name
     puts "$name (pads [format %.3f $clock] V, [format %.3f $input] V):\
-            vce [format %.4f [lindex $figures 0 0]], vbc [format %.4f [lindex $figures 1 0]],\
-            lv [format %.4f [lindex $figures 2 0]]"
+            vce [format %.4f [lindex $state_figures 0 0]], vbc [format %.4f [lindex $state_figures 1 0]],\
+            lv [format %.4f [lindex $state_figures 2 0]]"
 }
+set worst [oppoint::worst_of $figures $names]
 
 puts "vce_max_v = [format %.4f [lindex [dict get $worst vce] 0]]"
 puts "vbc_max_v = [format %.4f [lindex [dict get $worst vbc] 0]]"

@@ -37,6 +37,31 @@ fails listing_short_mos {oppoint::read_devices [file join $cases op_listing_shor
 fails listing_missing_file {oppoint::read_devices [file join $cases no_such_listing.txt]}
 fails headroom_without_lv {oppoint::headroom $nodes [list [lindex $devices 0] {}]}
 
+# WORST OF THE STATES
+# Four states whose worst vce, vbc and lv each sit in a different state, given in both
+# orders; the worst keeps its device and its state's name.
+set states {
+    {{1.40 q.a} {0.25 q.b} {1.20 n.c}}
+    {{1.45 q.d} {0.20 q.e} {1.10 n.f}}
+    {{1.30 q.g} {0.28 q.h} {1.00 n.i}}
+    {{1.35 q.j} {0.10 q.k} {1.22 n.l}}
+}
+set names {one two three four}
+set worst [oppoint::worst_of $states $names]
+check worst_vce {[near [lindex [dict get $worst vce] 0] 1.45] && [lrange [dict get $worst vce] 1 2] eq {q.d two}}
+check worst_vbc {[near [lindex [dict get $worst vbc] 0] 0.28] && [lrange [dict get $worst vbc] 1 2] eq {q.h three}}
+check worst_lv {[near [lindex [dict get $worst lv] 0] 1.22] && [lrange [dict get $worst lv] 1 2] eq {n.l four}}
+set worst [oppoint::worst_of [lreverse $states] [lreverse $names]]
+check worst_reversed {[lrange [dict get $worst vce] 1 2] eq {q.d two} && [lrange [dict get $worst vbc] 1 2] eq {q.h three}
+        && [lrange [dict get $worst lv] 1 2] eq {n.l four} && [near [lindex [dict get $worst lv] 0] 1.22]}
+# a negative forward base-collector voltage in every state is still a reading
+set worst [oppoint::worst_of {{{1.0 q.a} {-0.3 q.b} {1.0 n.c}} {{1.0 q.a} {-0.1 q.e} {1.0 n.c}}} {one two}]
+check worst_negative {[near [lindex [dict get $worst vbc] 0] -0.1] && [lindex [dict get $worst vbc] 2] eq "two"}
+fails worst_no_states {oppoint::worst_of {} {}}
+fails worst_names_short {oppoint::worst_of $states {one two three}}
+fails worst_figure_missing {oppoint::worst_of {{{1.40 q.a} {0.25 q.b}}} {one}}
+fails worst_figure_garbled {oppoint::worst_of {{{1.40 q.a} {nan? q.b} {1.20 n.c}}} {one}}
+
 # the raw file's last point, with branch currents left out
 set raw [oppoint::read_raw_last [file join $cases op_raw.txt]]
 check raw_last_point {[near [dict get $raw c1] 2.0] && [near [dict get $raw b1] 2.2]}

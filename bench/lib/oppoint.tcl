@@ -85,6 +85,31 @@ proc oppoint::headroom {nodes devices} {
     return [list $vce $vbc $across]
 }
 
+# Worst of several states: figures holds one {vce vbc lv} list of oppoint::headroom a
+# state, names a name a state. Returns a dict of vce, vbc and lv, each {value device
+# state}; of equal values the first state's stands.
+proc oppoint::worst_of {figures names} {
+    if {![llength $figures] || [llength $figures] != [llength $names]} {
+        error "oppoint: [llength $figures] sets of figures for [llength $names] states"
+    }
+    set worst [dict create vce {-1e9 {}} vbc {-1e9 {}} lv {-1e9 {}}]
+    foreach state $figures name $names {
+        if {[llength $state] != 3} {
+            error "oppoint: state $name has [llength $state] figures, not vce, vbc and lv"
+        }
+        foreach key {vce vbc lv} figure $state {
+            lassign $figure value device
+            if {![string is double -strict $value]} {
+                error "oppoint: $key of state $name is '$value', not a number"
+            }
+            if {$value > [lindex [dict get $worst $key] 0]} {
+                dict set worst $key [list $value $device $name]
+            }
+        }
+    }
+    return $worst
+}
+
 # Node voltages at every point of an ngspice ASCII raw file, one dict a point.
 proc oppoint::read_raw_points {file} {
     if {![file exists $file]} {
