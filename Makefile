@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start test clean drift-corners drift-lane
+.PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start slice-start test clean drift-corners drift-lane
 
 all: netlist
 
@@ -46,6 +46,16 @@ trim-nodesets: header netlist
 # the ctle bench's nodeset parts, after a change of its deck or of a cell it places
 ctle-start: netlist
 	tclsh scripts/settled_start.tcl bench/ctle.sp bench/parts/ctle_start.sp
+
+# the lane's operating point at every corner, the start of the lane and the hot headroom
+# bench, after a change of a cell or level that the slice places (make -j4 runs the
+# corners side by side)
+SLICE_CORNERS := typical slow slow_cold fast
+
+slice-start: $(SLICE_CORNERS:%=slice-start-%)
+
+slice-start-%: header netlist
+	tclsh scripts/slice_start.tcl $*
 
 test: netlist venv
 	tclsh tests/run.tcl $(PYTHON) $(CONFIGS)

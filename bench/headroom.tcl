@@ -13,14 +13,14 @@ set codes [lmap code {0 128 255} {slice::decode $code}]
 set phases [lmap state $states {lindex $state 0}]
 set levels [lmap state $states {lindex $state 1}]
 
-# Up to room temperature the operating point has the clock stopped high and the input at
-# rest. At 100 C the slice finds none so, nor with the clock at rest and the bench's own
-# codes, so it starts from the lane's operating point: clock and transmitter at rest, the
-# lane's trained codes at slow and CTLE code 1. The codes, the CTLE code and the clock's
-# first phase move at the start of a lead, which lasts 5 ns because a DAC cell takes
-# about 3 ns to turn over at slow. The lane's start also holds at typical and fast, but
-# failed dynamic gmin stepping at slow_cold.
-if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
+# The operating point is the lane's: clock and transmitter at rest, the lane's trained
+# codes at slow and CTLE code 1, from the committed start of the corner. The codes, the
+# CTLE code and the clock's first phase move at the start of a lead, which lasts 5 ns
+# because a DAC cell takes about 3 ns to turn over at slow. Without a start made from
+# the present netlists the lane's operating point is found only above room temperature,
+# and up to it the slice starts with the clock stopped high and the input at rest.
+set slice::start_file [slice::start_file]
+if {!$slice::standin && ($slice::start_file ne "" || $::env(SIGNOFF_TEMP) > 27)} {
     set lead 10                 ;# holds before the first state
     set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
     set circuit [slice::circuit $codes 3 [slice::lane_start $ramp]]
@@ -68,5 +68,8 @@ foreach key {vce vbc lv} {
     puts "worst $key: $device, $name"
 }
 puts "devices: [llength [lindex $devices 0]] npn13G2, [llength [lindex $devices 1]] sg13_lv"
+puts "start: [expr {$slice::start_file eq "" ? "plain" : [file tail $slice::start_file]}]"
 puts "op_cpu_s = [format %.1f [dict get $usage op]]"
 puts "transient_cpu_s = [format %.1f [dict get $usage transient]]"
+puts "op_iterations = [dict get $usage op_iterations]"
+puts "transient_iterations = [dict get $usage transient_iterations]"

@@ -121,6 +121,7 @@ if {$mode eq "model"} {
 }
 
 set workdir [slice::setup lane $standin]
+set slice::start_file [slice::start_file]
 set lines [slice::lines]
 set vcc $slice::vcc
 set vdd_cmos $slice::vdd_cmos
@@ -224,6 +225,9 @@ figure cpu_s_per_bit [expr {[dict get $usage transient] / $bits}]
 figure op_cpu_s [dict get $usage op] %.1f
 figure transient_cpu_s [dict get $usage transient] %.1f
 figure time_points [dict get $usage points] %d
+set iterations [spice::iterations $log]
+figure op_iterations [dict get $iterations op] %d
+figure transient_iterations [dict get $iterations transient] %d
 
 # CAPTURE, DECODE, ALIGN
 

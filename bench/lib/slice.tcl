@@ -12,6 +12,7 @@ namespace eval slice {
     variable channel
     variable vcc
     variable vdd_cmos
+    variable start_file ""
 }
 
 # Under signoff the header, the cells and the folder come from SIGNOFF_HEADER,
@@ -256,8 +257,17 @@ proc slice::junctions_off {} {
 # self-heating network return NaN. Thermal nodes held at the die temperature until the
 # first gmin step converges stay finite. The direct Newton pass is skipped because its
 # NaN would use up the single NaN recovery that ngspice allows a run.
+# A bench whose DC circuit is the lane's may set start_file to slice::start_file's
+# answer: then the latch states come with the committed node voltages of the lane's
+# operating point at the corner, and a direct Newton pass on KLU. KLU solves the slice's
+# transient in two thirds of Sparse's time with the same figures, but from the plain
+# start its operating point needed source stepping.
 proc slice::start {{latches ic}} {
     variable standin
+    variable start_file
+    if {$start_file ne ""} {
+        return "* OPERATING POINT\n[latch_states].include $start_file\n.options klu\n"
+    }
     set text "* OPERATING POINT\n.options noopiter\n"
     if {$latches eq "ic"} {
         append text [latch_states]
@@ -272,11 +282,149 @@ proc slice::start {{latches ic}} {
     return $text
 }
 
+# Control lines that go ahead of the analyses. From the committed start, every npn13G2
+# is flagged off above room temperature (see slice::junctions_off).
+proc slice::start_control {} {
+    variable start_file
+    if {$start_file ne "" && $::env(SIGNOFF_TEMP) > 27} {
+        return [junctions_off]
+    }
+    return ""
+}
+
+# START FILES
+# bench/parts/slice_start_CORNER.sp holds the node voltages of the slice at the lane's
+# operating point (scripts/slice_start.tcl, make slice-start). Its second line gives the
+# digest of the netlists it was made from, and a file made from other netlists is not
+# used: the bench then takes the plain start and says so.
+
+# Digest of the cells and the SPICE levels: every subcircuit once (the first, as ngspice
+# keeps it), in the order of their names, with continuation lines joined and without
+# comments, blank lines, case or the name after .ends.
+proc slice::digest {cells levels_text} {
+    package require md5
+    set joined {}
+    foreach line [split [string tolower "$cells\n$levels_text"] \n] {
+        set line [string trim [regsub -all {\s+} $line " "]]
+        if {$line eq "" || [string index $line 0] eq "*"} {
+            continue
+        }
+        if {[string index $line 0] eq "+" && [llength $joined]} {
+            lset joined end "[lindex $joined end] [string trim [string range $line 1 end]]"
+        } else {
+            lappend joined $line
+        }
+    }
+    set bodies [dict create]
+    set name ""
+    foreach line $joined {
+        set words [split $line " "]
+        if {[lindex $words 0] eq ".subckt"} {
+            set name [lindex $words 1]
+            set body {}
+        }
+        if {$name eq ""} {
+            continue
+        }
+        if {[lindex $words 0] eq ".ends"} {
+            if {![dict exists $bodies $name]} {
+                dict set bodies $name [join [lappend body .ends] \n]
+            }
+            set name ""
+            continue
+        }
+        lappend body $line
+    }
+    if {![dict size $bodies]} {
+        error "slice: no subcircuit to digest"
+    }
+    set text ""
+    foreach name [lsort [dict keys $bodies]] {
+        append text [dict get $bodies $name] \n
+    }
+    return [string tolower [md5::md5 -hex $text]]
+}
+
+proc slice::netlist_digest {} {
+    variable cells
+    variable levels
+    return [digest $cells [join [lmap f $levels {spice::read_file $f}] \n]]
+}
+
+# The library's cells from build/netlist, gathered as signoff gathers them for the lane.
+proc slice::library_netlist {} {
+    variable root
+    set config [spice::read_file [file join $root signoff islenta.toml]]
+    if {![regexp {\[library\]\s*cells\s*=\s*\[([^\]]*)\]} $config -> names]} {
+        error "slice: signoff/islenta.toml lists no library cells"
+    }
+    set text ""
+    foreach cell [regexp -all -inline {[a-z0-9_]+} $names] {
+        set netlist [file join $root build netlist $cell.spice]
+        if {![file exists $netlist]} {
+            error "slice: no netlist $netlist; run make netlist"
+        }
+        append text "* $cell\n[spice::read_file $netlist]\n"
+    }
+    return $text
+}
+
+# Nets of the start: every net inside the slice, then the thermal node of every npn13G2.
+proc slice::start_nets {} {
+    variable cells
+    variable levels
+    set text $cells
+    foreach f $levels {
+        append text \n[spice::read_file $f]
+    }
+    set nets [lsearch -all -inline -glob [levels::nets [levels::parse $text] rx_slice xdut [port_names]] xdut.*]
+    return [concat $nets [thermal_nodes rx_slice xdut [port_names]]]
+}
+
+# Text of a start file from node voltages (a dict) at a corner.
+proc slice::start_text {corner nodes} {
+    set text "* Written by scripts/slice_start.tcl from the lane's operating point at $corner; do not edit.\n"
+    append text "* netlists [netlist_digest]\n"
+    foreach net [start_nets] {
+        append text ".nodeset v($net)=[format %.9g [oppoint::voltage $nodes $net]]\n"
+    }
+    return $text
+}
+
+# The committed start of the corner (or the file given), or "" with the reason on stdout
+# when there is none for these netlists.
+proc slice::start_file {{file ""}} {
+    variable root
+    variable standin
+    if {$file eq ""} {
+        if {$standin || ![info exists ::env(SIGNOFF_CORNER)]} {
+            return ""
+        }
+        set file [file join $root bench parts slice_start_$::env(SIGNOFF_CORNER).sp]
+        if {![file exists $file]} {
+            puts "start: no committed start for corner $::env(SIGNOFF_CORNER), plain start"
+            return ""
+        }
+    }
+    set fd [open $file]
+    gets $fd
+    gets $fd line
+    close $fd
+    if {![regexp {^\* netlists ([0-9a-f]{32})$} $line -> digest]} {
+        error "slice: $file gives no digest of its netlists"
+    }
+    if {$digest ne [netlist_digest]} {
+        puts "start: [file tail $file] was made from other netlists (make slice-start), plain start"
+        return ""
+    }
+    return $file
+}
+
 # The slice at rest after a short transient from set latch states, with time steps of at
 # most 3 ps and resampled as in slice::hold. Returns the node voltages at its end and the CPU seconds of
 # its operating point. Extra control lines run after the transient.
 proc slice::settle {name circuit settle {extra ""}} {
-    set control ".control\ntran $settle $settle 0 3p\nrusage all\nlinearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
+    set control ".control\n[start_control]tran $settle $settle 0 3p\nrusage all\nlinearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
     set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
     set nodes [oppoint::read_raw_last [file join $spice::workdir $name.raw]]
     return [list $nodes [dict get [measure::rusage $log] op]]
@@ -285,23 +433,27 @@ proc slice::settle {name circuit settle {extra ""}} {
 # The slice through count held states of hold seconds each, from set latch states. The
 # run is resampled on the hold grid before it is written, because the whole slice at every
 # time point would be a raw file of about 100 MB. Returns the node voltages at the end of
-# each state and the rusage dict of the run. Time steps are held to 3 ps as in the lane,
+# each state and the rusage dict of the run with its iterations. Time steps are held to 3 ps as in the lane,
 # because with 20 ps steps a latch turning over at 100 C stopped the run with too small a
 # time step.
 proc slice::hold {name circuit hold count {extra ""}} {
     set stop [expr {$hold * $count}]
-    set control ".control\ntran [format %.7g $hold] [format %.7g $stop] 0 3p\nrusage all\n"
+    set control ".control\n[start_control]tran [format %.7g $hold] [format %.7g $stop] 0 3p\nrusage all\n"
     append control "linearize\nset filetype=ascii\nwrite $name.raw\n$extra.endc\n.end\n"
     set log [spice::run $name [deck "islenta $name" "$circuit[start]" $control] [list $name.raw]]
     set points [oppoint::read_raw_points [file join $spice::workdir $name.raw]]
     if {[llength $points] != $count + 1} {
         error "slice: $name.raw holds [llength $points] points, not [expr {$count + 1}]"
     }
-    return [list [lrange $points 1 end] [measure::rusage $log]]
+    set iterations [spice::iterations $log]
+    set usage [dict merge [measure::rusage $log] [dict create op_iterations [dict get $iterations op] \
+            transient_iterations [dict get $iterations transient]]]
+    return [list [lrange $points 1 end] $usage]
 }
 
 # A transient deck of the slice from its operating point; returns the ngspice log.
 proc slice::simulate {name circuit control args} {
+    set control [regsub {^\.control\n} $control ".control\n[start_control]"]
     return [spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args]
 }
 

@@ -48,6 +48,22 @@ proc spice::temperature {text} {
     return $temperature
 }
 
+# Newton iterations of a run's operating point and of its transient, from the rusage
+# report of a run that ended with a transient.
+proc spice::iterations {log} {
+    foreach {key pattern} {total {^Total iterations = (\S+)} transient {^Transient iterations = (\S+)}} {
+        set found [regexp -all -inline -line $pattern $log]
+        if {![llength $found] || ![string is integer -strict [lindex $found end]]} {
+            error "spice: the log holds no count of $key iterations"
+        }
+        set count($key) [lindex $found end]
+    }
+    if {$count(transient) > $count(total)} {
+        error "spice: $count(transient) transient iterations in a total of $count(total)"
+    }
+    return [dict create op [expr {$count(total) - $count(transient)}] transient $count(transient)]
+}
+
 # First line of an ngspice log that reports a failure, or "". A singular matrix that
 # ngspice reports as a warning comes from one step of gmin stepping, which goes on; its
 # outcome shows in the lines that follow.
