@@ -8,12 +8,20 @@ vcc vcc 0 pwl(0 0 {tramp} {vdd})
 vdd vdd 0 pwl(0 0 {tramp} {vdd_cmos})
 
 * BIAS AND THE OTHER TWO DACS
-* idac1 and idac2 feed the DACs of the other two slicers, held at code 128.
+* idac1 and idac2 feed the DACs of the other two slicers. Each is loaded by the only DC
+* path of a thr_dac input, its reference stack, as in cells/thr_dac.sch. The rest of
+* those DACs carries no signal here, and it took half the CPU time of every Newton
+* iteration. The bias cell's three outputs share only their PMOS gate line, so the
+* threshold moved by at most 0.013 uV without them.
 xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
-xdac1 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
-+ 0 0 0 0 refp1 refn1 idac1 vcc vdd 0 thr_dac
-xdac2 vdd vdd vdd vdd vdd vdd vdd vdd 0 0 0 0 0 0 0
-+ 0 0 0 0 refp2 refn2 idac2 vcc vdd 0 thr_dac
+xmr1a idac1 idac1 mr1a 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmr1b mr1a idac1 mr1b 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmr1c mr1b idac1 mr1c 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmr1d mr1c idac1 0 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmr2a idac2 idac2 mr2a 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmr2b mr2a idac2 mr2b 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmr2c mr2b idac2 mr2c 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
+xmr2d mr2c idac2 0 0 sg13_lv_nmos w=40u l=10u ng=10 m=1 as=8.8p ad=7.6p ps=52.4u pd=43.8u
 
 * LINES
 * Slot k runs from k*tcode to (k+1)*tcode. Slot and edge are powers of two seconds, so
@@ -116,7 +124,7 @@ xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 * settling. Slower edges, and trtol of 100 or more, stopped at slow on "timestep too
 * small". A DC sweep costs more, because almost every cell flip falls back to gmin
 * stepping.
-.options method=gear trtol=20
+.options method=gear trtol=20 klu
 
 .control
 tran 7.62939453125u 2.3040771484375m 0 1.9073486328125u uic

@@ -8,6 +8,13 @@ set failures 0
 
 source [file join [file dirname [file normalize [info script]]] lib check.tcl]
 
+proc spice_text {file} {
+    set fd [open $file]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
 proc near {value expected tolerance} {
     return [expr {[string is double -strict $value] && abs($value - $expected) <= $tolerance}]
 }
@@ -78,6 +85,32 @@ check stuck_fails {[dict size $stuck] == 0 || ([figure $stuck step_mv] ne "missi
 # A RUN CUT SHORT
 set short [run short {} 1 [list "tran 7.62939453125u 2.3040771484375m" "tran 7.62939453125u 1.15203857421875m"]]
 check short_run_fails {[dict size $short] == 0 || [figure $short step_mv] eq "missing" || [figure $short step_mv] > 1e5}
+
+# LOADS OF THE OTHER TWO DACS
+# Each is the reference stack of thr_dac: the same devices with the same sizes, in the
+# same order from the idac input down to ground.
+proc stack {text pattern} {
+    set devices {}
+    foreach line [split [string tolower $text] \n] {
+        if {[regexp "^$pattern\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(\\S+)\\s+(.*)$" $line -> drain gate source bulk model sizes]} {
+            lappend devices [list $model [lsort [split [string trim $sizes]]]]
+        }
+    }
+    return $devices
+}
+set netlist [file join $root build netlist thr_dac.spice]
+if {[file exists $netlist]} {
+    set cell [stack [spice_text $netlist] {xmr[0-9]}]
+    set deck [spice_text [file join $root bench dac.sp]]
+    check dac_loads_match {[llength $cell] == 4 && [stack $deck {xmr1[a-d]}] eq $cell && [stack $deck {xmr2[a-d]}] eq $cell}
+    check dac_loads_chain {[regexp -line {^xmr1a idac1 idac1 mr1a 0 } $deck] && [regexp -line {^xmr1d mr1c idac1 0 0 } $deck]
+            && [regexp -line {^xmr2a idac2 idac2 mr2a 0 } $deck] && [regexp -line {^xmr2d mr2c idac2 0 0 } $deck]}
+    check dac_loads_read {[llength [stack "xmr9 a b c d sg13_lv_nmos w=1u l=2u\n" {xmr[0-9]}]] == 1
+            && [llength [stack "xmr9 a b c sg13_lv_nmos\n" {xmr[0-9]}]] == 0}
+} else {
+    puts "FAIL dac_loads_match (no $netlist; run make netlist)"
+    incr failures
+}
 
 puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -36,3 +36,7 @@ rqn qn vcc 1k
 .subckt rppd 1 2 bn w=1u l=1u m=1 b=0
 r1 1 2 {260 * l / w}
 .ends
+
+.subckt sg13_lv_nmos d g s b w=1u l=1u ng=1 m=1 as=0 ad=0 ps=0 pd=0
+r1 d s 10k
+.ends

@@ -103,3 +103,43 @@ the run writes (0.1 µV).
 
 A cheaper dac bench needs the stop on NaN found and removed first, because every setting
 that cut the iterations further stopped on it at some corner.
+
+## Circuit size
+
+With 2.4 pF in the reference filter the time points still follow each edge, so we looked
+at the cost of one Newton iteration instead. Loading the devices takes 80% of it, and most
+of the devices were in the other two DACs: 2 × 199 PSP transistors that only load idac1
+and idac2, against 199 in the measured DAC. The bias cell's three outputs share nothing
+but their PMOS gate line, so each of idac1 and idac2 is now loaded by the only DC path of
+a thr_dac input, its four-transistor reference stack, and the rest of those two DACs is
+left out. The transient also runs on KLU, which factors the matrix in half the time.
+
+First 70 slots at typical (schematic, working tree of branch ci), one process each on a
+machine with a load of about 15 on its 8 cores; the last column is the largest difference
+of the threshold over slots 17 to 70:
+
+| Deck | Iterations | Time points | CPU s | Difference |
+|---|---|---|---|---|
+| three DACs | 6236 | 1794 | 82.4 | reference |
+| other DACs left open | 6219 | 1793 | 38.8 | 0.013 µV |
+| reference stacks as loads | 6246 | 1795 | 43.5 | 0.013 µV |
+| the same on KLU | 6246 | 1795 | 29.9 | 0.019 µV |
+| the same, steps up to a whole slot | 6061 | 1696 | 36.2 | 0.17 µV |
+
+The first 16 slots of start-up take 126 time points. Every slot after them takes about
+27, nearly all of them the doubling after an edge, so a whole slot as the largest step
+saved only 5% and moved the threshold by 0.17 µV; it is not used.
+
+Whole runs at typical under the same load, `signoff sim` decks run alone by ngspice:
+
+| Deck | Iterations | Time points | CPU s | range_mv | step_mv |
+|---|---|---|---|---|---|
+| three DACs (commit cef7dd0) | 28159 | 8297 | 359 | 308.1677604 | 2.4185958 |
+| reference stacks, KLU | 28200 | 8298 | 149 | 308.1677690 | 2.4186062 |
+
+Every printed figure (range, step, LSB, DNL and the 19 line weights) moved by at most
+0.014 µV. A run costs 42% of what it did, about 85 CPU s on a lightly loaded host, so the
+60 CPU s aimed at is not reached. We did not rerun the 20 mismatch samples. The
+deck now places fewer devices, so each fixed-seed sample may draw other mismatch values
+than with the former deck, and the sample figures in the README are those of the former
+deck until the next CI run.
