@@ -84,7 +84,15 @@ set quick "after 1000\nputs {PASS b1}\nputs {1 passed, 0 failed}\n"
 set start [clock milliseconds]
 lassign [run_scripts side_by_side [list test_a.tcl $slow test_b.tcl "after 200\n$quick"]] status output
 set wall [expr {([clock milliseconds] - $start) / 1000.0}]
-check run_side_by_side {$status == 0 && $wall < 1.9}
+# on one core the runner must take them one after the other
+if {[catch {exec nproc} cores]} {
+    set cores 1
+}
+if {$cores >= 2} {
+    check run_side_by_side {$status == 0 && $wall < 1.9}
+} else {
+    check run_side_by_side {$status == 0 && $wall >= 2.0}
+}
 check run_output_whole {[string first "== tests/test_a.tcl\nPASS a1\nPASS a2\n2 passed, 0 failed\n== tests/test_b.tcl\nPASS b1\n1 passed, 0 failed\n" $output] >= 0}
 check run_counts_both {[regexp -line {^3 passed, 0 failed$} $output]}
 
@@ -114,7 +122,8 @@ set cpu -1
 set wall -1
 regexp -line {^stage own tests: CPU ([0-9.]+) s \([0-9.]+ min\), wall ([0-9.]+) s} $output -> cpu wall
 check run_stage_cpu {$status == 0 && $cpu >= 0.8 && $cpu <= 1.5}
-check run_stage_wall {$wall >= 0.9 && $wall <= $outer}
+# the stage prints tenths of a second
+check run_stage_wall {$wall >= 0.9 && $wall <= $outer + 0.05}
 
 file delete -force $scratch
 puts "$passes passed, $failures failed"
