@@ -44,7 +44,8 @@ slice::setup slice_start 0
 # The lane's DC circuit with its link, clock network and loads, all at rest. The first
 # point of a 1 ps transient is the transient's operating point, with the latch states held
 # as the lane holds them. It starts from the corner's previous start, made from earlier
-# netlists, when there is one, and from the plain start when there is none or that fails.
+# netlists, when there is one, then from those of the other corners, and from the plain
+# start when none converges.
 lassign [slice::lane_start 50e-12] dac ctle_code
 set circuit [slice::circuit $dac $ctle_code]
 append circuit [parts::link {} {} rxp rxn]
@@ -52,20 +53,31 @@ append circuit [parts::clock ckp ckn 50e-12]
 append circuit [parts::deserialiser_loads [slice::lines] ck4]
 set control ".control\ntran 1p 1p 0 1p\nrusage all\nset filetype=ascii\nwrite slice_start.raw\n.endc\n.end\n"
 set out [file join $root bench parts slice_start_$corner.sp]
-set starts [list ""]
+set starts {}
 if {[file exists $out]} {
-    set previous [file join $work previous.sp]
-    file copy -force $out $previous
-    set starts [list $previous ""]
+    lappend starts "the previous start" $out
 }
-foreach start $starts {
+foreach other {typical slow slow_cold fast} {
+    set file [file join $root bench parts slice_start_$other.sp]
+    if {$other ne $corner && [file exists $file]} {
+        lappend starts "the $other start" $file
+    }
+}
+set copies {}
+foreach {name file} $starts {
+    set copy [file join $work start[llength $copies].sp]
+    file copy -force $file $copy
+    lappend copies $name $copy
+}
+set starts $copies
+lappend starts "the plain start" ""
+foreach {from start} $starts {
     set slice::start_file $start
     set failed [catch {
         set log [slice::simulate slice_start $circuit $control slice_start.raw]
         set nodes [lindex [oppoint::read_raw_points [file join $work slice_start.raw]] 0]
         set text [slice::start_text $corner $nodes]
     } message]
-    set from [expr {$start eq "" ? "the plain start" : "the previous start"}]
     if {!$failed} {
         break
     }

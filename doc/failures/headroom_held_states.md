@@ -86,3 +86,15 @@ ran into it while its operating point was still in gmin stepping, with eight ben
 the eight cores. Run alone on the same commit it converged after 351 CPU s of operating
 point and met every row (1.529, 0.255 and 1.140 V), as it had in the CI run at 7e3862b in
 574 s. We put the bench back on the default 30-minute time-out.
+
+## The committed start
+
+The bench now takes the lane's operating point from the committed start of its corner
+(`make slice-start`, see the note on the lane's run time) whenever that start was made
+from the present netlists, at every corner, and runs on KLU. Without such a start it
+keeps the starts above. At slow (`signoff sim`, working tree of branch ci, schematic, a
+load of about 15 on the eight cores) it read 1.4866, 0.2845 and 1.2223 V, as attempt 4
+did, with an operating point of 15 iterations and 10.5 CPU s, a transient of 7037
+iterations and 194.7 CPU s, and 219 CPU s and 3.7 minutes of wall time for the whole run.
+The starts of the other three corners were not made on that branch, so the bench was not
+run there from the committed start.

@@ -100,3 +100,34 @@ The next steps are a cheaper operating point of the whole slice (most of its CPU
 ngspice clearing one matrix row for every `.ic` and `.nodeset` node, see the note on the
 slow corner's operating point) and the KLU solver for the transient once its operating
 point converges with it.
+
+## A committed start
+
+On a host of the same kind with more load, a clean clone of commit 8f8c583 read 2.0 to 2.5
+CPU s a bit, its slow lane passed 60 CPU minutes, and the slow headroom and noise benches
+reached their 30-minute time-outs. On the working tree of branch ci, with a load of about
+15 on the eight cores, the lane's operating point at slow was still in dynamic gmin
+stepping after 2100 CPU s and the headroom bench's after 1150 CPU s, when we stopped them.
+
+Every bench that holds the slice at the lane's DC circuit now starts from the node
+voltages of the lane's own operating point at its corner (`make slice-start` writes
+`bench/parts/slice_start_CORNER.sp` with scripts/slice_start.tcl). Each file gives a
+`.nodeset` for all 1303 nets inside the slice and its 718 thermal nodes, and a digest of
+the netlists it was made from; a bench takes it only when the digest matches its own
+netlists, and otherwise falls back to the plain start and says so. From it a direct Newton
+pass converges, with every npn13G2 flagged off above room temperature as in the noise
+bench. With Sparse each held node still costs a search of its row at every iteration,
+which KLU does about four times faster, so the start runs on KLU, and the transient with
+it. Operating points of the lane's DC circuit at slow (schematic, working tree of branch
+ci, one process each under the same load):
+
+| Start | Solver | Iterations | CPU s | Largest difference from the plain start |
+|---|---|---|---|---|
+| plain (latch states, thermal nodes at 0 K, gmin stepping) | Sparse | 3118 | 2574 | reference |
+| committed start, direct Newton | Sparse | 18 | 52 | |
+| committed start, direct Newton | KLU | 15 | 10.5 | 0.8 mV (a thermal node, 0.8 K) |
+
+The start files follow the circuit, so a change of any cell or level that the slice places
+makes them stale, and `make slice-start` must follow it. That target solves each corner
+from the corner's previous start, then from the typical corner's, and from the plain
+start only when neither converges.
