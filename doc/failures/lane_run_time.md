@@ -127,6 +127,16 @@ ci, one process each under the same load):
 | committed start, direct Newton | Sparse | 18 | 52 | |
 | committed start, direct Newton | KLU | 15 | 10.5 | 0.8 mV (a thermal node, 0.8 K) |
 
+The whole lane at slow from the committed start on KLU (`signoff sim`, same tree and
+load) took 15 iterations and 11.6 CPU s of operating point and 34199 iterations and 921
+CPU s of transient over 9018 time points, 1.42 CPU s a bit, and 983 CPU s (17 minutes of
+wall time) in all, training included. It compared 260 symbols with 0 errors, with the
+smallest sub-eye 141.7 mV, latency 8.718 UI, ck4 falling at 57.15 to 57.46% of the line
+bit and 9.09 pJ/b, as in the README's slow column. Under this load one transient iteration
+cost 27 ms, against 24 ms with Sparse and 15 ms with KLU at typical on the lighter load of
+the table above, so the saving of KLU does not show in these CPU seconds; the iteration
+counts do not depend on the load.
+
 The start files follow the circuit, so a change of any cell or level that the slice places
 makes them stale, and `make slice-start` must follow it. That target solves each corner
 from the corner's previous start, then from the typical corner's, and from the plain
