@@ -137,6 +137,19 @@ cost 27 ms, against 24 ms with Sparse and 15 ms with KLU at typical on the light
 the table above, so the saving of KLU does not show in these CPU seconds; the iteration
 counts do not depend on the load.
 
+The same deck on Sparse took 18 iterations of operating point and 34313 iterations and
+1065 CPU s of transient over 9022 time points. Against the KLU run its CTLE output
+differed by at most 49 µV and the three thresholds by at most 0.5 µV; the clocks and
+lines differed only on their edges (ck4 by at most 14.6 mV). We compared the waveforms
+that the lane's figures are read from, and did not rerun its measurement on the Sparse
+run, so equality to the printed digits is not shown.
+
+Only the slow corner's start is committed. The plain start at typical, for the first start
+file there, was still in dynamic gmin stepping after 3230 CPU s under the same load, and
+the slow_cold start from the slow corner's nodesets fell back to gmin stepping, so both
+were stopped; until `make slice-start` has made them, the lane and the headroom bench
+take the plain start at typical, slow_cold and fast.
+
 The start files follow the circuit, so a change of any cell or level that the slice places
 makes them stale, and `make slice-start` must follow it. That target solves each corner
 from the corner's previous start, then from the typical corner's, and from the plain
