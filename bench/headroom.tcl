@@ -13,14 +13,14 @@ set codes [lmap code {0 128 255} {slice::decode $code}]
 set phases [lmap state $states {lindex $state 0}]
 set levels [lmap state $states {lindex $state 1}]
 
-# Up to room temperature the operating point has the clock stopped high and the input at
-# rest. At 100 C the slice finds none so, nor with the clock at rest and the bench's own
-# codes, so it starts from the lane's operating point: clock and transmitter at rest, the
-# lane's trained codes at slow and CTLE code 1. The codes, the CTLE code and the clock's
-# first phase move at the start of a lead, which lasts 5 ns because a DAC cell takes
-# about 3 ns to turn over at slow. The lane's start also holds at typical and fast, but
-# failed dynamic gmin stepping at slow_cold.
-if {!$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
+# The operating point is the lane's: clock and transmitter at rest, the lane's trained
+# codes at slow and CTLE code 1, from the committed start of the corner. The codes, the
+# CTLE code and the clock's first phase move at the start of a lead, which lasts 5 ns
+# because a DAC cell takes about 3 ns to turn over at slow. Without a start made from
+# the present netlists the lane's operating point is found only above room temperature,
+# and up to it the slice starts with the clock stopped high and the input at rest.
+set slice::start_file [slice::start_file]
+if {!$slice::standin && ($slice::start_file ne "" || $::env(SIGNOFF_TEMP) > 27)} {
     set lead 10                 ;# holds before the first state
     set times [lmap state $states {expr {([lsearch $states $state] + $lead) * $hold}}]
     set circuit [slice::circuit $codes 3 [slice::lane_start $ramp]]
@@ -41,7 +41,8 @@ set devices [oppoint::read_devices [file join $workdir listing.txt]]
 
 # WORST OF THE STATES
 # A state whose pads do not sit on the side asked for is an error, not a reading.
-set worst [dict create vce {-1e9 {}} vbc {-1e9 {}} lv {-1e9 {}}]
+set figures {}
+set names {}
 foreach nodes $points state $states {
     lassign $state phase level
     set clock [expr {[oppoint::voltage $nodes ckp] - [oppoint::voltage $nodes ckn]}]
@@ -50,16 +51,14 @@ foreach nodes $points state $states {
         error "headroom: clock [format %.3f $clock] V and input [format %.3f $input] V do not hold state $state"
     }
     set name [format "clock %s, input %+d" [expr {$phase > 0 ? "high" : "low"}] $level]
-    set figures [oppoint::headroom $nodes $devices]
-    foreach key {vce vbc lv} figure $figures {
-        if {[lindex $figure 0] > [lindex [dict get $worst $key] 0]} {
-            dict set worst $key [list {*}$figure $name]
-        }
-    }
+    set state_figures [oppoint::headroom $nodes $devices]
+    lappend figures $state_figures
+    lappend names $name
     puts "$name (pads [format %.3f $clock] V, [format %.3f $input] V):\
-            vce [format %.4f [lindex $figures 0 0]], vbc [format %.4f [lindex $figures 1 0]],\
-            lv [format %.4f [lindex $figures 2 0]]"
+            vce [format %.4f [lindex $state_figures 0 0]], vbc [format %.4f [lindex $state_figures 1 0]],\
+            lv [format %.4f [lindex $state_figures 2 0]]"
 }
+set worst [oppoint::worst_of $figures $names]
 
 puts "vce_max_v = [format %.4f [lindex [dict get $worst vce] 0]]"
 puts "vbc_max_v = [format %.4f [lindex [dict get $worst vbc] 0]]"
@@ -69,5 +68,8 @@ foreach key {vce vbc lv} {
     puts "worst $key: $device, $name"
 }
 puts "devices: [llength [lindex $devices 0]] npn13G2, [llength [lindex $devices 1]] sg13_lv"
+puts "start: [expr {$slice::start_file eq "" ? "plain" : [file tail $slice::start_file]}]"
 puts "op_cpu_s = [format %.1f [dict get $usage op]]"
 puts "transient_cpu_s = [format %.1f [dict get $usage transient]]"
+puts "op_iterations = [dict get $usage op_iterations]"
+puts "transient_iterations = [dict get $usage transient_iterations]"

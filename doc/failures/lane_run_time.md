@@ -100,3 +100,57 @@ The next steps are a cheaper operating point of the whole slice (most of its CPU
 ngspice clearing one matrix row for every `.ic` and `.nodeset` node, see the note on the
 slow corner's operating point) and the KLU solver for the transient once its operating
 point converges with it.
+
+## A committed start
+
+On a host of the same kind with more load, a clean clone of commit 8f8c583 read 2.0 to 2.5
+CPU s a bit, its slow lane passed 60 CPU minutes, and the slow headroom and noise benches
+reached their 30-minute time-outs. On the working tree of branch ci, with a load of about
+15 on the eight cores, the lane's operating point at slow was still in dynamic gmin
+stepping after 2100 CPU s and the headroom bench's after 1150 CPU s, when we stopped them.
+
+Every bench that holds the slice at the lane's DC circuit now starts from the node
+voltages of the lane's own operating point at its corner (`make slice-start` writes
+`bench/parts/slice_start_CORNER.sp` with scripts/slice_start.tcl). Each file gives a
+`.nodeset` for all 1303 nets inside the slice and its 718 thermal nodes, and a digest of
+the netlists it was made from; a bench takes it only when the digest matches its own
+netlists, and otherwise falls back to the plain start and says so. From it a direct Newton
+pass converges, with every npn13G2 flagged off above room temperature as in the noise
+bench. With Sparse each held node still costs a search of its row at every iteration,
+which KLU does about four times faster, so the start runs on KLU, and the transient with
+it. Operating points of the lane's DC circuit at slow (schematic, working tree of branch
+ci, one process each under the same load):
+
+| Start | Solver | Iterations | CPU s | Largest difference from the plain start |
+|---|---|---|---|---|
+| plain (latch states, thermal nodes at 0 K, gmin stepping) | Sparse | 3118 | 2574 | reference |
+| committed start, direct Newton | Sparse | 18 | 52 | |
+| committed start, direct Newton | KLU | 15 | 10.5 | 0.8 mV (a thermal node, 0.8 K) |
+
+The whole lane at slow from the committed start on KLU (`signoff sim`, same tree and
+load) took 15 iterations and 11.6 CPU s of operating point and 34199 iterations and 921
+CPU s of transient over 9018 time points, 1.42 CPU s a bit, and 983 CPU s (17 minutes of
+wall time) in all, training included. It compared 260 symbols with 0 errors, with the
+smallest sub-eye 141.7 mV, latency 8.718 UI, ck4 falling at 57.15 to 57.46% of the line
+bit and 9.09 pJ/b, as in the README's slow column. Under this load one transient iteration
+cost 27 ms, against 24 ms with Sparse and 15 ms with KLU at typical on the lighter load of
+the table above, so the saving of KLU does not show in these CPU seconds; the iteration
+counts do not depend on the load.
+
+The same deck on Sparse took 18 iterations of operating point and 34313 iterations and
+1065 CPU s of transient over 9022 time points. Against the KLU run its CTLE output
+differed by at most 49 µV and the three thresholds by at most 0.5 µV; the clocks and
+lines differed only on their edges (ck4 by at most 14.6 mV). We compared the waveforms
+that the lane's figures are read from, and did not rerun its measurement on the Sparse
+run, so equality to the printed digits is not shown.
+
+Only the slow corner's start is committed. The plain start at typical, for the first start
+file there, was still in dynamic gmin stepping after 3230 CPU s under the same load, and
+the slow_cold start from the slow corner's nodesets fell back to gmin stepping, so both
+were stopped; until `make slice-start` has made them, the lane and the headroom bench
+take the plain start at typical, slow_cold and fast.
+
+The start files follow the circuit, so a change of any cell or level that the slice places
+makes them stale, and `make slice-start` must follow it. That target solves each corner
+from the corner's previous start, then from the typical corner's, and from the plain
+start only when neither converges.
