@@ -121,33 +121,35 @@ C {sg13g2_pr/rppd.sym} 800 -850 0 0 {name=RQ2 w=4u l=0.75u model=rppd body=gnd s
 C {devices/lab_pin.sym} 800 -880 0 0 {name=l63 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 800 -820 0 0 {name=l64 sig_type=std_logic lab=qn}
 T {66 Ω: as RM1} 860 -870 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -200 -600 0 0 {name=Q1[1:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} -200 -600 0 0 {name=Q1[9:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -180 -630 2 0 {name=l65 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} -220 -600 0 0 {name=l66 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -180 -570 2 0 {name=l67 sig_type=std_logic lab=ms}
 C {devices/lab_pin.sym} -180 -600 2 0 {name=l68 sig_type=std_logic lab=gnd}
-T {2 x Nx=1: master sample pair on I1; separate
-instances halve the offset variance} -140 -620 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 100 -600 0 0 {name=Q2[1:0] model=npn13G2 spiceprefix=X Nx=1}
+T {10 x Nx=1: master sample pair on I1; each
+instance is its own area draw, so the offset falls
+as 1/sqrt(10), near 1.2 mV} -140 -620 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 100 -600 0 0 {name=Q2[9:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 120 -630 2 0 {name=l69 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 80 -600 0 0 {name=l70 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 120 -570 2 0 {name=l71 sig_type=std_logic lab=ms}
 C {devices/lab_pin.sym} 120 -600 2 0 {name=l72 sig_type=std_logic lab=gnd}
-T {2 x Nx=1: as Q1} 160 -620 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} -200 -420 0 0 {name=Q3[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {10 x Nx=1: as Q1} 160 -620 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} -200 -420 0 0 {name=Q3[9:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} -180 -450 2 0 {name=l73 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} -220 -420 0 0 {name=l74 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} -180 -390 2 0 {name=l75 sig_type=std_logic lab=mh}
 C {devices/lab_pin.sym} -180 -420 2 0 {name=l76 sig_type=std_logic lab=gnd}
-T {4 x Nx=1: master hold pair on I2; low current
-density keeps the loop gain at 1.8 (1.3 at 100
-°C), and its offset reaches the input almost 1:1} -140 -440 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 100 -420 0 0 {name=Q4[3:0] model=npn13G2 spiceprefix=X Nx=1}
+T {10 x Nx=1: master hold pair on I2; its offset
+reaches the input almost 1:1, so it is sized as
+the sample pair, and the low current density
+keeps the loop gain near 2} -140 -440 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 100 -420 0 0 {name=Q4[9:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 120 -450 2 0 {name=l77 sig_type=std_logic lab=mp}
 C {devices/lab_pin.sym} 80 -420 0 0 {name=l78 sig_type=std_logic lab=mn}
 C {devices/lab_pin.sym} 120 -390 2 0 {name=l79 sig_type=std_logic lab=mh}
 C {devices/lab_pin.sym} 120 -420 2 0 {name=l80 sig_type=std_logic lab=gnd}
-T {4 x Nx=1: as Q3} 160 -440 0 0 0.15 0.15 {}
+T {10 x Nx=1: as Q3} 160 -440 0 0 0.15 0.15 {}
 C {sg13g2_pr/npn13G2.sym} 500 -600 0 0 {name=Q5 model=npn13G2 spiceprefix=X Nx=2}
 C {devices/lab_pin.sym} 520 -630 2 0 {name=l81 sig_type=std_logic lab=qn}
 C {devices/lab_pin.sym} 480 -600 0 0 {name=l82 sig_type=std_logic lab=mp}
@@ -211,27 +213,12 @@ C {devices/lab_pin.sym} 520 30 2 0 {name=l119 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 520 0 2 0 {name=l120 sig_type=std_logic lab=gnd}
 T {m=20: I2 = 0.5 I1} 560 -20 0 0 0.15 0.15 {}
 T {WIRE ESTIMATES} -200 150 0 0 0.3 0.3 {}
-T {Floor plan: clock buffer and shift at the left of a 70 x 45 µm cell, flip-flop at the right, level-one demux2
-80 µm away; 0.2 fF per µm.} -200 190 0 0 0.2 0.2 {}
-C {devices/parax_cap.sym} -200 280 0 0 {name=CW1 gnd=gnd value=4f m=1}
-C {devices/lab_pin.sym} -200 270 0 0 {name=l121 sig_type=std_logic lab=dp}
-T {20 µm from thr_adder} -180 300 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} -50 280 0 0 {name=CW2 gnd=gnd value=4f m=1}
-C {devices/lab_pin.sym} -50 270 0 0 {name=l122 sig_type=std_logic lab=dn}
-C {devices/parax_cap.sym} 100 280 0 0 {name=CW3 gnd=gnd value=4f m=1}
-C {devices/lab_pin.sym} 100 270 0 0 {name=l123 sig_type=std_logic lab=ckp}
-T {20 µm stub from the clock trunk} 120 300 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 250 280 0 0 {name=CW4 gnd=gnd value=4f m=1}
-C {devices/lab_pin.sym} 250 270 0 0 {name=l124 sig_type=std_logic lab=ckn}
-C {devices/parax_cap.sym} 400 280 0 0 {name=CW5 gnd=gnd value=19f m=1}
-C {devices/lab_pin.sym} 400 270 0 0 {name=l125 sig_type=std_logic lab=qp}
-T {80 µm to the demux2 and 15 µm inside} 420 300 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 550 280 0 0 {name=CW6 gnd=gnd value=19f m=1}
-C {devices/lab_pin.sym} 550 270 0 0 {name=l126 sig_type=std_logic lab=qn}
-C {devices/parax_cap.sym} 700 280 0 0 {name=CW7 gnd=gnd value=6f m=1}
+T {Floor plan: clock buffer and shift at the left of a 90 x 50 µm cell, flip-flop at the right; 0.2 fF per µm.
+The routes to thr_adder, the clock trunk and the level-one demux2 belong to spice/slicer.sp.} -200 190 0 0 0.2 0.2 {}
+C {devices/parax_cap.sym} 700 280 0 0 {name=CW7 gnd=gnd value=9f m=1}
 C {devices/lab_pin.sym} 700 270 0 0 {name=l127 sig_type=std_logic lab=mp}
-T {30 µm} 720 300 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 850 280 0 0 {name=CW8 gnd=gnd value=6f m=1}
+T {45 µm over both master pairs} 720 300 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 850 280 0 0 {name=CW8 gnd=gnd value=9f m=1}
 C {devices/lab_pin.sym} 850 270 0 0 {name=l128 sig_type=std_logic lab=mn}
 C {devices/parax_cap.sym} 1000 280 0 0 {name=CW9 gnd=gnd value=3f m=1}
 C {devices/lab_pin.sym} 1000 270 0 0 {name=l129 sig_type=std_logic lab=bp}
@@ -243,12 +230,12 @@ C {devices/lab_pin.sym} -200 390 0 0 {name=l131 sig_type=std_logic lab=kp}
 T {40 µm to both clock pairs} -180 420 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} -50 400 0 0 {name=CW12 gnd=gnd value=8f m=1}
 C {devices/lab_pin.sym} -50 390 0 0 {name=l132 sig_type=std_logic lab=kn}
-C {devices/parax_cap.sym} 100 400 0 0 {name=CW13 gnd=gnd value=2f m=1}
+C {devices/parax_cap.sym} 100 400 0 0 {name=CW13 gnd=gnd value=4f m=1}
 C {devices/lab_pin.sym} 100 390 0 0 {name=l133 sig_type=std_logic lab=ms}
-T {10 µm} 120 420 0 0 0.15 0.15 {}
+T {ms and mh: 20 µm along the master pairs; ss and sh: 10 µm} 120 420 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 250 400 0 0 {name=CW14 gnd=gnd value=2f m=1}
 C {devices/lab_pin.sym} 250 390 0 0 {name=l134 sig_type=std_logic lab=ss}
-C {devices/parax_cap.sym} 400 400 0 0 {name=CW15 gnd=gnd value=2f m=1}
+C {devices/parax_cap.sym} 400 400 0 0 {name=CW15 gnd=gnd value=4f m=1}
 C {devices/lab_pin.sym} 400 390 0 0 {name=l135 sig_type=std_logic lab=mh}
 C {devices/parax_cap.sym} 550 400 0 0 {name=CW16 gnd=gnd value=2f m=1}
 C {devices/lab_pin.sym} 550 390 0 0 {name=l136 sig_type=std_logic lab=sh}

@@ -828,6 +828,10 @@ set start_devices = (
 + q.xbias.xq3[0].qnpn13g2
 + q.xctle.xq1.qnpn13g2
 + q.xctle.xq2.qnpn13g2
++ q.xadd0.xq1[11].qnpn13g2
++ q.xadd0.xq1[10].qnpn13g2
++ q.xadd0.xq1[9].qnpn13g2
++ q.xadd0.xq1[8].qnpn13g2
 + q.xadd0.xq1[7].qnpn13g2
 + q.xadd0.xq1[6].qnpn13g2
 + q.xadd0.xq1[5].qnpn13g2
@@ -836,6 +840,10 @@ set start_devices = (
 + q.xadd0.xq1[2].qnpn13g2
 + q.xadd0.xq1[1].qnpn13g2
 + q.xadd0.xq1[0].qnpn13g2
++ q.xadd0.xq2[11].qnpn13g2
++ q.xadd0.xq2[10].qnpn13g2
++ q.xadd0.xq2[9].qnpn13g2
++ q.xadd0.xq2[8].qnpn13g2
 + q.xadd0.xq2[7].qnpn13g2
 + q.xadd0.xq2[6].qnpn13g2
 + q.xadd0.xq2[5].qnpn13g2
@@ -844,6 +852,10 @@ set start_devices = (
 + q.xadd0.xq2[2].qnpn13g2
 + q.xadd0.xq2[1].qnpn13g2
 + q.xadd0.xq2[0].qnpn13g2
++ q.xadd0.xq3[11].qnpn13g2
++ q.xadd0.xq3[10].qnpn13g2
++ q.xadd0.xq3[9].qnpn13g2
++ q.xadd0.xq3[8].qnpn13g2
 + q.xadd0.xq3[7].qnpn13g2
 + q.xadd0.xq3[6].qnpn13g2
 + q.xadd0.xq3[5].qnpn13g2
@@ -852,6 +864,10 @@ set start_devices = (
 + q.xadd0.xq3[2].qnpn13g2
 + q.xadd0.xq3[1].qnpn13g2
 + q.xadd0.xq3[0].qnpn13g2
++ q.xadd0.xq4[11].qnpn13g2
++ q.xadd0.xq4[10].qnpn13g2
++ q.xadd0.xq4[9].qnpn13g2
++ q.xadd0.xq4[8].qnpn13g2
 + q.xadd0.xq4[7].qnpn13g2
 + q.xadd0.xq4[6].qnpn13g2
 + q.xadd0.xq4[5].qnpn13g2
@@ -860,6 +876,10 @@ set start_devices = (
 + q.xadd0.xq4[2].qnpn13g2
 + q.xadd0.xq4[1].qnpn13g2
 + q.xadd0.xq4[0].qnpn13g2
++ q.xadd1.xq1[11].qnpn13g2
++ q.xadd1.xq1[10].qnpn13g2
++ q.xadd1.xq1[9].qnpn13g2
++ q.xadd1.xq1[8].qnpn13g2
 + q.xadd1.xq1[7].qnpn13g2
 + q.xadd1.xq1[6].qnpn13g2
 + q.xadd1.xq1[5].qnpn13g2
@@ -868,6 +888,10 @@ set start_devices = (
 + q.xadd1.xq1[2].qnpn13g2
 + q.xadd1.xq1[1].qnpn13g2
 + q.xadd1.xq1[0].qnpn13g2
++ q.xadd1.xq2[11].qnpn13g2
++ q.xadd1.xq2[10].qnpn13g2
++ q.xadd1.xq2[9].qnpn13g2
++ q.xadd1.xq2[8].qnpn13g2
 + q.xadd1.xq2[7].qnpn13g2
 + q.xadd1.xq2[6].qnpn13g2
 + q.xadd1.xq2[5].qnpn13g2
@@ -876,6 +900,10 @@ set start_devices = (
 + q.xadd1.xq2[2].qnpn13g2
 + q.xadd1.xq2[1].qnpn13g2
 + q.xadd1.xq2[0].qnpn13g2
++ q.xadd1.xq3[11].qnpn13g2
++ q.xadd1.xq3[10].qnpn13g2
++ q.xadd1.xq3[9].qnpn13g2
++ q.xadd1.xq3[8].qnpn13g2
 + q.xadd1.xq3[7].qnpn13g2
 + q.xadd1.xq3[6].qnpn13g2
 + q.xadd1.xq3[5].qnpn13g2
@@ -884,6 +912,10 @@ set start_devices = (
 + q.xadd1.xq3[2].qnpn13g2
 + q.xadd1.xq3[1].qnpn13g2
 + q.xadd1.xq3[0].qnpn13g2
++ q.xadd1.xq4[11].qnpn13g2
++ q.xadd1.xq4[10].qnpn13g2
++ q.xadd1.xq4[9].qnpn13g2
++ q.xadd1.xq4[8].qnpn13g2
 + q.xadd1.xq4[7].qnpn13g2
 + q.xadd1.xq4[6].qnpn13g2
 + q.xadd1.xq4[5].qnpn13g2
@@ -892,6 +924,10 @@ set start_devices = (
 + q.xadd1.xq4[2].qnpn13g2
 + q.xadd1.xq4[1].qnpn13g2
 + q.xadd1.xq4[0].qnpn13g2
++ q.xadd2.xq1[11].qnpn13g2
++ q.xadd2.xq1[10].qnpn13g2
++ q.xadd2.xq1[9].qnpn13g2
++ q.xadd2.xq1[8].qnpn13g2
 + q.xadd2.xq1[7].qnpn13g2
 + q.xadd2.xq1[6].qnpn13g2
 + q.xadd2.xq1[5].qnpn13g2
@@ -900,6 +936,10 @@ set start_devices = (
 + q.xadd2.xq1[2].qnpn13g2
 + q.xadd2.xq1[1].qnpn13g2
 + q.xadd2.xq1[0].qnpn13g2
++ q.xadd2.xq2[11].qnpn13g2
++ q.xadd2.xq2[10].qnpn13g2
++ q.xadd2.xq2[9].qnpn13g2
++ q.xadd2.xq2[8].qnpn13g2
 + q.xadd2.xq2[7].qnpn13g2
 + q.xadd2.xq2[6].qnpn13g2
 + q.xadd2.xq2[5].qnpn13g2
@@ -908,6 +948,10 @@ set start_devices = (
 + q.xadd2.xq2[2].qnpn13g2
 + q.xadd2.xq2[1].qnpn13g2
 + q.xadd2.xq2[0].qnpn13g2
++ q.xadd2.xq3[11].qnpn13g2
++ q.xadd2.xq3[10].qnpn13g2
++ q.xadd2.xq3[9].qnpn13g2
++ q.xadd2.xq3[8].qnpn13g2
 + q.xadd2.xq3[7].qnpn13g2
 + q.xadd2.xq3[6].qnpn13g2
 + q.xadd2.xq3[5].qnpn13g2
@@ -916,6 +960,10 @@ set start_devices = (
 + q.xadd2.xq3[2].qnpn13g2
 + q.xadd2.xq3[1].qnpn13g2
 + q.xadd2.xq3[0].qnpn13g2
++ q.xadd2.xq4[11].qnpn13g2
++ q.xadd2.xq4[10].qnpn13g2
++ q.xadd2.xq4[9].qnpn13g2
++ q.xadd2.xq4[8].qnpn13g2
 + q.xadd2.xq4[7].qnpn13g2
 + q.xadd2.xq4[6].qnpn13g2
 + q.xadd2.xq4[5].qnpn13g2
@@ -926,14 +974,42 @@ set start_devices = (
 + q.xadd2.xq4[0].qnpn13g2
 + q.xff0.xqb1.qnpn13g2
 + q.xff0.xqb2.qnpn13g2
++ q.xff0.xq1[9].qnpn13g2
++ q.xff0.xq1[8].qnpn13g2
++ q.xff0.xq1[7].qnpn13g2
++ q.xff0.xq1[6].qnpn13g2
++ q.xff0.xq1[5].qnpn13g2
++ q.xff0.xq1[4].qnpn13g2
++ q.xff0.xq1[3].qnpn13g2
++ q.xff0.xq1[2].qnpn13g2
 + q.xff0.xq1[1].qnpn13g2
 + q.xff0.xq1[0].qnpn13g2
++ q.xff0.xq2[9].qnpn13g2
++ q.xff0.xq2[8].qnpn13g2
++ q.xff0.xq2[7].qnpn13g2
++ q.xff0.xq2[6].qnpn13g2
++ q.xff0.xq2[5].qnpn13g2
++ q.xff0.xq2[4].qnpn13g2
++ q.xff0.xq2[3].qnpn13g2
++ q.xff0.xq2[2].qnpn13g2
 + q.xff0.xq2[1].qnpn13g2
 + q.xff0.xq2[0].qnpn13g2
++ q.xff0.xq3[9].qnpn13g2
++ q.xff0.xq3[8].qnpn13g2
++ q.xff0.xq3[7].qnpn13g2
++ q.xff0.xq3[6].qnpn13g2
++ q.xff0.xq3[5].qnpn13g2
++ q.xff0.xq3[4].qnpn13g2
 + q.xff0.xq3[3].qnpn13g2
 + q.xff0.xq3[2].qnpn13g2
 + q.xff0.xq3[1].qnpn13g2
 + q.xff0.xq3[0].qnpn13g2
++ q.xff0.xq4[9].qnpn13g2
++ q.xff0.xq4[8].qnpn13g2
++ q.xff0.xq4[7].qnpn13g2
++ q.xff0.xq4[6].qnpn13g2
++ q.xff0.xq4[5].qnpn13g2
++ q.xff0.xq4[4].qnpn13g2
 + q.xff0.xq4[3].qnpn13g2
 + q.xff0.xq4[2].qnpn13g2
 + q.xff0.xq4[1].qnpn13g2
@@ -948,14 +1024,42 @@ set start_devices = (
 + q.xff0.xq12.qnpn13g2
 + q.xff1.xqb1.qnpn13g2
 + q.xff1.xqb2.qnpn13g2
++ q.xff1.xq1[9].qnpn13g2
++ q.xff1.xq1[8].qnpn13g2
++ q.xff1.xq1[7].qnpn13g2
++ q.xff1.xq1[6].qnpn13g2
++ q.xff1.xq1[5].qnpn13g2
++ q.xff1.xq1[4].qnpn13g2
++ q.xff1.xq1[3].qnpn13g2
++ q.xff1.xq1[2].qnpn13g2
 + q.xff1.xq1[1].qnpn13g2
 + q.xff1.xq1[0].qnpn13g2
++ q.xff1.xq2[9].qnpn13g2
++ q.xff1.xq2[8].qnpn13g2
++ q.xff1.xq2[7].qnpn13g2
++ q.xff1.xq2[6].qnpn13g2
++ q.xff1.xq2[5].qnpn13g2
++ q.xff1.xq2[4].qnpn13g2
++ q.xff1.xq2[3].qnpn13g2
++ q.xff1.xq2[2].qnpn13g2
 + q.xff1.xq2[1].qnpn13g2
 + q.xff1.xq2[0].qnpn13g2
++ q.xff1.xq3[9].qnpn13g2
++ q.xff1.xq3[8].qnpn13g2
++ q.xff1.xq3[7].qnpn13g2
++ q.xff1.xq3[6].qnpn13g2
++ q.xff1.xq3[5].qnpn13g2
++ q.xff1.xq3[4].qnpn13g2
 + q.xff1.xq3[3].qnpn13g2
 + q.xff1.xq3[2].qnpn13g2
 + q.xff1.xq3[1].qnpn13g2
 + q.xff1.xq3[0].qnpn13g2
++ q.xff1.xq4[9].qnpn13g2
++ q.xff1.xq4[8].qnpn13g2
++ q.xff1.xq4[7].qnpn13g2
++ q.xff1.xq4[6].qnpn13g2
++ q.xff1.xq4[5].qnpn13g2
++ q.xff1.xq4[4].qnpn13g2
 + q.xff1.xq4[3].qnpn13g2
 + q.xff1.xq4[2].qnpn13g2
 + q.xff1.xq4[1].qnpn13g2
@@ -970,14 +1074,42 @@ set start_devices = (
 + q.xff1.xq12.qnpn13g2
 + q.xff2.xqb1.qnpn13g2
 + q.xff2.xqb2.qnpn13g2
++ q.xff2.xq1[9].qnpn13g2
++ q.xff2.xq1[8].qnpn13g2
++ q.xff2.xq1[7].qnpn13g2
++ q.xff2.xq1[6].qnpn13g2
++ q.xff2.xq1[5].qnpn13g2
++ q.xff2.xq1[4].qnpn13g2
++ q.xff2.xq1[3].qnpn13g2
++ q.xff2.xq1[2].qnpn13g2
 + q.xff2.xq1[1].qnpn13g2
 + q.xff2.xq1[0].qnpn13g2
++ q.xff2.xq2[9].qnpn13g2
++ q.xff2.xq2[8].qnpn13g2
++ q.xff2.xq2[7].qnpn13g2
++ q.xff2.xq2[6].qnpn13g2
++ q.xff2.xq2[5].qnpn13g2
++ q.xff2.xq2[4].qnpn13g2
++ q.xff2.xq2[3].qnpn13g2
++ q.xff2.xq2[2].qnpn13g2
 + q.xff2.xq2[1].qnpn13g2
 + q.xff2.xq2[0].qnpn13g2
++ q.xff2.xq3[9].qnpn13g2
++ q.xff2.xq3[8].qnpn13g2
++ q.xff2.xq3[7].qnpn13g2
++ q.xff2.xq3[6].qnpn13g2
++ q.xff2.xq3[5].qnpn13g2
++ q.xff2.xq3[4].qnpn13g2
 + q.xff2.xq3[3].qnpn13g2
 + q.xff2.xq3[2].qnpn13g2
 + q.xff2.xq3[1].qnpn13g2
 + q.xff2.xq3[0].qnpn13g2
++ q.xff2.xq4[9].qnpn13g2
++ q.xff2.xq4[8].qnpn13g2
++ q.xff2.xq4[7].qnpn13g2
++ q.xff2.xq4[6].qnpn13g2
++ q.xff2.xq4[5].qnpn13g2
++ q.xff2.xq4[4].qnpn13g2
 + q.xff2.xq4[3].qnpn13g2
 + q.xff2.xq4[2].qnpn13g2
 + q.xff2.xq4[1].qnpn13g2

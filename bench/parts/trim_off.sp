@@ -81,6 +81,10 @@ alter q.xbias.xq3[1].qnpn13g2 off = 1
 alter q.xbias.xq3[0].qnpn13g2 off = 1
 alter q.xctle.xq1.qnpn13g2 off = 1
 alter q.xctle.xq2.qnpn13g2 off = 1
+alter q.xadd.xq1[11].qnpn13g2 off = 1
+alter q.xadd.xq1[10].qnpn13g2 off = 1
+alter q.xadd.xq1[9].qnpn13g2 off = 1
+alter q.xadd.xq1[8].qnpn13g2 off = 1
 alter q.xadd.xq1[7].qnpn13g2 off = 1
 alter q.xadd.xq1[6].qnpn13g2 off = 1
 alter q.xadd.xq1[5].qnpn13g2 off = 1
@@ -89,6 +93,10 @@ alter q.xadd.xq1[3].qnpn13g2 off = 1
 alter q.xadd.xq1[2].qnpn13g2 off = 1
 alter q.xadd.xq1[1].qnpn13g2 off = 1
 alter q.xadd.xq1[0].qnpn13g2 off = 1
+alter q.xadd.xq2[11].qnpn13g2 off = 1
+alter q.xadd.xq2[10].qnpn13g2 off = 1
+alter q.xadd.xq2[9].qnpn13g2 off = 1
+alter q.xadd.xq2[8].qnpn13g2 off = 1
 alter q.xadd.xq2[7].qnpn13g2 off = 1
 alter q.xadd.xq2[6].qnpn13g2 off = 1
 alter q.xadd.xq2[5].qnpn13g2 off = 1
@@ -97,6 +105,10 @@ alter q.xadd.xq2[3].qnpn13g2 off = 1
 alter q.xadd.xq2[2].qnpn13g2 off = 1
 alter q.xadd.xq2[1].qnpn13g2 off = 1
 alter q.xadd.xq2[0].qnpn13g2 off = 1
+alter q.xadd.xq3[11].qnpn13g2 off = 1
+alter q.xadd.xq3[10].qnpn13g2 off = 1
+alter q.xadd.xq3[9].qnpn13g2 off = 1
+alter q.xadd.xq3[8].qnpn13g2 off = 1
 alter q.xadd.xq3[7].qnpn13g2 off = 1
 alter q.xadd.xq3[6].qnpn13g2 off = 1
 alter q.xadd.xq3[5].qnpn13g2 off = 1
@@ -105,6 +117,10 @@ alter q.xadd.xq3[3].qnpn13g2 off = 1
 alter q.xadd.xq3[2].qnpn13g2 off = 1
 alter q.xadd.xq3[1].qnpn13g2 off = 1
 alter q.xadd.xq3[0].qnpn13g2 off = 1
+alter q.xadd.xq4[11].qnpn13g2 off = 1
+alter q.xadd.xq4[10].qnpn13g2 off = 1
+alter q.xadd.xq4[9].qnpn13g2 off = 1
+alter q.xadd.xq4[8].qnpn13g2 off = 1
 alter q.xadd.xq4[7].qnpn13g2 off = 1
 alter q.xadd.xq4[6].qnpn13g2 off = 1
 alter q.xadd.xq4[5].qnpn13g2 off = 1
@@ -115,14 +131,42 @@ alter q.xadd.xq4[1].qnpn13g2 off = 1
 alter q.xadd.xq4[0].qnpn13g2 off = 1
 alter q.xff.xqb1.qnpn13g2 off = 1
 alter q.xff.xqb2.qnpn13g2 off = 1
+alter q.xff.xq1[9].qnpn13g2 off = 1
+alter q.xff.xq1[8].qnpn13g2 off = 1
+alter q.xff.xq1[7].qnpn13g2 off = 1
+alter q.xff.xq1[6].qnpn13g2 off = 1
+alter q.xff.xq1[5].qnpn13g2 off = 1
+alter q.xff.xq1[4].qnpn13g2 off = 1
+alter q.xff.xq1[3].qnpn13g2 off = 1
+alter q.xff.xq1[2].qnpn13g2 off = 1
 alter q.xff.xq1[1].qnpn13g2 off = 1
 alter q.xff.xq1[0].qnpn13g2 off = 1
+alter q.xff.xq2[9].qnpn13g2 off = 1
+alter q.xff.xq2[8].qnpn13g2 off = 1
+alter q.xff.xq2[7].qnpn13g2 off = 1
+alter q.xff.xq2[6].qnpn13g2 off = 1
+alter q.xff.xq2[5].qnpn13g2 off = 1
+alter q.xff.xq2[4].qnpn13g2 off = 1
+alter q.xff.xq2[3].qnpn13g2 off = 1
+alter q.xff.xq2[2].qnpn13g2 off = 1
 alter q.xff.xq2[1].qnpn13g2 off = 1
 alter q.xff.xq2[0].qnpn13g2 off = 1
+alter q.xff.xq3[9].qnpn13g2 off = 1
+alter q.xff.xq3[8].qnpn13g2 off = 1
+alter q.xff.xq3[7].qnpn13g2 off = 1
+alter q.xff.xq3[6].qnpn13g2 off = 1
+alter q.xff.xq3[5].qnpn13g2 off = 1
+alter q.xff.xq3[4].qnpn13g2 off = 1
 alter q.xff.xq3[3].qnpn13g2 off = 1
 alter q.xff.xq3[2].qnpn13g2 off = 1
 alter q.xff.xq3[1].qnpn13g2 off = 1
 alter q.xff.xq3[0].qnpn13g2 off = 1
+alter q.xff.xq4[9].qnpn13g2 off = 1
+alter q.xff.xq4[8].qnpn13g2 off = 1
+alter q.xff.xq4[7].qnpn13g2 off = 1
+alter q.xff.xq4[6].qnpn13g2 off = 1
+alter q.xff.xq4[5].qnpn13g2 off = 1
+alter q.xff.xq4[4].qnpn13g2 off = 1
 alter q.xff.xq4[3].qnpn13g2 off = 1
 alter q.xff.xq4[2].qnpn13g2 off = 1
 alter q.xff.xq4[1].qnpn13g2 off = 1

@@ -81,6 +81,10 @@
 .nodeset v(xbias.xq3[0].t)=0
 .nodeset v(xctle.xq1.t)=0
 .nodeset v(xctle.xq2.t)=0
+.nodeset v(xadd.xq1[11].t)=0
+.nodeset v(xadd.xq1[10].t)=0
+.nodeset v(xadd.xq1[9].t)=0
+.nodeset v(xadd.xq1[8].t)=0
 .nodeset v(xadd.xq1[7].t)=0
 .nodeset v(xadd.xq1[6].t)=0
 .nodeset v(xadd.xq1[5].t)=0
@@ -89,6 +93,10 @@
 .nodeset v(xadd.xq1[2].t)=0
 .nodeset v(xadd.xq1[1].t)=0
 .nodeset v(xadd.xq1[0].t)=0
+.nodeset v(xadd.xq2[11].t)=0
+.nodeset v(xadd.xq2[10].t)=0
+.nodeset v(xadd.xq2[9].t)=0
+.nodeset v(xadd.xq2[8].t)=0
 .nodeset v(xadd.xq2[7].t)=0
 .nodeset v(xadd.xq2[6].t)=0
 .nodeset v(xadd.xq2[5].t)=0
@@ -97,6 +105,10 @@
 .nodeset v(xadd.xq2[2].t)=0
 .nodeset v(xadd.xq2[1].t)=0
 .nodeset v(xadd.xq2[0].t)=0
+.nodeset v(xadd.xq3[11].t)=0
+.nodeset v(xadd.xq3[10].t)=0
+.nodeset v(xadd.xq3[9].t)=0
+.nodeset v(xadd.xq3[8].t)=0
 .nodeset v(xadd.xq3[7].t)=0
 .nodeset v(xadd.xq3[6].t)=0
 .nodeset v(xadd.xq3[5].t)=0
@@ -105,6 +117,10 @@
 .nodeset v(xadd.xq3[2].t)=0
 .nodeset v(xadd.xq3[1].t)=0
 .nodeset v(xadd.xq3[0].t)=0
+.nodeset v(xadd.xq4[11].t)=0
+.nodeset v(xadd.xq4[10].t)=0
+.nodeset v(xadd.xq4[9].t)=0
+.nodeset v(xadd.xq4[8].t)=0
 .nodeset v(xadd.xq4[7].t)=0
 .nodeset v(xadd.xq4[6].t)=0
 .nodeset v(xadd.xq4[5].t)=0
@@ -115,14 +131,42 @@
 .nodeset v(xadd.xq4[0].t)=0
 .nodeset v(xff.xqb1.t)=0
 .nodeset v(xff.xqb2.t)=0
+.nodeset v(xff.xq1[9].t)=0
+.nodeset v(xff.xq1[8].t)=0
+.nodeset v(xff.xq1[7].t)=0
+.nodeset v(xff.xq1[6].t)=0
+.nodeset v(xff.xq1[5].t)=0
+.nodeset v(xff.xq1[4].t)=0
+.nodeset v(xff.xq1[3].t)=0
+.nodeset v(xff.xq1[2].t)=0
 .nodeset v(xff.xq1[1].t)=0
 .nodeset v(xff.xq1[0].t)=0
+.nodeset v(xff.xq2[9].t)=0
+.nodeset v(xff.xq2[8].t)=0
+.nodeset v(xff.xq2[7].t)=0
+.nodeset v(xff.xq2[6].t)=0
+.nodeset v(xff.xq2[5].t)=0
+.nodeset v(xff.xq2[4].t)=0
+.nodeset v(xff.xq2[3].t)=0
+.nodeset v(xff.xq2[2].t)=0
 .nodeset v(xff.xq2[1].t)=0
 .nodeset v(xff.xq2[0].t)=0
+.nodeset v(xff.xq3[9].t)=0
+.nodeset v(xff.xq3[8].t)=0
+.nodeset v(xff.xq3[7].t)=0
+.nodeset v(xff.xq3[6].t)=0
+.nodeset v(xff.xq3[5].t)=0
+.nodeset v(xff.xq3[4].t)=0
 .nodeset v(xff.xq3[3].t)=0
 .nodeset v(xff.xq3[2].t)=0
 .nodeset v(xff.xq3[1].t)=0
 .nodeset v(xff.xq3[0].t)=0
+.nodeset v(xff.xq4[9].t)=0
+.nodeset v(xff.xq4[8].t)=0
+.nodeset v(xff.xq4[7].t)=0
+.nodeset v(xff.xq4[6].t)=0
+.nodeset v(xff.xq4[5].t)=0
+.nodeset v(xff.xq4[4].t)=0
 .nodeset v(xff.xq4[3].t)=0
 .nodeset v(xff.xq4[2].t)=0
 .nodeset v(xff.xq4[1].t)=0
