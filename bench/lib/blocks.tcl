@@ -10,6 +10,11 @@ namespace eval blocks {
     variable vernier_step 40        ;# the walk is a 40th of a unit interval a symbol
     variable dc_span 1.4            ;# source differential either side of zero, over 0.55 V at the pad
     variable dc_step 0.02           ;# about 9.4 mV at the pad
+    variable band_code 128          ;# threshold +0.5 LSB, near the middle slicer's
+    variable band_far 16e-3         ;# ramp ends either side of the threshold
+    variable band_window 4e-3       ;# slow part of the ramp either side of the threshold
+    variable band_slow 0.2e-3       ;# input change a clock cycle inside the window
+    variable band_fast 2e-3         ;# and outside it
 }
 
 # FRONT END
@@ -357,6 +362,174 @@ proc blocks::lag {early late within period} {
     return [measure::mean $lags]
 }
 
+# DECISION BAND
+
+# The middle slicer (thr_dac, thr_adder, slicer_ff and their routes) with the level-one
+# demux2 as its load, clocked from clk_rx by the bench clock. The input comes from a
+# source at the CTLE's output common mode through 90 ohm rppd a side, as the CTLE's
+# loads drive it. It ramps up through the threshold and back down, slowly near the
+# threshold and fast elsewhere, and the input span between the two flips is the band
+# over which the flip-flop keeps its previous decision. The demux2 clock is held at the
+# divider's follower levels with path A's first latch transparent, as in half of every
+# 8 GHz period, because a running divider adds two latches for no change of the load.
+proc blocks::band {} {
+    variable band_code
+    variable band_far
+    variable band_window
+    variable band_slow
+    variable band_fast
+    set ui $parts::ui
+    set settle 1e-9
+    set delay 50e-12
+
+    # INPUT RAMP
+    # Relative to the threshold. Each part lasts whole clock periods, so every vertex
+    # falls at the same clock phase, because vertices a quarter period off that phase
+    # stopped runs with the time step too small.
+    set points [list 0 -$band_far $settle -$band_far]
+    set t $settle
+    foreach {level rate} [list -$band_window $band_fast $band_window $band_slow $band_far $band_fast hold 4 \
+            $band_window $band_fast -$band_window $band_slow -$band_far $band_fast] {
+        set from [lindex $points end]
+        if {$level eq "hold"} {
+            set cycles $rate
+            set level $from
+        } else {
+            set cycles [expr {int(ceil(abs($level - $from) / $rate - 1e-6))}]
+        }
+        set t [expr {$t + max($cycles, 1) * $ui}]
+        lappend points $t $level
+    }
+    set stop [expr {$t + 2 * $ui}]
+
+    # circuit
+    set threshold [expr {($band_code - 127.5) * 2.4e-3}]
+    set common [expr {$slice::vcc - 0.4}]
+    set circuit "* middle slicer and its load\n[slice::supplies]"
+    append circuit "xbias vtail ctap idac0 idac1 idac2 vcc vdd gnd bias\n"
+    append circuit "vhigh ctl_high 0 {vdd_cmos}\nvlow ctl_low 0 0\n"
+    set lines [slice::dac_lines 1]
+    foreach name $lines level [slice::decode $band_code] {
+        append circuit "r$name ctl_[expr {$level ? "high" : "low"}] $name 1k\n"
+    }
+    append circuit "xs1 inp inn ckdp ckdn s1p s1n $lines idac1 vtail vcc vdd gnd slicer\n"
+    append circuit "xl1 s1p s1n c8fp c8fn a1p a1n b1p b1n vtail vcc gnd demux2 nt=12\n"
+    append circuit "vc8p c8sp 0 {vdd - 0.95}\nvc8n c8sn 0 {vdd - 1.24}\nrc8p c8sp c8fp 50\nrc8n c8sn c8fn 50\n"
+    append circuit "xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc gnd clk_rx\n"
+    append circuit [parts::clock ckp ckn $delay]
+    foreach side {p n} sign {1 -1} {
+        set source {}
+        foreach {t v} $points {
+            lappend source [format %.7g $t] [format %.7g [expr {$common + $sign * ($threshold + $v) / 2}]]
+        }
+        append circuit "vin$side src$side 0 pwl($source)\n"
+        append circuit "xrin$side src$side in$side 0 rppd w=8u l=2.5u m=1 b=0\n"
+    }
+
+    # start: latch states, thermal nodes at the die temperature
+    set start "* OPERATING POINT\n.options noopiter\n"
+    append start ".ic v(s1p)={vdd-0.3} v(s1n)={vdd} v(xs1.xff.mp)={vdd-0.3} v(xs1.xff.mn)={vdd}\n"
+    foreach {p n} {xl1.a1p xl1.a1n xl1.a2p xl1.a2n a1p a1n xl1.b1p xl1.b1n b1p b1n} {
+        append start ".ic v($p)={vdd-0.3} v($n)={vdd}\n"
+    }
+    set netlist "$slice::cells\n[join [lmap f $slice::levels {spice::read_file $f}] \n]\n$circuit"
+    append start [levels::thermal_nodesets $netlist]
+
+    set names {ckd q vin}
+    set control ".control\ntran 1p [format %.7g $stop] 0 2p\nrusage all\n"
+    append control "let ckd = v(ckdp) - v(ckdn)\nlet q = v(s1p) - v(s1n)\nlet vin = v(inp) - v(inn)\n"
+    append control "set wr_singlescale\nset wr_vecnames\nlinearize $names\nwrdata band.txt $names\n.endc\n.end\n"
+    set log [spice::run band_ramp [slice::deck "islenta model, decision band" "$circuit$start" $control] band.txt]
+    set table [measure::read_table [file join $spice::workdir band.txt]]
+    set result [decision_band [decision_record $table $ui $settle]]
+    write_log band.log [list band_mv [dict get $result band_mv]]
+    set usage [measure::rusage $log]
+    dict set result middle_mv [expr {[dict get $result middle_mv] - 1e3 * $threshold}]
+    dict set result op_cpu_s [dict get $usage op]
+    dict set result transient_cpu_s [dict get $usage transient]
+    dict set result time_points [dict get $usage points]
+    return $result
+}
+
+# One record a clock cycle from a table of time, ckd, q and vin: the input at the
+# rising ckd crossing and the decision that the slave passes after it, read by its sign
+# three quarters of a period later. Near the threshold the slave's output stays small
+# for a cycle or two, so only an output of under 2 mV is no decision. Crossings before
+# start are left out.
+proc blocks::decision_record {table period start} {
+    foreach name {time ckd q vin} {
+        if {![dict exists $table $name]} {
+            error "blocks: the decision table has no column $name"
+        }
+    }
+    set time [dict get $table time]
+    set q [dict get $table q]
+    set vin [dict get $table vin]
+    set last [lindex $time end]
+    set records {}
+    set largest 0.0
+    foreach edge [measure::crossings $time [dict get $table ckd] 0 rise] {
+        set read [expr {$edge + 0.75 * $period}]
+        if {$edge < $start || $read > $last} {
+            continue
+        }
+        set output [measure::value_at $time $q $read]
+        if {abs($output) < 0.002} {
+            error "blocks: no decision [format %.1f [expr {$read * 1e12}]] ps into the run (q = [format %.4f $output] V)"
+        }
+        set largest [expr {max($largest, abs($output))}]
+        lappend records [measure::value_at $time $vin $edge] [expr {$output > 0}]
+    }
+    if {$largest < 0.05} {
+        error "blocks: the flip-flop's output never reaches 50 mV"
+    }
+    return $records
+}
+
+# Band from records of input (V) and decision (0 or 1) in time order, as the input ramps
+# through the threshold once each way, in either order. Each flip sits midway between
+# the inputs of the two decisions around it. The band is the upward flip less the
+# downward one, and its middle is the threshold that the flip-flop applies.
+proc blocks::decision_band {records} {
+    if {[llength $records] < 4 || [llength $records] % 2} {
+        error "blocks: a decision record needs pairs of input and decision, got [llength $records] values"
+    }
+    set flips {}
+    set previous ""
+    foreach {input decision} $records {
+        if {![string is double -strict $input]} {
+            error "blocks: decision record input '$input' is not a number"
+        }
+        if {$decision ni {0 1}} {
+            error "blocks: decision record decision '$decision' is not 0 or 1"
+        }
+        if {$previous ne "" && $decision != [lindex $previous 1]} {
+            set before [lindex $previous 0]
+            set rising [expr {$input > $before}]
+            if {$input == $before || $rising != $decision} {
+                error "blocks: the decision turned to $decision while the input went from $before to $input V"
+            }
+            lappend flips [expr {$decision ? "up" : "down"}] [expr {($before + $input) / 2}] [expr {abs($input - $before)}]
+        }
+        set previous [list $input $decision]
+    }
+    if {[llength $flips] != 6} {
+        error "blocks: the decision flipped [expr {[llength $flips] / 3}] times, not once each way"
+    }
+    set edges [dict create]
+    foreach {kind input step} $flips {
+        if {[dict exists $edges $kind]} {
+            error "blocks: the decision flipped $kind twice"
+        }
+        dict set edges $kind [list $input $step]
+    }
+    lassign [dict get $edges up] up up_step
+    lassign [dict get $edges down] down down_step
+    return [dict create band_mv [expr {1e3 * ($up - $down)}] middle_mv [expr {1e3 * ($up + $down) / 2}] \
+            up_mv [expr {1e3 * $up}] down_mv [expr {1e3 * $down}] \
+            resolution_mv [expr {1e3 * max($up_step, $down_step)}]]
+}
+
 # All block runs of a corner, in the model's folder.
 proc blocks::run_all {} {
     transfer
@@ -364,4 +537,5 @@ proc blocks::run_all {} {
     ctle_dc 3
     dac
     slicer
+    band
 }

@@ -1,0 +1,106 @@
+#!/usr/bin/env tclsh
+source [file join [file dirname [file normalize [info script]]] .. bench lib blocks.tcl]
+source [file join [file dirname [file normalize [info script]]] lib check.tcl]
+
+proc near {a b tolerance} {
+    return [expr {abs($a - $b) <= $tolerance}]
+}
+
+proc cases {name} {
+    return [file join [file dirname [file normalize [info script]]] cases $name]
+}
+
+# A flip-flop that keeps its previous decision within band volts around threshold, on
+# inputs from start to each of the turning points in steps of step volts.
+proc hysteresis {threshold band start turns step} {
+    set decision [expr {$start > $threshold}]
+    set records {}
+    set input $start
+    foreach turn $turns {
+        set direction [expr {$turn > $input ? 1 : -1}]
+        while {($turn - $input) * $direction > 1e-12} {
+            set input [expr {$input + $direction * $step}]
+            if {$decision && $input < $threshold - $band / 2} {
+                set decision 0
+            } elseif {!$decision && $input > $threshold + $band / 2} {
+                set decision 1
+            }
+            lappend records $input $decision
+        }
+    }
+    return $records
+}
+
+# DECISION BAND
+
+set up_first [blocks::decision_band [hysteresis 1.2e-3 2.6e-3 -16e-3 {16e-3 -16e-3} 0.1e-3]]
+check band_known {[near [dict get $up_first band_mv] 2.6 0.1]}
+check band_middle {[near [dict get $up_first middle_mv] 1.2 0.1]}
+check band_edges {[near [dict get $up_first up_mv] 2.5 0.1] && [near [dict get $up_first down_mv] -0.1 0.1]}
+check band_resolution {[near [dict get $up_first resolution_mv] 0.1 1e-6]}
+
+set down_first [blocks::decision_band [hysteresis -2.0e-3 4.0e-3 16e-3 {-16e-3 16e-3} 0.1e-3]]
+check band_down_first {[near [dict get $down_first band_mv] 4.0 0.1] && [near [dict get $down_first middle_mv] -2.0 0.1]}
+
+# a flip between unequal steps sits midway between the two inputs
+set uneven [blocks::decision_band {-3e-3 0 1e-3 0 3e-3 1 5e-3 1 2e-3 1 0.5e-3 1 -1e-3 0 -4e-3 0}]
+check band_midway {[near [dict get $uneven up_mv] 2.0 1e-9] && [near [dict get $uneven down_mv] -0.25 1e-9]}
+check band_uneven {[near [dict get $uneven band_mv] 2.25 1e-9] && [near [dict get $uneven resolution_mv] 2.0 1e-9]}
+
+# a negative band, where the flip-flop flips early, keeps its sign
+set early [blocks::decision_band {-3e-3 0 -1e-3 0 0 1 3e-3 1 1e-3 1 0.5e-3 0 -3e-3 0}]
+check band_negative {[near [dict get $early band_mv] -1.25 1e-9]}
+
+fails band_no_flip {blocks::decision_band {-3e-3 0 -1e-3 0 1e-3 0 -2e-3 0}}
+fails band_one_flip {blocks::decision_band {-3e-3 0 -1e-3 0 1e-3 1 3e-3 1}}
+fails band_chatter {blocks::decision_band {-3e-3 0 1e-3 1 2e-3 0 3e-3 1 1e-3 1 -2e-3 0}}
+fails band_against_ramp {blocks::decision_band {3e-3 0 1e-3 1 -1e-3 1 -3e-3 0}}
+fails band_standing_input {blocks::decision_band {-3e-3 0 1e-3 0 1e-3 1 3e-3 1 -3e-3 0}}
+fails band_not_a_number {blocks::decision_band {-3e-3 0 x 1 3e-3 1 -3e-3 0}}
+fails band_bad_decision {blocks::decision_band {-3e-3 0 1e-3 2 3e-3 1 -3e-3 0}}
+fails band_odd_record {blocks::decision_band {-3e-3 0 1e-3 1 3e-3}}
+fails band_empty_record {blocks::decision_band {}}
+
+# DECISION RECORD
+
+# A 16 GHz clock rises through zero at 10 ps + k T. The output carries the decision of
+# the edge before it in the second half of each period and its opposite in the first,
+# so a reading taken after the falling crossing would invert every decision. Edges 4 on
+# decide high. The input ramps at 1 mV a period.
+set period 62.5e-12
+proc table {period cycles {q_scale 0.1}} {
+    set pi [expr {acos(-1)}]
+    set time {}
+    set ckd {}
+    set q {}
+    set vin {}
+    set points [expr {$cycles * 50}]
+    for {set i 0} {$i <= $points} {incr i} {
+        set t [expr {$i * $period / 50}]
+        lappend time $t
+        lappend ckd [expr {0.3 * sin(2 * $pi * ($t - 10e-12) / $period)}]
+        set phase [expr {($t - 10e-12) / $period}]
+        set cycle [expr {int(floor($phase))}]
+        set decision [expr {$cycle >= 4 ? 1 : -1}]
+        set fraction [expr {$phase - $cycle}]
+        lappend q [expr {($fraction < 0.5 ? -1 : 1) * $decision * $q_scale}]
+        lappend vin [expr {1e-3 * ($t / $period)}]
+    }
+    return [dict create time $time ckd $ckd q $q vin $vin]
+}
+set records [blocks::decision_record [table $period 10] $period 0]
+set inputs [lmap {input decision} $records {set input}]
+set decisions [lmap {input decision} $records {set decision}]
+check record_count {[llength $decisions] == 10}
+check record_decisions {$decisions eq {0 0 0 0 1 1 1 1 1 1}}
+check record_inputs {[near [lindex $inputs 0] 0.16e-3 1e-6] && [near [lindex $inputs 9] 9.16e-3 1e-6]}
+set late [blocks::decision_record [table $period 10] $period 300e-12]
+check record_start {[llength $late] == 2 * 5}
+check record_weak {[lmap {input decision} [blocks::decision_record [table $period 10 0.06] $period 0] {set decision}] eq {0 0 0 0 1 1 1 1 1 1}}
+fails record_dead_output {blocks::decision_record [table $period 10 0.01] $period 0}
+fails record_undecided {blocks::decision_record [table $period 10 0.001] $period 0}
+fails record_no_column {blocks::decision_record [dict remove [table $period 10] q] $period 0}
+fails record_garbled_table {measure::read_table [cases band_garbled.txt]}
+
+puts "$passes passed, $failures failed"
+exit [expr {$failures > 0}]
