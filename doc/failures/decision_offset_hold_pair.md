@@ -31,3 +31,19 @@ lower current density, which costs gain-bandwidth that 16 Gb/s does not leave. T
 where an offset comes from, put a DC source in series with one base at a time rather
 than comparing seeds between runs with different mismatch libraries, because the random
 sequence is assigned to different instances in each run.
+
+## Ten instances a side
+
+On 20 samples the untrimmed trim codes spread from 112 to 143, a sigma near 15 mV at the
+slicer input, because the adder's gain of 0.52 doubled the flip-flop's 5.5 mV. The kit
+draws one area factor per npn13G2 instance whatever its Nx, so a pair's offset is about
+3.66 mV over the square root of its instances a side. The master's sample and hold pairs
+are now ten Nx=1 instances a side each, the adder's pairs twelve, and the adder's gain
+0.75.
+
+The offset was read as the middle of the band bench's two flips, with the ramp at 1 mV a
+clock period over ±24 mV in a running clock, on five fixed seeds of the kit's mismatch
+libraries at typical (schematic, working tree of branch slicer, outside signoff, 139 to
+210 CPU s of transient a seed). Less the nominal middle, the five offsets were +2.37,
++1.49, −1.46, +0.45 and −3.12 mV, a sample sigma of 2.2 mV. Five samples bound the sigma
+only loosely. The twenty-sample spread of the trim bench was not rerun.
