@@ -44,6 +44,6 @@ are now ten Nx=1 instances a side each, the adder's pairs twelve, and the adder'
 The offset was read as the middle of the band bench's two flips, with the ramp at 1 mV a
 clock period over ±24 mV in a running clock, on five fixed seeds of the kit's mismatch
 libraries at typical (schematic, working tree of branch slicer, outside signoff, 139 to
-210 CPU s of transient a seed). Less the nominal middle, the five offsets were +2.37,
-+1.49, −1.46, +0.45 and −3.12 mV, a sample sigma of 2.2 mV. Five samples bound the sigma
-only loosely. The twenty-sample spread of the trim bench was not rerun.
+210 CPU s of transient a seed). Against the DAC's nominal threshold at code 128 the five
+offsets were +2.37, +1.49, −1.46, +0.45 and −3.12 mV, a sample sigma of 2.2 mV, where the
+band bench without mismatch reads +0.40 mV. Five samples bound the sigma only loosely. The twenty-sample spread of the trim bench was not rerun.
