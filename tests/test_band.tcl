@@ -25,7 +25,7 @@ proc hysteresis {threshold band start turns step} {
             } elseif {!$decision && $input > $threshold + $band / 2} {
                 set decision 1
             }
-            lappend records $input $decision
+            lappend records $input [expr {$decision ? 0.1 : -0.1}]
         }
     }
     return $records
@@ -42,23 +42,28 @@ check band_resolution {[near [dict get $up_first resolution_mv] 0.1 1e-6]}
 set down_first [blocks::decision_band [hysteresis -2.0e-3 4.0e-3 16e-3 {-16e-3 16e-3} 0.1e-3]]
 check band_down_first {[near [dict get $down_first band_mv] 4.0 0.1] && [near [dict get $down_first middle_mv] -2.0 0.1]}
 
-# a flip between unequal steps sits midway between the two inputs
-set uneven [blocks::decision_band {-3e-3 0 1e-3 0 3e-3 1 5e-3 1 2e-3 1 0.5e-3 1 -1e-3 0 -4e-3 0}]
+# a flip between outputs of equal size and unequal steps sits midway between the inputs
+set uneven [blocks::decision_band {-3e-3 -1 1e-3 -1 3e-3 1 5e-3 1 2e-3 1 0.5e-3 1 -1e-3 -1 -4e-3 -1}]
 check band_midway {[near [dict get $uneven up_mv] 2.0 1e-9] && [near [dict get $uneven down_mv] -0.25 1e-9]}
 check band_uneven {[near [dict get $uneven band_mv] 2.25 1e-9] && [near [dict get $uneven resolution_mv] 2.0 1e-9]}
 
 # a negative band, where the flip-flop flips early, keeps its sign
-set early [blocks::decision_band {-3e-3 0 -1e-3 0 0 1 3e-3 1 1e-3 1 0.5e-3 0 -3e-3 0}]
+set early [blocks::decision_band {-3e-3 -1 -1e-3 -1 0 1 3e-3 1 1e-3 1 0.5e-3 -1 -3e-3 -1}]
 check band_negative {[near [dict get $early band_mv] -1.25 1e-9]}
 
-fails band_no_flip {blocks::decision_band {-3e-3 0 -1e-3 0 1e-3 0 -2e-3 0}}
-fails band_one_flip {blocks::decision_band {-3e-3 0 -1e-3 0 1e-3 1 3e-3 1}}
-fails band_chatter {blocks::decision_band {-3e-3 0 1e-3 1 2e-3 0 3e-3 1 1e-3 1 -2e-3 0}}
-fails band_against_ramp {blocks::decision_band {3e-3 0 1e-3 1 -1e-3 1 -3e-3 0}}
-fails band_standing_input {blocks::decision_band {-3e-3 0 1e-3 0 1e-3 1 3e-3 1 -3e-3 0}}
-fails band_not_a_number {blocks::decision_band {-3e-3 0 x 1 3e-3 1 -3e-3 0}}
-fails band_bad_decision {blocks::decision_band {-3e-3 0 1e-3 2 3e-3 1 -3e-3 0}}
-fails band_odd_record {blocks::decision_band {-3e-3 0 1e-3 1 3e-3}}
+# a slave output that grows through the threshold flips where it crosses zero
+set linear [blocks::decision_band {-3e-3 -0.1 1e-3 -0.02 2e-3 0.06 4e-3 0.1 1e-3 0.04 0 -0.04 -3e-3 -0.1}]
+check band_interpolated {[near [dict get $linear up_mv] 1.25 1e-9] && [near [dict get $linear down_mv] 0.5 1e-9]}
+
+fails band_no_flip {blocks::decision_band {-3e-3 -1 -1e-3 -1 1e-3 -1 -2e-3 -1}}
+fails band_one_flip {blocks::decision_band {-3e-3 -1 -1e-3 -1 1e-3 1 3e-3 1}}
+fails band_chatter {blocks::decision_band {-3e-3 -1 1e-3 1 2e-3 -1 3e-3 1 1e-3 1 -2e-3 -1}}
+fails band_against_ramp {blocks::decision_band {3e-3 -1 1e-3 1 -1e-3 1 -3e-3 -1}}
+fails band_standing_input {blocks::decision_band {-3e-3 -1 1e-3 -1 1e-3 1 3e-3 1 -3e-3 -1}}
+fails band_not_a_number {blocks::decision_band {-3e-3 -1 x 1 3e-3 1 -3e-3 -1}}
+fails band_bad_output {blocks::decision_band {-3e-3 -1 1e-3 high 3e-3 1 -3e-3 -1}}
+fails band_zero_output {blocks::decision_band {-3e-3 -1 1e-3 0 3e-3 1 -3e-3 -1}}
+fails band_odd_record {blocks::decision_band {-3e-3 -1 1e-3 1 3e-3}}
 fails band_empty_record {blocks::decision_band {}}
 
 # DECISION RECORD
@@ -89,16 +94,15 @@ proc table {period cycles {q_scale 0.1}} {
     return [dict create time $time ckd $ckd q $q vin $vin]
 }
 set records [blocks::decision_record [table $period 10] $period 0]
-set inputs [lmap {input decision} $records {set input}]
-set decisions [lmap {input decision} $records {set decision}]
+set inputs [lmap {input output} $records {set input}]
+set decisions [lmap {input output} $records {expr {$output > 0}}]
 check record_count {[llength $decisions] == 10}
 check record_decisions {$decisions eq {0 0 0 0 1 1 1 1 1 1}}
 check record_inputs {[near [lindex $inputs 0] 0.16e-3 1e-6] && [near [lindex $inputs 9] 9.16e-3 1e-6]}
 set late [blocks::decision_record [table $period 10] $period 300e-12]
 check record_start {[llength $late] == 2 * 5}
-check record_weak {[lmap {input decision} [blocks::decision_record [table $period 10 0.06] $period 0] {set decision}] eq {0 0 0 0 1 1 1 1 1 1}}
+check record_outputs {[near [lindex $records 1] -0.1 1e-9] && [near [lindex $records end] 0.1 1e-9]}
 fails record_dead_output {blocks::decision_record [table $period 10 0.01] $period 0}
-fails record_undecided {blocks::decision_record [table $period 10 0.001] $period 0}
 fails record_no_column {blocks::decision_record [dict remove [table $period 10] q] $period 0}
 fails record_garbled_table {measure::read_table [cases band_garbled.txt]}
 

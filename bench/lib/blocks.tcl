@@ -452,10 +452,8 @@ proc blocks::band {} {
 }
 
 # One record a clock cycle from a table of time, ckd, q and vin: the input at the
-# rising ckd crossing and the decision that the slave passes after it, read by its sign
-# three quarters of a period later. Near the threshold the slave's output stays small
-# for a cycle or two, so only an output of under 2 mV is no decision. Crossings before
-# start are left out.
+# rising ckd crossing and the slave's output after it, read three quarters of a period
+# later. Crossings before start are left out.
 proc blocks::decision_record {table period start} {
     foreach name {time ckd q vin} {
         if {![dict exists $table $name]} {
@@ -474,11 +472,8 @@ proc blocks::decision_record {table period start} {
             continue
         }
         set output [measure::value_at $time $q $read]
-        if {abs($output) < 0.002} {
-            error "blocks: no decision [format %.1f [expr {$read * 1e12}]] ps into the run (q = [format %.4f $output] V)"
-        }
         set largest [expr {max($largest, abs($output))}]
-        lappend records [measure::value_at $time $vin $edge] [expr {$output > 0}]
+        lappend records [measure::value_at $time $vin $edge] $output
     }
     if {$largest < 0.05} {
         error "blocks: the flip-flop's output never reaches 50 mV"
@@ -486,32 +481,37 @@ proc blocks::decision_record {table period start} {
     return $records
 }
 
-# Band from records of input (V) and decision (0 or 1) in time order, as the input ramps
-# through the threshold once each way, in either order. Each flip sits midway between
-# the inputs of the two decisions around it. The band is the upward flip less the
-# downward one, and its middle is the threshold that the flip-flop applies.
+# Band from records of input and output (V) in time order, as the input ramps through
+# the threshold once each way, in either order. The output's sign is the decision. Each
+# flip sits where the output crosses zero between the two records around it, because
+# at 100 C the output grows through a few cycles near the threshold, and a flip from a
+# full decision sits close to the last record before it. The band is the upward flip
+# less the downward one, and its middle is the threshold that the flip-flop applies.
 proc blocks::decision_band {records} {
     if {[llength $records] < 4 || [llength $records] % 2} {
-        error "blocks: a decision record needs pairs of input and decision, got [llength $records] values"
+        error "blocks: a decision record needs pairs of input and output, got [llength $records] values"
     }
     set flips {}
     set previous ""
-    foreach {input decision} $records {
-        if {![string is double -strict $input]} {
-            error "blocks: decision record input '$input' is not a number"
-        }
-        if {$decision ni {0 1}} {
-            error "blocks: decision record decision '$decision' is not 0 or 1"
-        }
-        if {$previous ne "" && $decision != [lindex $previous 1]} {
-            set before [lindex $previous 0]
-            set rising [expr {$input > $before}]
-            if {$input == $before || $rising != $decision} {
-                error "blocks: the decision turned to $decision while the input went from $before to $input V"
+    foreach {input output} $records {
+        foreach value [list $input $output] {
+            if {![string is double -strict $value]} {
+                error "blocks: decision record value '$value' is not a number"
             }
-            lappend flips [expr {$decision ? "up" : "down"}] [expr {($before + $input) / 2}] [expr {abs($input - $before)}]
         }
-        set previous [list $input $decision]
+        if {$output == 0} {
+            error "blocks: the output at input $input V is no decision"
+        }
+        if {$previous ne "" && ($output > 0) != ([lindex $previous 1] > 0)} {
+            lassign $previous before was
+            set rising [expr {$input > $before}]
+            if {$input == $before || $rising != ($output > 0)} {
+                error "blocks: the output turned to $output V while the input went from $before to $input V"
+            }
+            set crossing [expr {$before + ($input - $before) * $was / ($was - $output)}]
+            lappend flips [expr {$output > 0 ? "up" : "down"}] $crossing [expr {abs($input - $before)}]
+        }
+        set previous [list $input $output]
     }
     if {[llength $flips] != 6} {
         error "blocks: the decision flipped [expr {[llength $flips] / 3}] times, not once each way"
