@@ -12,8 +12,8 @@ namespace eval blocks {
     variable dc_step 0.02           ;# about 9.4 mV at the pad
     variable band_code 128          ;# threshold +0.5 LSB, near the middle slicer's
     variable band_far 16e-3         ;# ramp ends either side of the threshold
-    variable band_window 4e-3       ;# slow part of the ramp either side of the threshold
-    variable band_slow 0.2e-3       ;# input change a clock cycle inside the window
+    variable band_window 8e-3       ;# slow part of the ramp either side of the threshold
+    variable band_slow 0.25e-3      ;# input change a clock cycle inside the window
     variable band_fast 2e-3         ;# and outside it
 }
 
