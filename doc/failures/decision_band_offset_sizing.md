@@ -32,3 +32,24 @@ None for the band, which the specification does not limit and the model carries.
 offset budget is the requirement, and the hold current stays at half the sample current.
 The bench places each flip where the slave's output, read once a clock period, crosses
 zero between two readings, and fails a run whose output never reaches 50 mV.
+
+## Band at the corners and the ramp's rate
+
+Band bench runs on the resized flip-flop (schematic, working tree of branch slicer). The
+first three ran with a slow ramp of 0.2 mV a clock period over ±4 mV and are read again by
+the final measurement from their decision tables. At fast the upward flip fell outside
+that window, in the 2 mV steps, so the bench's window is now ±8 mV at 0.25 mV a period.
+
+| Corner | band (mV) | middle (mV) | ramp (mV a period) | transient (CPU s) |
+|---|---|---|---|---|
+| typical | 6.76 | +0.37 | 0.25 | 174 |
+| typical | 6.35 | +0.40 | 0.2 | 231 |
+| slow_cold | 6.18 | +0.41 | 0.2 | 210 |
+| slow | 1.61 | +0.61 | 0.2 | 244 |
+| fast | 11.42 | +0.95 | 0.2 (flip in 2 mV steps) | 257 |
+
+The band follows the ramp's rate: 6.35 mV at 0.2 mV a period and 6.76 mV at 0.25 mV a
+period at typical, and 8.7 to 9.7 mV on the five mismatch seeds at 1 mV a period. So part
+of it is memory longer than one decision, which the slow ramp holds for hundreds of
+periods. We have not traced it; the npn13G2 thermal nodes are one candidate. The bench's
+figure is the one at 0.25 mV a period.
