@@ -36,8 +36,8 @@ zero between two readings, and fails a run whose output never reaches 50 mV.
 ## Band at the corners and the ramp's rate
 
 Band bench runs on the resized flip-flop (schematic, working tree of branch slicer). The
-first three ran with a slow ramp of 0.2 mV a clock period over ±4 mV and are read again by
-the final measurement from their decision tables. At fast the upward flip fell outside
+runs with a slow ramp of 0.2 mV a clock period over ±4 mV are read again by the final
+measurement from their decision tables. At fast the upward flip fell outside
 that window, in the 2 mV steps, so the bench's window is now ±8 mV at 0.25 mV a period.
 
 | Corner | band (mV) | middle (mV) | ramp (mV a period) | transient (CPU s) |
