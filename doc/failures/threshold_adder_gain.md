@@ -58,3 +58,17 @@ which the tails' output resistance turns into a tail ratio. The dac bench at typ
 the new adder (`signoff sim signoff/islenta.toml dac --corner typical`, schematic) reads
 range_mv 308.10 and step_mv 2.4281, against 308.17 and 2.4186 before. Its 20 mismatch
 samples were not run.
+
+## Tail drain voltage
+
+Less emitter degeneration lets the tail's drain follow the higher base of a steered pair
+more closely. The headroom bench at typical (`signoff sim signoff/islenta.toml headroom
+--corner typical`, schematic, working tree of branch slicer, 1500 CPU s of operating point)
+now reads headroom_lv 1.2383 V on the reference tail of the lower slicer's adder
+(xs0.xadder.xtr[9], clock low, input −3), against 1.200 V on another device before. A DC
+sweep of the adder alone puts its tail drain about 0.1 V higher at fast than at typical
+for the same input, which would bring it near or over 1.32 V there. The headroom bench at
+fast ran into its 30-minute time-out on the loaded machine and gave no figure, and at
+slow_cold it reads 1.140 V on a DAC device, as before. A resistor between each pair's
+emitter node and its tail, which drops the tail current without touching the gain, is the
+likely mend and has not been tried.
