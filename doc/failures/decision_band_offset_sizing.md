@@ -46,6 +46,7 @@ that window, in the 2 mV steps, so the bench's window is now ±8 mV at 0.25 mV a
 | typical | 6.35 | +0.40 | 0.2 | 231 |
 | slow_cold | 6.18 | +0.41 | 0.2 | 210 |
 | slow | 1.61 | +0.61 | 0.2 | 244 |
+| fast | 9.01 | +0.49 | 0.25 | 163 |
 | fast | 11.42 | +0.95 | 0.2 (flip in 2 mV steps) | 257 |
 
 The band follows the ramp's rate: 6.35 mV at 0.2 mV a period and 6.76 mV at 0.25 mV a
