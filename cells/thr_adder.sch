@@ -68,18 +68,26 @@ T {same as RE1: the pairs must stay identical} 2745 -160 0 0 0.15 0.15 {}
 T {TAILS} -100 -60 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=TS[9:0] model=sg13_lv_nmos spiceprefix=X w=10u l=2u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l29 sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l29 sig_type=std_logic lab=tsd}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l30 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l32 sig_type=std_logic lab=gnd}
 T {10 x m=2 at L = 2 um, 2.25 mA: the area keeps the TS/TR ratio near 0.3%, which sets the end steps} 45 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=TR[9:0] model=sg13_lv_nmos spiceprefix=X w=10u l=2u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=tr}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=trd}
 C {devices/lab_pin.sym} 1780 0 2 0 {name=l34 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l35 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l36 sig_type=std_logic lab=gnd}
 T {same as TS} 1845 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 400 -60 0 0 {name=RT1 w=14u l=3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 400 -90 0 0 {name=l50 sig_type=std_logic lab=ts}
+C {devices/lab_pin.sym} 400 -30 0 0 {name=l51 sig_type=std_logic lab=tsd}
+T {rppd 60 ohm: drops the tail drain 0.13 V, so with R_E at 92 ohm the drain stays under 1.32 V at fast on an outer code} 445 -70 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 2200 -60 0 0 {name=RT2 w=14u l=3u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 2200 -90 0 0 {name=l52 sig_type=std_logic lab=tr}
+C {devices/lab_pin.sym} 2200 -30 0 0 {name=l53 sig_type=std_logic lab=trd}
+T {same as RT1} 2245 -70 0 0 0.15 0.15 {}
 T {WIRE} 3400 -560 0 0 0.3 0.3 {}
 C {devices/parax_cap.sym} 3400 -480 0 0 {name=Cw1 gnd=gnd value=4f m=1}
 C {devices/lab_pin.sym} 3400 -490 0 0 {name=l37 sig_type=std_logic lab=inp}
