@@ -89,42 +89,30 @@ proc blocks::start {circuit {latches ic}} {
     return $text
 }
 
-# Start of an AC or noise run. Up to room temperature the plain start converges. Hot on
-# the slow process, the node voltages of the same circuit's operating point at typical
-# process, temperature and supplies are given as .nodeset lines, and source stepping
-# starts straight away. At 100 C neither gmin stepping nor source stepping from ngspice's
-# own starting point converges there with the slicers' latches in the circuit. The
-# typical run only gives the starting point, and every figure comes from the analysis
-# that follows it.
-# On the typical process at 100 C source stepping from those nodesets failed, and the
-# plain start converges by dynamic gmin stepping once every pivot must reach a tenth of
-# the largest entry in its column (pivrel, default a thousandth).
-proc blocks::ac_start {name circuit} {
-    if {$::env(SIGNOFF_TEMP) <= 27} {
-        return [start $circuit nodeset]
-    }
-    if {$::env(SIGNOFF_PROCESS) ne "ss"} {
-        return "[start $circuit nodeset].options pivrel=0.1\n"
-    }
-    set header [spice::typical_header [spice::read_file $slice::header]]
-    set typical [file join $spice::workdir ${name}_typical.spice]
-    spice::write_file $typical $header
-    set control ".control\nop\nset filetype=ascii\nwrite $name.raw\n.endc\n.end\n"
-    set deck [slice::deck "islenta model, $name, typical start" "$circuit[start $circuit nodeset]" $control $typical]
-    spice::run $name $deck [list $name.raw]
-    set raw [file join $spice::workdir $name.raw]
-    set nodes [oppoint::read_raw_last $raw]
-    file delete $raw
-    set text "* OPERATING POINT\n.options noopiter gminsteps=0\n"
-    dict for {node value} $nodes {
-        if {$node ne "0" && ![string match -nocase gnd $node]} {
-            append text ".nodeset v($node)=[format %.7g $value]\n"
-        }
-    }
-    return $text
+# Start of an AC or noise run: the plain start with the slaves held by .nodeset, at
+# every process and temperature. It holds because no run couples the channel model to the
+# receiver at DC (blocks::transmitter).
+proc blocks::ac_start {circuit} {
+    return [start $circuit nodeset]
 }
 
 # TRANSFER AND NOISE AT THE SLICER INPUT
+
+# The bench transmitter's AC launch through the channel model to the pads. The board
+# capacitors sit at the receiver end, as in the drift bench, so the channel rests at 0 V.
+# Coupled to the receiver at DC, the channel's fitted sources (gains near 1e9) take part
+# in the operating point, and gmin stepping fails there. A series 100 nF is 0.03 ohm at
+# 50 MHz, so the transfer does not depend on where the capacitors sit.
+proc blocks::transmitter {} {
+    set text "* transmitter: 50 ohm per side, 150 fF pads, 100 nF board coupling at the receiver\n"
+    append text "vtxp txsp 0 dc 0 ac 0.5\nvtxn txsn 0 dc 0 ac -0.5\n"
+    append text "rtxp txsp txp 50\nrtxn txsn txn 50\n"
+    append text "ctxpadp txp 0 $parts::pad\nctxpadn txn 0 $parts::pad\n"
+    append text "xchannel txp txn chp chn channel\n"
+    append text "cbrdp chp rxp $parts::coupling\ncbrdn chn rxn $parts::coupling\n"
+    append text "crxpadp rxp 0 $parts::pad\ncrxpadn rxn 0 $parts::pad\n"
+    return $text
+}
 
 # Transfer from the bench transmitter's matched differential launch to the CTLE output,
 # through the couplings, the channel model and pads, at each CTLE code and at the top
@@ -136,18 +124,16 @@ proc blocks::transfer {} {
     set points [expr {int(round($ac_stop / $ac_step))}]
     set files {}
 
-    # Each code is a deck of its own with its own start, because source stepping from
-    # the nodesets of another code fails at the slow corner.
+    # Each code is a deck of its own, because an operating point that starts from
+    # another's state fails in ngspice 45.
     foreach {name code trim} {ac_code0 0 0 ac_code1 1 0 ac_code2 2 0 ac_code3 3 0 ac_trim 3 1} {
         set circuit [front_end $code $trim]
-        append circuit "* transmitter: 50 ohm per side, 150 fF pad, 100 nF board coupling\n"
-        append circuit "vtxp txsp 0 dc 0 ac 0.5\nvtxn txsn 0 dc 0 ac -0.5\n"
-        append circuit [parts::link_network rxp rxn]
+        append circuit [transmitter]
         set control ".control\nset wr_singlescale\nset wr_vecnames\n"
         append control "ac lin $points [format %.7g $ac_step] [format %.7g $ac_stop]\n"
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"
         append control "wrdata $name.txt re im\n.endc\n.end\n"
-        set nodesets [ac_start ${name}_start $circuit]
+        set nodesets [ac_start $circuit]
         spice::run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt
         lappend files $name.txt
     }
@@ -265,7 +251,7 @@ proc blocks::noise {} {
     append control "let gain = mag((v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn)))\n"
     append control "meas ac summer_gain find gain at=100meg\n"
     append control "noise v(xs1.dp, xs1.dn) vsrcp dec 20 10meg 32g\nprint onoise_total\n.endc\n.end\n"
-    set nodesets [ac_start noise_start $circuit]
+    set nodesets [ac_start $circuit]
     set log [spice::run noise [slice::deck "islenta model, noise" "$circuit$nodesets" $control]]
     if {![regexp -line {^summer_gain\s*=\s*(\S+)} $log -> gain] ||
             ![regexp -line {^onoise_total\s*=\s*(\S+)} $log -> total] ||
