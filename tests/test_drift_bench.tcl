@@ -14,9 +14,10 @@ proc near {value expected tolerance} {
 # RUN
 # The deck is bench/drift.sp on the behavioural cells of tests/cases/drift_standin.sp,
 # with the channel in place and the thermal nodesets left out, since the stand-ins have no
-# npn13G2. edit: {old new} replacements in the deck. Returns the figures as a dict, empty
-# when ngspice stopped with an error.
-proc run {name gain_tc load_tc {edit {}}} {
+# npn13G2. code_tc moves the stand-in's drift by that much a code step away from code 2.
+# edit: {old new} replacements in the deck. Returns the figures as a dict, empty when
+# ngspice stopped with an error.
+proc run {name gain_tc load_tc {code_tc 0} {edit {}}} {
     global root work
     set fd [open [file join $root bench drift.sp]]
     set deck [read $fd]
@@ -38,7 +39,7 @@ proc run {name gain_tc load_tc {edit {}}} {
     set path [file join $work $name.sp]
     set fd [open $path w]
     puts $fd "drift bench on behavioural cells, case $name"
-    puts $fd ".param vdd=2.5 vdd_cmos=1.2 gm0=0.008 gain_tc=$gain_tc load_tc=$load_tc"
+    puts $fd ".param vdd=2.5 vdd_cmos=1.2 gm0=0.008 gain_tc=$gain_tc load_tc=$load_tc code_tc=$code_tc"
     puts $fd ".include [file join $root tests cases drift_standin.sp]"
     puts $fd $deck
     close $fd
@@ -67,27 +68,26 @@ set both [run both 0.1 0.01]
 check both_own_kept {[figure $both own_peak_pct_code3] ne "missing" && [figure $both own_peak_pct_code3] > [figure $both held_phase_pct_code3] && [figure $both held_phase_pct_code3] > 0 && [figure $both drift_pct_code3] == [figure $both own_peak_pct_code3]}
 
 # WORST OVER CODES
-# drift_pct is the largest change of the three codes, with its sign.
-proc worst_of_codes {figures} {
-    set worst ""
-    foreach code {1 2 3} {
-        set value [figure $figures drift_pct_code$code]
-        if {![string is double -strict $value]} {
-            return missing
-        }
-        if {$worst eq "" || abs($value) > abs($worst)} {
-            set worst $value
-        }
-    }
-    return $worst
-}
-check worst_code_rising {[worst_of_codes $rising] ne "missing" && [near [figure $rising drift_pct] [worst_of_codes $rising] 1e-9]}
-check worst_code_slower {[worst_of_codes $slower] ne "missing" && [near [figure $slower drift_pct] [worst_of_codes $slower] 1e-9]}
+# drift_pct is the largest change of the three codes, with its sign. Each case puts the
+# largest at another code, so a bench that keeps the first or the last code only fails one.
+set top_worst [run top_worst 0.01 0 0.005]
+check top_worst_codes {[near [figure $top_worst drift_pct_code1] 0.5 0.02] && [near [figure $top_worst drift_pct_code2] 1.0 0.02] && [near [figure $top_worst drift_pct_code3] 1.5 0.02]}
+check top_worst_drift {[near [figure $top_worst drift_pct] 1.5 0.02]}
+set bottom_worst [run bottom_worst 0.01 0 -0.005]
+check bottom_worst_codes {[near [figure $bottom_worst drift_pct_code1] 1.5 0.02] && [near [figure $bottom_worst drift_pct_code3] 0.5 0.02]}
+check bottom_worst_drift {[near [figure $bottom_worst drift_pct] 1.5 0.02]}
+
+# A falling drift at code 1 outweighs a smaller rise at code 3, so the sign comes with the
+# worst and not with the last code.
+set signed [run signed -0.005 0 0.01]
+check signed_codes {[near [figure $signed drift_pct_code1] -1.5 0.02] && [near [figure $signed drift_pct_code3] 0.5 0.02]}
+check signed_drift {[near [figure $signed drift_pct] -1.5 0.02]}
 
 # NO PULSE
 # A transmitter that stays at idle leaves no main cursor, and the bench must not print a
 # drift near zero.
-set idle [run idle 0.02 0 [list "0.4 \{tpulse + 62.5p\} 0.4" "0 \{tpulse + 62.5p\} 0" "-0.4 \{tpulse + 62.5p\} -0.4" "0 \{tpulse + 62.5p\} 0"]]
+set idle [run idle 0.02 0 0 [list "0.4 \{tpulse + 62.5p\} 0.4" "0 \{tpulse + 62.5p\} 0" "-0.4 \{tpulse + 62.5p\} -0.4" "0 \{tpulse + 62.5p\} 0"]]
 check idle_fails {[dict size $idle] == 0 || ![string is double -strict [figure $idle drift_pct]] || abs([figure $idle drift_pct]) > 10}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]
