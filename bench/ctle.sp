@@ -127,12 +127,6 @@ Rckn ckns ckdn 50
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
 .options noopiter
 
-* PIVOTS
-* A pivot must reach a tenth of the largest entry of its column, not the default
-* thousandth. With the default, dynamic gmin stepping converged or failed with the pivot
-* order alone, and it failed at typical once bank capacitor C1A was left out.
-.options pivrel=0.1
-
 * SETTLED START
 * Above room temperature, every operating point after the first starts from the nodesets
 * of the first, with every npn13G2 flagged off and source stepping alone, because at

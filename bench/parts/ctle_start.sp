@@ -246,6 +246,10 @@
 .param start245=0
 .param start246=0
 .param start247=0
+.param start248=0
+.param start249=0
+.param start250=0
+.param start251=0
 .if (settled == 1)
 .nodeset v(vtail)={start1}
 .nodeset v(ctap)={start2}
@@ -283,217 +287,221 @@
 .nodeset v(xctle.x1)={start34}
 .nodeset v(xctle.m0a)={start35}
 .nodeset v(xctle.m0b)={start36}
-.nodeset v(xctle.m1a)={start37}
-.nodeset v(xctle.m1b)={start38}
-.nodeset v(ref0p)={start39}
-.nodeset v(ref0n)={start40}
-.nodeset v(xdac0.mr_1)={start41}
-.nodeset v(xdac0.mr_2)={start42}
-.nodeset v(xdac0.mr_3)={start43}
-.nodeset v(xdac0.vcas)={start44}
-.nodeset v(xdac0.vb)={start45}
-.nodeset v(xdac0.mx_1)={start46}
-.nodeset v(xdac0.mx_2)={start47}
-.nodeset v(xdac0.mx_3)={start48}
-.nodeset v(xdac0.xb3.off)={start49}
-.nodeset v(xdac0.xb3.on)={start50}
-.nodeset v(xdac0.xb3.dn)={start51}
-.nodeset v(xdac0.xb3.dp)={start52}
-.nodeset v(xdac0.xb3.src)={start53}
-.nodeset v(xdac0.xb3.mid1)={start54}
-.nodeset v(xdac0.xb3.mid2)={start55}
-.nodeset v(xdac0.xb3.mid3)={start56}
-.nodeset v(xdac0.xb2.off)={start57}
-.nodeset v(xdac0.xb2.on)={start58}
-.nodeset v(xdac0.xb2.dn)={start59}
-.nodeset v(xdac0.xb2.dp)={start60}
-.nodeset v(xdac0.xb2.src)={start61}
-.nodeset v(xdac0.xb2.mid1)={start62}
-.nodeset v(xdac0.xb2.mid2)={start63}
-.nodeset v(xdac0.xb2.mid3)={start64}
-.nodeset v(xdac0.xb1.off)={start65}
-.nodeset v(xdac0.xb1.on)={start66}
-.nodeset v(xdac0.xb1.dn)={start67}
-.nodeset v(xdac0.xb1.dp)={start68}
-.nodeset v(xdac0.xb1.src)={start69}
-.nodeset v(xdac0.xb1.mid1)={start70}
-.nodeset v(xdac0.xb1.mid2)={start71}
-.nodeset v(xdac0.xb1.mid3)={start72}
-.nodeset v(xdac0.xb0.off)={start73}
-.nodeset v(xdac0.xb0.on)={start74}
-.nodeset v(xdac0.xb0.dn)={start75}
-.nodeset v(xdac0.xb0.dp)={start76}
-.nodeset v(xdac0.xb0.src)={start77}
-.nodeset v(xdac0.xb0.mid1)={start78}
-.nodeset v(xdac0.xb0.mid2)={start79}
-.nodeset v(xdac0.xb0.mid3)={start80}
-.nodeset v(xdac0.top)={start81}
-.nodeset v(ref1p)={start82}
-.nodeset v(ref1n)={start83}
-.nodeset v(xdac1.mr_1)={start84}
-.nodeset v(xdac1.mr_2)={start85}
-.nodeset v(xdac1.mr_3)={start86}
-.nodeset v(xdac1.vcas)={start87}
-.nodeset v(xdac1.vb)={start88}
-.nodeset v(xdac1.mx_1)={start89}
-.nodeset v(xdac1.mx_2)={start90}
-.nodeset v(xdac1.mx_3)={start91}
-.nodeset v(xdac1.xb3.off)={start92}
-.nodeset v(xdac1.xb3.on)={start93}
-.nodeset v(xdac1.xb3.dn)={start94}
-.nodeset v(xdac1.xb3.dp)={start95}
-.nodeset v(xdac1.xb3.src)={start96}
-.nodeset v(xdac1.xb3.mid1)={start97}
-.nodeset v(xdac1.xb3.mid2)={start98}
-.nodeset v(xdac1.xb3.mid3)={start99}
-.nodeset v(xdac1.xb2.off)={start100}
-.nodeset v(xdac1.xb2.on)={start101}
-.nodeset v(xdac1.xb2.dn)={start102}
-.nodeset v(xdac1.xb2.dp)={start103}
-.nodeset v(xdac1.xb2.src)={start104}
-.nodeset v(xdac1.xb2.mid1)={start105}
-.nodeset v(xdac1.xb2.mid2)={start106}
-.nodeset v(xdac1.xb2.mid3)={start107}
-.nodeset v(xdac1.xb1.off)={start108}
-.nodeset v(xdac1.xb1.on)={start109}
-.nodeset v(xdac1.xb1.dn)={start110}
-.nodeset v(xdac1.xb1.dp)={start111}
-.nodeset v(xdac1.xb1.src)={start112}
-.nodeset v(xdac1.xb1.mid1)={start113}
-.nodeset v(xdac1.xb1.mid2)={start114}
-.nodeset v(xdac1.xb1.mid3)={start115}
-.nodeset v(xdac1.xb0.off)={start116}
-.nodeset v(xdac1.xb0.on)={start117}
-.nodeset v(xdac1.xb0.dn)={start118}
-.nodeset v(xdac1.xb0.dp)={start119}
-.nodeset v(xdac1.xb0.src)={start120}
-.nodeset v(xdac1.xb0.mid1)={start121}
-.nodeset v(xdac1.xb0.mid2)={start122}
-.nodeset v(xdac1.xb0.mid3)={start123}
-.nodeset v(xdac1.top)={start124}
-.nodeset v(ref2p)={start125}
-.nodeset v(ref2n)={start126}
-.nodeset v(xdac2.mr_1)={start127}
-.nodeset v(xdac2.mr_2)={start128}
-.nodeset v(xdac2.mr_3)={start129}
-.nodeset v(xdac2.vcas)={start130}
-.nodeset v(xdac2.vb)={start131}
-.nodeset v(xdac2.mx_1)={start132}
-.nodeset v(xdac2.mx_2)={start133}
-.nodeset v(xdac2.mx_3)={start134}
-.nodeset v(xdac2.xb3.off)={start135}
-.nodeset v(xdac2.xb3.on)={start136}
-.nodeset v(xdac2.xb3.dn)={start137}
-.nodeset v(xdac2.xb3.dp)={start138}
-.nodeset v(xdac2.xb3.src)={start139}
-.nodeset v(xdac2.xb3.mid1)={start140}
-.nodeset v(xdac2.xb3.mid2)={start141}
-.nodeset v(xdac2.xb3.mid3)={start142}
-.nodeset v(xdac2.xb2.off)={start143}
-.nodeset v(xdac2.xb2.on)={start144}
-.nodeset v(xdac2.xb2.dn)={start145}
-.nodeset v(xdac2.xb2.dp)={start146}
-.nodeset v(xdac2.xb2.src)={start147}
-.nodeset v(xdac2.xb2.mid1)={start148}
-.nodeset v(xdac2.xb2.mid2)={start149}
-.nodeset v(xdac2.xb2.mid3)={start150}
-.nodeset v(xdac2.xb1.off)={start151}
-.nodeset v(xdac2.xb1.on)={start152}
-.nodeset v(xdac2.xb1.dn)={start153}
-.nodeset v(xdac2.xb1.dp)={start154}
-.nodeset v(xdac2.xb1.src)={start155}
-.nodeset v(xdac2.xb1.mid1)={start156}
-.nodeset v(xdac2.xb1.mid2)={start157}
-.nodeset v(xdac2.xb1.mid3)={start158}
-.nodeset v(xdac2.xb0.off)={start159}
-.nodeset v(xdac2.xb0.on)={start160}
-.nodeset v(xdac2.xb0.dn)={start161}
-.nodeset v(xdac2.xb0.dp)={start162}
-.nodeset v(xdac2.xb0.src)={start163}
-.nodeset v(xdac2.xb0.mid1)={start164}
-.nodeset v(xdac2.xb0.mid2)={start165}
-.nodeset v(xdac2.xb0.mid3)={start166}
-.nodeset v(xdac2.top)={start167}
-.nodeset v(sum0p)={start168}
-.nodeset v(sum0n)={start169}
-.nodeset v(xadd0.e1)={start170}
-.nodeset v(xadd0.e2)={start171}
-.nodeset v(xadd0.e3)={start172}
-.nodeset v(xadd0.e4)={start173}
-.nodeset v(xadd0.ts)={start174}
-.nodeset v(xadd0.tr)={start175}
-.nodeset v(sum1p)={start176}
-.nodeset v(sum1n)={start177}
-.nodeset v(xadd1.e1)={start178}
-.nodeset v(xadd1.e2)={start179}
-.nodeset v(xadd1.e3)={start180}
-.nodeset v(xadd1.e4)={start181}
-.nodeset v(xadd1.ts)={start182}
-.nodeset v(xadd1.tr)={start183}
-.nodeset v(sum2p)={start184}
-.nodeset v(sum2n)={start185}
-.nodeset v(xadd2.e1)={start186}
-.nodeset v(xadd2.e2)={start187}
-.nodeset v(xadd2.e3)={start188}
-.nodeset v(xadd2.e4)={start189}
-.nodeset v(xadd2.ts)={start190}
-.nodeset v(xadd2.tr)={start191}
-.nodeset v(ckdp)={start192}
-.nodeset v(ckdn)={start193}
-.nodeset v(q0p)={start194}
-.nodeset v(q0n)={start195}
-.nodeset v(xff0.bn)={start196}
-.nodeset v(xff0.be)={start197}
-.nodeset v(xff0.bp)={start198}
-.nodeset v(xff0.bt)={start199}
-.nodeset v(xff0.kp)={start200}
-.nodeset v(xff0.k1)={start201}
-.nodeset v(xff0.kn)={start202}
-.nodeset v(xff0.k2)={start203}
-.nodeset v(xff0.mp)={start204}
-.nodeset v(xff0.mn)={start205}
-.nodeset v(xff0.ms)={start206}
-.nodeset v(xff0.mh)={start207}
-.nodeset v(xff0.ss)={start208}
-.nodeset v(xff0.sh)={start209}
-.nodeset v(xff0.t1)={start210}
-.nodeset v(xff0.t2)={start211}
-.nodeset v(q1p)={start212}
-.nodeset v(q1n)={start213}
-.nodeset v(xff1.bn)={start214}
-.nodeset v(xff1.be)={start215}
-.nodeset v(xff1.bp)={start216}
-.nodeset v(xff1.bt)={start217}
-.nodeset v(xff1.kp)={start218}
-.nodeset v(xff1.k1)={start219}
-.nodeset v(xff1.kn)={start220}
-.nodeset v(xff1.k2)={start221}
-.nodeset v(xff1.mp)={start222}
-.nodeset v(xff1.mn)={start223}
-.nodeset v(xff1.ms)={start224}
-.nodeset v(xff1.mh)={start225}
-.nodeset v(xff1.ss)={start226}
-.nodeset v(xff1.sh)={start227}
-.nodeset v(xff1.t1)={start228}
-.nodeset v(xff1.t2)={start229}
-.nodeset v(q2p)={start230}
-.nodeset v(q2n)={start231}
-.nodeset v(xff2.bn)={start232}
-.nodeset v(xff2.be)={start233}
-.nodeset v(xff2.bp)={start234}
-.nodeset v(xff2.bt)={start235}
-.nodeset v(xff2.kp)={start236}
-.nodeset v(xff2.k1)={start237}
-.nodeset v(xff2.kn)={start238}
-.nodeset v(xff2.k2)={start239}
-.nodeset v(xff2.mp)={start240}
-.nodeset v(xff2.mn)={start241}
-.nodeset v(xff2.ms)={start242}
-.nodeset v(xff2.mh)={start243}
-.nodeset v(xff2.ss)={start244}
-.nodeset v(xff2.sh)={start245}
-.nodeset v(xff2.t1)={start246}
-.nodeset v(xff2.t2)={start247}
+.nodeset v(xctle.s0a)={start37}
+.nodeset v(xctle.s0b)={start38}
+.nodeset v(xctle.m1a)={start39}
+.nodeset v(xctle.m1b)={start40}
+.nodeset v(xctle.s1a)={start41}
+.nodeset v(xctle.s1b)={start42}
+.nodeset v(ref0p)={start43}
+.nodeset v(ref0n)={start44}
+.nodeset v(xdac0.mr_1)={start45}
+.nodeset v(xdac0.mr_2)={start46}
+.nodeset v(xdac0.mr_3)={start47}
+.nodeset v(xdac0.vcas)={start48}
+.nodeset v(xdac0.vb)={start49}
+.nodeset v(xdac0.mx_1)={start50}
+.nodeset v(xdac0.mx_2)={start51}
+.nodeset v(xdac0.mx_3)={start52}
+.nodeset v(xdac0.xb3.off)={start53}
+.nodeset v(xdac0.xb3.on)={start54}
+.nodeset v(xdac0.xb3.dn)={start55}
+.nodeset v(xdac0.xb3.dp)={start56}
+.nodeset v(xdac0.xb3.src)={start57}
+.nodeset v(xdac0.xb3.mid1)={start58}
+.nodeset v(xdac0.xb3.mid2)={start59}
+.nodeset v(xdac0.xb3.mid3)={start60}
+.nodeset v(xdac0.xb2.off)={start61}
+.nodeset v(xdac0.xb2.on)={start62}
+.nodeset v(xdac0.xb2.dn)={start63}
+.nodeset v(xdac0.xb2.dp)={start64}
+.nodeset v(xdac0.xb2.src)={start65}
+.nodeset v(xdac0.xb2.mid1)={start66}
+.nodeset v(xdac0.xb2.mid2)={start67}
+.nodeset v(xdac0.xb2.mid3)={start68}
+.nodeset v(xdac0.xb1.off)={start69}
+.nodeset v(xdac0.xb1.on)={start70}
+.nodeset v(xdac0.xb1.dn)={start71}
+.nodeset v(xdac0.xb1.dp)={start72}
+.nodeset v(xdac0.xb1.src)={start73}
+.nodeset v(xdac0.xb1.mid1)={start74}
+.nodeset v(xdac0.xb1.mid2)={start75}
+.nodeset v(xdac0.xb1.mid3)={start76}
+.nodeset v(xdac0.xb0.off)={start77}
+.nodeset v(xdac0.xb0.on)={start78}
+.nodeset v(xdac0.xb0.dn)={start79}
+.nodeset v(xdac0.xb0.dp)={start80}
+.nodeset v(xdac0.xb0.src)={start81}
+.nodeset v(xdac0.xb0.mid1)={start82}
+.nodeset v(xdac0.xb0.mid2)={start83}
+.nodeset v(xdac0.xb0.mid3)={start84}
+.nodeset v(xdac0.top)={start85}
+.nodeset v(ref1p)={start86}
+.nodeset v(ref1n)={start87}
+.nodeset v(xdac1.mr_1)={start88}
+.nodeset v(xdac1.mr_2)={start89}
+.nodeset v(xdac1.mr_3)={start90}
+.nodeset v(xdac1.vcas)={start91}
+.nodeset v(xdac1.vb)={start92}
+.nodeset v(xdac1.mx_1)={start93}
+.nodeset v(xdac1.mx_2)={start94}
+.nodeset v(xdac1.mx_3)={start95}
+.nodeset v(xdac1.xb3.off)={start96}
+.nodeset v(xdac1.xb3.on)={start97}
+.nodeset v(xdac1.xb3.dn)={start98}
+.nodeset v(xdac1.xb3.dp)={start99}
+.nodeset v(xdac1.xb3.src)={start100}
+.nodeset v(xdac1.xb3.mid1)={start101}
+.nodeset v(xdac1.xb3.mid2)={start102}
+.nodeset v(xdac1.xb3.mid3)={start103}
+.nodeset v(xdac1.xb2.off)={start104}
+.nodeset v(xdac1.xb2.on)={start105}
+.nodeset v(xdac1.xb2.dn)={start106}
+.nodeset v(xdac1.xb2.dp)={start107}
+.nodeset v(xdac1.xb2.src)={start108}
+.nodeset v(xdac1.xb2.mid1)={start109}
+.nodeset v(xdac1.xb2.mid2)={start110}
+.nodeset v(xdac1.xb2.mid3)={start111}
+.nodeset v(xdac1.xb1.off)={start112}
+.nodeset v(xdac1.xb1.on)={start113}
+.nodeset v(xdac1.xb1.dn)={start114}
+.nodeset v(xdac1.xb1.dp)={start115}
+.nodeset v(xdac1.xb1.src)={start116}
+.nodeset v(xdac1.xb1.mid1)={start117}
+.nodeset v(xdac1.xb1.mid2)={start118}
+.nodeset v(xdac1.xb1.mid3)={start119}
+.nodeset v(xdac1.xb0.off)={start120}
+.nodeset v(xdac1.xb0.on)={start121}
+.nodeset v(xdac1.xb0.dn)={start122}
+.nodeset v(xdac1.xb0.dp)={start123}
+.nodeset v(xdac1.xb0.src)={start124}
+.nodeset v(xdac1.xb0.mid1)={start125}
+.nodeset v(xdac1.xb0.mid2)={start126}
+.nodeset v(xdac1.xb0.mid3)={start127}
+.nodeset v(xdac1.top)={start128}
+.nodeset v(ref2p)={start129}
+.nodeset v(ref2n)={start130}
+.nodeset v(xdac2.mr_1)={start131}
+.nodeset v(xdac2.mr_2)={start132}
+.nodeset v(xdac2.mr_3)={start133}
+.nodeset v(xdac2.vcas)={start134}
+.nodeset v(xdac2.vb)={start135}
+.nodeset v(xdac2.mx_1)={start136}
+.nodeset v(xdac2.mx_2)={start137}
+.nodeset v(xdac2.mx_3)={start138}
+.nodeset v(xdac2.xb3.off)={start139}
+.nodeset v(xdac2.xb3.on)={start140}
+.nodeset v(xdac2.xb3.dn)={start141}
+.nodeset v(xdac2.xb3.dp)={start142}
+.nodeset v(xdac2.xb3.src)={start143}
+.nodeset v(xdac2.xb3.mid1)={start144}
+.nodeset v(xdac2.xb3.mid2)={start145}
+.nodeset v(xdac2.xb3.mid3)={start146}
+.nodeset v(xdac2.xb2.off)={start147}
+.nodeset v(xdac2.xb2.on)={start148}
+.nodeset v(xdac2.xb2.dn)={start149}
+.nodeset v(xdac2.xb2.dp)={start150}
+.nodeset v(xdac2.xb2.src)={start151}
+.nodeset v(xdac2.xb2.mid1)={start152}
+.nodeset v(xdac2.xb2.mid2)={start153}
+.nodeset v(xdac2.xb2.mid3)={start154}
+.nodeset v(xdac2.xb1.off)={start155}
+.nodeset v(xdac2.xb1.on)={start156}
+.nodeset v(xdac2.xb1.dn)={start157}
+.nodeset v(xdac2.xb1.dp)={start158}
+.nodeset v(xdac2.xb1.src)={start159}
+.nodeset v(xdac2.xb1.mid1)={start160}
+.nodeset v(xdac2.xb1.mid2)={start161}
+.nodeset v(xdac2.xb1.mid3)={start162}
+.nodeset v(xdac2.xb0.off)={start163}
+.nodeset v(xdac2.xb0.on)={start164}
+.nodeset v(xdac2.xb0.dn)={start165}
+.nodeset v(xdac2.xb0.dp)={start166}
+.nodeset v(xdac2.xb0.src)={start167}
+.nodeset v(xdac2.xb0.mid1)={start168}
+.nodeset v(xdac2.xb0.mid2)={start169}
+.nodeset v(xdac2.xb0.mid3)={start170}
+.nodeset v(xdac2.top)={start171}
+.nodeset v(sum0p)={start172}
+.nodeset v(sum0n)={start173}
+.nodeset v(xadd0.e1)={start174}
+.nodeset v(xadd0.e2)={start175}
+.nodeset v(xadd0.e3)={start176}
+.nodeset v(xadd0.e4)={start177}
+.nodeset v(xadd0.ts)={start178}
+.nodeset v(xadd0.tr)={start179}
+.nodeset v(sum1p)={start180}
+.nodeset v(sum1n)={start181}
+.nodeset v(xadd1.e1)={start182}
+.nodeset v(xadd1.e2)={start183}
+.nodeset v(xadd1.e3)={start184}
+.nodeset v(xadd1.e4)={start185}
+.nodeset v(xadd1.ts)={start186}
+.nodeset v(xadd1.tr)={start187}
+.nodeset v(sum2p)={start188}
+.nodeset v(sum2n)={start189}
+.nodeset v(xadd2.e1)={start190}
+.nodeset v(xadd2.e2)={start191}
+.nodeset v(xadd2.e3)={start192}
+.nodeset v(xadd2.e4)={start193}
+.nodeset v(xadd2.ts)={start194}
+.nodeset v(xadd2.tr)={start195}
+.nodeset v(ckdp)={start196}
+.nodeset v(ckdn)={start197}
+.nodeset v(q0p)={start198}
+.nodeset v(q0n)={start199}
+.nodeset v(xff0.bn)={start200}
+.nodeset v(xff0.be)={start201}
+.nodeset v(xff0.bp)={start202}
+.nodeset v(xff0.bt)={start203}
+.nodeset v(xff0.kp)={start204}
+.nodeset v(xff0.k1)={start205}
+.nodeset v(xff0.kn)={start206}
+.nodeset v(xff0.k2)={start207}
+.nodeset v(xff0.mp)={start208}
+.nodeset v(xff0.mn)={start209}
+.nodeset v(xff0.ms)={start210}
+.nodeset v(xff0.mh)={start211}
+.nodeset v(xff0.ss)={start212}
+.nodeset v(xff0.sh)={start213}
+.nodeset v(xff0.t1)={start214}
+.nodeset v(xff0.t2)={start215}
+.nodeset v(q1p)={start216}
+.nodeset v(q1n)={start217}
+.nodeset v(xff1.bn)={start218}
+.nodeset v(xff1.be)={start219}
+.nodeset v(xff1.bp)={start220}
+.nodeset v(xff1.bt)={start221}
+.nodeset v(xff1.kp)={start222}
+.nodeset v(xff1.k1)={start223}
+.nodeset v(xff1.kn)={start224}
+.nodeset v(xff1.k2)={start225}
+.nodeset v(xff1.mp)={start226}
+.nodeset v(xff1.mn)={start227}
+.nodeset v(xff1.ms)={start228}
+.nodeset v(xff1.mh)={start229}
+.nodeset v(xff1.ss)={start230}
+.nodeset v(xff1.sh)={start231}
+.nodeset v(xff1.t1)={start232}
+.nodeset v(xff1.t2)={start233}
+.nodeset v(q2p)={start234}
+.nodeset v(q2n)={start235}
+.nodeset v(xff2.bn)={start236}
+.nodeset v(xff2.be)={start237}
+.nodeset v(xff2.bp)={start238}
+.nodeset v(xff2.bt)={start239}
+.nodeset v(xff2.kp)={start240}
+.nodeset v(xff2.k1)={start241}
+.nodeset v(xff2.kn)={start242}
+.nodeset v(xff2.k2)={start243}
+.nodeset v(xff2.mp)={start244}
+.nodeset v(xff2.mn)={start245}
+.nodeset v(xff2.ms)={start246}
+.nodeset v(xff2.mh)={start247}
+.nodeset v(xff2.ss)={start248}
+.nodeset v(xff2.sh)={start249}
+.nodeset v(xff2.t1)={start250}
+.nodeset v(xff2.t2)={start251}
 .endif
 .control
 set start_nets = (
@@ -533,8 +541,12 @@ set start_nets = (
 + xctle.x1
 + xctle.m0a
 + xctle.m0b
++ xctle.s0a
++ xctle.s0b
 + xctle.m1a
 + xctle.m1b
++ xctle.s1a
++ xctle.s1b
 + ref0p
 + ref0n
 + xdac0.mr_1
