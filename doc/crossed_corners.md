@@ -61,7 +61,7 @@ below), because the bench's own start stops there.
 | Bench | Row (limit) | a, fast hot low | b, slow on bcs passives | c, fast on wcs passives |
 |---|---|---|---|---|
 | pad | return_loss (at most −10 dB) | −12.78 dB, met | −12.63 dB, met | −12.73 dB, met |
-| ctle | ctle_boost (at least 6 dB) | 8.72 dB, met (1978189) | 7.56 dB, met (1978189) | no figure at 1978189, time-out (see below); 10.22 dB without the pivot option |
+| ctle | ctle_boost (at least 6 dB) | 8.72 dB, met (1978189) | 7.56 dB, met (1978189) | 9.52 dB, met (present bank and bench, see below) |
 | dac | dac_range (at least 300 mV) | 293.11 mV, missed (200 ns ramp) | 308.45 mV, met | 305.05 mV, met |
 | dac | dac_step (at most 2.5 mV) | 2.304 mV, met (200 ns ramp) | 2.421 mV, met | 2.395 mV, met |
 | clock_path | ck4 cycles missed of 24 (none) | 0, met | 0, met | 0, met |
@@ -119,16 +119,34 @@ column (`.options pivrel=0.1`) and, above 27 C, starts each operating point from
 solution at 27 C (the note on the front end's bench operating point). With that bench
 crossing a reads codes 0 to 2 at 1.69, 5.14 and 7.30 dB and ctle_boost 8.72 dB, and
 crossing b gives the same figures as before (`signoff sim` of each crossing's
-configuration from a clean clone of 1978189).
+configuration from a clean clone of 1978189). The pivot option has since been removed
+(crossing c below), and the bench without it was not rerun at a, so whether the settled
+start alone carries crossing a is open.
 
-**ctle at c, open at 1978189.** The same run at crossing c, which keeps the plain start
-because it is at 0 C, was still in its operating points at the 30-minute time-out, with
-dynamic and true gmin stepping failing 17 times. Its deck with the one line
-`.options pivrel=0.1` taken out, run alone in ngspice, converged without a stepping
-failure and gave ctle_boost 10.22 dB and codes 0 to 2 at 1.51, 6.14 and 8.68 dB, the
-figures of commit 2a7d04c. The pivot option therefore carries the faulted deck at the
-locked corners and loses crossing c. We have not yet found a setting that serves both,
-so ctle_boost has no figure at c on the present bench.
+**ctle at c, mended.** At commit 1978189 the run at crossing c, which keeps the plain
+start because it is at 0 C, was still in its operating points at the 30-minute time-out,
+with dynamic and true gmin stepping failing 17 times. Its deck with the line
+`.options pivrel=0.1` taken out converged without a stepping failure and read
+ctle_boost 10.22 dB and codes 0 to 2 at 1.51, 6.14 and 8.68 dB (CTLE bank of that
+commit). The option had been added only for the bank fault, which is now judged on the
+model, so the bench no longer carries it. The present bench on the present bank (wider
+switches with rhigh in series), `signoff sim` of crossing c's configuration on the working
+tree of branch frontend, converged without a stepping failure and read:
+
+| Figure at c | Present bank |
+|---|---|
+| ctle_boost, top code (dB) | 9.52, met |
+| boost at codes 0, 1, 2 (dB) | 3.80, 6.23, 8.51 |
+| DC gain, pad to slicer input | 0.791 |
+| collector drop (V) | 0.461 |
+| compression at ±400 mV at the pad (%) | 0.14 |
+| Vce, Vbc at ±400 mV, larger side (V) | 1.373, 0.236 |
+| steered share at the outer level (%) | 32.7 |
+| outer level at the pad, at the slicer input (mV) | 381.3, 301.1 |
+
+The run cost 675 CPU s on a machine shared with other runs. Crossings a and b were not
+rerun on the present bank and bench, so their ctle figures above are those of commit
+1978189, which still carried the pivot option.
 
 **dac at a, open, and the range misses the row.** The bench's start-up transient from
 `uic` stopped at 172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in
