@@ -63,7 +63,8 @@ noise run:
 | typical | `signoff sim signoff/islenta.toml model` | all by dynamic gmin stepping, every model row met | 534 (whole bench) |
 | slow | `blocks::transfer` and `blocks::noise` alone under `signoff sim` | all by dynamic gmin stepping, 837 iterations each | 322 for the five transfer decks, noise 0.904 mV rms |
 | slow_cold | `signoff sim signoff/islenta.toml model` | all by dynamic gmin stepping, every model row met | 654 (whole bench) |
+| slow | `signoff sim signoff/islenta.toml model` | all by dynamic gmin stepping; every model row met but corner_file_phase, 4.23 ps against the corner file of the former bank | 700 (whole bench) |
 | fast | `signoff sim signoff/islenta.toml model` | all by dynamic gmin stepping, every model row met | 542 (whole bench) |
 
 CPU s is the user time of the signoff command on a machine shared with other runs.
-SLOWMODEL
+The typical process at 100 °C (`make drift-corners`) was not rerun on this start.
