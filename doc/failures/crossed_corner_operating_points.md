@@ -58,8 +58,10 @@ corner's operating point describes, but did not prove it. What we found for each
   therefore falls back to the plain start when the typical start's operating point fails.
   The figures at typical, where the start is unchanged, and at slow are in the note on
   crossed corners.
-- ctle, not mended. No start we tried carried every operating point of the bench at
-  crossing a, and the bench is left as it was.
+- ctle, not mended by any start above. Commit 1978189 carried crossing a with the settled
+  start of the note on the front-end benches and a pivot option (`pivrel=0.1`). The pivot
+  option has since been removed, because it lost crossing c, and the bench without it was
+  not rerun at crossing a.
 - dac, not mended. A 200 ns ramp is no more certain than 1 µs, because 300 ns and 5 µs
   stopped, so the bench keeps the ramp that carries the 20 mismatch samples at slow. The
   200 ns run at crossing a gives a range below the row (note on the DAC range at the fast
