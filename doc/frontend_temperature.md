@@ -56,8 +56,8 @@ its sign.
 ## Results
 
 From the schematic, working tree of branch frontend, one `signoff sim
-signoff/islenta.toml BENCH --corner CORNER` run each. The ctle and pad benches were not
-rerun at slow_cold and fast for lack of time.
+signoff/islenta.toml BENCH --corner CORNER` run each. The ctle bench was not rerun at
+slow_cold for lack of time.
 
 | Figure | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -68,7 +68,8 @@ rerun at slow_cold and fast for lack of time.
 | steered share at the outer level (%) | at most 40 | 32.0 | 38.1 | not rerun | not rerun |
 | compression at ±400 mV at the pad (%) | | 0.16 | 0.21 | not rerun | not rerun |
 | Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 | 1.385 | not rerun | not rerun |
-| return_loss (dB) | at most −10 | not rerun | −11.05 | not rerun | not rerun |
+| return_loss (dB) | at most −10 | −12.74 | −11.05 | −12.67 | −11.77 |
+| CTLE input a side at 8 GHz (fF) | at most 30 | 24.0 | 27.3 | 25.7 | 20.7 |
 | gain_drift, drift_pct (%) | within ±1 | +0.85 | +0.74 | +0.74 | +0.74 (code 1) |
 
 Drift of the main cursor from 0 to 100 °C by code, and the main cursor at 0 °C:
