@@ -43,4 +43,5 @@ if {[llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
     incr failures
 }
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]
