@@ -113,7 +113,8 @@ signoff/islenta.toml model --corner typical` (543 CPU s) chose code 3 with sub-e
 | phase_window (UI) | at least 0.2 | 0.446 | 0.414 |
 
 The fault names corner_file_thresholds, which follows the gain and not the code chosen.
-The faults stage reruns the model bench at every corner, about 9 CPU minutes each.
+The faults stage reruns the model bench at every corner, 9 to 12 CPU minutes each (534
+to 700 CPU s in the intact runs above).
 
 Two other faults were tried and dropped. Bank capacitor C1A left out fails ctle_boost
 (5.34 dB at typical on the former bank) but leaves code 1 whole, which the model chooses at
