@@ -105,7 +105,7 @@ patched copy whose typical corner file is the fresh fit of the intact bank, `sig
 signoff/islenta.toml model --corner typical` (543 CPU s) chose code 3 with sub-eyes of
 107 mV against 77 mV intact, and read:
 
-| Row | Limit | intact | with the fault |
+| Row | Limit | intact, on the former bank's corner file | with the fault |
 |---|---|---|---|
 | corner_file_thresholds (%) | at most 10 | 2.49 | 19.79, missed |
 | corner_file_ctle (codes) | at most 0 | 0 | 1, missed |
