@@ -61,13 +61,13 @@ slow_cold for lack of time.
 
 | Figure | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| ctle_boost, top code (dB) | at least 6 | 8.51 | 8.20 | not rerun | not rerun |
-| boost, codes 0, 1, 2 (dB) | | 3.48, 5.55, 7.61 | 3.66, 5.68, 7.44 | not rerun | not rerun |
-| DC gain, pad to slicer input | | 0.688 | 0.649 | not rerun | not rerun |
-| collector drop (V) | 0.4 | 0.402 | 0.374 | not rerun | not rerun |
-| steered share at the outer level (%) | at most 40 | 32.0 | 38.1 | not rerun | not rerun |
-| compression at ±400 mV at the pad (%) | | 0.16 | 0.21 | not rerun | not rerun |
-| Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 | 1.385 | not rerun | not rerun |
+| ctle_boost, top code (dB) | at least 6 | 8.51 | 8.20 | not rerun | 8.61 |
+| boost, codes 0, 1, 2 (dB) | | 3.48, 5.55, 7.61 | 3.66, 5.68, 7.44 | not rerun | 3.38, 5.36, 7.60 |
+| DC gain, pad to slicer input | | 0.688 | 0.649 | not rerun | 0.662 |
+| collector drop (V) | 0.4 | 0.402 | 0.374 | not rerun | 0.396 |
+| steered share at the outer level (%) | at most 40 | 32.0 | 38.1 | not rerun | 27.5 |
+| compression at ±400 mV at the pad (%) | | 0.16 | 0.21 | not rerun | 0.13 |
+| Vce at ±400 mV, larger side (V) | at most 1.6 | 1.410 | 1.385 | not rerun | 1.421 |
 | return_loss (dB) | at most −10 | −12.74 | −11.05 | −12.67 | −11.77 |
 | CTLE input a side at 8 GHz (fF) | at most 30 | 24.0 | 27.3 | 25.7 | 20.7 |
 | gain_drift, drift_pct (%) | within ±1 | +0.85 | +0.74 | +0.74 | +0.74 (code 1) |

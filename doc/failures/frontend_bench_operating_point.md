@@ -66,7 +66,8 @@ other runs:
 |---|---|---|---|
 | slow | 8.198 | every one converged, no stepping method failed | 606 |
 | typical | 8.508 | every one converged, no stepping method failed | 577 |
+| fast | 8.607 | every one converged, no stepping method failed | 512 |
 | fast transistors on wcs passives, 0 °C, high supplies | 9.525 | every one converged, no stepping method failed | 675 |
 
-slow_cold and fast were not rerun on this bench for lack of time, nor was crossing a, the
-one hot crossing that the settled start was kept for.
+slow_cold was not rerun on this bench for lack of time, nor was crossing a, the one hot
+crossing that the settled start was kept for.
