@@ -1,4 +1,4 @@
-Middle slicer offset trim by bisection, with mismatch
+Middle slicer offset trim from both edges of the flip, with mismatch
 
 * SUPPLIES AND BIAS
 vcc vcc 0 {vdd}
@@ -18,8 +18,11 @@ xcode1 ctle_code1 code1_hv code1_hvb vcc vdd 0 lvl_up
 xtrim trim_short trim_hv trim_hvb vcc vdd 0 lvl_up
 
 * TRANSMITTER
-* Idle while trimming, 50 ohm per side behind the pads and the board capacitors. The
-* offset reading steps it through the trimmed threshold.
+* Idle at the operating point, 50 ohm per side behind the pads and the board capacitors.
+* The readings ramp it through the slicer's flip. The short stays asserted throughout, as
+* in the sequencer's trim. It holds both inputs at one DC level but leaves about 87% of a
+* signal at the slicer, which is why a trim needs an idle partner and why the transmitter
+* can still move the input here.
 vtxp txsp 0 pwl(0 0)
 vtxn txsn 0 pwl(0 0)
 rtxp txsp txp 50
@@ -76,10 +79,9 @@ rlb2 bs2 b2 1k
 rlb3 bs3 b3 1k
 
 * MIDDLE SLICER
-xdac u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
-+ b0 b1 b2 b3 refp refn idac1 vcc vdd 0 thr_dac
-xadd eqp eqn refp refn dp dn vtail vcc 0 thr_adder
-xff dp dn ckdp ckdn qp qn vtail vcc 0 slicer_ff
+* The slicer level joins DAC, adder and flip-flop with the routes between them.
+xs1 eqp eqn ckdp ckdn qp qn u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14
++ b0 b1 b2 b3 idac1 vtail vcc vdd 0 slicer
 xl1 qp qn c8fp c8fn ap an bp bn vtail vcc 0 demux2 nt=12
 * The demultiplexer's clock is held at the levels of the divider's followers, with the
 * first latch of path A transparent and that of path B holding, as in half of every
@@ -92,9 +94,9 @@ rc8n c8sn c8fn 50
 
 * CLOCK
 * 16 GHz, 600 mVppd into a matched load, 50 ohm per side with 12 ps edges. It rests at zero
-* for the operating point, then holds ckp low (master transparent, slave holding) apart
-* from a burst of three cycles at the end of every slot. The control section writes the
-* bursts of each pass.
+* for the operating point, because the couplings keep the level that they see there and a
+* clock held low at the start never crossed zero at the flip-flop. It then runs through
+* every reading and otherwise holds ckp low (master transparent, slave holding).
 vckp cksp 0 pwl(0 0)
 vckn cksn 0 pwl(0 0)
 rckp cksp ckbp 50
@@ -108,6 +110,7 @@ cckrxpadn ckn 0 150f
 xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 
 * SPICE LEVELS
+.include $ROOT/spice/slicer.sp
 .include $ROOT/spice/demux2.sp
 
 * OPERATING POINT
@@ -117,121 +120,125 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 * the control section flags every npn13G2 off first, because ngspice otherwise starts
 * each junction at a voltage set by the 27 C saturation current, and from there every
 * method failed on two of the 20 mismatch samples. Gear with trtol=1, because with the
-* default tolerance the step at the first clock edge after a held stretch fell to 1e-21 s.
+* default tolerance the first clock edge after the start or a held stretch stopped some
+* samples with the time step near 1e-21 s.
 .options method=gear trtol=1
 .include $ROOT/bench/parts/trim_nodesets.sp
-.ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}
+.ic v(xs1.xff.mp)={vdd} v(xs1.xff.mn)={vdd - 0.3}
 
 .control
 * Every vector is made here, before the first analysis, so that it lives in the constant
 * plot and outlasts the transient plots of the passes.
 let ui = 62.5p
 let delay = 45p
-let span = 80m
-let steps = 7
-let cycles = 3
-let settle = 32n
-let reading_hold = 1n
-let preset_hold = 0.3n
-let start_hold = 0.3n
+let lsb = 2.4m
+let coarse_span = 48m
+let coarse_step = 12m
+let fine_step = 1.5m
+let margin = 2m
+let presets = 2
+let tops = 2
 let corner = $temp
 let vline = @vdd[dc]
-let code_cold = -1
-let code_corner = -1
-let residual = -1
-let band = 0
-let hot = -1
-let hot_band = 0
+let gain = 0.3
 let ptemp = 0
-let dotrim = 0
-let kind = 0
 let shift = 0
-let slots = 0
-let k = 0
-let c = 0
-let code = 0
-let bit = 0
-let target = 0
-let short = 0
-let x = 0
-let lo = 0
-let hi = 0
-let vzero = 0
-let vlo = 0
-let vhi = 0
-let ones_seen = 0
-let zeros_seen = 0
-let preset_failed = 0
-let above = 0
-let below = 0
-let above_found = 0
-let below_found = 0
-let measuring = 0
-let reading = 0
-let edge = 0
-let step = 0
-let preset = 0
-let counted = 0
-let decided = 0
-let units = 0
-let rest = 0
-let half = 0
-let kk = 0
-let idx = 0
-let tstop = 0
-let tnext = 0
-let tburst = 0
-let n = 0
-let next = 0
-let i = 0
-let ts = 0
-let tnow = 0
-let searching = 0
-let fraction = 0
-let value = 0
-let ones = 0
-let input = 0
+let run = 0
+let state = 0
+let guard = 0
+let tries = 0
+let rereads = 0
+let code = 128
+let target = 128
+let code_corner = -1
+let code_cold = -1
+let step = lsb
+let band = -1
+let hot_band = -1
 let offset = 0
-let width = 0
-let inputmv = 0
+let offset_found = 0
+let offset_cold = 0
+let middle_128 = 0
+let middle_cold = 0
+let residual = -1
+let hot = -1
+let cold_predicted = 0
+let centre = 0
+let half = 0
+let delta = 0
+let ramp = 0
+let cycles = 0
+let last = 0
+let vzero = 0
+let probe = 10m
+let adder = 0
+let moved = 0
+let probes = vector(6)
 let t0 = 0
 let t1 = 0
+let tend = 0
+let tr = 0
+let ta = 0
+let ts = 0
+let n = 0
+let idx = 0
+let next = 0
+let fraction = 0
+let value = 0
+let k = 0
+let kk = 0
+let i = 0
+let units = 0
+let rest = 0
+let bits = 0
 let old = 0
 let new = 0
-let lines = vector(22)
-let previous = vector(22)
-let most = 9 + 4 * steps
-let starts = vector(most)
-let holds = vector(most)
-let bursts = vector(most)
-let clock = vector(8 + 8 * cycles * most)
-let clockp = vector(8)
-let clockn = vector(8)
+let low = 0
+let high = 0
+let up = 0
+let down = 0
+let up_found = 0
+let down_found = 0
+let found = 0
+let middle = 0
+let width = 0
+let settle = 0
+let clock_level = 0
+let tx_level = 0
+let lines = vector(19)
+let previous = vector(19)
+let decisions = vector(500)
+let inputs = vector(500)
+let clock = vector(4000)
+let tx = vector(20)
 
 * PASSES
-* The corner's own temperature trims and reads its code. The cold code is trimmed with
+* The corner's own temperature trims and reads its code. The cold code is found with
 * every device 0 C warm and read with every device at 100 C, on the same sample.
 * ngspice keeps the corner's temperature and each device takes the difference as its own
 * temperature offset, because the sample's mismatch must stay through both.
 foreach pass 0 1 2
   let ptemp = corner
-  let dotrim = 1
-  let kind = 1
+  let run = 1
   if $pass eq 1
     let ptemp = 0
-    let kind = 0
+    if abs(corner) lt 0.5
+      let run = 0
+      let code_cold = code_corner
+      let middle_cold = middle_128
+      let offset_cold = offset
+    end
   end
   if $pass eq 2
     let ptemp = 100
-    let dotrim = 0
-    let kind = 2
   end
-  let slots = 8 * dotrim + (1 + 4 * steps) * (kind gt 0)
-  if $pass eq 1 and abs(corner) lt 0.5
-    let code_cold = code_corner
-    let slots = 0
+  if $pass gt 0 and code_corner lt 0
+    let run = 0
   end
-  if slots gt 0
+  if $pass eq 2 and code_cold lt 0
+    let run = 0
+  end
+  if run gt 0
     if $pass gt 0
       let shift = ptemp - corner
       alterparam npn13g2 dtemp = {0+($&shift)}
@@ -248,319 +255,404 @@ foreach pass 0 1 2
 .include $ROOT/bench/parts/trim_off.sp
     end
 
-    * SLOTS
-    * A slot after a code change holds the clock while the DAC's reference filter settles
-    * to about 0.07 LSB, in 32 ns for the first trim change of 64 LSB and in proportion
-    * to the logarithm of the change after it. The first trim slot starts at code 128
-    * from the operating point, so it is short. The first reading slot opens the short
-    * and, in the hot pass, sets the cold code, so it settles in full. A preset slot
-    * only has to leave its decision in the slave, so it gets one clock cycle after the
-    * input has crossed the threshold.
-    let k = 0
-    let tnext = 0
-    while k lt slots
-      let measuring = k - 8 * dotrim
-      let holds[k] = settle
-      let bursts[k] = cycles
-      if measuring lt 0
-        let holds[k] = settle * (ln(20) + (7 - k) * ln(2)) / (ln(20) + 6 * ln(2))
-        if k eq 0
-          let holds[k] = start_hold
-        end
-      end
-      if measuring gt 0
-        let holds[k] = reading_hold
-        let reading = measuring - 1
-        if reading - 2 * floor(reading / 2) lt 0.5
-          let holds[k] = preset_hold
-          let bursts[k] = 1
-        end
-      end
-      let starts[k] = tnext
-      let tnext = tnext + holds[k] + (bursts[k] + 1) * ui
-      let k = k + 1
-    end
-    let tstop = tnext + 20p
-
-    * BURSTS
-    let clock[0] = 0
-    let clock[1] = 0
-    let clock[2] = 5p
-    let clock[3] = 0
-    let clock[4] = 17p
-    let clock[5] = -0.3
-    let idx = 6
-    let k = 0
-    while k lt slots
-      let c = 0
-      while c lt bursts[k]
-        let tburst = starts[k] + holds[k] - 6p + c * ui
-        let clock[idx] = tburst
-        let clock[idx + 1] = -0.3
-        let clock[idx + 2] = tburst + 12p
-        let clock[idx + 3] = 0.3
-        let clock[idx + 4] = tburst + 31.25p
-        let clock[idx + 5] = 0.3
-        let clock[idx + 6] = tburst + 43.25p
-        let clock[idx + 7] = -0.3
-        let idx = idx + 8
-        let c = c + 1
-      end
-      let k = k + 1
-    end
-    let clock[idx] = tstop
-    let clock[idx + 1] = -0.3
-    let clockp = vector(idx + 2)
-    let clockn = vector(idx + 2)
-    let i = 0
-    while i le idx
-      let clockp[i] = clock[i]
-      let clockn[i] = clock[i]
-      let clockp[i + 1] = clock[i + 1]
-      let clockn[i + 1] = -clock[i + 1]
-      let i = i + 2
-    end
-    alter vckp pwl = clockp
-    alter vckn pwl = clockn
-
     * OPERATING POINT OF THE PASS
-    * Code 128, the short asserted and the transmitter idle. The run stops at the start
-    * of every slot, where the sources of the slot are written.
+    * Code 128, the transmitter idle and the clock at rest. The run stops at the end of
+    * every segment, where the sources of the next one are written.
     let kk = 0
-    while kk lt 22
-      let previous[kk] = vline * ((kk lt 8) or (kk eq 21))
+    while kk lt 19
+      let previous[kk] = vline * (kk lt 8)
       let kk = kk + 1
     end
+    let code = 128
+    let clock_level = 0
+    let tx_level = 0
     delete all
-    let k = 0
-    while k lt slots
-      let tnext = starts[k] + 20p
-      stop when time = $&tnext
-      let k = k + 1
-    end
-    tran 5p $&tstop 0 200p
+    save eqp eqn qp qn xs1.dp xs1.dn
+    let tend = 20p
+    stop when time = $&tend
+    tran 2p 10u 0 200p
     let n = 0
     let n = length(time)
     if n lt 2
       echo "trim: no operating point at $&ptemp C"
-      let slots = 0
+      let run = 0
+    else
+      let last = n - 1
+      let vzero = v(eqp)[$&last] - v(eqn)[$&last]
     end
 
-    let code = 128
-    let bit = 128
-    let k = 0
-    while k lt slots
-
-      * LINES, SHORT AND TRANSMITTER OF THE SLOT
-      * A trim step drives its code with the short asserted. A reading opens the short
-      * and holds the input idle for one slot. It then finds the flip twice, once coming
-      * down after ones and once coming up after zeros, each by bisecting the
-      * transmitter's level. Every level is preceded by a preset slot at the end of the
-      * span on the side of the approach, which must decide as the preset, or the reading
-      * prints nothing. The span is held to 80 mV (about 25 mV at the slicer input),
-      * because at 100 C presets at 80 mV, half a wider span, stopped two mismatch
-      * samples with the time step too small.
-      let measuring = k - 8 * dotrim
-      let preset = 0
-      if measuring lt 0
-        let target = code
-        let short = vline
-        let x = 0
-      else
+    * SEGMENTS
+    * 1 coarse reading at code 128, 2 fine reading at code 128, 3 settle at a new code,
+    * 4 fine reading at the trimmed code. The corner's pass runs 1, 2, 3, 4; the cold
+    * pass only 2, centred on the corner's reading; the hot pass 3 to the cold code,
+    * then 4 centred on the cold middle moved by the expected drift.
+    let state = 0
+    if run gt 0
+      let state = 1
+      let centre = 0
+      let half = coarse_span
+      let delta = coarse_step
+      if $pass eq 1
+        let state = 2
+        let centre = middle_128
+        let half = band / 2 + 0.004 * abs(ptemp - corner) * abs(offset) + margin
+        let delta = fine_step
+      end
+      if $pass eq 2
+        let state = 3
         let target = code_cold
-        if kind eq 1
-          let target = code
-        end
-        let short = 0
-        let x = 0
-        if measuring gt 0.5
-          let reading = measuring - 1
-          let edge = floor(reading / (2 * steps))
-          let step = floor((reading - 2 * steps * edge) / 2)
-          let preset = (reading - 2 * steps * edge - 2 * step) lt 0.5
-          if preset gt 0.5
-            if step eq 0
-              let lo = -span / 2
-              let hi = span / 2
-              let ones_seen = 0
-              let zeros_seen = 0
-            end
-            let x = (1 - 2 * edge) * span / 2
-          else
-            let x = (lo + hi) / 2
-          end
-        end
       end
-      let units = floor(target / 16)
-      let rest = target - 16 * units
-      let kk = 0
-      while kk lt 15
-        let lines[kk] = vline * (units gt kk)
-        let kk = kk + 1
-      end
-      while kk lt 19
-        let half = floor(rest / 2)
-        let lines[kk] = vline * (rest - 2 * half)
-        let rest = half
-        let kk = kk + 1
-      end
-      let lines[19] = x / 2
-      let lines[20] = -x / 2
-      let lines[21] = short
+    end
+    let tries = 0
+    let rereads = 0
+    let guard = 0
+    while state gt 0 and guard lt 12
+      let guard = guard + 1
+      let t0 = tend
 
-      * Each source steps from its old level at the start of the slot, over 50 ps for a
-      * line and the short and 12 ps for the transmitter.
-      let t0 = starts[k] + 20p
-      let kk = 0
-      foreach name vu0 vu1 vu2 vu3 vu4 vu5 vu6 vu7 vu8 vu9 vu10 vu11 vu12 vu13 vu14 vb0 vb1 vb2 vb3 vtxp vtxn vtrim
-        let old = previous[kk]
-        let new = lines[kk]
-        let t1 = t0 + 50p
-        if kk gt 18.5 and kk lt 20.5
-          let t1 = t0 + 12p
+      * SETTLE
+      * The clock is held and the transmitter returns to idle. It then steps the input by
+      * the probe for 0.4 ns, which gives the adder's gain from its signal input. The lines
+      * then step to the target code, and the adder's output at the end, less that gain
+      * times any change of the input, gives the threshold's move at the slicer input. The
+      * DAC's reference filter settles with a time constant near 1.5 ns, so we wait 2 ns
+      * for every factor of e in the change down to 0.05 LSB, plus 1 ns.
+      if state eq 3
+        let units = floor(target / 16)
+        let rest = target - 16 * units
+        let kk = 0
+        while kk lt 15
+          let lines[kk] = vline * (units gt kk)
+          let kk = kk + 1
         end
-        alter $name pwl = [ 0 $&old $&t0 $&old $&t1 $&new ]
-        let previous[kk] = new
-        let kk = kk + 1
-      end
-      resume
-
-      * DECISIONS
-      * The master tracks the input through the held stretch. Held in its decision for
-      * the 30 ns of a code change instead, it kept that decision against more than 10 mV
-      * of overdrive on a mismatch sample through a burst of six cycles. The last two
-      * decisions of a burst count, each read 45 ps after its rising clock edge on the
-      * slicer's output pair, which carries the demultiplexer's input. The input is read
-      * at the rising edge of the last one.
-      let n = 0
-      let n = length(time)
-      let tnow = 0
-      if n gt 1
-        let tnow = time[n - 1]
-      end
-      if tnow lt starts[k] + holds[k] + bursts[k] * ui + delay
-        echo "trim: the transient stopped at $&ptemp C, slot $&k"
-        break
-      end
-      let counted = 2
-      if bursts[k] lt 2
-        let counted = 1
-      end
-      let idx = n - 2
-      let ones = 0
-      let i = bursts[k] - 1
-      while i gt bursts[k] - 1 - counted
-        foreach lag 1 0
-          let ts = starts[k] + holds[k] + i * ui + $lag * delay
-          let searching = 1
-          while searching gt 0
-            let tnow = time[$&idx]
-            if tnow gt ts and idx gt 0
-              let idx = idx - 1
-            else
-              let searching = 0
-            end
-          end
-          let next = idx + 1
-          let fraction = (ts - time[$&idx]) / (time[$&next] - time[$&idx])
-          if $lag eq 1
-            let value = v(qp)[$&idx] - v(qn)[$&idx]
-            let value = value + fraction * (v(qp)[$&next] - v(qn)[$&next] - value)
-            let ones = ones + (value gt 0)
-          else
-            if i eq bursts[k] - 1
-              let input = v(eqp)[$&idx] - v(eqn)[$&idx]
-              let input = input + fraction * (v(eqp)[$&next] - v(eqn)[$&next] - input)
-            end
-          end
+        while kk lt 19
+          let bits = floor(rest / 2)
+          let lines[kk] = vline * (rest - 2 * bits)
+          let rest = bits
+          let kk = kk + 1
         end
-        let i = i - 1
-      end
-
-      let inputmv = 1000 * (input - vzero * (measuring ge 1))
-      echo "slot $&k at $&ptemp C: code $&target, input $&inputmv mV, ones $&ones of $&counted"
-
-      * TRIM STEP
-      * As the sequencer does: keep the bit while at least half of the decisions are ones,
-      * then try the next lower bit.
-      if measuring lt 0
-        if 2 * ones lt counted
-          let code = code - bit
+        let ta = t0 + 850p
+        let t1 = ta + 50p
+        let kk = 0
+        foreach name vu0 vu1 vu2 vu3 vu4 vu5 vu6 vu7 vu8 vu9 vu10 vu11 vu12 vu13 vu14 vb0 vb1 vb2 vb3
+          let old = previous[kk]
+          let new = lines[kk]
+          alter $name pwl = [ 0 $&old $&ta $&old $&t1 $&new ]
+          let previous[kk] = new
+          let kk = kk + 1
         end
-        let code = code + floor(bit / 2)
-        let bit = floor(bit / 2)
-        if measuring eq -1
-          if $pass eq 0
-            let code_corner = code
-          else
-            let code_cold = code
+        let t1 = t0 + 12p
+        alter vckp pwl = [ 0 $&clock_level $&t0 $&clock_level $&t1 -0.3 ]
+        let old = -clock_level
+        alter vckn pwl = [ 0 $&old $&t0 $&old $&t1 0.3 ]
+        let clock_level = -0.3
+        let high = probe / gain
+        let tx[0] = 0
+        let tx[1] = tx_level
+        let tx[2] = t0
+        let tx[3] = tx_level
+        let tx[4] = t0 + 25p
+        let tx[5] = 0
+        let tx[6] = t0 + 400p
+        let tx[7] = 0
+        let tx[8] = t0 + 425p
+        let tx[9] = high
+        let tx[10] = t0 + 800p
+        let tx[11] = high
+        let tx[12] = t0 + 825p
+        let tx[13] = 0
+        let txp = vector(14)
+        let txn = vector(14)
+        let kk = 0
+        while kk lt 14
+          let txp[kk] = tx[kk]
+          let txn[kk] = tx[kk]
+          if kk - 2 * floor(kk / 2) gt 0.5
+            let txp[kk] = tx[kk] / 2
+            let txn[kk] = -tx[kk] / 2
           end
-          echo "trim at $&ptemp C: code $&code"
+          let kk = kk + 1
         end
-      end
-
-      * READING
-      * A level counts for the side of its preset only while both decisions keep the
-      * preset's value, so that both approaches judge alike. Each edge lies between the
-      * highest input read as zeros and the lowest read as ones. The offset is the
-      * distance of the middle of the two edges from the idle input, and the band is
-      * the upper edge less the lower.
-      if measuring eq 0
-        let vzero = input
-        let preset_failed = 0
-        let above_found = 0
-        let below_found = 0
-      end
-      if measuring gt 0.5
-        if preset gt 0.5
-          if ones ne (1 - edge)
-            let preset_failed = 1
-          end
+        alter vtxp pwl = txp
+        alter vtxn pwl = txn
+        let tx_level = 0
+        let settle = 2n * ln((abs(target - code) + (target eq code)) / 0.05) + 1n
+        let tend = ta + settle
+        stop when time = $&tend
+        resume
+        let n = 0
+        let n = length(time)
+        let last = n - 1
+        let state = 4
+        if time[$&last] lt tend - 1p
+          echo "trim: the transient stopped at $&ptemp C while settling at code $&target"
+          let state = 0
         else
-          let decided = ones gt 0
-          if edge lt 0.5
-            let decided = ones gt 1
+          foreach moment 1 2 3
+            let ts = t0 + 375p
+            if $moment eq 2
+              let ts = t0 + 775p
+            end
+            if $moment eq 3
+              let ts = tend - 1p
+            end
+            let idx = floor(mean(time lt ts) * n + 0.5) - 1
+            let next = idx + 1
+            let fraction = (ts - time[$&idx]) / (time[$&next] - time[$&idx])
+            let kk = 2 * $moment - 2
+            let value = v(eqp)[$&idx] - v(eqn)[$&idx]
+            let probes[kk] = value + fraction * (v(eqp)[$&next] - v(eqn)[$&next] - value)
+            let kk = kk + 1
+            let value = v(xs1.dp)[$&idx] - v(xs1.dn)[$&idx]
+            let probes[kk] = value + fraction * (v(xs1.dp)[$&next] - v(xs1.dn)[$&next] - value)
           end
-          if decided gt 0.5
-            let hi = x
-            let vhi = input
-            let ones_seen = 1
-          else
-            let lo = x
-            let vlo = input
-            let zeros_seen = 1
+          let adder = (probes[3] - probes[1]) / (probes[2] - probes[0])
+          let moved = -(probes[5] - probes[1] - adder * (probes[4] - probes[0])) / adder
+        end
+
+        * THE LOGIC'S CODE
+        * The sequencer keeps the highest code at which at least half the decisions are
+        * ones, which is the highest code whose middle lies at or below the idle input.
+        * The first change uses the nominal step and always leaves code 128, so that it
+        * gives the sample's own step at the slicer input. The code is taken again with
+        * that step, and a second change moves there.
+        if state eq 4 and $pass eq 0 and tries lt 1
+          let step = moved / (target - code)
+        end
+        let code = target
+        if state eq 4 and $pass eq 0 and tries lt 1
+          let target = 128 + floor(-middle_128 / step)
+          let target = target * (target gt 0) - (target - 255) * (target gt 255)
+          let tries = 1
+          if abs(target - code) gt 0.5
+            let state = 3
           end
-          if step eq steps - 1
-            if ones_seen * zeros_seen gt 0.5
-              if edge lt 0.5
-                let above = (vlo + vhi) / 2
-                let above_found = 1
+        end
+        if state eq 4
+          let tries = 0
+          let centre = middle_128 + step * (code - 128)
+          let half = band / 2 + margin
+          let delta = fine_step
+          if $pass eq 2
+            let centre = cold_predicted + 0.2 * offset_cold
+            let half = band / 2 + 0.2 * abs(offset_cold) + margin
+          end
+        end
+      else
+
+        * READING
+        * The transmitter sits below the span for two decisions, ramps up through it in
+        * steps of delta a decision, sits above it for two and ramps down again, while the
+        * clock runs. Each edge lies between the inputs of the decisions on either side of
+        * its first change, read at the rising clock edge, which ends the master's tracking.
+        * A lag of the input or of the decision moves both edges the same way along the
+        * ramp, so it drops out of their middle.
+        let ramp = ceil(2 * half / delta)
+        let cycles = presets + 2 * ramp + tops
+        let low = (centre - half) / gain
+        let high = (centre + half) / gain
+        let clock[0] = 0
+        let clock[1] = clock_level
+        let clock[2] = t0
+        let clock[3] = clock_level
+        let clock[4] = t0 + 12p
+        let clock[5] = -0.3
+        let i = 6
+        let k = 0
+        while k lt cycles
+          let tr = t0 + 60p + k * ui
+          let clock[i] = tr - 6p
+          let clock[i + 1] = -0.3
+          let clock[i + 2] = tr + 6p
+          let clock[i + 3] = 0.3
+          let clock[i + 4] = tr + 25.25p
+          let clock[i + 5] = 0.3
+          let clock[i + 6] = tr + 37.25p
+          let clock[i + 7] = -0.3
+          let i = i + 8
+          let k = k + 1
+        end
+        let clockp = vector(i)
+        let clockn = vector(i)
+        let kk = 0
+        while kk lt i
+          let clockp[kk] = clock[kk]
+          let clockn[kk] = clock[kk]
+          let clockp[kk + 1] = clock[kk + 1]
+          let clockn[kk + 1] = -clock[kk + 1]
+          let kk = kk + 2
+        end
+        alter vckp pwl = clockp
+        alter vckn pwl = clockn
+        let clock_level = -0.3
+        let ta = t0 + 60p + (presets - 0.5) * ui
+        let tx[0] = 0
+        let tx[1] = tx_level
+        let tx[2] = t0
+        let tx[3] = tx_level
+        let tx[4] = t0 + 25p
+        let tx[5] = low
+        let tx[6] = ta
+        let tx[7] = low
+        let tx[8] = ta + ramp * ui
+        let tx[9] = high
+        let tx[10] = ta + (ramp + tops) * ui
+        let tx[11] = high
+        let tx[12] = ta + (2 * ramp + tops) * ui
+        let tx[13] = low
+        let txp = vector(14)
+        let txn = vector(14)
+        let kk = 0
+        while kk lt 14
+          let txp[kk] = tx[kk]
+          let txn[kk] = tx[kk]
+          if kk - 2 * floor(kk / 2) gt 0.5
+            let txp[kk] = tx[kk] / 2
+            let txn[kk] = -tx[kk] / 2
+          end
+          let kk = kk + 1
+        end
+        alter vtxp pwl = txp
+        alter vtxn pwl = txn
+        let tx_level = low
+        let tend = t0 + 60p + cycles * ui
+        stop when time = $&tend
+        resume
+        let n = 0
+        let n = length(time)
+        let last = n - 1
+        if time[$&last] lt tend - 1p
+          echo "trim: the transient stopped at $&ptemp C in a reading at code $&code"
+          let state = 0
+        else
+
+          * DECISIONS
+          let k = 0
+          while k lt cycles
+            foreach lag 0 1
+              let ts = t0 + 60p + k * ui + $lag * delay
+              let idx = floor(mean(time lt ts) * n + 0.5) - 1
+              let next = idx + 1
+              let fraction = (ts - time[$&idx]) / (time[$&next] - time[$&idx])
+              if $lag eq 0
+                let value = v(eqp)[$&idx] - v(eqn)[$&idx]
+                let inputs[k] = value + fraction * (v(eqp)[$&next] - v(eqn)[$&next] - value) - vzero
               else
-                let below = (vlo + vhi) / 2
-                let below_found = 1
+                let value = v(qp)[$&idx] - v(qn)[$&idx]
+                let decisions[k] = (value + fraction * (v(qp)[$&next] - v(qn)[$&next] - value)) gt 0
               end
             end
-            if edge gt 0.5
-              if above_found * below_found gt 0.5 and preset_failed lt 0.5
-                let offset = 1000 * ((above + below) / 2 - vzero)
-                let width = 1000 * (below - above)
-                echo "offset at $&ptemp C, code $&target: $&offset mV, band $&width mV"
-                if kind eq 1
-                  let residual = abs(offset)
+            let k = k + 1
+          end
+
+          * EDGES
+          let up_found = 0
+          let down_found = 0
+          let k = presets
+          while k lt presets + ramp + tops
+            if up_found lt 0.5 and decisions[k] gt 0.5
+              let i = k - 1
+              let up = (inputs[k] + inputs[$&i]) / 2
+              let up_found = 1
+            end
+            let k = k + 1
+          end
+          while k lt cycles
+            if down_found lt 0.5 and decisions[k] lt 0.5
+              let i = k - 1
+              let down = (inputs[k] + inputs[$&i]) / 2
+              let down_found = 1
+            end
+            let k = k + 1
+          end
+          let i = presets - 1
+          let k = presets + ramp + tops - 1
+          if abs(high - low) gt 0
+            let gain = (inputs[k] - inputs[$&i]) / (high - low)
+          end
+          let found = up_found * down_found * (decisions[$&i] lt 0.5) * (decisions[$&k] gt 0.5)
+          let middle = (up + down) / 2
+          let width = up - down
+          let value = 1000 * middle
+          let old = 1000 * width
+          echo "reading at $&ptemp C, code $&code, span $&half V: found $&found, middle $&value mV, band $&old mV"
+
+          * A reading whose span missed an edge is repeated once or twice, moved towards
+          * the missing edge and widened.
+          if found lt 0.5
+            let tries = tries + 1
+            if tries gt 2
+              echo "trim: no flip within the reading's span at $&ptemp C, code $&code"
+              let state = 0
+            end
+            if decisions[$&i] gt 0.5 or (up_found gt 0.5 and down_found lt 0.5)
+              let centre = centre - half
+            else
+              let centre = centre + half
+            end
+            let half = 1.5 * half
+          else
+            let tries = 0
+
+            * NEXT SEGMENT
+            if state eq 1
+              let state = 2
+              let centre = middle
+              let half = width / 2 + delta / 2 + margin / 2
+              let delta = fine_step
+            else
+              if state eq 2
+                if $pass eq 0
+                  let middle_128 = middle
+                  let offset = middle - step / 2
                   let band = width
+                  let offset_found = 1
+                  let state = 3
+                  let target = 128 + floor(-middle / lsb)
+                  let target = target + (target eq 128)
+                  let target = target * (target gt 0) - (target - 255) * (target gt 255)
                 else
-                  let hot = abs(offset)
-                  let hot_band = width
+                  let middle_cold = middle
+                  let offset_cold = middle - step / 2
+                  let code_cold = 128 + floor(-middle / step)
+                  let code_cold = code_cold * (code_cold gt 0) - (code_cold - 255) * (code_cold gt 255)
+                  let cold_predicted = middle + step * (code_cold - 128)
+                  let state = 0
                 end
               else
-                echo "trim: no flip within the transmitter's span at $&ptemp C, code $&target"
+                * The sequencer would move on from a code whose middle lies above the idle
+                * input, or more than a step below it, so the corner's pass moves one code
+                * and reads once more.
+                let target = code - (middle gt 0) + (middle lt -step)
+                let target = target * (target gt 0) - (target - 255) * (target gt 255)
+                if $pass eq 0 and rereads lt 1 and abs(target - code) gt 0.5
+                  let rereads = 1
+                  let tries = 1
+                  let state = 3
+                else
+                  if $pass eq 0
+                    let code_corner = code
+                    let residual = abs(middle)
+                    if abs(corner) lt 0.5
+                      let code_cold = code
+                      let middle_cold = middle
+                      let cold_predicted = middle
+                    end
+                  else
+                    let hot = abs(middle)
+                    let hot_band = width
+                  end
+                  let value = 1000 * middle
+                  echo "trimmed middle at $&ptemp C, code $&code: $&value mV"
+                  let state = 0
+                end
               end
             end
           end
         end
       end
-      let k = k + 1
     end
+    rusage traniter tranpoints
   end
 end
 
@@ -568,14 +660,26 @@ end
 * A reading that found no flip leaves its figures unprinted, so the run fails.
 echo "trim_code = $&code_corner"
 echo "cold_trim_code = $&code_cold"
+let value = 1000 * step
+echo "step_mv = $&value"
+if offset_found gt 0.5
+  let value = 1000 * offset
+  echo "offset_mv = $&value"
+end
 if residual ge 0
-  echo "residual_mv = $&residual"
-  echo "band_mv = $&band"
+  let value = 1000 * residual
+  echo "residual_mv = $&value"
+  let value = 1000 * band
+  echo "band_mv = $&value"
 end
 if hot ge 0
-  echo "hot_residual_mv = $&hot"
-  echo "hot_band_mv = $&hot_band"
+  let value = 1000 * cold_predicted
+  echo "cold_middle_mv = $&value"
+  let value = 1000 * hot
+  echo "hot_residual_mv = $&value"
+  let value = 1000 * hot_band
+  echo "hot_band_mv = $&value"
 end
-rusage
+rusage cputime
 .endc
 .end

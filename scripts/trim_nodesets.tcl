@@ -22,6 +22,14 @@ proc trim_circuit {text} {
     return [string map [list {$ROOT} $::root] [string range $body 0 [expr {$end - 1}]]]
 }
 
+# The deck's .ic line, which holds the flip-flop's master in one state.
+proc trim_hold {text} {
+    if {![regexp -line {^\.ic .*$} $text line]} {
+        error "trim_nodesets: bench/trim.sp has no .ic line"
+    }
+    return $line
+}
+
 # One .nodeset a node, in the order of the raw file, leaving out ground and the supplies
 # that sources hold.
 proc trim_nodesets {nodes} {
@@ -81,10 +89,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             append text \n[spice::read_file $f]
         }
         spice::write_file $offfile [trim_junctions_off $text]
-        append deck [trim_circuit [spice::read_file [file join $root bench trim.sp]]]
+        set bench [spice::read_file [file join $root bench trim.sp]]
+        append deck [trim_circuit $bench]
         append deck ".options noopiter method=gear\n"
         append deck ".include [file join $root bench parts trim_thermal.sp]\n"
-        append deck ".ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}\n"
+        append deck [trim_hold $bench]\n
         append deck ".control\ntran 1p 1p\nset filetype=ascii\nwrite start.raw\n.endc\n.end\n"
         spice::run start $deck start.raw
         set nodes [lindex [oppoint::read_raw_points [file join $workdir start.raw]] 0]

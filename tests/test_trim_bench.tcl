@@ -14,10 +14,11 @@ proc near {value expected tolerance} {
 # RUN
 # bench/trim.sp on the behavioural cells of tests/cases/trim_standin.sp, at temp C.
 # offset and drift are the flip-flop's input-referred offset (V) and its change (V/K),
-# hysteresis the shift of its flip towards its last decision (V); edit holds {old new}
+# hysteresis the shift of its flip towards its last decision (V), lsb the DAC step (V);
+# edit holds {old new}
 # replacements in the deck. Returns the figures as a dict, empty when ngspice stopped
 # with an error.
-proc run {name temp offset drift {edit {}} {hysteresis 0}} {
+proc run {name temp offset drift {edit {}} {hysteresis 0} {lsb 2.4e-3}} {
     global root work
     set fd [open [file join $root bench trim.sp]]
     set deck [read $fd]
@@ -26,9 +27,10 @@ proc run {name temp offset drift {edit {}} {hysteresis 0}} {
     # The stand-ins need no start, hold no latch and have no npn13G2 to flag off. Gmin
     # stepping or an .ic on them stops ngspice with a segmentation fault.
     foreach {old new} [list {.include $ROOT/spice/demux2.sp} {} \
+            {$ROOT/spice/slicer.sp} [file join $root spice slicer.sp] \
             {.include $ROOT/bench/parts/trim_nodesets.sp} {} \
             {.include $ROOT/bench/parts/trim_off.sp} {} \
-            {.ic v(xff.mp)={vdd} v(xff.mn)={vdd - 0.3}} {} {*}$edit] {
+            {.ic v(xs1.xff.mp)={vdd} v(xs1.xff.mn)={vdd - 0.3}} {} {*}$edit] {
         if {[string first $old $deck] < 0} {
             error "test_trim_bench: '$old' is not in bench/trim.sp"
         }
@@ -37,7 +39,7 @@ proc run {name temp offset drift {edit {}} {hysteresis 0}} {
     set path [file join $work $name.sp]
     set fd [open $path w]
     puts $fd "trim bench on behavioural cells, case $name"
-    puts $fd ".param vdd=2.5 vdd_cmos=1.2 lsb=2.4m offset=$offset drift=$drift hysteresis=$hysteresis"
+    puts $fd ".param vdd=2.5 vdd_cmos=1.2 lsb=$lsb offset=$offset drift=$drift hysteresis=$hysteresis"
     puts $fd ".temp $temp"
     puts $fd ".include [file join $root tests cases trim_standin.sp]"
     puts $fd $deck
@@ -45,13 +47,15 @@ proc run {name temp offset drift {edit {}} {hysteresis 0}} {
     return [deck_figures $work $path]
 }
 
-# Expected figures: the trim keeps the highest code whose threshold lies below the
-# offset, and the residual is the distance between them. Each edge of the reading lies
-# within 0.15 mV at the slicer input (seven halvings of the transmitter's 80 mV span,
-# 37 mV there), so the band is known to 0.3 mV.
-proc expected {offset} {
-    set code [expr {int(ceil($offset / 2.4e-3 + 127.5)) - 1}]
-    return [list $code [expr {1e3 * abs(($code - 127.5) * 2.4e-3 - $offset)}]]
+# Expected figures. On the stand-ins the flip lies at (code - 127.5) * lsb - offset at the
+# slicer input, the sequencer keeps the highest code whose flip lies at or below the idle
+# input, and the residual is that flip's distance from it. The fine readings step the
+# input by 1.5 mV a decision, so each edge is known to 0.75 mV, their middle to 0.75 mV
+# and the band to 1.5 mV. Every case keeps its flips more than 0.75 mV from a code
+# boundary.
+proc expected {offset {lsb 2.4e-3}} {
+    set code [expr {int(floor(127.5 + $offset / $lsb))}]
+    return [list $code [expr {1e3 * abs(($code - 127.5) * $lsb - $offset)}]]
 }
 
 # POSITIVE OFFSET, NO DRIFT
@@ -59,43 +63,62 @@ proc expected {offset} {
 set plain [run plain 27 5e-3 0]
 lassign [expected 5e-3] code residual
 check plain_code {[figure $plain trim_code] == $code && [figure $plain cold_trim_code] == $code}
-check plain_residual {[near [figure $plain residual_mv] $residual 0.15]}
-check plain_hot {[near [figure $plain hot_residual_mv] $residual 0.15]}
-check plain_band {[near [figure $plain band_mv] 0 0.3] && [near [figure $plain hot_band_mv] 0 0.3]}
+check plain_offset {[near [figure $plain offset_mv] -5.0 0.75]}
+check plain_residual {[near [figure $plain residual_mv] $residual 0.75]}
+check plain_hot {[near [figure $plain hot_residual_mv] $residual 0.75]}
+check plain_band {[near [figure $plain band_mv] 0 1.5] && [near [figure $plain hot_band_mv] 0 1.5]}
+check plain_step {[near [figure $plain step_mv] 2.4 0.01]}
 
 # HYSTERESIS
-# 0.5 mV towards the last decision on the same 5 mV offset. No code's threshold lies
-# within 0.5 mV of the offset, so the trim ends as before, and the two edges lie 1 mV
-# apart with the offset in their middle.
-set hysteresis [run hysteresis 27 5e-3 0 {} 0.5e-3]
+# 2 mV towards the last decision on the same 5 mV offset. The two edges lie 4 mV apart
+# with the offset in their middle, so the trim ends as before.
+set hysteresis [run hysteresis 27 5e-3 0 {} 2e-3]
 check hysteresis_code {[figure $hysteresis trim_code] == $code}
-check hysteresis_residual {[near [figure $hysteresis residual_mv] $residual 0.15] && [near [figure $hysteresis hot_residual_mv] $residual 0.15]}
-check hysteresis_band {[near [figure $hysteresis band_mv] 1.0 0.3] && [near [figure $hysteresis hot_band_mv] 1.0 0.3]}
+check hysteresis_residual {[near [figure $hysteresis residual_mv] $residual 0.75] && [near [figure $hysteresis hot_residual_mv] $residual 0.75]}
+check hysteresis_band {[near [figure $hysteresis band_mv] 4.0 1.5] && [near [figure $hysteresis hot_band_mv] 4.0 1.5]}
 
 # NEGATIVE OFFSET AND DRIFT
 # -7 mV at 27 C and 20 uV/K: -7.54 mV cold and -5.54 mV hot, so the cold code reads
-# 2.0 mV further off at 100 C.
+# 2.86 mV off at 100 C.
 set drifting [run drifting 27 -7e-3 20e-6]
 lassign [expected -7e-3] code residual
 lassign [expected -7.54e-3] cold cold_residual
 set hot [expr {1e3 * abs(($cold - 127.5) * 2.4e-3 + 5.54e-3)}]
 check drifting_code {[figure $drifting trim_code] == $code}
+check drifting_offset {[near [figure $drifting offset_mv] 7.0 0.75]}
 check drifting_cold_code {[figure $drifting cold_trim_code] == $cold}
-check drifting_residual {[near [figure $drifting residual_mv] $residual 0.15]}
-check drifting_hot {[near [figure $drifting hot_residual_mv] $hot 0.15]}
+check drifting_residual {[near [figure $drifting residual_mv] $residual 0.75]}
+check drifting_hot {[near [figure $drifting hot_residual_mv] $hot 0.75]}
 
 # A CORNER AT 0 C
 # The corner's own trim serves as the cold one.
 set cold_corner [run cold_corner 0 -7e-3 20e-6]
 lassign [expected -7.54e-3] code residual
 check cold_corner_code {[figure $cold_corner trim_code] == $code && [figure $cold_corner cold_trim_code] == $code}
-check cold_corner_residual {[near [figure $cold_corner residual_mv] $residual 0.15]}
-check cold_corner_hot {[near [figure $cold_corner hot_residual_mv] $hot 0.15]}
+check cold_corner_residual {[near [figure $cold_corner residual_mv] $residual 0.75]}
+check cold_corner_hot {[near [figure $cold_corner hot_residual_mv] $hot 0.75]}
+
+# THE SAMPLE'S OWN STEP
+# A 2.2 mV step and a 20 mV offset: the sequencer keeps code 136, where the nominal 2.4 mV
+# step would give 135 and leave 3.5 mV.
+set small_step [run small_step 27 20e-3 0 {} 0 2.2e-3]
+lassign [expected 20e-3 2.2e-3] code residual
+check small_step_code {[figure $small_step trim_code] == $code}
+check small_step_step {[near [figure $small_step step_mv] 2.2 0.01]}
+check small_step_residual {[near [figure $small_step residual_mv] $residual 0.75]}
+
+# AN OFFSET BEYOND THE FIRST SPAN
+# 84 mV lies beyond the coarse reading's span, which must move down and find it: code
+# 162, 1.2 mV left.
+set wide [run wide 27 84e-3 0]
+lassign [expected 84e-3] code residual
+check wide_code {[figure $wide trim_code] == $code}
+check wide_residual {[near [figure $wide residual_mv] $residual 0.75]}
 
 # AN OUTPUT STUCK AT ONE
 # No flip within the transmitter's span, so neither residual is printed.
-set stuck [run stuck 27 5e-3 0 [list "xff dp dn ckdp ckdn qp qn vtail vcc 0 slicer_ff" \
-        "xff dp dn ckdp ckdn qfree nfree vtail vcc 0 slicer_ff\nvqp qp 0 2.4\nvqn qn 0 2.3"]]
-check stuck_no_residual {[figure $stuck residual_mv] eq "missing" && [figure $stuck hot_residual_mv] eq "missing"}
+set stuck [run stuck 27 5e-3 0 [list "xs1 eqp eqn ckdp ckdn qp qn u0" "vqp qp 0 2.4\nvqn qn 0 2.3\nxs1 eqp eqn ckdp ckdn qfree nfree u0"]]
+check stuck_no_residual {[figure $stuck residual_mv] eq "missing" && [figure $stuck hot_residual_mv] eq "missing" && [figure $stuck offset_mv] eq "missing"}
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -12,6 +12,11 @@ set circuit [trim_circuit $deck]
 check circuit_body {$circuit eq "r1 a 0 1k\n.include $root/spice/x.sp\n"}
 fails circuit_no_start {trim_circuit "title\nr1 a 0 1k\n.end\n"}
 
+# HOLD
+# The deck's own .ic line goes into the start deck.
+check hold_line {[trim_hold "title\nr1 a 0 1k\n.ic v(xs1.xff.mp)=1 v(xs1.xff.mn)=0.7\n.end\n"] eq ".ic v(xs1.xff.mp)=1 v(xs1.xff.mn)=0.7"}
+fails hold_missing {trim_hold "title\nr1 a 0 1k\n* .ic v(x)=1\n.end\n"}
+
 # NODESETS
 # Ground and the two supplies are held by sources, so they get none.
 set text [trim_nodesets [dict create 0 0.0 vcc 2.5 vdd 1.2 xff.mp 2.4 refp 1.98765432]]
@@ -33,7 +38,7 @@ fails off_none {trim_junctions_off [spice::read_file [file join $root tests case
 set committed [spice::read_file [file join $root bench parts trim_nodesets.sp]]
 set names [regexp -all -inline {\.nodeset v\(([^)]+)\)} $committed]
 check committed_count {[llength $names] / 2 > 700}
-check committed_slicer {[string first ".nodeset v(xff.mp)=" $committed] >= 0 && [string first ".nodeset v(refp)=" $committed] >= 0}
+check committed_slicer {[string first ".nodeset v(xs1.xff.mp)=" $committed] >= 0 && [string first ".nodeset v(xs1.refp)=" $committed] >= 0}
 
 # The flags must name every npn13G2 of the deck as the leaf netlists stand.
 if {[llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
@@ -47,4 +52,5 @@ if {[llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
     incr failures
 }
 
+puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

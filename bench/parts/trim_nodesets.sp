@@ -34,8 +34,6 @@
 .nodeset v(ctl_low)=0
 .nodeset v(ctle_code0)=1.2
 .nodeset v(ctle_code1)=1.2
-.nodeset v(dn)=2.299407
-.nodeset v(dp)=2.29878
 .nodeset v(eqn)=2.101186
 .nodeset v(eqp)=2.101186
 .nodeset v(idac0)=2.5
@@ -43,8 +41,6 @@
 .nodeset v(idac2)=2.5
 .nodeset v(qn)=2.299095
 .nodeset v(qp)=2.499729
-.nodeset v(refn)=2.102535
-.nodeset v(refp)=2.103743
 .nodeset v(rxn)=1.887657
 .nodeset v(rxp)=1.887657
 .nodeset v(trim_hv)=2.5
@@ -86,82 +82,6 @@
 .nodeset v(us13)=0
 .nodeset v(us14)=0
 .nodeset v(vtail)=0.5522613
-.nodeset v(xadd.e1)=1.300846
-.nodeset v(xadd.e2)=1.300845
-.nodeset v(xadd.e3)=1.303292
-.nodeset v(xadd.e4)=1.30228
-.nodeset v(xadd.tr)=1.14282
-.nodeset v(xadd.ts)=1.140928
-.nodeset v(xadd.xq1[0].s1)=9.177945e-10
-.nodeset v(xadd.xq1[0].t)=1.605331
-.nodeset v(xadd.xq1[1].s1)=9.177945e-10
-.nodeset v(xadd.xq1[1].t)=1.605331
-.nodeset v(xadd.xq1[2].s1)=9.177945e-10
-.nodeset v(xadd.xq1[2].t)=1.605331
-.nodeset v(xadd.xq1[3].s1)=9.177945e-10
-.nodeset v(xadd.xq1[3].t)=1.605331
-.nodeset v(xadd.xq1[4].s1)=9.177945e-10
-.nodeset v(xadd.xq1[4].t)=1.605331
-.nodeset v(xadd.xq1[5].s1)=9.177945e-10
-.nodeset v(xadd.xq1[5].t)=1.605331
-.nodeset v(xadd.xq1[6].s1)=9.177945e-10
-.nodeset v(xadd.xq1[6].t)=1.605331
-.nodeset v(xadd.xq1[7].s1)=9.177945e-10
-.nodeset v(xadd.xq1[7].t)=1.605331
-.nodeset v(xadd.xq2[0].s1)=9.175437e-10
-.nodeset v(xadd.xq2[0].t)=1.604317
-.nodeset v(xadd.xq2[1].s1)=9.175437e-10
-.nodeset v(xadd.xq2[1].t)=1.604317
-.nodeset v(xadd.xq2[2].s1)=9.175437e-10
-.nodeset v(xadd.xq2[2].t)=1.604317
-.nodeset v(xadd.xq2[3].s1)=9.175437e-10
-.nodeset v(xadd.xq2[3].t)=1.604317
-.nodeset v(xadd.xq2[4].s1)=9.175437e-10
-.nodeset v(xadd.xq2[4].t)=1.604317
-.nodeset v(xadd.xq2[5].s1)=9.175437e-10
-.nodeset v(xadd.xq2[5].t)=1.604317
-.nodeset v(xadd.xq2[6].s1)=9.175437e-10
-.nodeset v(xadd.xq2[6].t)=1.604317
-.nodeset v(xadd.xq2[7].s1)=9.175437e-10
-.nodeset v(xadd.xq2[7].t)=1.604317
-.nodeset v(xadd.xq3[0].s1)=9.175337e-10
-.nodeset v(xadd.xq3[0].t)=1.605948
-.nodeset v(xadd.xq3[1].s1)=9.175337e-10
-.nodeset v(xadd.xq3[1].t)=1.605948
-.nodeset v(xadd.xq3[2].s1)=9.175337e-10
-.nodeset v(xadd.xq3[2].t)=1.605948
-.nodeset v(xadd.xq3[3].s1)=9.175337e-10
-.nodeset v(xadd.xq3[3].t)=1.605948
-.nodeset v(xadd.xq3[4].s1)=9.175337e-10
-.nodeset v(xadd.xq3[4].t)=1.605948
-.nodeset v(xadd.xq3[5].s1)=9.175337e-10
-.nodeset v(xadd.xq3[5].t)=1.605948
-.nodeset v(xadd.xq3[6].s1)=9.175337e-10
-.nodeset v(xadd.xq3[6].t)=1.605948
-.nodeset v(xadd.xq3[7].s1)=9.175337e-10
-.nodeset v(xadd.xq3[7].t)=1.605948
-.nodeset v(xadd.xq4[0].s1)=9.178021e-10
-.nodeset v(xadd.xq4[0].t)=1.59844
-.nodeset v(xadd.xq4[1].s1)=9.178021e-10
-.nodeset v(xadd.xq4[1].t)=1.59844
-.nodeset v(xadd.xq4[2].s1)=9.178021e-10
-.nodeset v(xadd.xq4[2].t)=1.59844
-.nodeset v(xadd.xq4[3].s1)=9.178021e-10
-.nodeset v(xadd.xq4[3].t)=1.59844
-.nodeset v(xadd.xq4[4].s1)=9.178021e-10
-.nodeset v(xadd.xq4[4].t)=1.59844
-.nodeset v(xadd.xq4[5].s1)=9.178021e-10
-.nodeset v(xadd.xq4[5].t)=1.59844
-.nodeset v(xadd.xq4[6].s1)=9.178021e-10
-.nodeset v(xadd.xq4[6].t)=1.59844
-.nodeset v(xadd.xq4[7].s1)=9.178021e-10
-.nodeset v(xadd.xq4[7].t)=1.59844
-.nodeset v(xadd.xre1.dt)=0
-.nodeset v(xadd.xre2.dt)=0
-.nodeset v(xadd.xre3.dt)=0
-.nodeset v(xadd.xre4.dt)=0
-.nodeset v(xadd.xrl1.dt)=0
-.nodeset v(xadd.xrl2.dt)=0
 .nodeset v(xbias.m1)=0.7830911
 .nodeset v(xbias.m2)=0.9979619
 .nodeset v(xbias.na)=0.6900566
@@ -400,246 +320,6 @@
 .nodeset v(xctle.xrh2.dt)=0
 .nodeset v(xctle.xrp1.dt)=0
 .nodeset v(xctle.xrp2.dt)=0
-.nodeset v(xdac.mr_1)=0.2134551
-.nodeset v(xdac.mr_2)=0.123329
-.nodeset v(xdac.mr_3)=0.05611956
-.nodeset v(xdac.mx_1)=0.2061142
-.nodeset v(xdac.mx_2)=0.118946
-.nodeset v(xdac.mx_3)=0.05408299
-.nodeset v(xdac.top)=2.257992
-.nodeset v(xdac.vb)=0.650081
-.nodeset v(xdac.vcas)=1.518181
-.nodeset v(xdac.xb0.dn)=1.115111
-.nodeset v(xdac.xb0.dp)=0.6590051
-.nodeset v(xdac.xb0.mid1)=0.2128761
-.nodeset v(xdac.xb0.mid2)=0.1230683
-.nodeset v(xdac.xb0.mid3)=0.0560147
-.nodeset v(xdac.xb0.off)=1.199994
-.nodeset v(xdac.xb0.on)=9.486666e-07
-.nodeset v(xdac.xb0.src)=0.6243705
-.nodeset v(xdac.xb1.dn)=1.115228
-.nodeset v(xdac.xb1.dp)=0.6590051
-.nodeset v(xdac.xb1.mid1)=0.2128762
-.nodeset v(xdac.xb1.mid2)=0.1230683
-.nodeset v(xdac.xb1.mid3)=0.05601472
-.nodeset v(xdac.xb1.off)=1.199994
-.nodeset v(xdac.xb1.on)=9.601578e-07
-.nodeset v(xdac.xb1.src)=0.6243705
-.nodeset v(xdac.xb2.dn)=1.11524
-.nodeset v(xdac.xb2.dp)=0.6590052
-.nodeset v(xdac.xb2.mid1)=0.2128762
-.nodeset v(xdac.xb2.mid2)=0.1230683
-.nodeset v(xdac.xb2.mid3)=0.05601473
-.nodeset v(xdac.xb2.off)=1.199994
-.nodeset v(xdac.xb2.on)=9.831326e-07
-.nodeset v(xdac.xb2.src)=0.6243705
-.nodeset v(xdac.xb3.dn)=1.11524
-.nodeset v(xdac.xb3.dp)=0.6590052
-.nodeset v(xdac.xb3.mid1)=0.2128762
-.nodeset v(xdac.xb3.mid2)=0.1230683
-.nodeset v(xdac.xb3.mid3)=0.05601473
-.nodeset v(xdac.xb3.off)=1.199994
-.nodeset v(xdac.xb3.on)=1.02908e-06
-.nodeset v(xdac.xb3.src)=0.6243705
-.nodeset v(xdac.xcb.1)=1.518181
-.nodeset v(xdac.xcf.1)=2.103743
-.nodeset v(xdac.xrb.dt)=0
-.nodeset v(xdac.xrc.dt)=0
-.nodeset v(xdac.xrn.dt)=0
-.nodeset v(xdac.xrp.dt)=0
-.nodeset v(xdac.xu[0].dn)=0.6589771
-.nodeset v(xdac.xu[0].dp)=1.115265
-.nodeset v(xdac.xu[0].mid1)=0.212876
-.nodeset v(xdac.xu[0].mid2)=0.1230683
-.nodeset v(xdac.xu[0].mid3)=0.0560147
-.nodeset v(xdac.xu[0].off)=1.63555e-06
-.nodeset v(xdac.xu[0].on)=1.199998
-.nodeset v(xdac.xu[0].src)=0.6243567
-.nodeset v(xdac.xu[1].dn)=0.6589771
-.nodeset v(xdac.xu[1].dp)=1.115265
-.nodeset v(xdac.xu[1].mid1)=0.212876
-.nodeset v(xdac.xu[1].mid2)=0.1230683
-.nodeset v(xdac.xu[1].mid3)=0.0560147
-.nodeset v(xdac.xu[1].off)=1.63555e-06
-.nodeset v(xdac.xu[1].on)=1.199998
-.nodeset v(xdac.xu[1].src)=0.6243567
-.nodeset v(xdac.xu[2].dn)=0.6589771
-.nodeset v(xdac.xu[2].dp)=1.115265
-.nodeset v(xdac.xu[2].mid1)=0.212876
-.nodeset v(xdac.xu[2].mid2)=0.1230683
-.nodeset v(xdac.xu[2].mid3)=0.0560147
-.nodeset v(xdac.xu[2].off)=1.63555e-06
-.nodeset v(xdac.xu[2].on)=1.199998
-.nodeset v(xdac.xu[2].src)=0.6243567
-.nodeset v(xdac.xu[3].dn)=0.6589771
-.nodeset v(xdac.xu[3].dp)=1.115265
-.nodeset v(xdac.xu[3].mid1)=0.212876
-.nodeset v(xdac.xu[3].mid2)=0.1230683
-.nodeset v(xdac.xu[3].mid3)=0.0560147
-.nodeset v(xdac.xu[3].off)=1.63555e-06
-.nodeset v(xdac.xu[3].on)=1.199998
-.nodeset v(xdac.xu[3].src)=0.6243567
-.nodeset v(xdac.xu[4].dn)=0.6589771
-.nodeset v(xdac.xu[4].dp)=1.115265
-.nodeset v(xdac.xu[4].mid1)=0.212876
-.nodeset v(xdac.xu[4].mid2)=0.1230683
-.nodeset v(xdac.xu[4].mid3)=0.0560147
-.nodeset v(xdac.xu[4].off)=1.63555e-06
-.nodeset v(xdac.xu[4].on)=1.199998
-.nodeset v(xdac.xu[4].src)=0.6243567
-.nodeset v(xdac.xu[5].dn)=0.6589771
-.nodeset v(xdac.xu[5].dp)=1.115265
-.nodeset v(xdac.xu[5].mid1)=0.212876
-.nodeset v(xdac.xu[5].mid2)=0.1230683
-.nodeset v(xdac.xu[5].mid3)=0.0560147
-.nodeset v(xdac.xu[5].off)=1.63555e-06
-.nodeset v(xdac.xu[5].on)=1.199998
-.nodeset v(xdac.xu[5].src)=0.6243567
-.nodeset v(xdac.xu[6].dn)=0.6589771
-.nodeset v(xdac.xu[6].dp)=1.115265
-.nodeset v(xdac.xu[6].mid1)=0.212876
-.nodeset v(xdac.xu[6].mid2)=0.1230683
-.nodeset v(xdac.xu[6].mid3)=0.0560147
-.nodeset v(xdac.xu[6].off)=1.63555e-06
-.nodeset v(xdac.xu[6].on)=1.199998
-.nodeset v(xdac.xu[6].src)=0.6243567
-.nodeset v(xdac.xu[7].dn)=0.6589771
-.nodeset v(xdac.xu[7].dp)=1.115265
-.nodeset v(xdac.xu[7].mid1)=0.212876
-.nodeset v(xdac.xu[7].mid2)=0.1230683
-.nodeset v(xdac.xu[7].mid3)=0.0560147
-.nodeset v(xdac.xu[7].off)=1.63555e-06
-.nodeset v(xdac.xu[7].on)=1.199998
-.nodeset v(xdac.xu[7].src)=0.6243567
-.nodeset v(xdac.xu[8].dn)=1.11524
-.nodeset v(xdac.xu[8].dp)=0.6590052
-.nodeset v(xdac.xu[8].mid1)=0.2128762
-.nodeset v(xdac.xu[8].mid2)=0.1230683
-.nodeset v(xdac.xu[8].mid3)=0.05601474
-.nodeset v(xdac.xu[8].off)=1.199994
-.nodeset v(xdac.xu[8].on)=1.120976e-06
-.nodeset v(xdac.xu[8].src)=0.6243705
-.nodeset v(xdac.xu[9].dn)=1.11524
-.nodeset v(xdac.xu[9].dp)=0.6590052
-.nodeset v(xdac.xu[9].mid1)=0.2128762
-.nodeset v(xdac.xu[9].mid2)=0.1230683
-.nodeset v(xdac.xu[9].mid3)=0.05601474
-.nodeset v(xdac.xu[9].off)=1.199994
-.nodeset v(xdac.xu[9].on)=1.120976e-06
-.nodeset v(xdac.xu[9].src)=0.6243705
-.nodeset v(xdac.xu[10].dn)=1.11524
-.nodeset v(xdac.xu[10].dp)=0.6590052
-.nodeset v(xdac.xu[10].mid1)=0.2128762
-.nodeset v(xdac.xu[10].mid2)=0.1230683
-.nodeset v(xdac.xu[10].mid3)=0.05601474
-.nodeset v(xdac.xu[10].off)=1.199994
-.nodeset v(xdac.xu[10].on)=1.120976e-06
-.nodeset v(xdac.xu[10].src)=0.6243705
-.nodeset v(xdac.xu[11].dn)=1.11524
-.nodeset v(xdac.xu[11].dp)=0.6590052
-.nodeset v(xdac.xu[11].mid1)=0.2128762
-.nodeset v(xdac.xu[11].mid2)=0.1230683
-.nodeset v(xdac.xu[11].mid3)=0.05601474
-.nodeset v(xdac.xu[11].off)=1.199994
-.nodeset v(xdac.xu[11].on)=1.120976e-06
-.nodeset v(xdac.xu[11].src)=0.6243705
-.nodeset v(xdac.xu[12].dn)=1.11524
-.nodeset v(xdac.xu[12].dp)=0.6590052
-.nodeset v(xdac.xu[12].mid1)=0.2128762
-.nodeset v(xdac.xu[12].mid2)=0.1230683
-.nodeset v(xdac.xu[12].mid3)=0.05601474
-.nodeset v(xdac.xu[12].off)=1.199994
-.nodeset v(xdac.xu[12].on)=1.120976e-06
-.nodeset v(xdac.xu[12].src)=0.6243705
-.nodeset v(xdac.xu[13].dn)=1.11524
-.nodeset v(xdac.xu[13].dp)=0.6590052
-.nodeset v(xdac.xu[13].mid1)=0.2128762
-.nodeset v(xdac.xu[13].mid2)=0.1230683
-.nodeset v(xdac.xu[13].mid3)=0.05601474
-.nodeset v(xdac.xu[13].off)=1.199994
-.nodeset v(xdac.xu[13].on)=1.120976e-06
-.nodeset v(xdac.xu[13].src)=0.6243705
-.nodeset v(xdac.xu[14].dn)=1.11524
-.nodeset v(xdac.xu[14].dp)=0.6590052
-.nodeset v(xdac.xu[14].mid1)=0.2128762
-.nodeset v(xdac.xu[14].mid2)=0.1230683
-.nodeset v(xdac.xu[14].mid3)=0.05601474
-.nodeset v(xdac.xu[14].off)=1.199994
-.nodeset v(xdac.xu[14].on)=1.120976e-06
-.nodeset v(xdac.xu[14].src)=0.6243705
-.nodeset v(xff.be)=1.477131
-.nodeset v(xff.bn)=2.36477
-.nodeset v(xff.bp)=2.364764
-.nodeset v(xff.bt)=0.8354952
-.nodeset v(xff.k1)=0.6832048
-.nodeset v(xff.k2)=0.6834794
-.nodeset v(xff.kn)=1.455316
-.nodeset v(xff.kp)=1.45499
-.nodeset v(xff.mh)=1.680149
-.nodeset v(xff.mn)=2.2
-.nodeset v(xff.mp)=2.5
-.nodeset v(xff.ms)=1.454884
-.nodeset v(xff.sh)=1.68019
-.nodeset v(xff.ss)=1.620146
-.nodeset v(xff.t1)=0.5785852
-.nodeset v(xff.t2)=0.5792365
-.nodeset v(xff.xcs1.1)=2.364764
-.nodeset v(xff.xcs2.1)=2.36477
-.nodeset v(xff.xq1[0].s1)=8.712318e-10
-.nodeset v(xff.xq1[0].t)=4.098687
-.nodeset v(xff.xq1[1].s1)=8.712318e-10
-.nodeset v(xff.xq1[1].t)=4.098687
-.nodeset v(xff.xq2[0].s1)=9.91048e-10
-.nodeset v(xff.xq2[0].t)=6.044223
-.nodeset v(xff.xq2[1].s1)=9.91048e-10
-.nodeset v(xff.xq2[1].t)=6.044223
-.nodeset v(xff.xq3[0].s1)=8.762789e-10
-.nodeset v(xff.xq3[0].t)=1.480768
-.nodeset v(xff.xq3[1].s1)=8.762789e-10
-.nodeset v(xff.xq3[1].t)=1.480768
-.nodeset v(xff.xq3[2].s1)=8.762789e-10
-.nodeset v(xff.xq3[2].t)=1.480768
-.nodeset v(xff.xq3[3].s1)=8.762789e-10
-.nodeset v(xff.xq3[3].t)=1.480768
-.nodeset v(xff.xq4[0].s1)=1.000803e-09
-.nodeset v(xff.xq4[0].t)=3.821084e-05
-.nodeset v(xff.xq4[1].s1)=1.000803e-09
-.nodeset v(xff.xq4[1].t)=3.821084e-05
-.nodeset v(xff.xq4[2].s1)=1.000803e-09
-.nodeset v(xff.xq4[2].t)=3.821084e-05
-.nodeset v(xff.xq4[3].s1)=1.000803e-09
-.nodeset v(xff.xq4[3].t)=3.821084e-05
-.nodeset v(xff.xq5.s1)=1.128388e-09
-.nodeset v(xff.xq5.t)=8.409901
-.nodeset v(xff.xq6.s1)=1.251729e-09
-.nodeset v(xff.xq6.t)=0.0004240551
-.nodeset v(xff.xq7.s1)=1.606519e-09
-.nodeset v(xff.xq7.t)=2.035409
-.nodeset v(xff.xq8.s1)=1.754705e-09
-.nodeset v(xff.xq8.t)=0.001851195
-.nodeset v(xff.xq9.s1)=7.080229e-10
-.nodeset v(xff.xq9.t)=10.61547
-.nodeset v(xff.xq10.s1)=7.920717e-10
-.nodeset v(xff.xq10.t)=12.91365
-.nodeset v(xff.xq11.s1)=6.547034e-10
-.nodeset v(xff.xq11.t)=12.55077
-.nodeset v(xff.xq12.s1)=6.546248e-10
-.nodeset v(xff.xq12.t)=12.62781
-.nodeset v(xff.xqb1.s1)=1.161761e-09
-.nodeset v(xff.xqb1.t)=11.57085
-.nodeset v(xff.xqb2.s1)=1.161758e-09
-.nodeset v(xff.xqb2.t)=11.57076
-.nodeset v(xff.xrb1.dt)=0
-.nodeset v(xff.xrb2.dt)=0
-.nodeset v(xff.xrbt.dt)=0
-.nodeset v(xff.xrm1.dt)=0
-.nodeset v(xff.xrm2.dt)=0
-.nodeset v(xff.xrq1.dt)=0
-.nodeset v(xff.xrq2.dt)=0
-.nodeset v(xff.xrs1.dt)=0
-.nodeset v(xff.xrs2.dt)=0
-.nodeset v(xff.xrt1.dt)=0
-.nodeset v(xff.xrt2.dt)=0
 .nodeset v(xl1.a1fn)=1.442849
 .nodeset v(xl1.a1fp)=1.706122
 .nodeset v(xl1.a1n)=2.234407
@@ -781,6 +461,326 @@
 .nodeset v(xl1.xb2.xr2.dt)=0
 .nodeset v(xl1.xb2.xr3.dt)=0
 .nodeset v(xl1.xb2.xr4.dt)=0
+.nodeset v(xs1.dn)=2.299407
+.nodeset v(xs1.dp)=2.29878
+.nodeset v(xs1.refn)=2.102535
+.nodeset v(xs1.refp)=2.103743
+.nodeset v(xs1.xadder.e1)=1.300846
+.nodeset v(xs1.xadder.e2)=1.300845
+.nodeset v(xs1.xadder.e3)=1.303292
+.nodeset v(xs1.xadder.e4)=1.30228
+.nodeset v(xs1.xadder.tr)=1.14282
+.nodeset v(xs1.xadder.ts)=1.140928
+.nodeset v(xs1.xadder.xq1[0].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[0].t)=1.605331
+.nodeset v(xs1.xadder.xq1[1].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[1].t)=1.605331
+.nodeset v(xs1.xadder.xq1[2].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[2].t)=1.605331
+.nodeset v(xs1.xadder.xq1[3].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[3].t)=1.605331
+.nodeset v(xs1.xadder.xq1[4].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[4].t)=1.605331
+.nodeset v(xs1.xadder.xq1[5].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[5].t)=1.605331
+.nodeset v(xs1.xadder.xq1[6].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[6].t)=1.605331
+.nodeset v(xs1.xadder.xq1[7].s1)=9.177945e-10
+.nodeset v(xs1.xadder.xq1[7].t)=1.605331
+.nodeset v(xs1.xadder.xq2[0].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[0].t)=1.604317
+.nodeset v(xs1.xadder.xq2[1].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[1].t)=1.604317
+.nodeset v(xs1.xadder.xq2[2].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[2].t)=1.604317
+.nodeset v(xs1.xadder.xq2[3].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[3].t)=1.604317
+.nodeset v(xs1.xadder.xq2[4].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[4].t)=1.604317
+.nodeset v(xs1.xadder.xq2[5].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[5].t)=1.604317
+.nodeset v(xs1.xadder.xq2[6].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[6].t)=1.604317
+.nodeset v(xs1.xadder.xq2[7].s1)=9.175437e-10
+.nodeset v(xs1.xadder.xq2[7].t)=1.604317
+.nodeset v(xs1.xadder.xq3[0].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[0].t)=1.605948
+.nodeset v(xs1.xadder.xq3[1].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[1].t)=1.605948
+.nodeset v(xs1.xadder.xq3[2].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[2].t)=1.605948
+.nodeset v(xs1.xadder.xq3[3].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[3].t)=1.605948
+.nodeset v(xs1.xadder.xq3[4].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[4].t)=1.605948
+.nodeset v(xs1.xadder.xq3[5].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[5].t)=1.605948
+.nodeset v(xs1.xadder.xq3[6].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[6].t)=1.605948
+.nodeset v(xs1.xadder.xq3[7].s1)=9.175337e-10
+.nodeset v(xs1.xadder.xq3[7].t)=1.605948
+.nodeset v(xs1.xadder.xq4[0].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[0].t)=1.59844
+.nodeset v(xs1.xadder.xq4[1].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[1].t)=1.59844
+.nodeset v(xs1.xadder.xq4[2].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[2].t)=1.59844
+.nodeset v(xs1.xadder.xq4[3].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[3].t)=1.59844
+.nodeset v(xs1.xadder.xq4[4].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[4].t)=1.59844
+.nodeset v(xs1.xadder.xq4[5].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[5].t)=1.59844
+.nodeset v(xs1.xadder.xq4[6].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[6].t)=1.59844
+.nodeset v(xs1.xadder.xq4[7].s1)=9.178021e-10
+.nodeset v(xs1.xadder.xq4[7].t)=1.59844
+.nodeset v(xs1.xadder.xre1.dt)=0
+.nodeset v(xs1.xadder.xre2.dt)=0
+.nodeset v(xs1.xadder.xre3.dt)=0
+.nodeset v(xs1.xadder.xre4.dt)=0
+.nodeset v(xs1.xadder.xrl1.dt)=0
+.nodeset v(xs1.xadder.xrl2.dt)=0
+.nodeset v(xs1.xdac.mr_1)=0.2134551
+.nodeset v(xs1.xdac.mr_2)=0.123329
+.nodeset v(xs1.xdac.mr_3)=0.05611956
+.nodeset v(xs1.xdac.mx_1)=0.2061142
+.nodeset v(xs1.xdac.mx_2)=0.118946
+.nodeset v(xs1.xdac.mx_3)=0.05408299
+.nodeset v(xs1.xdac.top)=2.257992
+.nodeset v(xs1.xdac.vb)=0.650081
+.nodeset v(xs1.xdac.vcas)=1.518181
+.nodeset v(xs1.xdac.xb0.dn)=1.115111
+.nodeset v(xs1.xdac.xb0.dp)=0.6590051
+.nodeset v(xs1.xdac.xb0.mid1)=0.2128761
+.nodeset v(xs1.xdac.xb0.mid2)=0.1230683
+.nodeset v(xs1.xdac.xb0.mid3)=0.0560147
+.nodeset v(xs1.xdac.xb0.off)=1.199994
+.nodeset v(xs1.xdac.xb0.on)=9.486666e-07
+.nodeset v(xs1.xdac.xb0.src)=0.6243705
+.nodeset v(xs1.xdac.xb1.dn)=1.115228
+.nodeset v(xs1.xdac.xb1.dp)=0.6590051
+.nodeset v(xs1.xdac.xb1.mid1)=0.2128762
+.nodeset v(xs1.xdac.xb1.mid2)=0.1230683
+.nodeset v(xs1.xdac.xb1.mid3)=0.05601472
+.nodeset v(xs1.xdac.xb1.off)=1.199994
+.nodeset v(xs1.xdac.xb1.on)=9.601578e-07
+.nodeset v(xs1.xdac.xb1.src)=0.6243705
+.nodeset v(xs1.xdac.xb2.dn)=1.11524
+.nodeset v(xs1.xdac.xb2.dp)=0.6590052
+.nodeset v(xs1.xdac.xb2.mid1)=0.2128762
+.nodeset v(xs1.xdac.xb2.mid2)=0.1230683
+.nodeset v(xs1.xdac.xb2.mid3)=0.05601473
+.nodeset v(xs1.xdac.xb2.off)=1.199994
+.nodeset v(xs1.xdac.xb2.on)=9.831326e-07
+.nodeset v(xs1.xdac.xb2.src)=0.6243705
+.nodeset v(xs1.xdac.xb3.dn)=1.11524
+.nodeset v(xs1.xdac.xb3.dp)=0.6590052
+.nodeset v(xs1.xdac.xb3.mid1)=0.2128762
+.nodeset v(xs1.xdac.xb3.mid2)=0.1230683
+.nodeset v(xs1.xdac.xb3.mid3)=0.05601473
+.nodeset v(xs1.xdac.xb3.off)=1.199994
+.nodeset v(xs1.xdac.xb3.on)=1.02908e-06
+.nodeset v(xs1.xdac.xb3.src)=0.6243705
+.nodeset v(xs1.xdac.xcb.1)=1.518181
+.nodeset v(xs1.xdac.xcf.1)=2.103743
+.nodeset v(xs1.xdac.xrb.dt)=0
+.nodeset v(xs1.xdac.xrc.dt)=0
+.nodeset v(xs1.xdac.xrn.dt)=0
+.nodeset v(xs1.xdac.xrp.dt)=0
+.nodeset v(xs1.xdac.xu[0].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[0].dp)=1.115265
+.nodeset v(xs1.xdac.xu[0].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[0].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[0].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[0].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[0].on)=1.199998
+.nodeset v(xs1.xdac.xu[0].src)=0.6243567
+.nodeset v(xs1.xdac.xu[1].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[1].dp)=1.115265
+.nodeset v(xs1.xdac.xu[1].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[1].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[1].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[1].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[1].on)=1.199998
+.nodeset v(xs1.xdac.xu[1].src)=0.6243567
+.nodeset v(xs1.xdac.xu[2].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[2].dp)=1.115265
+.nodeset v(xs1.xdac.xu[2].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[2].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[2].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[2].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[2].on)=1.199998
+.nodeset v(xs1.xdac.xu[2].src)=0.6243567
+.nodeset v(xs1.xdac.xu[3].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[3].dp)=1.115265
+.nodeset v(xs1.xdac.xu[3].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[3].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[3].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[3].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[3].on)=1.199998
+.nodeset v(xs1.xdac.xu[3].src)=0.6243567
+.nodeset v(xs1.xdac.xu[4].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[4].dp)=1.115265
+.nodeset v(xs1.xdac.xu[4].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[4].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[4].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[4].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[4].on)=1.199998
+.nodeset v(xs1.xdac.xu[4].src)=0.6243567
+.nodeset v(xs1.xdac.xu[5].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[5].dp)=1.115265
+.nodeset v(xs1.xdac.xu[5].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[5].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[5].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[5].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[5].on)=1.199998
+.nodeset v(xs1.xdac.xu[5].src)=0.6243567
+.nodeset v(xs1.xdac.xu[6].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[6].dp)=1.115265
+.nodeset v(xs1.xdac.xu[6].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[6].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[6].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[6].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[6].on)=1.199998
+.nodeset v(xs1.xdac.xu[6].src)=0.6243567
+.nodeset v(xs1.xdac.xu[7].dn)=0.6589771
+.nodeset v(xs1.xdac.xu[7].dp)=1.115265
+.nodeset v(xs1.xdac.xu[7].mid1)=0.212876
+.nodeset v(xs1.xdac.xu[7].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[7].mid3)=0.0560147
+.nodeset v(xs1.xdac.xu[7].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[7].on)=1.199998
+.nodeset v(xs1.xdac.xu[7].src)=0.6243567
+.nodeset v(xs1.xdac.xu[8].dn)=1.11524
+.nodeset v(xs1.xdac.xu[8].dp)=0.6590052
+.nodeset v(xs1.xdac.xu[8].mid1)=0.2128762
+.nodeset v(xs1.xdac.xu[8].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[8].mid3)=0.05601474
+.nodeset v(xs1.xdac.xu[8].off)=1.199994
+.nodeset v(xs1.xdac.xu[8].on)=1.120976e-06
+.nodeset v(xs1.xdac.xu[8].src)=0.6243705
+.nodeset v(xs1.xdac.xu[9].dn)=1.11524
+.nodeset v(xs1.xdac.xu[9].dp)=0.6590052
+.nodeset v(xs1.xdac.xu[9].mid1)=0.2128762
+.nodeset v(xs1.xdac.xu[9].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[9].mid3)=0.05601474
+.nodeset v(xs1.xdac.xu[9].off)=1.199994
+.nodeset v(xs1.xdac.xu[9].on)=1.120976e-06
+.nodeset v(xs1.xdac.xu[9].src)=0.6243705
+.nodeset v(xs1.xdac.xu[10].dn)=1.11524
+.nodeset v(xs1.xdac.xu[10].dp)=0.6590052
+.nodeset v(xs1.xdac.xu[10].mid1)=0.2128762
+.nodeset v(xs1.xdac.xu[10].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[10].mid3)=0.05601474
+.nodeset v(xs1.xdac.xu[10].off)=1.199994
+.nodeset v(xs1.xdac.xu[10].on)=1.120976e-06
+.nodeset v(xs1.xdac.xu[10].src)=0.6243705
+.nodeset v(xs1.xdac.xu[11].dn)=1.11524
+.nodeset v(xs1.xdac.xu[11].dp)=0.6590052
+.nodeset v(xs1.xdac.xu[11].mid1)=0.2128762
+.nodeset v(xs1.xdac.xu[11].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[11].mid3)=0.05601474
+.nodeset v(xs1.xdac.xu[11].off)=1.199994
+.nodeset v(xs1.xdac.xu[11].on)=1.120976e-06
+.nodeset v(xs1.xdac.xu[11].src)=0.6243705
+.nodeset v(xs1.xdac.xu[12].dn)=1.11524
+.nodeset v(xs1.xdac.xu[12].dp)=0.6590052
+.nodeset v(xs1.xdac.xu[12].mid1)=0.2128762
+.nodeset v(xs1.xdac.xu[12].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[12].mid3)=0.05601474
+.nodeset v(xs1.xdac.xu[12].off)=1.199994
+.nodeset v(xs1.xdac.xu[12].on)=1.120976e-06
+.nodeset v(xs1.xdac.xu[12].src)=0.6243705
+.nodeset v(xs1.xdac.xu[13].dn)=1.11524
+.nodeset v(xs1.xdac.xu[13].dp)=0.6590052
+.nodeset v(xs1.xdac.xu[13].mid1)=0.2128762
+.nodeset v(xs1.xdac.xu[13].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[13].mid3)=0.05601474
+.nodeset v(xs1.xdac.xu[13].off)=1.199994
+.nodeset v(xs1.xdac.xu[13].on)=1.120976e-06
+.nodeset v(xs1.xdac.xu[13].src)=0.6243705
+.nodeset v(xs1.xdac.xu[14].dn)=1.11524
+.nodeset v(xs1.xdac.xu[14].dp)=0.6590052
+.nodeset v(xs1.xdac.xu[14].mid1)=0.2128762
+.nodeset v(xs1.xdac.xu[14].mid2)=0.1230683
+.nodeset v(xs1.xdac.xu[14].mid3)=0.05601474
+.nodeset v(xs1.xdac.xu[14].off)=1.199994
+.nodeset v(xs1.xdac.xu[14].on)=1.120976e-06
+.nodeset v(xs1.xdac.xu[14].src)=0.6243705
+.nodeset v(xs1.xff.be)=1.477131
+.nodeset v(xs1.xff.bn)=2.36477
+.nodeset v(xs1.xff.bp)=2.364764
+.nodeset v(xs1.xff.bt)=0.8354952
+.nodeset v(xs1.xff.k1)=0.6832048
+.nodeset v(xs1.xff.k2)=0.6834794
+.nodeset v(xs1.xff.kn)=1.455316
+.nodeset v(xs1.xff.kp)=1.45499
+.nodeset v(xs1.xff.mh)=1.680149
+.nodeset v(xs1.xff.mn)=2.2
+.nodeset v(xs1.xff.mp)=2.5
+.nodeset v(xs1.xff.ms)=1.454884
+.nodeset v(xs1.xff.sh)=1.68019
+.nodeset v(xs1.xff.ss)=1.620146
+.nodeset v(xs1.xff.t1)=0.5785852
+.nodeset v(xs1.xff.t2)=0.5792365
+.nodeset v(xs1.xff.xcs1.1)=2.364764
+.nodeset v(xs1.xff.xcs2.1)=2.36477
+.nodeset v(xs1.xff.xq1[0].s1)=8.712318e-10
+.nodeset v(xs1.xff.xq1[0].t)=4.098687
+.nodeset v(xs1.xff.xq1[1].s1)=8.712318e-10
+.nodeset v(xs1.xff.xq1[1].t)=4.098687
+.nodeset v(xs1.xff.xq2[0].s1)=9.91048e-10
+.nodeset v(xs1.xff.xq2[0].t)=6.044223
+.nodeset v(xs1.xff.xq2[1].s1)=9.91048e-10
+.nodeset v(xs1.xff.xq2[1].t)=6.044223
+.nodeset v(xs1.xff.xq3[0].s1)=8.762789e-10
+.nodeset v(xs1.xff.xq3[0].t)=1.480768
+.nodeset v(xs1.xff.xq3[1].s1)=8.762789e-10
+.nodeset v(xs1.xff.xq3[1].t)=1.480768
+.nodeset v(xs1.xff.xq3[2].s1)=8.762789e-10
+.nodeset v(xs1.xff.xq3[2].t)=1.480768
+.nodeset v(xs1.xff.xq3[3].s1)=8.762789e-10
+.nodeset v(xs1.xff.xq3[3].t)=1.480768
+.nodeset v(xs1.xff.xq4[0].s1)=1.000803e-09
+.nodeset v(xs1.xff.xq4[0].t)=3.821084e-05
+.nodeset v(xs1.xff.xq4[1].s1)=1.000803e-09
+.nodeset v(xs1.xff.xq4[1].t)=3.821084e-05
+.nodeset v(xs1.xff.xq4[2].s1)=1.000803e-09
+.nodeset v(xs1.xff.xq4[2].t)=3.821084e-05
+.nodeset v(xs1.xff.xq4[3].s1)=1.000803e-09
+.nodeset v(xs1.xff.xq4[3].t)=3.821084e-05
+.nodeset v(xs1.xff.xq5.s1)=1.128388e-09
+.nodeset v(xs1.xff.xq5.t)=8.409901
+.nodeset v(xs1.xff.xq6.s1)=1.251729e-09
+.nodeset v(xs1.xff.xq6.t)=0.0004240551
+.nodeset v(xs1.xff.xq7.s1)=1.606519e-09
+.nodeset v(xs1.xff.xq7.t)=2.035409
+.nodeset v(xs1.xff.xq8.s1)=1.754705e-09
+.nodeset v(xs1.xff.xq8.t)=0.001851195
+.nodeset v(xs1.xff.xq9.s1)=7.080229e-10
+.nodeset v(xs1.xff.xq9.t)=10.61547
+.nodeset v(xs1.xff.xq10.s1)=7.920717e-10
+.nodeset v(xs1.xff.xq10.t)=12.91365
+.nodeset v(xs1.xff.xq11.s1)=6.547034e-10
+.nodeset v(xs1.xff.xq11.t)=12.55077
+.nodeset v(xs1.xff.xq12.s1)=6.546248e-10
+.nodeset v(xs1.xff.xq12.t)=12.62781
+.nodeset v(xs1.xff.xqb1.s1)=1.161761e-09
+.nodeset v(xs1.xff.xqb1.t)=11.57085
+.nodeset v(xs1.xff.xqb2.s1)=1.161758e-09
+.nodeset v(xs1.xff.xqb2.t)=11.57076
+.nodeset v(xs1.xff.xrb1.dt)=0
+.nodeset v(xs1.xff.xrb2.dt)=0
+.nodeset v(xs1.xff.xrbt.dt)=0
+.nodeset v(xs1.xff.xrm1.dt)=0
+.nodeset v(xs1.xff.xrm2.dt)=0
+.nodeset v(xs1.xff.xrq1.dt)=0
+.nodeset v(xs1.xff.xrq2.dt)=0
+.nodeset v(xs1.xff.xrs1.dt)=0
+.nodeset v(xs1.xff.xrs2.dt)=0
+.nodeset v(xs1.xff.xrt1.dt)=0
+.nodeset v(xs1.xff.xrt2.dt)=0
 .nodeset v(xterm.mid)=1.888106
 .nodeset v(xterm.xc1.1)=1.888106
 .nodeset v(xterm.xr1.dt)=0

@@ -81,60 +81,60 @@ alter q.xbias.xq3[1].qnpn13g2 off = 1
 alter q.xbias.xq3[0].qnpn13g2 off = 1
 alter q.xctle.xq1.qnpn13g2 off = 1
 alter q.xctle.xq2.qnpn13g2 off = 1
-alter q.xadd.xq1[7].qnpn13g2 off = 1
-alter q.xadd.xq1[6].qnpn13g2 off = 1
-alter q.xadd.xq1[5].qnpn13g2 off = 1
-alter q.xadd.xq1[4].qnpn13g2 off = 1
-alter q.xadd.xq1[3].qnpn13g2 off = 1
-alter q.xadd.xq1[2].qnpn13g2 off = 1
-alter q.xadd.xq1[1].qnpn13g2 off = 1
-alter q.xadd.xq1[0].qnpn13g2 off = 1
-alter q.xadd.xq2[7].qnpn13g2 off = 1
-alter q.xadd.xq2[6].qnpn13g2 off = 1
-alter q.xadd.xq2[5].qnpn13g2 off = 1
-alter q.xadd.xq2[4].qnpn13g2 off = 1
-alter q.xadd.xq2[3].qnpn13g2 off = 1
-alter q.xadd.xq2[2].qnpn13g2 off = 1
-alter q.xadd.xq2[1].qnpn13g2 off = 1
-alter q.xadd.xq2[0].qnpn13g2 off = 1
-alter q.xadd.xq3[7].qnpn13g2 off = 1
-alter q.xadd.xq3[6].qnpn13g2 off = 1
-alter q.xadd.xq3[5].qnpn13g2 off = 1
-alter q.xadd.xq3[4].qnpn13g2 off = 1
-alter q.xadd.xq3[3].qnpn13g2 off = 1
-alter q.xadd.xq3[2].qnpn13g2 off = 1
-alter q.xadd.xq3[1].qnpn13g2 off = 1
-alter q.xadd.xq3[0].qnpn13g2 off = 1
-alter q.xadd.xq4[7].qnpn13g2 off = 1
-alter q.xadd.xq4[6].qnpn13g2 off = 1
-alter q.xadd.xq4[5].qnpn13g2 off = 1
-alter q.xadd.xq4[4].qnpn13g2 off = 1
-alter q.xadd.xq4[3].qnpn13g2 off = 1
-alter q.xadd.xq4[2].qnpn13g2 off = 1
-alter q.xadd.xq4[1].qnpn13g2 off = 1
-alter q.xadd.xq4[0].qnpn13g2 off = 1
-alter q.xff.xqb1.qnpn13g2 off = 1
-alter q.xff.xqb2.qnpn13g2 off = 1
-alter q.xff.xq1[1].qnpn13g2 off = 1
-alter q.xff.xq1[0].qnpn13g2 off = 1
-alter q.xff.xq2[1].qnpn13g2 off = 1
-alter q.xff.xq2[0].qnpn13g2 off = 1
-alter q.xff.xq3[3].qnpn13g2 off = 1
-alter q.xff.xq3[2].qnpn13g2 off = 1
-alter q.xff.xq3[1].qnpn13g2 off = 1
-alter q.xff.xq3[0].qnpn13g2 off = 1
-alter q.xff.xq4[3].qnpn13g2 off = 1
-alter q.xff.xq4[2].qnpn13g2 off = 1
-alter q.xff.xq4[1].qnpn13g2 off = 1
-alter q.xff.xq4[0].qnpn13g2 off = 1
-alter q.xff.xq5.qnpn13g2 off = 1
-alter q.xff.xq6.qnpn13g2 off = 1
-alter q.xff.xq7.qnpn13g2 off = 1
-alter q.xff.xq8.qnpn13g2 off = 1
-alter q.xff.xq9.qnpn13g2 off = 1
-alter q.xff.xq10.qnpn13g2 off = 1
-alter q.xff.xq11.qnpn13g2 off = 1
-alter q.xff.xq12.qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[7].qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[6].qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[5].qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[4].qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[3].qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[2].qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[1].qnpn13g2 off = 1
+alter q.xs1.xadder.xq1[0].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[7].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[6].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[5].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[4].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[3].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[2].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[1].qnpn13g2 off = 1
+alter q.xs1.xadder.xq2[0].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[7].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[6].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[5].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[4].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[3].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[2].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[1].qnpn13g2 off = 1
+alter q.xs1.xadder.xq3[0].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[7].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[6].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[5].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[4].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[3].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[2].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[1].qnpn13g2 off = 1
+alter q.xs1.xadder.xq4[0].qnpn13g2 off = 1
+alter q.xs1.xff.xqb1.qnpn13g2 off = 1
+alter q.xs1.xff.xqb2.qnpn13g2 off = 1
+alter q.xs1.xff.xq1[1].qnpn13g2 off = 1
+alter q.xs1.xff.xq1[0].qnpn13g2 off = 1
+alter q.xs1.xff.xq2[1].qnpn13g2 off = 1
+alter q.xs1.xff.xq2[0].qnpn13g2 off = 1
+alter q.xs1.xff.xq3[3].qnpn13g2 off = 1
+alter q.xs1.xff.xq3[2].qnpn13g2 off = 1
+alter q.xs1.xff.xq3[1].qnpn13g2 off = 1
+alter q.xs1.xff.xq3[0].qnpn13g2 off = 1
+alter q.xs1.xff.xq4[3].qnpn13g2 off = 1
+alter q.xs1.xff.xq4[2].qnpn13g2 off = 1
+alter q.xs1.xff.xq4[1].qnpn13g2 off = 1
+alter q.xs1.xff.xq4[0].qnpn13g2 off = 1
+alter q.xs1.xff.xq5.qnpn13g2 off = 1
+alter q.xs1.xff.xq6.qnpn13g2 off = 1
+alter q.xs1.xff.xq7.qnpn13g2 off = 1
+alter q.xs1.xff.xq8.qnpn13g2 off = 1
+alter q.xs1.xff.xq9.qnpn13g2 off = 1
+alter q.xs1.xff.xq10.qnpn13g2 off = 1
+alter q.xs1.xff.xq11.qnpn13g2 off = 1
+alter q.xs1.xff.xq12.qnpn13g2 off = 1
 alter q.xl1.xa1.xq1.qnpn13g2 off = 1
 alter q.xl1.xa1.xq2.qnpn13g2 off = 1
 alter q.xl1.xa1.xq3.qnpn13g2 off = 1

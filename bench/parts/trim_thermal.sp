@@ -81,60 +81,60 @@
 .nodeset v(xbias.xq3[0].t)=0
 .nodeset v(xctle.xq1.t)=0
 .nodeset v(xctle.xq2.t)=0
-.nodeset v(xadd.xq1[7].t)=0
-.nodeset v(xadd.xq1[6].t)=0
-.nodeset v(xadd.xq1[5].t)=0
-.nodeset v(xadd.xq1[4].t)=0
-.nodeset v(xadd.xq1[3].t)=0
-.nodeset v(xadd.xq1[2].t)=0
-.nodeset v(xadd.xq1[1].t)=0
-.nodeset v(xadd.xq1[0].t)=0
-.nodeset v(xadd.xq2[7].t)=0
-.nodeset v(xadd.xq2[6].t)=0
-.nodeset v(xadd.xq2[5].t)=0
-.nodeset v(xadd.xq2[4].t)=0
-.nodeset v(xadd.xq2[3].t)=0
-.nodeset v(xadd.xq2[2].t)=0
-.nodeset v(xadd.xq2[1].t)=0
-.nodeset v(xadd.xq2[0].t)=0
-.nodeset v(xadd.xq3[7].t)=0
-.nodeset v(xadd.xq3[6].t)=0
-.nodeset v(xadd.xq3[5].t)=0
-.nodeset v(xadd.xq3[4].t)=0
-.nodeset v(xadd.xq3[3].t)=0
-.nodeset v(xadd.xq3[2].t)=0
-.nodeset v(xadd.xq3[1].t)=0
-.nodeset v(xadd.xq3[0].t)=0
-.nodeset v(xadd.xq4[7].t)=0
-.nodeset v(xadd.xq4[6].t)=0
-.nodeset v(xadd.xq4[5].t)=0
-.nodeset v(xadd.xq4[4].t)=0
-.nodeset v(xadd.xq4[3].t)=0
-.nodeset v(xadd.xq4[2].t)=0
-.nodeset v(xadd.xq4[1].t)=0
-.nodeset v(xadd.xq4[0].t)=0
-.nodeset v(xff.xqb1.t)=0
-.nodeset v(xff.xqb2.t)=0
-.nodeset v(xff.xq1[1].t)=0
-.nodeset v(xff.xq1[0].t)=0
-.nodeset v(xff.xq2[1].t)=0
-.nodeset v(xff.xq2[0].t)=0
-.nodeset v(xff.xq3[3].t)=0
-.nodeset v(xff.xq3[2].t)=0
-.nodeset v(xff.xq3[1].t)=0
-.nodeset v(xff.xq3[0].t)=0
-.nodeset v(xff.xq4[3].t)=0
-.nodeset v(xff.xq4[2].t)=0
-.nodeset v(xff.xq4[1].t)=0
-.nodeset v(xff.xq4[0].t)=0
-.nodeset v(xff.xq5.t)=0
-.nodeset v(xff.xq6.t)=0
-.nodeset v(xff.xq7.t)=0
-.nodeset v(xff.xq8.t)=0
-.nodeset v(xff.xq9.t)=0
-.nodeset v(xff.xq10.t)=0
-.nodeset v(xff.xq11.t)=0
-.nodeset v(xff.xq12.t)=0
+.nodeset v(xs1.xadder.xq1[7].t)=0
+.nodeset v(xs1.xadder.xq1[6].t)=0
+.nodeset v(xs1.xadder.xq1[5].t)=0
+.nodeset v(xs1.xadder.xq1[4].t)=0
+.nodeset v(xs1.xadder.xq1[3].t)=0
+.nodeset v(xs1.xadder.xq1[2].t)=0
+.nodeset v(xs1.xadder.xq1[1].t)=0
+.nodeset v(xs1.xadder.xq1[0].t)=0
+.nodeset v(xs1.xadder.xq2[7].t)=0
+.nodeset v(xs1.xadder.xq2[6].t)=0
+.nodeset v(xs1.xadder.xq2[5].t)=0
+.nodeset v(xs1.xadder.xq2[4].t)=0
+.nodeset v(xs1.xadder.xq2[3].t)=0
+.nodeset v(xs1.xadder.xq2[2].t)=0
+.nodeset v(xs1.xadder.xq2[1].t)=0
+.nodeset v(xs1.xadder.xq2[0].t)=0
+.nodeset v(xs1.xadder.xq3[7].t)=0
+.nodeset v(xs1.xadder.xq3[6].t)=0
+.nodeset v(xs1.xadder.xq3[5].t)=0
+.nodeset v(xs1.xadder.xq3[4].t)=0
+.nodeset v(xs1.xadder.xq3[3].t)=0
+.nodeset v(xs1.xadder.xq3[2].t)=0
+.nodeset v(xs1.xadder.xq3[1].t)=0
+.nodeset v(xs1.xadder.xq3[0].t)=0
+.nodeset v(xs1.xadder.xq4[7].t)=0
+.nodeset v(xs1.xadder.xq4[6].t)=0
+.nodeset v(xs1.xadder.xq4[5].t)=0
+.nodeset v(xs1.xadder.xq4[4].t)=0
+.nodeset v(xs1.xadder.xq4[3].t)=0
+.nodeset v(xs1.xadder.xq4[2].t)=0
+.nodeset v(xs1.xadder.xq4[1].t)=0
+.nodeset v(xs1.xadder.xq4[0].t)=0
+.nodeset v(xs1.xff.xqb1.t)=0
+.nodeset v(xs1.xff.xqb2.t)=0
+.nodeset v(xs1.xff.xq1[1].t)=0
+.nodeset v(xs1.xff.xq1[0].t)=0
+.nodeset v(xs1.xff.xq2[1].t)=0
+.nodeset v(xs1.xff.xq2[0].t)=0
+.nodeset v(xs1.xff.xq3[3].t)=0
+.nodeset v(xs1.xff.xq3[2].t)=0
+.nodeset v(xs1.xff.xq3[1].t)=0
+.nodeset v(xs1.xff.xq3[0].t)=0
+.nodeset v(xs1.xff.xq4[3].t)=0
+.nodeset v(xs1.xff.xq4[2].t)=0
+.nodeset v(xs1.xff.xq4[1].t)=0
+.nodeset v(xs1.xff.xq4[0].t)=0
+.nodeset v(xs1.xff.xq5.t)=0
+.nodeset v(xs1.xff.xq6.t)=0
+.nodeset v(xs1.xff.xq7.t)=0
+.nodeset v(xs1.xff.xq8.t)=0
+.nodeset v(xs1.xff.xq9.t)=0
+.nodeset v(xs1.xff.xq10.t)=0
+.nodeset v(xs1.xff.xq11.t)=0
+.nodeset v(xs1.xff.xq12.t)=0
 .nodeset v(xl1.xa1.xq1.t)=0
 .nodeset v(xl1.xa1.xq2.t)=0
 .nodeset v(xl1.xa1.xq3.t)=0

@@ -46,8 +46,8 @@ bout out gnd v = v(in) > 0.6 ? v(vcc) : 0
 boutb outb gnd v = v(in) > 0.6 ? 0 : v(vcc)
 .ends
 
-* 44 ohm a side to the centre tap; the short is left out, as the bench's idle source
-* gives no differential input while it is asserted
+* 44 ohm a side to the centre tap; the short is left out, as it only lowers the gain from
+* the transmitter, which the bench measures
 .subckt rx_term rxp rxn ctap trim_hv trim_hvb vcc gnd
 r1 rxp ctap 44
 r2 rxn ctap 44
@@ -72,25 +72,28 @@ ridac idac gnd 15k
 .ends
 
 .subckt thr_adder inp inn refp refn outp outn vtail vcc gnd
-bx x gnd v = 0.15 * tanh((v(inp) - v(inn) - v(refp) + v(refn)) / 0.15)
+bx x gnd v = v(inp) - v(inn) - v(refp) + v(refn)
 bop outp gnd v = v(vcc) - 0.2 + v(x) / 2
 bon outn gnd v = v(vcc) - 0.2 - v(x) / 2
 .ends
 
-* Decides at every instant, so the bench's read-out times do not matter here. The
-* decision is copied to held while the clock is high and kept while it is low, and held
-* adds the hysteresis to the offset, so that the flip after ones lies hysteresis below
-* the flip without it and the flip after zeros as far above. Held only follows in the
-* bursts, because a loop closed through the held clock flipped in large time steps.
+* The master follows the decision while ckp is low and keeps it while ckp is high, and the
+* slave passes it on while ckp is high, so the output read after a rising edge holds the
+* input of that edge. The decision adds the hysteresis towards the slave's last output,
+* so that the flip after ones lies hysteresis below the flip without it and the flip
+* after zeros as far above.
 .subckt slicer_ff dp dn ckp ckn qp qn vtail vcc gnd
 xtemp t 0 0 0 npn13g2
-bq x gnd v = 0.2 * tanh((v(dp) - v(dn) + {offset} + {drift} * (temper + v(t) - 27)
-+ + {hysteresis} * v(held) / 0.2) / 1e-5)
-bheld gnd held i = v(ckp) - v(ckn) > 0 ? (v(x) - v(held)) / 10k : 0
-cheld held gnd 1f
-rleak held gnd 1e12
-bqp qp gnd v = v(vcc) - 0.2 + v(x) / 2
-bqn qn gnd v = v(vcc) - 0.2 - v(x) / 2
+bx x gnd v = 0.2 * tanh((v(dp) - v(dn) + {offset} + {drift} * (temper + v(t) - 27)
++ + {hysteresis} * v(slave) / 0.2) / 1e-5)
+bmaster gnd master i = v(ckp) - v(ckn) < 0 ? (v(x) - v(master)) / 2k : 0
+cmaster master gnd 1f
+rmaster master gnd 1e12
+bslave gnd slave i = v(ckp) - v(ckn) > 0 ? (v(master) - v(slave)) / 2k : 0
+cslave slave gnd 1f
+rslave slave gnd 1e12
+bqp qp gnd v = v(vcc) - 0.2 + v(slave) / 2
+bqn qn gnd v = v(vcc) - 0.2 - v(slave) / 2
 .ends
 
 .subckt clk_rx ckp ckn ctap ckdp ckdn cklp ckln vtail vcc gnd
