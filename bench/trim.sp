@@ -134,10 +134,10 @@ let delay = 45p
 let lsb = 2.4m
 let coarse_span = 48m
 let coarse_step = 12m
-let fine_step = 1.5m
-let margin = 2m
+let fine_step = 2m
+let margin = 1.5m
 let presets = 2
-let tops = 2
+let tops = 1
 let corner = $temp
 let vline = @vdd[dc]
 let gain = 0.3
@@ -442,7 +442,7 @@ foreach pass 0 1 2
 
         * READING
         * The transmitter sits below the span for two decisions, ramps up through it in
-        * steps of delta a decision, sits above it for two and ramps down again, while the
+        * steps of delta a decision, sits above it for one and ramps down again, while the
         * clock runs. Each edge lies between the inputs of the decisions on either side of
         * its first change, read at the rising clock edge, which ends the master's tracking.
         * A lag of the input or of the decision moves both edges the same way along the

@@ -50,62 +50,62 @@ proc run {name temp offset drift {edit {}} {hysteresis 0} {lsb 2.4e-3}} {
 # Expected figures. On the stand-ins the flip lies at (code - 127.5) * lsb - offset at the
 # slicer input, the sequencer keeps the highest code whose flip lies at or below the idle
 # input, and the residual is that flip's distance from it. The fine readings step the
-# input by 1.5 mV a decision, so each edge is known to 0.75 mV, their middle to 0.75 mV
-# and the band to 1.5 mV. Every case keeps its flips more than 0.75 mV from a code
-# boundary.
+# input by 2 mV a decision, so each edge is known to 1 mV, their middle to 1 mV and the
+# band to 2 mV. Every case keeps its flips more than 1 mV from a code boundary.
 proc expected {offset {lsb 2.4e-3}} {
     set code [expr {int(floor(127.5 + $offset / $lsb))}]
     return [list $code [expr {1e3 * abs(($code - 127.5) * $lsb - $offset)}]]
 }
 
 # POSITIVE OFFSET, NO DRIFT
-# 5 mV sits 2.08 LSB above the mid code: code 129, 1.4 mV left.
-set plain [run plain 27 5e-3 0]
-lassign [expected 5e-3] code residual
+# 4.8 mV sits 2 LSB above the mid code: code 129, 1.2 mV left.
+set plain [run plain 27 4.8e-3 0]
+lassign [expected 4.8e-3] code residual
 check plain_code {[figure $plain trim_code] == $code && [figure $plain cold_trim_code] == $code}
-check plain_offset {[near [figure $plain offset_mv] -5.0 0.75]}
-check plain_residual {[near [figure $plain residual_mv] $residual 0.75]}
-check plain_hot {[near [figure $plain hot_residual_mv] $residual 0.75]}
-check plain_band {[near [figure $plain band_mv] 0 1.5] && [near [figure $plain hot_band_mv] 0 1.5]}
+check plain_offset {[near [figure $plain offset_mv] -4.8 1.0]}
+check plain_residual {[near [figure $plain residual_mv] $residual 1.0]}
+check plain_hot {[near [figure $plain hot_residual_mv] $residual 1.0]}
+check plain_band {[near [figure $plain band_mv] 0 2.0] && [near [figure $plain hot_band_mv] 0 2.0]}
 check plain_step {[near [figure $plain step_mv] 2.4 0.01]}
 
 # HYSTERESIS
-# 2 mV towards the last decision on the same 5 mV offset. The two edges lie 4 mV apart
-# with the offset in their middle, so the trim ends as before.
-set hysteresis [run hysteresis 27 5e-3 0 {} 2e-3]
+# 2.5 mV towards the last decision on the same offset. The two edges lie 5 mV apart with
+# the offset in their middle, so the trim ends as before.
+set hysteresis [run hysteresis 27 4.8e-3 0 {} 2.5e-3]
 check hysteresis_code {[figure $hysteresis trim_code] == $code}
-check hysteresis_residual {[near [figure $hysteresis residual_mv] $residual 0.75] && [near [figure $hysteresis hot_residual_mv] $residual 0.75]}
-check hysteresis_band {[near [figure $hysteresis band_mv] 4.0 1.5] && [near [figure $hysteresis hot_band_mv] 4.0 1.5]}
+check hysteresis_residual {[near [figure $hysteresis residual_mv] $residual 1.0] && [near [figure $hysteresis hot_residual_mv] $residual 1.0]}
+check hysteresis_band {[near [figure $hysteresis band_mv] 5.0 2.0] && [near [figure $hysteresis hot_band_mv] 5.0 2.0]}
 
 # NEGATIVE OFFSET AND DRIFT
-# -7 mV at 27 C and 20 uV/K: -7.54 mV cold and -5.54 mV hot, so the cold code reads
-# 2.86 mV off at 100 C.
-set drifting [run drifting 27 -7e-3 20e-6]
-lassign [expected -7e-3] code residual
-lassign [expected -7.54e-3] cold cold_residual
-set hot [expr {1e3 * abs(($cold - 127.5) * 2.4e-3 + 5.54e-3)}]
+# -7.2 mV at 27 C and 88.9 uV/K, a whole step over 27 K: -9.6 mV cold and -0.71 mV hot, so
+# the cold code 123 reads 10.09 mV off at 100 C. That lies beyond the hot reading's first
+# two spans, which must move down to find it.
+set drift 88.889e-6
+set drifting [run drifting 27 -7.2e-3 $drift]
+lassign [expected -7.2e-3] code residual
+lassign [expected [expr {-7.2e-3 - 27 * $drift}]] cold cold_residual
+set hot [expr {1e3 * abs(($cold - 127.5) * 2.4e-3 - (-7.2e-3 + 73 * $drift))}]
 check drifting_code {[figure $drifting trim_code] == $code}
-check drifting_offset {[near [figure $drifting offset_mv] 7.0 0.75]}
+check drifting_offset {[near [figure $drifting offset_mv] 7.2 1.0]}
 check drifting_cold_code {[figure $drifting cold_trim_code] == $cold}
-check drifting_residual {[near [figure $drifting residual_mv] $residual 0.75]}
-check drifting_hot {[near [figure $drifting hot_residual_mv] $hot 0.75]}
+check drifting_residual {[near [figure $drifting residual_mv] $residual 1.0]}
+check drifting_hot {[near [figure $drifting hot_residual_mv] $hot 1.0]}
 
 # A CORNER AT 0 C
 # The corner's own trim serves as the cold one.
-set cold_corner [run cold_corner 0 -7e-3 20e-6]
-lassign [expected -7.54e-3] code residual
-check cold_corner_code {[figure $cold_corner trim_code] == $code && [figure $cold_corner cold_trim_code] == $code}
-check cold_corner_residual {[near [figure $cold_corner residual_mv] $residual 0.75]}
-check cold_corner_hot {[near [figure $cold_corner hot_residual_mv] $hot 0.75]}
+set cold_corner [run cold_corner 0 -7.2e-3 $drift]
+check cold_corner_code {[figure $cold_corner trim_code] == $cold && [figure $cold_corner cold_trim_code] == $cold}
+check cold_corner_residual {[near [figure $cold_corner residual_mv] $cold_residual 1.0]}
+check cold_corner_hot {[near [figure $cold_corner hot_residual_mv] $hot 1.0]}
 
 # THE SAMPLE'S OWN STEP
-# A 2.2 mV step and a 20 mV offset: the sequencer keeps code 136, where the nominal 2.4 mV
-# step would give 135 and leave 3.5 mV.
-set small_step [run small_step 27 20e-3 0 {} 0 2.2e-3]
-lassign [expected 20e-3 2.2e-3] code residual
+# A 2.2 mV step and a 19.8 mV offset: the sequencer keeps code 136, where the nominal
+# 2.4 mV step would give 135 and leave 3.3 mV.
+set small_step [run small_step 27 19.8e-3 0 {} 0 2.2e-3]
+lassign [expected 19.8e-3 2.2e-3] code residual
 check small_step_code {[figure $small_step trim_code] == $code}
 check small_step_step {[near [figure $small_step step_mv] 2.2 0.01]}
-check small_step_residual {[near [figure $small_step residual_mv] $residual 0.75]}
+check small_step_residual {[near [figure $small_step residual_mv] $residual 1.0]}
 
 # AN OFFSET BEYOND THE FIRST SPAN
 # 84 mV lies beyond the coarse reading's span, which must move down and find it: code
@@ -113,7 +113,7 @@ check small_step_residual {[near [figure $small_step residual_mv] $residual 0.75
 set wide [run wide 27 84e-3 0]
 lassign [expected 84e-3] code residual
 check wide_code {[figure $wide trim_code] == $code}
-check wide_residual {[near [figure $wide residual_mv] $residual 0.75]}
+check wide_residual {[near [figure $wide residual_mv] $residual 1.0]}
 
 # AN OUTPUT STUCK AT ONE
 # No flip within the transmitter's span, so neither residual is printed.
