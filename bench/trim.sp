@@ -170,6 +170,7 @@ let ramp = 0
 let cycles = 0
 let last = 0
 let vzero = 0
+let idle = 0
 let probe = 10m
 let adder = 0
 let moved = 0
@@ -279,6 +280,9 @@ foreach pass 0 1 2
     else
       let last = n - 1
       let vzero = v(eqp)[$&last] - v(eqn)[$&last]
+      if $pass eq 0
+        let idle = vzero
+      end
     end
 
     * SEGMENTS
@@ -662,9 +666,15 @@ echo "trim_code = $&code_corner"
 echo "cold_trim_code = $&code_cold"
 let value = 1000 * step
 echo "step_mv = $&value"
+* The offset that the trim corrects, measured from the idle input, is the slicer's own
+* offset less the idle input, which carries the front end's offset.
 if offset_found gt 0.5
   let value = 1000 * offset
   echo "offset_mv = $&value"
+  let value = 1000 * (offset + idle)
+  echo "slicer_offset_mv = $&value"
+  let value = 1000 * idle
+  echo "idle_input_mv = $&value"
 end
 if residual ge 0
   let value = 1000 * residual

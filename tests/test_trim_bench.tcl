@@ -14,11 +14,11 @@ proc near {value expected tolerance} {
 # RUN
 # bench/trim.sp on the behavioural cells of tests/cases/trim_standin.sp, at temp C.
 # offset and drift are the flip-flop's input-referred offset (V) and its change (V/K),
-# hysteresis the shift of its flip towards its last decision (V), lsb the DAC step (V);
-# edit holds {old new}
-# replacements in the deck. Returns the figures as a dict, empty when ngspice stopped
+# hysteresis the shift of its flip towards its last decision (V), lsb the DAC step (V)
+# and ctle_offset the front end's output offset (V); edit holds {old new} replacements
+# in the deck. Returns the figures as a dict, empty when ngspice stopped
 # with an error.
-proc run {name temp offset drift {edit {}} {hysteresis 0} {lsb 2.4e-3}} {
+proc run {name temp offset drift {edit {}} {hysteresis 0} {lsb 2.4e-3} {ctle_offset 0}} {
     global root work
     set fd [open [file join $root bench trim.sp]]
     set deck [read $fd]
@@ -39,7 +39,7 @@ proc run {name temp offset drift {edit {}} {hysteresis 0} {lsb 2.4e-3}} {
     set path [file join $work $name.sp]
     set fd [open $path w]
     puts $fd "trim bench on behavioural cells, case $name"
-    puts $fd ".param vdd=2.5 vdd_cmos=1.2 lsb=$lsb offset=$offset drift=$drift hysteresis=$hysteresis"
+    puts $fd ".param vdd=2.5 vdd_cmos=1.2 lsb=$lsb offset=$offset drift=$drift hysteresis=$hysteresis ctle_offset=$ctle_offset"
     puts $fd ".temp $temp"
     puts $fd ".include [file join $root tests cases trim_standin.sp]"
     puts $fd $deck
@@ -67,6 +67,16 @@ check plain_residual {[near [figure $plain residual_mv] $residual 1.0]}
 check plain_hot {[near [figure $plain hot_residual_mv] $residual 1.0]}
 check plain_band {[near [figure $plain band_mv] 0 2.0] && [near [figure $plain hot_band_mv] 0 2.0]}
 check plain_step {[near [figure $plain step_mv] 2.4 0.01]}
+check plain_split {[near [figure $plain slicer_offset_mv] -4.8 1.0] && [near [figure $plain idle_input_mv] 0 0.01]}
+
+# AN OFFSET IN THE FRONT END
+# 3 mV at the CTLE's output and 1.8 mV in the slicer: the trim corrects 4.8 mV as above,
+# and the bench splits it into the idle input and the slicer's own offset.
+set front [run front 27 1.8e-3 0 {} 0 2.4e-3 3e-3]
+check front_code {[figure $front trim_code] == $code}
+check front_residual {[near [figure $front residual_mv] $residual 1.0]}
+check front_offset {[near [figure $front offset_mv] -4.8 1.0] && [near [figure $front slicer_offset_mv] -1.8 1.0]}
+check front_idle {[near [figure $front idle_input_mv] 3.0 0.05]}
 
 # HYSTERESIS
 # 2.5 mV towards the last decision on the same offset. The two edges lie 5 mV apart with

@@ -53,9 +53,10 @@ r1 rxp ctap 44
 r2 rxn ctap 44
 .ends
 
+* unity gain, with ctle_offset (V) at its output
 .subckt ctle inp inn outp outn code1_hv code0_hv vtail vcc gnd
-bop outp gnd v = v(vcc) - 0.4 + (v(inp) - v(inn)) / 2
-bon outn gnd v = v(vcc) - 0.4 - (v(inp) - v(inn)) / 2
+bop outp gnd v = v(vcc) - 0.4 + (v(inp) - v(inn) + {ctle_offset}) / 2
+bon outn gnd v = v(vcc) - 0.4 - (v(inp) - v(inn) + {ctle_offset}) / 2
 .ends
 
 * threshold lsb * (code - 127.5), as thr_decode drives the lines
