@@ -69,21 +69,54 @@ Commit 18c73e7 (before the slicer's offset sizing), typical, mismatch samples 1 
 | 1 | 124, 124 | 8.07 | 1.12 | 7.12 | 0.18 | 4.32 | 32,926, 9,027 | 252 |
 | 2 | 136, 137 | −25.06 | 2.31 | 7.17 | 0.54 | 5.14 | 39,341, 10,946 | 313 |
 
-TWENTY_SAMPLES
+After the merge of the slicer's offset sizing (adder gain 0.75, ten instances a side in
+the master's pairs), deck of commit 99a0c51 (2 mV fine steps), typical, schematic,
+`signoff sim` with `--samples 20 -j 2`, two samples at a time on a shared machine. The
+offset is measured from the idle input, which carries the front end's offset (read here
+from the operating point's printout, as commit 82dd817 prints it), and the slicer's own
+offset is their sum.
+
+| Sample | code, cold code | offset_mv | idle input, mV | slicer's own, mV | residual_mv | band_mv | hot_residual_mv | hot_band_mv | iterations, time points | CPU s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 128, 128 | −3.88 | 2.99 | −0.89 | 2.49 | 9.28 | 3.86 | 5.55 | 33267, 9190 | 299 |
+| 2 | 134, 134 | −16.89 | 14.99 | −1.90 | 0.40 | 16.21 | 0.37 | 9.54 | 37771, 10420 | 345 |
+| 3 | 132, 133 | −13.28 | 12.77 | −0.51 | 1.79 | 11.15 | 0.89 | 5.68 | 35315, 9716 | 315 |
+| 4 | 123, 123 | 9.89 | −9.30 | 0.59 | 1.22 | 11.16 | 1.85 | 7.72 | 31225, 8551 | 272 |
+| 5 | 133, 133 | −13.99 | 13.55 | −0.44 | 0.09 | 13.09 | 0.66 | 7.57 | 31867, 8788 | 278 |
+| 6 | 123, 124 | 8.19 | −1.73 | 6.46 | 1.96 | 14.34 | 2.17 | 9.43 | 37939, 10487 | 317 |
+| 7 | 137, 137 | −24.20 | 17.74 | −6.46 | 1.26 | 14.47 | 2.99 | 9.17 | 35354, 9818 | 265 |
+| 8 | 123, 122 | 11.14 | −16.41 | −5.27 | 1.12 | 14.39 | 4.28 | 9.64 | 33302, 9240 | 269 |
+| 9 | 128, 128 | −1.34 | −1.41 | −2.75 | 1.01 | 11.01 | 2.12 | 7.12 | 29779, 8193 | 252 |
+| 10 | 134, 135 | −18.58 | 18.06 | −0.52 | 2.15 | 13.05 | 0.98 | 7.50 | 38567, 10698 | 312 |
+| 11 | 126, 126 | 2.52 | −0.51 | 2.01 | 1.33 | 11.08 | 1.03 | 7.46 | 29104, 8015 | 234 |
+| 12 | 123, 123 | 9.52 | −5.97 | 3.55 | 1.22 | 13.41 | 1.05 | 9.57 | 32629, 9058 | 237 |
+| 13 | 130, 130 | −6.42 | 4.96 | −1.46 | 0.44 | 12.59 | 1.16 | 7.83 | 27908, 7698 | 189 |
+| 14 | 125, 125 | 4.66 | −4.42 | 0.24 | 1.41 | 11.06 | 2.57 | 7.35 | 27309, 7524 | 208 |
+| 15 | 123, 123 | 9.55 | −10.44 | −0.89 | 0.49 | 14.35 | 1.43 | 8.22 | 32777, 9125 | 255 |
+
+On these 15 samples the residual reads 0.09 to 2.49 mV and the hot residual 0.37 to 4.28 mV, so both rows hold on them. The band reads 9.28 to 16.21 mV at 27 °C and 5.55 to 9.64 mV at 100 °C. The offset that the trim corrects spreads over −24.20 to 11.14 mV (sigma 12.0 mV), of which the idle input, the CTLE's output offset with the short asserted, is −16.41 to 18.06 mV (sigma 11.0 mV) and the slicer's own −6.46 to 6.46 mV (sigma 3.2 mV, over the plan's 3 mV).
 
 ## Cost
 
-On samples 1 and 2 above, the cold pass (one reading of 22 decisions) took 5,974
-iterations and 1,592 time points, so a running cycle costs about 270 iterations and 70
-time points, most of them after the four vertices a period of the clock's trapezoid. The
-held code changes and the operating points add little. A sample runs about 120 to 150
-cycles: the coarse reading at code 128 (20), the fine one (about 38), the trimmed code
-(about 20, twice when it reads again), the cold reading (about 22) and the hot one (about
-24). That is 33,000 to 39,000 iterations, 250 to 310 CPU s on this machine under load,
-over the 200 CPU s aimed at.
+On samples 1 and 2 of commit 18c73e7 the cold pass (one reading of 22 decisions) took
+5,974 iterations and 1,592 time points, so a running cycle costs about 270 iterations and
+70 time points, most of them after the four vertices a period of the clock's trapezoid
+with `trtol=1`. The held code changes and the operating points add little. A sample runs
+about 110 to 150 cycles: the coarse reading at code 128 (20), the fine one, the trimmed
+code (twice when it reads again), the cold reading and the hot one, each fine span being
+the band plus a margin. On the merged circuit that is 189 to 345 CPU s a sample under load, over the 200 CPU s aimed
+at, so 20 samples take about 1.5 CPU hours of CI's 4.
 
 ## Still open
 
-- The cost, above. Fewer readings are not possible (four are needed), so the lever is
-  the time points of a running cycle.
-- The band is 6.6 to 7.7 mV at 0 and 27 °C and 4.3 to 5.1 mV at 100 °C on the two samples.
+- The cost, above. Four readings are needed, so the lever is the time points of a running
+  cycle (the lane's sine clock read the same middles at about the same CPU here, with
+  `trtol=1` kept) or a narrower band.
+- The band grew from 6.6 to 7.7 mV at 0 and 27 °C on commit 18c73e7 to 9.28 to 16.21 mV at 27 °C on the
+  merged flip-flop, which widens every fine span and, in the model, the decision's memory.
+- The front end's offset at the idle input (−16.41 to 18.06 mV, moving by at most 1.3 mV from
+  0 to 100 °C) is most of the trim's correction, while the slicer's own offset spreads by
+  3.2 mV sigma. The correction therefore stays large whatever the slicer's sizing.
+- Samples 16 to 20 were not finished here: the run was stopped with samples 16 and 17 in
+  their hot passes (residuals 0.16 and 0.62 mV at 27 °C) and 18 to 20 not started, so
+  neither trim row nor the spread row has its 20 samples yet.
