@@ -94,6 +94,26 @@ proc blocks::start {circuit {latches ic}} {
     return $text
 }
 
+# A block run whose operating point fails from the start above is run once more with
+# the direct Newton pass allowed. On the slice's front end at 100 C (ss, wcs) the ac
+# operating point failed every stepping method after noopiter, and converged by dynamic
+# gmin stepping once the direct Newton pass had run first. Where the first attempt
+# converges, nothing changes.
+proc blocks::run {name deck {outputs {}}} {
+    if {![catch {spice::run $name $deck $outputs} text]} {
+        return $text
+    }
+    set first $text
+    if {![regsub -line {^\.options noopiter\n?} $deck "" retry]} {
+        error $first
+    }
+    puts "$name: $first; run again with the direct Newton pass"
+    if {[catch {spice::run $name $retry $outputs} text]} {
+        error "$first; again with the direct Newton pass: $text"
+    }
+    return $text
+}
+
 # Start of an AC or noise run: the plain start with the slaves held by .nodeset, at
 # every process and temperature. It holds because no run couples the channel model to the
 # receiver at DC (blocks::transmitter).
@@ -139,7 +159,7 @@ proc blocks::transfer {} {
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"
         append control "wrdata $name.txt re im\n.endc\n.end\n"
         set nodesets [ac_start $circuit]
-        spice::run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt
+        run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt
         lappend files $name.txt
     }
     return $files
@@ -168,7 +188,7 @@ proc blocks::ctle_dc {code} {
     set control ".control\ndc vdiff [expr {-$dc_span}] $dc_span $dc_step\n"
     append control "let vin = v(rxp) - v(rxn)\nlet vout = v(eqp) - v(eqn)\n"
     append control "set wr_singlescale\nset wr_vecnames\nwrdata ctle_dc.txt vin vout\n.endc\n.end\n"
-    spice::run ctle_dc [slice::deck "islenta model, CTLE DC curve" "$circuit[start $circuit]" $control] ctle_dc.txt
+    run ctle_dc [slice::deck "islenta model, CTLE DC curve" "$circuit[start $circuit]" $control] ctle_dc.txt
     return ctle_dc.txt
 }
 
@@ -220,7 +240,7 @@ proc blocks::dac {} {
         incr sample
     }
     append control ".endc\n.end\n"
-    set log [spice::run dac [slice::deck "islenta model, threshold per line" "$circuit[start $circuit]" $control]]
+    set log [run dac [slice::deck "islenta model, threshold per line" "$circuit[start $circuit]" $control]]
 
     set figures {}
     foreach label $labels {
@@ -257,7 +277,7 @@ proc blocks::noise {} {
     append control "meas ac summer_gain find gain at=100meg\n"
     append control "noise v(xs1.dp, xs1.dn) vsrcp dec 20 10meg 32g\nprint onoise_total\n.endc\n.end\n"
     set nodesets [ac_start $circuit]
-    set log [spice::run noise [slice::deck "islenta model, noise" "$circuit$nodesets" $control]]
+    set log [run noise [slice::deck "islenta model, noise" "$circuit$nodesets" $control]]
     if {![regexp -line {^summer_gain\s*=\s*(\S+)} $log -> gain] ||
             ![regexp -line {^onoise_total\s*=\s*(\S+)} $log -> total] ||
             ![string is double -strict $gain] || ![string is double -strict $total] || $gain <= 0} {
@@ -299,7 +319,7 @@ proc blocks::slicer {} {
     append control "let ckd = v(ckdp) - v(ckdn)\nlet s1 = v(s1p) - v(s1n)\n"
     append control "set wr_singlescale\nset wr_vecnames\nlinearize $names\nwrdata slicer.txt $names\n"
     append control ".endc\n.end\n"
-    spice::run slicer [slice::deck "islenta model, slicer aperture" "$circuit[start $circuit]" $control] slicer.txt
+    run slicer [slice::deck "islenta model, slicer aperture" "$circuit[start $circuit]" $control] slicer.txt
     set table [measure::read_table [file join $spice::workdir slicer.txt]]
     set time [measure::column $table time]
 
@@ -425,7 +445,7 @@ proc blocks::band {} {
     set control ".control\ntran 1p [format %.7g $stop] 0 2p\nrusage all\n"
     append control "let ckd = v(ckdp) - v(ckdn)\nlet q = v(s1p) - v(s1n)\nlet vin = v(inp) - v(inn)\n"
     append control "set wr_singlescale\nset wr_vecnames\nlinearize $names\nwrdata band.txt $names\n.endc\n.end\n"
-    set log [spice::run band_ramp [slice::deck "islenta model, decision band" "$circuit$start" $control] band.txt]
+    set log [run band_ramp [slice::deck "islenta model, decision band" "$circuit$start" $control] band.txt]
     set table [measure::read_table [file join $spice::workdir band.txt]]
     set result [decision_band [decision_record $table $ui $settle]]
     write_log band.log [list band_mv [dict get $result band_mv]]
