@@ -32,6 +32,7 @@ proc input {slicer} {
 # also take for the transient's operating point, and its 6 mA across the couplings hold
 # the pads about as far apart as the 3 mA of the ac analyses through the termination alone.
 if {$hot} {
+    set slice::start_file [slice::start_file]
     set lead 5e-9
     set settling [slice::circuit $dac 3 [slice::lane_start 50e-12]]
     set clock [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]
