@@ -1,12 +1,12 @@
 * Written by scripts/trim_nodesets.tcl from bench/trim.sp; do not edit.
-.nodeset v(an)=2.233876
-.nodeset v(ap)=2.499919
+.nodeset v(an)=2.499949
+.nodeset v(ap)=2.233783
 .nodeset v(b0)=8.126183e-08
 .nodeset v(b1)=8.126183e-08
 .nodeset v(b2)=8.126183e-08
 .nodeset v(b3)=8.126182e-08
-.nodeset v(bn)=2.233876
-.nodeset v(bp)=2.499919
+.nodeset v(bn)=2.499949
+.nodeset v(bp)=2.233783
 .nodeset v(bs0)=0
 .nodeset v(bs1)=0
 .nodeset v(bs2)=0
@@ -17,32 +17,32 @@
 .nodeset v(c8sp)=1.55
 .nodeset v(ckbn)=0
 .nodeset v(ckbp)=0
-.nodeset v(ckdn)=2.357831
-.nodeset v(ckdp)=2.357831
-.nodeset v(ckln)=1.50334
-.nodeset v(cklp)=1.50334
-.nodeset v(ckn)=1.894125
-.nodeset v(ckp)=1.894125
+.nodeset v(ckdn)=2.357781
+.nodeset v(ckdp)=2.357781
+.nodeset v(ckln)=1.503274
+.nodeset v(cklp)=1.503274
+.nodeset v(ckn)=1.893836
+.nodeset v(ckp)=1.893836
 .nodeset v(cksn)=0
 .nodeset v(cksp)=0
 .nodeset v(code0_hv)=2.5
-.nodeset v(code0_hvb)=2.569028e-10
+.nodeset v(code0_hvb)=2.569027e-10
 .nodeset v(code1_hv)=2.5
 .nodeset v(code1_hvb)=2.569028e-10
-.nodeset v(ctap)=1.898283
+.nodeset v(ctap)=1.897996
 .nodeset v(ctl_high)=1.2
 .nodeset v(ctl_low)=0
 .nodeset v(ctle_code0)=1.2
 .nodeset v(ctle_code1)=1.2
-.nodeset v(eqn)=2.101185
-.nodeset v(eqp)=2.101185
+.nodeset v(eqn)=2.100248
+.nodeset v(eqp)=2.100248
 .nodeset v(idac0)=2.5
-.nodeset v(idac1)=0.6673353
+.nodeset v(idac1)=0.6686973
 .nodeset v(idac2)=2.5
-.nodeset v(qn)=2.29979
+.nodeset v(qn)=2.299742
 .nodeset v(qp)=2.499728
-.nodeset v(rxn)=1.887657
-.nodeset v(rxp)=1.887657
+.nodeset v(rxn)=1.887364
+.nodeset v(rxp)=1.887364
 .nodeset v(trim_hv)=2.5
 .nodeset v(trim_hvb)=2.569028e-10
 .nodeset v(trim_short)=1.2
@@ -81,27 +81,27 @@
 .nodeset v(us12)=0
 .nodeset v(us13)=0
 .nodeset v(us14)=0
-.nodeset v(vtail)=0.5522608
+.nodeset v(vtail)=0.5523301
 .nodeset v(xbias.m1)=0.7830911
-.nodeset v(xbias.m2)=0.9979619
+.nodeset v(xbias.m2)=0.9979357
 .nodeset v(xbias.na)=0.6900566
 .nodeset v(xbias.nb)=0.6900068
-.nodeset v(xbias.nc)=1.051534
+.nodeset v(xbias.nc)=1.051641
 .nodeset v(xbias.ne2)=0.6349544
-.nodeset v(xbias.ne3)=0.6900224
+.nodeset v(xbias.ne3)=0.6900207
 .nodeset v(xbias.o1)=0.7902795
-.nodeset v(xbias.pb)=1.077977
+.nodeset v(xbias.pb)=1.077786
 .nodeset v(xbias.pg)=1.474594
 .nodeset v(xbias.sn)=1.004279
 .nodeset v(xbias.su)=0.0145151
 .nodeset v(xbias.t1)=1.18145
-.nodeset v(xbias.t2)=1.704351
-.nodeset v(xbias.vbg)=1.04494
-.nodeset v(xbias.vr)=1.04535
+.nodeset v(xbias.t2)=1.720232
+.nodeset v(xbias.vbg)=1.060907
+.nodeset v(xbias.vr)=1.061306
 .nodeset v(xbias.xcc1.1)=0.7902795
-.nodeset v(xbias.xcct.1)=1.898283
-.nodeset v(xbias.xcpb.1)=1.077977
-.nodeset v(xbias.xcvt.1)=0.5522608
+.nodeset v(xbias.xcct.1)=1.897996
+.nodeset v(xbias.xcpb.1)=1.077786
+.nodeset v(xbias.xcvt.1)=0.5523301
 .nodeset v(xbias.xq1[0].s1)=2.76775e-10
 .nodeset v(xbias.xq1[0].t)=0.01989187
 .nodeset v(xbias.xq1[1].s1)=2.76775e-10
@@ -246,41 +246,41 @@
 .nodeset v(xbias.xq2[62].t)=0.002287922
 .nodeset v(xbias.xq2[63].s1)=2.547785e-10
 .nodeset v(xbias.xq2[63].t)=0.002287922
-.nodeset v(xbias.xq3[0].s1)=2.767614e-10
-.nodeset v(xbias.xq3[0].t)=0.01986529
-.nodeset v(xbias.xq3[1].s1)=2.767614e-10
-.nodeset v(xbias.xq3[1].t)=0.01986529
-.nodeset v(xbias.xq3[2].s1)=2.767614e-10
-.nodeset v(xbias.xq3[2].t)=0.01986529
-.nodeset v(xbias.xq3[3].s1)=2.767614e-10
-.nodeset v(xbias.xq3[3].t)=0.01986529
-.nodeset v(xbias.xq3[4].s1)=2.767614e-10
-.nodeset v(xbias.xq3[4].t)=0.01986529
-.nodeset v(xbias.xq3[5].s1)=2.767614e-10
-.nodeset v(xbias.xq3[5].t)=0.01986529
-.nodeset v(xbias.xq3[6].s1)=2.767614e-10
-.nodeset v(xbias.xq3[6].t)=0.01986529
-.nodeset v(xbias.xq3[7].s1)=2.767614e-10
-.nodeset v(xbias.xq3[7].t)=0.01986529
+.nodeset v(xbias.xq3[0].s1)=2.767607e-10
+.nodeset v(xbias.xq3[0].t)=0.01986395
+.nodeset v(xbias.xq3[1].s1)=2.767607e-10
+.nodeset v(xbias.xq3[1].t)=0.01986395
+.nodeset v(xbias.xq3[2].s1)=2.767607e-10
+.nodeset v(xbias.xq3[2].t)=0.01986395
+.nodeset v(xbias.xq3[3].s1)=2.767607e-10
+.nodeset v(xbias.xq3[3].t)=0.01986395
+.nodeset v(xbias.xq3[4].s1)=2.767607e-10
+.nodeset v(xbias.xq3[4].t)=0.01986395
+.nodeset v(xbias.xq3[5].s1)=2.767607e-10
+.nodeset v(xbias.xq3[5].t)=0.01986395
+.nodeset v(xbias.xq3[6].s1)=2.767607e-10
+.nodeset v(xbias.xq3[6].t)=0.01986395
+.nodeset v(xbias.xq3[7].s1)=2.767607e-10
+.nodeset v(xbias.xq3[7].t)=0.01986395
 .nodeset v(xbias.xr1.dt)=0
 .nodeset v(xbias.xr2.dt)=0
 .nodeset v(xbias.xrb.dt)=0
 .nodeset v(xbias.xrc.dt)=0
 .nodeset v(xbias.xrsn.dt)=0
-.nodeset v(xclk.ct)=1.894324
-.nodeset v(xclk.e)=1.029954
-.nodeset v(xclk.et)=0.6234855
-.nodeset v(xclk.f1)=0.8587651
-.nodeset v(xclk.f2)=0.8587651
-.nodeset v(xclk.xct.1)=1.894324
-.nodeset v(xclk.xq1.s1)=1.405362e-09
-.nodeset v(xclk.xq1.t)=14.28914
-.nodeset v(xclk.xq2.s1)=1.405362e-09
-.nodeset v(xclk.xq2.t)=14.28914
-.nodeset v(xclk.xq3.s1)=1.237895e-09
-.nodeset v(xclk.xq3.t)=7.831227
-.nodeset v(xclk.xq4.s1)=1.237895e-09
-.nodeset v(xclk.xq4.t)=7.831227
+.nodeset v(xclk.ct)=1.894034
+.nodeset v(xclk.e)=1.029651
+.nodeset v(xclk.et)=0.6230399
+.nodeset v(xclk.f1)=0.8584461
+.nodeset v(xclk.f2)=0.8584461
+.nodeset v(xclk.xct.1)=1.894034
+.nodeset v(xclk.xq1.s1)=1.405339e-09
+.nodeset v(xclk.xq1.t)=14.29685
+.nodeset v(xclk.xq2.s1)=1.405339e-09
+.nodeset v(xclk.xq2.t)=14.29685
+.nodeset v(xclk.xq3.s1)=1.23789e-09
+.nodeset v(xclk.xq3.t)=7.834835
+.nodeset v(xclk.xq4.s1)=1.23789e-09
+.nodeset v(xclk.xq4.t)=7.834835
 .nodeset v(xclk.xr1.dt)=0
 .nodeset v(xclk.xr2.dt)=0
 .nodeset v(xclk.xrc.dt)=0
@@ -291,25 +291,29 @@
 .nodeset v(xclk.xrt2.dt)=0
 .nodeset v(xcode0.inb)=7.728613e-08
 .nodeset v(xcode0.x)=2.5
-.nodeset v(xcode0.xb)=1.382442e-11
+.nodeset v(xcode0.xb)=1.382437e-11
 .nodeset v(xcode1.inb)=7.728613e-08
 .nodeset v(xcode1.x)=2.5
-.nodeset v(xcode1.xb)=1.382442e-11
-.nodeset v(xctle.ea)=0.9620658
-.nodeset v(xctle.eb)=0.9620658
+.nodeset v(xcode1.xb)=1.382437e-11
+.nodeset v(xctle.ea)=0.9617294
+.nodeset v(xctle.eb)=0.9617294
 .nodeset v(xctle.m0a)=0
 .nodeset v(xctle.m0b)=0
 .nodeset v(xctle.m1a)=0
 .nodeset v(xctle.m1b)=0
-.nodeset v(xctle.x1)=0.9620658
-.nodeset v(xctle.xc0a.1)=0.9620658
-.nodeset v(xctle.xc0b.1)=0.9620658
-.nodeset v(xctle.xc1a.1)=0.9620658
-.nodeset v(xctle.xc1b.1)=0.9620658
-.nodeset v(xctle.xq1.s1)=1.059905e-09
-.nodeset v(xctle.xq1.t)=30.43632
-.nodeset v(xctle.xq2.s1)=1.059905e-09
-.nodeset v(xctle.xq2.t)=30.43632
+.nodeset v(xctle.s0a)=0
+.nodeset v(xctle.s0b)=0
+.nodeset v(xctle.s1a)=0
+.nodeset v(xctle.s1b)=0
+.nodeset v(xctle.x1)=0.9617294
+.nodeset v(xctle.xc0a.1)=0.9617294
+.nodeset v(xctle.xc0b.1)=0.9617294
+.nodeset v(xctle.xc1a.1)=0.9617294
+.nodeset v(xctle.xc1b.1)=0.9617294
+.nodeset v(xctle.xq1.s1)=1.059382e-09
+.nodeset v(xctle.xq1.t)=30.43224
+.nodeset v(xctle.xq2.s1)=1.059382e-09
+.nodeset v(xctle.xq2.t)=30.43224
 .nodeset v(xctle.xrb0a.dt)=0
 .nodeset v(xctle.xrb0b.dt)=0
 .nodeset v(xctle.xrb1a.dt)=0
@@ -320,544 +324,502 @@
 .nodeset v(xctle.xrh2.dt)=0
 .nodeset v(xctle.xrp1.dt)=0
 .nodeset v(xctle.xrp2.dt)=0
-.nodeset v(xl1.a1fn)=1.442865
-.nodeset v(xl1.a1fp)=1.706107
-.nodeset v(xl1.a1n)=2.234423
-.nodeset v(xl1.a1p)=2.499371
-.nodeset v(xl1.a2fn)=1.442323
-.nodeset v(xl1.a2fp)=1.705769
-.nodeset v(xl1.a2n)=2.233876
-.nodeset v(xl1.a2p)=2.499032
-.nodeset v(xl1.a3fn)=1.442323
-.nodeset v(xl1.a3fp)=1.706651
-.nodeset v(xl1.b1fn)=1.442323
-.nodeset v(xl1.b1fp)=1.705769
-.nodeset v(xl1.b1n)=2.233876
-.nodeset v(xl1.b1p)=2.499032
-.nodeset v(xl1.b2fn)=1.442323
-.nodeset v(xl1.b2fp)=1.706651
-.nodeset v(xl1.xa1.e1)=1.607423
-.nodeset v(xl1.xa1.e2)=1.899674
-.nodeset v(xl1.xa1.sn)=0.7825063
-.nodeset v(xl1.xa1.sp)=1.014692
-.nodeset v(xl1.xa1.t)=0.6603766
-.nodeset v(xl1.xa1.xq1.s1)=8.724415e-10
-.nodeset v(xl1.xa1.xq1.t)=8.763011
-.nodeset v(xl1.xa1.xq2.s1)=1.000497e-09
-.nodeset v(xl1.xa1.xq2.t)=0.02807505
-.nodeset v(xl1.xa1.xq3.s1)=8.946464e-10
-.nodeset v(xl1.xa1.xq3.t)=0.0003184292
-.nodeset v(xl1.xa1.xq4.s1)=1.000552e-09
-.nodeset v(xl1.xa1.xq4.t)=2.592025e-08
-.nodeset v(xl1.xa1.xq5.s1)=6.211057e-10
-.nodeset v(xl1.xa1.xq5.t)=13.27795
-.nodeset v(xl1.xa1.xq6.s1)=7.606713e-10
-.nodeset v(xl1.xa1.xq6.t)=0.001178118
-.nodeset v(xl1.xa1.xq7.s1)=9.986022e-10
-.nodeset v(xl1.xa1.xq7.t)=0.9995717
-.nodeset v(xl1.xa1.xq8.s1)=9.98736e-10
-.nodeset v(xl1.xa1.xq8.t)=1.270834
+.nodeset v(xctle.xrs0a.dt)=0
+.nodeset v(xctle.xrs0b.dt)=0
+.nodeset v(xctle.xrs1a.dt)=0
+.nodeset v(xctle.xrs1b.dt)=0
+.nodeset v(xl1.a1n)=2.234329
+.nodeset v(xl1.a1p)=2.499402
+.nodeset v(xl1.a2n)=2.499043
+.nodeset v(xl1.a2p)=2.233801
+.nodeset v(xl1.b1n)=2.499043
+.nodeset v(xl1.b1p)=2.233801
+.nodeset v(xl1.xa1.e1)=1.607393
+.nodeset v(xl1.xa1.e2)=1.899676
+.nodeset v(xl1.xa1.t)=0.6603482
+.nodeset v(xl1.xa1.xq1.s1)=8.72403e-10
+.nodeset v(xl1.xa1.xq1.t)=8.766202
+.nodeset v(xl1.xa1.xq2.s1)=1.000509e-09
+.nodeset v(xl1.xa1.xq2.t)=0.0280502
+.nodeset v(xl1.xa1.xq3.s1)=8.946094e-10
+.nodeset v(xl1.xa1.xq3.t)=0.0003184508
+.nodeset v(xl1.xa1.xq4.s1)=1.000564e-09
+.nodeset v(xl1.xa1.xq4.t)=2.580965e-08
+.nodeset v(xl1.xa1.xq5.s1)=6.210846e-10
+.nodeset v(xl1.xa1.xq5.t)=13.28381
+.nodeset v(xl1.xa1.xq6.s1)=7.606721e-10
+.nodeset v(xl1.xa1.xq6.t)=0.001178628
 .nodeset v(xl1.xa1.xr1.dt)=0
 .nodeset v(xl1.xa1.xr2.dt)=0
-.nodeset v(xl1.xa1.xr3.dt)=0
-.nodeset v(xl1.xa1.xr4.dt)=0
-.nodeset v(xl1.xa2.e1)=1.899666
-.nodeset v(xl1.xa2.e2)=1.606598
-.nodeset v(xl1.xa2.sn)=0.7820323
-.nodeset v(xl1.xa2.sp)=1.014392
-.nodeset v(xl1.xa2.t)=0.6603679
-.nodeset v(xl1.xa2.xq1.s1)=8.944293e-10
-.nodeset v(xl1.xa2.xq1.t)=0.0003180239
-.nodeset v(xl1.xa2.xq2.s1)=1.000416e-09
-.nodeset v(xl1.xa2.xq2.t)=2.591463e-08
-.nodeset v(xl1.xa2.xq3.s1)=8.72179e-10
-.nodeset v(xl1.xa2.xq3.t)=8.784952
-.nodeset v(xl1.xa2.xq4.s1)=1.000411e-09
-.nodeset v(xl1.xa2.xq4.t)=0.002408202
-.nodeset v(xl1.xa2.xq5.s1)=7.606678e-10
-.nodeset v(xl1.xa2.xq5.t)=0.001178506
-.nodeset v(xl1.xa2.xq6.s1)=6.207704e-10
-.nodeset v(xl1.xa2.xq6.t)=13.2665
-.nodeset v(xl1.xa2.xq7.s1)=9.986023e-10
-.nodeset v(xl1.xa2.xq7.t)=0.9999426
-.nodeset v(xl1.xa2.xq8.s1)=9.987363e-10
-.nodeset v(xl1.xa2.xq8.t)=1.271353
+.nodeset v(xl1.xa2.e1)=1.899703
+.nodeset v(xl1.xa2.e2)=1.60658
+.nodeset v(xl1.xa2.t)=0.6603396
+.nodeset v(xl1.xa2.xq1.s1)=1.000419e-09
+.nodeset v(xl1.xa2.xq1.t)=0.0005697606
+.nodeset v(xl1.xa2.xq2.s1)=8.943236e-10
+.nodeset v(xl1.xa2.xq2.t)=1.447937e-08
+.nodeset v(xl1.xa2.xq3.s1)=1.000416e-09
+.nodeset v(xl1.xa2.xq3.t)=0.002403219
+.nodeset v(xl1.xa2.xq4.s1)=8.721474e-10
+.nodeset v(xl1.xa2.xq4.t)=8.788231
+.nodeset v(xl1.xa2.xq5.s1)=7.606825e-10
+.nodeset v(xl1.xa2.xq5.t)=0.001179073
+.nodeset v(xl1.xa2.xq6.s1)=6.20754e-10
+.nodeset v(xl1.xa2.xq6.t)=13.27251
 .nodeset v(xl1.xa2.xr1.dt)=0
 .nodeset v(xl1.xa2.xr2.dt)=0
-.nodeset v(xl1.xa2.xr3.dt)=0
-.nodeset v(xl1.xa2.xr4.dt)=0
-.nodeset v(xl1.xa3.e1)=1.606598
-.nodeset v(xl1.xa3.e2)=1.900213
-.nodeset v(xl1.xa3.sn)=0.7820324
-.nodeset v(xl1.xa3.sp)=1.015177
-.nodeset v(xl1.xa3.t)=0.6603679
-.nodeset v(xl1.xa3.xq1.s1)=8.721791e-10
-.nodeset v(xl1.xa3.xq1.t)=8.784954
-.nodeset v(xl1.xa3.xq2.s1)=1.000766e-09
-.nodeset v(xl1.xa3.xq2.t)=0.002410603
-.nodeset v(xl1.xa3.xq3.s1)=8.94431e-10
-.nodeset v(xl1.xa3.xq3.t)=0.0003175067
-.nodeset v(xl1.xa3.xq4.s1)=1.000771e-09
-.nodeset v(xl1.xa3.xq4.t)=2.488644e-08
-.nodeset v(xl1.xa3.xq5.s1)=6.207704e-10
-.nodeset v(xl1.xa3.xq5.t)=13.2665
-.nodeset v(xl1.xa3.xq6.s1)=7.608867e-10
-.nodeset v(xl1.xa3.xq6.t)=0.00117903
-.nodeset v(xl1.xa3.xq7.s1)=9.986019e-10
-.nodeset v(xl1.xa3.xq7.t)=0.9989739
-.nodeset v(xl1.xa3.xq8.s1)=9.987363e-10
-.nodeset v(xl1.xa3.xq8.t)=1.271353
+.nodeset v(xl1.xa3.e1)=1.60658
+.nodeset v(xl1.xa3.e2)=1.900215
+.nodeset v(xl1.xa3.t)=0.6603396
+.nodeset v(xl1.xa3.xq1.s1)=1.000778e-09
+.nodeset v(xl1.xa3.xq1.t)=0.002405685
+.nodeset v(xl1.xa3.xq2.s1)=8.721415e-10
+.nodeset v(xl1.xa3.xq2.t)=8.787984
+.nodeset v(xl1.xa3.xq3.s1)=1.000783e-09
+.nodeset v(xl1.xa3.xq3.t)=2.478166e-08
+.nodeset v(xl1.xa3.xq4.s1)=8.943941e-10
+.nodeset v(xl1.xa3.xq4.t)=0.0003175352
+.nodeset v(xl1.xa3.xq5.s1)=6.207539e-10
+.nodeset v(xl1.xa3.xq5.t)=13.27251
+.nodeset v(xl1.xa3.xq6.s1)=7.608874e-10
+.nodeset v(xl1.xa3.xq6.t)=0.001179561
 .nodeset v(xl1.xa3.xr1.dt)=0
 .nodeset v(xl1.xa3.xr2.dt)=0
-.nodeset v(xl1.xa3.xr3.dt)=0
-.nodeset v(xl1.xa3.xr4.dt)=0
-.nodeset v(xl1.xb1.e1)=1.900035
-.nodeset v(xl1.xb1.e2)=1.606598
-.nodeset v(xl1.xb1.sn)=0.7820323
-.nodeset v(xl1.xb1.sp)=1.014392
-.nodeset v(xl1.xb1.t)=0.6603679
-.nodeset v(xl1.xb1.xq1.s1)=8.944304e-10
-.nodeset v(xl1.xb1.xq1.t)=0.000317521
-.nodeset v(xl1.xb1.xq2.s1)=1.000416e-09
-.nodeset v(xl1.xb1.xq2.t)=2.993697e-07
-.nodeset v(xl1.xb1.xq3.s1)=8.72179e-10
-.nodeset v(xl1.xb1.xq3.t)=8.784952
-.nodeset v(xl1.xb1.xq4.s1)=1.000411e-09
-.nodeset v(xl1.xb1.xq4.t)=0.002408204
-.nodeset v(xl1.xb1.xq5.s1)=7.608155e-10
-.nodeset v(xl1.xb1.xq5.t)=0.00117886
-.nodeset v(xl1.xb1.xq6.s1)=6.207704e-10
-.nodeset v(xl1.xb1.xq6.t)=13.2665
-.nodeset v(xl1.xb1.xq7.s1)=9.986023e-10
-.nodeset v(xl1.xb1.xq7.t)=0.9999426
-.nodeset v(xl1.xb1.xq8.s1)=9.987363e-10
-.nodeset v(xl1.xb1.xq8.t)=1.271353
+.nodeset v(xl1.xb1.e1)=1.900041
+.nodeset v(xl1.xb1.e2)=1.60658
+.nodeset v(xl1.xb1.t)=0.6603396
+.nodeset v(xl1.xb1.xq1.s1)=1.000419e-09
+.nodeset v(xl1.xb1.xq1.t)=0.0005691657
+.nodeset v(xl1.xb1.xq2.s1)=8.943237e-10
+.nodeset v(xl1.xb1.xq2.t)=1.667541e-07
+.nodeset v(xl1.xb1.xq3.s1)=1.000416e-09
+.nodeset v(xl1.xb1.xq3.t)=0.002403217
+.nodeset v(xl1.xb1.xq4.s1)=8.721474e-10
+.nodeset v(xl1.xb1.xq4.t)=8.788231
+.nodeset v(xl1.xb1.xq5.s1)=7.608181e-10
+.nodeset v(xl1.xb1.xq5.t)=0.001179397
+.nodeset v(xl1.xb1.xq6.s1)=6.20754e-10
+.nodeset v(xl1.xb1.xq6.t)=13.27251
 .nodeset v(xl1.xb1.xr1.dt)=0
 .nodeset v(xl1.xb1.xr2.dt)=0
-.nodeset v(xl1.xb1.xr3.dt)=0
-.nodeset v(xl1.xb1.xr4.dt)=0
-.nodeset v(xl1.xb2.e1)=1.606598
-.nodeset v(xl1.xb2.e2)=1.900213
-.nodeset v(xl1.xb2.sn)=0.7820324
-.nodeset v(xl1.xb2.sp)=1.015177
-.nodeset v(xl1.xb2.t)=0.6603679
-.nodeset v(xl1.xb2.xq1.s1)=8.721791e-10
-.nodeset v(xl1.xb2.xq1.t)=8.784954
-.nodeset v(xl1.xb2.xq2.s1)=1.000766e-09
-.nodeset v(xl1.xb2.xq2.t)=0.002410605
-.nodeset v(xl1.xb2.xq3.s1)=8.94431e-10
-.nodeset v(xl1.xb2.xq3.t)=0.0003175067
-.nodeset v(xl1.xb2.xq4.s1)=1.000771e-09
-.nodeset v(xl1.xb2.xq4.t)=2.488644e-08
-.nodeset v(xl1.xb2.xq5.s1)=6.207704e-10
-.nodeset v(xl1.xb2.xq5.t)=13.2665
-.nodeset v(xl1.xb2.xq6.s1)=7.608867e-10
-.nodeset v(xl1.xb2.xq6.t)=0.00117903
-.nodeset v(xl1.xb2.xq7.s1)=9.986019e-10
-.nodeset v(xl1.xb2.xq7.t)=0.9989739
-.nodeset v(xl1.xb2.xq8.s1)=9.987363e-10
-.nodeset v(xl1.xb2.xq8.t)=1.271353
+.nodeset v(xl1.xb2.e1)=1.60658
+.nodeset v(xl1.xb2.e2)=1.900215
+.nodeset v(xl1.xb2.t)=0.6603396
+.nodeset v(xl1.xb2.xq1.s1)=1.000778e-09
+.nodeset v(xl1.xb2.xq1.t)=0.002405683
+.nodeset v(xl1.xb2.xq2.s1)=8.721415e-10
+.nodeset v(xl1.xb2.xq2.t)=8.787983
+.nodeset v(xl1.xb2.xq3.s1)=1.000783e-09
+.nodeset v(xl1.xb2.xq3.t)=2.478166e-08
+.nodeset v(xl1.xb2.xq4.s1)=8.943941e-10
+.nodeset v(xl1.xb2.xq4.t)=0.0003175352
+.nodeset v(xl1.xb2.xq5.s1)=6.207539e-10
+.nodeset v(xl1.xb2.xq5.t)=13.27251
+.nodeset v(xl1.xb2.xq6.s1)=7.608874e-10
+.nodeset v(xl1.xb2.xq6.t)=0.001179561
 .nodeset v(xl1.xb2.xr1.dt)=0
 .nodeset v(xl1.xb2.xr2.dt)=0
-.nodeset v(xl1.xb2.xr3.dt)=0
-.nodeset v(xl1.xb2.xr4.dt)=0
-.nodeset v(xs1.dn)=2.295336
-.nodeset v(xs1.dp)=2.294435
-.nodeset v(xs1.refn)=2.102517
-.nodeset v(xs1.refp)=2.103724
-.nodeset v(xs1.xadder.e1)=1.312291
-.nodeset v(xs1.xadder.e2)=1.312291
-.nodeset v(xs1.xadder.e3)=1.314693
-.nodeset v(xs1.xadder.e4)=1.313746
-.nodeset v(xs1.xadder.tr)=1.207268
-.nodeset v(xs1.xadder.ts)=1.205357
-.nodeset v(xs1.xadder.xq1[0].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[0].t)=1.075802
-.nodeset v(xs1.xadder.xq1[1].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[1].t)=1.075802
-.nodeset v(xs1.xadder.xq1[2].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[2].t)=1.075802
-.nodeset v(xs1.xadder.xq1[3].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[3].t)=1.075802
-.nodeset v(xs1.xadder.xq1[4].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[4].t)=1.075802
-.nodeset v(xs1.xadder.xq1[5].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[5].t)=1.075802
-.nodeset v(xs1.xadder.xq1[6].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[6].t)=1.075802
-.nodeset v(xs1.xadder.xq1[7].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[7].t)=1.075802
-.nodeset v(xs1.xadder.xq1[8].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[8].t)=1.075802
-.nodeset v(xs1.xadder.xq1[9].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[9].t)=1.075802
-.nodeset v(xs1.xadder.xq1[10].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[10].t)=1.075802
-.nodeset v(xs1.xadder.xq1[11].s1)=9.170462e-10
-.nodeset v(xs1.xadder.xq1[11].t)=1.075802
-.nodeset v(xs1.xadder.xq2[0].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[0].t)=1.074809
-.nodeset v(xs1.xadder.xq2[1].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[1].t)=1.074809
-.nodeset v(xs1.xadder.xq2[2].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[2].t)=1.074809
-.nodeset v(xs1.xadder.xq2[3].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[3].t)=1.074809
-.nodeset v(xs1.xadder.xq2[4].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[4].t)=1.074809
-.nodeset v(xs1.xadder.xq2[5].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[5].t)=1.074809
-.nodeset v(xs1.xadder.xq2[6].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[6].t)=1.074809
-.nodeset v(xs1.xadder.xq2[7].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[7].t)=1.074809
-.nodeset v(xs1.xadder.xq2[8].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[8].t)=1.074809
-.nodeset v(xs1.xadder.xq2[9].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[9].t)=1.074809
-.nodeset v(xs1.xadder.xq2[10].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[10].t)=1.074809
-.nodeset v(xs1.xadder.xq2[11].s1)=9.166855e-10
-.nodeset v(xs1.xadder.xq2[11].t)=1.074809
-.nodeset v(xs1.xadder.xq3[0].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[0].t)=1.07711
-.nodeset v(xs1.xadder.xq3[1].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[1].t)=1.07711
-.nodeset v(xs1.xadder.xq3[2].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[2].t)=1.07711
-.nodeset v(xs1.xadder.xq3[3].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[3].t)=1.07711
-.nodeset v(xs1.xadder.xq3[4].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[4].t)=1.07711
-.nodeset v(xs1.xadder.xq3[5].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[5].t)=1.07711
-.nodeset v(xs1.xadder.xq3[6].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[6].t)=1.07711
-.nodeset v(xs1.xadder.xq3[7].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[7].t)=1.07711
-.nodeset v(xs1.xadder.xq3[8].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[8].t)=1.07711
-.nodeset v(xs1.xadder.xq3[9].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[9].t)=1.07711
-.nodeset v(xs1.xadder.xq3[10].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[10].t)=1.07711
-.nodeset v(xs1.xadder.xq3[11].s1)=9.166766e-10
-.nodeset v(xs1.xadder.xq3[11].t)=1.07711
-.nodeset v(xs1.xadder.xq4[0].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[0].t)=1.069632
-.nodeset v(xs1.xadder.xq4[1].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[1].t)=1.069632
-.nodeset v(xs1.xadder.xq4[2].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[2].t)=1.069632
-.nodeset v(xs1.xadder.xq4[3].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[3].t)=1.069632
-.nodeset v(xs1.xadder.xq4[4].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[4].t)=1.069632
-.nodeset v(xs1.xadder.xq4[5].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[5].t)=1.069632
-.nodeset v(xs1.xadder.xq4[6].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[6].t)=1.069632
-.nodeset v(xs1.xadder.xq4[7].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[7].t)=1.069632
-.nodeset v(xs1.xadder.xq4[8].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[8].t)=1.069632
-.nodeset v(xs1.xadder.xq4[9].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[9].t)=1.069632
-.nodeset v(xs1.xadder.xq4[10].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[10].t)=1.069632
-.nodeset v(xs1.xadder.xq4[11].s1)=9.170541e-10
-.nodeset v(xs1.xadder.xq4[11].t)=1.069632
+.nodeset v(xs1.dn)=2.297843
+.nodeset v(xs1.dp)=2.296944
+.nodeset v(xs1.refn)=2.101117
+.nodeset v(xs1.refp)=2.102325
+.nodeset v(xs1.xadder.e1)=1.311717
+.nodeset v(xs1.xadder.e2)=1.311716
+.nodeset v(xs1.xadder.e3)=1.313656
+.nodeset v(xs1.xadder.e4)=1.312712
+.nodeset v(xs1.xadder.tr)=1.207542
+.nodeset v(xs1.xadder.trd)=1.068841
+.nodeset v(xs1.xadder.ts)=1.206089
+.nodeset v(xs1.xadder.tsd)=1.067407
+.nodeset v(xs1.xadder.xq1[0].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[0].t)=1.065982
+.nodeset v(xs1.xadder.xq1[1].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[1].t)=1.065982
+.nodeset v(xs1.xadder.xq1[2].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[2].t)=1.065982
+.nodeset v(xs1.xadder.xq1[3].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[3].t)=1.065982
+.nodeset v(xs1.xadder.xq1[4].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[4].t)=1.065982
+.nodeset v(xs1.xadder.xq1[5].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[5].t)=1.065982
+.nodeset v(xs1.xadder.xq1[6].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[6].t)=1.065982
+.nodeset v(xs1.xadder.xq1[7].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[7].t)=1.065982
+.nodeset v(xs1.xadder.xq1[8].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[8].t)=1.065982
+.nodeset v(xs1.xadder.xq1[9].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[9].t)=1.065982
+.nodeset v(xs1.xadder.xq1[10].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[10].t)=1.065982
+.nodeset v(xs1.xadder.xq1[11].s1)=9.180725e-10
+.nodeset v(xs1.xadder.xq1[11].t)=1.065982
+.nodeset v(xs1.xadder.xq2[0].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[0].t)=1.065003
+.nodeset v(xs1.xadder.xq2[1].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[1].t)=1.065003
+.nodeset v(xs1.xadder.xq2[2].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[2].t)=1.065003
+.nodeset v(xs1.xadder.xq2[3].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[3].t)=1.065003
+.nodeset v(xs1.xadder.xq2[4].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[4].t)=1.065003
+.nodeset v(xs1.xadder.xq2[5].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[5].t)=1.065003
+.nodeset v(xs1.xadder.xq2[6].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[6].t)=1.065003
+.nodeset v(xs1.xadder.xq2[7].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[7].t)=1.065003
+.nodeset v(xs1.xadder.xq2[8].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[8].t)=1.065003
+.nodeset v(xs1.xadder.xq2[9].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[9].t)=1.065003
+.nodeset v(xs1.xadder.xq2[10].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[10].t)=1.065003
+.nodeset v(xs1.xadder.xq2[11].s1)=9.177126e-10
+.nodeset v(xs1.xadder.xq2[11].t)=1.065003
+.nodeset v(xs1.xadder.xq3[0].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[0].t)=1.067811
+.nodeset v(xs1.xadder.xq3[1].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[1].t)=1.067811
+.nodeset v(xs1.xadder.xq3[2].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[2].t)=1.067811
+.nodeset v(xs1.xadder.xq3[3].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[3].t)=1.067811
+.nodeset v(xs1.xadder.xq3[4].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[4].t)=1.067811
+.nodeset v(xs1.xadder.xq3[5].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[5].t)=1.067811
+.nodeset v(xs1.xadder.xq3[6].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[6].t)=1.067811
+.nodeset v(xs1.xadder.xq3[7].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[7].t)=1.067811
+.nodeset v(xs1.xadder.xq3[8].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[8].t)=1.067811
+.nodeset v(xs1.xadder.xq3[9].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[9].t)=1.067811
+.nodeset v(xs1.xadder.xq3[10].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[10].t)=1.067811
+.nodeset v(xs1.xadder.xq3[11].s1)=9.177037e-10
+.nodeset v(xs1.xadder.xq3[11].t)=1.067811
+.nodeset v(xs1.xadder.xq4[0].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[0].t)=1.06029
+.nodeset v(xs1.xadder.xq4[1].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[1].t)=1.06029
+.nodeset v(xs1.xadder.xq4[2].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[2].t)=1.06029
+.nodeset v(xs1.xadder.xq4[3].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[3].t)=1.06029
+.nodeset v(xs1.xadder.xq4[4].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[4].t)=1.06029
+.nodeset v(xs1.xadder.xq4[5].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[5].t)=1.06029
+.nodeset v(xs1.xadder.xq4[6].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[6].t)=1.06029
+.nodeset v(xs1.xadder.xq4[7].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[7].t)=1.06029
+.nodeset v(xs1.xadder.xq4[8].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[8].t)=1.06029
+.nodeset v(xs1.xadder.xq4[9].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[9].t)=1.06029
+.nodeset v(xs1.xadder.xq4[10].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[10].t)=1.06029
+.nodeset v(xs1.xadder.xq4[11].s1)=9.180805e-10
+.nodeset v(xs1.xadder.xq4[11].t)=1.06029
 .nodeset v(xs1.xadder.xre1.dt)=0
 .nodeset v(xs1.xadder.xre2.dt)=0
 .nodeset v(xs1.xadder.xre3.dt)=0
 .nodeset v(xs1.xadder.xre4.dt)=0
 .nodeset v(xs1.xadder.xrl1.dt)=0
 .nodeset v(xs1.xadder.xrl2.dt)=0
-.nodeset v(xs1.xdac.mr_1)=0.2134551
-.nodeset v(xs1.xdac.mr_2)=0.123329
-.nodeset v(xs1.xdac.mr_3)=0.05611956
+.nodeset v(xs1.xadder.xrt1.dt)=0
+.nodeset v(xs1.xadder.xrt2.dt)=0
+.nodeset v(xs1.xdac.mr_1)=0.2140366
+.nodeset v(xs1.xdac.mr_2)=0.1236764
+.nodeset v(xs1.xdac.mr_3)=0.05628107
 .nodeset v(xs1.xdac.mx_1)=0.2061142
 .nodeset v(xs1.xdac.mx_2)=0.118946
 .nodeset v(xs1.xdac.mx_3)=0.05408299
-.nodeset v(xs1.xdac.top)=2.25798
+.nodeset v(xs1.xdac.top)=2.256608
 .nodeset v(xs1.xdac.vb)=0.650081
 .nodeset v(xs1.xdac.vcas)=1.518181
-.nodeset v(xs1.xdac.xb0.dn)=1.115129
-.nodeset v(xs1.xdac.xb0.dp)=0.6590047
-.nodeset v(xs1.xdac.xb0.mid1)=0.2128761
-.nodeset v(xs1.xdac.xb0.mid2)=0.1230683
-.nodeset v(xs1.xdac.xb0.mid3)=0.0560147
+.nodeset v(xs1.xdac.xb0.dn)=1.115213
+.nodeset v(xs1.xdac.xb0.dp)=0.6585662
+.nodeset v(xs1.xdac.xb0.mid1)=0.2134336
+.nodeset v(xs1.xdac.xb0.mid2)=0.1234048
+.nodeset v(xs1.xdac.xb0.mid3)=0.0561718
 .nodeset v(xs1.xdac.xb0.off)=1.199994
-.nodeset v(xs1.xdac.xb0.on)=9.486673e-07
-.nodeset v(xs1.xdac.xb0.src)=0.6243703
-.nodeset v(xs1.xdac.xb1.dn)=1.115229
-.nodeset v(xs1.xdac.xb1.dp)=0.6590047
-.nodeset v(xs1.xdac.xb1.mid1)=0.2128762
-.nodeset v(xs1.xdac.xb1.mid2)=0.1230683
-.nodeset v(xs1.xdac.xb1.mid3)=0.05601472
+.nodeset v(xs1.xdac.xb0.on)=9.486683e-07
+.nodeset v(xs1.xdac.xb0.src)=0.6239764
+.nodeset v(xs1.xdac.xb1.dn)=1.115212
+.nodeset v(xs1.xdac.xb1.dp)=0.6585662
+.nodeset v(xs1.xdac.xb1.mid1)=0.2134336
+.nodeset v(xs1.xdac.xb1.mid2)=0.1234048
+.nodeset v(xs1.xdac.xb1.mid3)=0.05617182
 .nodeset v(xs1.xdac.xb1.off)=1.199994
-.nodeset v(xs1.xdac.xb1.on)=9.601578e-07
-.nodeset v(xs1.xdac.xb1.src)=0.6243703
-.nodeset v(xs1.xdac.xb2.dn)=1.115239
-.nodeset v(xs1.xdac.xb2.dp)=0.6590047
-.nodeset v(xs1.xdac.xb2.mid1)=0.2128762
-.nodeset v(xs1.xdac.xb2.mid2)=0.1230683
-.nodeset v(xs1.xdac.xb2.mid3)=0.05601473
+.nodeset v(xs1.xdac.xb1.on)=9.601517e-07
+.nodeset v(xs1.xdac.xb1.src)=0.6239764
+.nodeset v(xs1.xdac.xb2.dn)=1.115211
+.nodeset v(xs1.xdac.xb2.dp)=0.6585662
+.nodeset v(xs1.xdac.xb2.mid1)=0.2134336
+.nodeset v(xs1.xdac.xb2.mid2)=0.1234048
+.nodeset v(xs1.xdac.xb2.mid3)=0.05617183
 .nodeset v(xs1.xdac.xb2.off)=1.199994
-.nodeset v(xs1.xdac.xb2.on)=9.831325e-07
-.nodeset v(xs1.xdac.xb2.src)=0.6243703
-.nodeset v(xs1.xdac.xb3.dn)=1.11524
-.nodeset v(xs1.xdac.xb3.dp)=0.6590047
-.nodeset v(xs1.xdac.xb3.mid1)=0.2128762
-.nodeset v(xs1.xdac.xb3.mid2)=0.1230683
-.nodeset v(xs1.xdac.xb3.mid3)=0.05601473
+.nodeset v(xs1.xdac.xb2.on)=9.831184e-07
+.nodeset v(xs1.xdac.xb2.src)=0.6239764
+.nodeset v(xs1.xdac.xb3.dn)=1.115211
+.nodeset v(xs1.xdac.xb3.dp)=0.6585662
+.nodeset v(xs1.xdac.xb3.mid1)=0.2134336
+.nodeset v(xs1.xdac.xb3.mid2)=0.1234048
+.nodeset v(xs1.xdac.xb3.mid3)=0.05617184
 .nodeset v(xs1.xdac.xb3.off)=1.199994
-.nodeset v(xs1.xdac.xb3.on)=1.02908e-06
-.nodeset v(xs1.xdac.xb3.src)=0.6243703
+.nodeset v(xs1.xdac.xb3.on)=1.029052e-06
+.nodeset v(xs1.xdac.xb3.src)=0.6239764
 .nodeset v(xs1.xdac.xcb.1)=1.518181
-.nodeset v(xs1.xdac.xcf.1)=2.103724
+.nodeset v(xs1.xdac.xcf.1)=2.102325
 .nodeset v(xs1.xdac.xrb.dt)=0
 .nodeset v(xs1.xdac.xrc.dt)=0
 .nodeset v(xs1.xdac.xrn.dt)=0
 .nodeset v(xs1.xdac.xrp.dt)=0
-.nodeset v(xs1.xdac.xu[0].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[0].dp)=1.115265
-.nodeset v(xs1.xdac.xu[0].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[0].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[0].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[0].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[0].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[0].dp)=1.115236
+.nodeset v(xs1.xdac.xu[0].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[0].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[0].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[0].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[0].on)=1.199998
-.nodeset v(xs1.xdac.xu[0].src)=0.6243564
-.nodeset v(xs1.xdac.xu[1].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[1].dp)=1.115265
-.nodeset v(xs1.xdac.xu[1].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[1].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[1].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[1].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[0].src)=0.6239625
+.nodeset v(xs1.xdac.xu[1].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[1].dp)=1.115236
+.nodeset v(xs1.xdac.xu[1].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[1].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[1].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[1].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[1].on)=1.199998
-.nodeset v(xs1.xdac.xu[1].src)=0.6243564
-.nodeset v(xs1.xdac.xu[2].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[2].dp)=1.115265
-.nodeset v(xs1.xdac.xu[2].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[2].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[2].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[2].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[1].src)=0.6239625
+.nodeset v(xs1.xdac.xu[2].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[2].dp)=1.115236
+.nodeset v(xs1.xdac.xu[2].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[2].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[2].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[2].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[2].on)=1.199998
-.nodeset v(xs1.xdac.xu[2].src)=0.6243564
-.nodeset v(xs1.xdac.xu[3].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[3].dp)=1.115265
-.nodeset v(xs1.xdac.xu[3].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[3].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[3].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[3].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[2].src)=0.6239625
+.nodeset v(xs1.xdac.xu[3].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[3].dp)=1.115236
+.nodeset v(xs1.xdac.xu[3].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[3].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[3].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[3].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[3].on)=1.199998
-.nodeset v(xs1.xdac.xu[3].src)=0.6243564
-.nodeset v(xs1.xdac.xu[4].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[4].dp)=1.115265
-.nodeset v(xs1.xdac.xu[4].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[4].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[4].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[4].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[3].src)=0.6239625
+.nodeset v(xs1.xdac.xu[4].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[4].dp)=1.115236
+.nodeset v(xs1.xdac.xu[4].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[4].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[4].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[4].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[4].on)=1.199998
-.nodeset v(xs1.xdac.xu[4].src)=0.6243564
-.nodeset v(xs1.xdac.xu[5].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[5].dp)=1.115265
-.nodeset v(xs1.xdac.xu[5].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[5].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[5].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[5].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[4].src)=0.6239625
+.nodeset v(xs1.xdac.xu[5].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[5].dp)=1.115236
+.nodeset v(xs1.xdac.xu[5].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[5].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[5].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[5].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[5].on)=1.199998
-.nodeset v(xs1.xdac.xu[5].src)=0.6243564
-.nodeset v(xs1.xdac.xu[6].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[6].dp)=1.115265
-.nodeset v(xs1.xdac.xu[6].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[6].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[6].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[6].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[5].src)=0.6239625
+.nodeset v(xs1.xdac.xu[6].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[6].dp)=1.115236
+.nodeset v(xs1.xdac.xu[6].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[6].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[6].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[6].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[6].on)=1.199998
-.nodeset v(xs1.xdac.xu[6].src)=0.6243564
-.nodeset v(xs1.xdac.xu[7].dn)=0.6589767
-.nodeset v(xs1.xdac.xu[7].dp)=1.115265
-.nodeset v(xs1.xdac.xu[7].mid1)=0.212876
-.nodeset v(xs1.xdac.xu[7].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[7].mid3)=0.0560147
-.nodeset v(xs1.xdac.xu[7].off)=1.63555e-06
+.nodeset v(xs1.xdac.xu[6].src)=0.6239625
+.nodeset v(xs1.xdac.xu[7].dn)=0.6585382
+.nodeset v(xs1.xdac.xu[7].dp)=1.115236
+.nodeset v(xs1.xdac.xu[7].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[7].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[7].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[7].off)=1.635493e-06
 .nodeset v(xs1.xdac.xu[7].on)=1.199998
-.nodeset v(xs1.xdac.xu[7].src)=0.6243564
-.nodeset v(xs1.xdac.xu[8].dn)=1.115239
-.nodeset v(xs1.xdac.xu[8].dp)=0.6590047
-.nodeset v(xs1.xdac.xu[8].mid1)=0.2128762
-.nodeset v(xs1.xdac.xu[8].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[8].mid3)=0.05601473
+.nodeset v(xs1.xdac.xu[7].src)=0.6239625
+.nodeset v(xs1.xdac.xu[8].dn)=1.115211
+.nodeset v(xs1.xdac.xu[8].dp)=0.6585662
+.nodeset v(xs1.xdac.xu[8].mid1)=0.2134336
+.nodeset v(xs1.xdac.xu[8].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[8].mid3)=0.05617184
 .nodeset v(xs1.xdac.xu[8].off)=1.199994
-.nodeset v(xs1.xdac.xu[8].on)=1.120976e-06
-.nodeset v(xs1.xdac.xu[8].src)=0.6243703
-.nodeset v(xs1.xdac.xu[9].dn)=1.115239
-.nodeset v(xs1.xdac.xu[9].dp)=0.6590047
-.nodeset v(xs1.xdac.xu[9].mid1)=0.2128762
-.nodeset v(xs1.xdac.xu[9].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[9].mid3)=0.05601473
+.nodeset v(xs1.xdac.xu[8].on)=1.120919e-06
+.nodeset v(xs1.xdac.xu[8].src)=0.6239764
+.nodeset v(xs1.xdac.xu[9].dn)=1.115211
+.nodeset v(xs1.xdac.xu[9].dp)=0.6585662
+.nodeset v(xs1.xdac.xu[9].mid1)=0.2134336
+.nodeset v(xs1.xdac.xu[9].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[9].mid3)=0.05617184
 .nodeset v(xs1.xdac.xu[9].off)=1.199994
-.nodeset v(xs1.xdac.xu[9].on)=1.120976e-06
-.nodeset v(xs1.xdac.xu[9].src)=0.6243703
-.nodeset v(xs1.xdac.xu[10].dn)=1.115239
-.nodeset v(xs1.xdac.xu[10].dp)=0.6590047
-.nodeset v(xs1.xdac.xu[10].mid1)=0.2128762
-.nodeset v(xs1.xdac.xu[10].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[10].mid3)=0.05601473
+.nodeset v(xs1.xdac.xu[9].on)=1.120919e-06
+.nodeset v(xs1.xdac.xu[9].src)=0.6239764
+.nodeset v(xs1.xdac.xu[10].dn)=1.115211
+.nodeset v(xs1.xdac.xu[10].dp)=0.6585662
+.nodeset v(xs1.xdac.xu[10].mid1)=0.2134336
+.nodeset v(xs1.xdac.xu[10].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[10].mid3)=0.05617184
 .nodeset v(xs1.xdac.xu[10].off)=1.199994
-.nodeset v(xs1.xdac.xu[10].on)=1.120976e-06
-.nodeset v(xs1.xdac.xu[10].src)=0.6243703
-.nodeset v(xs1.xdac.xu[11].dn)=1.115239
-.nodeset v(xs1.xdac.xu[11].dp)=0.6590047
-.nodeset v(xs1.xdac.xu[11].mid1)=0.2128762
-.nodeset v(xs1.xdac.xu[11].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[11].mid3)=0.05601473
+.nodeset v(xs1.xdac.xu[10].on)=1.120919e-06
+.nodeset v(xs1.xdac.xu[10].src)=0.6239764
+.nodeset v(xs1.xdac.xu[11].dn)=1.115211
+.nodeset v(xs1.xdac.xu[11].dp)=0.6585662
+.nodeset v(xs1.xdac.xu[11].mid1)=0.2134336
+.nodeset v(xs1.xdac.xu[11].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[11].mid3)=0.05617184
 .nodeset v(xs1.xdac.xu[11].off)=1.199994
-.nodeset v(xs1.xdac.xu[11].on)=1.120976e-06
-.nodeset v(xs1.xdac.xu[11].src)=0.6243703
-.nodeset v(xs1.xdac.xu[12].dn)=1.115239
-.nodeset v(xs1.xdac.xu[12].dp)=0.6590047
-.nodeset v(xs1.xdac.xu[12].mid1)=0.2128762
-.nodeset v(xs1.xdac.xu[12].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[12].mid3)=0.05601473
+.nodeset v(xs1.xdac.xu[11].on)=1.120919e-06
+.nodeset v(xs1.xdac.xu[11].src)=0.6239764
+.nodeset v(xs1.xdac.xu[12].dn)=1.115211
+.nodeset v(xs1.xdac.xu[12].dp)=0.6585662
+.nodeset v(xs1.xdac.xu[12].mid1)=0.2134336
+.nodeset v(xs1.xdac.xu[12].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[12].mid3)=0.05617184
 .nodeset v(xs1.xdac.xu[12].off)=1.199994
-.nodeset v(xs1.xdac.xu[12].on)=1.120976e-06
-.nodeset v(xs1.xdac.xu[12].src)=0.6243703
-.nodeset v(xs1.xdac.xu[13].dn)=1.115239
-.nodeset v(xs1.xdac.xu[13].dp)=0.6590047
-.nodeset v(xs1.xdac.xu[13].mid1)=0.2128762
-.nodeset v(xs1.xdac.xu[13].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[13].mid3)=0.05601473
+.nodeset v(xs1.xdac.xu[12].on)=1.120919e-06
+.nodeset v(xs1.xdac.xu[12].src)=0.6239764
+.nodeset v(xs1.xdac.xu[13].dn)=1.115211
+.nodeset v(xs1.xdac.xu[13].dp)=0.6585662
+.nodeset v(xs1.xdac.xu[13].mid1)=0.2134336
+.nodeset v(xs1.xdac.xu[13].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[13].mid3)=0.05617184
 .nodeset v(xs1.xdac.xu[13].off)=1.199994
-.nodeset v(xs1.xdac.xu[13].on)=1.120976e-06
-.nodeset v(xs1.xdac.xu[13].src)=0.6243703
-.nodeset v(xs1.xdac.xu[14].dn)=1.115239
-.nodeset v(xs1.xdac.xu[14].dp)=0.6590047
-.nodeset v(xs1.xdac.xu[14].mid1)=0.2128762
-.nodeset v(xs1.xdac.xu[14].mid2)=0.1230683
-.nodeset v(xs1.xdac.xu[14].mid3)=0.05601473
+.nodeset v(xs1.xdac.xu[13].on)=1.120919e-06
+.nodeset v(xs1.xdac.xu[13].src)=0.6239764
+.nodeset v(xs1.xdac.xu[14].dn)=1.115211
+.nodeset v(xs1.xdac.xu[14].dp)=0.6585662
+.nodeset v(xs1.xdac.xu[14].mid1)=0.2134336
+.nodeset v(xs1.xdac.xu[14].mid2)=0.1234048
+.nodeset v(xs1.xdac.xu[14].mid3)=0.05617184
 .nodeset v(xs1.xdac.xu[14].off)=1.199994
-.nodeset v(xs1.xdac.xu[14].on)=1.120976e-06
-.nodeset v(xs1.xdac.xu[14].src)=0.6243703
-.nodeset v(xs1.xff.be)=1.477131
-.nodeset v(xs1.xff.bn)=2.36477
-.nodeset v(xs1.xff.bp)=2.364765
-.nodeset v(xs1.xff.bt)=0.8354976
-.nodeset v(xs1.xff.k1)=0.6832213
-.nodeset v(xs1.xff.k2)=0.6834364
-.nodeset v(xs1.xff.kn)=1.455262
-.nodeset v(xs1.xff.kp)=1.455007
-.nodeset v(xs1.xff.mh)=1.709254
+.nodeset v(xs1.xdac.xu[14].on)=1.120919e-06
+.nodeset v(xs1.xdac.xu[14].src)=0.6239764
+.nodeset v(xs1.xff.be)=1.47706
+.nodeset v(xs1.xff.bn)=2.364718
+.nodeset v(xs1.xff.bp)=2.364713
+.nodeset v(xs1.xff.bt)=0.8351756
+.nodeset v(xs1.xff.k1)=0.6826316
+.nodeset v(xs1.xff.k2)=0.682843
+.nodeset v(xs1.xff.kn)=1.454915
+.nodeset v(xs1.xff.kp)=1.454664
+.nodeset v(xs1.xff.mh)=1.709241
 .nodeset v(xs1.xff.mn)=2.2
 .nodeset v(xs1.xff.mp)=2.5
-.nodeset v(xs1.xff.ms)=1.504829
-.nodeset v(xs1.xff.sh)=1.680297
-.nodeset v(xs1.xff.ss)=1.620359
-.nodeset v(xs1.xff.t1)=0.5787991
-.nodeset v(xs1.xff.t2)=0.5793478
-.nodeset v(xs1.xff.xcs1.1)=2.364765
-.nodeset v(xs1.xff.xcs2.1)=2.36477
-.nodeset v(xs1.xff.xq1[0].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[0].t)=0.7706449
-.nodeset v(xs1.xff.xq1[1].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[1].t)=0.7706449
-.nodeset v(xs1.xff.xq1[2].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[2].t)=0.7706449
-.nodeset v(xs1.xff.xq1[3].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[3].t)=0.7706449
-.nodeset v(xs1.xff.xq1[4].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[4].t)=0.7706449
-.nodeset v(xs1.xff.xq1[5].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[5].t)=0.7706449
-.nodeset v(xs1.xff.xq1[6].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[6].t)=0.7706449
-.nodeset v(xs1.xff.xq1[7].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[7].t)=0.7706449
-.nodeset v(xs1.xff.xq1[8].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[8].t)=0.7706449
-.nodeset v(xs1.xff.xq1[9].s1)=8.788535e-10
-.nodeset v(xs1.xff.xq1[9].t)=0.7706449
-.nodeset v(xs1.xff.xq2[0].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[0].t)=1.151324
-.nodeset v(xs1.xff.xq2[1].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[1].t)=1.151324
-.nodeset v(xs1.xff.xq2[2].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[2].t)=1.151324
-.nodeset v(xs1.xff.xq2[3].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[3].t)=1.151324
-.nodeset v(xs1.xff.xq2[4].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[4].t)=1.151324
-.nodeset v(xs1.xff.xq2[5].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[5].t)=1.151324
-.nodeset v(xs1.xff.xq2[6].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[6].t)=1.151324
-.nodeset v(xs1.xff.xq2[7].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[7].t)=1.151324
-.nodeset v(xs1.xff.xq2[8].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[8].t)=1.151324
-.nodeset v(xs1.xff.xq2[9].s1)=9.988056e-10
-.nodeset v(xs1.xff.xq2[9].t)=1.151324
-.nodeset v(xs1.xff.xq3[0].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[0].t)=0.5609141
-.nodeset v(xs1.xff.xq3[1].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[1].t)=0.5609141
-.nodeset v(xs1.xff.xq3[2].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[2].t)=0.5609141
-.nodeset v(xs1.xff.xq3[3].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[3].t)=0.5609141
-.nodeset v(xs1.xff.xq3[4].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[4].t)=0.5609141
-.nodeset v(xs1.xff.xq3[5].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[5].t)=0.5609141
-.nodeset v(xs1.xff.xq3[6].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[6].t)=0.5609141
-.nodeset v(xs1.xff.xq3[7].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[7].t)=0.5609141
-.nodeset v(xs1.xff.xq3[8].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[8].t)=0.5609141
-.nodeset v(xs1.xff.xq3[9].s1)=8.791294e-10
-.nodeset v(xs1.xff.xq3[9].t)=0.5609141
+.nodeset v(xs1.xff.ms)=1.507318
+.nodeset v(xs1.xff.sh)=1.680285
+.nodeset v(xs1.xff.ss)=1.620347
+.nodeset v(xs1.xff.t1)=0.5784488
+.nodeset v(xs1.xff.t2)=0.5789859
+.nodeset v(xs1.xff.xcs1.1)=2.364713
+.nodeset v(xs1.xff.xcs2.1)=2.364718
+.nodeset v(xs1.xff.xq1[0].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[0].t)=0.7682179
+.nodeset v(xs1.xff.xq1[1].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[1].t)=0.7682179
+.nodeset v(xs1.xff.xq1[2].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[2].t)=0.7682179
+.nodeset v(xs1.xff.xq1[3].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[3].t)=0.7682179
+.nodeset v(xs1.xff.xq1[4].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[4].t)=0.7682179
+.nodeset v(xs1.xff.xq1[5].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[5].t)=0.7682179
+.nodeset v(xs1.xff.xq1[6].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[6].t)=0.7682179
+.nodeset v(xs1.xff.xq1[7].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[7].t)=0.7682179
+.nodeset v(xs1.xff.xq1[8].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[8].t)=0.7682179
+.nodeset v(xs1.xff.xq1[9].s1)=8.788521e-10
+.nodeset v(xs1.xff.xq1[9].t)=0.7682179
+.nodeset v(xs1.xff.xq2[0].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[0].t)=1.149046
+.nodeset v(xs1.xff.xq2[1].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[1].t)=1.149046
+.nodeset v(xs1.xff.xq2[2].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[2].t)=1.149046
+.nodeset v(xs1.xff.xq2[3].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[3].t)=1.149046
+.nodeset v(xs1.xff.xq2[4].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[4].t)=1.149046
+.nodeset v(xs1.xff.xq2[5].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[5].t)=1.149046
+.nodeset v(xs1.xff.xq2[6].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[6].t)=1.149046
+.nodeset v(xs1.xff.xq2[7].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[7].t)=1.149046
+.nodeset v(xs1.xff.xq2[8].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[8].t)=1.149046
+.nodeset v(xs1.xff.xq2[9].s1)=9.988042e-10
+.nodeset v(xs1.xff.xq2[9].t)=1.149046
+.nodeset v(xs1.xff.xq3[0].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[0].t)=0.5612055
+.nodeset v(xs1.xff.xq3[1].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[1].t)=0.5612055
+.nodeset v(xs1.xff.xq3[2].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[2].t)=0.5612055
+.nodeset v(xs1.xff.xq3[3].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[3].t)=0.5612055
+.nodeset v(xs1.xff.xq3[4].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[4].t)=0.5612055
+.nodeset v(xs1.xff.xq3[5].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[5].t)=0.5612055
+.nodeset v(xs1.xff.xq3[6].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[6].t)=0.5612055
+.nodeset v(xs1.xff.xq3[7].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[7].t)=0.5612055
+.nodeset v(xs1.xff.xq3[8].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[8].t)=0.5612055
+.nodeset v(xs1.xff.xq3[9].s1)=8.791286e-10
+.nodeset v(xs1.xff.xq3[9].t)=0.5612055
 .nodeset v(xs1.xff.xq4[0].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[0].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[0].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[1].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[1].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[1].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[2].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[2].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[2].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[3].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[3].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[3].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[4].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[4].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[4].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[5].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[5].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[5].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[6].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[6].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[6].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[7].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[7].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[7].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[8].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[8].t)=1.227266e-05
+.nodeset v(xs1.xff.xq4[8].t)=1.227839e-05
 .nodeset v(xs1.xff.xq4[9].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[9].t)=1.227266e-05
-.nodeset v(xs1.xff.xq5.s1)=1.128807e-09
-.nodeset v(xs1.xff.xq5.t)=8.385145
+.nodeset v(xs1.xff.xq4[9].t)=1.227839e-05
+.nodeset v(xs1.xff.xq5.s1)=1.128779e-09
+.nodeset v(xs1.xff.xq5.t)=8.386983
 .nodeset v(xs1.xff.xq6.s1)=1.251729e-09
-.nodeset v(xs1.xff.xq6.t)=0.0004205558
-.nodeset v(xs1.xff.xq7.s1)=1.607028e-09
-.nodeset v(xs1.xff.xq7.t)=2.031064
+.nodeset v(xs1.xff.xq6.t)=0.0004206814
+.nodeset v(xs1.xff.xq7.s1)=1.606991e-09
+.nodeset v(xs1.xff.xq7.t)=2.031438
 .nodeset v(xs1.xff.xq8.s1)=1.754704e-09
-.nodeset v(xs1.xff.xq8.t)=0.001892519
-.nodeset v(xs1.xff.xq9.s1)=7.334108e-10
-.nodeset v(xs1.xff.xq9.t)=11.26012
-.nodeset v(xs1.xff.xq10.s1)=7.92228e-10
-.nodeset v(xs1.xff.xq10.t)=12.8665
-.nodeset v(xs1.xff.xq11.s1)=6.664437e-10
-.nodeset v(xs1.xff.xq11.t)=12.92128
-.nodeset v(xs1.xff.xq12.s1)=6.547156e-10
-.nodeset v(xs1.xff.xq12.t)=12.58907
-.nodeset v(xs1.xff.xqb1.s1)=1.161761e-09
-.nodeset v(xs1.xff.xqb1.t)=11.5708
-.nodeset v(xs1.xff.xqb2.s1)=1.161759e-09
-.nodeset v(xs1.xff.xqb2.t)=11.57073
+.nodeset v(xs1.xff.xq8.t)=0.001888741
+.nodeset v(xs1.xff.xq9.s1)=7.346743e-10
+.nodeset v(xs1.xff.xq9.t)=11.29982
+.nodeset v(xs1.xff.xq10.s1)=7.922243e-10
+.nodeset v(xs1.xff.xq10.t)=12.87411
+.nodeset v(xs1.xff.xq11.s1)=6.664344e-10
+.nodeset v(xs1.xff.xq11.t)=12.93146
+.nodeset v(xs1.xff.xq12.s1)=6.547076e-10
+.nodeset v(xs1.xff.xq12.t)=12.59632
+.nodeset v(xs1.xff.xqb1.s1)=1.161729e-09
+.nodeset v(xs1.xff.xqb1.t)=11.57565
+.nodeset v(xs1.xff.xqb2.s1)=1.161726e-09
+.nodeset v(xs1.xff.xqb2.t)=11.57558
 .nodeset v(xs1.xff.xrb1.dt)=0
 .nodeset v(xs1.xff.xrb2.dt)=0
 .nodeset v(xs1.xff.xrbt.dt)=0
@@ -869,11 +831,11 @@
 .nodeset v(xs1.xff.xrs2.dt)=0
 .nodeset v(xs1.xff.xrt1.dt)=0
 .nodeset v(xs1.xff.xrt2.dt)=0
-.nodeset v(xterm.mid)=1.888106
-.nodeset v(xterm.xc1.1)=1.888106
+.nodeset v(xterm.mid)=1.887813
+.nodeset v(xterm.xc1.1)=1.887813
 .nodeset v(xterm.xr1.dt)=0
 .nodeset v(xterm.xr2.dt)=0
 .nodeset v(xterm.xr3.dt)=0
 .nodeset v(xtrim.inb)=7.728613e-08
 .nodeset v(xtrim.x)=2.5
-.nodeset v(xtrim.xb)=1.382441e-11
+.nodeset v(xtrim.xb)=1.382434e-11

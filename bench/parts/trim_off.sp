@@ -185,40 +185,30 @@ alter q.xl1.xa1.xq3.qnpn13g2 off = 1
 alter q.xl1.xa1.xq4.qnpn13g2 off = 1
 alter q.xl1.xa1.xq5.qnpn13g2 off = 1
 alter q.xl1.xa1.xq6.qnpn13g2 off = 1
-alter q.xl1.xa1.xq7.qnpn13g2 off = 1
-alter q.xl1.xa1.xq8.qnpn13g2 off = 1
 alter q.xl1.xa2.xq1.qnpn13g2 off = 1
 alter q.xl1.xa2.xq2.qnpn13g2 off = 1
 alter q.xl1.xa2.xq3.qnpn13g2 off = 1
 alter q.xl1.xa2.xq4.qnpn13g2 off = 1
 alter q.xl1.xa2.xq5.qnpn13g2 off = 1
 alter q.xl1.xa2.xq6.qnpn13g2 off = 1
-alter q.xl1.xa2.xq7.qnpn13g2 off = 1
-alter q.xl1.xa2.xq8.qnpn13g2 off = 1
 alter q.xl1.xa3.xq1.qnpn13g2 off = 1
 alter q.xl1.xa3.xq2.qnpn13g2 off = 1
 alter q.xl1.xa3.xq3.qnpn13g2 off = 1
 alter q.xl1.xa3.xq4.qnpn13g2 off = 1
 alter q.xl1.xa3.xq5.qnpn13g2 off = 1
 alter q.xl1.xa3.xq6.qnpn13g2 off = 1
-alter q.xl1.xa3.xq7.qnpn13g2 off = 1
-alter q.xl1.xa3.xq8.qnpn13g2 off = 1
 alter q.xl1.xb1.xq1.qnpn13g2 off = 1
 alter q.xl1.xb1.xq2.qnpn13g2 off = 1
 alter q.xl1.xb1.xq3.qnpn13g2 off = 1
 alter q.xl1.xb1.xq4.qnpn13g2 off = 1
 alter q.xl1.xb1.xq5.qnpn13g2 off = 1
 alter q.xl1.xb1.xq6.qnpn13g2 off = 1
-alter q.xl1.xb1.xq7.qnpn13g2 off = 1
-alter q.xl1.xb1.xq8.qnpn13g2 off = 1
 alter q.xl1.xb2.xq1.qnpn13g2 off = 1
 alter q.xl1.xb2.xq2.qnpn13g2 off = 1
 alter q.xl1.xb2.xq3.qnpn13g2 off = 1
 alter q.xl1.xb2.xq4.qnpn13g2 off = 1
 alter q.xl1.xb2.xq5.qnpn13g2 off = 1
 alter q.xl1.xb2.xq6.qnpn13g2 off = 1
-alter q.xl1.xb2.xq7.qnpn13g2 off = 1
-alter q.xl1.xb2.xq8.qnpn13g2 off = 1
 alter q.xclk.xq1.qnpn13g2 off = 1
 alter q.xclk.xq2.qnpn13g2 off = 1
 alter q.xclk.xq3.qnpn13g2 off = 1

@@ -185,40 +185,30 @@
 .nodeset v(xl1.xa1.xq4.t)=0
 .nodeset v(xl1.xa1.xq5.t)=0
 .nodeset v(xl1.xa1.xq6.t)=0
-.nodeset v(xl1.xa1.xq7.t)=0
-.nodeset v(xl1.xa1.xq8.t)=0
 .nodeset v(xl1.xa2.xq1.t)=0
 .nodeset v(xl1.xa2.xq2.t)=0
 .nodeset v(xl1.xa2.xq3.t)=0
 .nodeset v(xl1.xa2.xq4.t)=0
 .nodeset v(xl1.xa2.xq5.t)=0
 .nodeset v(xl1.xa2.xq6.t)=0
-.nodeset v(xl1.xa2.xq7.t)=0
-.nodeset v(xl1.xa2.xq8.t)=0
 .nodeset v(xl1.xa3.xq1.t)=0
 .nodeset v(xl1.xa3.xq2.t)=0
 .nodeset v(xl1.xa3.xq3.t)=0
 .nodeset v(xl1.xa3.xq4.t)=0
 .nodeset v(xl1.xa3.xq5.t)=0
 .nodeset v(xl1.xa3.xq6.t)=0
-.nodeset v(xl1.xa3.xq7.t)=0
-.nodeset v(xl1.xa3.xq8.t)=0
 .nodeset v(xl1.xb1.xq1.t)=0
 .nodeset v(xl1.xb1.xq2.t)=0
 .nodeset v(xl1.xb1.xq3.t)=0
 .nodeset v(xl1.xb1.xq4.t)=0
 .nodeset v(xl1.xb1.xq5.t)=0
 .nodeset v(xl1.xb1.xq6.t)=0
-.nodeset v(xl1.xb1.xq7.t)=0
-.nodeset v(xl1.xb1.xq8.t)=0
 .nodeset v(xl1.xb2.xq1.t)=0
 .nodeset v(xl1.xb2.xq2.t)=0
 .nodeset v(xl1.xb2.xq3.t)=0
 .nodeset v(xl1.xb2.xq4.t)=0
 .nodeset v(xl1.xb2.xq5.t)=0
 .nodeset v(xl1.xb2.xq6.t)=0
-.nodeset v(xl1.xb2.xq7.t)=0
-.nodeset v(xl1.xb2.xq8.t)=0
 .nodeset v(xclk.xq1.t)=0
 .nodeset v(xclk.xq2.t)=0
 .nodeset v(xclk.xq3.t)=0
