@@ -68,3 +68,21 @@ noise run:
 
 CPU s is the user time of the signoff command on a machine shared with other runs.
 The typical process at 100 °C (`make drift-corners`) was not rerun on this start.
+
+## The merged netlists at slow
+
+With the adder's lower degeneration, the flip-flop's larger master pairs and the bias
+cell's new bandgap slope merged, the code 0 transfer deck at slow failed again: dynamic,
+true gmin and source stepping all failed after `noopiter` (fit of `bench/drift_lane.toml`
+at slow, main after the merges). The same deck with its op alone, run by ngspice outside
+signoff on one process each:
+
+| Start | Result |
+|---|---|
+| plain start, `noopiter` | dynamic gmin stepping failed, then true gmin and source stepping |
+| plain start without `noopiter` | direct Newton failed, dynamic gmin stepping converged |
+| plain start, `noopiter`, `gmin=1e-11 rshunt=1e10` | dynamic gmin stepping converged (not kept, because it changes the circuit) |
+| plain start, `noopiter`, 20 gmin steps | every method failed |
+
+A block run whose op fails now runs once more without `noopiter` (`blocks::run`), and says
+so in its log. Where the first attempt converges nothing changes.
