@@ -94,24 +94,30 @@ proc blocks::start {circuit {latches ic}} {
     return $text
 }
 
-# A block run whose operating point fails from the start above is run once more with
-# the direct Newton pass allowed. On the slice's front end at 100 C (ss, wcs) the ac
-# operating point failed every stepping method after noopiter, and converged by dynamic
-# gmin stepping once the direct Newton pass had run first. Where the first attempt
-# converges, nothing changes.
-proc blocks::run {name deck {outputs {}}} {
-    if {![catch {spice::run $name $deck $outputs} text]} {
-        return $text
+# A block run's operating point is tried with and without the direct Newton pass
+# (noopiter), because neither start converges everywhere on the front end: at 100 C on
+# the slow process every stepping method failed after noopiter and dynamic gmin stepping
+# converged after a direct Newton pass, while at typical and at 0 C on the typical process
+# gmin stepping failed after that pass and converged after noopiter. For the ac runs above
+# room temperature the direct Newton pass is tried first, to spare the failed attempt's
+# CPU where it is known to be needed; either way the other start follows a failure.
+proc blocks::run {name deck {outputs {}} {ac 0}} {
+    if {![regsub -line {^\.options noopiter\n?} $deck "" direct]} {
+        return [spice::run $name $deck $outputs]
     }
-    set first $text
-    if {![regsub -line {^\.options noopiter\n?} $deck "" retry]} {
-        error $first
+    set starts [list noopiter $deck "the direct Newton pass" $direct]
+    if {$ac && !$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
+        set starts [list "the direct Newton pass" $direct noopiter $deck]
     }
-    puts "$name: $first; run again with the direct Newton pass"
-    if {[catch {spice::run $name $retry $outputs} text]} {
-        error "$first; again with the direct Newton pass: $text"
+    set failures {}
+    foreach {start text} $starts {
+        if {![catch {spice::run $name $text $outputs} result]} {
+            return $result
+        }
+        puts "$name: from $start: $result"
+        lappend failures "from $start: $result"
     }
-    return $text
+    error "$name: [join $failures {; }]"
 }
 
 # Start of an AC or noise run: the plain start with the slaves held by .nodeset, at
@@ -159,7 +165,7 @@ proc blocks::transfer {} {
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"
         append control "wrdata $name.txt re im\n.endc\n.end\n"
         set nodesets [ac_start $circuit]
-        run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt
+        run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt 1
         lappend files $name.txt
     }
     return $files
@@ -277,7 +283,7 @@ proc blocks::noise {} {
     append control "meas ac summer_gain find gain at=100meg\n"
     append control "noise v(xs1.dp, xs1.dn) vsrcp dec 20 10meg 32g\nprint onoise_total\n.endc\n.end\n"
     set nodesets [ac_start $circuit]
-    set log [run noise [slice::deck "islenta model, noise" "$circuit$nodesets" $control]]
+    set log [run noise [slice::deck "islenta model, noise" "$circuit$nodesets" $control] {} 1]
     if {![regexp -line {^summer_gain\s*=\s*(\S+)} $log -> gain] ||
             ![regexp -line {^onoise_total\s*=\s*(\S+)} $log -> total] ||
             ![string is double -strict $gain] || ![string is double -strict $total] || $gain <= 0} {

@@ -84,5 +84,10 @@ signoff on one process each:
 | plain start, `noopiter`, `gmin=1e-11 rshunt=1e10` | dynamic gmin stepping converged (not kept, because it changes the circuit) |
 | plain start, `noopiter`, 20 gmin steps | every method failed |
 
-A block run whose op fails now runs once more without `noopiter` (`blocks::run`), and says
-so in its log. Where the first attempt converges nothing changes.
+So neither start converges everywhere: at typical and at the typical process at 0 °C the
+same deck without `noopiter` failed dynamic gmin stepping, while with it they converge.
+`blocks::run` tries both, and says in its log which failed. For the ac and noise runs above
+room temperature it tries the direct Newton pass first, because a failed attempt there
+takes several CPU minutes before ngspice gives up; everywhere else `noopiter` comes first.
+This is a start that works round the simulator's handling of the VBIC junctions at 100 °C,
+not a change of the circuit.
