@@ -96,11 +96,12 @@ proc blocks::start {circuit {latches ic}} {
 
 # A block run's operating point is tried with and without the direct Newton pass
 # (noopiter), because neither start converges everywhere on the front end: at 100 C on
-# the slow process every stepping method failed after noopiter and dynamic gmin stepping
-# converged after a direct Newton pass, while at typical and at 0 C on the typical process
-# gmin stepping failed after that pass and converged after noopiter. For the ac runs above
-# room temperature the direct Newton pass is tried first, to spare the failed attempt's
-# CPU where it is known to be needed; either way the other start follows a failure.
+# the slow process every stepping method failed after noopiter, while at typical and at
+# 0 C on the typical process gmin stepping failed after that pass and converged after
+# noopiter. The ac runs above room temperature start first from the lane's committed
+# operating point at the corner, with every npn13G2 flagged off, which converged at slow
+# where the plain starts failed for some of the decks. Either way the other starts follow
+# a failure.
 proc blocks::run {name deck {outputs {}} {ac 0}} {
     if {![regsub -line {^\.options noopiter\n?} $deck "" direct]} {
         return [spice::run $name $deck $outputs]
@@ -108,6 +109,10 @@ proc blocks::run {name deck {outputs {}} {ac 0}} {
     set starts [list noopiter $deck "the direct Newton pass" $direct]
     if {$ac && !$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
         set starts [list "the direct Newton pass" $direct noopiter $deck]
+        set lane [lane_start $direct]
+        if {$lane ne ""} {
+            set starts [list "the lane's operating point" $lane {*}$starts]
+        }
     }
     set failures {}
     foreach {start text} $starts {
@@ -118,6 +123,48 @@ proc blocks::run {name deck {outputs {}} {ac 0}} {
         lappend failures "from $start: $result"
     }
     error "$name: [join $failures {; }]"
+}
+
+# A block deck started from the lane's committed operating point at the corner
+# (bench/parts/slice_start_CORNER.sp): its node voltages for the deck's own instances and
+# nets in place of the thermal nodesets, and every npn13G2 among them flagged off. The
+# file is read whatever netlists it was made from, because it only guides the start.
+# Empty where the corner has no such file.
+proc blocks::lane_start {deck} {
+    set file [file join $slice::root bench parts slice_start_$::env(SIGNOFF_CORNER).sp]
+    if {![file exists $file]} {
+        return ""
+    }
+    set names [dict create]
+    set inside 0
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\.subckt} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {!$inside && [regexp -nocase {^x} $line]} {
+            foreach token [regexp -all -inline {\S+} $line] {
+                dict set names [string tolower $token] 1
+            }
+        }
+    }
+    set nodesets ""
+    set off ""
+    foreach {all node value} [regexp -all -inline -line {^\.nodeset v\(xdut\.([^)]+)\)=(\S+)$} [spice::read_file $file]] {
+        if {![dict exists $names [string tolower [lindex [split $node .] 0]]]} {
+            continue
+        }
+        append nodesets ".nodeset v($node)=$value\n"
+        if {[string match *.t $node]} {
+            append off "alter q.[string range $node 0 end-2].qnpn13g2 off = 1\n"
+        }
+    }
+    if {$nodesets eq "" || ![string match *.control\n* $deck]} {
+        return ""
+    }
+    regsub -all -line {^\.nodeset v\([^)]*\.t\)=0\n} $deck "" deck
+    set at [string first .control\n $deck]
+    return "[string range $deck 0 $at-1]$nodesets.control\n$off[string range $deck $at+9 end]"
 }
 
 # Start of an AC or noise run: the plain start with the slaves held by .nodeset, at

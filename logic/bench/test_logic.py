@@ -26,7 +26,9 @@ CODES = 4
 # SMALL SWING AND BOUNDARY
 # The error-free span that MIN_SPAN asks for is 8 codes of about 2.4 mV. Over the 4096
 # symbols of a search code the 1 mV rms noise takes about 2.3 sigma off each side of the
-# PRBS7 sub-eye, so a sub-eye of 8 codes and 4.6 mV trains.
+# PRBS7 sub-eye, so a sub-eye of 8 codes and 4.6 mV trains. The flip-flop keeps its
+# previous decision over its decision band, which moves the threshold half the band
+# either way and so takes the whole band off the span.
 MIN_SPAN_CODES = 8
 NOISE_ALLOWANCE_V = 4.6e-3
 SMALL_SWING_VPPD = 0.1
@@ -82,7 +84,7 @@ def threshold_errors_pct(bench, statistical=True):
 
 
 def boundary_vppd(model):
-    """Launch at which the best code's smallest PRBS7 sub-eye is MIN_SPAN codes and the noise allowance.
+    """Launch at which the best code's smallest PRBS7 sub-eye is MIN_SPAN codes, the noise allowance and the band.
 
     The sub-eyes are taken at 800 mVppd at the set sampling instant and scaled, which the
     CTLE's DC curve allows at the small swings concerned.
@@ -94,7 +96,7 @@ def boundary_vppd(model):
         model.cursors(code)
         eyes = stateye.prbs7_sub_eyes(corner, code, model.sampling_time_s[code], 0.8)
         smallest.append(min(entry["height_v"] for entry in eyes))
-    return 0.8 * (MIN_SPAN_CODES * lsb_v + NOISE_ALLOWANCE_V) / max(smallest)
+    return 0.8 * (MIN_SPAN_CODES * lsb_v + NOISE_ALLOWANCE_V + corner.band_v) / max(smallest)
 
 
 def trained_ok(figures):

@@ -72,22 +72,25 @@ The typical process at 100 °C (`make drift-corners`) was not rerun on this star
 ## The merged netlists at slow
 
 With the adder's lower degeneration, the flip-flop's larger master pairs and the bias
-cell's new bandgap slope merged, the code 0 transfer deck at slow failed again: dynamic,
-true gmin and source stepping all failed after `noopiter` (fit of `bench/drift_lane.toml`
-at slow, main after the merges). The same deck with its op alone, run by ngspice outside
-signoff on one process each:
+cell's new bandgap slope merged, the transfer decks at slow failed again (fit of
+`bench/drift_lane.toml` at slow, main after the merges). Each deck with its op alone, run by
+ngspice outside signoff, one process each:
 
-| Start | Result |
-|---|---|
-| plain start, `noopiter` | dynamic gmin stepping failed, then true gmin and source stepping |
-| plain start without `noopiter` | direct Newton failed, dynamic gmin stepping converged |
-| plain start, `noopiter`, `gmin=1e-11 rshunt=1e10` | dynamic gmin stepping converged (not kept, because it changes the circuit) |
-| plain start, `noopiter`, 20 gmin steps | every method failed |
+| Start at slow | code 0 | codes 1 to 3 | trim code | noise |
+|---|---|---|---|---|
+| plain start, `noopiter` | every method failed | | | |
+| plain start, direct Newton first | dynamic gmin converged | code 1: every method failed | | |
+| plain start, `noopiter`, `gmin=1e-11 rshunt=1e10` | converged | converged | failed | failed |
+| lane's operating point as nodesets, Sparse, direct Newton | | | stopped after 1 CPU min | stopped |
+| the same with every npn13G2 flagged off | | | converged | converged |
 
-So neither start converges everywhere: at typical and at the typical process at 0 °C the
-same deck without `noopiter` failed dynamic gmin stepping, while with it they converge.
-`blocks::run` tries both, and says in its log which failed. For the ac and noise runs above
-room temperature it tries the direct Newton pass first, because a failed attempt there
-takes several CPU minutes before ngspice gives up; everywhere else `noopiter` comes first.
-This is a start that works round the simulator's handling of the VBIC junctions at 100 °C,
-not a change of the circuit.
+At typical and at the typical process at 0 °C, on the other hand, the plain start without
+`noopiter` failed dynamic gmin stepping, and with it converges.
+
+`blocks::run` now tries the starts in turn and says in its log which failed. The ac and
+noise runs above room temperature start first from the lane's committed operating point at
+the corner (`bench/parts/slice_start_CORNER.sp`, read whatever netlists it was made from,
+because it only guides the start) with every npn13G2 flagged off, then from the plain
+start with and without `noopiter`. Everywhere else the plain start with `noopiter` comes
+first. This works round the simulator's start of the VBIC junctions at 100 °C, not a weakness
+of the circuit.
