@@ -236,6 +236,13 @@ set probes {
     idd     {-i(vvdd)}
 }
 
+# The committed start holds the lane's operating point at the CTLE code of
+# slice::lane_start. From another code's bank states its direct Newton pass and KLU's
+# stepping failed (typical and fast), so the plain start serves there.
+if {$slice::start_file ne "" && $ctle_code != [lindex [slice::lane_start 0] 1]} {
+    puts "start: the lane runs at CTLE code $ctle_code, not the start's, plain start"
+    set slice::start_file ""
+}
 set circuit [slice::circuit $dac $ctle_code]
 append circuit [parts::link $symbols $boundaries rxp rxn $rest_level]
 append circuit [parts::clock ckp ckn $clock_delay $clock_shape]

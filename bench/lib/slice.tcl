@@ -451,10 +451,29 @@ proc slice::hold {name circuit hold count {extra ""}} {
     return [list [lrange $points 1 end] $usage]
 }
 
-# A transient deck of the slice from its operating point; returns the ngspice log.
+# A transient deck of the slice from its operating point; returns the ngspice log. The
+# committed start holds the lane's operating point at the codes of slice::lane_start, and
+# a lane trained to other codes or another CTLE code can fail its direct Newton pass and
+# KLU's stepping from it (typical and fast on the present netlists). The run is then
+# repeated from the plain start on the default solver, and says so.
 proc slice::simulate {name circuit control args} {
-    set control [regsub {^\.control\n} $control ".control\n[start_control]"]
-    return [spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args]
+    variable start_file
+    set first [regsub {^\.control\n} $control ".control\n[start_control]"]
+    if {![catch {spice::run $name [deck "islenta $name" "$circuit[start]" $first] $args} log]} {
+        return $log
+    }
+    if {$start_file eq ""} {
+        error $log
+    }
+    puts "$name: from [file tail $start_file]: $log; again from the plain start"
+    set committed $start_file
+    set start_file ""
+    set failed [catch {spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args} log]
+    set start_file $committed
+    if {$failed} {
+        error $log
+    }
+    return $log
 }
 
 # Lane inputs: the DAC lines of the three slicers, the CTLE code and the delay of the
