@@ -23,71 +23,63 @@ C {devices/lab_pin.sym} 900 -510 0 0 {name=l3 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 900 -450 0 0 {name=l4 sig_type=std_logic lab=outp}
 T {same as RL1; 340 um2 keeps the load mismatch near 0.5 mV at the input} 945 -490 0 0 0.15 0.15 {}
 T {SIGNAL PAIR} -100 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 0 -320 0 0 {name=Q1[11:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 0 -320 0 0 {name=Q1[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 20 -350 0 0 {name=l5 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 -320 2 0 {name=l6 sig_type=std_logic lab=inp}
 C {devices/lab_pin.sym} 20 -290 0 0 {name=l7 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 20 -320 0 0 {name=l8 sig_type=std_logic lab=gnd}
-T {12 x Nx=1: each instance is its own area draw, so the pair offset falls as 1/sqrt(12)} 45 -330 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 900 -320 0 0 {name=Q2[11:0] model=npn13G2 spiceprefix=X Nx=1}
+T {8 x Nx=1: sigma(Vbe) falls as 1/sqrt(8) over separate instances} 45 -330 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 900 -320 0 0 {name=Q2[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 920 -350 0 0 {name=l9 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 880 -320 2 0 {name=l10 sig_type=std_logic lab=inn}
 C {devices/lab_pin.sym} 920 -290 0 0 {name=l11 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 920 -320 0 0 {name=l12 sig_type=std_logic lab=gnd}
 T {same as Q1} 945 -330 0 0 0.15 0.15 {}
 T {REFERENCE PAIR} 1700 -380 0 0 0.3 0.3 {}
-C {sg13g2_pr/npn13G2.sym} 1800 -320 0 0 {name=Q3[11:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1800 -320 0 0 {name=Q3[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1820 -350 0 0 {name=l13 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1780 -320 2 0 {name=l14 sig_type=std_logic lab=refp}
 C {devices/lab_pin.sym} 1820 -290 0 0 {name=l15 sig_type=std_logic lab=e3}
 C {devices/lab_pin.sym} 1820 -320 0 0 {name=l16 sig_type=std_logic lab=gnd}
 T {copy of Q1, collector crossed} 1845 -330 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 2700 -320 0 0 {name=Q4[11:0] model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 2700 -320 0 0 {name=Q4[7:0] model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 2720 -350 0 0 {name=l17 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 2680 -320 2 0 {name=l18 sig_type=std_logic lab=refn}
 C {devices/lab_pin.sym} 2720 -290 0 0 {name=l19 sig_type=std_logic lab=e4}
 C {devices/lab_pin.sym} 2720 -320 0 0 {name=l20 sig_type=std_logic lab=gnd}
 T {copy of Q2, collector crossed} 2745 -330 0 0 0.15 0.15 {}
 T {DEGENERATION} -100 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RE1 w=12u l=4u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RE1 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l21 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l22 sig_type=std_logic lab=ts}
-T {rppd 92 ohm: gain 0.75 at zero threshold (0.70 at slow), 0.63 at +-200 mV} 45 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=RE2 w=12u l=4u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {rppd 142 ohm: at +-300 mV the pairs stay below y = 0.8, so tail mismatch moves the end steps by about 1% (0.7% rms over ten samples)} 45 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=RE2 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -180 0 0 {name=l23 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 900 -120 0 0 {name=l24 sig_type=std_logic lab=ts}
 T {same as RE1: the pairs must stay identical} 945 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RE3 w=12u l=4u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RE3 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 -180 0 0 {name=l25 sig_type=std_logic lab=e3}
 C {devices/lab_pin.sym} 1800 -120 0 0 {name=l26 sig_type=std_logic lab=tr}
 T {same as RE1: the pairs must stay identical} 1845 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2700 -150 0 0 {name=RE4 w=12u l=4u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -150 0 0 {name=RE4 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 -180 0 0 {name=l27 sig_type=std_logic lab=e4}
 C {devices/lab_pin.sym} 2700 -120 0 0 {name=l28 sig_type=std_logic lab=tr}
 T {same as RE1: the pairs must stay identical} 2745 -160 0 0 0.15 0.15 {}
 T {TAILS} -100 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=TS[9:0] model=sg13_lv_nmos spiceprefix=X w=10u l=2u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=TS[3:0] model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -30 0 0 {name=l29 sig_type=std_logic lab=tsd}
+C {devices/lab_pin.sym} 20 -30 0 0 {name=l29 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l30 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l32 sig_type=std_logic lab=gnd}
-T {10 x m=2 at L = 2 um, 2.25 mA: the area keeps the TS/TR ratio near 0.3%, which sets the end steps} 45 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=TR[9:0] model=sg13_lv_nmos spiceprefix=X w=10u l=2u ng=1 m=2 as=3.4p ad=3.4p ps=20.68u pd=20.68u
+T {4 x m=5: 20 units, 2 mA. Four instances average the per-instance dL draw} 45 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=TR[3:0] model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=trd}
+C {devices/lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=tr}
 C {devices/lab_pin.sym} 1780 0 2 0 {name=l34 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 1820 30 0 0 {name=l35 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 1820 0 0 0 {name=l36 sig_type=std_logic lab=gnd}
 T {same as TS} 1845 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 400 -60 0 0 {name=RT1 w=14u l=3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 400 -90 0 0 {name=l50 sig_type=std_logic lab=ts}
-C {devices/lab_pin.sym} 400 -30 0 0 {name=l51 sig_type=std_logic lab=tsd}
-T {rppd 60 ohm: drops the tail drain 0.13 V, so with R_E at 92 ohm the drain stays under 1.32 V at fast on an outer code} 445 -70 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2200 -60 0 0 {name=RT2 w=14u l=3u model=rppd body=gnd spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 2200 -90 0 0 {name=l52 sig_type=std_logic lab=tr}
-C {devices/lab_pin.sym} 2200 -30 0 0 {name=l53 sig_type=std_logic lab=trd}
-T {same as RT1} 2245 -70 0 0 0.15 0.15 {}
 T {WIRE} 3400 -560 0 0 0.3 0.3 {}
 C {devices/parax_cap.sym} 3400 -480 0 0 {name=Cw1 gnd=gnd value=4f m=1}
 C {devices/lab_pin.sym} 3400 -490 0 0 {name=l37 sig_type=std_logic lab=inp}
@@ -119,18 +111,18 @@ T {10 um} 3415 5 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 3400 60 0 0 {name=Cw10 gnd=gnd value=2f m=1}
 C {devices/lab_pin.sym} 3400 50 0 0 {name=l46 sig_type=std_logic lab=e4}
 T {10 um} 3415 65 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 3400 120 0 0 {name=Cw11 gnd=gnd value=4f m=1}
+C {devices/parax_cap.sym} 3400 120 0 0 {name=Cw11 gnd=gnd value=2f m=1}
 C {devices/lab_pin.sym} 3400 110 0 0 {name=l47 sig_type=std_logic lab=ts}
-T {20 um along the tail array} 3415 125 0 0 0.15 0.15 {}
-C {devices/parax_cap.sym} 3400 180 0 0 {name=Cw12 gnd=gnd value=4f m=1}
+T {10 um} 3415 125 0 0 0.15 0.15 {}
+C {devices/parax_cap.sym} 3400 180 0 0 {name=Cw12 gnd=gnd value=2f m=1}
 C {devices/lab_pin.sym} 3400 170 0 0 {name=l48 sig_type=std_logic lab=tr}
-T {20 um along the tail array} 3415 185 0 0 0.15 0.15 {}
+T {10 um} 3415 185 0 0 0.15 0.15 {}
 C {devices/parax_cap.sym} 3400 240 0 0 {name=Cw13 gnd=gnd value=8f m=1}
 C {devices/lab_pin.sym} 3400 230 0 0 {name=l49 sig_type=std_logic lab=vtail}
 T {40 um} 3415 245 0 0 0.15 0.15 {}
 T {NOTES} -100 120 0 0 0.3 0.3 {}
 T {The output crosses zero where V(inp,inn) = V(refp,refn) because both pairs are the same circuit at the same common mode.} -100 170 0 0 0.2 0.2 {}
-T {With the load drop fixed at 0.2 V the gain is R_L I_T / (2 V_T / (1 - y^2) + I_T R_E): 0.75 at zero threshold and 0.29 at +-300 mV.} -100 195 0 0 0.2 0.2 {}
-T {The 0.2 V drop bounds the gain at +-300 mV near 0.44, reached only with R_E near 140 ohm and 0.52 at zero, so the gain at zero was chosen.} -100 220 0 0 0.2 0.2 {}
-T {Near the DAC range ends a tail ratio error e moves the step by several e, so the tails are long devices of large area.} -100 245 0 0 0.2 0.2 {}
-T {Mismatch: about 2 mV sigma of offset from the npn13G2 area draws and the emitter resistors, hence 12 instances a device.} -100 270 0 0 0.2 0.2 {}
+T {With the load drop fixed at 0.2 V the gain is R_L I_T / (2 V_T / (1 - y^2) + I_T R_E): 0.52 at zero threshold and 0.44 at +-300 mV.} -100 195 0 0 0.2 0.2 {}
+T {98 ohm gave 0.67 and 0.37, but tail mismatch then moved the end steps of the DAC by up to 8%.} -100 220 0 0 0.2 0.2 {}
+T {Into slicer_ff: 16 GHz bandwidth. Noise of this cell, 10 MHz to 32 GHz: 0.33 mV rms at the output, 0.63 mV over the mid-band gain.} -100 245 0 0 0.2 0.2 {}
+T {Mismatch: about 2 mV sigma of offset, mostly the 10% npn13G2 area draw of each instance, hence 8 instances a device.} -100 270 0 0 0.2 0.2 {}

@@ -72,3 +72,18 @@ fast ran into its 30-minute time-out on the loaded machine and gave no figure, a
 slow_cold it reads 1.140 V on a DAC device, as before. A resistor between each pair's
 emitter node and its tail, which drops the tail current without touching the gain, is the
 likely mend and has not been tried.
+
+## Withdrawn: the DAC's steps with mismatch
+
+The 92 Ω adder then took 60 Ω rppd between each pair's emitter node and its tail, which
+kept the tail drain under the lv limit at fast (a DC deck of bias and adder at ±150 mV a
+side read 1.193 V on the drain, 1.335 V without it; headroom bench at fast, schematic, main
+after the merges: headroom_lv 1.2606 V). But the 20 mismatch samples of the dac bench at
+typical on that circuit (`signoff sim signoff/islenta.toml dac --corner typical`, main after
+the merges, schematic) read steps of 2.3986 to 2.7314 mV, eight of them over the 2.5 mV
+limit, and ranges of 299.76 to 313.87 mV, one under 300 mV. The steps at the range ends
+follow the adder's mismatch once its gain falls to 0.29 there, as the table above predicts.
+We went back to the 141 Ω adder, whose gain is 0.52 at zero and 0.44 at ±300 mV. The zero
+threshold's gain of 0.7 and the ends' 0.4 both need a larger load drop, which is the next
+attempt. The offset's share from the flip-flop falls with its master pairs of ten
+instances a side, which stay.
