@@ -250,12 +250,6 @@
 .param start249=0
 .param start250=0
 .param start251=0
-.param start252=0
-.param start253=0
-.param start254=0
-.param start255=0
-.param start256=0
-.param start257=0
 .if (settled == 1)
 .nodeset v(vtail)={start1}
 .nodeset v(ctap)={start2}
@@ -436,84 +430,78 @@
 .nodeset v(xadd0.e4)={start177}
 .nodeset v(xadd0.ts)={start178}
 .nodeset v(xadd0.tr)={start179}
-.nodeset v(xadd0.tsd)={start180}
-.nodeset v(xadd0.trd)={start181}
-.nodeset v(sum1p)={start182}
-.nodeset v(sum1n)={start183}
-.nodeset v(xadd1.e1)={start184}
-.nodeset v(xadd1.e2)={start185}
-.nodeset v(xadd1.e3)={start186}
-.nodeset v(xadd1.e4)={start187}
-.nodeset v(xadd1.ts)={start188}
-.nodeset v(xadd1.tr)={start189}
-.nodeset v(xadd1.tsd)={start190}
-.nodeset v(xadd1.trd)={start191}
-.nodeset v(sum2p)={start192}
-.nodeset v(sum2n)={start193}
-.nodeset v(xadd2.e1)={start194}
-.nodeset v(xadd2.e2)={start195}
-.nodeset v(xadd2.e3)={start196}
-.nodeset v(xadd2.e4)={start197}
-.nodeset v(xadd2.ts)={start198}
-.nodeset v(xadd2.tr)={start199}
-.nodeset v(xadd2.tsd)={start200}
-.nodeset v(xadd2.trd)={start201}
-.nodeset v(ckdp)={start202}
-.nodeset v(ckdn)={start203}
-.nodeset v(q0p)={start204}
-.nodeset v(q0n)={start205}
-.nodeset v(xff0.bn)={start206}
-.nodeset v(xff0.be)={start207}
-.nodeset v(xff0.bp)={start208}
-.nodeset v(xff0.bt)={start209}
-.nodeset v(xff0.kp)={start210}
-.nodeset v(xff0.k1)={start211}
-.nodeset v(xff0.kn)={start212}
-.nodeset v(xff0.k2)={start213}
-.nodeset v(xff0.mp)={start214}
-.nodeset v(xff0.mn)={start215}
-.nodeset v(xff0.ms)={start216}
-.nodeset v(xff0.mh)={start217}
-.nodeset v(xff0.ss)={start218}
-.nodeset v(xff0.sh)={start219}
-.nodeset v(xff0.t1)={start220}
-.nodeset v(xff0.t2)={start221}
-.nodeset v(q1p)={start222}
-.nodeset v(q1n)={start223}
-.nodeset v(xff1.bn)={start224}
-.nodeset v(xff1.be)={start225}
-.nodeset v(xff1.bp)={start226}
-.nodeset v(xff1.bt)={start227}
-.nodeset v(xff1.kp)={start228}
-.nodeset v(xff1.k1)={start229}
-.nodeset v(xff1.kn)={start230}
-.nodeset v(xff1.k2)={start231}
-.nodeset v(xff1.mp)={start232}
-.nodeset v(xff1.mn)={start233}
-.nodeset v(xff1.ms)={start234}
-.nodeset v(xff1.mh)={start235}
-.nodeset v(xff1.ss)={start236}
-.nodeset v(xff1.sh)={start237}
-.nodeset v(xff1.t1)={start238}
-.nodeset v(xff1.t2)={start239}
-.nodeset v(q2p)={start240}
-.nodeset v(q2n)={start241}
-.nodeset v(xff2.bn)={start242}
-.nodeset v(xff2.be)={start243}
-.nodeset v(xff2.bp)={start244}
-.nodeset v(xff2.bt)={start245}
-.nodeset v(xff2.kp)={start246}
-.nodeset v(xff2.k1)={start247}
-.nodeset v(xff2.kn)={start248}
-.nodeset v(xff2.k2)={start249}
-.nodeset v(xff2.mp)={start250}
-.nodeset v(xff2.mn)={start251}
-.nodeset v(xff2.ms)={start252}
-.nodeset v(xff2.mh)={start253}
-.nodeset v(xff2.ss)={start254}
-.nodeset v(xff2.sh)={start255}
-.nodeset v(xff2.t1)={start256}
-.nodeset v(xff2.t2)={start257}
+.nodeset v(sum1p)={start180}
+.nodeset v(sum1n)={start181}
+.nodeset v(xadd1.e1)={start182}
+.nodeset v(xadd1.e2)={start183}
+.nodeset v(xadd1.e3)={start184}
+.nodeset v(xadd1.e4)={start185}
+.nodeset v(xadd1.ts)={start186}
+.nodeset v(xadd1.tr)={start187}
+.nodeset v(sum2p)={start188}
+.nodeset v(sum2n)={start189}
+.nodeset v(xadd2.e1)={start190}
+.nodeset v(xadd2.e2)={start191}
+.nodeset v(xadd2.e3)={start192}
+.nodeset v(xadd2.e4)={start193}
+.nodeset v(xadd2.ts)={start194}
+.nodeset v(xadd2.tr)={start195}
+.nodeset v(ckdp)={start196}
+.nodeset v(ckdn)={start197}
+.nodeset v(q0p)={start198}
+.nodeset v(q0n)={start199}
+.nodeset v(xff0.bn)={start200}
+.nodeset v(xff0.be)={start201}
+.nodeset v(xff0.bp)={start202}
+.nodeset v(xff0.bt)={start203}
+.nodeset v(xff0.kp)={start204}
+.nodeset v(xff0.k1)={start205}
+.nodeset v(xff0.kn)={start206}
+.nodeset v(xff0.k2)={start207}
+.nodeset v(xff0.mp)={start208}
+.nodeset v(xff0.mn)={start209}
+.nodeset v(xff0.ms)={start210}
+.nodeset v(xff0.mh)={start211}
+.nodeset v(xff0.ss)={start212}
+.nodeset v(xff0.sh)={start213}
+.nodeset v(xff0.t1)={start214}
+.nodeset v(xff0.t2)={start215}
+.nodeset v(q1p)={start216}
+.nodeset v(q1n)={start217}
+.nodeset v(xff1.bn)={start218}
+.nodeset v(xff1.be)={start219}
+.nodeset v(xff1.bp)={start220}
+.nodeset v(xff1.bt)={start221}
+.nodeset v(xff1.kp)={start222}
+.nodeset v(xff1.k1)={start223}
+.nodeset v(xff1.kn)={start224}
+.nodeset v(xff1.k2)={start225}
+.nodeset v(xff1.mp)={start226}
+.nodeset v(xff1.mn)={start227}
+.nodeset v(xff1.ms)={start228}
+.nodeset v(xff1.mh)={start229}
+.nodeset v(xff1.ss)={start230}
+.nodeset v(xff1.sh)={start231}
+.nodeset v(xff1.t1)={start232}
+.nodeset v(xff1.t2)={start233}
+.nodeset v(q2p)={start234}
+.nodeset v(q2n)={start235}
+.nodeset v(xff2.bn)={start236}
+.nodeset v(xff2.be)={start237}
+.nodeset v(xff2.bp)={start238}
+.nodeset v(xff2.bt)={start239}
+.nodeset v(xff2.kp)={start240}
+.nodeset v(xff2.k1)={start241}
+.nodeset v(xff2.kn)={start242}
+.nodeset v(xff2.k2)={start243}
+.nodeset v(xff2.mp)={start244}
+.nodeset v(xff2.mn)={start245}
+.nodeset v(xff2.ms)={start246}
+.nodeset v(xff2.mh)={start247}
+.nodeset v(xff2.ss)={start248}
+.nodeset v(xff2.sh)={start249}
+.nodeset v(xff2.t1)={start250}
+.nodeset v(xff2.t2)={start251}
 .endif
 .control
 set start_nets = (
@@ -696,8 +684,6 @@ set start_nets = (
 + xadd0.e4
 + xadd0.ts
 + xadd0.tr
-+ xadd0.tsd
-+ xadd0.trd
 + sum1p
 + sum1n
 + xadd1.e1
@@ -706,8 +692,6 @@ set start_nets = (
 + xadd1.e4
 + xadd1.ts
 + xadd1.tr
-+ xadd1.tsd
-+ xadd1.trd
 + sum2p
 + sum2n
 + xadd2.e1
@@ -716,8 +700,6 @@ set start_nets = (
 + xadd2.e4
 + xadd2.ts
 + xadd2.tr
-+ xadd2.tsd
-+ xadd2.trd
 + ckdp
 + ckdn
 + q0p
@@ -858,10 +840,6 @@ set start_devices = (
 + q.xbias.xq3[0].qnpn13g2
 + q.xctle.xq1.qnpn13g2
 + q.xctle.xq2.qnpn13g2
-+ q.xadd0.xq1[11].qnpn13g2
-+ q.xadd0.xq1[10].qnpn13g2
-+ q.xadd0.xq1[9].qnpn13g2
-+ q.xadd0.xq1[8].qnpn13g2
 + q.xadd0.xq1[7].qnpn13g2
 + q.xadd0.xq1[6].qnpn13g2
 + q.xadd0.xq1[5].qnpn13g2
@@ -870,10 +848,6 @@ set start_devices = (
 + q.xadd0.xq1[2].qnpn13g2
 + q.xadd0.xq1[1].qnpn13g2
 + q.xadd0.xq1[0].qnpn13g2
-+ q.xadd0.xq2[11].qnpn13g2
-+ q.xadd0.xq2[10].qnpn13g2
-+ q.xadd0.xq2[9].qnpn13g2
-+ q.xadd0.xq2[8].qnpn13g2
 + q.xadd0.xq2[7].qnpn13g2
 + q.xadd0.xq2[6].qnpn13g2
 + q.xadd0.xq2[5].qnpn13g2
@@ -882,10 +856,6 @@ set start_devices = (
 + q.xadd0.xq2[2].qnpn13g2
 + q.xadd0.xq2[1].qnpn13g2
 + q.xadd0.xq2[0].qnpn13g2
-+ q.xadd0.xq3[11].qnpn13g2
-+ q.xadd0.xq3[10].qnpn13g2
-+ q.xadd0.xq3[9].qnpn13g2
-+ q.xadd0.xq3[8].qnpn13g2
 + q.xadd0.xq3[7].qnpn13g2
 + q.xadd0.xq3[6].qnpn13g2
 + q.xadd0.xq3[5].qnpn13g2
@@ -894,10 +864,6 @@ set start_devices = (
 + q.xadd0.xq3[2].qnpn13g2
 + q.xadd0.xq3[1].qnpn13g2
 + q.xadd0.xq3[0].qnpn13g2
-+ q.xadd0.xq4[11].qnpn13g2
-+ q.xadd0.xq4[10].qnpn13g2
-+ q.xadd0.xq4[9].qnpn13g2
-+ q.xadd0.xq4[8].qnpn13g2
 + q.xadd0.xq4[7].qnpn13g2
 + q.xadd0.xq4[6].qnpn13g2
 + q.xadd0.xq4[5].qnpn13g2
@@ -906,10 +872,6 @@ set start_devices = (
 + q.xadd0.xq4[2].qnpn13g2
 + q.xadd0.xq4[1].qnpn13g2
 + q.xadd0.xq4[0].qnpn13g2
-+ q.xadd1.xq1[11].qnpn13g2
-+ q.xadd1.xq1[10].qnpn13g2
-+ q.xadd1.xq1[9].qnpn13g2
-+ q.xadd1.xq1[8].qnpn13g2
 + q.xadd1.xq1[7].qnpn13g2
 + q.xadd1.xq1[6].qnpn13g2
 + q.xadd1.xq1[5].qnpn13g2
@@ -918,10 +880,6 @@ set start_devices = (
 + q.xadd1.xq1[2].qnpn13g2
 + q.xadd1.xq1[1].qnpn13g2
 + q.xadd1.xq1[0].qnpn13g2
-+ q.xadd1.xq2[11].qnpn13g2
-+ q.xadd1.xq2[10].qnpn13g2
-+ q.xadd1.xq2[9].qnpn13g2
-+ q.xadd1.xq2[8].qnpn13g2
 + q.xadd1.xq2[7].qnpn13g2
 + q.xadd1.xq2[6].qnpn13g2
 + q.xadd1.xq2[5].qnpn13g2
@@ -930,10 +888,6 @@ set start_devices = (
 + q.xadd1.xq2[2].qnpn13g2
 + q.xadd1.xq2[1].qnpn13g2
 + q.xadd1.xq2[0].qnpn13g2
-+ q.xadd1.xq3[11].qnpn13g2
-+ q.xadd1.xq3[10].qnpn13g2
-+ q.xadd1.xq3[9].qnpn13g2
-+ q.xadd1.xq3[8].qnpn13g2
 + q.xadd1.xq3[7].qnpn13g2
 + q.xadd1.xq3[6].qnpn13g2
 + q.xadd1.xq3[5].qnpn13g2
@@ -942,10 +896,6 @@ set start_devices = (
 + q.xadd1.xq3[2].qnpn13g2
 + q.xadd1.xq3[1].qnpn13g2
 + q.xadd1.xq3[0].qnpn13g2
-+ q.xadd1.xq4[11].qnpn13g2
-+ q.xadd1.xq4[10].qnpn13g2
-+ q.xadd1.xq4[9].qnpn13g2
-+ q.xadd1.xq4[8].qnpn13g2
 + q.xadd1.xq4[7].qnpn13g2
 + q.xadd1.xq4[6].qnpn13g2
 + q.xadd1.xq4[5].qnpn13g2
@@ -954,10 +904,6 @@ set start_devices = (
 + q.xadd1.xq4[2].qnpn13g2
 + q.xadd1.xq4[1].qnpn13g2
 + q.xadd1.xq4[0].qnpn13g2
-+ q.xadd2.xq1[11].qnpn13g2
-+ q.xadd2.xq1[10].qnpn13g2
-+ q.xadd2.xq1[9].qnpn13g2
-+ q.xadd2.xq1[8].qnpn13g2
 + q.xadd2.xq1[7].qnpn13g2
 + q.xadd2.xq1[6].qnpn13g2
 + q.xadd2.xq1[5].qnpn13g2
@@ -966,10 +912,6 @@ set start_devices = (
 + q.xadd2.xq1[2].qnpn13g2
 + q.xadd2.xq1[1].qnpn13g2
 + q.xadd2.xq1[0].qnpn13g2
-+ q.xadd2.xq2[11].qnpn13g2
-+ q.xadd2.xq2[10].qnpn13g2
-+ q.xadd2.xq2[9].qnpn13g2
-+ q.xadd2.xq2[8].qnpn13g2
 + q.xadd2.xq2[7].qnpn13g2
 + q.xadd2.xq2[6].qnpn13g2
 + q.xadd2.xq2[5].qnpn13g2
@@ -978,10 +920,6 @@ set start_devices = (
 + q.xadd2.xq2[2].qnpn13g2
 + q.xadd2.xq2[1].qnpn13g2
 + q.xadd2.xq2[0].qnpn13g2
-+ q.xadd2.xq3[11].qnpn13g2
-+ q.xadd2.xq3[10].qnpn13g2
-+ q.xadd2.xq3[9].qnpn13g2
-+ q.xadd2.xq3[8].qnpn13g2
 + q.xadd2.xq3[7].qnpn13g2
 + q.xadd2.xq3[6].qnpn13g2
 + q.xadd2.xq3[5].qnpn13g2
@@ -990,10 +928,6 @@ set start_devices = (
 + q.xadd2.xq3[2].qnpn13g2
 + q.xadd2.xq3[1].qnpn13g2
 + q.xadd2.xq3[0].qnpn13g2
-+ q.xadd2.xq4[11].qnpn13g2
-+ q.xadd2.xq4[10].qnpn13g2
-+ q.xadd2.xq4[9].qnpn13g2
-+ q.xadd2.xq4[8].qnpn13g2
 + q.xadd2.xq4[7].qnpn13g2
 + q.xadd2.xq4[6].qnpn13g2
 + q.xadd2.xq4[5].qnpn13g2

@@ -81,10 +81,6 @@ alter q.xbias.xq3[1].qnpn13g2 off = 1
 alter q.xbias.xq3[0].qnpn13g2 off = 1
 alter q.xctle.xq1.qnpn13g2 off = 1
 alter q.xctle.xq2.qnpn13g2 off = 1
-alter q.xs1.xadder.xq1[11].qnpn13g2 off = 1
-alter q.xs1.xadder.xq1[10].qnpn13g2 off = 1
-alter q.xs1.xadder.xq1[9].qnpn13g2 off = 1
-alter q.xs1.xadder.xq1[8].qnpn13g2 off = 1
 alter q.xs1.xadder.xq1[7].qnpn13g2 off = 1
 alter q.xs1.xadder.xq1[6].qnpn13g2 off = 1
 alter q.xs1.xadder.xq1[5].qnpn13g2 off = 1
@@ -93,10 +89,6 @@ alter q.xs1.xadder.xq1[3].qnpn13g2 off = 1
 alter q.xs1.xadder.xq1[2].qnpn13g2 off = 1
 alter q.xs1.xadder.xq1[1].qnpn13g2 off = 1
 alter q.xs1.xadder.xq1[0].qnpn13g2 off = 1
-alter q.xs1.xadder.xq2[11].qnpn13g2 off = 1
-alter q.xs1.xadder.xq2[10].qnpn13g2 off = 1
-alter q.xs1.xadder.xq2[9].qnpn13g2 off = 1
-alter q.xs1.xadder.xq2[8].qnpn13g2 off = 1
 alter q.xs1.xadder.xq2[7].qnpn13g2 off = 1
 alter q.xs1.xadder.xq2[6].qnpn13g2 off = 1
 alter q.xs1.xadder.xq2[5].qnpn13g2 off = 1
@@ -105,10 +97,6 @@ alter q.xs1.xadder.xq2[3].qnpn13g2 off = 1
 alter q.xs1.xadder.xq2[2].qnpn13g2 off = 1
 alter q.xs1.xadder.xq2[1].qnpn13g2 off = 1
 alter q.xs1.xadder.xq2[0].qnpn13g2 off = 1
-alter q.xs1.xadder.xq3[11].qnpn13g2 off = 1
-alter q.xs1.xadder.xq3[10].qnpn13g2 off = 1
-alter q.xs1.xadder.xq3[9].qnpn13g2 off = 1
-alter q.xs1.xadder.xq3[8].qnpn13g2 off = 1
 alter q.xs1.xadder.xq3[7].qnpn13g2 off = 1
 alter q.xs1.xadder.xq3[6].qnpn13g2 off = 1
 alter q.xs1.xadder.xq3[5].qnpn13g2 off = 1
@@ -117,10 +105,6 @@ alter q.xs1.xadder.xq3[3].qnpn13g2 off = 1
 alter q.xs1.xadder.xq3[2].qnpn13g2 off = 1
 alter q.xs1.xadder.xq3[1].qnpn13g2 off = 1
 alter q.xs1.xadder.xq3[0].qnpn13g2 off = 1
-alter q.xs1.xadder.xq4[11].qnpn13g2 off = 1
-alter q.xs1.xadder.xq4[10].qnpn13g2 off = 1
-alter q.xs1.xadder.xq4[9].qnpn13g2 off = 1
-alter q.xs1.xadder.xq4[8].qnpn13g2 off = 1
 alter q.xs1.xadder.xq4[7].qnpn13g2 off = 1
 alter q.xs1.xadder.xq4[6].qnpn13g2 off = 1
 alter q.xs1.xadder.xq4[5].qnpn13g2 off = 1

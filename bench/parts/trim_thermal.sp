@@ -81,10 +81,6 @@
 .nodeset v(xbias.xq3[0].t)=0
 .nodeset v(xctle.xq1.t)=0
 .nodeset v(xctle.xq2.t)=0
-.nodeset v(xs1.xadder.xq1[11].t)=0
-.nodeset v(xs1.xadder.xq1[10].t)=0
-.nodeset v(xs1.xadder.xq1[9].t)=0
-.nodeset v(xs1.xadder.xq1[8].t)=0
 .nodeset v(xs1.xadder.xq1[7].t)=0
 .nodeset v(xs1.xadder.xq1[6].t)=0
 .nodeset v(xs1.xadder.xq1[5].t)=0
@@ -93,10 +89,6 @@
 .nodeset v(xs1.xadder.xq1[2].t)=0
 .nodeset v(xs1.xadder.xq1[1].t)=0
 .nodeset v(xs1.xadder.xq1[0].t)=0
-.nodeset v(xs1.xadder.xq2[11].t)=0
-.nodeset v(xs1.xadder.xq2[10].t)=0
-.nodeset v(xs1.xadder.xq2[9].t)=0
-.nodeset v(xs1.xadder.xq2[8].t)=0
 .nodeset v(xs1.xadder.xq2[7].t)=0
 .nodeset v(xs1.xadder.xq2[6].t)=0
 .nodeset v(xs1.xadder.xq2[5].t)=0
@@ -105,10 +97,6 @@
 .nodeset v(xs1.xadder.xq2[2].t)=0
 .nodeset v(xs1.xadder.xq2[1].t)=0
 .nodeset v(xs1.xadder.xq2[0].t)=0
-.nodeset v(xs1.xadder.xq3[11].t)=0
-.nodeset v(xs1.xadder.xq3[10].t)=0
-.nodeset v(xs1.xadder.xq3[9].t)=0
-.nodeset v(xs1.xadder.xq3[8].t)=0
 .nodeset v(xs1.xadder.xq3[7].t)=0
 .nodeset v(xs1.xadder.xq3[6].t)=0
 .nodeset v(xs1.xadder.xq3[5].t)=0
@@ -117,10 +105,6 @@
 .nodeset v(xs1.xadder.xq3[2].t)=0
 .nodeset v(xs1.xadder.xq3[1].t)=0
 .nodeset v(xs1.xadder.xq3[0].t)=0
-.nodeset v(xs1.xadder.xq4[11].t)=0
-.nodeset v(xs1.xadder.xq4[10].t)=0
-.nodeset v(xs1.xadder.xq4[9].t)=0
-.nodeset v(xs1.xadder.xq4[8].t)=0
 .nodeset v(xs1.xadder.xq4[7].t)=0
 .nodeset v(xs1.xadder.xq4[6].t)=0
 .nodeset v(xs1.xadder.xq4[5].t)=0
