@@ -98,17 +98,20 @@ proc blocks::start {circuit {latches ic}} {
 # (noopiter), because neither start converges everywhere on the front end: at 100 C on
 # the slow process every stepping method failed after noopiter, while at typical and at
 # 0 C on the typical process gmin stepping failed after that pass and converged after
-# noopiter. The ac runs above room temperature start first from the lane's committed
-# operating point at the corner, with every npn13G2 flagged off, which converged at slow
-# where the plain starts failed for some of the decks. Either way the other starts follow
-# a failure.
+# noopiter. The ac runs start first from the lane's committed operating point at the
+# corner, with every npn13G2 flagged off, which converged at slow where the plain starts
+# failed for some of the decks, and at fast in a minute where the plain start needed
+# source stepping. Above room temperature the direct Newton pass comes next. Either way
+# the other starts follow a failure.
 proc blocks::run {name deck {outputs {}} {ac 0}} {
     if {![regsub -line {^\.options noopiter\n?} $deck "" direct]} {
         return [spice::run $name $deck $outputs]
     }
     set starts [list noopiter $deck "the direct Newton pass" $direct]
-    if {$ac && !$slice::standin && $::env(SIGNOFF_TEMP) > 27} {
-        set starts [list "the direct Newton pass" $direct noopiter $deck]
+    if {$ac && !$slice::standin} {
+        if {$::env(SIGNOFF_TEMP) > 27} {
+            set starts [list "the direct Newton pass" $direct noopiter $deck]
+        }
         set lane [lane_start $direct]
         if {$lane ne ""} {
             set starts [list "the lane's operating point" $lane {*}$starts]
