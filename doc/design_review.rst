@@ -306,3 +306,186 @@ failure notes.
      - minor
      - The datasheet gives the smallest slicer output in the hold phase.
      - Not built yet: the datasheet.
+
+Third reading, after the slice trained at four corners
+------------------------------------------------------
+
+After the logic, the model and the four corners landed, the netlists, benches, logic and
+model were read again, the flip-flop and the noise were measured in short runs at typical,
+the logic was trained on the model at other launches, and a clean clone ran CI on another
+host of the same kind. Each finding below was shown by a run or a reading of the files.
+No limit of the specification was eased. Figures are from the schematic netlists unless a
+row says model; the runs that made them are named in the README and the failure notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 30 36
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run that covers it
+   * - 32
+     - An outer slicer's search started at its trim code ± 72 and failed unless that code
+       was error-free, so launches of 600 and 400 mVppd with open sub-eyes failed to train.
+     - serious
+     - Outer slicers step outward from their trim code over the whole range and keep the
+       first error-free run; the middle slicer keeps the run around its trim code and is
+       searched last. EXPECT_OUTER is gone, and every cause is read from the counts.
+     - Logic bench cases ``train_CORNER_800``, ``_600`` and ``_400`` on all six corner
+       files; ``dac1_forced_0`` and ``dac1_forced_255`` end in "no error-free code".
+   * - 33
+     - The CTLE code came from the model's choice in a script, and the logic trained at
+       whatever code it was given.
+     - serious
+     - ``CTRL.search`` starts the search alone on the kept trim codes and lock. The training
+       code searches every CTLE code after one trim, alignment and wait, keeps the code
+       whose smallest span is widest, and the lane applies that code. The model's own
+       choice is printed beside it.
+     - Logic bench case ``partner_sending``; ``model_ctle_code`` and ``ctle_code`` printed
+       by the model bench and the lane.
+   * - 34
+     - Each CTLE code was sampled at its own best instant, while the bench clock has one
+       phase, and at slow the choice of code depended on it.
+     - serious
+     - One set instant a corner, the best of the code that the model chooses; the cycle
+       model samples every code there, and the lane uses it with the logic's code.
+     - Set-phase tests in ``tests/test_logic_program.py``; the model bench and the lane.
+   * - 35
+     - The small-swing case failed only through the expected code; once the search was
+       mended, 200 mVppd trains.
+     - serious
+     - The small swing is 100 mVppd on every corner file, under each file's boundary
+       (134 to 191 mVppd on the model), and a launch at 1.2 times the boundary must train.
+       MIN_SPAN (8 codes, about 19 mV error-free) is stated as the sub-eye that training
+       protects.
+     - Logic bench cases ``small_swing_CORNER`` ("span too narrow") and ``boundary_CORNER``.
+   * - 36
+     - The model's slicer decided ideally, at an instant, with no jitter in the cycle model.
+     - minor
+     - The pulse is averaged over the aperture bracket of the slicer run, the flip-flop's
+       decision band enters as half the band against the previous decision, and the cycle
+       model samples with 0.5 ps rms of seeded jitter.
+     - Known-answer tests in ``tests/test_model.py`` (single-pole pulse, a band that flips
+       a known decision, the rms of the sampling instants).
+   * - 37
+     - The flip-flop keeps its previous decision over a band of inputs in a running clock,
+       which no figure showed.
+     - serious
+     - The band bench (``bench/band.tcl``, ``blocks::band``) reads it both ways in a
+       running clock with the level-one demux2 as load; the model's block runs write the
+       same figure into the corner file.
+     - ``band.band_mv`` recorded at every corner; ``tests/test_band.tcl``.
+   * - 38
+     - The untrimmed offset spanned about ±37 mV at the slicer input, five times its
+       budget, because the adder's gain was 0.52 and the master's hold pair reached the
+       input almost 1:1.
+     - serious
+     - The master's sample and hold pairs are ten instances a side. An adder of 92 Ω
+       degeneration (gain 0.75 at zero threshold) was tried and withdrawn, because its gain
+       of 0.29 at ±300 mV let the DAC's end steps follow the adder's mismatch (8 of 20
+       samples over 2.5 mV); the adder's gain budget needs a larger load drop, not yet
+       designed.
+     - Trim bench row ``trim_offset_sigma`` on 20 samples; ``dac_step_mismatch``
+       (failure note on the adder's gain).
+   * - 39
+     - A trimmed offset drifts with its correction, because the pair's offset follows
+       absolute temperature and the DAC step does not.
+     - serious
+     - The smaller offset of finding 38 keeps the correction small.
+     - ``trim_hot_residual`` on 20 samples.
+   * - 40
+     - The trim bench decided on single decisions inside the flip-flop's band and cost
+       about 290 CPU s a sample, so it did not run in signoff.
+     - serious
+     - Both edges read in a running clock from the sample's own operating point, the code
+       taken as the sequencer's counting would settle, then read again; the bench runs in
+       signoff with 20 samples.
+     - Rows ``trim_residual``, ``trim_hot_residual`` and ``trim_offset_sigma``;
+       ``tests/test_trim_bench.tcl``.
+   * - 41
+     - The DAC's reference filter (7.8 pF) took 32 ns to settle a code step; at 0.8 pF the
+       reference pair's Cbc would couple about ±1 mV of data into the threshold.
+     - minor
+     - 2.4 pF (τ = 1.5 ns). A 64-LSB step still takes about 27 ns to 0.07 LSB, because the
+       switching cells kick the bias line; that is not mended.
+     - Transient of bias, DACs, adder and slicer_ff at typical (failure note on the DAC
+       range at fast and hot); ``input_noise`` prints the DAC's share of the noise.
+   * - 42
+     - The middle slicer read 1.026 mV rms of noise at slow, and the outer slicers' probe
+       current applied in one step left the bench without an operating point.
+     - serious
+     - The probe is an input sweep inside the settling run, with a secant step at both
+       crossings. The adder's gain, which sets most of the noise, stays at 0.52 until its
+       load drop is redesigned (finding 38).
+     - ``input_noise`` at every corner; ``measure::balance_current`` in
+       ``tests/test_noise.tcl``.
+   * - 43
+     - The demux2 latch followers drove nothing, 9 mA of the slice's current.
+     - minor
+     - ``cml_latch_bare`` without followers in demux2 and the dividers' masters.
+     - ``make clock-corners`` (sampling positions), ``make energy`` (energy by block),
+       the lane's energy figure.
+   * - 44
+     - The routes between slicer_ff and its neighbours were drawn as its own wire, so a
+       drawn cell's extraction would have dropped them.
+     - minor
+     - ``slicer_ff_routes`` in ``spice/slicer.sp``, placed by the slicer level.
+     - The lane on the schematic; the trim bench places the slicer level.
+   * - 45
+     - CI ran near or past its limits: on a slower host the lanes read 2.0 to 2.5 CPU s a
+       bit and the slow headroom and noise benches timed out.
+     - serious
+     - Committed starts of the lane's operating point at each corner (``make
+       slice-start``), a direct Newton pass on KLU from them, the dac bench without two
+       idle DACs and on KLU, the own tests side by side with the CPU of each stage printed.
+     - The CI run's stage table in the README.
+   * - 46
+     - No circuit fault moved a row of the model, and the ctle bench carried a pivot
+       option that served only the faulted deck.
+     - serious
+     - The CTLE fault places degeneration resistor RD2 twice, which the fresh fit sees at
+       every code; the pivot option is gone.
+     - Fault ``ctle_degeneration_halved`` on ``corner_file_thresholds``; the ctle bench at
+       the crossed corner fast transistors, wcs passives, 0 °C and high supplies.
+   * - 47
+     - The DAC range missed at fast transistors, 100 °C and low supplies (293.11 mV) and on
+       one slow mismatch sample (299.36 mV), and signoff saw neither.
+     - serious
+     - The current cells' gate leakage on the reference line had cut the LSB by 5% there: a
+       40-unit reference diode and a bandgap 4.5% above zero TC hold the LSB at 2.37 to
+       2.44 mV over the crossings.
+     - ``make dac-crossed`` and ``make dac-slow-mismatch``, recorded in the crossed-corner
+       document; ``dac_range_mismatch``.
+   * - 48
+     - Tests could not see the worst over codes of the drift bench, the worst over states
+       of the headroom bench, the noise bench's secant step and the lane's code change and
+       phase wrap.
+     - minor
+     - A drift stand-in whose figure follows its code, and tested procedures for the rest.
+     - ``tests/test_drift_bench.tcl``, ``test_oppoint.tcl``, ``test_noise.tcl``,
+       ``test_lane.tcl``.
+   * - 49
+     - The drift fix of the third attempt was withdrawn because the model's ac operating
+       point failed with it.
+     - minor
+     - The transfer runs put the board capacitors at the receiver end, so the channel model
+       takes no part in their operating point; the circuit that met the row is back.
+     - ``gain_drift`` at every corner; ``tests/test_transfer_network.tcl``.
+   * - 50
+     - The cross-temperature row subtracted each end's own offsets, so offset drift never
+       showed.
+     - minor
+     - Offsets are carried from one end to the other in proportion to absolute
+       temperature.
+     - ``cross_temperature_thresholds`` at slow and slow_cold; a test in
+       ``tests/test_model.py``.
+   * - 51
+     - The lane compared from a fixed time after the launch, so a longer trace compared a
+       vernier symbol.
+     - minor
+     - The window starts 16 symbols after the measured arrival of the first PRBS symbol
+       at the lines, and the lane sends 300 PRBS symbols.
+     - ``measure::arrival`` and ``measure::compared`` with a capture 2 UI late in
+       ``tests/test_measure.tcl``; the lane.
