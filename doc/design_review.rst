@@ -333,8 +333,8 @@ row says model; the runs that made them are named in the README and the failure 
      - Outer slicers step outward from their trim code over the whole range and keep the
        first error-free run; the middle slicer keeps the run around its trim code and is
        searched last. EXPECT_OUTER is gone, and every cause is read from the counts.
-     - Logic bench cases ``train_CORNER_800``, ``_600`` and ``_400`` on all six corner
-       files; ``dac1_forced_0`` and ``dac1_forced_255`` end in "no error-free code".
+     - Logic bench cases ``train_CORNER_800``, ``_600`` and ``_400`` on every committed corner
+       file; ``dac1_forced_0`` and ``dac1_forced_255`` end in "no error-free code".
    * - 33
      - The CTLE code came from the model's choice in a script, and the logic trained at
        whatever code it was given.

@@ -151,8 +151,9 @@ the seed.
 ## Results
 
 These figures come from the model, not from transistors: one run of `make -C logic bench`
-(JOBS=4) at commit 773fe10 on the committed corner files (model/corners, as they stand at
-that commit). The cycle model adds 1 mV rms of noise and draws each slicer's offset from
+(JOBS=4) at commit 773fe10 on the committed corner files (model/corners, as they stood at
+that commit, before the corner files gained the decision band; the typical_cold file has
+since been removed until `make drift-corners` refits it). The cycle model adds 1 mV rms of noise and draws each slicer's offset from
 seed 1, and every CTLE code is sampled at the corner file's set instant. Every case passed
 (`failures = 0`), with `small_swing_reported = 1`, `readback_errors = 0`, `checker_mismatches
 = 0` and `unknown_outputs = 0`.
