@@ -33,159 +33,192 @@ are in [doc/blocks.md](doc/blocks.md).
 
 ## Results
 
-Every figure in this section comes from one run of `.ci/run` on a clean clone of commit
-1978189 (`make test`, then `signoff run signoff/islenta.toml`) with an empty HOME, which
-took 63 minutes on 8 cores against CI's limit of 60 and its aim of 30. The test runner
-gave 402 passed and 0 failed, and the sign-off ended SIGNOFF OPEN: 27 of 35 spec items
-passed in 2768 s, every failing item stood in `signoff/pending`, and the fault stage caught
-all three planted faults in 857 s. All figures are from the schematic netlists of the leaf
-cells, with no layout extracted, so every row reads "met on the schematic" at best, and
-`prbs` holds the schematic slicers only until the drawn slicer_ff exists. Nothing is
-signed off yet.
+All figures are from the schematic netlists of the leaf cells, with no layout extracted,
+so every row reads "met on the schematic" at best, and `prbs` holds the schematic slicers
+only until the drawn slicer_ff exists. Nothing is signed off yet. Each table names the runs
+that made its figures. Runs called "main" are `signoff sim` runs of one bench on the
+working tree of main during the stop that made commit RESULT_COMMIT, on the netlists of
+that commit unless they say otherwise; runs on a helper's branch name the branch.
+
+CI_PARAGRAPH
 
 ### Lane on transistors
 
 Each corner is one transient of the whole slice on the DAC lines, CTLE code and clock
-phase that the logic found on that corner's committed model, with 260 symbols compared
-after the vernier and 24 PRBS symbols of settling. A run this short proves no low error
-rate.
+phase that the logic found on that corner's committed model, with every symbol compared
+from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
+low error rate.
 
-| Row | Limit | typical | slow | slow_cold | fast |
-|---|---|---|---|---|---|
-| prbs_typical, prbs (symbol errors) | 0 | 0 | 0 | 0 | 0 |
-| symbols (compared) | at least 254 | 260 | 260 | 260 | 260 |
-| sub_eye (mV, smallest of three) | at least 40 | 117.3 | 141.7 | 137.0 | 101.2 |
-| latency (UI) | at most 14 | 7.60 | 8.72 | 8.82 | 6.90 |
-| model_agreement (%) | at most 20 | 2.10 | 0.97 | 0.52 | 1.04 |
-| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.0 to 54.1 | 57.2 to 57.5 | 59.3 to 60.1 | 47.3 to 47.3 |
-| energy (pJ/b, stretch row) | at most 8 | 10.91 | 9.09 | 9.03 | 13.17 |
+LANE_TABLE
 
-| Lane figure | typical | slow | slow_cold | fast |
-|---|---|---|---|---|
-| trained CTLE code | 2 | 1 | 1 | 2 |
-| trained codes, lower, middle, upper | 61, 127, 192 | 59, 127, 193 | 61, 127, 191 | 73, 128, 180 |
-| bench clock delay from the model (ps) | 48.23 | 61.24 | 0.98 | 42.70 |
-| sampling instant against the best of the eye (ps) | 0.02 | -0.79 | 1.01 | 1.28 |
-| model's PRBS7 sub-eye (mV) | 114.8 | 143.0 | 137.7 | 100.1 |
-| threshold minus sub-eye centre, lower, middle, upper (% of height) | -0.4, -0.8, -2.0 | 0.5, 0.4, -2.1 | 1.3, -0.4, -3.3 | 0.8, 0.9, -2.2 |
-| CPU s a bit of transient | 1.252 | 1.267 | 1.451 | 1.474 |
-| operating point, transient (CPU s) | 276, 811 | 847, 821 | 291, 940 | 280, 955 |
+The lane starts from the committed start of its corner (`make slice-start`) when it runs at
+that start's CTLE code (1), and from the plain start otherwise, because from another code's
+bank states the direct Newton pass and KLU's stepping failed at typical and fast (failure
+note on the lane's run time).
 
-In that run every lane corner kept the lane's budget of 1.5 CPU s a bit and stayed under
-30 CPU minutes (the slow corner 27.8), with other benches sharing the eight cores. The
-earlier run at commit 5cc37c2, under heavier load, read 1.46 to 1.87 CPU s a bit and 37
-CPU minutes at slow, so the budget holds only with some margin to the machine's load.
 
 ### Model and training
 
 Model estimates from the block runs of each corner, 1 mV rms noise and 0.5 ps rms jitter,
-at the DAC lines that the logic trained, BER 1e-12 contours.
+BER 1e-12 contours, at the DAC lines that the logic trained on each fit and the logic's
+CTLE code. Runs: `signoff sim bench/drift_lane.toml fit` on main (the model bench without
+its committed-file checks), at commit 19be4e8 for typical and slow_cold and at commit
+29636bb for slow and fast, whose netlists are the same. These fits are the committed corner
+files.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| phase_window (UI) | at least 0.2 | 0.4378 | 0.3562 | 0.3753 | 0.4981 |
-| threshold_centring (%) | at most 10 | 2.70 | 2.30 | 1.50 | 2.81 |
-| training_time (µs, stretch row) | at most 500 | 110.7 | 120.6 | 119.3 | 104.5 |
-| corner_file_ctle (project row, codes) | 0 | 0 | 0 | 0 | 0 |
-| corner_file_thresholds (project row, %) | at most 10 | 2.70 | 2.30 | 1.50 | 2.81 |
-| corner_file_phase (project row, ps) | at most 3 | 0.00 | 0.00 | 0.00 | 0.00 |
-| cross_temperature_thresholds (project row, %) | at most 10 | | 3.42 | 6.26 | |
-| CTLE code chosen by the model |  | 2 | 1 | 1 | 2 |
+| phase_window (UI) | at least 0.2 | 0.4538 | 0.4099 | 0.3912 | 0.5133 |
+| threshold_centring (%) | at most 10 | 1.15 | 0.62 | 2.19 | 2.72 |
+| training_time (µs, stretch row) | at most 500 | 222.3 | 327.2 | 324.8 | 190.7 |
+| CTLE code, logic and model | | 2, 2 | 1, 1 | 1, 1 | 2, 2 |
+| trained codes, lower, middle, upper | | 61, 127, 192 | 60, 127, 192 | 60, 127, 191 | 74, 127, 178 |
+| decision band (mV, band block run) | | 9.55 | 2.27 | 9.46 | 13.27 |
+| noise at the middle slicer (mV rms, noise block run) | | 0.647 | 0.733 | 0.626 | 0.603 |
 
-The committed corner files equal the fresh fits of that run, so the three corner-file rows
-read what the fresh fit reads. The cross-temperature row holds at slow the codes trained on
-the committed slow_cold file, and at slow_cold those trained on the slow file.
+The corner-file rows and the cross-temperature row come only from the model bench in CI,
+which fits afresh and trains on both the fit and the committed file. The typical_hot corner
+file, on which the logic bench also trains, comes from a fit on the withdrawn 92 Ω adder
+(main, commit 290437c's netlists), and the typical_cold file was removed, because its fit
+ran into the bench's 60-minute time-out on the loaded machine; `make drift-corners` refits
+both.
+
+The logic bench (`make -C logic bench`, no corner bears on it) trains on every committed
+corner file at 800, 600 and 400 mVppd, with the logic choosing its CTLE code, and runs every
+other case of the logic (the small swing at 100 mVppd, a launch at 1.2 times each file's
+boundary, the partner sending through the CTLE sweep, dac1 forced to either rail, and the
+rest in [doc/logic_bench.md](doc/logic_bench.md)). Its figures on the corner files before
+they gained the decision band are in that document.
 
 ![Statistical eye and bathtub at slow](doc/eye_slow_model.png)
 
 The statistical eye and its bathtub at the slow corner come from `python -m model eye` on
 the corner file and `train.json` of `signoff sim signoff/islenta.toml model --corner slow`
-at commit da10264 (model estimate, 1 mV rms noise, 0.5 ps rms jitter). The training trace
-below is `make -C logic train` on that corner's cycle model, which the same run made,
-drawn by `scripts/plot_training.py`.
+at commit da10264, an earlier netlist (model estimate, 1 mV rms noise, 0.5 ps rms jitter).
+The training trace below is `make -C logic train` with the CTLE sweep on the slow corner
+file committed at commit bdcef29, before the decision band, drawn by
+`scripts/plot_training.py`.
 
-![Training trace at slow](doc/training_slow.png)
+![Training trace at slow](doc/logic_training_slow.png)
 
-The logic bench (`make -C logic bench`, no corner bears on it) trains on the committed
-corner files (the four locked corners and the typical process at 0 °C and 100 °C) and runs every case of the logic; in that CI run it gave
-failures 0, small_swing_reported 1, readback_errors 0 and unknown_outputs
-0 (rows logic_bench, logic_small_swing, logic_readback and logic_reset).
 
 ### Block benches
 
+Block bench figures. Runs: pad and ctle, `signoff sim` on branch frontend (the 141 Ω
+adder and the former flip-flop); dac, `signoff sim signoff/islenta.toml dac --corner
+typical` on main at commit 19be4e8 (nominal and the 20 mismatch samples); drift, branch
+frontend; headroom at fast and slow_cold, main with the withdrawn 92 Ω adder (the 141 Ω
+adder's figures at commit 1978189 were 1.260 and 1.140 V on lv). A cell reading "CI" has
+its figure only from the CI run described above.
+
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
-| return_loss (dB) | at most −10 | -12.71 | -11.08 | -12.64 | -11.74 | pad |
-| ctle_boost (dB) | at least 6 | 8.86 | 8.17 | 8.42 | 9.10 | ctle |
-| dac_range (mV) | at least 300 | 308.17 | 307.32 | 309.16 | 306.83 | dac |
-| dac_step (mV) | at most 2.5 | 2.4186 | 2.4126 | 2.4264 | 2.4082 | dac |
-| input_noise (mV rms) | at most 1.0 | 0.941 | time-out, no figure | 0.924 | 0.861 | noise |
-| headroom_vce (V) | at most 1.6 | 1.461 | 1.487 | 1.529 | 1.495 | headroom |
-| headroom_vbc (V) | at most 0.3 | 0.270 | 0.285 | 0.255 | 0.286 | headroom |
-| headroom_lv (V) | at most 1.32 | 1.200 | 1.222 | 1.140 | 1.260 | headroom |
-| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | 2.04 | 1.38 | 1.38 | 2.35 | drift |
+| return_loss (dB) | at most −10 | −12.74 | −11.05 | −12.67 | −11.77 | pad |
+| ctle_boost (dB) | at least 6 | 8.51 | 8.20 | CI | 8.61 | ctle |
+| dac_range (mV) | at least 300 | 308.22 | CI | CI | CI | dac |
+| dac_step (mV) | at most 2.5 | 2.4186 | CI | CI | CI | dac |
+| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.85 | +0.74 | +0.74 | +0.74 (code 1) | drift |
 
 The dac mismatch rows run 20 fixed-seed samples at typical: the largest step is
-2.4977 mV (sample 8) and the smallest range 301.32 mV (sample 19) (project rows
-dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least 300 mV). At slow one of
-the same samples reads 299.36 mV (failure note on the DAC range at slow), which signoff does
-not judge.
+2.4958 mV (sample 8) and the smallest range 301.15 mV (sample 1), with steps of sigma
+0.024 mV (project rows dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least
+300 mV). The margin is thin, because the bias cell's mismatch moves the LSB by about
+±2.5% against the ±1.5% that the plan allows for everything.
 
-Above room temperature the headroom and noise benches start from the lane's own DC circuit
-(the lane's codes, the clock and the input at rest) and reach their held states inside the
-transient, because from their own states no stepping method found an operating point at
-slow (failure notes on the slow corner's operating point and on the held states). The
-headroom bench now meets its three rows at every corner; its operating point at slow cost
-606 CPU s in that run. The noise bench at slow gets as far as the middle slicer, which reads
-1.026 mV rms (above the 1.0 mV limit) in the schematic run outside signoff that the note on the noise operating points records, and then the outer slicers'
-probe operating point finds no solution; in the CI run the bench was still in that
-operating point at its 30-minute time-out, so `input_noise` has no figure at slow and
-stands in `signoff/pending` (failure note on the noise operating points).
+The threshold DAC's reference diode has 40 units and the bandgap sits 4.5% above zero TC,
+because the current cells' gate leakage on the reference line had cut the LSB by 5% at
+fast transistors, 100 °C and low supplies. An operating-point deck of bias, DACs and adder
+gives an LSB of 2.372 to 2.442 mV over the 24 crossings of process, passives, temperature
+and supply (branch dac, schematic, outside signoff; the dac bench itself was not rerun at
+the crossings, see the crossed corners). The reference filter is 2.4 pF (τ 1.5 ns), but a
+64-LSB step still takes about 27 ns to settle to 0.07 LSB, because the switching cells
+kick the bias line (failure note on the DAC range at fast and hot).
 
-The drift row misses at codes 1 and 2 after three recorded attempts (failure note on the
-drift at the corners). The third, wider bank switches with rhigh in series, met the row on
-the drift bench (+0.85% worst, at typical and code 1), but with it the front end's ac
-operating points at typical found no solution in the model bench, so the schematic keeps
-the second attempt, whose figures are above.
+The CTLE bank's switches are three times wider with rhigh in series, so each branch holds
+its resistance from 0 to 100 °C, and gain_drift is met at every corner (+0.85% worst, at
+typical and code 1; at fast codes 2 and 3 were not rerun with this bank, earlier decks of
+it read +0.43% and +0.16%). The model's transfer runs put the board capacitors at the
+receiver end, so the channel model takes no part in their operating point (failure note on
+the model's ac operating point).
 
-The trim bench (`bench/trim.sp`) trims the middle slicer on transistors as the sequencer
-does, with eight bisection steps on the code from the slicer's decisions while the short
-is asserted. It then reads both edges of the slicer's flip with the transmitter, each after
-a preset slot on its own side, and prints their middle as the residual and their distance
-as the band. The hot figure is read at 100 °C with the code trimmed at 0 °C on the same
-sample. Without mismatch (`signoff sim` of the trim bench, schematic, deck of commit 9ec833b, outside CI) it reads
-1.29 mV with a 4.78 mV band at typical and 0.99 mV with a 1.31 mV band at slow, and
-1.31 and 1.01 mV hot. On the 20 fixed-seed mismatch samples at typical the residual
-reaches 5.58 mV (sample 10), because the bench's trim decides on single decisions inside
-the band, and the hot residual reaches 10.75 mV (sample 14, whose offset moves 7.2 mV from
-27 °C to 100 °C at one code); samples 10 and 11 fall beyond the hot reading's span and
-sample 12 stops at 100 °C. A sample costs about 290 CPU s, so the bench is not run in
-signoff, and both trim rows stand in `signoff/pending` (failure note on the trim bench).
+The band bench (`bench/band.tcl`, `blocks::band`) ramps the middle slicer's input through
+its threshold and back at 0.25 mV a clock period in a running 16 GHz clock, through the
+bench clock source, with the level-one demux2 and its route as load, and prints the input
+span over which the flip-flop keeps its previous decision. The model's block runs measure
+the same band into the corner file: 9.55 mV at typical and 9.46 mV at slow_cold with the
+141 Ω adder (fits on main, commit 19be4e8), and 6.78 mV at typical with the withdrawn 92 Ω
+adder, whose larger gain divides the flip-flop's band by more. The band grows with the
+ramp's rate, so part of the memory lasts longer than a decision (failure note on the
+decision band).
 
-Planted faults, each a patch applied to a copy, all caught in the CI run: a unary DAC cell
-on a binary line fails dac_step (41 mV at every corner), a search that keeps the lower edge
-of its span fails the logic bench (14 failures), and the CTLE's bank capacitor C1A left out
-fails ctle_boost (5.34, 5.20, 5.22 and 5.20 dB at typical, slow, slow_cold and fast). The
-ctle bench reaches its faulted operating points because it now holds every pivot to a
-tenth of its column and, above room temperature, starts from its own 27 °C solution (the
-note on the front end's bench operating point). The fault is judged by ctle_boost and not by
-phase_window: the model re-chooses the CTLE code, and codes 1 and 2 each keep a wide window
-with the other step of the bank gone (the note on the front end over temperature).
+The noise bench balances each outer slicer on an input sweep inside its settling run and
+prints the noise by block; the DAC gives 0.8 to 1.1% of the noise power with the 2.4 pF
+filter (branch noise). At slow the outer slicers' ac operating points from the swept state
+find no solution, so input_noise has no figure there and stands in `signoff/pending`
+(failure note on the noise operating points). The model's noise block run at the middle
+slicer reads 0.647 mV rms at typical and 0.626 mV at slow_cold on the 141 Ω adder with the
+flip-flop's larger master pairs (fits on main, commit 19be4e8).
 
-The drift lanes (`make drift-corners drift-lane`, outside CI) train the typical process at
-one end of the temperature range and run the lane at the other. With the model's block runs
-at 100 °C now converging, both ran on the schematic at commit 5a5ea64 with 0 errors in 260
-symbols each: trained at 0 °C and run at 100 °C the smallest sub-eye was 115.8 mV and the
-worst threshold 3.6% off its centre, and trained at 100 °C and run at 0 °C 114.8 mV and
--4.2%.
+The adder's gain was raised to 0.75 at zero threshold with 92 Ω degeneration, which cut
+the noise at typical to 0.772 mV rms and the flip-flop's offset share, but its gain of 0.29
+at ±300 mV let the DAC's end steps follow the adder's mismatch: 8 of the 20 dac samples
+stepped over 2.5 mV (up to 2.7314 mV). That attempt was withdrawn, and the adder is back at
+141 Ω (gain 0.52 at zero, 0.44 at ±300 mV). Both gain budgets need a larger load drop
+(failure note on the adder's gain).
+
+The trim bench (`bench/trim.sp`) trims the middle slicer as the sequencer does and reads it
+in a running 16 GHz clock. Each pass (the corner's temperature, then 0 °C and 100 °C on the
+same mismatch sample) starts from the sample's own operating point at code 128 with the
+short asserted. The short holds both inputs at one DC level but leaves about 87% of a
+signal, so the trim needs an idle partner. A reading ramps the transmitter up through the
+slicer's flip and down again, 2 mV at the slicer input a decision. The middle of the two
+edges, measured from the idle input, is the offset that the trim sees, and their distance
+is the band. The code is the highest whose middle lies at or below the idle input, taken
+from the middle at code 128 and the sample's own step, then read again there, and the hot
+figure is read at 100 °C on the code found at 0 °C. The bench runs in signoff with its 20
+samples (rows trim_residual, trim_hot_residual and trim_offset_sigma). With the withdrawn
+92 Ω adder, 15 of the 20 samples read residuals of 0.09 to 2.49 mV and hot residuals of
+0.37 to 4.28 mV (branch trim, outside signoff); the CTLE's output offset at the idle input
+spread with a sigma of 11.0 mV and the slicer's own with 3.2 mV. A sample costs 190 to 345
+CPU s (failure note on the trim bench).
+
+The demultiplexer latches and the dividers' masters are `cml_latch_bare`, without the
+followers that drove nothing. The clock-path bench places level one at 63 to 69%, level
+two at 60 to 64% and ck4 at 47 to 63% of their bits over the four corners (branch dac,
+`make clock-corners`, schematic; level one at slow has 1.1% of a bit to its 70% bound). At
+typical with the clock stopped, the slice draws 128.8 mA from vcc and 0.51 mA from vdd
+(322.6 mW, 10.08 pJ/b), read per block by `make energy` (branch dac, with the DAC's former
+rsil legs, whose 27 °C currents agree within 0.1%):
+
+| Block | vcc (mA) | vdd (mA) |
+|---|---|---|
+| slicer_ff ×3 | 33.21 | 0 |
+| demux2, level one ×3 | 18.58 | 0 |
+| demux2, level two ×6 | 18.74 | 0 |
+| thr_adder ×3 | 13.59 | 0 |
+| div2, 8 GHz | 9.43 | 0 |
+| ctle | 8.77 | 0 |
+| clk_rx | 7.83 | 0 |
+| div2, 4 GHz | 7.33 | 0 |
+| cml2cmos ×12 | 5.09 | 0.475 |
+| thr_dac ×3 | 3.08 | 0 |
+| bias | 2.10 | 0 |
+| ck4_drv | 1.05 | 0.040 |
+| rx_term, lvl_up | 0 | 0 |
+
+Planted faults, each a patch applied to a copy: a unary DAC cell on a binary line must fail
+dac_step, a search that keeps the lower edge of its span must fail the logic bench (8
+failures in a run of four of its cases, branch logic), and the CTLE's degeneration
+resistor RD2 placed twice must fail corner_file_thresholds, a row of the model (19.79% at
+typical against 10%, branch frontend), which the model sees at whichever code training
+chooses. The ctle bench no longer carries a pivot option.
 
 The crossed corners of process, passives, temperature and supply are in
-[doc/crossed_corners.md](doc/crossed_corners.md). On the present netlists every measured
-figure meets its row except the DAC range at fast transistors, 100 °C and low supplies
-(293.11 mV against 300 mV). The ctle bench of commit 1978189 meets ctle_boost at that
-crossing (8.72 dB), but at fast transistors on wcs passives, 0 °C and high supplies it ran
-into its time-out, which its pivot option causes (the same deck without it gives
-10.22 dB).
+[doc/crossed_corners.md](doc/crossed_corners.md). Without its pivot option the ctle bench
+meets ctle_boost at fast transistors on wcs passives, 0 °C and high supplies (9.52 dB,
+branch frontend); the dac bench was not rerun at the crossings on the present design, and
+both stand under crossed-corners in `signoff/pending`.
+
 
 ## Registers
 
@@ -198,7 +231,7 @@ regs`, into `build/logic`).
 
 | Register | Offset | Access | Reset | Fields |
 |---|---|---|---|---|
-| CTRL | 0x00 | RW | 0x00000000 | start [0], lock [1], trim_short [2] |
+| CTRL | 0x00 | RW | 0x00000000 | start [0], lock [1], trim_short [2], search [3] |
 | STATUS | 0x04 | RO | 0x00000000 | busy [0], done [1], fail [2], locked [3], shift [5:4], state [11:8], refused [12] |
 | CAUSE | 0x08 | RO | 0x00000000 | cause [3:0], state [11:8], slicer [13:12] |
 | DAC0 | 0x0C | RW | 0x00000080 | code [7:0] |
@@ -213,7 +246,6 @@ regs`, into `build/logic`).
 | SEARCH_WAIT | 0x30 | RW | 0x00001D4C | cycles [23:0] |
 | DWELL | 0x34 | RW | 0x00082004 | settle [7:0], search [15:8], trim [23:16] |
 | MIN_SPAN | 0x38 | RW | 0x00000008 | codes [7:0] |
-| EXPECT_OUTER | 0x3C | RW | 0x00000048 | codes [7:0] |
 | TRIM0 | 0x40 | RO | 0x00000000 | code [7:0] |
 | TRIM1 | 0x44 | RO | 0x00000000 | code [7:0] |
 | TRIM2 | 0x48 | RO | 0x00000000 | code [7:0] |
@@ -224,14 +256,15 @@ regs`, into `build/logic`).
 | ERR1 | 0x5C | RO | 0x00000000 | errors [15:0] |
 | ERR2 | 0x60 | RO | 0x00000000 | errors [15:0] |
 | LOCKS | 0x64 | RO | 0x00000000 | count [15:0] |
-| ID | 0x68 | RO | 0x49534C02 | value [31:0] |
+| ID | 0x68 | RO | 0x49534C03 | value [31:0] |
 | TRIAL | 0x6C | RO | 0x00000000 | errors [9:0], ones [19:10], bubbles [29:20] |
 
 Sequencer states (STATUS.state, CAUSE.state): 0 idle, 1 trim, 2 align, 3 wait, 4 search,
 5 check, 6 done, 7 fail. Causes: 0 none, 1 input not idle, 2 trim at rail, 3 no lock, 4 no
-error-free code at the expected code, 5 span too narrow, 6 errors in the final check,
-7 time-out. Writes to DAC0 to DAC2 and CTLE are refused with pslverr while the sequence
-runs.
+error-free code, 5 span too narrow, 6 errors in the final check, 7 time-out. CTRL.search
+runs the search and the final check alone, on the kept trim codes and the checker's lock.
+Writes to DAC0 to DAC2, and CTRL writes with any bit set, are refused with pslverr while
+the sequence runs.
 
 ## Using it
 
@@ -245,7 +278,10 @@ Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 | `make test` | runs the project's own tests, then `signoff run` on every configuration in `signoff/`; the last line is `N passed, N failed` |
 | `make lane` | netlists the cells and runs the lane at the typical corner, trained on the committed corner file |
 | `make drift-corners`, `make drift-lane` | corner files of the typical process at 0 °C and 100 °C, then a lane at each end on the codes trained at the other (`bench/drift_lane.toml`, outside signoff) |
-| `make trim-nodesets` | the trim bench's typical start (`bench/parts/trim_nodesets.sp`), after a change of its circuit |
+| `make slice-start` | the lane's operating point at every corner (`bench/parts/slice_start_CORNER.sp`), which the lane and the headroom bench start from, after a change of any cell or level that the slice places; `make -j4 slice-start` runs the corners side by side |
+| `make trim-nodesets`, `make ctle-start` | the trim bench's and the ctle bench's typical starts, after a change of their circuits |
+| `make dac-crossed`, `make dac-slow-mismatch` | the dac bench at the 24 crossings of process, passives, temperature and supply, and its 20 mismatch samples at slow (outside signoff) |
+| `make clock-corners`, `make energy` | the clock-path bench at the four corners, and the slice's supply current by block at typical |
 | `make -C logic bench` | the logic bench on the cycle model (cocotb on Icarus), with the reset and checker tests |
 | `make -C logic train PARAMS=FILE` | one training of the logic on a corner file, writing `train.json` and a trace |
 | `make -C logic lint synth reset` | Verilator lint, Yosys synthesis through `read_slang`, the reset test |
@@ -253,7 +289,10 @@ Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 | `make header` | model headers in `build/spice` for design runs outside signoff |
 | `tclsh scripts/save_corner.tcl RUN [CONFIG]` | copies a model bench run's corner file to `model/corners/` |
 
-`.ci/run` installs what the project uses and calls `make test`. A failing test case that
+`.ci/run` installs what the project uses and calls `make test`. The test runner runs the
+test scripts side by side, as many as the machine has cores, prints each script's output
+whole in the order of their names, and ends with the CPU and wall time of each stage (the
+own tests and each `signoff run`), read from its children's rusage. A failing test case that
 stays in is listed with its reason in `tests/misses` and printed as a listed miss; every
 test script ends with its own `N passed, M failed` line. The channel generator, the model
 and the logic bench run in a virtual environment that `make venv` builds from
@@ -274,16 +313,26 @@ corner, never the whole slice (`bench/lib/blocks.tcl`):
 | ctle_dc | the CTLE's large-signal curve at the top code |
 | dac | the threshold of each of the middle DAC's 19 lines alone, and with all lines low |
 | noise | the noise at the middle slicer's input |
-| slicer | the aperture of the middle slicer and the delays from the bench clock source to its pad and on to the slicer clock |
+| slicer | the aperture of the middle slicer, with the width of its bracket, and the delays from the bench clock source to its pad and on to the slicer clock |
+| band | the input span over which the middle slicer's flip-flop keeps its previous decision, read both ways in a running 16 GHz clock with the level-one demux2 as its load |
 
-`python -m model fit` turns these into a corner file (`model/`), `python -m model choose`
-picks the CTLE code with the widest phase window of the statistical eye (1 mV rms noise,
-0.5 ps rms jitter, BER 1e-12), and `make -C logic train` runs the RTL with the C training
-program on that corner's cycle model. The cycle model reads the 57 decoded DAC lines
-through the per-line weights of the dac run, adds each slicer's offset and 1 mV rms of
-noise, and carries the couplings' baseline shift (100 nF against 100 Ω). The model bench
-then prints the statistical eye at the trained lines: `phase_window_ui`,
-`threshold_error_pct` and `training_us`.
+`python -m model fit` turns these into a corner file (`model/`). The model decides as the
+slicer does: the pulse is averaged over the aperture bracket, and the flip-flop's decision
+band enters as an offset of half the band against the previous decision, in the
+statistical eye and in the cycle model. `python -m model choose` picks the CTLE code with
+the widest phase window of the statistical eye (1 mV rms noise, 0.5 ps rms jitter, BER
+1e-12) and gives the best sampling instant of that code. That instant sets the bench clock
+for every code, as a clock on a card would. `make -C logic train` runs the RTL with the C
+training program on that corner's cycle model at that instant. One trim, one alignment and
+one baseline wait at code 3 are followed by a search alone (CTRL.search) at codes 0, 1 and
+2, and the program keeps the code whose smallest error-free span is widest, searching once
+more there unless it was the last code searched. The cycle model reads the 57 decoded DAC
+lines through the per-line weights of the dac run, adds each slicer's offset, 1 mV rms of
+noise and 0.5 ps rms of seeded jitter, and carries the couplings' baseline shift (100 nF
+against 100 Ω). The model bench then prints the statistical eye at the trained lines and
+the logic's code at the set instant (`phase_window_ui`, `threshold_error_pct`,
+`training_us`), with the logic's code (`ctle_code`) beside the model's own
+(`model_ctle_code`).
 
 The lane does not repeat these block runs. It trains the logic on the committed corner
 file of its corner (`model/corners`, written from a model bench run by
@@ -293,34 +342,42 @@ that training lies from the one on its fresh fit: the CTLE code (project row
 corner_file_ctle, no change), the thresholds read on the fresh model (corner_file_thresholds,
 at most 10% of a sub-eye) and the clock phase (corner_file_phase, within 3 ps). At the two
 slow corners, one part at 100 °C and at 0 °C, the model bench also holds the codes trained
-on the other corner's file and reads them on its own fit (project row
+on the other corner's file and reads them on its own fit, with each slicer's offset carried
+from the other end in proportion to absolute temperature (project row
 cross_temperature_thresholds, at most 10%).
 
 The lane drives the whole slice on transistors with the DAC lines that the RTL decoder
-holds after that training, the trained CTLE code, and the bench clock placed where the
-model puts the best sampling instant. The bench transmitter sends PRBS7 PAM4 at 800 mVppd
+holds after that training, the CTLE code that the logic chose, and the bench clock at the
+model's set instant. The bench transmitter sends PRBS7 PAM4 at 800 mVppd
 through 50 Ω per side, 12 ps edges, 150 fF pads and 100 nF board capacitors into the
 channel model, and the receiver pads add 150 fF per side. It rests at the PRBS7 mean, then
 sends 40 alternating outer symbols 1/40 longer than a unit interval, whose edges walk once
-through the middle slicer's aperture, and 284 PRBS7 symbols. The 16 GHz clock comes through
+through the middle slicer's aperture, and 300 PRBS7 symbols. The 16 GHz clock comes through
 50 Ω per side as a 12 ps trapezoid's Fourier series up to its third harmonic. Each output
 line is loaded by one deserialiser data input and 50 µm of wire (11.4 fF), and ck4 by
 twelve sg13g2_buf_8 inputs and 80 fF of wire (183 fF). The lines are sampled on the falling
 edge of ck4, the word boundary is found by aligning the received symbols with the sent PRBS
-over all 127 offsets, and every ck4 cycle from the 24th PRBS symbol on is compared. Each
+over all 127 offsets, and every symbol is compared from 16 symbols after the first PRBS
+symbol reaches the lines. The lane finds that arrival in the decoded lines and fails unless
+the alignment falls on it. Each
 corner is one transient from one operating point, and the lane prints its CPU seconds a
 bit. `model_error_pct` compares the model's PRBS7 eye at the trained lines with the
 smallest transistor sub-eye.
 
-At 100 °C the operating points start with every npn13G2 thermal node at the die
-temperature and no direct Newton pass, and the model's ac and noise runs start from the
-same circuit's typical operating point (see the failure notes on the slow corner's
-operating point and on the model's ac operating point).
+The lane and the headroom bench start from the committed node voltages of the lane's
+operating point at their corner (`make slice-start`), with a direct Newton pass on KLU and
+every npn13G2 flagged off above room temperature, in about 15 iterations. A start made from
+other netlists is not used: the bench then starts from the latch states with every thermal
+node at the die temperature and no direct Newton pass, and says so (failure notes on the
+lane's run time and on the slow corner's operating point). The model's transfer runs put
+the board capacitors at the receiver end, so the channel model takes no part in their
+operating point, and every ac and noise run takes the plain start (failure note on the
+model's ac operating point).
 
 The logic's cases, its pipe protocol to the training program and its figures are in
 [doc/logic_bench.md](doc/logic_bench.md). The front end's temperature behaviour is in
 [doc/frontend_temperature.md](doc/frontend_temperature.md), the crossed corners in
-[doc/crossed_corners.md](doc/crossed_corners.md), and the design review with both of its
+[doc/crossed_corners.md](doc/crossed_corners.md), and the design review with its three
 readings in [doc/design_review.rst](doc/design_review.rst).
 
 ## Layout

@@ -144,13 +144,24 @@ lines differed only on their edges (ck4 by at most 14.6 mV). We compared the wav
 that the lane's figures are read from, and did not rerun its measurement on the Sparse
 run, so equality to the printed digits is not shown.
 
-Only the slow corner's start is committed. The plain start at typical, for the first start
-file there, was still in dynamic gmin stepping after 3230 CPU s under the same load, and
-the slow_cold start from the slow corner's nodesets fell back to gmin stepping, so both
-were stopped; until `make slice-start` has made them, the lane and the headroom bench
-take the plain start at typical, slow_cold and fast.
+All four corners' starts are committed now. On the merged netlists the slow start came
+from the previous slow start in 15 iterations, fast from the slow start (1995 iterations,
+230 CPU s), slow_cold from the plain start (3459 iterations, 986 CPU s) and typical from the
+slow_cold start in 20 iterations, after its plain start had run over 20 minutes in gmin
+stepping on the loaded machine; after the adder went back to 141 Ω each came from its own
+previous start in 13 to 15 iterations.
+
+The starts hold the lane's operating point at the codes and CTLE code of
+`slice::lane_start` (59, 127, 193 and code 1), which the headroom and noise benches reach
+inside their transients. The lane itself runs at its trained codes: at typical and fast,
+where the logic chose CTLE code 2, the direct Newton pass on KLU failed from the start, and
+KLU's gmin and source stepping then stopped on singular matrices ("Transient op failed",
+main with the 92 Ω adder). So the lane takes the committed start only at the start's own
+CTLE code, and a run that fails from it is repeated from the plain start on the default
+solver. At typical and fast the lane therefore still pays the plain start's operating point
+and Sparse's transient.
 
 The start files follow the circuit, so a change of any cell or level that the slice places
 makes them stale, and `make slice-start` must follow it. That target solves each corner
-from the corner's previous start, then from the typical corner's, and from the plain
-start only when neither converges.
+from the corner's previous start, then from the other corners', and from the plain start
+only when none converges.
