@@ -35,10 +35,9 @@ are in [doc/blocks.md](doc/blocks.md).
 
 All figures are from the schematic netlists of the leaf cells, with no layout extracted,
 so every row reads "met on the schematic" at best, and `prbs` holds the schematic slicers
-only until the drawn slicer_ff exists. Nothing is signed off yet. Each table names the runs
-that made its figures. Runs called "main" are `signoff sim` runs of one bench on the
-working tree of main during the stop that made commit RESULT_COMMIT, on the netlists of
-that commit unless they say otherwise; runs on a helper's branch name the branch.
+only until the drawn slicer_ff exists. Nothing is signed off yet. The figures do not come
+from one run: each table names its runs, `signoff sim` of one bench on main at a named
+commit, or on a helper's branch, whose netlists then differ as the table says.
 
 CI_PARAGRAPH
 
