@@ -103,8 +103,8 @@ file committed at commit bdcef29, before the decision band, drawn by
 
 ### Block benches
 
-Block bench figures. Runs: pad and ctle, `signoff sim` on branch frontend (the 141 Ω
-adder and the former flip-flop); dac, `signoff sim signoff/islenta.toml dac --corner
+Block bench figures. Runs: pad and ctle, the CI run of commit 290437c described above;
+dac, `signoff sim signoff/islenta.toml dac --corner
 typical` on main at commit 19be4e8 (nominal and the 20 mismatch samples); drift, branch
 frontend; headroom at fast and slow_cold, main with the withdrawn 92 Ω adder (the 141 Ω
 adder's figures at commit 1978189 were 1.260 and 1.140 V on lv). A cell reading "CI" has
@@ -112,8 +112,8 @@ its figure only from the CI run described above.
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
-| return_loss (dB) | at most −10 | −12.74 | −11.05 | −12.67 | −11.77 | pad |
-| ctle_boost (dB) | at least 6 | 8.51 | 8.20 | CI | 8.61 | ctle |
+| return_loss (dB) | at most −10 | −12.74 | −11.05 | −12.66 | −11.77 | pad |
+| ctle_boost (dB) | at least 6 | 8.54 | 8.28 | 8.05 | 8.61 | ctle |
 | dac_range (mV) | at least 300 | 308.22 | CI | CI | CI | dac |
 | dac_step (mV) | at most 2.5 | 2.4186 | CI | CI | CI | dac |
 | gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.85 | +0.74 | +0.74 | +0.74 (code 1) | drift |
@@ -179,7 +179,9 @@ samples (rows trim_residual, trim_hot_residual and trim_offset_sigma). With the 
 92 Ω adder, 15 of the 20 samples read residuals of 0.09 to 2.49 mV and hot residuals of
 0.37 to 4.28 mV (branch trim, outside signoff); the CTLE's output offset at the idle input
 spread with a sigma of 11.0 mV and the slicer's own with 3.2 mV. A sample costs 190 to 345
-CPU s (failure note on the trim bench).
+CPU s. On the merged netlists (the new bias cell and flip-flop, the 141 Ω adder) every
+sample stopped in its transient in the CI run at commit 290437c, so the three trim rows
+stand in `signoff/pending` (failure note on the trim bench).
 
 The demultiplexer latches and the dividers' masters are `cml_latch_bare`, without the
 followers that drove nothing. The clock-path bench places level one at 63 to 69%, level
