@@ -39,7 +39,17 @@ only until the drawn slicer_ff exists. Nothing is signed off yet. The figures do
 from one run: each table names its runs, `signoff sim` of one bench on main at a named
 commit, or on a helper's branch, whose netlists then differ as the table says.
 
-CI_PARAGRAPH
+A clean clone of commit 290437c ran `.ci/run` with an empty HOME on this machine (8
+cores) while the last commits of this stop were made. Its own tests gave 1 failure, the
+dac bench's test that its reference stacks on idac1 and idac2 match thr_dac's diode, which
+had grown to 40 units (mended in commit 1ccc96d); the stage took 334.5 CPU s and 4.7
+minutes. Its `signoff run` had not finished when this README was written, so only the
+benches that it had completed give figures here (pad, ctle and the dac at slow, slow_cold
+and fast), and the trim bench's stop on every sample (below). That clone's slow and fast
+corner files were fits on the withdrawn 92 Ω adder, and the later commits refit them. The
+whole of `.ci/run` is estimated at about 8 CPU hours against its budget of 4, and that
+shortfall stands as ci-budget in `signoff/pending`.
+
 
 ### Lane on transistors
 
@@ -48,7 +58,12 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-LANE_TABLE
+The lane was not run to the end on the final netlists in this stop: the CI run above had
+its four lanes in their transients (fast, slow_cold) or operating points (typical, slow)
+when this was written. The last complete lane figures are those of the CI run at commit
+1978189, on earlier netlists: 0 symbol errors in 260 symbols at every corner, sub-eyes of
+101.2 to 141.7 mV, latency 6.90 to 8.82 UI, model agreement 0.52 to 2.10%, and the lane at
+1.25 to 1.47 CPU s a bit.
 
 The lane starts from the committed start of its corner (`make slice-start`) when it runs at
 that start's CTLE code (1), and from the plain start otherwise, because from another code's
@@ -104,8 +119,10 @@ file committed at commit bdcef29, before the decision band, drawn by
 ### Block benches
 
 Block bench figures. Runs: pad and ctle, the CI run of commit 290437c described above;
-dac, `signoff sim signoff/islenta.toml dac --corner
-typical` on main at commit 19be4e8 (nominal and the 20 mismatch samples); drift, branch
+dac, the same CI run at slow, slow_cold and fast, and at typical `signoff sim
+signoff/islenta.toml dac --corner typical` on main at commit 1ccc96d, whose deck loads
+idac1 and idac2 with the present 40-unit reference stack (nominal and the 20 mismatch
+samples, within 0.01 µV of the CI run's deck); drift, branch
 frontend; headroom at fast and slow_cold, main with the withdrawn 92 Ω adder (the 141 Ω
 adder's figures at commit 1978189 were 1.260 and 1.140 V on lv). A cell reading "CI" has
 its figure only from the CI run described above.
@@ -114,8 +131,8 @@ its figure only from the CI run described above.
 |---|---|---|---|---|---|---|
 | return_loss (dB) | at most −10 | −12.74 | −11.05 | −12.66 | −11.77 | pad |
 | ctle_boost (dB) | at least 6 | 8.54 | 8.28 | 8.05 | 8.61 | ctle |
-| dac_range (mV) | at least 300 | 308.22 | CI | CI | CI | dac |
-| dac_step (mV) | at most 2.5 | 2.4186 | CI | CI | CI | dac |
+| dac_range (mV) | at least 300 | 308.22 | 308.02 | 307.57 | 308.45 | dac |
+| dac_step (mV) | at most 2.5 | 2.4186 | 2.4175 | 2.4141 | 2.4201 | dac |
 | gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.85 | +0.74 | +0.74 | +0.74 (code 1) | drift |
 
 The dac mismatch rows run 20 fixed-seed samples at typical: the largest step is
