@@ -123,9 +123,11 @@ dac, the same CI run at slow, slow_cold and fast, and at typical `signoff sim
 signoff/islenta.toml dac --corner typical` on main at commit 1ccc96d, whose deck loads
 idac1 and idac2 with the present 40-unit reference stack (nominal and the 20 mismatch
 samples, within 0.01 µV of the CI run's deck); drift, branch
-frontend; headroom at fast and slow_cold, main with the withdrawn 92 Ω adder (the 141 Ω
-adder's figures at commit 1978189 were 1.260 and 1.140 V on lv). A cell reading "CI" has
-its figure only from the CI run described above.
+frontend. The headroom rows were not run on the final netlists outside CI: with the
+withdrawn 92 Ω adder and its tail resistors (main) they read vce 1.4921, vbc 0.2880 and lv
+1.2606 V at fast and 1.5289, 0.2551 and 1.1428 V at slow_cold, from the committed starts in
+8 CPU s of operating point, and with the 141 Ω adder at commit 1978189 lv was 1.260 and
+1.140 V there.
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
