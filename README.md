@@ -153,8 +153,10 @@ the crossings, see the crossed corners). The reference filter is 2.4 pF (τ 1.5 
 kick the bias line (failure note on the DAC range at fast and hot).
 
 The CTLE bank's switches are three times wider with rhigh in series, so each branch holds
-its resistance from 0 to 100 °C, and gain_drift is met at every corner (+0.85% worst, at
-typical and code 1; at fast codes 2 and 3 were not rerun with this bank, earlier decks of
+its resistance from 0 to 100 °C, and gain_drift is met at every corner on branch frontend
+(+0.85% worst, at typical and code 1; on the final netlists, whose bias currents gain 0.5%
+from 0 to 100 °C, code 1 at typical reads +0.94%, `signoff sim` on main at commit f40648d,
+codes 2 and 3 not finished when this was written; at fast codes 2 and 3 were not rerun with this bank, earlier decks of
 it read +0.43% and +0.16%). The model's transfer runs put the board capacitors at the
 receiver end, so the channel model takes no part in their operating point (failure note on
 the model's ac operating point).
