@@ -63,7 +63,11 @@ its four lanes in their transients (fast, slow_cold) or operating points (typica
 when this was written. The last complete lane figures are those of the CI run at commit
 1978189, on earlier netlists: 0 symbol errors in 260 symbols at every corner, sub-eyes of
 101.2 to 141.7 mV, latency 6.90 to 8.82 UI, model agreement 0.52 to 2.10%, and the lane at
-1.25 to 1.47 CPU s a bit.
+1.25 to 1.47 CPU s a bit. In the run at 290437c the lanes at fast and slow_cold finished:
+0 symbol errors in 264 and 261 symbols, smallest sub-eyes of 81.38 and 137.7 mV, latency
+7.14 and 8.94 UI, ck4 at 47.2 and 59.4 to 60.2% of the line bit, 12.24 and 8.38 pJ/b, and
+2.66 and 1.96 CPU s a bit. At fast the model's sub-eye on that clone's corner file was
+102.7 mV, 26.13% from the transistors' (model_agreement, pending).
 
 The lane starts from the committed start of its corner (`make slice-start`) when it runs at
 that start's CTLE code (1), and from the plain start otherwise, because from another code's
