@@ -170,9 +170,9 @@ proc blocks::lane_start {deck} {
     return "[string range $deck 0 $at-1]$nodesets.control\n$off[string range $deck $at+9 end]"
 }
 
-# Start of an AC or noise run: the plain start with the slaves held by .nodeset, at
-# every process and temperature. It holds because no run couples the channel model to the
-# receiver at DC (blocks::transmitter).
+# Start of an AC or noise run: the plain start with the slaves held by .nodeset. No run
+# couples the channel model to the receiver at DC (blocks::transmitter); where this start
+# still fails, blocks::run tries the others.
 proc blocks::ac_start {circuit} {
     return [start $circuit nodeset]
 }
