@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start slice-start test clean drift-corners drift-lane
+.PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start drift-npn slice-start test clean drift-corners drift-lane
 .PHONY: crossed-config dac-crossed dac-slow-mismatch clock-corners energy
 
 all: netlist
@@ -48,6 +48,10 @@ trim-nodesets: header netlist
 # the ctle bench's nodeset parts, after a change of its deck or of a cell it places
 ctle-start: netlist
 	tclsh scripts/settled_start.tcl bench/ctle.sp bench/parts/ctle_start.sp
+
+# the drift bench's list of npn13G2, after a change of its deck or of a cell it places
+drift-npn: netlist
+	tclsh scripts/npn_devices.tcl bench/drift.sp bench/parts/drift_npn.sp
 
 # the lane's operating point at every corner, the start of the lane and the hot headroom
 # bench, after a change of a cell or level that the slice places (make -j4 runs the

@@ -132,13 +132,26 @@ Rckn ckns ckdn 50
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
 .options noopiter
 
+* OPERATING POINTS
+* Every operating point is found by source stepping alone, and at 100 C every npn13G2 is
+* flagged off. The zero-supply solution is then exact, and each step starts from the one
+* before, so no junction starts from the critical voltage that ngspice takes from the 27 C
+* saturation current. Dynamic and true gmin stepping from the plain start converged or
+* failed on the order of the matrix alone, at both temperatures (slow at 100 C, fast and
+* typical at 0 C). At 0 C the flags are left out, because with them source stepping found
+* no solution at typical and the transient op that took over settled in a false state
+* (CTLE off, ctap near 1.05 V).
+.include $ROOT/bench/parts/drift_npn.sp
+
 .control
-* Each code and temperature gets its own operating point from a reset circuit. Steps
-* are held to 1 ps, because longer steps near the peak put the cursors off by
-* millivolts. At each code the drift is the larger of two changes, signed: the main
-* cursor at its own peak, and the hot pulse read at the cold peak time, where a slicer
-* trained cold keeps sampling. drift_pct is the largest over codes 1 to 3, any of
-* which the training may choose; code 0 gives no phase window.
+* Each code and temperature gets its own operating point from a reset circuit, and options
+* and off flags are lost at every reset. Steps are held to 2 ps. Against 1 ps, the main
+* cursor at slow and code 1 moved by 0.06 mV and its drift by 0.014 points, while longer
+* steps near the peak put the cursors off by millivolts. At each code the drift is the
+* larger of two changes, signed: the main cursor at its own peak, and the hot pulse read
+* at the cold peak time, where a slicer trained cold keeps sampling. drift_pct is the
+* largest over codes 1 to 3, any of which the training may choose; code 0 gives no phase
+* window.
 let worst = 0
 foreach code 1 2 3
   if $code = 1
@@ -156,7 +169,13 @@ foreach code 1 2 3
   foreach celsius 0 100
     reset
     option temp=$celsius
-    tran 1p 1.4n 0 1p
+    option gminsteps=0
+    if $celsius = 100
+      foreach device $npn_devices
+        alter $device off=1
+      end
+    end
+    tran 1p 1.3n 0 2p
     let out = v(outp) - v(outn)
     meas tran base find out at=0.1n
     meas tran peak max out from=0.7n to=1.3n

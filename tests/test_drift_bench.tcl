@@ -13,8 +13,9 @@ proc near {value expected tolerance} {
 
 # RUN
 # The deck is bench/drift.sp on the behavioural cells of tests/cases/drift_standin.sp,
-# with the channel in place and the thermal nodesets left out, since the stand-ins have no
-# npn13G2. code_tc moves the stand-in's drift by that much a code step away from code 2.
+# with the channel in place, the thermal nodesets left out and an empty list of devices
+# to flag off, since the stand-ins have no npn13G2. code_tc moves the stand-in's drift by
+# that much a code step away from code 2.
 # edit: {old new} replacements in the deck. Returns the figures as a dict, empty when
 # ngspice stopped with an error.
 proc run {name gain_tc load_tc {code_tc 0} {edit {}}} {
@@ -29,6 +30,11 @@ proc run {name gain_tc load_tc {code_tc 0} {edit {}}} {
         error "test_drift_bench: no thermal nodesets in bench/drift.sp"
     }
     set deck [string replace $deck $first [expr {$last - 1}] ""]
+    set devices {.include $ROOT/bench/parts/drift_npn.sp}
+    if {[string first $devices $deck] < 0} {
+        error "test_drift_bench: no list of npn13G2 in bench/drift.sp"
+    }
+    set deck [string map [list $devices ".control\nset npn_devices = ( )\n.endc"] $deck]
     set deck [string map [list {$ROOT} $root] $deck]
     foreach {old new} $edit {
         if {[string first $old $deck] < 0} {
