@@ -58,13 +58,14 @@ Xff2 sum2p sum2n ckdp ckdn q2p q2n vtail vcc 0 slicer_ff
 
 * SLICER CLOCK
 * The clock rests with ckp below ckn, so every master is transparent and its data pair
-* loads the adder as it does while sampling. The slaves hold, and the nodesets keep them
-* off their balance point.
+* loads the adder as it does while sampling. The slaves hold a state set by .ic, because
+* source stepping applies a .nodeset only at zero supply, and from there a slave settled
+* at its balance point at typical and 100 C.
 Vckp ckps 0 {vdd - 0.3}
 Vckn ckns 0 {vdd}
 Rckp ckps ckdp 50
 Rckn ckns ckdn 50
-.nodeset v(q0p)={vdd} v(q0n)={vdd-0.3} v(q1p)={vdd} v(q1n)={vdd-0.3} v(q2p)={vdd} v(q2n)={vdd-0.3}
+.ic v(q0p)={vdd} v(q0n)={vdd-0.13} v(q1p)={vdd} v(q1n)={vdd-0.13} v(q2p)={vdd} v(q2n)={vdd-0.13}
 
 * THERMAL NODES
 * Every npn13G2 starts its operating point at the die temperature, and the direct Newton
