@@ -126,8 +126,9 @@ Block bench figures. Runs: pad and ctle, the CI run of commit 290437c described 
 dac, the same CI run at slow, slow_cold and fast, and at typical `signoff sim
 signoff/islenta.toml dac --corner typical` on main at commit 1ccc96d, whose deck loads
 idac1 and idac2 with the present 40-unit reference stack (nominal and the 20 mismatch
-samples, within 0.01 µV of the CI run's deck); drift, branch
-frontend. The headroom rows were not run on the final netlists outside CI: with the
+samples, within 0.01 µV of the CI run's deck); drift, `signoff sim
+signoff/islenta.toml drift` at each corner on branch h-drift (failure note on the drift
+bench's operating points). The headroom rows were not run on the final netlists outside CI: with the
 withdrawn 92 Ω adder and its tail resistors (main) they read vce 1.4921, vbc 0.2880 and lv
 1.2606 V at fast and 1.5289, 0.2551 and 1.1428 V at slow_cold, from the committed starts in
 8 CPU s of operating point, and with the 141 Ω adder at commit 1978189 lv was 1.260 and
@@ -139,7 +140,7 @@ withdrawn 92 Ω adder and its tail resistors (main) they read vce 1.4921, vbc 0.
 | ctle_boost (dB) | at least 6 | 8.54 | 8.28 | 8.05 | 8.61 | ctle |
 | dac_range (mV) | at least 300 | 308.22 | 308.02 | 307.57 | 308.45 | dac |
 | dac_step (mV) | at most 2.5 | 2.4186 | 2.4175 | 2.4141 | 2.4201 | dac |
-| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.85 | +0.74 | +0.74 | +0.74 (code 1) | drift |
+| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.94 | +0.82 | +0.82 | +0.84 | drift |
 
 The dac mismatch rows run 20 fixed-seed samples at typical: the largest step is
 2.4958 mV (sample 8) and the smallest range 301.15 mV (sample 1), with steps of sigma
@@ -157,13 +158,11 @@ the crossings, see the crossed corners). The reference filter is 2.4 pF (τ 1.5 
 kick the bias line (failure note on the DAC range at fast and hot).
 
 The CTLE bank's switches are three times wider with rhigh in series, so each branch holds
-its resistance from 0 to 100 °C, and gain_drift is met at every corner on branch frontend
-(+0.85% worst, at typical and code 1; on the final netlists, whose bias currents gain 0.5%
-from 0 to 100 °C, code 1 at typical reads +0.94%, `signoff sim` on main at commit f40648d,
-codes 2 and 3 not finished when this was written; at fast codes 2 and 3 were not rerun with this bank, earlier decks of
-it read +0.43% and +0.16%). The model's transfer runs put the board capacitors at the
-receiver end, so the channel model takes no part in their operating point (failure note on
-the model's ac operating point).
+its resistance from 0 to 100 °C, and gain_drift is met at every corner on the final
+netlists, whose bias currents gain 0.5% from 0 to 100 °C (+0.94% worst, at typical).
+Code 1 is the worst code at every corner. The model's transfer runs put the board
+capacitors at the receiver end, so the channel model takes no part in their operating
+point (failure note on the model's ac operating point).
 
 The band bench (`bench/band.tcl`, `blocks::band`) ramps the middle slicer's input through
 its threshold and back at 0.25 mV a clock period in a running 16 GHz clock, through the
