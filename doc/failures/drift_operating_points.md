@@ -8,11 +8,11 @@ not be simulated successfully". The bench sets both temperatures itself, so slow
 runs the same circuit as slow. The former deck at slow_cold, with code 2 at 100 °C as its
 only analysis, failed dynamic gmin stepping as slow did.
 
-Rerun at slow (`signoff sim signoff/islenta.toml drift --corner slow`, schematic), the
-ops of code 1 at 0 and 100 °C and of code 2 at 0 °C converged by dynamic gmin stepping.
-The op of code 2 at 100 °C failed dynamic gmin stepping, with the OSDI resistors warning
-of voltages beyond their vmax, and was still in true gmin stepping after 8 CPU minutes,
-when we stopped it.
+Rerun at slow on commit a397db8 (`signoff sim signoff/islenta.toml drift --corner slow`,
+schematic), the ops of code 1 at 0 and 100 °C and of code 2 at 0 °C converged by dynamic
+gmin stepping. The op of code 2 at 100 °C failed dynamic gmin stepping, with the OSDI
+resistors warning of voltages beyond their vmax, and the run was still in true gmin
+stepping after 8 CPU minutes in all, when we stopped it.
 
 ## Cause
 
