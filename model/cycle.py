@@ -266,6 +266,34 @@ class CycleModel:
             linear_v *= self.corner.trim_residue
         return self.corner.compressed(linear_v)
 
+    def decision_sub_eyes(self, ctle_code, launch_vppd=None):
+        """Height and centre (V) of each slicer's noiseless PRBS7 sub-eye as its flip-flop decides.
+
+        Periodic PRBS7 through the code's cursors at its sampling instant, the couplings
+        settled, through the CTLE's DC curve. Each sample moves up by half the decision band
+        where the previous symbol lies above the slicer and down by half where it lies at or
+        below, so an edge whose worst pattern follows a like decision gains the half band.
+        """
+        if launch_vppd is None:
+            launch_vppd = self.launch_vppd
+        if not launch_vppd >= 0:
+            raise ValueError(f"launch of {launch_vppd!r} Vppd is negative")
+        cursors = self.cursors(ctle_code)
+        main = int(self.sampling_time_s[ctle_code] // self.corner.unit_interval_s)
+        levels = self._prbs.astype(float)
+        linear_v = sum(cursor * np.roll(levels, delay) for delay, cursor in enumerate(cursors))
+        linear_v = stateye.level_step_v(launch_vppd) * (linear_v - levels.mean() * cursors.sum())
+        samples_v = self.corner.compressed(linear_v)
+        decided = np.roll(levels, main)
+        previous = np.roll(levels, main + 1)
+        eyes = []
+        for s in range(SLICERS):
+            edge = 2 * s - 2
+            moved_v = samples_v + 0.5 * self.corner.band_v * np.where(previous > edge, 1.0, -1.0)
+            top, bottom = moved_v[decided > edge].min(), moved_v[decided <= edge].max()
+            eyes.append(dict(height_v=float(top - bottom), centre_v=float(0.5 * (top + bottom))))
+        return eyes
+
     def settle_baseline(self, levels):
         """Couplings' baseline after one word: the launched mean through a 10 us pole."""
         decay = math.exp(-self.word_time_s / self.corner.coupling_time_constant_s)

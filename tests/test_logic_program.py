@@ -11,6 +11,8 @@ sys.path.insert(0, str(ROOT))
 import contextlib  # noqa: E402
 import io  # noqa: E402
 
+import numpy as np  # noqa: E402
+
 from model import __main__ as model_main, cycle, stateye  # noqa: E402
 from slice_lines import code_of, decoded, swap_lines  # noqa: E402
 
@@ -249,6 +251,40 @@ def main(work):
     verdict("program_start_refused", status == 4, f"status {status}")
     status, _ = run(program, Device(regs), "--ctle", "4")
     verdict("program_bad_option", status == 2, f"status {status}")
+
+    # DECISION SUB-EYES
+    # A flat pulse with one postcursor h, read at the middle of its main cursor: every sub-eye
+    # is 2 - 6|h| level steps high. The worst samples follow an unlike symbol when h > 0,
+    # which costs the whole band, and a like one when h < 0, which gains it.
+    step_v, band_v, main_ui, samples = 0.8 / 6, 6e-3, 10, 64
+    for postcursor, sign in ((0.1, -1), (-0.1, 1), (0.0, -1)):
+        pulse = np.zeros(24 * samples)
+        pulse[main_ui * samples:(main_ui + 1) * samples] = 1.0
+        pulse[(main_ui + 1) * samples:(main_ui + 2) * samples] = postcursor
+        line = list(np.linspace(-1, 1, 201))
+        dac = {"off_v": -127.5 * 2.4e-3, "unary_v": [16 * 2.4e-3] * 15, "binary_v": [2.4e-3 * 2 ** i for i in range(4)]}
+        params = {"format": "islenta-corner-1", "corner": "test", "generator": "tests/test_logic_program.py",
+                  "unit_interval_s": 62.5e-12, "samples_per_ui": samples, "pulse_v_per_v": [list(pulse)] * 4,
+                  "trim_residue": 0.75, "ctle_dc": {"input_v": line, "output_v": line},
+                  "aperture_s": 4e-12, "aperture_width_s": 0.0, "clock_path_delay_s": 45e-12,
+                  "clock_source_delay_s": 3e-12, "dac": [dac] * 3, "band_v": band_v, "input_noise_v_rms": 1e-3,
+                  "slicer_offset_sigma_v": 0.0, "coupling_time_constant_s": 1e-5}
+        model = cycle.CycleModel(params, sampling_time_s=(main_ui + 0.5) * 62.5e-12, seed=1)
+        eyes = model.decision_sub_eyes(0)
+        height_v = step_v * (2 - 6 * abs(postcursor)) + sign * band_v
+        baseline_v = step_v * (3 / 127) * (1 + postcursor)
+        centres_v = [step_v * (2 * s - 2) - baseline_v for s in range(3)]
+        verdict(f"decision_sub_eyes_postcursor_{postcursor:+.1f}",
+                all(abs(eye["height_v"] - height_v) < 1e-9 and abs(eye["centre_v"] - centre) < 1e-9
+                    for eye, centre in zip(eyes, centres_v)),
+                f"{eyes} against {height_v:.6f} V high, centres {centres_v}")
+    half = model.decision_sub_eyes(0, 0.4)
+    verdict("decision_sub_eyes_launch", abs(half[1]["height_v"] - (0.5 * step_v * 2 - band_v)) < 1e-9, str(half))
+    try:
+        model.decision_sub_eyes(0, -0.1)
+        verdict("decision_sub_eyes_refuse_negative", False, "no error")
+    except ValueError as error:
+        verdict("decision_sub_eyes_refuse_negative", "negative" in str(error), str(error))
 
     # SET CLOCK PHASE
     # The model's choice and its instant are stood in for, so that only the wiring is tested.

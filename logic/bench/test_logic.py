@@ -26,9 +26,7 @@ CODES = 4
 # SMALL SWING AND BOUNDARY
 # The error-free span that MIN_SPAN asks for is 8 codes of about 2.4 mV. Over the 4096
 # symbols of a search code the 1 mV rms noise takes about 2.3 sigma off each side of the
-# PRBS7 sub-eye, so a sub-eye of 8 codes and 4.6 mV trains. The flip-flop keeps its
-# previous decision over its decision band, which moves the threshold half the band
-# either way and so takes the whole band off the span.
+# PRBS7 sub-eye, so a decision sub-eye of 8 codes and 4.6 mV trains.
 MIN_SPAN_CODES = 8
 NOISE_ALLOWANCE_V = 4.6e-3
 SMALL_SWING_VPPD = 0.1
@@ -65,16 +63,17 @@ def record_training(report, bench, figures, name):
 def threshold_errors_pct(bench, statistical=True):
     """Each trained threshold against its sub-eye centre, in % of the sub-eye height.
 
-    The verdict uses the model's noiseless PRBS7 sub-eyes at the cycle model's sampling
-    instant, with the couplings settled on the pattern, which is the signal that the search
-    saw. The statistical eye at 1e-12, at the same instant, is returned beside it. A
-    slicer's offset adds to its input, so it is taken off the DAC threshold.
+    The verdict uses the cycle model's noiseless PRBS7 sub-eyes as the flip-flops decide
+    them, at its sampling instant with the couplings settled on the pattern, which is the
+    signal that the search saw. The statistical eye at 1e-12, at the same instant, is
+    returned beside it. A slicer's offset adds to its input, so it is taken off the DAC
+    threshold.
     """
     model = bench.model
     code = bench.ctle_code
     time_s = model.sampling_time_s[code]
     thresholds_v = model.thresholds_v(bench.lines) - model.slicer_offset_v
-    sets = [stateye.prbs7_sub_eyes(model.corner, code, time_s, model.launch_vppd)]
+    sets = [model.decision_sub_eyes(code)]
     if statistical:
         eye = stateye.statistical_eye(model.corner, code, launch_vppd=model.launch_vppd)
         sets.append(stateye.sub_eyes(eye, int(np.argmin(np.abs(eye.times_s - time_s)))))
@@ -84,19 +83,25 @@ def threshold_errors_pct(bench, statistical=True):
 
 
 def boundary_vppd(model):
-    """Launch at which the best code's smallest PRBS7 sub-eye is MIN_SPAN codes, the noise allowance and the band.
+    """Launch at which the best code's smallest decision sub-eye is MIN_SPAN codes and the noise allowance.
 
-    The sub-eyes are taken at 800 mVppd at the set sampling instant and scaled, which the
-    CTLE's DC curve allows at the small swings concerned.
+    The half band moves with the previous decision and does not scale with the launch, so
+    the launch is found by bisection, to 0.1 mVppd.
     """
-    corner = model.corner
-    lsb_v = float(np.mean(corner.dac_weight_v[1, :UNARY_LINES])) / 16
-    smallest = []
-    for code in range(CODES):
-        model.cursors(code)
-        eyes = stateye.prbs7_sub_eyes(corner, code, model.sampling_time_s[code], 0.8)
-        smallest.append(min(entry["height_v"] for entry in eyes))
-    return 0.8 * (MIN_SPAN_CODES * lsb_v + NOISE_ALLOWANCE_V + corner.band_v) / max(smallest)
+    lsb_v = float(np.mean(model.corner.dac_weight_v[1, :UNARY_LINES])) / 16
+    needed_v = MIN_SPAN_CODES * lsb_v + NOISE_ALLOWANCE_V
+
+    def smallest_v(launch_vppd):
+        return max(min(entry["height_v"] for entry in model.decision_sub_eyes(code, launch_vppd))
+                   for code in range(CODES))
+
+    low, high = 0.0, 0.8
+    if smallest_v(high) < needed_v:
+        raise ValueError(f"{model.corner.name}: the sub-eyes at {high} Vppd are under {1e3 * needed_v:.1f} mV")
+    while high - low > 1e-4:
+        middle = 0.5 * (low + high)
+        low, high = (low, middle) if smallest_v(middle) >= needed_v else (middle, high)
+    return high
 
 
 def trained_ok(figures):
@@ -150,22 +155,33 @@ async def train_corner(dut):
 
 @cocotb.test()
 async def small_swing(dut):
-    """A launch well under the boundary must fail with a narrow span."""
+    """A launch well under the boundary must fail with a cause that its counts give.
+
+    Where the sub-eyes are open by less than the noise, the search ends in a narrow span or
+    in no error-free code. Where the middle slicer's sub-eye is narrower than the decision
+    band (the fast corner file), its MSB stream errs and the alignment finds no lock, which
+    every lock trial's MSB errors must show.
+    """
     params, corner, _ = corner_case()
     report = Report()
     bench = LogicBench(dut, params, launch_vppd=SMALL_SWING_VPPD)
+    bench.watch_trials = True
     boundary = boundary_vppd(bench.model)
     await bench.start()
     figures = await bench.train("--search-wait", SHORT_WAIT)
 
     spans = [figures[f"smallest_span_code{code}"] for code in range(CODES)]
+    clean, text = trial_text(bench.trials)
+    in_search = (figures["cause"] in (regs.CAUSE_NARROW_SPAN, regs.CAUSE_NO_CLEAN)
+                 and figures["cause_state"] == regs.STATE_SEARCH)
+    in_align = (figures["cause"] == regs.CAUSE_NO_LOCK and figures["cause_state"] == regs.STATE_ALIGN
+                and bench.trials and not clean and not any(trial["locked"] for trial in bench.trials))
     report.figure(f"{corner}_boundary_mvppd", round(1e3 * boundary, 1))
     report.figure(f"small_swing_{corner}_reported", int(figures["finished"] and not figures["passed"]
                                                          and figures["cause"] != regs.CAUSE_NONE))
-    report.check(f"small_swing_{corner}", figures["cause"] == regs.CAUSE_NARROW_SPAN
-                 and figures["cause_state"] == regs.STATE_SEARCH and SMALL_SWING_VPPD < 0.8 * boundary,
+    report.check(f"small_swing_{corner}", (in_search or in_align) and SMALL_SWING_VPPD < 0.8 * boundary,
                  f"{1e3 * SMALL_SWING_VPPD:.0f} mVppd against a boundary of {1e3 * boundary:.0f} mVppd, "
-                 f"smallest spans {spans}, {cause_text(figures)}")
+                 f"smallest spans {spans}, {text}, {cause_text(figures)}")
 
 
 @cocotb.test()
