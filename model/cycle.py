@@ -36,10 +36,12 @@ def band_decisions(input_v, thresholds_v, band_v, previous):
     """
     input_v = np.asarray(input_v, dtype=float)
     high = input_v > thresholds_v + 0.5 * band_v
+    if band_v == 0:
+        return high.astype(np.uint8)
     decided = high | (input_v <= thresholds_v - 0.5 * band_v)
     index = np.where(decided, np.arange(input_v.shape[-1]), -1)
     last = np.maximum.accumulate(index, axis=-1)
-    held = np.take_along_axis(high, np.maximum(last, 0), axis=-1)
+    held = high[np.arange(high.shape[0])[:, None], np.maximum(last, 0)]
     return np.where(last >= 0, held, np.asarray(previous, dtype=bool)[:, None]).astype(np.uint8)
 
 
@@ -129,6 +131,9 @@ class CycleModel:
         self._previous = np.zeros(SLICERS, dtype=np.uint8)
         self._prbs = prbs7_symbols()
         self._prbs_index = 0
+        self._prbs_run = np.tile(self._prbs.astype(float), 3)
+        self._filters = {}
+        self._curve = None
 
     # SETTINGS
 
@@ -200,9 +205,9 @@ class CycleModel:
         if self._far_end == "idle":
             return np.zeros(SYMBOLS_PER_WORD)
         if self._far_end == "prbs7":
-            index = (self._prbs_index + np.arange(SYMBOLS_PER_WORD)) % PRBS7_PERIOD
+            start = self._prbs_index
             self._prbs_index = (self._prbs_index + SYMBOLS_PER_WORD) % PRBS7_PERIOD
-            return self._prbs[index].astype(float)
+            return self._prbs_run[start:start + SYMBOLS_PER_WORD]
         return np.full(SYMBOLS_PER_WORD, float(self._far_end[1]))
 
     def thresholds_v(self, lines):
@@ -238,6 +243,13 @@ class CycleModel:
                                             (late - 2 * cursors + early) / step_s ** 2)
         return self._derivatives[ctle_code]
 
+    def filters(self, ctle_code):
+        """Cursors, their slopes and their curvatures, each reversed for a correlation, with their sums."""
+        if ctle_code not in self._filters:
+            rows = [self.cursors(ctle_code), *self.cursor_derivatives(ctle_code)]
+            self._filters[ctle_code] = [(np.ascontiguousarray(row[::-1]), row.sum()) for row in rows]
+        return self._filters[ctle_code]
+
     def slicer_input_v(self, levels, ctle_code, trim_short):
         """Slicer-input levels of the newest samples, one per launched symbol."""
         cursors = self.cursors(ctle_code)
@@ -249,22 +261,40 @@ class CycleModel:
             self._history = history
         window = np.concatenate([self._history, levels])
         self._history = window[window.size - self._history.size:]
+        step_v, baseline_v = self.level_step_v, self.baseline_v
+        filters = self.filters(ctle_code)
 
-        def sampled(pulse):
-            return self.level_step_v * np.convolve(window, pulse, "valid") - pulse.sum() * self.baseline_v
+        def sampled(index):
+            reversed_pulse, total = filters[index]
+            return step_v * np.correlate(window, reversed_pulse, "valid") - total * baseline_v
 
-        linear_v = sampled(cursors)
+        linear_v = sampled(0)
         if self.jitter_s_rms == 0:
             self.jitter_s = np.zeros(levels.size)
         else:
             # Each sample moves with its own instant, to second order in the jitter, so
             # that a sample at the pulse's peak loses through its curvature.
             self.jitter_s = self.jitter_s_rms * self.rng.standard_normal(levels.size)
-            slope, curvature = self.cursor_derivatives(ctle_code)
-            linear_v += self.jitter_s * sampled(slope) + 0.5 * self.jitter_s ** 2 * sampled(curvature)
+            linear_v += self.jitter_s * sampled(1) + 0.5 * self.jitter_s ** 2 * sampled(2)
         if trim_short:
             linear_v *= self.corner.trim_residue
-        return self.corner.compressed(linear_v)
+        return self.compressed(linear_v)
+
+    def compressed(self, linear_v):
+        """The corner's CTLE curve, f(y / g0), by one interpolation.
+
+        The end slopes are carried as two far points, 100 V beyond the sweep, which the
+        slicer input never reaches.
+        """
+        if self._curve is None:
+            x, y = self.corner.dc_input_v, self.corner.dc_output_v
+            reach = 100.0
+            low = y[0] - reach * (y[1] - y[0]) / (x[1] - x[0])
+            high = y[-1] + reach * (y[-1] - y[-2]) / (x[-1] - x[-2])
+            self._curve = (np.concatenate([[x[0] - reach], x, [x[-1] + reach]]),
+                           np.concatenate([[low], y, [high]]), self.corner.ctle_dc_gain)
+        x, y, gain = self._curve
+        return np.interp(linear_v / gain, x, y)
 
     def decision_sub_eyes(self, ctle_code, launch_vppd=None):
         """Height and centre (V) of each slicer's noiseless PRBS7 sub-eye as its flip-flop decides.
@@ -283,7 +313,7 @@ class CycleModel:
         levels = self._prbs.astype(float)
         linear_v = sum(cursor * np.roll(levels, delay) for delay, cursor in enumerate(cursors))
         linear_v = stateye.level_step_v(launch_vppd) * (linear_v - levels.mean() * cursors.sum())
-        samples_v = self.corner.compressed(linear_v)
+        samples_v = self.compressed(linear_v)
         decided = np.roll(levels, main)
         previous = np.roll(levels, main + 1)
         eyes = []
@@ -316,7 +346,7 @@ class CycleModel:
         band_v = self.corner.band_v
         if self._carry is None:
             idle = offsets + self.noise_v_rms * self.rng.standard_normal((SLICERS, self.shift))
-            self._carry = band_decisions(self.corner.compressed(np.zeros(1)) + idle, thresholds, band_v, self._previous)
+            self._carry = band_decisions(self.compressed(np.zeros(1)) + idle, thresholds, band_v, self._previous)
             if self.shift:
                 self._previous = self._carry[:, -1]
 
