@@ -4,7 +4,8 @@ import subprocess
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import ClockCycles, FallingEdge, Lock, ReadOnly, RisingEdge
+from cocotb.handle import Immediate
+from cocotb.triggers import ClockCycles, FallingEdge, Lock, ReadOnly, RisingEdge, Timer
 
 import islenta_regs as regs
 from model.cycle import CycleModel
@@ -137,7 +138,7 @@ class Firmware:
                         error = await bench.apb.write(address, data)
                         self.answer(process, "ERR" if error else "OK")
                     elif len(fields) == 2 and fields[0] == "I":
-                        await ClockCycles(bench.clock, int(fields[1]))
+                        await bench.words(int(fields[1]))
                         self.answer(process, "OK")
                     elif len(fields) == 3 and fields[1] == "=":
                         figures[fields[0]] = int(fields[2])
@@ -190,7 +191,10 @@ class LogicBench:
     async def start(self):
         self.dut.word_i.value = 0
         self.dut.rst_ni.value = 0
-        cocotb.start_soon(Clock(self.clock, WORD_CLOCK_NS, unit="ns").start())
+        # The clock runs in the simulator, so that its edges cost no trip through Python. Its
+        # driver is kept here because nothing else holds it while it waits.
+        self.clock_driver = Clock(self.clock, WORD_CLOCK_NS, unit="ns", impl="gpi")
+        self.clock_driver.start()
         await ClockCycles(self.clock, 4)
         self.dut.rst_ni.value = 1
         await ClockCycles(self.clock, 2)
@@ -198,6 +202,19 @@ class LogicBench:
         if self.watch_trials:
             cocotb.start_soon(self.trial_loop())
         await ClockCycles(self.clock, 2)
+
+    async def words(self, count):
+        """Returns at the count-th rising edge from now, as ClockCycles does.
+
+        A timer covers the edges between the first and the last, because a wait on each edge
+        costs a trip through the scheduler and the program idles for most of a training.
+        """
+        if count < 1:
+            return
+        await RisingEdge(self.clock)
+        if count > 1:
+            await Timer(WORD_CLOCK_NS * (count - 1) - WORD_CLOCK_NS // 2, unit="ns")
+            await RisingEdge(self.clock)
 
     def mark_start(self):
         """Training time runs from the program's first start to its last done or fail."""
@@ -255,8 +272,10 @@ class LogicBench:
                 elif state == regs.STATE_SEARCH:
                     self.sending_codes.add(self.ctle_code)
 
+            # The word is written at once, in the falling edge's own step, which spares the
+            # scheduler a second trip in every word clock.
             word = self.model.step(seen, self.ctle_code, self.trim_short)
-            dut.word_i.value = swap_lines(word, self.swap) if self.swap else word
+            dut.word_i.value = Immediate(swap_lines(word, self.swap) if self.swap else word)
 
             # trace
             entry = (tuple(code_of(line) for line in seen), self.state)

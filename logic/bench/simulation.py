@@ -69,8 +69,12 @@ def run_case(built, module, test_filter, case_dir, environment):
         if path not in sys.path:
             sys.path.insert(0, path)
     runner = get_runner("icarus")
+    # GPI_LOG_LEVEL lets the simulator drop its debug messages before they reach Python,
+    # which would otherwise discard them several times a word clock. One BLAS thread keeps
+    # a case on one core.
     extra = {"ISLENTA_PROGRAM": str(built["program"]), "ISLENTA_CASE_DIR": str(case_dir),
-             "PYTHONDONTWRITEBYTECODE": "1", **environment}
+             "PYTHONDONTWRITEBYTECODE": "1", "GPI_LOG_LEVEL": "INFO", "OPENBLAS_NUM_THREADS": "1",
+             **environment}
     results = case_dir / "results.xml"
     runner.test(test_module=module, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog",
                 test_filter=test_filter,

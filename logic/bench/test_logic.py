@@ -18,6 +18,7 @@ TIMEOUT_STATES = {"trim": regs.STATE_TRIM, "align": regs.STATE_ALIGN, "wait": re
 CENTRING_LIMIT_PCT = 10.0
 TINY_TIMEOUT = 2              # word clocks
 SHORT_WAIT = 64               # word clocks of baseline wait where the case is about the search or a later state
+POLLED_WAIT = 128             # a short wait that outlasts the program's poll of 64 words, for a write in the wait
 CONSTANT_WORDS = 5000         # 40 us of a constant +3 ahead of the PRBS
 BASELINE_WAIT_US = 60.0
 FIXED_CTLE = 3                # the reset code, for cases about other things than the CTLE choice
@@ -245,7 +246,8 @@ async def dac1_forced(dut, code):
     bench = LogicBench(dut, case_params())
     bench.force = (1, code, regs.STATE_WAIT)
     await bench.start()
-    figures = await bench.train("--ctle", FIXED_CTLE, "--during", f"{regs.STATE_WAIT},dac1,{code}")
+    figures = await bench.train("--ctle", FIXED_CTLE, "--search-wait", POLLED_WAIT,
+                                "--during", f"{regs.STATE_WAIT},dac1,{code}")
 
     report.check(f"dac1_forced_{code}", figures["during_written"] and figures["during_refused"]
                  and figures["cause"] == regs.CAUSE_NO_CLEAN and figures["cause_state"] == regs.STATE_SEARCH
