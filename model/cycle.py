@@ -68,11 +68,28 @@ def clock_phase(params, noise_v_rms=stateye.NOISE_V_RMS, jitter_s_rms=stateye.JI
     The bench clock holds that one instant whatever code the logic applies, as a clock on a
     card would. Raises ValueError when no code opens a phase window.
     """
+    return clock_phase_eyes(params, noise_v_rms, jitter_s_rms, launch_vppd)[:3]
+
+
+def clock_phase_eyes(params, noise_v_rms=stateye.NOISE_V_RMS, jitter_s_rms=stateye.JITTER_S_RMS,
+                     launch_vppd=stateye.LAUNCH_VPPD):
+    """clock_phase and the statistical eye of every code, each eye computed once.
+
+    A code's window is stateye.centred_phase_window_ui and the instant
+    stateye.best_sampling_time_s, both taken on the eye already computed.
+    """
     corner = as_corner(params)
-    windows = [stateye.centred_phase_window_ui(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
-               for code in range(corner.pulses.shape[0])]
+    eyes = [stateye.statistical_eye(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
+            for code in range(corner.pulses.shape[0])]
+    windows = []
+    for eye in eyes:
+        if stateye.smallest_heights_v(eye).max() <= 0:
+            windows.append(0.0)
+            continue
+        centres = [entry["centre_v"] for entry in stateye.sub_eyes(eye, stateye.best_time_index(eye))]
+        windows.append(stateye.phase_window_ui(eye, centres))
     code = stateye.widest_window_code(windows)
-    return code, windows, stateye.best_sampling_time_s(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
+    return code, windows, float(eyes[code].times_s[stateye.best_time_index(eyes[code])]), eyes
 
 
 class CycleModel:

@@ -278,6 +278,18 @@ def main(work):
                 all(abs(eye["height_v"] - height_v) < 1e-9 and abs(eye["centre_v"] - centre) < 1e-9
                     for eye, centre in zip(eyes, centres_v)),
                 f"{eyes} against {height_v:.6f} V high, centres {centres_v}")
+    # The runner's choice of the phase must be the model's own, taken on one eye a code.
+    params["pulse_v_per_v"], params["band_v"] = [], 0.0
+    for postcursor in (0.3, 0.1, 0.2, 0.25):
+        pulse = np.zeros(24 * samples)
+        pulse[main_ui * samples:(main_ui + 1) * samples] = 1.0
+        pulse[(main_ui + 1) * samples:(main_ui + 2) * samples] = postcursor
+        params["pulse_v_per_v"].append(list(np.convolve(pulse, np.ones(8) / 8)[:pulse.size]))
+    code, windows, time_s, eyes = cycle.clock_phase_eyes(params)
+    own = [stateye.centred_phase_window_ui(params, other) for other in range(4)]
+    own_code = stateye.widest_window_code(own)
+    verdict("clock_phase_eyes_as_model", code == own_code == 1 and windows == own and len(eyes) == 4
+            and time_s == stateye.best_sampling_time_s(params, own_code), f"{code}, {windows} against {own}")
     half = model.decision_sub_eyes(0, 0.4)
     verdict("decision_sub_eyes_launch", abs(half[1]["height_v"] - (0.5 * step_v * 2 - band_v)) < 1e-9, str(half))
     try:

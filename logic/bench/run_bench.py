@@ -1,17 +1,26 @@
 import argparse
 import json
+import os
 import re
 import subprocess
 import sys
 import time
 import xml.etree.ElementTree as ElementTree
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, ThreadPoolExecutor
 from pathlib import Path
 
 # Bytecode caches would land in the source tree, which benches running side by side share.
 sys.dont_write_bytecode = True
 
-from simulation import ROOT, BuildError, build, default_out, run_case
+# The choice of each corner runs in a worker process of its own, on one core.
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
+from simulation import ROOT, BuildError, build, default_out, run_case  # noqa: E402
+
+sys.path.insert(0, str(ROOT))
+import numpy as np  # noqa: E402
+
+from model import corner, cycle, stateye  # noqa: E402
 
 CORNER_DIR = ROOT / "model" / "corners"
 SYNTHETIC_CORNER = ROOT / "tests" / "cases" / "corner_typical.json"
@@ -60,16 +69,24 @@ def corner_files():
 
 
 def clock_phase(path, out):
-    """The model's CTLE code and the set sampling instant (s) of a corner file, from `python -m model choose`."""
+    """The model's CTLE code and set sampling instant (s) of a corner file, as `python -m model choose`
+    gives them, and the statistical sub-eyes of every code at that instant.
+
+    The eyes that choose the code also give the sub-eyes against which the cases at 800
+    mVppd print their statistical threshold errors, so no case computes an eye again.
+    """
     log = out / f"choose_{path.stem}.log"
-    run = subprocess.run([sys.executable, "-m", "model", "choose", str(path)], cwd=ROOT,
-                         capture_output=True, text=True)
-    log.write_text(run.stdout + run.stderr)
-    code = re.findall(r"^ctle_code = (\d+)$", run.stdout, re.MULTILINE)
-    time_ps = re.findall(r"^sampling_time_ps = (\S+)$", run.stdout, re.MULTILINE)
-    if run.returncode != 0 or len(code) != 1 or len(time_ps) != 1:
-        raise BuildError(f"the model's choice on {path.name} exited with {run.returncode}, see {log}")
-    return int(code[0]), 1e-12 * float(time_ps[0])
+    try:
+        code, windows, time_s, eyes = cycle.clock_phase_eyes(corner.load(path))
+    except ValueError as error:
+        log.write_text(f"model choose failed: {error}\n")
+        raise BuildError(f"the model's choice on {path.name} failed, see {log}") from None
+    lines = [f"phase_window_code{other}_ui = {window:.4f}" for other, window in enumerate(windows)]
+    lines += [f"ctle_code = {code}", f"sampling_time_ps = {1e12 * time_s:.4f}"]
+    log.write_text("\n".join(lines) + "\n")
+    sub_eyes = {other: stateye.sub_eyes(eye, int(np.argmin(np.abs(eye.times_s - time_s))))
+                for other, eye in enumerate(eyes)}
+    return code, time_s, sub_eyes
 
 
 def run_one(built, test, folder, environment, out):
@@ -155,9 +172,11 @@ def main():
     phases = {}
     try:
         built = build(out)
-        with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        with ProcessPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             chosen = {name: pool.submit(clock_phase, path, out) for name, path in corners.items()}
             phases = {name: job.result() for name, job in chosen.items()}
+        statistical = out / "statistical_sub_eyes.json"
+        statistical.write_text(json.dumps({name: phase[2] for name, phase in phases.items()}))
     except BuildError as error:
         built = None
         problems.append(str(error))
@@ -165,7 +184,8 @@ def main():
         def environment_of(extra):
             path = Path(extra.get("ISLENTA_CORNER_FILE", typical))
             name = next(name for name, known in corners.items() if Path(known) == path)
-            return {"ISLENTA_PARAMS": str(typical), "ISLENTA_SAMPLING_TIME_S": repr(phases[name][1]), **extra}
+            return {"ISLENTA_PARAMS": str(typical), "ISLENTA_SAMPLING_TIME_S": repr(phases[name][1]),
+                    "ISLENTA_STATISTICAL_SUB_EYES": str(statistical), **extra}
 
         with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
             folders = [names[0] for _, names, _ in cases]
@@ -220,7 +240,7 @@ def main():
     for name in expected + sorted(set(verdicts) - set(expected)):
         ok, detail = verdicts.get(name, (False, "did not run"))
         print(f"{'PASS' if ok else 'FAIL'} {name}" + (f" ({detail})" if detail else ""))
-    for name, (code, time_s) in phases.items():
+    for name, (code, time_s, _) in phases.items():
         print(f"{name}_model_ctle_code = {code}")
         print(f"{name}_sampling_time_ps = {1e12 * time_s:.4f}")
     for key in sorted(figures):

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 
@@ -76,11 +77,20 @@ def threshold_errors_pct(bench, statistical=True):
     thresholds_v = model.thresholds_v(bench.lines) - model.slicer_offset_v
     sets = [model.decision_sub_eyes(code)]
     if statistical:
-        eye = stateye.statistical_eye(model.corner, code, launch_vppd=model.launch_vppd)
-        sets.append(stateye.sub_eyes(eye, int(np.argmin(np.abs(eye.times_s - time_s)))))
+        sets.append(statistical_sub_eyes(model, code, time_s))
     return [[100 * abs(threshold - entry["centre_v"]) / entry["height_v"] if entry["height_v"] > 0
              else math.inf for threshold, entry in zip(thresholds_v, eyes)]
             for eyes in sets]
+
+
+def statistical_sub_eyes(model, code, time_s):
+    """Sub-eyes of the statistical eye at 1e-12 at the instant, from the runner's choice of the phase where it gave them."""
+    path = os.environ.get("ISLENTA_STATISTICAL_SUB_EYES")
+    if path and model.launch_vppd == stateye.LAUNCH_VPPD:
+        with open(path) as handle:
+            return json.load(handle)[model.corner.name][str(code)]
+    eye = stateye.statistical_eye(model.corner, code, launch_vppd=model.launch_vppd)
+    return stateye.sub_eyes(eye, int(np.argmin(np.abs(eye.times_s - time_s))))
 
 
 def boundary_vppd(model):
