@@ -239,8 +239,12 @@ class LogicBench:
     async def model_loop(self):
         dut = self.dut
         last = None
+
+        # One timer a word clock from a falling edge on lands on every falling edge, and it
+        # costs less than a wait on the edge itself.
+        word_clock = Timer(WORD_CLOCK_NS, unit="ns")
+        await FallingEdge(self.clock)
         while True:
-            await FallingEdge(self.clock)
             probe = known(dut.probe_o, "probe of the slice controls")
             lines = [(probe >> (LINES * s)) & LINE_MASK for s in range(SLICERS)]
             self.ctle_code = (probe >> 57) & 3
@@ -278,10 +282,11 @@ class LogicBench:
             dut.word_i.value = Immediate(swap_lines(word, self.swap) if self.swap else word)
 
             # trace
-            entry = (tuple(code_of(line) for line in seen), self.state)
+            entry = (*seen, self.state)
             if entry != last:
-                self.trace.append((self.model.time_s, *entry[0], self.state))
+                self.trace.append((self.model.time_s, *(code_of(line) for line in seen), self.state))
                 last = entry
+            await word_clock
 
     async def trial_loop(self):
         """Records the sums and the outcome of every lock trial as the checker ends it."""

@@ -149,7 +149,7 @@ async def train_corner(dut):
 
     errors = threshold_errors_pct(bench, statistical=launch_vppd == 0.8)
     report.figure(f"{name}_threshold_error_pct", round(max(errors[0]), 2))
-    detail = "lower, middle, upper " + ", ".join(f"{error:.1f}" for error in errors[0]) + " % of the PRBS7 sub-eyes"
+    detail = "lower, middle, upper " + ", ".join(f"{error:.1f}" for error in errors[0]) + " % of the decision sub-eyes"
     if len(errors) > 1:
         report.figure(f"{name}_statistical_threshold_error_pct", round(max(errors[1]), 2))
         detail += ", " + ", ".join(f"{error:.1f}" for error in errors[1]) + " % of the statistical ones"
