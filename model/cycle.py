@@ -39,6 +39,8 @@ def band_decisions(input_v, thresholds_v, band_v, previous):
     if band_v == 0:
         return high.astype(np.uint8)
     decided = high | (input_v <= thresholds_v - 0.5 * band_v)
+    if decided.all():
+        return high.astype(np.uint8)
     index = np.where(decided, np.arange(input_v.shape[-1]), -1)
     last = np.maximum.accumulate(index, axis=-1)
     held = high[np.arange(high.shape[0])[:, None], np.maximum(last, 0)]
