@@ -360,7 +360,8 @@ row says model; the runs that made them are named in the README and the failure 
        (134 to 191 mVppd on the model), and a launch at 1.2 times the boundary must train.
        MIN_SPAN (8 codes, about 19 mV error-free) is stated as the sub-eye that training
        protects.
-     - Logic bench cases ``small_swing_CORNER`` ("span too narrow") and ``boundary_CORNER``.
+     - Logic bench cases ``small_swing_CORNER`` (a failure whose cause the counts give) and
+       ``boundary_CORNER``, both on the decision sub-eye with the flip-flop's band.
    * - 36
      - The model's slicer decided ideally, at an instant, with no jitter in the cycle model.
      - minor

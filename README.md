@@ -105,8 +105,8 @@ The logic bench (`make -C logic bench`, no corner bears on it) trains on every c
 corner file at 800, 600 and 400 mVppd, with the logic choosing its CTLE code, and runs every
 other case of the logic (the small swing at 100 mVppd, a launch at 1.2 times each file's
 boundary, the partner sending through the CTLE sweep, dac1 forced to either rail, and the
-rest in [doc/logic_bench.md](doc/logic_bench.md)). Its figures on the corner files before
-they gained the decision band are in that document.
+rest in [doc/logic_bench.md](doc/logic_bench.md)). Its figures on the corner files with the
+decision band, and its run time, are in that document.
 
 ![Statistical eye and bathtub at slow](doc/eye_slow_model.png)
 

@@ -14,9 +14,11 @@ search, as a link partner told out of band would. The trim needs that idle spell
 short is a switch across the termination of about 300 Ω, so about 87% of a signal still
 reaches the slicers, and a partner that sends during the trim moves the 50% point. The
 sequencer's "input not idle" check is the guard, which trim_data_present shows. The bench
-clock sits at one set phase for every CTLE code. Before the cases, the bench runs `python
--m model choose` on each corner file, and every case on that file samples all codes at the
-best instant of the model's own code.
+clock sits at one set phase for every CTLE code. Before the cases, the runner makes the
+model's choice on each corner file in a worker process (`cycle.clock_phase_eyes`, which
+`python -m model choose` also runs), and every case on that file samples all codes at the
+best instant of the model's own code. The same eyes give the statistical sub-eyes at that
+instant, which the runner hands to the cases at 800 mVppd.
 
 The C training program (`logic/sw`) is the firmware. The bench starts it as a child process
 and turns each of its requests into an APB transfer. The program blocks on every answer,
@@ -78,18 +80,20 @@ Cases named after a corner file run on that file (model/corners). The others run
 typical corner file, and those that are about something other than the CTLE choice train
 at the fixed code 3 (`--ctle 3`) to save simulation time. For the same reason the cases
 about the search alone wait 64 words instead of 60 µs after the lock: the partner idles for
-2 µs, which moves the couplings' baseline by about 0.4 % of a level step.
+2 µs, which moves the couplings' baseline by about 0.4 % of a level step. The dac1 cases
+wait 128 words, two of the program's polls, so that one poll falls in the wait and makes
+its write there.
 
 | Case | Set-up | Passes when |
 |---|---|---|
 | train_CORNER_LAUNCH | the logic's own CTLE choice at 800, 600 and 400 mVppd | done, cause none, no check errors, codes at the span centres |
-| centring_CORNER_LAUNCH | the same run | every threshold (lines through the model's weights, less the slicer offset) within 10% of its PRBS7 sub-eye height of the centre |
+| centring_CORNER_LAUNCH | the same run | every threshold (lines through the model's weights, less the slicer offset) within 10% of its decision sub-eye height of the centre |
 | partner_sending | the run train_typical_800 | training passes with one trim, the partner sent PRBS7 on every word after its idle spell, and every CTLE code was searched while it sent |
-| small_swing_CORNER | 100 mVppd, baseline wait 64 words | the sequence ends in "span too narrow" in search, and 100 mVppd lies below 0.8 of the boundary |
+| small_swing_CORNER | 100 mVppd, baseline wait 64 words | the sequence ends in "span too narrow" or "no error-free code" in search, or in "no lock" in align with no lock trial whose MSB stream was error-free, and 100 mVppd lies below 0.8 of the boundary |
 | boundary_CORNER | 1.2 times the boundary launch, baseline wait 64 words | training passes |
 | trim_data_present | the partner never idles | cause "input not idle" in trim, after one start |
 | trim_rail_high, trim_rail_low | offset of +0.36 V on the middle and −0.36 V on the upper slicer | cause "trim at rail" on that slicer, trim code 255 or 0 |
-| dac1_forced_0, dac1_forced_255 | from the wait on, the model's dac1 lines held at the code, and the same code written to DAC1 | the write is refused, exactly one lock, and cause "no error-free code" in search on the middle slicer |
+| dac1_forced_0, dac1_forced_255 | from the wait on, the model's dac1 lines held at the code, and the same code written to DAC1, baseline wait 128 words | the write is refused, exactly one lock, and cause "no error-free code" in search on the middle slicer |
 | relock_during_search | CTRL.lock written in the first search, with the sweep | the write refused and STATUS.refused set, LOCKS unchanged across the attempt, training passes |
 | relock_unaffected | | the same CTLE code as train_typical_800, and every code within one code of its codes |
 | swapped_lines | out[1] and out[2] exchanged in every word, TO_ALIGN at 1250 word clocks | cause "no lock" in align, no trial locked, and at least one trial had an error-free MSB stream |
@@ -101,14 +105,26 @@ about the search alone wait 64 words instead of 60 µs after the lock: the partn
 | readback | all training runs | no trained code reads back changed, and the lines equal the codes |
 | checker | the checker test (`make checker`), without the model | `checker_mismatches = 0` |
 
-MIN_SPAN's 8 codes, about 19 mV error-free at 2.4 mV a code, protect a PRBS7 sub-eye of
+The sub-eye that the centring and the boundary use is the decision sub-eye: the noiseless
+PRBS7 sub-eye of the cycle model at the set instant (aperture-averaged cursors, couplings
+settled, the CTLE's DC curve), with each sample moved half the decision band towards the
+previous decision, as the flip-flop holds it. Where the worst samples of an edge follow an
+unlike decision the band narrows the sub-eye, and where they follow a like one it widens
+it, so the band can also move the centre.
+
+MIN_SPAN's 8 codes, about 19 mV error-free at 2.4 mV a code, protect a decision sub-eye of
 about 24 mV. The boundary launch of a corner file is the launch at which the widest CTLE
-code's smallest PRBS7 sub-eye, at the set sampling instant, equals those 8 codes (at the
-file's mean unary weight over 16) plus 4.6 mV. The 4.6 mV is the noise that a search takes
-off a sub-eye: a code counts 4096 symbols, in which the worst PRBS7 neighbourhood of each
-level occurs about 32 times, and 1 mV rms noise then reaches about 2.3 sigma on each side.
-The sub-eyes are computed at 800 mVppd and scaled, because the CTLE's DC curve is linear at
-these swings. The bench prints the boundary of every file as CORNER_boundary_mvppd.
+code's smallest decision sub-eye equals those 8 codes (at the file's mean unary weight over
+16) plus 4.6 mV. The 4.6 mV is the noise that a search takes off a sub-eye: a code counts
+4096 symbols, in which the worst PRBS7 neighbourhood of each level occurs about 32 times,
+and 1 mV rms noise then reaches about 2.3 sigma on each side. The half band does not scale
+with the launch, so the boundary is found by bisection to 0.1 mVppd. The bench prints the
+boundary of every file as CORNER_boundary_mvppd.
+
+At 100 mVppd the counts give one of three causes. With the sub-eyes open by less than the
+noise, the search ends in a narrow span or finds no clean code. With the middle sub-eye
+under the band, as on the fast file, the MSB stream errs in every lock trial and the
+alignment ends in "no lock" at its time-out.
 
 The refused lock write in relock_during_search pauses the program for 32 words, so its later
 starts, and the noise that each search code sees, fall at other times than in
@@ -150,44 +166,38 @@ the seed.
 
 ## Results
 
-These figures come from the model, not from transistors: one run of `make -C logic bench`
-(JOBS=4) at commit 773fe10 on the committed corner files (model/corners, as they stood at
-that commit, before the corner files gained the decision band; the typical_cold file has
-since been removed until `make drift-corners` refits it). The cycle model adds 1 mV rms of noise and draws each slicer's offset from
-seed 1, and every CTLE code is sampled at the corner file's set instant. Every case passed
-(`failures = 0`), with `small_swing_reported = 1`, `readback_errors = 0`, `checker_mismatches
-= 0` and `unknown_outputs = 0`.
+These figures come from the model, not from transistors: `JOBS=1 signoff sim
+signoff/islenta.toml logic --corner typical -j 1` at commit fb3eb18, on the committed corner
+files with the decision band (model/corners). The cycle model adds 1 mV rms of noise and draws each
+slicer's offset from seed 1, and every CTLE code is sampled at the corner file's set
+instant. Every case passed (`failures = 0`), with `small_swing_reported = 1`,
+`readback_errors = 0`, `checker_mismatches = 0` and `unknown_outputs = 0`.
 
-| Corner file | Model's code | Set instant (ps) | Logic's code at 800, 600, 400 mVppd | training_us at 800, 600, 400 | Threshold error (% of PRBS7 sub-eye) at 800, 600, 400 | Boundary (mVppd) |
+| Corner file | Model's code | Set instant (ps) | Logic's code at 800, 600, 400 mVppd | training_us at 800, 600, 400 | Threshold error (% of decision sub-eye) at 800, 600, 400 | Boundary (mVppd) |
 |---|---|---|---|---|---|---|
-| typical | 2 | 859.86 | 2, 2, 2 | 214.3, 179.0, 143.2 | 0.69, 1.74, 0.45 | 166.7 |
-| slow | 1 | 875.00 | 1, 1, 1 | 292.6, 235.2, 176.4 | 1.12, 1.29, 2.47 | 133.6 |
-| slow_cold | 1 | 873.05 | 1, 1, 1 | 284.2, 228.8, 172.9 | 1.15, 1.64, 2.61 | 139.5 |
-| fast | 2 | 854.00 | 2, 2, 2 | 188.1, 158.8, 129.6 | 0.33, 3.06, 0.88 | 190.6 |
-| typical_cold | 2 | 859.38 | 2, 2, 2 | 211.9, 177.0, 142.5 | 1.88, 0.35, 3.79 | 170.3 |
-| typical_hot | 2 | 861.82 | 2, 2, 2 | 219.7, 182.6, 145.3 | 0.99, 1.63, 3.55 | 164.4 |
+| typical | 2 | 859.38 | 2, 2, 2 | 222.3, 176.3, 145.2 | 2.35, 1.11, 2.57 | 199.7 |
+| slow | 1 | 869.14 | 1, 1, 1 | 327.2, 260.4, 194.3 | 1.09, 1.29, 1.83 | 141.8 |
+| slow_cold | 1 | 873.54 | 1, 1, 1 | 324.8, 258.2, 190.4 | 0.50, 0.96, 1.65 | 156.4 |
+| fast | 2 | 853.52 | 2, 2, 3 | 190.7, 159.9, 143.2 | 1.63, 0.90, 3.54 | 238.9 |
+| typical_hot | 2 | 866.70 | 2, 2, 2 | 215.4, 177.3, 138.1 | 1.65, 1.86, 4.10 | 165.4 |
 
-At 800 mVppd the smallest spans of codes 0 to 3 were 0, 35, 45, 33 codes at typical and 7,
-58, 42, 27 at slow, so the logic's choice agrees with the model's on every file. The
-slow files take a fifth search, because their winner, code 1, is not the last code searched.
-Against the statistical eye at 1e-12 at the same instant, the thresholds trained at 800
-mVppd lie 1.5 to 3.4 % of a sub-eye from the centres.
+At 800 mVppd the smallest spans of codes 0 to 3 were 6, 35, 46, 39 codes at typical and
+26, 57, 45, 35 at slow, so the logic's choice agrees with the model's at 800 and 600 mVppd
+on every file. At 400 mVppd on the fast file codes 2 and 3 tie at 17 codes and the logic
+takes the higher one, code 3, where the model takes code 2. The slow files take a fifth
+search, because their winner, code 1, is not the last code searched. Against the
+statistical eye at 1e-12 at the same instant, the thresholds trained at 800 mVppd lie
+0.62 to 2.84 % of a sub-eye from the centres.
 
 | Figure | Value |
 |---|---|
-| small swing, 100 mVppd, smallest span at the best code | 4 or 5 codes, "span too narrow" on every file |
-| boundary case, 1.2 times the boundary (160 to 229 mVppd) | trained on every file, smallest span 9 or 10 codes |
+| small swing, 100 mVppd | "span too narrow" in search on slow, slow_cold and typical_hot, "no error-free code" in search on typical, "no lock" in align on fast (784 trials, none with an error-free MSB stream) |
+| boundary case, 1.2 times the boundary (170 to 287 mVppd) | trained on every file, smallest span 9 or 10 codes |
 | bubbles in the trial that locked | 0 in every training |
-| lock trials in swapped_lines, bubbles in those with an error-free MSB stream | 78, 64 to 66 |
-| time in align, with 40 µs of a constant +3 after the idle spell | 58.3 µs |
+| lock trials in swapped_lines, bubbles in those with an error-free MSB stream | 81, 64 to 65 |
+| time in align, with 40 µs of a constant +3 after the idle spell | 56.1 µs |
 | search start after the lock | 7501 word clocks (60.008 µs) |
-| relock_during_search against train_typical_800 | CTLE code 2 in both, codes 61, 127, 192 against 61, 128, 192 |
-
-The run took 20.9 CPU minutes (1222 s user and 33 s system) and 18.5 minutes of wall time,
-four cases at a time on a shared machine whose load stood between 11 and 15 on its 8 cores.
-The cases simulated 4.62 ms of model time in all, about 1.6 CPU ms a word clock. The six
-runs of `python -m model choose` took about 20 CPU s each. The trainings dominate: one at
-800 mVppd simulates 190 to 295 µs, and the 18 corner trainings together 3.4 ms.
+| relock_during_search against train_typical_800 | CTLE code 2 in both, codes 62, 127, 192 against 61, 127, 192 |
 
 ![Training trace on the committed slow corner file](logic_training_slow.png)
 
@@ -200,13 +210,56 @@ won with a smallest span of 58 codes. The search at code 0 ends within a few mic
 because a span of 7 codes is narrower than MIN_SPAN. That training took 292.6 µs, and the
 eye at its lines gave a phase window of 0.3562 UI and a threshold error of 2.30 %.
 
+## Run time
+
+The bench simulates about 526,000 word clocks (4.2 ms of model time), 382,000 of them in
+the 15 corner trainings, whose 60 µs baseline wait is the logic's own SEARCH_WAIT and
+stays. Every word clock costs three things: Icarus evaluating the RTL (about 0.2 ms in a run
+of the RTL alone on 20,000 changing words, about half of it in the checker's seven counts of
+128 bits), one step of the cycle model, and the trips through cocotb's scheduler. Before the changes below, a profile of train_typical_400 (18,321
+word clocks) found seven trips through Python a word clock (the clock's two edges and their
+writes in a Python coroutine, the program's idle spells counted edge by edge, the scheduled
+write of each word, the model loop's falling edge) and 32 GPI debug messages a word clock
+that Python discarded. Outside the cases, the runner spent about 20 CPU s on each corner
+file's choice of phase, which computed the chosen code's eye twice, and each case at 800
+mVppd computed one more eye for its statistical figure.
+
+| Change | Effect |
+|---|---|
+| the clock in the simulator (`impl="gpi"`), the word written at once, the program's idle spells as one timer, the model loop on a timer of one word clock, `GPI_LOG_LEVEL=INFO` | 1.2 trips through Python a word clock instead of 7, and no debug messages |
+| the cycle model's step (cached reversed cursors for one correlation each, one interpolation for the CTLE curve, no gather where no sample lies in the band) | about a third less time a step, with bit-identical words on 3000 mixed steps of two corner files |
+| `cycle.clock_phase_eyes`, in the runner's own worker processes | four eyes a corner file instead of five, and no eye in the cases |
+| dac1 cases wait 128 words instead of 7500 | 14,700 fewer word clocks |
+
+No case was dropped. Every training and every case whose set-up did not change printed
+the same codes, spans, causes and training times before and after the changes. CPU time on
+this machine varies with its load, so the figures below come from runs with `--jobs 1` on
+the same machine within the same hour, with the load named.
+
+| Run | Code | Load | CPU, user and system | Wall |
+|---|---|---|---|---|
+| before the changes, `failures = 3` | commit a397db8 | 2.5 rising to 9 | 862 s and 23 s (14.8 min) | 15.7 min |
+| the clock, writes, timers, dac1 waits and the faster step, `failures = 0` | working tree at commit 1da5c0c | about 9.4 | 659 s and 24 s (11.4 min) | 14.7 min |
+| the planted fault, `failures = 39` | commit fb3eb18 with the patch | 10 to 11 | 571 s and 15 s (9.8 min) | 10.8 min |
+| after the changes, `failures = 0` | commit fb3eb18, `JOBS=1 signoff sim signoff/islenta.toml logic --corner typical -j 1` | about 9 | 515 s and 14 s (8.8 min) | 9.0 min |
+
+In the last run the five choices of phase took 99 s of wall time (about 20 s a corner file
+for its four eyes) and the 40 cases 437 s, of which about a second each is start-up. One
+case timed alone, back to back with the code before the changes, shows the per-word gain
+more cleanly: train_typical_400 (18,321 word clocks) took 26.9 CPU s at commit a397db8 and
+14.2 CPU s with the clock, write and idle changes, 1.47 against 0.78 CPU ms a word clock
+with its start-up. An earlier run at commit 773fe10 (six corner files, JOBS=4, load 11 to
+15) had taken 20.9 CPU minutes. Signoff runs the bench twice in CI, once for the planted
+fault, so the last two runs above come to about 18.6 CPU minutes of the 4 CPU hours that
+the whole CI run may take.
+
 ## Planted fault
 
-With `tests/faults/search_lower_edge.patch` applied to a copy of the working tree at commit
-8495d67, the search leaves each code at the lower edge of its span. The cases
-train_typical_800, train_slow_400, relock_during_search and constant_then_prbs, run alone
-(`run_bench.py --cases`), gave `failures = 8`. The trainings ended in done with every code
-at the lower edge of its span, which the program's centre check refuses, centring found the
-thresholds 45 to 47 % of their PRBS7 sub-eyes from the centres, and the sweep's run at code
-3 scored 0 in each. relock_unaffected failed with them. The whole bench was
-not run on the patched copy.
+With `tests/faults/search_lower_edge.patch` applied to a copy of commit fb3eb18, the search
+leaves each code at the lower edge of its span. The whole bench (`run_bench.py --jobs 1`)
+gave `failures = 39`: all 15 trainings, which ended with every code at the lower edge of
+its span (the program's centre check refuses them, and train_typical_hot_400 also ended in
+"errors in final check"), all 15 centrings at 41 to 48 % of the decision sub-eyes, the five
+boundary cases, partner_sending, relock_during_search, relock_unaffected and
+constant_then_prbs. The small swing, the trim, dac1, swapped-lines, time-out and decoder
+cases passed, because they end before a code is set or do not look at the codes.

@@ -49,7 +49,7 @@ nothing and set STATUS.refused, which the next start or search clears.
 | DWELL settle | 4 words | with the three words of the logic's pipeline, far more than six time constants of the DAC's reference filter (612 Ω across 2.4 pF, 1.5 ns) pass before the first counted symbol, even if the deserialiser adds a word |
 | DWELL search | 32 words | 4096 symbols a clean code, and 41 word clocks a clean code in all |
 | DWELL trim | 8 words | 1024 symbols, which resolves the 50% point well inside one code |
-| MIN_SPAN | 8 codes | about 19 mV error-free at 2.4 mV a code, the span that a PRBS7 sub-eye of about 24 mV leaves once 1 mV rms of noise has taken about 4.6 mV off it over a search code's 4096 symbols; a 40 mV sub-eye, the smallest that the specification allows, leaves about 14 clean codes |
+| MIN_SPAN | 8 codes | about 19 mV error-free at 2.4 mV a code, the span that a decision sub-eye (the PRBS7 sub-eye with the flip-flop's band against the previous decision) of about 24 mV leaves once 1 mV rms of noise has taken about 4.6 mV off it over a search code's 4096 symbols; a 40 mV sub-eye, the smallest that the specification allows, leaves about 14 clean codes |
 | TO_TRIM, TO_CHECK | 1250 | 10 µs, seven and thirty times the 170 and 41 word clocks they need |
 | TO_ALIGN | 12500 | 100 µs, so that the couplings can recover from a long constant symbol before the first clean lock |
 | TO_WAIT | 12500 | 100 µs, above SEARCH_WAIT |
