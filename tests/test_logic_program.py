@@ -278,6 +278,12 @@ def main(work):
                 all(abs(eye["height_v"] - height_v) < 1e-9 and abs(eye["centre_v"] - centre) < 1e-9
                     for eye, centre in zip(eyes, centres_v)),
                 f"{eyes} against {height_v:.6f} V high, centres {centres_v}")
+    # The cycle model's one interpolation must be the corner's CTLE curve, past its ends too.
+    typical = cycle.CycleModel(str(ROOT / "tests" / "cases" / "corner_typical.json"), sampling_time_s=860e-12)
+    inputs_v = np.linspace(-3.0, 3.0, 1201)
+    difference_v = np.abs(typical.compressed(inputs_v) - typical.corner.compressed(inputs_v)).max()
+    verdict("cycle_compressed_as_corner", difference_v < 1e-12, f"{difference_v:.3g} V apart")
+
     # The runner's choice of the phase must be the model's own, taken on one eye a code.
     params["pulse_v_per_v"], params["band_v"] = [], 0.0
     for postcursor in (0.3, 0.1, 0.2, 0.25):

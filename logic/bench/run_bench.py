@@ -12,7 +12,7 @@ from pathlib import Path
 # Bytecode caches would land in the source tree, which benches running side by side share.
 sys.dont_write_bytecode = True
 
-# The choice of each corner runs in a worker process of its own, on one core.
+# The choices of phase run in worker processes, each on one core.
 os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 from simulation import ROOT, BuildError, build, default_out, run_case  # noqa: E402
