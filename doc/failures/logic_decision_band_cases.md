@@ -21,14 +21,19 @@ The cases still judged the logic by the sub-eye that the model had before the ba
 - The centring case measured each threshold against the noiseless PRBS7 sub-eye of the
   pulse alone. A flip-flop keeps its previous decision over its band, so it decides as if
   each sample moved half the band towards the previous decision. On the fast file at CTLE
-  code 3 the worst samples of each edge follow a like decision, which widens the
-  error-free span to 48.5 mV against 44.1 mV without the band and moves its centre. The
-  search found exactly that span (18 codes), so the threshold sat where it should.
-- At 100 mVppd the middle sub-eye on the fast file is about 10 mV, under its 13.3 mV band.
-  The MSB stream then errs in every lock trial (784 trials, none clean), so alignment ends
-  in "no lock". On the typical file the 9.5 mV band leaves the lower sub-eye less than the
-  search's noise, so the second search at the chosen code found no clean code at all.
-  Both are failures with the cause that the counts give, which is what the case asks for.
+  code 3 the worst samples of each edge follow a like decision, which widens the upper
+  sub-eye to 49.0 mV against 43.7 mV without the band and moves its centre. The search
+  found 18 clean codes (43.5 mV), that sub-eye less the noise, and set the threshold 3.5 %
+  of it from the centre.
+- At 100 mVppd on the fast file the middle slicer's decision sub-eye (below) is 2.6 mV at
+  CTLE code 3, under the 4.6 mV that the noise takes off over a count, because its pulse
+  gives a sub-eye of about 10 mV against a 13.3 mV band. The MSB stream then errs in every
+  lock trial (784 trials, none clean), so alignment ends in "no lock". On the typical file
+  the lower decision sub-eye at code 3 is 7.0 mV, about one code once the noise is taken
+  off, so whether a code reads clean is down to the noise. The first search at code 3 found
+  one clean code and the second search at the same code none, which ends in "no error-free
+  code". Both are failures with the cause that the counts give, which is what the case
+  asks for.
 - The boundary launch took the whole band off the sub-eye at 800 mVppd scaled to the
   launch. Where the band widens the span this overstated the boundary (305 against 239
   mVppd on the fast file), so the boundary case trained with 15 codes of span, well away
