@@ -13,12 +13,13 @@ set codes [lmap code {0 128 255} {slice::decode $code}]
 set phases [lmap state $states {lindex $state 0}]
 set levels [lmap state $states {lindex $state 1}]
 
-# The operating point is the lane's: clock and transmitter at rest, the lane's trained
-# codes at slow and CTLE code 1, from the committed start of the corner. The codes, the
-# CTLE code and the clock's first phase move at the start of a lead, which lasts 5 ns
-# because a DAC cell takes about 3 ns to turn over at slow. Without a start made from
-# the present netlists the lane's operating point is found only above room temperature,
-# and up to it the slice starts with the clock stopped high and the input at rest.
+# The operating point is the lane's: clock and transmitter at rest, at the DAC lines and
+# CTLE code recorded in the committed start of the corner. The codes, the CTLE code and
+# the clock's first phase move at the start of a lead, which lasts 5 ns because a DAC
+# cell takes about 3 ns to turn over at slow. Without a start made from the present
+# netlists the lane's operating point (the lane's trained codes at slow and CTLE code 1)
+# is found only above room temperature, and up to it the slice starts with the clock
+# stopped high and the input at rest.
 set slice::start_file [slice::start_file]
 if {!$slice::standin && ($slice::start_file ne "" || $::env(SIGNOFF_TEMP) > 27)} {
     set lead 10                 ;# holds before the first state

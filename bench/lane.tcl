@@ -236,12 +236,17 @@ set probes {
     idd     {-i(vvdd)}
 }
 
-# The committed start holds the lane's operating point at the CTLE code of
-# slice::lane_start. From another code's bank states its direct Newton pass and KLU's
-# stepping failed (typical and fast), so the plain start serves there.
-if {$slice::start_file ne "" && $ctle_code != [lindex [slice::lane_start 0] 1]} {
-    puts "start: the lane runs at CTLE code $ctle_code, not the start's, plain start"
-    set slice::start_file ""
+# The committed start holds the lane's operating point at the controls that the lane
+# trains on the corner's committed model. From a start at other controls the direct
+# Newton pass failed at every corner, so the plain start serves wherever the controls
+# differ, as with --inputs or --corner-file.
+if {$slice::start_file ne ""} {
+    if {[slice::start_matches $slice::start_file $dac $ctle_code]} {
+        puts "start: [file tail $slice::start_file]"
+    } else {
+        puts "start: the lane runs at other controls than [file tail $slice::start_file] (make slice-start), plain start"
+        set slice::start_file ""
+    }
 }
 set circuit [slice::circuit $dac $ctle_code]
 append circuit [parts::link $symbols $boundaries rxp rxn $rest_level]

@@ -26,11 +26,12 @@ proc input {slicer} {
 # SETTLING AND SWEEP
 # The clock is held with ckp low, where the master's data pair conducts. At 100 C the
 # slice finds no operating point with the clock stopped, so there the run starts from the
-# lane's operating point (clock at rest, the lane's codes at slow, CTLE code 1) and ramps
-# to the codes and clock of the noise runs. That lead lasts 5 ns because a DAC cell takes
-# about 3 ns to turn over at slow. Its clock source has no DC value, which ngspice would
-# also take for the transient's operating point, and its 6 mA across the couplings hold
-# the pads about as far apart as the 3 mA of the ac analyses through the termination alone.
+# lane's operating point (clock at rest, at the controls of the committed start, or the
+# lane's codes at slow and CTLE code 1 without one) and ramps to the codes and clock of
+# the noise runs. That lead lasts 5 ns because a DAC cell takes about 3 ns to turn over
+# at slow. Its clock source has no DC value, which ngspice would also take for the
+# transient's operating point, and its 6 mA across the couplings hold the pads about as
+# far apart as the 3 mA of the ac analyses through the termination alone.
 if {$hot} {
     set slice::start_file [slice::start_file]
     set lead 5e-9

@@ -41,31 +41,70 @@ check start_nets_thermal {[lrange $nets end-[expr {[llength $thermal] - 1}] end]
 check start_nets_once {[llength [lsort -unique $nets]] == [llength $nets]}
 
 # START TEXT
-# Every net gets its own voltage, in the order of the nets; a net without one is an error.
+# Every net gets its own voltage, in the order of the nets, after the controls; a net
+# without one is an error.
 set nodes [dict create]
 set k 0
 foreach net $nets {
     dict set nodes $net [expr {[incr k] * 1e-3}]
 }
-set lines [split [string trimright [slice::start_text typical $nodes] \n] \n]
+set dac [lmap code {61 127 192} {slice::decode $code}]
+set controls [dict create dac $dac ctle_code 2]
+set lines [split [string trimright [slice::start_text typical $nodes $controls] \n] \n]
 check start_text_header {[string match "* Written by scripts/slice_start.tcl*typical*" [lindex $lines 0]]
         && [lindex $lines 1] eq "* netlists [slice::netlist_digest]"}
-check start_text_values {[llength $lines] == [llength $nets] + 2
-        && [lindex $lines 2] eq ".nodeset v([lindex $nets 0])=0.001"
+check start_text_controls {[lindex $lines 2] eq "* ctle_code 2"
+        && [lindex $lines 3] eq "* lines0 [join [slice::decode 61]]"
+        && [lindex $lines 5] eq "* lines2 [join [slice::decode 192]]"}
+check start_text_values {[llength $lines] == [llength $nets] + 6
+        && [lindex $lines 6] eq ".nodeset v([lindex $nets 0])=0.001"
         && [lindex $lines end] eq ".nodeset v([lindex $nets end])=[format %.9g [expr {[llength $nets] * 1e-3}]]"}
-fails start_text_missing {slice::start_text typical [dict remove $nodes [lindex $nets 10]]}
+fails start_text_missing {slice::start_text typical [dict remove $nodes [lindex $nets 10]] $controls}
+fails start_text_bad_code {slice::start_text typical $nodes [dict create dac $dac ctle_code 4]}
 
 # START FILES
 # A file from other netlists is not used, and one without its digest is an error.
 set good [file join $work good.sp]
-spice::write_file $good [slice::start_text typical $nodes]
+spice::write_file $good [slice::start_text typical $nodes $controls]
 check start_file_current {[slice::start_file $good] eq $good}
 set stale [file join $work stale.sp]
-spice::write_file $stale [string map [list [slice::netlist_digest] [string repeat 0 32]] [slice::start_text typical $nodes]]
+spice::write_file $stale [string map [list [slice::netlist_digest] [string repeat 0 32]] [slice::start_text typical $nodes $controls]]
 check start_file_stale {[slice::start_file $stale] eq ""}
 set garbled [file join $work garbled.sp]
 spice::write_file $garbled [join [lreplace $lines 1 1] \n]
 fails start_file_garbled {slice::start_file $garbled}
+
+# RECORDED CONTROLS
+# The controls read back as written, and a start matches only its own DAC lines and CTLE
+# code. A file that lacks a line of them or holds a level other than 0 or 1 is an error.
+set recorded [slice::start_controls $good]
+check start_controls_read {[dict get $recorded ctle_code] == 2 && [dict get $recorded dac] eq $dac}
+check start_matches_own {[slice::start_matches $good $dac 2]}
+check start_matches_code {![slice::start_matches $good $dac 1]}
+check start_matches_lines {![slice::start_matches $good [lmap code {61 127 193} {slice::decode $code}] 2]
+        && ![slice::start_matches $good [lmap code {60 127 192} {slice::decode $code}] 2]}
+set unrecorded [file join $work unrecorded.sp]
+spice::write_file $unrecorded [join [lreplace $lines 4 4] \n]
+fails start_controls_missing {slice::start_controls $unrecorded}
+set bad_level [file join $work bad_level.sp]
+spice::write_file $bad_level [join [lreplace $lines 3 3 "* lines0 [join [lreplace [slice::decode 61] 0 0 2]]"] \n]
+fails start_controls_level {slice::start_controls $bad_level}
+set twice [file join $work twice.sp]
+spice::write_file $twice [join [linsert $lines 3 "* ctle_code 1"] \n]
+fails start_controls_twice {slice::start_controls $twice}
+fails start_matches_bad_code {slice::start_matches $good $dac 5}
+
+# The held benches start from the recorded controls of a start they take, and from the
+# plain start's own controls without one.
+set slice::start_file $good
+lassign [slice::lane_start 5e-9] start_dac start_code ramp
+check lane_start_recorded {$start_dac eq $dac && $start_code == 2 && $ramp == 5e-9}
+set slice::start_file ""
+lassign [slice::lane_start 5e-9] start_dac start_code
+check lane_start_plain {$start_dac eq [lmap code {59 127 193} {slice::decode $code}] && $start_code == 1}
+set slice::start_file $unrecorded
+fails lane_start_unrecorded {slice::lane_start 5e-9}
+set slice::start_file ""
 
 # COMMITTED STARTS
 # Each corner's start must be made from the present netlists and hold every net of the
@@ -86,6 +125,7 @@ foreach corner {typical slow slow_cold fast} {
     }
     check start_${corner}_current {[slice::start_file $file] eq $file}
     check start_${corner}_nets {$found eq $nets && $numbers}
+    check start_${corner}_controls {![catch {slice::start_controls $file}]}
 }
 
 puts "$passes passed, $failures failed"

@@ -228,10 +228,16 @@ proc slice::port_names {} {
     return $names
 }
 
-# The start of slice::circuit at the lane's operating point at slow: the lane's trained
-# codes there and CTLE code 1, which the held benches move away from over ramp seconds.
-# At 100 C the slice finds an operating point with these controls and not with theirs.
+# The start of slice::circuit at the lane's operating point, which the held benches move
+# away from over ramp seconds: the controls recorded in the committed start when a bench
+# takes it, and otherwise the lane's trained codes at slow and CTLE code 1, with which
+# the slice finds an operating point at 100 C from the plain start.
 proc slice::lane_start {ramp} {
+    variable start_file
+    if {$start_file ne ""} {
+        set controls [start_controls $start_file]
+        return [list [dict get $controls dac] [dict get $controls ctle_code] $ramp]
+    }
     return [list [lmap code {59 127 193} {decode $code}] 1 $ramp]
 }
 
@@ -294,9 +300,11 @@ proc slice::start_control {} {
 
 # START FILES
 # bench/parts/slice_start_CORNER.sp holds the node voltages of the slice at the lane's
-# operating point (scripts/slice_start.tcl, make slice-start). Its second line gives the
+# operating point (scripts/slice_start.tcl, make slice-start), at the DAC lines and CTLE
+# code that the lane trains on the corner's committed model. Its second line gives the
 # digest of the netlists it was made from, and a file made from other netlists is not
-# used: the bench then takes the plain start and says so.
+# used: the bench then takes the plain start and says so. The lines after it record the
+# controls.
 
 # Digest of the cells and the SPICE levels: every subcircuit once (the first, as ngspice
 # keeps it), in the order of their names, with continuation lines joined and without
@@ -381,14 +389,68 @@ proc slice::start_nets {} {
     return [concat $nets [thermal_nodes rx_slice xdut [port_names]]]
 }
 
-# Text of a start file from node voltages (a dict) at a corner.
-proc slice::start_text {corner nodes} {
+# Text of a start file from node voltages (a dict) at a corner and the controls they were
+# solved at (a dict of dac, three lists of 19 line levels, and ctle_code).
+proc slice::start_text {corner nodes controls} {
+    set dac [dict get $controls dac]
+    set ctle_code [dict get $controls ctle_code]
+    control_levels $dac $ctle_code
     set text "* Written by scripts/slice_start.tcl from the lane's operating point at $corner; do not edit.\n"
     append text "* netlists [netlist_digest]\n"
+    append text "* ctle_code $ctle_code\n"
+    foreach slicer {0 1 2} levels $dac {
+        append text "* lines$slicer [join $levels]\n"
+    }
     foreach net [start_nets] {
         append text ".nodeset v($net)=[format %.9g [oppoint::voltage $nodes $net]]\n"
     }
     return $text
+}
+
+# The controls that a start file was solved at, as a dict of dac and ctle_code. A file
+# that does not record them all is an error.
+proc slice::start_controls {file} {
+    set fields [dict create]
+    foreach line [split [spice::read_file $file] \n] {
+        if {[regexp {^\* (ctle_code|lines[012])((?: \S+)*)$} $line -> key values]} {
+            if {[dict exists $fields $key]} {
+                error "slice: $file records $key twice"
+            }
+            dict set fields $key [string trim $values]
+        }
+    }
+    foreach key {ctle_code lines0 lines1 lines2} {
+        if {![dict exists $fields $key]} {
+            error "slice: $file records no $key"
+        }
+    }
+    set dac [lmap key {lines0 lines1 lines2} {dict get $fields $key}]
+    set ctle_code [dict get $fields ctle_code]
+    if {[catch {control_levels $dac $ctle_code} message]} {
+        error "slice: $file: $message"
+    }
+    return [dict create dac $dac ctle_code $ctle_code]
+}
+
+# Whether a start file was solved at these DAC lines and CTLE code.
+proc slice::start_matches {file dac ctle_code} {
+    return [same_controls [start_controls $file] $dac $ctle_code]
+}
+
+# Whether controls (a dict of dac and ctle_code) are these DAC lines and CTLE code.
+proc slice::same_controls {controls dac ctle_code} {
+    control_levels $dac $ctle_code
+    if {[dict get $controls ctle_code] != $ctle_code} {
+        return 0
+    }
+    foreach recorded [dict get $controls dac] levels $dac {
+        foreach first $recorded second $levels {
+            if {$first != $second} {
+                return 0
+            }
+        }
+    }
+    return 1
 }
 
 # The committed start of the corner (or the file given), or "" with the reason on stdout
@@ -451,15 +513,19 @@ proc slice::hold {name circuit hold count {extra ""}} {
     return [list [lrange $points 1 end] $usage]
 }
 
-# A transient deck of the slice from its operating point; returns the ngspice log. The
-# committed start holds the lane's operating point at the codes of slice::lane_start, and
-# a lane trained to other codes or another CTLE code can fail its direct Newton pass and
-# KLU's stepping from it (typical and fast on the present netlists). The run is then
-# repeated from the plain start on the default solver, and says so.
+# One run of a transient deck of the slice from the present start; returns the ngspice log.
+proc slice::run_once {name circuit control args} {
+    set control [regsub {^\.control\n} $control ".control\n[start_control]"]
+    return [spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args]
+}
+
+# A transient deck of the slice from its operating point; returns the ngspice log. A run
+# that fails from the committed start is repeated from the plain start on the default
+# solver, and says so, because the direct Newton pass from a start solved at other
+# controls can fail.
 proc slice::simulate {name circuit control args} {
     variable start_file
-    set first [regsub {^\.control\n} $control ".control\n[start_control]"]
-    if {![catch {spice::run $name [deck "islenta $name" "$circuit[start]" $first] $args} log]} {
+    if {![catch {run_once $name $circuit $control {*}$args} log]} {
         return $log
     }
     if {$start_file eq ""} {
@@ -468,7 +534,7 @@ proc slice::simulate {name circuit control args} {
     puts "$name: from [file tail $start_file]: $log; again from the plain start"
     set committed $start_file
     set start_file ""
-    set failed [catch {spice::run $name [deck "islenta $name" "$circuit[start]" $control] $args} log]
+    set failed [catch {run_once $name $circuit $control {*}$args} log]
     set start_file $committed
     if {$failed} {
         error $log
