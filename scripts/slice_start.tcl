@@ -2,12 +2,12 @@
 # Usage: tclsh scripts/slice_start.tcl CORNER
 #
 # Writes bench/parts/slice_start_CORNER.sp, the node voltages of the slice at the lane's
-# operating point at the corner (clock and transmitter at rest, the lane's trained codes
-# at slow and CTLE code 1). Reads the corner's model header
-# from build/spice (make header) and the leaf netlists from build/netlist.
+# operating point at the corner (clock and transmitter at rest), at the DAC lines and CTLE
+# code that the lane trains on the corner's committed model. Reads the corner's model
+# header from build/spice (make header) and the leaf netlists from build/netlist.
 
 set root [file normalize [file dirname [file dirname [info script]]]]
-source [file join $root bench lib slice.tcl]
+source [file join $root bench lib training.tcl]
 
 set corner [lindex $argv 0]
 if {$corner eq "" || [llength $argv] != 1} {
@@ -40,13 +40,21 @@ array set ::env [list SIGNOFF_DIR $work SIGNOFF_HEADER $header SIGNOFF_NETLIST [
         SIGNOFF_TEMP $corner_value(temp) SIGNOFF_CORNER $corner]
 slice::setup slice_start 0
 
+# TRAINING
+# The lane's own training on the committed corner file, so that the start holds the
+# controls that the lane runs at.
+set trained [training::train [training::committed $corner] $corner]
+set dac [dict get $trained train lines]
+set ctle_code [dict get $trained train ctle_code]
+set controls [dict create dac $dac ctle_code $ctle_code]
+puts "slice_start $corner: trained codes [dict get $trained train codes], CTLE code $ctle_code"
+
 # OPERATING POINT
 # The lane's DC circuit with its link, clock network and loads, all at rest. The first
 # point of a 1 ps transient is the transient's operating point, with the latch states held
 # as the lane holds them. It starts from the corner's previous start, made from earlier
 # netlists, when there is one, then from those of the other corners, and from the plain
 # start when none converges.
-lassign [slice::lane_start 50e-12] dac ctle_code
 set circuit [slice::circuit $dac $ctle_code]
 append circuit [parts::link {} {} rxp rxn]
 append circuit [parts::clock ckp ckn 50e-12]
@@ -71,17 +79,79 @@ foreach {name file} $starts {
 }
 set starts $copies
 lappend starts "the plain start" ""
+
+# A start solved at other controls is tried at the lane's as it is, and then moved to
+# them. The move settles the slice for settle seconds with the clock at rest, once while
+# the control lines ramp from the start's levels to the lane's and once at the start's,
+# and adds the difference of the two last points to the start's own operating point.
+# The latches leave their set states when the clock stops, so a settled point alone is
+# no start for the latch states that the lane holds. Both tries take the direct Newton
+# pass alone, because gmin stepping from a start near the solution ran for minutes at
+# typical. A start that records no controls was solved at the plain start's controls of
+# slice::lane_start.
+set settle 5e-9
+set quick ".options gminsteps=0 srcsteps=0\n"
+proc settle_circuit {from to} {
+    global settle
+    set text [slice::circuit [dict get $to dac] [dict get $to ctle_code] \
+            [list [dict get $from dac] [dict get $from ctle_code] 50e-12]]
+    append text [parts::link {} {} rxp rxn]
+    append text [parts::clock ckp ckn [expr {2 * $settle}]]
+    append text [parts::deserialiser_loads [slice::lines] ck4]
+    return $text
+}
+proc settled {name from to} {
+    global settle work
+    set cpu [lindex [slice::settle $name [settle_circuit $from $to] $settle] 1]
+    return [list {*}[oppoint::read_raw_points [file join $work $name.raw]] $cpu]
+}
+proc moved_start {from} {
+    global controls corner work settle
+    lassign [settled slice_move $from $controls] first moved cpu
+    lassign [settled slice_held $from $from] - held held_cpu
+    set nodes [dict create]
+    foreach net [slice::start_nets] {
+        dict set nodes $net [expr {[oppoint::voltage $first $net] + [oppoint::voltage $moved $net]
+                - [oppoint::voltage $held $net]}]
+    }
+    set file [file join $work moved.sp]
+    spice::write_file $file [slice::start_text $corner $nodes $controls]
+    puts "slice_start $corner: moved over [format %.0f [expr {1e9 * $settle}]] ns\
+            ([format %.1f [expr {$cpu + $held_cpu}]] CPU s of operating points)"
+    return $file
+}
+
+set how ""
 foreach {from start} $starts {
     set slice::start_file $start
     set failed [catch {
-        set log [slice::simulate slice_start $circuit $control slice_start.raw]
+        if {$start eq ""} {
+            set log [slice::run_once slice_start $circuit $control slice_start.raw]
+        } else {
+            if {[catch {slice::start_controls $start} recorded]} {
+                set slice::start_file ""
+                lassign [slice::lane_start 0] plain_dac plain_code
+                set recorded [dict create dac $plain_dac ctle_code $plain_code]
+                set slice::start_file $start
+            }
+            set same [slice::same_controls $recorded $dac $ctle_code]
+            if {$same} {
+                set log [slice::run_once slice_start $circuit $control slice_start.raw]
+            } elseif {[catch {slice::run_once slice_start $circuit$quick $control slice_start.raw} log]} {
+                puts "slice_start $corner: from $from at the lane's controls: $log"
+                set slice::start_file [moved_start $recorded]
+                set how ", moved to the lane's controls"
+                set log [slice::run_once slice_start $circuit$quick $control slice_start.raw]
+            }
+        }
         set nodes [lindex [oppoint::read_raw_points [file join $work slice_start.raw]] 0]
-        set text [slice::start_text $corner $nodes]
+        set text [slice::start_text $corner $nodes $controls]
     } message]
     if {!$failed} {
         break
     }
     puts stderr "slice_start $corner: from $from: $message"
+    set how ""
 }
 if {$failed} {
     exit 1
@@ -89,5 +159,5 @@ if {$failed} {
 spice::write_file $out $text
 set usage [measure::rusage $log]
 set iterations [spice::iterations $log]
-puts "slice_start $corner: [llength [slice::start_nets]] nodesets from $from, operating point\
+puts "slice_start $corner: [llength [slice::start_nets]] nodesets from $from$how, operating point\
         [format %.1f [dict get $usage op]] CPU s in [dict get $iterations op] iterations"
