@@ -273,10 +273,15 @@ set time [measure::column $table time]
 # COST
 
 set usage [measure::rusage $log]
+set cpu [measure::cpu_split $log $usage $spice::cpu]
 set bits [expr {2 * ($vernier_symbols + $prbs_symbols)}]
-figure cpu_s_per_bit [expr {[dict get $usage transient] / $bits}]
-figure op_cpu_s [dict get $usage op] %.1f
-figure transient_cpu_s [dict get $usage transient] %.1f
+figure cpu_s_per_bit [expr {[dict get $cpu transient] / $bits}]
+figure op_cpu_s [dict get $cpu op] %.1f
+figure transient_cpu_s [dict get $cpu transient] %.1f
+figure ngspice_cpu_s $spice::cpu %.1f
+# ngspice's own analysis times, which are wall-clock seconds
+figure op_wall_s [dict get $usage op] %.1f
+figure transient_wall_s [dict get $usage transient] %.1f
 figure time_points [dict get $usage points] %d
 set iterations [spice::iterations $log]
 figure op_iterations [dict get $iterations op] %d

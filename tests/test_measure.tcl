@@ -434,6 +434,18 @@ check rusage_op_is_rest {[near [dict get $usage op] 172.0 1e-9]}
 fails rusage_no_transient {measure::rusage [log_of rusage_no_transient.txt]}
 fails rusage_garbled {measure::rusage [log_of rusage_garbled.txt]}
 fails rusage_empty {measure::rusage ""}
+
+# CPU SPLIT
+# The process's CPU goes to the analyses in proportion to their wall-clock seconds.
+set log "Total elapsed time (seconds) = 1000.0 \nTotal analysis time (seconds) = 980\n"
+set usage [dict create op 20.0 transient 960.0 points 100]
+set split [measure::cpu_split $log $usage 800.0]
+check cpu_split_transient {[near [dict get $split transient] 768.0 1e-9] && [near [dict get $split op] 16.0 1e-9]}
+check cpu_split_share {[near [dict get $split share] 0.8 1e-12]}
+fails cpu_split_no_elapsed {measure::cpu_split "Total analysis time (seconds) = 980\n" $usage 800.0}
+fails cpu_split_no_cpu {measure::cpu_split $log $usage 0}
+fails cpu_split_garbled_cpu {measure::cpu_split $log $usage 8x0}
+fails cpu_split_longer_than_run {measure::cpu_split $log [dict create op 20.0 transient 1060.0 points 100] 800.0}
 # PRINTED VALUES
 
 set log "master_gain10        =  2.5e-01\nmaster_gain1        =  9.824290e-01\nonoise_total = 1.0081425167e-03\n"

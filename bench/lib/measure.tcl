@@ -664,9 +664,33 @@ proc measure::energy_per_bit {time supplies t0 t1 ui} {
 
 # COST
 
-# CPU seconds of the operating point and of the transient, and the transient's time
-# points, from the `rusage all` report in an ngspice log. The report's total covers both
-# analyses; the operating point is the rest.
+# CPU seconds of a run's operating point and transient, from the CPU seconds of its
+# ngspice process (cpu) and the rusage dict of its log. ngspice times its analyses by the
+# wall clock, so on a loaded machine they include the time that it waits for a core. A
+# run that shared its core with a busy loop read 39.3 s of analysis on 12.1 CPU s. The
+# process's CPU is split in proportion to the analyses' shares of the elapsed time.
+proc measure::cpu_split {log usage cpu} {
+    set found [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)} $log]
+    set elapsed [lindex $found end]
+    if {![llength $found] || ![string is double -strict $elapsed] || $elapsed <= 0} {
+        error "measure: the log gives no elapsed time"
+    }
+    if {![string is double -strict $cpu] || $cpu <= 0} {
+        error "measure: a run of '$cpu' CPU seconds"
+    }
+    set analyses [expr {[dict get $usage op] + [dict get $usage transient]}]
+    if {$analyses > $elapsed * 1.001} {
+        error "measure: analyses of $analyses s in an elapsed time of $elapsed s"
+    }
+    set share [expr {$cpu / $elapsed}]
+    return [dict create op [expr {$share * [dict get $usage op]}] transient [expr {$share * [dict get $usage transient]}] \
+            share $share]
+}
+
+# Seconds of the operating point and of the transient by ngspice's own clock, which is
+# the wall clock (see measure::cpu_split), and the transient's time points, from the
+# `rusage all` report in an ngspice log. The report's total covers both analyses; the
+# operating point is the rest.
 proc measure::rusage {log} {
     foreach {key pattern} {
         total {^Total analysis time \(seconds\) = (\S+)}

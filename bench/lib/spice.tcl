@@ -1,5 +1,7 @@
 namespace eval spice {
     variable workdir .
+    variable cpu 0.0            ;# CPU seconds of the last run's ngspice process
+    variable ticks ""
 }
 
 proc spice::write_file {name text} {
@@ -48,6 +50,26 @@ proc spice::temperature {text} {
     return $temperature
 }
 
+# User and system CPU seconds of every child that this process has reaped, with their own
+# children, from /proc/self/stat (cutime and cstime, fields 16 and 17).
+proc spice::children_cpu {{file /proc/self/stat}} {
+    variable ticks
+    if {$ticks eq ""} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks] || $ticks < 1} {
+            error "spice: no clock tick rate from getconf"
+        }
+    }
+    set text [read_file $file]
+    # the command name in parentheses may hold spaces
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text] end]]
+    set user [lindex $fields 14]
+    set system [lindex $fields 15]
+    if {![string is integer -strict $user] || ![string is integer -strict $system]} {
+        error "spice: $file gives no children's CPU times"
+    }
+    return [expr {($user + $system) / double($ticks)}]
+}
+
 # Newton iterations of a run's operating point and of its transient, from the rusage
 # report of a run that ended with a transient.
 proc spice::iterations {log} {
@@ -87,12 +109,15 @@ proc spice::failure {text} {
 # output file is an error.
 proc spice::run {name deck {outputs {}}} {
     variable workdir
+    variable cpu
     set path [file join $workdir $name.sp]
     write_file $path $deck
     set log [file join $workdir $name.log]
     set here [pwd]
     cd $workdir
+    set before [children_cpu]
     set status [catch {exec ngspice -b $path >& $log} message]
+    set cpu [expr {[children_cpu] - $before}]
     cd $here
     set text [read_file $log]
     set line [failure $text]
