@@ -102,8 +102,8 @@ proc settle_circuit {from to} {
 }
 proc settled {name from to} {
     global settle work
-    set cpu [lindex [slice::settle $name [settle_circuit $from $to] $settle] 1]
-    return [list {*}[oppoint::read_raw_points [file join $work $name.raw]] $cpu]
+    slice::settle $name [settle_circuit $from $to] $settle
+    return [list {*}[oppoint::read_raw_points [file join $work $name.raw]] $spice::cpu]
 }
 proc moved_start {from} {
     global controls corner work settle
@@ -117,7 +117,7 @@ proc moved_start {from} {
     set file [file join $work moved.sp]
     spice::write_file $file [slice::start_text $corner $nodes $controls]
     puts "slice_start $corner: moved over [format %.0f [expr {1e9 * $settle}]] ns\
-            ([format %.1f [expr {$cpu + $held_cpu}]] CPU s of operating points)"
+            in [format %.0f [expr {$cpu + $held_cpu}]] CPU s"
     return $file
 }
 
@@ -157,7 +157,6 @@ if {$failed} {
     exit 1
 }
 spice::write_file $out $text
-set usage [measure::rusage $log]
 set iterations [spice::iterations $log]
 puts "slice_start $corner: [llength [slice::start_nets]] nodesets from $from$how, operating point\
-        [format %.1f [dict get $usage op]] CPU s in [dict get $iterations op] iterations"
+        in [dict get $iterations op] iterations, [format %.1f $spice::cpu] CPU s of ngspice"
