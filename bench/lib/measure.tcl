@@ -667,8 +667,10 @@ proc measure::energy_per_bit {time supplies t0 t1 ui} {
 # CPU seconds of a run's operating point and transient, from the CPU seconds of its
 # ngspice process (cpu) and the rusage dict of its log. ngspice times its analyses by the
 # wall clock, so on a loaded machine they include the time that it waits for a core. A
-# run that shared its core with a busy loop read 39.3 s of analysis on 12.1 CPU s. The
-# process's CPU is split in proportion to the analyses' shares of the elapsed time.
+# run that shared its core with a busy loop read 39.3 s of analysis on 13.2 CPU s. The
+# process's CPU is split in proportion to the analyses' shares of the elapsed time. The
+# CPU spent after the report (the lane's linearize and wrdata) is shared out with it, so
+# the split errs high.
 proc measure::cpu_split {log usage cpu} {
     set found [regexp -all -inline -line {^Total elapsed time \(seconds\) = (\S+)} $log]
     set elapsed [lindex $found end]

@@ -151,17 +151,38 @@ slow_cold start in 20 iterations, after its plain start had run over 20 minutes 
 stepping on the loaded machine; after the adder went back to 141 Ω each came from its own
 previous start in 13 to 15 iterations.
 
-The starts hold the lane's operating point at the codes and CTLE code of
-`slice::lane_start` (59, 127, 193 and code 1), which the headroom and noise benches reach
-inside their transients. The lane itself runs at its trained codes: at typical and fast,
-where the logic chose CTLE code 2, the direct Newton pass on KLU failed from the start, and
-KLU's gmin and source stepping then stopped on singular matrices ("Transient op failed",
-main with the 92 Ω adder). So the lane takes the committed start only at the start's own
-CTLE code, and a run that fails from it is repeated from the plain start on the default
-solver. At typical and fast the lane therefore still pays the plain start's operating point
-and Sparse's transient.
+Each start now holds the lane's operating point at the DAC lines and CTLE code that the
+lane trains on its corner's committed file, and records them, so the lane takes it at
+every corner and runs on KLU. A lane at other controls takes the plain start and says so,
+and a run that fails from the start is repeated from the plain start on the default
+solver (note on the lane's stop at typical).
 
-The start files follow the circuit, so a change of any cell or level that the slice places
-makes them stale, and `make slice-start` must follow it. That target solves each corner
-from the corner's previous start, then from the other corners', and from the plain start
-only when none converges.
+The start files follow the circuit and the committed corner files, so a change of any
+cell or level that the slice places, or a refitted corner file, makes them stale, and
+`make slice-start` must follow it. That target trains the logic as the lane does, solves
+each corner from the corner's previous start, moved to the new controls where they
+differ, then from the other corners' starts, and from the plain start only when none
+converges.
+
+## Wall clock, not CPU
+
+The CI runs at commits 1978189 and 290437c read 1.25 to 1.47 and 1.96 to 2.66 CPU s a bit.
+Those figures, and every CPU figure above, are ngspice's `rusage` times, which are
+wall-clock seconds. An RC ladder deck alone on a core read 37.7 s of analysis on 37.7 CPU
+s, and a shorter run of it beside a busy loop on the same core 39.3 s on 13.2 CPU s. On a machine with more runs
+than cores they include the wait for a core, and the run at 290437c shared the eight
+cores with other work. The lane now takes its cost from the kernel's CPU seconds of its
+ngspice process, split between operating point and transient in the proportions of
+ngspice's times, and prints ngspice's own times as `op_wall_s` and `transient_wall_s`.
+
+The work per bit has not grown. The typical lane on the present netlists (13300 equations,
+708 npn13G2 with the flip-flops' master pairs drawn as ten instances a side) took 9442
+time points and 40758 Newton iterations for 680 bits, 13.9 points and 59.9 iterations a
+bit, against 13.9 and 60.0 for the typical lane on Sparse in the table above (14283
+equations, 718 npn13G2). The flip-flop gained 28 devices a slicer where the demultiplexer
+and divider latches lost 94 in all, and the 3 ps step limit is unchanged. Device load took
+79% of the transient, KLU's factor and solve 12%. What remains is the solver: at 290437c
+the lanes at typical and fast ran on Sparse from the plain start, whose factor and solve
+cost four to five times KLU's, and they now run on KLU from their starts. The comparison
+of the two solvers on one deck is the one above (typical, earlier netlists, the same
+figures to the last printed digit), and it was not repeated on the present netlists.
