@@ -58,21 +58,50 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-The lane was not run to the end on the final netlists in this stop: the CI run above had
-its four lanes in their transients (fast, slow_cold) or operating points (typical, slow)
-when this was written. The last complete lane figures are those of the CI run at commit
-1978189, on earlier netlists: 0 symbol errors in 260 symbols at every corner, sub-eyes of
-101.2 to 141.7 mV, latency 6.90 to 8.82 UI, model agreement 0.52 to 2.10%, and the lane at
-1.25 to 1.47 CPU s a bit. In the run at 290437c the lanes at fast and slow_cold finished:
-0 symbol errors in 264 and 261 symbols, smallest sub-eyes of 81.38 and 137.7 mV, latency
-7.14 and 8.94 UI, ck4 at 47.2 and 59.4 to 60.2% of the line bit, 12.24 and 8.38 pJ/b, and
-2.66 and 1.96 CPU s a bit. At fast the model's sub-eye on that clone's corner file was
-102.7 mV, 26.13% from the transistors' (model_agreement, pending).
+Runs: `signoff sim signoff/islenta.toml lane --corner C --samples 0 -j 1` on branch h-lane
+(schematic netlists of commit a397db8, the committed corner files, and the starts
+of `make slice-start` at the lane's own controls), two corners at a time on the shared
+machine with a load of 9 to 12 on its eight cores.
 
-The lane starts from the committed start of its corner (`make slice-start`) when it runs at
-that start's CTLE code (1), and from the plain start otherwise, because from another code's
-bank states the direct Newton pass and KLU's stepping failed at typical and fast (failure
-note on the lane's run time).
+| Row | Limit | typical | slow | slow_cold | fast |
+|---|---|---|---|---|---|
+| prbs_typical, prbs (symbol errors) | 0 | 0 | 19 | 0 | 0 |
+| symbols (compared) | at least 254 | 262 | 262 | 261 | 265 |
+| sub_eye (mV, smallest of three) | at least 40 | 118.7 | 140.8 | 137.7 | 96.77 |
+| latency (UI) | at most 14 | 7.691 | 8.742 | 8.944 | 7.023 |
+| model_agreement (%) | at most 20 | 5.8 | 0.04 | 1.26 | 0.93 |
+| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.16 to 54.22 | 57.55 to 57.79 | 59.38 to 60.21 | 47.29 to 47.36 |
+| energy (pJ/b, stretch row) | at most 8 | 10.14 | 8.477 | 8.377 | 12.24 |
+
+| Lane figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| trained codes, lower, middle, upper, and CTLE code | 61, 127, 192, 2 | 60, 127, 192, 1 | 60, 127, 191, 1 | 74, 127, 178, 2 |
+| model's PRBS7 sub-eye (mV) | 111.8 | 140.7 | 136.0 | 97.67 |
+| operating point (iterations, ngspice's seconds) | 12, 15.4 | 15, 31.3 | 10, 32.5 | 10, 18.8 |
+| transient (time points, Newton iterations) | 9442, 40758 | 9444, 36044 | 9447, 45560 | 9442, 47291 |
+| transient, ngspice's seconds | 979.5 | 939.1 | 1098.9 | 1116.9 |
+| CPU s of the operating point, of the transient, and a bit | about 11, 730, 1.08 | 22.1, 664.0, 0.977 | 24.0, 810.7, 1.192 | about 14, 840, 1.23 |
+| whole run, CPU s and wall minutes | 878, 19.2 | 828, 21.1 | 971, 23.7 | 987, 21.0 |
+
+At slow the outer slicers missed 19 of the 34 steps between the two outer levels in the
+compared window, with the eye at the CTLE output open, so the prbs rows fail there
+(failure note on the outer slicers at slow). Every other row is met at every corner except
+the energy stretch row.
+
+ngspice times its analyses by the wall clock, so the lane takes its CPU seconds from the
+kernel's count for its ngspice process and prints ngspice's own times beside them. The
+figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
+290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
+changed (failure note on the lane's run time). The typical and fast runs were made before
+the lane printed its CPU split, so their CPU row is estimated from the whole run's CPU
+less that of the training and the measurement at slow and slow_cold. The whole run's CPU
+comes from the kernel's count for `signoff sim` and all its children.
+
+The lane starts from the committed start of its corner (`make slice-start`). Each start is
+solved at the DAC lines and CTLE code that the lane trains on that corner's committed
+file and records them. A lane at other controls (`--inputs`, `--corner-file`, or a corner
+file refitted since the starts were made) takes the plain start and says so (failure note
+on the lane's stop at typical).
 
 
 ### Model and training
@@ -304,7 +333,7 @@ Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off.
 | `make test` | runs the project's own tests, then `signoff run` on every configuration in `signoff/`; the last line is `N passed, N failed` |
 | `make lane` | netlists the cells and runs the lane at the typical corner, trained on the committed corner file |
 | `make drift-corners`, `make drift-lane` | corner files of the typical process at 0 °C and 100 °C, then a lane at each end on the codes trained at the other (`bench/drift_lane.toml`, outside signoff) |
-| `make slice-start` | the lane's operating point at every corner (`bench/parts/slice_start_CORNER.sp`), which the lane and the headroom bench start from, after a change of any cell or level that the slice places; `make -j4 slice-start` runs the corners side by side |
+| `make slice-start` | the lane's operating point at every corner (`bench/parts/slice_start_CORNER.sp`) at the controls that the lane trains on the corner's committed file, which the lane, the headroom and the noise bench start from, after a change of any cell or level that the slice places or of a corner file; `make -j4 slice-start` runs the corners side by side |
 | `make trim-nodesets`, `make ctle-start` | the trim bench's and the ctle bench's typical starts, after a change of their circuits |
 | `make dac-crossed`, `make dac-slow-mismatch` | the dac bench at the 24 crossings of process, passives, temperature and supply, and its 20 mismatch samples at slow (outside signoff) |
 | `make clock-corners`, `make energy` | the clock-path bench at the four corners, and the slice's supply current by block at typical |
@@ -392,10 +421,13 @@ smallest transistor sub-eye.
 
 The lane and the headroom bench start from the committed node voltages of the lane's
 operating point at their corner (`make slice-start`), with a direct Newton pass on KLU and
-every npn13G2 flagged off above room temperature, in about 15 iterations. A start made from
-other netlists is not used: the bench then starts from the latch states with every thermal
-node at the die temperature and no direct Newton pass, and says so (failure notes on the
-lane's run time and on the slow corner's operating point). The model's transfer runs put
+every npn13G2 flagged off above room temperature, in 10 to 15 iterations. Each start
+records the DAC lines and CTLE code it was solved at, the lane takes it only at those
+controls, and the held benches ramp away from them. A start made from other netlists, or a
+lane at other controls, does not use it: the bench then starts from the latch states with
+every thermal node at the die temperature and no direct Newton pass, and says so (failure
+notes on the lane's run time, on the lane's stop at typical and on the slow corner's
+operating point). The model's transfer runs put
 the board capacitors at the receiver end, so the channel model takes no part in their
 operating point, and every ac and noise run takes the plain start (failure note on the
 model's ac operating point).
