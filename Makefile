@@ -56,7 +56,7 @@ SLICE_CORNERS := typical slow slow_cold fast
 
 slice-start: $(SLICE_CORNERS:%=slice-start-%)
 
-slice-start-%: header netlist
+slice-start-%: header netlist venv
 	tclsh scripts/slice_start.tcl $*
 
 test: netlist venv

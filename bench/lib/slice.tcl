@@ -521,8 +521,7 @@ proc slice::run_once {name circuit control args} {
 
 # A transient deck of the slice from its operating point; returns the ngspice log. A run
 # that fails from the committed start is repeated from the plain start on the default
-# solver, and says so, because the direct Newton pass from a start solved at other
-# controls can fail.
+# solver, and says so.
 proc slice::simulate {name circuit control args} {
     variable start_file
     if {![catch {run_once $name $circuit $control {*}$args} log]} {
