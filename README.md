@@ -58,8 +58,8 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-Runs: `signoff sim signoff/islenta.toml lane --corner C --samples 0 -j 1` on branch h-lane
-(schematic netlists of commit a397db8, the committed corner files, and the starts
+Runs: `signoff sim signoff/islenta.toml lane --corner C --samples 0 -j 1` with the bench of
+commit ee633e0 on branch h-lane (schematic netlists of commit a397db8, the committed corner files, and the starts
 of `make slice-start` at the lane's own controls), two corners at a time on the shared
 machine with a load of 9 to 12 on its eight cores.
 
@@ -77,11 +77,11 @@ machine with a load of 9 to 12 on its eight cores.
 |---|---|---|---|---|
 | trained codes, lower, middle, upper, and CTLE code | 61, 127, 192, 2 | 60, 127, 192, 1 | 60, 127, 191, 1 | 74, 127, 178, 2 |
 | model's PRBS7 sub-eye (mV) | 111.8 | 140.7 | 136.0 | 97.67 |
-| operating point (iterations, ngspice's seconds) | 12, 15.4 | 15, 31.3 | 10, 32.5 | 10, 18.8 |
+| operating point (iterations, ngspice's seconds) | 12, 14.9 | 15, 31.3 | 10, 32.5 | 10, 16.4 |
 | transient (time points, Newton iterations) | 9442, 40758 | 9444, 36044 | 9447, 45560 | 9442, 47291 |
-| transient, ngspice's seconds | 979.5 | 939.1 | 1098.9 | 1116.9 |
-| CPU s of the operating point, of the transient, and a bit | about 11, 730, 1.08 | 22.1, 664.0, 0.977 | 24.0, 810.7, 1.192 | about 14, 840, 1.23 |
-| whole run, CPU s and wall minutes | 878, 19.2 | 828, 21.1 | 971, 23.7 | 987, 21.0 |
+| transient, ngspice's seconds | 1089.7 | 939.1 | 1098.9 | 1226.7 |
+| CPU s of the operating point, of the transient, and a bit | 12.6, 923.0, 1.357 | 22.1, 664.0, 0.977 | 24.0, 810.7, 1.192 | 14.5, 1081.2, 1.590 |
+| whole run, CPU s and wall minutes | 1034, 20.3 | 828, 21.1 | 971, 23.7 | 1188, 22.4 |
 
 At slow the outer slicers missed 19 of the 34 steps between the two outer levels in the
 compared window, with the eye at the CTLE output open, so the prbs rows fail there
@@ -92,10 +92,15 @@ ngspice times its analyses by the wall clock, so the lane takes its CPU seconds 
 kernel's count for its ngspice process and prints ngspice's own times beside them. The
 figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
 290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
-changed (failure note on the lane's run time). The typical and fast runs were made before
-the lane printed its CPU split, so their CPU row is estimated from the whole run's CPU
-less that of the training and the measurement at slow and slow_cold. The whole run's CPU
-comes from the kernel's count for `signoff sim` and all its children.
+changed (failure note on the lane's run time). The whole run's CPU is the kernel's count
+for `signoff sim` and all its children.
+
+The CPU seconds themselves follow the machine's load. A transient iteration cost 17.8 to
+18.4 CPU ms at slow and slow_cold and 22.6 to 22.9 at typical and fast, which ran later.
+Earlier runs of typical and fast on the same branch, before the lane printed its CPU
+split, gave the same figures to the last digit in 878 and 987 CPU s for the whole run. So
+the fast lane, which takes the most iterations (5.0 a time point), holds the budget of
+1.5 CPU s a bit only on a lighter load. About 80% of every iteration is device load.
 
 The lane starts from the committed start of its corner (`make slice-start`). Each start is
 solved at the DAC lines and CTLE code that the lane trains on that corner's committed

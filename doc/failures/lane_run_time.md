@@ -186,3 +186,12 @@ the lanes at typical and fast ran on Sparse from the plain start, whose factor a
 cost four to five times KLU's, and they now run on KLU from their starts. The comparison
 of the two solvers on one deck is the one above (typical, earlier netlists, the same
 figures to the last printed digit), and it was not repeated on the present netlists.
+
+By the kernel's count the lanes on branch h-lane took 0.98 (slow), 1.19 (slow_cold), 1.36
+(typical) and 1.59 (fast) CPU s a bit, with a load of 9 to 12 on the eight cores. The CPU
+of a transient iteration itself moved with the load, from 17.8 ms in the first pair of
+runs to 22.9 ms in the last, and an earlier run of the fast lane took 200 CPU s less in
+all. So the fast lane, whose 47291 iterations are the most of the four, meets the budget
+only on a lighter load. Device load is about 80% of the transient, so the next saving must
+come from fewer device evaluations, which is a change of the circuit or of the model
+flags, not of the solver.
