@@ -43,7 +43,7 @@ lane-standin: header
 # the trim bench's start at typical, after a change of its circuit
 trim-nodesets: header netlist
 	tclsh scripts/thermal_nodesets.tcl bench/trim.sp bench/parts/trim_thermal.sp
-	tclsh scripts/trim_nodesets.tcl bench/parts/trim_nodesets.sp bench/parts/trim_off.sp
+	tclsh scripts/trim_nodesets.tcl bench/parts/trim_nodesets.sp bench/parts/trim_off.sp bench/parts/trim_start_check.sp
 
 # the ctle bench's nodeset parts, after a change of its deck or of a cell it places
 ctle-start: netlist

@@ -268,7 +268,7 @@ foreach pass 0 1 2
     let clock_level = 0
     let tx_level = 0
     delete all
-    save eqp eqn qp qn xs1.dp xs1.dn
+    save eqp eqn qp qn xs1.dp xs1.dn ctap vtail idac1 rxp rxn ckp ckn
     let tend = 20p
     stop when time = $&tend
     tran 2p 10u 0 200p
@@ -282,6 +282,16 @@ foreach pass 0 1 2
       let vzero = v(eqp)[$&last] - v(eqn)[$&last]
       if $pass eq 0
         let idle = vzero
+      end
+    end
+
+    * START CHECK
+    * Nodesets made from other netlists can still converge, to a start that the first
+    * clock edge then cannot leave, so the typical corner's start is compared with them.
+    if $pass eq 0 and n gt 1 and abs(corner - 27) lt 0.5 and abs(vline - 1.2) lt 0.001
+.include $ROOT/bench/parts/trim_start_check.sp
+      if start_stale gt 0
+        echo "trim: the start parts do not match the netlists; run make trim-nodesets"
       end
     end
 

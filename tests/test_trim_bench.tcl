@@ -30,6 +30,7 @@ proc run {name temp offset drift {edit {}} {hysteresis 0} {lsb 2.4e-3} {ctle_off
             {$ROOT/spice/slicer.sp} [file join $root spice slicer.sp] \
             {.include $ROOT/bench/parts/trim_nodesets.sp} {} \
             {.include $ROOT/bench/parts/trim_off.sp} {} \
+            {.include $ROOT/bench/parts/trim_start_check.sp} {let start_stale = 0} \
             {.ic v(xs1.xff.mp)={vdd} v(xs1.xff.mn)={vdd - 0.3}} {} {*}$edit] {
         if {[string first $old $deck] < 0} {
             error "test_trim_bench: '$old' is not in bench/trim.sp"

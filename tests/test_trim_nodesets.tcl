@@ -25,6 +25,34 @@ check nodesets_lines {$lines eq [list ".nodeset v(xff.mp)=2.4" ".nodeset v(refp)
 check nodesets_note {[string match "* Written by scripts/trim_nodesets.tcl*" $text]}
 fails nodesets_empty {trim_nodesets [dict create 0 0.0 vcc 2.5]}
 
+# STAMP
+# The stamp follows the circuit, the .ic line and every netlist, not the checkout's path.
+set work [file join $root build tests trim_nodesets]
+file mkdir $work
+set netlist [file join $work cell.spice]
+spice::write_file $netlist ".subckt cell a\nr1 a 0 1k\n.ends\n"
+set bench "title\nr1 a 0 1k\n.include \$ROOT/spice/x.sp\n* OPERATING POINT\n.ic v(a)=1\n.end\n"
+set stamp [trim_stamp $bench [list $netlist] {}]
+check stamp_form {[regexp {^crc32 [0-9a-f]{8}$} $stamp]}
+set root_saved $root
+set root /elsewhere
+check stamp_root {[trim_stamp $bench [list $netlist] {}] eq $stamp}
+set root $root_saved
+check stamp_ic {[trim_stamp [string map {v(a)=1 v(a)=2} $bench] [list $netlist] {}] ne $stamp}
+spice::write_file $netlist ".subckt cell a\nr1 a 0 2k\n.ends\n"
+check stamp_netlist {[trim_stamp $bench [list $netlist] {}] ne $stamp}
+set text [trim_nodesets [dict create a 1.0] $stamp]
+check stamp_line {[trim_file_stamp $text] eq $stamp}
+check stamp_none {[trim_file_stamp [trim_nodesets [dict create a 1.0]]] eq ""}
+
+# START CHECK
+# One comparison a node, at the value of the start.
+set text [trim_start_check [dict create ctap 1.89812 vtail 0.5523306] {ctap vtail}]
+check start_check_nodes {[regexp -all {let start_error = v\((\w+)\)\[0\] - } $text] == 2}
+check start_check_value {[string first "let start_error = v(ctap)\[0\] - 1.898\n" $text] >= 0}
+check start_check_flag {[string first "let start_stale = 0\n" $text] == [string first \n $text] + 1}
+fails start_check_missing {trim_start_check [dict create ctap 1.9] {ctap vtail}}
+
 # JUNCTIONS OFF
 # One line a device, with the instance of the kit's subcircuit inside each.
 set text [trim_junctions_off [spice::read_file [file join $root tests cases thermal_pairs.sp]]]
@@ -40,16 +68,30 @@ set names [regexp -all -inline {\.nodeset v\(([^)]+)\)} $committed]
 check committed_count {[llength $names] / 2 > 700}
 check committed_slicer {[string first ".nodeset v(xs1.xff.mp)=" $committed] >= 0 && [string first ".nodeset v(xs1.refp)=" $committed] >= 0}
 
-# The flags must name every npn13G2 of the deck as the leaf netlists stand.
-if {[llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
-    set text [spice::read_file [file join $root bench trim.sp]]
-    foreach f [concat [lsort [glob [file join $root build netlist *.spice]]] [lsort [glob [file join $root spice *.sp]]]] {
+set check [spice::read_file [file join $root bench parts trim_start_check.sp]]
+check committed_check {[regexp -all {let start_error = v\(} $check] == [llength $start_nodes]}
+
+# The flags must name every npn13G2 of the deck as the leaf netlists stand, and the
+# nodesets must come from those netlists.
+set netlists [lsort [glob -nocomplain [file join $root build netlist *.spice]]]
+if {[llength $netlists]} {
+    set bench [spice::read_file [file join $root bench trim.sp]]
+    set levels [lsort [glob [file join $root spice *.sp]]]
+    set text $bench
+    foreach f [concat $netlists $levels] {
         append text \n[spice::read_file $f]
     }
     check committed_off {[trim_junctions_off $text] eq [spice::read_file [file join $root bench parts trim_off.sp]]}
+    if {[trim_file_stamp $committed] eq [trim_stamp $bench $netlists $levels]} {
+        check committed_stamp 1
+    } else {
+        puts "FAIL committed_stamp (bench/parts/trim_nodesets.sp was made from other netlists; run make trim-nodesets)"
+        incr failures
+    }
 } else {
     puts "FAIL committed_off (no leaf netlists; run make netlist)"
-    incr failures
+    puts "FAIL committed_stamp (no leaf netlists; run make netlist)"
+    incr failures 2
 }
 
 puts "$passes passed, $failures failed"
