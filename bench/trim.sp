@@ -132,7 +132,7 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 let ui = 62.5p
 let delay = 45p
 let lsb = 2.4m
-let coarse_span = 48m
+let coarse_span = 30m
 let coarse_step = 12m
 let fine_step = 2m
 let margin = 1.5m
@@ -142,6 +142,7 @@ let corner = $temp
 let vline = @vdd[dc]
 let gain = 0.3
 let ptemp = 0
+let largest = 200p
 let shift = 0
 let run = 0
 let state = 0
@@ -252,7 +253,13 @@ foreach pass 0 1 2
       alterparam rhigh trise = {0+($&shift)}
       reset
     end
+    * Above 50 C a time step is at most 20 ps. With 50 ps or more, mismatch sample 4
+    * stopped 1.9 ns into the held clock of its hot pass, with the time step too small in
+    * the clock receiver's follower xclk.xq4 after a NaN in its temperature limiting,
+    * although no node moved there. The held stretches then take about 500 steps.
+    let largest = 200p
     if ptemp gt 50
+      let largest = 20p
 .include $ROOT/bench/parts/trim_off.sp
     end
 
@@ -271,7 +278,7 @@ foreach pass 0 1 2
     save eqp eqn qp qn xs1.dp xs1.dn ctap vtail idac1 rxp rxn ckp ckn
     let tend = 20p
     stop when time = $&tend
-    tran 2p 10u 0 200p
+    tran 2p 10u 0 $&largest
     let n = 0
     let n = length(time)
     if n lt 2
@@ -300,10 +307,13 @@ foreach pass 0 1 2
     * 4 fine reading at the trimmed code. The corner's pass runs 1, 2, 3, 4; the cold
     * pass only 2, centred on the corner's reading; the hot pass 3 to the cold code,
     * then 4 centred on the cold middle moved by the expected drift.
+    * The coarse reading is centred where the idle input alone would put the flip, because
+    * the front end's offset (up to 18 mV) is most of the correction and the slicer's own
+    * spreads by about 3 mV sigma. A span that misses an edge is moved and widened below.
     let state = 0
     if run gt 0
       let state = 1
-      let centre = 0
+      let centre = -idle
       let half = coarse_span
       let delta = coarse_step
       if $pass eq 1
@@ -700,6 +710,6 @@ if hot ge 0
   let value = 1000 * hot_band
   echo "hot_band_mv = $&value"
 end
-rusage cputime
+rusage elapsed
 .endc
 .end
