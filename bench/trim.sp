@@ -116,12 +116,13 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 * OPERATING POINT
 * Every pass starts at code 128 with the short asserted and the transmitter idle, from
 * the nodesets of that state at typical, because a start from them at another code
-* fails. Below 50 C direct iteration converges from them in about 20 steps. Above 50 C
-* the control section flags every npn13G2 off first, because ngspice otherwise starts
-* each junction at a voltage set by the 27 C saturation current, and from there every
-* method failed on two of the 20 mismatch samples. Gear with trtol=1, because with the
-* default tolerance the first clock edge after the start or a held stretch stopped some
-* samples with the time step near 1e-21 s.
+* fails. They are the bench's own operating point (make trim-nodesets), and direct
+* iteration converges from them at 0 and 27 C. Above 50 C the control section flags
+* every npn13G2 off first, because ngspice otherwise starts each junction at a voltage
+* set by the 27 C saturation current, and from there every method failed on two of the
+* 20 mismatch samples. Gear with trtol=1, because with the default tolerance the first
+* clock edge after the start or a held stretch stopped some samples with the time step
+* near 1e-21 s.
 .options method=gear trtol=1
 .include $ROOT/bench/parts/trim_nodesets.sp
 .ic v(xs1.xff.mp)={vdd} v(xs1.xff.mn)={vdd - 0.3}
@@ -275,12 +276,36 @@ foreach pass 0 1 2
     let clock_level = 0
     let tx_level = 0
     delete all
-    save eqp eqn qp qn xs1.dp xs1.dn ctap vtail idac1 rxp rxn ckp ckn
+    save eqp eqn qp qn xs1.dp xs1.dn ctap vtail idac1 rxp rxn ckp ckn xctle.ea
     let tend = 20p
     stop when time = $&tend
     tran 2p 10u 0 $&largest
     let n = 0
     let n = length(time)
+
+    * When direct iteration, gmin and source stepping all fail, ngspice ends in its
+    * transient op, whose 10 us leave the 100 nF couplings charging and the CTLE off
+    * (sample 17 at 0 C). Such a start is repeated once with every npn13G2 flagged off,
+    * from where source stepping converged there.
+    if n gt 1 and abs(ptemp - corner) gt 0.5
+      if v(xctle.ea)[0] lt 0.3
+        echo "trim: the start at $&ptemp C left the CTLE off, so it is repeated with every npn13G2 flagged off"
+        reset
+.include $ROOT/bench/parts/trim_off.sp
+        delete all
+        save eqp eqn qp qn xs1.dp xs1.dn ctap vtail idac1 rxp rxn ckp ckn xctle.ea
+        stop when time = $&tend
+        tran 2p 10u 0 $&largest
+        let n = 0
+        let n = length(time)
+      end
+    end
+    if n gt 1
+      if v(xctle.ea)[0] lt 0.3
+        echo "trim: no operating point at $&ptemp C with the CTLE on"
+        let n = 0
+      end
+    end
     if n lt 2
       echo "trim: no operating point at $&ptemp C"
       let run = 0
