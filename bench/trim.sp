@@ -333,8 +333,8 @@ foreach pass 0 1 2
     * pass only 2, centred on the corner's reading; the hot pass 3 to the cold code,
     * then 4 centred on the cold middle moved by the expected drift.
     * The coarse reading is centred where the idle input alone would put the flip, because
-    * the front end's offset (up to 18 mV) is most of the correction and the slicer's own
-    * spreads by about 3 mV sigma. A span that misses an edge is moved and widened below.
+    * the front end's offset (up to 19 mV) is most of the correction and the slicer's own
+    * spreads by under 5 mV sigma. A span that misses an edge is moved and widened below.
     let state = 0
     if run gt 0
       let state = 1

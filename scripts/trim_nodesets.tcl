@@ -4,9 +4,9 @@
 # Writes a .nodeset of every node of bench/trim.sp at its operating point at typical:
 # code 128, the trim short asserted, the transmitter idle and the flip-flop's master
 # held by the deck's .ic. OFF gets the control lines that flag every npn13G2 of the
-# deck off for its hot passes, CHECK the control lines that compare the bench's own
-# operating point with the nodesets. Needs the design-run header (make header) and the
-# leaf netlists (make netlist).
+# deck off for its hot passes and repeated starts, CHECK the control lines that compare
+# the bench's own operating point with the nodesets. Needs the design-run header (make
+# header) and the leaf netlists (make netlist).
 
 set root [file normalize [file dirname [file dirname [info script]]]]
 foreach library {spice oppoint levels} {
