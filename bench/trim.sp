@@ -116,12 +116,13 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 * OPERATING POINT
 * Every pass starts at code 128 with the short asserted and the transmitter idle, from
 * the nodesets of that state at typical, because a start from them at another code
-* fails. Below 50 C direct iteration converges from them in about 20 steps. Above 50 C
-* the control section flags every npn13G2 off first, because ngspice otherwise starts
-* each junction at a voltage set by the 27 C saturation current, and from there every
-* method failed on two of the 20 mismatch samples. Gear with trtol=1, because with the
-* default tolerance the first clock edge after the start or a held stretch stopped some
-* samples with the time step near 1e-21 s.
+* fails. They are the bench's own operating point (make trim-nodesets), and direct
+* iteration converges from them at 0 and 27 C. Above 50 C the control section flags
+* every npn13G2 off first, because ngspice otherwise starts each junction at a voltage
+* set by the 27 C saturation current, and from there every method failed on two of the
+* 20 mismatch samples. Gear with trtol=1, because with the default tolerance the first
+* clock edge after the start or a held stretch stopped some samples with the time step
+* near 1e-21 s.
 .options method=gear trtol=1
 .include $ROOT/bench/parts/trim_nodesets.sp
 .ic v(xs1.xff.mp)={vdd} v(xs1.xff.mn)={vdd - 0.3}
@@ -132,7 +133,7 @@ xclk ckp ckn ctap ckdp ckdn cklp ckln vtail vcc 0 clk_rx
 let ui = 62.5p
 let delay = 45p
 let lsb = 2.4m
-let coarse_span = 48m
+let coarse_span = 30m
 let coarse_step = 12m
 let fine_step = 2m
 let margin = 1.5m
@@ -142,6 +143,7 @@ let corner = $temp
 let vline = @vdd[dc]
 let gain = 0.3
 let ptemp = 0
+let largest = 200p
 let shift = 0
 let run = 0
 let state = 0
@@ -252,7 +254,13 @@ foreach pass 0 1 2
       alterparam rhigh trise = {0+($&shift)}
       reset
     end
+    * Above 50 C a time step is at most 20 ps. With 50 ps or more, mismatch sample 4
+    * stopped 1.9 ns into the held clock of its hot pass, with the time step too small in
+    * the clock receiver's follower xclk.xq4 after a NaN in its temperature limiting,
+    * although no node moved there. The held stretches then take about 500 steps.
+    let largest = 200p
     if ptemp gt 50
+      let largest = 20p
 .include $ROOT/bench/parts/trim_off.sp
     end
 
@@ -268,12 +276,36 @@ foreach pass 0 1 2
     let clock_level = 0
     let tx_level = 0
     delete all
-    save eqp eqn qp qn xs1.dp xs1.dn
+    save eqp eqn qp qn xs1.dp xs1.dn ctap vtail idac1 rxp rxn ckp ckn xctle.ea
     let tend = 20p
     stop when time = $&tend
-    tran 2p 10u 0 200p
+    tran 2p 10u 0 $&largest
     let n = 0
     let n = length(time)
+
+    * When direct iteration, gmin and source stepping all fail, ngspice ends in its
+    * transient op, whose 10 us leave the 100 nF couplings charging and the CTLE off
+    * (sample 17 at 0 C). Such a start is repeated once with every npn13G2 flagged off,
+    * from where source stepping converged there.
+    if n gt 1 and abs(ptemp - corner) gt 0.5
+      if v(xctle.ea)[0] lt 0.3
+        echo "trim: the start at $&ptemp C left the CTLE off, so it is repeated with every npn13G2 flagged off"
+        reset
+.include $ROOT/bench/parts/trim_off.sp
+        delete all
+        save eqp eqn qp qn xs1.dp xs1.dn ctap vtail idac1 rxp rxn ckp ckn xctle.ea
+        stop when time = $&tend
+        tran 2p 10u 0 $&largest
+        let n = 0
+        let n = length(time)
+      end
+    end
+    if n gt 1
+      if v(xctle.ea)[0] lt 0.3
+        echo "trim: no operating point at $&ptemp C with the CTLE on"
+        let n = 0
+      end
+    end
     if n lt 2
       echo "trim: no operating point at $&ptemp C"
       let run = 0
@@ -285,15 +317,28 @@ foreach pass 0 1 2
       end
     end
 
+    * START CHECK
+    * Nodesets made from other netlists can still converge, to a start that the first
+    * clock edge then cannot leave, so the typical corner's start is compared with them.
+    if $pass eq 0 and n gt 1 and abs(corner - 27) lt 0.5 and abs(vline - 1.2) lt 0.001
+.include $ROOT/bench/parts/trim_start_check.sp
+      if start_stale gt 0
+        echo "trim: the start parts do not match the netlists; run make trim-nodesets"
+      end
+    end
+
     * SEGMENTS
     * 1 coarse reading at code 128, 2 fine reading at code 128, 3 settle at a new code,
     * 4 fine reading at the trimmed code. The corner's pass runs 1, 2, 3, 4; the cold
     * pass only 2, centred on the corner's reading; the hot pass 3 to the cold code,
     * then 4 centred on the cold middle moved by the expected drift.
+    * The coarse reading is centred where the idle input alone would put the flip, because
+    * the front end's offset (up to 19 mV) is most of the correction and the slicer's own
+    * spreads by under 5 mV sigma. A span that misses an edge is moved and widened below.
     let state = 0
     if run gt 0
       let state = 1
-      let centre = 0
+      let centre = -idle
       let half = coarse_span
       let delta = coarse_step
       if $pass eq 1
@@ -690,6 +735,6 @@ if hot ge 0
   let value = 1000 * hot_band
   echo "hot_band_mv = $&value"
 end
-rusage cputime
+rusage elapsed
 .endc
 .end
