@@ -105,10 +105,12 @@ rckn ckns ckn 50
 * so the adder stays near balance through every edge, and a slow integrator trims it
 * until the adder output is nulled: once a slot has settled, v(inp,inn) is the threshold
 * of its code. The integrator comes in over a microsecond from slot 4, once the supplies
-* have settled.
+* have settled. It starts at 20 mV, so the adder and the flip-flop are off balance when
+* their tails turn on in the supply ramp. Started exactly balanced, the flip-flop had to
+* resolve from rounding noise as the bias came up, and at fast the run stopped there.
 vcm cm 0 pwl(0 0 {tramp} {vdd - 0.4})
 bnull 0 null i=0.2m * min(max(time - 4 * tcode, 0) / 1u, 1) * (v(outn) - v(outp))
-cnull null 0 1p
+cnull null 0 1p ic=20m
 rnull null 0 1g
 bdrive drive 0 v=v(refp) - v(refn) + 0.05 * tanh(v(null) / 0.05)
 esp sp cm drive 0 0.5
@@ -117,11 +119,14 @@ xrsp sp inp 0 rppd w=8u l=2.5u m=1 b=0
 xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 
 * STEP CONTROL
-* The threshold settles after an edge with a time constant near 2 us, so a slot of 7.6 us
-* with gear steps of at most a quarter slot ends within 0.04 uV of what a slot twice as
-* long gives. Most time steps go into the doubling back up from the breakpoint at the end
-* of each edge, and trtol=20 keeps that doubling from stalling on the first nanoseconds of
-* settling. Slower edges, and trtol of 100 or more, stopped at slow on "timestep too
+* After a unary edge the threshold is within 1 uV of its final value at 1 us and within
+* 0.1 uV at 2 us. The reference filter and the nulling loop settle within 0.3 us, and the
+* tail is the current-source gate line (idac) recovering from the switching cell's kick,
+* with a time constant near 0.4 us. Most time steps go into the doubling back up
+* from the breakpoint at the end of each edge, so the slot length hardly sets the cost: a
+* slot of 1.9 us took 5% fewer iterations than this 7.6 us one. trtol=20 keeps the
+* doubling from stalling on the first nanoseconds of settling. Edges of 60 ns stopped at
+* the first line edge and trtol=100 stopped in the supply ramp, both on "timestep too
 * small". A DC sweep costs more, because almost every cell flip falls back to gmin
 * stepping.
 .options method=gear trtol=20 klu

@@ -143,3 +143,39 @@ Every printed figure (range, step, LSB, DNL and the 19 line weights) moved by at
 deck now places fewer devices, so each fixed-seed sample may draw other mismatch values
 than with the former deck, and the sample figures in the README are those of the former
 deck until the next CI run.
+
+## Settling with the 2.4 pF filter
+
+With the 2.4 pF reference filter and the 40-unit reference diode the bench still costs
+103 to 119 CPU s a run on the shared host (four corners, schematic, branch h-dac), so
+the 75 CPU s aimed at in CI are not reached. We read the threshold after edges in the first 66 slots at typical (the bench's
+deck with its tran cut there, schematic, branch h-dac), at the time points themselves:
+
+| After | 10 ns | 30 ns | 100 ns | 0.3 to 0.4 µs | 0.75 to 0.9 µs | 1.5 to 1.8 µs |
+|---|---|---|---|---|---|---|
+| b0 rising | 69 µV | 10 µV | −1.4 µV | −0.26 µV | −0.11 µV | −0.006 µV |
+| b3 rising | 282 µV | 14 µV | −11 µV | −4.2 µV | −0.47 µV | 0.09 µV |
+| u0 rising | 468 µV | 71 µV | −38 µV | −3.9 µV | −1.2 µV | −0.15 µV |
+
+The reference filter (τ 1.5 ns) has settled after 30 ns, and the nulling loop has brought
+the adder output within 0.1 µV of zero after 0.3 µs. The tail is the current-source gate line, which moves by about 8 µV on a
+unary edge and recovers with a time constant near 0.4 µs. A slot of 1 to 2 µs would do
+for the figures, but the slot length hardly sets the cost: a slot of 2^-19 s with steps of
+at most a quarter slot took 5% fewer iterations over the first 66 slots (5534 against
+5851) and moved the thresholds by at most 0.16 µV. The time points per slot are fixed by
+the doubling back up from the edge, about 25 a slot whatever its length.
+
+A cheaper run needs slower edges, so that the step after an edge starts large. Every
+attempt stopped with the time step too small, also after the start was mended:
+
+- Edges of 2^-24 s and 2^-26 s stopped at the first line edge (u0 near 0.36 V), with
+  2^-19 s slots and with backward Euler. Edges of 2^-28 s stopped at slot 50. Edges of
+  2^-29 s ran, and saved 3% of the iterations.
+- With edges of 2^-26 s, a deck of bias and DAC alone ran through the first line edge, and
+  so did bias, DAC and adder with a fixed input. Adding either the flip-flop or the nulling
+  loop brought the stop back, with and without the HBT self-heating and on either solver.
+- trtol=100 stopped at 0.16 µs in the supply ramp at typical. Without the HBT self-heating
+  it ran through the start.
+
+We did not find the element that fails to converge. The name in the message follows the
+first VBIC instance whose convergence check fails, and it changed with the deck.
