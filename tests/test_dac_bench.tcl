@@ -112,5 +112,21 @@ if {[file exists $netlist]} {
     incr failures
 }
 
+# START OFF BALANCE
+# The nulling integrator must start away from zero, or the flip-flop comes up exactly
+# balanced in the supply ramp (failure note on the fast start). Returns the start in volts,
+# or an empty string when the deck gives none.
+proc null_start {text} {
+    if {![regexp -line {^cnull\s+null\s+0\s+\S+\s+ic=(-?[0-9.]+)(m|u)?\s*$} $text -> value unit]} {
+        return ""
+    }
+    return [expr {$value * [dict get {"" 1.0 m 1e-3 u 1e-6} $unit]}]
+}
+set deck [spice_text [file join $root bench dac.sp]]
+check start_off_balance {[null_start $deck] ne "" && abs([null_start $deck]) >= 5e-3}
+check start_read {[near [null_start "cnull null 0 1p ic=20m\n"] 0.02 1e-9]
+        && [near [null_start "cnull null 0 1p ic=-20m\n"] -0.02 1e-9]
+        && [null_start "cnull null 0 1p\n"] eq "" && [null_start "cnull null 0 1p ic=0\n"] == 0}
+
 puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]
