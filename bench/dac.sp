@@ -128,8 +128,11 @@ xrsn sn inn 0 rppd w=8u l=2.5u m=1 b=0
 * doubling from stalling on the first nanoseconds of settling. Edges of 60 ns stopped at
 * the first line edge and trtol=100 stopped in the supply ramp, both on "timestep too
 * small". A DC sweep costs more, because almost every cell flip falls back to gmin
-* stepping.
-.options method=gear trtol=20 klu
+* stepping. rshunt=1e12 works round the solver, not the circuit. Without it some starts
+* (fast, mismatch sample 1) stopped in the supply ramp with the HBT self-heating reading NaN,
+* at fast after a singular matrix at the inner node of an adder emitter resistor. The 1 Tohm
+* shunts raise the range by 0.4 uV at typical and move the step by 0.01 uV.
+.options method=gear trtol=20 klu rshunt=1e12
 
 .control
 tran 7.62939453125u 2.3040771484375m 0 1.9073486328125u uic

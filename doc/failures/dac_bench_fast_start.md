@@ -11,6 +11,8 @@ slow_cold still ran through. At commit 290437c, with the smaller stacks, fast ha
 
 ## Cause
 
+Two things came together in the ramp.
+
 The start was exactly balanced. The drive follows v(refp,refn), and the nulling integrator
 started at zero, so the adder and the flip-flop had no input at all while their tails came
 up. We printed the deck's nodes up to the stop at fast (schematic, branch h-dac before the
@@ -24,32 +26,39 @@ fix):
 
 The clock buffer takes its tail from the same line, so while vtail rose the clock had not
 yet steered the latches (bn − bp was 3 mV at 0.83 µs). The differences in the flip-flop
-grew out of rounding noise, by a factor of 30 to 250 in 40 ns, and the time step collapsed
-on that growth. Whether a run met this depended on where in the ramp the tails came up.
-The larger stacks load idac1 and idac2 with four times the gate capacitance, which changes
-how the bias comes up. We did not trace that further. The same deck ran through the start
-at fast with ramps of 0.5, 2 and 4 µs, which is no fix.
+grew out of rounding noise, by a factor of 30 to 250 in 40 ns, as the tails came up.
+
+Starting the integrator off balance let fast through, but mismatch sample 1 at typical then
+stopped at 0.902 µs with the same messages. Whether a run stopped depended on the details
+of the ramp. We ran the first slot of the bench, with the bench's own tran line stopped at
+8 µs, at the four corners and on the 20 mismatch samples at typical (24 runs a start,
+schematic, branch h-dac):
+
+| Start | Runs that stopped |
+|---|---|
+| 1 µs ramp, integrator from 0 (the former bench) | fast |
+| 1 µs ramp, integrator from 20 mV | sample 1 |
+| 2 µs ramp, integrator from 0 | slow, samples 5, 9, 12 |
+| 2 µs ramp, integrator from 20 mV | slow, fast, sample 12 |
+| 0.2 µs ramp, integrator from 20 mV | slow_cold, fast, sample 19 |
+| 1 µs ramp to 80%, the rest over 8 µs | sample 7 |
+| common mode of the source ramped after the supplies | fast, sample 1 |
+| operating point, no ramp | slow, sample 7 (no operating point) |
+| 1 µs ramp, integrator from 20 mV, `rshunt=1e12` | none |
+
+Every one of the 15 runs that stopped printed the NaN message, and none of the 177 that
+ran through did. Two of them (fast with the former start, sample 12 with a 2 µs ramp) also
+reported a singular matrix at the inner node of the adder's emitter resistor
+(`n.xadd.xre2.nr1#i1`, an r3_cmc node). We did not find which element first produced the
+NaN. The larger stacks load idac1 and idac2 with four times the gate capacitance, which
+changes how the bias comes up, and we did not trace that further either.
 
 ## Fix
 
-The integrator's capacitor starts at 20 mV (`ic=20m`, which `uic` honours), so the drive
-sits 19 mV off the threshold while the supplies ramp and the adder and flip-flop come up
-with a definite input. The integrator comes in at slot 4 as before and nulls the adder
-long before the first measured slot. With a start of −20 mV the start at fast also ran
-through.
+The bench now starts the integrator's capacitor at 20 mV (`ic=20m`, which `uic` honours),
+so the adder and the flip-flop come up with a definite input, and ties every node to
+ground through 1 TΩ (`rshunt=1e12`), with which none of the 24 starts stopped. The shunt
+is a workaround for the solver, not a change to the circuit. The integrator comes in
+at slot 4 as before.
 
-Schematic runs on branch h-dac, one process each, `signoff sim signoff/islenta.toml dac
---samples 0 -j 1`:
-
-| Corner | Deck | range_mv | step_mv | CPU s |
-|---|---|---|---|---|
-| typical | before the fix | 308.2220777 | 2.4186125 | 103 |
-| typical | fixed | 308.2220796 | 2.4186156 | 106 |
-| slow | before the fix | 308.0220715 | 2.4174577 | 113 |
-| slow | fixed | 308.0220738 | 2.4174569 | 119 |
-| slow_cold | fixed | 307.5665895 | 2.4141195 | 115 |
-| fast | fixed | 308.4490468 | 2.4200942 | 109 |
-
-A flip of the clock during the start, so that the slave holds a full bit, was also tried.
-It moved the thresholds of the first 66 slots at typical by at most 0.005 µV, but at some
-slot lengths the run stopped at the flip itself, so it was left out.
+Runs of the fixed bench are listed below.
