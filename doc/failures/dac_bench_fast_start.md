@@ -61,4 +61,20 @@ ground through 1 TΩ (`rshunt=1e12`), with which none of the 24 starts stopped. 
 is a workaround for the solver, not a change to the circuit. The integrator comes in
 at slot 4 as before.
 
-Runs of the fixed bench are listed below.
+Whole runs, `signoff sim signoff/islenta.toml dac --samples 0 -j 1` (schematic, branch
+h-dac, one process each on the shared host, so the CPU seconds vary with its load):
+
+| Corner | Bench | range_mv | step_mv | CPU s |
+|---|---|---|---|---|
+| typical | former | 308.2220777 | 2.4186125 | 103 |
+| typical | integrator from 20 mV | 308.2220796 | 2.4186156 | 106 |
+| typical | fixed (alongside the fault run) | 308.2224695 | 2.4186228 | 132 |
+| slow | former | 308.0220715 | 2.4174577 | 113 |
+| slow | integrator from 20 mV | 308.0220738 | 2.4174569 | 119 |
+| slow | fixed | 308.0223963 | 2.4174594 | 123 |
+| slow_cold | integrator from 20 mV | 307.5665895 | 2.4141195 | 115 |
+| slow_cold | fixed | 307.5670438 | 2.4141177 | 107 |
+| fast | integrator from 20 mV | 308.4490468 | 2.4200942 | 109 |
+| fast | fixed | 308.4494334 | 2.4201019 | 125 |
+
+MISMATCH_LINE

@@ -146,10 +146,11 @@ deck until the next CI run.
 
 ## Settling with the 2.4 pF filter
 
-With the 2.4 pF reference filter and the 40-unit reference diode the bench still costs
-103 to 119 CPU s a run on the shared host (four corners, schematic, branch h-dac), so
-the 75 CPU s aimed at in CI are not reached. We read the threshold after edges in the first 66 slots at typical (the bench's
-deck with its tran cut there, schematic, branch h-dac), at the time points themselves:
+With the 2.4 pF reference filter and the 40-unit reference diode the bench still costs 103
+to 132 CPU s a run on the shared host (four corners, schematic, branch h-dac), so the 75
+CPU s aimed at in CI are not reached. We read the threshold after edges in the first 66
+slots at typical (the bench's deck with its tran cut there, schematic, branch h-dac), at
+the time points themselves:
 
 | After | 10 ns | 30 ns | 100 ns | 0.3 to 0.4 µs | 0.75 to 0.9 µs | 1.5 to 1.8 µs |
 |---|---|---|---|---|---|---|
@@ -158,12 +159,13 @@ deck with its tran cut there, schematic, branch h-dac), at the time points thems
 | u0 rising | 468 µV | 71 µV | −38 µV | −3.9 µV | −1.2 µV | −0.15 µV |
 
 The reference filter (τ 1.5 ns) has settled after 30 ns, and the nulling loop has brought
-the adder output within 0.1 µV of zero after 0.3 µs. The tail is the current-source gate line, which moves by about 8 µV on a
-unary edge and recovers with a time constant near 0.4 µs. A slot of 1 to 2 µs would do
-for the figures, but the slot length hardly sets the cost: a slot of 2^-19 s with steps of
-at most a quarter slot took 5% fewer iterations over the first 66 slots (5534 against
-5851) and moved the thresholds by at most 0.16 µV. The time points per slot are fixed by
-the doubling back up from the edge, about 25 a slot whatever its length.
+the adder output within 0.1 µV of zero after 0.3 µs. The tail is the current-source gate
+line, which moves by about 8 µV on a unary edge and recovers with a time constant near 0.4
+µs. A slot of 1 to 2 µs would do for the figures, but the slot length hardly sets the
+cost: a slot of 2^-19 s with steps of at most a quarter slot took 5% fewer iterations over
+the first 66 slots (5534 against 5851) and moved the thresholds by at most 0.16 µV. The
+time points per slot are fixed by the doubling back up from the edge, about 25 a slot
+whatever its length.
 
 A cheaper run needs slower edges, so that the step after an edge starts large. Every
 attempt stopped with the time step too small, also after the start was mended:
