@@ -77,4 +77,6 @@ h-dac, one process each on the shared host, so the CPU seconds vary with its loa
 | fast | integrator from 20 mV | 308.4490468 | 2.4200942 | 109 |
 | fast | fixed | 308.4494334 | 2.4201019 | 125 |
 
-MISMATCH_LINE
+With `--corner typical --samples 20 -j 2` the fixed bench ran through the nominal run and
+all 20 mismatch samples (3283 CPU s for the 21 runs, two at a time). The largest step is
+2.495832 mV (sample 8) and the smallest range 301.1532 mV (sample 1).

@@ -179,5 +179,6 @@ attempt stopped with the time step too small, also after the start was mended:
 - trtol=100 stopped at 0.16 µs in the supply ramp at typical. Without the HBT self-heating
   it ran through the start.
 
-We did not find the element that fails to converge. The name in the message follows the
+The edges of 2^-24 s and trtol=100 stopped in the same places with the 1 TΩ node shunts
+of the mended start. We did not find the element that fails to converge. The name in the message follows the
 first VBIC instance whose convergence check fails, and it changed with the deck.
