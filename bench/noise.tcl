@@ -24,16 +24,18 @@ proc input {slicer} {
 }
 
 # SETTLING AND SWEEP
-# The clock is held with ckp low, where the master's data pair conducts. At 100 C the
-# slice finds no operating point with the clock stopped, so there the run starts from the
-# lane's operating point (clock at rest, at the controls of the committed start, or the
-# lane's codes at slow and CTLE code 1 without one) and ramps to the codes and clock of
-# the noise runs. That lead lasts 5 ns because a DAC cell takes about 3 ns to turn over
-# at slow. Its clock source has no DC value, which ngspice would also take for the
-# transient's operating point, and its 6 mA across the couplings hold the pads about as
-# far apart as the 3 mA of the ac analyses through the termination alone.
-if {$hot} {
-    set slice::start_file [slice::start_file]
+# The clock is held with ckp low, where the master's data pair conducts. The run starts
+# from the lane's operating point (clock at rest, at the controls of the committed start)
+# and ramps to the codes and clock of the noise runs, because from the plain start the
+# operating point took 400 CPU s of gmin stepping at typical, and at 100 C the slice finds
+# none with the clock stopped. That lead lasts 5 ns because a DAC cell takes about 3 ns to
+# turn over at slow. Its clock source has no DC value, which ngspice would also take for
+# the transient's operating point, and its 6 mA across the couplings hold the pads about
+# as far apart as the 3 mA of the ac analyses through the termination alone. Without a
+# start made from the present netlists, the cold run takes the plain start with the
+# clock stopped.
+set slice::start_file [slice::start_file]
+if {$hot || $slice::start_file ne ""} {
     set lead 5e-9
     set settling [slice::circuit $dac 3 [slice::lane_start 50e-12]]
     set clock [parts::clock_stopped ckp ckn [parts::steps {0 -6e-3} {0 0} 50e-12]]
@@ -147,21 +149,31 @@ set clock [parts::clock_stopped ckp ckn "dc -3m"]
 set loads [parts::deserialiser_loads [slice::lines] ck4]
 set seconds 0.0
 set log ""
+
+# Nodes the analyses' nodesets leave out up to room temperature: each npn13G2's
+# substrate and thermal node and each rppd's thermal node. ngspice clears the row of
+# every nodeset against every node on each iteration until the nodesets are released, so
+# 3029 nodesets held a 13204-equation slice at 2.5 s a load. Without these 1791 the
+# typical operating point came out equal to 1e-9 V in 40% of the time. Hot, where the
+# outer slicers' operating points fall back to source stepping, every node keeps its
+# nodeset, because without those of the substrate and rppd nodes source stepping failed.
+set inner [expr {$hot ? {^$} : {\.(s1|dt|t)$}}]
 foreach slicer {1 0 2} {
     lassign $balance($slicer) current state found
     set nodesets ".options keepopinfo\n"
     dict for {node value} $state {
-        if {$node ni {0 ctl_rise ctl_fall srcp srcn boardp boardn ckbp ckbn}} {
+        if {$node ni {0 ctl_rise ctl_fall srcp srcn boardp boardn ckbp ckbn} && ![regexp $inner $node]} {
             append nodesets ".nodeset v($node)=$value\n"
         }
     }
     set circuit "$analysis_circuit[input_network "dc [format %.6e $current]"]$clock$loads$nodesets"
     set deck [slice::deck "islenta noise, slicer $slicer" $circuit ""]
-    set ac "ac dec 20 10meg 32g\n"
+    set ac "ac dec 10 10meg 32g\n"
     append ac "let gain = mag((v(xdut.xs$slicer.xff.mp) - v(xdut.xs$slicer.xff.mn)) / (v(xdut.eqp) - v(xdut.eqn)))\n"
     append ac "meas ac master_gain find gain at=100meg\nsetplot op1\nlet residual = [input $slicer]\nprint residual\n"
-    # a summary interval beyond the sweep keeps each device's integrated noise
-    set noise "noise v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn) vinp dec 20 10meg 32g 1000\nprint all\n"
+    # A summary interval beyond the sweep keeps each device's integrated noise. Ten points
+    # a decade read 0.15% below twenty at typical.
+    set noise "noise v(xdut.xs$slicer.xff.mp, xdut.xs$slicer.xff.mn) vinp dec 10 10meg 32g 1000\nprint all\n"
     set off [expr {$hot ? [slice::junctions_off] : ""}]
     set runs [expr {$hot ? [list ac$slicer $ac noise$slicer $noise] : [list $slicer "$ac$noise"]}]
     set text ""
