@@ -67,10 +67,10 @@ def clock_phase(params, noise_v_rms=stateye.NOISE_V_RMS, jitter_s_rms=stateye.JI
     card would. Raises ValueError when no code opens a phase window.
     """
     corner = as_corner(params)
-    windows = [stateye.centred_phase_window_ui(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
-               for code in range(corner.pulses.shape[0])]
+    windows, times = zip(*[stateye.code_phase(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
+                           for code in range(corner.pulses.shape[0])])
     code = stateye.widest_window_code(windows)
-    return code, windows, stateye.best_sampling_time_s(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
+    return code, list(windows), times[code]
 
 
 class CycleModel:

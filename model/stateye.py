@@ -2,7 +2,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.ndimage import convolve1d, correlate1d
+from scipy.ndimage import correlate1d
+from scipy.signal import oaconvolve
 from scipy.special import ndtr
 
 from .corner import as_corner
@@ -157,6 +158,16 @@ def with_jitter(pdf, extra, jitter_s_rms, step_s):
     return correlate1d(pdf, kernel, axis=1, mode="constant")[:, extra:pdf.shape[1] - extra]
 
 
+def with_noise(pdf, noise_v_rms, bin_v):
+    """PDF along its last axis convolved with Gaussian noise, the grid kept.
+
+    The kernel spans about 160 bins, so the convolution goes through the FFT, whose
+    rounding (near 1e-16 of the peak) lies far below the tails at the target BER.
+    """
+    kernel = gaussian_kernel(noise_v_rms, bin_v)
+    return oaconvolve(pdf, kernel.reshape((1,) * (pdf.ndim - 1) + (-1,)), mode="same", axes=-1)
+
+
 def slicer_ber(level_pdf, slicers=range(SLICERS)):
     """BER of each of the slicers at the upper edge of each bin, from the PDF of each sent level.
 
@@ -258,8 +269,7 @@ def statistical_eye(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S
             for i in range(level_v.shape[0])])
 
     def blurred(pdf):
-        pdf = with_jitter(pdf, extra, jitter_s_rms, step_s)
-        return convolve1d(pdf, gaussian_kernel(noise_v_rms, output_bin_v), axis=-1, mode="constant")
+        return with_noise(with_jitter(pdf, extra, jitter_s_rms, step_s), noise_v_rms, output_bin_v)
 
     if corner.band_v == 0:
         ber = slicer_ber(blurred(level_pdf([(0.0, weights)])))
@@ -410,17 +420,25 @@ def phase_window_ui(eye, thresholds_v, target_ber=TARGET_BER):
     return widest / eye.times_s.size
 
 
-def centred_phase_window_ui(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
-                            launch_vppd=LAUNCH_VPPD, target_ber=TARGET_BER):
-    """Phase window of a code's eye with each threshold at its sub-eye centre at the best instant (UI).
+def code_phase(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
+               launch_vppd=LAUNCH_VPPD, target_ber=TARGET_BER):
+    """Phase window (UI) and best sampling instant (s) of a code, both from one eye.
 
-    A code whose sub-eyes are all closed has a window of zero.
+    The window has each threshold at its sub-eye centre at the best instant. A code whose
+    sub-eyes are all closed has a window of zero and is sampled at the pulse peak.
     """
     eye = statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
     if smallest_heights_v(eye, target_ber).max() <= 0:
-        return 0.0
-    thresholds = [entry["centre_v"] for entry in sub_eyes(eye, best_time_index(eye, target_ber), target_ber)]
-    return phase_window_ui(eye, thresholds, target_ber)
+        return 0.0, peak_time_s(as_corner(params), code)
+    best = best_time_index(eye, target_ber)
+    thresholds = [entry["centre_v"] for entry in sub_eyes(eye, best, target_ber)]
+    return phase_window_ui(eye, thresholds, target_ber), float(eye.times_s[best])
+
+
+def centred_phase_window_ui(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
+                            launch_vppd=LAUNCH_VPPD, target_ber=TARGET_BER):
+    """Phase window of a code's eye with each threshold at its sub-eye centre at the best instant (UI)."""
+    return code_phase(params, code, noise_v_rms, jitter_s_rms, launch_vppd, target_ber)[0]
 
 
 def widest_window_code(windows_ui, digits=4):
@@ -493,7 +511,4 @@ def clock_source_phase_s(params, sampling_time_s):
 def best_sampling_time_s(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
                          launch_vppd=LAUNCH_VPPD):
     """Best sampling instant of a code's eye, or the pulse peak where every sub-eye is closed."""
-    eye = statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
-    if smallest_heights_v(eye).max() <= 0:
-        return peak_time_s(as_corner(params), code)
-    return float(eye.times_s[best_time_index(eye)])
+    return code_phase(params, code, noise_v_rms, jitter_s_rms, launch_vppd)[1]
