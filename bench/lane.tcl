@@ -110,6 +110,18 @@ proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
 }
 
+# CPU seconds of each block run and model step of the model bench, and their sum.
+proc cost {} {
+    set total 0.0
+    set parts {}
+    dict for {name seconds} [blocks::costs] {
+        lappend parts [format "%s %.1f" $name $seconds]
+        set total [expr {$total + $seconds}]
+    }
+    puts "cost (CPU s): [join $parts {, }]"
+    figure model_cpu_s $total %.1f
+}
+
 # MODEL AND TRAINING
 
 # The model bench fits its corner from fresh block runs and trains on that fit. It also
@@ -127,11 +139,13 @@ if {$mode eq "model"} {
     }
     figure training_us [dict get $trained train training_us]
     if {$fit_only} {
+        cost
         exit 0
     }
 
-    set committed [training::train [training::committed $corner] $corner committed_]
-    set applied [training::apply $committed [dict get $trained params] committed_on_fit]
+    # Only the set-noise eye's figures are read from here on.
+    set committed [training::train [training::committed $corner] $corner committed_ "" --set-noise-only]
+    set applied [training::apply $committed [dict get $trained params] committed_on_fit --set-noise-only]
     set shift [lane::code_change [dict get $trained train codes] [dict get $committed train codes]]
     set phase_change [lane::phase_change [training::figure [dict get $trained eye] clock_source_phase_ps] \
             [training::figure [dict get $committed eye] clock_source_phase_ps] [expr {1e12 * $ui}]]
@@ -152,11 +166,12 @@ if {$mode eq "model"} {
             puts stderr "lane: $corner and $partner both run at $partner_celsius C"
             exit 1
         }
-        set other [training::train [training::committed $partner $partner] $partner ${partner}_]
-        set held [training::apply $other [dict get $trained params] ${partner}_on_fit \
+        set other [training::train [training::committed $partner $partner] $partner ${partner}_ "" --set-noise-only]
+        set held [training::apply $other [dict get $trained params] ${partner}_on_fit --set-noise-only \
                 --offsets-kelvin [expr {$partner_celsius + 273.15}] [expr {$::env(SIGNOFF_TEMP) + 273.15}]]
         figure cross_temperature_threshold_error_pct [training::figure $held threshold_error_pct]
     }
+    cost
     exit 0
 }
 

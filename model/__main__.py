@@ -149,8 +149,9 @@ def eye_command(args):
         from .plot import plot_eye
         plot_eye(eye, args.plot, thresholds_v, index)
 
-    eye_figures(params, code, params.input_noise_v_rms, jitter_s_rms, launch_vppd, thresholds_v, time_s,
-                "_measured_noise")
+    if not args.set_noise_only:
+        eye_figures(params, code, params.input_noise_v_rms, jitter_s_rms, launch_vppd, thresholds_v, time_s,
+                    "_measured_noise")
 
     eyes = stateye.prbs7_sub_eyes(params, code, time_s, launch_vppd)
     print(f"PRBS7 eye: model, CTLE code {code}, PAM4 at {1e3 * launch_vppd:.0f} mVppd, no noise or jitter, "
@@ -205,6 +206,8 @@ def main(argv=None):
     eye.add_argument("--jitter-ps", type=float, default=1e12 * stateye.JITTER_S_RMS)
     eye.add_argument("--launch-vppd", type=float, default=stateye.LAUNCH_VPPD)
     eye.add_argument("--transistor-mv", type=float, help="smallest transistor sub-eye, for model_error_pct")
+    eye.add_argument("--set-noise-only", action="store_true",
+                     help="leave out the second eye, at the corner's measured noise")
     eye.add_argument("--plot", type=Path, help="PNG of the eye and its bathtub")
     eye.add_argument("--sampling-time-ps", type=float,
                      help="sample at this instant after the launch, as a set bench clock does")

@@ -106,5 +106,25 @@ fails record_dead_output {blocks::decision_record [table $period 10 0.01] $perio
 fails record_no_column {blocks::decision_record [dict remove [table $period 10] q] $period 0}
 fails record_garbled_table {measure::read_table [cases band_garbled.txt]}
 
+# COST LOG
+
+set spice::workdir [file join [pwd] build test_band_cost]
+file delete -force $spice::workdir
+file mkdir $spice::workdir
+blocks::charge ac_code0 20.5
+blocks::charge slicer 100
+blocks::charge ac_code0 1.25
+set costs [blocks::costs]
+check cost_names {[dict keys $costs] eq {ac_code0 slicer}}
+check cost_sum {[near [dict get $costs ac_code0] 21.75 1e-9] && [near [dict get $costs slicer] 100 1e-9]}
+set before [blocks::children_cpu]
+exec sh -c {i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done}
+check cost_child_cpu {[blocks::children_cpu] > $before}
+set fd [open [file join $spice::workdir cost.log] a]
+puts $fd "slicer ten"
+close $fd
+fails cost_garbled {blocks::costs}
+file delete -force $spice::workdir
+
 puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -911,6 +911,15 @@ def test_command_line():
     for name in ("phase_window_ui", "threshold_error_pct", "prbs_sub_eye_mv", "sampling_time_ps",
                  "clock_pad_phase_ps", "clock_source_phase_ps", "phase_window_measured_noise_ui"):
         assert f"\n{name} = " in text, name
+    output = io.StringIO()
+    with contextlib.redirect_stdout(output):
+        status = model_main(["eye", str(TYPICAL), "--code", "2", "--codes", "46", "127", "207", "--set-noise-only"])
+    short = output.getvalue()
+    assert status == 0, short
+    assert "measured_noise" not in short and "0.850 mV rms noise" not in short
+    for name in ("phase_window_ui", "threshold_error_pct", "prbs_sub_eye_mv", "clock_source_phase_ps"):
+        line = next(line for line in text.splitlines() if line.startswith(f"{name} = "))
+        assert f"\n{line}\n" in short, name
     errors = io.StringIO()
     with contextlib.redirect_stdout(io.StringIO()), contextlib.redirect_stderr(errors):
         assert model_main(["eye", str(CASES / "corner_absent.json"), "--code", "2"]) == 1

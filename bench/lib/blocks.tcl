@@ -105,7 +105,10 @@ proc blocks::start {circuit {latches ic}} {
 # the other starts follow a failure.
 proc blocks::run {name deck {outputs {}} {ac 0}} {
     if {![regsub -line {^\.options noopiter\n?} $deck "" direct]} {
-        return [spice::run $name $deck $outputs]
+        set cpu [children_cpu]
+        set failed [catch {spice::run $name $deck $outputs} result options]
+        charge $name [expr {[children_cpu] - $cpu}]
+        return -options $options $result
     }
     set starts [list noopiter $deck "the direct Newton pass" $direct]
     if {$ac && !$slice::standin} {
@@ -119,13 +122,61 @@ proc blocks::run {name deck {outputs {}} {ac 0}} {
     }
     set failures {}
     foreach {start text} $starts {
-        if {![catch {spice::run $name $text $outputs} result]} {
+        set cpu [children_cpu]
+        set failed [catch {spice::run $name $text $outputs} result]
+        charge $name [expr {[children_cpu] - $cpu}]
+        if {!$failed} {
             return $result
         }
         puts "$name: from $start: $result"
         lappend failures "from $start: $result"
     }
     error "$name: [join $failures {; }]"
+}
+
+# COST
+
+# CPU seconds of every child process reaped so far, with their own children (cutime and
+# cstime of /proc/self/stat).
+proc blocks::children_cpu {} {
+    variable ticks
+    if {![info exists ticks]} {
+        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
+            set ticks 100
+        }
+    }
+    set fd [open /proc/self/stat]
+    set text [read $fd]
+    close $fd
+    # the command name in parentheses may hold spaces
+    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text] end]]
+    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
+}
+
+# A run's CPU seconds, added to cost.log in the work folder, one line a run or start.
+proc blocks::charge {name seconds} {
+    set fd [open [file join $spice::workdir cost.log] a]
+    puts $fd [format "%s %.2f" $name $seconds]
+    close $fd
+}
+
+# Total CPU seconds of each name in cost.log, in order of first appearance.
+proc blocks::costs {} {
+    set file [file join $spice::workdir cost.log]
+    set totals [dict create]
+    if {![file exists $file]} {
+        return $totals
+    }
+    foreach line [split [string trim [spice::read_file $file]] \n] {
+        if {![regexp {^(\S+) (\S+)$} $line -> name seconds] || ![string is double -strict $seconds]} {
+            error "blocks: cost.log line '$line' is not a name and CPU seconds"
+        }
+        if {![dict exists $totals $name]} {
+            dict set totals $name 0.0
+        }
+        dict set totals $name [expr {[dict get $totals $name] + $seconds}]
+    }
+    return $totals
 }
 
 # A block deck started from the lane's committed operating point at the corner

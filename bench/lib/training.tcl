@@ -17,7 +17,9 @@ proc training::run {name args} {
     set log [file join $spice::workdir $name.log]
     set here [pwd]
     cd $slice::root
+    set cpu [blocks::children_cpu]
     set status [catch {exec {*}$args >& $log}]
+    blocks::charge $name [expr {[blocks::children_cpu] - $cpu}]
     cd $here
     set text [spice::read_file $log]
     if {$status} {
@@ -79,8 +81,9 @@ proc training::committed {corner {name committed}} {
 # trainings can share a work folder. Returns a dict of the corner file, the training result
 # (train.json), the eye's figures and its printed text, the model's choice, the logic's
 # code (ctle_code), the model's (model_ctle_code) and the set instant (sampling_time_ps).
-# With plot, the eye and its bathtub go to that PNG.
-proc training::train {params corner {prefix ""} {plot ""}} {
+# With plot, the eye and its bathtub go to that PNG. Extra arguments go to the model's eye
+# command.
+proc training::train {params corner {prefix ""} {plot ""} args} {
     set workdir $spice::workdir
     set python [python]
     set choice [figures [run ${prefix}choose $python -m model choose $params]]
@@ -99,7 +102,7 @@ proc training::train {params corner {prefix ""} {plot ""}} {
     if {$code ni {0 1 2 3}} {
         error "training: $train_file gives CTLE code '$code'"
     }
-    set command [list $python -m model eye $params --train $train_file --sampling-time-ps $time_ps]
+    set command [list $python -m model eye $params --train $train_file --sampling-time-ps $time_ps {*}$args]
     if {$plot ne ""} {
         lappend command --plot $plot
     }
