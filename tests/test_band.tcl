@@ -106,6 +106,24 @@ fails record_dead_output {blocks::decision_record [table $period 10 0.01] $perio
 fails record_no_column {blocks::decision_record [dict remove [table $period 10] q] $period 0}
 fails record_garbled_table {measure::read_table [cases band_garbled.txt]}
 
+# START FROM NODE VOLTAGES
+
+set deck "* title\n.subckt inner a b\nrin a b 1k\n.ends inner\nxfe rxp eqp inner\nvsrc rxp 0 1\n"
+append deck ".options noopiter\n.nodeset v(xfe.xq1.t)=0\n.nodeset v(s1p)=1\n.control\nac lin 2 1 2\n.endc\n.end\n"
+set nodes [dict create 0 0.0 eqp 1.25 rxp 1.5 boardp 0.2 xfe.n1 0.75 xfe.xq1.t 0.5 xother.n1 0.1]
+set ::env(SIGNOFF_TEMP) 27
+set started [blocks::op_start $deck $nodes]
+check op_start_own_nodes {[regexp -all -line {^\.nodeset } $started] == 4}
+check op_start_values {[string match "*.nodeset v(eqp)=1.25\n*" $started] && [string match "*.nodeset v(xfe.n1)=0.75\n*" $started]}
+check op_start_drops_plain {![string match "*v(s1p)*" $started] && ![string match "*boardp*" $started]
+    && ![string match "*xother*" $started] && ![string match "*v(xfe.xq1.t)=0\n*" $started]}
+check op_start_keeps_noopiter {[string match "*.options noopiter*" $started]}
+check op_start_cold_no_off {![string match "*off = 1*" $started]}
+set ::env(SIGNOFF_TEMP) 100
+set hot [blocks::op_start $deck $nodes]
+check op_start_hot_off {[string match "*.control\nalter q.xfe.xq1.qnpn13g2 off = 1\nac lin*" $hot]}
+fails op_start_no_control {blocks::op_start "* title\nxfe rxp eqp inner\n.end\n" $nodes}
+
 # COST LOG
 
 set spice::workdir [file join [pwd] build test_band_cost]

@@ -5,7 +5,7 @@ foreach library {slice measure} {
 namespace eval blocks {
     variable codes {44 128 212}     ;# near the three sub-eye centres
     variable ac_step 50e6           ;# transfer grid up to ac_stop; 20 ns of pulse before it wraps
-    variable ac_stop 80e9
+    variable ac_stop 64e9           ;# four times the symbol rate, as the model needs
     variable vernier_symbols 56     ;# 1.4 UI of walk, so one slip falls well inside
     variable vernier_step 40        ;# the walk is a 40th of a unit interval a symbol
     variable dc_span 1.4            ;# source differential either side of zero, over 0.55 V at the pad
@@ -15,6 +15,7 @@ namespace eval blocks {
     variable band_window 8e-3       ;# slow part of the ramp either side of the threshold
     variable band_slow 0.25e-3      ;# input change a clock cycle inside the window
     variable band_fast 2e-3         ;# and outside it
+    variable front_end_op {}        ;# node voltages of blocks::operating_point, once run
 }
 
 # FRONT END
@@ -102,8 +103,10 @@ proc blocks::start {circuit {latches ic}} {
 # corner, with every npn13G2 flagged off, which converged at slow where the plain starts
 # failed for some of the decks, and at fast in a minute where the plain start needed
 # source stepping. Above room temperature the direct Newton pass comes next. Either way
-# the other starts follow a failure.
+# the other starts follow a failure. Once blocks::operating_point has run, every ac run
+# first starts from its node voltages.
 proc blocks::run {name deck {outputs {}} {ac 0}} {
+    variable front_end_op
     if {![regsub -line {^\.options noopiter\n?} $deck "" direct]} {
         set cpu [children_cpu]
         set failed [catch {spice::run $name $deck $outputs} result options]
@@ -118,6 +121,9 @@ proc blocks::run {name deck {outputs {}} {ac 0}} {
         set lane [lane_start $direct]
         if {$lane ne ""} {
             set starts [list "the lane's operating point" $lane {*}$starts]
+        }
+        if {[dict size $front_end_op]} {
+            set starts [list "the front end's operating point" [op_start $direct $front_end_op] {*}$starts]
         }
     }
     set failures {}
@@ -177,6 +183,67 @@ proc blocks::costs {} {
         dict set totals $name [expr {[dict get $totals $name] + $seconds}]
     }
     return $totals
+}
+
+# The front end and its three slicers at the top CTLE code, with the slicer clock held
+# and the inputs on 50 ohm behind the board capacitors, which is the DC circuit of the
+# transfer and noise runs. Its node voltages start each of those runs, because a
+# direct Newton pass from them converged in 28 iterations at typical, where the plain
+# start and the lane's operating point took 713 in dynamic gmin stepping, and at fast
+# the plain start fell back to true gmin stepping.
+proc blocks::operating_point {} {
+    variable front_end_op
+    set circuit [front_end 3 0]
+    append circuit [source_network 0]
+    set control ".control\nop\nset filetype=ascii\nwrite op.raw\n.endc\n.end\n"
+    run op [slice::deck "islenta model, operating point" "$circuit[ac_start $circuit]" $control] op.raw 1
+    set front_end_op [oppoint::read_raw_last [file join $spice::workdir op.raw]]
+    return op.raw
+}
+
+# Top-level names of a deck: every token of its element lines outside subcircuits.
+proc blocks::deck_names {deck} {
+    set names [dict create]
+    set inside 0
+    foreach line [split $deck \n] {
+        if {[regexp -nocase {^\.subckt} $line]} {
+            set inside 1
+        } elseif {[regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {!$inside && [regexp -nocase {^[a-z]} $line]} {
+            foreach token [regexp -all -inline {\S+} $line] {
+                dict set names [string tolower $token] 1
+            }
+        }
+    }
+    return $names
+}
+
+# A deck that starts from node voltages (a dict): a .nodeset for each node of its own
+# nets and instances in place of the thermal nodesets, with the direct Newton pass.
+# Above room temperature every npn13G2 is flagged off, as from the lane's operating point.
+proc blocks::op_start {deck nodes} {
+    set names [deck_names $deck]
+    set nodesets ""
+    set off ""
+    dict for {node value} $nodes {
+        if {$node eq "0" || ![dict exists $names [lindex [split $node .] 0]]} {
+            continue
+        }
+        append nodesets ".nodeset v($node)=[format %.9g $value]\n"
+        if {[string match *.t $node]} {
+            append off "alter q.[string range $node 0 end-2].qnpn13g2 off = 1\n"
+        }
+    }
+    if {$::env(SIGNOFF_TEMP) <= 27} {
+        set off ""
+    }
+    regsub -all -line {^\.nodeset v\([^)]*\)=[^\n]*\n} $deck "" deck
+    set at [string first .control\n $deck]
+    if {$at < 0} {
+        error "blocks: the deck has no control section to start from node voltages"
+    }
+    return "[string range $deck 0 $at-1]$nodesets.control\n$off[string range $deck $at+9 end]"
 }
 
 # A block deck started from the lane's committed operating point at the corner
@@ -249,7 +316,9 @@ proc blocks::transmitter {} {
 # Transfer from the bench transmitter's matched differential launch to the CTLE output,
 # through the couplings, the channel model and pads, at each CTLE code and at the top
 # code with the trim switch closed. The model turns each transfer into a pulse
-# response.
+# response. The top code's run also gives the middle summer's gain at 100 MHz
+# (summer_gain.log), which refers the noise run's output to the slicer input, because
+# its DC circuit is the noise run's and an operating point costs more than the sweep.
 proc blocks::transfer {} {
     variable ac_step
     variable ac_stop
@@ -264,10 +333,22 @@ proc blocks::transfer {} {
         set control ".control\nset wr_singlescale\nset wr_vecnames\n"
         append control "ac lin $points [format %.7g $ac_step] [format %.7g $ac_stop]\n"
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"
-        append control "wrdata $name.txt re im\n.endc\n.end\n"
+        append control "wrdata $name.txt re im\n"
+        if {$name eq "ac_code3"} {
+            append control "let gain = mag((v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn)))\n"
+            append control "meas ac summer_gain find gain at=100meg\n"
+        }
+        append control ".endc\n.end\n"
         set nodesets [ac_start $circuit]
-        run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] $name.txt 1
+        set log [run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] \
+                $name.txt 1]
         lappend files $name.txt
+        if {$name eq "ac_code3"} {
+            if {![regexp -line {^summer_gain\s*=\s*(\S+)} $log -> gain] || ![string is double -strict $gain] || $gain <= 0} {
+                error "blocks: the transfer at code 3 printed no summer gain"
+            }
+            write_log summer_gain.log [list summer_gain $gain]
+        }
     }
     return $files
 }
@@ -333,7 +414,9 @@ proc blocks::dac {} {
         incr index
     }
     append circuit [source_network 0]
-    append circuit ".options method=gear\n"
+    # trtol=20 as in the dac bench, so the step doubles back up from each edge without
+    # stalling on the first nanoseconds of settling
+    append circuit ".options method=gear trtol=20\n"
 
     # SAMPLES
     # Sample k sits at the end of slot k - 1, just before the next edge starts.
@@ -373,22 +456,22 @@ proc blocks::source_network {ac} {
 # NOISE
 
 # Noise of the middle summer's output from 10 MHz to 32 GHz at the top CTLE code,
-# referred to the slicer input by the summer's gain at 100 MHz. The source is 50 ohm
+# referred to the slicer input by the summer's gain at 100 MHz from the transfer run. The source is 50 ohm
 # per side behind the board capacitors, and the channel model stays out, because its
 # fitted network is no physical source of noise.
 proc blocks::noise {} {
+    set file [file join $spice::workdir summer_gain.log]
+    if {![file exists $file] || ![regexp -line {^summer_gain = (\S+)$} [spice::read_file $file] -> gain] ||
+            ![string is double -strict $gain] || $gain <= 0} {
+        error "blocks: no summer gain from the transfer at code 3 in $file"
+    }
     set circuit [front_end 3 0]
     append circuit [source_network 1]
-    set control ".control\nac dec 20 10meg 32g\n"
-    append control "let gain = mag((v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn)))\n"
-    append control "meas ac summer_gain find gain at=100meg\n"
-    append control "noise v(xs1.dp, xs1.dn) vsrcp dec 20 10meg 32g\nprint onoise_total\n.endc\n.end\n"
+    set control ".control\nnoise v(xs1.dp, xs1.dn) vsrcp dec 20 10meg 32g\nprint onoise_total\n.endc\n.end\n"
     set nodesets [ac_start $circuit]
     set log [run noise [slice::deck "islenta model, noise" "$circuit$nodesets" $control] {} 1]
-    if {![regexp -line {^summer_gain\s*=\s*(\S+)} $log -> gain] ||
-            ![regexp -line {^onoise_total\s*=\s*(\S+)} $log -> total] ||
-            ![string is double -strict $gain] || ![string is double -strict $total] || $gain <= 0} {
-        error "blocks: the noise run printed no summer gain or noise total"
+    if {![regexp -line {^onoise_total\s*=\s*(\S+)} $log -> total] || ![string is double -strict $total]} {
+        error "blocks: the noise run printed no noise total"
     }
     write_log noise.log [list input_mv_rms [expr {1e3 * $total / $gain}]]
     return noise.log
@@ -421,7 +504,7 @@ proc blocks::slicer {} {
     append circuit "crxpadp rxp 0 $parts::pad\ncrxpadn rxn 0 $parts::pad\n"
     append circuit [parts::clock ckp ckn 0]
     set names {cksource ckpad ctle ckd s1}
-    set control ".control\ntran 1p [format %.7g $stop] 0 2p\n"
+    set control ".control\ntran 1p [format %.7g $stop] 0 3p\n"
     append control "let cksource = v(cksp) - v(cksn)\nlet ckpad = v(ckp) - v(ckn)\nlet ctle = v(eqp) - v(eqn)\n"
     append control "let ckd = v(ckdp) - v(ckdn)\nlet s1 = v(s1p) - v(s1n)\n"
     append control "set wr_singlescale\nset wr_vecnames\nlinearize $names\nwrdata slicer.txt $names\n"
@@ -645,6 +728,7 @@ proc blocks::decision_band {records} {
 
 # All block runs of a corner, in the model's folder.
 proc blocks::run_all {} {
+    operating_point
     transfer
     noise
     ctle_dc 3
