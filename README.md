@@ -67,7 +67,9 @@ when this was written. The last complete lane figures are those of the CI run at
 0 symbol errors in 264 and 261 symbols, smallest sub-eyes of 81.38 and 137.7 mV, latency
 7.14 and 8.94 UI, ck4 at 47.2 and 59.4 to 60.2% of the line bit, 12.24 and 8.38 pJ/b, and
 2.66 and 1.96 CPU s a bit. At fast the model's sub-eye on that clone's corner file was
-102.7 mV, 26.13% from the transistors' (model_agreement, pending).
+102.7 mV, 26.13% from the transistors' (model_agreement, pending). The gap lies in where
+the lane samples, about 4 ps ahead of the model's instant, because the model's slicer run
+reads the aperture on sharper edges than the lane's (failure note on the model's aperture).
 
 The lane starts from the committed start of its corner (`make slice-start`) when it runs at
 that start's CTLE code (1), and from the plain start otherwise, because from another code's
@@ -335,14 +337,16 @@ corner, never the whole slice (`bench/lib/blocks.tcl`):
 
 | Run | What the model takes from it |
 |---|---|
-| transfer | the transfer from the bench transmitter through couplings, channel and pads to the slicer input, at each CTLE code and with trim_short asserted, 50 MHz to 80 GHz |
+| op | nothing itself: its node voltages start the transfer and noise runs |
+| transfer | the transfer from the bench transmitter through couplings, channel and pads to the slicer input, at each CTLE code and with trim_short asserted, 50 MHz to 64 GHz, and the middle summer's gain at 100 MHz |
 | ctle_dc | the CTLE's large-signal curve at the top code |
 | dac | the threshold of each of the middle DAC's 19 lines alone, and with all lines low |
 | noise | the noise at the middle slicer's input |
 | slicer | the aperture of the middle slicer, with the width of its bracket, and the delays from the bench clock source to its pad and on to the slicer clock |
 | band | the input span over which the middle slicer's flip-flop keeps its previous decision, read both ways in a running 16 GHz clock with the level-one demux2 as its load |
 
-`python -m model fit` turns these into a corner file (`model/`). The model decides as the
+The bench prints the CPU seconds of each run and model step, and their sum
+(`model_cpu_s`). `python -m model fit` turns the runs' outputs into a corner file (`model/`). The model decides as the
 slicer does: the pulse is averaged over the aperture bracket, and the flip-flop's decision
 band enters as an offset of half the band against the previous decision, in the
 statistical eye and in the cycle model. `python -m model choose` picks the CTLE code with
