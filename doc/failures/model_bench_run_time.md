@@ -35,8 +35,9 @@ The fix is partial:
 
 - One operating point of the front end (`blocks::operating_point`, the DC circuit of the
   transfer and noise runs) starts every transfer and noise run with its node voltages
-  and the direct Newton pass. From it a transfer run at typical converged in 28
-  iterations. Every earlier start follows, should that one fail.
+  and the direct Newton pass. By hand at typical, the code 0 transfer started from the
+  node voltages of another code converged in 28 iterations. Every earlier start follows,
+  should that one fail.
 - The transfer at code 3 gives the summer's gain at 100 MHz, so the noise run keeps only
   its `noise` analysis and one operating point.
 - The transfer grid stops at 64 GHz, four times the symbol rate, which the model needs.
@@ -47,20 +48,30 @@ The fix is partial:
   the measured-noise eye (`--set-noise-only`).
 - The bench prints each run's CPU seconds and their sum (`model_cpu_s`).
 
+CPU s of each step. Before (commit a397db8) they are read from each run's file times,
+because ngspice holds one core; after (commit 9ddc7be) they come from the bench's own cost
+lines. Typical after is two runs, made while the machine carried more load than before:
+
 | Step | typical before | typical after | fast before | fast after |
 |---|---|---|---|---|
-| operating point | | | | 49 |
-| five transfer runs | 121 | | 201 | 88 |
-| noise | 35 | | 90 | 19 |
-| ctle_dc | 23 | | 36 | 43 |
-| dac | 39 | | 51 | 40 |
-| slicer | 147 | | 156 | 118 |
-| band | 103 | | 117 | 112 |
-| model and logic | 128 | | 139 | 129 |
-| whole run (user and system) | 596 | | 790 | 601 |
+| operating point | | 18.6, 33.0 | | 49.2 |
+| five transfer runs | 121 | 91.6, 130.3 | 201 | 87.9 |
+| noise | 35 | 19.0, 17.8 | 90 | 19.3 |
+| ctle_dc | 23 | 31.9, 35.2 | 36 | 43.2 |
+| dac | 39 | 40.8, 44.3 | 51 | 39.7 |
+| slicer | 147 | 137.1, 140.1 | 156 | 118.2 |
+| band (deck unchanged) | 103 | 135.2, 134.0 | 117 | 111.8 |
+| model and logic | 128 | 219, 157 | 139 | 129 |
+| whole run (user and system) | 596 | 697, 698 | 790 | 601 |
 
-The machine carried a load of 8 to 10 on its 8 cores throughout, so a CPU second here
-varies by about 20% from run to run, and the same ctle_dc deck took 36 and 43 s at fast.
+The unchanged band deck took 31% longer in the typical runs after than before, and the
+unchanged logic training 25 to 90% longer, so those two totals say little. At fast,
+where the load was the same, the run went from 13.2 to 10.0 CPU minutes. The counts do
+not depend on the load: every transfer and noise run at both corners converged by the
+direct Newton pass (713 iterations of gmin stepping before at typical, true gmin
+stepping in three runs at fast), the noise run solves one operating point in place of
+two, the slicer run takes 1644 time points in place of 2319, and a run builds 12
+statistical eyes in place of 16.
 
 ## Figures
 
@@ -68,21 +79,25 @@ Every figure of the model bench, before and after, from the same runs:
 
 | Figure | typical before | typical after | fast before | fast after |
 |---|---|---|---|---|
-| threshold_error_pct | 1.15 | | 2.72 | 2.73 |
-| phase_window_ui | 0.4538 | | 0.5133 | 0.5132 |
-| training_us | 222.3 | | 190.7 | 190.7 |
-| CTLE code, trained codes | 2; 61, 127, 192 | | 2; 74, 127, 178 | 2; 74, 127, 178 |
-| prbs_sub_eye_mv | 111.80 | | 97.67 | 97.66 |
-| clock_source_phase_ps | 48.26 | | 41.14 | 41.12 |
-| corner_file_threshold_error_pct | 1.15 | | 2.72 | 2.73 |
-| corner_file_phase_ps | 0 | | 0 | 0.02 |
+| threshold_error_pct | 1.15 | 1.14 | 2.72 | 2.73 |
+| phase_window_ui | 0.4538 | 0.4537 | 0.5133 | 0.5132 |
+| training_us | 222.3 | 222.3 | 190.7 | 190.7 |
+| CTLE code, trained codes | 2; 61, 127, 192 | 2; 61, 127, 192 | 2; 74, 127, 178 | 2; 74, 127, 178 |
+| prbs_sub_eye_mv | 111.80 | 111.80 | 97.67 | 97.66 |
+| clock_source_phase_ps | 48.26 | 48.25 | 41.14 | 41.12 |
+| corner_file_threshold_error_pct | 1.15 | 1.14 | 2.72 | 2.73 |
+| corner_file_phase_ps | 0 | 0.01 | 0 | 0.02 |
 
-In the fit at fast the pulses moved by at most 7.3e-5 of their peak (the 64 GHz stop), the
-aperture by −0.085 ps and its bracket by +0.081 ps, and the two clock delays by +0.07 and
-+0.04 ps (the 3 ps steps). The DAC weights, the noise (0.6029 mV rms) and the band
-(13.27 mV) did not change in their seventh digit. We hold the bench to these tolerances:
+In the fits the pulses moved by at most 4.8e-5 (typical) and 7.3e-5 (fast) of their peak
+(the 64 GHz stop), the aperture by −0.096 and −0.085 ps, its bracket by +0.074 and
++0.081 ps, and the two clock delays by up to +0.07 ps (the 3 ps steps). The DAC weights, the noise (0.6470 and 0.6029 mV rms) and
+the band (9.548 and 13.27 mV) did not change in their seventh digit. We hold the bench to these tolerances:
 phases within 0.25 ps, threshold errors within 0.05 points of a percent, phase windows
 within 0.002 UI, and the same codes.
+
+With the ctle_degeneration_halved patch applied to a copy of commit 38df0e3 and its
+netlists rebuilt, the bench at typical still misses corner_file_thresholds (11.45%), with
+corner_file_ctle (1 code) and corner_file_phase (4.88 ps).
 
 ## Tried and left out
 
