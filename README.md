@@ -368,14 +368,16 @@ corner, never the whole slice (`bench/lib/blocks.tcl`):
 
 | Run | What the model takes from it |
 |---|---|
-| transfer | the transfer from the bench transmitter through couplings, channel and pads to the slicer input, at each CTLE code and with trim_short asserted, 50 MHz to 80 GHz |
+| op | nothing itself: its node voltages start the transfer and noise runs |
+| transfer | the transfer from the bench transmitter through couplings, channel and pads to the slicer input, at each CTLE code and with trim_short asserted, 50 MHz to 64 GHz, and the middle summer's gain at 100 MHz |
 | ctle_dc | the CTLE's large-signal curve at the top code |
 | dac | the threshold of each of the middle DAC's 19 lines alone, and with all lines low |
 | noise | the noise at the middle slicer's input |
 | slicer | the aperture of the middle slicer, with the width of its bracket, and the delays from the bench clock source to its pad and on to the slicer clock |
 | band | the input span over which the middle slicer's flip-flop keeps its previous decision, read both ways in a running 16 GHz clock with the level-one demux2 as its load |
 
-`python -m model fit` turns these into a corner file (`model/`). The model decides as the
+The bench prints the CPU seconds of each run and model step, and their sum
+(`model_cpu_s`). `python -m model fit` turns the runs' outputs into a corner file (`model/`). The model decides as the
 slicer does: the pulse is averaged over the aperture bracket, and the flip-flop's decision
 band enters as an offset of half the band against the previous decision, in the
 statistical eye and in the cycle model. `python -m model choose` picks the CTLE code with
