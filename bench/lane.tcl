@@ -131,6 +131,8 @@ if {$mode eq "model"} {
     set workdir [slice::setup model 0]
     set corner $::env(SIGNOFF_CORNER)
     set trained [training::train [training::fit $corner] $corner "" [file join $workdir eye.png]]
+    set fitted [training::figures [spice::read_file [file join $workdir fit.log]]]
+    figure band_mv [training::figure $fitted band_mv]
     puts [string trimright [dict get $trained eye_text]]
     figure ctle_code [dict get $trained ctle_code] %d
     figure model_ctle_code [dict get $trained model_ctle_code] %d

@@ -21,18 +21,27 @@ demux2 still resolved. Typical and fast showed none.
 
 ## Cause
 
-Not traced to one device. The step of about 460 mV at an outer slicer's input is the
-largest that the adder and the flip-flop see, and only the outer slicers see it. The
-flip-flop's master pairs of ten instances a side regenerate less in half a clock period
-at 100 °C (note on the decision band's offset sizing), so a master that starts from a
-small or late input does not overturn the previous state. The lane does not probe the
-adder outputs (`xs0.dp`, `xs0.dn`), so we cannot yet say whether the adder has not
-settled at the sampling instant or the master fails with a settled input.
+The adder, not the master. A second lane run at slow probed the adder outputs of the two
+outer slicers (`xs0.dp − xs0.dn`, `xs2.dp − xs2.dn`) and their master outputs. At the
+sampling instant of each failing step the CTLE output lay 70 to 95 mV past the lower
+threshold on the new side, but the lower adder's output still read +2 to +25 mV, on the
+old side, after 60 to 190 mV one unit interval before. With the adder's gain of 0.52 a
+settled output would read −36 to −49 mV there. The master then follows an input of the
+wrong sign, so the flip-flop keeps its old decision. The adder drives the bases of the
+flip-flop's data pair directly, and the master pairs of ten instances a side (note on the
+decision band's offset sizing) load it with ten times the base charge of the earlier
+pair. At 100 °C on the worst-case passives the adder no longer settles a full-swing step
+of about 460 mV inside one unit interval. The middle slicer sees at most half that step
+and made no error. Run: the lane at slow with the four probes added to a copy of the
+bench (commit f75cabf, outside signoff), 19 symbol errors in 262 symbols as before.
 
 ## Fix
 
-None in this stop, because the cells are fixed for it. The bench changes nothing here:
-the errors do not depend on the start (the start at slow differs from the previous one
-only in the DAC cells of the two codes that moved, and in 1.2 mV on each reference), and
-the rows are left to fail. The next step is a lane run at slow that probes the adder
-outputs and the master outputs of slicer 0, to place the failure.
+None yet. The bench changes nothing here: the errors do not depend on the start (the
+start at slow differs from the previous one only in the DAC cells of the two codes that
+moved, and in 1.2 mV on each reference). The mend belongs in the threshold path: an adder
+whose bandwidth holds the flip-flop's data pair at slow (a lower load with the larger load
+drop that its gain budget also needs, or an emitter follower between adder and flip-flop),
+or a data pair sized between offset and load. Each of these moves the pulse, the band and
+the offset, so the corner files, the starts and the trim have to be made again with it.
+The `prbs` row stands in `signoff/pending` until then.
