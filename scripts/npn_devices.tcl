@@ -28,21 +28,5 @@ proc npn_devices_of {root deck} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv deck outfile
-    if {$deck eq "" || $outfile eq ""} {
-        puts stderr "usage: npn_devices.tcl DECK OUTFILE"
-        exit 2
-    }
-    if {![file exists $deck]} {
-        puts stderr "npn_devices: no file $deck"
-        exit 1
-    }
-    if {![llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
-        puts stderr "npn_devices: no leaf netlists in build/netlist; run make netlist"
-        exit 1
-    }
-    if {[catch {spice::write_file $outfile [npn_devices_of $root $deck]} message]} {
-        puts stderr $message
-        exit 1
-    }
+    levels::write_part npn_devices $root $argv npn_devices_of
 }

@@ -28,21 +28,5 @@ proc thermal_nodesets_of {root deck} {
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv deck outfile
-    if {$deck eq "" || $outfile eq ""} {
-        puts stderr "usage: thermal_nodesets.tcl DECK OUTFILE"
-        exit 2
-    }
-    if {![file exists $deck]} {
-        puts stderr "thermal_nodesets: no file $deck"
-        exit 1
-    }
-    if {![llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
-        puts stderr "thermal_nodesets: no leaf netlists in build/netlist; run make netlist"
-        exit 1
-    }
-    if {[catch {spice::write_file $outfile [thermal_nodesets_of $root $deck]} message]} {
-        puts stderr $message
-        exit 1
-    }
+    levels::write_part thermal_nodesets $root $argv thermal_nodesets_of
 }

@@ -142,6 +142,12 @@ set fd [open [file join $spice::workdir cost.log] a]
 puts $fd "slicer ten"
 close $fd
 fails cost_garbled {blocks::costs}
+
+# DECK NAMES
+set names [blocks::deck_names "* title\nx1 a b sub\nr1 a c 1k\n.subckt sub p q\nx2 p q r\n.ends\n.end\n" x]
+check names_instances {[lsort [dict keys $names]] eq {a b sub x1}}
+set names [blocks::deck_names "* title\nx1 a b sub\nr1 a c 1k\n.end\n"]
+check names_elements {[lsort [dict keys $names]] eq {1k a b c r1 sub x1}}
 file delete -force $spice::workdir
 
 puts "$passes passed, $failures failed"

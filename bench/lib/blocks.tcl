@@ -201,8 +201,9 @@ proc blocks::operating_point {} {
     return op.raw
 }
 
-# Top-level names of a deck: every token of its element lines outside subcircuits.
-proc blocks::deck_names {deck} {
+# Top-level names of a deck: every token of its element lines outside subcircuits, or
+# of those whose element letter matches first.
+proc blocks::deck_names {deck {first {[a-z]}}} {
     set names [dict create]
     set inside 0
     foreach line [split $deck \n] {
@@ -210,7 +211,7 @@ proc blocks::deck_names {deck} {
             set inside 1
         } elseif {[regexp -nocase {^\.ends} $line]} {
             set inside 0
-        } elseif {!$inside && [regexp -nocase {^[a-z]} $line]} {
+        } elseif {!$inside && [regexp -nocase "^$first" $line]} {
             foreach token [regexp -all -inline {\S+} $line] {
                 dict set names [string tolower $token] 1
             }
@@ -256,19 +257,7 @@ proc blocks::lane_start {deck} {
     if {![file exists $file]} {
         return ""
     }
-    set names [dict create]
-    set inside 0
-    foreach line [split $deck \n] {
-        if {[regexp -nocase {^\.subckt} $line]} {
-            set inside 1
-        } elseif {[regexp -nocase {^\.ends} $line]} {
-            set inside 0
-        } elseif {!$inside && [regexp -nocase {^x} $line]} {
-            foreach token [regexp -all -inline {\S+} $line] {
-                dict set names [string tolower $token] 1
-            }
-        }
-    }
+    set names [deck_names $deck x]
     set nodesets ""
     set off ""
     foreach {all node value} [regexp -all -inline -line {^\.nodeset v\(xdut\.([^)]+)\)=(\S+)$} [spice::read_file $file]] {

@@ -114,6 +114,28 @@ proc levels::deck_text {root deck} {
     return $text
 }
 
+# Command line of a script that writes a part from a plain deck: DECK OUTFILE, where
+# command with the project root and the deck returns the part's text.
+proc levels::write_part {name root argv command} {
+    lassign $argv deck outfile
+    if {$deck eq "" || $outfile eq ""} {
+        puts stderr "usage: $name.tcl DECK OUTFILE"
+        exit 2
+    }
+    if {![file exists $deck]} {
+        puts stderr "$name: no file $deck"
+        exit 1
+    }
+    if {![llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
+        puts stderr "$name: no leaf netlists in build/netlist; run make netlist"
+        exit 1
+    }
+    if {[catch {spice::write_file $outfile [$command $root $deck]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
+
 # The instance path of every npn13G2 that a deck places, from its parsed text.
 proc levels::npn_paths {subckts} {
     return [lmap item [find $subckts (deck) "" npn13g2] {lindex $item 0}]
