@@ -62,22 +62,10 @@ proc settled_start_of {root deck patterns} {
     return [settled_start $text [file tail $deck] $patterns]
 }
 
+proc settled_start_left_out {patterns root deck} {
+    return [settled_start_of $root $deck $patterns]
+}
+
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
-    lassign $argv deck outfile
-    if {$deck eq "" || $outfile eq ""} {
-        puts stderr "usage: settled_start.tcl DECK OUTFILE"
-        exit 2
-    }
-    if {![file exists $deck]} {
-        puts stderr "settled_start: no file $deck"
-        exit 1
-    }
-    if {![llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
-        puts stderr "settled_start: no leaf netlists in build/netlist; run make netlist"
-        exit 1
-    }
-    if {[catch {spice::write_file $outfile [settled_start_of $root $deck $start_left_out]} message]} {
-        puts stderr $message
-        exit 1
-    }
+    levels::write_part settled_start $root $argv [list settled_start_left_out $start_left_out]
 }

@@ -115,7 +115,7 @@ proc levels::deck_text {root deck} {
 }
 
 # Command line of a script that writes a part from a plain deck: DECK OUTFILE, where
-# command with the project root and the deck returns the part's text.
+# command, with the project root and the deck appended, returns the part's text.
 proc levels::write_part {name root argv command} {
     lassign $argv deck outfile
     if {$deck eq "" || $outfile eq ""} {
@@ -130,7 +130,7 @@ proc levels::write_part {name root argv command} {
         puts stderr "$name: no leaf netlists in build/netlist; run make netlist"
         exit 1
     }
-    if {[catch {spice::write_file $outfile [$command $root $deck]} message]} {
+    if {[catch {spice::write_file $outfile [{*}$command $root $deck]} message]} {
         puts stderr $message
         exit 1
     }
