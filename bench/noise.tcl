@@ -156,7 +156,8 @@ set log ""
 # 3029 nodesets held a 13204-equation slice at 2.5 s a load. Without these 1791 the
 # typical operating point came out equal to 1e-9 V in 40% of the time. Hot, where the
 # outer slicers' operating points fall back to source stepping, every node keeps its
-# nodeset, because without those of the substrate and rppd nodes source stepping failed.
+# nodeset, because at slow slicer 0's source stepping failed without those of the
+# substrate and rppd nodes and converged with them.
 set inner [expr {$hot ? {^$} : {\.(s1|dt|t)$}}]
 foreach slicer {1 0 2} {
     lassign $balance($slicer) current state found
