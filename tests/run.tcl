@@ -168,9 +168,9 @@ dict for {key reason} $misses {
 foreach config $configs {
     puts "== signoff run $config"
     stage "signoff run $config" {
-        set status [catch {exec signoff run $config >@stdout 2>@stderr}]
+        set signoff_failed [catch {exec signoff run $config >@stdout 2>@stderr}]
     }
-    outcome [expr {!$status}] "signoff run $config"
+    outcome [expr {!$signoff_failed}] "signoff run $config"
 }
 
 if {[file exists signoff/pending]} {

@@ -39,16 +39,19 @@ only until the drawn slicer_ff exists. Nothing is signed off yet. The figures do
 from one run: each table names its runs, `signoff sim` of one bench on main at a named
 commit, or on a helper's branch, whose netlists then differ as the table says.
 
-A clean clone of commit 290437c ran `.ci/run` with an empty HOME on this machine (8
-cores) while the last commits of this stop were made. Its own tests gave 1 failure, the
-dac bench's test that its reference stacks on idac1 and idac2 match thr_dac's diode, which
-had grown to 40 units (mended in commit 1ccc96d); the stage took 334.5 CPU s and 4.7
-minutes. Its `signoff run` had not finished when this README was written, so only the
-benches that it had completed give figures here (pad, ctle and the dac at slow, slow_cold
-and fast), and the trim bench's stop on every sample (below). That clone's slow and fast
-corner files were fits on the withdrawn 92 Ω adder, and the later commits refit them. The
-whole of `.ci/run` is estimated at about 8 CPU hours against its budget of 4, and that
-shortfall stands as ci-budget in `signoff/pending`.
+A clean clone of commit 9b052dc ran `.ci/run` with an empty HOME on this machine (eight
+cores). Its own tests passed (27 scripts, 271.7 CPU s, 3.1 minutes), and its `signoff run
+signoff/islenta.toml` ended SIGNOFF OPEN: every item that failed stands in
+`signoff/pending`, and the three planted faults were caught. The spec check took 65.8
+minutes and the faults 22.1; the whole run took 91.8 minutes and 9.7 CPU hours, over the
+30 minutes and 4 CPU hours of its budget (ci-budget in `signoff/pending`). The runner then
+stopped on a name clash in `tests/run.tcl` after printing the verdict (mended in the next
+commits, with `signoff/pending` following that run: trim_residual is met and left the
+list). The figures below are from that run unless a table names another.
+
+Rows not met in that run: `prbs` at slow (19 symbol errors, traced to the adder's settling
+below), `input_noise` at slow (no figure), `trim_hot_residual` (5.75 mV on one sample of
+20) and `trim_offset_sigma` (4.61 mV), and the four flow rows, whose flow is not built yet.
 
 
 ### Lane on transistors
@@ -58,10 +61,10 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-Runs: `signoff sim signoff/islenta.toml lane --corner C --samples 0 -j 1` with the bench of
-commit ee633e0 on branch h-lane (schematic netlists of commit a397db8, the committed corner files, and the starts
-of `make slice-start` at the lane's own controls), two corners at a time on the shared
-machine with a load of 9 to 12 on its eight cores.
+Run: the `signoff run` of `.ci/run` on a clean clone of commit 9b052dc (schematic
+netlists, the committed corner files and the starts of `make slice-start` at the lane's own
+controls), eight runs at a time on this machine's eight cores. The lanes on branch h-lane
+at the same netlists gave the same rows to the last digit.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
@@ -77,30 +80,25 @@ machine with a load of 9 to 12 on its eight cores.
 |---|---|---|---|---|
 | trained codes, lower, middle, upper, and CTLE code | 61, 127, 192, 2 | 60, 127, 192, 1 | 60, 127, 191, 1 | 74, 127, 178, 2 |
 | model's PRBS7 sub-eye (mV) | 111.8 | 140.7 | 136.0 | 97.67 |
-| operating point (iterations, ngspice's seconds) | 12, 14.9 | 15, 31.3 | 10, 32.5 | 10, 16.4 |
-| transient (time points, Newton iterations) | 9442, 40758 | 9444, 36044 | 9447, 45560 | 9442, 47291 |
-| transient, ngspice's seconds | 1089.7 | 939.1 | 1098.9 | 1226.7 |
-| CPU s of the operating point, of the transient, and a bit | 12.6, 923.0, 1.357 | 22.1, 664.0, 0.977 | 24.0, 810.7, 1.192 | 14.5, 1081.2, 1.590 |
-| whole run, CPU s and wall minutes | 1034, 20.3 | 828, 21.1 | 971, 23.7 | 1188, 22.4 |
+| CPU s of the operating point and of the transient | 27.6, 1036.0 | 23.0, 911.3 | 21.6, 1156.5 | 26.4, 1219.2 |
+| CPU s a bit | 1.524 | 1.340 | 1.701 | 1.793 |
 
 At slow the outer slicers missed 19 of the 34 steps between the two outer levels in the
-compared window, with the eye at the CTLE output open, so the prbs rows fail there
-(failure note on the outer slicers at slow). Every other row is met at every corner except
-the energy stretch row.
+compared window, with the eye at the CTLE output open, so `prbs` fails there and stands in
+`signoff/pending`. A lane at slow with the adder outputs probed placed the fault in the
+adder: at the sampling instant of each failing step its output still lay 2 to 25 mV on the
+old side while the CTLE output was 70 to 95 mV past the threshold, because it does not
+settle a full-swing step into the flip-flop's larger data pair at 100 °C (failure note on
+the outer slicers at slow). Every other row is met at every corner except the energy
+stretch row.
 
 ngspice times its analyses by the wall clock, so the lane takes its CPU seconds from the
 kernel's count for its ngspice process and prints ngspice's own times beside them. The
 figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
 290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
-changed (failure note on the lane's run time). The whole run's CPU is the kernel's count
-for `signoff sim` and all its children.
-
-The CPU seconds themselves follow the machine's load. A transient iteration cost 17.8 to
-18.4 CPU ms at slow and slow_cold and 22.6 to 22.9 at typical and fast, which ran later.
-Earlier runs of typical and fast on the same branch, before the lane printed its CPU
-split, gave the same figures to the last digit in 878 and 987 CPU s for the whole run. So
-the fast lane, which takes the most iterations (5.0 a time point), holds the budget of
-1.5 CPU s a bit only on a lighter load. About 80% of every iteration is device load.
+changed (failure note on the lane's run time). With eight runs at a time in CI the lane
+held the budget of 1.5 CPU s a bit only at slow; on branch h-lane, two at a time beside
+other work, it read 0.98 to 1.59. About 80% of every iteration is device load.
 
 The lane starts from the committed start of its corner (`make slice-start`). Each start is
 solved at the DAC lines and CTLE code that the lane trains on that corner's committed
@@ -113,15 +111,15 @@ on the lane's stop at typical).
 
 Model estimates from the block runs of each corner, 1 mV rms noise and 0.5 ps rms jitter,
 BER 1e-12 contours, at the DAC lines that the logic trained on each fit and the logic's
-CTLE code. Runs: `signoff sim bench/drift_lane.toml fit` on main (the model bench without
-its committed-file checks), at commit 19be4e8 for typical and slow_cold and at commit
-29636bb for slow and fast, whose netlists are the same. These fits are the committed corner
-files.
+CTLE code. Run: the model bench in the `signoff run` of the CI run above (commit 9b052dc),
+which fits each corner afresh; the committed corner files are fits on main at commits
+19be4e8 (typical, slow_cold) and 29636bb (slow, fast), whose netlists are the same, and
+train to the same codes.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| phase_window (UI) | at least 0.2 | 0.4538 | 0.4099 | 0.3912 | 0.5133 |
-| threshold_centring (%) | at most 10 | 1.15 | 0.62 | 2.19 | 2.72 |
+| phase_window (UI) | at least 0.2 | 0.4537 | 0.4098 | 0.3911 | 0.5132 |
+| threshold_centring (%) | at most 10 | 1.14 | 0.62 | 2.19 | 2.73 |
 | training_time (µs, stretch row) | at most 500 | 222.3 | 327.2 | 324.8 | 190.7 |
 | CTLE code, logic and model | | 2, 2 | 1, 1 | 1, 1 | 2, 2 |
 | trained codes, lower, middle, upper | | 61, 127, 192 | 60, 127, 192 | 60, 127, 191 | 74, 127, 178 |
@@ -129,7 +127,13 @@ files.
 | noise at the middle slicer (mV rms, noise block run) | | 0.647 | 0.733 | 0.626 | 0.603 |
 
 The corner-file rows and the cross-temperature row come only from the model bench in CI,
-which fits afresh and trains on both the fit and the committed file. The typical_hot corner
+which fits afresh and trains on both the fit and the committed file. In the CI run above the
+committed files trained to the fresh fits' CTLE codes at every corner, with thresholds 0.62
+to 2.73% of a sub-eye from the fresh centres and clock phases within 0.02 ps, and the codes
+trained at the other end of the slow temperature range lay 4.59% (slow) and 2.14%
+(slow_cold) from this end's centres. The model's slicer run reads the aperture on sharper
+edges than the lane's, about 4 ps apart at fast, which the refitted fast file's agreement
+of 0.93% does not show but a refit would move (failure note on the model's aperture). The typical_hot corner
 file, on which the logic bench also trains, comes from a fit on the withdrawn 92 Ω adder
 (main, commit 290437c's netlists), and the typical_cold file was removed, because its fit
 ran into the bench's 60-minute time-out on the loaded machine; `make drift-corners` refits
@@ -156,17 +160,8 @@ file committed at commit bdcef29, before the decision band, drawn by
 
 ### Block benches
 
-Block bench figures. Runs: pad and ctle, the CI run of commit 290437c described above;
-dac, the same CI run at slow, slow_cold and fast, and at typical `signoff sim
-signoff/islenta.toml dac --corner typical` on main at commit 1ccc96d, whose deck loads
-idac1 and idac2 with the present 40-unit reference stack (nominal and the 20 mismatch
-samples, within 0.01 µV of the CI run's deck); drift, `signoff sim
-signoff/islenta.toml drift` at each corner on branch h-drift (failure note on the drift
-bench's operating points). The headroom rows were not run on the final netlists outside CI: with the
-withdrawn 92 Ω adder and its tail resistors (main) they read vce 1.4921, vbc 0.2880 and lv
-1.2606 V at fast and 1.5289, 0.2551 and 1.1428 V at slow_cold, from the committed starts in
-8 CPU s of operating point, and with the 141 Ω adder at commit 1978189 lv was 1.260 and
-1.140 V there.
+Block bench figures. Run: the `signoff run` of `.ci/run` on a clean clone of commit
+9b052dc, as for the lane (schematic netlists).
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -174,10 +169,24 @@ withdrawn 92 Ω adder and its tail resistors (main) they read vce 1.4921, vbc 0.
 | ctle_boost (dB) | at least 6 | 8.54 | 8.28 | 8.05 | 8.61 | ctle |
 | dac_range (mV) | at least 300 | 308.22 | 308.02 | 307.57 | 308.45 | dac |
 | dac_step (mV) | at most 2.5 | 2.4186 | 2.4175 | 2.4141 | 2.4201 | dac |
+| input_noise (mV rms) | at most 1.0 | 0.5872 | no figure | 0.5566 | 0.5551 | noise |
+| headroom_vce (V) | at most 1.6 | 1.4586 | 1.4901 | 1.5273 | 1.4920 | headroom |
+| headroom_vbc (V) | at most 0.3 | 0.2712 | 0.2883 | 0.2551 | 0.2880 | headroom |
+| headroom_lv (V) | at most 1.32 | 1.2014 | 1.2223 | 1.1433 | 1.2607 | headroom |
 | gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.94 | +0.82 | +0.82 | +0.84 | drift |
+| decision_band (stretch project row, mV) | at most 6 | 9.55 | 2.27 | 9.46 | 13.27 | model |
 
-The dac mismatch rows run 20 fixed-seed samples at typical: the largest step is
-2.4958 mV (sample 8) and the smallest range 301.15 mV (sample 1), with steps of sigma
+The dac bench starts its nulling integrator 20 mV off balance and runs with a 1 TΩ shunt
+on every node (`rshunt`), because from a balanced start the flip-flop's state grew out of
+rounding noise in the supply ramp and, at fast and on some mismatch samples, the kit's
+self-heating limiter returned NaN there. The shunt works round the solver, not the
+circuit; it moves range by about 0.4 µV (failure note on the dac bench's stop at fast).
+The drift bench solves every operating point by source stepping and flags every npn13G2
+off only at 100 °C, and holds the slave latches by `.ic` (failure note on the drift
+bench's operating points).
+
+The dac mismatch rows run 20 fixed-seed samples at typical: in the CI run above the largest
+step is 2.4958 mV (sample 8) and the smallest range 301.15 mV (sample 1), with steps of sigma
 0.024 mV (project rows dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least
 300 mV). The margin is thin, because the bias cell's mismatch moves the LSB by about
 ±2.5% against the ±1.5% that the plan allows for everything.
@@ -208,13 +217,18 @@ adder, whose larger gain divides the flip-flop's band by more. The band grows wi
 ramp's rate, so part of the memory lasts longer than a decision (failure note on the
 decision band).
 
-The noise bench balances each outer slicer on an input sweep inside its settling run and
-prints the noise by block; the DAC gives 0.8 to 1.1% of the noise power with the 2.4 pF
-filter (branch noise). At slow the outer slicers' ac operating points from the swept state
-find no solution, so input_noise has no figure there and stands in `signoff/pending`
-(failure note on the noise operating points). The model's noise block run at the middle
-slicer reads 0.647 mV rms at typical and 0.626 mV at slow_cold on the 141 Ω adder with the
-flip-flop's larger master pairs (fits on main, commit 19be4e8).
+The noise bench balances each outer slicer on an input sweep inside its settling run, which
+starts from the committed start at every temperature, and prints the noise by block; the
+DAC gives 1.2 to 1.6% of the noise power. Up to room temperature the analyses' operating
+points leave out the nodesets of the devices' substrate and thermal nodes, because ngspice
+clears every nodeset's row against every node on each iteration until it releases them,
+and the 3029 nodesets held the slice at 2.5 s a load. At slow the outer slicers' ac
+operating points fall back to source stepping, which in the CI run above found no
+solution for slicer 2, so input_noise has no figure there and stands in
+`signoff/pending`; with the lane's earlier start (commit a397db8) all three converged and
+slow read 0.6429 mV rms (failure note on the noise operating points). The model's noise
+block run at the middle slicer reads 0.647 mV rms at typical and 0.626 mV at slow_cold on
+the 141 Ω adder with the flip-flop's larger master pairs (fits on main, commit 19be4e8).
 
 The adder's gain was raised to 0.75 at zero threshold with 92 Ω degeneration, which cut
 the noise at typical to 0.772 mV rms and the flip-flop's offset share, but its gain of 0.29
@@ -232,14 +246,14 @@ slicer's flip and down again, 2 mV at the slicer input a decision. The middle of
 edges, measured from the idle input, is the offset that the trim sees, and their distance
 is the band. The code is the highest whose middle lies at or below the idle input, taken
 from the middle at code 128 and the sample's own step, then read again there, and the hot
-figure is read at 100 °C on the code found at 0 °C. The bench runs in signoff with its 20
-samples (rows trim_residual, trim_hot_residual and trim_offset_sigma). With the withdrawn
-92 Ω adder, 15 of the 20 samples read residuals of 0.09 to 2.49 mV and hot residuals of
-0.37 to 4.28 mV (branch trim, outside signoff); the CTLE's output offset at the idle input
-spread with a sigma of 11.0 mV and the slicer's own with 3.2 mV. A sample costs 190 to 345
-CPU s. On the merged netlists (the new bias cell and flip-flop, the 141 Ω adder) every
-sample stopped in its transient in the CI run at commit 290437c, so the three trim rows
-stand in `signoff/pending` (failure note on the trim bench).
+figure is read at 100 °C on the code found at 0 °C. Its start parts are solved from the
+bench's own circuit and carry a stamp of their netlists (`make trim-nodesets`), a start
+that leaves the CTLE off is repeated with every npn13G2 flagged off, and above 50 °C the
+step is held to 20 ps (failure note on the trim bench). In the CI run above all 20
+samples ran: residuals of 0.04 to 2.00 mV (trim_residual met), hot residuals of 0.12 to
+3.04 mV and 5.75 mV on sample 15, and the slicer's own untrimmed offset with a sigma of
+4.61 mV (−8.64 to 11.11 mV), so trim_hot_residual and trim_offset_sigma stand in
+`signoff/pending`. The band read by the trim bench, with mismatch, spans 8.7 to 22.8 mV.
 
 The demultiplexer latches and the dividers' masters are `cml_latch_bare`, without the
 followers that drove nothing. The clock-path bench places level one at 63 to 69%, level

@@ -74,3 +74,19 @@ so identical runs differ by up to a factor of 2.5.
 | the same with the thermal nodes moved | slow | outer ac op went to dynamic gmin stepping, stopped | 90 |
 | the same from the outward crossing's state and current | slow | outer ac op 25 iterations, gain 1.1229, residual 17.7 mV | 43 |
 | swept input, 0.5 ns legs, adder gain raised (commit 563eb3d) | fast | 0.7058, 0.6390, 0.7094 mV rms, residuals −1.69, −0.92, +1.83 mV | 316 op (915 iterations), 78 transient, 275 analyses (46 to 50 iterations a run) |
+
+## Later runs
+
+With the lane's starts at its own controls (commit 9dedbfd), the settling run starts from
+the committed start at every temperature, because from the plain start the typical
+operating point took 400 CPU s of gmin stepping. The analyses up to room temperature leave
+out the nodesets of substrate and thermal nodes: ngspice clears every nodeset's row against
+every node on each iteration until it releases them, and 3029 nodesets held the slice at
+2.5 s a load, while the 1238 left give the same typical operating point to 1e-9 V in 40% of
+the time. The noise sweep takes ten points a decade, 0.15% below twenty at typical. At
+slow, with all nodesets kept, slicer 0's operating point converged by source stepping and
+slicer 2's failed (branch h-noise, outside signoff); without the substrate and rppd
+nodesets slicer 0's failed too. In the CI run of commit 9b052dc, with eight runs at a time,
+the slow bench ran past its 30-minute time-out. Typical, slow_cold and fast read 0.5872,
+0.5566 and 0.5551 mV rms there; run alone on branch h-noise they took 528, 444 and 422 CPU s,
+against 906 CPU s at typical before.
