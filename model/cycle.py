@@ -77,21 +77,15 @@ def clock_phase_eyes(params, noise_v_rms=stateye.NOISE_V_RMS, jitter_s_rms=state
                      launch_vppd=stateye.LAUNCH_VPPD):
     """clock_phase and the statistical eye of every code, each eye computed once.
 
-    A code's window is stateye.centred_phase_window_ui and the instant
-    stateye.best_sampling_time_s, both taken on the eye already computed.
+    Each code's window and instant are stateye.eye_phase of its eye.
     """
     corner = as_corner(params)
     eyes = [stateye.statistical_eye(corner, code, noise_v_rms, jitter_s_rms, launch_vppd)
             for code in range(corner.pulses.shape[0])]
-    windows = []
-    for eye in eyes:
-        if stateye.smallest_heights_v(eye).max() <= 0:
-            windows.append(0.0)
-            continue
-        centres = [entry["centre_v"] for entry in stateye.sub_eyes(eye, stateye.best_time_index(eye))]
-        windows.append(stateye.phase_window_ui(eye, centres))
+    phases = [stateye.eye_phase(eye) for eye in eyes]
+    windows = [window for window, _ in phases]
     code = stateye.widest_window_code(windows)
-    return code, windows, float(eyes[code].times_s[stateye.best_time_index(eyes[code])]), eyes
+    return code, windows, phases[code][1], eyes
 
 
 class CycleModel:

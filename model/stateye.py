@@ -420,19 +420,31 @@ def phase_window_ui(eye, thresholds_v, target_ber=TARGET_BER):
     return widest / eye.times_s.size
 
 
+def eye_phase(eye, target_ber=TARGET_BER):
+    """Phase window (UI) and best sampling instant (s) of an eye.
+
+    The window has each threshold at its sub-eye centre at the best instant. An eye whose
+    sub-eyes are all closed has a window of zero and no instant (None).
+    """
+    if smallest_heights_v(eye, target_ber).max() <= 0:
+        return 0.0, None
+    best = best_time_index(eye, target_ber)
+    thresholds = [entry["centre_v"] for entry in sub_eyes(eye, best, target_ber)]
+    return phase_window_ui(eye, thresholds, target_ber), float(eye.times_s[best])
+
+
 def code_phase(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
                launch_vppd=LAUNCH_VPPD, target_ber=TARGET_BER):
     """Phase window (UI) and best sampling instant (s) of a code, both from one eye.
 
-    The window has each threshold at its sub-eye centre at the best instant. A code whose
-    sub-eyes are all closed has a window of zero and is sampled at the pulse peak.
+    A code whose sub-eyes are all closed has a window of zero and is sampled at the pulse
+    peak.
     """
     eye = statistical_eye(params, code, noise_v_rms, jitter_s_rms, launch_vppd)
-    if smallest_heights_v(eye, target_ber).max() <= 0:
+    window, time_s = eye_phase(eye, target_ber)
+    if time_s is None:
         return 0.0, peak_time_s(as_corner(params), code)
-    best = best_time_index(eye, target_ber)
-    thresholds = [entry["centre_v"] for entry in sub_eyes(eye, best, target_ber)]
-    return phase_window_ui(eye, thresholds, target_ber), float(eye.times_s[best])
+    return window, time_s
 
 
 def centred_phase_window_ui(params, code, noise_v_rms=NOISE_V_RMS, jitter_s_rms=JITTER_S_RMS,
