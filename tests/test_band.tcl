@@ -135,9 +135,9 @@ blocks::charge ac_code0 1.25
 set costs [blocks::costs]
 check cost_names {[dict keys $costs] eq {ac_code0 slicer}}
 check cost_sum {[near [dict get $costs ac_code0] 21.75 1e-9] && [near [dict get $costs slicer] 100 1e-9]}
-set before [blocks::children_cpu]
+set before [spice::children_cpu]
 exec sh -c {i=0; while [ $i -lt 300000 ]; do i=$((i+1)); done}
-check cost_child_cpu {[blocks::children_cpu] > $before}
+check cost_child_cpu {[spice::children_cpu] > $before}
 set fd [open [file join $spice::workdir cost.log] a]
 puts $fd "slicer ten"
 close $fd

@@ -108,9 +108,9 @@ proc blocks::start {circuit {latches ic}} {
 proc blocks::run {name deck {outputs {}} {ac 0}} {
     variable front_end_op
     if {![regsub -line {^\.options noopiter\n?} $deck "" direct]} {
-        set cpu [children_cpu]
+        set cpu [spice::children_cpu]
         set failed [catch {spice::run $name $deck $outputs} result options]
-        charge $name [expr {[children_cpu] - $cpu}]
+        charge $name [expr {[spice::children_cpu] - $cpu}]
         return -options $options $result
     }
     set starts [list noopiter $deck "the direct Newton pass" $direct]
@@ -128,9 +128,9 @@ proc blocks::run {name deck {outputs {}} {ac 0}} {
     }
     set failures {}
     foreach {start text} $starts {
-        set cpu [children_cpu]
+        set cpu [spice::children_cpu]
         set failed [catch {spice::run $name $text $outputs} result]
-        charge $name [expr {[children_cpu] - $cpu}]
+        charge $name [expr {[spice::children_cpu] - $cpu}]
         if {!$failed} {
             return $result
         }
@@ -141,23 +141,6 @@ proc blocks::run {name deck {outputs {}} {ac 0}} {
 }
 
 # COST
-
-# CPU seconds of every child process reaped so far, with their own children (cutime and
-# cstime of /proc/self/stat).
-proc blocks::children_cpu {} {
-    variable ticks
-    if {![info exists ticks]} {
-        if {[catch {exec getconf CLK_TCK} ticks] || ![string is integer -strict $ticks]} {
-            set ticks 100
-        }
-    }
-    set fd [open /proc/self/stat]
-    set text [read $fd]
-    close $fd
-    # the command name in parentheses may hold spaces
-    set fields [regexp -all -inline {\S+} [string range $text [string last ")" $text] end]]
-    return [expr {([lindex $fields 14] + [lindex $fields 15]) / double($ticks)}]
-}
 
 # A run's CPU seconds, added to cost.log in the work folder, one line a run or start.
 proc blocks::charge {name seconds} {

@@ -17,9 +17,9 @@ proc training::run {name args} {
     set log [file join $spice::workdir $name.log]
     set here [pwd]
     cd $slice::root
-    set cpu [blocks::children_cpu]
+    set cpu [spice::children_cpu]
     set status [catch {exec {*}$args >& $log}]
-    blocks::charge $name [expr {[blocks::children_cpu] - $cpu}]
+    blocks::charge $name [expr {[spice::children_cpu] - $cpu}]
     cd $here
     set text [spice::read_file $log]
     if {$status} {
