@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start drift-npn slice-start test clean drift-corners drift-lane
-.PHONY: crossed-config dac-crossed dac-slow-mismatch clock-corners energy
+.PHONY: crossed-config dac-crossed dac-slow-mismatch clock-corners energy sweep-wide
 
 all: netlist
 
@@ -84,6 +84,18 @@ drift-corners: netlist venv
 drift-lane: netlist venv
 	signoff sim bench/drift_lane.toml lane_trained_cold --corner typical_hot --out $(DRIFT_LANE)/cold_to_hot
 	signoff sim bench/drift_lane.toml lane_trained_hot --corner typical_cold --out $(DRIFT_LANE)/hot_to_cold
+
+# WIDE CLOCK-PHASE SWEEPS
+# The sweep bench over 0.7 UI about the model's set instant at slow and slow_cold, in two
+# halves a corner (bench/sweep_wide.toml), outside CI; make -j4 runs them side by side.
+SWEEP_WIDE := build/signoff/sweep_wide
+SWEEP_WIDE_RUNS := slow.early slow.late slow_cold.early slow_cold.late
+
+sweep-wide: $(SWEEP_WIDE_RUNS:%=sweep-wide-%)
+
+sweep-wide-%: netlist header venv
+	signoff sim bench/sweep_wide.toml sweep_$(subst .,,$(suffix $*)) --corner $(basename $*) --schematic \
+		--out $(SWEEP_WIDE)/$*
 
 # CROSSED CORNERS, DAC SWEEPS AND ENERGY
 # Outside signoff, recorded in doc/crossed_corners.md, two ngspice processes at a time. The
