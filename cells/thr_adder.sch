@@ -14,11 +14,11 @@ C {devices/ipin.sym} -700 -220 0 0 {name=p7 lab=vtail}
 C {devices/iopin.sym} -700 -190 0 0 {name=p8 lab=vcc}
 C {devices/iopin.sym} -700 -160 0 0 {name=p9 lab=gnd}
 T {LOADS} -100 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=RL1 w=32u l=10.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -480 0 0 {name=RL1 w=45.25u l=7.53u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -510 0 0 {name=l1 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 0 -450 0 0 {name=l2 sig_type=std_logic lab=outn}
-T {rppd 89 ohm: 0.2 V at the 2.25 mA that each load carries, both pairs summed} 45 -490 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 -480 0 0 {name=RL2 w=32u l=10.65u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {rppd 45 ohm: 0.2 V at the 4.5 mA that each load carries, both pairs summed} 45 -490 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 -480 0 0 {name=RL2 w=45.25u l=7.53u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -510 0 0 {name=l3 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 900 -450 0 0 {name=l4 sig_type=std_logic lab=outp}
 T {same as RL1; 340 um2 keeps the load mismatch near 0.5 mV at the input} 945 -490 0 0 0.15 0.15 {}
@@ -49,31 +49,31 @@ C {devices/lab_pin.sym} 2720 -290 0 0 {name=l19 sig_type=std_logic lab=e4}
 C {devices/lab_pin.sym} 2720 -320 0 0 {name=l20 sig_type=std_logic lab=gnd}
 T {copy of Q2, collector crossed} 2745 -330 0 0 0.15 0.15 {}
 T {DEGENERATION} -100 -220 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RE1 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -150 0 0 {name=RE1 w=17u l=4.42u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 0 -180 0 0 {name=l21 sig_type=std_logic lab=e1}
 C {devices/lab_pin.sym} 0 -120 0 0 {name=l22 sig_type=std_logic lab=ts}
-T {rppd 142 ohm: at +-300 mV the pairs stay below y = 0.8, so tail mismatch moves the end steps by about 1% (0.7% rms over ten samples)} 45 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=RE2 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+T {rppd 72 ohm: I_T R_E = 0.29 V, so at +-300 mV the pairs stay below y = 0.8 and tail mismatch moves the end steps by about 1%} 45 -160 0 0 0.15 0.15 {}
+C {sg13g2_pr/rppd.sym} 900 -150 0 0 {name=RE2 w=17u l=4.42u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 900 -180 0 0 {name=l23 sig_type=std_logic lab=e2}
 C {devices/lab_pin.sym} 900 -120 0 0 {name=l24 sig_type=std_logic lab=ts}
 T {same as RE1: the pairs must stay identical} 945 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RE3 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1800 -150 0 0 {name=RE3 w=17u l=4.42u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1800 -180 0 0 {name=l25 sig_type=std_logic lab=e3}
 C {devices/lab_pin.sym} 1800 -120 0 0 {name=l26 sig_type=std_logic lab=tr}
 T {same as RE1: the pairs must stay identical} 1845 -160 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} 2700 -150 0 0 {name=RE4 w=12u l=6.25u model=rppd body=gnd spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2700 -150 0 0 {name=RE4 w=17u l=4.42u model=rppd body=gnd spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 2700 -180 0 0 {name=l27 sig_type=std_logic lab=e4}
 C {devices/lab_pin.sym} 2700 -120 0 0 {name=l28 sig_type=std_logic lab=tr}
 T {same as RE1: the pairs must stay identical} 2745 -160 0 0 0.15 0.15 {}
 T {TAILS} -100 -60 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=TS[3:0] model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=TS[3:0] model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -30 0 0 {name=l29 sig_type=std_logic lab=ts}
 C {devices/lab_pin.sym} -20 0 2 0 {name=l30 sig_type=std_logic lab=vtail}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l31 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l32 sig_type=std_logic lab=gnd}
-T {4 x m=5: 20 units, 2 mA. Four instances average the per-instance dL draw} 45 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=TR[3:0] model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=5 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+T {4 x m=10: 40 units, 4 mA. Four instances average the per-instance dL draw} 45 -10 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 0 0 0 {name=TR[3:0] model=sg13_lv_nmos spiceprefix=X w=4u l=0.5u ng=1 m=10 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 1820 -30 0 0 {name=l33 sig_type=std_logic lab=tr}
 C {devices/lab_pin.sym} 1780 0 2 0 {name=l34 sig_type=std_logic lab=vtail}
@@ -124,5 +124,5 @@ T {NOTES} -100 120 0 0 0.3 0.3 {}
 T {The output crosses zero where V(inp,inn) = V(refp,refn) because both pairs are the same circuit at the same common mode.} -100 170 0 0 0.2 0.2 {}
 T {With the load drop fixed at 0.2 V the gain is R_L I_T / (2 V_T / (1 - y^2) + I_T R_E): 0.52 at zero threshold and 0.44 at +-300 mV.} -100 195 0 0 0.2 0.2 {}
 T {98 ohm gave 0.67 and 0.37, but tail mismatch then moved the end steps of the DAC by up to 8%.} -100 220 0 0 0.2 0.2 {}
-T {Into slicer_ff: 16 GHz bandwidth. Noise of this cell, 10 MHz to 32 GHz: 0.33 mV rms at the output, 0.63 mV over the mid-band gain.} -100 245 0 0 0.2 0.2 {}
+T {Into slicer_ff: about 45 ohm x 0.2 pF (16 collectors, the loads and the flip-flop's 10-instance data pair), 9 ps, so a full-swing step settles within a unit interval at 100 C.} -100 245 0 0 0.2 0.2 {}
 T {Mismatch: about 2 mV sigma of offset, mostly the 10% npn13G2 area draw of each instance, hence 8 instances a device.} -100 270 0 0 0.2 0.2 {}

@@ -37,11 +37,5 @@ bench (commit f75cabf, outside signoff), 19 symbol errors in 262 symbols as befo
 
 ## Fix
 
-None yet. The bench changes nothing here: the errors do not depend on the start (the
-start at slow differs from the previous one only in the DAC cells of the two codes that
-moved, and in 1.2 mV on each reference). The mend belongs in the threshold path: an adder
-whose bandwidth holds the flip-flop's data pair at slow (a lower load with the larger load
-drop that its gain budget also needs, or an emitter follower between adder and flip-flop),
-or a data pair sized between offset and load. Each of these moves the pulse, the band and
-the offset, so the corner files, the starts and the trim have to be made again with it.
-The `prbs` row stands in `signoff/pending` until then.
+The adder's loads and degeneration are halved and its tails doubled, which halves its
+output time constant with the same gain (failure note on the clock-phase window at slow).
