@@ -34,9 +34,13 @@ SETTLED_FRACTION = 1e-3       # of the peak, for the pulse's end and the window'
 GRID_TOLERANCE = 1e-3         # of a frequency step
 
 KEYS = ("format", "corner", "generator", "unit_interval_s", "samples_per_ui", "pulse_v_per_v",
-        "trim_residue", "ctle_dc", "aperture_s", "aperture_width_s", "clock_path_delay_s", "clock_source_delay_s",
+        "slicer_response", "trim_residue", "ctle_dc", "aperture_s", "aperture_width_s", "clock_path_delay_s", "clock_source_delay_s",
         "dac", "band_v", "input_noise_v_rms", "slicer_offset_sigma_v", "coupling_time_constant_s")
 BAND_LIMIT_V = 0.05            # a band this wide is a failed run, not a flip-flop
+SLICER_TAPER_FRACTION = 0.25   # top of the slicer's transfer grid rolled off by a half Hann window
+SLICER_SETTLED_FRACTION = 1e-3  # of the response's peak, for the length kept either side
+SLICER_DELAY_BAND_HZ = (0.5e9, 2e9)   # where the slicer's delay is read: above the self-heating's
+                                      # phase lead, below the data band
 
 
 @dataclass
@@ -46,6 +50,7 @@ class Corner:
     unit_interval_s: float
     samples_per_ui: int
     pulses: np.ndarray          # (code, sample), V at the slicer input per launched V
+    slicer_response: np.ndarray  # (sample,) odd length, unit sum, its delay at the middle sample
     trim_residue: float
     dc_input_v: np.ndarray
     dc_output_v: np.ndarray
@@ -77,14 +82,31 @@ class Corner:
         return np.interp(position, np.arange(samples.size), samples, left=0.0, right=0.0)
 
     @cached_property
+    def decided_pulses(self):
+        """Each pulse through the slicer's own response (V/V): what its flip-flop decides on.
+
+        The response's delay sits at its middle sample and is taken off, because the
+        aperture run already places the sampling instant against the slicer input.
+        """
+        half = self.slicer_response.size // 2
+        return np.stack([np.convolve(pulse, self.slicer_response)[half:half + pulse.size] for pulse in self.pulses])
+
+    def decided_at(self, code, time_s):
+        """Decided pulse of a CTLE code at times after the launch, zero outside the stored span."""
+        samples = self.decided_pulses[code]
+        position = np.asarray(time_s) / self.sample_step_s
+        return np.interp(position, np.arange(samples.size), samples, left=0.0, right=0.0)
+
+    @cached_property
     def pulse_integrals(self):
-        """Running integral of each pulse, piecewise linear between samples (V/V times samples)."""
-        steps = 0.5 * (self.pulses[:, 1:] + self.pulses[:, :-1])
-        return np.concatenate([np.zeros((self.pulses.shape[0], 1)), np.cumsum(steps, axis=1)], axis=1)
+        """Running integral of each decided pulse, piecewise linear between samples (V/V times samples)."""
+        pulses = self.decided_pulses
+        steps = 0.5 * (pulses[:, 1:] + pulses[:, :-1])
+        return np.concatenate([np.zeros((pulses.shape[0], 1)), np.cumsum(steps, axis=1)], axis=1)
 
     def pulse_integral(self, code, position):
-        """Integral of a pulse from its first sample to a position in samples, exact for the linear interpolation."""
-        samples, integral = self.pulses[code], self.pulse_integrals[code]
+        """Integral of a decided pulse from its first sample to a position in samples, exact for the linear interpolation."""
+        samples, integral = self.decided_pulses[code], self.pulse_integrals[code]
         position = np.clip(np.asarray(position, dtype=float), 0.0, samples.size - 1)
         whole = np.minimum(np.floor(position).astype(np.int64), samples.size - 2)
         part = position - whole
@@ -92,9 +114,9 @@ class Corner:
         return integral[whole] + part * (samples[whole] + 0.5 * part * slope)
 
     def sampled_pulse(self, code, time_s):
-        """Pulse as the slicer samples it at each instant: its mean over the aperture centred there (V/V)."""
+        """Pulse as the slicer samples it at each instant: the decided pulse's mean over the aperture centred there (V/V)."""
         if self.aperture_width_s == 0:
-            return self.pulse_at(code, time_s)
+            return self.decided_at(code, time_s)
         half = 0.5 * self.aperture_width_s / self.sample_step_s
         position = np.asarray(time_s, dtype=float) / self.sample_step_s
         change = self.pulse_integral(code, position + half) - self.pulse_integral(code, position - half)
@@ -179,6 +201,18 @@ def check(data, source="corner"):
         if pulse.max() <= 0 or pulse.max() < -pulse.min():
             fail(source, f"pulse_v_per_v[{code}]", f"peak {pulse.max():.4g} is not positive and largest")
 
+    response = finite_list(source, "slicer_response", data["slicer_response"])
+    if response.size % 2 == 0:
+        fail(source, "slicer_response", f"{response.size} samples: needs an odd count, its middle at zero delay")
+    if abs(response.sum() - 1) > 1e-3:
+        fail(source, "slicer_response", f"sums to {response.sum():.6g}, not 1")
+    if response.max() <= 0 or response.max() < -response.min():
+        fail(source, "slicer_response", f"peak {response.max():.4g} is not positive and largest")
+    times = np.arange(response.size) - response.size // 2
+    if abs(times @ response) > samples_per_ui / 8:
+        fail(source, "slicer_response", f"centroid {times @ response:.3g} samples from the middle sample, "
+             f"more than an eighth of a UI")
+
     ctle_dc = data["ctle_dc"]
     if not isinstance(ctle_dc, dict) or set(ctle_dc) != {"input_v", "output_v"}:
         fail(source, "ctle_dc", "needs exactly input_v and output_v")
@@ -215,6 +249,7 @@ def check(data, source="corner"):
         unit_interval_s=unit_interval_s,
         samples_per_ui=samples_per_ui,
         pulses=np.stack(pulses),
+        slicer_response=response,
         trim_residue=finite_number(source, "trim_residue", data["trim_residue"], 0.0, 1.0),
         dc_input_v=dc_input_v,
         dc_output_v=dc_output_v,
@@ -243,6 +278,7 @@ def load(path):
     | unit_interval_s | 62.5e-12 |
     | samples_per_ui | pulse samples per unit interval (64) |
     | pulse_v_per_v | four lists, one per CTLE code 0 to 3: the differential pulse at the slicer input for a 1 V trapezoid launched into a matched load (one UI wide at half height, 12 ps edges), sample n at n UI / samples_per_ui after the start of its first edge |
+    | slicer_response | the slicer's own impulse response from its input to its flip-flop's data pair (the adder with the flip-flop as its load), on the pulse's sample grid, an odd count of samples summing to 1, with its delay (the slope of its phase from 0.5 to 2 GHz) taken off so that it lies at the middle sample, and its centroid within an eighth of a UI of it; the model decides on each pulse through it |
     | trim_residue | the data left at the slicer input with trim_short asserted, as a fraction of the data without it |
     | ctle_dc | {"input_v": [...], "output_v": [...]}: the CTLE's DC curve, pad differential in, slicer-input differential out, both rising strictly |
     | aperture_s | the slicer's sampling instant after the rising crossing of its clock (ckd), the middle of its aperture |
@@ -320,6 +356,18 @@ def transfer_points(frequency_hz, unit_interval_s, samples_per_ui, source):
     return points
 
 
+def checked_transfer(frequency_hz, transfer, unit_interval_s, samples_per_ui, source):
+    """Frequencies and complex transfer as arrays, and the points of one period of their pulse."""
+    f = np.asarray(frequency_hz, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if f.shape != transfer.shape or f.ndim != 1:
+        raise ValueError(f"{source}: {f.size} frequencies and {transfer.size} transfer values")
+    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(transfer)):
+        raise ValueError(f"{source}: holds a value that is not finite")
+    points = transfer_points(f, unit_interval_s, samples_per_ui, source)
+    return f, transfer, points
+
+
 def pulse_window(frequency_hz, transfer, unit_interval_s=UNIT_INTERVAL_S, samples_per_ui=SAMPLES_PER_UI,
                  edge_s=EDGE_S, source="transfer"):
     """Pulse over one period of the frequency grid, from the transfer H(f) per volt launched.
@@ -330,13 +378,7 @@ def pulse_window(frequency_hz, transfer, unit_interval_s=UNIT_INTERVAL_S, sample
     period stands for the time before the launch and for a tail that has not yet died, so it
     must hold less than 0.1 % of the peak.
     """
-    f = np.asarray(frequency_hz, dtype=float)
-    transfer = np.asarray(transfer, dtype=complex)
-    if f.shape != transfer.shape or f.ndim != 1:
-        raise ValueError(f"{source}: {f.size} frequencies and {transfer.size} transfer values")
-    if not np.all(np.isfinite(f)) or not np.all(np.isfinite(transfer)):
-        raise ValueError(f"{source}: holds a value that is not finite")
-    points = transfer_points(f, unit_interval_s, samples_per_ui, source)
+    f, transfer, points = checked_transfer(frequency_hz, transfer, unit_interval_s, samples_per_ui, source)
     step_hz = samples_per_ui / (points * unit_interval_s)
 
     spectrum = np.zeros(points // 2 + 1, dtype=complex)
@@ -374,6 +416,53 @@ def pulse_from_transfer(frequency_hz, transfer, unit_interval_s=UNIT_INTERVAL_S,
     return pulse[:settled_samples(pulse, samples_per_ui)]
 
 
+def slicer_response(frequency_hz, transfer, unit_interval_s=UNIT_INTERVAL_S, samples_per_ui=SAMPLES_PER_UI,
+                    source="slicer transfer"):
+    """The slicer's impulse response on the pulse grid, from its transfer, input to the flip-flop's data pair.
+
+    The transfer is scaled to 1 at the lowest frequency and rolled off over the top
+    quarter of its grid by half a Hann window, so that the cut does not ring. Its delay,
+    the slope of its phase from 0.5 to 2 GHz, is taken off: below that band the
+    transistors' self-heating leads the phase a little, over times far longer than the
+    response. The response is kept to whole UIs either side of zero past its last sample
+    above 0.1% of the peak, then scaled to a sum of exactly 1. Returns the response and
+    the delay taken off.
+    """
+    f, transfer, points = checked_transfer(frequency_hz, transfer, unit_interval_s, samples_per_ui, source)
+    if not transfer[0].real > 0:
+        raise ValueError(f"{source}: the transfer at {f[0]:.4g} Hz is {transfer[0]:.4g}: sign swapped?")
+    step_s = unit_interval_s / samples_per_ui
+    taper = np.ones(f.size)
+    top = int(round(SLICER_TAPER_FRACTION * f.size))
+    taper[f.size - top:] = 0.5 * (1 + np.cos(np.pi * (np.arange(top) + 1) / top))
+    scaled = transfer / transfer[0].real * taper
+
+    def response(delay_s):
+        spectrum = np.zeros(points // 2 + 1, dtype=complex)
+        spectrum[0] = 1.0
+        spectrum[1:f.size + 1] = scaled * np.exp(2j * np.pi * f * delay_s)
+        return np.fft.irfft(spectrum, points)
+
+    band = (f >= SLICER_DELAY_BAND_HZ[0]) & (f <= SLICER_DELAY_BAND_HZ[1])
+    if np.count_nonzero(band) < 3:
+        raise ValueError(f"{source}: fewer than 3 frequencies from {SLICER_DELAY_BAND_HZ[0]:.3g} to "
+                         f"{SLICER_DELAY_BAND_HZ[1]:.3g} Hz to read the delay")
+    phase = np.unwrap(np.angle(transfer))
+    delay_s = -float(np.polyfit(2 * np.pi * f[band], phase[band], 1)[0])
+    centred = np.fft.fftshift(response(delay_s))
+    middle = points // 2
+    peak = np.abs(centred).max()
+    if centred.max() < peak:
+        raise ValueError(f"{source}: the response peaks negative: sign swapped?")
+    above = np.flatnonzero(np.abs(centred) > SLICER_SETTLED_FRACTION * peak)
+    reach = max(middle - above[0], above[-1] - middle)
+    if reach >= middle - samples_per_ui:
+        raise ValueError(f"{source}: the response has not settled within half the window")
+    half = (reach // samples_per_ui + 1) * samples_per_ui
+    kept = centred[middle - half:middle + half + 1]
+    return kept / kept.sum(), delay_s
+
+
 def read_transfer(path):
     """Frequency grid and complex transfer of an ac wrdata file (columns frequency, re, im)."""
     table = ngspice.read_table(path, ["frequency", "re", "im"])
@@ -400,6 +489,7 @@ def fit(directory, corner, generator):
     |---|---|---|
     | ac_code0.txt .. ac_code3.txt | wrdata | columns frequency, re and im: the transfer H(f) from the bench transmitter's matched differential launch to the slicer input (CTLE output loaded by its three slicers), through the channel, pads and couplings, at each CTLE code, on a uniform grid from one step above DC |
     | ac_trim.txt | wrdata | the same at code 3 with trim_short asserted |
+    | slicer_ac.txt | wrdata | columns frequency, re and im: the middle slicer's transfer from its input (the CTLE output) to its flip-flop's data pair, on the grid of ac_code0.txt |
     | ctle_dc.txt | wrdata | columns vin (pad differential) and vout (slicer-input differential) of a DC sweep |
     | slicer.log | log | aperture_s, aperture_width_s, clock_path_delay_s, clock_source_delay_s |
     | band.log | log | band_mv |
@@ -423,6 +513,11 @@ def fit(directory, corner, generator):
     length = max(settled_samples(window) for window in windows)
     pulses = [window[:length] for window in windows]
     trim_residue = float(np.max(trimmed) / np.max(pulses[CODES - 1]))
+    path = directory / "slicer_ac.txt"
+    frequency_hz, transfer = read_transfer(path)
+    if frequency_hz.shape != grid.shape or not np.allclose(frequency_hz, grid, rtol=1e-9, atol=0):
+        raise ValueError(f"{path}: frequency grid differs from that of ac_code0.txt")
+    response, _ = slicer_response(frequency_hz, transfer, source=str(path))
 
     path = directory / "ctle_dc.txt"
     table = ngspice.read_table(path, ["vin", "vout"])
@@ -447,6 +542,7 @@ def fit(directory, corner, generator):
         "unit_interval_s": UNIT_INTERVAL_S,
         "samples_per_ui": SAMPLES_PER_UI,
         "pulse_v_per_v": [rounded(pulse) for pulse in pulses],
+        "slicer_response": rounded(response),
         "trim_residue": trim_residue,
         "ctle_dc": {"input_v": rounded(dc_input_v), "output_v": rounded(dc_output_v)},
         "aperture_s": slicer["aperture_s"],

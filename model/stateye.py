@@ -54,8 +54,8 @@ class StatisticalEye:
 # CURSORS
 
 def peak_time_s(corner, code):
-    """Time of the pulse's peak after the launch (s), the middle of a flat top."""
-    pulse = corner.pulses[code]
+    """Time of the decided pulse's peak after the launch (s), the middle of a flat top."""
+    pulse = corner.decided_pulses[code]
     top = pulse >= pulse.max() - 1e-9 * abs(pulse.max())
     first = int(np.argmax(top))
     last = first
@@ -79,8 +79,9 @@ def cursors_v(corner, code, times_s, launch_vppd, averaged=True):
     """Cursors a p(t + k UI) at each sampling instant t (V per unit of level).
 
     Returns the cursors (time, k) and the column of the main cursor k = 0. Column j holds
-    the symbol launched j - main UI before the decided one. The pulse is averaged over the
-    slicer's aperture, or sampled at the instant itself when averaged is false.
+    the symbol launched j - main UI before the decided one. The pulse is taken through the
+    slicer's own response and averaged over its aperture, or sampled at the slicer input at
+    the instant itself when averaged is false.
     """
     ui = corner.unit_interval_s
     span_s = corner.pulses.shape[1] * corner.sample_step_s

@@ -264,7 +264,7 @@ def main(work):
         line = list(np.linspace(-1, 1, 201))
         dac = {"off_v": -127.5 * 2.4e-3, "unary_v": [16 * 2.4e-3] * 15, "binary_v": [2.4e-3 * 2 ** i for i in range(4)]}
         params = {"format": "islenta-corner-1", "corner": "test", "generator": "tests/test_logic_program.py",
-                  "unit_interval_s": 62.5e-12, "samples_per_ui": samples, "pulse_v_per_v": [list(pulse)] * 4,
+                  "unit_interval_s": 62.5e-12, "samples_per_ui": samples, "pulse_v_per_v": [list(pulse)] * 4, "slicer_response": [1.0],
                   "trim_residue": 0.75, "ctle_dc": {"input_v": line, "output_v": line},
                   "aperture_s": 4e-12, "aperture_width_s": 0.0, "clock_path_delay_s": 45e-12,
                   "clock_source_delay_s": 3e-12, "dac": [dac] * 3, "band_v": band_v, "input_noise_v_rms": 1e-3,

@@ -49,6 +49,7 @@ def corner_data(cursors, weights_v=None):
         "format": corner.FORMAT, "corner": "test", "generator": "tests/test_model.py",
         "unit_interval_s": UI, "samples_per_ui": SAMPLES,
         "pulse_v_per_v": [list(pulse)] * 4,
+        "slicer_response": [1.0],
         "trim_residue": 0.75,
         "ctle_dc": {"input_v": line, "output_v": line},
         "aperture_s": 4e-12, "aperture_width_s": 0.0, "clock_path_delay_s": 45e-12, "clock_source_delay_s": 3e-12,
@@ -510,6 +511,51 @@ def test_jitter_narrows_the_window():
     # jitters past the pulse, so each edge moves by isf(2e-12) sigma.
     close(windows[0] - windows[1], 2 * norm.isf(2e-12) * 0.5e-12 / UI, 0.01, "window lost to 0.5 ps more jitter")
     assert 0.7 < windows[0] < 1.0, f"window {windows[0]}"
+
+
+def test_slicer_response_narrows_the_window():
+    # A response that averages the input over half a UI turns a flat pulse of one UI into
+    # a trapezoid with ramps of half a UI, whose neighbour cursor reaches a quarter of the
+    # main one 0.375 UI from its centre, where the sub-eyes close without noise. The window
+    # of at most 0.75 UI loses at least a fifth of a UI against the flat pulse's.
+    data = corner_data({0: 1.0})
+    thresholds = [-2 * STEP_V - BASELINE_V, -BASELINE_V, 2 * STEP_V - BASELINE_V]
+    half = SAMPLES // 4
+    slow = dict(data, slicer_response=[1.0 / (2 * half + 1)] * (2 * half + 1))
+    windows = [stateye.phase_window_ui(stateye.statistical_eye(d, 0), thresholds) for d in (data, slow)]
+    assert windows[1] < 0.75 and windows[0] - windows[1] > 0.2, f"windows {windows}"
+
+
+def test_slicer_response_of_a_pole():
+    # One pole and a delay: the centroid lies one time constant after the delay, and the
+    # response kept about it has the pole's transfer with that mean delay taken off, below
+    # the taper over the top quarter of the grid.
+    f = GRID_HZ
+    pole_s = 8e-12
+    response, delay_s = corner.slicer_response(f, 3.0 * single_pole(f, pole_s))
+    # within half a sample: the discrete grid gives the slope of the phase at DC
+    close(delay_s, DELAY_S + pole_s, 0.5e-12, "mean delay")
+    close(response.sum(), 1.0, 1e-9, "sum")
+    step_s = UI / SAMPLES
+    t = (np.arange(response.size) - response.size // 2) * step_s
+    for hz in (1e9, 5e9, 10e9, 20e9, 40e9):
+        got = response @ np.exp(-2j * np.pi * hz * t)
+        expected = single_pole(hz, pole_s) * np.exp(2j * np.pi * hz * delay_s)
+        assert abs(got - expected) < 0.01, f"at {hz:.3g} Hz: {got:.4f}, expected {expected:.4f}"
+
+
+def test_slicer_response_faults_fail():
+    f = GRID_HZ
+    raises(lambda: corner.slicer_response(f, -single_pole(f)), "sign swapped")
+    raises(lambda: corner.slicer_response(f[:-1], single_pole(f)), "frequencies")
+    good = corner_data({0: 1.0})
+    for value, word in (([0.5, 0.5], "odd count"), ([0.5, 0.2, 0.2], "sums to"), ([0.0] * 32 + [1.0], "centroid"),
+                        ([], "slicer_response")):
+        raises(lambda: corner.check(dict(good, slicer_response=value), "case.json"), "slicer_response", word)
+    with tempfile.TemporaryDirectory() as folder:
+        synthetic_corner.write_block_runs(folder)
+        (Path(folder) / "slicer_ac.txt").unlink()
+        raises(lambda: corner.fit(folder, "test", "test"), "slicer_ac.txt", "no such file")
 
 
 def test_threshold_margin_closes_the_window():

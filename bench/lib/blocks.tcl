@@ -290,7 +290,12 @@ proc blocks::transmitter {} {
 # code with the trim switch closed. The model turns each transfer into a pulse
 # response. The top code's run also gives the middle summer's gain at 100 MHz
 # (summer_gain.log), which refers the noise run's output to the slicer input, because
-# its DC circuit is the noise run's and an operating point costs more than the sweep.
+# its DC circuit is the noise run's and an operating point costs more than the sweep,
+# and the middle slicer's own transfer from its input to its flip-flop's data pair, the
+# adder with the flip-flop as its load (slicer_ac.txt), which the model turns into the
+# slicer's response. The flip-flop's own sampling, which its clock resets every period,
+# is read in a running clock by the slicer and band runs. The middle slicer at code 128
+# sits at its threshold, where every slicer decides.
 proc blocks::transfer {} {
     variable ac_step
     variable ac_stop
@@ -306,15 +311,19 @@ proc blocks::transfer {} {
         append control "ac lin $points [format %.7g $ac_step] [format %.7g $ac_stop]\n"
         append control "let h = (v(eqp) - v(eqn)) / 0.5\nlet re = real(h)\nlet im = imag(h)\n"
         append control "wrdata $name.txt re im\n"
+        set outputs [list $name.txt]
         if {$name eq "ac_code3"} {
             append control "let gain = mag((v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn)))\n"
             append control "meas ac summer_gain find gain at=100meg\n"
+            append control "let hs = (v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn))\n"
+            append control "let re = real(hs)\nlet im = imag(hs)\nwrdata slicer_ac.txt re im\n"
+            lappend outputs slicer_ac.txt
         }
         append control ".endc\n.end\n"
         set nodesets [ac_start $circuit]
         set log [run $name [slice::deck "islenta model, transfer at code $code, trim $trim" "$circuit$nodesets" $control] \
-                $name.txt 1]
-        lappend files $name.txt
+                $outputs 1]
+        lappend files {*}$outputs
         if {$name eq "ac_code3"} {
             if {![regexp -line {^summer_gain\s*=\s*(\S+)} $log -> gain] || ![string is double -strict $gain] || $gain <= 0} {
                 error "blocks: the transfer at code 3 printed no summer gain"

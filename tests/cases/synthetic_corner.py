@@ -29,6 +29,9 @@ CTLE_ZERO_HZ = (8e9, 5e9, 3.5e9, 2.5e9)
 CTLE_POLES_HZ = (12e9, 30e9)
 TRIM_RESIDUE = 10 ** (-2.5 / 20)
 CTLE_LIMIT_V = 1.2            # tanh knee of the DC curve, at the pad
+SLICER_GAIN = 0.52            # slicer input to its flip-flop's data pair
+SLICER_POLES_HZ = (15e9, 60e9)
+SLICER_DELAY_S = 4e-12
 
 APERTURE_S = 4e-12
 APERTURE_WIDTH_S = 62.5e-12 / 40   # the aperture run's bracket, a 40th of a unit interval
@@ -51,6 +54,14 @@ def front_end(f, code):
     return couplings * channel * pad * ctle
 
 
+def slicer(f):
+    """Made-up transfer from the slicer input to its flip-flop's data pair."""
+    transfer = SLICER_GAIN * np.exp(-2j * np.pi * f * SLICER_DELAY_S)
+    for pole in SLICER_POLES_HZ:
+        transfer = transfer / (1 + 1j * f / pole)
+    return transfer
+
+
 def write_table(path, columns):
     names = list(columns)
     rows = np.column_stack([columns[name] for name in names])
@@ -68,6 +79,7 @@ def write_block_runs(directory):
     for code in range(corner.CODES):
         write_transfer(directory / f"ac_code{code}.txt", f, front_end(f, code))
     write_transfer(directory / "ac_trim.txt", f, TRIM_RESIDUE * front_end(f, corner.CODES - 1))
+    write_transfer(directory / "slicer_ac.txt", f, slicer(f))
 
     vin = np.linspace(-0.6, 0.6, 121)
     vout = CTLE_GAIN * CTLE_LIMIT_V * np.tanh(vin / CTLE_LIMIT_V)
