@@ -237,6 +237,7 @@ figure clock_delay_ps [expr {1e12 * $clock_delay}]
 
 set probes {
     pad     {v(rxp) - v(rxn)}
+    ck      {v(ckp) - v(ckn)}
     ctle    {v(xdut.eqp) - v(xdut.eqn)}
     ckd     {v(xdut.ckdp) - v(xdut.ckdn)}
     s0      {v(xdut.s0p) - v(xdut.s0n)}
@@ -414,14 +415,23 @@ foreach eye $eyes threshold $thresholds slicer {0 1 2} {
 
 # LATENCY
 
-# from a symbol's start at the pad to the change of its output line
+# from a symbol's start at the pad, half a symbol ahead of the centre of its widest eye
+# there, to the change of its output line
 set pad_wave [measure::column $table pad]
-set pad_start [expr {[measure::symbol_start $time $pad_wave $settled $start $ui $max_delay 1e-12] - 16 * $ui}]
+set pad_centre [measure::eye_centre $time $pad_wave $settled $start $ui $max_delay 1e-12]
+set pad_start [expr {$pad_centre - 0.5 * $ui - 16 * $ui}]
 set changes [measure::line_changes $time $lane_lines $falls [expr {$vdd_cmos / 2}]]
 # the first kept cycle's first symbol lies after the window's first
 set cycle_offset [expr {[dict get $alignment offset] + [dict get $window cycle_first] - [dict get $window first]}]
 set latency [measure::latency $keep $changes $cycle_offset $period $pad_start $ui]
 figure latency_ui [expr {$latency / $ui}]
+
+# CLOCK AGAINST DATA AT THE PADS
+
+# From the centre of the widest data eye at the receiver pads (rxp - rxn) to the next
+# rising zero crossing of the clock at its pads (ckp - ckn), within one unit interval.
+set pad_clock [lindex [measure::crossings $time [measure::column $table ck] 0 rise] end]
+figure pad_clock_delay_ps [expr {1e12 * fmod(fmod($pad_clock - $pad_centre, $ui) + $ui, $ui)}]
 
 # SAMPLING EDGES
 

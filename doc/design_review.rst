@@ -490,3 +490,8 @@ row says model; the runs that made them are named in the README and the failure 
        at the lines, and the lane sends 300 PRBS symbols.
      - ``measure::arrival`` and ``measure::compared`` with a capture 2 UI late in
        ``tests/test_measure.tcl``; the lane.
+   * - 52
+     - The outer slicers at slow left no error-free clock phase; the model, blind to the slicer, saw 0.41 UI.
+     - serious
+     - Adder impedance halved; the model takes the adder's response.
+     - Row ``clock_span`` (``bench/sweep.tcl``).

@@ -87,7 +87,8 @@ lappend starts "the plain start" ""
 # The latches leave their set states when the clock stops, so a settled point alone is
 # no start for the latch states that the lane holds. Both tries take the direct Newton
 # pass alone, because gmin stepping from a start near the solution ran for minutes at
-# typical. A start that records no controls was solved at the plain start's controls of
+# typical; a moved start that fails it is tried once more with stepping on the default
+# solver. A start that records no controls was solved at the plain start's controls of
 # slice::lane_start.
 set settle 5e-9
 set quick ".options gminsteps=0 srcsteps=0\n"
@@ -141,7 +142,18 @@ foreach {from start} $starts {
                 puts "slice_start $corner: from $from at the lane's controls: $log"
                 set slice::start_file [moved_start $recorded]
                 set how ", moved to the lane's controls"
-                set log [slice::run_once slice_start $circuit$quick $control slice_start.raw]
+                if {[catch {slice::run_once slice_start $circuit$quick $control slice_start.raw} log]} {
+                    # At slow the moved start then needed source stepping, which reached
+                    # the operating point on the default solver and not on KLU.
+                    puts "slice_start $corner: from $from, moved, by the direct Newton pass: $log"
+                    set how ", moved to the lane's controls, with stepping on the default solver"
+                    set slice::klu 0
+                    set inner [catch {slice::run_once slice_start $circuit $control slice_start.raw} log]
+                    set slice::klu 1
+                    if {$inner} {
+                        error $log
+                    }
+                }
             }
         }
         set nodes [lindex [oppoint::read_raw_points [file join $work slice_start.raw]] 0]

@@ -126,9 +126,9 @@ foreach level $sequence {
 }
 set search [lrange $sequence 2 141]
 set start [expr {$t0 + 2 * $ui + 0.25e-12}]
-set first [measure::symbol_start $time $wave $search $start $ui 100e-12 1e-12]
-check symbol_start_half_ui {[near $first [expr {$t0 + 2 * $ui}] 1e-16]}
-fails symbol_start_outside {measure::symbol_start $time $wave $search $start $ui 2e-9 1e-12}
+set centre [measure::eye_centre $time $wave $search $start $ui 100e-12 1e-12]
+check eye_centre_mid_symbol {[near $centre [expr {$t0 + 2.5 * $ui}] 1e-16]}
+fails eye_centre_outside {measure::eye_centre $time $wave $search $start $ui 2e-9 1e-12}
 set eyes [measure::eyes_at $time $wave $search $start $ui 31e-12]
 check eyes_at_centre {[near [measure::smallest_height $eyes] 0.2 1e-9]}
 set eyes [measure::eyes_at $time $wave $search $start $ui 39e-12]

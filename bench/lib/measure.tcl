@@ -210,11 +210,11 @@ proc measure::eyes_at {time values sent start ui delay} {
     return [subeyes $sent $samples]
 }
 
-# Time at which the first sent symbol starts at a node, half a symbol ahead of the
-# centre of its widest eye; the delay is searched from 0 to last.
-proc measure::symbol_start {time values sent start ui last step} {
+# Time at which the first sent symbol sits at the centre of its widest eye at a node; the
+# delay is searched from 0 to last.
+proc measure::eye_centre {time values sent start ui last step} {
     set best [best_delay $time $values $sent $start $ui 0 $last $step]
-    return [expr {$start + [dict get $best delay] - 0.5 * $ui}]
+    return [expr {$start + [dict get $best delay]}]
 }
 
 # Offset of a clock's sampling instants from the delay of the widest eye, within half a

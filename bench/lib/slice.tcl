@@ -13,6 +13,7 @@ namespace eval slice {
     variable vcc
     variable vdd_cmos
     variable start_file ""
+    variable klu 1                  ;# the committed start's operating point on KLU
 }
 
 # Under signoff the header, the cells and the folder come from SIGNOFF_HEADER,
@@ -271,8 +272,9 @@ proc slice::junctions_off {} {
 proc slice::start {{latches ic}} {
     variable standin
     variable start_file
+    variable klu
     if {$start_file ne ""} {
-        return "* OPERATING POINT\n[latch_states].include $start_file\n.options klu\n"
+        return "* OPERATING POINT\n[latch_states].include $start_file\n[expr {$klu ? ".options klu\n" : ""}]"
     }
     set text "* OPERATING POINT\n.options noopiter\n"
     if {$latches eq "ic"} {

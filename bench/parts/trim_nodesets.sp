@@ -1,5 +1,5 @@
 * Written by scripts/trim_nodesets.tcl from bench/trim.sp; do not edit.
-* Circuit: crc32 889cf715
+* Circuit: crc32 88a4db8f
 .nodeset v(an)=2.233782
 .nodeset v(ap)=2.499949
 .nodeset v(b0)=8.126183e-08
@@ -29,23 +29,23 @@
 .nodeset v(code0_hv)=2.5
 .nodeset v(code0_hvb)=2.569028e-10
 .nodeset v(code1_hv)=2.5
-.nodeset v(code1_hvb)=2.569027e-10
+.nodeset v(code1_hvb)=2.569028e-10
 .nodeset v(ctap)=1.897996
 .nodeset v(ctl_high)=1.2
 .nodeset v(ctl_low)=0
 .nodeset v(ctle_code0)=1.2
 .nodeset v(ctle_code1)=1.2
-.nodeset v(eqn)=2.100247
-.nodeset v(eqp)=2.100247
+.nodeset v(eqn)=2.10011
+.nodeset v(eqp)=2.10011
 .nodeset v(idac0)=2.5
 .nodeset v(idac1)=0.6686973
 .nodeset v(idac2)=2.5
-.nodeset v(qn)=2.299759
+.nodeset v(qn)=2.299747
 .nodeset v(qp)=2.499728
-.nodeset v(rxn)=1.887363
-.nodeset v(rxp)=1.887363
+.nodeset v(rxn)=1.887364
+.nodeset v(rxp)=1.887364
 .nodeset v(trim_hv)=2.5
-.nodeset v(trim_hvb)=2.569027e-10
+.nodeset v(trim_hvb)=2.569028e-10
 .nodeset v(trim_short)=1.2
 .nodeset v(trim_src)=1.2
 .nodeset v(txn)=0
@@ -82,7 +82,7 @@
 .nodeset v(us12)=0
 .nodeset v(us13)=0
 .nodeset v(us14)=0
-.nodeset v(vtail)=0.5523306
+.nodeset v(vtail)=0.5523305
 .nodeset v(xbias.m1)=0.7830911
 .nodeset v(xbias.m2)=0.9979357
 .nodeset v(xbias.na)=0.6900566
@@ -102,186 +102,186 @@
 .nodeset v(xbias.xcc1.1)=0.7902795
 .nodeset v(xbias.xcct.1)=1.897996
 .nodeset v(xbias.xcpb.1)=1.077786
-.nodeset v(xbias.xcvt.1)=0.5523306
+.nodeset v(xbias.xcvt.1)=0.5523305
 .nodeset v(xbias.xq1[0].s1)=2.76775e-10
-.nodeset v(xbias.xq1[0].t)=0.01989187
+.nodeset v(xbias.xq1[0].t)=0.01989191
 .nodeset v(xbias.xq1[1].s1)=2.76775e-10
-.nodeset v(xbias.xq1[1].t)=0.01989187
+.nodeset v(xbias.xq1[1].t)=0.01989191
 .nodeset v(xbias.xq1[2].s1)=2.76775e-10
-.nodeset v(xbias.xq1[2].t)=0.01989187
+.nodeset v(xbias.xq1[2].t)=0.01989191
 .nodeset v(xbias.xq1[3].s1)=2.76775e-10
-.nodeset v(xbias.xq1[3].t)=0.01989187
+.nodeset v(xbias.xq1[3].t)=0.01989191
 .nodeset v(xbias.xq1[4].s1)=2.76775e-10
-.nodeset v(xbias.xq1[4].t)=0.01989187
+.nodeset v(xbias.xq1[4].t)=0.01989191
 .nodeset v(xbias.xq1[5].s1)=2.76775e-10
-.nodeset v(xbias.xq1[5].t)=0.01989187
+.nodeset v(xbias.xq1[5].t)=0.01989191
 .nodeset v(xbias.xq1[6].s1)=2.76775e-10
-.nodeset v(xbias.xq1[6].t)=0.01989187
+.nodeset v(xbias.xq1[6].t)=0.01989191
 .nodeset v(xbias.xq1[7].s1)=2.76775e-10
-.nodeset v(xbias.xq1[7].t)=0.01989187
+.nodeset v(xbias.xq1[7].t)=0.01989191
 .nodeset v(xbias.xq2[0].s1)=2.547785e-10
-.nodeset v(xbias.xq2[0].t)=0.002287922
+.nodeset v(xbias.xq2[0].t)=0.002287931
 .nodeset v(xbias.xq2[1].s1)=2.547785e-10
-.nodeset v(xbias.xq2[1].t)=0.002287922
+.nodeset v(xbias.xq2[1].t)=0.002287931
 .nodeset v(xbias.xq2[2].s1)=2.547785e-10
-.nodeset v(xbias.xq2[2].t)=0.002287922
+.nodeset v(xbias.xq2[2].t)=0.002287931
 .nodeset v(xbias.xq2[3].s1)=2.547785e-10
-.nodeset v(xbias.xq2[3].t)=0.002287922
+.nodeset v(xbias.xq2[3].t)=0.002287931
 .nodeset v(xbias.xq2[4].s1)=2.547785e-10
-.nodeset v(xbias.xq2[4].t)=0.002287922
+.nodeset v(xbias.xq2[4].t)=0.002287931
 .nodeset v(xbias.xq2[5].s1)=2.547785e-10
-.nodeset v(xbias.xq2[5].t)=0.002287922
+.nodeset v(xbias.xq2[5].t)=0.002287931
 .nodeset v(xbias.xq2[6].s1)=2.547785e-10
-.nodeset v(xbias.xq2[6].t)=0.002287922
+.nodeset v(xbias.xq2[6].t)=0.002287931
 .nodeset v(xbias.xq2[7].s1)=2.547785e-10
-.nodeset v(xbias.xq2[7].t)=0.002287922
+.nodeset v(xbias.xq2[7].t)=0.002287931
 .nodeset v(xbias.xq2[8].s1)=2.547785e-10
-.nodeset v(xbias.xq2[8].t)=0.002287922
+.nodeset v(xbias.xq2[8].t)=0.002287931
 .nodeset v(xbias.xq2[9].s1)=2.547785e-10
-.nodeset v(xbias.xq2[9].t)=0.002287922
+.nodeset v(xbias.xq2[9].t)=0.002287931
 .nodeset v(xbias.xq2[10].s1)=2.547785e-10
-.nodeset v(xbias.xq2[10].t)=0.002287922
+.nodeset v(xbias.xq2[10].t)=0.002287931
 .nodeset v(xbias.xq2[11].s1)=2.547785e-10
-.nodeset v(xbias.xq2[11].t)=0.002287922
+.nodeset v(xbias.xq2[11].t)=0.002287931
 .nodeset v(xbias.xq2[12].s1)=2.547785e-10
-.nodeset v(xbias.xq2[12].t)=0.002287922
+.nodeset v(xbias.xq2[12].t)=0.002287931
 .nodeset v(xbias.xq2[13].s1)=2.547785e-10
-.nodeset v(xbias.xq2[13].t)=0.002287922
+.nodeset v(xbias.xq2[13].t)=0.002287931
 .nodeset v(xbias.xq2[14].s1)=2.547785e-10
-.nodeset v(xbias.xq2[14].t)=0.002287922
+.nodeset v(xbias.xq2[14].t)=0.002287931
 .nodeset v(xbias.xq2[15].s1)=2.547785e-10
-.nodeset v(xbias.xq2[15].t)=0.002287922
+.nodeset v(xbias.xq2[15].t)=0.002287931
 .nodeset v(xbias.xq2[16].s1)=2.547785e-10
-.nodeset v(xbias.xq2[16].t)=0.002287922
+.nodeset v(xbias.xq2[16].t)=0.002287931
 .nodeset v(xbias.xq2[17].s1)=2.547785e-10
-.nodeset v(xbias.xq2[17].t)=0.002287922
+.nodeset v(xbias.xq2[17].t)=0.002287931
 .nodeset v(xbias.xq2[18].s1)=2.547785e-10
-.nodeset v(xbias.xq2[18].t)=0.002287922
+.nodeset v(xbias.xq2[18].t)=0.002287931
 .nodeset v(xbias.xq2[19].s1)=2.547785e-10
-.nodeset v(xbias.xq2[19].t)=0.002287922
+.nodeset v(xbias.xq2[19].t)=0.002287931
 .nodeset v(xbias.xq2[20].s1)=2.547785e-10
-.nodeset v(xbias.xq2[20].t)=0.002287922
+.nodeset v(xbias.xq2[20].t)=0.002287931
 .nodeset v(xbias.xq2[21].s1)=2.547785e-10
-.nodeset v(xbias.xq2[21].t)=0.002287922
+.nodeset v(xbias.xq2[21].t)=0.002287931
 .nodeset v(xbias.xq2[22].s1)=2.547785e-10
-.nodeset v(xbias.xq2[22].t)=0.002287922
+.nodeset v(xbias.xq2[22].t)=0.002287931
 .nodeset v(xbias.xq2[23].s1)=2.547785e-10
-.nodeset v(xbias.xq2[23].t)=0.002287922
+.nodeset v(xbias.xq2[23].t)=0.002287931
 .nodeset v(xbias.xq2[24].s1)=2.547785e-10
-.nodeset v(xbias.xq2[24].t)=0.002287922
+.nodeset v(xbias.xq2[24].t)=0.002287931
 .nodeset v(xbias.xq2[25].s1)=2.547785e-10
-.nodeset v(xbias.xq2[25].t)=0.002287922
+.nodeset v(xbias.xq2[25].t)=0.002287931
 .nodeset v(xbias.xq2[26].s1)=2.547785e-10
-.nodeset v(xbias.xq2[26].t)=0.002287922
+.nodeset v(xbias.xq2[26].t)=0.002287931
 .nodeset v(xbias.xq2[27].s1)=2.547785e-10
-.nodeset v(xbias.xq2[27].t)=0.002287922
+.nodeset v(xbias.xq2[27].t)=0.002287931
 .nodeset v(xbias.xq2[28].s1)=2.547785e-10
-.nodeset v(xbias.xq2[28].t)=0.002287922
+.nodeset v(xbias.xq2[28].t)=0.002287931
 .nodeset v(xbias.xq2[29].s1)=2.547785e-10
-.nodeset v(xbias.xq2[29].t)=0.002287922
+.nodeset v(xbias.xq2[29].t)=0.002287931
 .nodeset v(xbias.xq2[30].s1)=2.547785e-10
-.nodeset v(xbias.xq2[30].t)=0.002287922
+.nodeset v(xbias.xq2[30].t)=0.002287931
 .nodeset v(xbias.xq2[31].s1)=2.547785e-10
-.nodeset v(xbias.xq2[31].t)=0.002287922
+.nodeset v(xbias.xq2[31].t)=0.002287931
 .nodeset v(xbias.xq2[32].s1)=2.547785e-10
-.nodeset v(xbias.xq2[32].t)=0.002287922
+.nodeset v(xbias.xq2[32].t)=0.002287931
 .nodeset v(xbias.xq2[33].s1)=2.547785e-10
-.nodeset v(xbias.xq2[33].t)=0.002287922
+.nodeset v(xbias.xq2[33].t)=0.002287931
 .nodeset v(xbias.xq2[34].s1)=2.547785e-10
-.nodeset v(xbias.xq2[34].t)=0.002287922
+.nodeset v(xbias.xq2[34].t)=0.002287931
 .nodeset v(xbias.xq2[35].s1)=2.547785e-10
-.nodeset v(xbias.xq2[35].t)=0.002287922
+.nodeset v(xbias.xq2[35].t)=0.002287931
 .nodeset v(xbias.xq2[36].s1)=2.547785e-10
-.nodeset v(xbias.xq2[36].t)=0.002287922
+.nodeset v(xbias.xq2[36].t)=0.002287931
 .nodeset v(xbias.xq2[37].s1)=2.547785e-10
-.nodeset v(xbias.xq2[37].t)=0.002287922
+.nodeset v(xbias.xq2[37].t)=0.002287931
 .nodeset v(xbias.xq2[38].s1)=2.547785e-10
-.nodeset v(xbias.xq2[38].t)=0.002287922
+.nodeset v(xbias.xq2[38].t)=0.002287931
 .nodeset v(xbias.xq2[39].s1)=2.547785e-10
-.nodeset v(xbias.xq2[39].t)=0.002287922
+.nodeset v(xbias.xq2[39].t)=0.002287931
 .nodeset v(xbias.xq2[40].s1)=2.547785e-10
-.nodeset v(xbias.xq2[40].t)=0.002287922
+.nodeset v(xbias.xq2[40].t)=0.002287931
 .nodeset v(xbias.xq2[41].s1)=2.547785e-10
-.nodeset v(xbias.xq2[41].t)=0.002287922
+.nodeset v(xbias.xq2[41].t)=0.002287931
 .nodeset v(xbias.xq2[42].s1)=2.547785e-10
-.nodeset v(xbias.xq2[42].t)=0.002287922
+.nodeset v(xbias.xq2[42].t)=0.002287931
 .nodeset v(xbias.xq2[43].s1)=2.547785e-10
-.nodeset v(xbias.xq2[43].t)=0.002287922
+.nodeset v(xbias.xq2[43].t)=0.002287931
 .nodeset v(xbias.xq2[44].s1)=2.547785e-10
-.nodeset v(xbias.xq2[44].t)=0.002287922
+.nodeset v(xbias.xq2[44].t)=0.002287931
 .nodeset v(xbias.xq2[45].s1)=2.547785e-10
-.nodeset v(xbias.xq2[45].t)=0.002287922
+.nodeset v(xbias.xq2[45].t)=0.002287931
 .nodeset v(xbias.xq2[46].s1)=2.547785e-10
-.nodeset v(xbias.xq2[46].t)=0.002287922
+.nodeset v(xbias.xq2[46].t)=0.002287931
 .nodeset v(xbias.xq2[47].s1)=2.547785e-10
-.nodeset v(xbias.xq2[47].t)=0.002287922
+.nodeset v(xbias.xq2[47].t)=0.002287931
 .nodeset v(xbias.xq2[48].s1)=2.547785e-10
-.nodeset v(xbias.xq2[48].t)=0.002287922
+.nodeset v(xbias.xq2[48].t)=0.002287931
 .nodeset v(xbias.xq2[49].s1)=2.547785e-10
-.nodeset v(xbias.xq2[49].t)=0.002287922
+.nodeset v(xbias.xq2[49].t)=0.002287931
 .nodeset v(xbias.xq2[50].s1)=2.547785e-10
-.nodeset v(xbias.xq2[50].t)=0.002287922
+.nodeset v(xbias.xq2[50].t)=0.002287931
 .nodeset v(xbias.xq2[51].s1)=2.547785e-10
-.nodeset v(xbias.xq2[51].t)=0.002287922
+.nodeset v(xbias.xq2[51].t)=0.002287931
 .nodeset v(xbias.xq2[52].s1)=2.547785e-10
-.nodeset v(xbias.xq2[52].t)=0.002287922
+.nodeset v(xbias.xq2[52].t)=0.002287931
 .nodeset v(xbias.xq2[53].s1)=2.547785e-10
-.nodeset v(xbias.xq2[53].t)=0.002287922
+.nodeset v(xbias.xq2[53].t)=0.002287931
 .nodeset v(xbias.xq2[54].s1)=2.547785e-10
-.nodeset v(xbias.xq2[54].t)=0.002287922
+.nodeset v(xbias.xq2[54].t)=0.002287931
 .nodeset v(xbias.xq2[55].s1)=2.547785e-10
-.nodeset v(xbias.xq2[55].t)=0.002287922
+.nodeset v(xbias.xq2[55].t)=0.002287931
 .nodeset v(xbias.xq2[56].s1)=2.547785e-10
-.nodeset v(xbias.xq2[56].t)=0.002287922
+.nodeset v(xbias.xq2[56].t)=0.002287931
 .nodeset v(xbias.xq2[57].s1)=2.547785e-10
-.nodeset v(xbias.xq2[57].t)=0.002287922
+.nodeset v(xbias.xq2[57].t)=0.002287931
 .nodeset v(xbias.xq2[58].s1)=2.547785e-10
-.nodeset v(xbias.xq2[58].t)=0.002287922
+.nodeset v(xbias.xq2[58].t)=0.002287931
 .nodeset v(xbias.xq2[59].s1)=2.547785e-10
-.nodeset v(xbias.xq2[59].t)=0.002287922
+.nodeset v(xbias.xq2[59].t)=0.002287931
 .nodeset v(xbias.xq2[60].s1)=2.547785e-10
-.nodeset v(xbias.xq2[60].t)=0.002287922
+.nodeset v(xbias.xq2[60].t)=0.002287931
 .nodeset v(xbias.xq2[61].s1)=2.547785e-10
-.nodeset v(xbias.xq2[61].t)=0.002287922
+.nodeset v(xbias.xq2[61].t)=0.002287931
 .nodeset v(xbias.xq2[62].s1)=2.547785e-10
-.nodeset v(xbias.xq2[62].t)=0.002287922
+.nodeset v(xbias.xq2[62].t)=0.002287931
 .nodeset v(xbias.xq2[63].s1)=2.547785e-10
-.nodeset v(xbias.xq2[63].t)=0.002287922
+.nodeset v(xbias.xq2[63].t)=0.002287931
 .nodeset v(xbias.xq3[0].s1)=2.767607e-10
-.nodeset v(xbias.xq3[0].t)=0.01986395
+.nodeset v(xbias.xq3[0].t)=0.01986398
 .nodeset v(xbias.xq3[1].s1)=2.767607e-10
-.nodeset v(xbias.xq3[1].t)=0.01986395
+.nodeset v(xbias.xq3[1].t)=0.01986398
 .nodeset v(xbias.xq3[2].s1)=2.767607e-10
-.nodeset v(xbias.xq3[2].t)=0.01986395
+.nodeset v(xbias.xq3[2].t)=0.01986398
 .nodeset v(xbias.xq3[3].s1)=2.767607e-10
-.nodeset v(xbias.xq3[3].t)=0.01986395
+.nodeset v(xbias.xq3[3].t)=0.01986398
 .nodeset v(xbias.xq3[4].s1)=2.767607e-10
-.nodeset v(xbias.xq3[4].t)=0.01986395
+.nodeset v(xbias.xq3[4].t)=0.01986398
 .nodeset v(xbias.xq3[5].s1)=2.767607e-10
-.nodeset v(xbias.xq3[5].t)=0.01986395
+.nodeset v(xbias.xq3[5].t)=0.01986398
 .nodeset v(xbias.xq3[6].s1)=2.767607e-10
-.nodeset v(xbias.xq3[6].t)=0.01986395
+.nodeset v(xbias.xq3[6].t)=0.01986398
 .nodeset v(xbias.xq3[7].s1)=2.767607e-10
-.nodeset v(xbias.xq3[7].t)=0.01986395
+.nodeset v(xbias.xq3[7].t)=0.01986398
 .nodeset v(xbias.xr1.dt)=0
 .nodeset v(xbias.xr2.dt)=0
 .nodeset v(xbias.xrb.dt)=0
 .nodeset v(xbias.xrc.dt)=0
 .nodeset v(xbias.xrsn.dt)=0
-.nodeset v(xclk.ct)=1.894034
+.nodeset v(xclk.ct)=1.894035
 .nodeset v(xclk.e)=1.029651
-.nodeset v(xclk.et)=0.6230384
-.nodeset v(xclk.f1)=0.8584437
-.nodeset v(xclk.f2)=0.8584437
-.nodeset v(xclk.xct.1)=1.894034
+.nodeset v(xclk.et)=0.6230388
+.nodeset v(xclk.f1)=0.8584441
+.nodeset v(xclk.f2)=0.8584441
+.nodeset v(xclk.xct.1)=1.894035
 .nodeset v(xclk.xq1.s1)=1.405338e-09
-.nodeset v(xclk.xq1.t)=14.2969
+.nodeset v(xclk.xq1.t)=14.2968
 .nodeset v(xclk.xq2.s1)=1.405338e-09
-.nodeset v(xclk.xq2.t)=14.2969
+.nodeset v(xclk.xq2.t)=14.2968
 .nodeset v(xclk.xq3.s1)=1.23789e-09
-.nodeset v(xclk.xq3.t)=7.834843
+.nodeset v(xclk.xq3.t)=7.83488
 .nodeset v(xclk.xq4.s1)=1.23789e-09
-.nodeset v(xclk.xq4.t)=7.834843
+.nodeset v(xclk.xq4.t)=7.83488
 .nodeset v(xclk.xr1.dt)=0
 .nodeset v(xclk.xr2.dt)=0
 .nodeset v(xclk.xrc.dt)=0
@@ -292,29 +292,29 @@
 .nodeset v(xclk.xrt2.dt)=0
 .nodeset v(xcode0.inb)=7.728613e-08
 .nodeset v(xcode0.x)=2.5
-.nodeset v(xcode0.xb)=1.38244e-11
+.nodeset v(xcode0.xb)=1.382437e-11
 .nodeset v(xcode1.inb)=7.728613e-08
 .nodeset v(xcode1.x)=2.5
-.nodeset v(xcode1.xb)=1.382435e-11
-.nodeset v(xctle.ea)=0.9617289
-.nodeset v(xctle.eb)=0.9617289
-.nodeset v(xctle.m0a)=-9.851608e-186
-.nodeset v(xctle.m0b)=9.851608e-186
-.nodeset v(xctle.m1a)=-7.400749e-173
-.nodeset v(xctle.m1b)=7.400749e-173
-.nodeset v(xctle.s0a)=-9.851608e-186
-.nodeset v(xctle.s0b)=9.851608e-186
-.nodeset v(xctle.s1a)=-7.400749e-173
-.nodeset v(xctle.s1b)=7.400749e-173
-.nodeset v(xctle.x1)=0.9617289
-.nodeset v(xctle.xc0a.1)=0.9617289
-.nodeset v(xctle.xc0b.1)=0.9617289
-.nodeset v(xctle.xc1a.1)=0.9617289
-.nodeset v(xctle.xc1b.1)=0.9617289
-.nodeset v(xctle.xq1.s1)=1.059381e-09
-.nodeset v(xctle.xq1.t)=30.43226
-.nodeset v(xctle.xq2.s1)=1.059381e-09
-.nodeset v(xctle.xq2.t)=30.43226
+.nodeset v(xcode1.xb)=1.382437e-11
+.nodeset v(xctle.ea)=0.9617269
+.nodeset v(xctle.eb)=0.9617269
+.nodeset v(xctle.m0a)=0
+.nodeset v(xctle.m0b)=0
+.nodeset v(xctle.m1a)=0
+.nodeset v(xctle.m1b)=0
+.nodeset v(xctle.s0a)=0
+.nodeset v(xctle.s0b)=0
+.nodeset v(xctle.s1a)=0
+.nodeset v(xctle.s1b)=0
+.nodeset v(xctle.x1)=0.9617269
+.nodeset v(xctle.xc0a.1)=0.9617269
+.nodeset v(xctle.xc0b.1)=0.9617269
+.nodeset v(xctle.xc1a.1)=0.9617269
+.nodeset v(xctle.xc1b.1)=0.9617269
+.nodeset v(xctle.xq1.s1)=1.059285e-09
+.nodeset v(xctle.xq1.t)=30.42855
+.nodeset v(xctle.xq2.s1)=1.059285e-09
+.nodeset v(xctle.xq2.t)=30.42855
 .nodeset v(xctle.xrb0a.dt)=0
 .nodeset v(xctle.xrb0b.dt)=0
 .nodeset v(xctle.xrb1a.dt)=0
@@ -338,162 +338,162 @@
 .nodeset v(xl1.xa1.e1)=1.607393
 .nodeset v(xl1.xa1.e2)=1.899676
 .nodeset v(xl1.xa1.t)=0.6603481
-.nodeset v(xl1.xa1.xq1.s1)=8.724028e-10
-.nodeset v(xl1.xa1.xq1.t)=8.766168
+.nodeset v(xl1.xa1.xq1.s1)=8.724027e-10
+.nodeset v(xl1.xa1.xq1.t)=8.766217
 .nodeset v(xl1.xa1.xq2.s1)=1.000509e-09
-.nodeset v(xl1.xa1.xq2.t)=0.02807615
-.nodeset v(xl1.xa1.xq3.s1)=8.946092e-10
-.nodeset v(xl1.xa1.xq3.t)=0.000318681
+.nodeset v(xl1.xa1.xq2.t)=0.02806344
+.nodeset v(xl1.xa1.xq3.s1)=8.946091e-10
+.nodeset v(xl1.xa1.xq3.t)=0.000318677
 .nodeset v(xl1.xa1.xq4.s1)=1.000564e-09
-.nodeset v(xl1.xa1.xq4.t)=2.582878e-08
+.nodeset v(xl1.xa1.xq4.t)=2.582925e-08
 .nodeset v(xl1.xa1.xq5.s1)=6.210845e-10
-.nodeset v(xl1.xa1.xq5.t)=13.28404
-.nodeset v(xl1.xa1.xq6.s1)=7.606719e-10
-.nodeset v(xl1.xa1.xq6.t)=0.001179413
+.nodeset v(xl1.xa1.xq5.t)=13.28397
+.nodeset v(xl1.xa1.xq6.s1)=7.60672e-10
+.nodeset v(xl1.xa1.xq6.t)=0.001179411
 .nodeset v(xl1.xa1.xr1.dt)=0
 .nodeset v(xl1.xa1.xr2.dt)=0
-.nodeset v(xl1.xa2.e1)=1.899667
+.nodeset v(xl1.xa2.e1)=1.899668
 .nodeset v(xl1.xa2.e2)=1.606597
 .nodeset v(xl1.xa2.t)=0.6603397
-.nodeset v(xl1.xa2.xq1.s1)=8.94392e-10
-.nodeset v(xl1.xa2.xq1.t)=0.0003182711
+.nodeset v(xl1.xa2.xq1.s1)=8.943921e-10
+.nodeset v(xl1.xa2.xq1.t)=0.000318254
 .nodeset v(xl1.xa2.xq2.s1)=1.000428e-09
-.nodeset v(xl1.xa2.xq2.t)=2.582285e-08
-.nodeset v(xl1.xa2.xq3.s1)=8.721422e-10
-.nodeset v(xl1.xa2.xq3.t)=8.787702
+.nodeset v(xl1.xa2.xq2.t)=2.582237e-08
+.nodeset v(xl1.xa2.xq3.s1)=8.721423e-10
+.nodeset v(xl1.xa2.xq3.t)=8.787762
 .nodeset v(xl1.xa2.xq4.s1)=1.000423e-09
-.nodeset v(xl1.xa2.xq4.t)=0.002399823
-.nodeset v(xl1.xa2.xq5.s1)=7.606685e-10
-.nodeset v(xl1.xa2.xq5.t)=0.001179788
+.nodeset v(xl1.xa2.xq4.t)=0.002399851
+.nodeset v(xl1.xa2.xq5.s1)=7.606686e-10
+.nodeset v(xl1.xa2.xq5.t)=0.001179796
 .nodeset v(xl1.xa2.xq6.s1)=6.207611e-10
-.nodeset v(xl1.xa2.xq6.t)=13.27299
+.nodeset v(xl1.xa2.xq6.t)=13.27294
 .nodeset v(xl1.xa2.xr1.dt)=0
 .nodeset v(xl1.xa2.xr2.dt)=0
 .nodeset v(xl1.xa3.e1)=1.606597
 .nodeset v(xl1.xa3.e2)=1.900215
 .nodeset v(xl1.xa3.t)=0.6603397
-.nodeset v(xl1.xa3.xq1.s1)=8.721423e-10
-.nodeset v(xl1.xa3.xq1.t)=8.787704
+.nodeset v(xl1.xa3.xq1.s1)=8.721424e-10
+.nodeset v(xl1.xa3.xq1.t)=8.78776
 .nodeset v(xl1.xa3.xq2.s1)=1.000778e-09
-.nodeset v(xl1.xa3.xq2.t)=0.002402217
+.nodeset v(xl1.xa3.xq2.t)=0.002402247
 .nodeset v(xl1.xa3.xq3.s1)=8.943937e-10
-.nodeset v(xl1.xa3.xq3.t)=0.0003177532
+.nodeset v(xl1.xa3.xq3.t)=0.000317755
 .nodeset v(xl1.xa3.xq4.s1)=1.000783e-09
-.nodeset v(xl1.xa3.xq4.t)=2.479801e-08
+.nodeset v(xl1.xa3.xq4.t)=2.479715e-08
 .nodeset v(xl1.xa3.xq5.s1)=6.207611e-10
-.nodeset v(xl1.xa3.xq5.t)=13.27299
+.nodeset v(xl1.xa3.xq5.t)=13.27294
 .nodeset v(xl1.xa3.xq6.s1)=7.608875e-10
-.nodeset v(xl1.xa3.xq6.t)=0.001180312
+.nodeset v(xl1.xa3.xq6.t)=0.001180319
 .nodeset v(xl1.xa3.xr1.dt)=0
 .nodeset v(xl1.xa3.xr2.dt)=0
 .nodeset v(xl1.xb1.e1)=1.900007
 .nodeset v(xl1.xb1.e2)=1.606597
 .nodeset v(xl1.xb1.t)=0.6603397
 .nodeset v(xl1.xb1.xq1.s1)=8.94393e-10
-.nodeset v(xl1.xb1.xq1.t)=0.0003177963
+.nodeset v(xl1.xb1.xq1.t)=0.0003177954
 .nodeset v(xl1.xb1.xq2.s1)=1.000428e-09
-.nodeset v(xl1.xb1.xq2.t)=2.993669e-07
-.nodeset v(xl1.xb1.xq3.s1)=8.721422e-10
-.nodeset v(xl1.xb1.xq3.t)=8.787702
+.nodeset v(xl1.xb1.xq2.t)=2.992263e-07
+.nodeset v(xl1.xb1.xq3.s1)=8.721423e-10
+.nodeset v(xl1.xb1.xq3.t)=8.787762
 .nodeset v(xl1.xb1.xq4.s1)=1.000423e-09
-.nodeset v(xl1.xb1.xq4.t)=0.002399824
+.nodeset v(xl1.xb1.xq4.t)=0.002399849
 .nodeset v(xl1.xb1.xq5.s1)=7.608042e-10
-.nodeset v(xl1.xb1.xq5.t)=0.001180113
+.nodeset v(xl1.xb1.xq5.t)=0.00118012
 .nodeset v(xl1.xb1.xq6.s1)=6.207611e-10
-.nodeset v(xl1.xb1.xq6.t)=13.27299
+.nodeset v(xl1.xb1.xq6.t)=13.27294
 .nodeset v(xl1.xb1.xr1.dt)=0
 .nodeset v(xl1.xb1.xr2.dt)=0
 .nodeset v(xl1.xb2.e1)=1.606597
 .nodeset v(xl1.xb2.e2)=1.900215
 .nodeset v(xl1.xb2.t)=0.6603397
-.nodeset v(xl1.xb2.xq1.s1)=8.721423e-10
-.nodeset v(xl1.xb2.xq1.t)=8.787704
+.nodeset v(xl1.xb2.xq1.s1)=8.721424e-10
+.nodeset v(xl1.xb2.xq1.t)=8.78776
 .nodeset v(xl1.xb2.xq2.s1)=1.000778e-09
-.nodeset v(xl1.xb2.xq2.t)=0.002402218
+.nodeset v(xl1.xb2.xq2.t)=0.002402245
 .nodeset v(xl1.xb2.xq3.s1)=8.943937e-10
-.nodeset v(xl1.xb2.xq3.t)=0.0003177532
+.nodeset v(xl1.xb2.xq3.t)=0.000317755
 .nodeset v(xl1.xb2.xq4.s1)=1.000783e-09
-.nodeset v(xl1.xb2.xq4.t)=2.479801e-08
+.nodeset v(xl1.xb2.xq4.t)=2.479715e-08
 .nodeset v(xl1.xb2.xq5.s1)=6.207611e-10
-.nodeset v(xl1.xb2.xq5.t)=13.27299
+.nodeset v(xl1.xb2.xq5.t)=13.27294
 .nodeset v(xl1.xb2.xq6.s1)=7.608875e-10
-.nodeset v(xl1.xb2.xq6.t)=0.001180312
+.nodeset v(xl1.xb2.xq6.t)=0.001180319
 .nodeset v(xl1.xb2.xr1.dt)=0
 .nodeset v(xl1.xb2.xr2.dt)=0
-.nodeset v(xs1.dn)=2.29937
-.nodeset v(xs1.dp)=2.298738
-.nodeset v(xs1.refn)=2.101121
-.nodeset v(xs1.refp)=2.10233
-.nodeset v(xs1.xadder.e1)=1.299899
-.nodeset v(xs1.xadder.e2)=1.299898
-.nodeset v(xs1.xadder.e3)=1.301875
-.nodeset v(xs1.xadder.e4)=1.300862
-.nodeset v(xs1.xadder.tr)=1.141368
-.nodeset v(xs1.xadder.ts)=1.139936
-.nodeset v(xs1.xadder.xq1[0].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[0].t)=1.607251
-.nodeset v(xs1.xadder.xq1[1].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[1].t)=1.607251
-.nodeset v(xs1.xadder.xq1[2].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[2].t)=1.607251
-.nodeset v(xs1.xadder.xq1[3].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[3].t)=1.607251
-.nodeset v(xs1.xadder.xq1[4].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[4].t)=1.607251
-.nodeset v(xs1.xadder.xq1[5].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[5].t)=1.607251
-.nodeset v(xs1.xadder.xq1[6].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[6].t)=1.607251
-.nodeset v(xs1.xadder.xq1[7].s1)=9.17779e-10
-.nodeset v(xs1.xadder.xq1[7].t)=1.607251
-.nodeset v(xs1.xadder.xq2[0].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[0].t)=1.60623
-.nodeset v(xs1.xadder.xq2[1].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[1].t)=1.60623
-.nodeset v(xs1.xadder.xq2[2].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[2].t)=1.60623
-.nodeset v(xs1.xadder.xq2[3].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[3].t)=1.60623
-.nodeset v(xs1.xadder.xq2[4].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[4].t)=1.60623
-.nodeset v(xs1.xadder.xq2[5].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[5].t)=1.60623
-.nodeset v(xs1.xadder.xq2[6].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[6].t)=1.60623
-.nodeset v(xs1.xadder.xq2[7].s1)=9.175263e-10
-.nodeset v(xs1.xadder.xq2[7].t)=1.60623
-.nodeset v(xs1.xadder.xq3[0].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[0].t)=1.608506
-.nodeset v(xs1.xadder.xq3[1].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[1].t)=1.608506
-.nodeset v(xs1.xadder.xq3[2].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[2].t)=1.608506
-.nodeset v(xs1.xadder.xq3[3].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[3].t)=1.608506
-.nodeset v(xs1.xadder.xq3[4].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[4].t)=1.608506
-.nodeset v(xs1.xadder.xq3[5].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[5].t)=1.608506
-.nodeset v(xs1.xadder.xq3[6].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[6].t)=1.608506
-.nodeset v(xs1.xadder.xq3[7].s1)=9.175166e-10
-.nodeset v(xs1.xadder.xq3[7].t)=1.608506
-.nodeset v(xs1.xadder.xq4[0].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[0].t)=1.600991
-.nodeset v(xs1.xadder.xq4[1].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[1].t)=1.600991
-.nodeset v(xs1.xadder.xq4[2].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[2].t)=1.600991
-.nodeset v(xs1.xadder.xq4[3].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[3].t)=1.600991
-.nodeset v(xs1.xadder.xq4[4].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[4].t)=1.600991
-.nodeset v(xs1.xadder.xq4[5].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[5].t)=1.600991
-.nodeset v(xs1.xadder.xq4[6].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[6].t)=1.600991
-.nodeset v(xs1.xadder.xq4[7].s1)=9.177869e-10
-.nodeset v(xs1.xadder.xq4[7].t)=1.600991
+.nodeset v(xs1.dn)=2.298167
+.nodeset v(xs1.dp)=2.297552
+.nodeset v(xs1.refn)=2.099951
+.nodeset v(xs1.refp)=2.101157
+.nodeset v(xs1.xadder.e1)=1.277562
+.nodeset v(xs1.xadder.e2)=1.277561
+.nodeset v(xs1.xadder.e3)=1.278496
+.nodeset v(xs1.xadder.e4)=1.277507
+.nodeset v(xs1.xadder.tr)=1.116148
+.nodeset v(xs1.xadder.ts)=1.11572
+.nodeset v(xs1.xadder.xq1[0].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[0].t)=3.269463
+.nodeset v(xs1.xadder.xq1[1].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[1].t)=3.269463
+.nodeset v(xs1.xadder.xq1[2].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[2].t)=3.269463
+.nodeset v(xs1.xadder.xq1[3].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[3].t)=3.269463
+.nodeset v(xs1.xadder.xq1[4].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[4].t)=3.269463
+.nodeset v(xs1.xadder.xq1[5].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[5].t)=3.269463
+.nodeset v(xs1.xadder.xq1[6].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[6].t)=3.269463
+.nodeset v(xs1.xadder.xq1[7].s1)=9.145874e-10
+.nodeset v(xs1.xadder.xq1[7].t)=3.269463
+.nodeset v(xs1.xadder.xq2[0].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[0].t)=3.267382
+.nodeset v(xs1.xadder.xq2[1].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[1].t)=3.267382
+.nodeset v(xs1.xadder.xq2[2].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[2].t)=3.267382
+.nodeset v(xs1.xadder.xq2[3].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[3].t)=3.267382
+.nodeset v(xs1.xadder.xq2[4].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[4].t)=3.267382
+.nodeset v(xs1.xadder.xq2[5].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[5].t)=3.267382
+.nodeset v(xs1.xadder.xq2[6].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[6].t)=3.267382
+.nodeset v(xs1.xadder.xq2[7].s1)=9.143411e-10
+.nodeset v(xs1.xadder.xq2[7].t)=3.267382
+.nodeset v(xs1.xadder.xq3[0].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[0].t)=3.274838
+.nodeset v(xs1.xadder.xq3[1].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[1].t)=3.274838
+.nodeset v(xs1.xadder.xq3[2].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[2].t)=3.274838
+.nodeset v(xs1.xadder.xq3[3].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[3].t)=3.274838
+.nodeset v(xs1.xadder.xq3[4].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[4].t)=3.274838
+.nodeset v(xs1.xadder.xq3[5].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[5].t)=3.274838
+.nodeset v(xs1.xadder.xq3[6].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[6].t)=3.274838
+.nodeset v(xs1.xadder.xq3[7].s1)=9.143237e-10
+.nodeset v(xs1.xadder.xq3[7].t)=3.274838
+.nodeset v(xs1.xadder.xq4[0].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[0].t)=3.25977
+.nodeset v(xs1.xadder.xq4[1].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[1].t)=3.25977
+.nodeset v(xs1.xadder.xq4[2].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[2].t)=3.25977
+.nodeset v(xs1.xadder.xq4[3].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[3].t)=3.25977
+.nodeset v(xs1.xadder.xq4[4].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[4].t)=3.25977
+.nodeset v(xs1.xadder.xq4[5].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[5].t)=3.25977
+.nodeset v(xs1.xadder.xq4[6].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[6].t)=3.25977
+.nodeset v(xs1.xadder.xq4[7].s1)=9.146036e-10
+.nodeset v(xs1.xadder.xq4[7].t)=3.25977
 .nodeset v(xs1.xadder.xre1.dt)=0
 .nodeset v(xs1.xadder.xre2.dt)=0
 .nodeset v(xs1.xadder.xre3.dt)=0
@@ -506,285 +506,285 @@
 .nodeset v(xs1.xdac.mx_1)=0.2061142
 .nodeset v(xs1.xdac.mx_2)=0.118946
 .nodeset v(xs1.xdac.mx_3)=0.05408299
-.nodeset v(xs1.xdac.top)=2.256611
+.nodeset v(xs1.xdac.top)=2.255895
 .nodeset v(xs1.xdac.vb)=0.650081
 .nodeset v(xs1.xdac.vcas)=1.518181
-.nodeset v(xs1.xdac.xb0.dn)=1.115065
-.nodeset v(xs1.xdac.xb0.dp)=0.6585663
-.nodeset v(xs1.xdac.xb0.mid1)=0.2134336
-.nodeset v(xs1.xdac.xb0.mid2)=0.1234048
-.nodeset v(xs1.xdac.xb0.mid3)=0.0561718
+.nodeset v(xs1.xdac.xb0.dn)=1.115189
+.nodeset v(xs1.xdac.xb0.dp)=0.658539
+.nodeset v(xs1.xdac.xb0.mid1)=0.2134334
+.nodeset v(xs1.xdac.xb0.mid2)=0.1234047
+.nodeset v(xs1.xdac.xb0.mid3)=0.05617176
 .nodeset v(xs1.xdac.xb0.off)=1.199994
-.nodeset v(xs1.xdac.xb0.on)=9.486623e-07
-.nodeset v(xs1.xdac.xb0.src)=0.6239765
-.nodeset v(xs1.xdac.xb1.dn)=1.115198
-.nodeset v(xs1.xdac.xb1.dp)=0.6585663
-.nodeset v(xs1.xdac.xb1.mid1)=0.2134336
-.nodeset v(xs1.xdac.xb1.mid2)=0.1234048
-.nodeset v(xs1.xdac.xb1.mid3)=0.05617182
+.nodeset v(xs1.xdac.xb0.on)=9.486673e-07
+.nodeset v(xs1.xdac.xb0.src)=0.6239615
+.nodeset v(xs1.xdac.xb1.dn)=1.115188
+.nodeset v(xs1.xdac.xb1.dp)=0.6585391
+.nodeset v(xs1.xdac.xb1.mid1)=0.2134334
+.nodeset v(xs1.xdac.xb1.mid2)=0.1234047
+.nodeset v(xs1.xdac.xb1.mid3)=0.05617178
 .nodeset v(xs1.xdac.xb1.off)=1.199994
-.nodeset v(xs1.xdac.xb1.on)=9.601505e-07
-.nodeset v(xs1.xdac.xb1.src)=0.6239765
-.nodeset v(xs1.xdac.xb2.dn)=1.11521
-.nodeset v(xs1.xdac.xb2.dp)=0.6585663
-.nodeset v(xs1.xdac.xb2.mid1)=0.2134336
-.nodeset v(xs1.xdac.xb2.mid2)=0.1234048
-.nodeset v(xs1.xdac.xb2.mid3)=0.05617183
+.nodeset v(xs1.xdac.xb1.on)=9.601497e-07
+.nodeset v(xs1.xdac.xb1.src)=0.6239615
+.nodeset v(xs1.xdac.xb2.dn)=1.115187
+.nodeset v(xs1.xdac.xb2.dp)=0.6585391
+.nodeset v(xs1.xdac.xb2.mid1)=0.2134334
+.nodeset v(xs1.xdac.xb2.mid2)=0.1234047
+.nodeset v(xs1.xdac.xb2.mid3)=0.05617179
 .nodeset v(xs1.xdac.xb2.off)=1.199994
-.nodeset v(xs1.xdac.xb2.on)=9.831183e-07
-.nodeset v(xs1.xdac.xb2.src)=0.6239765
-.nodeset v(xs1.xdac.xb3.dn)=1.115211
-.nodeset v(xs1.xdac.xb3.dp)=0.6585663
-.nodeset v(xs1.xdac.xb3.mid1)=0.2134336
-.nodeset v(xs1.xdac.xb3.mid2)=0.1234048
-.nodeset v(xs1.xdac.xb3.mid3)=0.05617184
+.nodeset v(xs1.xdac.xb2.on)=9.831145e-07
+.nodeset v(xs1.xdac.xb2.src)=0.6239615
+.nodeset v(xs1.xdac.xb3.dn)=1.115187
+.nodeset v(xs1.xdac.xb3.dp)=0.6585391
+.nodeset v(xs1.xdac.xb3.mid1)=0.2134334
+.nodeset v(xs1.xdac.xb3.mid2)=0.1234047
+.nodeset v(xs1.xdac.xb3.mid3)=0.0561718
 .nodeset v(xs1.xdac.xb3.off)=1.199994
-.nodeset v(xs1.xdac.xb3.on)=1.029052e-06
-.nodeset v(xs1.xdac.xb3.src)=0.6239765
+.nodeset v(xs1.xdac.xb3.on)=1.029044e-06
+.nodeset v(xs1.xdac.xb3.src)=0.6239615
 .nodeset v(xs1.xdac.xcb.1)=1.518181
-.nodeset v(xs1.xdac.xcf.1)=2.10233
+.nodeset v(xs1.xdac.xcf.1)=2.101157
 .nodeset v(xs1.xdac.xrb.dt)=0
 .nodeset v(xs1.xdac.xrc.dt)=0
 .nodeset v(xs1.xdac.xrn.dt)=0
 .nodeset v(xs1.xdac.xrp.dt)=0
-.nodeset v(xs1.xdac.xu[0].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[0].dp)=1.115236
-.nodeset v(xs1.xdac.xu[0].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[0].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[0].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[0].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[0].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[0].dp)=1.115211
+.nodeset v(xs1.xdac.xu[0].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[0].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[0].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[0].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[0].on)=1.199998
-.nodeset v(xs1.xdac.xu[0].src)=0.6239626
-.nodeset v(xs1.xdac.xu[1].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[1].dp)=1.115236
-.nodeset v(xs1.xdac.xu[1].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[1].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[1].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[1].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[0].src)=0.6239476
+.nodeset v(xs1.xdac.xu[1].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[1].dp)=1.115211
+.nodeset v(xs1.xdac.xu[1].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[1].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[1].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[1].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[1].on)=1.199998
-.nodeset v(xs1.xdac.xu[1].src)=0.6239626
-.nodeset v(xs1.xdac.xu[2].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[2].dp)=1.115236
-.nodeset v(xs1.xdac.xu[2].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[2].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[2].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[2].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[1].src)=0.6239476
+.nodeset v(xs1.xdac.xu[2].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[2].dp)=1.115211
+.nodeset v(xs1.xdac.xu[2].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[2].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[2].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[2].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[2].on)=1.199998
-.nodeset v(xs1.xdac.xu[2].src)=0.6239626
-.nodeset v(xs1.xdac.xu[3].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[3].dp)=1.115236
-.nodeset v(xs1.xdac.xu[3].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[3].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[3].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[3].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[2].src)=0.6239476
+.nodeset v(xs1.xdac.xu[3].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[3].dp)=1.115211
+.nodeset v(xs1.xdac.xu[3].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[3].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[3].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[3].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[3].on)=1.199998
-.nodeset v(xs1.xdac.xu[3].src)=0.6239626
-.nodeset v(xs1.xdac.xu[4].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[4].dp)=1.115236
-.nodeset v(xs1.xdac.xu[4].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[4].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[4].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[4].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[3].src)=0.6239476
+.nodeset v(xs1.xdac.xu[4].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[4].dp)=1.115211
+.nodeset v(xs1.xdac.xu[4].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[4].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[4].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[4].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[4].on)=1.199998
-.nodeset v(xs1.xdac.xu[4].src)=0.6239626
-.nodeset v(xs1.xdac.xu[5].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[5].dp)=1.115236
-.nodeset v(xs1.xdac.xu[5].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[5].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[5].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[5].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[4].src)=0.6239476
+.nodeset v(xs1.xdac.xu[5].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[5].dp)=1.115211
+.nodeset v(xs1.xdac.xu[5].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[5].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[5].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[5].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[5].on)=1.199998
-.nodeset v(xs1.xdac.xu[5].src)=0.6239626
-.nodeset v(xs1.xdac.xu[6].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[6].dp)=1.115236
-.nodeset v(xs1.xdac.xu[6].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[6].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[6].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[6].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[5].src)=0.6239476
+.nodeset v(xs1.xdac.xu[6].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[6].dp)=1.115211
+.nodeset v(xs1.xdac.xu[6].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[6].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[6].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[6].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[6].on)=1.199998
-.nodeset v(xs1.xdac.xu[6].src)=0.6239626
-.nodeset v(xs1.xdac.xu[7].dn)=0.6585383
-.nodeset v(xs1.xdac.xu[7].dp)=1.115236
-.nodeset v(xs1.xdac.xu[7].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[7].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[7].mid3)=0.0561718
-.nodeset v(xs1.xdac.xu[7].off)=1.635493e-06
+.nodeset v(xs1.xdac.xu[6].src)=0.6239476
+.nodeset v(xs1.xdac.xu[7].dn)=0.6585111
+.nodeset v(xs1.xdac.xu[7].dp)=1.115211
+.nodeset v(xs1.xdac.xu[7].mid1)=0.2134332
+.nodeset v(xs1.xdac.xu[7].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[7].mid3)=0.05617177
+.nodeset v(xs1.xdac.xu[7].off)=1.635477e-06
 .nodeset v(xs1.xdac.xu[7].on)=1.199998
-.nodeset v(xs1.xdac.xu[7].src)=0.6239626
-.nodeset v(xs1.xdac.xu[8].dn)=1.115211
-.nodeset v(xs1.xdac.xu[8].dp)=0.6585663
-.nodeset v(xs1.xdac.xu[8].mid1)=0.2134336
-.nodeset v(xs1.xdac.xu[8].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[8].mid3)=0.05617184
+.nodeset v(xs1.xdac.xu[7].src)=0.6239476
+.nodeset v(xs1.xdac.xu[8].dn)=1.115186
+.nodeset v(xs1.xdac.xu[8].dp)=0.6585391
+.nodeset v(xs1.xdac.xu[8].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[8].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[8].mid3)=0.0561718
 .nodeset v(xs1.xdac.xu[8].off)=1.199994
-.nodeset v(xs1.xdac.xu[8].on)=1.120919e-06
-.nodeset v(xs1.xdac.xu[8].src)=0.6239765
-.nodeset v(xs1.xdac.xu[9].dn)=1.115211
-.nodeset v(xs1.xdac.xu[9].dp)=0.6585663
-.nodeset v(xs1.xdac.xu[9].mid1)=0.2134336
-.nodeset v(xs1.xdac.xu[9].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[9].mid3)=0.05617184
+.nodeset v(xs1.xdac.xu[8].on)=1.120903e-06
+.nodeset v(xs1.xdac.xu[8].src)=0.6239615
+.nodeset v(xs1.xdac.xu[9].dn)=1.115186
+.nodeset v(xs1.xdac.xu[9].dp)=0.6585391
+.nodeset v(xs1.xdac.xu[9].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[9].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[9].mid3)=0.0561718
 .nodeset v(xs1.xdac.xu[9].off)=1.199994
-.nodeset v(xs1.xdac.xu[9].on)=1.120919e-06
-.nodeset v(xs1.xdac.xu[9].src)=0.6239765
-.nodeset v(xs1.xdac.xu[10].dn)=1.115211
-.nodeset v(xs1.xdac.xu[10].dp)=0.6585663
-.nodeset v(xs1.xdac.xu[10].mid1)=0.2134336
-.nodeset v(xs1.xdac.xu[10].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[10].mid3)=0.05617184
+.nodeset v(xs1.xdac.xu[9].on)=1.120903e-06
+.nodeset v(xs1.xdac.xu[9].src)=0.6239615
+.nodeset v(xs1.xdac.xu[10].dn)=1.115186
+.nodeset v(xs1.xdac.xu[10].dp)=0.6585391
+.nodeset v(xs1.xdac.xu[10].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[10].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[10].mid3)=0.0561718
 .nodeset v(xs1.xdac.xu[10].off)=1.199994
-.nodeset v(xs1.xdac.xu[10].on)=1.120919e-06
-.nodeset v(xs1.xdac.xu[10].src)=0.6239765
-.nodeset v(xs1.xdac.xu[11].dn)=1.115211
-.nodeset v(xs1.xdac.xu[11].dp)=0.6585663
-.nodeset v(xs1.xdac.xu[11].mid1)=0.2134336
-.nodeset v(xs1.xdac.xu[11].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[11].mid3)=0.05617184
+.nodeset v(xs1.xdac.xu[10].on)=1.120903e-06
+.nodeset v(xs1.xdac.xu[10].src)=0.6239615
+.nodeset v(xs1.xdac.xu[11].dn)=1.115186
+.nodeset v(xs1.xdac.xu[11].dp)=0.6585391
+.nodeset v(xs1.xdac.xu[11].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[11].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[11].mid3)=0.0561718
 .nodeset v(xs1.xdac.xu[11].off)=1.199994
-.nodeset v(xs1.xdac.xu[11].on)=1.120919e-06
-.nodeset v(xs1.xdac.xu[11].src)=0.6239765
-.nodeset v(xs1.xdac.xu[12].dn)=1.115211
-.nodeset v(xs1.xdac.xu[12].dp)=0.6585663
-.nodeset v(xs1.xdac.xu[12].mid1)=0.2134336
-.nodeset v(xs1.xdac.xu[12].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[12].mid3)=0.05617184
+.nodeset v(xs1.xdac.xu[11].on)=1.120903e-06
+.nodeset v(xs1.xdac.xu[11].src)=0.6239615
+.nodeset v(xs1.xdac.xu[12].dn)=1.115186
+.nodeset v(xs1.xdac.xu[12].dp)=0.6585391
+.nodeset v(xs1.xdac.xu[12].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[12].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[12].mid3)=0.0561718
 .nodeset v(xs1.xdac.xu[12].off)=1.199994
-.nodeset v(xs1.xdac.xu[12].on)=1.120919e-06
-.nodeset v(xs1.xdac.xu[12].src)=0.6239765
-.nodeset v(xs1.xdac.xu[13].dn)=1.115211
-.nodeset v(xs1.xdac.xu[13].dp)=0.6585663
-.nodeset v(xs1.xdac.xu[13].mid1)=0.2134336
-.nodeset v(xs1.xdac.xu[13].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[13].mid3)=0.05617184
+.nodeset v(xs1.xdac.xu[12].on)=1.120903e-06
+.nodeset v(xs1.xdac.xu[12].src)=0.6239615
+.nodeset v(xs1.xdac.xu[13].dn)=1.115186
+.nodeset v(xs1.xdac.xu[13].dp)=0.6585391
+.nodeset v(xs1.xdac.xu[13].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[13].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[13].mid3)=0.0561718
 .nodeset v(xs1.xdac.xu[13].off)=1.199994
-.nodeset v(xs1.xdac.xu[13].on)=1.120919e-06
-.nodeset v(xs1.xdac.xu[13].src)=0.6239765
-.nodeset v(xs1.xdac.xu[14].dn)=1.115211
-.nodeset v(xs1.xdac.xu[14].dp)=0.6585663
-.nodeset v(xs1.xdac.xu[14].mid1)=0.2134336
-.nodeset v(xs1.xdac.xu[14].mid2)=0.1234048
-.nodeset v(xs1.xdac.xu[14].mid3)=0.05617184
+.nodeset v(xs1.xdac.xu[13].on)=1.120903e-06
+.nodeset v(xs1.xdac.xu[13].src)=0.6239615
+.nodeset v(xs1.xdac.xu[14].dn)=1.115186
+.nodeset v(xs1.xdac.xu[14].dp)=0.6585391
+.nodeset v(xs1.xdac.xu[14].mid1)=0.2134334
+.nodeset v(xs1.xdac.xu[14].mid2)=0.1234047
+.nodeset v(xs1.xdac.xu[14].mid3)=0.0561718
 .nodeset v(xs1.xdac.xu[14].off)=1.199994
-.nodeset v(xs1.xdac.xu[14].on)=1.120919e-06
-.nodeset v(xs1.xdac.xu[14].src)=0.6239765
+.nodeset v(xs1.xdac.xu[14].on)=1.120903e-06
+.nodeset v(xs1.xdac.xu[14].src)=0.6239615
 .nodeset v(xs1.xff.be)=1.477059
 .nodeset v(xs1.xff.bn)=2.364718
 .nodeset v(xs1.xff.bp)=2.364713
-.nodeset v(xs1.xff.bt)=0.8351732
+.nodeset v(xs1.xff.bt)=0.8351736
 .nodeset v(xs1.xff.k1)=0.6826283
-.nodeset v(xs1.xff.k2)=0.6828368
-.nodeset v(xs1.xff.kn)=1.45491
+.nodeset v(xs1.xff.k2)=0.6828386
+.nodeset v(xs1.xff.kn)=1.454912
 .nodeset v(xs1.xff.kp)=1.454662
 .nodeset v(xs1.xff.mh)=1.709241
 .nodeset v(xs1.xff.mn)=2.2
 .nodeset v(xs1.xff.mp)=2.5
-.nodeset v(xs1.xff.ms)=1.50897
-.nodeset v(xs1.xff.sh)=1.680286
-.nodeset v(xs1.xff.ss)=1.620354
-.nodeset v(xs1.xff.t1)=0.5784534
-.nodeset v(xs1.xff.t2)=0.5789827
+.nodeset v(xs1.xff.ms)=1.507779
+.nodeset v(xs1.xff.sh)=1.680285
+.nodeset v(xs1.xff.ss)=1.620349
+.nodeset v(xs1.xff.t1)=0.5784486
+.nodeset v(xs1.xff.t2)=0.5789835
 .nodeset v(xs1.xff.xcs1.1)=2.364713
 .nodeset v(xs1.xff.xcs2.1)=2.364718
-.nodeset v(xs1.xff.xq1[0].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[0].t)=0.7701658
-.nodeset v(xs1.xff.xq1[1].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[1].t)=0.7701658
-.nodeset v(xs1.xff.xq1[2].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[2].t)=0.7701658
-.nodeset v(xs1.xff.xq1[3].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[3].t)=0.7701658
-.nodeset v(xs1.xff.xq1[4].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[4].t)=0.7701658
-.nodeset v(xs1.xff.xq1[5].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[5].t)=0.7701658
-.nodeset v(xs1.xff.xq1[6].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[6].t)=0.7701658
-.nodeset v(xs1.xff.xq1[7].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[7].t)=0.7701658
-.nodeset v(xs1.xff.xq1[8].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[8].t)=0.7701658
-.nodeset v(xs1.xff.xq1[9].s1)=8.788426e-10
-.nodeset v(xs1.xff.xq1[9].t)=0.7701658
-.nodeset v(xs1.xff.xq2[0].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[0].t)=1.142156
-.nodeset v(xs1.xff.xq2[1].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[1].t)=1.142156
-.nodeset v(xs1.xff.xq2[2].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[2].t)=1.142156
-.nodeset v(xs1.xff.xq2[3].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[3].t)=1.142156
-.nodeset v(xs1.xff.xq2[4].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[4].t)=1.142156
-.nodeset v(xs1.xff.xq2[5].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[5].t)=1.142156
-.nodeset v(xs1.xff.xq2[6].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[6].t)=1.142156
-.nodeset v(xs1.xff.xq2[7].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[7].t)=1.142156
-.nodeset v(xs1.xff.xq2[8].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[8].t)=1.142156
-.nodeset v(xs1.xff.xq2[9].s1)=9.988127e-10
-.nodeset v(xs1.xff.xq2[9].t)=1.142156
+.nodeset v(xs1.xff.xq1[0].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[0].t)=0.7716556
+.nodeset v(xs1.xff.xq1[1].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[1].t)=0.7716556
+.nodeset v(xs1.xff.xq1[2].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[2].t)=0.7716556
+.nodeset v(xs1.xff.xq1[3].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[3].t)=0.7716556
+.nodeset v(xs1.xff.xq1[4].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[4].t)=0.7716556
+.nodeset v(xs1.xff.xq1[5].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[5].t)=0.7716556
+.nodeset v(xs1.xff.xq1[6].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[6].t)=0.7716556
+.nodeset v(xs1.xff.xq1[7].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[7].t)=0.7716556
+.nodeset v(xs1.xff.xq1[8].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[8].t)=0.7716556
+.nodeset v(xs1.xff.xq1[9].s1)=8.788424e-10
+.nodeset v(xs1.xff.xq1[9].t)=0.7716556
+.nodeset v(xs1.xff.xq2[0].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[0].t)=1.143132
+.nodeset v(xs1.xff.xq2[1].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[1].t)=1.143132
+.nodeset v(xs1.xff.xq2[2].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[2].t)=1.143132
+.nodeset v(xs1.xff.xq2[3].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[3].t)=1.143132
+.nodeset v(xs1.xff.xq2[4].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[4].t)=1.143132
+.nodeset v(xs1.xff.xq2[5].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[5].t)=1.143132
+.nodeset v(xs1.xff.xq2[6].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[6].t)=1.143132
+.nodeset v(xs1.xff.xq2[7].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[7].t)=1.143132
+.nodeset v(xs1.xff.xq2[8].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[8].t)=1.143132
+.nodeset v(xs1.xff.xq2[9].s1)=9.988135e-10
+.nodeset v(xs1.xff.xq2[9].t)=1.143132
 .nodeset v(xs1.xff.xq3[0].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[0].t)=0.5611788
+.nodeset v(xs1.xff.xq3[0].t)=0.561173
 .nodeset v(xs1.xff.xq3[1].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[1].t)=0.5611788
+.nodeset v(xs1.xff.xq3[1].t)=0.561173
 .nodeset v(xs1.xff.xq3[2].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[2].t)=0.5611788
+.nodeset v(xs1.xff.xq3[2].t)=0.561173
 .nodeset v(xs1.xff.xq3[3].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[3].t)=0.5611788
+.nodeset v(xs1.xff.xq3[3].t)=0.561173
 .nodeset v(xs1.xff.xq3[4].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[4].t)=0.5611788
+.nodeset v(xs1.xff.xq3[4].t)=0.561173
 .nodeset v(xs1.xff.xq3[5].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[5].t)=0.5611788
+.nodeset v(xs1.xff.xq3[5].t)=0.561173
 .nodeset v(xs1.xff.xq3[6].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[6].t)=0.5611788
+.nodeset v(xs1.xff.xq3[6].t)=0.561173
 .nodeset v(xs1.xff.xq3[7].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[7].t)=0.5611788
+.nodeset v(xs1.xff.xq3[7].t)=0.561173
 .nodeset v(xs1.xff.xq3[8].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[8].t)=0.5611788
+.nodeset v(xs1.xff.xq3[8].t)=0.561173
 .nodeset v(xs1.xff.xq3[9].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[9].t)=0.5611788
+.nodeset v(xs1.xff.xq3[9].t)=0.561173
 .nodeset v(xs1.xff.xq4[0].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[0].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[0].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[1].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[1].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[1].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[2].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[2].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[2].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[3].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[3].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[3].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[4].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[4].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[4].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[5].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[5].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[5].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[6].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[6].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[6].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[7].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[7].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[7].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[8].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[8].t)=1.227901e-05
+.nodeset v(xs1.xff.xq4[8].t)=1.227888e-05
 .nodeset v(xs1.xff.xq4[9].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[9].t)=1.227901e-05
-.nodeset v(xs1.xff.xq5.s1)=1.12879e-09
-.nodeset v(xs1.xff.xq5.t)=8.385542
+.nodeset v(xs1.xff.xq4[9].t)=1.227888e-05
+.nodeset v(xs1.xff.xq5.s1)=1.128782e-09
+.nodeset v(xs1.xff.xq5.t)=8.386084
 .nodeset v(xs1.xff.xq6.s1)=1.251729e-09
-.nodeset v(xs1.xff.xq6.t)=0.0004206393
-.nodeset v(xs1.xff.xq7.s1)=1.607004e-09
-.nodeset v(xs1.xff.xq7.t)=2.031596
+.nodeset v(xs1.xff.xq6.t)=0.0004207108
+.nodeset v(xs1.xff.xq7.s1)=1.606995e-09
+.nodeset v(xs1.xff.xq7.t)=2.031566
 .nodeset v(xs1.xff.xq8.s1)=1.754704e-09
-.nodeset v(xs1.xff.xq8.t)=0.00189106
-.nodeset v(xs1.xff.xq9.s1)=7.355155e-10
-.nodeset v(xs1.xff.xq9.t)=11.32218
-.nodeset v(xs1.xff.xq10.s1)=7.922285e-10
-.nodeset v(xs1.xff.xq10.t)=12.8718
-.nodeset v(xs1.xff.xq11.s1)=6.664334e-10
-.nodeset v(xs1.xff.xq11.t)=12.93105
-.nodeset v(xs1.xff.xq12.s1)=6.547086e-10
-.nodeset v(xs1.xff.xq12.t)=12.59683
+.nodeset v(xs1.xff.xq8.t)=0.001890183
+.nodeset v(xs1.xff.xq9.s1)=7.349094e-10
+.nodeset v(xs1.xff.xq9.t)=11.30682
+.nodeset v(xs1.xff.xq10.s1)=7.92225e-10
+.nodeset v(xs1.xff.xq10.t)=12.8729
+.nodeset v(xs1.xff.xq11.s1)=6.66434e-10
+.nodeset v(xs1.xff.xq11.t)=12.93084
+.nodeset v(xs1.xff.xq12.s1)=6.54708e-10
+.nodeset v(xs1.xff.xq12.t)=12.59715
 .nodeset v(xs1.xff.xqb1.s1)=1.161728e-09
-.nodeset v(xs1.xff.xqb1.t)=11.57561
+.nodeset v(xs1.xff.xqb1.t)=11.57574
 .nodeset v(xs1.xff.xqb2.s1)=1.161726e-09
-.nodeset v(xs1.xff.xqb2.t)=11.57554
+.nodeset v(xs1.xff.xqb2.t)=11.57566
 .nodeset v(xs1.xff.xrb1.dt)=0
 .nodeset v(xs1.xff.xrb2.dt)=0
 .nodeset v(xs1.xff.xrbt.dt)=0
@@ -796,11 +796,11 @@
 .nodeset v(xs1.xff.xrs2.dt)=0
 .nodeset v(xs1.xff.xrt1.dt)=0
 .nodeset v(xs1.xff.xrt2.dt)=0
-.nodeset v(xterm.mid)=1.887813
-.nodeset v(xterm.xc1.1)=1.887813
+.nodeset v(xterm.mid)=1.887814
+.nodeset v(xterm.xc1.1)=1.887814
 .nodeset v(xterm.xr1.dt)=0
 .nodeset v(xterm.xr2.dt)=0
 .nodeset v(xterm.xr3.dt)=0
 .nodeset v(xtrim.inb)=7.728613e-08
 .nodeset v(xtrim.x)=2.5
-.nodeset v(xtrim.xb)=1.382443e-11
+.nodeset v(xtrim.xb)=1.382437e-11

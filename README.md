@@ -383,7 +383,7 @@ corner, never the whole slice (`bench/lib/blocks.tcl`):
 | Run | What the model takes from it |
 |---|---|
 | op | nothing itself: its node voltages start the transfer and noise runs |
-| transfer | the transfer from the bench transmitter through couplings, channel and pads to the slicer input, at each CTLE code and with trim_short asserted, 50 MHz to 64 GHz, and the middle summer's gain at 100 MHz |
+| transfer | the transfer from the bench transmitter through couplings, channel and pads to the slicer input, at each CTLE code and with trim_short asserted, 50 MHz to 64 GHz, the middle summer's gain at 100 MHz, and the middle slicer's own transfer from its input to its flip-flop's data pair |
 | ctle_dc | the CTLE's large-signal curve at the top code |
 | dac | the threshold of each of the middle DAC's 19 lines alone, and with all lines low |
 | noise | the noise at the middle slicer's input |
@@ -392,11 +392,13 @@ corner, never the whole slice (`bench/lib/blocks.tcl`):
 
 The bench prints the CPU seconds of each run and model step, and their sum
 (`model_cpu_s`). `python -m model fit` turns the runs' outputs into a corner file (`model/`). The model decides as the
-slicer does: the pulse is averaged over the aperture bracket, and the flip-flop's decision
-band enters as an offset of half the band against the previous decision, in the
+slicer does: the pulse goes through the slicer's own response (the adder with the
+flip-flop as its load, its delay taken off because the aperture run holds it) and is
+averaged over the aperture bracket, and the flip-flop's decision band enters as an offset of half the band against the previous decision, in the
 statistical eye and in the cycle model. `python -m model choose` picks the CTLE code with
 the widest phase window of the statistical eye (1 mV rms noise, 0.5 ps rms jitter, BER
-1e-12) and gives the best sampling instant of that code. That instant sets the bench clock
+1e-12) and gives the best sampling instant of that code, counted from the start of the
+transmitter's edge that launches the decided symbol. That instant sets the bench clock
 for every code, as a clock on a card would. `make -C logic train` runs the RTL with the C
 training program on that corner's cycle model at that instant. One trim, one alignment and
 one baseline wait at code 3 are followed by a search alone (CTRL.search) at codes 0, 1 and
@@ -427,8 +429,10 @@ model's set instant. The bench transmitter sends PRBS7 PAM4 at 800 mVppd
 through 50 Ω per side, 12 ps edges, 150 fF pads and 100 nF board capacitors into the
 channel model, and the receiver pads add 150 fF per side. It rests at the PRBS7 mean, then
 sends 40 alternating outer symbols 1/40 longer than a unit interval, whose edges walk once
-through the middle slicer's aperture, and 300 PRBS7 symbols. The 16 GHz clock comes through
-50 Ω per side as a 12 ps trapezoid's Fourier series up to its third harmonic. Each output
+through the middle slicer's aperture, and 300 PRBS7 symbols. The bench drives the 16 GHz
+clock at 600 mVppd differential into a matched load, through 50 Ω per side with 12 ps
+edges (0 to 100%), as that trapezoid's Fourier series up to its third harmonic, with
+150 fF pads and 100 nF board capacitors. Each output
 line is loaded by one deserialiser data input and 50 µm of wire (11.4 fF), and ck4 by
 twelve sg13g2_buf_8 inputs and 80 fF of wire (183 fF). The lines are sampled on the falling
 edge of ck4, the word boundary is found by aligning the received symbols with the sent PRBS
