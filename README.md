@@ -61,44 +61,42 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-Run: the `signoff run` of `.ci/run` on a clean clone of commit 9b052dc (schematic
+Run: the `signoff run` of `.ci/run` on a clean clone of commit e83d0e1 (schematic
 netlists, the committed corner files and the starts of `make slice-start` at the lane's own
-controls), eight runs at a time on this machine's eight cores. The lanes on branch h-lane
-at the same netlists gave the same rows to the last digit.
+controls), eight runs at a time on this machine's eight cores.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| prbs_typical, prbs (symbol errors) | 0 | 0 | 19 | 0 | 0 |
-| symbols (compared) | at least 254 | 262 | 262 | 261 | 265 |
-| sub_eye (mV, smallest of three) | at least 40 | 118.7 | 140.8 | 137.7 | 96.77 |
-| latency (UI) | at most 14 | 7.691 | 8.742 | 8.944 | 7.023 |
-| model_agreement (%) | at most 20 | 5.8 | 0.04 | 1.26 | 0.93 |
-| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.16 to 54.22 | 57.55 to 57.79 | 59.38 to 60.21 | 47.29 to 47.36 |
-| energy (pJ/b, stretch row) | at most 8 | 10.14 | 8.477 | 8.377 | 12.24 |
+| prbs_typical, prbs (symbol errors) | 0 | 0 | 0 | 0 | 0 |
+| symbols (compared) | at least 254 | 262 | 262 | 262 | 265 |
+| sub_eye (mV, smallest of three) | at least 40 | 104.6 | 138.2 | 119.1 | 89.33 |
+| latency (UI) | at most 14 | 7.687 | 8.691 | 8.747 | 7.017 |
+| model_agreement (%) | at most 20 | 3.35 | 1.63 | 5.74 | 1.59 |
+| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.16 to 54.23 | 57.55 to 57.86 | 59.34 to 60.12 | 47.29 to 47.35 |
+| energy (pJ/b, stretch row) | at most 8 | 11.2 | 9.36 | 9.263 | 13.51 |
 
 | Lane figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| trained codes, lower, middle, upper, and CTLE code | 61, 127, 192, 2 | 60, 127, 192, 1 | 60, 127, 191, 1 | 74, 127, 178, 2 |
-| model's PRBS7 sub-eye (mV) | 111.8 | 140.7 | 136.0 | 97.67 |
-| CPU s of the operating point and of the transient | 27.6, 1036.0 | 23.0, 911.3 | 21.6, 1156.5 | 26.4, 1219.2 |
-| CPU s a bit | 1.524 | 1.340 | 1.701 | 1.793 |
+| trained codes, lower, middle, upper, and CTLE code | 62, 127, 190, 2 | 63, 128, 188, 1 | 53, 126, 200, 2 | 75, 127, 177, 2 |
+| model's PRBS7 sub-eye (mV) | 101.1 | 135.9 | 112.3 | 87.91 |
+| clock at the pads: from the centre of the data eye at rxp − rxn to the next rising zero crossing of ckp − ckn (ps) | 51.02 | 57.76 | 58.47 | 46.04 |
+| CPU s of the operating point and of the transient | 4.4, 439.3 | 3.6, 421.1 | 3.4, 511.9 | 3.5, 503.6 |
+| CPU s a bit | 0.6461 | 0.6193 | 0.7527 | 0.7406 |
 
-At slow the outer slicers missed 19 of the 34 steps between the two outer levels in the
-compared window, with the eye at the CTLE output open, so `prbs` fails there and stands in
-`signoff/pending`. A lane at slow with the adder outputs probed placed the fault in the
-adder: at the sampling instant of each failing step its output still lay 2 to 25 mV on the
-old side while the CTLE output was 70 to 95 mV past the threshold, because it does not
-settle a full-swing step into the flip-flop's larger data pair at 100 °C (failure note on
-the outer slicers at slow). Every other row is met at every corner except the energy
-stretch row.
+Every row is met at every corner except the energy stretch row. The ck4 rows take the
+earliest and the latest change of any of the twelve lines within its bit, line by line,
+over every compared cycle. The clock row is where each corner's lane ran, referred to the
+pads: the data eye's centre is the instant of the widest smallest sub-eye of the settled
+PRBS symbols at rxp − rxn, and a user who places the clock's rising crossing that far
+after it samples where the lane sampled.
 
 ngspice times its analyses by the wall clock, so the lane takes its CPU seconds from the
 kernel's count for its ngspice process and prints ngspice's own times beside them. The
 figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
 290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
-changed (failure note on the lane's run time). With eight runs at a time in CI the lane
-held the budget of 1.5 CPU s a bit only at slow; on branch h-lane, two at a time beside
-other work, it read 0.98 to 1.59. About 80% of every iteration is device load.
+changed (failure note on the lane's run time). In the CI run above the lane held the
+budget of 1.5 CPU s a bit at every corner, at 0.62 to 0.75. About 80% of every iteration
+is device load.
 
 The lane starts from the committed start of its corner (`make slice-start`). Each start is
 solved at the DAC lines and CTLE code that the lane trains on that corner's committed
@@ -134,10 +132,10 @@ trained at the other end of the slow temperature range lay 4.59% (slow) and 2.14
 (slow_cold) from this end's centres. The model's slicer run reads the aperture on sharper
 edges than the lane's, about 4 ps apart at fast, which the refitted fast file's agreement
 of 0.93% does not show but a refit would move (failure note on the model's aperture). The typical_hot corner
-file, on which the logic bench also trains, comes from a fit on the withdrawn 92 Ω adder
-(main, commit 290437c's netlists), and the typical_cold file was removed, because its fit
-ran into the bench's 60-minute time-out on the loaded machine; `make drift-corners` refits
-both.
+file, on which the logic bench also trains, is a fit on the present netlists like the
+other four (`signoff sim bench/drift_lane.toml fit --corner typical_hot`, commit e83d0e1),
+and the typical_cold file was removed, because its fit ran into the bench's 60-minute
+time-out on the loaded machine; `make drift-corners` refits both.
 
 The logic bench (`make -C logic bench`, no corner bears on it) trains on every committed
 corner file at 800, 600 and 400 mVppd, with the logic choosing its CTLE code, and runs every
@@ -211,9 +209,9 @@ The band bench (`bench/band.tcl`, `blocks::band`) ramps the middle slicer's inpu
 its threshold and back at 0.25 mV a clock period in a running 16 GHz clock, through the
 bench clock source, with the level-one demux2 and its route as load, and prints the input
 span over which the flip-flop keeps its previous decision. The model's block runs measure
-the same band into the corner file: 9.55 mV at typical and 9.46 mV at slow_cold with the
-141 Ω adder (fits on main, commit 19be4e8), and 6.78 mV at typical with the withdrawn 92 Ω
-adder, whose larger gain divides the flip-flop's band by more. The band grows with the
+the same band into the corner file: 7.58 mV at typical, 1.99 mV at slow, 8.08 mV at
+slow_cold and 9.36 mV at fast (the fits of the committed corner files, `signoff sim
+bench/drift_lane.toml fit` at each corner, commit e83d0e1's netlists). The band grows with the
 ramp's rate, so part of the memory lasts longer than a decision (failure note on the
 decision band).
 
@@ -227,15 +225,17 @@ operating points fall back to source stepping, which in the CI run above found n
 solution for slicer 2, so input_noise has no figure there and stands in
 `signoff/pending`; with the lane's earlier start (commit a397db8) all three converged and
 slow read 0.6429 mV rms (failure note on the noise operating points). The model's noise
-block run at the middle slicer reads 0.647 mV rms at typical and 0.626 mV at slow_cold on
-the 141 Ω adder with the flip-flop's larger master pairs (fits on main, commit 19be4e8).
+block run at the middle slicer reads 0.664, 0.744, 0.651 and 0.618 mV rms at typical, slow,
+slow_cold and fast (the same fits).
 
 The adder's gain was raised to 0.75 at zero threshold with 92 Ω degeneration, which cut
 the noise at typical to 0.772 mV rms and the flip-flop's offset share, but its gain of 0.29
 at ±300 mV let the DAC's end steps follow the adder's mismatch: 8 of the 20 dac samples
 stepped over 2.5 mV (up to 2.7314 mV). That attempt was withdrawn, and the adder is back at
-141 Ω (gain 0.52 at zero, 0.44 at ±300 mV). Both gain budgets need a larger load drop
-(failure note on the adder's gain).
+a gain of 0.52 at zero and 0.44 at ±300 mV, now with 45 Ω loads, 72 Ω degeneration and
+4 mA tails, which halve its output time constant into the flip-flop (failure note on the
+clock-phase window at slow). Both gain budgets need a larger load drop (failure note on
+the adder's gain).
 
 The trim bench (`bench/trim.sp`) trims the middle slicer as the sequencer does and reads it
 in a running 16 GHz clock. Each pass (the corner's temperature, then 0 °C and 100 °C on the
@@ -261,7 +261,8 @@ two at 60 to 64% and ck4 at 47 to 63% of their bits over the four corners (branc
 `make clock-corners`, schematic; level one at slow has 1.1% of a bit to its 70% bound). At
 typical with the clock stopped, the slice draws 128.8 mA from vcc and 0.51 mA from vdd
 (322.6 mW, 10.08 pJ/b), read per block by `make energy` (branch dac, with the DAC's former
-rsil legs, whose 27 °C currents agree within 0.1%):
+rsil legs, whose 27 °C currents agree within 0.1%, and with the adder's earlier 2 mA tails:
+the three adders now draw 12 mA more):
 
 | Block | vcc (mA) | vdd (mA) |
 |---|---|---|
