@@ -39,19 +39,17 @@ only until the drawn slicer_ff exists. Nothing is signed off yet. The figures do
 from one run: each table names its runs, `signoff sim` of one bench on main at a named
 commit, or on a helper's branch, whose netlists then differ as the table says.
 
-A clean clone of commit 9b052dc ran `.ci/run` with an empty HOME on this machine (eight
-cores). Its own tests passed (27 scripts, 271.7 CPU s, 3.1 minutes), and its `signoff run
+A clean clone of commit 6b2e1da ran `.ci/run` with an empty HOME on this machine (eight
+cores). Its own tests passed (27 scripts, 125.9 CPU s, 1.4 minutes), and its `signoff run
 signoff/islenta.toml` ended SIGNOFF OPEN: every item that failed stands in
-`signoff/pending`, and the three planted faults were caught. The spec check took 65.8
-minutes and the faults 22.1; the whole run took 91.8 minutes and 9.7 CPU hours, over the
-30 minutes and 4 CPU hours of its budget (ci-budget in `signoff/pending`). The runner then
-stopped on a name clash in `tests/run.tcl` after printing the verdict (mended in the next
-commits, with `signoff/pending` following that run: trim_residual is met and left the
-list). The figures below are from that run unless a table names another.
+`signoff/pending`, and the three planted faults were caught. The spec check took 30.1
+minutes and the faults 9.2; the whole run took 41.0 minutes and 4.03 CPU hours, over the
+30 minutes and 4 CPU hours of its budget (ci-budget in `signoff/pending`). Commit 6b2e1da
+holds the netlists, corner files and starts of commit e83d0e1, whose CI run gave the same
+rows and failed only on a pending row that its trim run had met. The figures below are from that run unless a table names another.
 
-Rows not met in that run: `prbs` at slow (19 symbol errors, traced to the adder's settling
-below), `input_noise` at slow (no figure), `trim_hot_residual` (5.75 mV on one sample of
-20) and `trim_offset_sigma` (4.61 mV), and the four flow rows, whose flow is not built yet.
+Rows not met in that run: `trim_offset_sigma` (5.11 mV), and the four flow rows, whose
+flow is not built yet.
 
 
 ### Lane on transistors
@@ -61,7 +59,7 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-Run: the `signoff run` of `.ci/run` on a clean clone of commit e83d0e1 (schematic
+Run: the `signoff run` of `.ci/run` on a clean clone of commit 6b2e1da (schematic
 netlists, the committed corner files and the starts of `make slice-start` at the lane's own
 controls), eight runs at a time on this machine's eight cores.
 
@@ -80,8 +78,8 @@ controls), eight runs at a time on this machine's eight cores.
 | trained codes, lower, middle, upper, and CTLE code | 62, 127, 190, 2 | 63, 128, 188, 1 | 53, 126, 200, 2 | 75, 127, 177, 2 |
 | model's PRBS7 sub-eye (mV) | 101.1 | 135.9 | 112.3 | 87.91 |
 | clock at the pads: from the centre of the data eye at rxp − rxn to the next rising zero crossing of ckp − ckn (ps) | 51.02 | 57.76 | 58.47 | 46.04 |
-| CPU s of the operating point and of the transient | 4.4, 439.3 | 3.6, 421.1 | 3.4, 511.9 | 3.5, 503.6 |
-| CPU s a bit | 0.6461 | 0.6193 | 0.7527 | 0.7406 |
+| CPU s of the operating point and of the transient | 4.0, 433.2 | 3.5, 421.8 | 3.4, 500.9 | 3.7, 518.1 |
+| CPU s a bit | 0.6371 | 0.6203 | 0.7367 | 0.762 |
 
 Every row is met at every corner except the energy stretch row. The ck4 rows take the
 earliest and the latest change of any of the twelve lines within its bit, line by line,
@@ -95,7 +93,7 @@ kernel's count for its ngspice process and prints ngspice's own times beside the
 figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
 290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
 changed (failure note on the lane's run time). In the CI run above the lane held the
-budget of 1.5 CPU s a bit at every corner, at 0.62 to 0.75. About 80% of every iteration
+budget of 1.5 CPU s a bit at every corner, at 0.62 to 0.76. About 80% of every iteration
 is device load.
 
 The lane starts from the committed start of its corner (`make slice-start`). Each start is
@@ -105,33 +103,62 @@ file refitted since the starts were made) takes the plain start and says so (fai
 on the lane's stop at typical).
 
 
+### Clock-phase sweep on transistors
+
+The sweep bench (`bench/sweep.tcl`) runs the front end as rx_slice wires it, up to level
+one and its two dividers (level two, the output lines and ck4_drv left out, because they
+load only nets that the bench does not read), at the DAC lines and CTLE code that the
+logic trains on the corner's committed file, with the lane's transmitter, channel and
+clock. Each phase is one noiseless transient of 160 PRBS7 symbols; every slicer's
+flip-flop output is read at each c8f crossing, where level one takes it, and about 127
+symbols are compared after alignment. Five phases 0.05 UI apart about the model's set
+instant give the error-free span, the distance between the outermost phases of the widest
+run of error-free phases (project row clock_span, at least 0.2 UI). The specification's
+phase window is a model estimate with noise and jitter, and no such window is wider than
+this noiseless span. About 127 symbols a phase prove no low error rate.
+
+Run: the `signoff run` of the CI run of commit 6b2e1da (schematic).
+
+| Figure | typical | slow | slow_cold | fast |
+|---|---|---|---|---|
+| symbol errors at −0.1, −0.05, 0, +0.05, +0.1 UI | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 |
+| clock_span (UI, at least 0.2; the sweep's whole width) | 0.2 | 0.2 | 0.2 | 0.2 |
+| model's phase_window (UI) | 0.3602 | 0.3094 | 0.2741 | 0.4353 |
+| CPU s of ngspice, five phases | 644.4 | 580.2 | 695.5 | 698.7 |
+
+`make sweep-wide` runs the same bench over 0.7 UI at slow and slow_cold, outside CI. On
+the working tree of commit e83d0e1 slow decided every symbol from −0.1375 to +0.1875 UI
+about the set instant, with 2 errors at −0.15 UI and 1 at +0.2 UI, a span of 0.325 to
+0.35 UI against the model's window of 0.3094 UI; slow_cold from −0.1 to +0.25 UI, with 4
+errors at −0.15 UI and 7 at +0.3 UI, 0.35 to 0.45 UI against 0.2741 UI.
+
 ### Model and training
 
 Model estimates from the block runs of each corner, 1 mV rms noise and 0.5 ps rms jitter,
 BER 1e-12 contours, at the DAC lines that the logic trained on each fit and the logic's
-CTLE code. Run: the model bench in the `signoff run` of the CI run above (commit 9b052dc),
-which fits each corner afresh; the committed corner files are fits on main at commits
-19be4e8 (typical, slow_cold) and 29636bb (slow, fast), whose netlists are the same, and
-train to the same codes.
+CTLE code. Run: the model bench in the `signoff run` of the CI run of commit 6b2e1da,
+which fits each corner afresh; the committed corner files are fits of the same netlists
+(`signoff sim bench/drift_lane.toml fit`, copied by `scripts/save_corner.tcl`) and train
+to the same codes.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| phase_window (UI) | at least 0.2 | 0.4537 | 0.4098 | 0.3911 | 0.5132 |
-| threshold_centring (%) | at most 10 | 1.14 | 0.62 | 2.19 | 2.73 |
-| training_time (µs, stretch row) | at most 500 | 222.3 | 327.2 | 324.8 | 190.7 |
-| CTLE code, logic and model | | 2, 2 | 1, 1 | 1, 1 | 2, 2 |
-| trained codes, lower, middle, upper | | 61, 127, 192 | 60, 127, 192 | 60, 127, 191 | 74, 127, 178 |
-| decision band (mV, band block run) | | 9.55 | 2.27 | 9.46 | 13.27 |
-| noise at the middle slicer (mV rms, noise block run) | | 0.647 | 0.733 | 0.626 | 0.603 |
+| phase_window (UI) | at least 0.2 | 0.3602 | 0.3094 | 0.2741 | 0.4353 |
+| threshold_centring (%) | at most 10 | 1.32 | 3.62 | 2.46 | 2.09 |
+| training_time (µs, stretch row) | at most 500 | 213.4 | 305.4 | 244.1 | 191.9 |
+| CTLE code, logic and model | | 2, 2 | 1, 1 | 2, 2 | 2, 2 |
+| trained codes, lower, middle, upper | | 62, 127, 190 | 63, 128, 188 | 53, 126, 200 | 75, 127, 177 |
+| decision band (mV, band block run) | | 7.58 | 1.99 | 8.08 | 9.36 |
+| noise at the middle slicer (mV rms, noise block run) | | 0.664 | 0.744 | 0.651 | 0.618 |
 
 The corner-file rows and the cross-temperature row come only from the model bench in CI,
-which fits afresh and trains on both the fit and the committed file. In the CI run above the
-committed files trained to the fresh fits' CTLE codes at every corner, with thresholds 0.62
-to 2.73% of a sub-eye from the fresh centres and clock phases within 0.02 ps, and the codes
-trained at the other end of the slow temperature range lay 4.59% (slow) and 2.14%
-(slow_cold) from this end's centres. The model's slicer run reads the aperture on sharper
-edges than the lane's, about 4 ps apart at fast, which the refitted fast file's agreement
-of 0.93% does not show but a refit would move (failure note on the model's aperture). The typical_hot corner
+which fits afresh and trains on both the fit and the committed file. In the CI run of
+commit 6b2e1da the committed files trained to the fresh fits' CTLE codes at every corner,
+with thresholds 1.32 to 3.62% of a sub-eye from the fresh centres and the same clock
+phases, and the codes trained at the other end of the slow temperature range lay 3.42%
+(slow) and 6.3% (slow_cold) from this end's centres. The model's slicer run reads the aperture on sharper
+edges than the lane's, about 4 ps apart at fast, which the fast lane's model agreement
+of 1.59% in that run does not show (failure note on the model's aperture). The typical_hot corner
 file, on which the logic bench also trains, is a fit on the present netlists like the
 other four (`signoff sim bench/drift_lane.toml fit --corner typical_hot`, commit e83d0e1),
 and the typical_cold file was removed, because its fit ran into the bench's 60-minute
@@ -146,9 +173,10 @@ decision band, and its run time, are in that document.
 
 ![Statistical eye and bathtub at slow](doc/eye_slow_model.png)
 
-The statistical eye and its bathtub at the slow corner come from `python -m model eye` on
-the corner file and `train.json` of `signoff sim signoff/islenta.toml model --corner slow`
-at commit da10264, an earlier netlist (model estimate, 1 mV rms noise, 0.5 ps rms jitter).
+The statistical eye and its bathtub at the slow corner are the model bench's plot at slow
+in the CI run of commit 6b2e1da: the committed corner file at the lines that the logic
+trained on it (model estimate, 1 mV rms noise, 0.5 ps rms jitter, the pulse through the
+slicer's own response as well as averaged over the aperture, as its title does not say).
 The training trace below is `make -C logic train` with the CTLE sweep on the slow corner
 file committed at commit bdcef29, before the decision band, drawn by
 `scripts/plot_training.py`.
@@ -159,20 +187,20 @@ file committed at commit bdcef29, before the decision band, drawn by
 ### Block benches
 
 Block bench figures. Run: the `signoff run` of `.ci/run` on a clean clone of commit
-9b052dc, as for the lane (schematic netlists).
+6b2e1da (schematic netlists, the same as commit e83d0e1's).
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
-| return_loss (dB) | at most −10 | −12.74 | −11.05 | −12.66 | −11.77 | pad |
-| ctle_boost (dB) | at least 6 | 8.54 | 8.28 | 8.05 | 8.61 | ctle |
-| dac_range (mV) | at least 300 | 308.22 | 308.02 | 307.57 | 308.45 | dac |
-| dac_step (mV) | at most 2.5 | 2.4186 | 2.4175 | 2.4141 | 2.4201 | dac |
-| input_noise (mV rms) | at most 1.0 | 0.5872 | no figure | 0.5566 | 0.5551 | noise |
-| headroom_vce (V) | at most 1.6 | 1.4586 | 1.4901 | 1.5273 | 1.4920 | headroom |
-| headroom_vbc (V) | at most 0.3 | 0.2712 | 0.2883 | 0.2551 | 0.2880 | headroom |
-| headroom_lv (V) | at most 1.32 | 1.2014 | 1.2223 | 1.1433 | 1.2607 | headroom |
-| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.94 | +0.82 | +0.82 | +0.84 | drift |
-| decision_band (stretch project row, mV) | at most 6 | 9.55 | 2.27 | 9.46 | 13.27 | model |
+| return_loss (dB) | at most −10 | −12.74 | −11.06 | −12.67 | −11.77 | pad |
+| ctle_boost (dB) | at least 6 | 8.49 | 8.17 | 7.94 | 8.60 | ctle |
+| dac_range (mV) | at least 300 | 307.45 | 306.08 | 306.50 | 308.09 | dac |
+| dac_step (mV) | at most 2.5 | 2.4128 | 2.4031 | 2.4059 | 2.4173 | dac |
+| input_noise (mV rms) | at most 1.0 | 0.5838 | 0.6306 | 0.5569 | 0.5526 | noise |
+| headroom_vce (V) | at most 1.6 | 1.4587 | 1.4884 | 1.5274 | 1.4921 | headroom |
+| headroom_vbc (V) | at most 0.3 | 0.2712 | 0.2880 | 0.2551 | 0.2880 | headroom |
+| headroom_lv (V) | at most 1.32 | 1.2017 | 1.2219 | 1.1427 | 1.2607 | headroom |
+| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.80 | +0.58 | +0.58 | +0.73 | drift |
+| decision_band (stretch project row, mV) | at most 6 | 7.58 | 1.99 | 8.08 | 9.36 | model |
 
 The dac bench starts its nulling integrator 20 mV off balance and runs with a 1 TΩ shunt
 on every node (`rshunt`), because from a balanced start the flip-flop's state grew out of
@@ -184,8 +212,8 @@ off only at 100 °C, and holds the slave latches by `.ic` (failure note on the d
 bench's operating points).
 
 The dac mismatch rows run 20 fixed-seed samples at typical: in the CI run above the largest
-step is 2.4958 mV (sample 8) and the smallest range 301.15 mV (sample 1), with steps of sigma
-0.024 mV (project rows dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least
+step is 2.4904 mV (sample 6) and the smallest range 300.04 mV (sample 1), with largest steps
+of sigma 0.024 mV over the samples (project rows dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least
 300 mV). The margin is thin, because the bias cell's mismatch moves the LSB by about
 ±2.5% against the ±1.5% that the plan allows for everything.
 
@@ -200,7 +228,7 @@ kick the bias line (failure note on the DAC range at fast and hot).
 
 The CTLE bank's switches are three times wider with rhigh in series, so each branch holds
 its resistance from 0 to 100 °C, and gain_drift is met at every corner on the final
-netlists, whose bias currents gain 0.5% from 0 to 100 °C (+0.94% worst, at typical).
+netlists, whose bias currents gain 0.5% from 0 to 100 °C (+0.80% worst, at typical, in the CI run above).
 Code 1 is the worst code at every corner. The model's transfer runs put the board
 capacitors at the receiver end, so the channel model takes no part in their operating
 point (failure note on the model's ac operating point).
@@ -220,11 +248,9 @@ starts from the committed start at every temperature, and prints the noise by bl
 DAC gives 1.2 to 1.6% of the noise power. Up to room temperature the analyses' operating
 points leave out the nodesets of the devices' substrate and thermal nodes, because ngspice
 clears every nodeset's row against every node on each iteration until it releases them,
-and the 3029 nodesets held the slice at 2.5 s a load. At slow the outer slicers' ac
-operating points fall back to source stepping, which in the CI run above found no
-solution for slicer 2, so input_noise has no figure there and stands in
-`signoff/pending`; with the lane's earlier start (commit a397db8) all three converged and
-slow read 0.6429 mV rms (failure note on the noise operating points). The model's noise
+and the 3029 nodesets held the slice at 2.5 s a load. From the present
+committed start all three slicers' ac operating points converged at slow in the CI run
+above, which read 0.6306 mV rms there (failure note on the noise operating points). The model's noise
 block run at the middle slicer reads 0.664, 0.744, 0.651 and 0.618 mV rms at typical, slow,
 slow_cold and fast (the same fits).
 
@@ -250,10 +276,10 @@ figure is read at 100 °C on the code found at 0 °C. Its start parts are solved
 bench's own circuit and carry a stamp of their netlists (`make trim-nodesets`), a start
 that leaves the CTLE off is repeated with every npn13G2 flagged off, and above 50 °C the
 step is held to 20 ps (failure note on the trim bench). In the CI run above all 20
-samples ran: residuals of 0.04 to 2.00 mV (trim_residual met), hot residuals of 0.12 to
-3.04 mV and 5.75 mV on sample 15, and the slicer's own untrimmed offset with a sigma of
-4.61 mV (−8.64 to 11.11 mV), so trim_hot_residual and trim_offset_sigma stand in
-`signoff/pending`. The band read by the trim bench, with mismatch, spans 8.7 to 22.8 mV.
+samples ran: residuals of 0.11 to 2.15 mV (trim_residual met), hot residuals of 0.24 to
+3.71 mV (trim_hot_residual met), and the slicer's own untrimmed offset with a sigma of
+5.11 mV (−9.91 to 11.69 mV), so trim_offset_sigma stands in `signoff/pending`. The band
+read by the trim bench, with mismatch, spans 4.5 to 17.2 mV.
 
 The demultiplexer latches and the dividers' masters are `cml_latch_bare`, without the
 followers that drove nothing. The clock-path bench places level one at 63 to 69%, level
