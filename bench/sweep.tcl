@@ -197,14 +197,15 @@ set probes {
 }
 
 # PHASES
+# Only the bench clock's delay differs from one phase to the next.
+set fixed "$front$instance[slice::supplies][slice::controls $dac $ctle_code]"
+append fixed [parts::link $symbols $boundaries rxp rxn $rest_level]
 set errors {}
 set phases {}
 set cpu 0.0
 foreach offset $offsets {
     set clock_delay [expr {fmod(fmod($idle + $phase + $offset * $ui, $ui) + $ui, $ui)}]
-    set circuit "$front$instance[slice::supplies][slice::controls $dac $ctle_code]"
-    append circuit [parts::link $symbols $boundaries rxp rxn $rest_level]
-    append circuit [parts::clock ckp ckn $clock_delay sine]
+    set circuit "$fixed[parts::clock ckp ckn $clock_delay sine]"
     set name [format "phase_%+.3f" $offset]
     set analyses "set wr_singlescale\nset wr_vecnames\ntran 1p [format %.7g $stop] 0 3p\nrusage all\n"
     set names {}

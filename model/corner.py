@@ -75,11 +75,14 @@ class Corner:
         near = np.abs(self.dc_input_v) <= 0.02
         return float(np.polyfit(self.dc_input_v[near], self.dc_output_v[near], 1)[0])
 
-    def pulse_at(self, code, time_s):
-        """Pulse of a CTLE code at times after the launch, zero outside the stored span."""
-        samples = self.pulses[code]
+    def interpolated(self, samples, time_s):
+        """Samples on the pulse grid at times after the launch, zero outside their span."""
         position = np.asarray(time_s) / self.sample_step_s
         return np.interp(position, np.arange(samples.size), samples, left=0.0, right=0.0)
+
+    def pulse_at(self, code, time_s):
+        """Pulse of a CTLE code at times after the launch, zero outside the stored span."""
+        return self.interpolated(self.pulses[code], time_s)
 
     @cached_property
     def decided_pulses(self):
@@ -93,9 +96,7 @@ class Corner:
 
     def decided_at(self, code, time_s):
         """Decided pulse of a CTLE code at times after the launch, zero outside the stored span."""
-        samples = self.decided_pulses[code]
-        position = np.asarray(time_s) / self.sample_step_s
-        return np.interp(position, np.arange(samples.size), samples, left=0.0, right=0.0)
+        return self.interpolated(self.decided_pulses[code], time_s)
 
     @cached_property
     def pulse_integrals(self):
@@ -431,25 +432,19 @@ def slicer_response(frequency_hz, transfer, unit_interval_s=UNIT_INTERVAL_S, sam
     f, transfer, points = checked_transfer(frequency_hz, transfer, unit_interval_s, samples_per_ui, source)
     if not transfer[0].real > 0:
         raise ValueError(f"{source}: the transfer at {f[0]:.4g} Hz is {transfer[0]:.4g}: sign swapped?")
-    step_s = unit_interval_s / samples_per_ui
     taper = np.ones(f.size)
     top = int(round(SLICER_TAPER_FRACTION * f.size))
     taper[f.size - top:] = 0.5 * (1 + np.cos(np.pi * (np.arange(top) + 1) / top))
-    scaled = transfer / transfer[0].real * taper
-
-    def response(delay_s):
-        spectrum = np.zeros(points // 2 + 1, dtype=complex)
-        spectrum[0] = 1.0
-        spectrum[1:f.size + 1] = scaled * np.exp(2j * np.pi * f * delay_s)
-        return np.fft.irfft(spectrum, points)
-
     band = (f >= SLICER_DELAY_BAND_HZ[0]) & (f <= SLICER_DELAY_BAND_HZ[1])
     if np.count_nonzero(band) < 3:
         raise ValueError(f"{source}: fewer than 3 frequencies from {SLICER_DELAY_BAND_HZ[0]:.3g} to "
                          f"{SLICER_DELAY_BAND_HZ[1]:.3g} Hz to read the delay")
     phase = np.unwrap(np.angle(transfer))
     delay_s = -float(np.polyfit(2 * np.pi * f[band], phase[band], 1)[0])
-    centred = np.fft.fftshift(response(delay_s))
+    spectrum = np.zeros(points // 2 + 1, dtype=complex)
+    spectrum[0] = 1.0
+    spectrum[1:f.size + 1] = transfer / transfer[0].real * taper * np.exp(2j * np.pi * f * delay_s)
+    centred = np.fft.fftshift(np.fft.irfft(spectrum, points))
     middle = points // 2
     peak = np.abs(centred).max()
     if centred.max() < peak:

@@ -313,9 +313,8 @@ proc blocks::transfer {} {
         append control "wrdata $name.txt re im\n"
         set outputs [list $name.txt]
         if {$name eq "ac_code3"} {
-            append control "let gain = mag((v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn)))\n"
+            append control "let hs = (v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn))\nlet gain = mag(hs)\n"
             append control "meas ac summer_gain find gain at=100meg\n"
-            append control "let hs = (v(xs1.dp) - v(xs1.dn)) / (v(eqp) - v(eqn))\n"
             append control "let re = real(hs)\nlet im = imag(hs)\nwrdata slicer_ac.txt re im\n"
             lappend outputs slicer_ac.txt
         }
