@@ -12,9 +12,10 @@ build/slice_start/slow, schematic.
 
 ## Cause
 
-The trained codes moved (60, 127, 192 to 63, 128, 188), so the DAC cells of the middle
-slicer switch over from 127 to 128. The node voltages of the previous start then sit on
-the other side of those switches, and the direct Newton pass from them fails at 100 °C.
+Not established. The likely cause is the move of the trained codes (60, 127, 192 to 63, 128, 188): from
+127 to 128 the middle slicer's DAC switches most of its cells, so the previous start's
+node voltages sit on the other side of those switches. The front end alone at the old codes
+started from the previous start on the new adder, and at the new codes it did not.
 With junctions flagged off, KLU also failed source stepping. The default solver got there.
 
 ## Fix
