@@ -81,9 +81,10 @@ controls), eight runs at a time on this machine's eight cores.
 | CPU s of the operating point and of the transient | 4.0, 433.2 | 3.5, 421.8 | 3.4, 500.9 | 3.7, 518.1 |
 | CPU s a bit | 0.6371 | 0.6203 | 0.7367 | 0.762 |
 
-Every row is met at every corner except the energy stretch row. The ck4 rows take the
-earliest and the latest change of any of the twelve lines within its bit, line by line,
-over every compared cycle. The clock row is where each corner's lane ran, referred to the
+Every row is met at every corner except the energy stretch row. The ck4 rows place each
+falling ck4 edge against the mean phase of all twelve lines' changes (one bit grid at the
+circular mean of every line's changes over the compared cycles); single lines change
+earlier and later than that mean, and their spread is not measured. The clock row is where each corner's lane ran, referred to the
 pads: the data eye's centre is the instant of the widest smallest sub-eye of the settled
 PRBS symbols at rxp − rxn, and a user who places the clock's rising crossing that far
 after it samples where the lane sampled.
@@ -114,8 +115,11 @@ flip-flop output is read at each c8f crossing, where level one takes it, and abo
 symbols are compared after alignment. Five phases 0.05 UI apart about the model's set
 instant give the error-free span, the distance between the outermost phases of the widest
 run of error-free phases (project row clock_span, at least 0.2 UI). The specification's
-phase window is a model estimate with noise and jitter, and no such window is wider than
-this noiseless span. About 127 symbols a phase prove no low error rate.
+phase window is a model estimate with noise and jitter. A window at a 1e-12 estimate is
+narrower than the noiseless span by at least the jitter's tails on both sides: an error
+pattern met about once in 127 symbols stays below 1e-12 only about 6.3 sigma inside the
+span's edge, 3.2 ps or 0.05 UI a side at 0.5 ps rms, so about 0.1 UI in all. About 127
+symbols a phase prove no low error rate.
 
 Run: the `signoff run` of the CI run of commit 6b2e1da (schematic).
 
@@ -123,14 +127,16 @@ Run: the `signoff run` of the CI run of commit 6b2e1da (schematic).
 |---|---|---|---|---|
 | symbol errors at −0.1, −0.05, 0, +0.05, +0.1 UI | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 |
 | clock_span (UI, at least 0.2; the sweep's whole width) | 0.2 | 0.2 | 0.2 | 0.2 |
-| model's phase_window (UI) | 0.3602 | 0.3094 | 0.2741 | 0.4353 |
+| model's phase_window (UI) | 0.3602 | 0.3094 (model); the wide sweep bounds the window at 0.25 UI at most | 0.2741 | 0.4353 |
 | CPU s of ngspice, five phases | 644.4 | 580.2 | 695.5 | 698.7 |
 
 `make sweep-wide` runs the same bench over 0.7 UI at slow and slow_cold, outside CI. On
 the working tree of commit e83d0e1 slow decided every symbol from −0.1375 to +0.1875 UI
-about the set instant, with 2 errors at −0.15 UI and 1 at +0.2 UI, a span of 0.325 to
-0.35 UI against the model's window of 0.3094 UI; slow_cold from −0.1 to +0.25 UI, with 4
-errors at −0.15 UI and 7 at +0.3 UI, 0.35 to 0.45 UI against 0.2741 UI.
+about the set instant, with 2 errors at −0.15 UI and 1 at +0.2 UI, a noiseless span of 0.325 to
+0.35 UI, so a window at 1e-12 of at most 0.35 − 0.1 = 0.25 UI before any noise, below the
+model's 0.3094 UI; the model overrates the window at slow. slow_cold decided every symbol
+from −0.1 to +0.25 UI, with 4 errors at −0.15 UI and 7 at +0.3 UI, a span of 0.35 to
+0.45 UI, so a window of at most 0.35 UI against the model's 0.2741 UI.
 
 ### Model and training
 
@@ -143,7 +149,7 @@ to the same codes.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| phase_window (UI) | at least 0.2 | 0.3602 | 0.3094 | 0.2741 | 0.4353 |
+| phase_window (UI) | at least 0.2 | 0.3602 | 0.3094 (model); the wide sweep bounds the window at 0.25 UI at most | 0.2741 | 0.4353 |
 | threshold_centring (%) | at most 10 | 1.32 | 3.62 | 2.46 | 2.09 |
 | training_time (µs, stretch row) | at most 500 | 213.4 | 305.4 | 244.1 | 191.9 |
 | CTLE code, logic and model | | 2, 2 | 1, 1 | 2, 2 | 2, 2 |
