@@ -495,3 +495,8 @@ row says model; the runs that made them are named in the README and the failure 
      - serious
      - Adder impedance halved; the model takes the adder's response.
      - Row ``clock_span`` (``bench/sweep.tcl``).
+   * - 53
+     - At slow with mismatch the DAC range fell below 300 mV after the adder's tails doubled.
+     - minor
+     - DAC impedance halved, its current doubled; bandgap amplifier four times larger.
+     - Row ``dac_range_slow_mismatch`` (``bench/dac_ends.sp``, 20 samples at slow).

@@ -1,45 +1,54 @@
-# DAC range misses on one mismatch sample at the slow corner
+# DAC range misses on mismatch samples at the slow corner
 
 ## Symptom
 
-In a 20-sample run of the dac bench at slow (`signoff sim signoff/islenta.toml dac
---corner slow --samples 20`, schematic, commit 1978189), sample 19 gave a range of
-299.36 mV against at least 300 mV. The other 19 samples held, and the largest step there
-was 2.4931 mV (sample 8). At typical the same samples held both rows, with 301.32 mV on
-sample 19 and a largest step of 2.4977 mV on sample 8. The mismatch rows are judged at
-typical, so the sign-off does not see the miss at slow.
+The ends deck (`bench/dac_ends.sp`) on the 20 fixed-seed samples at slow, schematic of
+commit 1c9d8c9, gave 298.13 to 312.30 mV: samples 1, 19 and 20 fell below 300 mV. The
+mismatch rows of the dac bench run at typical (smallest range 300.04 mV), so sign-off did
+not see it.
 
 ## Cause
 
-The spread of the LSB is wider than the window that the two rows leave, and the nominal LSB
-fell from typical to slow. At slow the LSB of sample 19 was 2.2% below the nominal and that
-of sample 8 2.4% above it, mostly from the bias cell's bandgap (0.89% rms of LSB at typical
-in a 40-sample draw of the bias with its DAC loads). Sample 19 also carries 1.3 mV of adder
-offset, and sample 8 a worst step 1.2% above its LSB. For both rows to hold on these
-samples, the nominal LSB at typical had to be at least 2.4222 mV (range of sample 19 at
-slow) and at most 2.4192 mV (step of sample 8 at typical), because the nominal LSB at slow
-was 0.3% below typical. Part of that fall is the leakage of the current cells' gates on the
-reference line (failure note on the DAC range at the fast hot crossing), which takes 0.23%
-of the reference at 27 C and 0.51% at slow.
+- The adder's reference pair draws its base currents through the DAC's output resistors,
+  more on the side that carries more current, which takes a share of the span that grows
+  as beta falls. With 4 mA tails it took 1.21% at slow, 0.47% at typical (nominal ends
+  deck with and without that load): the slow range lost 3.7 mV, the typical step 0.47%.
+- The LSB followed the bandgap: at slow V_BG spread with a sigma of 1.26%, the LSB with
+  1.20%. Four times the area on one group of devices at a time (same draws) left the
+  LSB's sigma at 1.00% for the core amplifier and moved it by under 0.1% for every other
+  group; the rest is the core HBTs, whose Is the kit draws once an instance.
+- The adder's own offset, sigma 2.2 mV, moves both ends together.
 
 ## Fix
 
-The leakage fix of the fast hot crossing (a 40-unit reference diode and a bandgap 4.5%
-above zero TC) lifts the nominal LSB at slow to within 0.05% of typical, and the DAC keeps
-its devices, so the samples draw the same values as before. The rppd legs keep the typical
-LSB at 2.417 mV. Figures on the schematic of the working tree of branch dac:
+The DAC's output resistors are halved (RP, RN 152 Ω, RC 120 Ω) and its current doubled
+(bias outputs 320 µA; cells, reference diode and cascode bias twice as wide at the same
+finger width), so the base currents take 0.61% at slow and 0.24% at typical. The
+bandgap's core amplifier has four times the gate area. Every instance stays, so each
+sample draws the same values. Schematic, working tree after commit 1c9d8c9, 20 samples:
 
-| Run | Figure |
-|---|---|
-| typical sample 8, dac bench deck | step 2.4996 mV, LSB 2.4692 mV, range 313.60 mV (584 CPU s) |
-| slow sample 19, operating-point deck (codes 0 and 255) | range 300.14 mV, LSB 2.3643 mV |
-| slow sample 19, dac bench deck | stopped at 0.73 µs in the supply ramp, "timestep too small" in the slicer's xq12 |
+| Run | Smallest range (mV) | Largest step (mV) |
+|---|---|---|
+| ends deck, slow | 302.12 | |
+| dac bench, typical | 303.23 (300.04 before) | 2.4789 (2.4904 before) |
+| dac bench, slow, 18 samples | 302.09 | 2.4826 |
 
-The operating-point deck is the bench's deck for that sample with the supplies and lines
-held at DC and the nulling loop closed from the start. On the former design's typical
-sample 8 it gave the bench's range to 0.001 mV. Both rows now hold on these two samples,
-each by less than 0.2 mV, so the margin is not by design: the bias cell's mismatch still
-takes about ±2.5% of the LSB on 20 samples against the ±1.5% that the budget allows for
-everything. The whole 20-sample runs at typical and slow with the fix (`make
-dac-slow-mismatch`, and the rows in signoff at typical) have not been run. A lasting fix
-needs less mismatch in the bandgap and the V_BG/R mirror.
+The trim bench at typical gave a slicer offset sigma of 5.18 mV (5.11 before). With the
+larger LSB the logic's widest smallest span at slow moved from CTLE code 1 to 2 (the
+model's widest window stays at 1); the slow lane ran without error and its sweep held
+0.2 UI.
+
+## Starts
+
+The dac bench stopped on samples 8 and 17 at typical once the current was doubled: the
+slave latch, held from the start, sat at its balance through the supply ramp and its hold
+pair (xff.xq12) took the time step to nothing. Both clock inputs now rise together
+through the ramp and ckp falls 0.3 V after it; all 20 samples at typical and the four
+corners run, but at slow samples 7 and 17 still stop at 0.19 µs.
+
+The ends deck first kept slicer_ff too. Then 1 or 2 of 20 samples at slow stopped on
+every trial circuit, in the operating point or at a code edge; supply ramps, KLU, bias
+nodesets, 0 K thermal nodesets and operating points reached through 27 °C only moved the
+failures. Without the flip-flop every sample of five trial circuits ran, and on commit
+1c9d8c9 at slow its absence moved the range by at most 0.05 mV, so the deck leaves it out
+and says so.
