@@ -14,14 +14,14 @@ vdd vdd 0 pwl(0 0 {tramp} {vdd_cmos})
 * iteration. The bias cell's three outputs share only their PMOS gate line, so the
 * threshold moved by at most 0.013 uV without them.
 xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
-xmr1a idac1 idac1 mr1a 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
-xmr1b mr1a idac1 mr1b 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
-xmr1c mr1b idac1 mr1c 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
-xmr1d mr1c idac1 0 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
-xmr2a idac2 idac2 mr2a 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
-xmr2b mr2a idac2 mr2b 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
-xmr2c mr2b idac2 mr2c 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
-xmr2d mr2c idac2 0 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr1a idac1 idac1 mr1a 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr1b mr1a idac1 mr1b 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr1c mr1b idac1 mr1c 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr1d mr1c idac1 0 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr2a idac2 idac2 mr2a 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr2b mr2a idac2 mr2b 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr2c mr2b idac2 mr2c 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr2d mr2c idac2 0 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
 
 * LINES
 * Slot k runs from k*tcode to (k+1)*tcode. Slot and edge are powers of two seconds, so
@@ -93,15 +93,9 @@ xadd inp inn refp refn outp outn vtail vcc 0 thr_adder
 
 * SLICER
 * The clock rests with ckp below ckn, so the master is transparent and its data pair
-* loads the adder as it does while sampling. Through the supply ramp both clock inputs
-* rise together, so that each latch shares its tail between its data and hold pairs and
-* follows its input; ckp falls 0.3 V after the ramp, and the slave then holds a definite
-* state. With ckp below ckn from the start, the slave held its balance through the ramp,
-* and 2 of the 20 samples at typical (8 and 17) and 5 at slow stopped there on "timestep
-* too small" in its hold pair, xff.xq12, once the DAC current was doubled (failure note on
-* the DAC range at slow).
+* loads the adder as it does while sampling.
 xff outp outn ckp ckn qp qn vtail vcc 0 slicer_ff
-vckp ckps 0 pwl(0 0 {tramp} {vdd} {2 * tramp} {vdd} {2 * tramp + 10n} {vdd - 0.3})
+vckp ckps 0 pwl(0 0 {tramp} {vdd - 0.3})
 vckn ckns 0 pwl(0 0 {tramp} {vdd})
 rckp ckps ckp 50
 rckn ckns ckn 50

@@ -70,28 +70,28 @@ C {devices/lab_pin.sym} 680 0 0 0 {name=l30 sig_type=std_logic lab=pg}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l31 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l32 sig_type=std_logic lab=vcc}
 T {m=2: 20 uA tail} 670 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 650 150 0 0 {name=Ma1 model=sg13_lv_pmos spiceprefix=X w=80u l=8u ng=8 m=1 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+C {sg13g2_pr/sg13_lv_pmos.sym} 650 150 0 0 {name=Ma1 model=sg13_lv_pmos spiceprefix=X w=40u l=4u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 670 120 0 1 {name=l33 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 630 150 0 0 {name=l34 sig_type=std_logic lab=na}
 C {devices/lab_pin.sym} 670 180 0 1 {name=l35 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 670 150 0 1 {name=l36 sig_type=std_logic lab=t1}
-T {640 um2 of gate for offset, which the core multiplies by 1 + R2/R1 (7.8) into V_BG; at 160 um2 it was about two fifths of the LSB's variance. Well at source.} 620 195 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 150 0 0 {name=Mb1 model=sg13_lv_pmos spiceprefix=X w=80u l=8u ng=8 m=1 as=18.2p ad=15.2p ps=103.64u pd=83.04u
+T {ng=4: large area for offset, well at source} 620 195 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 150 0 0 {name=Mb1 model=sg13_lv_pmos spiceprefix=X w=40u l=4u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 870 120 0 1 {name=l37 sig_type=std_logic lab=t1}
 C {devices/lab_pin.sym} 830 150 0 0 {name=l38 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 870 180 0 1 {name=l39 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 870 150 0 1 {name=l40 sig_type=std_logic lab=t1}
 T {matches Ma1} 820 195 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 650 320 0 0 {name=Mn1 model=sg13_hv_nmos spiceprefix=X w=40u l=8u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+C {sg13g2_pr/sg13_hv_nmos.sym} 650 320 0 0 {name=Mn1 model=sg13_hv_nmos spiceprefix=X w=20u l=4u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 670 290 0 1 {name=l41 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 630 320 0 0 {name=l42 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 670 350 0 1 {name=l43 sig_type=std_logic lab=gnd}
 C {devices/lab_pin.sym} 670 320 0 1 {name=l44 sig_type=std_logic lab=gnd}
-T {40u/8u: the density of Mcs1, so o1 sits at m1; 320 um2 for offset} 620 365 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 850 320 0 0 {name=Mn2 model=sg13_hv_nmos spiceprefix=X w=40u l=8u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u
+T {ng=2: density of Mcs1, so o1 sits at m1} 620 365 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 850 320 0 0 {name=Mn2 model=sg13_hv_nmos spiceprefix=X w=20u l=4u ng=2 m=1 as=6.8p ad=3.8p ps=41.36u pd=20.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 870 290 0 1 {name=l45 sig_type=std_logic lab=o1}
 C {devices/lab_pin.sym} 830 320 0 0 {name=l46 sig_type=std_logic lab=m1}
@@ -203,27 +203,27 @@ C {devices/lab_pin.sym} 2550 170 0 1 {name=l103 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 2550 230 0 1 {name=l104 sig_type=std_logic lab=gnd}
 T {Rb: 26.4 kohm, the rppd that sets every current, sized with V_BG so that the currents are unchanged at 27 C} 2520 245 0 0 0.15 0.15 {}
 T {OUTPUTS} 2860 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 0 0 0 {name=Mi0 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=32 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 0 0 0 {name=Mi0 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2920 -30 0 1 {name=l105 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2880 0 0 0 {name=l106 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2920 30 0 1 {name=l107 sig_type=std_logic lab=idac0}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l108 sig_type=std_logic lab=vcc}
-T {m=32: 320 uA, eight copies of Mvi} 2870 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=Mi1 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=32 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {m=16: 160 uA, four copies of Mvi} 2870 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=Mi1 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 3120 -30 0 1 {name=l109 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3080 0 0 0 {name=l110 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3120 30 0 1 {name=l111 sig_type=std_logic lab=idac1}
 C {devices/lab_pin.sym} 3120 0 0 1 {name=l112 sig_type=std_logic lab=vcc}
-T {m=32: 320 uA, eight copies of Mvi} 3070 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=Mi2 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=32 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {m=16: 160 uA, four copies of Mvi} 3070 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=Mi2 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 3320 -30 0 1 {name=l113 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l114 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l115 sig_type=std_logic lab=idac2}
 C {devices/lab_pin.sym} 3320 0 0 1 {name=l116 sig_type=std_logic lab=vcc}
-T {m=32: 320 uA, eight copies of Mvi} 3270 45 0 0 0.15 0.15 {}
+T {m=16: 160 uA, four copies of Mvi} 3270 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=Mvt model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=60 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l117 sig_type=std_logic lab=vcc}

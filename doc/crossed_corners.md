@@ -220,26 +220,6 @@ the cells' current follows the gate line until the diode has recharged it. The f
 time constant is 1.46 ns, so the slow part is the reference line, not the filter. This is
 not yet mended.
 
-### The present DAC at every crossing
-
-The DAC's output resistors are now halved and its current doubled, and the bandgap's core
-amplifier is four times larger (failure note on the DAC range at slow); the figures above
-are of the former DAC. The ends deck (`bench/dac_ends.sp`: bias, thr_dac and thr_adder,
-codes 0, 128 and 255, no mismatch, about 3 CPU s a run) ran at all 24 crossings on the
-schematic of the working tree after commit 1c9d8c9 (`signoff sim
-build/crossed/crossed.toml dac_ends --corner ...`, after `make crossed-config`):
-
-| Crossings | range (mV) | LSB (mV) |
-|---|---|---|
-| ss, all eight | 307.65 to 311.34 | 2.4129 to 2.4419 |
-| tt, all eight | 306.18 to 309.94 | 2.4014 to 2.4309 |
-| ff, all eight | 302.61 to 308.53 | 2.3734 to 2.4198 |
-| smallest: ff, wcs, 100 C, low | 302.61 | 2.3734 |
-| largest: ss, bcs, 100 C, high | 311.34 | 2.4419 |
-
-Every crossing holds the range without mismatch. The step needs every code, so it comes
-only from the dac bench, which was not run at the crossings on the present design.
-
 ## Clock path and demultiplexer at the four corners
 
 The demultiplexer's latches and the dividers' master latches have no followers, since their
