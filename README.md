@@ -39,17 +39,18 @@ only until the drawn slicer_ff exists. Nothing is signed off yet. The figures do
 from one run: each table names its runs, `signoff sim` of one bench on main at a named
 commit, or on a helper's branch, whose netlists then differ as the table says.
 
-A clean clone of commit 6b2e1da ran `.ci/run` with an empty HOME on this machine (eight
-cores). Its own tests passed (27 scripts, 125.9 CPU s, 1.4 minutes), and its `signoff run
+A clean clone of commit eaac7b3 ran `.ci/run` with an empty HOME on this machine (eight
+cores). Its own tests passed (27 scripts, 133.7 CPU s, 1.5 minutes), and its `signoff run
 signoff/islenta.toml` ended SIGNOFF OPEN: every item that failed stands in
-`signoff/pending`, and the three planted faults were caught. The spec check took 30.1
-minutes and the faults 9.2; the whole run took 41.0 minutes and 4.03 CPU hours, over the
-30 minutes and 4 CPU hours of its budget (ci-budget in `signoff/pending`). Commit 6b2e1da
-holds the netlists, corner files and starts of commit e83d0e1, whose CI run gave the same
-rows and failed only on a pending row that its trim run had met. The figures below are from that run unless a table names another.
+`signoff/pending`, and the three planted faults were caught. The spec check took 28.7
+minutes and the faults 8.9; the whole run took 39.5 minutes and 3.84 CPU hours, within
+the 4 CPU hours of its budget but over its 30 minutes (ci-budget in `signoff/pending`).
+Commit eaac7b3 holds the netlists, corner files and starts of commit e83d0e1, as commit
+6b2e1da did, and its CI run gave the same rows as that one's. The figures below are from
+the run of eaac7b3 unless a table names another.
 
-Rows not met in that run: `trim_offset_sigma` (5.11 mV), and the four flow rows, whose
-flow is not built yet.
+Rows not met in that run: `trim_offset_sigma` (5.11 mV), `dac_range_slow_mismatch`
+(298.13 mV), and the four flow rows, whose flow is not built yet.
 
 
 ### Lane on transistors
@@ -59,7 +60,7 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-Run: the `signoff run` of `.ci/run` on a clean clone of commit 6b2e1da (schematic
+Run: the `signoff run` of `.ci/run` on a clean clone of commit eaac7b3 (schematic
 netlists, the committed corner files and the starts of `make slice-start` at the lane's own
 controls), eight runs at a time on this machine's eight cores.
 
@@ -78,8 +79,8 @@ controls), eight runs at a time on this machine's eight cores.
 | trained codes, lower, middle, upper, and CTLE code | 62, 127, 190, 2 | 63, 128, 188, 1 | 53, 126, 200, 2 | 75, 127, 177, 2 |
 | model's PRBS7 sub-eye (mV) | 101.1 | 135.9 | 112.3 | 87.91 |
 | clock at the pads: from the centre of the data eye at rxp − rxn to the next rising zero crossing of ckp − ckn (ps) | 51.02 | 57.76 | 58.47 | 46.04 |
-| CPU s of the operating point and of the transient | 4.0, 433.2 | 3.5, 421.8 | 3.4, 500.9 | 3.7, 518.1 |
-| CPU s a bit | 0.6371 | 0.6203 | 0.7367 | 0.762 |
+| CPU s of the operating point and of the transient | 4.3, 404.7 | 3.7, 393.2 | 3.5, 461.7 | 4.0, 461.6 |
+| CPU s a bit | 0.5951 | 0.5782 | 0.679 | 0.6789 |
 
 Every row is met at every corner except the energy stretch row. The ck4 rows place each
 falling ck4 edge against the mean phase of all twelve lines' changes (one bit grid at the
@@ -94,7 +95,7 @@ kernel's count for its ngspice process and prints ngspice's own times beside the
 figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
 290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
 changed (failure note on the lane's run time). In the CI run above the lane held the
-budget of 1.5 CPU s a bit at every corner, at 0.62 to 0.76. About 80% of every iteration
+budget of 1.5 CPU s a bit at every corner, at 0.58 to 0.68. About 80% of every iteration
 is device load.
 
 The lane starts from the committed start of its corner (`make slice-start`). Each start is
@@ -121,14 +122,14 @@ pattern met about once in 127 symbols stays below 1e-12 only about 6.3 sigma ins
 span's edge, 3.2 ps or 0.05 UI a side at 0.5 ps rms, so about 0.1 UI in all. About 127
 symbols a phase prove no low error rate.
 
-Run: the `signoff run` of the CI run of commit 6b2e1da (schematic).
+Run: the `signoff run` of the CI run of commit eaac7b3 (schematic).
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
 | symbol errors at −0.1, −0.05, 0, +0.05, +0.1 UI | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 |
 | clock_span (UI, at least 0.2; the sweep's whole width) | 0.2 | 0.2 | 0.2 | 0.2 |
 | model's phase_window (UI) | 0.3602 | 0.3094 (model); the wide sweep bounds the window at 0.25 UI at most | 0.2741 | 0.4353 |
-| CPU s of ngspice, five phases | 644.4 | 580.2 | 695.5 | 698.7 |
+| CPU s of ngspice, five phases | 651.6 | 579.0 | 729.1 | 694.8 |
 
 `make sweep-wide` runs the same bench over 0.7 UI at slow and slow_cold, outside CI. On
 the working tree of commit e83d0e1 slow decided every symbol from −0.1375 to +0.1875 UI
@@ -142,7 +143,7 @@ from −0.1 to +0.25 UI, with 4 errors at −0.15 UI and 7 at +0.3 UI, a span of
 
 Model estimates from the block runs of each corner, 1 mV rms noise and 0.5 ps rms jitter,
 BER 1e-12 contours, at the DAC lines that the logic trained on each fit and the logic's
-CTLE code. Run: the model bench in the `signoff run` of the CI run of commit 6b2e1da,
+CTLE code. Run: the model bench in the `signoff run` of the CI run of commit eaac7b3,
 which fits each corner afresh; the committed corner files are fits of the same netlists
 (`signoff sim bench/drift_lane.toml fit`, copied by `scripts/save_corner.tcl`) and train
 to the same codes.
@@ -159,7 +160,7 @@ to the same codes.
 
 The corner-file rows and the cross-temperature row come only from the model bench in CI,
 which fits afresh and trains on both the fit and the committed file. In the CI run of
-commit 6b2e1da the committed files trained to the fresh fits' CTLE codes at every corner,
+commit eaac7b3 the committed files trained to the fresh fits' CTLE codes at every corner,
 with thresholds 1.32 to 3.62% of a sub-eye from the fresh centres and the same clock
 phases, and the codes trained at the other end of the slow temperature range lay 3.42%
 (slow) and 6.3% (slow_cold) from this end's centres. The model's slicer run reads the aperture on sharper
@@ -180,7 +181,7 @@ decision band, and its run time, are in that document.
 ![Statistical eye and bathtub at slow](doc/eye_slow_model.png)
 
 The statistical eye and its bathtub at the slow corner are the model bench's plot at slow
-in the CI run of commit 6b2e1da: the committed corner file at the lines that the logic
+in the CI run of commit eaac7b3: the committed corner file at the lines that the logic
 trained on it (model estimate, 1 mV rms noise, 0.5 ps rms jitter, the pulse through the
 slicer's own response as well as averaged over the aperture, as its title does not say).
 The training trace below is `make -C logic train` with the CTLE sweep on the slow corner
@@ -193,7 +194,7 @@ file committed at commit bdcef29, before the decision band, drawn by
 ### Block benches
 
 Block bench figures. Run: the `signoff run` of `.ci/run` on a clean clone of commit
-6b2e1da (schematic netlists, the same as commit e83d0e1's).
+eaac7b3 (schematic netlists, the same as commit e83d0e1's).
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
@@ -228,7 +229,7 @@ through the DAC's output resistors, takes 1.21% of the span against 0.47% at typ
 ends deck (`bench/dac_ends.sp`: the dac bench's circuit and nulling loop at codes 0, 128
 and 255, without the flip-flop, about 3 CPU s a run) runs the range on the 20 samples at
 slow (project row dac_range_slow_mismatch), and there it misses: 298.13 mV on sample 1, 299.24 mV on sample 20 and 299.44 mV
-on sample 19, of 298.13 to 312.30 mV over the 20 (schematic, the ends deck on the netlists of commit 1c9d8c9, outside CI). The row
+on sample 19, of 298.13 to 312.30 mV over the 20 (schematic, in the CI run above). The row
 stands in `signoff/pending`; two attempts that halved the DAC's output resistors broke
 other benches' starts and were left out (failure note on the DAC range at slow).
 

@@ -144,9 +144,12 @@ tree of branch frontend, converged without a stepping failure and read:
 | steered share at the outer level (%) | 32.7 |
 | outer level at the pad, at the slicer input (mV) | 381.3, 301.1 |
 
-The run cost 675 CPU s on a machine shared with other runs. Crossings a and b were not
-rerun on the present bank and bench, so their ctle figures above are those of commit
-1978189, which still carried the pivot option.
+The run cost 675 CPU s on a machine shared with other runs. The bench without the pivot
+option then ran at crossings a and b on the netlists of commit 1b37212, whose thr_dac and
+bandgap amplifier were later returned to the present ones (failure note on the DAC range
+at slow): ctle_boost 8.57 dB at a (codes 0 to 2 at 3.60, 5.51 and 7.62 dB, DC gain 0.567)
+and 7.59 dB at b, both met. The table above keeps the figures of commit 1978189 for a and
+b, and neither crossing was rerun on the present netlists.
 
 **dac at a, mended in the circuit.** The bench's start-up transient from `uic` stopped at
 172.6 ns on "timestep too small" in slicer_ff. A 200 ns supply ramp in place of 1 µs ran
