@@ -237,8 +237,9 @@ The threshold DAC's reference diode has 40 units and the bandgap sits 4.5% above
 because the current cells' gate leakage on the reference line had cut the LSB by 5% at
 fast transistors, 100 °C and low supplies. An operating-point deck of bias, DACs and adder
 gives an LSB of 2.372 to 2.442 mV over the 24 crossings of process, passives, temperature
-and supply (branch dac, schematic, outside signoff; the dac bench itself was not rerun at
-the crossings, see the crossed corners). The reference filter is 2.4 pF (τ 1.5 ns), but a
+and supply (branch dac, schematic, outside signoff); on the present netlists the ends
+deck gives 2.3682 to 2.4291 mV and ranges of 301.95 to 309.72 mV there (see the crossed
+corners). The reference filter is 2.4 pF (τ 1.5 ns), but a
 64-LSB step still takes about 27 ns to settle to 0.07 LSB, because the switching cells
 kick the bias line (failure note on the DAC range at fast and hot).
 
@@ -332,8 +333,10 @@ chooses. The ctle bench no longer carries a pivot option.
 The crossed corners of process, passives, temperature and supply are in
 [doc/crossed_corners.md](doc/crossed_corners.md). Without its pivot option the ctle bench
 meets ctle_boost at fast transistors on wcs passives, 0 °C and high supplies (9.52 dB,
-branch frontend); the dac bench was not rerun at the crossings on the present design, and
-both stand under crossed-corners in `signoff/pending`.
+branch frontend). On the present netlists the DAC holds its range at all 24 crossings and
+its step at the 22 where the dac bench's supply ramp ran through; the two others, and the
+ctle bench at the fast hot crossing on these netlists, stand under crossed-corners in
+`signoff/pending`.
 
 
 ## Registers
