@@ -229,7 +229,7 @@ through the DAC's output resistors, takes 1.21% of the span against 0.47% at typ
 ends deck (`bench/dac_ends.sp`: the dac bench's circuit and nulling loop at codes 0, 128
 and 255, without the flip-flop, about 3 CPU s a run) runs the range on the 20 samples at
 slow (project row dac_range_slow_mismatch), and there it misses: 298.13 mV on sample 1, 299.24 mV on sample 20 and 299.44 mV
-on sample 19, of 298.13 to 312.30 mV over the 20 (schematic, in the CI run above). The row
+on sample 19, of 298.13 to 312.29 mV over the 20 (schematic, in the CI run above). The row
 stands in `signoff/pending`; two attempts that halved the DAC's output resistors broke
 other benches' starts and were left out (failure note on the DAC range at slow).
 
