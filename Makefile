@@ -6,7 +6,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
-.PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start drift-npn slice-start test clean drift-corners drift-lane
+.PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start drift-start slice-start test clean drift-corners drift-lane
 .PHONY: crossed-config dac-crossed dac-slow-mismatch clock-corners energy sweep-wide
 
 all: netlist
@@ -49,9 +49,9 @@ trim-nodesets: header netlist
 ctle-start: netlist
 	tclsh scripts/settled_start.tcl bench/ctle.sp bench/parts/ctle_start.sp
 
-# the drift bench's list of npn13G2, after a change of its deck or of a cell it places
-drift-npn: netlist
-	tclsh scripts/npn_devices.tcl bench/drift.sp bench/parts/drift_npn.sp
+# the drift bench's settled start, after a change of its deck or of a cell it places
+drift-start: netlist
+	tclsh scripts/settled_start.tcl --brackets bench/drift.sp bench/parts/drift_start.sp
 
 # the lane's operating point at every corner, the start of the lane and the hot headroom
 # bench, after a change of a cell or level that the slice places (make -j4 runs the

@@ -131,52 +131,104 @@ Rckn ckns ckdn 50
 + v(xff2.xq4[0].t)=0 v(xff2.xq4[1].t)=0 v(xff2.xq4[2].t)=0 v(xff2.xq4[3].t)=0 v(xff2.xq5.t)=0
 + v(xff2.xq6.t)=0 v(xff2.xq7.t)=0 v(xff2.xq8.t)=0 v(xff2.xq9.t)=0 v(xff2.xq10.t)=0
 + v(xff2.xq11.t)=0 v(xff2.xq12.t)=0 v(xff2.xqb1.t)=0 v(xff2.xqb2.t)=0
-.options noopiter
 
 * OPERATING POINTS
-* Every operating point is found by source stepping alone, and at 100 C every npn13G2 is
-* flagged off. The zero-supply solution is then exact, and each step starts from the one
-* before, so no junction starts from the critical voltage that ngspice takes from the 27 C
-* saturation current. Dynamic and true gmin stepping from the plain start converged or
-* failed on the order of the matrix alone, at both temperatures (slow at 100 C, fast and
-* typical at 0 C). At 0 C the flags are left out, because with them source stepping found
-* no solution at typical and the transient op that took over settled in a false state
-* (CTLE off, ctap near 1.05 V).
-.include $ROOT/bench/parts/drift_npn.sp
+* At each temperature a plain start is solved first, with the slaves free and the
+* direct Newton pass skipped, by source stepping alone. At 100 C every npn13G2 is flagged
+* off: the zero-supply solution is then exact, and each step starts from the one before,
+* so no junction starts from the critical voltage that ngspice takes from the 27 C
+* saturation current. Source stepping and gmin stepping each converged or failed on the
+* order of the matrix alone, so a plain start that leaves the CTLE off is solved again by
+* dynamic gmin stepping. At 0 C the flags are left out, because with them source stepping
+* found no solution at typical.
+* Every pulse then starts from the nodesets of that point (bench/parts/drift_start.sp,
+* make drift-start) by the direct Newton pass alone, with the slaves held by .ic. With the
+* .ic in place, source stepping failed at slow and 0 C once the DAC currents were
+* doubled, and the transient op that took over left the 100 nF couplings charging and the
+* CTLE off (failure note on the drift bench's operating points). A start with the CTLE off
+* is reported and gives no figure.
+.param settled=0
+.include $ROOT/bench/parts/drift_start.sp
 
 .control
-* Each code and temperature gets its own operating point from a reset circuit, and options
-* and off flags are lost at every reset. Steps are held to 2 ps. Against 1 ps, the main
-* cursor at slow and code 1 moved by 0.06 mV and its drift by 0.014 points, while longer
-* steps near the peak put the cursors off by millivolts. At each code the drift is the
-* larger of two changes, signed: the main cursor at its own peak, and the hot pulse read
-* at the cold peak time, where a slicer trained cold keeps sampling. drift_pct is the
-* largest over codes 1 to 3, any of which the training may choose; code 0 gives no phase
-* window.
+* Every analysis starts from a reset circuit, and options and off flags are lost at every
+* reset. Steps are held to 2 ps. Against 1 ps, the main cursor at slow and code 1 moved
+* by 0.06 mV and its drift by 0.014 points, while longer steps near the peak put the
+* cursors off by millivolts. At each code the drift is the larger of two changes, signed:
+* the main cursor at its own peak, and the hot pulse read at the cold peak time, where a
+* slicer trained cold keeps sampling. drift_pct is the largest over codes 1 to 3, any of
+* which the training may choose; code 0 gives no phase window. The cold figures of each
+* code wait in vectors made before the first analysis, which outlast its plots.
 let worst = 0
-foreach code 1 2 3
-  if $code = 1
-    alterparam bit1 = 0
-    alterparam bit0 = 1
-  end
-  if $code = 2
-    alterparam bit1 = 1
-    alterparam bit0 = 0
-  end
-  if $code = 3
-    alterparam bit1 = 1
-    alterparam bit0 = 1
-  end
-  foreach celsius 0 100
+let started = 1
+let tries = 0
+let drop = 0
+let main_cold = vector(4)
+let pre_cold = vector(4)
+let post_cold = vector(4)
+let peak_cold = vector(4)
+foreach celsius 0 100
+  * PLAIN START
+  * Source stepping alone first, then, if it leaves the CTLE off, dynamic gmin stepping.
+  alterparam settled=0
+  let tries = 0
+  let drop = 0
+  while drop < 0.1 and tries < 2
     reset
     option temp=$celsius
-    option gminsteps=0
+    option noopiter
+    if tries = 0
+      option gminsteps=0
+    end
     if $celsius = 100
-      foreach device $npn_devices
+      foreach device $start_devices
+        alter $device off=1
+      end
+    end
+    op
+    let drop = v(vcc) - (v(outp) + v(outn)) / 2
+    let tries = tries + 1
+  end
+  if drop < 0.1
+    echo "drift: the plain start at $celsius C left the CTLE off"
+    let started = 0
+  end
+  let k = 0
+  foreach net $start_nets
+    let k = k + 1
+    let value = "$net"
+    alterparam start$&k = $&value
+  end
+  alterparam settled=1
+
+  * PULSES
+  foreach code 1 2 3
+    if $code = 1
+      alterparam bit1 = 0
+      alterparam bit0 = 1
+    end
+    if $code = 2
+      alterparam bit1 = 1
+      alterparam bit0 = 0
+    end
+    if $code = 3
+      alterparam bit1 = 1
+      alterparam bit0 = 1
+    end
+    reset
+    option temp=$celsius
+    option gminsteps=0 srcsteps=0
+    if $celsius = 100
+      foreach device $start_devices
         alter $device off=1
       end
     end
     tran 1p 1.3n 0 2p
+    let drop = v(vcc)[0] - (v(outp)[0] + v(outn)[0]) / 2
+    if drop < 0.1
+      echo "drift: the pulse at $celsius C and code $code started with the CTLE off"
+      let started = 0
+    end
     let out = v(outp) - v(outn)
     meas tran base find out at=0.1n
     meas tran peak max out from=0.7n to=1.3n
@@ -190,16 +242,18 @@ foreach code 1 2 3
     let post_mv = 1000 * (post - base)
     if $celsius = 0
       echo "main_cold_mv_code$code = $&main"
-      set main_cold = "$&main"
-      set pre_cold = "$&pre_mv"
-      set post_cold = "$&post_mv"
-      set peak_cold = "$&peak_at"
+      let main_cold[$code] = main
+      let pre_cold[$code] = pre_mv
+      let post_cold[$code] = post_mv
+      let peak_cold[$code] = peak_at
     else
       echo "main_hot_mv_code$code = $&main"
-      meas tran held find out at=$peak_cold
+      let cold_at = peak_cold[$code]
+      meas tran held find out at=$&cold_at
+      let cold = main_cold[$code]
       let held_mv = 1000 * (held - base)
-      let own_pct = 100 * (main / $main_cold - 1)
-      let held_pct = 100 * (held_mv / $main_cold - 1)
+      let own_pct = 100 * (main / cold - 1)
+      let held_pct = 100 * (held_mv / cold - 1)
       let drift = own_pct
       if abs(held_pct) > abs(own_pct)
         let drift = held_pct
@@ -207,9 +261,9 @@ foreach code 1 2 3
       if abs(drift) > abs(worst)
         let worst = drift
       end
-      let pre_change_pct = 100 * (pre_mv - $pre_cold) / $main_cold
-      let post_change_pct = 100 * (post_mv - $post_cold) / $main_cold
-      let shift_ps = 1e12 * (peak_at - $peak_cold)
+      let pre_change_pct = 100 * (pre_mv - pre_cold[$code]) / cold
+      let post_change_pct = 100 * (post_mv - post_cold[$code]) / cold
+      let shift_ps = 1e12 * (peak_at - cold_at)
       echo "own_peak_pct_code$code = $&own_pct"
       echo "held_phase_pct_code$code = $&held_pct"
       echo "drift_pct_code$code = $&drift"
@@ -219,7 +273,11 @@ foreach code 1 2 3
     end
   end
 end
-echo "drift_pct = $&worst"
+* A start with the CTLE off gives no figure, so the row fails. Its collector drop is then
+* near zero against about 0.4 V when it conducts.
+if started
+  echo "drift_pct = $&worst"
+end
 .endc
 
 .end

@@ -13,28 +13,29 @@ proc near {value expected tolerance} {
 
 # RUN
 # The deck is bench/drift.sp on the behavioural cells of tests/cases/drift_standin.sp,
-# with the channel in place, the thermal nodesets left out and an empty list of devices
-# to flag off, since the stand-ins have no npn13G2. code_tc moves the stand-in's drift by
-# that much a code step away from code 2.
+# with the channel in place, the thermal nodesets left out and empty lists of nets to
+# settle and devices to flag off, since the stand-ins have no npn13G2. code_tc moves the
+# stand-in's drift by that much a code step away from code 2, and ibias is the CTLE's
+# standing current.
 # edit: {old new} replacements in the deck. Returns the figures as a dict, empty when
 # ngspice stopped with an error.
-proc run {name gain_tc load_tc {code_tc 0} {edit {}}} {
+proc run {name gain_tc load_tc {code_tc 0} {edit {}} {ibias 4.4m}} {
     global root work
     set fd [open [file join $root bench drift.sp]]
     set deck [read $fd]
     close $fd
     set deck [string range $deck [string first \n $deck] end]
     set first [string first "* THERMAL NODES" $deck]
-    set last [string first ".options noopiter" $deck]
+    set last [string first "* OPERATING POINTS" $deck]
     if {$first < 0 || $last < 0} {
         error "test_drift_bench: no thermal nodesets in bench/drift.sp"
     }
     set deck [string replace $deck $first [expr {$last - 1}] ""]
-    set devices {.include $ROOT/bench/parts/drift_npn.sp}
-    if {[string first $devices $deck] < 0} {
-        error "test_drift_bench: no list of npn13G2 in bench/drift.sp"
+    set start {.include $ROOT/bench/parts/drift_start.sp}
+    if {[string first $start $deck] < 0} {
+        error "test_drift_bench: no settled start in bench/drift.sp"
     }
-    set deck [string map [list $devices ".control\nset npn_devices = ( )\n.endc"] $deck]
+    set deck [string map [list $start ".control\nset start_nets = ( )\nset start_devices = ( )\n.endc"] $deck]
     set deck [string map [list {$ROOT} $root] $deck]
     foreach {old new} $edit {
         if {[string first $old $deck] < 0} {
@@ -45,7 +46,7 @@ proc run {name gain_tc load_tc {code_tc 0} {edit {}}} {
     set path [file join $work $name.sp]
     set fd [open $path w]
     puts $fd "drift bench on behavioural cells, case $name"
-    puts $fd ".param vdd=2.5 vdd_cmos=1.2 gm0=0.008 gain_tc=$gain_tc load_tc=$load_tc code_tc=$code_tc"
+    puts $fd ".param vdd=2.5 vdd_cmos=1.2 gm0=0.008 gain_tc=$gain_tc load_tc=$load_tc code_tc=$code_tc ibias=$ibias"
     puts $fd ".include [file join $root tests cases drift_standin.sp]"
     puts $fd $deck
     close $fd
@@ -94,6 +95,12 @@ check signed_drift {[near [figure $signed drift_pct] -1.5 0.02]}
 # drift near zero.
 set idle [run idle 0.02 0 0 [list "0.4 \{tpulse + 62.5p\} 0.4" "0 \{tpulse + 62.5p\} 0" "-0.4 \{tpulse + 62.5p\} -0.4" "0 \{tpulse + 62.5p\} 0"]]
 check idle_fails {[dict size $idle] == 0 || ![string is double -strict [figure $idle drift_pct]] || abs([figure $idle drift_pct]) > 10}
+
+# CTLE OFF
+# A start that leaves the CTLE without its standing current, as the transient op did when
+# source stepping failed, gives no drift.
+set off [run off 0.02 0 0 {} 0]
+check off_fails {[dict size $off] == 0 || ![dict exists $off drift_pct]}
 
 puts "$passes passed, $failures failed"
 exit [expr {$failures > 0}]

@@ -27,6 +27,12 @@ check start_devices {[string first "set start_devices = (\n+ q.xp1.xq1.qnpn13g2\
 set nested ".subckt inner a\nxr a m 0 rppd w=1u l=2u\n.ends\n.subckt outer p\nxi p inner\nxj q inner\n.ends\nxo top outer\n"
 check nets_nested {[levels::nets [levels::parse $nested] (deck)] eq {top xo.xi.m xo.q xo.xj.m}}
 
+# ARRAYED INSTANCES
+# a net inside an arrayed instance is left out by default and kept with --brackets
+set arrayed ".subckt inner a\nxr a m 0 rppd w=1u l=2u\nxq a m 0 0 npn13g2\n.ends\nx1\[0\] top inner\n"
+check brackets_left_out {[string first "x1\[0\].m" [settled_start $arrayed arrayed.sp $start_left_out]] < 0}
+check brackets_kept {[string first ".nodeset v(x1\[0\].m)=\{start2\}" [settled_start $arrayed arrayed.sp $bracket_left_out]] >= 0}
+
 # NO DEVICE, NO DECK
 fails none_fails {settled_start [spice::read_file [file join $cases thermal_none.sp]] thermal_none.sp {}}
 set status [catch {exec tclsh [file join $root scripts settled_start.tcl] \
@@ -34,13 +40,16 @@ set status [catch {exec tclsh [file join $root scripts settled_start.tcl] \
 check missing_deck_exits {$status != 0}
 
 # COMMITTED FILE
-# The ctle bench's start must follow its deck and the leaf netlists.
+# The ctle and drift benches' starts must follow their decks and the leaf netlists.
 if {[llength [glob -nocomplain [file join $root build netlist *.spice]]]} {
     set fresh [settled_start_of $root [file join $root bench ctle.sp] $start_left_out]
     check ctle_start_current {$fresh eq [spice::read_file [file join $root bench parts ctle_start.sp]]}
+    set fresh [settled_start_of $root [file join $root bench drift.sp] $bracket_left_out]
+    check drift_start_current {$fresh eq [spice::read_file [file join $root bench parts drift_start.sp]]}
 } else {
     puts "FAIL ctle_start_current (no leaf netlists; run make netlist)"
-    incr failures
+    puts "FAIL drift_start_current (no leaf netlists; run make netlist)"
+    incr failures 2
 }
 
 puts "$passes passed, $failures failed"

@@ -3,7 +3,7 @@
 * arrives later. The gain coefficient follows the code on the bank pins, tc = gain_tc +
 * code_tc * (code - 2), so code 2 drifts by gain_tc and codes 1 and 3 lie either side.
 * With load_tc = 0 the pulse only scales, and the drift from 0 to 100 C at each code is
-* exactly its tc.
+* exactly its tc. ibias is the standing current of each side.
 .subckt bias vtail ctap idac0 idac1 idac2 vcc vdd gnd
 vtail vtail gnd 0.56
 bctap ctap gnd v = v(vcc) - 0.6
@@ -25,8 +25,8 @@ rn rxn ctap 50
 .subckt ctle inp inn outp outn code1_hv code0_hv vtail vcc gnd
 bcode code gnd v = 2 * (v(code1_hv) > v(vcc) / 2) + (v(code0_hv) > v(vcc) / 2)
 rcode code gnd 1meg
-bp ip gnd i = 4.4m - {gm0} * (1 + ({gain_tc} + {code_tc} * (v(code) - 2)) * temper / 100) * (v(inp) - v(inn)) / 2
-bn in gnd i = 4.4m + {gm0} * (1 + ({gain_tc} + {code_tc} * (v(code) - 2)) * temper / 100) * (v(inp) - v(inn)) / 2
+bp ip gnd i = {ibias} - {gm0} * (1 + ({gain_tc} + {code_tc} * (v(code) - 2)) * temper / 100) * (v(inp) - v(inn)) / 2
+bn in gnd i = {ibias} + {gm0} * (1 + ({gain_tc} + {code_tc} * (v(code) - 2)) * temper / 100) * (v(inp) - v(inn)) / 2
 rlp vcc ip 91
 rln vcc in 91
 rsp ip outp 20 tc1={load_tc}

@@ -214,9 +214,11 @@ on every node (`rshunt`), because from a balanced start the flip-flop's state gr
 rounding noise in the supply ramp and, at fast and on some mismatch samples, the kit's
 self-heating limiter returned NaN there. The shunt works round the solver, not the
 circuit; it moves range by about 0.4 µV (failure note on the dac bench's stop at fast).
-The drift bench solves every operating point by source stepping and flags every npn13G2
-off only at 100 °C, and holds the slave latches by `.ic` (failure note on the drift
-bench's operating points).
+The drift bench solves one plain operating point at each temperature, by source
+stepping with every npn13G2 flagged off at 100 °C and, where that leaves the CTLE off, by
+gmin stepping; each pulse then starts from its nodesets by the direct Newton pass, with
+the slave latches held by `.ic`. A start that leaves the CTLE off gives no figure
+(failure note on the drift bench's operating points).
 
 The dac mismatch rows run 20 fixed-seed samples at typical: in the CI run above the largest
 step is 2.4904 mV (sample 6) and the smallest range 300.04 mV (sample 1), with largest steps

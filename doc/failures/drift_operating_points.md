@@ -28,21 +28,29 @@ stepping after 8 CPU minutes in all, when we stopped it.
 
 ## Fix
 
-Every op of the bench is now found by source stepping alone (`gminsteps=0`, with the
-direct Newton pass still skipped). At zero supply the solution is exact, and each step
-starts from the converged step before it, so no junction starts from the critical
-voltage. At 100 °C every npn13G2 is also flagged `off`, so the zero-supply step starts
-with its junctions at zero. The list of devices is `bench/parts/drift_npn.sp`, written by
-`scripts/npn_devices.tcl` (`make drift-npn`).
+The bench's ops no longer depend on the path that a stepping method takes with the
+slaves held.
 
-- At 0 °C the flags are left out. With them, source stepping failed at typical for every
-  code, and the transient op that took over settled in a false state with the CTLE off
-  and ctap at 1.05 V.
-- A `.nodeset` acts only in the zero-supply step of source stepping, and from there the
-  middle slave settled at its balance point at typical and 100 °C. The slaves now hold
-  their state by `.ic`.
-- Time steps are held to 2 ps instead of 1 ps, and the transient ends at 1.3 ns. At slow
-  and code 1, 2 ps moved the main cursor by 0.06 mV and its drift by 0.014 points.
+- At each temperature a plain op is solved once, with the slaves free and the direct
+  Newton pass skipped, by source stepping alone; at 100 °C every npn13G2 is flagged `off`,
+  so the zero-supply step starts with its junctions at zero. A plain op that leaves the
+  CTLE off is solved again by dynamic gmin stepping.
+- Each code's pulse then starts from the `.nodeset` of every net of that op, including
+  the nets inside arrayed instances (read in `.control` by their quoted vector names),
+  by the direct Newton pass alone, with the slaves held by `.ic`. The parts are
+  `bench/parts/drift_start.sp`, written by `scripts/settled_start.tcl --brackets`
+  (`make drift-start`), which also lists the devices to flag off.
+- A start whose CTLE collectors sit within 0.1 V of vcc (about 0.4 V when it conducts)
+  is reported and the run prints no drift_pct, so the row fails rather than judging a
+  false state (test case `off_fails`).
+
+Why: with the DAC currents doubled (third attempt at the DAC range at slow, failure note
+on it), the former start, source stepping with the `.ic` in place for every code and
+temperature, failed at slow and slow_cold at 0 °C, and the transient op that took over
+left the 100 nF couplings charging and the CTLE off; the bench then printed a drift of
+27150%. On those netlists source stepping of the plain op failed at typical and 0 °C and
+dynamic gmin stepping reached it; on the present netlists dynamic gmin stepping failed at
+slow and 0 °C and source stepping reached it.
 
 ## Attempts that did not hold
 
@@ -50,29 +58,18 @@ with its junctions at zero. The list of devices is `bench/parts/drift_npn.sp`, w
 |---|---|
 | later ops from the `.nodeset` of every net of an op already solved, npn13G2 `off`, direct Newton | failed at typical and 0 °C from the op of the same temperature, fell back to gmin stepping |
 | source stepping with every npn13G2 `off`, at both temperatures | typical at 0 °C: source stepping failed, false state from the transient op |
+| source stepping for each code with the slaves held by `.ic` (the start before this one) | failed at slow and 0 °C with the doubled DAC currents, false state from the transient op |
+| nodesets of the typical op at 27 °C, direct Newton at the corners' temperatures | failed at 0 °C at every corner and at 100 °C |
+| nodesets without the nets of arrayed instances | direct Newton failed at slow and 0 °C |
 | device bypass (`bypass=1`) to cheapen the transient | same time points, iterations and figures |
 
 ## Runs
 
-The drift bench with this start, schematic, `signoff sim signoff/islenta.toml drift
---corner C --samples 0 -j 1`, working tree of branch h-drift, one ngspice process on a
-machine shared with other runs. CPU s is the user time of the command.
-
-| Corner | code 1 | code 2 | code 3 | drift_pct | CPU s |
-|---|---|---|---|---|---|
-| typical | +0.94% | +0.61% | +0.30% | +0.94% | 254 |
-| slow | +0.82% | +0.40% | +0.15% | +0.82% | 254 |
-| slow_cold | +0.82% | +0.40% | +0.15% | +0.82% | 272 |
-| fast | +0.84% | +0.50% | +0.24% | +0.84% | 434 |
-
-gain_drift is met at every corner, with 0.06 points to spare at typical and code 1. Every
-op converged by source stepping, and no stepping method failed. ngspice printed its
-message about a NaN in the temperature limiting function once a run, as it does at every
-corner where the op converges.
-
-The bench still costs more than the 3 CPU minutes a corner that CI can give it. Most of
-it is the transient, about 650 time points at 2 ps for each code and temperature, and at
-fast the transient takes about six Newton iterations a point against two to three at
-slow. About 60% of the points fall before the pulse reaches the receiver. Each op by
-source stepping costs 10 to 20 CPU s, and one for each code and temperature is still
-solved, although the three codes share one DC solution at each temperature.
+The drift bench with this start on the present netlists, schematic, `signoff sim
+signoff/islenta.toml drift --corner C --schematic -j 1`, against the former start in the CI
+run of commit e1c6301: gain_drift +0.803% at typical (+0.796%), +0.578% at slow and
+slow_cold (same to 0.0001 points), +0.721% at fast (+0.729%). The changes, at most 0.07 mV
+of a cursor, lie within the 0.06 mV that the main cursor moves between 1 and 2 ps steps.
+The typical run took 128 CPU s of the command. On the netlists of the third attempt at the
+DAC range, with dynamic gmin stepping for the plain op at 0 °C: +0.806% at typical,
++0.578% at slow, +0.747% at fast.
