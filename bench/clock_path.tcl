@@ -80,7 +80,7 @@ foreach slicer {0 1 2} {
         set drain [expr {$k ? "mr${slicer}_$k" : "idac$slicer"}]
         set source [expr {$k < 3 ? "mr${slicer}_[expr {$k + 1}]" : "gnd"}]
         append circuit "xmr${slicer}_$k $drain idac$slicer $source gnd sg13_lv_nmos\
-                w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u\n"
+                w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u\n"
     }
 }
 

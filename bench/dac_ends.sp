@@ -21,14 +21,14 @@ vdd vdd 0 {vdd_cmos}
 
 * BIAS AND THE OTHER TWO DACS
 xbias vtail ctap idac0 idac1 idac2 vcc vdd 0 bias
-xmr1a idac1 idac1 mr1a 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmr1b mr1a idac1 mr1b 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmr1c mr1b idac1 mr1c 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmr1d mr1c idac1 0 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmr2a idac2 idac2 mr2a 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmr2b mr2a idac2 mr2b 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmr2c mr2b idac2 mr2c 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
-xmr2d mr2c idac2 0 0 sg13_lv_nmos w=160u l=10u ng=40 m=1 as=31.6p ad=30.4p ps=183.8u pd=175.2u
+xmr1a idac1 idac1 mr1a 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr1b mr1a idac1 mr1b 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr1c mr1b idac1 mr1c 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr1d mr1c idac1 0 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr2a idac2 idac2 mr2a 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr2b mr2a idac2 mr2b 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr2c mr2b idac2 mr2c 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
+xmr2d mr2c idac2 0 0 sg13_lv_nmos w=320u l=10u ng=80 m=1 as=62.0p ad=60.8p ps=359u pd=350.4u
 
 * LINES
 * Code 0 until tmid, code 128 (the eight lower unary lines high) until tend, then code

@@ -159,14 +159,52 @@ set log ""
 # nodeset, because at slow slicer 0's source stepping failed without those of the
 # substrate and rppd nodes and converged with them.
 set inner [expr {$hot ? {^$} : {\.(s1|dt|t)$}}]
-foreach slicer {1 0 2} {
-    lassign $balance($slicer) current state found
+proc nodesets_of {state} {
+    global inner
     set nodesets ".options keepopinfo\n"
     dict for {node value} $state {
         if {$node ni {0 ctl_rise ctl_fall srcp srcn boardp boardn ckbp ckbn} && ![regexp $inner $node]} {
             append nodesets ".nodeset v($node)=$value\n"
         }
     }
+    return $nodesets
+}
+
+# HOT BALANCE
+# The sweep's balanced state is a point of a moving transient, not an operating point. At
+# 100 C the direct Newton pass failed from it for the outer slicers, and once the DAC
+# currents were doubled the stepping that took over reached an operating point with slicer
+# 0's master 11.3 mV off balance at the sweep's current (slicer 2's, at DC, 5.1 mV), or
+# none. So each slicer's current is first balanced at DC: an operating point by source
+# stepping alone with every npn13G2 flagged off (its nodesets act only at zero supply),
+# one 20 uA away from its nodesets by the direct Newton pass, and the current at which the
+# secant through both nulls the master's input, again from the first point's nodesets.
+# The analyses start from that last point.
+proc balance_op {name slicer current nodesets options} {
+    global analysis_circuit clock loads workdir seconds
+    set circuit "$analysis_circuit[input_network "dc [format %.6e $current]"]$clock$loads$nodesets"
+    set deck [slice::deck "islenta noise, balance of slicer $slicer" $circuit ""]
+    set run [spice::run $name "$deck.control\n$options[slice::junctions_off]op\nlet residual = [input $slicer]\nprint residual\nset filetype=ascii\nwrite $name.raw\nrusage all\n.endc\n.end\n"]
+    set seconds [expr {$seconds + [measure::printed $run "Total analysis time (seconds)"]}]
+    return [list [measure::printed $run residual] [lindex [oppoint::read_raw_points [file join $workdir $name.raw]] 0]]
+}
+set probe 20e-6
+foreach slicer {1 0 2} {
+    lassign $balance($slicer) current state found
+    if {$hot} {
+        lassign [balance_op noise_dc$slicer $slicer $current [nodesets_of $state] \
+                "option gminsteps=0 noopiter\n"] first state
+        set exact [nodesets_of $state]
+        set newton "option gminsteps=0 srcsteps=0\n"
+        lassign [balance_op noise_probe$slicer $slicer [expr {$current + $probe}] $exact $newton] second
+        if {$second == $first} {
+            error "noise: the master input of slicer $slicer does not follow the input current"
+        }
+        set current [expr {$current - $first * $probe / ($second - $first)}]
+        lassign [balance_op noise_null$slicer $slicer $current $exact $newton] - state
+        append log "dc balance of slicer $slicer: [format %.4f [expr {1000 * $first}]] mV at the sweep's current\n"
+    }
+    set nodesets [nodesets_of $state]
     set circuit "$analysis_circuit[input_network "dc [format %.6e $current]"]$clock$loads$nodesets"
     set deck [slice::deck "islenta noise, slicer $slicer" $circuit ""]
     set ac "ac dec 10 10meg 32g\n"
@@ -201,7 +239,7 @@ foreach slicer {0 1 2} value [dict get $result input_mv] {
 }
 puts "input_mv_rms = [format %.4f [dict get $result worst_mv]]"
 puts "worst: slicer [dict get $result worst]"
-foreach line [regexp -all -inline -line {^(?:noise_result|input current).*$} $log] {
+foreach line [regexp -all -inline -line {^(?:noise_result|input current|dc balance).*$} $log] {
     puts $line
 }
 foreach slicer {0 1 2} {

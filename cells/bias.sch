@@ -203,27 +203,27 @@ C {devices/lab_pin.sym} 2550 170 0 1 {name=l103 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 2550 230 0 1 {name=l104 sig_type=std_logic lab=gnd}
 T {Rb: 26.4 kohm, the rppd that sets every current, sized with V_BG so that the currents are unchanged at 27 C} 2520 245 0 0 0.15 0.15 {}
 T {OUTPUTS} 2860 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2900 0 0 0 {name=Mi0 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 0 0 0 {name=Mi0 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=32 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 2920 -30 0 1 {name=l105 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 2880 0 0 0 {name=l106 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 2920 30 0 1 {name=l107 sig_type=std_logic lab=idac0}
 C {devices/lab_pin.sym} 2920 0 0 1 {name=l108 sig_type=std_logic lab=vcc}
-T {m=16: 160 uA, four copies of Mvi} 2870 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=Mi1 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {m=32: 320 uA, eight copies of Mvi} 2870 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3100 0 0 0 {name=Mi1 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=32 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 3120 -30 0 1 {name=l109 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3080 0 0 0 {name=l110 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3120 30 0 1 {name=l111 sig_type=std_logic lab=idac1}
 C {devices/lab_pin.sym} 3120 0 0 1 {name=l112 sig_type=std_logic lab=vcc}
-T {m=16: 160 uA, four copies of Mvi} 3070 45 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=Mi2 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=16 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+T {m=32: 320 uA, eight copies of Mvi} 3070 45 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 0 0 0 {name=Mi2 model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=32 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 3320 -30 0 1 {name=l113 sig_type=std_logic lab=vcc}
 C {devices/lab_pin.sym} 3280 0 0 0 {name=l114 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 3320 30 0 1 {name=l115 sig_type=std_logic lab=idac2}
 C {devices/lab_pin.sym} 3320 0 0 1 {name=l116 sig_type=std_logic lab=vcc}
-T {m=16: 160 uA, four copies of Mvi} 3270 45 0 0 0.15 0.15 {}
+T {m=32: 320 uA, eight copies of Mvi} 3270 45 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 3500 0 0 0 {name=Mvt model=sg13_hv_pmos spiceprefix=X w=5u l=4u ng=1 m=60 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 3520 -30 0 1 {name=l117 sig_type=std_logic lab=vcc}

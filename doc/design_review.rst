@@ -498,5 +498,5 @@ row says model; the runs that made them are named in the README and the failure 
    * - 53
      - At slow with mismatch the DAC range fell below 300 mV after the adder's tails doubled.
      - minor
-     - Not mended: two attempts broke other benches' starts and were left out.
-     - Row ``dac_range_slow_mismatch`` (``bench/dac_ends.sp``), pending.
+     - DAC output resistors halved and currents doubled, on the third attempt, after the drift, noise and dac benches' starts were mended; two earlier attempts were left out.
+     - Row ``dac_range_slow_mismatch`` (``bench/dac_ends.sp``).

@@ -1,19 +1,19 @@
 * Written by scripts/trim_nodesets.tcl from bench/trim.sp; do not edit.
-* Circuit: crc32 88a4db8f
-.nodeset v(an)=2.233782
-.nodeset v(ap)=2.499949
+* Circuit: crc32 2415d9d9
+.nodeset v(an)=2.366878
+.nodeset v(ap)=2.36685
 .nodeset v(b0)=8.126183e-08
 .nodeset v(b1)=8.126183e-08
-.nodeset v(b2)=8.126183e-08
+.nodeset v(b2)=8.126182e-08
 .nodeset v(b3)=8.126182e-08
-.nodeset v(bn)=2.233782
-.nodeset v(bp)=2.499949
+.nodeset v(bn)=2.366878
+.nodeset v(bp)=2.36685
 .nodeset v(bs0)=0
 .nodeset v(bs1)=0
 .nodeset v(bs2)=0
 .nodeset v(bs3)=0
 .nodeset v(c8fn)=1.26
-.nodeset v(c8fp)=1.549469
+.nodeset v(c8fp)=1.549473
 .nodeset v(c8sn)=1.26
 .nodeset v(c8sp)=1.55
 .nodeset v(ckbn)=0
@@ -38,7 +38,7 @@
 .nodeset v(eqn)=2.10011
 .nodeset v(eqp)=2.10011
 .nodeset v(idac0)=2.5
-.nodeset v(idac1)=0.6686973
+.nodeset v(idac1)=0.6686972
 .nodeset v(idac2)=2.5
 .nodeset v(qn)=2.299747
 .nodeset v(qp)=2.499728
@@ -60,13 +60,13 @@
 .nodeset v(u5)=1.2
 .nodeset v(u6)=1.2
 .nodeset v(u7)=1.2
-.nodeset v(u8)=8.126182e-08
-.nodeset v(u9)=8.126182e-08
-.nodeset v(u10)=8.126182e-08
-.nodeset v(u11)=8.126182e-08
-.nodeset v(u12)=8.126182e-08
-.nodeset v(u13)=8.126182e-08
-.nodeset v(u14)=8.126182e-08
+.nodeset v(u8)=8.12618e-08
+.nodeset v(u9)=8.12618e-08
+.nodeset v(u10)=8.12618e-08
+.nodeset v(u11)=8.12618e-08
+.nodeset v(u12)=8.12618e-08
+.nodeset v(u13)=8.12618e-08
+.nodeset v(u14)=8.12618e-08
 .nodeset v(us0)=1.2
 .nodeset v(us1)=1.2
 .nodeset v(us2)=1.2
@@ -279,9 +279,9 @@
 .nodeset v(xclk.xq2.s1)=1.405338e-09
 .nodeset v(xclk.xq2.t)=14.2968
 .nodeset v(xclk.xq3.s1)=1.23789e-09
-.nodeset v(xclk.xq3.t)=7.83488
+.nodeset v(xclk.xq3.t)=7.834881
 .nodeset v(xclk.xq4.s1)=1.23789e-09
-.nodeset v(xclk.xq4.t)=7.83488
+.nodeset v(xclk.xq4.t)=7.834881
 .nodeset v(xclk.xr1.dt)=0
 .nodeset v(xclk.xr2.dt)=0
 .nodeset v(xclk.xrc.dt)=0
@@ -292,10 +292,10 @@
 .nodeset v(xclk.xrt2.dt)=0
 .nodeset v(xcode0.inb)=7.728613e-08
 .nodeset v(xcode0.x)=2.5
-.nodeset v(xcode0.xb)=1.382437e-11
+.nodeset v(xcode0.xb)=1.382431e-11
 .nodeset v(xcode1.inb)=7.728613e-08
 .nodeset v(xcode1.x)=2.5
-.nodeset v(xcode1.xb)=1.382437e-11
+.nodeset v(xcode1.xb)=1.38244e-11
 .nodeset v(xctle.ea)=0.9617269
 .nodeset v(xctle.eb)=0.9617269
 .nodeset v(xctle.m0a)=0
@@ -312,9 +312,9 @@
 .nodeset v(xctle.xc1a.1)=0.9617269
 .nodeset v(xctle.xc1b.1)=0.9617269
 .nodeset v(xctle.xq1.s1)=1.059285e-09
-.nodeset v(xctle.xq1.t)=30.42855
+.nodeset v(xctle.xq1.t)=30.42856
 .nodeset v(xctle.xq2.s1)=1.059285e-09
-.nodeset v(xctle.xq2.t)=30.42855
+.nodeset v(xctle.xq2.t)=30.42856
 .nodeset v(xctle.xrb0a.dt)=0
 .nodeset v(xctle.xrb0b.dt)=0
 .nodeset v(xctle.xrb1a.dt)=0
@@ -331,169 +331,169 @@
 .nodeset v(xctle.xrs1b.dt)=0
 .nodeset v(xl1.a1n)=2.234329
 .nodeset v(xl1.a1p)=2.499401
-.nodeset v(xl1.a2n)=2.233782
-.nodeset v(xl1.a2p)=2.499061
-.nodeset v(xl1.b1n)=2.233782
-.nodeset v(xl1.b1p)=2.499061
+.nodeset v(xl1.a2n)=2.366491
+.nodeset v(xl1.a2p)=2.366481
+.nodeset v(xl1.b1n)=2.366491
+.nodeset v(xl1.b1p)=2.366481
 .nodeset v(xl1.xa1.e1)=1.607393
-.nodeset v(xl1.xa1.e2)=1.899676
-.nodeset v(xl1.xa1.t)=0.6603481
-.nodeset v(xl1.xa1.xq1.s1)=8.724027e-10
-.nodeset v(xl1.xa1.xq1.t)=8.766217
+.nodeset v(xl1.xa1.e2)=1.89968
+.nodeset v(xl1.xa1.t)=0.660352
+.nodeset v(xl1.xa1.xq1.s1)=8.724026e-10
+.nodeset v(xl1.xa1.xq1.t)=8.766212
 .nodeset v(xl1.xa1.xq2.s1)=1.000509e-09
-.nodeset v(xl1.xa1.xq2.t)=0.02806344
-.nodeset v(xl1.xa1.xq3.s1)=8.946091e-10
-.nodeset v(xl1.xa1.xq3.t)=0.000318677
+.nodeset v(xl1.xa1.xq2.t)=0.02806522
+.nodeset v(xl1.xa1.xq3.s1)=8.94609e-10
+.nodeset v(xl1.xa1.xq3.t)=0.0003186234
 .nodeset v(xl1.xa1.xq4.s1)=1.000564e-09
-.nodeset v(xl1.xa1.xq4.t)=2.582925e-08
+.nodeset v(xl1.xa1.xq4.t)=2.58253e-08
 .nodeset v(xl1.xa1.xq5.s1)=6.210845e-10
 .nodeset v(xl1.xa1.xq5.t)=13.28397
-.nodeset v(xl1.xa1.xq6.s1)=7.60672e-10
-.nodeset v(xl1.xa1.xq6.t)=0.001179411
+.nodeset v(xl1.xa1.xq6.s1)=7.606735e-10
+.nodeset v(xl1.xa1.xq6.t)=0.001179245
 .nodeset v(xl1.xa1.xr1.dt)=0
 .nodeset v(xl1.xa1.xr2.dt)=0
-.nodeset v(xl1.xa2.e1)=1.899668
-.nodeset v(xl1.xa2.e2)=1.606597
-.nodeset v(xl1.xa2.t)=0.6603397
-.nodeset v(xl1.xa2.xq1.s1)=8.943921e-10
-.nodeset v(xl1.xa2.xq1.t)=0.000318254
-.nodeset v(xl1.xa2.xq2.s1)=1.000428e-09
-.nodeset v(xl1.xa2.xq2.t)=2.582237e-08
-.nodeset v(xl1.xa2.xq3.s1)=8.721423e-10
-.nodeset v(xl1.xa2.xq3.t)=8.787762
-.nodeset v(xl1.xa2.xq4.s1)=1.000423e-09
-.nodeset v(xl1.xa2.xq4.t)=0.002399851
-.nodeset v(xl1.xa2.xq5.s1)=7.606686e-10
-.nodeset v(xl1.xa2.xq5.t)=0.001179796
-.nodeset v(xl1.xa2.xq6.s1)=6.207611e-10
-.nodeset v(xl1.xa2.xq6.t)=13.27294
+.nodeset v(xl1.xa2.e1)=1.898698
+.nodeset v(xl1.xa2.e2)=1.512792
+.nodeset v(xl1.xa2.t)=0.6593524
+.nodeset v(xl1.xa2.xq1.s1)=9.473982e-10
+.nodeset v(xl1.xa2.xq1.t)=0.0004621302
+.nodeset v(xl1.xa2.xq2.s1)=9.473956e-10
+.nodeset v(xl1.xa2.xq2.t)=2.09545e-08
+.nodeset v(xl1.xa2.xq3.s1)=9.353976e-10
+.nodeset v(xl1.xa2.xq3.t)=5.975579
+.nodeset v(xl1.xa2.xq4.s1)=9.353913e-10
+.nodeset v(xl1.xa2.xq4.t)=5.976878
+.nodeset v(xl1.xa2.xq5.s1)=7.602808e-10
+.nodeset v(xl1.xa2.xq5.t)=0.001224648
+.nodeset v(xl1.xa2.xq6.s1)=5.826806e-10
+.nodeset v(xl1.xa2.xq6.t)=11.97016
 .nodeset v(xl1.xa2.xr1.dt)=0
 .nodeset v(xl1.xa2.xr2.dt)=0
-.nodeset v(xl1.xa3.e1)=1.606597
-.nodeset v(xl1.xa3.e2)=1.900215
-.nodeset v(xl1.xa3.t)=0.6603397
-.nodeset v(xl1.xa3.xq1.s1)=8.721424e-10
-.nodeset v(xl1.xa3.xq1.t)=8.78776
-.nodeset v(xl1.xa3.xq2.s1)=1.000778e-09
-.nodeset v(xl1.xa3.xq2.t)=0.002402247
-.nodeset v(xl1.xa3.xq3.s1)=8.943937e-10
-.nodeset v(xl1.xa3.xq3.t)=0.000317755
-.nodeset v(xl1.xa3.xq4.s1)=1.000783e-09
-.nodeset v(xl1.xa3.xq4.t)=2.479715e-08
-.nodeset v(xl1.xa3.xq5.s1)=6.207611e-10
-.nodeset v(xl1.xa3.xq5.t)=13.27294
-.nodeset v(xl1.xa3.xq6.s1)=7.608875e-10
-.nodeset v(xl1.xa3.xq6.t)=0.001180319
+.nodeset v(xl1.xa3.e1)=1.512794
+.nodeset v(xl1.xa3.e2)=1.784542
+.nodeset v(xl1.xa3.t)=0.6593524
+.nodeset v(xl1.xa3.xq1.s1)=9.355532e-10
+.nodeset v(xl1.xa3.xq1.t)=5.978321
+.nodeset v(xl1.xa3.xq2.s1)=9.355395e-10
+.nodeset v(xl1.xa3.xq2.t)=5.979484
+.nodeset v(xl1.xa3.xq3.s1)=9.475536e-10
+.nodeset v(xl1.xa3.xq3.t)=0.0002871682
+.nodeset v(xl1.xa3.xq4.s1)=9.475424e-10
+.nodeset v(xl1.xa3.xq4.t)=0.0002874573
+.nodeset v(xl1.xa3.xq5.s1)=5.826815e-10
+.nodeset v(xl1.xa3.xq5.t)=11.97019
+.nodeset v(xl1.xa3.xq6.s1)=7.146183e-10
+.nodeset v(xl1.xa3.xq6.t)=0.001111274
 .nodeset v(xl1.xa3.xr1.dt)=0
 .nodeset v(xl1.xa3.xr2.dt)=0
-.nodeset v(xl1.xb1.e1)=1.900007
-.nodeset v(xl1.xb1.e2)=1.606597
-.nodeset v(xl1.xb1.t)=0.6603397
-.nodeset v(xl1.xb1.xq1.s1)=8.94393e-10
-.nodeset v(xl1.xb1.xq1.t)=0.0003177954
-.nodeset v(xl1.xb1.xq2.s1)=1.000428e-09
-.nodeset v(xl1.xb1.xq2.t)=2.992263e-07
-.nodeset v(xl1.xb1.xq3.s1)=8.721423e-10
-.nodeset v(xl1.xb1.xq3.t)=8.787762
-.nodeset v(xl1.xb1.xq4.s1)=1.000423e-09
-.nodeset v(xl1.xb1.xq4.t)=0.002399849
-.nodeset v(xl1.xb1.xq5.s1)=7.608042e-10
-.nodeset v(xl1.xb1.xq5.t)=0.00118012
-.nodeset v(xl1.xb1.xq6.s1)=6.207611e-10
-.nodeset v(xl1.xb1.xq6.t)=13.27294
+.nodeset v(xl1.xb1.e1)=1.899037
+.nodeset v(xl1.xb1.e2)=1.512792
+.nodeset v(xl1.xb1.t)=0.6593524
+.nodeset v(xl1.xb1.xq1.s1)=9.473982e-10
+.nodeset v(xl1.xb1.xq1.t)=0.0004615973
+.nodeset v(xl1.xb1.xq2.s1)=9.473956e-10
+.nodeset v(xl1.xb1.xq2.t)=2.423898e-07
+.nodeset v(xl1.xb1.xq3.s1)=9.353976e-10
+.nodeset v(xl1.xb1.xq3.t)=5.975579
+.nodeset v(xl1.xb1.xq4.s1)=9.353913e-10
+.nodeset v(xl1.xb1.xq4.t)=5.976879
+.nodeset v(xl1.xb1.xq5.s1)=7.604164e-10
+.nodeset v(xl1.xb1.xq5.t)=0.001224985
+.nodeset v(xl1.xb1.xq6.s1)=5.826806e-10
+.nodeset v(xl1.xb1.xq6.t)=11.97016
 .nodeset v(xl1.xb1.xr1.dt)=0
 .nodeset v(xl1.xb1.xr2.dt)=0
-.nodeset v(xl1.xb2.e1)=1.606597
-.nodeset v(xl1.xb2.e2)=1.900215
-.nodeset v(xl1.xb2.t)=0.6603397
-.nodeset v(xl1.xb2.xq1.s1)=8.721424e-10
-.nodeset v(xl1.xb2.xq1.t)=8.78776
-.nodeset v(xl1.xb2.xq2.s1)=1.000778e-09
-.nodeset v(xl1.xb2.xq2.t)=0.002402245
-.nodeset v(xl1.xb2.xq3.s1)=8.943937e-10
-.nodeset v(xl1.xb2.xq3.t)=0.000317755
-.nodeset v(xl1.xb2.xq4.s1)=1.000783e-09
-.nodeset v(xl1.xb2.xq4.t)=2.479715e-08
-.nodeset v(xl1.xb2.xq5.s1)=6.207611e-10
-.nodeset v(xl1.xb2.xq5.t)=13.27294
-.nodeset v(xl1.xb2.xq6.s1)=7.608875e-10
-.nodeset v(xl1.xb2.xq6.t)=0.001180319
+.nodeset v(xl1.xb2.e1)=1.512794
+.nodeset v(xl1.xb2.e2)=1.784542
+.nodeset v(xl1.xb2.t)=0.6593524
+.nodeset v(xl1.xb2.xq1.s1)=9.355532e-10
+.nodeset v(xl1.xb2.xq1.t)=5.978321
+.nodeset v(xl1.xb2.xq2.s1)=9.355395e-10
+.nodeset v(xl1.xb2.xq2.t)=5.979484
+.nodeset v(xl1.xb2.xq3.s1)=9.475536e-10
+.nodeset v(xl1.xb2.xq3.t)=0.000287168
+.nodeset v(xl1.xb2.xq4.s1)=9.475424e-10
+.nodeset v(xl1.xb2.xq4.t)=0.0002874575
+.nodeset v(xl1.xb2.xq5.s1)=5.826815e-10
+.nodeset v(xl1.xb2.xq5.t)=11.97019
+.nodeset v(xl1.xb2.xq6.s1)=7.146183e-10
+.nodeset v(xl1.xb2.xq6.t)=0.001111274
 .nodeset v(xl1.xb2.xr1.dt)=0
 .nodeset v(xl1.xb2.xr2.dt)=0
-.nodeset v(xs1.dn)=2.298167
-.nodeset v(xs1.dp)=2.297552
-.nodeset v(xs1.refn)=2.099951
-.nodeset v(xs1.refp)=2.101157
+.nodeset v(xs1.dn)=2.298152
+.nodeset v(xs1.dp)=2.297535
+.nodeset v(xs1.refn)=2.100925
+.nodeset v(xs1.refp)=2.102134
 .nodeset v(xs1.xadder.e1)=1.277562
 .nodeset v(xs1.xadder.e2)=1.277561
-.nodeset v(xs1.xadder.e3)=1.278496
-.nodeset v(xs1.xadder.e4)=1.277507
-.nodeset v(xs1.xadder.tr)=1.116148
+.nodeset v(xs1.xadder.e3)=1.279465
+.nodeset v(xs1.xadder.e4)=1.278472
+.nodeset v(xs1.xadder.tr)=1.11709
 .nodeset v(xs1.xadder.ts)=1.11572
-.nodeset v(xs1.xadder.xq1[0].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[0].t)=3.269463
-.nodeset v(xs1.xadder.xq1[1].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[1].t)=3.269463
-.nodeset v(xs1.xadder.xq1[2].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[2].t)=3.269463
-.nodeset v(xs1.xadder.xq1[3].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[3].t)=3.269463
-.nodeset v(xs1.xadder.xq1[4].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[4].t)=3.269463
-.nodeset v(xs1.xadder.xq1[5].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[5].t)=3.269463
-.nodeset v(xs1.xadder.xq1[6].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[6].t)=3.269463
-.nodeset v(xs1.xadder.xq1[7].s1)=9.145874e-10
-.nodeset v(xs1.xadder.xq1[7].t)=3.269463
-.nodeset v(xs1.xadder.xq2[0].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[0].t)=3.267382
-.nodeset v(xs1.xadder.xq2[1].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[1].t)=3.267382
-.nodeset v(xs1.xadder.xq2[2].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[2].t)=3.267382
-.nodeset v(xs1.xadder.xq2[3].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[3].t)=3.267382
-.nodeset v(xs1.xadder.xq2[4].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[4].t)=3.267382
-.nodeset v(xs1.xadder.xq2[5].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[5].t)=3.267382
-.nodeset v(xs1.xadder.xq2[6].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[6].t)=3.267382
-.nodeset v(xs1.xadder.xq2[7].s1)=9.143411e-10
-.nodeset v(xs1.xadder.xq2[7].t)=3.267382
-.nodeset v(xs1.xadder.xq3[0].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[0].t)=3.274838
-.nodeset v(xs1.xadder.xq3[1].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[1].t)=3.274838
-.nodeset v(xs1.xadder.xq3[2].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[2].t)=3.274838
-.nodeset v(xs1.xadder.xq3[3].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[3].t)=3.274838
-.nodeset v(xs1.xadder.xq3[4].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[4].t)=3.274838
-.nodeset v(xs1.xadder.xq3[5].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[5].t)=3.274838
-.nodeset v(xs1.xadder.xq3[6].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[6].t)=3.274838
-.nodeset v(xs1.xadder.xq3[7].s1)=9.143237e-10
-.nodeset v(xs1.xadder.xq3[7].t)=3.274838
-.nodeset v(xs1.xadder.xq4[0].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[0].t)=3.25977
-.nodeset v(xs1.xadder.xq4[1].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[1].t)=3.25977
-.nodeset v(xs1.xadder.xq4[2].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[2].t)=3.25977
-.nodeset v(xs1.xadder.xq4[3].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[3].t)=3.25977
-.nodeset v(xs1.xadder.xq4[4].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[4].t)=3.25977
-.nodeset v(xs1.xadder.xq4[5].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[5].t)=3.25977
-.nodeset v(xs1.xadder.xq4[6].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[6].t)=3.25977
-.nodeset v(xs1.xadder.xq4[7].s1)=9.146036e-10
-.nodeset v(xs1.xadder.xq4[7].t)=3.25977
+.nodeset v(xs1.xadder.xq1[0].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[0].t)=3.269407
+.nodeset v(xs1.xadder.xq1[1].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[1].t)=3.269407
+.nodeset v(xs1.xadder.xq1[2].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[2].t)=3.269407
+.nodeset v(xs1.xadder.xq1[3].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[3].t)=3.269407
+.nodeset v(xs1.xadder.xq1[4].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[4].t)=3.269407
+.nodeset v(xs1.xadder.xq1[5].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[5].t)=3.269407
+.nodeset v(xs1.xadder.xq1[6].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[6].t)=3.269407
+.nodeset v(xs1.xadder.xq1[7].s1)=9.145814e-10
+.nodeset v(xs1.xadder.xq1[7].t)=3.269407
+.nodeset v(xs1.xadder.xq2[0].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[0].t)=3.267318
+.nodeset v(xs1.xadder.xq2[1].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[1].t)=3.267318
+.nodeset v(xs1.xadder.xq2[2].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[2].t)=3.267318
+.nodeset v(xs1.xadder.xq2[3].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[3].t)=3.267318
+.nodeset v(xs1.xadder.xq2[4].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[4].t)=3.267318
+.nodeset v(xs1.xadder.xq2[5].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[5].t)=3.267318
+.nodeset v(xs1.xadder.xq2[6].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[6].t)=3.267318
+.nodeset v(xs1.xadder.xq2[7].s1)=9.143344e-10
+.nodeset v(xs1.xadder.xq2[7].t)=3.267318
+.nodeset v(xs1.xadder.xq3[0].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[0].t)=3.272106
+.nodeset v(xs1.xadder.xq3[1].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[1].t)=3.272106
+.nodeset v(xs1.xadder.xq3[2].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[2].t)=3.272106
+.nodeset v(xs1.xadder.xq3[3].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[3].t)=3.272106
+.nodeset v(xs1.xadder.xq3[4].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[4].t)=3.272106
+.nodeset v(xs1.xadder.xq3[5].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[5].t)=3.272106
+.nodeset v(xs1.xadder.xq3[6].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[6].t)=3.272106
+.nodeset v(xs1.xadder.xq3[7].s1)=9.143157e-10
+.nodeset v(xs1.xadder.xq3[7].t)=3.272106
+.nodeset v(xs1.xadder.xq4[0].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[0].t)=3.257124
+.nodeset v(xs1.xadder.xq4[1].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[1].t)=3.257124
+.nodeset v(xs1.xadder.xq4[2].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[2].t)=3.257124
+.nodeset v(xs1.xadder.xq4[3].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[3].t)=3.257124
+.nodeset v(xs1.xadder.xq4[4].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[4].t)=3.257124
+.nodeset v(xs1.xadder.xq4[5].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[5].t)=3.257124
+.nodeset v(xs1.xadder.xq4[6].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[6].t)=3.257124
+.nodeset v(xs1.xadder.xq4[7].s1)=9.145964e-10
+.nodeset v(xs1.xadder.xq4[7].t)=3.257124
 .nodeset v(xs1.xadder.xre1.dt)=0
 .nodeset v(xs1.xadder.xre2.dt)=0
 .nodeset v(xs1.xadder.xre3.dt)=0
@@ -503,170 +503,170 @@
 .nodeset v(xs1.xdac.mr_1)=0.2140366
 .nodeset v(xs1.xdac.mr_2)=0.1236764
 .nodeset v(xs1.xdac.mr_3)=0.05628107
-.nodeset v(xs1.xdac.mx_1)=0.2061142
-.nodeset v(xs1.xdac.mx_2)=0.118946
-.nodeset v(xs1.xdac.mx_3)=0.05408299
-.nodeset v(xs1.xdac.top)=2.255895
-.nodeset v(xs1.xdac.vb)=0.650081
-.nodeset v(xs1.xdac.vcas)=1.518181
-.nodeset v(xs1.xdac.xb0.dn)=1.115189
-.nodeset v(xs1.xdac.xb0.dp)=0.658539
-.nodeset v(xs1.xdac.xb0.mid1)=0.2134334
-.nodeset v(xs1.xdac.xb0.mid2)=0.1234047
-.nodeset v(xs1.xdac.xb0.mid3)=0.05617176
+.nodeset v(xs1.xdac.mx_1)=0.2060288
+.nodeset v(xs1.xdac.mx_2)=0.118895
+.nodeset v(xs1.xdac.mx_3)=0.05405931
+.nodeset v(xs1.xdac.top)=2.256491
+.nodeset v(xs1.xdac.vb)=0.6498794
+.nodeset v(xs1.xdac.vcas)=1.517874
+.nodeset v(xs1.xdac.xb0.dn)=1.114975
+.nodeset v(xs1.xdac.xb0.dp)=0.6583053
+.nodeset v(xs1.xdac.xb0.mid1)=0.2134316
+.nodeset v(xs1.xdac.xb0.mid2)=0.1234039
+.nodeset v(xs1.xdac.xb0.mid3)=0.05617145
 .nodeset v(xs1.xdac.xb0.off)=1.199994
-.nodeset v(xs1.xdac.xb0.on)=9.486673e-07
-.nodeset v(xs1.xdac.xb0.src)=0.6239615
-.nodeset v(xs1.xdac.xb1.dn)=1.115188
-.nodeset v(xs1.xdac.xb1.dp)=0.6585391
-.nodeset v(xs1.xdac.xb1.mid1)=0.2134334
-.nodeset v(xs1.xdac.xb1.mid2)=0.1234047
-.nodeset v(xs1.xdac.xb1.mid3)=0.05617178
+.nodeset v(xs1.xdac.xb0.on)=9.601323e-07
+.nodeset v(xs1.xdac.xb0.src)=0.6238329
+.nodeset v(xs1.xdac.xb1.dn)=1.114974
+.nodeset v(xs1.xdac.xb1.dp)=0.6583053
+.nodeset v(xs1.xdac.xb1.mid1)=0.2134316
+.nodeset v(xs1.xdac.xb1.mid2)=0.1234039
+.nodeset v(xs1.xdac.xb1.mid3)=0.05617146
 .nodeset v(xs1.xdac.xb1.off)=1.199994
-.nodeset v(xs1.xdac.xb1.on)=9.601497e-07
-.nodeset v(xs1.xdac.xb1.src)=0.6239615
-.nodeset v(xs1.xdac.xb2.dn)=1.115187
-.nodeset v(xs1.xdac.xb2.dp)=0.6585391
-.nodeset v(xs1.xdac.xb2.mid1)=0.2134334
-.nodeset v(xs1.xdac.xb2.mid2)=0.1234047
-.nodeset v(xs1.xdac.xb2.mid3)=0.05617179
+.nodeset v(xs1.xdac.xb1.on)=9.830796e-07
+.nodeset v(xs1.xdac.xb1.src)=0.6238329
+.nodeset v(xs1.xdac.xb2.dn)=1.114973
+.nodeset v(xs1.xdac.xb2.dp)=0.6583053
+.nodeset v(xs1.xdac.xb2.mid1)=0.2134316
+.nodeset v(xs1.xdac.xb2.mid2)=0.1234039
+.nodeset v(xs1.xdac.xb2.mid3)=0.05617146
 .nodeset v(xs1.xdac.xb2.off)=1.199994
-.nodeset v(xs1.xdac.xb2.on)=9.831145e-07
-.nodeset v(xs1.xdac.xb2.src)=0.6239615
-.nodeset v(xs1.xdac.xb3.dn)=1.115187
-.nodeset v(xs1.xdac.xb3.dp)=0.6585391
-.nodeset v(xs1.xdac.xb3.mid1)=0.2134334
-.nodeset v(xs1.xdac.xb3.mid2)=0.1234047
-.nodeset v(xs1.xdac.xb3.mid3)=0.0561718
+.nodeset v(xs1.xdac.xb2.on)=1.028974e-06
+.nodeset v(xs1.xdac.xb2.src)=0.6238329
+.nodeset v(xs1.xdac.xb3.dn)=1.114973
+.nodeset v(xs1.xdac.xb3.dp)=0.6583053
+.nodeset v(xs1.xdac.xb3.mid1)=0.2134316
+.nodeset v(xs1.xdac.xb3.mid2)=0.1234039
+.nodeset v(xs1.xdac.xb3.mid3)=0.05617147
 .nodeset v(xs1.xdac.xb3.off)=1.199994
-.nodeset v(xs1.xdac.xb3.on)=1.029044e-06
-.nodeset v(xs1.xdac.xb3.src)=0.6239615
-.nodeset v(xs1.xdac.xcb.1)=1.518181
-.nodeset v(xs1.xdac.xcf.1)=2.101157
+.nodeset v(xs1.xdac.xb3.on)=1.120763e-06
+.nodeset v(xs1.xdac.xb3.src)=0.6238329
+.nodeset v(xs1.xdac.xcb.1)=1.517874
+.nodeset v(xs1.xdac.xcf.1)=2.102134
 .nodeset v(xs1.xdac.xrb.dt)=0
 .nodeset v(xs1.xdac.xrc.dt)=0
 .nodeset v(xs1.xdac.xrn.dt)=0
 .nodeset v(xs1.xdac.xrp.dt)=0
-.nodeset v(xs1.xdac.xu[0].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[0].dp)=1.115211
-.nodeset v(xs1.xdac.xu[0].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[0].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[0].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[0].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[0].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[0].dp)=1.114998
+.nodeset v(xs1.xdac.xu[0].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[0].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[0].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[0].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[0].on)=1.199998
-.nodeset v(xs1.xdac.xu[0].src)=0.6239476
-.nodeset v(xs1.xdac.xu[1].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[1].dp)=1.115211
-.nodeset v(xs1.xdac.xu[1].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[1].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[1].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[1].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[0].src)=0.6238189
+.nodeset v(xs1.xdac.xu[1].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[1].dp)=1.114998
+.nodeset v(xs1.xdac.xu[1].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[1].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[1].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[1].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[1].on)=1.199998
-.nodeset v(xs1.xdac.xu[1].src)=0.6239476
-.nodeset v(xs1.xdac.xu[2].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[2].dp)=1.115211
-.nodeset v(xs1.xdac.xu[2].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[2].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[2].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[2].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[1].src)=0.6238189
+.nodeset v(xs1.xdac.xu[2].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[2].dp)=1.114998
+.nodeset v(xs1.xdac.xu[2].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[2].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[2].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[2].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[2].on)=1.199998
-.nodeset v(xs1.xdac.xu[2].src)=0.6239476
-.nodeset v(xs1.xdac.xu[3].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[3].dp)=1.115211
-.nodeset v(xs1.xdac.xu[3].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[3].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[3].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[3].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[2].src)=0.6238189
+.nodeset v(xs1.xdac.xu[3].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[3].dp)=1.114998
+.nodeset v(xs1.xdac.xu[3].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[3].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[3].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[3].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[3].on)=1.199998
-.nodeset v(xs1.xdac.xu[3].src)=0.6239476
-.nodeset v(xs1.xdac.xu[4].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[4].dp)=1.115211
-.nodeset v(xs1.xdac.xu[4].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[4].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[4].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[4].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[3].src)=0.6238189
+.nodeset v(xs1.xdac.xu[4].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[4].dp)=1.114998
+.nodeset v(xs1.xdac.xu[4].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[4].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[4].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[4].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[4].on)=1.199998
-.nodeset v(xs1.xdac.xu[4].src)=0.6239476
-.nodeset v(xs1.xdac.xu[5].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[5].dp)=1.115211
-.nodeset v(xs1.xdac.xu[5].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[5].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[5].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[5].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[4].src)=0.6238189
+.nodeset v(xs1.xdac.xu[5].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[5].dp)=1.114998
+.nodeset v(xs1.xdac.xu[5].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[5].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[5].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[5].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[5].on)=1.199998
-.nodeset v(xs1.xdac.xu[5].src)=0.6239476
-.nodeset v(xs1.xdac.xu[6].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[6].dp)=1.115211
-.nodeset v(xs1.xdac.xu[6].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[6].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[6].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[6].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[5].src)=0.6238189
+.nodeset v(xs1.xdac.xu[6].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[6].dp)=1.114998
+.nodeset v(xs1.xdac.xu[6].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[6].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[6].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[6].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[6].on)=1.199998
-.nodeset v(xs1.xdac.xu[6].src)=0.6239476
-.nodeset v(xs1.xdac.xu[7].dn)=0.6585111
-.nodeset v(xs1.xdac.xu[7].dp)=1.115211
-.nodeset v(xs1.xdac.xu[7].mid1)=0.2134332
-.nodeset v(xs1.xdac.xu[7].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[7].mid3)=0.05617177
-.nodeset v(xs1.xdac.xu[7].off)=1.635477e-06
+.nodeset v(xs1.xdac.xu[6].src)=0.6238189
+.nodeset v(xs1.xdac.xu[7].dn)=0.6582773
+.nodeset v(xs1.xdac.xu[7].dp)=1.114998
+.nodeset v(xs1.xdac.xu[7].mid1)=0.2134314
+.nodeset v(xs1.xdac.xu[7].mid2)=0.1234038
+.nodeset v(xs1.xdac.xu[7].mid3)=0.05617143
+.nodeset v(xs1.xdac.xu[7].off)=1.818928e-06
 .nodeset v(xs1.xdac.xu[7].on)=1.199998
-.nodeset v(xs1.xdac.xu[7].src)=0.6239476
-.nodeset v(xs1.xdac.xu[8].dn)=1.115186
-.nodeset v(xs1.xdac.xu[8].dp)=0.6585391
-.nodeset v(xs1.xdac.xu[8].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[8].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[8].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[7].src)=0.6238189
+.nodeset v(xs1.xdac.xu[8].dn)=1.114973
+.nodeset v(xs1.xdac.xu[8].dp)=0.6583053
+.nodeset v(xs1.xdac.xu[8].mid1)=0.2134316
+.nodeset v(xs1.xdac.xu[8].mid2)=0.1234039
+.nodeset v(xs1.xdac.xu[8].mid3)=0.05617147
 .nodeset v(xs1.xdac.xu[8].off)=1.199994
-.nodeset v(xs1.xdac.xu[8].on)=1.120903e-06
-.nodeset v(xs1.xdac.xu[8].src)=0.6239615
-.nodeset v(xs1.xdac.xu[9].dn)=1.115186
-.nodeset v(xs1.xdac.xu[9].dp)=0.6585391
-.nodeset v(xs1.xdac.xu[9].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[9].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[9].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[8].on)=1.304342e-06
+.nodeset v(xs1.xdac.xu[8].src)=0.6238328
+.nodeset v(xs1.xdac.xu[9].dn)=1.114973
+.nodeset v(xs1.xdac.xu[9].dp)=0.6583053
+.nodeset v(xs1.xdac.xu[9].mid1)=0.2134316
+.nodeset v(xs1.xdac.xu[9].mid2)=0.1234039
+.nodeset v(xs1.xdac.xu[9].mid3)=0.05617147
 .nodeset v(xs1.xdac.xu[9].off)=1.199994
-.nodeset v(xs1.xdac.xu[9].on)=1.120903e-06
-.nodeset v(xs1.xdac.xu[9].src)=0.6239615
-.nodeset v(xs1.xdac.xu[10].dn)=1.115186
-.nodeset v(xs1.xdac.xu[10].dp)=0.6585391
-.nodeset v(xs1.xdac.xu[10].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[10].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[10].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[9].on)=1.304342e-06
+.nodeset v(xs1.xdac.xu[9].src)=0.6238328
+.nodeset v(xs1.xdac.xu[10].dn)=1.114973
+.nodeset v(xs1.xdac.xu[10].dp)=0.6583053
+.nodeset v(xs1.xdac.xu[10].mid1)=0.2134316
+.nodeset v(xs1.xdac.xu[10].mid2)=0.1234039
+.nodeset v(xs1.xdac.xu[10].mid3)=0.05617147
 .nodeset v(xs1.xdac.xu[10].off)=1.199994
-.nodeset v(xs1.xdac.xu[10].on)=1.120903e-06
-.nodeset v(xs1.xdac.xu[10].src)=0.6239615
-.nodeset v(xs1.xdac.xu[11].dn)=1.115186
-.nodeset v(xs1.xdac.xu[11].dp)=0.6585391
-.nodeset v(xs1.xdac.xu[11].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[11].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[11].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[10].on)=1.304342e-06
+.nodeset v(xs1.xdac.xu[10].src)=0.6238328
+.nodeset v(xs1.xdac.xu[11].dn)=1.114973
+.nodeset v(xs1.xdac.xu[11].dp)=0.6583053
+.nodeset v(xs1.xdac.xu[11].mid1)=0.2134316
+.nodeset v(xs1.xdac.xu[11].mid2)=0.1234039
+.nodeset v(xs1.xdac.xu[11].mid3)=0.05617147
 .nodeset v(xs1.xdac.xu[11].off)=1.199994
-.nodeset v(xs1.xdac.xu[11].on)=1.120903e-06
-.nodeset v(xs1.xdac.xu[11].src)=0.6239615
-.nodeset v(xs1.xdac.xu[12].dn)=1.115186
-.nodeset v(xs1.xdac.xu[12].dp)=0.6585391
-.nodeset v(xs1.xdac.xu[12].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[12].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[12].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[11].on)=1.304342e-06
+.nodeset v(xs1.xdac.xu[11].src)=0.6238328
+.nodeset v(xs1.xdac.xu[12].dn)=1.114973
+.nodeset v(xs1.xdac.xu[12].dp)=0.6583053
+.nodeset v(xs1.xdac.xu[12].mid1)=0.2134316
+.nodeset v(xs1.xdac.xu[12].mid2)=0.1234039
+.nodeset v(xs1.xdac.xu[12].mid3)=0.05617147
 .nodeset v(xs1.xdac.xu[12].off)=1.199994
-.nodeset v(xs1.xdac.xu[12].on)=1.120903e-06
-.nodeset v(xs1.xdac.xu[12].src)=0.6239615
-.nodeset v(xs1.xdac.xu[13].dn)=1.115186
-.nodeset v(xs1.xdac.xu[13].dp)=0.6585391
-.nodeset v(xs1.xdac.xu[13].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[13].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[13].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[12].on)=1.304342e-06
+.nodeset v(xs1.xdac.xu[12].src)=0.6238328
+.nodeset v(xs1.xdac.xu[13].dn)=1.114973
+.nodeset v(xs1.xdac.xu[13].dp)=0.6583053
+.nodeset v(xs1.xdac.xu[13].mid1)=0.2134316
+.nodeset v(xs1.xdac.xu[13].mid2)=0.1234039
+.nodeset v(xs1.xdac.xu[13].mid3)=0.05617147
 .nodeset v(xs1.xdac.xu[13].off)=1.199994
-.nodeset v(xs1.xdac.xu[13].on)=1.120903e-06
-.nodeset v(xs1.xdac.xu[13].src)=0.6239615
-.nodeset v(xs1.xdac.xu[14].dn)=1.115186
-.nodeset v(xs1.xdac.xu[14].dp)=0.6585391
-.nodeset v(xs1.xdac.xu[14].mid1)=0.2134334
-.nodeset v(xs1.xdac.xu[14].mid2)=0.1234047
-.nodeset v(xs1.xdac.xu[14].mid3)=0.0561718
+.nodeset v(xs1.xdac.xu[13].on)=1.304342e-06
+.nodeset v(xs1.xdac.xu[13].src)=0.6238328
+.nodeset v(xs1.xdac.xu[14].dn)=1.114973
+.nodeset v(xs1.xdac.xu[14].dp)=0.6583053
+.nodeset v(xs1.xdac.xu[14].mid1)=0.2134316
+.nodeset v(xs1.xdac.xu[14].mid2)=0.1234039
+.nodeset v(xs1.xdac.xu[14].mid3)=0.05617147
 .nodeset v(xs1.xdac.xu[14].off)=1.199994
-.nodeset v(xs1.xdac.xu[14].on)=1.120903e-06
-.nodeset v(xs1.xdac.xu[14].src)=0.6239615
+.nodeset v(xs1.xdac.xu[14].on)=1.304342e-06
+.nodeset v(xs1.xdac.xu[14].src)=0.6238328
 .nodeset v(xs1.xff.be)=1.477059
 .nodeset v(xs1.xff.bn)=2.364718
 .nodeset v(xs1.xff.bp)=2.364713
@@ -678,109 +678,109 @@
 .nodeset v(xs1.xff.mh)=1.709241
 .nodeset v(xs1.xff.mn)=2.2
 .nodeset v(xs1.xff.mp)=2.5
-.nodeset v(xs1.xff.ms)=1.507779
-.nodeset v(xs1.xff.sh)=1.680285
+.nodeset v(xs1.xff.ms)=1.507763
+.nodeset v(xs1.xff.sh)=1.680286
 .nodeset v(xs1.xff.ss)=1.620349
-.nodeset v(xs1.xff.t1)=0.5784486
+.nodeset v(xs1.xff.t1)=0.5784485
 .nodeset v(xs1.xff.t2)=0.5789835
 .nodeset v(xs1.xff.xcs1.1)=2.364713
 .nodeset v(xs1.xff.xcs2.1)=2.364718
-.nodeset v(xs1.xff.xq1[0].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[0].t)=0.7716556
-.nodeset v(xs1.xff.xq1[1].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[1].t)=0.7716556
-.nodeset v(xs1.xff.xq1[2].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[2].t)=0.7716556
-.nodeset v(xs1.xff.xq1[3].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[3].t)=0.7716556
-.nodeset v(xs1.xff.xq1[4].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[4].t)=0.7716556
-.nodeset v(xs1.xff.xq1[5].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[5].t)=0.7716556
-.nodeset v(xs1.xff.xq1[6].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[6].t)=0.7716556
-.nodeset v(xs1.xff.xq1[7].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[7].t)=0.7716556
-.nodeset v(xs1.xff.xq1[8].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[8].t)=0.7716556
-.nodeset v(xs1.xff.xq1[9].s1)=8.788424e-10
-.nodeset v(xs1.xff.xq1[9].t)=0.7716556
+.nodeset v(xs1.xff.xq1[0].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[0].t)=0.7716473
+.nodeset v(xs1.xff.xq1[1].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[1].t)=0.7716473
+.nodeset v(xs1.xff.xq1[2].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[2].t)=0.7716473
+.nodeset v(xs1.xff.xq1[3].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[3].t)=0.7716473
+.nodeset v(xs1.xff.xq1[4].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[4].t)=0.7716473
+.nodeset v(xs1.xff.xq1[5].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[5].t)=0.7716473
+.nodeset v(xs1.xff.xq1[6].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[6].t)=0.7716473
+.nodeset v(xs1.xff.xq1[7].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[7].t)=0.7716473
+.nodeset v(xs1.xff.xq1[8].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[8].t)=0.7716473
+.nodeset v(xs1.xff.xq1[9].s1)=8.788425e-10
+.nodeset v(xs1.xff.xq1[9].t)=0.7716473
 .nodeset v(xs1.xff.xq2[0].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[0].t)=1.143132
+.nodeset v(xs1.xff.xq2[0].t)=1.143202
 .nodeset v(xs1.xff.xq2[1].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[1].t)=1.143132
+.nodeset v(xs1.xff.xq2[1].t)=1.143202
 .nodeset v(xs1.xff.xq2[2].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[2].t)=1.143132
+.nodeset v(xs1.xff.xq2[2].t)=1.143202
 .nodeset v(xs1.xff.xq2[3].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[3].t)=1.143132
+.nodeset v(xs1.xff.xq2[3].t)=1.143202
 .nodeset v(xs1.xff.xq2[4].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[4].t)=1.143132
+.nodeset v(xs1.xff.xq2[4].t)=1.143202
 .nodeset v(xs1.xff.xq2[5].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[5].t)=1.143132
+.nodeset v(xs1.xff.xq2[5].t)=1.143202
 .nodeset v(xs1.xff.xq2[6].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[6].t)=1.143132
+.nodeset v(xs1.xff.xq2[6].t)=1.143202
 .nodeset v(xs1.xff.xq2[7].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[7].t)=1.143132
+.nodeset v(xs1.xff.xq2[7].t)=1.143202
 .nodeset v(xs1.xff.xq2[8].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[8].t)=1.143132
+.nodeset v(xs1.xff.xq2[8].t)=1.143202
 .nodeset v(xs1.xff.xq2[9].s1)=9.988135e-10
-.nodeset v(xs1.xff.xq2[9].t)=1.143132
+.nodeset v(xs1.xff.xq2[9].t)=1.143202
 .nodeset v(xs1.xff.xq3[0].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[0].t)=0.561173
+.nodeset v(xs1.xff.xq3[0].t)=0.5611728
 .nodeset v(xs1.xff.xq3[1].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[1].t)=0.561173
+.nodeset v(xs1.xff.xq3[1].t)=0.5611728
 .nodeset v(xs1.xff.xq3[2].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[2].t)=0.561173
+.nodeset v(xs1.xff.xq3[2].t)=0.5611728
 .nodeset v(xs1.xff.xq3[3].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[3].t)=0.561173
+.nodeset v(xs1.xff.xq3[3].t)=0.5611728
 .nodeset v(xs1.xff.xq3[4].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[4].t)=0.561173
+.nodeset v(xs1.xff.xq3[4].t)=0.5611728
 .nodeset v(xs1.xff.xq3[5].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[5].t)=0.561173
+.nodeset v(xs1.xff.xq3[5].t)=0.5611728
 .nodeset v(xs1.xff.xq3[6].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[6].t)=0.561173
+.nodeset v(xs1.xff.xq3[6].t)=0.5611728
 .nodeset v(xs1.xff.xq3[7].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[7].t)=0.561173
+.nodeset v(xs1.xff.xq3[7].t)=0.5611728
 .nodeset v(xs1.xff.xq3[8].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[8].t)=0.561173
+.nodeset v(xs1.xff.xq3[8].t)=0.5611728
 .nodeset v(xs1.xff.xq3[9].s1)=8.791286e-10
-.nodeset v(xs1.xff.xq3[9].t)=0.561173
+.nodeset v(xs1.xff.xq3[9].t)=0.5611728
 .nodeset v(xs1.xff.xq4[0].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[0].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[0].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[1].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[1].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[1].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[2].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[2].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[2].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[3].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[3].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[3].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[4].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[4].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[4].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[5].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[5].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[5].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[6].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[6].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[6].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[7].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[7].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[7].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[8].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[8].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[8].t)=1.227886e-05
 .nodeset v(xs1.xff.xq4[9].s1)=1.000803e-09
-.nodeset v(xs1.xff.xq4[9].t)=1.227888e-05
+.nodeset v(xs1.xff.xq4[9].t)=1.227886e-05
 .nodeset v(xs1.xff.xq5.s1)=1.128782e-09
-.nodeset v(xs1.xff.xq5.t)=8.386084
+.nodeset v(xs1.xff.xq5.t)=8.386029
 .nodeset v(xs1.xff.xq6.s1)=1.251729e-09
-.nodeset v(xs1.xff.xq6.t)=0.0004207108
+.nodeset v(xs1.xff.xq6.t)=0.0004207113
 .nodeset v(xs1.xff.xq7.s1)=1.606995e-09
-.nodeset v(xs1.xff.xq7.t)=2.031566
+.nodeset v(xs1.xff.xq7.t)=2.03157
 .nodeset v(xs1.xff.xq8.s1)=1.754704e-09
-.nodeset v(xs1.xff.xq8.t)=0.001890183
-.nodeset v(xs1.xff.xq9.s1)=7.349094e-10
-.nodeset v(xs1.xff.xq9.t)=11.30682
-.nodeset v(xs1.xff.xq10.s1)=7.92225e-10
-.nodeset v(xs1.xff.xq10.t)=12.8729
+.nodeset v(xs1.xff.xq8.t)=0.001890312
+.nodeset v(xs1.xff.xq9.s1)=7.349015e-10
+.nodeset v(xs1.xff.xq9.t)=11.3068
+.nodeset v(xs1.xff.xq10.s1)=7.922249e-10
+.nodeset v(xs1.xff.xq10.t)=12.87268
 .nodeset v(xs1.xff.xq11.s1)=6.66434e-10
-.nodeset v(xs1.xff.xq11.t)=12.93084
+.nodeset v(xs1.xff.xq11.t)=12.93099
 .nodeset v(xs1.xff.xq12.s1)=6.54708e-10
-.nodeset v(xs1.xff.xq12.t)=12.59715
+.nodeset v(xs1.xff.xq12.t)=12.59701
 .nodeset v(xs1.xff.xqb1.s1)=1.161728e-09
 .nodeset v(xs1.xff.xqb1.t)=11.57574
 .nodeset v(xs1.xff.xqb2.s1)=1.161726e-09
@@ -803,4 +803,4 @@
 .nodeset v(xterm.xr3.dt)=0
 .nodeset v(xtrim.inb)=7.728613e-08
 .nodeset v(xtrim.x)=2.5
-.nodeset v(xtrim.xb)=1.382437e-11
+.nodeset v(xtrim.xb)=1.38244e-11

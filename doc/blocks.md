@@ -19,7 +19,7 @@ sub-cell.
 | gnd | 0 | |
 | vtail | about 0.56 V | gate line of every tail; one unit tail is `sg13_lv_nmos w=4u l=0.5u ng=1` at 100 µA with at least 0.3 V across it, and a tail of N units is that device with `m=N` |
 | ctap | vcc − 0.6 V | centre-tap reference for rx_term and clk_rx |
-| idac0..2 | 160 µA | reference current that bias sources into each thr_dac |
+| idac0..2 | 320 µA | reference current that bias sources into each thr_dac |
 
 ## Signal levels
 
@@ -40,7 +40,7 @@ pass through lvl_up and arrive as 2.5 V levels (suffix `_hv`).
 | ctle | inp inn outp outn code1_hv code0_hv vtail vcc gnd | | input common mode is ctap; outputs DL at vcc − 0.4 V |
 | thr_adder | inp inn refp refn outp outn vtail vcc gnd | | output crosses zero where inp − inn = refp − refn; outputs at vcc − 0.2 V |
 | thr_dac | u0 .. u14 b0 .. b3 refp refn idac vcc vdd gnd | | refp − refn = (code − 127.5) · 2.41 mV, where code = 16 · (number of u lines high) + b and b0 is the LSB. Every high line raises the threshold. The lines are 1.2 V static CMOS from thr_decode |
-| thr_dac_cell | line refp refn vcas idac vdd gnd | units | one current cell of thr_dac, which steers units × 4 µA to refn while line is high and to refp otherwise. It is placed only in thr_dac |
+| thr_dac_cell | line refp refn vcas idac vdd gnd | units | one current cell of thr_dac, which steers units × about 7.9 µA to refn while line is high and to refp otherwise. It is placed only in thr_dac |
 | slicer_ff | dp dn ckp ckn qp qn vtail vcc gnd | | ckp/ckn are DL from clk_rx; decides on the rising edge of ckp − ckn; output DL |
 | cml_latch | dp dn ckp ckn qp qn qfp qfn vtail vcc gnd | nt, nef | transparent while ckp > ckn; d and q DL, ck and qf CL; tail nt × 100 µA, each follower nef × 100 µA |
 | cml_latch_bare | dp dn ckp ckn qp qn vtail vcc gnd | nt | cml_latch without its followers, for a latch whose next stage takes q directly |
