@@ -39,18 +39,19 @@ only until the drawn slicer_ff exists. Nothing is signed off yet. The figures do
 from one run: each table names its runs, `signoff sim` of one bench on main at a named
 commit, or on a helper's branch, whose netlists then differ as the table says.
 
-A clean clone of commit eaac7b3 ran `.ci/run` with an empty HOME on this machine (eight
-cores). Its own tests passed (27 scripts, 133.7 CPU s, 1.5 minutes), and its `signoff run
+A clean clone of commit a6aa9c3 ran `.ci/run` with an empty HOME on this machine (eight
+cores). Its own tests passed (27 scripts, 144.8 CPU s, 1.6 minutes), and its `signoff run
 signoff/islenta.toml` ended SIGNOFF OPEN: every item that failed stands in
-`signoff/pending`, and the three planted faults were caught. The spec check took 28.7
-minutes and the faults 8.9; the whole run took 39.5 minutes and 3.84 CPU hours, within
-the 4 CPU hours of its budget but over its 30 minutes (ci-budget in `signoff/pending`).
-Commit eaac7b3 holds the netlists, corner files and starts of commit e83d0e1, as commit
-6b2e1da did, and its CI run gave the same rows as that one's. The figures below are from
-the run of eaac7b3 unless a table names another.
+`signoff/pending`, and the three planted faults were caught. The spec check took 36.3
+minutes and the faults 11.3; the whole run took 49.7 minutes and 4.94 CPU hours, over both
+its 30 minutes and its 4 CPU hours (ci-budget in `signoff/pending`). The machine ran slower
+that hour than in earlier runs: the ends deck's 20 samples at slow on the same netlists
+took 54 CPU s an hour before it and 76 CPU s just after it, and its lanes took 4 to 18%
+and its sweeps 34 to 38% more CPU than those of the CI run of commit eaac7b3. The figures below are from the run of
+a6aa9c3 unless a table names another.
 
-Rows not met in that run: `trim_offset_sigma` (5.11 mV), `dac_range_slow_mismatch`
-(298.13 mV), and the four flow rows, whose flow is not built yet.
+Rows not met in that run: `trim_offset_sigma` (5.17 mV) and the four flow rows, whose flow
+is not built yet.
 
 
 ### Lane on transistors
@@ -60,7 +61,7 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-Run: the `signoff run` of `.ci/run` on a clean clone of commit eaac7b3 (schematic
+Run: the `signoff run` of `.ci/run` on a clean clone of commit a6aa9c3 (schematic
 netlists, the committed corner files and the starts of `make slice-start` at the lane's own
 controls), eight runs at a time on this machine's eight cores.
 
@@ -68,19 +69,19 @@ controls), eight runs at a time on this machine's eight cores.
 |---|---|---|---|---|---|
 | prbs_typical, prbs (symbol errors) | 0 | 0 | 0 | 0 | 0 |
 | symbols (compared) | at least 254 | 262 | 262 | 262 | 265 |
-| sub_eye (mV, smallest of three) | at least 40 | 104.6 | 138.2 | 119.1 | 89.33 |
+| sub_eye (mV, smallest of three) | at least 40 | 104.6 | 108.1 | 119.1 | 89.33 |
 | latency (UI) | at most 14 | 7.687 | 8.691 | 8.747 | 7.017 |
-| model_agreement (%) | at most 20 | 3.35 | 1.63 | 5.74 | 1.59 |
-| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.16 to 54.23 | 57.55 to 57.86 | 59.34 to 60.12 | 47.29 to 47.35 |
-| energy (pJ/b, stretch row) | at most 8 | 11.2 | 9.36 | 9.263 | 13.51 |
+| model_agreement (%) | at most 20 | 3.35 | 4.61 | 5.74 | 1.59 |
+| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.16 to 54.23 | 57.54 to 57.87 | 59.33 to 60.12 | 47.29 to 47.35 |
+| energy (pJ/b, stretch row) | at most 8 | 11.47 | 9.598 | 9.504 | 13.83 |
 
 | Lane figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| trained codes, lower, middle, upper, and CTLE code | 62, 127, 190, 2 | 63, 128, 188, 1 | 53, 126, 200, 2 | 75, 127, 177, 2 |
-| model's PRBS7 sub-eye (mV) | 101.1 | 135.9 | 112.3 | 87.91 |
+| trained codes, lower, middle, upper, and CTLE code | 63, 127, 190, 2 | 53, 128, 202, 2 | 53, 126, 200, 2 | 75, 127, 177, 2 |
+| model's PRBS7 sub-eye (mV) | 101.1 | 103.1 | 112.3 | 87.91 |
 | clock at the pads: from the centre of the data eye at rxp − rxn to the next rising zero crossing of ckp − ckn (ps) | 51.02 | 57.76 | 58.47 | 46.04 |
-| CPU s of the operating point and of the transient | 4.3, 404.7 | 3.7, 393.2 | 3.5, 461.7 | 4.0, 461.6 |
-| CPU s a bit | 0.5951 | 0.5782 | 0.679 | 0.6789 |
+| CPU s of the operating point and of the transient | 4.5, 463.7 | 4.3, 407.8 | 4.1, 545.0 | 4.1, 537.4 |
+| CPU s a bit | 0.6819 | 0.5997 | 0.8014 | 0.7902 |
 
 Every row is met at every corner except the energy stretch row. The ck4 rows place each
 falling ck4 edge against the mean phase of all twelve lines' changes (one bit grid at the
@@ -95,7 +96,7 @@ kernel's count for its ngspice process and prints ngspice's own times beside the
 figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
 290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
 changed (failure note on the lane's run time). In the CI run above the lane held the
-budget of 1.5 CPU s a bit at every corner, at 0.58 to 0.68. About 80% of every iteration
+budget of 1.5 CPU s a bit at every corner, at 0.60 to 0.80. About 80% of every iteration
 is device load.
 
 The lane starts from the committed start of its corner (`make slice-start`). Each start is
@@ -122,17 +123,19 @@ pattern met about once in 127 symbols stays below 1e-12 only about 6.3 sigma ins
 span's edge, 3.2 ps or 0.05 UI a side at 0.5 ps rms, so about 0.1 UI in all. About 127
 symbols a phase prove no low error rate.
 
-Run: the `signoff run` of the CI run of commit eaac7b3 (schematic).
+Run: the `signoff run` of the CI run of commit a6aa9c3 (schematic).
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
 | symbol errors at −0.1, −0.05, 0, +0.05, +0.1 UI | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 |
 | clock_span (UI, at least 0.2; the sweep's whole width) | 0.2 | 0.2 | 0.2 | 0.2 |
-| model's phase_window (UI) | 0.3602 | 0.3094 (model); the wide sweep bounds the window at 0.25 UI at most | 0.2741 | 0.4353 |
-| CPU s of ngspice, five phases | 651.6 | 579.0 | 729.1 | 694.8 |
+| model's phase_window (UI) | 0.3661 | 0.2624 | 0.2718 | 0.4344 |
+| CPU s of ngspice, five phases | 887.5 | 777.2 | 985.5 | 960.6 |
 
-`make sweep-wide` runs the same bench over 0.7 UI at slow and slow_cold, outside CI. On
-the working tree of commit e83d0e1 slow decided every symbol from −0.1375 to +0.1875 UI
+`make sweep-wide` runs the same bench over 0.7 UI at slow and slow_cold, outside CI. It
+was not rerun after the DAC's currents were doubled, when slow's training moved from CTLE
+code 1 to code 2 and its model window from 0.3094 to 0.2624 UI. On the working tree of
+commit e83d0e1 slow decided every symbol from −0.1375 to +0.1875 UI
 about the set instant, with 2 errors at −0.15 UI and 1 at +0.2 UI, a noiseless span of 0.325 to
 0.35 UI, so a window at 1e-12 of at most 0.35 − 0.1 = 0.25 UI before any noise, below the
 model's 0.3094 UI; the model overrates the window at slow. slow_cold decided every symbol
@@ -143,31 +146,33 @@ from −0.1 to +0.25 UI, with 4 errors at −0.15 UI and 7 at +0.3 UI, a span of
 
 Model estimates from the block runs of each corner, 1 mV rms noise and 0.5 ps rms jitter,
 BER 1e-12 contours, at the DAC lines that the logic trained on each fit and the logic's
-CTLE code. Run: the model bench in the `signoff run` of the CI run of commit eaac7b3,
+CTLE code. Run: the model bench in the `signoff run` of the CI run of commit a6aa9c3,
 which fits each corner afresh; the committed corner files are fits of the same netlists
 (`signoff sim bench/drift_lane.toml fit`, copied by `scripts/save_corner.tcl`) and train
 to the same codes.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| phase_window (UI) | at least 0.2 | 0.3602 | 0.3094 (model); the wide sweep bounds the window at 0.25 UI at most | 0.2741 | 0.4353 |
-| threshold_centring (%) | at most 10 | 1.32 | 3.62 | 2.46 | 2.09 |
-| training_time (µs, stretch row) | at most 500 | 213.4 | 305.4 | 244.1 | 191.9 |
-| CTLE code, logic and model | | 2, 2 | 1, 1 | 2, 2 | 2, 2 |
-| trained codes, lower, middle, upper | | 62, 127, 190 | 63, 128, 188 | 53, 126, 200 | 75, 127, 177 |
-| decision band (mV, band block run) | | 7.58 | 1.99 | 8.08 | 9.36 |
+| phase_window (UI) | at least 0.2 | 0.3661 | 0.2624 | 0.2718 | 0.4344 |
+| threshold_centring (%) | at most 10 | 0.84 | 4.15 | 2.57 | 1.85 |
+| training_time (µs, stretch row) | at most 500 | 213.4 | 248.2 | 244.9 | 191.9 |
+| CTLE code, logic and model | | 2, 2 | 2, 1 | 2, 2 | 2, 2 |
+| trained codes, lower, middle, upper | | 63, 127, 190 | 53, 128, 202 | 53, 126, 200 | 75, 127, 177 |
+| decision band (mV, band block run) | | 7.57 | 1.99 | 8.07 | 9.35 |
 | noise at the middle slicer (mV rms, noise block run) | | 0.664 | 0.744 | 0.651 | 0.618 |
 
 The corner-file rows and the cross-temperature row come only from the model bench in CI,
 which fits afresh and trains on both the fit and the committed file. In the CI run of
-commit eaac7b3 the committed files trained to the fresh fits' CTLE codes at every corner,
-with thresholds 1.32 to 3.62% of a sub-eye from the fresh centres and the same clock
-phases, and the codes trained at the other end of the slow temperature range lay 3.42%
-(slow) and 6.3% (slow_cold) from this end's centres. The model's slicer run reads the aperture on sharper
+commit a6aa9c3 the committed files trained to the fresh fits' CTLE codes at every corner,
+with thresholds 0.84 to 4.15% of a sub-eye from the fresh centres and the same clock
+phases, and the codes trained at the other end of the slow temperature range lay 3.06%
+(slow) and 5.32% (slow_cold) from this end's centres. At slow the logic trains CTLE code
+2, where the model's own eye prefers code 1; the slow lane and sweep ran on code 2. The model's slicer run reads the aperture on sharper
 edges than the lane's, about 4 ps apart at fast, which the fast lane's model agreement
 of 1.59% in that run does not show (failure note on the model's aperture). The typical_hot corner
 file, on which the logic bench also trains, is a fit on the present netlists like the
-other four (`signoff sim bench/drift_lane.toml fit --corner typical_hot`, commit e83d0e1),
+other four (`signoff sim bench/drift_lane.toml fit --corner typical_hot`, the netlists of
+commit a6aa9c3),
 and the typical_cold file was removed, because its fit ran into the bench's 60-minute
 time-out on the loaded machine; `make drift-corners` refits both.
 
@@ -181,7 +186,7 @@ decision band, and its run time, are in that document.
 ![Statistical eye and bathtub at slow](doc/eye_slow_model.png)
 
 The statistical eye and its bathtub at the slow corner are the model bench's plot at slow
-in the CI run of commit eaac7b3: the committed corner file at the lines that the logic
+in the CI run of commit a6aa9c3: the committed corner file at the lines that the logic
 trained on it (model estimate, 1 mV rms noise, 0.5 ps rms jitter, the pulse through the
 slicer's own response as well as averaged over the aperture, as its title does not say).
 The training trace below is `make -C logic train` with the CTLE sweep on the slow corner
@@ -194,20 +199,20 @@ file committed at commit bdcef29, before the decision band, drawn by
 ### Block benches
 
 Block bench figures. Run: the `signoff run` of `.ci/run` on a clean clone of commit
-eaac7b3 (schematic netlists, the same as commit e83d0e1's).
+a6aa9c3 (schematic netlists).
 
 | Row | Limit | typical | slow | slow_cold | fast | Bench |
 |---|---|---|---|---|---|---|
 | return_loss (dB) | at most −10 | −12.74 | −11.06 | −12.67 | −11.77 | pad |
 | ctle_boost (dB) | at least 6 | 8.49 | 8.17 | 7.94 | 8.60 | ctle |
-| dac_range (mV) | at least 300 | 307.45 | 306.08 | 306.50 | 308.09 | dac |
-| dac_step (mV) | at most 2.5 | 2.4128 | 2.4031 | 2.4059 | 2.4173 | dac |
-| input_noise (mV rms) | at most 1.0 | 0.5838 | 0.6306 | 0.5569 | 0.5526 | noise |
-| headroom_vce (V) | at most 1.6 | 1.4587 | 1.4884 | 1.5274 | 1.4921 | headroom |
-| headroom_vbc (V) | at most 0.3 | 0.2712 | 0.2880 | 0.2551 | 0.2880 | headroom |
-| headroom_lv (V) | at most 1.32 | 1.2017 | 1.2219 | 1.1427 | 1.2607 | headroom |
-| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.80 | +0.58 | +0.58 | +0.73 | drift |
-| decision_band (stretch project row, mV) | at most 6 | 7.58 | 1.99 | 8.08 | 9.36 | model |
+| dac_range (mV) | at least 300 | 308.31 | 308.07 | 307.65 | 308.55 | dac |
+| dac_step (mV) | at most 2.5 | 2.4191 | 2.4178 | 2.4145 | 2.4207 | dac |
+| input_noise (mV rms) | at most 1.0 | 0.5927 | 0.6218 | 0.5725 | 0.5534 | noise |
+| headroom_vce (V) | at most 1.6 | 1.4586 | 1.4873 | 1.5274 | 1.4921 | headroom |
+| headroom_vbc (V) | at most 0.3 | 0.2711 | 0.2889 | 0.2550 | 0.2880 | headroom |
+| headroom_lv (V) | at most 1.32 | 1.2103 | 1.2263 | 1.1512 | 1.2649 | headroom |
+| gain_drift (project row, %, worst of codes 1 to 3) | within ±1 | +0.81 | +0.58 | +0.58 | +0.72 | drift |
+| decision_band (stretch project row, mV) | at most 6 | 7.57 | 1.99 | 8.07 | 9.35 | model |
 
 The dac bench starts its nulling integrator 20 mV off balance and runs with a 1 TΩ shunt
 on every node (`rshunt`), because from a balanced start the flip-flop's state grew out of
@@ -221,29 +226,32 @@ the slave latches held by `.ic`. A start that leaves the CTLE off gives no figur
 (failure note on the drift bench's operating points).
 
 The dac mismatch rows run 20 fixed-seed samples at typical: in the CI run above the largest
-step is 2.4904 mV (sample 6) and the smallest range 300.04 mV (sample 1), with largest steps
-of sigma 0.024 mV over the samples (project rows dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least
-300 mV). The margin is thin, because the bias cell's mismatch moves the LSB by about
-±2.5% against the ±1.5% that the plan allows for everything.
+step is 2.4878 mV (sample 8) and the smallest range 300.88 mV (sample 1) (project
+rows dac_step_mismatch, at most 2.5 mV, and dac_range_mismatch, at least 300 mV). The
+margin is thin, because the bias cell's mismatch moves the LSB by about ±2.5% against the
+±1.5% that the plan allows for everything.
 
-The range is binding at slow, where the adder's reference pair, whose base currents flow
-through the DAC's output resistors, takes 1.21% of the span against 0.47% at typical. The
-ends deck (`bench/dac_ends.sp`: the dac bench's circuit and nulling loop at codes 0, 128
-and 255, without the flip-flop, about 3 CPU s a run) runs the range on the 20 samples at
-slow (project row dac_range_slow_mismatch), and there it misses: 298.13 mV on sample 1, 299.24 mV on sample 20 and 299.44 mV
-on sample 19, of 298.13 to 312.29 mV over the 20 (schematic, in the CI run above). The row
-stands in `signoff/pending`; two attempts that halved the DAC's output resistors broke
-other benches' starts and were left out (failure note on the DAC range at slow).
+The range is binding at slow. The ends deck (`bench/dac_ends.sp`: the dac bench's circuit
+and nulling loop at codes 0, 128 and 255, without the flip-flop, about 3 CPU s a run) runs
+it on the 20 samples at slow (project row dac_range_slow_mismatch): 300.08 mV on sample
+1, the smallest, of 300.08 to 314.21 mV over the 20 (schematic, in the CI run
+above). The dac bench at slow on the 20 samples, outside CI, gave a largest step of 2.4917
+mV (sample 8) and a smallest range of 300.07 mV (sample 1); its supply ramp stops on some
+samples at slow, so no one start ran all 20, and each ran under at least one of three
+(failure note on the DAC range at slow, working tree of commit a6aa9c3).
 
-The threshold DAC's reference diode has 40 units and the bandgap sits 4.5% above zero TC,
-because the current cells' gate leakage on the reference line had cut the LSB by 5% at
-fast transistors, 100 °C and low supplies. An operating-point deck of bias, DACs and adder
-gives an LSB of 2.372 to 2.442 mV over the 24 crossings of process, passives, temperature
-and supply (branch dac, schematic, outside signoff); on the present netlists the ends
-deck gives 2.3682 to 2.4291 mV and ranges of 301.95 to 309.72 mV there (see the crossed
-corners). The reference filter is 2.4 pF (τ 1.5 ns), but a
-64-LSB step still takes about 27 ns to settle to 0.07 LSB, because the switching cells
-kick the bias line (failure note on the DAC range at fast and hot).
+The threshold DAC's reference diode has 40 units of 8 µm and the bandgap sits 4.5% above
+zero TC, because the current cells' gate leakage on the reference line had cut the LSB by
+5% at fast transistors, 100 °C and low supplies. Its output resistors are 152 Ω with a
+unit current of about 7.9 µA, so that the adder's reference pair, whose base currents flow
+through them, takes 0.61% of the span at slow and 0.24% at typical (nominal ends deck with
+and without that load, schematic, on the same DAC in its first attempt); at 304 Ω and half the current it took 1.21% at slow
+(failure note on the DAC range at slow). On the present netlists the ends deck gives an
+LSB of 2.3737 to 2.4421 mV and ranges of 302.64 to 311.37 mV over the 24 crossings of
+process, passives, temperature and supply (see the crossed corners). The reference filter
+is 2.4 pF (τ 0.73 ns); at 304 Ω a 64-LSB step took about 27 ns to settle to 0.07 LSB,
+because the switching cells kick the bias line (failure note on the DAC range at fast and
+hot), and that settling was not measured again.
 
 The CTLE bank's switches are three times wider with rhigh in series, so each branch holds
 its resistance from 0 to 100 °C, and gain_drift is met at every corner on the final
@@ -256,9 +264,9 @@ The band bench (`bench/band.tcl`, `blocks::band`) ramps the middle slicer's inpu
 its threshold and back at 0.25 mV a clock period in a running 16 GHz clock, through the
 bench clock source, with the level-one demux2 and its route as load, and prints the input
 span over which the flip-flop keeps its previous decision. The model's block runs measure
-the same band into the corner file: 7.58 mV at typical, 1.99 mV at slow, 8.08 mV at
-slow_cold and 9.36 mV at fast (the fits of the committed corner files, `signoff sim
-bench/drift_lane.toml fit` at each corner, commit e83d0e1's netlists). The band grows with the
+the same band into the corner file: 7.57 mV at typical, 1.99 mV at slow, 8.07 mV at
+slow_cold and 9.35 mV at fast (the fits of the committed corner files, `signoff sim
+bench/drift_lane.toml fit` at each corner, commit a6aa9c3's netlists). The band grows with the
 ramp's rate, so part of the memory lasts longer than a decision (failure note on the
 decision band).
 
@@ -267,11 +275,14 @@ starts from the committed start at every temperature, and prints the noise by bl
 DAC gives 1.2 to 1.6% of the noise power. Up to room temperature the analyses' operating
 points leave out the nodesets of the devices' substrate and thermal nodes, because ngspice
 clears every nodeset's row against every node on each iteration until it releases them,
-and the 3029 nodesets held the slice at 2.5 s a load. From the present
-committed start all three slicers' ac operating points converged at slow in the CI run
-above, which read 0.6306 mV rms there (failure note on the noise operating points). The model's noise
-block run at the middle slicer reads 0.664, 0.744, 0.651 and 0.618 mV rms at typical, slow,
-slow_cold and fast (the same fits).
+and the 3029 nodesets held the slice at 2.5 s a load. At 100 °C each slicer's input
+current is first balanced at DC (source stepping with every npn13G2 flagged off, then a
+secant step by the direct Newton pass), because the sweep's balanced state, a point of a
+moving transient, left the outer slicers with no operating point or one 11.3 mV off
+balance once the DAC currents were doubled; in the CI run above the slow corner read
+0.6218 mV rms (failure notes on the noise operating points and on the DAC range at
+slow). The model's noise block run at the middle slicer reads 0.664, 0.744, 0.651 and 0.618 mV rms at typical,
+slow, slow_cold and fast (the same fits).
 
 The adder's gain was raised to 0.75 at zero threshold with 92 Ω degeneration, which cut
 the noise at typical to 0.772 mV rms and the flip-flop's offset share, but its gain of 0.29
@@ -295,34 +306,33 @@ figure is read at 100 °C on the code found at 0 °C. Its start parts are solved
 bench's own circuit and carry a stamp of their netlists (`make trim-nodesets`), a start
 that leaves the CTLE off is repeated with every npn13G2 flagged off, and above 50 °C the
 step is held to 20 ps (failure note on the trim bench). In the CI run above all 20
-samples ran: residuals of 0.11 to 2.15 mV (trim_residual met), hot residuals of 0.24 to
-3.71 mV (trim_hot_residual met), and the slicer's own untrimmed offset with a sigma of
-5.11 mV (−9.91 to 11.69 mV), so trim_offset_sigma stands in `signoff/pending`. The band
-read by the trim bench, with mismatch, spans 4.5 to 17.2 mV.
+samples ran: residuals of 0.06 to 2.53 mV (trim_residual met), hot residuals of 0.30 to
+4.66 mV (trim_hot_residual met), and the slicer's own untrimmed offset with a sigma of
+5.17 mV (−9.90 to 11.68 mV), so trim_offset_sigma stands in `signoff/pending`. The band
+read by the trim bench, with mismatch, spans 6.7 to 17.8 mV.
 
 The demultiplexer latches and the dividers' masters are `cml_latch_bare`, without the
 followers that drove nothing. The clock-path bench places level one at 63 to 69%, level
 two at 60 to 64% and ck4 at 47 to 63% of their bits over the four corners (branch dac,
 `make clock-corners`, schematic; level one at slow has 1.1% of a bit to its 70% bound). At
-typical with the clock stopped, the slice draws 128.8 mA from vcc and 0.51 mA from vdd
-(322.6 mW, 10.08 pJ/b), read per block by `make energy` (branch dac, with the DAC's former
-rsil legs, whose 27 °C currents agree within 0.1%, and with the adder's earlier 2 mA tails:
-the three adders now draw 12 mA more):
+typical with the clock stopped, the slice draws 145.9 mA from vcc and 0.51 mA from vdd
+(365.4 mW, 11.42 pJ/b), read per block by `make energy` (schematic, netlists of commit
+a6aa9c3, outside signoff):
 
 | Block | vcc (mA) | vdd (mA) |
 |---|---|---|
-| slicer_ff ×3 | 33.21 | 0 |
+| slicer_ff ×3 | 33.22 | 0 |
+| thr_adder ×3 | 27.07 | 0 |
+| demux2, level two ×6 | 18.75 | 0 |
 | demux2, level one ×3 | 18.58 | 0 |
-| demux2, level two ×6 | 18.74 | 0 |
-| thr_adder ×3 | 13.59 | 0 |
-| div2, 8 GHz | 9.43 | 0 |
-| ctle | 8.77 | 0 |
+| div2, 8 GHz | 9.44 | 0 |
+| ctle | 8.79 | 0 |
 | clk_rx | 7.83 | 0 |
 | div2, 4 GHz | 7.33 | 0 |
+| thr_dac ×3 | 6.16 | 0 |
 | cml2cmos ×12 | 5.09 | 0.475 |
-| thr_dac ×3 | 3.08 | 0 |
-| bias | 2.10 | 0 |
-| ck4_drv | 1.05 | 0.040 |
+| bias | 2.58 | 0 |
+| ck4_drv | 1.05 | 0.039 |
 | rx_term, lvl_up | 0 | 0 |
 
 Planted faults, each a patch applied to a copy: a unary DAC cell on a binary line must fail
@@ -335,9 +345,9 @@ chooses. The ctle bench no longer carries a pivot option.
 The crossed corners of process, passives, temperature and supply are in
 [doc/crossed_corners.md](doc/crossed_corners.md). Without its pivot option the ctle bench
 meets ctle_boost at fast transistors on wcs passives, 0 °C and high supplies (9.52 dB,
-branch frontend). On the present netlists the DAC holds its range at all 24 crossings and
-its step at the 22 where the dac bench's supply ramp ran through; the two others, and the
-ctle bench at the fast hot crossing on these netlists, stand under crossed-corners in
+branch frontend). On the present netlists the ends deck holds the DAC's range at all 24
+crossings; the dac bench at the crossings (run on the former DAC only) and the ctle bench
+at the fast hot crossing on these netlists stand under crossed-corners in
 `signoff/pending`.
 
 

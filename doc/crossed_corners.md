@@ -225,22 +225,21 @@ not yet mended.
 
 ### The present DAC at every crossing
 
-On the schematic of commit fcba3ca (`make crossed-config`, then `signoff sim
-build/crossed/crossed.toml BENCH --corner` all 24 crossings, no mismatch):
+On the schematic of commit a6aa9c3, whose DAC has half the output resistance and twice
+the current of the one above (`make crossed-config`, then `signoff sim
+build/crossed/crossed.toml dac_ends --corner` all 24 crossings, no mismatch), the ends deck
+(`bench/dac_ends.sp`, codes 0, 128 and 255, without the flip-flop) ran at all 24: ranges
+of 302.64 mV (ff, wcs, 100 C, low) to 311.37 mV (ss, bcs, 100 C, high), LSB 2.3737 to
+2.4421 mV. Every crossing holds the range. The dac bench was not run at the crossings on
+these netlists.
 
-- The ends deck (`bench/dac_ends.sp`, codes 0, 128 and 255, without the flip-flop) ran
-  at all 24: ranges of 301.95 mV (ff, wcs, 100 C, low) to 309.72 mV (ss, bcs, 0 C, high),
-  LSB 2.3682 to 2.4291 mV. Every crossing holds the range.
-- The dac bench ran through at 15: steps of 2.3921 to 2.4299 mV, ranges of 304.65 to
-  309.72 mV. At the other 9 (tt and ff at 100 C, and tt, bcs, 0 C, high) it stopped in
-  its supply ramp at about 0.13 µs, on "timestep too small" in the flip-flop's slave hold
-  pair (xff.xq12), whose latch the held clock leaves at its balance.
-- Its deck without slicer_ff (a design run, not the bench) ran 7 of those 9: steps of
-  2.3808 to 2.4260 mV. At ff, wcs, 100 C, low and tt, bcs, 100 C, low it stopped in the
-  ramp too, in the adder (xadd.xq4).
-
-So the step is met at the 22 crossings that ran, and is unknown at ff, wcs, 100 C, low and
-tt, bcs, 100 C, low; the dac bench's start is the open item, not a row that missed.
+On the schematic of commit fcba3ca, with the former DAC, the ends deck gave 301.95 to
+309.72 mV at all 24. The dac bench ran through at 15 (steps of 2.3921 to 2.4299 mV); at the
+other 9 (tt and ff at 100 C, and tt, bcs, 0 C, high) it stopped in its supply ramp at
+about 0.13 µs, on "timestep too small" in the flip-flop's slave hold pair (xff.xq12). Its
+deck without slicer_ff (a design run, not the bench) ran 7 of those 9 (steps of 2.3808 to
+2.4260 mV) and stopped in the ramp at ff, wcs, 100 C, low and tt, bcs, 100 C, low, in the
+adder (xadd.xq4). So on those netlists the step was met at the 22 crossings that ran.
 
 ## Clock path and demultiplexer at the four corners
 
@@ -269,9 +268,8 @@ with; ck4 moved by less than 0.4% of a bit at typical and slow against the table
 
 ## Not run
 
-- The mismatch rows (dac_step_mismatch, dac_range_mismatch) at any crossing, the dac
-  bench's step at two crossings (above) and on the 20 slow samples (`make
-  dac-slow-mismatch`).
+- The mismatch rows (dac_step_mismatch, dac_range_mismatch) at any crossing, and the dac
+  bench at any crossing on the present netlists (above).
 - The noise, headroom, drift, model and lane benches. The headroom rows (Vce, Vbc and the
   sg13_lv voltage) are the ones most likely to move at crossing c, with fast devices on
   the high supply at 0 C.

@@ -169,9 +169,9 @@ the seed.
 These figures come from the model, not from transistors: `JOBS=1 signoff sim
 signoff/islenta.toml logic --corner typical -j 1` at commit fb3eb18, on the committed corner
 files with the decision band (model/corners) as they were then. The corner files have
-since been fitted again with the slicer's own response (commit e83d0e1); on them the logic
-bench passed every case in the CI run of commit 6b2e1da, whose per-file figures are not
-repeated in the table below. The cycle model adds 1 mV rms of noise and draws each
+since been fitted again, with the slicer's own response (commit e83d0e1) and on the DAC of
+doubled current (commit a6aa9c3); on the latter the logic bench passed every case in the
+CI run of commit a6aa9c3, whose per-file figures are not repeated in the table below. The cycle model adds 1 mV rms of noise and draws each
 slicer's offset from seed 1, and every CTLE code is sampled at the corner file's set
 instant. Every case passed (`failures = 0`), with `small_swing_reported = 1`,
 `readback_errors = 0`, `checker_mismatches = 0` and `unknown_outputs = 0`.
