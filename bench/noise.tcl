@@ -154,10 +154,10 @@ set log ""
 # substrate and thermal node and each rppd's thermal node. ngspice clears the row of
 # every nodeset against every node on each iteration until the nodesets are released, so
 # 3029 nodesets held a 13204-equation slice at 2.5 s a load. Without these 1791 the
-# typical operating point came out equal to 1e-9 V in 40% of the time. Hot, where the
-# outer slicers' operating points fall back to source stepping, every node keeps its
-# nodeset, because at slow slicer 0's source stepping failed without those of the
-# substrate and rppd nodes and converged with them.
+# typical operating point came out equal to 1e-9 V in 40% of the time. Hot, where each
+# slicer's first operating point is found by source stepping (HOT BALANCE), every node
+# keeps its nodeset, because at slow slicer 0's source stepping once failed without those
+# of the substrate and rppd nodes and converged with them.
 set inner [expr {$hot ? {^$} : {\.(s1|dt|t)$}}]
 proc nodesets_of {state} {
     global inner

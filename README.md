@@ -42,13 +42,15 @@ commit, or on a helper's branch, whose netlists then differ as the table says.
 A clean clone of commit a6aa9c3 ran `.ci/run` with an empty HOME on this machine (eight
 cores). Its own tests passed (27 scripts, 144.8 CPU s, 1.6 minutes), and its `signoff run
 signoff/islenta.toml` ended SIGNOFF OPEN: every item that failed stands in
-`signoff/pending`, and the three planted faults were caught. The spec check took 36.3
-minutes and the faults 11.3; the whole run took 49.7 minutes and 4.94 CPU hours, over both
-its 30 minutes and its 4 CPU hours (ci-budget in `signoff/pending`). The machine ran slower
-that hour than in earlier runs: the ends deck's 20 samples at slow on the same netlists
-took 54 CPU s an hour before it and 76 CPU s just after it, and its lanes took 4 to 18%
-and its sweeps 34 to 38% more CPU than those of the CI run of commit eaac7b3. The figures below are from the run of
-a6aa9c3 unless a table names another.
+`signoff/pending`, and the three planted faults were caught. The figures below are from
+that run unless a table names another. It took 49.7 minutes and 4.94 CPU hours, on a
+machine that ran slower that hour (the ends deck's 20 samples at slow on the same netlists
+took 54 CPU s an hour before it and 76 CPU s just after it). A clean clone of commit
+2817628, whose changes after it are documents only, ran again with the same rows and
+verdict: spec check 31.0 minutes, faults 10.2, in all 43.3 minutes and 4.22 CPU hours,
+over both the 30 minutes and the 4 CPU hours of the budget (ci-budget in
+`signoff/pending`). In that run the lanes took 0.57 to 0.72 CPU s a bit and the sweeps 659
+to 842 CPU s, 14 to 16% more than in the CI run of commit eaac7b3.
 
 Rows not met in that run: `trim_offset_sigma` (5.17 mV) and the four flow rows, whose flow
 is not built yet.

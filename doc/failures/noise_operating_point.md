@@ -90,3 +90,13 @@ nodesets slicer 0's failed too. In the CI run of commit 9b052dc, with eight runs
 the slow bench ran past its 30-minute time-out. Typical, slow_cold and fast read 0.5872,
 0.5566 and 0.5551 mV rms there; run alone on branch h-noise they took 528, 444 and 422 CPU s,
 against 906 CPU s at typical before.
+
+## Balance at DC when hot
+
+With the DAC's currents doubled, the slow bench gave no figure: from the sweep's balanced
+state (a point of a moving transient) the stepping reached slicer 0's operating point 11.3
+mV off balance, over the bench's 10 mV gate, and none for slicer 2. Source stepping alone,
+npn13G2 off, reached both at the sweep's current with or without nodesets, at the same
+input, so the sweep's current is off at DC. At 100 °C each slicer's current is now
+balanced at DC first (`bench/noise.tcl`, HOT BALANCE); in the CI run of commit a6aa9c3 the
+residuals were below 0.1 mV, slow read 0.6218 mV rms, in 357 CPU s against about 404.
