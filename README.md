@@ -45,12 +45,13 @@ signoff/islenta.toml` ended SIGNOFF OPEN: every item that failed stands in
 `signoff/pending`, and the three planted faults were caught. The figures below are from
 that run unless a table names another. It took 49.7 minutes and 4.94 CPU hours, on a
 machine that ran slower that hour (the ends deck's 20 samples at slow on the same netlists
-took 54 CPU s an hour before it and 76 CPU s just after it). A clean clone of commit
-2817628, whose changes after it are documents only, ran again with the same rows and
-verdict: spec check 31.0 minutes, faults 10.2, in all 43.3 minutes and 4.22 CPU hours,
-over both the 30 minutes and the 4 CPU hours of the budget (ci-budget in
-`signoff/pending`). In that run the lanes took 0.57 to 0.72 CPU s a bit and the sweeps 659
-to 842 CPU s, 14 to 16% more than in the CI run of commit eaac7b3.
+took 54 CPU s an hour before it and 76 CPU s just after it). Clean clones of commits 2817628 and a648aa3, whose changes after it are documents and one
+comment, ran again with the same rows and verdict. The run of a648aa3 took 37.5 minutes
+and 3.69 CPU hours (spec check 27.2 minutes, faults 8.6), within the 4 CPU hours of the
+budget but over its 30 minutes (ci-budget in `signoff/pending`); that of 2817628 took 43.3
+minutes and 4.22 CPU hours. In the run of a648aa3 the lanes took 0.51 to 0.65 CPU s a bit,
+5 to 13% less transient CPU than in the CI run of commit eaac7b3, and the sweeps 583 to
+723 CPU s, within 4% of that run's.
 
 Rows not met in that run: `trim_offset_sigma` (5.17 mV) and the four flow rows, whose flow
 is not built yet.
@@ -257,7 +258,7 @@ hot), and that settling was not measured again.
 
 The CTLE bank's switches are three times wider with rhigh in series, so each branch holds
 its resistance from 0 to 100 °C, and gain_drift is met at every corner on the final
-netlists, whose bias currents gain 0.5% from 0 to 100 °C (+0.80% worst, at typical, in the CI run above).
+netlists, whose bias currents gain 0.5% from 0 to 100 °C (+0.81% worst, at typical, in the CI run above).
 Code 1 is the worst code at every corner. The model's transfer runs put the board
 capacitors at the receiver end, so the channel model takes no part in their operating
 point (failure note on the model's ac operating point).
