@@ -7,7 +7,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python
 
 .PHONY: all netlist header venv lane lane-standin trim-nodesets ctle-start drift-start slice-start test clean drift-corners drift-lane
-.PHONY: crossed-config dac-crossed dac-slow-mismatch clock-corners energy sweep-wide
+.PHONY: crossed-config dac-crossed dac-slow-mismatch clock-corners energy sweep-wide sweep-bound
 
 all: netlist
 
@@ -96,6 +96,21 @@ sweep-wide: $(SWEEP_WIDE_RUNS:%=sweep-wide-%)
 sweep-wide-%: netlist header venv
 	signoff sim bench/sweep_wide.toml sweep_$(subst .,,$(suffix $*)) --corner $(basename $*) --schematic \
 		--out $(SWEEP_WIDE)/$*
+
+# CLOCK-PHASE WINDOW AT SLOW
+# The six parts of bench/sweep_bound.toml at slow, then the window that their first erring
+# phases bound at a 1e-12 estimate for each reading of the transmitter's edges (project row
+# phase_bound, at least 0.2 UI; the script exits 1 on a miss), outside CI; make -j6 runs the
+# parts side by side.
+SWEEP_BOUND := build/signoff/sweep_bound
+SWEEP_BOUND_PARTS := early_0_100 centre_0_100 late_0_100 early_20_80 centre_20_80 late_20_80
+
+sweep-bound: $(SWEEP_BOUND_PARTS:%=sweep-bound-%)
+	tclsh scripts/phase_bound.tcl $(SWEEP_BOUND_PARTS:%=$(SWEEP_BOUND)/%) > $(SWEEP_BOUND)/bound.txt; \
+	status=$$?; cat $(SWEEP_BOUND)/bound.txt; exit $$status
+
+sweep-bound-%: netlist header venv
+	signoff sim bench/sweep_bound.toml $* --corner slow --schematic --out $(SWEEP_BOUND)/$*
 
 # CROSSED CORNERS, DAC SWEEPS AND ENERGY
 # Outside signoff, recorded in doc/crossed_corners.md, two ngspice processes at a time. The

@@ -10,7 +10,12 @@
 # compared with the sent symbol. The error-free span is the distance between the
 # outermost phases of the widest run of error-free phases; a window at a low error rate
 # with noise and jitter can be no wider than it.
-namespace eval sweep {}
+namespace eval sweep {
+    variable jitter_rms 0.5e-12
+    # An error pattern met about once in 127 symbols stays below 1e-12 only this many
+    # sigma of jitter inside the phase where it errs.
+    variable tail_sigma 6.3
+}
 
 # Widest run of consecutive zero counts over phases in ascending order. Returns a dict of
 # span (last less first phase of the run, 0 for a run of one), first and last (empty
@@ -52,6 +57,71 @@ proc sweep::span {phases errors} {
     return $best
 }
 
+# First erring phases on either side of the error-free run that holds the set instant
+# (offset 0), and the window at a 1e-12 estimate that they bound: their distance less the
+# jitter's tails on both sides, in unit intervals. Where no phase errs on a side, early or
+# late is empty and the outermost phase on that side stands in, so that the bound is a
+# lower one (open is 1).
+proc sweep::bound {phases errors ui} {
+    variable jitter_rms
+    variable tail_sigma
+    span $phases $errors
+    set zero [lsearch -real -exact $phases 0]
+    if {$zero < 0} {
+        error "sweep: the set instant is not among the phases"
+    }
+    if {[lindex $errors $zero] != 0} {
+        error "sweep: the set instant errs"
+    }
+    set early ""
+    set outer_early [lindex $phases 0]
+    for {set i [expr {$zero - 1}]} {$i >= 0} {incr i -1} {
+        if {[lindex $errors $i] > 0} {
+            set early [lindex $phases $i]
+            break
+        }
+    }
+    set late ""
+    set outer_late [lindex $phases end]
+    for {set i [expr {$zero + 1}]} {$i < [llength $phases]} {incr i} {
+        if {[lindex $errors $i] > 0} {
+            set late [lindex $phases $i]
+            break
+        }
+    }
+    set from [expr {$early eq "" ? $outer_early : $early}]
+    set to [expr {$late eq "" ? $outer_late : $late}]
+    set tails [expr {2 * $tail_sigma * $jitter_rms / $ui}]
+    return [dict create early $early late $late open [expr {$early eq "" || $late eq ""}] \
+            tails_ui $tails bound_ui [expr {$to - $from - $tails}]]
+}
+
+# Phases and symbol error counts from the phase lines of sweep logs, in ascending order of
+# phase. A phase given twice must give the same count.
+proc sweep::read_phases {texts} {
+    set counts [dict create]
+    foreach text $texts {
+        foreach line [split $text \n] {
+            if {![string match "phase *" $line]} {
+                continue
+            }
+            if {![regexp {^phase ([-+]?[0-9.]+) UI \(.*\): ([0-9]+) symbol errors in ([0-9]+),} $line -> phase count compared]} {
+                error "sweep: cannot read '$line'"
+            }
+            set key [format %.4f $phase]
+            if {[dict exists $counts $key] && [dict get $counts $key] != $count} {
+                error "sweep: phase $phase UI gives [dict get $counts $key] and $count errors"
+            }
+            dict set counts $key $count
+        }
+    }
+    if {![dict size $counts]} {
+        error "sweep: the logs hold no phase line"
+    }
+    set phases [lsort -real [dict keys $counts]]
+    return [list [lmap phase $phases {expr {double($phase)}}] [lmap phase $phases {dict get $counts $phase}]]
+}
+
 # The front end as rx_slice wires it, as a subcircuit rx_front: the text of rx_slice up to
 # its second level, with the output lines and ck4 taken from its ports.
 proc sweep::front_subckt {text} {
@@ -91,17 +161,35 @@ set settle_symbols 8            ;# decisions skipped after the first symbol can 
 # that a sweep without errors shows a span of 0.2 UI.
 set offsets {-0.1 -0.05 0 0.05 0.1}
 
-set usage "usage: sweep.tcl \[--offsets UI,...\]"
+# The transmitter's 12 ps edges are read from 0 to 100% unless --edges gives other
+# percentages (20-80 for a 20 ps ramp).
+set edge_reading {0 100}
+
+set usage "usage: sweep.tcl \[--offsets UI,...\] \[--edges LOW-HIGH\]"
 set arguments $argv
 while {[llength $arguments]} {
     set arguments [lassign $arguments option]
-    if {$option ne "--offsets" || ![llength $arguments]} {
+    if {$option ni {--offsets --edges} || ![llength $arguments]} {
         puts stderr $usage
         exit 2
     }
     set arguments [lassign $arguments value]
-    set offsets [lsort -real [split $value ,]]
+    switch -- $option {
+        --offsets {
+            set offsets [lsort -real [split $value ,]]
+        }
+        --edges {
+            if {![regexp {^([0-9]+)-([0-9]+)$} $value -> low high] || !($low < $high) || $high > 100} {
+                puts stderr $usage
+                exit 2
+            }
+            set edge_reading [list $low $high]
+        }
+    }
 }
+lassign $edge_reading low high
+set nominal_edge $parts::tx_edge
+set parts::tx_edge [expr {$nominal_edge * 100.0 / ($high - $low)}]
 
 proc figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"
@@ -121,6 +209,7 @@ foreach slicer {0 1 2} code [dict get $trained train codes] {
     figure code$slicer $code %d
 }
 figure model_phase_window_ui $model_window
+puts [format "edges: the transmitter's 12 ps read from %d to %d%%, a ramp of %.2f ps" $low $high [expr {1e12 * $parts::tx_edge}]]
 
 # DECK
 set front [sweep::front_subckt [spice::read_file [file join $slice::root spice rx_slice.sp]]]
@@ -184,7 +273,9 @@ lappend starts "the plain start" $plain ""
 # STIMULUS
 set sent [measure::pam4 [measure::prbs7 [expr {2 * max($prbs_symbols, 2 * $period)}]]]
 set symbols [lrange $sent 0 [expr {$prbs_symbols - 1}]]
-set boundaries [parts::boundaries $prbs_symbols $idle]
+# A longer ramp starts earlier by half its extra length, so that the data eye's centre
+# stays where the 12 ps ramps put it and the phases keep their meaning.
+set boundaries [parts::boundaries $prbs_symbols [expr {$idle - ($parts::tx_edge - $nominal_edge) / 2}]]
 set rest_level [measure::mean [measure::pam4 [measure::prbs7 [expr {2 * $period}]]]]
 set stop [expr {$idle + $prbs_symbols * $ui}]
 set first_read [expr {$idle + $max_delay + $settle_symbols * $ui}]
@@ -206,7 +297,7 @@ set cpu 0.0
 foreach offset $offsets {
     set clock_delay [expr {fmod(fmod($idle + $phase + $offset * $ui, $ui) + $ui, $ui)}]
     set circuit "$fixed[parts::clock ckp ckn $clock_delay sine]"
-    set name [format "phase_%+.3f" $offset]
+    set name [format "phase_%+.4f" $offset]
     set analyses "set wr_singlescale\nset wr_vecnames\ntran 1p [format %.7g $stop] 0 3p\nrusage all\n"
     set names {}
     foreach {probe expression} $probes {
@@ -253,7 +344,7 @@ foreach offset $offsets {
     }
     set alignment [measure::align $received $sent $period]
     set count [dict get $alignment errors]
-    puts [format "phase %+.3f UI (%+.2f ps, clock delay %.2f ps): %d symbol errors in %d, next alignment %d,\
+    puts [format "phase %+.4f UI (%+.2f ps, clock delay %.2f ps): %d symbol errors in %d, next alignment %d,\
 smallest slicer output at the level-one instant %.1f mV, %.0f CPU s" $offset [expr {1e12 * $offset * $ui}] \
             [expr {1e12 * $clock_delay}] $count [llength $received] [dict get $alignment second] \
             [expr {1e3 * $smallest}] $spice::cpu]
@@ -265,7 +356,7 @@ set span [sweep::span $phases $errors]
 if {[dict get $span first] eq ""} {
     puts "span: no phase is error-free"
 } else {
-    puts [format "span: error-free from %+.3f to %+.3f UI%s" [dict get $span first] [dict get $span last] \
+    puts [format "span: error-free from %+.4f to %+.4f UI%s" [dict get $span first] [dict get $span last] \
             [expr {[dict get $span open] ? ", which reaches an end of the sweep" : ""}]]
 }
 figure span_ui [dict get $span span]

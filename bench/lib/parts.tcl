@@ -1,6 +1,7 @@
 namespace eval parts {
     variable ui 62.5e-12
-    variable edge 12e-12           ;# transmitter and clock edges, 0 to 100%
+    variable edge 12e-12           ;# clock edges, 0 to 100%
+    variable tx_edge 12e-12        ;# transmitter edges, 0 to 100%
     variable swing 0.8             ;# transmitter, differential peak to peak into a matched load
     variable clock_swing 0.6       ;# bench clock, differential peak to peak into a matched load
     variable pad 150e-15
@@ -21,7 +22,7 @@ namespace eval parts {
 # Times carry seven significant digits, because rounded breakpoints a few fs apart
 # stopped runs with "timestep too small".
 proc parts::tx_points {symbols boundaries side {idle 0.0}} {
-    variable edge
+    variable tx_edge
     variable swing
     # open circuit is twice the matched swing, shared by two sides over 3 levels
     set scale [expr {$side * $swing / 6.0}]
@@ -30,18 +31,18 @@ proc parts::tx_points {symbols boundaries side {idle 0.0}} {
     }
     set previous [expr {$idle * $scale}]
     set points [list 0 [format %.6f $previous]]
-    set last [expr {-$edge}]
+    set last [expr {-$tx_edge}]
     foreach level $symbols t $boundaries {
         if {$level ni {-3 -1 1 3}} {
             error "parts: '$level' is not a PAM4 level"
         }
-        if {!($t > $last + $edge)} {
+        if {!($t > $last + $tx_edge)} {
             error "parts: boundary $t s comes within an edge of the one before"
         }
         set last $t
         set value [expr {$level * $scale}]
         lappend points [format %.7g $t] [format %.6f $previous]
-        lappend points [format %.7g [expr {$t + $edge}]] [format %.6f $value]
+        lappend points [format %.7g [expr {$t + $tx_edge}]] [format %.6f $value]
         set previous $value
     }
     return $points
