@@ -500,3 +500,8 @@ row says model; the runs that made them are named in the README and the failure 
      - minor
      - DAC output resistors halved and currents doubled, on the third attempt, after the drift, noise and dac benches' starts were mended; two earlier attempts were left out.
      - Row ``dac_range_slow_mismatch`` (``bench/dac_ends.sp``).
+   * - 54
+     - Slow trained CTLE code 2 on a one-code lead; its transistor window at 1e-12 fell to 0.187 UI.
+     - minor
+     - A code must beat one of less boost by over two codes.
+     - ``make sweep-bound``, project row ``phase_bound``.

@@ -150,7 +150,8 @@ def main(work):
 
     # CTLE SWEEP
     # One whole sequence at code 3, a search alone at 0, 1 and 2, and a second search at the
-    # code with the widest smallest span unless it was the last one searched.
+    # code of least boost within two codes of the widest smallest span unless it was the
+    # last one searched.
     def sweep(smallest, fail_codes=(), cause=0):
         device = Device(regs)
         device.by_code = {}
@@ -160,6 +161,10 @@ def main(work):
             device.by_code[code] = (final, cause if code in fail_codes else 0, spans)
         status, figures = run(program, device)
         return device, status, figures
+
+    def narrow_span(slicer):
+        return (regs.CAUSE_NARROW_SPAN | regs.STATE_SEARCH << regs.CAUSE_STATE_SHIFT
+                | slicer << regs.CAUSE_SLICER_SHIFT)
 
     search_start = regs.CTRL_SEARCH_MASK
     device, status, figures = sweep([20, 30, 45, 33])
@@ -173,24 +178,35 @@ def main(work):
     verdict("program_sweep_second_search", figures.get("passed") == 1 and device.starts[-1] == (search_start, 1)
             and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
     device, status, figures = sweep([20, 33, 20, 33])
-    verdict("program_sweep_tie_higher", device.starts[-1] == (search_start, 3)
-            and figures.get("ctle_code") == 3, f"starts {device.starts}")
-    device, status, figures = sweep([20, 40, 40, 33])
-    verdict("program_sweep_tie_higher_last", device.starts[-1] == (search_start, 2)
+    verdict("program_sweep_tie_lower", device.starts[-1] == (search_start, 1)
+            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
+    device, status, figures = sweep([20, 46, 48, 38])
+    verdict("program_sweep_within_resolution_lower", device.starts[-1] == (search_start, 1)
+            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
+    device, status, figures = sweep([20, 48, 46, 38])
+    verdict("program_sweep_within_resolution_lower_first", device.starts[-1] == (search_start, 1)
+            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
+    device, status, figures = sweep([20, 45, 48, 38])
+    verdict("program_sweep_beyond_resolution_higher", device.starts[-1] == (search_start, 2)
+            and figures.get("ctle_code") == 2 and figures.get("starts") == 4, f"starts {device.starts}")
+    device, status, figures = sweep([20, 29, 31, 20], fail_codes=(1,), cause=narrow_span(1))
+    verdict("program_sweep_failed_code_not_chosen", figures.get("passed") == 1 and figures.get("ctle_code") == 2
+            and figures.get("starts") == 4, f"starts {device.starts}, {figures}")
+    device, status, figures = sweep([20, 30, 37, 39])
+    verdict("program_sweep_within_resolution_of_the_reset_code", device.starts[-1] == (search_start, 2)
             and figures.get("ctle_code") == 2 and figures.get("starts") == 4, f"starts {device.starts}")
 
-    narrow = (regs.CAUSE_NARROW_SPAN | regs.STATE_SEARCH << regs.CAUSE_STATE_SHIFT
-              | 1 << regs.CAUSE_SLICER_SHIFT)
+    narrow = narrow_span(1)
     device, status, figures = sweep([3, 5, 4, 2], fail_codes=range(4), cause=narrow)
     verdict("program_sweep_narrow", status == 0 and figures.get("passed") == 0
-            and figures.get("cause") == regs.CAUSE_NARROW_SPAN and figures.get("ctle_code") == 1
+            and figures.get("cause") == regs.CAUSE_NARROW_SPAN and figures.get("ctle_code") == 0
             and [figures.get(f"smallest_span_code{code}") for code in range(4)] == [3, 5, 4, 2],
             f"starts {device.starts}, {figures}")
     no_clean = regs.CAUSE_NO_CLEAN | regs.STATE_SEARCH << regs.CAUSE_STATE_SHIFT
     device, status, figures = sweep([30, 30, 30, 30], fail_codes=(0, 2), cause=no_clean)
     verdict("program_sweep_failed_codes_score_zero", figures.get("passed") == 1
             and [figures.get(f"smallest_span_code{code}") for code in range(4)] == [0, 30, 0, 30]
-            and figures.get("ctle_code") == 3, f"starts {device.starts}, {figures}")
+            and figures.get("ctle_code") == 1, f"starts {device.starts}, {figures}")
     trim_rail = regs.CAUSE_TRIM_RAIL | regs.STATE_TRIM << regs.CAUSE_STATE_SHIFT
     device, status, figures = sweep([30, 30, 30, 30], fail_codes=(3,), cause=trim_rail)
     verdict("program_sweep_stops_on_trim", status == 0 and figures.get("passed") == 0

@@ -14,6 +14,11 @@
 // trim and the alignment run once on a working stream. The other codes follow upward.
 static const uint32_t sweep_order[CODES] = {3, 0, 1, 2};
 
+// A code must widen the smallest span by more than this many codes to win over a code of
+// less boost. Each span's two ends are found to a code, so two spans this close are not
+// told apart, and the lower boost amplifies less noise and crosstalk.
+#define SPAN_RESOLUTION 2
+
 struct setting {
     const char *option;
     uint32_t address;
@@ -252,6 +257,27 @@ static int searched(uint32_t status)
     return state == ISLENTA_STATE_SEARCH || state == ISLENTA_STATE_CHECK;
 }
 
+// The code of least boost whose score is within SPAN_RESOLUTION of the highest, among the
+// codes whose search passed, or among all codes searched where none passed; -1 where none
+// was searched.
+static int chosen_code(const long spans[CODES], const int passed[CODES])
+{
+    int any_passed = 0;
+    for (int code = 0; code < CODES; code++)
+        any_passed |= passed[code];
+
+    long highest = -1;
+    for (int code = 0; code < CODES; code++)
+        if ((passed[code] || !any_passed) && spans[code] > highest)
+            highest = spans[code];
+    if (highest < 0)
+        return -1;
+    for (int code = 0; code < CODES; code++)
+        if ((passed[code] || !any_passed) && spans[code] >= 0 && spans[code] + SPAN_RESOLUTION >= highest)
+            return code;
+    return -1;
+}
+
 // The narrowest error-free span of a run in codes. A run that failed on a narrow span
 // scores that span, which is the narrowest because the spans before it passed, and any
 // other failure scores 0.
@@ -307,6 +333,7 @@ int main(int argc, char **argv)
     // SEQUENCE
     struct run run = {0};
     long spans[CODES] = {-1, -1, -1, -1};
+    int passed_codes[CODES] = {0, 0, 0, 0};
     int starts = 0;
 
     if (ctle_setting->given) {
@@ -314,7 +341,6 @@ int main(int argc, char **argv)
         starts = 1;
     } else {
         // one trim, alignment and wait, then a search alone at every other code
-        int best = -1;
         for (int k = 0; k < CODES; k++) {
             write_register(ISLENTA_CTLE, sweep_order[k], "ctle");
             sequence(&plan, &run, k == 0 ? ISLENTA_CTRL_START_MASK : ISLENTA_CTRL_SEARCH_MASK);
@@ -322,10 +348,10 @@ int main(int argc, char **argv)
             if (!searched(run.status))
                 break;
             spans[sweep_order[k]] = smallest_span(run.status);
-            if (best < 0 || spans[sweep_order[k]] > spans[best] ||
-                (spans[sweep_order[k]] == spans[best] && (int)sweep_order[k] > best))
-                best = (int)sweep_order[k];
+            passed_codes[sweep_order[k]] = (run.status & ISLENTA_STATUS_DONE_MASK) != 0;
         }
+        int best = chosen_code(spans, passed_codes);
+
         // the last code searched needs no second search
         if (searched(run.status) && (uint32_t)best != sweep_order[starts - 1]) {
             write_register(ISLENTA_CTLE, (uint32_t)best, "ctle");

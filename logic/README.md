@@ -140,8 +140,12 @@ the whole sequence at code 3, the reset value, whose eye is open on every corner
 that the trim and the alignment run on a working stream. It then writes codes 0, 1 and 2
 in turn and starts the search alone at each. A code scores the narrowest of its three
 spans. A search that fails with "span too narrow" scores the span that failed, and any
-other failure in the search or the check scores 0. The code with the highest score wins,
-and the higher code where two are equal. Unless the winner was the last code searched, the
+other failure in the search or the check scores 0. The winner is the code of least boost
+whose score is within two codes of the highest, among the codes whose search passed (among
+all codes where none passed). Each span's two ends are found to a code, so spans that close
+are not told apart, and the lower boost amplifies less noise and crosstalk. On the slow
+corner file codes 1 and 2 score 46 and 47, and code 1 leaves the wider clock-phase window
+on transistors (Islenta, "Clock-phase sweep on transistors"). Unless the winner was the last code searched, the
 program writes it and searches once more, so the trained codes and the final check belong
 to the code that stays. A failure in trim, align or wait ends the sweep at once.
 

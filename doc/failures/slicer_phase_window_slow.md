@@ -1,52 +1,46 @@
-# The outer slicers leave no clock-phase window at slow
+# The clock-phase window at slow
 
-## Symptom
+## No error-free phase: the adder's settling
 
-The sweep bench (`bench/sweep.tcl`) runs the front end at the lane's trained controls at
-five clock phases 0.05 UI apart about the model's set instant, about 127 PRBS7 symbols a
-phase without noise. On the schematic netlists of commit 2e626a9 with the corner files of
-that commit, slow made 26, 18, 8, 5 and 7 symbol errors from −0.1 to +0.1 UI, so no phase
-was error-free, while the model gave a phase window of 0.4099 UI with noise and jitter.
-At slow_cold it made 2, 0, 0, 0 and 3, a span of 0.1 UI, against 0.3912 UI.
-Every error was an outer slicer after a step between the two outer levels;
-the smallest flip-flop output at the level-one instant read 0.3 to 10.7 mV. Runs:
-`signoff sim signoff/islenta.toml sweep --corner slow --schematic` (and slow_cold) on a
-worktree of commit 2e626a9 with the sweep bench added.
+On the schematic netlists of commit 2e626a9 the sweep bench (`bench/sweep.tcl`, five phases
+0.05 UI apart about the model's set instant, about 127 PRBS7 symbols a phase without noise)
+found no error-free phase at slow (26, 18, 8, 5 and 7 symbol errors from −0.1 to +0.1 UI)
+and a span of 0.1 UI at slow_cold, while the model gave 0.41 and 0.39 UI. Every error was
+an outer slicer after a step between the two outer levels.
 
-## Why the benches missed it
+The adder (thr_adder) drives the flip-flop's data pair straight from its loads, about
+0.2 pF on each output behind 89 Ω, near 18 ps, so a full-swing step between the outer levels
+had not settled one unit interval later at 100 °C. The model saw nothing of the adder, so
+its window could not close, and each lane runs at one phase.
 
-The model built its eye from the CTLE's pulse at the slicer input, averaged over the
-aperture, with the decision band as an offset. Nothing of the adder's settling reached it,
-so its window could not close. Each lane runs at one phase, which at slow_cold fell inside
-a narrow span.
+Fix: the adder was scaled in impedance (loads of 45 Ω, degeneration of 72 Ω, tails of
+4 mA), which halves the output time constant at the same gain, and the model decides on
+each pulse through the middle slicer's own transfer to the flip-flop's data pair.
+`clock_span` holds the transistor span at every corner in CI.
 
-## Cause
+## Window under 0.2 UI at 1e-12 after the DAC repair
 
-The adder (thr_adder) drives the flip-flop's data pair straight from its 89 Ω loads. Its
-16 collectors, the loads and the flip-flop's 10-instance data pair put about 0.2 pF on
-each output, near 18 ps, so a full-swing step between the outer levels was not settled
-one unit interval later at 100 °C (failure note on the outer slicers at slow).
+Halving thr_dac's resistors and doubling its currents (commit a6aa9c3) moved slow's training
+from CTLE code 1 to code 2. The clock_span row, five phases within ±0.1 UI, can show at most
+0.2 UI and bounds no window at 1e-12, and the wide sweep was not rerun, so the loss went
+unseen. `make sweep-bound` (commit 566f0fa, schematic, slow, code 2 at lines 53, 128, 202,
+126 or 127 symbols a phase) found the first errors at −0.1125 and +0.175 UI with the
+transmitter's 12 ps edges read from 20 to 80%, a bound of 0.1867 UI on the window at a
+1e-12 estimate once 2 × 6.3 × 0.5 ps of jitter tails are taken off (project row
+phase_bound, at least 0.2 UI). Read from 0 to 100% they fell at −0.125 and +0.2 UI, 0.2242
+UI. The model's phase_window gave 0.2624 UI.
 
-## Fix
+Cause: the training program scored code 1 at 46 and code 2 at 47 codes of smallest span on
+the slow corner file (47 and 46 on the file before the repair) and took the higher code.
+Each span's ends are found to a code, so a one-code lead is below the count's resolution,
+and the choice flipped on it. Code 2's extra boost costs about 0.025 UI of window at the
+early edge and 0.0125 UI at the late edge.
 
-The adder is scaled in impedance: loads of 45 Ω and degeneration of 72 Ω at the same
-areas, and tails of 4 mA. The voltage transfer, its gain of 0.52 and its linearity stay,
-the output time constant halves, and the three adders draw 12 mA more from vcc. With the
-old corner files, slow then made no error at any of the five phases (same bench, main
-worktree). The model's transfer run now also writes the middle slicer's transfer from its
-input to the flip-flop's data pair, and the model decides on each pulse through that
-response, with its delay taken off because the aperture run already holds it. A first fit took the response to the flip-flop's master
-with the clock held, which counts the master's tracking as if nothing reset it: slow_cold's
-window fell to 0.167 UI and its thresholds sat 12.67% of a sub-eye off. The flip-flop's
-own tracking is left to the aperture and band runs, which see it in a running clock. `clock_span` holds the transistor span at every
-corner in CI.
+Fix: a code must now widen the smallest span by more than two codes to win over a code of
+less boost, among the codes whose search passed (logic/sw/train.c). Slow trains code 1 at
+lines 63, 127, 188, as the model's own eye prefers; no other corner file changes its code at
+800 mVppd. The circuit is unchanged, so the DAC rows keep their figures.
 
-## Result
-
-On the present netlists and corner files (`signoff sim bench/sweep_wide.toml` as
-`make sweep-wide` runs it, on the working tree of the commit that brought the corner
-files, schematic), slow decides every symbol from −0.1375 to +0.1875 UI (single phases added at
-those ends) and errs at −0.15 UI (2 errors) and +0.2 UI (1), a noiseless span of 0.325 to
-0.35 UI against the model's 0.3094 UI; slow_cold from −0.1 to +0.25 UI, with errors at −0.15 (4) and +0.3 (7),
-a span of 0.35 to 0.45 UI against the model's 0.2741 UI. About 127 symbols a phase prove
-no low error rate.
+Result: `make sweep-bound` on the commit that brought the fix (same bench, code 1): first
+errors at −0.1375 and +0.1875 UI read 20 to 80%, 0.2242 UI, met; at −0.15 and +0.2 UI read
+0 to 100%, 0.2492 UI, met. About 127 symbols a phase prove no low error rate.
