@@ -135,15 +135,35 @@ Run: the `signoff run` of the CI run of commit a6aa9c3 (schematic).
 | model's phase_window (UI) | 0.3661 | 0.2624 | 0.2718 | 0.4344 |
 | CPU s of ngspice, five phases | 887.5 | 777.2 | 985.5 | 960.6 |
 
-`make sweep-wide` runs the same bench over 0.7 UI at slow and slow_cold, outside CI. It
-was not rerun after the DAC's currents were doubled, when slow's training moved from CTLE
-code 1 to code 2 and its model window from 0.3094 to 0.2624 UI. On the working tree of
-commit e83d0e1 slow decided every symbol from −0.1375 to +0.1875 UI
-about the set instant, with 2 errors at −0.15 UI and 1 at +0.2 UI, a noiseless span of 0.325 to
-0.35 UI, so a window at 1e-12 of at most 0.35 − 0.1 = 0.25 UI before any noise, below the
-model's 0.3094 UI; the model overrates the window at slow. slow_cold decided every symbol
-from −0.1 to +0.25 UI, with 4 errors at −0.15 UI and 7 at +0.3 UI, a span of 0.35 to
-0.45 UI, so a window of at most 0.35 UI against the model's 0.2741 UI.
+The window at a 1e-12 estimate is bounded on transistors at slow, the binding corner, by
+`make sweep-bound` (bench/sweep_bound.toml, outside CI). It runs the same bench in 0.0125 UI
+steps from −0.15 to −0.05 UI and from +0.15 to +0.25 UI, and at 0, +0.05 and +0.1 UI,
+with the transmitter's 12 ps edges read from 0 to 100% and from 20 to 80% (a 20 ps ramp,
+centred where the 12 ps ramp is, so that the data eye stays put; the clock keeps its 12 ps
+edges). The first erring phases on either side of the set instant, less 2 × 6.3 × 0.5 ps
+(0.1008 UI) of jitter tails, bound the window (project row phase_bound, at least 0.2 UI;
+`scripts/phase_bound.tcl` exits 1 on a miss).
+
+Run: `make sweep-bound` on the tree of commit 4be8b47 (schematic, slow, CTLE code 1 at
+lines 63, 127, 188, 126 or 127 symbols a phase, 6882 CPU s of ngspice in all).
+
+| Figure | edges read 0 to 100% | edges read 20 to 80% |
+|---|---|---|
+| symbol errors at −0.15, −0.1375, −0.125 UI | 3, 0, 0 | 5, 2, 0 |
+| error-free phases | −0.1375 to +0.1875 UI | −0.125 to +0.175 UI |
+| symbol errors at +0.1875, +0.2, +0.2125, +0.225 UI | 0, 2, 4, 10 | 3, 6, 10, 11 |
+| first erring phases (UI) | −0.15, +0.2 | −0.1375, +0.1875 |
+| phase_bound (UI, at least 0.2) | 0.2492, met | 0.2242, met |
+
+Every phase between −0.125 and +0.175 UI was error-free under both readings. The model's
+phase_window at slow, 0.3037 UI in the run of the model bench below, lies above both
+bounds, so the model overrates the window at slow by at least 0.055 UI.
+
+`make sweep-wide` runs the bench over 0.7 UI at slow and slow_cold in 0.05 UI steps,
+outside CI. On the tree of commit 4be8b47 (schematic, CTLE code 2 at lines 53, 126, 200,
+3031 CPU s of ngspice) slow_cold decided every symbol from −0.1 to +0.25 UI, with 4 errors
+at −0.15 UI and 7 at +0.3 UI, a noiseless span of 0.35 to 0.45 UI, so a window at 1e-12 of
+at most 0.45 − 0.1008 = 0.349 UI against the model's 0.2718 UI.
 
 ### Model and training
 

@@ -166,41 +166,39 @@ the seed.
 
 ## Results
 
-These figures come from the model, not from transistors: `JOBS=1 signoff sim
-signoff/islenta.toml logic --corner typical -j 1` at commit fb3eb18, on the committed corner
-files with the decision band (model/corners) as they were then. The corner files have
-since been fitted again, with the slicer's own response (commit e83d0e1) and on the DAC of
-doubled current (commit a6aa9c3); on the latter the logic bench passed every case in the
-CI run of commit a6aa9c3, whose per-file figures are not repeated in the table below. The cycle model adds 1 mV rms of noise and draws each
-slicer's offset from seed 1, and every CTLE code is sampled at the corner file's set
+These figures come from the model, not from transistors: `make -s -C logic bench JOBS=2`
+on the tree of commit 4be8b47, on the committed corner files (model/corners), which are
+fits of the netlists of commit a6aa9c3. The cycle model adds 1 mV rms of noise and draws
+each slicer's offset from seed 1, and every CTLE code is sampled at the corner file's set
 instant. Every case passed (`failures = 0`), with `small_swing_reported = 1`,
-`readback_errors = 0`, `checker_mismatches = 0` and `unknown_outputs = 0`.
+`readback_errors = 0`, `unknown_outputs = 0` and no checker mismatch.
 
 | Corner file | Model's code | Set instant (ps) | Logic's code at 800, 600, 400 mVppd | training_us at 800, 600, 400 | Threshold error (% of decision sub-eye) at 800, 600, 400 | Boundary (mVppd) |
 |---|---|---|---|---|---|---|
-| typical | 2 | 859.38 | 2, 2, 2 | 222.3, 176.3, 145.2 | 2.35, 1.11, 2.57 | 199.7 |
-| slow | 1 | 869.14 | 1, 1, 1 | 327.2, 260.4, 194.3 | 1.09, 1.29, 1.83 | 141.8 |
-| slow_cold | 1 | 873.54 | 1, 1, 1 | 324.8, 258.2, 190.4 | 0.50, 0.96, 1.65 | 156.4 |
-| fast | 2 | 853.52 | 2, 2, 3 | 190.7, 159.9, 143.2 | 1.63, 0.90, 3.54 | 238.9 |
-| typical_hot | 2 | 866.70 | 2, 2, 2 | 215.4, 177.3, 138.1 | 1.65, 1.86, 4.10 | 165.4 |
+| typical | 2 | 863.77 | 2, 2, 2 | 213.4, 174.4, 143.3 | 0.49, 1.46, 2.95 | 192.2 |
+| slow | 1 | 873.05 | 1, 1, 1 | 302.6, 241.8, 179.3 | 1.54, 2.12, 3.34 | 153.6 |
+| slow_cold | 2 | 871.09 | 2, 2, 2 | 244.9, 194.2, 144.6 | 1.37, 0.83, 3.26 | 184.0 |
+| fast | 2 | 857.91 | 2, 2, 2 | 191.9, 160.9, 122.6 | 0.24, 1.31, 3.86 | 216.6 |
+| typical_hot | 2 | 863.77 | 2, 2, 2 | 224.8, 176.6, 138.6 | 0.30, 1.60, 1.06 | 167.2 |
 
-At 800 mVppd the smallest spans of codes 0 to 3 were 6, 35, 46, 39 codes at typical and
-26, 57, 45, 35 at slow, so the logic's choice agrees with the model's at 800 and 600 mVppd
-on every file. At 400 mVppd on the fast file codes 2 and 3 tie at 17 codes and the logic
-takes the higher one, code 3, where the model takes code 2. The slow files take a fifth
-search, because their winner, code 1, is not the last code searched. Against the
-statistical eye at 1e-12 at the same instant, the thresholds trained at 800 mVppd lie
-0.62 to 2.84 % of a sub-eye from the centres.
+At 800 mVppd the smallest spans of codes 0 to 3 were 4, 30, 48, 41 codes at typical and
+16, 46, 47, 38 at slow, where code 1 wins because code 2 leads by less than the two codes
+that a code of more boost must beat. The logic's choice agrees with the model's on every
+file at every swing. At 400 mVppd codes 2 and 3 score 21 and 21 on the typical file and
+18 and 19 on the fast file, and code 2 wins on both. The slow files take a fifth search,
+because their winner, code 1, is not the last code searched. Against the statistical eye
+at 1e-12 at the same instant, the thresholds trained at 800 mVppd lie 0.85 to 4.0 % of a
+sub-eye from the centres.
 
 | Figure | Value |
 |---|---|
-| small swing, 100 mVppd | "span too narrow" in search on slow, slow_cold and typical_hot, "no error-free code" in search on typical, "no lock" in align on fast (784 trials, none with an error-free MSB stream) |
-| boundary case, 1.2 times the boundary (170 to 287 mVppd) | trained on every file, smallest span 9 or 10 codes |
+| small swing, 100 mVppd | "span too narrow" in search on slow and typical_hot, "no error-free code" in search on typical, slow_cold and fast |
+| boundary case, 1.2 times the boundary (184 to 260 mVppd) | trained on every file, smallest span of the winning code 9 to 11 codes |
 | bubbles in the trial that locked | 0 in every training |
-| lock trials in swapped_lines, bubbles in those with an error-free MSB stream | 81, 64 to 65 |
-| time in align, with 40 µs of a constant +3 after the idle spell | 56.1 µs |
-| search start after the lock | 7501 word clocks (60.008 µs) |
-| relock_during_search against train_typical_800 | CTLE code 2 in both, codes 62, 127, 192 against 61, 127, 192 |
+| lock trials in swapped_lines, bubbles in those with an error-free MSB stream | 78, 64 to 66 |
+| time in align, with 40 µs of a constant +3 after the idle spell | 55.7 µs |
+| search start after the lock | 60.008 µs |
+| relock_during_search against train_typical_800 | CTLE code 2 in both, codes 63, 127, 190 in both |
 
 ![Training trace on the committed slow corner file](logic_training_slow.png)
 
