@@ -174,27 +174,21 @@ def main(work):
             and figures.get("ctle_code") == 2 and figures.get("starts") == 4
             and [figures.get(f"smallest_span_code{code}") for code in range(4)] == [20, 30, 45, 33],
             f"starts {device.starts}, {figures}")
-    device, status, figures = sweep([20, 50, 45, 33])
-    verdict("program_sweep_second_search", figures.get("passed") == 1 and device.starts[-1] == (search_start, 1)
-            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
-    device, status, figures = sweep([20, 33, 20, 33])
-    verdict("program_sweep_tie_lower", device.starts[-1] == (search_start, 1)
-            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
-    device, status, figures = sweep([20, 46, 48, 38])
-    verdict("program_sweep_within_resolution_lower", device.starts[-1] == (search_start, 1)
-            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
-    device, status, figures = sweep([20, 48, 46, 38])
-    verdict("program_sweep_within_resolution_lower_first", device.starts[-1] == (search_start, 1)
-            and figures.get("ctle_code") == 1 and figures.get("starts") == 5, f"starts {device.starts}")
-    device, status, figures = sweep([20, 45, 48, 38])
-    verdict("program_sweep_beyond_resolution_higher", device.starts[-1] == (search_start, 2)
-            and figures.get("ctle_code") == 2 and figures.get("starts") == 4, f"starts {device.starts}")
-    device, status, figures = sweep([20, 29, 31, 20], fail_codes=(1,), cause=narrow_span(1))
-    verdict("program_sweep_failed_code_not_chosen", figures.get("passed") == 1 and figures.get("ctle_code") == 2
-            and figures.get("starts") == 4, f"starts {device.starts}, {figures}")
-    device, status, figures = sweep([20, 30, 37, 39])
-    verdict("program_sweep_within_resolution_of_the_reset_code", device.starts[-1] == (search_start, 2)
-            and figures.get("ctle_code") == 2 and figures.get("starts") == 4, f"starts {device.starts}")
+    # smallest spans, failing codes, the code that wins and the starts that it takes
+    choices = [
+        ("program_sweep_second_search", [20, 50, 45, 33], (), 1, 5),
+        ("program_sweep_tie_lower", [20, 33, 20, 33], (), 1, 5),
+        ("program_sweep_within_resolution_lower", [20, 46, 48, 38], (), 1, 5),
+        ("program_sweep_within_resolution_lower_first", [20, 48, 46, 38], (), 1, 5),
+        ("program_sweep_beyond_resolution_higher", [20, 45, 48, 38], (), 2, 4),
+        ("program_sweep_failed_code_not_chosen", [20, 29, 31, 20], (1,), 2, 4),
+        ("program_sweep_within_resolution_of_the_reset_code", [20, 30, 37, 39], (), 2, 4),
+    ]
+    for name, smallest, fail_codes, code, starts in choices:
+        device, status, figures = sweep(smallest, fail_codes, narrow_span(1))
+        verdict(name, figures.get("passed") == 1 and device.starts[-1] == (search_start, code)
+                and figures.get("ctle_code") == code and figures.get("starts") == starts,
+                f"starts {device.starts}, {figures}")
 
     narrow = narrow_span(1)
     device, status, figures = sweep([3, 5, 4, 2], fail_codes=range(4), cause=narrow)

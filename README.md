@@ -39,19 +39,16 @@ only until the drawn slicer_ff exists. Nothing is signed off yet. The figures do
 from one run: each table names its runs, `signoff sim` of one bench on main at a named
 commit, or on a helper's branch, whose netlists then differ as the table says.
 
-A clean clone of commit a6aa9c3 ran `.ci/run` with an empty HOME on this machine (eight
-cores). Its own tests passed (27 scripts, 144.8 CPU s, 1.6 minutes), and its `signoff run
+A clean clone of commit ac0ca4a ran `.ci/run` with an empty HOME on this machine (eight
+cores). Its own tests passed (700 cases, 163.1 CPU s, 1.8 minutes), and its `signoff run
 signoff/islenta.toml` ended SIGNOFF OPEN: every item that failed stands in
 `signoff/pending`, and the three planted faults were caught. The figures below are from
-that run unless a table names another. It took 49.7 minutes and 4.94 CPU hours, on a
-machine that ran slower that hour (the ends deck's 20 samples at slow on the same netlists
-took 54 CPU s an hour before it and 76 CPU s just after it). Clean clones of commits 2817628 and a648aa3, whose changes after it are documents and one
-comment, ran again with the same rows and verdict. The run of a648aa3 took 37.5 minutes
-and 3.69 CPU hours (spec check 27.2 minutes, faults 8.6), within the 4 CPU hours of the
-budget but over its 30 minutes (ci-budget in `signoff/pending`); that of 2817628 took 43.3
-minutes and 4.22 CPU hours. In the run of a648aa3 the lanes took 0.51 to 0.65 CPU s a bit,
-5 to 13% less transient CPU than in the CI run of commit eaac7b3, and the sweeps 583 to
-723 CPU s, within 4% of that run's.
+that run unless a table names another. It took 63.2 minutes and 6.23 CPU hours (signoff
+run 60.7 minutes, of which the faults took 15.2), over both budgets (ci-budget in
+`signoff/pending`). The four sweeps took 1000.6 to 1294.3 CPU s against 583 to 723 in the
+CI run of commit a648aa3, and the four lanes 496.9 to 663.8 CPU s of transient against 344
+to 439, at typical and fast on the same netlists and controls as then, so the machine ran
+slower that hour; the run of a648aa3 had taken 37.5 minutes and 3.69 CPU hours.
 
 Rows not met in that run: `trim_offset_sigma` (5.17 mV) and the four flow rows, whose flow
 is not built yet.
@@ -64,7 +61,7 @@ phase that the logic found on that corner's committed model, with every symbol c
 from 16 symbols after the first PRBS symbol reaches the lines. A run this short proves no
 low error rate.
 
-Run: the `signoff run` of `.ci/run` on a clean clone of commit a6aa9c3 (schematic
+Run: the `signoff run` of `.ci/run` on a clean clone of commit ac0ca4a (schematic
 netlists, the committed corner files and the starts of `make slice-start` at the lane's own
 controls), eight runs at a time on this machine's eight cores.
 
@@ -72,19 +69,19 @@ controls), eight runs at a time on this machine's eight cores.
 |---|---|---|---|---|---|
 | prbs_typical, prbs (symbol errors) | 0 | 0 | 0 | 0 | 0 |
 | symbols (compared) | at least 254 | 262 | 262 | 262 | 265 |
-| sub_eye (mV, smallest of three) | at least 40 | 104.6 | 108.1 | 119.1 | 89.33 |
+| sub_eye (mV, smallest of three) | at least 40 | 104.6 | 138.2 | 119.1 | 89.33 |
 | latency (UI) | at most 14 | 7.687 | 8.691 | 8.747 | 7.017 |
-| model_agreement (%) | at most 20 | 3.35 | 4.61 | 5.74 | 1.59 |
-| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.16 to 54.23 | 57.54 to 57.87 | 59.33 to 60.12 | 47.29 to 47.35 |
+| model_agreement (%) | at most 20 | 3.35 | 1.63 | 5.74 | 1.59 |
+| ck4_edge_early, ck4_edge_late (project rows, % of the line bit) | 30 to 70 | 54.16 to 54.23 | 57.56 to 57.87 | 59.33 to 60.12 | 47.29 to 47.35 |
 | energy (pJ/b, stretch row) | at most 8 | 11.47 | 9.598 | 9.504 | 13.83 |
 
 | Lane figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
-| trained codes, lower, middle, upper, and CTLE code | 63, 127, 190, 2 | 53, 128, 202, 2 | 53, 126, 200, 2 | 75, 127, 177, 2 |
-| model's PRBS7 sub-eye (mV) | 101.1 | 103.1 | 112.3 | 87.91 |
+| trained codes, lower, middle, upper, and CTLE code | 63, 127, 190, 2 | 63, 127, 188, 1 | 53, 126, 200, 2 | 75, 127, 177, 2 |
+| model's PRBS7 sub-eye (mV) | 101.1 | 135.9 | 112.3 | 87.91 |
 | clock at the pads: from the centre of the data eye at rxp − rxn to the next rising zero crossing of ckp − ckn (ps) | 51.02 | 57.76 | 58.47 | 46.04 |
-| CPU s of the operating point and of the transient | 4.5, 463.7 | 4.3, 407.8 | 4.1, 545.0 | 4.1, 537.4 |
-| CPU s a bit | 0.6819 | 0.5997 | 0.8014 | 0.7902 |
+| CPU s of the operating point and of the transient | 4.0, 584.7 | 3.7, 496.9 | 3.6, 660.1 | 3.7, 663.8 |
+| CPU s a bit | 0.8599 | 0.7308 | 0.9707 | 0.9761 |
 
 Every row is met at every corner except the energy stretch row. The ck4 rows place each
 falling ck4 edge against the mean phase of all twelve lines' changes (one bit grid at the
@@ -99,7 +96,7 @@ kernel's count for its ngspice process and prints ngspice's own times beside the
 figures of earlier runs (1.25 to 1.47 s a bit at commit 1978189, 1.96 to 2.66 at commit
 290437c) are ngspice's times, which grow with the machine's load; the work per bit has not
 changed (failure note on the lane's run time). In the CI run above the lane held the
-budget of 1.5 CPU s a bit at every corner, at 0.60 to 0.80. About 80% of every iteration
+budget of 1.5 CPU s a bit at every corner, at 0.73 to 0.98. About 80% of every iteration
 is device load.
 
 The lane starts from the committed start of its corner (`make slice-start`). Each start is
@@ -126,14 +123,14 @@ pattern met about once in 127 symbols stays below 1e-12 only about 6.3 sigma ins
 span's edge, 3.2 ps or 0.05 UI a side at 0.5 ps rms, so about 0.1 UI in all. About 127
 symbols a phase prove no low error rate.
 
-Run: the `signoff run` of the CI run of commit a6aa9c3 (schematic).
+Run: the `signoff run` of the CI run of commit ac0ca4a (schematic).
 
 | Figure | typical | slow | slow_cold | fast |
 |---|---|---|---|---|
 | symbol errors at −0.1, −0.05, 0, +0.05, +0.1 UI | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 | 0, 0, 0, 0, 0 |
 | clock_span (UI, at least 0.2; the sweep's whole width) | 0.2 | 0.2 | 0.2 | 0.2 |
-| model's phase_window (UI) | 0.3661 | 0.2624 | 0.2718 | 0.4344 |
-| CPU s of ngspice, five phases | 887.5 | 777.2 | 985.5 | 960.6 |
+| model's phase_window (UI) | 0.3661 | 0.3037 | 0.2718 | 0.4344 |
+| CPU s of ngspice, five phases | 1130.7 | 1000.6 | 1294.3 | 1246.9 |
 
 The window at a 1e-12 estimate is bounded on transistors at slow, the binding corner, by
 `make sweep-bound` (bench/sweep_bound.toml, outside CI). It runs the same bench in 0.0125 UI
@@ -157,7 +154,7 @@ lines 63, 127, 188, 126 or 127 symbols a phase, 6882 CPU s of ngspice in all).
 
 Every phase between −0.125 and +0.175 UI was error-free under both readings. The model's
 phase_window at slow, 0.3037 UI in the run of the model bench below, lies above both
-bounds, so the model overrates the window at slow by at least 0.055 UI.
+bounds, so the model overrates the window at slow by at least 0.05 UI.
 
 `make sweep-wide` runs the bench over 0.7 UI at slow and slow_cold in 0.05 UI steps,
 outside CI. On the tree of commit 4be8b47 (schematic, CTLE code 2 at lines 53, 126, 200,
@@ -169,28 +166,28 @@ at most 0.45 − 0.1008 = 0.349 UI against the model's 0.2718 UI.
 
 Model estimates from the block runs of each corner, 1 mV rms noise and 0.5 ps rms jitter,
 BER 1e-12 contours, at the DAC lines that the logic trained on each fit and the logic's
-CTLE code. Run: the model bench in the `signoff run` of the CI run of commit a6aa9c3,
+CTLE code. Run: the model bench in the `signoff run` of the CI run of commit ac0ca4a,
 which fits each corner afresh; the committed corner files are fits of the same netlists
 (`signoff sim bench/drift_lane.toml fit`, copied by `scripts/save_corner.tcl`) and train
 to the same codes.
 
 | Row | Limit | typical | slow | slow_cold | fast |
 |---|---|---|---|---|---|
-| phase_window (UI) | at least 0.2 | 0.3661 | 0.2624 | 0.2718 | 0.4344 |
-| threshold_centring (%) | at most 10 | 0.84 | 4.15 | 2.57 | 1.85 |
-| training_time (µs, stretch row) | at most 500 | 213.4 | 248.2 | 244.9 | 191.9 |
-| CTLE code, logic and model | | 2, 2 | 2, 1 | 2, 2 | 2, 2 |
-| trained codes, lower, middle, upper | | 63, 127, 190 | 53, 128, 202 | 53, 126, 200 | 75, 127, 177 |
+| phase_window (UI) | at least 0.2 | 0.3661 | 0.3037 | 0.2718 | 0.4344 |
+| threshold_centring (%) | at most 10 | 0.84 | 4.00 | 2.57 | 1.85 |
+| training_time (µs, stretch row) | at most 500 | 213.4 | 302.6 | 244.9 | 191.9 |
+| CTLE code, logic and model | | 2, 2 | 1, 1 | 2, 2 | 2, 2 |
+| trained codes, lower, middle, upper | | 63, 127, 190 | 63, 127, 188 | 53, 126, 200 | 75, 127, 177 |
 | decision band (mV, band block run) | | 7.57 | 1.99 | 8.07 | 9.35 |
 | noise at the middle slicer (mV rms, noise block run) | | 0.664 | 0.744 | 0.651 | 0.618 |
 
 The corner-file rows and the cross-temperature row come only from the model bench in CI,
 which fits afresh and trains on both the fit and the committed file. In the CI run of
-commit a6aa9c3 the committed files trained to the fresh fits' CTLE codes at every corner,
-with thresholds 0.84 to 4.15% of a sub-eye from the fresh centres and the same clock
+commit ac0ca4a the committed files trained to the fresh fits' CTLE codes at every corner,
+with thresholds 0.84 to 4.00% of a sub-eye from the fresh centres and the same clock
 phases, and the codes trained at the other end of the slow temperature range lay 3.06%
-(slow) and 5.32% (slow_cold) from this end's centres. At slow the logic trains CTLE code
-2, where the model's own eye prefers code 1; the slow lane and sweep ran on code 2. The model's slicer run reads the aperture on sharper
+(slow) and 7.47% (slow_cold) from this end's centres. The logic's CTLE code is the model's
+own at every corner. The model's slicer run reads the aperture on sharper
 edges than the lane's, about 4 ps apart at fast, which the fast lane's model agreement
 of 1.59% in that run does not show (failure note on the model's aperture). The typical_hot corner
 file, on which the logic bench also trains, is a fit on the present netlists like the
@@ -209,7 +206,7 @@ decision band, and its run time, are in that document.
 ![Statistical eye and bathtub at slow](doc/eye_slow_model.png)
 
 The statistical eye and its bathtub at the slow corner are the model bench's plot at slow
-in the CI run of commit a6aa9c3: the committed corner file at the lines that the logic
+in the CI run of commit ac0ca4a: the committed corner file at the lines that the logic
 trained on it (model estimate, 1 mV rms noise, 0.5 ps rms jitter, the pulse through the
 slicer's own response as well as averaged over the aperture, as its title does not say).
 The training trace below is `make -C logic train` with the CTLE sweep on the slow corner
