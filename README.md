@@ -48,7 +48,10 @@ run 60.7 minutes, of which the faults took 15.2), over both budgets (ci-budget i
 `signoff/pending`). The four sweeps took 1000.6 to 1294.3 CPU s against 583 to 723 in the
 CI run of commit a648aa3, and the four lanes 496.9 to 663.8 CPU s of transient against 344
 to 439, at typical and fast on the same netlists and controls as then, so the machine ran
-slower that hour; the run of a648aa3 had taken 37.5 minutes and 3.69 CPU hours.
+slower that hour; the run of a648aa3 had taken 37.5 minutes and 3.69 CPU hours. A clean
+clone of commit a179227, whose changes after it are documents, ran again with the same
+rows, figures and verdict in 68.3 minutes and 6.70 CPU hours, with the lanes at 0.94 to
+1.18 CPU s a bit.
 
 Rows not met in that run: `trim_offset_sigma` (5.17 mV) and the four flow rows, whose flow
 is not built yet.

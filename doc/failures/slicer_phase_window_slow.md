@@ -34,7 +34,7 @@ Cause: the training program scored code 1 at 46 and code 2 at 47 codes of smalle
 the slow corner file (47 and 46 on the file before the repair) and took the higher code.
 Each span's ends are found to a code, so a one-code lead is below the count's resolution,
 and the choice flipped on it. Code 2's extra boost costs about 0.025 UI of window at the
-early edge and 0.0125 UI at the late edge.
+early edge under both readings, and 0.0125 UI at the late edge read from 20 to 80%.
 
 Fix: a code must now widen the smallest span by more than two codes to win over a code of
 less boost, among the codes whose search passed (logic/sw/train.c). Slow trains code 1 at
