@@ -17,11 +17,8 @@ namespace eval sweep {
     variable tail_sigma 6.3
 }
 
-# Widest run of consecutive zero counts over phases in ascending order. Returns a dict of
-# span (last less first phase of the run, 0 for a run of one), first and last (empty
-# when no phase is error-free) and open, 1 where the run reaches an end of the sweep,
-# so that the span may be wider than the sweep shows.
-proc sweep::span {phases errors} {
+# Phases in ascending order, each with a count of symbol errors.
+proc sweep::check_counts {phases errors} {
     if {[llength $phases] != [llength $errors] || ![llength $phases]} {
         error "sweep: [llength $phases] phases and [llength $errors] error counts"
     }
@@ -35,6 +32,14 @@ proc sweep::span {phases errors} {
         }
         set previous $phase
     }
+}
+
+# Widest run of consecutive zero counts over phases in ascending order. Returns a dict of
+# span (last less first phase of the run, 0 for a run of one), first and last (empty
+# when no phase is error-free) and open, 1 where the run reaches an end of the sweep,
+# so that the span may be wider than the sweep shows.
+proc sweep::span {phases errors} {
+    check_counts $phases $errors
     set best [dict create span 0 first "" last "" open 0]
     set width -1
     set start ""
@@ -65,7 +70,7 @@ proc sweep::span {phases errors} {
 proc sweep::bound {phases errors ui} {
     variable jitter_rms
     variable tail_sigma
-    span $phases $errors
+    check_counts $phases $errors
     set zero [lsearch -real -exact $phases 0]
     if {$zero < 0} {
         error "sweep: the set instant is not among the phases"
@@ -73,27 +78,23 @@ proc sweep::bound {phases errors ui} {
     if {[lindex $errors $zero] != 0} {
         error "sweep: the set instant errs"
     }
-    set early ""
-    set outer_early [lindex $phases 0]
-    for {set i [expr {$zero - 1}]} {$i >= 0} {incr i -1} {
-        if {[lindex $errors $i] > 0} {
-            set early [lindex $phases $i]
-            break
-        }
-    }
-    set late ""
-    set outer_late [lindex $phases end]
-    for {set i [expr {$zero + 1}]} {$i < [llength $phases]} {incr i} {
-        if {[lindex $errors $i] > 0} {
-            set late [lindex $phases $i]
-            break
-        }
-    }
-    set from [expr {$early eq "" ? $outer_early : $early}]
-    set to [expr {$late eq "" ? $outer_late : $late}]
+    set early [first_error [lreverse [lrange $phases 0 $zero]] [lreverse [lrange $errors 0 $zero]]]
+    set late [first_error [lrange $phases $zero end] [lrange $errors $zero end]]
+    set from [expr {$early eq "" ? [lindex $phases 0] : $early}]
+    set to [expr {$late eq "" ? [lindex $phases end] : $late}]
     set tails [expr {2 * $tail_sigma * $jitter_rms / $ui}]
     return [dict create early $early late $late open [expr {$early eq "" || $late eq ""}] \
             tails_ui $tails bound_ui [expr {$to - $from - $tails}]]
+}
+
+# The first phase in the list whose count is not zero, or "".
+proc sweep::first_error {phases errors} {
+    foreach phase $phases count $errors {
+        if {$count > 0} {
+            return $phase
+        }
+    }
+    return ""
 }
 
 # Phases and symbol error counts from the phase lines of sweep logs, in ascending order of

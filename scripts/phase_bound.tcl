@@ -9,15 +9,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench sweep.tcl]
 source [file join $root bench lib parts.tcl]
+source [file join $root bench lib spice.tcl]
 
 set limit 0.2
-
-proc read_text {name} {
-    set fd [open $name]
-    set text [read $fd]
-    close $fd
-    return $text
-}
 
 if {![llength $argv]} {
     puts stderr "usage: phase_bound.tcl RUN_DIR..."
@@ -33,7 +27,7 @@ foreach dir $argv {
         puts stderr "phase_bound: $dir holds [llength $logs] sweep logs, not one"
         exit 1
     }
-    set text [read_text [lindex $logs 0]]
+    set text [spice::read_file [lindex $logs 0]]
     if {![regexp -line {^edges: the transmitter's 12 ps read from ([0-9]+) to ([0-9]+)%} $text -> low high]} {
         puts stderr "phase_bound: [lindex $logs 0] gives no reading of the edges"
         exit 1
